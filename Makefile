@@ -1,0 +1,60 @@
+# basalt-tick
+
+PYTHON ?= $(shell command -v python3.11 || command -v python3)
+VENV := $(CURDIR)/.venv
+export PATH := $(VENV)/bin:$(PATH)
+export PYTHONPATH := $(CURDIR)
+export TMPDIR := /tmp
+CONFIG := signoff/basalt_tick.toml
+CORNER ?= tt
+
+.PHONY: all venv rtl lock test pytest cocotb signoff regulator-ac capture driver-check plots clean
+
+all: venv rtl lock
+
+# Python environment
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	$(VENV)/bin/pip install --quiet --no-deps -e .
+	touch $@
+
+# Logic build checks
+rtl:
+	@mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/core.vvp -s basalt_tick_core rtl/*.sv
+	yosys -q -l build/rtl/synth.log -p "read_slang rtl/*.sv --top basalt_tick_core; synth -top basalt_tick_core; stat" >/dev/null
+	@grep -A3 "Number of cells" build/rtl/synth.log | head -4
+
+# Lock the loop at one corner and print the table
+lock: venv
+	signoff sim $(CONFIG) settle --corner $(CORNER)
+	signoff sim $(CONFIG) cycles --corner $(CORNER)
+	@cat spec/table.md
+
+test: venv rtl pytest cocotb signoff
+
+pytest: venv
+	$(VENV)/bin/python -m pytest -q tests
+
+cocotb: venv
+	$(MAKE) -C tests/cocotb PYTHON=$(VENV)/bin/python
+
+signoff: venv
+	signoff run $(CONFIG)
+
+# Runs outside CI, results recorded in doc/notes
+regulator-ac: venv
+	$(VENV)/bin/python benches/regulator_ac.py
+
+capture: venv
+	$(VENV)/bin/python benches/capture.py
+
+driver-check: venv
+	$(VENV)/bin/python benches/driver.py --corner $(CORNER)
+
+clean:
+	rm -rf build spec

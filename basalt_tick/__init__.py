@@ -1,0 +1,1 @@
+"""basalt-tick benches, measurements and loop model."""
