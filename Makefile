@@ -27,7 +27,7 @@ rtl:
 	@mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/core.vvp -s basalt_tick_core rtl/*.sv
 	yosys -q -l build/rtl/synth.log -p "read_slang rtl/*.sv --top basalt_tick_core; synth -top basalt_tick_core; stat" >/dev/null
-	@grep -A3 "Number of cells" build/rtl/synth.log | head -4
+	@grep -E "^ +[0-9]+ +cells$$|Number of cells" build/rtl/synth.log | tail -1
 
 # Lock the loop at one corner and print the table
 lock: venv
@@ -38,7 +38,7 @@ lock: venv
 test: venv rtl pytest cocotb signoff
 
 pytest: venv
-	$(VENV)/bin/python -m pytest -q tests
+	$(VENV)/bin/python -m pytest -q tests --ignore=tests/cocotb
 
 cocotb: venv
 	$(MAKE) -C tests/cocotb PYTHON=$(VENV)/bin/python

@@ -39,7 +39,7 @@ class Setup:
         return self.params[name]
 
 
-def setup(cells, corner=None, folder=None):
+def setup(cells, corner=None, folder=None, bench=None):
     """The bench's corner, header and netlist, from signoff or stand-alone."""
     if os.environ.get("SIGNOFF_HEADER"):
         params = {}
@@ -55,7 +55,7 @@ def setup(cells, corner=None, folder=None):
     if corner is None:
         raise SimulationError("no corner given and not run by signoff")
     spec = corners.get(corner)
-    folder = Path(folder or ROOT / "build" / "bench" / corner)
+    folder = Path(folder or ROOT / "build" / "bench" / (bench or "_".join(cells)) / corner)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(spec.header())
@@ -83,7 +83,6 @@ def run(deck, folder, name, expect=(), timeout=None):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    start = time.process_time()
     began = time.time()
     with open(log, "w") as stream:
         try:
@@ -92,8 +91,7 @@ def run(deck, folder, name, expect=(), timeout=None):
         except subprocess.TimeoutExpired:
             raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from None
     text = log.read_text(errors="replace")
-    cpu = time.time() - began
-    print(f"{name}: ngspice finished in {cpu:.0f} s", flush=True)
+    print(f"{name}: ngspice finished in {time.time() - began:.0f} s", flush=True)
     if process.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {process.returncode}, see {log}")
     for pattern in ("simulation(s) aborted", "Error:", "ERROR", "doAnalyses: TRAN:  Timestep too small",

@@ -1,0 +1,204 @@
+"""Supply tone bench"""
+import argparse
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from basalt_tick import dco, measure, spice  # noqa: E402
+
+CELLS = ["regulator", "dco", "driver"]
+TONE_HZ = 100e6
+TONE_PEAK = 0.010
+CODES = {"COARSE": 32, "FINE": 256, "DCC": 8}
+SETTLE = 5e-9
+PERIODS = 4
+MAX_STEP = 1.5e-12
+RING = "ring1"
+BUS = re.compile(r"([A-Za-z]+)(\d+)")
+
+
+def ports(netlist, name):
+    """Port names of a subcircuit, read from the netlist the bench includes."""
+    text = re.sub(r"\n\s*\+", " ", netlist)
+    match = re.search(rf"^\s*\.subckt\s+{name}\s+(.*)$", text, re.I | re.M)
+    if not match:
+        raise spice.SimulationError(f"subcircuit {name} not found in the netlist")
+    names = []
+    for token in match.group(1).split():
+        if "=" in token or token.lower() == "params:":
+            break
+        names.append(token)
+    return names
+
+
+def code_lines(port_names, codes):
+    """Bit value of each code port, from the bus name and bit index."""
+    bits = {}
+    for port in port_names:
+        match = BUS.fullmatch(port)
+        if match and match.group(1).upper() in codes:
+            bus, index = match.group(1).upper(), int(match.group(2))
+            bits[port] = (codes[bus] >> index) & 1
+    return bits
+
+
+def instance(name, cell, port_names, nets):
+    missing = [port for port in port_names if port not in nets]
+    if missing:
+        raise spice.SimulationError(f"{cell}: no bench net for port(s) {', '.join(missing)}")
+    return f"{name} {' '.join(nets[port] for port in port_names)} {cell}"
+
+
+def load_nets(port_names, clock):
+    """Nets of the ADC load: its one signal port on the clock, supplies by name."""
+    nets = {"VDD": "vdd", "VSS": "0"}
+    signals = [port for port in port_names if port.upper() not in nets]
+    if len(signals) != 1:
+        raise spice.SimulationError(f"adc_load has signal ports {signals}, expected one")
+    return {port: nets.get(port.upper(), clock) for port in port_names}
+
+
+def deck(setup, netlist, stop):
+    regulator_ports = ports(netlist, "regulator")
+    dco_ports = ports(netlist, "dco")
+    driver_ports = ports(netlist, "driver")
+    load_ports = ports((ROOT / "benches" / "adc_load.sp").read_text(), "adc_load")
+
+    # Name the bench nets
+    nets = {"VDD": "vdd", "VSS": "0", "PD": "pd", "VREG": "vreg", "VREG_OK": "vreg_ok",
+            "CKV": "ckv", "CLK_P": "clk_p", "CLK_N": "clk_n"}
+    bits = code_lines(dco_ports, CODES) | code_lines(driver_ports, CODES)
+    for port in bits:
+        nets[port] = port.lower()
+
+    lines = [
+        "* Supply tone bench",
+        f".include {Path(setup.header).resolve()}",
+        f".include {Path(setup.netlist).resolve()}",
+        f".include {ROOT / 'benches' / 'adc_load.sp'}",
+        "",
+        "* The operating point of regulator and DCO together fails at ff, ss_cold and",
+        "* ff_hot_low without both a 1 Tohm shunt on every node and the DCO's start",
+        "* conditions below.",
+        ".options method=trap rshunt=1e12 minbreak=1e-15",
+        "",
+        "* Logic-type inverter pair on the toned supply",
+        "* 3 input fins: a kit INVx1. The output has the DCO's code-line drive.",
+        ".subckt logic_pair IN OUT VDD VSS nout=3",
+        "Nn1 mid IN VSS VSS nmos_rvt l=20n nfin=3",
+        "Np1 mid IN VDD VDD pmos_rvt l=20n nfin=3",
+        "Nn2 OUT mid VSS VSS nmos_rvt l=20n nfin={nout}",
+        "Np2 OUT mid VDD VDD pmos_rvt l=20n nfin={nout}",
+        "C1 mid VSS {cwire}",
+        "C2 OUT VSS {cwire}",
+        ".ends",
+        "",
+        "* Gate load of a clock input",
+        ".subckt clock_input IN VDD VSS nfin=1",
+        "Nn out IN VSS VSS nmos_lvt l=20n nfin={nfin}",
+        "Np out IN VDD VDD pmos_lvt l=20n nfin={nfin}",
+        "C1 out VSS {2*cwire}",
+        ".ends",
+        "",
+        "* Supply with the tone, from its steady state",
+        f"Vsupply vdd 0 SIN({{vdd}} {TONE_PEAK:g} {TONE_HZ:g} 0 0 0)",
+        "",
+        "* Control lines",
+        "Xpd 0 pd vdd 0 logic_pair",
+    ]
+    for port, bit in sorted(bits.items()):
+        fins = dco.DRIVER_FINS.get(port, 3)
+        lines.append(f"X{port.lower()} {'vdd' if bit else '0'} {nets[port]} vdd 0 logic_pair nout={fins}")
+    lines += [
+        "",
+        "* Blocks",
+        instance("Xregulator", "regulator", regulator_ports, nets),
+        instance("Xdco", "dco", dco_ports, nets),
+        instance("Xdriver", "driver", driver_ports, nets),
+        "",
+        "* Loads of the logic, counter, TDC and ADC",
+        "Xok vreg_ok vdd 0 clock_input",
+        "Xcounter ckv vdd 0 clock_input nfin=3",
+        "Xtdc ckv vdd 0 clock_input nfin=1",
+        instance("Xadc_p", "adc_load", load_ports, load_nets(load_ports, "clk_p")),
+        instance("Xadc_n", "adc_load", load_ports, load_nets(load_ports, "clk_n")),
+        "",
+        "* Start the ring with ring1 low and the open coarse plates at their running level",
+        dco.start_conditions("xdco", (CODES["COARSE"], CODES["FINE"]), dco.VREG_RATIO * setup.vdd),
+        "",
+        f".meas tran vreg_mean avg v(vreg) from={SETTLE:g} to={stop:g}",
+        f".meas tran supply_mean avg v(vdd) from={SETTLE:g} to={stop:g}",
+        "",
+        "* Run once from the control block, which a .tran line would repeat in batch mode",
+        ".control",
+        f"tran 1p {stop:g} {SETTLE:g} {MAX_STEP:g}",
+        f"wrdata supply.txt v(clk_p) v(clk_n) v(ckv) v(vreg) v(xdco.{RING})",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def figures(table, vdd):
+    time, values = table
+    clk_p, clk_n, ckv, vreg, ring = values.T
+
+    # Take edges at the driver, the DCO output and the ring
+    out = measure.crossings(time, clk_p - clk_n, 0.0)
+    oscillator = measure.crossings(time, ckv, vdd / 2)
+    inner = measure.crossings(time, ring, np.mean(vreg) / 2)
+    print(f"supply: {out.size} driver, {oscillator.size} CKV and {inner.size} ring edges", flush=True)
+
+    # Fit each edge train
+    driver_fit = measure.tone_fit(out, TONE_HZ)
+    dco_fit = measure.tone_fit(oscillator, TONE_HZ)
+    ring_fit = measure.tone_fit(inner, TONE_HZ)
+    return {
+        "dj_pp_ps": driver_fit.pp * 1e12,
+        "dj_ckv_pp_ps": dco_fit.pp * 1e12,
+        "dj_ring_pp_ps": ring_fit.pp * 1e12,
+        "vreg_ripple_mv": measure.tone_amplitude(time, vreg, TONE_HZ) * 1e3,
+        "fit_residual_ps": driver_fit.residual_rms * 1e12,
+        "f_ckv_ghz": measure.frequency(oscillator) * 1e-9,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Supply tone bench")
+    parser.add_argument("--corner", default=None, help="tt, ss, ff or a crossing corner, when run stand-alone")
+    parser.add_argument("--folder", default=None, help="run folder when run stand-alone")
+    parser.add_argument("--periods", type=int, default=PERIODS, help="tone periods measured after the settle")
+    args = parser.parse_args()
+
+    try:
+        folder = Path(args.folder or ROOT / "build" / "supply" / (args.corner or "signoff")).resolve()
+        setup = spice.setup(CELLS, args.corner, folder)
+        stop = SETTLE + args.periods / TONE_HZ
+        print(f"supply: corner {setup.corner}, {stop * 1e9:.0f} ns with a {TONE_PEAK * 1e3:g} mV "
+              f"{TONE_HZ / 1e6:g} MHz tone, in {setup.folder}", flush=True)
+
+        # Simulate
+        text = deck(setup, Path(setup.netlist).read_text(), stop)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        values = spice.run(text, setup.folder, "supply", expect=["vreg_mean", "supply_mean"])
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        print(f"supply: ngspice CPU time {cpu:.0f} s, mean VREG {values['vreg_mean']:.4f} V", flush=True)
+
+        # Measure
+        result = figures(spice.read_table(setup.folder / "supply.txt", 5), setup.vdd)
+    except (spice.SimulationError, ValueError, OSError) as error:
+        print(f"supply: failed, {error}", flush=True)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

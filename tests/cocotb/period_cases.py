@@ -1,0 +1,119 @@
+"""Period estimate and fraction cases"""
+import cocotb
+
+from edge_train import PF, tdc_word, word_from_bits
+from harness import drive_defaults, gain_code, run_samples, start
+
+SCALE = 256
+DEFAULT_PERIOD = 40 * SCALE
+GAIN_TOP = 0xFFFF / 16
+
+
+def averaged(estimate, measured):
+    """Update a U8.8 estimate by a sixteenth of the error, rounded."""
+    return estimate + ((measured - estimate + 8) >> 4)
+
+
+def edges_word(rise=(), fall=(), nt=80):
+    """Build a word from rising and falling edge positions going up in k."""
+    marks = sorted([(k, 0) for k in rise] + [(k, 1) for k in fall])
+    level = 1 - marks[0][1] if marks else 1
+    bits = []
+    for k in range(nt):
+        for position, value in marks:
+            if position == k:
+                level = value
+        bits.append(level)
+    return word_from_bits(bits)
+
+
+@cocotb.test()
+async def pairs_give_the_period(dut):
+    """Words with two rising edges load T, then average it over 16 samples."""
+    drive_defaults(dut, preset_en=0)
+    await start(dut)
+    inputs = [(tdc_word(0.3 + 0.02 * k, 36), 0) for k in range(4)]
+    inputs += [(tdc_word(0.3 + 0.02 * k, 44), 0) for k in range(60)]
+    results = await run_samples(dut, inputs)
+    periods = [r["PERIOD"] for r in results]
+    dut._log.info("unseeded estimate after the first pair: %.3f steps, expected 36", periods[0] / SCALE)
+    assert periods[0] == 36 * SCALE
+
+    estimate = 36 * SCALE
+    for k, period in enumerate(periods[4:]):
+        estimate = averaged(estimate, 44 * SCALE)
+        assert period == estimate, f"sample {k + 4}: PERIOD {period / SCALE}, expected {estimate / SCALE}"
+    dut._log.info("estimate after a step to 44 steps: %.3f after 1 sample, %.3f after 16, %.3f after 60",
+                  periods[4] / SCALE, periods[19] / SCALE, periods[-1] / SCALE)
+    assert abs(periods[-1] - 44 * SCALE) <= SCALE // 4
+
+
+@cocotb.test()
+async def single_edges_hold(dut):
+    """Words with one edge of each polarity, or one edge only, hold the estimate."""
+    drive_defaults(dut, preset_en=1, period=38 * SCALE)
+    await start(dut)
+    inputs = [(edges_word(rise=[12]), 0),
+              (edges_word(fall=[30]), 0),
+              (edges_word(rise=[20], fall=[50]), 0),
+              (edges_word(fall=[5], rise=[25]), 0),
+              (0, 0),
+              ((1 << 80) - 1, 0)]
+    results = await run_samples(dut, inputs)
+    periods = [r["PERIOD"] for r in results]
+    dut._log.info("estimate over %d words without a pair: %s steps",
+                  len(periods), ", ".join(f"{p / SCALE:.2f}" for p in periods))
+    assert all(p == 38 * SCALE for p in periods)
+
+
+@cocotb.test()
+async def bubbles_and_both_polarities(dut):
+    """A single bubble leaves the pair intact, and both pairs are averaged."""
+    drive_defaults(dut, preset_en=0)
+    await start(dut)
+    clean = tdc_word(0.1, 40)
+    bubbled = clean ^ (1 << 30) ^ (1 << 52)
+    uneven = edges_word(rise=[4, 44], fall=[23, 62])
+    results = await run_samples(dut, [(bubbled, 0)])
+    dut._log.info("bubbled word: %.2f steps, expected 40", results[0]["PERIOD"] / SCALE)
+    assert results[0]["PERIOD"] == 40 * SCALE
+
+    drive_defaults(dut, preset_en=0)
+    await start(dut)
+    results = await run_samples(dut, [(uneven, 0)])
+    dut._log.info("rising pair 40 and falling pair 39: %.2f steps, expected 39.5",
+                  results[0]["PERIOD"] / SCALE)
+    assert results[0]["PERIOD"] == 39.5 * SCALE
+
+
+@cocotb.test()
+async def fraction_from_edges(dut):
+    """eps is 1 - dtr / T from the rising edge, or from a falling edge and T / 2."""
+    drive_defaults(dut, preset_en=1, period=40 * SCALE)
+    await start(dut)
+    cases = [(edges_word(rise=[10], fall=[30]), 0.75, "rising edge at 10"),
+             (edges_word(rise=[30], fall=[10]), 0.25, "rising edge at 30"),
+             (edges_word(fall=[5]), 0.375, "falling edge at 5 only"),
+             (edges_word(fall=[15]), 0.125, "falling edge at 15 only")]
+    results = await run_samples(dut, [(word, 0) for word, _, _ in cases])
+    for (word, expected, label), result in zip(cases, results):
+        eps = result["EPS"] / 2 ** PF
+        dut._log.info("%s with T = 40: eps %.4f, expected %.4f", label, eps, expected)
+        assert abs(eps - expected) <= 2 ** -PF
+
+
+@cocotb.test()
+async def weights_at_high_gain(dut):
+    """The decoder's filter weights G R / 2^7 and 41 G R / 2^7 (G in U12.4) hold their full
+    value up to the top of U12.4 and the shortest period."""
+    for gain, period in ((2600.0, 40), (GAIN_TOP, 8), (GAIN_TOP, 127), (200.0, 8)):
+        drive_defaults(dut, preset_en=1, period=period * SCALE, gain=gain)
+        await start(dut)
+        await run_samples(dut, [(0, 0)] * 4)
+        reciprocal = (2 ** 21 // period + 1) // 2
+        code = gain_code(gain)
+        expected = ((code * reciprocal + 64) >> 7, (code * 41 * reciprocal + 64) >> 7)
+        weights = (int(dut.decoder.integral_weight.value), int(dut.decoder.code_weight.value))
+        dut._log.info("G %.2f, T %d: weights %d and %d, expected %d and %d",
+                      gain, period, *weights, *expected)
+        assert weights == expected
