@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 CONFIG := signoff/basalt_tick.toml
 CORNER ?= tt
 
-.PHONY: all venv rtl lock test pytest cocotb signoff regulator-ac capture driver-check plots clean
+.PHONY: all venv rtl lock test pytest cocotb signoff regulator-ac capture driver-check clean
 
 all: venv rtl lock
 
@@ -51,7 +51,9 @@ regulator-ac: venv
 	$(VENV)/bin/python benches/regulator_ac.py
 
 capture: venv
-	$(VENV)/bin/python benches/capture.py
+	$(VENV)/bin/python benches/capture.py --corner ss
+	$(VENV)/bin/python benches/capture.py --corner ff
+	$(VENV)/bin/python benches/capture.py --corner ss_cold --parts settle,carry,startup
 
 driver-check: venv
 	$(VENV)/bin/python benches/driver.py --corner $(CORNER)

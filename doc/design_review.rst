@@ -28,12 +28,12 @@ A status of *built* means the test or run exists and runs in CI. *Pending* means
      - serious
      - Counting and capturing on the same CKV edge lets a carry be read as any value at the slow corner.
      - The count is sampled on the falling CKV edge before CKR.
-     - Counter case of the capture bench at slow and fast with starting counts 31 and 63 (outside CI, ``make capture``).
+     - Counter case of the capture bench at slow and fast with starting counts 31 and 63 (outside CI, ``make capture``). Every count was correct at ss, ff and slow-cold (``doc/notes/capture-results.md``).
    * - R4
      - serious
      - CKR can come before the TDC word is valid, so a mixed word is captured for a fifth of FREF phases.
      - A two-flop retimer puts CKR one to two CKV periods after FREF, and the TDC word and count are registered together on CKR.
-     - Capture bench reporting TDC_Q and PHV slack at CKR (outside CI, ``make capture``). SDC input delays come with the flow (pending).
+     - Capture bench reporting TDC_Q and PHV slack at CKR (outside CI, ``make capture``, ``doc/notes/capture-results.md``). SDC input delays come with the flow (pending).
    * - R5
      - serious
      - A five-trial binary band search can end a whole band step from the target and raise CAL_FAIL for a reachable target.
@@ -48,7 +48,7 @@ A status of *built* means the test or run exists and runs in CI. *Pending* means
      - serious
      - A closed loop of about two thousand devices needs hours a corner, and 40 cycles from a 0.25-cycle error leave no locked part.
      - The two-run form at every corner: a settling run with a behavioural oscillator and counter, and ten cycles of the whole IP on transistors started in lock.
-     - Benches ``settle`` and ``cycles`` (built). CPU times in ``doc/notes/loop-cpu-time.md``.
+     - Benches ``settle`` and ``cycles`` (built). The settling run does not yet reach its transient at tt (pending, ``doc/notes/loop-settle-table.md``). CPU times in ``doc/notes/loop-cpu-time.md``.
    * - R8
      - moderate
      - Agreement taken on quantised PHE has a floor of one TDC step.
@@ -68,12 +68,12 @@ A status of *built* means the test or run exists and runs in CI. *Pending* means
      - serious
      - A reference divider filtered at 2 MHz lets VREG follow VDD below 15 MHz, so a 1 MHz tone gives hundreds of ps.
      - Divider filtered below 1 kHz with a start-up bypass, rejection budgeted from 1 kHz to 1 GHz.
-     - Regulator AC sweep from 100 kHz to 200 MHz (outside CI, ``make regulator-ac``). Closed-loop tones in the model are pending.
+     - Regulator AC sweep (outside CI, ``make regulator-ac``, ``doc/notes/regulator-first-ac.md``). Closed-loop tones in the model are pending.
    * - R12
      - serious
      - At the slow corner the pass device's low output resistance leaves 8 to 22 dB of rejection at 100 MHz.
      - Quiescent budget of 5 mA and a low output impedance at 100 MHz from the impedance scaler, chosen from a first AC bench at slow hot and cold.
-     - Regulator AC bench at slow hot and cold with 4 mA (outside CI, recorded in ``doc/notes/regulator-first-ac.md``), then ``supply.dj_pp_ps`` (built).
+     - Regulator AC bench at slow hot and cold with 4 mA (outside CI, ``make regulator-ac``, recorded in ``doc/notes/regulator-first-ac.md``: 33.3 dB at ss and 37.5 dB at slow-cold at 100 MHz), then ``supply.dj_pp_ps`` (built, met at every corner).
    * - R13
      - serious
      - A short settle before the tone adds a decaying drift to the measured peak-to-peak.
@@ -88,7 +88,7 @@ A status of *built* means the test or run exists and runs in CI. *Pending* means
      - moderate
      - The level shifter and driver on VDD give more supply jitter than budgeted.
      - Level shifter at the driver's input, VDD share budgeted at 2.0 ps and the DCO share at 3.5 ps.
-     - ``supply`` bench prints the DCO-output share beside the driver-output figure (built).
+     - ``supply`` bench prints the DCO-output and ring shares beside the driver-output figure (built).
 
 Cases from a second reading
 ---------------------------

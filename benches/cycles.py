@@ -1,0 +1,251 @@
+"""Cycle run bench"""
+import argparse
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from basalt_tick import dco, measure, spice, tdc  # noqa: E402
+from loop import harness  # noqa: E402
+
+CELLS = ["refbuf", "regulator", "dco", "counter", "tdc", "driver"]
+TOP = "cycles_harness"
+TARGET_PHE = 0.1
+TOLERANCE = 0.03
+CYCLES = 10
+ATTEMPTS = 3
+FIRST_EDGE = 0.5e-9
+STEER_AFTER = 200e-12
+REF_EDGE = 100e-12
+DELAY_GUESS = 70e-12
+DUTY_CODE = 8
+LOGIC_LOAD = "0.5f"
+TOP_LEVEL = ROOT / "cells" / "basalt_tick.sp"
+ADC_LOAD = ROOT / "benches" / "adc_load.sp"
+
+
+def arguments():
+    parser = argparse.ArgumentParser(description="Ten reference cycles of the whole IP on transistors, "
+                                     "started in lock with a phase offset, logic in d_cosim")
+    parser.add_argument("--corner", help="corner when run stand-alone (tt, ss, ff, ss_cold, ss_hot, ff_hot_low)")
+    parser.add_argument("--n", type=int, help="control word, 10 at tt, 12 at ss and 8 at ff by default")
+    parser.add_argument("--max-step", type=float, default=2e-12, help="largest time step in s")
+    return parser.parse_args()
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def code_nets():
+    return [f"coarse{i}" for i in range(5, -1, -1)] + [f"fine{i}" for i in range(8, -1, -1)]
+
+
+def loads():
+    lines = ["Cl_ckr ckr 0 {2*" + LOGIC_LOAD + "*cfac}"]
+    lines += [f"Cl_phv{i} phv{i} 0 {{{LOGIC_LOAD}*cfac}}" for i in range(6)]
+    lines += [f"Cl_q{k} q{k} 0 {{{LOGIC_LOAD}*cfac}}" for k in range(harness.TAPS)]
+    return lines
+
+
+def deck(setup, vvp, location, conditions, stop, max_step, table):
+    """Whole-IP deck: every block on transistors, the logic in d_cosim behind bridges and buffers."""
+    taps = harness.tap_nets()
+    codes = code_nets()
+    ports = (["ref_in", "0", "vdd", "0"] + [f"coarse{i}" for i in range(6)] + [f"fine{i}" for i in range(9)]
+             + [("vdd" if (DUTY_CODE >> i) & 1 else "0") for i in range(4)]
+             + ["vreg_ok", "ckr"] + [f"phv{i}" for i in range(6)] + [f"q{k}" for k in range(harness.TAPS)]
+             + ["clk_p", "clk_n"])
+    lines = [
+        "* Cycle run",
+        f".include {setup.header}",
+        f".include {setup.netlist}",
+        f".include {TOP_LEVEL}",
+        f".include {ADC_LOAD}",
+        ".options method=trap",
+        "",
+        "* Logic-type buffer from a bridge to a code line",
+        ".subckt code_buffer IN OUT VDD VSS nout=3",
+        "Nn1 mid IN VSS VSS nmos_rvt l=20n nfin=3",
+        "Np1 mid IN VDD VDD pmos_rvt l=20n nfin=3",
+        "Nn2 OUT mid VSS VSS nmos_rvt l=20n nfin={nout}",
+        "Np2 OUT mid VDD VDD pmos_rvt l=20n nfin={nout}",
+        "C1 mid VSS {cwire}",
+        "C2 OUT VSS {cwire}",
+        ".ends",
+        "",
+        "* Supply",
+        "Vdd vdd 0 {vdd}",
+        "",
+        "* Whole IP",
+        "Xtop " + " ".join(ports) + " basalt_tick",
+        "",
+        "* ADC sampling switches on each output",
+        "Xload_p clk_p 0 adc_load",
+        "Xload_n clk_n 0 adc_load",
+        "",
+        "* Logic inputs on the counter and TDC outputs",
+        *loads(),
+        "Cl_ok vreg_ok 0 {" + LOGIC_LOAD + "*cfac}",
+        "",
+        "* Reference from a 50 ohm source and the pad",
+        "Rref ref_source ref_in 50",
+        "Cpad ref_in 0 {20f*cfac}",
+        "",
+        "* Code lines through bridges and buffers",
+        "* Each bridge output has a load, because one alone on its node stalled the solver.",
+    ]
+    lines += [f"Xb_{net} s_{net} {net} vdd 0 code_buffer nout={dco.DRIVER_FINS[net.upper()]}" for net in codes]
+    lines += [f"Rb_{net} s_{net} 0 1meg" for net in codes]
+    lines += [
+        "",
+        "* Logic",
+        harness.bridge_models(setup.vdd).rstrip(),
+        f".model to_ref dac_bridge out_low=0 out_high={setup.vdd:.6g} out_undef={setup.vdd / 2:.6g} "
+        f"t_rise={REF_EDGE:g} t_fall={REF_EDGE:g}",
+        f".model to_code dac_bridge out_low=0 out_high={setup.vdd:.6g} out_undef={setup.vdd / 2:.6g} "
+        "t_rise=20p t_fall=20p",
+        harness.cosim_model(vvp).rstrip(),
+        "Ato_logic [xtop.ckv ckr " + " ".join(f"phv{i}" for i in range(5, -1, -1)) + " vreg_ok "
+        + " ".join(taps) + "] [d_ckv d_ckr " + " ".join(f"d_phv{i}" for i in range(5, -1, -1))
+        + " d_vreg_ok " + " ".join(f"d_{net}" for net in taps) + "] to_logic",
+        "Aharness [d_ckv d_ckr " + " ".join(f"d_phv{i}" for i in range(5, -1, -1)) + " d_vreg_ok "
+        + " ".join(f"d_{net}" for net in taps) + "] [d_ref " + " ".join(f"d_{net}" for net in codes)
+        + " d_done] harness",
+        "Aref [d_ref] [ref_source] to_ref",
+        "Acodes [" + " ".join(f"d_{net}" for net in codes) + "] [" + " ".join(f"s_{net}" for net in codes)
+        + "] to_code",
+        "Adone [d_done] [done] to_flag",
+        "Rdone done 0 1meg",
+        "",
+        "* Start the ring, with the flops held at their static state in the operating point",
+        dco.start_conditions("xtop.xdco", (location.coarse, location.fine), dco.VREG_RATIO * setup.vdd),
+        conditions.rstrip(),
+        "",
+        ".control",
+        "stop when v(done) > 0.5",
+        f"tran 1p {stop:.6g} 0 {max_step:.6g}",
+        "let stop_time = time[length(time) - 1]",
+        "print stop_time",
+        f"wrdata {table} v(xtop.fref) v(xtop.ckv)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run(args):
+    began = time.process_time()
+    signoff = bool(os.environ.get("SIGNOFF_HEADER"))
+    folder = None if signoff or not args.corner else ROOT / "build" / "cycles" / args.corner
+    setup = spice.setup(CELLS, args.corner, folder)
+    n = harness.control_word(setup.corner, args.n)
+    target = n * harness.REF_HZ
+    print(f"cycles bench at {setup.corner}: VDD {setup.vdd:g} V, {setup.temp:g} C, N = {n}, "
+          f"{target / 1e9:.3f} GHz", flush=True)
+
+    # Find the lock point's codes on the transistor DCO
+    location = dco.locate(setup, setup.folder, target)
+    period = 1 / location.frequency
+    print(f"preset band {location.coarse} fine {location.fine}, {location.frequency / 1e9:.5f} GHz, "
+          f"{location.gain_hz / 1e6:.4f} MHz per LSB", flush=True)
+
+    # Measure the TDC step for the period preset
+    step = float(tdc.step(setup, setup.folder))
+    print(f"TDC step {step * 1e12:.2f} ps, {period / step:.2f} steps a period", flush=True)
+
+    # Normalise the loop gain, saturated as the register would be
+    gain = harness.norm_gain(location.gain_hz, clamp=True)
+    ratio = harness.REF_HZ / abs(location.gain_hz)
+    largest = 0xFFFF / harness.GAIN_ONE
+    if ratio > largest:
+        print(f"NORM_GAIN saturates at {gain}: fREF over the fine gain is {ratio:.0f} LSB a cycle, "
+              f"over the register's {largest:.0f}, so the loop runs at {100 * largest / ratio:.0f}% of its gain",
+              flush=True)
+
+    # Solve the flops alone, to hold them in the operating point
+    body = ["Vdd vdd 0 {vdd}", "Vckv ckv 0 0", "Vfref fref 0 0",
+            "Xtdc ckv fref " + " ".join(f"q{k}" for k in range(harness.TAPS)) + " vdd 0 tdc",
+            "Xcounter ckv fref ckr " + " ".join(f"phv{i}" for i in range(6)) + " vdd 0 counter", *loads()]
+    conditions = harness.held_state(setup, setup.folder, body, ["xtdc.", "xcounter.", "q", "phv", "ckr"],
+                                    "flop_state", shunt=True,
+                                    rename={"xtdc.": "xtop.xtdc.", "xcounter.": "xtop.xcounter."})
+
+    # Build the harness
+    parameters = {
+        "LOG": "cycles_log.txt",
+        "N": n,
+        "NORM_GAIN": gain,
+        "PRESET_COARSE": location.coarse,
+        "PRESET_FINE": location.fine,
+        "PRESET_PERIOD": harness.period_code(period, step),
+        "REF_PERIOD_PS": harness.REF_PERIOD * 1e12,
+        "FIRST_PS": FIRST_EDGE * 1e12,
+        "AFTER_PS": STEER_AFTER * 1e12,
+        "TARGET": TARGET_PHE,
+        "TOLERANCE": TOLERANCE,
+        "DELAY_PS": DELAY_GUESS * 1e12,
+        "ATTEMPTS": ATTEMPTS,
+        "CYCLES": CYCLES,
+    }
+    vvp = harness.compile_harness(setup.folder, TOP, parameters, "cycles_harness.vvp")
+    (setup.folder / "cycles_log.txt").unlink(missing_ok=True)
+
+    # Run until the harness raises done
+    stop = FIRST_EDGE + (4 * ATTEMPTS + CYCLES + 3) * harness.REF_PERIOD
+    print(f"cycle run: {CYCLES} cycles after the first sample, at most {stop * 1e9:.0f} ns", flush=True)
+    before = child_cpu()
+    table = "cycles_waves.txt"
+    (setup.folder / table).unlink(missing_ok=True)
+    harness.run_cosim(deck(setup, vvp, location, conditions, stop, args.max_step, table), setup.folder, "cycles",
+              expect=["stop_time"])
+    print(f"cycle run CPU {child_cpu() - before:.0f} s", flush=True)
+
+    # Take the kept samples and the code in force during each
+    log = harness.read_log(setup.folder / "cycles_log.txt")
+    samples = harness.tracking(log)
+    if samples["phe"].size < CYCLES + 1:
+        raise harness.HarnessError(f"{samples['phe'].size} samples kept, {CYCLES + 1} needed")
+    phe = samples["phe"][:CYCLES + 1]
+    fine = np.concatenate(([location.fine], samples["fine"][:CYCLES]))
+    phv = samples["phv"][:CYCLES + 1]
+    first_row = int(np.flatnonzero(log["state"] == harness.TRACKING)[0])
+    previous_ckr = log["time_ps"][first_row - 1:first_row + CYCLES] * 1e-12
+    print(f"{phe.size} samples after {int(samples['attempt'][0])} attempt(s), PHE {phe[0]:.4f} to {phe[-1]:.4f}, "
+          f"fine {location.fine} then {' '.join(str(int(code)) for code in samples['fine'][:CYCLES])}", flush=True)
+
+    # Output phase from the FREF and CKV edges
+    t, waves = spice.read_table(setup.folder / table, columns=2)
+    phase = harness.output_phase(t, waves[:, 0], waves[:, 1], setup.vdd, previous_ckr, phe[0], n)
+    print("output phase error " + " ".join(f"{value:.4f}" for value in phase), flush=True)
+
+    figures = {
+        "count_errors": measure.count_errors(phv, n),
+        "sign_ok": measure.sign_ok(phe, fine, phase),
+        "phe_initial": phe[0],
+        "cpu_s": child_cpu() + time.process_time() - began,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}", flush=True)
+
+
+def main():
+    args = arguments()
+    try:
+        run(args)
+    except (spice.SimulationError, dco.MeasurementError, harness.HarnessError, ValueError, OSError) as error:
+        print(f"cycles bench failed: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

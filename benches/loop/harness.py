@@ -1,0 +1,309 @@
+"""Loop harness"""
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+import numpy as np
+
+from basalt_tick import measure, spice
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+REF_HZ = 250e6
+REF_PERIOD = 1 / REF_HZ
+FINE_CODES = 512
+TAPS = 80
+PHASE_ONE = 4096
+GAIN_ONE = 16
+LOG_COLUMNS = ("cycle", "time_ps", "attempt", "state", "valid", "phe", "eps", "fine", "period", "phv", "phase")
+TRACKING = 2
+
+# Icarus runs ahead of ngspice when ngspice rejects a step, and says so on stderr
+REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!")
+REVERSAL_LIMIT = 50e-12
+
+# Control word used by each corner's loop runs
+N_BY_CORNER = {"tt": 10, "ss": 12, "ff": 8, "ss_cold": 12, "ss_hot": 12, "ff_hot_low": 8}
+
+
+class HarnessError(RuntimeError):
+    pass
+
+
+def control_word(corner, override=None):
+    if override is not None:
+        n = int(override)
+    elif corner in N_BY_CORNER:
+        n = N_BY_CORNER[corner]
+    else:
+        raise HarnessError(f"no control word for corner '{corner}'")
+    if not 8 <= n <= 12:
+        raise HarnessError(f"control word {n} is outside 8 to 12")
+    return n
+
+
+def fine_table(points):
+    """Frequency in Hz of every fine code, linear through the measured (code, Hz) points.
+
+    Outside the measured codes the end segments are extended, so a table measured
+    from 0 to 511 is used as it stands.
+    """
+    try:
+        pairs = sorted((float(code), float(hz)) for code, hz in points)
+    except (TypeError, ValueError):
+        raise HarnessError("the DCO table is not a list of (code, frequency) pairs") from None
+    if len(pairs) < 2:
+        raise HarnessError(f"the DCO table has {len(pairs)} point(s), at least 2 needed")
+    codes = np.array([c for c, _ in pairs])
+    hertz = np.array([f for _, f in pairs])
+    if not np.all(np.isfinite(codes)) or not np.all(np.isfinite(hertz)):
+        raise HarnessError("the DCO table holds a non-finite value")
+    if np.any(np.diff(codes) <= 0):
+        raise HarnessError("a fine code repeats in the DCO table")
+    if np.any(hertz <= 0):
+        raise HarnessError("the DCO table holds a frequency that is not positive")
+    if np.any(np.diff(hertz) >= 0):
+        raise HarnessError("the DCO table does not fall with the fine code")
+
+    every = np.arange(FINE_CODES, dtype=float)
+    table = np.interp(every, codes, hertz)
+    low = every < codes[0]
+    high = every > codes[-1]
+    table[low] = hertz[0] + (every[low] - codes[0]) * (hertz[1] - hertz[0]) / (codes[1] - codes[0])
+    table[high] = hertz[-1] + (every[high] - codes[-1]) * (hertz[-1] - hertz[-2]) / (codes[-1] - codes[-2])
+    if np.any(table <= 0):
+        raise HarnessError("extending the DCO table reaches a frequency that is not positive")
+    return table
+
+
+def write_table(path, table):
+    table = np.asarray(table, dtype=float)
+    if table.shape != (FINE_CODES,):
+        raise HarnessError(f"the oscillator table needs {FINE_CODES} entries, got shape {table.shape}")
+    Path(path).write_text("".join(f"{value:.9e}\n" for value in table))
+
+
+def norm_gain(gain_hz, ref_hz=REF_HZ, clamp=False):
+    """NORM_GAIN code, fREF over the fine gain in LSB a cycle, with 4 fraction bits (U12.4).
+
+    With clamp, a gain too small for 16 bits gives the largest code instead of an error.
+    """
+    gain = abs(float(gain_hz))
+    if not np.isfinite(gain) or gain == 0:
+        raise HarnessError(f"fine gain {gain_hz!r} Hz per LSB is not usable")
+    code = int(round(ref_hz / gain * GAIN_ONE))
+    if clamp and code > 0xFFFF:
+        code = 0xFFFF
+    if not 1 <= code <= 0xFFFF:
+        raise HarnessError(f"NORM_GAIN {code} for {gain / 1e6:.4g} MHz per LSB is outside 16 bits")
+    return code
+
+
+def period_code(period_s, step_s):
+    """PRESET_PERIOD code, the CKV period in TDC steps with 8 fraction bits."""
+    period = float(period_s)
+    step = float(step_s)
+    if not (np.isfinite(period) and np.isfinite(step) and period > 0 and step > 0):
+        raise HarnessError(f"period {period_s!r} s and step {step_s!r} s must be positive")
+    code = int(round(period / step * 256))
+    if not 8 * 256 <= code < 128 * 256:
+        raise HarnessError(f"the period is {period / step:.2f} TDC steps, outside the decoder's 8 to 128")
+    return code
+
+
+def verilog_value(value):
+    if isinstance(value, bool):
+        return str(int(value))
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, float):
+        if not np.isfinite(value):
+            raise HarnessError(f"parameter value {value!r} is not finite")
+        return repr(value)
+    if isinstance(value, str):
+        return f'"{value}"'
+    raise HarnessError(f"parameter value {value!r} has no Verilog form")
+
+
+def compile_harness(folder, top, parameters, name="harness.vvp", extra=()):
+    """Compile top with the loop logic and the harness modules for d_cosim, in folder."""
+    if shutil.which("iverilog") is None:
+        raise HarnessError("iverilog is not installed")
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise HarnessError(f"no logic sources in {ROOT / 'rtl'}")
+    sources += sorted(HERE.glob("*.sv")) + [Path(path) for path in extra]
+    command = ["iverilog", "-g2012", "-s", top, "-o", name]
+    for key, value in parameters.items():
+        command += ["-P", f"{top}.{key}={verilog_value(value)}"]
+    command += [str(path) for path in sources]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise HarnessError(f"iverilog failed for {top}:\n{result.stdout}{result.stderr}")
+    return Path(folder) / name
+
+
+def read_log(path):
+    """Columns of the harness log, one row for each CKR edge."""
+    path = Path(path)
+    if not path.exists():
+        raise HarnessError(f"the harness log {path} was not written")
+    lines = path.read_text().splitlines()
+    if not lines or tuple(lines[0].split()) != LOG_COLUMNS:
+        raise HarnessError(f"{path} does not start with the harness log header")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(LOG_COLUMNS):
+            raise HarnessError(f"{path} line {number} has {len(fields)} fields, expected {len(LOG_COLUMNS)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise HarnessError(f"{path} line {number} holds a field that is not a number") from None
+    if not rows:
+        raise HarnessError(f"{path} holds no CKR edge")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise HarnessError(f"{path} holds a non-finite value")
+    return {name: data[:, i] for i, name in enumerate(LOG_COLUMNS)}
+
+
+def tracking(log):
+    """Rows of the log from the first sample of the run that was kept."""
+    rows = np.flatnonzero(log["state"] == TRACKING)
+    if rows.size == 0:
+        raise HarnessError("the loop never started tracking, so no sample was kept")
+    if np.any(np.diff(rows) != 1) or rows[-1] != log["state"].size - 1:
+        raise HarnessError("the tracking rows are not one run to the end of the log")
+    return {name: values[rows] for name, values in log.items()}
+
+
+def held_state(setup, folder, body, keep, name, shunt=False, rename=None):
+    """.ic lines that hold the nodes under the keep prefixes at a solved static state.
+
+    A loop deck holds every transistor node at such a state, so its own operating point
+    has nothing left to search and takes seconds. The dynamic flops of the TDC and the
+    counter float while their clock is low, and a deck that holds them finds no
+    operating point at all. They are solved with shunt, a 1 Gohm resistor on every node,
+    which must stay off for the regulator because it would pull the 250 Mohm reference.
+    Internal device nodes are left out. rename maps a prefix of the kept names to the
+    one they have in the loop deck.
+    """
+    deck = "\n".join([
+        f"* Static state for {name}",
+        f".include {setup.header}",
+        f".include {setup.netlist}",
+        *([".options rshunt=1e9"] if shunt else []),
+        *body,
+        ".control",
+        "op",
+        "print all",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    values = spice.run(deck, folder, name)
+    nodes = {}
+    for key, value in sorted(values.items()):
+        if "#" in key or not any(key.startswith(prefix) for prefix in keep):
+            continue
+        for old, new in (rename or {}).items():
+            if key.startswith(old):
+                key = new + key[len(old):]
+                break
+        nodes[key] = value
+    if not nodes:
+        raise HarnessError(f"{name}: the static state holds no node under {', '.join(keep)}")
+    items = [f"v({node})={value:.6g}" for node, value in nodes.items()]
+    return "\n".join(".ic " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)) + "\n"
+
+
+def bridge_models(vdd, ckv_edge=25e-12):
+    """XSPICE bridge models at the corner's supply.
+
+    The ADC bridges switch at one level, because a gap between in_low and in_high gives
+    an unknown state, and Verilog counts a 0 to x to 1 move as two rising edges.
+    Every delay is set, because XSPICE defaults to 1 ns.
+    """
+    half = vdd / 2
+    return "\n".join([
+        f".model to_logic adc_bridge in_low={half:.6g} in_high={half:.6g} rise_delay=1e-12 fall_delay=1e-12",
+        f".model to_ckv dac_bridge out_low=0 out_high={vdd:.6g} out_undef={half:.6g} "
+        f"t_rise={ckv_edge:.6g} t_fall={ckv_edge:.6g}",
+        f".model to_flag dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1e-12 t_fall=1e-12",
+    ]) + "\n"
+
+
+def cosim_model(vvp, name="harness", delay=1e-12):
+    return f'.model {name} d_cosim simulation="ivlng" sim_args=["{Path(vvp).name}"] delay={delay:.6g}\n'
+
+
+def tap_nets(prefix="q"):
+    """TDC outputs from Q79 down to Q0, the order of the harness's q inputs."""
+    return [f"{prefix}{k}" for k in range(TAPS - 1, -1, -1)]
+
+
+def output_phase(t, fref, ckv, vdd, ckr_times, first_phe, n):
+    """Output phase error in cycles at the FREF edge of each kept sample.
+
+    Sample k was taken at the last FREF edge before ckr_times[k], the CKR edge ahead of
+    the one that registered it. The CKV phase is counted in rising edges and interpolated
+    between them. The error starts at the first PHE and falls as the DCO gains on N
+    cycles a reference period.
+    """
+    reference = measure.crossings(t, fref, vdd / 2)
+    clock = measure.crossings(t, ckv, vdd / 2)
+    edges = []
+    for ckr in ckr_times:
+        before = reference[reference < ckr]
+        if before.size == 0:
+            raise HarnessError(f"no FREF edge before the CKR at {ckr * 1e9:.3f} ns")
+        edges.append(before[-1])
+    edges = np.array(edges)
+    if edges[0] <= clock[0] or edges[-1] >= clock[-1]:
+        raise HarnessError("the CKV edges do not cover the kept FREF edges")
+    phase = np.interp(edges, clock, np.arange(clock.size, dtype=float))
+    return first_phe - (phase - phase[0] - n * np.arange(edges.size))
+
+
+def run_cosim(deck, folder, name, expect=()):
+    """Run a deck with d_cosim and return its printed measures, as spice.run does.
+
+    The Icarus shim reports each rejected ngspice step that it had already run past as
+    "Error: time reversal". Those notes are taken out before the log is checked, and
+    the run fails if any went back by more than REVERSAL_LIMIT.
+    """
+    folder = Path(folder)
+    spice.spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    began = time.time()
+    with open(log, "w") as stream:
+        process = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
+                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    print(f"{name}: ngspice finished in {time.time() - began:.0f} s", flush=True)
+    text = log.read_text(errors="replace")
+    backs = [float(ahead) - float(target) for ahead, target in REVERSAL.findall(text)]
+    if backs:
+        print(f"{name}: {len(backs)} rejected step(s) behind the logic, at most {max(backs) * 1e12:.1f} ps",
+              flush=True)
+        if max(backs) > REVERSAL_LIMIT:
+            raise spice.SimulationError(f"{name}: the logic ran {max(backs) * 1e12:.1f} ps ahead of a rejected "
+                                        f"step, over {REVERSAL_LIMIT * 1e12:.0f} ps, see {log}")
+    text = REVERSAL.sub("", text)
+    if process.returncode != 0:
+        raise spice.SimulationError(f"{name}: ngspice exited with {process.returncode}, see {log}")
+    for pattern in ("simulation(s) aborted", "Error:", "ERROR", "doAnalyses: TRAN:  Timestep too small",
+                    "no such vector", "Fatal"):
+        if pattern in text:
+            raise spice.SimulationError(f"{name}: '{pattern.strip()}' in {log}")
+    values = {key.lower(): float(value) for key, value in spice.MEASURE.findall(text)}
+    for line in text.splitlines():
+        if re.match(r"^\s*\w+\s*=\s*failed", line, re.I) or "meas" in line.lower() and "failed" in line.lower():
+            values.pop(line.split("=")[0].strip().lower(), None)
+    missing = [key for key in expect if key.lower() not in values]
+    if missing:
+        raise spice.SimulationError(f"{name}: measure(s) {', '.join(missing)} missing or failed in {log}")
+    return values

@@ -1,0 +1,417 @@
+"""Regulator AC bench"""
+import argparse
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from basalt_tick import spice  # noqa: E402
+
+CELL = "regulator"
+RATIO = 0.786
+SENSE_LINE = re.compile(r"^(\s*Rsense\s+)(VREG)\s+(sense)\s+.*$", re.I | re.M)
+TONE_HZ = 100e6
+TONE_PEAK = 0.010
+BAND = (1e3, 1e9)
+SWEEP = (100e3, 200e6)
+NOISE_BAND = (10e6, 100e6)
+DEFAULT_CORNERS = ["ss", "ss_cold", "tt", "ff"]
+PLOT_CORNERS = ["ss", "tt", "ff"]
+PLOT = ROOT / "doc" / "plots" / "regulator_psrr.png"
+
+
+def _array(values, name, minimum=2):
+    data = np.asarray(values)
+    if data.ndim != 1 or data.size < minimum:
+        raise ValueError(f"{name} needs at least {minimum} samples in one dimension")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    return data
+
+
+def _frequencies(freq):
+    freq = _array(freq, "freq").astype(float)
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise ValueError("freq must be positive and strictly increasing")
+    return freq
+
+
+def rejection_db(transfer):
+    """Supply rejection in dB of a VREG/VDD transfer, positive when VREG moves less."""
+    magnitude = np.abs(np.asarray(transfer))
+    if np.any(~np.isfinite(magnitude)) or np.any(magnitude <= 0):
+        raise ValueError("transfer must be finite and non-zero")
+    return -20 * np.log10(magnitude)
+
+
+def at_frequency(freq, data, target):
+    """Complex value at target, interpolated in log frequency on magnitude and phase."""
+    freq = _frequencies(freq)
+    data = _array(data, "data")
+    if data.size != freq.size:
+        raise ValueError(f"freq has {freq.size} points and data {data.size}")
+    if not freq[0] <= target <= freq[-1]:
+        raise ValueError(f"{target:g} Hz is outside {freq[0]:g} to {freq[-1]:g} Hz")
+    axis = np.log10(freq)
+    magnitude = np.interp(np.log10(target), axis, np.log10(np.abs(data)))
+    phase = np.interp(np.log10(target), axis, np.unwrap(np.angle(data)))
+    return 10 ** magnitude * np.exp(1j * phase)
+
+
+def worst_rejection(freq, transfer, low, high):
+    """Lowest rejection in dB between low and high, and the frequency where it falls."""
+    freq = _frequencies(freq)
+    transfer = _array(transfer, "transfer")
+    if transfer.size != freq.size:
+        raise ValueError(f"freq has {freq.size} points and transfer {transfer.size}")
+    inside = (freq >= low) & (freq <= high)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than two points between {low:g} and {high:g} Hz")
+    rejection = rejection_db(transfer[inside])
+    index = int(np.argmin(rejection))
+    return float(rejection[index]), float(freq[inside][index])
+
+
+def phase_margin(freq, gain):
+    """Unity-gain frequency and phase margin of a loop gain that is positive at dc.
+
+    The crossing is the highest one where the magnitude falls through 1, found by
+    log interpolation, and the phase is unwrapped from the lowest frequency.
+    """
+    freq = _frequencies(freq)
+    gain = _array(gain, "gain")
+    if gain.size != freq.size:
+        raise ValueError(f"freq has {freq.size} points and gain {gain.size}")
+    if np.real(gain[0]) <= 1:
+        raise ValueError("loop gain at the lowest frequency is not above 1 with positive sign")
+    magnitude = np.log10(np.abs(gain))
+    falls = np.nonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))[0]
+    if falls.size == 0:
+        raise ValueError("loop gain never falls through 1")
+    k = falls[-1]
+    share = magnitude[k] / (magnitude[k] - magnitude[k + 1])
+    logf = np.log10(freq)
+    unity = 10 ** (logf[k] + share * (logf[k + 1] - logf[k]))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    crossing = phase[k] + share * (phase[k + 1] - phase[k])
+    return float(unity), float(180 + crossing)
+
+
+def settle_time(t, v, final, tolerance, start):
+    """Time from start until v enters final +- tolerance and stays there."""
+    t = _array(t, "t")
+    v = _array(v, "v")
+    if t.size != v.size:
+        raise ValueError(f"t has {t.size} samples and v {v.size}")
+    if tolerance <= 0:
+        raise ValueError("tolerance must be positive")
+    after = t >= start
+    if np.count_nonzero(after) < 2:
+        raise ValueError("no samples after start")
+    outside = np.nonzero(after & (np.abs(v - final) > tolerance))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == t.size - 1:
+        raise ValueError("the waveform has not settled by the end of the run")
+    return float(t[last + 1] - start)
+
+
+def rise_time(t, v, level, start):
+    """Time from start to the first rising crossing of level."""
+    t = _array(t, "t")
+    v = _array(v, "v")
+    if t.size != v.size:
+        raise ValueError(f"t has {t.size} samples and v {v.size}")
+    after = np.nonzero(t >= start)[0]
+    if after.size < 2:
+        raise ValueError("no samples after start")
+    segment = v[after]
+    above = segment >= level
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    if rises.size == 0:
+        raise ValueError(f"no rising crossing of {level:g} after {start:g} s")
+    i = after[rises[0]]
+    share = (level - v[i]) / (v[i + 1] - v[i])
+    return float(t[i] + share * (t[i + 1] - t[i]) - start)
+
+
+def tone_phasor(t, v, tone_hz, harmonics=3):
+    """Complex amplitude of the tone in a waveform, as peak * exp(j phase) of a cosine.
+
+    The waveform is resampled uniformly and fitted with a quadratic drift plus sine and
+    cosine terms at the tone and its harmonics.
+    """
+    t = _array(t, "t")
+    v = _array(v, "v")
+    if t.size != v.size:
+        raise ValueError(f"t has {t.size} samples and v {v.size}")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("t is not strictly increasing")
+    if tone_hz <= 0:
+        raise ValueError("tone_hz must be positive")
+    window = t[-1] - t[0]
+    if window * tone_hz < 2:
+        raise ValueError(f"t spans {window * tone_hz:.2f} tone periods, at least 2 needed")
+
+    # Resample and fit
+    grid = np.linspace(t[0], t[-1], int(window * tone_hz * 400) + 1)
+    level = np.interp(grid, t, v)
+    scaled = (grid - grid[0]) / window
+    columns = [np.ones_like(scaled), scaled, scaled ** 2]
+    for h in range(1, harmonics + 1):
+        angle = 2 * np.pi * h * tone_hz * grid
+        columns += [np.cos(angle), np.sin(angle)]
+    coefficients = np.linalg.lstsq(np.column_stack(columns), level, rcond=None)[0]
+    return complex(coefficients[3], -coefficients[4])
+
+
+def read_complex(path, count):
+    """Frequency and count complex vectors from a wrdata file of an AC run."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 3 * count:
+        raise spice.SimulationError(f"{path} has {data.shape[1]} columns, expected {3 * count}")
+    freq = data[:, 0]
+    vectors = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
+    return freq, vectors
+
+
+def probe_netlist(text):
+    """The netlist with the sense resistor replaced by a series AC probe."""
+    if len(SENSE_LINE.findall(text)) != 1:
+        raise spice.SimulationError("sense resistor Rsense VREG sense not found once in the netlist")
+    return SENSE_LINE.sub(r"Vprobe \3 \2 dc 0 ac 1", text)
+
+
+def load_lines(load_ma):
+    # Current-mirror load: 1:20 mirror of an ideal reference, so the load sinks a
+    # constant current with almost no conductance, the worst case for rejection.
+    return [f"Iload 0 ldref {load_ma / 20:g}m",
+            "Nload_ref ldref ldref 0 0 nmos_lvt l=40n nfin=10",
+            "Nload vreg ldref 0 0 nmos_lvt l=40n nfin=200"]
+
+
+def header_lines(setup, netlist):
+    return [f"* regulator bench {setup.corner}",
+            f".include {setup.header}",
+            f".include {netlist}",
+            ".options method=trap",
+            "Vpd pd 0 0",
+            "Xreg vdd pd vreg ok 0 regulator"]
+
+
+def operating_lines():
+    names = {"vreg_dc": "v(vreg)", "ref_dc": "v(xreg.ref)", "tap_dc": "v(xreg.tap)",
+             "ok_dc": "v(ok)", "idd": "-i(vdd)", "pass_ids": "abs(@n.xreg.npass[ids])",
+             "pass_gds": "@n.xreg.npass[gds]", "pass_gm": "@n.xreg.npass[gm]",
+             "load_ids": "@nload[ids]"}
+    lines = ["op"]
+    lines += [f"let {name} = {expression}" for name, expression in names.items()]
+    lines.append("print " + " ".join(names))
+    return lines, list(names)
+
+
+def run_ac(setup, folder, load_ma):
+    """Supply transfer, output impedance, loop gain and output noise at one corner."""
+    folder = Path(folder)
+    probe = folder / "regulator_probe.spice"
+    probe.write_text(probe_netlist(Path(setup.netlist).read_text()))
+    vdd = setup.vdd
+    results = {}
+
+    # Supply transfer and operating point
+    op, names = operating_lines()
+    deck = header_lines(setup, setup.netlist) + [f"Vdd vdd 0 dc {vdd:g} ac 1"] + load_lines(load_ma)
+    deck += [".control", "set num_threads=1"] + op + [
+        "ac dec 20 100 1e10", "wrdata psrr.txt v(vreg)", ".endc", ".end"]
+    results.update(spice.run("\n".join(deck) + "\n", folder, "psrr", expect=names))
+    freq, (supply,) = read_complex(folder / "psrr.txt", 1)
+
+    # Output impedance
+    deck = header_lines(setup, setup.netlist) + [f"Vdd vdd 0 dc {vdd:g}", "Iprobe 0 vreg dc 0 ac 1"]
+    deck += load_lines(load_ma) + [".control", "set num_threads=1", "ac dec 20 100 1e10",
+                                   "wrdata zout.txt v(vreg)", ".endc", ".end"]
+    spice.run("\n".join(deck) + "\n", folder, "zout")
+    freq_z, (impedance,) = read_complex(folder / "zout.txt", 1)
+
+    # Loop gain through the sense line
+    deck = header_lines(setup, probe) + [f"Vdd vdd 0 dc {vdd:g}"] + load_lines(load_ma)
+    deck += [".control", "set num_threads=1", "ac dec 20 100 1e10",
+             "wrdata loop.txt v(vreg) v(xreg.sense)", ".endc", ".end"]
+    spice.run("\n".join(deck) + "\n", folder, "loop")
+    freq_t, (output, sense) = read_complex(folder / "loop.txt", 2)
+
+    # Output noise
+    deck = header_lines(setup, setup.netlist) + [f"Vdd vdd 0 dc {vdd:g} ac 1"] + load_lines(load_ma)
+    deck += [".control", "set num_threads=1", "noise v(vreg) vdd dec 20 1e4 1e9", "setplot noise1",
+             "wrdata noise.txt onoise_spectrum", ".endc", ".end"]
+    spice.run("\n".join(deck) + "\n", folder, "noise")
+    noise_freq, noise_density = spice.read_table(folder / "noise.txt", columns=1)
+    return results, freq, supply, freq_z, impedance, freq_t, -output / sense, noise_freq, noise_density[:, 0]
+
+
+def ring_lines(stages=3):
+    # Stand-in for the DCO: a three-stage ring on VREG, 2.1 GHz and 2.4 mA at ss,
+    # kicked at 0.1 ns because the operating point sits at its balance.
+    lines = []
+    for k in range(stages):
+        node, nxt = f"ring{k}", f"ring{(k + 1) % stages}"
+        lines += [f"Nring_p{k} {nxt} {node} vreg vreg pmos_slvt l=20n nfin=240",
+                  f"Nring_n{k} {nxt} {node} 0 0 nmos_slvt l=20n nfin=160",
+                  f"Cring{k} {nxt} 0 {{600f*cfac}}"]
+    lines.append("Ikick 0 ring0 pulse(0 50u 100p 10p 10p 20p 1)")
+    return lines
+
+
+def run_tone(setup, folder, settle=20e-9, periods=5):
+    """VREG ripple from a 10 mV tone on VDD with the ring load, as a complex transfer."""
+    stop = settle + periods / TONE_HZ
+    deck = header_lines(setup, setup.netlist)
+    deck += [f"Vdd vdd 0 dc {setup.vdd:g} sin({setup.vdd:g} {TONE_PEAK:g} {TONE_HZ:g} 0 0 0)"]
+    deck += ring_lines()
+    deck += [".control", "set num_threads=1", f"tran 1p {stop:g} 0 1p",
+             "let idd = -i(vdd)", "wrdata tone.txt v(vreg) v(vdd) idd", ".endc", ".end"]
+    spice.run("\n".join(deck) + "\n", folder, "tone")
+    t, values = spice.read_table(Path(folder) / "tone.txt", columns=3)
+    window = t >= settle
+    vreg = tone_phasor(t[window], values[window, 0], TONE_HZ)
+    vdd = tone_phasor(t[window], values[window, 1], TONE_HZ)
+    return {"tone_ripple_mv": 1e3 * abs(vreg), "tone_transfer": vreg / vdd,
+            "tone_idd_ma": 1e3 * float(np.mean(values[window, 2]))}
+
+
+def run_startup(setup, folder, load_ma, release=20e-9, stop=1.5e-6):
+    """PD released at 20 ns with a 20 ps edge through an inverter pair, from the PD-high state."""
+    vdd = setup.vdd
+    deck = [f"* regulator start-up {setup.corner}", f".include {setup.header}", f".include {setup.netlist}",
+            ".options method=trap", f"Vdd vdd 0 dc {vdd:g}",
+            f"Vpdsrc pdsrc 0 pwl(0 {vdd:g} {release:g} {vdd:g} {release + 20e-12:g} 0)",
+            "Npd1p pdmid pdsrc vdd vdd pmos_lvt l=20n nfin=2", "Npd1n pdmid pdsrc 0 0 nmos_lvt l=20n nfin=2",
+            "Npd2p pd pdmid vdd vdd pmos_lvt l=20n nfin=2", "Npd2n pd pdmid 0 0 nmos_lvt l=20n nfin=2",
+            "Xreg vdd pd vreg ok 0 regulator"] + load_lines(load_ma)
+    # Hold the step to 50 ps, because with 1 ns steps the start at ss_cold stopped with
+    # "timestep too small" while the bias reference came up.
+    deck += [".control", "set num_threads=1", f"tran 50p {stop:g} 0 50p",
+             "wrdata startup.txt v(vreg) v(ok) v(xreg.ref)", ".endc", ".end"]
+    spice.run("\n".join(deck) + "\n", folder, "startup")
+    t, values = spice.read_table(Path(folder) / "startup.txt", columns=3)
+    target = RATIO * vdd
+    final = float(np.mean(values[t >= stop - 100e-9, 0]))
+    return {"startup_settle_ns": 1e9 * settle_time(t, values[:, 0], final, 0.005, release),
+            "startup_ok_ns": 1e9 * rise_time(t, values[:, 1], vdd / 2, release),
+            "startup_final_err_mv": 1e3 * (final - target)}
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def bench(corner, load_ma, transient, folder_root):
+    folder = Path(folder_root).resolve() / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    setup = spice.setup([CELL], corner=corner, folder=folder)
+    print(f"{corner}: AC runs with a {load_ma:g} mA current-mirror load", flush=True)
+    cpu = children_cpu()
+    op, freq, supply, freq_z, impedance, freq_t, gain, noise_freq, noise = run_ac(setup, folder, load_ma)
+    figures = {}
+    figures["iq_ma"] = 1e3 * (op["idd"] - op["load_ids"])
+    figures["load_ma"] = 1e3 * op["load_ids"]
+    figures["vreg_err_mv"] = 1e3 * (op["vreg_dc"] - RATIO * setup.vdd)
+    figures["ref_err_mv"] = 1e3 * (op["ref_dc"] - RATIO * setup.vdd)
+    figures["vreg_ok"] = op["ok_dc"] / setup.vdd
+    figures["pass_gds_per_id"] = op["pass_gds"] / op["pass_ids"]
+    figures["pass_gm_per_id"] = op["pass_gm"] / op["pass_ids"]
+    figures["pass_vsd_mv"] = 1e3 * (setup.vdd - op["vreg_dc"])
+    figures["zout_100m_ohm"] = abs(at_frequency(freq_z, impedance, TONE_HZ))
+    transfer = at_frequency(freq, supply, TONE_HZ)
+    figures["rej_100m_db"] = float(rejection_db(transfer))
+    figures["rej_100m_phase_deg"] = float(np.degrees(np.angle(transfer)))
+    figures["rej_worst_db"], figures["rej_worst_hz"] = worst_rejection(freq, supply, *BAND)
+    figures["rej_sweep_worst_db"], figures["rej_sweep_worst_hz"] = worst_rejection(freq, supply, *SWEEP)
+    figures["ugf_mhz"], figures["pm_deg"] = phase_margin(freq_t, gain)
+    figures["ugf_mhz"] /= 1e6
+    inside = (noise_freq >= NOISE_BAND[0]) & (noise_freq <= NOISE_BAND[1])
+    figures["noise_max_nv"] = 1e9 * float(np.max(noise[inside]))
+    figures["ac_cpu_s"] = children_cpu() - cpu
+    np.savetxt(folder / "rejection.csv", np.column_stack([freq, rejection_db(supply)]),
+               delimiter=",", header="freq_hz,rejection_db", comments="")
+    if transient:
+        print(f"{corner}: tone transient with the ring load", flush=True)
+        cpu = children_cpu()
+        tone = run_tone(setup, folder)
+        figures["tone_ripple_mv"] = tone["tone_ripple_mv"]
+        figures["tone_rej_db"] = float(rejection_db(tone["tone_transfer"]))
+        figures["tone_phase_deg"] = float(np.degrees(np.angle(tone["tone_transfer"])))
+        figures["tone_idd_ma"] = tone["tone_idd_ma"]
+        figures["tone_cpu_s"] = children_cpu() - cpu
+        print(f"{corner}: start-up transient, PD released at 20 ns", flush=True)
+        cpu = children_cpu()
+        figures.update(run_startup(setup, folder, load_ma))
+        figures["startup_cpu_s"] = children_cpu() - cpu
+    return figures, (freq, rejection_db(supply))
+
+
+def plot(curves, path, load_ma):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for corner in PLOT_CORNERS:
+        if corner not in curves:
+            continue
+        freq, rejection = curves[corner]
+        keep = (freq >= BAND[0]) & (freq <= 2e9)
+        axis.semilogx(freq[keep], rejection[keep], label=corner)
+    axis.axhline(30, color="grey", linestyle="--", linewidth=0.8)
+    axis.axhline(20, color="grey", linestyle=":", linewidth=0.8)
+    axis.axvline(TONE_HZ, color="grey", linewidth=0.5)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("supply rejection (dB)")
+    axis.set_title(f"Regulator supply rejection, {load_ma:g} mA load, schematic")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend()
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", action="append", help="corner (repeatable), default ss ss_cold tt ff")
+    parser.add_argument("--load-ma", type=float, default=4.0)
+    parser.add_argument("--ac-only", action="store_true", help="skip the tone and start-up transients")
+    parser.add_argument("--plot", default=str(PLOT), help="PNG of rejection against frequency at ss, tt and ff")
+    parser.add_argument("--no-plot", action="store_true")
+    parser.add_argument("--folder", default=str(ROOT / "build" / "regulator" / "ac"))
+    args = parser.parse_args(argv)
+    corners = args.corner or DEFAULT_CORNERS
+    curves = {}
+    began = time.time()
+    for corner in corners:
+        try:
+            figures, curves[corner] = bench(corner, args.load_ma, not args.ac_only, args.folder)
+        except (spice.SimulationError, ValueError) as error:
+            print(f"{corner}: {error}", file=sys.stderr)
+            return 1
+        for name, value in figures.items():
+            print(f"{corner}.{name} = {value:.6g}", flush=True)
+    if not args.no_plot and any(corner in curves for corner in PLOT_CORNERS):
+        plot(curves, args.plot, args.load_ma)
+        print(f"plot written to {args.plot}")
+    print(f"done in {time.time() - began:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

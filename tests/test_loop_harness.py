@@ -1,0 +1,300 @@
+"""Loop harness tests"""
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from basalt_tick import measure, spice  # noqa: E402
+from loop import harness  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+TOOLS = all(shutil.which(tool) for tool in ("iverilog", "vvp", "ngspice"))
+needs_tools = pytest.mark.skipif(not TOOLS, reason="iverilog, vvp or ngspice missing")
+
+# Linear DCO of 2.5 GHz at mid code and -0.5 MHz a code
+LINEAR = [(0, 2.628e9), (511, 2.3725e9)]
+
+
+def test_control_word_by_corner_and_override():
+    print("control word per corner")
+    assert harness.control_word("tt") == 10
+    assert harness.control_word("ss") == 12
+    assert harness.control_word("ff") == 8
+    assert harness.control_word("tt", 12) == 12
+
+
+@pytest.mark.parametrize("corner, override", [("xx", None), ("tt", 7), ("tt", 13)])
+def test_control_word_refuses_bad_input(corner, override):
+    print(f"control word refuses {corner} {override}")
+    with pytest.raises(harness.HarnessError):
+        harness.control_word(corner, override)
+
+
+def test_fine_table_interpolates_and_extends():
+    print("fine table through three points, in either order")
+    points = [(384, 2.40e9), (128, 2.60e9), (256, 2.50e9)]
+    table = harness.fine_table(points)
+    assert table.shape == (512,)
+    assert table[256] == pytest.approx(2.50e9)
+    assert table[192] == pytest.approx(2.55e9)
+    assert table[0] == pytest.approx(2.70e9)
+    assert table[511] == pytest.approx(2.40e9 - 127 * 0.1e9 / 128)
+    assert np.all(np.diff(table) < 0)
+    assert np.array_equal(table, harness.fine_table(points[::-1]))
+
+
+@pytest.mark.parametrize("points", [
+    [(0, 2.5e9)],
+    [(0, 2.5e9), (0, 2.4e9)],
+    [(0, 2.4e9), (511, 2.5e9)],
+    [(0, 2.5e9), (511, float("nan"))],
+    [(0, "fast"), (511, 2.4e9)],
+    "table",
+    [(0, 1e8), (10, 0.5e8)],
+])
+def test_fine_table_refuses_bad_points(points):
+    print(f"fine table refuses {points!r}")
+    with pytest.raises(harness.HarnessError):
+        harness.fine_table(points)
+
+
+def test_write_table_needs_every_code(tmp_path):
+    print("oscillator table needs 512 entries")
+    harness.write_table(tmp_path / "table.txt", harness.fine_table(LINEAR))
+    assert len((tmp_path / "table.txt").read_text().split()) == 512
+    with pytest.raises(harness.HarnessError):
+        harness.write_table(tmp_path / "short.txt", np.ones(511))
+
+
+def test_norm_gain_and_period_codes():
+    print("NORM_GAIN and PRESET_PERIOD codes")
+    assert harness.norm_gain(-0.5e6) == 8000
+    assert harness.norm_gain(0.25e6) == 16000
+    assert harness.norm_gain(-0.0971e6) == 41195
+    assert harness.period_code(400e-12, 7e-12) == round(400 / 7 * 256)
+    assert harness.period_code(500e-12, 5e-12) == 25600
+
+
+def test_norm_gain_saturates_only_when_asked():
+    print("NORM_GAIN saturates at 16 bits only with clamp")
+    assert harness.norm_gain(-0.05e6, clamp=True) == 0xFFFF
+    assert harness.norm_gain(0.5e6, clamp=True) == 8000
+    with pytest.raises(harness.HarnessError):
+        harness.norm_gain(-0.05e6)
+
+
+@pytest.mark.parametrize("gain", [0.0, 0.03e6, float("inf")])
+def test_norm_gain_refuses_unusable_gain(gain):
+    print(f"NORM_GAIN refuses {gain}")
+    with pytest.raises(harness.HarnessError):
+        harness.norm_gain(gain)
+
+
+@pytest.mark.parametrize("period, step", [(400e-12, 60e-12), (400e-12, 2e-12), (-1.0, 7e-12), (400e-12, 0.0)])
+def test_period_code_refuses_out_of_range(period, step):
+    print(f"PRESET_PERIOD refuses {period} s over {step} s")
+    with pytest.raises(harness.HarnessError):
+        harness.period_code(period, step)
+
+
+def write_log(path, rows):
+    lines = [" ".join(harness.LOG_COLUMNS)] + [" ".join(str(value) for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+LOG_ROWS = [
+    (1, 900.0, 0, 1, 0, 0.0, 0.0, 256, 57.1, 0, 16.5),
+    (2, 4900.0, 1, 0, 1, 0.20, 0.70, 240, 57.1, 31, 46.2),
+    (3, 8900.0, 1, 1, 0, 0.0, 0.0, 256, 57.1, 0, 56.2),
+    (4, 12900.0, 2, 2, 1, 0.25, 0.75, 236, 57.1, 7, 86.2),
+    (5, 16900.0, 2, 2, 1, 0.22, 0.72, 237, 57.1, 17, 96.2),
+]
+
+
+def test_read_log_and_tracking(tmp_path):
+    print("harness log and the rows that were kept")
+    write_log(tmp_path / "log.txt", LOG_ROWS)
+    log = harness.read_log(tmp_path / "log.txt")
+    assert log["phe"].tolist() == [0.0, 0.20, 0.0, 0.25, 0.22]
+    kept = harness.tracking(log)
+    assert kept["phe"].tolist() == [0.25, 0.22]
+    assert kept["phv"].tolist() == [7, 17]
+
+
+def test_read_log_refuses_garbled_files(tmp_path):
+    print("harness log refuses a missing, headless, short or non-numeric file")
+    with pytest.raises(harness.HarnessError):
+        harness.read_log(tmp_path / "missing.txt")
+    (tmp_path / "headless.txt").write_text("1 2 3\n")
+    with pytest.raises(harness.HarnessError):
+        harness.read_log(tmp_path / "headless.txt")
+    write_log(tmp_path / "short.txt", [LOG_ROWS[0][:-1]])
+    with pytest.raises(harness.HarnessError):
+        harness.read_log(tmp_path / "short.txt")
+    write_log(tmp_path / "word.txt", [LOG_ROWS[0][:5] + ("x",) + LOG_ROWS[0][6:]])
+    with pytest.raises(harness.HarnessError):
+        harness.read_log(tmp_path / "word.txt")
+    write_log(tmp_path / "empty.txt", [])
+    with pytest.raises(harness.HarnessError):
+        harness.read_log(tmp_path / "empty.txt")
+
+
+def test_tracking_refuses_no_run_and_a_split_run(tmp_path):
+    print("tracking refuses a log with no kept run or a broken one")
+    write_log(tmp_path / "none.txt", LOG_ROWS[:3])
+    with pytest.raises(harness.HarnessError):
+        harness.tracking(harness.read_log(tmp_path / "none.txt"))
+    write_log(tmp_path / "split.txt", LOG_ROWS[3:4] + LOG_ROWS[2:3] + LOG_ROWS[4:])
+    with pytest.raises(harness.HarnessError):
+        harness.tracking(harness.read_log(tmp_path / "split.txt"))
+
+
+def echo_deck(*notes):
+    lines = ["* log check", "Vone one 0 1", "Rone one 0 1k", ".control", "op"]
+    lines += [f"echo \"{note}\"" for note in notes]
+    lines += ["let level = v(one)", "print level", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@needs_tools
+def test_run_cosim_passes_small_time_reversals(tmp_path):
+    print("run_cosim takes out the shim's time-reversal notes under the limit")
+    deck = echo_deck("Error: time reversal (2.0e-09->1.995e-09) in Icarus Shim VPI!",
+                     "Error: time reversal (3.0e-09->2.990e-09) in Icarus Shim VPI!")
+    values = harness.run_cosim(deck, tmp_path, "small", expect=["level"])
+    assert values["level"] == pytest.approx(1.0)
+
+
+@needs_tools
+@pytest.mark.parametrize("note", ["Error: time reversal (2.0e-09->1.9e-09) in Icarus Shim VPI!",
+                                  "Error: some other failure"])
+def test_run_cosim_fails_on_a_large_reversal_or_another_error(tmp_path, note):
+    print(f"run_cosim fails on: {note}")
+    with pytest.raises(spice.SimulationError):
+        harness.run_cosim(echo_deck(note), tmp_path, "large", expect=["level"])
+
+
+def square(t, edges_rising, period, vdd=0.7, edge=15e-12):
+    """Clock waveform with linear edges, high for the first half period after each rising edge."""
+    v = np.zeros_like(t)
+    for start in edges_rising:
+        rise = np.clip((t - start + edge / 2) / edge, 0, 1)
+        fall = np.clip((t - start - period / 2 + edge / 2) / edge, 0, 1)
+        v += vdd * (rise - fall)
+    return v
+
+
+@pytest.mark.parametrize("ahead", [0.0, 0.01, -0.02])
+def test_output_phase_follows_the_dco(ahead):
+    print(f"output phase with the DCO gaining {ahead} cycles a reference period")
+    n, first = 10, 0.1
+    reference = 4e-9
+    ckv_period = reference / (n + ahead)
+    t = np.arange(0, 30e-9, 1e-12)
+    fref = square(t, np.arange(1e-9, 30e-9, reference), reference)
+    ckv = square(t, np.arange(0.13e-9, 30e-9, ckv_period), ckv_period)
+    ckr = np.arange(1e-9, 25e-9, reference) + 0.7e-9
+    phase = harness.output_phase(t, fref, ckv, 0.7, ckr, first, n)
+    assert phase.size == ckr.size
+    assert phase == pytest.approx(first - ahead * np.arange(ckr.size), abs=2e-3)
+
+
+def test_output_phase_refuses_uncovered_edges():
+    print("output phase refuses FREF edges outside the CKV edges")
+    t = np.arange(0, 20e-9, 1e-12)
+    fref = square(t, np.arange(1e-9, 20e-9, 4e-9), 4e-9)
+    ckv = square(t, np.arange(3e-9, 10e-9, 0.4e-9), 0.4e-9)
+    with pytest.raises(harness.HarnessError):
+        harness.output_phase(t, fref, ckv, 0.7, [1.5e-9, 5.5e-9], 0.1, 10)
+    with pytest.raises(harness.HarnessError):
+        harness.output_phase(t, fref, ckv, 0.7, [0.5e-9], 0.1, 10)
+
+
+def expected_edges(table, steps, start, stop, first_phase):
+    """Rising-edge times of a phase integrator whose code changes at the given times.
+
+    A whole first phase puts an edge at the start, as the oscillator starts high.
+    """
+    edges = [start] if first_phase == np.floor(first_phase) else []
+    phase = first_phase
+    bounds = [time for time, _ in steps[1:]] + [stop]
+    for (begin, code), end in zip(steps, bounds):
+        rate = table[code]
+        k = np.floor(phase) + 1
+        while begin + (k - phase) / rate < end:
+            edges.append(begin + (k - phase) / rate)
+            k += 1
+        phase += rate * (end - begin)
+    return np.array(edges)
+
+
+@needs_tools
+def test_oscillator_edges_match_the_table(tmp_path):
+    print("behavioural oscillator in d_cosim against its table, within 1e-5 of a period")
+    table = harness.fine_table(LINEAR)
+    harness.write_table(tmp_path / "oscillator.txt", table)
+    harness.compile_harness(tmp_path, "oscillator_steps", {}, "steps.vvp", extra=[CASES / "oscillator_steps.sv"])
+    ramp = 25e-12
+    deck = "\n".join([
+        "* oscillator check",
+        harness.bridge_models(0.7, ramp).rstrip(),
+        harness.cosim_model("steps.vvp").rstrip(),
+        "Vnone none 0 0",
+        "Ain [none] [d_none] to_logic",
+        "Aosc [d_none] [d_ckv] harness",
+        "Ackv [d_ckv] [ckv] to_ckv",
+        "Rload ckv 0 1meg",
+        ".control",
+        "tran 1p 20n 0 1p",
+        "wrdata osc.txt v(ckv)",
+        "let stop_time = time[length(time) - 1]",
+        "print stop_time",
+        ".endc",
+        ".end",
+    ])
+    harness.run_cosim(deck + "\n", tmp_path, "oscillator", expect=["stop_time"])
+    t, v = spice.read_table(tmp_path / "osc.txt", columns=1)
+    measured = measure.crossings(t, v[:, 0], 0.35)
+
+    # Compare with the integral of the table, after the bridge's fixed delay
+    steps = [(0.0, 200), (3e-9, 255), (7e-9, 256), (12e-9, 100), (16e-9, 511)]
+    expected = expected_edges(table, steps, 0.0, 20e-9, 16.0) + 1e-12 + ramp / 2
+    assert measured.size == expected.size
+    error = measured - expected
+    periods = 1 / table[[code for _, code in steps]]
+    print(f"largest edge error {np.max(np.abs(error)) * 1e15:.2f} fs")
+    assert np.max(np.abs(error)) < 1e-5 * periods.min()
+
+
+@needs_tools
+def test_settle_harness_locks_an_ideal_loop(tmp_path):
+    print("settle harness with an ideal TDC: first PHE at 0.25, then lock")
+    harness.write_table(tmp_path / "oscillator.txt", harness.fine_table(LINEAR))
+    harness.compile_harness(tmp_path, "settle_ideal_tdc", {}, "settle.vvp", extra=[CASES / "settle_ideal_tdc.sv"])
+    result = subprocess.run(["vvp", "settle.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert "no done flag" not in result.stdout
+    kept = harness.tracking(harness.read_log(tmp_path / "settle_log.txt"))
+    assert kept["phe"][0] == pytest.approx(0.25, abs=0.02)
+    assert kept["fine"][0] < 256
+    assert measure.settled(kept["phe"], 0.0175) is not None
+
+
+@needs_tools
+def test_cycles_harness_offsets_an_ideal_loop(tmp_path):
+    print("cycle harness around an ideal IP: first PHE at 0.1, count N, right sign")
+    harness.write_table(tmp_path / "oscillator.txt", harness.fine_table(LINEAR))
+    harness.compile_harness(tmp_path, "cycles_ideal_loop", {}, "cycles.vvp", extra=[CASES / "cycles_ideal_loop.sv"])
+    result = subprocess.run(["vvp", "cycles.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert "no done flag" not in result.stdout
+    kept = harness.tracking(harness.read_log(tmp_path / "cycles_log.txt"))
+    assert kept["phe"].size == 11
+    assert kept["phe"][0] == pytest.approx(0.1, abs=0.03)
+    assert measure.count_errors(kept["phv"], 10) == 0
+    assert measure.sign_ok(kept["phe"], np.concatenate(([256], kept["fine"][:10]))) == 1

@@ -1,0 +1,185 @@
+"""Regulator AC bench measurement tests"""
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("regulator_ac_bench", ROOT / "benches" / "regulator_ac.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+FREQ = np.logspace(2, 10, 161)
+NS = 1e-9
+
+
+def two_pole(freq, gain, first, second):
+    s = 1j * freq
+    return gain / ((1 + s / first) * (1 + s / second))
+
+
+def exact_margin(gain, first, second):
+    grid = np.logspace(2, 11, 2_000_001)
+    magnitude = np.abs(two_pole(grid, gain, first, second))
+    unity = grid[np.argmin(np.abs(magnitude - 1))]
+    phase = -np.degrees(np.arctan(unity / first) + np.arctan(unity / second))
+    return unity, 180 + phase
+
+
+# rejection_db
+def test_rejection_known_values():
+    assert bench.rejection_db(0.1) == pytest.approx(20.0)
+    assert bench.rejection_db(0.01j) == pytest.approx(40.0)
+    assert bench.rejection_db(0.05) == pytest.approx(26.02, abs=0.01)
+
+
+def test_rejection_rejects_zero_and_nan():
+    with pytest.raises(ValueError):
+        bench.rejection_db(0.0)
+    with pytest.raises(ValueError):
+        bench.rejection_db([0.1, np.nan])
+
+
+# at_frequency
+def test_single_pole_at_its_corner():
+    data = 1 / (1 + 1j * FREQ / 1e6)
+    value = bench.at_frequency(FREQ, data, 1e6)
+    assert abs(value) == pytest.approx(2 ** -0.5, rel=1e-3)
+    assert np.degrees(np.angle(value)) == pytest.approx(-45, abs=0.2)
+
+
+def test_at_frequency_outside_range_and_lengths():
+    data = 1 / (1 + 1j * FREQ / 1e6)
+    with pytest.raises(ValueError):
+        bench.at_frequency(FREQ, data, 1e11)
+    with pytest.raises(ValueError):
+        bench.at_frequency(FREQ, data[:-1], 1e6)
+    with pytest.raises(ValueError):
+        bench.at_frequency(FREQ[::-1], data, 1e6)
+
+
+# worst_rejection
+@pytest.mark.parametrize("dip", [3e3, 3e8])
+def test_worst_rejection_finds_the_dip_wherever_it_is(dip):
+    transfer = np.full(FREQ.size, 0.01 + 0j)
+    index = np.argmin(np.abs(FREQ - dip))
+    transfer[index] = 0.1
+    worst, where = bench.worst_rejection(FREQ, transfer, 1e3, 1e9)
+    assert worst == pytest.approx(20.0)
+    assert where == pytest.approx(FREQ[index])
+
+
+def test_worst_rejection_ignores_points_outside_the_band():
+    transfer = np.full(FREQ.size, 0.01 + 0j)
+    transfer[FREQ > 2e9] = 1.0
+    worst, _ = bench.worst_rejection(FREQ, transfer, 1e3, 1e9)
+    assert worst == pytest.approx(40.0)
+
+
+def test_worst_rejection_needs_points_in_band():
+    with pytest.raises(ValueError):
+        bench.worst_rejection(FREQ, np.full(FREQ.size, 0.01), 1.5e3, 1.6e3)
+
+
+# phase_margin
+@pytest.mark.parametrize("second", [1e8, 1e6, 3e6])
+def test_phase_margin_of_two_poles(second):
+    gain = two_pole(FREQ, 1000, 1e3, second)
+    unity, margin = bench.phase_margin(FREQ, gain)
+    expected_unity, expected_margin = exact_margin(1000, 1e3, second)
+    assert unity == pytest.approx(expected_unity, rel=0.02)
+    assert margin == pytest.approx(expected_margin, abs=1.0)
+
+
+def test_phase_margin_takes_the_last_crossing():
+    gain = two_pole(FREQ, 1000, 1e3, 1e8)
+    bump = FREQ > 1e8
+    gain[bump] = gain[bump] * 0 + 2.0 * np.exp(-1j * np.pi * 0.9)
+    gain[FREQ > 3e9] = 0.5 * np.exp(-1j * np.pi * 0.95)
+    unity, margin = bench.phase_margin(FREQ, gain)
+    assert 1.8e9 < unity < 3.2e9
+    assert margin == pytest.approx(180 - 0.925 * 180, abs=6)
+
+
+def test_phase_margin_rejects_inverted_or_flat_gain():
+    gain = two_pole(FREQ, 1000, 1e3, 1e8)
+    with pytest.raises(ValueError):
+        bench.phase_margin(FREQ, -gain)
+    with pytest.raises(ValueError):
+        bench.phase_margin(FREQ, np.full(FREQ.size, 10.0 + 0j))
+
+
+# settle_time and rise_time
+def test_settle_time_of_an_exponential():
+    t = np.linspace(0, 2000 * NS, 200_001)
+    start = 100 * NS
+    v = np.where(t < start, 0.0, 0.55 * (1 - np.exp(-(t - start) / (80 * NS))))
+    settle = bench.settle_time(t, v, 0.55, 0.0055, start)
+    assert settle == pytest.approx(80 * NS * np.log(100), rel=0.002)
+
+
+def test_settle_time_ignores_the_time_before_start_and_fails_when_unsettled():
+    t = np.linspace(0, 1000 * NS, 10_001)
+    v = np.where(t < 500 * NS, 0.2, 0.55)
+    assert bench.settle_time(t, v, 0.55, 0.005, 500 * NS) == pytest.approx(0.0, abs=0.2 * NS)
+    ramp = 0.5 * t / t[-1]
+    with pytest.raises(ValueError):
+        bench.settle_time(t, ramp, 0.55, 0.001, 0.0)
+
+
+def test_rise_time_takes_the_first_rising_edge_after_start():
+    t = np.linspace(0, 1000 * NS, 100_001)
+    v = np.zeros_like(t)
+    v[(t > 100 * NS) & (t < 200 * NS)] = 0.7
+    v[t > 600 * NS] = 0.7
+    assert bench.rise_time(t, v, 0.35, 300 * NS) == pytest.approx(300 * NS, abs=0.02 * NS)
+    assert bench.rise_time(t, v, 0.35, 0.0) == pytest.approx(100 * NS, abs=0.02 * NS)
+    with pytest.raises(ValueError):
+        bench.rise_time(t, 0.7 - v, 0.8, 0.0)
+
+
+# tone_phasor
+def test_tone_phasor_amplitude_and_phase_with_drift():
+    t = np.sort(np.random.default_rng(7).uniform(0, 50 * NS, 20_000))
+    v = 0.52 + 4e-3 * t / t[-1] + 2e-3 * np.cos(2 * np.pi * 100e6 * t + 0.7)
+    value = bench.tone_phasor(t, v, 100e6)
+    assert abs(value) == pytest.approx(2e-3, rel=0.01)
+    assert np.angle(value) == pytest.approx(0.7, abs=0.01)
+    delayed = 0.52 + 2e-3 * np.sin(2 * np.pi * 100e6 * t + 0.7)
+    assert np.angle(bench.tone_phasor(t, delayed, 100e6)) == pytest.approx(0.7 - np.pi / 2, abs=0.01)
+
+
+def test_tone_phasor_rejects_short_or_unordered_input():
+    t = np.linspace(0, 15 * NS, 1000)
+    with pytest.raises(ValueError):
+        bench.tone_phasor(t, np.sin(2 * np.pi * 100e6 * t), 100e6)
+    t = np.linspace(0, 50 * NS, 1000)
+    with pytest.raises(ValueError):
+        bench.tone_phasor(t[::-1], np.sin(2 * np.pi * 100e6 * t), 100e6)
+
+
+# files and netlists
+def test_read_complex(tmp_path):
+    freq = np.array([1e3, 1e4])
+    rows = np.column_stack([freq, [1, 2], [0, -1], freq, [3, 4], [5, 6]])
+    np.savetxt(tmp_path / "ok.txt", rows)
+    got, (first, second) = bench.read_complex(tmp_path / "ok.txt", 2)
+    assert np.allclose(got, freq)
+    assert np.allclose(first, [1, 2 - 1j])
+    assert np.allclose(second, [3 + 5j, 4 + 6j])
+    with pytest.raises(bench.spice.SimulationError):
+        bench.read_complex(tmp_path / "ok.txt", 3)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.read_complex(tmp_path / "missing.txt", 1)
+
+
+def test_probe_netlist_replaces_the_sense_line_once():
+    text = (ROOT / "cells" / "regulator.sp").read_text()
+    probed = bench.probe_netlist(text)
+    assert "Vprobe sense VREG dc 0 ac 1" in probed
+    assert "Rsense" not in probed
+    with pytest.raises(bench.spice.SimulationError):
+        bench.probe_netlist(text.replace("Rsense", "Rother"))
+    with pytest.raises(bench.spice.SimulationError):
+        bench.probe_netlist(text + "\nRsense VREG sense 10\n")

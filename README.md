@@ -1,0 +1,83 @@
+# basalt-tick
+
+basalt-tick is an integer-N all-digital PLL that makes the 2.0 to 3.0 GHz sampling clock of a time-interleaved ADC. It multiplies a 250 MHz reference by a control word N of 8 to 12 with a 10 MHz loop bandwidth. It is a pre-layout design on the ASAP7 predictive FinFET kit, at 0.70 V ±5% and -40 to 125 °C, and it shares its supply with noisy digital cores. The ring oscillator alone runs from a 0.55 V rail made by a capacitor-less regulator whose output impedance is lowered by an on-chip impedance scaler, so supply noise from the neighbours reaches the clock only through the regulator's rejection.
+
+## Block diagram
+
+```
+ REF_IN ─► refbuf ─► FREF ─┬─────────────────────────────► tdc ─► Q[79:0] ─────────┐
+                           └─► counter (FREF retimed by CKV) ─► CKR, PHV[5:0] ────┤
+                                        ▲                                          ▼
+ VDD ─► regulator ─► VREG ─► dco ─ CKV ─┤               logic on CKR: TDC decoder, phase detector,
+   PD ─┘    └─► VREG_OK                 ▼               PI loop filter (basalt_tick_core)
+                                      driver ─► CLK_P / CLK_N ─► ADC sampling switches
+                          dco ◄── COARSE[5:0], FINE[8:0] ◄─────────────────────────┘
+```
+
+| Block | Source | Supply |
+|---|---|---|
+| Reference buffer | `cells/refbuf.sp` | VDD |
+| Regulator with impedance scaler | `cells/regulator.sp` | VDD to VREG |
+| Ring DCO, coarse and fine banks, level shifter | `cells/dco.sp` | VREG, output stage VDD |
+| Counter and two-flop retimer | `cells/counter.sp` | VDD |
+| TDC | `cells/tdc.sp` | VDD |
+| Differential driver | `cells/driver.sp` | VDD |
+| Top level wiring (included by decks) | `cells/basalt_tick.sp` | |
+| Loop logic | `rtl/*.sv` | VDD |
+
+## Results
+
+Every figure below comes from one `signoff run signoff/basalt_tick.toml` of 2026-12-20 on this tree (the command that CI runs), on the schematic (transistors, no layout), and none yet from the z-domain model, which is not built. A row marked open is listed in `signoff/pending` with its reason. The two loop runs are built but are not yet measured at any corner: the settling run at tt stops before its transient on a refused oscillator table (`doc/notes/loop-settle-table.md`), and the other loop runs take longer than their benches' 50-minute time-out (`doc/notes/loop-cpu-time.md`).
+
+| Row | Limit | tt | ss | ff | Bench | Status |
+|---|---|---|---|---|---|---|
+| Supply-induced jitter at the driver output (`supply.dj_pp_ps`) | ≤ 6 ps | 1.41 | 2.68 | 0.75 | supply | met |
+| Lowest DCO frequency (`dco.fmin_ghz`) | ≤ 2.0 GHz | 1.18 | 0.77 | 1.87 | dco | met |
+| Highest DCO frequency (`dco.fmax_ghz`) | ≥ 3.0 GHz | 4.84 | 3.23 | 7.48 | dco | met |
+| Smallest band overlap (`dco.overlap_min_pct`) | ≥ 25% | 45.1 | 46.5 | 43.8 | dco | met |
+| TDC span (`tdc.span_ps`) | ≥ 500 ps | 778 | 1025 | 619 | tdc | met |
+| Settling run locks (`settle.locked`) | 1 | stopped before its transient | time-out | time-out | settle | open |
+| Ten cycles on transistors, count errors (`cycles.count_errors`) | 0 | time-out | time-out | time-out | cycles | open |
+| Ten cycles on transistors, sign of the correction (`cycles.sign_ok`) | 1 | time-out | time-out | time-out | cycles | open |
+| Random jitter, bandwidth, phase margin, lock time, model agreement, spur, power, logic bench and flow | | | | | | open, not built |
+
+Further figures from the same run, all from the schematic:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Supply jitter at the DCO output, before the driver (`supply.dj_ckv_pp_ps`) | 2.33 ps | 4.04 ps | 1.32 ps |
+| VREG ripple at 100 MHz (`supply.vreg_ripple_mv`, peak) | 0.052 mV | 0.028 mV | 0.073 mV |
+| Fine step near the top of the range (`dco.fine_step_top_mhz`) | 0.32 MHz | 0.46 MHz | 0.21 MHz |
+| DCO current from VREG at the top frequency (`dco.ivreg_ma`) | 1.71 mA | 1.20 mA | 2.55 mA |
+| TDC step (`tdc.step_ps`) | 9.72 ps | 12.82 ps | 7.74 ps |
+| TDC word valid after FREF (`tdc.valid_ps`) | 60 ps | 165 ps | 47 ps |
+| Reference buffer 20-80% edge (`tdc.refbuf_edge_ps`) | 9.0 ps | 12.9 ps | 6.7 ps |
+
+The logic's figures come from its own cases: the cocotb cases pass (`make cocotb`), and Yosys maps the core to 18,845 cells. The other blocks' stand-alone figures, such as the driver's edges and the counter's timing at the slow and fast corners, are in `doc/notes` with the runs that made them.
+
+## Tools you need
+
+| Tool | Used for |
+|---|---|
+| `signoff` | The project's sign-off. `signoff run signoff/basalt_tick.toml` runs every bench at the three corners and judges each figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. |
+| ngspice 45 with OSDI and XSPICE `d_cosim` | Every transistor bench, and the closed loop with the logic in Icarus |
+| Icarus Verilog 13 | The logic, in cocotb and inside ngspice |
+| Yosys with `read_slang` | Synthesis check of the logic |
+| Python 3.11 | Benches, measurements and tests (numpy, scipy, control, matplotlib, pytest, cocotb, installed by `make`) |
+
+The ASAP7 kit is expected under `$PDK_ROOT`.
+
+## Use
+
+On a fresh machine two commands do all the set-up:
+
+| Command | What it does |
+|---|---|
+| `make` | Creates the Python environment in `.venv`, builds the logic, runs the settling run and the ten-cycle run at the typical corner, and prints their table |
+| `make test` | Runs the pytest and cocotb cases, then `signoff run signoff/basalt_tick.toml` |
+
+Runs outside CI, whose results are recorded in `doc/notes`, are `make regulator-ac`, `make capture` and `make driver-check CORNER=tt`. Each bench can also be run alone at a corner, for example `.venv/bin/python benches/dco.py --corner ss`.
+
+## Open items
+
+Every limit not yet met, and every block, module, bench and fault not yet built, is listed in `signoff/pending` with its reason. CI prints that list. The design review's findings and how each is covered are in `doc/design_review.rst`, and each design failure met so far has a note in `doc/notes`.

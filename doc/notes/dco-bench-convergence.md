@@ -1,0 +1,50 @@
+# DCO bench convergence
+
+## Operating point at the fast corner
+
+The first dco bench run at the fast corner stopped before the transient started. The
+operating point failed through dynamic gmin stepping, true gmin stepping and source
+stepping ("Transient op failed, timestep too small"). The regulator alone converges
+there, but only after gmin stepping, and with a 100 Ω load only after source stepping.
+The DCO alone, fed from a source, converges after dynamic gmin stepping.
+
+The deck now sets `rshunt=1e12`, which puts 1 TΩ from every node to ground. The
+operating point then converges after dynamic gmin stepping. The shunt carries under 1 pA,
+its time constant on the largest floating plate is 0.3 s, and it pulls the regulator's
+250 MΩ reference node down by 0.025% (0.14 mV on VREG).
+
+With the preload described in the note on the regulator's start, the operating point at
+the fast corner failed again in one of the short `locate` runs, and converged after the
+preload was rounded from 1.90747 to 1.9 mA. A change of 1% did not help, nor did a
+larger shunt resistance. A 10 GΩ shunt helped, but it would pull the regulator's 250 MΩ
+reference node down by 2.5%. After the regulator gained an RC filter on its tail gate,
+the operating point at the fast corner failed in every form tried that held ring1 low
+with `.ic`, with or without the preload, with a 0.5 TΩ shunt, and with ring2 and ring3
+held as well.
+
+The benches now leave the ring free at the operating point, so that it settles at its
+metastable point near VREG/2, and a 4-fin NMOS pulls ring1 low from 20 to 50 ps to start
+it (`start_conditions`, as the supply bench does). That operating point converged at the
+fast corner after dynamic gmin stepping. A run whose operating point or first steps
+still fail is retried, with a 0.5 TΩ shunt, then with a 10% smaller time step, and last
+without the preload, whose first nanoseconds then carry the regulator's slow start.
+
+## Time step at a breakpoint
+
+A development run at typical aborted on its very last step with "Timestep too small;
+time = 2.65977e-08, timestep = 2.5e-24". The stop time was the sum of the slot lengths
+and fell off any round value. Every change time, window and stop time is now rounded up
+to a 10 ps grid.
+
+The same failure then came back in the middle of a run at the fast corner, at a code
+change ("time = 9.766e-08, timestep = 2.375e-24"), which is the corner of a PWL code
+line. A step of 2.4e-24 s is the last bit of a time value near 100 ns, so the run had
+stopped just short of the corner and could not converge on the step left over. The deck now sets `minbreak=1e-15`,
+so that a breakpoint closer than 1 fs counts as reached, and the same deck ran through
+that point.
+
+## Runs
+
+All three failures were met on 2026-12-20 in the dco bench with the regulator on
+transistors at the fast corner, except the one at the stop time, which came from a
+development run at typical with VREG from a source.

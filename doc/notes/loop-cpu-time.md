@@ -1,0 +1,14 @@
+# CPU time of the loop runs
+
+Every figure here is ngspice CPU on one thread, from the runs named beside it.
+
+| Run | Corner, N | Length | CPU | Source |
+|---|---|---|---|---|
+| Settling run, behavioural oscillator and counter, TDC gated to a window around FREF | ff, N = 8 | 12 reference cycles, 106 ns | 796 s (7.5 s a nanosecond) | stand-alone `benches/settle.py --corner ff --limit 12`, 2026-12-20 |
+| TDC and reference buffer alone (tdc bench) | tt, ss, ff | one FREF sweep | 171 to 174 s | `signoff run`, 2026-12-20 |
+
+The settling run spends most of its time in the TDC, which has 1,216 devices with the reference buffer. At 7.5 s a nanosecond, a run that holds lock for 32 cycles after the 73 to 149 cycles that the logic's own closed-loop case needs (cocotb `loop_cases`, N = 8 to 12) takes 50 to 90 CPU minutes a corner, and the 200-cycle limit takes about 100. That is over the 30 minutes a corner that the plan aims at, and the bench's time-out in `signoff/basalt_tick.toml` is 50 minutes, so a settling run that has not locked by then is recorded as not measured.
+
+The ten-cycle run of the whole IP on transistors (about 1,700 devices for 100 ns, after the block measurements) had not finished after 49 minutes at tt in a stand-alone run (`benches/cycles.py --corner tt`, 2026-12-20), and in the `signoff run` that the README quotes it reached the bench's 50-minute time-out at every corner. Its figures are therefore not measured yet.
+
+To bring the settling run under 30 minutes, the TDC's device count must fall (a lighter flop per tap) or the run must start nearer its end state. Neither has been tried yet.

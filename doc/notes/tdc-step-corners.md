@@ -1,0 +1,17 @@
+# TDC step over the corners
+
+## What was seen
+
+The step must stay at or under 10 ps at tt while the span reaches 600 ps at ff, so the ff step must be at least 0.75 of the tt step. With the flop's data pair at 4 and 3 fins the step read from the chain's tap crossings was 9.15 ps at tt and 7.38 ps at ff, a span of 590 ps at ff. With 4 and 4 fins it was 9.98 ps at tt, on the limit.
+
+## Cause
+
+Inverter chains in this kit slow by less at tt than they speed up at ff. On 10-stage test chains the ff to tt ratio was 0.74 for rvt at 20 nm, 0.71 for rvt at 40 nm, 0.77 for lvt and 0.78 for slvt. Loading an slvt inverter with slvt gates raised it to 0.82, while a load capacitor lowers it, because capacitors scale by cfac (0.9 at ff). Fins come in whole numbers, so the step moves by about 0.8 ps a fin of gate load.
+
+## Fix
+
+The chain uses one-fin slvt inverters whose load is mostly the flop's slvt data pair (4 and 3 fins), and each tap carries a 0.04 fF trim capacitor, which adds about 0.5 ps at tt. The step from the chain's tap crossings is then 9.67 ps at tt, 7.71 ps at ff (span 617 ps) and 12.80 ps at ss, a ratio of 0.80 between ff and tt. That leaves about 3% to each limit, so a change to the flop's input devices or to the chain's load must be checked at both tt and ff.
+
+## Runs
+
+`basalt_tick.tdc.step` at tt, ff and ss, on the schematic, 2026-12-20, before and after the trim. The 10-stage test chains ran at the same corners on the same day.
