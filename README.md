@@ -27,7 +27,7 @@ basalt-tick is an integer-N all-digital PLL that makes the 2.0 to 3.0 GHz sampli
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/basalt_tick.toml` of 2026-12-20 on this tree (the command that CI runs), on the schematic (transistors, no layout), and none yet from the z-domain model, which is not built. A row marked open is listed in `signoff/pending` with its reason. The two loop runs are built but are not yet measured at any corner: the settling run at tt stops before its transient on a refused oscillator table (`doc/notes/loop-settle-table.md`), and the other loop runs take longer than their benches' 50-minute time-out (`doc/notes/loop-cpu-time.md`).
+Every figure below comes from one `signoff run signoff/basalt_tick.toml` of 2026-12-20 on this tree (the command that CI runs), on the schematic (transistors, no layout), and none yet from the z-domain model, which is not built. A row marked open is listed in `signoff/pending` with its reason. The settling run locked at ss (N = 12, 32 CPU minutes). At tt it stops before its transient on a refused oscillator table (`doc/notes/loop-settle-table.md`), and at ff the operating point of its held TDC state failed. The ten-cycle runs on transistors take longer than their bench's 50-minute time-out (`doc/notes/loop-cpu-time.md`).
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -36,7 +36,7 @@ Every figure below comes from one `signoff run signoff/basalt_tick.toml` of 2026
 | Highest DCO frequency (`dco.fmax_ghz`) | ≥ 3.0 GHz | 4.84 | 3.23 | 7.48 | dco | met |
 | Smallest band overlap (`dco.overlap_min_pct`) | ≥ 25% | 45.1 | 46.5 | 43.8 | dco | met |
 | TDC span (`tdc.span_ps`) | ≥ 500 ps | 778 | 1025 | 619 | tdc | met |
-| Settling run locks (`settle.locked`) | 1 | stopped before its transient | time-out | time-out | settle | open |
+| Settling run locks (`settle.locked`) | 1 | stopped before its transient | 1 (lock from cycle 10, 42 cycles) | stopped before its transient | settle | open |
 | Ten cycles on transistors, count errors (`cycles.count_errors`) | 0 | time-out | time-out | time-out | cycles | open |
 | Ten cycles on transistors, sign of the correction (`cycles.sign_ok`) | 1 | time-out | time-out | time-out | cycles | open |
 | Random jitter, bandwidth, phase margin, lock time, model agreement, spur, power, logic bench and flow | | | | | | open, not built |

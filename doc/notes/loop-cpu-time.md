@@ -5,9 +5,10 @@ Every figure here is ngspice CPU on one thread, from the runs named beside it.
 | Run | Corner, N | Length | CPU | Source |
 |---|---|---|---|---|
 | Settling run, behavioural oscillator and counter, TDC gated to a window around FREF | ff, N = 8 | 12 reference cycles, 106 ns | 796 s (7.5 s a nanosecond) | stand-alone `benches/settle.py --corner ff --limit 12`, 2026-12-20 |
+| Settling run, as above | ss, N = 12 | 42 reference cycles, locked from cycle 10 | 1,760 s in the transient, 1,919 s for the whole bench | `signoff run`, 2026-12-20 |
 | TDC and reference buffer alone (tdc bench) | tt, ss, ff | one FREF sweep | 171 to 174 s | `signoff run`, 2026-12-20 |
 
-The settling run spends most of its time in the TDC, which has 1,216 devices with the reference buffer. At 7.5 s a nanosecond, a run that holds lock for 32 cycles after the 73 to 149 cycles that the logic's own closed-loop case needs (cocotb `loop_cases`, N = 8 to 12) takes 50 to 90 CPU minutes a corner, and the 200-cycle limit takes about 100. That is over the 30 minutes a corner that the plan aims at, and the bench's time-out in `signoff/basalt_tick.toml` is 50 minutes, so a settling run that has not locked by then is recorded as not measured.
+The settling run spends most of its time in the TDC, which has 1,216 devices with the reference buffer. The run at ss locked from cycle 10 and ended after 42 cycles, in 29 minutes of transient. A run that needs as many cycles as the logic's own closed-loop case (73 to 149 before the 32-cycle hold, cocotb `loop_cases`) would take 50 to 90 minutes a corner at 7.5 to 10.5 s a nanosecond, and the 200-cycle limit about 100. The bench's time-out in `signoff/basalt_tick.toml` is 50 minutes.
 
 The ten-cycle run of the whole IP on transistors (about 1,700 devices for 100 ns, after the block measurements) had not finished after 49 minutes at tt in a stand-alone run (`benches/cycles.py --corner tt`, 2026-12-20), and in the `signoff run` that the README quotes it reached the bench's 50-minute time-out at every corner. Its figures are therefore not measured yet.
 
