@@ -27,7 +27,7 @@ basalt-tick is an integer-N all-digital PLL that makes the 2.0 to 3.0 GHz sampli
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/basalt_tick.toml` of 2026-12-20 on this tree (the command that CI runs), on the schematic (transistors, no layout), and none yet from the z-domain model, which is not built. A row marked open is listed in `signoff/pending` with its reason. The settling run locked at ss (N = 12, 32 CPU minutes). At tt it stops before its transient on a refused oscillator table (`doc/notes/loop-settle-table.md`), and at ff the operating point of its held TDC state failed. The ten-cycle runs on transistors take longer than their bench's 50-minute time-out (`doc/notes/loop-cpu-time.md`).
+Every figure below comes from one `signoff run signoff/basalt_tick.toml` of 2026-12-20 on this tree (the command that CI runs), on the schematic (transistors, no layout), and none yet from the z-domain model, which is not built. That run took 61 minutes on 8 cores. A row marked open is listed in `signoff/pending` with its reason. The settling run locked at ss (N = 12, 32 CPU minutes). At tt it stops before its transient on a refused oscillator table (`doc/notes/loop-settle-table.md`), and at ff the operating point of its held TDC state failed. The ten-cycle runs on transistors take longer than their bench's 50-minute time-out (`doc/notes/loop-cpu-time.md`).
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
