@@ -1,6 +1,6 @@
 """TDC words and step"""
 import math
-import time
+import resource
 from pathlib import Path
 
 import numpy as np
@@ -215,7 +215,7 @@ Cfref fref VSS 2f
 Xtdc ckv fref {outputs} VDD VSS tdc
 {loads}
 
-.tran 0.5p {stop:.4e} 0 1p uic
+.tran 0.5p {stop:.4e} 0 2p uic
 .control
 run
 wrdata step.txt v(ckv) {taps}
@@ -228,7 +228,7 @@ def step(setup, folder):
     """TDC step in seconds at the setup's corner, from the chain's tap crossings."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    began = time.process_time()
+    began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run(step_deck(setup), folder, "tdc_step")
     time_axis, values = spice.read_table(folder / "step.txt", columns=NT + 1)
     level = setup.vdd / 2
@@ -236,5 +236,5 @@ def step(setup, folder):
                                crossings(time_axis, values[:, 0], level, False)])
     steps = chain_steps(time_axis, values[:, 1:], np.sort(launches), level, time_axis[-1])
     print(f"tdc step: {steps.shape[0]} edges, mean {steps.mean() * 1e12:.2f} ps "
-          f"({time.process_time() - began:.0f} s)", flush=True)
+          f"({resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began:.0f} s of CPU)", flush=True)
     return float(steps.mean())

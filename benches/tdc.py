@@ -1,7 +1,6 @@
 """TDC bench"""
 import argparse
 import math
-import re
 import resource
 import sys
 from pathlib import Path
@@ -15,6 +14,7 @@ from basalt_tick import spice, tdc  # noqa: E402
 
 REF_FREQUENCY = 250e6
 REF_FIRST = 1.25e-9
+REF_PERIOD_MIN = 1.3e-9
 REF_HIGH = 300e-12
 REF_EDGE = 100e-12
 WORD_DELAY = 250e-12
@@ -280,8 +280,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder")
-    parser.add_argument("--samples", type=int, default=4)
-    parser.add_argument("--shift", type=float, default=-125.0,
+    parser.add_argument("--samples", type=int, default=5)
+    parser.add_argument("--shift", type=float, default=-100.0,
                         help="FREF phase step against CKV between samples, ps")
     parser.add_argument("--ckv", type=float, default=2.0, help="CKV frequency, GHz")
     args = parser.parse_args()
@@ -294,16 +294,16 @@ def main():
     # keep FREF low for longer than the slow-corner span before each sample
     ckv_period = 1e-9 / args.ckv
     shift = args.shift * 1e-12
-    cycles = math.ceil((1.3e-9 - shift) / ckv_period)
+    cycles = math.ceil((REF_PERIOD_MIN - shift) / ckv_period)
     period = cycles * ckv_period + shift
     fine = abs(shift) < 5e-12
     print(f"tdc: corner {setup.corner}, {args.samples} samples, FREF period {period * 1e12:.1f} ps",
           flush=True)
 
-    devices = count_devices(setup.netlist, "tdc")
-    print(f"tdc: {devices} devices in the TDC", flush=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
+        devices = count_devices(setup.netlist, "tdc")
+        print(f"tdc: {devices} devices in the TDC", flush=True)
         spice.run(deck(setup, ckv_period, period, args.samples), folder, "tdc")
         figures = analyse(folder, setup.vdd, ckv_period, period, args.samples, fine)
     except (spice.SimulationError, ValueError) as error:

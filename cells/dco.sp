@@ -149,7 +149,7 @@ Cwd6 seg3 VSS {cwire}
 
 * Level shifter and CKV buffer on VDD
 * The shifter is an inverter whose lvt PMOS sees only VDD - VREG (150 mV) when off.
-* 4 fins load ring1 by under 1 fF. 8 fins drive 12 fF with edges near 10 ps.
+* 4 fins keep the load on ring1 small. 8 fins drive the 12 fF CKV load.
 Npl shift ring1 VDD VDD pmos_lvt l=20n nfin=4
 Nnl shift ring1 VSS VSS nmos_slvt l=20n nfin=4
 Npo CKV shift VDD VDD pmos_lvt l=20n nfin=8

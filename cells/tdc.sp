@@ -5,13 +5,15 @@
 
 * first stage, transparent while CLK is low
 * 4+3-fin data pair: its gate load sets the chain step
+* 4-fin clocked device: in series with the data PMOS, so sized like it
 Np1 s1 D VDD VDD pmos_slvt l=20n nfin=4
 Np2 x CLK s1 VDD pmos_lvt l=20n nfin=4
 Nn1 x D VSS VSS nmos_slvt l=20n nfin=3
 
 * precharged second stage, evaluates on the rising CLK
 * The data device sits next to y, so no charge is shared into y when CLK rises.
-* 2 fins: y falls within 10 ps of CLK
+* 2-fin pull-down: y falls within 10 ps of CLK
+* 1-fin precharge: y has the whole low phase to rise
 Np3 y CLK VDD VDD pmos_rvt l=20n nfin=1
 Nn2 y x s2 VSS nmos_lvt l=20n nfin=2
 Nn3 s2 CLK VSS VSS nmos_lvt l=20n nfin=2
@@ -19,6 +21,7 @@ Nn3 s2 CLK VSS VSS nmos_lvt l=20n nfin=2
 * latch on y
 * The static inverter follows y through the precharge, so every evaluation
 * starts from the same state and the aperture does not depend on the last word.
+* 1-fin inverter: drives two gates only
 * 80 nm, high Vt keeper: weak against the evaluation
 * 2-fin helper: resolves a marginal sample within 150 ps
 Npi yk y VDD VDD pmos_rvt l=20n nfin=1
@@ -49,17 +52,20 @@ C7 Q VSS {cwire}
 
 * first stage, transparent while CLKB is high
 * 4+3-fin data pair: its gate load sets the chain step
+* 4-fin clocked device: in series with the data NMOS, so sized like it
 Nn1 s1 D VSS VSS nmos_slvt l=20n nfin=4
 Nn2 x CLKB s1 VSS nmos_lvt l=20n nfin=4
 Np1 x D VDD VDD pmos_slvt l=20n nfin=3
 
 * predischarged second stage, evaluates on the falling CLKB
-* 3 fins: matches the P-type flop's aperture with the weaker PMOS
+* 3-fin pull-up: matches the P-type flop's aperture with the weaker PMOS
+* 1-fin predischarge: y has the whole high phase to fall
 Nn3 y CLKB VSS VSS nmos_rvt l=20n nfin=1
 Np2 y x s2 VDD pmos_lvt l=20n nfin=3
 Np3 s2 CLKB VDD VDD pmos_lvt l=20n nfin=3
 
 * latch on y, as in tdc_flopp
+* 1-fin inverter: drives two gates only
 * 80 nm, high Vt keeper: weak against the evaluation
 * 2-fin helper: resolves a marginal sample within 150 ps
 Npi yk y VDD VDD pmos_rvt l=20n nfin=1

@@ -337,3 +337,19 @@ def test_refbuf_figures_missing_fref():
     with pytest.raises(ValueError):
         bench.refbuf_figures(time_axis, refin, np.zeros_like(fref), current, 0.7, bench.REF_FIRST,
                              period, 3)
+
+
+def test_analyse_fails_without_waves(tmp_path):
+    print("analysis of a folder with no simulation output")
+    bench = load_bench()
+    with pytest.raises(spice.SimulationError):
+        bench.analyse(tmp_path, 0.7, PERIOD, 1.4e-9, 5, False)
+
+
+def test_analyse_fails_on_garbled_waves(tmp_path):
+    print("analysis of waves with too few columns")
+    bench = load_bench()
+    np.savetxt(tmp_path / "waves.txt", np.zeros((10, 8)))
+    np.savetxt(tmp_path / "taps.txt", np.zeros((10, 8)))
+    with pytest.raises(spice.SimulationError):
+        bench.analyse(tmp_path, 0.7, PERIOD, 1.4e-9, 5, False)

@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The first TDC sampled every tap with the same positive-edge TSPC flop. Its first transistor run showed a bubble at the edges of the word, and a characterisation of one flop against an ideal 12 ps clock, with the data edge stepped by 0.05 ps, showed why. The flop's decision instant was 6.8 ps after the clock edge for a rising D and 5.2 ps before it for a falling D. Along the chain successive taps switch in opposite directions, so even and odd taps were sampled 12 ps apart, more than a step.
+The first TDC sampled every tap with the same positive-edge TSPC flop. Its first transistor run showed a bubble at the edges of the word, and a characterisation of one flop against an ideal 12 ps clock, with the data edge stepped by 0.075 ps, showed why. The flop's decision instant was 6.8 ps after the clock edge for a rising D and 5.2 ps before it for a falling D. Along the chain successive taps switch in opposite directions, so even and odd taps were sampled 12 ps apart, more than a step.
 
 ## Cause
 
@@ -10,7 +10,7 @@ In a TSPC flop the first stage's pull-up is clocked and its pull-down is not. A 
 
 ## Fix
 
-Even taps use the P-type flop on the rising CLK and odd taps a complementary N-type flop on the falling CLKB, whose apertures mirror the P-type's. For a rising CKV edge every tap then meets the late case, and for a falling CKV edge every tap meets the early case, so the two parities agree within each polarity. The N-type flop's evaluating PMOS has 3 fins against the P-type's 2 NMOS fins, which matched the two late apertures within 0.7 ps at tt, ss and ff in the one-flop characterisation.
+Even taps use the P-type flop on the rising CLK and odd taps a complementary N-type flop on the falling CLKB, whose apertures mirror the P-type's. For a rising CKV edge every tap then meets the late case, and for a falling CKV edge every tap meets the early case, so the two parities agree within each polarity. The N-type flop's evaluating PMOS has 3 fins against the P-type's 2 NMOS fins, which matched the two late apertures within 0.7 ps and the two early ones within 0.9 ps at tt, ss and ff in the one-flop characterisation.
 
 What remains is the skew between CLK and CLKB. The FREF tree gives CLK two inversions and CLKB three, and its sizes were set so that CLKB falls about 1 ps before CLK rises. A tdc bench run with 16 samples 2 ps apart (`--samples 16 --shift 2 --ckv 3.0`) fits the delays at which each tap flips, with a separate offset for odd taps:
 
@@ -25,4 +25,4 @@ The late and early apertures still differ by about 17 ps, so in a word a falling
 
 ## Runs
 
-tdc bench at tt with the fine sweep, before and after the tree change, on the schematic, 2026-12-20. One-flop characterisations at tt, ss and ff on the same day.
+tdc bench at tt with the fine sweep, before and after the tree change, on the schematic, 2026-12-20. One-flop characterisations at tt, ss and ff on the same day, from a scratch deck in the build folder that is not kept in the project.

@@ -10,8 +10,8 @@ Inverter chains in this kit slow by less at tt than they speed up at ff. On 10-s
 
 ## Fix
 
-The chain uses one-fin slvt inverters whose load is mostly the flop's slvt data pair (4 and 3 fins), and each tap carries a 0.04 fF trim capacitor, which adds about 0.5 ps at tt. The step from the chain's tap crossings is then 9.67 ps at tt, 7.71 ps at ff (span 617 ps) and 12.80 ps at ss, a ratio of 0.80 between ff and tt. That leaves about 3% to each limit, so a change to the flop's input devices or to the chain's load must be checked at both tt and ff.
+The chain uses one-fin slvt inverters whose load is mostly the flop's slvt data pair (4 and 3 fins), and each tap carries a 0.04 fF trim capacitor, which adds about 0.5 ps at tt. The step from the chain's tap crossings is then 9.69 ps at tt, 7.73 ps at ff (span 618 ps) and 12.81 ps at ss, a ratio of 0.80 between ff and tt. That leaves about 3% to each limit, so a change to the flop's input devices or to the chain's load must be checked at both tt and ff.
 
 ## Runs
 
-`basalt_tick.tdc.step` at tt, ff and ss, on the schematic, 2026-12-20, before and after the trim. The 10-stage test chains ran at the same corners on the same day.
+`basalt_tick.tdc.step` at tt, ff and ss, on the schematic, 2026-12-20, before and after the trim (the figures after it with a 2 ps step limit). The 10-stage test chains ran at the same corners on the same day.

@@ -2,7 +2,7 @@
 
 ## What was seen
 
-With the plain 9-transistor TSPC flop on every tap, two of the four words in a tdc bench run at tt held a bit that never reached a rail. At the end of its sample window one output sat at 0.18 V and another at 0.53 V (`unresolved_bits = 2`), and the slowest word settled 172 ps after FREF. In a characterisation of one flop against an ideal 12 ps clock, with the data edge stepped by 0.05 ps, the output settled more than 100 ps after the clock, or not at all, over 0.3 to 0.6 ps of data timing for each edge direction. With a 9.7 ps step that hits one edge in 20 to 30.
+With plain 9-transistor TSPC flops (P-type on even taps, N-type on odd taps), two of the four words in a tdc bench run at tt held a bit that never reached a rail. At the end of its sample window one output sat at 0.18 V and another at 0.53 V (`unresolved_bits = 2`), and the slowest word settled 172 ps after FREF. In a characterisation of one flop against an ideal 12 ps clock, with the data edge stepped by 0.075 ps, the output settled more than 100 ps after the clock, or not at all, over 0.3 to 0.6 ps of data timing for each edge direction. With a 9.7 ps step that hits roughly one edge in 20.
 
 ## Cause
 
@@ -19,7 +19,7 @@ Each flop now has a latch on y. A static inverter drives yk from y, and yk gates
 ## Runs
 
 - tdc bench at tt with the 9-transistor flops, 2026-12-20: `unresolved_bits = 2`, `valid_ps = 172`.
-- One-flop characterisation at tt, ss and ff with the latch: every output settled within 150 ps of the clock over the whole sweep.
+- One-flop characterisation at tt, ss and ff with the latch: every output settled within 150 ps of the clock over the whole sweep. This characterisation was a scratch deck in the build folder and is not kept in the project.
 - tdc bench at tt with the latch, 2026-12-20: `unresolved_bits = 0`, `valid_ps = 77`.
 
 All runs are on the schematic.
