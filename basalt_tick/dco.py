@@ -132,6 +132,7 @@ class Location:
     frequency: float
     table: list = field(default_factory=list)
     cpu_s: float = 0.0
+    current: float = 0.0
 
 
 def series(values, name, minimum):
@@ -265,12 +266,14 @@ def deck(setup, codes, schedule, table_name, vreg_source=False, preload=0.0, shu
     return "\n".join(lines) + "\n"
 
 
-def start_conditions(instance, code, vreg):
+def start_conditions(instance, code, vreg, kick=True):
     """Lines that kick the ring and put the open bank plates where they run.
 
     The operating point leaves the ring at its metastable point, near VREG/2, and a
     small NMOS pulls ring1 low for 40 ps to start it. Holding a ring node with .ic
     instead made the operating point of regulator and DCO fail at the fast corner.
+    Without the kick, the caller holds every node of the ring at a state solved with
+    ring1 forced low, and the ring starts from it at once.
     An open plate would start near 0 V and pump back to its running level through
     the switch's subthreshold current over several ns, moving the frequency by up to
     0.7% meanwhile, so each starts at its share of the ring node's voltage.
@@ -285,8 +288,10 @@ def start_conditions(instance, code, vreg):
     for plate, on in fine_plates(fine):
         if not on:
             nodes.append(f"v({instance}.{plate})={FINE_PLATE_RATIO * middle:.4g}")
-    lines = [f"N{tag}_kick {instance}.ring1 {tag}_kick 0 0 nmos_lvt l=20n nfin=4",
-             f"V{tag}_kick {tag}_kick 0 PWL(0 0 10p 0 20p {{vdd}} 50p {{vdd}} 60p 0)"]
+    lines = []
+    if kick:
+        lines += [f"N{tag}_kick {instance}.ring1 {tag}_kick 0 0 nmos_lvt l=20n nfin=4",
+                  f"V{tag}_kick {tag}_kick 0 PWL(0 0 10p 0 20p {{vdd}} 50p {{vdd}} 60p 0)"]
     if nodes:
         lines.append(".ic " + " ".join(nodes))
     return "\n".join(lines)
@@ -567,4 +572,4 @@ def locate(setup, folder, f_target, timing=None, vreg_source=False, ends=None):
     points |= {code[1]: float(f) for code, f in zip(local, third.frequency)}
     cpu += second.cpu_s + third.cpu_s
     print(f"locate: band {band} fine {final}, {gain / 1e6:.4f} MHz per LSB, CPU {cpu:.0f} s", flush=True)
-    return Location(band, final, float(gain), predicted, sorted(points.items()), cpu)
+    return Location(band, final, float(gain), predicted, sorted(points.items()), cpu, float(third.current[1]))

@@ -1,6 +1,7 @@
 """Cycle run bench"""
 import argparse
 import os
+import re
 import resource
 import sys
 import time
@@ -18,15 +19,16 @@ from loop import harness  # noqa: E402
 CELLS = ["refbuf", "regulator", "dco", "counter", "tdc", "driver"]
 TOP = "cycles_harness"
 TARGET_PHE = 0.1
-TOLERANCE = 0.03
+TOLERANCE_STEPS = 2
 CYCLES = 10
 ATTEMPTS = 3
 FIRST_EDGE = 0.5e-9
 STEER_AFTER = 200e-12
 REF_EDGE = 100e-12
-DELAY_GUESS = 70e-12
+DELAY_GUESS = 100e-12
 DUTY_CODE = 8
 LOGIC_LOAD = "0.5f"
+FLOP_RELAX = 2e-9
 TOP_LEVEL = ROOT / "cells" / "basalt_tick.sp"
 ADC_LOAD = ROOT / "benches" / "adc_load.sp"
 
@@ -56,6 +58,67 @@ def loads():
     return lines
 
 
+CODE_BUFFER = [
+    "* Logic-type buffer from a bridge to a code line",
+    ".subckt code_buffer IN OUT VDD VSS nout=3",
+    "Nn1 mid IN VSS VSS nmos_rvt l=20n nfin=3",
+    "Np1 mid IN VDD VDD pmos_rvt l=20n nfin=3",
+    "Nn2 OUT mid VSS VSS nmos_rvt l=20n nfin={nout}",
+    "Np2 OUT mid VDD VDD pmos_rvt l=20n nfin={nout}",
+    "C1 mid VSS {cwire}",
+    "C2 OUT VSS {cwire}",
+    ".ends",
+]
+
+
+def code_buffers(codes):
+    return [f"Xb_{net} s_{net} {net} vdd 0 code_buffer nout={dco.DRIVER_FINS[net.upper()]}" for net in codes]
+
+
+def block_states(setup, location, start):
+    """.ic lines that hold every transistor node of the cycle deck at a solved static state.
+
+    The flops are solved with the clocks low. The regulator and reference buffer are
+    solved with the DCO's running current as their load, and the DCO, code buffers and
+    driver on that VREG with ring1 forced low, which puts CKV low as the flops see it.
+    A ring forced low draws another current than a running one, so it is kept off the
+    regulator's solution, which VREG would otherwise leave in a slow recovery.
+    The plates that start sets are left to it.
+    """
+    body = ["Vdd vdd 0 {vdd}", "Vckv ckv 0 0", "Vfref fref 0 0",
+            "Xtdc ckv fref " + " ".join(f"q{k}" for k in range(harness.TAPS)) + " vdd 0 tdc",
+            "Xcounter ckv fref ckr " + " ".join(f"phv{i}" for i in range(6)) + " vdd 0 counter", *loads()]
+    flops = harness.held_state(setup, setup.folder, body, ["xtdc.", "xcounter.", "q", "phv", "ckr"],
+                               "flop_state", relax=FLOP_RELAX,
+                               rename={"xtdc.": "xtop.xtdc.", "xcounter.": "xtop.xcounter."})
+
+    # Regulator with the running DCO's current
+    body = ["Vdd vdd 0 {vdd}", "Vref ref_in 0 0", "Xrefbuf ref_in fref vdd 0 refbuf",
+            "Xregulator vdd 0 vreg vreg_ok 0 regulator", f"Idco vreg 0 DC {location.current:.6g}"]
+    supply = harness.held_state(setup, setup.folder, body, ["xrefbuf.", "xregulator.", "vreg", "fref"],
+                                "regulator_state",
+                                rename={"xrefbuf.": "xtop.xrefbuf.", "xregulator.": "xtop.xregulator.",
+                                        "vreg": "xtop.vreg", "fref": "xtop.fref"})
+    vreg = float(re.search(r"v\(xtop\.vreg\)=(\S+)", supply).group(1))
+
+    # DCO, code buffers and driver at the preset, ring1 low
+    codes = code_nets()
+    levels = {f"coarse{i}": (location.coarse >> i) & 1 for i in range(6)}
+    levels |= {f"fine{i}": (location.fine >> i) & 1 for i in range(9)}
+    ports = ([f"coarse{i}" for i in range(6)] + [f"fine{i}" for i in range(9)]
+             + [("vdd" if (DUTY_CODE >> i) & 1 else "0") for i in range(4)])
+    body = ["Vdd vdd 0 {vdd}", f"Vreg vreg 0 {vreg:.6g}", f".include {ADC_LOAD}", *CODE_BUFFER,
+            *[f"Vs_{net} s_{net} 0 {'{vdd}' if levels[net] else 0}" for net in codes], *code_buffers(codes),
+            "Xdco vreg vdd 0 " + " ".join(ports[:15]) + " ckv dco", "Vring xdco.ring1 0 0",
+            "Xdriver ckv " + " ".join(ports[15:]) + " clk_p clk_n vdd 0 driver",
+            "Xload_p clk_p 0 adc_load", "Xload_n clk_n 0 adc_load"]
+    keep = ["xdco.", "xdriver.", "xload_", "xb_", "s_", "coarse", "fine", "ckv", "clk_"]
+    rename = {"xdco.": "xtop.xdco.", "xdriver.": "xtop.xdriver.", "ckv": "xtop.ckv"}
+    plates = set(re.findall(r"v\(([^)]*)\)=", start))
+    blocks = harness.held_state(setup, setup.folder, body, keep, "block_state", rename=rename, skip=plates)
+    return flops + supply + blocks
+
+
 def deck(setup, vvp, location, conditions, stop, max_step, table):
     """Whole-IP deck: every block on transistors, the logic in d_cosim behind bridges and buffers."""
     taps = harness.tap_nets()
@@ -72,15 +135,7 @@ def deck(setup, vvp, location, conditions, stop, max_step, table):
         f".include {ADC_LOAD}",
         ".options method=trap",
         "",
-        "* Logic-type buffer from a bridge to a code line",
-        ".subckt code_buffer IN OUT VDD VSS nout=3",
-        "Nn1 mid IN VSS VSS nmos_rvt l=20n nfin=3",
-        "Np1 mid IN VDD VDD pmos_rvt l=20n nfin=3",
-        "Nn2 OUT mid VSS VSS nmos_rvt l=20n nfin={nout}",
-        "Np2 OUT mid VDD VDD pmos_rvt l=20n nfin={nout}",
-        "C1 mid VSS {cwire}",
-        "C2 OUT VSS {cwire}",
-        ".ends",
+        *CODE_BUFFER,
         "",
         "* Supply",
         "Vdd vdd 0 {vdd}",
@@ -103,7 +158,7 @@ def deck(setup, vvp, location, conditions, stop, max_step, table):
         "* Code lines through bridges and buffers",
         "* Each bridge output has a load, because one alone on its node stalled the solver.",
     ]
-    lines += [f"Xb_{net} s_{net} {net} vdd 0 code_buffer nout={dco.DRIVER_FINS[net.upper()]}" for net in codes]
+    lines += code_buffers(codes)
     lines += [f"Rb_{net} s_{net} 0 1meg" for net in codes]
     lines += [
         "",
@@ -126,8 +181,8 @@ def deck(setup, vvp, location, conditions, stop, max_step, table):
         "Adone [d_done] [done] to_flag",
         "Rdone done 0 1meg",
         "",
-        "* Start the ring, with the flops held at their static state in the operating point",
-        dco.start_conditions("xtop.xdco", (location.coarse, location.fine), dco.VREG_RATIO * setup.vdd),
+        "* Every transistor node held at a static state in the operating point, the ring with",
+        "* ring1 low, so the ring starts at once and the plates start where they run",
         conditions.rstrip(),
         "",
         ".control",
@@ -171,13 +226,10 @@ def run(args):
               f"over the register's {largest:.0f}, so the loop runs at {100 * largest / ratio:.0f}% of its gain",
               flush=True)
 
-    # Solve the flops alone, to hold them in the operating point
-    body = ["Vdd vdd 0 {vdd}", "Vckv ckv 0 0", "Vfref fref 0 0",
-            "Xtdc ckv fref " + " ".join(f"q{k}" for k in range(harness.TAPS)) + " vdd 0 tdc",
-            "Xcounter ckv fref ckr " + " ".join(f"phv{i}" for i in range(6)) + " vdd 0 counter", *loads()]
-    conditions = harness.held_state(setup, setup.folder, body, ["xtdc.", "xcounter.", "q", "phv", "ckr"],
-                                    "flop_state", shunt=True,
-                                    rename={"xtdc.": "xtop.xtdc.", "xcounter.": "xtop.xcounter."})
+    # Solve the blocks alone, to hold them in the operating point
+    start = dco.start_conditions("xtop.xdco", (location.coarse, location.fine), dco.VREG_RATIO * setup.vdd,
+                                 kick=False)
+    conditions = block_states(setup, location, start) + start + "\n"
 
     # Build the harness
     parameters = {
@@ -190,8 +242,10 @@ def run(args):
         "REF_PERIOD_PS": harness.REF_PERIOD * 1e12,
         "FIRST_PS": FIRST_EDGE * 1e12,
         "AFTER_PS": STEER_AFTER * 1e12,
+        "TARGET_HZ": target,
+        "GAIN_HZ": abs(location.gain_hz),
         "TARGET": TARGET_PHE,
-        "TOLERANCE": TOLERANCE,
+        "TOLERANCE": TOLERANCE_STEPS * step / period,
         "DELAY_PS": DELAY_GUESS * 1e12,
         "ATTEMPTS": ATTEMPTS,
         "CYCLES": CYCLES,
@@ -214,13 +268,15 @@ def run(args):
     samples = harness.tracking(log)
     if samples["phe"].size < CYCLES + 1:
         raise harness.HarnessError(f"{samples['phe'].size} samples kept, {CYCLES + 1} needed")
-    phe = samples["phe"][:CYCLES + 1]
-    fine = np.concatenate(([location.fine], samples["fine"][:CYCLES]))
-    phv = samples["phv"][:CYCLES + 1]
     first_row = int(np.flatnonzero(log["state"] == harness.TRACKING)[0])
+    preset = int(log["fine"][first_row - 1])
+    phe = samples["phe"][:CYCLES + 1]
+    fine = np.concatenate(([preset], samples["fine"][:CYCLES]))
+    phv = samples["phv"][:CYCLES + 1]
     previous_ckr = log["time_ps"][first_row - 1:first_row + CYCLES] * 1e-12
+    print(f"preset fine code trimmed from {location.fine} to {preset} for N times the reference", flush=True)
     print(f"{phe.size} samples after {int(samples['attempt'][0])} attempt(s), PHE {phe[0]:.4f} to {phe[-1]:.4f}, "
-          f"fine {location.fine} then {' '.join(str(int(code)) for code in samples['fine'][:CYCLES])}", flush=True)
+          f"fine {preset} then {' '.join(str(int(code)) for code in samples['fine'][:CYCLES])}", flush=True)
 
     # Output phase from the FREF and CKV edges
     t, waves = spice.read_table(setup.folder / table, columns=2)

@@ -17,7 +17,7 @@ from loop import harness  # noqa: E402
 CELLS = ["refbuf", "regulator", "dco", "tdc"]
 TOP = "settle_harness"
 TARGET_PHE = 0.25
-TOLERANCE = 0.02
+TOLERANCE_STEPS = 2
 HOLD = 32
 LIMIT = 200
 ATTEMPTS = 3
@@ -26,9 +26,10 @@ REF_EDGE = 100e-12
 WINDOW_AFTER = 100e-12
 DRAIN_MARGIN = 100e-12
 FINE_STEP_HZ = 125e9
-SHORT_STEP_HZ = 100e9
+DRAIN_STEP_HZ = 250e9 / 3
 CKV_SOURCE_OHMS = 100
 LOGIC_LOAD = "0.5f"
+FLOP_RELAX = 2e-9
 
 
 def arguments():
@@ -38,7 +39,7 @@ def arguments():
     parser.add_argument("--n", type=int, help="control word, 10 at tt, 12 at ss and 8 at ff by default")
     parser.add_argument("--limit", type=int, default=LIMIT,
                         help=f"cycles after the first sample at most, {LIMIT} by default")
-    parser.add_argument("--max-step", type=float, default=50e-12,
+    parser.add_argument("--max-step", type=float, default=100e-12,
                         help="largest time step in s outside the guarded windows")
     return parser.parse_args()
 
@@ -104,22 +105,22 @@ def deck(setup, vvp, current, conditions, stop, max_step):
         "Ato_logic [fref vreg_ok " + " ".join(taps) + "] [d_fref d_vreg_ok "
         + " ".join(f"d_{net}" for net in taps) + "] to_logic",
         "Aharness [d_fref d_vreg_ok " + " ".join(f"d_{net}" for net in taps)
-        + "] [d_ckv d_fine_steps d_short_steps d_done] harness",
+        + "] [d_ckv d_fine_steps d_drain_steps d_done] harness",
         "Ackv [d_ckv] [ckv_source] to_ckv",
-        "Aflags [d_fine_steps d_short_steps d_done] [fine_steps short_steps done] to_flag",
+        "Aflags [d_fine_steps d_drain_steps d_done] [fine_steps drain_steps done] to_flag",
         "Rfine_steps fine_steps 0 1meg",
-        "Rshort_steps short_steps 0 1meg",
+        "Rdrain_steps drain_steps 0 1meg",
         "Rdone done 0 1meg",
         "",
         "* Step bound",
-        "* While the harness raises fine_steps or short_steps, the truncation error of this",
-        "* small quadrature pair on a fixed level holds the time step at 2.0 ps or 2.5 ps,",
-        "* evenly and with no rejected steps. A step over 3 ps that meets a switching edge",
+        "* While the harness raises fine_steps or drain_steps, the truncation error of this",
+        "* small quadrature pair on a fixed level holds the time step at 2.0 ps or 3.0 ps,",
+        "* evenly and with no rejected steps. A long step that meets the chain's first edges",
         "* ends the run with the time step too small. Elsewhere the step may grow to the largest.",
         f"Bstep_sin step_sin 0 V=10+0.1*(v(fine_steps)*sin({angle(FINE_STEP_HZ)}*time)"
-        f"+v(short_steps)*sin({angle(SHORT_STEP_HZ)}*time))",
+        f"+v(drain_steps)*sin({angle(DRAIN_STEP_HZ)}*time))",
         f"Bstep_cos step_cos 0 V=10+0.1*(v(fine_steps)*cos({angle(FINE_STEP_HZ)}*time)"
-        f"+v(short_steps)*cos({angle(SHORT_STEP_HZ)}*time))",
+        f"+v(drain_steps)*cos({angle(DRAIN_STEP_HZ)}*time))",
         "Cstep_sin step_sin 0 100p",
         "Cstep_cos step_cos 0 100p",
         "",
@@ -149,11 +150,12 @@ def run(args):
 
     # Find the preset band and code on the transistor DCO
     location = dco.locate(setup, setup.folder, target)
-    table = harness.fine_table(location.table)
+    table = harness.fitted_table(location.table, location.fine, 2 * dco.LOCAL_SPAN)
     preset_hz = float(table[location.fine])
     period = 1 / preset_hz
-    print(f"preset band {location.coarse} fine {location.fine}, {preset_hz / 1e9:.5f} GHz, "
-          f"{location.gain_hz / 1e6:.4f} MHz per LSB", flush=True)
+    print(f"preset band {location.coarse} fine {location.fine}, {location.frequency / 1e9:.5f} GHz predicted, "
+          f"{preset_hz / 1e9:.5f} GHz on the fitted table, {location.gain_hz / 1e6:.4f} MHz per LSB", flush=True)
+    print("DCO points " + " ".join(f"{int(code)}:{hz / 1e9:.5f}" for code, hz in location.table), flush=True)
 
     # Take the DCO's VREG current at the preset as the regulator's load
     load = dco.sweep(setup, setup.folder, [(location.coarse, location.fine)], "dco_load")
@@ -164,7 +166,7 @@ def run(args):
     body = ["Vdd vdd 0 {vdd}", "Vckv ckv 0 0", "Vfref fref 0 0",
             "Xtdc ckv fref " + " ".join(f"q{k}" for k in range(harness.TAPS)) + " vdd 0 tdc"]
     body += [f"Cq{k} q{k} 0 {{{LOGIC_LOAD}*cfac}}" for k in range(harness.TAPS)]
-    conditions = harness.held_state(setup, setup.folder, body, ["xtdc.", "q"], "tdc_state", shunt=True)
+    conditions = harness.held_state(setup, setup.folder, body, ["xtdc.", "q"], "tdc_state", relax=FLOP_RELAX)
     body = ["Vdd vdd 0 {vdd}", "Vref ref_in 0 0", "Xrefbuf ref_in fref vdd 0 refbuf", *retimer_load(),
             "Xregulator vdd 0 vreg vreg_ok 0 regulator", f"Idco vreg 0 DC {current:.6g}",
             "Cw_vreg_ok vreg_ok 0 {cwire}"]
@@ -201,7 +203,7 @@ def run(args):
         "DRAIN_PS": (span + DRAIN_MARGIN) * 1e12,
         "STEP": step_cycles,
         "TARGET": TARGET_PHE,
-        "TOLERANCE": TOLERANCE,
+        "TOLERANCE": TOLERANCE_STEPS * step_cycles,
         "ATTEMPTS": ATTEMPTS,
         "HOLD": HOLD,
         "LIMIT": args.limit,

@@ -270,6 +270,14 @@ def test_start_conditions_only_open_plates():
         assert f"xdco.{plate})" not in ic
 
 
+def test_start_conditions_without_kick():
+    print("start lines without the kick hold only the open plates")
+    lines = dco.start_conditions("xtop.xdco", (0b000101, 300), 0.55, kick=False).splitlines()
+    assert len(lines) == 1
+    assert lines[0].startswith(".ic ")
+    assert "kick" not in lines[0]
+
+
 def test_fine_plates_follow_the_segments():
     print("unary segments close in order as the top two bits count up")
     for fine, closed in ((127, 0), (128, 1), (255, 1), (256, 2), (383, 2), (384, 3), (511, 3)):

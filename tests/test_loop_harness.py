@@ -19,7 +19,7 @@ TOOLS = all(shutil.which(tool) for tool in ("iverilog", "vvp", "ngspice"))
 needs_tools = pytest.mark.skipif(not TOOLS, reason="iverilog, vvp or ngspice missing")
 
 # Linear DCO of 2.5 GHz at mid code and -0.5 MHz a code
-LINEAR = [(0, 2.628e9), (511, 2.3725e9)]
+LINEAR_TABLE = 2.5e9 - 0.5e6 * (np.arange(512) - 256)
 
 
 def test_control_word_by_corner_and_override():
@@ -37,17 +37,30 @@ def test_control_word_refuses_bad_input(corner, override):
         harness.control_word(corner, override)
 
 
-def test_fine_table_interpolates_and_extends():
-    print("fine table through three points, in either order")
-    points = [(384, 2.40e9), (128, 2.60e9), (256, 2.50e9)]
-    table = harness.fine_table(points)
+def period_line(codes, offset=400e-12, slope=0.08e-12):
+    return [(code, 1 / (offset + slope * code)) for code in codes]
+
+
+def test_fitted_table_follows_a_linear_period():
+    print("fitted table through points whose period is linear in the code, in either order")
+    points = period_line([320, 352, 384])
+    table = harness.fitted_table(points, 352, 64)
     assert table.shape == (512,)
-    assert table[256] == pytest.approx(2.50e9)
-    assert table[192] == pytest.approx(2.55e9)
-    assert table[0] == pytest.approx(2.70e9)
-    assert table[511] == pytest.approx(2.40e9 - 127 * 0.1e9 / 128)
+    assert table[352] == pytest.approx(points[1][1], rel=1e-9)
+    assert table[0] == pytest.approx(1 / 400e-12, rel=1e-9)
+    assert table[511] == pytest.approx(1 / (400e-12 + 0.08e-12 * 511), rel=1e-9)
     assert np.all(np.diff(table) < 0)
-    assert np.array_equal(table, harness.fine_table(points[::-1]))
+    assert np.array_equal(table, harness.fitted_table(points[::-1], 352, 64))
+
+
+def test_fitted_table_leaves_out_far_points():
+    print("fitted table ignores points far from the code, and uses all when too few are near")
+    near = period_line([320, 352, 384])
+    far = [(code, hz * 1.01) for code, hz in period_line([0, 128, 511])]
+    table = harness.fitted_table(near + far, 352, 64)
+    assert table[352] == pytest.approx(near[1][1], rel=1e-9)
+    table = harness.fitted_table(far, 352, 64)
+    assert table[128] == pytest.approx(far[1][1], rel=1e-9)
 
 
 @pytest.mark.parametrize("points", [
@@ -57,17 +70,17 @@ def test_fine_table_interpolates_and_extends():
     [(0, 2.5e9), (511, float("nan"))],
     [(0, "fast"), (511, 2.4e9)],
     "table",
-    [(0, 1e8), (10, 0.5e8)],
+    [(0, -1e9), (10, 2e9)],
 ])
-def test_fine_table_refuses_bad_points(points):
-    print(f"fine table refuses {points!r}")
+def test_fitted_table_refuses_bad_points(points):
+    print(f"fitted table refuses {points!r}")
     with pytest.raises(harness.HarnessError):
-        harness.fine_table(points)
+        harness.fitted_table(points, 0, 64)
 
 
 def test_write_table_needs_every_code(tmp_path):
     print("oscillator table needs 512 entries")
-    harness.write_table(tmp_path / "table.txt", harness.fine_table(LINEAR))
+    harness.write_table(tmp_path / "table.txt", LINEAR_TABLE)
     assert len((tmp_path / "table.txt").read_text().split()) == 512
     with pytest.raises(harness.HarnessError):
         harness.write_table(tmp_path / "short.txt", np.ones(511))
@@ -181,6 +194,78 @@ def test_run_cosim_fails_on_a_large_reversal_or_another_error(tmp_path, note):
         harness.run_cosim(echo_deck(note), tmp_path, "large", expect=["level"])
 
 
+RAW = """Title: state
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(xtdc.x)\tvoltage
+\t2\tmid\tvoltage
+\t3\ti(vdd)\tcurrent
+Values:
+ 0\t1.0e-9
+\t0.1
+\t0.2
+\t-1e-6
+ 1\t2.0e-9
+\t0.7
+\t0.35
+\t-2e-6
+"""
+
+
+def test_last_point_reads_the_last_voltages(tmp_path):
+    print("last point of a raw file: voltages only, by name")
+    (tmp_path / "state.raw").write_text(RAW)
+    assert harness.last_point(tmp_path / "state.raw") == {"xtdc.x": 0.7, "mid": 0.35}
+
+
+@pytest.mark.parametrize("text", ["", RAW.replace("Values:", "Nothing:"), RAW[:RAW.index(" 1\t2.0e-9") + 8] + "\tnan?",
+                                  RAW[:RAW.index("\t-2e-6")]])
+def test_last_point_refuses_a_garbled_file(tmp_path, text):
+    print("last point refuses a raw file with no whole point")
+    (tmp_path / "state.raw").write_text(text)
+    with pytest.raises(harness.HarnessError):
+        harness.last_point(tmp_path / "state.raw")
+    with pytest.raises(harness.HarnessError):
+        harness.last_point(tmp_path / "missing.raw")
+
+
+@needs_tools
+def test_held_state_keeps_and_renames_the_solved_nodes(tmp_path):
+    print("held state of a divider, kept under its prefix and renamed")
+    (tmp_path / "header.spice").write_text(".param vdd=0.7\n")
+    (tmp_path / "cells.spice").write_text(".subckt divider TOP MID\nR1 TOP inner 1k\nR2 inner MID 1k\n"
+                                          "R3 MID 0 2k\n.ends\n")
+    setup = spice.Setup("tt", "tt", 0.7, 25, {}, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    body = ["Vtop top 0 {vdd}", "Xdiv top mid divider"]
+    text = harness.held_state(setup, tmp_path, body, ["xdiv.", "mid"], "divider", rename={"xdiv.": "xtop.xdiv."})
+    assert text.startswith(".ic ")
+    assert "v(xtop.xdiv.inner)=0.525" in text
+    assert "v(mid)=0.35" in text
+    assert "top)" not in text
+    with pytest.raises(harness.HarnessError):
+        harness.held_state(setup, tmp_path, body, ["nothing."], "divider_none")
+
+
+@needs_tools
+def test_held_state_renames_whole_names_and_leaves_out_skipped_ones(tmp_path):
+    print("held state renames mid alone, not mid2, and leaves a skipped node out")
+    (tmp_path / "header.spice").write_text(".param vdd=0.7\n")
+    (tmp_path / "cells.spice").write_text(".subckt divider TOP MID\nR1 TOP inner 1k\nR2 inner MID 1k\n"
+                                          "R3 MID 0 2k\n.ends\n")
+    setup = spice.Setup("tt", "tt", 0.7, 25, {}, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    body = ["Vtop top 0 {vdd}", "Xdiv top mid divider", "Xdiv2 top mid2 divider"]
+    text = harness.held_state(setup, tmp_path, body, ["xdiv", "mid"], "divider_pair",
+                              rename={"mid": "xtop.mid", "xdiv2.": "xtop.xdiv2."}, skip={"xdiv.inner"})
+    assert "v(xtop.mid)=0.35" in text
+    assert "v(mid2)=0.35" in text
+    assert "v(xtop.xdiv2.inner)=0.525" in text
+    assert "xdiv.inner" not in text
+
+
 def square(t, edges_rising, period, vdd=0.7, edge=15e-12):
     """Clock waveform with linear edges, high for the first half period after each rising edge."""
     v = np.zeros_like(t)
@@ -238,7 +323,7 @@ def expected_edges(table, steps, start, stop, first_phase):
 @needs_tools
 def test_oscillator_edges_match_the_table(tmp_path):
     print("behavioural oscillator in d_cosim against its table, within 1e-5 of a period")
-    table = harness.fine_table(LINEAR)
+    table = LINEAR_TABLE
     harness.write_table(tmp_path / "oscillator.txt", table)
     harness.compile_harness(tmp_path, "oscillator_steps", {}, "steps.vvp", extra=[CASES / "oscillator_steps.sv"])
     ramp = 25e-12
@@ -276,7 +361,7 @@ def test_oscillator_edges_match_the_table(tmp_path):
 @needs_tools
 def test_settle_harness_locks_an_ideal_loop(tmp_path):
     print("settle harness with an ideal TDC: first PHE at 0.25, then lock")
-    harness.write_table(tmp_path / "oscillator.txt", harness.fine_table(LINEAR))
+    harness.write_table(tmp_path / "oscillator.txt", LINEAR_TABLE)
     harness.compile_harness(tmp_path, "settle_ideal_tdc", {}, "settle.vvp", extra=[CASES / "settle_ideal_tdc.sv"])
     result = subprocess.run(["vvp", "settle.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     assert "no done flag" not in result.stdout
@@ -287,14 +372,19 @@ def test_settle_harness_locks_an_ideal_loop(tmp_path):
 
 
 @needs_tools
-def test_cycles_harness_offsets_an_ideal_loop(tmp_path):
-    print("cycle harness around an ideal IP: first PHE at 0.1, count N, right sign")
-    harness.write_table(tmp_path / "oscillator.txt", harness.fine_table(LINEAR))
+@pytest.mark.parametrize("offset_hz, preset", [(0.0, 256), (6e6, 268), (-3e6, 250)])
+def test_cycles_harness_offsets_an_ideal_loop(tmp_path, offset_hz, preset):
+    print(f"cycle harness around an ideal IP {offset_hz / 1e6:+.0f} MHz off: trim, first PHE at 0.1, count N, sign")
+    table = LINEAR_TABLE + offset_hz
+    harness.write_table(tmp_path / "oscillator.txt", table)
     harness.compile_harness(tmp_path, "cycles_ideal_loop", {}, "cycles.vvp", extra=[CASES / "cycles_ideal_loop.sv"])
     result = subprocess.run(["vvp", "cycles.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     assert "no done flag" not in result.stdout
-    kept = harness.tracking(harness.read_log(tmp_path / "cycles_log.txt"))
+    log = harness.read_log(tmp_path / "cycles_log.txt")
+    kept = harness.tracking(log)
+    first = int(np.flatnonzero(log["state"] == harness.TRACKING)[0])
+    assert int(log["fine"][first - 1]) == preset
     assert kept["phe"].size == 11
     assert kept["phe"][0] == pytest.approx(0.1, abs=0.03)
     assert measure.count_errors(kept["phv"], 10) == 0
-    assert measure.sign_ok(kept["phe"], np.concatenate(([256], kept["fine"][:10]))) == 1
+    assert measure.sign_ok(kept["phe"], np.concatenate(([preset], kept["fine"][:10]))) == 1

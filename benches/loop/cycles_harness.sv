@@ -11,6 +11,12 @@ module cycles_harness #(
     parameter real REF_PERIOD_PS = 4000.0,
     parameter real FIRST_PS = 2000.0,
     parameter real AFTER_PS = 200.0,
+    parameter real TARGET_HZ = 2.5e9,
+    parameter real GAIN_HZ = 2.5e5,
+    parameter int TRIMS = 1,
+    parameter real FIT_START_PS = 1000.0,
+    parameter real FIT_PS = 3500.0,
+    parameter real SETTLE_PS = 1000.0,
     parameter real TARGET = 0.1,
     parameter real TOLERANCE = 0.03,
     parameter real DELAY_PS = 0.0,
@@ -33,16 +39,17 @@ module cycles_harness #(
     localparam int HOLDING = 0;
     localparam int STARTING = 1;
     localparam int TRACKING = 2;
-    localparam int SPAN = 8;
 
     logic        valid, drive_rst_n;
     logic [17:0] phe;
     logic [12:0] eps;
     logic [15:0] period;
 
-    int  state, since, attempt, cycle, samples, log_file, edges;
-    real delay_ps, next_rise, last_edge, ckv_period, reference_phase, first_phe;
-    real edge_times [0:SPAN-1];
+    logic [8:0]  preset_fine;
+
+    int  state, since, attempt, cycle, samples, log_file, trims, fit_edges;
+    real delay_ps, next_rise, ckv_period, ckv_anchor, reference_phase, first_phe;
+    real fit_start, sum_t, sum_k, sum_kk, sum_kt;
 
     basalt_tick_core #(.NT(80)) core (
         .CKR(ckr),
@@ -54,7 +61,7 @@ module cycles_harness #(
         .ACQ(1'b0),
         .PRESET_EN(1'b1),
         .PRESET_COARSE(6'(PRESET_COARSE)),
-        .PRESET_FINE(9'(PRESET_FINE)),
+        .PRESET_FINE(preset_fine),
         .PRESET_PERIOD(16'(PRESET_PERIOD)),
         .COARSE(coarse),
         .FINE(fine),
@@ -70,11 +77,13 @@ module cycles_harness #(
         attempt = 0;
         cycle = 0;
         samples = 0;
-        edges = 0;
+        trims = 0;
+        preset_fine = 9'(PRESET_FINE);
         delay_ps = DELAY_PS;
         next_rise = FIRST_PS;
-        last_edge = 0.0;
         ckv_period = 0.0;
+        ckv_anchor = 0.0;
+        restart_fit(FIT_START_PS);
         reference_phase = 0.0;
         first_phe = 0.0;
         drive_rst_n = 1'b0;
@@ -88,19 +97,50 @@ module cycles_harness #(
         return value - $floor(value);
     endfunction
 
-    // Track the CKV period over the last SPAN rising edges
+    // Fit a line through the rising CKV edges since fit_start
+    // A bridge registers each edge up to one time step late, and the fit averages that out.
+    task automatic restart_fit(input real start_ps);
+        fit_start = start_ps;
+        fit_edges = 0;
+        sum_t = 0.0;
+        sum_k = 0.0;
+        sum_kk = 0.0;
+        sum_kt = 0.0;
+    endtask
+
     always @(posedge ckv) begin
-        if (edges >= SPAN)
-            ckv_period = ($realtime - edge_times[edges % SPAN]) / SPAN;
-        edge_times[edges % SPAN] = $realtime;
-        last_edge = $realtime;
-        edges = edges + 1;
+        real t, k, n;
+        if ($realtime >= fit_start) begin
+            t = $realtime - fit_start;
+            k = fit_edges;
+            sum_t = sum_t + t;
+            sum_k = sum_k + k;
+            sum_kk = sum_kk + k * k;
+            sum_kt = sum_kt + k * t;
+            fit_edges = fit_edges + 1;
+            n = fit_edges;
+            if (fit_edges >= 4) begin
+                ckv_period = (n * sum_kt - sum_k * sum_t) / (n * sum_kk - sum_k * sum_k);
+                ckv_anchor = fit_start + (sum_t - ckv_period * sum_k) / n;
+            end
+        end
     end
 
-    // CKV phase in cycles after its last rising edge, extrapolated to time_ps
+    // CKV phase in cycles from the fitted line, at time_ps
     function automatic real ckv_phase(input real time_ps);
-        return (time_ps - last_edge) / ckv_period;
+        return (time_ps - ckv_anchor) / ckv_period;
     endfunction
+
+    // Trim the preset so that the DCO runs at N times the reference
+    task automatic trim();
+        real error_codes;
+        int code;
+        error_codes = (1.0e12 / ckv_period - TARGET_HZ) / GAIN_HZ;
+        code = int'(preset_fine) + int'($floor(error_codes + 0.5));
+        preset_fine = code < 0 ? 9'd0 : code > 511 ? 9'd511 : 9'(code);
+        trims = trims + 1;
+        restart_fit($realtime + SETTLE_PS);
+    endtask
 
     // Move the next reference edge so that its sample lands at the target fraction
     task automatic steer();
@@ -117,12 +157,14 @@ module cycles_harness #(
         #(next_rise - $realtime);
         ref_clock = 1'b1;
         if (ckv_period > 0.0)
-            reference_phase = ckv_phase($realtime);
+            reference_phase = fraction(ckv_phase($realtime));
         next_rise = $realtime + REF_PERIOD_PS;
         #(AFTER_PS);
         if (state == HOLDING) begin
+            if (trims < TRIMS && $realtime - fit_start >= FIT_PS && fit_edges >= 4)
+                trim();
             steer();
-            if (vreg_ok) begin
+            if (vreg_ok && trims >= TRIMS) begin
                 drive_rst_n = 1'b1;
                 state = STARTING;
                 since = 0;

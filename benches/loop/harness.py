@@ -44,38 +44,39 @@ def control_word(corner, override=None):
     return n
 
 
-def fine_table(points):
-    """Frequency in Hz of every fine code, linear through the measured (code, Hz) points.
+def fitted_table(points, code, span):
+    """Frequency in Hz of every fine code, from the measured (code, Hz) points near code.
 
-    Outside the measured codes the end segments are extended, so a table measured
-    from 0 to 511 is used as it stands.
+    A ring's period is linear in its switched capacitance, so the period is fitted as a
+    straight line in the code, by least squares through the points within span of code.
+    Points further away come from other transients, which need not agree with these.
+    When fewer than two points lie that near, every point is used.
     """
     try:
-        pairs = sorted((float(code), float(hz)) for code, hz in points)
+        pairs = sorted((float(fine), float(hz)) for fine, hz in points)
     except (TypeError, ValueError):
         raise HarnessError("the DCO table is not a list of (code, frequency) pairs") from None
-    if len(pairs) < 2:
-        raise HarnessError(f"the DCO table has {len(pairs)} point(s), at least 2 needed")
-    codes = np.array([c for c, _ in pairs])
-    hertz = np.array([f for _, f in pairs])
+    codes = np.array([fine for fine, _ in pairs])
+    hertz = np.array([hz for _, hz in pairs])
+    if codes.size < 2:
+        raise HarnessError(f"the DCO table has {codes.size} point(s), at least 2 needed")
     if not np.all(np.isfinite(codes)) or not np.all(np.isfinite(hertz)):
         raise HarnessError("the DCO table holds a non-finite value")
     if np.any(np.diff(codes) <= 0):
         raise HarnessError("a fine code repeats in the DCO table")
     if np.any(hertz <= 0):
         raise HarnessError("the DCO table holds a frequency that is not positive")
-    if np.any(np.diff(hertz) >= 0):
-        raise HarnessError("the DCO table does not fall with the fine code")
 
-    every = np.arange(FINE_CODES, dtype=float)
-    table = np.interp(every, codes, hertz)
-    low = every < codes[0]
-    high = every > codes[-1]
-    table[low] = hertz[0] + (every[low] - codes[0]) * (hertz[1] - hertz[0]) / (codes[1] - codes[0])
-    table[high] = hertz[-1] + (every[high] - codes[-1]) * (hertz[-1] - hertz[-2]) / (codes[-1] - codes[-2])
-    if np.any(table <= 0):
-        raise HarnessError("extending the DCO table reaches a frequency that is not positive")
-    return table
+    near = np.abs(codes - code) <= span
+    if np.count_nonzero(near) < 2:
+        near[:] = True
+    slope, offset = np.polyfit(codes[near], 1 / hertz[near], 1)
+    if not slope > 0:
+        raise HarnessError("the fitted DCO table does not fall with the fine code")
+    period = offset + slope * np.arange(FINE_CODES)
+    if np.any(period <= 0):
+        raise HarnessError("the fitted DCO table reaches a period that is not positive")
+    return 1 / period
 
 
 def write_table(path, table):
@@ -180,39 +181,80 @@ def tracking(log):
     return {name: values[rows] for name, values in log.items()}
 
 
-def held_state(setup, folder, body, keep, name, shunt=False, rename=None):
+def last_point(path):
+    """Node voltages at the last point of an ASCII raw file, by lower-case node name."""
+    path = Path(path)
+    if not path.exists():
+        raise HarnessError(f"the raw file {path} was not written")
+    text = path.read_text(errors="replace")
+    head, marker, values = text.partition("\nValues:")
+    names = []
+    listing = head.partition("\nVariables:")[2]
+    for line in listing.splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[0].isdigit():
+            names.append(fields[1].lower())
+    tokens = values.split()
+    points = re.search(r"^No\. Points:\s*(\d+)", head, re.M)
+    if not marker or not names or not points or len(tokens) != int(points.group(1)) * (len(names) + 1) \
+            or not tokens:
+        raise HarnessError(f"{path} does not hold the points that its header lists")
+    try:
+        last = [float(token) for token in tokens[-len(names):]]
+    except ValueError:
+        raise HarnessError(f"{path} ends in a value that is not a number") from None
+    nodes = {}
+    for key, value in zip(names, last):
+        if key.startswith("v(") and key.endswith(")"):
+            key = key[2:-1]
+        if key != "time" and not key.startswith("i(") and "#branch" not in key:
+            nodes[key] = value
+    return nodes
+
+
+def held_state(setup, folder, body, keep, name, rename=None, skip=(), relax=None):
     """.ic lines that hold the nodes under the keep prefixes at a solved static state.
 
     A loop deck holds every transistor node at such a state, so its own operating point
-    has nothing left to search and takes seconds. The dynamic flops of the TDC and the
-    counter float while their clock is low, and a deck that holds them finds no
-    operating point at all. They are solved with shunt, a 1 Gohm resistor on every node,
-    which must stay off for the regulator because it would pull the 250 Mohm reference.
-    Internal device nodes are left out. rename maps a prefix of the kept names to the
-    one they have in the loop deck.
+    has nothing left to search and takes seconds. Internal device nodes are left out. rename maps a kept name to the one it has in
+    the loop deck, whole, or by its prefix where the key ends in a dot. Names in skip,
+    after renaming, are left to other lines of the deck.
+
+    With relax, a time in seconds, the state is the end of a transient of that length
+    started from zero with uic, in place of the operating point. The dynamic flops of the
+    TDC and the counter need it, because their nodes float while the clock is low. Their
+    operating point failed at the fast corner even with 1 Gohm on every node.
     """
+    folder = Path(folder)
+    if relax is None:
+        analysis = ["op", "print all"]
+    else:
+        (folder / f"{name}.raw").unlink(missing_ok=True)
+        analysis = [f"tran 1p {relax:.6g} {relax - 5e-12:.6g} 2p uic", "set filetype=ascii",
+                    f"write {name}.raw"]
     deck = "\n".join([
         f"* Static state for {name}",
         f".include {setup.header}",
         f".include {setup.netlist}",
-        *([".options rshunt=1e9"] if shunt else []),
         *body,
         ".control",
-        "op",
-        "print all",
+        *analysis,
         ".endc",
         ".end",
     ]) + "\n"
     values = spice.run(deck, folder, name)
+    if relax is not None:
+        values = last_point(folder / f"{name}.raw")
     nodes = {}
     for key, value in sorted(values.items()):
         if "#" in key or not any(key.startswith(prefix) for prefix in keep):
             continue
         for old, new in (rename or {}).items():
-            if key.startswith(old):
+            if key == old or old.endswith(".") and key.startswith(old):
                 key = new + key[len(old):]
                 break
-        nodes[key] = value
+        if key not in skip:
+            nodes[key] = value
     if not nodes:
         raise HarnessError(f"{name}: the static state holds no node under {', '.join(keep)}")
     items = [f"v({node})={value:.6g}" for node, value in nodes.items()]

@@ -12,6 +12,7 @@ module settle_harness #(
     parameter real REF_PERIOD_PS = 4000.0,
     parameter real AFTER_PS = 100.0,
     parameter real DRAIN_PS = 800.0,
+    parameter real DRAIN_GUARD_PS = 60.0,
     parameter real LEAD_PS = 40.0,
     parameter real STEP = 0.02,
     parameter real TARGET = 0.25,
@@ -28,7 +29,7 @@ module settle_harness #(
     input  logic [31:0] q_low,
     output logic        ckv_tdc,
     output logic        fine_steps,
-    output logic        short_steps,
+    output logic        drain_steps,
     output logic        done
 );
 
@@ -37,6 +38,8 @@ module settle_harness #(
     localparam int TRACKING = 2;
     localparam real PLAN_PS = 1000.0;
     localparam real EDGE_GUARD_PS = 150.0;
+    localparam real FALL_BEFORE_PS = 50.0;
+    localparam real FALL_AFTER_PS = 100.0;
 
     logic        ckv, ckr, valid, drive_rst_n, window, enable;
     logic [5:0]  phv, coarse;
@@ -96,7 +99,7 @@ module settle_harness #(
         window = 1'b1;
         enable = 1'b1;
         fine_steps = 1'b1;
-        short_steps = 1'b0;
+        drain_steps = 1'b0;
         done = 1'b0;
         log_file = $fopen(LOG, "w");
         $fdisplay(log_file, "cycle time_ps attempt state valid phe eps fine period phv phase");
@@ -137,9 +140,13 @@ module settle_harness #(
 
     // Open the window for one rising edge before each FREF, and bound the time step
     // The chain takes edges from the last rising edge before the sample until just after
-    // it, with fine steps for its timing. It then drains for DRAIN_PS, and the reference
-    // buffer and FREF tree switch again at the falling FREF edge. Both need only short
-    // steps, which keep the solver from failing on an edge.
+    // it, with fine steps for its timing. The word is valid by then, so the chain drains
+    // for DRAIN_PS in drain steps, which only keep the solver from failing on an edge.
+    // The fine steps go on for DRAIN_GUARD_PS after the window shuts, because a drain step
+    // on the chain's first stages as the gate closes ended a run with the step too small.
+    // The reference buffer and FREF tree switch again at the falling FREF edge, in fine steps.
+    // That edge comes half a period after the rising FREF within a few ps, and the word is
+    // registered long before it, so its guard is short.
     always @(posedge fref) begin : window_control
         real next_fref, falling, rise, open;
         if (arrivals == 0)
@@ -149,8 +156,9 @@ module settle_harness #(
         falling = next_fref - REF_PERIOD_PS / 2.0;
         #(AFTER_PS);
         window = 1'b0;
+        #(DRAIN_GUARD_PS);
         fine_steps = 1'b0;
-        short_steps = 1'b1;
+        drain_steps = 1'b1;
         if (state == HOLDING) begin
             steer();
             if (vreg_ok) begin
@@ -163,12 +171,12 @@ module settle_harness #(
             if (since <= 1)
                 steer();
         end
-        #(DRAIN_PS);
-        short_steps = 1'b0;
-        #(falling - EDGE_GUARD_PS - $realtime);
-        short_steps = 1'b1;
-        #(2.0 * EDGE_GUARD_PS);
-        short_steps = 1'b0;
+        #(DRAIN_PS - DRAIN_GUARD_PS);
+        drain_steps = 1'b0;
+        #(falling - FALL_BEFORE_PS - $realtime);
+        fine_steps = 1'b1;
+        #(FALL_BEFORE_PS + FALL_AFTER_PS);
+        fine_steps = 1'b0;
         #(next_fref - PLAN_PS - $realtime);
         rise = last_rise(next_fref - LEAD_PS);
         open = rise - LEAD_PS / 2.0;

@@ -25,6 +25,7 @@ module cycles_ideal_loop #(
         .NORM_GAIN(NORM_GAIN),
         .PRESET_FINE(PRESET_FINE),
         .PRESET_PERIOD(PRESET_PERIOD),
+        .GAIN_HZ(0.5e6),
         .DELAY_PS(0.0)
     ) harness (
         .ckv(ckv),

@@ -14,7 +14,7 @@ module settle_ideal_tdc #(
     parameter real STEP = 0.0175
 ) ();
 
-    logic        fref, ckv_tdc, fine_steps, short_steps, done;
+    logic        fref, ckv_tdc, fine_steps, drain_steps, done;
     logic [79:0] word;
 
     settle_harness #(
@@ -33,7 +33,7 @@ module settle_ideal_tdc #(
         .q_low(word[31:0]),
         .ckv_tdc(ckv_tdc),
         .fine_steps(fine_steps),
-        .short_steps(short_steps),
+        .drain_steps(drain_steps),
         .done(done)
     );
 

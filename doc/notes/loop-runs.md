@@ -13,7 +13,9 @@ The reference buffer, the TDC and the regulator are on transistors. The DCO is r
 
 The TDC sees CKV only in a window around each FREF. The window opens just before the last rising edge ahead of the sample, like a clock-gating cell, and shuts 100 ps after FREF. The chain then drains and stays still until the next window. Because a window holds one period at most, the word rarely shows a pair of like edges, and the decoder keeps the preset period. The harness also bounds the solver's time step inside the windows and around the falling FREF edge (see the note on solver failures).
 
-Before the first sample, the harness shifts the oscillator's phase so that the first PHE is 0.25. It corrects its estimate of the TDC's sampling delay from the first PHE, and resets the logic and tries again when that PHE is more than 0.02 cycles off, three times at most. The run stops when PHE has stayed under one TDC step for 32 cycles, or after 200 cycles.
+Before the first sample, the harness shifts the oscillator's phase so that the first PHE is 0.25. It corrects its estimate of the TDC's sampling delay from the first PHE, and resets the logic and tries again when that PHE is more than two TDC steps off, three times at most. The run stops when PHE has stayed under one TDC step for 32 cycles, or after 200 cycles.
+
+The time step is bounded by the harness (see the note on solver failures): 2 ps while the chain takes its edges and around both FREF edges, 3 ps while it drains, and up to 100 ps between. From a 0.25-cycle error the loop needs about 80 cycles at tt before it has held 32. The proportional path removes most of the error within 12 cycles, but the integrator, charged by that error, leaves a tail that decays with a time constant of about α/ρ = 40 cycles. The TDC's bins at tt lie at -0.0330, -0.0085 and +0.0159 cycles, so PHE reads -0.0330 for as long as the tail holds the phase below -0.0085. The logic's own loop around an ideal TDC with the tt step and gain, in Icarus, first held 32 cycles from sample 66 to 72 over four sampling delays.
 
 | Figure | Meaning |
 |---|---|
@@ -25,7 +27,9 @@ Before the first sample, the harness shifts the oscillator's phase so that the f
 
 ## Cycle run
 
-Every block of `cells/basalt_tick.sp` is on transistors, with each driver output loaded by the ADC's sampling switches (`benches/adc_load.sp`). The logic reaches the DCO's code lines through bridges and logic-type inverter buffers on VDD, and reads CKR, PHV and the TDC taps through bridges. The harness makes REF_IN through a 50 ohm source and 20 fF of pad with 100 ps edges. It starts from the preset codes found by `dco.locate` on the same DCO and the period preset from `tdc.step`, and times the reference against CKV so that the first PHE is 0.1, with the same retries as the settling run (0.03 cycles). It then runs ten reference cycles.
+Every block of `cells/basalt_tick.sp` is on transistors, with each driver output loaded by the ADC's sampling switches (`benches/adc_load.sp`). The logic reaches the DCO's code lines through bridges and logic-type inverter buffers on VDD, and reads CKR, PHV and the TDC taps through bridges. The harness makes REF_IN through a 50 ohm source and 20 fF of pad with 100 ps edges. Every transistor node starts from a state solved block by block, the ring with one node low, so the deck's operating point takes seconds and the ring runs from the first picosecond.
+
+The run starts from the preset codes found by `dco.locate` on the same DCO and the period preset from `tdc.step`. The harness fits the CKV period from 1 ns to 4.5 ns and trims the preset fine code once, so that the DCO runs at N times the reference, because the short windows of `dco.locate` leave the preset several codes off. It then releases the logic's reset and times the reference against CKV so that the first PHE is 0.1, with the same retries as the settling run (two TDC steps). It then runs ten reference cycles, in trapezoidal steps of at most 2 ps.
 
 | Figure | Meaning |
 |---|---|

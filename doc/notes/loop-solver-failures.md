@@ -8,13 +8,19 @@ The operating point of a deck that holds the TDC fails at every corner: dynamic 
 
 Starting from zero with `uic` avoids the operating point but not the problem. With the regulator's nodes set from its own operating point, VREG still fell from 0.578 V to 0.494 V within 3 ns at ff, because the devices' internal nodes start at zero and kick the pass-device loop.
 
-The benches therefore solve each block with flops alone, with the shunt, and the regulator and reference buffer alone, without it. They hold every transistor node at those states with `.ic` (`harness.held_state`). The loop deck's own operating point then solves at once, where the settling deck at ff had needed 275 s of gmin stepping with only the TDC held.
+The benches therefore solve each block alone and hold every transistor node at that state with `.ic` (`harness.held_state`). The loop deck's own operating point then solves at once, where the settling deck at ff had needed 275 s of gmin stepping with only the TDC held. The shunt later failed too: at ff the TDC's state with the 1 Gohm shunt ran through every stepping method and then stalled in the transient operating point for over 10 minutes, in the settling run of the `signoff run` and again stand-alone. The flops' state is now the end of a 2 ns transient from zero with `uic` and 2 ps steps, with both clocks low. It takes 45 s of CPU at ff for the TDC and counter together and needs no shunt. The regulator and reference buffer are still solved by an operating point, with the DCO's running current as their load.
+
+The cycle run also holds the DCO, the code buffers, the driver and the ADC load, solved on the regulator's VREG with ring1 forced low by a source. Its operating point at tt then took under a minute, against 300 s of gmin stepping with only the flops held. The ring starts from that state at once, so it needs no kick. A first version solved the regulator together with the forced ring, whose current differs from a running ring's, and the fit of the CKV period 1 to 4.5 ns later moved the preset by 48 codes, so VREG was still recovering.
 
 ## Time step too small at switching edges
 
 With a largest step of 4 ps or more, the run stops with "Timestep too small" as soon as an edge travels down the TDC chain. Steps of 2 ps, with gear or trap, and of 3 ps with gear pass the same 1.5 ns of chain activity at ff. Once a large step fails to converge, no smaller step recovers, down to 1e-23 s. The cycle run uses a largest step of 2 ps throughout.
 
-The settling run needs short steps only while the TDC, the reference buffer or the FREF tree switch, which is about a third of each reference period. The harness raises `fine_steps` from just before the chain takes its edges until just after FREF, and `short_steps` while the chain drains and around the falling FREF edge. Two B-sources hold a 0.1 V quadrature pair at 125 GHz or 100 GHz on a 10 V level across 100 pF while a flag is up, and the truncation error of that pair bounds the step at an even 2.0 ps or 2.5 ps with no rejected steps. Outside the flags the step grows to 50 ps. A first version with a 1 V sine and no level held 1.6 ps steps but rejected a quarter of them.
+The failure is not the co-simulation's. The tdc bench's deck, with a plain PULSE source on CKV and no XSPICE model, stopped in the same way at tt with a largest step of 5 ps (trap at 4.9 ns, gear at 0.36 ns) and of 10 ps (at 57 ps), each time with the trouble on the CKV input node. `itl4=60`, `rshunt=1e12` and a tighter `chgtol` did not help. At 2 ps the same deck ran 3,836 steps with no rejection, at 4.0 Newton iterations a step and 10 us a device an iteration.
+
+The settling run needs short steps only while the TDC, the reference buffer or the FREF tree switch, which is about a third of each reference period. The harness raises `fine_steps` from just before the chain takes its edges until 60 ps after the window shuts, and again from 50 ps before to 100 ps after the falling FREF edge. It raises `drain_steps` while the chain drains. Two B-sources hold a 0.1 V quadrature pair at 125 GHz or 50 GHz on a 10 V level across 100 pF while a flag is up, and the truncation error of that pair bounds the step at an even 2.0 ps or 5.0 ps with no rejected steps. Outside the flags the step grows to 100 ps. A first version with a 1 V sine and no level held 1.6 ps steps but rejected a quarter of them.
+
+The drain first ran in 2.5 ps steps. With 5 ps steps that began as the window shut, the run at tt stopped with the time step too small in its 13th cycle, 100 ps after FREF, as the gate's falling edge entered the chain. With 2 ps steps for the first 60 ps after the window shuts, the 5 ps drain gave the same PHE, fraction, fine code, count and CKR times as the 2.5 ps drain for every cycle compared, and about 18% less CPU a nanosecond.
 
 ## Trapezoidal ringing
 
