@@ -30,6 +30,19 @@ DRIVER_FINS = {f"COARSE{i}": 3 * 2 ** max(i - 1, 0) for i in range(COARSE_BITS)}
 DRIVER_FINS |= {f"FINE{i}": 3 for i in range(FINE_BITS)}
 
 
+# Logic-type inverter pair that drives one code line in the loop and supply decks
+# 3 input fins: a kit INVx1. The output has the DCO's code-line drive (DRIVER_FINS).
+CODE_DRIVER = [
+    ".subckt code_driver IN OUT VDD VSS nout=3",
+    "Nn1 mid IN VSS VSS nmos_rvt l=20n nfin=3",
+    "Np1 mid IN VDD VDD pmos_rvt l=20n nfin=3",
+    "Nn2 OUT mid VSS VSS nmos_rvt l=20n nfin={nout}",
+    "Np2 OUT mid VDD VDD pmos_rvt l=20n nfin={nout}",
+    "C1 mid VSS {cwire}",
+    "C2 OUT VSS {cwire}",
+    ".ends",
+]
+
 class MeasurementError(RuntimeError):
     pass
 

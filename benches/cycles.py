@@ -58,21 +58,8 @@ def loads():
     return lines
 
 
-CODE_BUFFER = [
-    "* Logic-type buffer from a bridge to a code line",
-    ".subckt code_buffer IN OUT VDD VSS nout=3",
-    "Nn1 mid IN VSS VSS nmos_rvt l=20n nfin=3",
-    "Np1 mid IN VDD VDD pmos_rvt l=20n nfin=3",
-    "Nn2 OUT mid VSS VSS nmos_rvt l=20n nfin={nout}",
-    "Np2 OUT mid VDD VDD pmos_rvt l=20n nfin={nout}",
-    "C1 mid VSS {cwire}",
-    "C2 OUT VSS {cwire}",
-    ".ends",
-]
-
-
 def code_buffers(codes):
-    return [f"Xb_{net} s_{net} {net} vdd 0 code_buffer nout={dco.DRIVER_FINS[net.upper()]}" for net in codes]
+    return [f"Xb_{net} s_{net} {net} vdd 0 code_driver nout={dco.DRIVER_FINS[net.upper()]}" for net in codes]
 
 
 def block_states(setup, location, start):
@@ -107,7 +94,7 @@ def block_states(setup, location, start):
     levels |= {f"fine{i}": (location.fine >> i) & 1 for i in range(9)}
     ports = ([f"coarse{i}" for i in range(6)] + [f"fine{i}" for i in range(9)]
              + [("vdd" if (DUTY_CODE >> i) & 1 else "0") for i in range(4)])
-    body = ["Vdd vdd 0 {vdd}", f"Vreg vreg 0 {vreg:.6g}", f".include {ADC_LOAD}", *CODE_BUFFER,
+    body = ["Vdd vdd 0 {vdd}", f"Vreg vreg 0 {vreg:.6g}", f".include {ADC_LOAD}", *dco.CODE_DRIVER,
             *[f"Vs_{net} s_{net} 0 {'{vdd}' if levels[net] else 0}" for net in codes], *code_buffers(codes),
             "Xdco vreg vdd 0 " + " ".join(ports[:15]) + " ckv dco", "Vring xdco.ring1 0 0",
             "Xdriver ckv " + " ".join(ports[15:]) + " clk_p clk_n vdd 0 driver",
@@ -135,7 +122,8 @@ def deck(setup, vvp, location, conditions, stop, max_step, table):
         f".include {ADC_LOAD}",
         ".options method=trap",
         "",
-        *CODE_BUFFER,
+        "* Logic-type buffer from a bridge to a code line",
+        *dco.CODE_DRIVER,
         "",
         "* Supply",
         "Vdd vdd 0 {vdd}",

@@ -89,15 +89,7 @@ def deck(setup, netlist, stop):
         ".options method=trap rshunt=1e12 minbreak=1e-15",
         "",
         "* Logic-type inverter pair on the toned supply",
-        "* 3 input fins: a kit INVx1. The output has the DCO's code-line drive.",
-        ".subckt logic_pair IN OUT VDD VSS nout=3",
-        "Nn1 mid IN VSS VSS nmos_rvt l=20n nfin=3",
-        "Np1 mid IN VDD VDD pmos_rvt l=20n nfin=3",
-        "Nn2 OUT mid VSS VSS nmos_rvt l=20n nfin={nout}",
-        "Np2 OUT mid VDD VDD pmos_rvt l=20n nfin={nout}",
-        "C1 mid VSS {cwire}",
-        "C2 OUT VSS {cwire}",
-        ".ends",
+        *dco.CODE_DRIVER,
         "",
         "* Gate load of a clock input",
         ".subckt clock_input IN VDD VSS nfin=1",
@@ -110,11 +102,11 @@ def deck(setup, netlist, stop):
         f"Vsupply vdd 0 SIN({{vdd}} {TONE_PEAK:g} {TONE_HZ:g} 0 0 0)",
         "",
         "* Control lines",
-        "Xpd 0 pd vdd 0 logic_pair",
+        "Xpd 0 pd vdd 0 code_driver",
     ]
     for port, bit in sorted(bits.items()):
         fins = dco.DRIVER_FINS.get(port, 3)
-        lines.append(f"X{port.lower()} {'vdd' if bit else '0'} {nets[port]} vdd 0 logic_pair nout={fins}")
+        lines.append(f"X{port.lower()} {'vdd' if bit else '0'} {nets[port]} vdd 0 code_driver nout={fins}")
     lines += [
         "",
         "* Blocks",
