@@ -48,7 +48,7 @@ A status of *built* means the test or run exists and runs in CI. *Pending* means
      - serious
      - A closed loop of about two thousand devices needs hours a corner, and 40 cycles from a 0.25-cycle error leave no locked part.
      - The two-run form at every corner: a settling run with a behavioural oscillator and counter, and ten cycles of the whole IP on transistors started in lock.
-     - Benches ``settle`` and ``cycles`` (built). The settling run locked at ss from cycle 10, and stops before its transient at tt and ff (pending, ``doc/notes/loop-settle-table.md`` and ``doc/notes/loop-settle-ff-operating-point.md``). The ten-cycle runs exceed their 50-minute time-out (pending). CPU times in ``doc/notes/loop-cpu-time.md``.
+     - Benches ``settle`` and ``cycles`` (built, in CI at every corner). In the sign-off run that the README quotes, the settling run locked at tt, ss and ff, and the ten-cycle runs counted right at every corner and corrected with the right sign at tt and ff. At ss the sign is pending (``doc/notes/loop-cycles-ss-sign.md``). Each run is over its budget of 25 CPU minutes a corner, with the reasons in ``doc/notes/loop-cpu-time.md``.
    * - R8
      - moderate
      - Agreement taken on quantised PHE has a floor of one TDC step.

@@ -27,7 +27,7 @@ basalt-tick is an integer-N all-digital PLL that makes the 2.0 to 3.0 GHz sampli
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/basalt_tick.toml` of 2026-12-20 on this tree (the command that CI runs), on the schematic (transistors, no layout), and none yet from the z-domain model, which is not built. That run took 61 minutes on 8 cores. A row marked open is listed in `signoff/pending` with its reason. The settling run locked at ss (N = 12, 32 CPU minutes). At tt it stops before its transient on a refused oscillator table (`doc/notes/loop-settle-table.md`), and at ff the operating point of its held TDC state failed. The ten-cycle runs on transistors take longer than their bench's 50-minute time-out (`doc/notes/loop-cpu-time.md`).
+Every figure below comes from one `signoff run signoff/basalt_tick.toml` of 2026-12-20 on this tree (the command that CI runs), on the schematic (transistors, no layout). None comes from the z-domain model, which is not built yet. That run took 57 minutes on 8 cores. A row marked open is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -35,11 +35,15 @@ Every figure below comes from one `signoff run signoff/basalt_tick.toml` of 2026
 | Lowest DCO frequency (`dco.fmin_ghz`) | ≤ 2.0 GHz | 1.18 | 0.77 | 1.87 | dco | met |
 | Highest DCO frequency (`dco.fmax_ghz`) | ≥ 3.0 GHz | 4.84 | 3.23 | 7.48 | dco | met |
 | Smallest band overlap (`dco.overlap_min_pct`) | ≥ 25% | 45.1 | 46.5 | 43.8 | dco | met |
-| TDC span (`tdc.span_ps`) | ≥ 500 ps | 778 | 1025 | 619 | tdc | met |
-| Settling run locks (`settle.locked`) | 1 | stopped before its transient | 1 (lock from cycle 10, 42 cycles) | stopped before its transient | settle | open |
-| Ten cycles on transistors, count errors (`cycles.count_errors`) | 0 | time-out | time-out | time-out | cycles | open |
-| Ten cycles on transistors, sign of the correction (`cycles.sign_ok`) | 1 | time-out | time-out | time-out | cycles | open |
+| TDC span (`tdc.span_ps`) | ≥ 500 ps | 776 | 1023 | 619 | tdc | met |
+| Settling run locks (`settle.locked`), N = 10, 12, 8 | 1 | 1 (lock from sample 48, 80 cycles) | 1 (lock from sample 10, 42 cycles) | 1 (lock from sample 58, 90 cycles) | settle | met (`lock_typical`, `lock_corners`) |
+| Ten cycles on transistors, count errors (`cycles.count_errors`) | 0 | 0 | 0 | 0 | cycles | met (`lock_typical_count`, `lock_corners_count`) |
+| Ten cycles on transistors, sign of the correction (`cycles.sign_ok`) | 1 | 1 | 0 | 1 | cycles | met at tt (`lock_typical_sign`), open at ss (`lock_corners_sign`) |
+| Regulator rejection at 100 MHz (`supply.vreg_rejection_db`) | ≥ 30 dB | | | | supply | open, not printed yet |
+| Regulator error at VREG_OK (`startup.vreg_error_pct`) | ≤ 5% | | | | startup | open, not built |
 | Random jitter, bandwidth, phase margin, lock time, model agreement, spur, power, logic bench and flow | | | | | | open, not built |
+
+In the ten-cycle runs the first PHE was 0.088, 0.077 and 0.113 cycles against a target of 0.1, each on the first attempt. The output phase error, from FREF and CKV edge times, went from 0.088 to 0.033 cycles at tt and from 0.113 to 0.008 at ff. At ss it grew from 0.077 to 0.111, because the trimmed preset left the DCO slow (`doc/notes/loop-cycles-ss-sign.md`).
 
 Further figures from the same run, all from the schematic:
 
@@ -49,9 +53,23 @@ Further figures from the same run, all from the schematic:
 | VREG ripple at 100 MHz (`supply.vreg_ripple_mv`, peak) | 0.052 mV | 0.028 mV | 0.073 mV |
 | Fine step near the top of the range (`dco.fine_step_top_mhz`) | 0.32 MHz | 0.46 MHz | 0.21 MHz |
 | DCO current from VREG at the top frequency (`dco.ivreg_ma`) | 1.71 mA | 1.20 mA | 2.55 mA |
-| TDC step (`tdc.step_ps`) | 9.72 ps | 12.82 ps | 7.74 ps |
-| TDC word valid after FREF (`tdc.valid_ps`) | 60 ps | 165 ps | 47 ps |
+| TDC step (`tdc.step_ps`) | 9.69 ps | 12.79 ps | 7.73 ps |
+| TDC word valid after FREF (`tdc.valid_ps`) | 76 ps | 79 ps | 52 ps |
 | Reference buffer 20-80% edge (`tdc.refbuf_edge_ps`) | 9.0 ps | 12.9 ps | 6.7 ps |
+
+### CPU time
+
+Each bench runs on one thread. The CPU times below are from the same run, with eight benches at a time on the machine, and include every block measurement that a bench makes before its main run.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| dco | 392 s | 476 s | 399 s |
+| tdc | 228 s | 217 s | 246 s |
+| supply (ngspice only) | 212 s | 197 s | 242 s |
+| settle | 2,763 s | 1,646 s | 3,132 s |
+| cycles | 2,295 s | 2,199 s | 2,583 s |
+
+Both loop runs take more than the 25 CPU minutes a corner that they are budgeted, and so the sign-off run takes more than 45 minutes. The settling run needs about 80 reference cycles from its 0.25-cycle start, and both runs spend most of their time on the TDC's 1,216 devices. `doc/notes/loop-cpu-time.md` gives the breakdown and what was cut.
 
 The logic's figures come from its own cases: the cocotb cases pass (`make cocotb`), and Yosys maps the core to 18,845 cells. The other blocks' stand-alone figures, such as the driver's edges and the counter's timing at the slow and fast corners, are in `doc/notes` with the runs that made them.
 

@@ -1,15 +1,49 @@
 # CPU time of the loop runs
 
-Every figure here is ngspice CPU on one thread, from the runs named beside it.
+Both loop runs take longer than the budget of 25 CPU minutes a corner, and with them the sign-off run takes longer than 45 minutes on 8 cores. This note gives where the time goes, what was cut, and why the rest is out of reach with the present TDC. The CPU times of every bench at every corner in the sign-off run are in the README.
+
+## Where the time goes
+
+Device evaluation is nearly all of it. In the tdc bench at tt with 2 ps steps, ngspice took 3,836 steps with no rejection, 4.0 Newton iterations a step, and 10 us a device an iteration, and 88% of the analysis time was matrix load. A run therefore costs devices times steps times iterations. The TDC's 1,216 devices are most of either deck.
+
+A step over about 3 ps that meets an edge in the TDC chain ends the run (see the note on solver failures), so the step is bounded wherever the chain moves. In the cycle run the real DCO drives the chain all the time, so the whole run takes 2 ps steps. In the settling run the chain takes edges only in a window around each FREF and drains after it.
+
+## What was cut
+
+| Change | Effect |
+|---|---|
+| Every block of the cycle deck starts from its own solved state, the ring with one node low | operating point at tt in about 7 s, from 300 s of gmin stepping |
+| The flops' state from a 2 ns relaxation in place of an operating point with a shunt | the loop runs at ff reach their transients; 45 s at ff |
+| First PHE accepted within two TDC steps of its target | no retry in any run of this note |
+| Settling run: drain in 3 ps steps, 2 ps for the 60 ps after the window shuts, a 150 ps guard on the falling FREF edge in place of 300 ps, 100 ps steps between | 14% fewer steps a cycle, the same PHE, fraction, code, count and CKR times as before over 29 rows at tt |
+| Drain in 5 ps steps | the same results over 32 rows at tt and 18% less CPU, but the run at ff stopped with the time step too small in its first drain, so 3 ps is used |
+
+## What is left
+
+The sign-off run that the README quotes ran eight benches at a time on 8 cores, and took 57 minutes. Its loop runs, with the CPU of the whole bench and of the transient alone:
+
+| Run | tt, N = 10 | ss, N = 12 | ff, N = 8 |
+|---|---|---|---|
+| Settling run, cycles to the end | 80 | 42 | 90 |
+| Settling run, CPU of the bench | 2,763 s | 1,646 s | 3,132 s |
+| Settling run, CPU of the transient | 2,597 s | 1,494 s | 2,967 s |
+| Ten-cycle run, CPU of the bench | 2,295 s | 2,199 s | 2,583 s |
+| Ten-cycle run, CPU of the transient | 2,133 s | 2,046 s | 2,408 s |
+
+Stand-alone runs of the same day, on the schematic, gave the effect of each change:
 
 | Run | Corner, N | Length | CPU | Source |
 |---|---|---|---|---|
-| Settling run, behavioural oscillator and counter, TDC gated to a window around FREF | ff, N = 8 | 12 reference cycles, 106 ns | 796 s (7.5 s a nanosecond) | stand-alone `benches/settle.py --corner ff --limit 12`, 2026-12-20 |
-| Settling run, as above | ss, N = 12 | 42 reference cycles, locked from cycle 10 | 1,760 s in the transient, 1,919 s for the whole bench | `signoff run`, 2026-12-20 |
-| TDC and reference buffer alone (tdc bench) | tt, ss, ff | one FREF sweep | 171 to 174 s | `signoff run`, 2026-12-20 |
+| Settling run, 2.5 ps drain, 50 ps steps between | tt, N = 10 | 80 cycles, lock from sample 48 | 3,050 s in the transient, 3,209 s for the bench | `benches/settle.py --corner tt` |
+| Settling run, 3 ps drain | tt, N = 10 | first 25 cycles | 932 s in the transient (8.2 s a ns with 7 other runs on the machine) | `benches/settle.py --corner tt --limit 25` |
+| Settling run, 3 ps drain | ff, N = 8 | first 20 cycles | 761 s in the transient (8.3 s a ns) | `benches/settle.py --corner ff --limit 20` |
+| Ten-cycle run, 3 ps steps, kicked ring | tt, N = 10 | 57 ns | 2,276 s in the transient, 2,426 s for the bench | `benches/cycles.py --corner tt --max-step 3e-12` |
+| Ten-cycle run, 2 ps steps, kicked ring | tt, N = 10 | 57 ns | about 2,740 s for ngspice, 300 s of it in the operating point | `benches/cycles.py --corner tt` |
 
-The settling run spends most of its time in the TDC, which has 1,216 devices with the reference buffer. The run at ss locked from cycle 10 and ended after 42 cycles, in 29 minutes of transient. A run that needs as many cycles as the logic's own closed-loop case (73 to 149 before the 32-cycle hold, cocotb `loop_cases`) would take 50 to 90 minutes a corner at 7.5 to 10.5 s a nanosecond, and the 200-cycle limit about 100. The bench's time-out in `signoff/basalt_tick.toml` is 50 minutes.
+The 3 ps run at tt and the 2 ps run, whose presets were trimmed 4 codes apart, agreed within 0.34 TDC steps on the output phase error over the ten cycles. The cycle run keeps 2 ps steps all the same, because the check that allows 3 ps, a 1 ps run at ff within half a TDC step of the 3 ps one, was started and stopped before it finished.
 
-The ten-cycle run of the whole IP on transistors (about 1,700 devices for 100 ns, after the block measurements) took 3,261 CPU s (54 minutes) at tt in a stand-alone run of an earlier version of the bench (`benches/cycles.py --corner tt`, started before the tree that the README quotes was taken, 2026-12-20). That run printed `count_errors = 0`, `sign_ok = 1` and `phe_initial = 0.113`, and its output phase error fell from 0.113 to -0.070 cycles over the ten cycles. In the `signoff run` that the README quotes, the bench reached its 50-minute time-out at every corner, so the rows stay unmeasured there. Raising the time-out to about 70 minutes would fit in CI's time and let the rows be judged.
+The settling run cannot be short. From a 0.25-cycle error the integrator's tail decays with a time constant of about α/ρ = 40 cycles, and the logic's own loop around an ideal TDC in Icarus first holds 32 cycles under one step from sample 48 to 59 at ff, 66 to 72 at tt and 10 to 11 at ss, with the blocks' own steps and gains. That is 80 to 100 reference cycles, 320 to 400 ns. At the floor of about one chain traversal a cycle in short steps, the run costs 7 to 8 s a ns with 1,216 TDC devices, 40 to 55 CPU minutes.
 
-To bring the settling run under 30 minutes, the TDC's device count must fall (a lighter flop per tap) or the run must start nearer its end state. Neither has been tried yet.
+The cycle run is 57 ns of the whole IP at 2 ps. The trim of the preset and the three cycles that the logic needs after reset before its first valid sample take 17 ns of it, and the ten cycles the rest.
+
+Reaching 25 CPU minutes needs fewer devices in the TDC, since its flops are most of both decks. A lighter flop is not tried yet. The plain 9-transistor TSPC flop it replaced left bits unresolved (see the note on unresolved bits), so the latch can go only with another way to resolve a marginal sample.

@@ -20,7 +20,7 @@ The failure is not the co-simulation's. The tdc bench's deck, with a plain PULSE
 
 The settling run needs short steps only while the TDC, the reference buffer or the FREF tree switch, which is about a third of each reference period. The harness raises `fine_steps` from just before the chain takes its edges until 60 ps after the window shuts, and again from 50 ps before to 100 ps after the falling FREF edge. It raises `drain_steps` while the chain drains. Two B-sources hold a 0.1 V quadrature pair at 125 GHz or 50 GHz on a 10 V level across 100 pF while a flag is up, and the truncation error of that pair bounds the step at an even 2.0 ps or 5.0 ps with no rejected steps. Outside the flags the step grows to 100 ps. A first version with a 1 V sine and no level held 1.6 ps steps but rejected a quarter of them.
 
-The drain first ran in 2.5 ps steps. With 5 ps steps that began as the window shut, the run at tt stopped with the time step too small in its 13th cycle, 100 ps after FREF, as the gate's falling edge entered the chain. With 2 ps steps for the first 60 ps after the window shuts, the 5 ps drain gave the same PHE, fraction, fine code, count and CKR times as the 2.5 ps drain for every cycle compared, and about 18% less CPU a nanosecond.
+The drain first ran in 2.5 ps steps. With 5 ps steps that began as the window shut, the run at tt stopped with the time step too small in its 13th cycle, 100 ps after FREF, as the gate's falling edge entered the chain. With 2 ps steps for the first 60 ps after the window shuts, the 5 ps drain gave the same PHE, fraction, fine code, count and CKR times as the 2.5 ps drain over 32 rows of the log at tt, and about 18% less CPU a nanosecond. At ff it stopped the same way in its first drain, 0.8 ns into the run, where the window had been open from the start and the chain held several edges. The drain therefore runs in 3 ps steps, which passed 20 cycles at ff and gave the same log as the 2.5 ps drain over 29 rows at tt, and then the whole sign-off run.
 
 ## Trapezoidal ringing
 

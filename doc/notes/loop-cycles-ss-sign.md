@@ -1,0 +1,15 @@
+# Ten-cycle run at ss drifts against its correction
+
+## What was seen
+
+In the `signoff run` of 2026-12-20 that the README quotes, the ten-cycle run at ss (N = 12) counted every cycle right, but `cycles.sign_ok` was 0. The harness trimmed the preset from fine code 186 to 202, 16 codes or 7.6 MHz, from the CKV period fitted 1 to 4.5 ns after the start. The first PHE was 0.077 and the fine code fell by 7 codes to 195 as it should, but the output phase error then grew to 0.116 and ended at 0.111 cycles. The DCO ran about 1 MHz slow at codes 191 to 195, so the trim had overshot.
+
+At tt and ff the same trim left the DCO fast or slow by a smaller amount, and the error shrank (0.088 to 0.033 at tt, 0.113 to 0.008 at ff).
+
+## Cause
+
+Not proven. The ring starts from a held state with its open bank plates set to fixed shares of VREG/2, and those plates float (design review R20). In a run of the DCO and regulator alone at tt from the same held state, the frequency at a fixed code fell from 2.5033 GHz at 4 ns to 2.5025 GHz at 36 ns, so a trim fitted in the first 4.5 ns reads the DCO fast. The plates' leakage is largest at 125 °C, so the creep is expected to be largest at ss. The creep at ss itself was not measured.
+
+## Fix
+
+Open, listed in `signoff/pending` on `lock_corners_sign`. Holding every open plate with a weak device (R20) removes the creep at its source. A trim fitted later, after the creep has settled, would also serve, but it lengthens a run that is already over its CPU budget.
