@@ -233,13 +233,17 @@ def test_last_point_refuses_a_garbled_file(tmp_path, text):
         harness.last_point(tmp_path / "missing.raw")
 
 
-@needs_tools
-def test_held_state_keeps_and_renames_the_solved_nodes(tmp_path):
-    print("held state of a divider, kept under its prefix and renamed")
+def divider_setup(tmp_path):
     (tmp_path / "header.spice").write_text(".param vdd=0.7\n")
     (tmp_path / "cells.spice").write_text(".subckt divider TOP MID\nR1 TOP inner 1k\nR2 inner MID 1k\n"
                                           "R3 MID 0 2k\n.ends\n")
-    setup = spice.Setup("tt", "tt", 0.7, 25, {}, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    return spice.Setup("tt", "tt", 0.7, 25, {}, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+
+
+@needs_tools
+def test_held_state_keeps_and_renames_the_solved_nodes(tmp_path):
+    print("held state of a divider, kept under its prefix and renamed")
+    setup = divider_setup(tmp_path)
     body = ["Vtop top 0 {vdd}", "Xdiv top mid divider"]
     text = harness.held_state(setup, tmp_path, body, ["xdiv.", "mid"], "divider", rename={"xdiv.": "xtop.xdiv."})
     assert text.startswith(".ic ")
@@ -253,10 +257,7 @@ def test_held_state_keeps_and_renames_the_solved_nodes(tmp_path):
 @needs_tools
 def test_held_state_renames_whole_names_and_leaves_out_skipped_ones(tmp_path):
     print("held state renames mid alone, not mid2, and leaves a skipped node out")
-    (tmp_path / "header.spice").write_text(".param vdd=0.7\n")
-    (tmp_path / "cells.spice").write_text(".subckt divider TOP MID\nR1 TOP inner 1k\nR2 inner MID 1k\n"
-                                          "R3 MID 0 2k\n.ends\n")
-    setup = spice.Setup("tt", "tt", 0.7, 25, {}, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    setup = divider_setup(tmp_path)
     body = ["Vtop top 0 {vdd}", "Xdiv top mid divider", "Xdiv2 top mid2 divider"]
     text = harness.held_state(setup, tmp_path, body, ["xdiv", "mid"], "divider_pair",
                               rename={"mid": "xtop.mid", "xdiv2.": "xtop.xdiv2."}, skip={"xdiv.inner"})

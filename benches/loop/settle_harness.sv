@@ -142,8 +142,8 @@ module settle_harness #(
     // The chain takes edges from the last rising edge before the sample until just after
     // it, with fine steps for its timing. The word is valid by then, so the chain drains
     // for DRAIN_PS in drain steps, which only keep the solver from failing on an edge.
-    // The fine steps go on for DRAIN_GUARD_PS after the window shuts, because a drain step
-    // on the chain's first stages as the gate closes ended a run with the step too small.
+    // The fine steps go on for DRAIN_GUARD_PS after the window shuts, because a 5 ps step
+    // on the chain's first stages as the gate closed once ended a run with the step too small.
     // The reference buffer and FREF tree switch again at the falling FREF edge, in fine steps.
     // That edge comes half a period after the rising FREF within a few ps, and the word is
     // registered long before it, so its guard is short.
