@@ -27,7 +27,7 @@ basalt-tick is an integer-N all-digital PLL that makes the 2.0 to 3.0 GHz sampli
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/basalt_tick.toml` of 2026-12-20 on this tree (the command that CI runs), on the schematic (transistors, no layout). None comes from the z-domain model, which is not built yet. That run took 57 minutes on 8 cores. A row marked open is listed in `signoff/pending` with its reason.
+Every figure below comes from the `signoff run signoff/basalt_tick.toml` inside one `.ci/run` of 2026-12-20, from a fresh clone of this tree with an empty HOME, on the schematic (transistors, no layout). None comes from the z-domain model, which is not built yet. That sign-off run took 61 minutes on 8 cores and ended in SIGNOFF OPEN, and the whole `.ci/run` took 64 minutes. An earlier stand-alone sign-off run of the same code gave the same figures. A row marked open is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -59,15 +59,15 @@ Further figures from the same run, all from the schematic:
 
 ### CPU time
 
-Each bench runs on one thread. The CPU times below are from the same run, with eight benches at a time on the machine, and include every block measurement that a bench makes before its main run.
+Each bench runs on one thread. The CPU times below are from the same run, with eight benches at a time on the machine, and include every block measurement that a bench makes before its main run. They vary by about 10% from run to run with the load.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| dco | 392 s | 476 s | 399 s |
-| tdc | 228 s | 217 s | 246 s |
-| supply (ngspice only) | 212 s | 197 s | 242 s |
-| settle | 2,763 s | 1,646 s | 3,132 s |
-| cycles | 2,295 s | 2,199 s | 2,583 s |
+| dco | 416 s | 521 s | 427 s |
+| tdc | 232 s | 221 s | 263 s |
+| supply (ngspice only) | 238 s | 218 s | 248 s |
+| settle | 3,121 s | 1,890 s | 3,406 s |
+| cycles | 2,545 s | 2,418 s | 2,774 s |
 
 Both loop runs take more than the 25 CPU minutes a corner that they are budgeted, and so the sign-off run takes more than 45 minutes. The settling run needs about 80 reference cycles from its 0.25-cycle start, and both runs spend most of their time on the TDC's 1,216 devices. `doc/notes/loop-cpu-time.md` gives the breakdown and what was cut.
 

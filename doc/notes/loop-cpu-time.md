@@ -20,15 +20,17 @@ A step over about 3 ps that meets an edge in the TDC chain ends the run (see the
 
 ## What is left
 
-The sign-off run that the README quotes ran eight benches at a time on 8 cores, and took 57 minutes. Its loop runs, with the CPU of the whole bench and of the transient alone:
+The sign-off run that the README quotes, inside `.ci/run` from a fresh clone, ran eight benches at a time on 8 cores and took 61 minutes. A stand-alone sign-off run of the same code earlier the same day took 57 minutes, with the same figures and 7 to 13% less CPU. The loop runs, with the CPU of the whole bench and of the transient alone:
 
 | Run | tt, N = 10 | ss, N = 12 | ff, N = 8 |
 |---|---|---|---|
 | Settling run, cycles to the end | 80 | 42 | 90 |
-| Settling run, CPU of the bench | 2,763 s | 1,646 s | 3,132 s |
-| Settling run, CPU of the transient | 2,597 s | 1,494 s | 2,967 s |
-| Ten-cycle run, CPU of the bench | 2,295 s | 2,199 s | 2,583 s |
-| Ten-cycle run, CPU of the transient | 2,133 s | 2,046 s | 2,408 s |
+| Settling run, CPU of the bench, in `.ci/run` | 3,121 s | 1,890 s | 3,406 s |
+| Settling run, CPU of the transient, in `.ci/run` | 2,934 s | 1,710 s | 3,203 s |
+| Settling run, CPU of the bench, stand-alone sign-off | 2,763 s | 1,646 s | 3,132 s |
+| Ten-cycle run, CPU of the bench, in `.ci/run` | 2,545 s | 2,418 s | 2,774 s |
+| Ten-cycle run, CPU of the transient, in `.ci/run` | 2,362 s | 2,239 s | 2,585 s |
+| Ten-cycle run, CPU of the bench, stand-alone sign-off | 2,295 s | 2,199 s | 2,583 s |
 
 Stand-alone runs of the same day, on the schematic, gave the effect of each change:
 
