@@ -220,6 +220,14 @@ def test_last_point_reads_the_last_voltages(tmp_path):
     print("last point of a raw file: voltages only, by name")
     (tmp_path / "state.raw").write_text(RAW)
     assert harness.last_point(tmp_path / "state.raw") == {"xtdc.x": 0.7, "mid": 0.35}
+    assert harness.last_point(tmp_path / "state.raw", until=2e-9) == {"xtdc.x": 0.7, "mid": 0.35}
+
+
+def test_last_point_refuses_a_run_that_stopped_early(tmp_path):
+    print("last point of a run that ended at 2 ns refuses a stop time of 3 ns")
+    (tmp_path / "state.raw").write_text(RAW)
+    with pytest.raises(harness.HarnessError):
+        harness.last_point(tmp_path / "state.raw", until=3e-9)
 
 
 @pytest.mark.parametrize("text", ["", RAW.replace("Values:", "Nothing:"), RAW[:RAW.index(" 1\t2.0e-9") + 8] + "\tnan?",

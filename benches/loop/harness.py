@@ -181,8 +181,11 @@ def tracking(log):
     return {name: values[rows] for name, values in log.items()}
 
 
-def last_point(path):
-    """Node voltages at the last point of an ASCII raw file, by lower-case node name."""
+def last_point(path, until=None):
+    """Node voltages at the last point of an ASCII raw file, by lower-case node name.
+
+    With until, a time in seconds, the last point must lie at or after it.
+    """
     path = Path(path)
     if not path.exists():
         raise HarnessError(f"the raw file {path} was not written")
@@ -196,13 +199,15 @@ def last_point(path):
             names.append(fields[1].lower())
     tokens = values.split()
     points = re.search(r"^No\. Points:\s*(\d+)", head, re.M)
-    if not marker or not names or not points or len(tokens) != int(points.group(1)) * (len(names) + 1) \
-            or not tokens:
+    if not marker or not names or not points or int(points.group(1)) < 1 \
+            or len(tokens) != int(points.group(1)) * (len(names) + 1):
         raise HarnessError(f"{path} does not hold the points that its header lists")
     try:
         last = [float(token) for token in tokens[-len(names):]]
     except ValueError:
         raise HarnessError(f"{path} ends in a value that is not a number") from None
+    if until is not None and not (names[0] == "time" and last[0] >= until * (1 - 1e-9)):
+        raise HarnessError(f"{path} ends before {until:.4g} s")
     nodes = {}
     for key, value in zip(names, last):
         if key.startswith("v(") and key.endswith(")"):
@@ -216,9 +221,10 @@ def held_state(setup, folder, body, keep, name, rename=None, skip=(), relax=None
     """.ic lines that hold the nodes under the keep prefixes at a solved static state.
 
     A loop deck holds every transistor node at such a state, so its own operating point
-    has nothing left to search and takes seconds. Internal device nodes are left out. rename maps a kept name to the one it has in
-    the loop deck, whole, or by its prefix where the key ends in a dot. Names in skip,
-    after renaming, are left to other lines of the deck.
+    has nothing left to search and takes seconds. Internal device nodes are left out.
+    rename maps a kept name to the one it has in the loop deck, whole, or by its prefix
+    where the key ends in a dot. Names in skip, after renaming, are left to other lines
+    of the deck.
 
     With relax, a time in seconds, the state is the end of a transient of that length
     started from zero with uic, in place of the operating point. The dynamic flops of the
@@ -244,7 +250,7 @@ def held_state(setup, folder, body, keep, name, rename=None, skip=(), relax=None
     ]) + "\n"
     values = spice.run(deck, folder, name)
     if relax is not None:
-        values = last_point(folder / f"{name}.raw")
+        values = last_point(folder / f"{name}.raw", until=relax)
     nodes = {}
     for key, value in sorted(values.items()):
         if "#" in key or not any(key.startswith(prefix) for prefix in keep):
