@@ -43,6 +43,7 @@ CODE_DRIVER = [
     ".ends",
 ]
 
+
 class MeasurementError(RuntimeError):
     pass
 
@@ -544,7 +545,8 @@ def locate(setup, folder, f_target, timing=None, vreg_source=False, ends=None):
     Three short transients: the two ends of the code range (skipped when ends, a
     Span from the same corner, is given), five fine codes on the predicted band and
     its neighbours, and the chosen code with LOCAL_SPAN codes on each side. The
-    table holds (fine code, frequency) pairs of the chosen band.
+    table holds (fine code, frequency) pairs of the chosen band, and current is the
+    VREG current at the centre of the local sweep.
     """
     if isinstance(f_target, bool) or not isinstance(f_target, (int, float)) or not f_target > 0:
         raise ValueError(f"target {f_target!r} is not a positive frequency")

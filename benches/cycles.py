@@ -86,7 +86,10 @@ def block_states(setup, location, start):
                                 "regulator_state",
                                 rename={"xrefbuf.": "xtop.xrefbuf.", "xregulator.": "xtop.xregulator.",
                                         "vreg": "xtop.vreg", "fref": "xtop.fref"})
-    vreg = float(re.search(r"v\(xtop\.vreg\)=(\S+)", supply).group(1))
+    found = re.search(r"v\(xtop\.vreg\)=(\S+)", supply)
+    if found is None:
+        raise harness.HarnessError("the regulator's held state has no VREG")
+    vreg = float(found.group(1))
 
     # DCO, code buffers and driver at the preset, ring1 low
     codes = code_nets()
