@@ -1,6 +1,5 @@
 """Driver bench"""
 import argparse
-import re
 import resource
 import sys
 from pathlib import Path
@@ -10,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from basalt_tick import measure, spice  # noqa: E402
+from basalt_tick import measure, mismatch, spice  # noqa: E402
 
 CELLS = ["driver"]
 FREQUENCY = 3e9
@@ -95,36 +94,6 @@ def average_power(t, current, vdd, start, stop):
     inside = (time > start) & (time < stop)
     grid = np.concatenate([[start], time[inside], [stop]])
     return float(-vdd * np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
-
-
-def devices(netlist, cell, path):
-    """ngspice names of every transistor under one instance of cell, for alter."""
-    text = re.sub(r"\n\s*\+", " ", netlist)
-    bodies = {}
-    for match in re.finditer(r"^\s*\.subckt\s+(\S+)(.*?)^\s*\.ends", text, re.I | re.M | re.S):
-        bodies[match.group(1).lower()] = match.group(2).splitlines()[1:]
-    if cell.lower() not in bodies:
-        raise spice.SimulationError(f"subcircuit {cell} not found in the netlist")
-
-    # Walk the hierarchy below the instance
-    names = []
-    for line in bodies[cell.lower()]:
-        tokens = line.split()
-        if not tokens or tokens[0].startswith("*"):
-            continue
-        kind = tokens[0][0].lower()
-        if kind == "n":
-            names.append(f"n.{path}.{tokens[0].lower()}")
-        elif kind == "x":
-            child = [token for token in tokens[1:] if "=" not in token][-1]
-            names += devices(netlist, child, f"{path}.{tokens[0].lower()}")
-    return names
-
-
-def mismatch(names, sigma, seed):
-    """alter lines giving each device a threshold offset drawn from a fixed seed."""
-    offsets = np.random.default_rng(seed).normal(0.0, sigma, len(names))
-    return [f"alter @{name}[delvtrand]={offset:.6g}" for name, offset in zip(names, offsets)]
 
 
 def deck(setup, name, frequency, code, alters):
@@ -246,9 +215,9 @@ def main():
         # Run the mismatch seeds at the first code
         spread = []
         if args.seeds:
-            names = devices(Path(setup.netlist).read_text(), "driver", "xdriver")
+            names = mismatch.devices(Path(setup.netlist).read_text(), "driver", "xdriver")
             for seed in range(1, args.seeds + 1):
-                alters = mismatch(names, setup.param("sigvt"), seed)
+                alters = mismatch.alters(names, setup.param("sigvt"), seed)
                 result = simulate(setup, args.frequency, codes[0], alters, f"driver_seed{seed}")
                 deviation = max(abs(result["duty_p_pct"] - 50), abs(result["duty_n_pct"] - 50))
                 spread.append(deviation)

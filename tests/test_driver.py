@@ -5,6 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from basalt_tick import mismatch
+
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("driver_bench", ROOT / "benches" / "driver.py")
 driver = importlib.util.module_from_spec(SPEC)
@@ -167,21 +169,21 @@ C1 mid VSS 1f
 
 
 def test_devices_walk_the_hierarchy():
-    names = driver.devices(NETLIST, "top", "xdut")
+    names = mismatch.devices(NETLIST, "top", "xdut")
     print(names)
     assert names == ["n.xdut.nx", "n.xdut.xa.nn", "n.xdut.xa.np"]
 
 
 def test_devices_fail_on_an_unknown_cell():
     with pytest.raises(Exception):
-        driver.devices(NETLIST, "missing", "xdut")
+        mismatch.devices(NETLIST, "missing", "xdut")
 
 
 def test_mismatch_is_seeded_and_scaled():
     names = [f"n.x.n{i}" for i in range(2000)]
-    first = driver.mismatch(names, 0.02, 7)
-    assert first == driver.mismatch(names, 0.02, 7)
-    assert first != driver.mismatch(names, 0.02, 8)
+    first = mismatch.alters(names, 0.02, 7)
+    assert first == mismatch.alters(names, 0.02, 7)
+    assert first != mismatch.alters(names, 0.02, 8)
     offsets = np.array([float(line.split("=")[-1]) for line in first])
     print(f"offset sigma {offsets.std() * 1e3:.2f} mV")
     assert offsets.std() == pytest.approx(0.02, rel=0.1)
