@@ -2,6 +2,7 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy import optimize
 
 
 def _series(values, name, minimum=1):
@@ -123,11 +124,17 @@ def tie(edges, frequency=None):
 
 @dataclass
 class ToneFit:
-    """Parts of a fitted time interval error, in seconds, at each edge."""
+    """Parts of a fitted time interval error, in seconds, at each edge.
+
+    unlocked is the fitted tone that is not locked to the supply tone, at unlocked_hz,
+    and is zero with unlocked_hz None when the edges hold none.
+    """
     times: np.ndarray
     tie: np.ndarray
     drift: np.ndarray
     tone: np.ndarray
+    unlocked: np.ndarray
+    unlocked_hz: float | None
     residual: np.ndarray
     pp: float
     tau: float
@@ -146,6 +153,10 @@ def _tone_columns(times, tone_hz, harmonics):
 
 
 DRIFT_TERMS = 4
+RESIDUAL_BAR = 0.1e-12
+UNLOCKED_GAIN = 0.5
+UNLOCKED_FLOOR = 0.1
+UNLOCKED_GRID = 8
 
 
 def _fit_with_drift(elapsed, data, tone, shortest, taus):
@@ -166,7 +177,49 @@ def _fit_with_drift(elapsed, data, tone, shortest, taus):
     return best[1:]
 
 
-def tone_fit(edges, tone_hz, harmonics=3, taus=80):
+def _cost(elapsed, data, tau, tone, extra):
+    scaled = elapsed / elapsed[-1]
+    matrix = np.column_stack([np.ones_like(scaled), scaled, scaled ** 2, np.exp(-elapsed / tau)] + tone + extra)
+    residual = data - matrix @ np.linalg.lstsq(matrix, data, rcond=None)[0]
+    return float(residual @ residual)
+
+
+def _unlocked_search(elapsed, data, tau, tone, tone_hz, rate):
+    """Frequency of the unlocked tone that best explains the residual, and its cost.
+
+    Candidates lie below half the edge rate and at least one bin (the inverse of the
+    window) from every multiple of the tone, because closer in the window can't tell an
+    unlocked tone from a locked one.
+    """
+    window = elapsed[-1]
+    candidates = np.arange(1 / window, rate / 2, 1 / (UNLOCKED_GRID * window))
+    multiple = np.round(candidates / tone_hz) * tone_hz
+    candidates = candidates[np.abs(candidates - multiple) >= 1 / window]
+    if candidates.size == 0:
+        return None, np.inf
+
+    def cost(frequency):
+        return _cost(elapsed, data, tau, tone, _tone_columns(elapsed, frequency, 1))
+
+    costs = [cost(frequency) for frequency in candidates]
+    best = candidates[int(np.argmin(costs))]
+
+    # Refine between the neighbouring grid points, staying outside the excluded bins
+    half = 1 / (UNLOCKED_GRID * window)
+    low, high = best - half, best + half
+    nearest = np.round(best / tone_hz) * tone_hz
+    if nearest >= best:
+        high = min(high, nearest - 1 / window)
+    else:
+        low = max(low, nearest + 1 / window)
+    refined = optimize.minimize_scalar(cost, bounds=(low, high), method="bounded",
+                                       options={"xatol": 1e-6 / window})
+    if refined.fun < min(costs):
+        return float(refined.x), float(refined.fun)
+    return float(best), float(min(costs))
+
+
+def tone_fit(edges, tone_hz, harmonics=3, taus=80, residual_bar=RESIDUAL_BAR):
     """Split the time interval error into a slow drift, the tone-locked part and a residual.
 
     The drift is a quadratic in time plus one decaying exponential, and the tone-locked
@@ -175,18 +228,27 @@ def tone_fit(edges, tone_hz, harmonics=3, taus=80):
     taus values from a tenth of a tone period to ten times the window, each solved
     by linear least squares. The peak-to-peak of the tone-locked part is taken over a
     finely sampled tone period, not only at the edges.
+
+    A tone that is not locked to the supply tone leaks into the locked terms over a
+    window of a few periods, so one unlocked sine is fitted beside them when the
+    residual's rms is over a tenth of residual_bar and the sine at least halves its
+    energy. Its frequency must lie a bin (the inverse of
+    the window) or more from every multiple of the tone. The fit raises ValueError
+    when the residual's rms is over residual_bar (seconds), because the figure would
+    then hold an unknown share of content that is neither drift nor the tone.
     """
     times = _edge_train(edges)
     tone_hz = _positive(tone_hz, "tone_hz")
     harmonics = _integer(harmonics, "harmonics", 1, 16)
     taus = _integer(taus, "taus", 1, 1000)
+    residual_bar = _positive(residual_bar, "residual_bar")
     window = times[-1] - times[0]
     if window * tone_hz < 2:
         raise ValueError(f"edges span {window * tone_hz:.2f} tone periods, at least 2 needed")
     rate = (times.size - 1) / window
     if harmonics * tone_hz >= rate / 2:
         raise ValueError(f"harmonic {harmonics} of {tone_hz:g} Hz is above half the edge rate")
-    unknowns = DRIFT_TERMS + 2 * harmonics
+    unknowns = DRIFT_TERMS + 2 * harmonics + 2
     if times.size < 3 * unknowns:
         raise ValueError(f"{times.size} edges are too few to fit {unknowns} terms")
 
@@ -196,18 +258,42 @@ def tone_fit(edges, tone_hz, harmonics=3, taus=80):
     tone = _tone_columns(elapsed, tone_hz, harmonics)
     tau, matrix, coefficients, residual = _fit_with_drift(elapsed, error, tone, 0.1 / tone_hz, taus)
 
-    # Evaluate the tone-locked part at the edges and over one period
+    # Add an unlocked tone when it explains most of what is left
+    unlocked_hz = None
+    locked_terms = 2 * harmonics
+    frequency, cost = None, np.inf
+    if np.sqrt(np.mean(residual ** 2)) > UNLOCKED_FLOOR * residual_bar:
+        frequency, cost = _unlocked_search(elapsed, error, tau, tone, tone_hz, rate)
+    if frequency is not None and cost < UNLOCKED_GAIN * float(residual @ residual):
+        for _ in range(2):
+            extra = _tone_columns(elapsed, frequency, 1)
+            tau, matrix, coefficients, residual = _fit_with_drift(elapsed, error, tone + extra,
+                                                                  0.1 / tone_hz, taus)
+            frequency = _unlocked_search(elapsed, error, tau, tone, tone_hz, rate)[0]
+        extra = _tone_columns(elapsed, frequency, 1)
+        tau, matrix, coefficients, residual = _fit_with_drift(elapsed, error, tone + extra, 0.1 / tone_hz, taus)
+        unlocked_hz = frequency
+
+    # Evaluate each part at the edges and the locked part over one period
     split = DRIFT_TERMS
-    locked = matrix[:, split:] @ coefficients[split:]
+    locked_columns = slice(split, split + locked_terms)
+    locked = matrix[:, locked_columns] @ coefficients[locked_columns]
     drift = matrix[:, :split] @ coefficients[:split]
+    unlocked = matrix[:, split + locked_terms:] @ coefficients[split + locked_terms:]
+    rms = float(np.sqrt(np.mean(residual ** 2)))
+    if rms > residual_bar:
+        found = f" after an unlocked tone at {unlocked_hz / 1e6:.2f} MHz" if unlocked_hz else ""
+        raise ValueError(f"tone fit residual {rms * 1e12:.3f} ps rms{found} is over the bar of "
+                         f"{residual_bar * 1e12:.3f} ps, so the edges hold more than drift and the tone")
     phase = np.linspace(0, 1 / tone_hz, 64 * harmonics + 1)
-    wave = np.column_stack(_tone_columns(phase, tone_hz, harmonics)) @ coefficients[split:]
-    return ToneFit(times, error, drift, locked, residual, float(wave.max() - wave.min()), float(tau))
+    wave = np.column_stack(_tone_columns(phase, tone_hz, harmonics)) @ coefficients[locked_columns]
+    return ToneFit(times, error, drift, locked, unlocked, unlocked_hz, residual, float(wave.max() - wave.min()),
+                   float(tau))
 
 
-def tone_jitter_pp(edges, tone_hz, harmonics=3):
+def tone_jitter_pp(edges, tone_hz, harmonics=3, residual_bar=RESIDUAL_BAR):
     """Peak-to-peak of the tone-locked time interval error in seconds, drift excluded."""
-    return tone_fit(edges, tone_hz, harmonics).pp
+    return tone_fit(edges, tone_hz, harmonics, residual_bar=residual_bar).pp
 
 
 def tone_amplitude(t, v, tone_hz, step=None, taus=80):

@@ -221,7 +221,10 @@ def test_tone_pp_keeps_harmonics_and_their_sign():
         value = measure.tone_jitter_pp(edges, TONE)
         print(f"harmonic shape, sign {sign:+d}: {value / PS:.4f} ps, expected {expected / PS:.4f} ps")
         assert value == pytest.approx(expected, abs=0.05 * PS)
-    assert measure.tone_jitter_pp(times + shape, TONE, harmonics=1) == pytest.approx(2.0 * PS, abs=0.05 * PS)
+    with pytest.raises(ValueError, match="over the bar"):
+        measure.tone_jitter_pp(times + shape, TONE, harmonics=1)
+    fundamental = measure.tone_jitter_pp(times + shape, TONE, harmonics=1, residual_bar=1 * PS)
+    assert fundamental == pytest.approx(2.0 * PS, abs=0.05 * PS)
 
 
 def test_tone_fit_residual():
@@ -229,12 +232,73 @@ def test_tone_fit_residual():
     edges = modulated(100, 3.00 * PS)
     edges += decay(edges, 2.0 * PS, 15e-9)
     clean = measure.tone_fit(edges, TONE)
-    noisy = measure.tone_fit(edges + rng.normal(0, 0.2 * PS, edges.size), TONE)
+    noisy = measure.tone_fit(edges + rng.normal(0, 0.2 * PS, edges.size), TONE, residual_bar=0.5 * PS)
     print(f"residual clean {clean.residual_rms / PS:.5f} ps, noisy {noisy.residual_rms / PS:.4f} ps")
     assert clean.residual_rms < 0.01 * PS
+    assert clean.unlocked_hz is None
     assert noisy.residual_rms == pytest.approx(0.2 * PS, rel=0.15)
     assert noisy.pp == pytest.approx(3.00 * PS, abs=0.1 * PS)
-    assert np.allclose(clean.drift + clean.tone + clean.residual, clean.tie)
+    assert np.allclose(clean.drift + clean.tone + clean.unlocked + clean.residual, clean.tie)
+
+
+def test_tone_fit_residual_over_the_bar_fails():
+    rng = np.random.default_rng(11)
+    edges = modulated(100, 3.00 * PS) + rng.normal(0, 0.2 * PS, 100)
+    print("0.2 ps of random error against the 0.1 ps bar")
+    with pytest.raises(ValueError, match="over the bar"):
+        measure.tone_fit(edges, TONE)
+    with pytest.raises(ValueError, match="over the bar"):
+        measure.tone_jitter_pp(edges, TONE)
+
+
+def unlocked(edges, peak_to_peak, frequency, phase=1.3):
+    return 0.5 * peak_to_peak * np.sin(2 * np.pi * frequency * (edges - edges[0]) + phase)
+
+
+@pytest.mark.parametrize("phase", [0.0, 1.3, 2.9, 4.4])
+def test_tone_pp_ignores_an_unlocked_neighbour(phase):
+    # A 3 ps tone at 137 MHz with no locked part read 0.88 ps before the unlocked term
+    edges = clock(100)
+    edges += unlocked(edges, 3.00 * PS, 137e6, phase) + decay(edges, 2.0 * PS, 15e-9)
+    fit = measure.tone_fit(edges, TONE)
+    print(f"unlocked 137 MHz tone alone, phase {phase}: {fit.pp / PS:.4f} ps, "
+          f"found at {fit.unlocked_hz / 1e6:.3f} MHz")
+    assert fit.pp < 0.1 * PS
+    assert fit.unlocked_hz == pytest.approx(137e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("locked, other", [(3.00, 1.00), (1.00, 3.00)])
+def test_tone_pp_with_a_neighbour_in_both_orders(locked, other):
+    edges = modulated(100, locked * PS)
+    edges += unlocked(edges, other * PS, 137e6) + decay(edges, 2.0 * PS, 15e-9)
+    value = measure.tone_jitter_pp(edges, TONE)
+    print(f"locked {locked:.2f} ps with unlocked {other:.2f} ps: {value / PS:.4f} ps")
+    assert value == pytest.approx(locked * PS, abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("frequency", [63e6, 163e6, 337e6])
+def test_tone_pp_neighbour_on_either_side(frequency):
+    edges = modulated(100, 2.00 * PS)
+    edges += unlocked(edges, 3.00 * PS, frequency)
+    value = measure.tone_jitter_pp(edges, TONE)
+    print(f"unlocked tone at {frequency / 1e6:g} MHz: {value / PS:.4f} ps")
+    assert value == pytest.approx(2.00 * PS, abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("frequency", [110e6, 400e6])
+def test_tone_fit_fails_on_a_tone_it_cannot_place(frequency):
+    # 110 MHz lies within a bin of the tone, and 400 MHz is a harmonic above the fitted three
+    edges = modulated(100, 2.00 * PS)
+    edges += unlocked(edges, 3.00 * PS, frequency)
+    print(f"tone at {frequency / 1e6:g} MHz")
+    with pytest.raises(ValueError, match="over the bar"):
+        measure.tone_fit(edges, TONE)
+
+
+@pytest.mark.parametrize("bar", [0, -0.1 * PS, np.nan, "tight"])
+def test_tone_fit_garbled_bar(bar):
+    with pytest.raises(ValueError):
+        measure.tone_fit(modulated(100, 3 * PS), TONE, residual_bar=bar)
 
 
 @pytest.mark.parametrize("count, tone, harmonics", [
