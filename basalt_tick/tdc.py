@@ -11,6 +11,19 @@ NT = 80
 MIN_RUN = 4
 
 
+def span(step, taps=NT):
+    """Time covered by a chain of taps, which has one interval fewer than it has taps."""
+    try:
+        step = float(step)
+    except (TypeError, ValueError):
+        raise ValueError(f"step is not a number, got {step!r}") from None
+    if not math.isfinite(step) or step <= 0:
+        raise ValueError(f"step must be positive and finite, got {step}")
+    if isinstance(taps, bool) or not isinstance(taps, (int, np.integer)) or taps < 2:
+        raise ValueError(f"a chain needs a whole number of taps, at least 2, got {taps!r}")
+    return (int(taps) - 1) * step
+
+
 def bits(levels, vdd):
     """Threshold sampled Q levels at half the supply."""
     levels = np.asarray(levels, dtype=float)

@@ -251,7 +251,7 @@ def analyse(folder, vdd, ckv_period, period, samples, fine):
     falling_pairs = [pair for pairs in falling_words for pair in pairs]
     step, rise_offset, fall_offset, residuals = tdc.fit(rising_pairs, falling_pairs)
     figures["step_ps"] = step * 1e12
-    figures["span_ps"] = tdc.NT * step * 1e12
+    figures["span_ps"] = tdc.span(step) * 1e12
     figures["valid_ps"] = valid * 1e12
     figures["unresolved_bits"] = unresolved
     figures["fit_rms_steps"] = float(np.sqrt(np.mean(residuals ** 2)))

@@ -149,6 +149,33 @@ def synthetic_taps(delays, launch=20e-12, stop=400e-12, points=4001):
     return time_axis, np.array(columns).T
 
 
+# span
+def test_span_counts_intervals_not_taps():
+    print("80 taps of 9.7 ps, and a chain of 3 taps of 10 ps")
+    assert tdc.span(STEP) == pytest.approx(79 * STEP, rel=1e-12)
+    assert tdc.span(10e-12, taps=3) == pytest.approx(20e-12, rel=1e-12)
+    assert tdc.span(10e-12, taps=np.int64(2)) == pytest.approx(10e-12, rel=1e-12)
+
+
+def test_span_of_a_known_chain():
+    print("span from the tap crossings of a 12-tap chain, against the first to last tap time")
+    delays = np.tile((9e-12, 11e-12), 6)
+    time_axis, taps = synthetic_taps(delays)
+    times = tdc.tap_delays(time_axis, taps, 20e-12, 0.35)
+    steps = tdc.chain_steps(time_axis, taps, [20e-12], 0.35, time_axis[-1])
+    value = tdc.span(steps.mean(), taps=taps.shape[1])
+    print(f"span {value * 1e12:.3f} ps, first to last tap {(times[-1] - times[0]) * 1e12:.3f} ps")
+    assert value == pytest.approx(times[-1] - times[0], rel=1e-9)
+    assert value == pytest.approx(111e-12, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("step, taps", [(0.0, 80), (-9.7e-12, 80), (np.nan, 80), ("fast", 80), (None, 80),
+                                        (STEP, 1), (STEP, 80.5), (STEP, True), (STEP, "80")])
+def test_span_garbled(step, taps):
+    with pytest.raises(ValueError):
+        tdc.span(step, taps)
+
+
 @pytest.mark.parametrize("pattern", [(9e-12, 11e-12), (11e-12, 9e-12)])
 def test_chain_steps_mean_and_worst_in_both_orders(pattern):
     print("alternating steps", pattern)

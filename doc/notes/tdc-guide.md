@@ -64,7 +64,7 @@ Run `python3 benches/tdc.py --corner tt` from the project root. It runs about 7 
 
 | Figure | Meaning |
 |---|---|
-| `step_ps`, `span_ps` | step fitted to the edge positions of all words against the known CKV edge times, and 80 times that |
+| `step_ps`, `span_ps` | step fitted to the edge positions of all words against the known CKV edge times, and 79 times that (80 taps make 79 intervals) |
 | `step_max_ps` | largest delay between adjacent chain taps, read from their crossings |
 | `valid_ps` | latest crossing of any output after FREF, over all words |
 | `unresolved_bits` | outputs more than 20% of the supply from both rails just before the next FREF |
