@@ -16,12 +16,19 @@ module basalt_tick_core #(
     input  logic [5:0]    PRESET_COARSE,
     input  logic [8:0]    PRESET_FINE,
     input  logic [15:0]   PRESET_PERIOD,
+    input  logic          HOLD,
+    input  logic          TRACK_EN,
+    input  logic          STEP_LOAD,
+    input  logic [1:0]    STEP_VALID,
+    input  logic [8:0]    STEP_BELOW,
+    input  logic [8:0]    STEP_ABOVE,
     output logic [5:0]    COARSE,
     output logic [8:0]    FINE,
     output logic [17:0]   PHE,
     output logic [12:0]   EPS,
     output logic [15:0]   PERIOD,
-    output logic          SAMPLE_VALID
+    output logic          SAMPLE_VALID,
+    output logic [15:0]   GAIN_USED
 );
 
     localparam int PF = 12;
@@ -40,7 +47,10 @@ module basalt_tick_core #(
     logic signed [5:0] base_cycles;
     logic signed [1:0] slip;
     logic [15:0]       period, reciprocal_period;
-    logic              period_ready, load, sample, align, run;
+    logic              period_ready, load, sample, align, run, hold_codes;
+    logic              band_up, band_down;
+    logic signed [15:0] gain_correction;
+    logic [15:0]       gain, gain_tracked_q;
 
     // Synchronise the reset release
     always_ff @(posedge CKR or negedge RST_N) begin
@@ -69,8 +79,26 @@ module basalt_tick_core #(
 
     assign load = ~started;
     assign sample = started;
-    assign align = sample & ~aligned_q & period_ready;
-    assign run = sample & (aligned_q | align);
+    assign align = sample & ~aligned_q & period_ready & ~HOLD;
+    assign run = sample & ~HOLD & (aligned_q | align);
+    assign hold_codes = load | HOLD;
+
+    // Add the band correction to the gain
+    // The sum is registered to keep it off the decoder's weight path. Its register clears
+    // on RST_N itself, so that it holds NORM_GAIN on the synchroniser edges, where the
+    // decoder forms the weights of the first sample.
+    logic signed [16:0] gain_sum;
+
+    assign gain_sum = $signed({1'b0, NORM_GAIN}) + gain_correction;
+
+    always_ff @(posedge CKR or negedge RST_N) begin
+        if (!RST_N)
+            gain_tracked_q <= '0;
+        else
+            gain_tracked_q <= gain_sum < 0 ? 16'd0 : gain_sum[16] ? 16'hFFFF : gain_sum[15:0];
+    end
+
+    assign gain = TRACK_EN ? gain_tracked_q : NORM_GAIN;
 
     tdc_decoder #(.NT(NT), .PF(PF), .DEFAULT_PERIOD(DEFAULT_PERIOD)) decoder (
         .clk(CKR),
@@ -79,7 +107,7 @@ module basalt_tick_core #(
         .enable(sample),
         .preset_en(PRESET_EN),
         .preset_period(PRESET_PERIOD),
-        .gain(NORM_GAIN),
+        .gain(gain),
         .word(word_q),
         .since_rise(since_rise),
         .reciprocal_period(reciprocal_period),
@@ -112,7 +140,8 @@ module basalt_tick_core #(
     loop_filter #(.PF(PF), .PHASE_OFFSET(PHASE_OFFSET)) filter (
         .clk(CKR),
         .rst_n(rst_n),
-        .load(load),
+        .load(hold_codes),
+        .clear(load),
         .enable(run),
         .preset_code(PRESET_EN ? PRESET_FINE : 9'd256),
         .base_cycles(base_cycles),
@@ -120,8 +149,18 @@ module basalt_tick_core #(
         .since_rise(since_rise),
         .integral_weight(integral_weight),
         .code_weight(code_weight),
-        .gain(NORM_GAIN),
-        .fine(fine)
+        .gain(gain),
+        .track_en(TRACK_EN),
+        .n(N),
+        .band(COARSE),
+        .step_load(STEP_LOAD),
+        .step_valid(STEP_VALID),
+        .step_below(STEP_BELOW),
+        .step_above(STEP_ABOVE),
+        .fine(fine),
+        .band_up(band_up),
+        .band_down(band_down),
+        .gain_correction(gain_correction)
     );
 
     // Hold the band and the sample outputs
@@ -132,9 +171,15 @@ module basalt_tick_core #(
             eps_q <= '0;
             phe_q <= '0;
         end else begin
-            if (load)
+            if (hold_codes)
                 coarse_q <= PRESET_EN ? PRESET_COARSE : 6'd32;
-            if (align)
+            else if (band_up)
+                coarse_q <= coarse_q + 6'd1;
+            else if (band_down)
+                coarse_q <= coarse_q - 6'd1;
+            if (HOLD)
+                aligned_q <= 1'b0;
+            else if (align)
                 aligned_q <= 1'b1;
             if (sample)
                 eps_q <= eps;
@@ -145,20 +190,22 @@ module basalt_tick_core #(
 
     // Show the reset codes until the registers hold them
     // This mux makes the codes follow RST_N without a CKR edge, so the ring runs from power-up.
+    // HOLD passes the presets straight through as well, so a calibration code reaches the
+    // DCO on the edge that sets it.
     always_comb begin
-        if (started) begin
+        if (started && !HOLD) begin
             COARSE = coarse_q;
             FINE = fine;
-            PERIOD = period;
         end else begin
             COARSE = PRESET_EN ? PRESET_COARSE : 6'd32;
             FINE = PRESET_EN ? PRESET_FINE : 9'd256;
-            PERIOD = PRESET_EN ? PRESET_PERIOD : DEFAULT_PERIOD;
         end
+        PERIOD = started ? period : PRESET_EN ? PRESET_PERIOD : DEFAULT_PERIOD;
     end
 
     assign PHE = phe_q;
     assign EPS = eps_q;
     assign SAMPLE_VALID = aligned_q;
+    assign GAIN_USED = gain;
 
 endmodule

@@ -8,6 +8,7 @@ module loop_filter #(
     input  logic              clk,
     input  logic              rst_n,
     input  logic              load,
+    input  logic              clear,
     input  logic              enable,
     input  logic [8:0]        preset_code,
     input  logic signed [5:0] base_cycles,
@@ -16,7 +17,17 @@ module loop_filter #(
     input  logic [26:0]       integral_weight,
     input  logic [31:0]       code_weight,
     input  logic [15:0]       gain,
-    output logic [8:0]        fine
+    input  logic              track_en,
+    input  logic [3:0]        n,
+    input  logic [5:0]        band,
+    input  logic              step_load,
+    input  logic [1:0]        step_valid,
+    input  logic [8:0]        step_below,
+    input  logic [8:0]        step_above,
+    output logic [8:0]        fine,
+    output logic              band_up,
+    output logic              band_down,
+    output logic signed [15:0] gain_correction
 );
 
     // Work in units of 2^-26 fine LSB, where rho * G * PHE is G * PHE in its own LSB
@@ -48,11 +59,23 @@ module loop_filter #(
     assign pending_row = (pending_q == 2'sd1) ? cycle_integral
                        : (pending_q == -2'sd1) ? minus_integral : '0;
 
+    // Move the state by a band step
+    // The step is chosen a cycle ahead and enters as an early row, so the band change
+    // adds nothing to the path from the TDC fraction.
+    logic          shift_up_q, shift_down_q;
+    logic [8:0]    shift_amount_q;
+    logic [SW-1:0] shift_row;
+
+    assign band_up = shift_up_q & enable;
+    assign band_down = shift_down_q & enable;
+    assign shift_row = band_up ? -(SW'(shift_amount_q) << IF)
+                     : band_down ? SW'(shift_amount_q) << IF : '0;
+
     // Lay out the rows known early
     // The integrator carries the slip of the previous sample. The rows of -G * base_cycles
     // treat every bit as positive, and the sign bit, which weighs -2^5, gets a row of
     // +2^6 * G to make up the difference.
-    logic [10*SW-1:0] early_integral_rows, early_code_rows;
+    logic [11*SW-1:0] early_integral_rows, early_code_rows;
     logic             base_sign;
 
     assign base_sign = base_cycles[5];
@@ -60,6 +83,8 @@ module loop_filter #(
     assign early_code_rows[3*SW-1:0] = {offset_code_q, pending_row, SW'(integral_q)};
     assign early_integral_rows[9*SW +: SW] = base_sign ? cycle_integral << 6 : '0;
     assign early_code_rows[9*SW +: SW] = base_sign ? cycle_code << 6 : '0;
+    assign early_integral_rows[10*SW +: SW] = shift_row;
+    assign early_code_rows[10*SW +: SW] = shift_row;
 
     for (genvar j = 0; j < 6; j++) begin : base_row
         assign early_integral_rows[(3+j)*SW +: SW] = base_cycles[j] ? minus_integral << j : '0;
@@ -68,9 +93,9 @@ module loop_filter #(
 
     logic [SW-1:0] early_integral_sum, early_integral_carry, early_code_sum, early_code_carry;
 
-    carry_save #(.WIDTH(SW), .ROWS(10)) early_integral (
+    carry_save #(.WIDTH(SW), .ROWS(11)) early_integral (
         .rows(early_integral_rows), .sum(early_integral_sum), .carry(early_integral_carry));
-    carry_save #(.WIDTH(SW), .ROWS(10)) early_code (
+    carry_save #(.WIDTH(SW), .ROWS(11)) early_code (
         .rows(early_code_rows), .sum(early_code_sum), .carry(early_code_carry));
 
     // Add the TDC fraction rows
@@ -137,6 +162,148 @@ module loop_filter #(
                 pending_q <= slip;
                 fine_q <= (slip == 2'sd1) ? fine_next[2] : (slip == -2'sd1) ? fine_next[0] : fine_next[1];
             end
+        end
+    end
+
+    // Track the band near the rails
+    // Entry b of the table is the step from band b to band b + 1 in fine LSBs. A band
+    // change waits SETTLE cycles after the last one, which is also how long a step is
+    // learned over.
+    localparam logic [8:0] RAIL_LOW = 9'd32;
+    localparam logic [8:0] RAIL_HIGH = 9'd480;
+    localparam logic [6:0] SETTLE = 7'd64;
+
+    logic [8:0]         step_table [64];
+    logic [63:0]        step_known_q;
+    logic [8:0]         default_step_q, learn_step_q, learn_base_q, base_code_q;
+    logic [6:0]         settle_q;
+    logic               learning_q, learn_up_q, correct_q;
+    logic [5:0]         learn_boundary_q;
+    logic signed [12:0] offset_q, delta_q;
+
+    logic       near_high, near_low, step_now, learn_now;
+    logic [5:0] boundary;
+    logic [8:0] step_size;
+
+    assign near_high = fine_q >= RAIL_HIGH && band != 6'd63;
+    assign near_low = fine_q < RAIL_LOW && band != 6'd0;
+    assign step_now = track_en & settle_q[6] & ~shift_up_q & ~shift_down_q & (near_high | near_low);
+    assign boundary = near_high ? band : band - 6'd1;
+    assign step_size = step_known_q[boundary] ? step_table[boundary] : default_step_q;
+    assign learn_now = learning_q && settle_q == SETTLE - 7'd1;
+
+    // Learn an unknown step from the integrator
+    // Whatever the integrator has moved since the change is the error of the step used.
+    logic [8:0]         integral_code;
+    logic signed [11:0] learned_wide;
+    logic [8:0]         learned;
+
+    assign integral_code = integral_q[IF+8:IF];
+    assign learned_wide = learn_up_q
+        ? $signed({3'b0, learn_step_q}) + $signed({3'b0, learn_base_q}) - $signed({3'b0, integral_code})
+        : $signed({3'b0, learn_step_q}) + $signed({3'b0, integral_code}) - $signed({3'b0, learn_base_q});
+    assign learned = learned_wide < 12'sd1 ? 9'd1 : learned_wide > 12'sd511 ? 9'd511 : learned_wide[8:0];
+
+    // Correct the gain for the capacitance added since calibration
+    // The ring's total load is about N * G fine LSBs, so the gain in LSB per cycle grows
+    // by the code change over N. The product is 16 times that, in U12.4.
+    logic [13:0]        reciprocal_n;
+    logic signed [27:0] correction_product;
+
+    always_comb begin
+        case (n)
+            4'd8: reciprocal_n = 14'd8192;
+            4'd9: reciprocal_n = 14'd7282;
+            4'd11: reciprocal_n = 14'd5958;
+            4'd12: reciprocal_n = 14'd5461;
+            default: reciprocal_n = 14'd6554;
+        endcase
+    end
+
+    assign correction_product = delta_q * $signed({1'b0, reciprocal_n});
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            shift_up_q <= 1'b0;
+            shift_down_q <= 1'b0;
+            shift_amount_q <= '0;
+            step_known_q <= '0;
+            default_step_q <= 9'd256;
+            settle_q <= SETTLE;
+            learning_q <= 1'b0;
+            learn_up_q <= 1'b0;
+            learn_boundary_q <= '0;
+            learn_step_q <= '0;
+            learn_base_q <= '0;
+            base_code_q <= 9'd256;
+            offset_q <= '0;
+            delta_q <= '0;
+            correct_q <= 1'b0;
+            gain_correction <= '0;
+        end else begin
+            if (clear)
+                step_known_q <= '0;
+            if (load) begin
+                shift_up_q <= 1'b0;
+                shift_down_q <= 1'b0;
+                settle_q <= SETTLE;
+                learning_q <= 1'b0;
+                base_code_q <= preset_code;
+                offset_q <= '0;
+                correct_q <= 1'b0;
+                gain_correction <= '0;
+                if (step_load) begin
+                    if (step_valid[0] && band != 6'd0)
+                        step_known_q[band - 6'd1] <= 1'b1;
+                    if (step_valid[1] && band != 6'd63)
+                        step_known_q[band] <= 1'b1;
+                    if (step_valid[1])
+                        default_step_q <= step_above;
+                    else if (step_valid[0])
+                        default_step_q <= step_below;
+                end
+            end else if (enable) begin
+                shift_up_q <= step_now & near_high;
+                shift_down_q <= step_now & ~near_high;
+                if (step_now) begin
+                    shift_amount_q <= step_size;
+                    settle_q <= '0;
+                    delta_q <= $signed({4'b0, fine_q}) + offset_q - $signed({4'b0, base_code_q});
+                    learning_q <= ~step_known_q[boundary];
+                    learn_up_q <= near_high;
+                    learn_boundary_q <= boundary;
+                    learn_step_q <= step_size;
+                end else if (!settle_q[6]) begin
+                    settle_q <= settle_q + 7'd1;
+                end
+                if (band_up | band_down) begin
+                    offset_q <= band_up ? offset_q + $signed({4'b0, shift_amount_q})
+                                        : offset_q - $signed({4'b0, shift_amount_q});
+                    learn_base_q <= integral[IF+8:IF];
+                    correct_q <= 1'b1;
+                end
+                if (correct_q) begin
+                    gain_correction <= 16'(correction_product >>> 12);
+                    correct_q <= 1'b0;
+                end
+                if (learn_now) begin
+                    step_known_q[learn_boundary_q] <= 1'b1;
+                    learning_q <= 1'b0;
+                end
+            end
+        end
+    end
+
+    // Write the step table
+    // The table has no reset, because an entry is read only once its known bit is set.
+    always_ff @(posedge clk) begin
+        if (load && step_load) begin
+            if (step_valid[0] && band != 6'd0)
+                step_table[band - 6'd1] <= step_below;
+            if (step_valid[1] && band != 6'd63)
+                step_table[band] <= step_above;
+        end else if (enable && learn_now) begin
+            step_table[learn_boundary_q] <= learned;
         end
     end
 

@@ -75,12 +75,19 @@ module settle_harness #(
         .PRESET_COARSE(6'(PRESET_COARSE)),
         .PRESET_FINE(9'(PRESET_FINE)),
         .PRESET_PERIOD(16'(PRESET_PERIOD)),
+        .HOLD(1'b0),
+        .TRACK_EN(1'b0),
+        .STEP_LOAD(1'b0),
+        .STEP_VALID(2'b00),
+        .STEP_BELOW(9'd0),
+        .STEP_ABOVE(9'd0),
         .COARSE(coarse),
         .FINE(fine),
         .PHE(phe),
         .EPS(eps),
         .PERIOD(period),
-        .SAMPLE_VALID(valid)
+        .SAMPLE_VALID(valid),
+        .GAIN_USED()
     );
 
     initial begin

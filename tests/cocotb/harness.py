@@ -36,6 +36,12 @@ def drive_defaults(dut, preset_en=1, coarse=20, fine=300, period=40 * 256, n=10,
     dut.PRESET_COARSE.value = coarse
     dut.PRESET_FINE.value = fine
     dut.PRESET_PERIOD.value = period
+    dut.HOLD.value = 0
+    dut.TRACK_EN.value = 0
+    dut.STEP_LOAD.value = 0
+    dut.STEP_VALID.value = 0
+    dut.STEP_BELOW.value = 0
+    dut.STEP_ABOVE.value = 0
 
 
 async def cycle(dut, word=None, phv=None):

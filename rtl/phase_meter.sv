@@ -1,0 +1,83 @@
+// Calibration phase meter
+`timescale 1ps/1fs
+
+module phase_meter (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        long_window,
+    input  logic        valid,
+    input  logic [17:0] phase,
+    output logic        done,
+    output logic [22:0] sum
+);
+
+    // Phases are S6.12 cycles modulo 64, so an increment read as unsigned is 0 to 64 cycles.
+    // Start comes one edge after the code, so the first sample is the FREF before the code
+    // reached the DCO and is dropped. The next two increments only train the jump reference,
+    // because a jump in the first one could not be told from a jump in the second.
+    localparam logic [5:0]  FIRST_SUMMED = 6'd4;
+    localparam logic [17:0] ONE = 18'h01000;
+    localparam logic signed [17:0] HALF = 18'sh00800;
+
+    logic        busy_q, done_q;
+    logic [5:0]  count_q, last;
+    logic [17:0] previous_q, increment_q;
+    logic [22:0] sum_q;
+
+    // Correct a one-cycle jump against the previous increment
+    logic [17:0]        increment, corrected;
+    logic signed [17:0] change;
+
+    assign increment = phase - previous_q;
+    assign change = $signed(increment - increment_q);
+
+    always_comb begin
+        if (count_q == 6'd2)
+            corrected = increment;
+        else if (change > HALF)
+            corrected = increment - ONE;
+        else if (change < -HALF)
+            corrected = increment + ONE;
+        else
+            corrected = increment;
+    end
+
+    assign last = long_window ? FIRST_SUMMED + 6'd31 : FIRST_SUMMED + 6'd15;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            busy_q <= 1'b0;
+            done_q <= 1'b0;
+            count_q <= '0;
+            previous_q <= '0;
+            increment_q <= '0;
+            sum_q <= '0;
+        end else begin
+            done_q <= 1'b0;
+            if (start) begin
+                busy_q <= 1'b1;
+                count_q <= '0;
+                sum_q <= '0;
+            end else if (busy_q && valid) begin
+                count_q <= count_q + 6'd1;
+                if (count_q == 6'd1) begin
+                    previous_q <= phase;
+                end else if (count_q > 6'd1) begin
+                    previous_q <= previous_q + corrected;
+                    increment_q <= corrected;
+                end
+                if (count_q >= FIRST_SUMMED)
+                    sum_q <= sum_q + 23'(corrected);
+                if (count_q == last) begin
+                    busy_q <= 1'b0;
+                    done_q <= 1'b1;
+                end
+            end
+        end
+    end
+
+    assign done = done_q;
+    assign sum = sum_q;
+
+endmodule

@@ -1,0 +1,161 @@
+// Start-up sequencer
+`timescale 1ps/1fs
+
+module sequencer (
+    input  logic       clk,
+    input  logic       reset_n,
+    input  logic       start_locked,
+    input  logic       open_loop,
+    input  logic       band_done,
+    input  logic       band_fail,
+    input  logic       gain_done,
+    input  logic       gain_fail,
+    input  logic       lock,
+    input  logic       ref_loss,
+    output logic       rst_n,
+    output logic [2:0] state,
+    output logic       core_run,
+    output logic       hold,
+    output logic       acq,
+    output logic       tracking,
+    output logic       band_start,
+    output logic       gain_start,
+    output logic       step_load,
+    output logic       cal_fail
+);
+
+    localparam logic [2:0] WAIT = 3'd0;
+    localparam logic [2:0] BAND = 3'd1;
+    localparam logic [2:0] GAIN = 3'd2;
+    localparam logic [2:0] START = 3'd3;
+    localparam logic [2:0] ACQUIRE = 3'd4;
+    localparam logic [2:0] TRACK = 3'd5;
+    localparam logic [2:0] FAIL = 3'd6;
+    localparam logic [2:0] OPEN = 3'd7;
+
+    // Cycles in WAIT, enough for the core to release and deliver its first eps
+    localparam logic [9:0] WAIT_CYCLES = 10'd7;
+    // Edges in START, through the core's synchroniser and its load edge
+    localparam logic [9:0] START_CYCLES = 10'd3;
+    // Cycles of acquisition without LOCK before calibration starts again
+    localparam logic [9:0] ACQUIRE_LIMIT = 10'd1023;
+
+    // Release the reset on CKR
+    logic [1:0] reset_sync;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign rst_n = reset_sync[1];
+
+    // Bring REF_LOSS into CKR
+    // CKR is stopped while REF_LOSS rises, so the rise is seen on the first edges after
+    // CKR returns, which is when the search has to start again.
+    logic [2:0] loss_sync;
+    logic       restart;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            loss_sync <= '0;
+        else
+            loss_sync <= {loss_sync[1:0], ref_loss};
+    end
+
+    assign restart = loss_sync[1] & ~loss_sync[2];
+
+    logic [2:0] state_q;
+    logic [9:0] count_q;
+    logic       core_run_q, band_start_q, gain_start_q, cal_fail_q;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state_q <= WAIT;
+            count_q <= '0;
+            core_run_q <= 1'b0;
+            band_start_q <= 1'b0;
+            gain_start_q <= 1'b0;
+            cal_fail_q <= 1'b0;
+        end else begin
+            band_start_q <= 1'b0;
+            gain_start_q <= 1'b0;
+            count_q <= count_q + 10'd1;
+            if (restart && state_q != WAIT && state_q != OPEN) begin
+                state_q <= BAND;
+                band_start_q <= 1'b1;
+                cal_fail_q <= 1'b0;
+            end else begin
+                case (state_q)
+                    WAIT: begin
+                        core_run_q <= 1'b1;
+                        if (count_q == WAIT_CYCLES) begin
+                            count_q <= '0;
+                            if (open_loop) begin
+                                state_q <= OPEN;
+                            end else if (start_locked) begin
+                                state_q <= START;
+                                core_run_q <= 1'b0;
+                            end else begin
+                                state_q <= BAND;
+                                band_start_q <= 1'b1;
+                            end
+                        end
+                    end
+                    BAND: if (band_done) begin
+                        if (band_fail) begin
+                            state_q <= FAIL;
+                            cal_fail_q <= 1'b1;
+                        end else begin
+                            state_q <= GAIN;
+                            gain_start_q <= 1'b1;
+                        end
+                    end
+                    GAIN: if (gain_done) begin
+                        count_q <= '0;
+                        if (gain_fail) begin
+                            state_q <= FAIL;
+                            cal_fail_q <= 1'b1;
+                        end else begin
+                            state_q <= START;
+                            core_run_q <= 1'b0;
+                        end
+                    end
+                    START: begin
+                        core_run_q <= 1'b1;
+                        if (count_q == START_CYCLES) begin
+                            count_q <= '0;
+                            state_q <= ACQUIRE;
+                        end
+                    end
+                    ACQUIRE: begin
+                        if (lock) begin
+                            state_q <= TRACK;
+                        end else if (count_q == ACQUIRE_LIMIT) begin
+                            state_q <= BAND;
+                            band_start_q <= 1'b1;
+                        end
+                    end
+                    TRACK: if (!lock) begin
+                        state_q <= BAND;
+                        band_start_q <= 1'b1;
+                    end
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    assign state = state_q;
+    assign core_run = core_run_q;
+    assign hold = state_q != START && state_q != ACQUIRE && state_q != TRACK;
+    assign acq = state_q == START || state_q == ACQUIRE;
+    assign tracking = state_q == TRACK;
+    assign band_start = band_start_q;
+    assign gain_start = gain_start_q;
+    assign step_load = state_q == START;
+    assign cal_fail = cal_fail_q;
+
+endmodule

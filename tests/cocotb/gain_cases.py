@@ -1,0 +1,94 @@
+"""Gain normalisation cases"""
+import cocotb
+
+from ring_model import F_REF, LinearRing, Ring, Trials, band_sum, reset
+
+N = 10
+EDGE_LIMIT = 2 * 37 + 2 * 21 + 40
+JUMPS = {12: 1, 40: -1, 41: 1, 76: -1, 90: 1}
+
+
+async def normalise(dut, ring, band, nominal, jumps=None):
+    """Run one normalisation and return its outputs."""
+    trials = Trials(dut, ring, jumps=jumps)
+    codes = lambda: (int(dut.coarse.value), int(dut.fine.value))
+    await reset(dut)
+    dut.n.value = N
+    dut.band.value = band
+    dut.band_sum.value = band_sum(ring, band)
+    dut.nominal_gain.value = round(nominal * 16)
+    await trials.edge(codes)
+    dut.start.value = 1
+    await trials.edge(codes)
+    dut.start.value = 0
+    for edges in range(EDGE_LIMIT):
+        await trials.edge(codes)
+        if int(dut.done.value):
+            return {
+                "edges": edges + 1,
+                "fail": int(dut.fail.value),
+                "gain": int(dut.gain.value) / 16,
+                "preset": int(dut.preset.value),
+                "first": int(dut.first_q.value),
+                "valid": int(dut.step_valid.value),
+                "below": int(dut.step_below.value),
+                "above": int(dut.step_above.value),
+                "codes": codes(),
+            }
+    raise AssertionError(f"gain normalisation gave no done in {EDGE_LIMIT} edges")
+
+
+@cocotb.test()
+async def linear_gain(dut):
+    """Fine gains of 0.097, 0.25 and 0.5 MHz per LSB with count errors inside and at the ends
+    of the trials: NORM_GAIN within 0.5%, the preset within one LSB and both steps within
+    one LSB of the band spacing."""
+    for gain_hz, nominal, offset in ((0.097e6, 1000, 0.3), (0.25e6, 3000, -0.4), (0.5e6, 500, 0.1)):
+        top = N * F_REF + gain_hz * (20 * 0.6 * 512 + offset * 0.6 * 512)
+        ring = LinearRing(f_mid_top=top, gain_hz=gain_hz)
+        band = ring.nearest_band(N * F_REF)
+        result = await normalise(dut, ring, band, nominal, jumps=JUMPS)
+        expected = F_REF / gain_hz
+        code = ring.code_at(band, N * F_REF)
+        error = result["gain"] / expected - 1
+        dut._log.info("K %.3f MHz/LSB, band %d: NORM_GAIN %.2f, expected %.2f (%+.3f%%), preset %d "
+                      "for %.2f, steps %d and %d for %.1f, %d edges", gain_hz / 1e6, band,
+                      result["gain"], expected, 100 * error, result["preset"], code, result["below"],
+                      result["above"], ring.band_step, result["edges"])
+        assert not result["fail"]
+        assert abs(error) < 0.005
+        assert abs(result["preset"] - code) <= 1
+        assert result["valid"] == 3
+        assert abs(result["below"] - ring.band_step) <= 1 and abs(result["above"] - ring.band_step) <= 1
+        assert result["codes"] == (band, result["preset"]), "codes not left at the band and preset"
+
+
+@cocotb.test()
+async def gain_at_the_preset(dut):
+    """On a ring whose gain varies with its load, the gain is the local one at the first
+    preset within 0.5%, and the preset is within two LSBs of the target's code."""
+    ring = Ring()
+    for n_target, nominal in ((N * F_REF, 1000), (N * F_REF * 1.004, 4000)):
+        shifted = Ring(f_top=3.15e9 * N * F_REF / n_target, f_bottom=1.9e9 * N * F_REF / n_target)
+        band = shifted.nearest_band(N * F_REF)
+        result = await normalise(dut, shifted, band, nominal, jumps=JUMPS)
+        local = F_REF / shifted.slope(band, result["first"])
+        at_preset = F_REF / shifted.slope(band, result["preset"])
+        code = shifted.code_at(band, N * F_REF)
+        dut._log.info("band %d: first code %d, NORM_GAIN %.2f, local %.2f (%+.3f%%), at the preset %.2f "
+                      "(%+.3f%%), preset %d for %.2f", band, result["first"], result["gain"], local,
+                      100 * (result["gain"] / local - 1), at_preset, 100 * (result["gain"] / at_preset - 1),
+                      result["preset"], code)
+        assert not result["fail"]
+        assert abs(result["gain"] / local - 1) < 0.005
+        assert abs(result["preset"] - code) <= 2
+    del ring
+
+
+@cocotb.test()
+async def no_gain_fails(dut):
+    """A fine bank that does not move the frequency raises fail."""
+    ring = LinearRing(f_mid_top=N * F_REF, gain_hz=0.0)
+    result = await normalise(dut, ring, 0, 1000)
+    dut._log.info("fine gain 0: fail %d after %d edges", result["fail"], result["edges"])
+    assert result["fail"] == 1

@@ -1,0 +1,126 @@
+"""Register block cases"""
+import cocotb
+from cocotb.triggers import Timer
+
+N_ADDR = 0x00
+CONTROL_ADDR = 0x04
+COARSE_ADDR = 0x08
+FINE_ADDR = 0x0C
+GAIN_ADDR = 0x10
+PERIOD_ADDR = 0x14
+STATUS_ADDR = 0x18
+BAND_ADDR = 0x1C
+NORM_GAIN_ADDR = 0x20
+
+
+async def clock(dut):
+    dut.PCLK.value = 0
+    await Timer(5, unit="ns")
+    dut.PCLK.value = 1
+    await Timer(5, unit="ns")
+
+
+async def access(dut, address, data=None):
+    """One APB transfer, returning (PRDATA, PSLVERR) from its access phase."""
+    dut.PSEL.value = 1
+    dut.PENABLE.value = 0
+    dut.PWRITE.value = int(data is not None)
+    dut.PADDR.value = address
+    dut.PWDATA.value = data or 0
+    await clock(dut)
+    dut.PENABLE.value = 1
+    dut.PCLK.value = 0
+    await Timer(5, unit="ns")
+    assert int(dut.PREADY.value) == 1
+    result = (int(dut.PRDATA.value), int(dut.PSLVERR.value))
+    dut.PCLK.value = 1
+    await Timer(5, unit="ns")
+    dut.PSEL.value = 0
+    dut.PENABLE.value = 0
+    return result
+
+
+async def reset(dut):
+    dut.PCLK.value = 0
+    dut.PRESETN.value = 0
+    dut.PSEL.value = 0
+    dut.PENABLE.value = 0
+    dut.PWRITE.value = 0
+    dut.PADDR.value = 0
+    dut.PWDATA.value = 0
+    dut.lock.value = 0
+    dut.cal_fail.value = 0
+    dut.ref_loss.value = 0
+    dut.state.value = 0
+    dut.band.value = 0
+    dut.norm_gain.value = 0
+    await Timer(3, unit="ns")
+    dut.PRESETN.value = 1
+    await clock(dut)
+
+
+@cocotb.test()
+async def refuses_n_outside_range(dut):
+    """N = 7 and 13 are refused with PSLVERR and CFG_ERR and keep the old N; 8 to 12 pass."""
+    await reset(dut)
+    assert (await access(dut, N_ADDR))[0] == 10
+    for value in (8, 12, 9):
+        _, error = await access(dut, N_ADDR, value)
+        assert error == 0 and int(dut.n.value) == value
+    for value in (7, 13, 0x19):
+        _, error = await access(dut, N_ADDR, value)
+        read, _ = await access(dut, N_ADDR)
+        status, _ = await access(dut, STATUS_ADDR)
+        dut._log.info("write N = %d: PSLVERR %d, N reads %d, CFG_ERR %d, STATUS bit 3 %d", value, error,
+                      read, int(dut.cfg_err.value), (status >> 3) & 1)
+        assert error == 1 and read == 9 and int(dut.n.value) == 9
+        assert int(dut.cfg_err.value) == 1 and (status >> 3) & 1
+    await access(dut, STATUS_ADDR, 0x8)
+    assert int(dut.cfg_err.value) == 0
+    _, error = await access(dut, N_ADDR, 11)
+    assert error == 0 and int(dut.cfg_err.value) == 0 and int(dut.n.value) == 11
+    dut._log.info("CFG_ERR cleared by a write to STATUS, N = 11 accepted")
+
+
+@cocotb.test()
+async def configuration_round_trip(dut):
+    """Reset values read back, and each configuration register takes a write."""
+    await reset(dut)
+    defaults = {CONTROL_ADDR: 0x8, COARSE_ADDR: 32, FINE_ADDR: 256, GAIN_ADDR: 16000, PERIOD_ADDR: 10240}
+    for address, value in defaults.items():
+        read, error = await access(dut, address)
+        assert (read, error) == (value, 0), f"register {address:#x} reads {read}"
+    written = {CONTROL_ADDR: 0x5, COARSE_ADDR: 45, FINE_ADDR: 401, GAIN_ADDR: 41237, PERIOD_ADDR: 9000}
+    for address, value in written.items():
+        assert (await access(dut, address, value))[1] == 0
+    for address, value in written.items():
+        assert (await access(dut, address))[0] == value
+    assert int(dut.start_locked.value) == 1 and int(dut.open_loop.value) == 0
+    assert int(dut.gain_override.value) == 1 and int(dut.track_en.value) == 0
+    assert int(dut.preset_fine.value) == 401 and int(dut.preset_gain.value) == 41237
+    for address in (0x24, 0x80, BAND_ADDR, NORM_GAIN_ADDR):
+        _, error = await access(dut, address, 1)
+        assert error == 1, f"write to {address:#x} accepted"
+    dut._log.info("defaults, writes and refused addresses checked")
+
+
+@cocotb.test()
+async def status_through_synchronisers(dut):
+    """Status reaches the bus two PCLK edges after it changes."""
+    await reset(dut)
+    dut.lock.value = 1
+    dut.cal_fail.value = 1
+    dut.state.value = 5
+    dut.band.value = 17
+    dut.norm_gain.value = 1234
+    await Timer(1, unit="ns")
+    status, _ = await access(dut, STATUS_ADDR)
+    dut._log.info("STATUS one edge after the change: %#x", status)
+    assert status & 0x7 == 0
+    await clock(dut)
+    status, _ = await access(dut, STATUS_ADDR)
+    band, _ = await access(dut, BAND_ADDR)
+    gain, _ = await access(dut, NORM_GAIN_ADDR)
+    dut._log.info("after the synchroniser: STATUS %#x, BAND %d, NORM_GAIN %d", status, band, gain)
+    assert status == 0x1 | 0x2 | (5 << 4)
+    assert band == 17 and gain == 1234
