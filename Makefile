@@ -25,8 +25,8 @@ $(VENV)/.done: requirements.txt pyproject.toml
 # Logic build checks
 rtl:
 	@mkdir -p build/rtl
-	iverilog -g2012 -o build/rtl/core.vvp -s basalt_tick_core rtl/*.sv
-	yosys -q -l build/rtl/synth.log -p "read_slang rtl/*.sv --top basalt_tick_core; synth -top basalt_tick_core; stat" >/dev/null
+	iverilog -g2012 -o build/rtl/logic.vvp -s basalt_tick_logic rtl/*.sv
+	yosys -q -l build/rtl/synth.log -p "read_slang rtl/*.sv --top basalt_tick_logic; synth -top basalt_tick_logic; stat" >/dev/null
 	@grep -E "^ +[0-9]+ +cells$$|Number of cells" build/rtl/synth.log | tail -1
 
 # Lock the loop at one corner and print the table

@@ -2,7 +2,8 @@
 `timescale 1ps/1fs
 
 module basalt_tick_logic #(
-    parameter int NT = 80
+    parameter int NT = 80,
+    parameter logic [11:0] PHASE_OFFSET = 12'h800
 ) (
     input  logic          CKR,
     input  logic          RST_N,
@@ -157,7 +158,7 @@ module basalt_tick_logic #(
     assign core_gain = gain_override || start_locked ? preset_gain : measured_gain;
     assign core_period = running && !start_locked ? period_q : preset_period;
 
-    basalt_tick_core #(.NT(NT)) core (
+    basalt_tick_core #(.NT(NT), .PHASE_OFFSET(PHASE_OFFSET)) core (
         .CKR(CKR),
         .RST_N(core_run),
         .PHV(PHV),

@@ -67,7 +67,6 @@ async def linear_gain(dut):
 async def gain_at_the_preset(dut):
     """On a ring whose gain varies with its load, the gain is the local one at the first
     preset within 0.5%, and the preset is within two LSBs of the target's code."""
-    ring = Ring()
     for n_target, nominal in ((N * F_REF, 1000), (N * F_REF * 1.004, 4000)):
         shifted = Ring(f_top=3.15e9 * N * F_REF / n_target, f_bottom=1.9e9 * N * F_REF / n_target)
         band = shifted.nearest_band(N * F_REF)
@@ -82,7 +81,6 @@ async def gain_at_the_preset(dut):
         assert not result["fail"]
         assert abs(result["gain"] / local - 1) < 0.005
         assert abs(result["preset"] - code) <= 2
-    del ring
 
 
 @cocotb.test()

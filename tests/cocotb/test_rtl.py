@@ -28,6 +28,7 @@ CASES = [
     ("watchdog", "watchdog_cases", 2),
     ("registers", "register_cases", 3),
     ("loop_filter", "tracking_cases", 3),
+    ("basalt_tick_logic", "logic_cases", 3),
 ]
 
 

@@ -1,6 +1,6 @@
 # Loop logic core
 
-`basalt_tick_core` is the part of the loop logic that runs every reference cycle. On each rising CKR it registers the TDC word and the counter value, works out the phase error, and registers a new fine code on the next rising CKR. Band search, gain normalisation, the sequencer, the lock detector, the watchdog and the register block are not in it yet. You drive their inputs (COARSE preset, NORM_GAIN, ACQ) directly for now.
+`basalt_tick_core` is the part of the loop logic that runs every reference cycle. On each rising CKR it registers the TDC word and the counter value, works out the phase error, and registers a new fine code on the next rising CKR. The logic top `basalt_tick_logic` holds the core together with calibration, the sequencer, the lock detector, the watchdog and the registers, and drives the core's presets, NORM_GAIN, ACQ, HOLD and the band tracking ports. The loop runs drive the core directly, with HOLD, TRACK_EN and STEP_LOAD tied low.
 
 ## Files
 
@@ -9,10 +9,10 @@
 | `rtl/basalt_tick_core.sv` | `basalt_tick_core` | reset synchroniser, input registers, preset and output registers |
 | `rtl/tdc_decoder.sv` | `tdc_decoder` | edge search, time since the rising edge, eps, period estimate, reciprocal and filter weights |
 | `rtl/phase_detector.sv` | `phase_detector` | PHR with PHASE_OFFSET, PHE, jump correction, alignment |
-| `rtl/loop_filter.sv` | `loop_filter` | PI filter with normalisation, integrator preset, fine-code saturation |
+| `rtl/loop_filter.sv` | `loop_filter` | PI filter with normalisation, integrator preset, fine-code saturation, band tracking |
 | `rtl/carry_save.sv` | `carry_save` | carry-save adder tree used by the detector and the filter |
 
-Compile all five files. Every module has `timescale 1ps/1fs` and reads in Icarus 13 (`-g2012`) and in Yosys through `read_slang`.
+Compile every file in `rtl/`. Every module has `timescale 1ps/1fs` and reads in Icarus 13 (`-g2012`) and in Yosys through `read_slang`.
 
 ## Ports
 
@@ -29,12 +29,19 @@ Compile all five files. Every module has `timescale 1ps/1fs` and reads in Icarus
 | PRESET_COARSE | in | 6 | code | coarse code while in reset and after release |
 | PRESET_FINE | in | 9 | code | fine code and integrator value while in reset |
 | PRESET_PERIOD | in | 16 | U8.8 TDC steps | period estimate while in reset |
+| HOLD | in | 1 | | codes follow the presets while the decoder keeps sampling, for calibration |
+| TRACK_EN | in | 1 | | enables band tracking and the band correction of NORM_GAIN |
+| STEP_LOAD | in | 1 | | writes STEP_BELOW and STEP_ABOVE on the load edge |
+| STEP_VALID | in | 2 | | bit 0 for STEP_BELOW, bit 1 for STEP_ABOVE |
+| STEP_BELOW | in | 9 | fine LSB | step from PRESET_COARSE - 1 to PRESET_COARSE |
+| STEP_ABOVE | in | 9 | fine LSB | step from PRESET_COARSE to PRESET_COARSE + 1 |
 | COARSE | out | 6 | code | coarse code |
 | FINE | out | 9 | code | fine code, 0 to 511 |
 | PHE | out | 18 | S6.12 cycles | phase error of the last sample, two's complement modulo 64 |
 | EPS | out | 13 | U1.12 | fraction of a CKV period from FREF to the next rising edge, 0 to 1 |
 | PERIOD | out | 16 | U8.8 TDC steps | running period estimate |
 | SAMPLE_VALID | out | 1 | | high from the first aligned sample on |
+| GAIN_USED | out | 16 | U12.4 | gain the decoder and filter use, NORM_GAIN plus the band correction |
 
 | Parameter | Default | Meaning |
 |---|---|---|

@@ -1,0 +1,123 @@
+# Logic top
+
+`basalt_tick_logic` holds the loop core and the modules that start it, calibrate the DCO, watch the reference and talk to the bus. Everything runs on CKR except the register block, which runs on PCLK, and the watchdog, which runs on PHV[5]. The loop core is described in the loop logic core note.
+
+## Start-up
+
+The logic reset is asserted while RST_N is low, PD is high or VREG_OK is low. It is released on the second CKR edge after all three are good. The codes follow the reset at once, so the DCO runs at COARSE = 32 and FINE = 256 from power-up. After release the sequencer steps through the states below. STATE shows the code.
+
+| State | Code | Codes at the DCO | Leaves when |
+|---|---|---|---|
+| WAIT | 0 | 32 and 256 | 8 cycles have passed, so the core delivers eps |
+| BAND | 1 | band search trials | the search is done, to FAIL if no band reaches the target |
+| GAIN | 2 | gain normalisation trials | the gain, preset and band steps are measured |
+| START | 3 | the band and the preset | the core has restarted from them (4 cycles) |
+| ACQUIRE | 4 | loop, ACQ high | LOCK rises, or after 1,024 cycles without it back to BAND |
+| TRACK | 5 | loop, band tracking on | LOCK falls, back to BAND |
+| FAIL | 6 | 32 and 256, CAL_FAIL high | reset, or the reference returns after a loss |
+| OPEN | 7 | the PRESET_COARSE and PRESET_FINE registers | reset |
+
+The core keeps sampling through WAIT, BAND and GAIN with HOLD high, so its period estimate follows the DCO and its codes follow the presets on the edge that sets them. In START the core is reset for one cycle and takes the band, the preset, the measured NORM_GAIN and the period estimate as its presets. When CKR returns after a reference loss, the sequencer starts again from BAND.
+
+With CONTROL.START_LOCKED set, WAIT goes straight to START and the loop starts from the PRESET registers and PRESET_GAIN, as the runs started in lock need. With CONTROL.OPEN_LOOP set, the logic stays in OPEN and drives the preset codes.
+
+## Calibration
+
+Each trial sets the codes, then measures the frequency as the phase PHV - eps over a window of 16 or 32 cycles. The first sample after the code change is dropped, because the code reaches the DCO after FREF. The next two increments only train the jump reference, and then 16 or 32 increments are summed. Every increment that differs from the one before by more than 1/2 cycle is moved by one cycle, which removes the one-cycle jumps of the count. A 16-cycle trial takes 22 edges, a 32-cycle trial 38.
+
+Band search tries bits 5 to 0 of COARSE with FINE at 256, keeping a bit when the band runs faster than N times the reference. A seventh trial measures whichever neighbour of the result the search did not, and the band whose mid frequency is nearer the target is kept. When the target is beyond the middle of band 0 or band 63, the seventh trial is replaced by one at that band's fine rail (FINE = 0 or 511). CAL_FAIL is raised only when that rail does not reach the target. The search takes 154 cycles, or 176 with the rail trial.
+
+Gain normalisation first estimates the preset from the band's mid frequency and PRESET_GAIN, limited to 32 to 479. It then measures at that code +32 and -32 over 32 cycles each. With D the phase difference of the two trials in 2^-12 cycle, NORM_GAIN = 2^27 / D in U12.4, found by a 16-cycle division. D at or below 2^11 gives 0xFFFF, and D at or below 0 is a calibration failure. The preset then moves from the estimate by the measured error times the new gain. Two 16-cycle trials at FINE = 256 in the bands above and below give the codes at which each reaches the target, and the steps to both neighbours are their differences from the preset. Normalisation takes 145 cycles.
+
+## Band tracking
+
+In TRACK, when FINE reaches 480 in any band but 63, COARSE steps up by one and the loop state steps down by the step of that boundary. When FINE falls below 32 in any band but 0, COARSE steps down and the state steps up. The step enters the filter as one more early row of its carry-save sums, so it adds nothing to the path from the TDC fraction. A new change waits 64 cycles after the last one.
+
+The table holds one step for each of the 63 boundaries. Calibration writes the two around the calibrated band. A boundary without a step uses the default, which is the step above the calibrated band. After such a change the filter stores the default plus whatever the integrator moved in the next 62 cycles, so the boundary is learned at its first crossing. A drift during those cycles adds to the learned step (about 10 LSB for a drift of 0.15 LSB a cycle). The table is cleared when the core restarts.
+
+The gain is corrected at each band change. The ring's total load is about N·NORM_GAIN fine LSBs, and the frequency is held, so the gain in LSB per cycle grows by the load added since calibration divided by N. The filter counts the load as FINE plus the steps taken, less the preset, and the core adds 16 times that over N to NORM_GAIN. This model assumes that the coarse and fine banks load the same nodes of the ring.
+
+## Lock and reference loss
+
+LOCK rises after 32 consecutive samples with |PHE| under 2 TDC steps and falls after 4 consecutive samples over 8 steps. The step is taken from the core's period estimate. The detector runs only in ACQUIRE and TRACK.
+
+The watchdog counts CKR edges in a 4-bit Gray code and samples the count on PHV[5] through two flops. A live CKR gives 5 to 9 edges a PHV[5] period, never 16, so the sample always changes. One sample without a change sets REF_LOSS, 60 to 120 ns after the last CKR edge from 3.0 down to 2.0 GHz, and LOCK is masked at once. REF_LOSS falls when the count moves again.
+
+Note that the watchdog needs PHV[5] to keep toggling while FREF is stopped. The counter's count register now takes the count on every falling CKV edge, so it does. A count register that takes the count only once a reference cycle would stop PHV[5] with FREF, and REF_LOSS would never rise.
+
+## Ports
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| CKR | in | 1 | reference retimed to CKV, clock of the loop |
+| RST_N | in | 1 | reset, active low |
+| PD | in | 1 | power-down, holds the logic in reset |
+| VREG_OK | in | 1 | regulator ready, low holds the logic in reset |
+| PHV | in | 6 | count of CKV edges, bit 5 clocks the watchdog |
+| TDC_Q | in | NT | TDC word |
+| PCLK | in | 1 | bus clock |
+| PRESETN | in | 1 | bus reset, active low, which keeps the configuration through RST_N |
+| PSEL, PENABLE, PWRITE | in | 1 each | APB control |
+| PADDR | in | 8 | byte address |
+| PWDATA | in | 32 | write data |
+| PRDATA | out | 32 | read data, zero outside a read |
+| PREADY | out | 1 | always high |
+| PSLVERR | out | 1 | refused access |
+| COARSE | out | 6 | coarse code |
+| FINE | out | 9 | fine code |
+| LOCK | out | 1 | lock, masked by REF_LOSS |
+| CAL_FAIL | out | 1 | no band reaches the target |
+| REF_LOSS | out | 1 | CKR missing, in the PHV[5] domain |
+| CFG_ERR | out | 1 | a write of N was refused, in the PCLK domain |
+| PHE | out | 18 | phase error, S6.12 cycles, for debug |
+| STATE | out | 3 | sequencer state, for debug |
+| NORM_GAIN | out | 16 | gain in use, U12.4, for debug |
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| NT | 80 | TDC word width |
+| PHASE_OFFSET | 12'h800 | fraction of PHR in 2^-12 cycle |
+
+PHASE_OFFSET stays a parameter because the phase detector builds its thresholds from it as a constant.
+
+## Registers
+
+The configuration is quasi-static. Write it while RST_N is low, because the CKR side uses it without a synchroniser. The status comes through two PCLK flops, and a read that straddles a change of the band or the gain can mix two values.
+
+| Address | Name | Access | Reset | Bits |
+|---|---|---|---|---|
+| 0x00 | N | read, write | 10 | [3:0] control word, 8 to 12 |
+| 0x04 | CONTROL | read, write | 0x8 | [0] START_LOCKED, [1] OPEN_LOOP, [2] GAIN_OVERRIDE, [3] TRACK_EN |
+| 0x08 | PRESET_COARSE | read, write | 32 | [5:0] coarse code for OPEN_LOOP and START_LOCKED |
+| 0x0C | PRESET_FINE | read, write | 256 | [8:0] fine code for OPEN_LOOP and START_LOCKED |
+| 0x10 | PRESET_GAIN | read, write | 16000 | [15:0] U12.4 gain for START_LOCKED and GAIN_OVERRIDE, and the nominal gain of the first preset estimate |
+| 0x14 | PRESET_PERIOD | read, write | 10240 | [15:0] U8.8 TDC steps, the period estimate at the first start |
+| 0x18 | STATUS | read, write 1 to clear bit 3 | 0 | [0] LOCK, [1] CAL_FAIL, [2] REF_LOSS, [3] CFG_ERR, [6:4] STATE |
+| 0x1C | BAND | read | 0 | [5:0] COARSE |
+| 0x20 | NORM_GAIN | read | 0 | [15:0] gain in use, U12.4 |
+
+A write of N outside 8 to 12 is refused with PSLVERR, N keeps its old value and CFG_ERR is set. A write to BAND, NORM_GAIN or an unmapped address also returns PSLVERR and changes nothing. GAIN_OVERRIDE uses PRESET_GAIN in the loop instead of the measured gain.
+
+## Tests
+
+Run the cases with `make -C tests/cocotb`. The cases below were added with the logic top. The figures come from the run of `make -C tests/cocotb PYTHON=/work/main/.venv/bin/python` on 2026-12-20 in Icarus 13, none from a transistor run.
+
+| Case file | Module | What it checks | Result |
+|---|---|---|---|
+| `band_cases` | `band_search` | targets at 0.1 to 0.9 of a band spacing around bands 2, 31 and 60 at N = 8, 10 and 12, 40% and 25% overlap, 1/40-cycle TDC; one-cycle count errors at the ends and inside the trials; targets beyond both end bands and just inside their fine rails | 30 of 30 searches give the nearest band; fail only beyond the rails |
+| `gain_cases` | `gain_norm` | linear fine gains of 0.097, 0.25 and 0.5 MHz per LSB with five count errors; a ring whose gain follows its load; a fine bank without gain | NORM_GAIN within 0.008% (linear) and 0.023% of the local gain, preset within one LSB, steps within one LSB, fail without gain |
+| `tracking_cases` | `loop_filter` | FINE ramped to each rail; a boundary without a stored step; FINE kept between the rails with and without tracking | steps of 310 and 280 applied to one LSB, gain correction 18.000 for 18.005, learned step 312 for 312.1, identical FINE when inert |
+| `lock_cases` | `lock_detect` | 1.9 and 2.1 steps at T = 40 and 25, 8.1 and 7.9 steps, invalid samples, clear | LOCK on the 32nd sample, dropped on the 4th over 8 steps |
+| `watchdog_cases` | `watchdog` | CKR at 250 MHz with CKV at 2.0, 2.5 and 3.0 GHz, stopped and restarted; reset without CKR | no REF_LOSS while running, REF_LOSS 116, 90 and 72 ns after the stop |
+| `register_cases` | `registers` | N = 7, 13 and 25 refused, 8 to 12 taken, CFG_ERR cleared; defaults and writes; status synchronisers | as expected |
+| `logic_cases` | `basalt_tick_logic` | reset to lock at N = 8, 10 and 12 around a ring whose frequency follows its load, no unknown output from reset on; a ring that cannot reach the target; a drift of 0.25 fine LSB a cycle after lock at N = 10 | TRACK with LOCK after 391, 352 and 360 cycles (1.56, 1.41 and 1.44 us); CAL_FAIL with the codes at mid; band 25 to 26 at FINE 480, LOCK held, largest \|PHE\| 1.07 TDC steps |
+
+The whole suite, 39 cases in 12 files, passed in 78 s. The existing core cases ran unchanged and gave the same settling cycles and PHE differences as before the change. The test ring's fine gain falls to 43 kHz per LSB at 2 GHz, below what U12.4 can normalise, so NORM_GAIN sits at 0xFFFF in the N = 8 case. The bench that closes the loop around the block model, with the benches' band steps and the drift across the 31 to 32 boundary at 25% overlap, has not been written. The drift case above crosses a boundary whose step was measured in calibration, so no step is learned in it.
+
+## Synthesis
+
+The `make rtl` target compiles the logic top in Icarus and synthesises it with `yosys -p "read_slang rtl/*.sv --top basalt_tick_logic; synth -top basalt_tick_logic; stat"`. On 2026-12-20 it finished in 84 s of CPU (91 s wall) with 31,274 generic cells and no warning from the RTL. Of the cells 1,814 are flip-flops, 576 of them in the band step table, against 426 in the core alone. No timing has been run on the new modules. The calibration arithmetic is serial or behind its own registers, and the band step enters the filter's early carry-save rows, so the 3.0 ns path of the core is not lengthened by design, but that is not yet checked.
+
+## Limits
+
+Gain normalisation resolves D to the TDC step at each end of its two trials. At 0.097 MHz per LSB and a 10 ps step at 2 GHz, D is about 0.8 cycle and the quantisation alone can move NORM_GAIN by about 5%. The cases above feed exact phases to `gain_cases` and 1/40-cycle phases to `band_cases`.
