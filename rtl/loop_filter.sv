@@ -61,15 +61,16 @@ module loop_filter #(
 
     // Move the state by a band step
     // The step is chosen a cycle ahead and enters as an early row, so the band change
-    // adds nothing to the path from the TDC fraction.
+    // adds nothing to the path from the TDC fraction. The row is selected by the flops
+    // alone, because the sums are used only on enabled edges.
     logic          shift_up_q, shift_down_q;
     logic [8:0]    shift_amount_q;
     logic [SW-1:0] shift_row;
 
     assign band_up = shift_up_q & enable;
     assign band_down = shift_down_q & enable;
-    assign shift_row = band_up ? -(SW'(shift_amount_q) << IF)
-                     : band_down ? SW'(shift_amount_q) << IF : '0;
+    assign shift_row = shift_up_q ? -(SW'(shift_amount_q) << IF)
+                     : shift_down_q ? SW'(shift_amount_q) << IF : '0;
 
     // Lay out the rows known early
     // The integrator carries the slip of the previous sample. The rows of -G * base_cycles
@@ -167,16 +168,17 @@ module loop_filter #(
 
     // Track the band near the rails
     // Entry b of the table is the step from band b to band b + 1 in fine LSBs. A band
-    // change waits SETTLE cycles after the last one, which is also how long a step is
-    // learned over.
+    // change waits SETTLE cycles after the last one and after the load, long enough to
+    // learn a step over WINDOW cycles and then measure the drift over the next WINDOW.
     localparam logic [8:0] RAIL_LOW = 9'd32;
     localparam logic [8:0] RAIL_HIGH = 9'd480;
-    localparam logic [6:0] SETTLE = 7'd64;
+    localparam int WINDOW = 128;
+    localparam logic [8:0] SETTLE = 9'(2 * WINDOW);
 
     logic [8:0]         step_table [64];
     logic [63:0]        step_known_q;
     logic [8:0]         default_step_q, learn_step_q, learn_base_q, base_code_q;
-    logic [6:0]         settle_q;
+    logic [8:0]         settle_q;
     logic               learning_q, learn_up_q, correct_q;
     logic [5:0]         learn_boundary_q;
     logic signed [12:0] offset_q, delta_q;
@@ -187,21 +189,30 @@ module loop_filter #(
 
     assign near_high = fine_q >= RAIL_HIGH && band != 6'd63;
     assign near_low = fine_q < RAIL_LOW && band != 6'd0;
-    assign step_now = track_en & settle_q[6] & ~shift_up_q & ~shift_down_q & (near_high | near_low);
+    assign step_now = track_en & settle_q == SETTLE & ~shift_up_q & ~shift_down_q & (near_high | near_low);
     assign boundary = near_high ? band : band - 6'd1;
     assign step_size = step_known_q[boundary] ? step_table[boundary] : default_step_q;
-    assign learn_now = learning_q && settle_q == SETTLE - 7'd1;
+    assign learn_now = learning_q && settle_q == 9'(WINDOW + 1);
+
+    // Sample the integrator every WINDOW cycles for its drift
+    logic [6:0]         trend_count_q;
+    logic [8:0]         trend_last_q, trend_first_q, integral_code;
+    logic signed [9:0]  drift, learn_drift_q;
+
+    assign integral_code = integral_q[IF+8:IF];
+    assign drift = $signed({1'b0, trend_last_q}) - $signed({1'b0, trend_first_q});
 
     // Learn an unknown step from the integrator
-    // Whatever the integrator has moved since the change is the error of the step used.
-    logic [8:0]         integral_code;
+    // What the integrator moves in the WINDOW cycles after the change, less the drift of
+    // the WINDOW cycles before it, is the error of the step used.
     logic signed [11:0] learned_wide;
     logic [8:0]         learned;
 
-    assign integral_code = integral_q[IF+8:IF];
     assign learned_wide = learn_up_q
         ? $signed({3'b0, learn_step_q}) + $signed({3'b0, learn_base_q}) - $signed({3'b0, integral_code})
-        : $signed({3'b0, learn_step_q}) + $signed({3'b0, integral_code}) - $signed({3'b0, learn_base_q});
+          + 12'(learn_drift_q)
+        : $signed({3'b0, learn_step_q}) + $signed({3'b0, integral_code}) - $signed({3'b0, learn_base_q})
+          - 12'(learn_drift_q);
     assign learned = learned_wide < 12'sd1 ? 9'd1 : learned_wide > 12'sd511 ? 9'd511 : learned_wide[8:0];
 
     // Correct the gain for the capacitance added since calibration
@@ -229,12 +240,16 @@ module loop_filter #(
             shift_amount_q <= '0;
             step_known_q <= '0;
             default_step_q <= 9'd256;
-            settle_q <= SETTLE;
+            settle_q <= '0;
             learning_q <= 1'b0;
             learn_up_q <= 1'b0;
             learn_boundary_q <= '0;
             learn_step_q <= '0;
             learn_base_q <= '0;
+            learn_drift_q <= '0;
+            trend_count_q <= '0;
+            trend_first_q <= '0;
+            trend_last_q <= '0;
             base_code_q <= 9'd256;
             offset_q <= '0;
             delta_q <= '0;
@@ -246,7 +261,7 @@ module loop_filter #(
             if (load) begin
                 shift_up_q <= 1'b0;
                 shift_down_q <= 1'b0;
-                settle_q <= SETTLE;
+                settle_q <= '0;
                 learning_q <= 1'b0;
                 base_code_q <= preset_code;
                 offset_q <= '0;
@@ -273,8 +288,14 @@ module loop_filter #(
                     learn_up_q <= near_high;
                     learn_boundary_q <= boundary;
                     learn_step_q <= step_size;
-                end else if (!settle_q[6]) begin
-                    settle_q <= settle_q + 7'd1;
+                    learn_drift_q <= drift;
+                end else if (settle_q != SETTLE) begin
+                    settle_q <= settle_q + 9'd1;
+                end
+                trend_count_q <= trend_count_q + 7'd1;
+                if (trend_count_q == 7'(WINDOW - 1)) begin
+                    trend_first_q <= trend_last_q;
+                    trend_last_q <= integral_code;
                 end
                 if (band_up | band_down) begin
                     offset_q <= band_up ? offset_q + $signed({4'b0, shift_amount_q})

@@ -137,8 +137,10 @@ async def calibration_fails_outside(dut):
 
 @cocotb.test()
 async def tracks_a_drift(dut):
-    """After lock at N = 10, the ring speeds up by 0.25 fine LSB a cycle. FINE reaches its
-    upper rail, COARSE steps up by one and LOCK holds, with |PHE| under 8 TDC steps."""
+    """After lock at N = 10, the ring speeds up by 0.5 fine LSB a cycle. FINE reaches its
+    upper rail twice, and COARSE steps up by one each time, first across the boundary
+    measured in calibration and then across one that is learned. LOCK holds, with |PHE|
+    under 8 TDC steps."""
     ring = Ring()
     n = 10
     await power_up(dut, n)
@@ -146,12 +148,12 @@ async def tracks_a_drift(dut):
     assert await run_to(dut, loop, (TRACK, FAIL), 800) is not None
     assert int(dut.STATE.value) == TRACK
     band, fine = loop.codes
-    loop.drift = 0.25 * ring.slope(band, fine) / ring.frequency(band, fine)
+    loop.drift = 0.5 * ring.slope(band, fine) / ring.frequency(band, fine)
     dut._log.info("locked in band %d at FINE %d, drift %.1f kHz a cycle", band, fine,
                   loop.drift * n * F_REF / 1e3)
     worst = 0.0
     changes = []
-    for cycle in range(1600):
+    for cycle in range(1400):
         before = loop.codes
         await loop.edge()
         step = 1 / (loop.frequency(loop.codes) * TDC_STEP)
@@ -163,5 +165,8 @@ async def tracks_a_drift(dut):
         dut._log.info("cycle %d: band %d to %d, FINE %d to %d", cycle, before[0], after[0], before[1], after[1])
     dut._log.info("largest |PHE| over the drift: %.2f TDC steps, NORM_GAIN %.2f", worst,
                   int(dut.NORM_GAIN.value) / 16)
-    assert [after[0] - before[0] for _, before, after in changes] == [1]
+    assert [after[0] - before[0] for _, before, after in changes] == [1, 1]
+    learned = int(dut.core.filter.step_table[band + 1].value)
+    dut._log.info("step learned for boundary %d: %d LSB, ring %.1f LSB", band + 1, learned, ring.band_step)
+    assert abs(learned - ring.band_step) <= 5
     assert worst < 8

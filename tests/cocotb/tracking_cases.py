@@ -85,59 +85,70 @@ def jump_at(trace):
     return index, trace[index - 1][0], trace[index][0]
 
 
+async def run_to_change(model, phe, limit):
+    """Run at one error until the band changes, returning the trace."""
+    model.error(phe)
+    count = len(model.changes)
+    trace = []
+    while len(model.changes) == count:
+        trace.append(await model.clock())
+        assert len(trace) < limit, f"no band change in {limit} cycles"
+    return trace
+
+
 @cocotb.test()
 async def steps_at_both_rails(dut):
-    """FINE ramping up to 480 steps the band up and the code down by the stored step, and
-    ramping down below 32 steps it back by the same step."""
-    model = await start(dut, band=32, preset=300, below=280, above=310)
-    ramp = GAIN * 0.25 / 256
-    trace = await model.run(-0.25, 120)
+    """FINE ramping below 32 steps the band down and the code up by the stored step, and
+    ramping back up to 480 steps it up again. No change comes within 256 cycles of the
+    load or of the last change."""
+    ramp = GAIN * 0.05 / 256
+    model = await start(dut, band=32, preset=200, below=280, above=310)
+    trace = await run_to_change(model, 0.05, 600)
     index, before, after = jump_at(trace)
-    dut._log.info("rising: band 32 to %d at cycle %d, FINE %d to %d (step 310, ramp %.2f a cycle)",
+    dut._log.info("falling: band 32 to %d at cycle %d, FINE %d to %d (step 280, ramp %.2f a cycle)",
                   model.band, index, before, after, ramp)
-    assert model.band == 33 and before >= 480
-    assert abs(after - (before + ramp - 310)) <= 1
-    assert all(change == 0 for _, change in trace[index + 1:])
+    assert model.band == 31 and before < 32 and index >= 256
+    assert abs(after - (before - ramp + 280)) <= 1
+
+    trace = await run_to_change(model, -0.05, 600)
+    index, before, after = jump_at(trace)
+    dut._log.info("rising: band 31 to %d at cycle %d, FINE %d to %d (step 280)", model.band, index, before, after)
+    assert model.band == 32 and before >= 480 and index >= 256
+    assert abs(after - (before + ramp - 280)) <= 1
+
+    model = await start(dut, band=32, preset=330, below=280, above=310)
+    trace = await run_to_change(model, -0.05, 600)
+    index, before, after = jump_at(trace)
+    dut._log.info("rising from the load: band 32 to %d at cycle %d, FINE %d to %d (step 310)",
+                  model.band, index, before, after)
+    assert model.band == 33 and before >= 480 and abs(after - (before + ramp - 310)) <= 1
+    await model.clock()
     correction = int(dut.gain_correction.value)
     correction -= 1 << 16 if correction >= 1 << 15 else 0
-    expected = (before - ramp - 300) * 16 / N
+    expected = (before - ramp - 330) * 16 / N
     dut._log.info("NORM_GAIN correction %.3f LSB per cycle, expected %.3f", correction / 16, expected / 16)
     assert abs(correction - expected) <= 1
-
-    trace = await model.run(0.25, 200)
-    index, before, after = jump_at(trace)
-    dut._log.info("falling: band 33 to %d at cycle %d, FINE %d to %d (step 310)", model.band, index, before, after)
-    assert model.band == 32 and before < 32
-    assert abs(after - (before - ramp + 310)) <= 1
-
-    trace = await model.run(0.25, 100)
-    index, before, after = jump_at(trace)
-    dut._log.info("falling again: band 32 to %d, FINE %d to %d (step 280)", model.band, before, after)
-    assert model.band == 31 and abs(after - (before - ramp + 280)) <= 1
 
 
 @cocotb.test()
 async def learns_an_unknown_step(dut):
-    """A change across a boundary with no stored step uses the default, then stores the
-    default plus what the integrator moved in the next 62 cycles."""
-    model = await start(dut, band=40, preset=120, above=300)
-    model.error(0.25)
-    trace = []
-    while not model.changes:
-        trace.append(await model.clock())
-        assert len(trace) < 100, "no band change"
+    """A change across a boundary with no stored step uses the default. The step stored is
+    the default plus what the integrator moved in the next 128 cycles, less its drift in
+    the 128 cycles before."""
+    before_rate = -GAIN * 0.05 / 256
+    after_rate = GAIN * 0.025 / 256
+    model = await start(dut, band=40, preset=200, above=300)
+    trace = await run_to_change(model, 0.05, 600)
     _, before, after = jump_at(trace)
-    ramp = GAIN * 0.25 / 256
     dut._log.info("falling into band %d: FINE %d to %d with the default step 300", model.band, before, after)
-    assert model.band == 39 and abs(after - (before - ramp + 300)) <= 1
+    assert model.band == 39 and abs(after - (before + before_rate + 300)) <= 1
 
-    drift = GAIN * 0.025 / 256
-    await model.run(-0.025, 80)
+    await model.run(-0.025, 140)
     known = int(dut.step_known_q.value) >> 39 & 1
     learned = int(dut.step_table[39].value)
-    expected = 300 + 62 * drift
+    expected = 300 + 128 * after_rate - 128 * before_rate
     dut._log.info("boundary 39 learned %d, expected %.1f, known %d", learned, expected, known)
-    assert known == 1 and abs(learned - expected) <= 1
+    assert known == 1 and abs(learned - expected) <= 2
 
 
 @cocotb.test()

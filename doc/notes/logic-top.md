@@ -31,9 +31,9 @@ Gain normalisation first estimates the preset from the band's mid frequency and 
 
 ## Band tracking
 
-In TRACK, when FINE reaches 480 in any band but 63, COARSE steps up by one and the loop state steps down by the step of that boundary. When FINE falls below 32 in any band but 0, COARSE steps down and the state steps up. The step enters the filter as one more early row of its carry-save sums, so it adds nothing to the path from the TDC fraction. A new change waits 64 cycles after the last one.
+In TRACK, when FINE reaches 480 in any band but 63, COARSE steps up by one and the loop state steps down by the step of that boundary. When FINE falls below 32 in any band but 0, COARSE steps down and the state steps up. The step enters the filter as one more early row of its carry-save sums, so it adds nothing to the path from the TDC fraction. A change waits 256 cycles (1 us) after the last one and after the core restarts.
 
-The table holds one step for each of the 63 boundaries. Calibration writes the two around the calibrated band. A boundary without a step uses the default, which is the step above the calibrated band. After such a change the filter stores the default plus whatever the integrator moved in the next 62 cycles, so the boundary is learned at its first crossing. A drift during those cycles adds to the learned step (about 10 LSB for a drift of 0.15 LSB a cycle). The table is cleared when the core restarts.
+The table holds one step for each of the 63 boundaries. Calibration writes the two around the calibrated band. A boundary without a step uses the default, which is the step above the calibrated band. After such a change the filter stores the default plus what the integrator moved in the next 128 cycles, less what it moved in 128 cycles before the change, so the boundary is learned at its first crossing and a steady drift does not enter the step. The loop absorbs about 97% of a step error in 128 cycles, because the integral tail decays with a time constant of 33 to 40 cycles. The table is cleared when the core restarts.
 
 The gain is corrected at each band change. The ring's total load is about N·NORM_GAIN fine LSBs, and the frequency is held, so the gain in LSB per cycle grows by the load added since calibration divided by N. The filter counts the load as FINE plus the steps taken, less the preset, and the core adds 16 times that over N to NORM_GAIN. This model assumes that the coarse and fine banks load the same nodes of the ring.
 
@@ -106,13 +106,13 @@ Run the cases with `make -C tests/cocotb`. The cases below were added with the l
 |---|---|---|---|
 | `band_cases` | `band_search` | targets at 0.1 to 0.9 of a band spacing around bands 2, 31 and 60 at N = 8, 10 and 12, 40% and 25% overlap, 1/40-cycle TDC; one-cycle count errors at the ends and inside the trials; targets beyond both end bands and just inside their fine rails | 30 of 30 searches give the nearest band; fail only beyond the rails |
 | `gain_cases` | `gain_norm` | linear fine gains of 0.097, 0.25 and 0.5 MHz per LSB with five count errors; a ring whose gain follows its load; a fine bank without gain | NORM_GAIN within 0.008% (linear) and 0.023% of the local gain, preset within one LSB, steps within one LSB, fail without gain |
-| `tracking_cases` | `loop_filter` | FINE ramped to each rail; a boundary without a stored step; FINE kept between the rails with and without tracking | steps of 310 and 280 applied to one LSB, gain correction 18.000 for 18.005, learned step 312 for 312.1, identical FINE when inert |
+| `tracking_cases` | `loop_filter` | FINE ramped to each rail and back; a boundary without a stored step, with different drifts before and after the change; FINE kept between the rails with and without tracking | steps of 280 and 310 applied to one LSB, no change within 256 cycles, gain correction 15.000 for 14.961, learned step 375 for 375.0, identical FINE when inert |
 | `lock_cases` | `lock_detect` | 1.9 and 2.1 steps at T = 40 and 25, 8.1 and 7.9 steps, invalid samples, clear | LOCK on the 32nd sample, dropped on the 4th over 8 steps |
 | `watchdog_cases` | `watchdog` | CKR at 250 MHz with CKV at 2.0, 2.5 and 3.0 GHz, stopped and restarted; reset without CKR | no REF_LOSS while running, REF_LOSS 116, 90 and 72 ns after the stop |
 | `register_cases` | `registers` | N = 7, 13 and 25 refused, 8 to 12 taken, CFG_ERR cleared; defaults and writes; status synchronisers | as expected |
-| `logic_cases` | `basalt_tick_logic` | reset to lock at N = 8, 10 and 12 around a ring whose frequency follows its load, no unknown output from reset on; a ring that cannot reach the target; a drift of 0.25 fine LSB a cycle after lock at N = 10 | TRACK with LOCK after 391, 352 and 360 cycles (1.56, 1.41 and 1.44 us); CAL_FAIL with the codes at mid; band 25 to 26 at FINE 480, LOCK held, largest \|PHE\| 1.07 TDC steps |
+| `logic_cases` | `basalt_tick_logic` | reset to lock at N = 8, 10 and 12 around a ring whose frequency follows its load, no unknown output from reset on; a ring that cannot reach the target; a drift of 0.5 fine LSB a cycle after lock at N = 10 | TRACK with LOCK after 391, 352 and 360 cycles (1.56, 1.41 and 1.44 us); CAL_FAIL with the codes at mid; band 25 to 26 and 26 to 27 at FINE 482 and 481, LOCK held, largest \|PHE\| 2.04 TDC steps, step 309 learned for 307.2 |
 
-The whole suite, 39 cases in 12 files, passed in 78 s. The existing core cases ran unchanged and gave the same settling cycles and PHE differences as before the change. The test ring's fine gain falls to 43 kHz per LSB at 2 GHz, below what U12.4 can normalise, so NORM_GAIN sits at 0xFFFF in the N = 8 case. The bench that closes the loop around the block model, with the benches' band steps and the drift across the 31 to 32 boundary at 25% overlap, has not been written. The drift case above crosses a boundary whose step was measured in calibration, so no step is learned in it.
+The whole suite, 39 cases in 12 files, passed with 58 s of CPU. The existing core cases ran unchanged and gave the same settling cycles and PHE differences as before the change. The test ring's fine gain falls to 43 kHz per LSB at 2 GHz, below what U12.4 can normalise, so NORM_GAIN sits at 0xFFFF in the N = 8 case. The bench that closes the loop around the block model, with the benches' band steps and the drift across the 31 to 32 boundary at 25% overlap, has not been written. The drift case above first crosses the boundary measured in calibration and then one that it learns, with no binary carry between them.
 
 ## Synthesis
 
