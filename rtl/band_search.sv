@@ -44,7 +44,7 @@ module band_search (
         .sum(sum)
     );
 
-    // Compare with the target, 16 N cycles in the meter's units
+    // Compare with the target of 16 N cycles
     // The DCO slows as its code rises, so a faster trial keeps its bit.
     logic [22:0] target;
     logic        faster;
@@ -52,7 +52,7 @@ module band_search (
     assign target = {3'b0, n, 16'd0};
     assign faster = sum > target;
 
-    // Slots after this trial
+    // Update the slots with this trial
     logic        fast_valid, slow_valid;
     logic [22:0] fast_sum, slow_sum;
     logic [5:0]  fast_code, slow_code, result;
@@ -67,7 +67,7 @@ module band_search (
         result = faster ? trial_q : result_q;
     end
 
-    // Nearer of the two bands around the target
+    // Pick the nearer of the two bands around the target
     logic [22:0] fast_error, slow_error;
     logic        take_fast;
 

@@ -75,7 +75,8 @@ module gain_norm (
         return difference[20:0];
     endfunction
 
-    // Code offset from the product, rounded, for a window of 2^shift cycles over 16
+    // Round the product to a code offset
+    // The shift is 20 for a 16-cycle window and 21 for a 32-cycle one.
     function automatic logic signed [11:0] code_offset(input logic signed [37:0] value, input int shift);
         logic signed [37:0] rounded;
         rounded = (value + (38'sd1 <<< (shift - 1))) >>> shift;
@@ -149,7 +150,7 @@ module gain_norm (
             end else begin
                 case (state_q)
                     FIRST: if (count_q == 5'd1) begin
-                        // Preset estimate from the band's mid frequency and the nominal gain
+                        // Estimate the preset from the band's mid frequency and the nominal gain
                         first_q <= clamp_code(code_short + 13'sd256, 9'd32, 9'd479);
                         fine_q <= clamp_code(code_short + 13'sd288, 9'd64, 9'd511);
                         long_q <= 1'b1;
@@ -196,7 +197,7 @@ module gain_norm (
                     CENTRE: begin
                         factor_q <= gain_q;
                         if (count_q == 5'd2) begin
-                            // Preset from the frequency at the first code and the measured gain
+                            // Set the preset from the frequency at the first code and the measured gain
                             preset_q <= clamp_code($signed({4'b0, first_q}) + code_long, 9'd0, 9'd511);
                             fine_q <= clamp_code($signed({4'b0, first_q}) + code_long, 9'd0, 9'd511);
                             long_q <= 1'b0;
