@@ -116,7 +116,9 @@ The whole suite, 39 cases in 12 files, passed with 58 s of CPU. The existing cor
 
 ## Synthesis
 
-The `make rtl` target compiles the logic top in Icarus and synthesises it with `yosys -p "read_slang rtl/*.sv --top basalt_tick_logic; synth -top basalt_tick_logic; stat"`. On 2026-12-20 it finished in 84 s of CPU (91 s wall) with 31,274 generic cells and no warning from the RTL. Of the cells 1,814 are flip-flops, 576 of them in the band step table, against 426 in the core alone. No timing has been run on the new modules. The calibration arithmetic is serial or behind its own registers, and the band step enters the filter's early carry-save rows, so the 3.0 ns path of the core is not lengthened by design, but that is not yet checked.
+The `make rtl` target compiles the logic top in Icarus and synthesises it with `yosys -p "read_slang rtl/*.sv --top basalt_tick_logic; synth -top basalt_tick_logic; stat"`. On 2026-12-20 it finished in 69 s of CPU (140 s wall, beside another run) with 31,501 generic cells and no warning from the RTL. Of the cells 1,851 are flip-flops, 576 of them in the band step table, against 426 in the core alone.
+
+A scratch timing run on 2026-12-20 mapped the same RTL to the ASAP7 slow RVT libraries (Yosys `dfflibmap` and `abc -D 3000`), then ran OpenROAD `repair_design` and `repair_timing -setup_margin 400` with ideal clocks and no placement. It reports a worst setup slack of +0.19 ns at 3.0 ns on CKR and 2,888 µm², with 95 s of CPU in Yosys and 458 s in OpenROAD. Before the repair the worst slack was -2.4 ns, set by unbuffered fanout. This run did not use the carry map and ABC script of the core's earlier runs, so its slack is not comparable with their +0.36 ns. The stock flow with placement, routing and the 5% derate has not been run on the logic top.
 
 ## Limits
 
