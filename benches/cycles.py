@@ -179,8 +179,6 @@ def deck(setup, vvp, location, conditions, stop, max_step, table):
         ".control",
         "stop when v(done) > 0.5",
         f"tran 1p {stop:.6g} 0 {max_step:.6g}",
-        "let stop_time = time[length(time) - 1]",
-        "print stop_time",
         f"wrdata {table} v(xtop.fref) v(xtop.ckv)",
         ".endc",
         ".end",
@@ -249,9 +247,7 @@ def run(args):
     print(f"cycle run: {CYCLES} cycles after the first sample, at most {stop * 1e9:.0f} ns", flush=True)
     before = child_cpu()
     table = "cycles_waves.txt"
-    (setup.folder / table).unlink(missing_ok=True)
-    harness.run_cosim(deck(setup, vvp, location, conditions, stop, args.max_step, table), setup.folder, "cycles",
-              expect=["stop_time"])
+    harness.run_cosim(deck(setup, vvp, location, conditions, stop, args.max_step, table), setup.folder, "cycles")
     print(f"cycle run CPU {child_cpu() - before:.0f} s", flush=True)
 
     # Take the kept samples and the code in force during each

@@ -130,8 +130,6 @@ def deck(setup, vvp, current, conditions, stop, max_step):
         ".control",
         "stop when v(done) > 0.5",
         f"tran 1p {stop:.6g} 0 {max_step:.6g}",
-        "let stop_time = time[length(time) - 1]",
-        "print stop_time",
         ".endc",
         ".end",
     ]
@@ -176,7 +174,7 @@ def run(args):
     # Measure the TDC step
     step = float(tdc.step(setup, setup.folder))
     step_cycles = step / period
-    span = harness.TAPS * step
+    span = tdc.span(step)
     print(f"TDC step {step * 1e12:.2f} ps, {step_cycles:.4f} cycles, span {span * 1e12:.0f} ps", flush=True)
 
     # Normalise the loop gain, saturated as the register would be
@@ -217,7 +215,7 @@ def run(args):
     print(f"settling run: at most {args.limit} cycles after the first sample, {stop * 1e9:.0f} ns", flush=True)
     before = child_cpu()
     text = deck(setup, vvp, current, conditions, stop, args.max_step)
-    harness.run_cosim(text, setup.folder, "settle", expect=["stop_time"])
+    harness.run_cosim(text, setup.folder, "settle")
     run_cpu = child_cpu() - before
     print(f"settling run CPU {run_cpu:.0f} s", flush=True)
 

@@ -397,3 +397,99 @@ def test_cycles_harness_offsets_an_ideal_loop(tmp_path, offset_hz, preset):
     assert kept["phe"][0] == pytest.approx(0.1, abs=0.03)
     assert measure.count_errors(kept["phv"], 10) == 0
     assert measure.sign_ok(kept["phe"], np.concatenate(([preset], kept["fine"][:10]))) == 1
+
+
+# run_cosim with a stand-in simulator
+LOOP_DECK = """* Loop deck check
+Vdd vdd 0 0.7
+Rdone done 0 1meg
+.control
+stop when v(done) > 0.5
+tran 1p 100n 0 2p
+wrdata waves.txt v(fref) v(ckv)
+.endc
+.end
+"""
+
+STAND_IN = '''#!{python}
+"""Stand-in for ngspice -b on a loop deck: optional notes, an end time and the tables."""
+import os
+import sys
+
+deck = open(sys.argv[-1]).read()
+end = os.environ["STAND_IN_END"]
+for note in filter(None, os.environ.get("STAND_IN_NOTES", "").split("|")):
+    print(note)
+for line in deck.splitlines():
+    words = line.split()
+    if line.strip() == "{probe}":
+        print("time[length(time)-1] = " + end)
+    if words and words[0] == "wrdata" and os.environ.get("STAND_IN_WRITE", "1") == "1":
+        with open(words[1], "w") as table:
+            for k in range(11):
+                table.write(" %.8e %.8e %.8e %.8e\\n" % (k * float(end) / 10, 0.0, k * float(end) / 10, 0.7))
+sys.exit(int(os.environ.get("STAND_IN_EXIT", "0")))
+'''
+
+MET = "Reference value :  5.72730e-081 : condition met: stop  when v(done) > 0.5"
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    """A run folder with a stand-in ngspice on the path and a model file where spiceinit looks."""
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(STAND_IN.format(python=sys.executable, probe=spice.END_PROBE))
+    script.chmod(0o755)
+    osdi = tmp_path / "pdk" / "asap7" / "models" / "osdi"
+    osdi.mkdir(parents=True)
+    (osdi / "bsimcmg.osdi").write_text("")
+    monkeypatch.setenv("PATH", f"{tools}:{Path(sys.executable).parent}:/usr/bin:/bin")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return folder
+
+
+@pytest.mark.parametrize("end, notes", [
+    ("1.000000e-07", ""),
+    ("5.727347e-08", MET),
+    ("5.727347e-08", MET + "|Error: time reversal (2.0e-09->1.995e-09) in Icarus Shim VPI!"),
+])
+def test_run_cosim_passes_a_whole_run(stand_in, monkeypatch, end, notes):
+    print(f"loop run that ended at {end} s, notes: {notes or 'none'}")
+    monkeypatch.setenv("STAND_IN_END", end)
+    monkeypatch.setenv("STAND_IN_NOTES", notes)
+    harness.run_cosim(LOOP_DECK, stand_in, "loop")
+    assert spice.END_PROBE in (stand_in / "loop.sp").read_text()
+    t, waves = spice.read_table(stand_in / "waves.txt", columns=2)
+    assert t[-1] == pytest.approx(float(end))
+
+
+@pytest.mark.parametrize("end, notes, exit_code, message", [
+    ("5.727347e-08", "", 0, "before its stop time"),
+    ("5.727347e-08", "stop when v(done) > 0.5", 0, "before its stop time"),
+    ("1.000000e-07", "Error: time reversal (2.0e-09->1.9e-09) in Icarus Shim VPI!", 0, "ahead of a rejected step"),
+    ("1.000000e-07", "doAnalyses: TRAN:  Timestep too small", 0, "Timestep too small"),
+    ("1.000000e-07", "", 1, "exited with 1"),
+])
+def test_run_cosim_fails_a_truncated_or_failed_run(stand_in, monkeypatch, end, notes, exit_code, message):
+    print(f"loop run that ended at {end} s with exit code {exit_code}, notes: {notes or 'none'}")
+    monkeypatch.setenv("STAND_IN_END", end)
+    monkeypatch.setenv("STAND_IN_NOTES", notes)
+    monkeypatch.setenv("STAND_IN_EXIT", str(exit_code))
+    with pytest.raises(spice.SimulationError, match=message):
+        harness.run_cosim(LOOP_DECK, stand_in, "loop")
+
+
+def test_run_cosim_removes_stale_waves(stand_in, monkeypatch):
+    print("stale waves and log from an earlier run, and a run that writes no table")
+    (stand_in / "waves.txt").write_text("0 0 0 0\n1e-7 0.7 1e-7 0.7\n")
+    (stand_in / "loop.log").write_text("stale\n")
+    monkeypatch.setenv("STAND_IN_END", "1.000000e-07")
+    monkeypatch.setenv("STAND_IN_WRITE", "0")
+    with pytest.raises(spice.SimulationError, match="waves.txt not written"):
+        harness.run_cosim(LOOP_DECK, stand_in, "loop")
+    assert not (stand_in / "waves.txt").exists()
+    assert "stale" not in (stand_in / "loop.log").read_text()

@@ -323,9 +323,11 @@ def run_cosim(deck, folder, name, expect=()):
     the run fails if any went back by more than REVERSAL_LIMIT.
     """
     folder = Path(folder)
+    steps = spice.plan(deck)
+    spice.clear(steps, folder, name)
     spice.spiceinit(folder)
     path = folder / f"{name}.sp"
-    path.write_text(deck)
+    path.write_text(steps.deck)
     log = folder / f"{name}.log"
     began = time.time()
     with open(log, "w") as stream:
@@ -333,6 +335,8 @@ def run_cosim(deck, folder, name, expect=()):
                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     print(f"{name}: ngspice finished in {time.time() - began:.0f} s", flush=True)
     text = log.read_text(errors="replace")
+
+    # Take out the shim's notes of small reversals
     backs = [float(ahead) - float(target) for ahead, target in REVERSAL.findall(text)]
     if backs:
         print(f"{name}: {len(backs)} rejected step(s) behind the logic, at most {max(backs) * 1e12:.1f} ps",
@@ -343,15 +347,4 @@ def run_cosim(deck, folder, name, expect=()):
     text = REVERSAL.sub("", text)
     if process.returncode != 0:
         raise spice.SimulationError(f"{name}: ngspice exited with {process.returncode}, see {log}")
-    for pattern in ("simulation(s) aborted", "Error:", "ERROR", "doAnalyses: TRAN:  Timestep too small",
-                    "no such vector", "Fatal"):
-        if pattern in text:
-            raise spice.SimulationError(f"{name}: '{pattern.strip()}' in {log}")
-    values = {key.lower(): float(value) for key, value in spice.MEASURE.findall(text)}
-    for line in text.splitlines():
-        if re.match(r"^\s*\w+\s*=\s*failed", line, re.I) or "meas" in line.lower() and "failed" in line.lower():
-            values.pop(line.split("=")[0].strip().lower(), None)
-    missing = [key for key in expect if key.lower() not in values]
-    if missing:
-        raise spice.SimulationError(f"{name}: measure(s) {', '.join(missing)} missing or failed in {log}")
-    return values
+    return spice.check(text, steps, folder, name, expect)
