@@ -5,6 +5,7 @@ import re
 import resource
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from basalt_tick import dco, measure, spice, tdc  # noqa: E402
+from basalt_tick import dco, loop_phase, measure, spice, tdc  # noqa: E402
 from loop import harness  # noqa: E402
 
 CELLS = ["refbuf", "regulator", "dco", "counter", "tdc", "driver"]
@@ -22,6 +23,7 @@ TARGET_PHE = 0.1
 TOLERANCE_STEPS = 2
 CYCLES = 10
 ATTEMPTS = 3
+SPUR_SKIP = CYCLES // 2
 FIRST_EDGE = 0.5e-9
 STEER_AFTER = 200e-12
 REF_EDGE = 100e-12
@@ -186,6 +188,57 @@ def deck(setup, vvp, location, conditions, stop, max_step, table):
     return "\n".join(lines) + "\n"
 
 
+@dataclass
+class Judged:
+    figures: dict
+    phase: np.ndarray
+    preset: int
+    fine: np.ndarray
+
+
+def judge(folder, table, vdd, n, period):
+    """Figures of a finished cycle run, from its harness log and its FREF and CKV waves."""
+    folder = Path(folder)
+
+    # Take the kept samples and the code in force during each
+    log = harness.read_log(folder / "cycles_log.txt")
+    samples = harness.tracking(log)
+    if samples["phe"].size < CYCLES + 1:
+        raise harness.HarnessError(f"{samples['phe'].size} samples kept, {CYCLES + 1} needed")
+    first_row = int(np.flatnonzero(log["state"] == harness.TRACKING)[0])
+    preset = int(log["fine"][first_row - 1])
+    phe = samples["phe"][:CYCLES + 1]
+    fine = np.concatenate(([preset], samples["fine"][:CYCLES]))
+    phv = samples["phv"][:CYCLES + 1]
+    previous_ckr = log["time_ps"][first_row - 1:first_row + CYCLES] * 1e-12
+    print(f"{phe.size} samples after {int(samples['attempt'][0])} attempt(s), PHE {phe[0]:.4f} to {phe[-1]:.4f}, "
+          f"fine {preset} then {' '.join(str(int(code)) for code in samples['fine'][:CYCLES])}", flush=True)
+
+    # Output phase from the FREF and CKV edges
+    t, waves = spice.read_table(folder / table, columns=2)
+    phase = harness.output_phase(t, waves[:, 0], waves[:, 1], vdd, previous_ckr, phe[0], n)
+    print("output phase error " + " ".join(f"{value:.4f}" for value in phase), flush=True)
+
+    # Read the spur from the later cycles, with the loop's code steps taken out
+    reference = measure.crossings(t, waves[:, 0], vdd / 2)
+    clock = measure.crossings(t, waves[:, 1], vdd / 2)
+    start, stop = harness.locked_window(reference, clock, previous_ckr[0], SPUR_SKIP)
+    spur = loop_phase.reference_spur(clock, harness.REF_HZ, start, stop, harness.code_updates(log))
+    print(f"spur window {start * 1e9:.3f} to {stop * 1e9:.3f} ns, {spur.edges} CKV edges, "
+          f"{spur.updates} code update(s) taken out, harmonics "
+          + " ".join(f"{level:.1f}" for level in spur.levels_dbc)
+          + f" dBc, residual {spur.residual_rms * period * 1e12:.3f} ps rms, at most {spur.bound_dbc:.1f} dBc",
+          flush=True)
+
+    figures = {
+        "count_errors": measure.count_errors(phv, n),
+        "sign_ok": measure.sign_ok(phe, fine, phase),
+        "spur_dbc": spur.dbc,
+        "phe_initial": phe[0],
+    }
+    return Judged(figures, phase, preset, fine)
+
+
 def run(args):
     began = time.process_time()
     signoff = bool(os.environ.get("SIGNOFF_HEADER"))
@@ -250,32 +303,9 @@ def run(args):
     harness.run_cosim(deck(setup, vvp, location, conditions, stop, args.max_step, table), setup.folder, "cycles")
     print(f"cycle run CPU {child_cpu() - before:.0f} s", flush=True)
 
-    # Take the kept samples and the code in force during each
-    log = harness.read_log(setup.folder / "cycles_log.txt")
-    samples = harness.tracking(log)
-    if samples["phe"].size < CYCLES + 1:
-        raise harness.HarnessError(f"{samples['phe'].size} samples kept, {CYCLES + 1} needed")
-    first_row = int(np.flatnonzero(log["state"] == harness.TRACKING)[0])
-    preset = int(log["fine"][first_row - 1])
-    phe = samples["phe"][:CYCLES + 1]
-    fine = np.concatenate(([preset], samples["fine"][:CYCLES]))
-    phv = samples["phv"][:CYCLES + 1]
-    previous_ckr = log["time_ps"][first_row - 1:first_row + CYCLES] * 1e-12
-    print(f"preset fine code trimmed from {location.fine} to {preset} for N times the reference", flush=True)
-    print(f"{phe.size} samples after {int(samples['attempt'][0])} attempt(s), PHE {phe[0]:.4f} to {phe[-1]:.4f}, "
-          f"fine {preset} then {' '.join(str(int(code)) for code in samples['fine'][:CYCLES])}", flush=True)
-
-    # Output phase from the FREF and CKV edges
-    t, waves = spice.read_table(setup.folder / table, columns=2)
-    phase = harness.output_phase(t, waves[:, 0], waves[:, 1], setup.vdd, previous_ckr, phe[0], n)
-    print("output phase error " + " ".join(f"{value:.4f}" for value in phase), flush=True)
-
-    figures = {
-        "count_errors": measure.count_errors(phv, n),
-        "sign_ok": measure.sign_ok(phe, fine, phase),
-        "phe_initial": phe[0],
-        "cpu_s": child_cpu() + time.process_time() - began,
-    }
+    result = judge(setup.folder, table, setup.vdd, n, period)
+    print(f"preset fine code trimmed from {location.fine} to {result.preset} for N times the reference", flush=True)
+    figures = {**result.figures, "cpu_s": child_cpu() + time.process_time() - began}
     for name, value in figures.items():
         print(f"{name} = {value:.5g}", flush=True)
 

@@ -493,3 +493,48 @@ def test_run_cosim_removes_stale_waves(stand_in, monkeypatch):
         harness.run_cosim(LOOP_DECK, stand_in, "loop")
     assert not (stand_in / "waves.txt").exists()
     assert "stale" not in (stand_in / "loop.log").read_text()
+
+
+# Spur window, code updates and the settling run's logged phase
+LOCK_LOG = {
+    "time_ps": np.array([1300.0, 5300.0, 9300.0, 13300.0, 17300.0, 21300.0]),
+    "state": np.array([1, 1, 2, 2, 2, 2]),
+    "fine": np.array([351, 369, 354, 354, 353, 356]),
+    "phase": np.array([0.0, 10.0, 20.0, 29.99, 39.97, 49.96]),
+}
+
+
+def test_code_updates_are_the_rows_whose_code_changed():
+    print("code updates at the CKR rows where the fine code moved")
+    assert harness.code_updates(LOCK_LOG) == pytest.approx([5.3e-9, 9.3e-9, 17.3e-9, 21.3e-9])
+
+
+def test_logged_phase_starts_on_the_row_ahead_of_the_first_sample():
+    print("logged phase of four kept samples at N = 10")
+    phase = harness.logged_phase(LOCK_LOG, 0.25, 10)
+    assert phase == pytest.approx([0.25, 0.25, 0.26, 0.28])
+    with pytest.raises(harness.HarnessError):
+        harness.logged_phase({**LOCK_LOG, "state": np.array([2, 2, 2, 2, 2, 2])}, 0.25, 10)
+    with pytest.raises(harness.HarnessError):
+        harness.logged_phase({**LOCK_LOG, "state": np.zeros(6)}, 0.25, 10)
+
+
+def test_locked_window_skips_the_first_cycles_and_ends_on_covered_edges():
+    print("window from the fifth kept FREF edge to the last one the CKV edges cover")
+    reference = 0.6e-9 + 4e-9 * np.arange(15)
+    clock = np.arange(0.2e-9, 57.3e-9, 0.4e-9)
+    start, stop = harness.locked_window(reference, clock, 13.3e-9, 5)
+    assert start == pytest.approx(reference[8])
+    assert stop == pytest.approx(reference[14])
+    start, stop = harness.locked_window(reference, clock[clock < 50e-9], 13.3e-9, 5)
+    assert stop == pytest.approx(reference[12])
+
+
+@pytest.mark.parametrize("first_ckr, skip, clock_stop", [(0.5e-9, 5, 57.3e-9), (13.3e-9, 10, 57.3e-9),
+                                                         (13.3e-9, 5, 40e-9)])
+def test_locked_window_refuses_too_few_cycles(first_ckr, skip, clock_stop):
+    print(f"window refuses first CKR {first_ckr} s, {skip} skipped, CKV to {clock_stop} s")
+    reference = 0.6e-9 + 4e-9 * np.arange(15)
+    clock = np.arange(0.2e-9, clock_stop, 0.4e-9)
+    with pytest.raises(harness.HarnessError):
+        harness.locked_window(reference, clock, first_ckr, skip)

@@ -315,6 +315,47 @@ def output_phase(t, fref, ckv, vdd, ckr_times, first_phe, n):
     return first_phe - (phase - phase[0] - n * np.arange(edges.size))
 
 
+def logged_phase(log, first_phe, n):
+    """Output phase error in cycles of each kept sample, from the logged oscillator phase.
+
+    The settling harness logs the behavioural oscillator's phase at each FREF edge,
+    which places its CKV edges exactly, so this is the phase that the edge times give.
+    Sample k was taken at the FREF edge logged on the row ahead of the one that
+    registered it, as in output_phase.
+    """
+    rows = np.flatnonzero(np.asarray(log["state"]) == TRACKING)
+    if rows.size == 0 or rows[0] == 0:
+        raise HarnessError("the log holds no row ahead of the first kept sample")
+    phase = np.asarray(log["phase"])[rows[0] - 1:rows[-1]]
+    return first_phe - (phase - phase[0] - n * np.arange(phase.size))
+
+
+def code_updates(log):
+    """CKR times in seconds at which the logged fine code changed."""
+    fine = np.asarray(log["fine"])
+    rows = np.flatnonzero(np.diff(fine) != 0) + 1
+    return np.asarray(log["time_ps"])[rows] * 1e-12
+
+
+def locked_window(reference, clock, first_ckr, skip):
+    """Start and end, on FREF edges, of the kept cycles after the first skip of them.
+
+    The first kept sample was taken at the last FREF edge before first_ckr. The window
+    ends on the last FREF edge that the CKV edges still cover.
+    """
+    reference = np.asarray(reference, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    before = np.flatnonzero(reference < first_ckr)
+    if before.size == 0 or clock.size == 0:
+        raise HarnessError(f"no FREF or CKV edge before the first kept sample at {first_ckr * 1e9:.3f} ns")
+    covered = np.flatnonzero(reference <= clock[-1])
+    first, last = before[-1] + skip, covered[-1]
+    if last - first < 2:
+        raise HarnessError(f"the kept cycles after the first {skip} hold {max(last - first, 0)} whole reference "
+                           f"periods, at least 2 needed")
+    return float(reference[first]), float(reference[last])
+
+
 def run_cosim(deck, folder, name, expect=()):
     """Run a deck with d_cosim and return its printed measures, as spice.run does.
 

@@ -1,0 +1,148 @@
+"""Output phase of the loop runs"""
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import measure
+
+
+@dataclass
+class SpurFit:
+    """Reference spur of an edge train and the fit it came from.
+
+    levels_dbc holds the level at each fitted harmonic of fREF, the first being the
+    reference spur. bound_dbc is the level of the modulation at fREF raised by three
+    standard errors of its fit, with the residual taken as white, so a spur read
+    well below the residual shows as a bound far above it.
+    """
+    dbc: float
+    levels_dbc: list
+    start: float
+    stop: float
+    edges: int
+    updates: int
+    residual_rms: float
+    bound_dbc: float
+
+
+def _times(values, name, minimum):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a list of numbers") from None
+    if array.ndim != 1 or array.size < minimum:
+        raise ValueError(f"{name} needs at least {minimum} values, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    return array
+
+
+def _level(beta):
+    # A phase modulation of beta radians at fm puts a sideband of J1(beta), about
+    # beta / 2, at each of +/-fm, so the spur is 20 log10(beta / 2) dBc.
+    return 20 * math.log10(beta / 2)
+
+
+def reference_spur(edges, ref_hz, start, stop, updates=(), harmonics=3, order=2):
+    """Reference spur in dBc from the rising edge times of a clock between start and stop.
+
+    The clock's phase in cycles is fitted against time with a polynomial of the given
+    order, a change of slope at each time in updates, and a sine and cosine at each of
+    the first harmonics of ref_hz. The DCO's frequency moves only when the loop changes
+    its code, so updates should hold those times and no others. A slope change at every
+    reference edge would be confused with the modulation at ref_hz. The polynomial
+    takes the ring's slow drift. The spur is read from the fitted modulation at ref_hz.
+    """
+    times = _times(edges, "edges", 3)
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("edges are not strictly increasing")
+    try:
+        ref_hz, start, stop = float(ref_hz), float(start), float(stop)
+    except (TypeError, ValueError):
+        raise ValueError("ref_hz, start and stop must be numbers") from None
+    if not (math.isfinite(ref_hz) and ref_hz > 0):
+        raise ValueError(f"ref_hz must be positive and finite, got {ref_hz}")
+    if not (math.isfinite(start) and math.isfinite(stop) and stop > start):
+        raise ValueError(f"the window {start:g} s to {stop:g} s is empty")
+    if isinstance(harmonics, bool) or not isinstance(harmonics, (int, np.integer)) or harmonics < 1:
+        raise ValueError(f"harmonics must be a whole number of at least 1, got {harmonics!r}")
+    if isinstance(order, bool) or not isinstance(order, (int, np.integer)) or not 1 <= order <= 4:
+        raise ValueError(f"order must be a whole number from 1 to 4, got {order!r}")
+    knots = _times(updates, "updates", 0)
+    window = stop - start
+    if window * ref_hz < 2 - 1e-9:
+        raise ValueError(f"the window holds {window * ref_hz:.2f} reference periods, at least 2 needed")
+
+    # Check that the edges cover the window
+    inside = (times >= start) & (times <= stop)
+    chosen = times[inside]
+    if chosen.size < 3:
+        raise ValueError(f"{chosen.size} edges lie in the window")
+    period = float(np.median(np.diff(chosen)))
+    if chosen[0] - start > 1.5 * period or stop - chosen[-1] > 1.5 * period:
+        raise ValueError(f"the edges from {times[0]:.6g} s to {times[-1]:.6g} s do not cover the window "
+                         f"{start:.6g} s to {stop:.6g} s")
+    if np.max(np.diff(chosen)) > 1.5 * period:
+        raise ValueError("an edge is missing inside the window")
+    if harmonics * ref_hz >= 0.5 / period:
+        raise ValueError(f"harmonic {harmonics} of {ref_hz:g} Hz is above half the clock's "
+                         f"{1 / period:g} Hz")
+
+    # Build the columns of the fit
+    count = np.flatnonzero(inside).astype(float)
+    scaled = (chosen - start) / window
+    columns = [scaled ** power for power in range(order + 1)]
+
+    # Drop a slope change with no edge on one side, which the polynomial already holds
+    knots = knots[(knots > chosen[0]) & (knots < chosen[-1])]
+    columns += [np.maximum(scaled - (knot - start) / window, 0.0) for knot in knots]
+    trend = len(columns)
+    for harmonic in range(1, harmonics + 1):
+        angle = 2 * np.pi * harmonic * ref_hz * (chosen - start)
+        columns += [np.cos(angle), np.sin(angle)]
+    matrix = np.column_stack(columns)
+    if chosen.size < 2 * matrix.shape[1]:
+        raise ValueError(f"{chosen.size} edges are too few for a fit of {matrix.shape[1]} terms")
+
+    # Fit, then read each harmonic as a phase modulation in radians
+    coefficients, _, rank, _ = np.linalg.lstsq(matrix, count, rcond=None)
+    if rank < matrix.shape[1]:
+        raise ValueError("the fit's terms are not independent over the window")
+    residual = count - matrix @ coefficients
+    tones = coefficients[trend:].reshape(harmonics, 2)
+    betas = 2 * np.pi * np.hypot(tones[:, 0], tones[:, 1])
+    if betas[0] == 0:
+        raise ValueError("no modulation at fREF, so the spur level is undefined")
+    levels = [_level(beta) if beta > 0 else -math.inf for beta in betas]
+
+    # Bound the fundamental by its standard error
+    rms = float(np.sqrt(np.mean(residual ** 2)))
+    variance = rms ** 2 * chosen.size / (chosen.size - matrix.shape[1])
+    covariance = variance * np.linalg.inv(matrix.T @ matrix)
+    spread = 2 * np.pi * math.sqrt(covariance[trend, trend] + covariance[trend + 1, trend + 1])
+    bound = _level(betas[0] + 3 * spread)
+    return SpurFit(levels[0], levels, start, stop, int(chosen.size), int(knots.size), rms, bound)
+
+
+def agreement_pct(measured, modelled, offset=None):
+    """Largest difference of the modelled output phase error from the measured one.
+
+    Both hold the output phase error in cycles at the same reference edges, from the
+    first kept sample on, taken from edge times rather than from PHE. The model starts
+    from the run's own first error, so the modelled trace is moved onto the measured
+    one at the first sample. A longer model trace is cut to the run's length. The
+    result is in percent of offset, the run's initial error by default.
+    """
+    run = _times(measured, "measured", 2)
+    model = _times(modelled, "modelled", 2)
+    if model.size < run.size:
+        raise ValueError(f"the model gives {model.size} cycles and the run {run.size}")
+    initial = run[0] if offset is None else offset
+    try:
+        initial = float(initial)
+    except (TypeError, ValueError):
+        raise ValueError(f"offset {offset!r} is not a number") from None
+    if not math.isfinite(initial) or initial == 0:
+        raise ValueError(f"the initial error {initial!r} must be finite and non-zero")
+    return measure.agreement_pct(run, model[:run.size] - model[0] + run[0], initial)
