@@ -220,7 +220,8 @@ def run(args):
     print(f"settling run CPU {run_cpu:.0f} s", flush=True)
 
     # Judge the samples that were kept
-    samples = harness.tracking(harness.read_log(setup.folder / "settle_log.txt"))
+    log = harness.read_log(setup.folder / "settle_log.txt")
+    samples = harness.tracking(log)
     phe = samples["phe"]
     attempts = int(samples["attempt"][0])
     lock = measure.settled(phe, step_cycles, HOLD)
@@ -228,6 +229,10 @@ def run(args):
           f"last PHE {phe[-1]:.4f}, fine {int(samples['fine'][0])} to {int(samples['fine'][-1])}", flush=True)
     if lock is None and phe.size < args.limit:
         raise spice.SimulationError(f"the run ended after {phe.size} cycles, short of lock and of {args.limit}")
+
+    # Output phase from the oscillator's edges at each FREF
+    phase = harness.logged_phase(log, phe[0], n)
+    print("output phase error " + " ".join(f"{value:.4f}" for value in phase), flush=True)
 
     figures = {"locked": 0 if lock is None else 1}
     if lock is not None:

@@ -538,3 +538,16 @@ def test_locked_window_refuses_too_few_cycles(first_ckr, skip, clock_stop):
     clock = np.arange(0.2e-9, clock_stop, 0.4e-9)
     with pytest.raises(harness.HarnessError):
         harness.locked_window(reference, clock, first_ckr, skip)
+
+
+def test_loop_decks_can_be_checked(tmp_path):
+    print("both loop decks: one transient that may stop at its done flag, and the waves the cycle run reads")
+    import cycles
+    import settle
+    setup = divider_setup(tmp_path)
+    settle_plan = spice.plan(settle.deck(setup, tmp_path / "settle.vvp", 1e-3, "", 330e-9, 100e-12))
+    assert settle_plan.transients == [spice.Transient(pytest.approx(330e-9), True)]
+    assert settle_plan.outputs == []
+    cycles_plan = spice.plan(cycles.deck(setup, tmp_path / "cycles.vvp", None, "", 100e-9, 2e-12, "waves.txt"))
+    assert cycles_plan.transients == [spice.Transient(pytest.approx(100e-9), True)]
+    assert cycles_plan.outputs == ["waves.txt"]

@@ -25,6 +25,8 @@ The time step is bounded by the harness (see the note on solver failures): 2 ps 
 | `phe_initial` | first PHE, in cycles |
 | `cpu_s` | CPU time of the whole bench, block measurements included |
 
+The bench also prints the output phase error of each kept sample. It is taken from the oscillator's phase that the harness logs at each FREF edge, which places the CKV edges exactly, and not from PHE.
+
 ## Cycle run
 
 Every block of `cells/basalt_tick.sp` is on transistors, with each driver output loaded by the ADC's sampling switches (`benches/adc_load.sp`). The logic reaches the DCO's code lines through bridges and logic-type inverter buffers on VDD, and reads CKR, PHV and the TDC taps through bridges. The harness makes REF_IN through a 50 ohm source and 20 fF of pad with 100 ps edges. Every transistor node starts from a state solved block by block, the ring with one node low, so the deck's operating point takes seconds and the ring runs from the first picosecond.
@@ -35,7 +37,12 @@ The run starts from the preset codes found by `dco.locate` on the same DCO and t
 |---|---|
 | `count_errors` | cycles whose registered PHV step differs from N |
 | `sign_ok` | 1 when the fine code moves to cancel the first PHE, and the output phase error from FREF and CKV edge times shrinks over the run |
+| `spur_dbc` | reference spur from the CKV edges of the last six reference periods, with the loop's code steps taken out (see the note on the reference spur) |
 | `phe_initial` | first PHE, in cycles |
 | `cpu_s` | CPU time of the whole bench, block measurements included |
 
 The fine code judged for each sample is the one in force while it was taken, so the series starts from the preset.
+
+## Checks on both runs
+
+Both decks are run by `harness.run_cosim`, which plans, clears and checks them as `spice.run` does. Every file that the deck writes, and its log, is removed before ngspice starts, so a run that writes nothing can't be read from an earlier one. The transient must reach its stop time, or end early with the log showing that its `stop when` condition was met. The harness logs are written by Icarus, not by the deck, so each bench removes its own log before the run.
