@@ -551,3 +551,41 @@ def test_loop_decks_can_be_checked(tmp_path):
     cycles_plan = spice.plan(cycles.deck(setup, tmp_path / "cycles.vvp", None, "", 100e-9, 2e-12, "waves.txt"))
     assert cycles_plan.transients == [spice.Transient(pytest.approx(100e-9), True)]
     assert cycles_plan.outputs == ["waves.txt"]
+
+
+def flag_deck(stop):
+    return "\n".join([
+        "* Done flag check",
+        harness.bridge_models(0.7).rstrip(),
+        harness.cosim_model("done.vvp").rstrip(),
+        "Vnone none 0 0",
+        "Ain [none] [d_none] to_logic",
+        "Aflag [d_none] [d_done] harness",
+        "Adone [d_done] [done] to_flag",
+        "Rdone done 0 1meg",
+        ".control",
+        "stop when v(done) > 0.5",
+        f"tran 1p {stop:g} 0 10p",
+        "wrdata waves.txt v(done)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+@needs_tools
+def test_run_cosim_takes_a_run_stopped_by_its_done_flag(tmp_path):
+    print("d_cosim run stopped by its done flag at 5 ns of a 20 ns transient")
+    harness.compile_harness(tmp_path, "done_flag", {}, "done.vvp", extra=[CASES / "done_flag.sv"])
+    harness.run_cosim(flag_deck(20e-9), tmp_path, "flag")
+    assert "condition met" in (tmp_path / "flag.log").read_text()
+    t, values = spice.read_table(tmp_path / "waves.txt", columns=1)
+    assert 5e-9 < t[-1] < 5.2e-9
+
+
+@needs_tools
+def test_run_cosim_takes_a_run_to_its_stop_time(tmp_path):
+    print("d_cosim run to its 4 ns stop time, before the done flag")
+    harness.compile_harness(tmp_path, "done_flag", {}, "done.vvp", extra=[CASES / "done_flag.sv"])
+    harness.run_cosim(flag_deck(4e-9), tmp_path, "flag")
+    t, values = spice.read_table(tmp_path / "waves.txt", columns=1)
+    assert t[-1] == pytest.approx(4e-9)
