@@ -1,0 +1,182 @@
+"""Sampled loop"""
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy import optimize
+
+ALPHA = 5 / 32
+RHO = 1 / 256
+GAIN_ONE = 16
+GAIN_MAX = 0xFFFF
+FINE_MAX = 511
+PERIOD_AVERAGE = 16
+NT = 80
+
+
+class LoopError(ValueError):
+    pass
+
+
+# Linear model
+
+def ckr_delay(n):
+    """Share of a reference cycle by which CKR follows FREF at lock, 1.5 CKV periods."""
+    return 1.5 / n
+
+
+def open_loop(freq, n, gain=1.0, ref_hz=250e6, alpha=ALPHA, rho=RHO, delay=None):
+    """Open-loop gain from PHE to the DCO's sampled phase.
+
+    gain is the total loop gain after normalisation, 1 when NORM_GAIN * KDCO equals
+    fREF and the TDC reads its period exactly. A code from sample k holds from CKR
+    after sample k + 1, so the phase step into sample k + 2 carries it for 1 - delay
+    of the cycle and the code before it for the rest.
+    """
+    delay = ckr_delay(n) if delay is None else delay
+    z = np.exp(2j * np.pi * np.asarray(freq, dtype=float) / ref_hz)
+    inverse = 1 / z
+    controller = alpha + rho / (1 - inverse)
+    dco = gain * (delay * inverse ** 3 + (1 - delay) * inverse ** 2) / (1 - inverse)
+    return controller * dco
+
+
+def closed_loop(freq, n, **options):
+    """Transfer from reference phase to output phase."""
+    loop = open_loop(freq, n, **options)
+    return loop / (1 + loop)
+
+
+def bandwidth(n, ref_hz=250e6, **options):
+    """The -3 dB frequency of the closed loop, above any peaking."""
+    grid = np.geomspace(1e4, ref_hz / 2, 4000)
+    magnitude = np.abs(closed_loop(grid, n, ref_hz=ref_hz, **options)) ** 2 - 0.5
+    below = np.nonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))[0]
+    if below.size == 0:
+        raise LoopError("the closed loop never falls 3 dB below its dc gain")
+    k = below[0]
+    return float(optimize.brentq(lambda f: abs(closed_loop(f, n, ref_hz=ref_hz, **options)) ** 2 - 0.5,
+                                 grid[k], grid[k + 1], xtol=1e-3))
+
+
+def margin(n, ref_hz=250e6, **options):
+    """Crossover frequency and phase margin in degrees of the open loop."""
+    grid = np.geomspace(1e4, ref_hz / 2, 4000)
+    magnitude = np.log(np.abs(open_loop(grid, n, ref_hz=ref_hz, **options)))
+    falls = np.nonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))[0]
+    if falls.size == 0:
+        raise LoopError("the open loop never crosses unity gain")
+    k = falls[0]
+    crossover = optimize.brentq(lambda f: np.log(abs(open_loop(f, n, ref_hz=ref_hz, **options))),
+                                grid[k], grid[k + 1], xtol=1e-3)
+    phase = math.degrees(np.angle(open_loop(crossover, n, ref_hz=ref_hz, **options)))
+    if phase > 0:
+        phase -= 360
+    return float(crossover), float(180 + phase)
+
+
+def peaking_db(n, ref_hz=250e6, **options):
+    grid = np.geomspace(1e4, ref_hz / 2, 4000)
+    return float(20 * np.log10(np.max(np.abs(closed_loop(grid, n, ref_hz=ref_hz, **options)))))
+
+
+def nearest_bound(values, low, high):
+    """The one value whose distance to the nearer bound is least, with the lowest and highest.
+
+    Returns (figure, lowest, highest). A value already outside a bound has a negative
+    distance, so it is picked.
+    """
+    array = np.asarray(list(values), dtype=float)
+    if array.ndim != 1 or array.size == 0 or not np.all(np.isfinite(array)):
+        raise LoopError("no finite values to pick from")
+    lowest, highest = float(array.min()), float(array.max())
+    figure = lowest if lowest - low <= high - highest else highest
+    return figure, lowest, highest
+
+
+def worst_low(values):
+    array = np.asarray(list(values), dtype=float)
+    if array.ndim != 1 or array.size == 0 or not np.all(np.isfinite(array)):
+        raise LoopError("no finite values to pick from")
+    return float(array.min())
+
+
+def worst_high(values):
+    array = np.asarray(list(values), dtype=float)
+    if array.ndim != 1 or array.size == 0 or not np.all(np.isfinite(array)):
+        raise LoopError("no finite values to pick from")
+    return float(array.max())
+
+
+# Logic blocks of the time-domain loop
+
+def gain_code(kdco_hz, ref_hz=250e6):
+    """NORM_GAIN, fREF over the fine gain in LSB a cycle, U12.4 and saturated at 16 bits."""
+    gain = abs(float(kdco_hz))
+    if not math.isfinite(gain) or gain == 0:
+        raise LoopError(f"fine gain {kdco_hz!r} Hz per LSB is not usable")
+    return min(int(round(ref_hz / gain * GAIN_ONE)), GAIN_MAX)
+
+
+class Filter:
+    """PI filter with normalisation, rounding of the code and a clamped integrator.
+
+    A positive error means the DCO lags, and the DCO speeds up as the code falls, so
+    the error is subtracted.
+    """
+
+    def __init__(self, gain, preset, alpha=ALPHA, rho=RHO, quantise=True):
+        self.gain = gain / GAIN_ONE
+        self.alpha = alpha
+        self.rho = rho
+        self.integral = float(preset)
+        self.quantise = quantise
+
+    def update(self, phe):
+        self.integral -= self.rho * self.gain * phe
+        if self.quantise:
+            self.integral = min(max(self.integral, 0.0), FINE_MAX + 1 - 2 ** -26)
+        code = self.integral - self.alpha * self.gain * phe
+        if not self.quantise:
+            return code
+        return int(min(max(math.floor(code + 0.5), 0), FINE_MAX))
+
+
+class Tdc:
+    """TDC reading of the phase at FREF, with the decoder's running period estimate.
+
+    The edge before FREF reads to the middle of its step, and the period is averaged
+    over same-polarity edge pairs inside the span, 1/16 of each new pair a cycle.
+    """
+
+    def __init__(self, step_s, period_s, nt=NT, offset=0.0, quantise=True):
+        self.step = step_s
+        self.nt = nt
+        self.offset = offset
+        self.quantise = quantise
+        self.estimate = round(period_s / step_s * 256) / 256
+
+    def pair(self, first, period):
+        """Spacing of the first two edges, in whole steps, or None when the second is out of span."""
+        second = first + period
+        if second + self.offset >= self.nt:
+            return None
+        return math.floor(second + self.offset) - math.floor(first + self.offset)
+
+    def read(self, since_rise_s, period_s):
+        """Fraction of the cycle from the last rising CKV edge to FREF."""
+        if not self.quantise:
+            return since_rise_s / period_s
+        period = period_s / self.step
+        rise = since_rise_s / self.step
+        fall = (since_rise_s + period_s / 2) % period_s / self.step
+        pairs = [spacing for spacing in (self.pair(rise, period), self.pair(fall, period)) if spacing is not None]
+        if pairs:
+            self.estimate += (float(np.mean(pairs)) - self.estimate) / PERIOD_AVERAGE
+        return (math.floor(rise + self.offset) + 0.5) / self.estimate
+
+
+@dataclass
+class Trace:
+    phe: np.ndarray
+    output_phase: np.ndarray

@@ -1,0 +1,316 @@
+"""Loop model: equations, calibration, noise and parameter files"""
+import dataclasses
+import json
+import math
+
+import numpy as np
+import pytest
+from scipy import optimize, signal
+
+from model import calibration, loop, noise
+from model.parameters import ParameterError, Parameters
+from model.plant import Plant, tdc_word
+
+FINE_PERIOD = 0.04e-12
+STEP = 9.7e-12
+
+
+def synthetic(**changes):
+    """Ring whose period is linear in the switched capacitance, band 20 at 2.5 GHz at mid code."""
+    start = 400e-12 - 20 * 290 * FINE_PERIOD - 256 * FINE_PERIOD
+
+    def period(coarse, fine):
+        return start + (coarse * 290 + fine) * FINE_PERIOD
+
+    values = dict(corner="tt", band_mid_hz=[1 / period(c, 256) for c in range(64)],
+                  band_tables={c: [[f, 1 / period(c, f)] for f in (0, 128, 256, 384, 511)] for c in range(64)},
+                  tdc_step_s=STEP, vreg_v=0.55, vreg_dc_gain=0.786, rejection_100mhz_db=45.0,
+                  kvreg_hz_per_v=6.5e9, dco_white_s2_per_s=2.6e-17, dco_flicker_s2=1.8e-13,
+                  isf_frequency_hz=2.5e9, regulator_noise_hz=[1e3, 1e9], regulator_noise_v=[1e-7, 3e-9])
+    values.update(changes)
+    return Parameters(**values)
+
+
+# Linear loop
+
+def test_proportional_loop_matches_its_closed_form():
+    print("proportional loop against its closed form")
+    alpha, ref = 0.2, 250e6
+    crossover = 2 * math.asin(alpha / 2)
+    found, margin = loop.margin(8, alpha=alpha, rho=0.0, delay=0.0)
+    assert found == pytest.approx(crossover / (2 * math.pi) * ref, rel=1e-4)
+    assert margin == pytest.approx(90 - 1.5 * math.degrees(crossover), abs=1e-3)
+
+    # Closed loop alpha / (z^2 - z + alpha)
+    def excess(omega):
+        z = np.exp(1j * omega)
+        return abs(alpha / (z * z - z + alpha)) ** 2 - 0.5
+
+    omega = optimize.brentq(excess, 0.3, 1.0)
+    assert loop.bandwidth(8, alpha=alpha, rho=0.0, delay=0.0) == pytest.approx(omega / (2 * math.pi) * ref, rel=1e-4)
+
+
+def test_nominal_loop_at_n8():
+    print("nominal loop at N = 8")
+    assert loop.bandwidth(8) / 1e6 == pytest.approx(10.3, abs=0.05)
+    assert loop.bandwidth(8, delay=0.0) / 1e6 == pytest.approx(9.8, abs=0.05)
+    assert loop.margin(8)[1] == pytest.approx(66, abs=0.5)
+    assert loop.peaking_db(8) == pytest.approx(1.0, abs=0.05)
+    for gain, low, high in ((0.92, 9.05, 9.25), (1.08, 11.15, 11.45)):
+        for n in (8, 12):
+            assert low < loop.bandwidth(n, gain=gain) / 1e6 < high
+
+
+def test_gain_error_of_two_moves_the_bandwidth_out_of_its_row():
+    print("a factor of 2 in loop gain")
+    nominal = loop.bandwidth(8)
+    doubled = loop.bandwidth(8, gain=2.0)
+    halved = loop.bandwidth(8, gain=0.5)
+    assert doubled > 1.6 * nominal
+    assert halved < 0.6 * nominal
+    assert loop.margin(8, gain=2.0)[0] > 1.6 * loop.margin(8)[0]
+
+
+def test_ckr_delay_lowers_the_margin():
+    assert loop.margin(8)[1] < loop.margin(8, delay=0.0)[1]
+    assert loop.margin(8)[1] > loop.margin(12, delay=1.5 / 8 * 2)[1]
+
+
+def test_nearest_bound_in_both_orders():
+    print("worst-of picking in both orders")
+    for values in ([9.0, 11.5], [11.5, 9.0]):
+        assert loop.nearest_bound(values, 8, 12) == (11.5, 9.0, 11.5)
+    for values in ([8.2, 10.0, 11.0], [11.0, 10.0, 8.2]):
+        assert loop.nearest_bound(values, 8, 12) == (8.2, 8.2, 11.0)
+    for values in ([7.5, 11.9], [11.9, 7.5]):
+        assert loop.nearest_bound(values, 8, 12)[0] == 7.5
+    for values in ([60.0, 52.0], [52.0, 60.0]):
+        assert loop.worst_low(values) == 52.0
+        assert loop.worst_high(values) == 60.0
+
+
+def test_worst_of_refuses_missing_values():
+    with pytest.raises(loop.LoopError):
+        loop.nearest_bound([], 8, 12)
+    with pytest.raises(loop.LoopError):
+        loop.worst_low([1.0, float("nan")])
+
+
+# Logic blocks
+
+def test_gain_code_is_fref_over_kdco_in_sixteenths():
+    assert loop.gain_code(-250e3) == 16000
+    assert loop.gain_code(125e3) == 32000
+    assert loop.gain_code(1e3) == loop.GAIN_MAX
+    with pytest.raises(loop.LoopError):
+        loop.gain_code(0.0)
+
+
+def test_filter_lowers_the_code_for_a_lagging_dco():
+    pi = loop.Filter(16 * 1000, 256)
+    assert pi.update(0.1) == round(256 - (5 / 32 + 1 / 256) * 1000 * 0.1)
+    assert pi.integral == pytest.approx(256 - 1000 * 0.1 / 256)
+    assert loop.Filter(16 * 1000, 256).update(-0.1) > 256
+
+
+def test_tdc_reads_half_a_cycle_to_half_a_step():
+    period = 40 * STEP
+    tdc = loop.Tdc(STEP, period)
+    assert tdc.read(0.5 * period, period) == pytest.approx(0.5, abs=0.5 / 40 + 1e-9)
+    assert tdc.read(0.25 * period, period) < tdc.read(0.75 * period, period)
+    exact = loop.Tdc(STEP, period, quantise=False)
+    assert exact.read(0.3 * period, period) == pytest.approx(0.3)
+
+
+def test_tdc_estimate_follows_the_period():
+    tdc = loop.Tdc(STEP, 40 * STEP)
+    for k in range(200):
+        tdc.read((0.1 + 0.37 * k % 0.3) * 45 * STEP, 45 * STEP)
+    assert tdc.estimate == pytest.approx(45, abs=0.6)
+
+
+# Plant
+
+def test_plant_word_and_count():
+    print("plant word and count")
+    period = 400e-12
+    word = tdc_word(105e-12, period, 10e-12)
+    bits = [(word >> k) & 1 for k in range(80)]
+    assert bits[:12] == [1] * 11 + [0] and bits[30:32] == [0, 1]
+    parameters = synthetic()
+    plant = Plant(parameters, 10, 20, 256, phase=0.25)
+    first = plant.sample()
+    second = plant.step(20, 256)
+    assert second.phase - first.phase == pytest.approx(10.0, rel=1e-9)
+    assert second.phv == (first.phv + 10) % 64
+
+
+def test_plant_applies_a_code_from_ckr():
+    parameters = synthetic()
+    plant = Plant(parameters, 10, 20, 256, phase=0.5, words=False)
+    before = plant.sample()
+    after = plant.step(20, 300)
+    slow = parameters.frequency(20, 300)
+    ckr = 1.5 / parameters.frequency(20, 256)
+    expected = 1.5 + (250e6 ** -1 - ckr) * slow
+    assert after.phase - before.phase == pytest.approx(expected, rel=1e-9)
+
+
+def test_plant_drift_moves_the_phase():
+    parameters = synthetic()
+    plant = Plant(parameters, 10, 20, 256, drift=lambda t: 1e6, words=False)
+    plant.step(20, 256)
+    assert plant.sample().phase == pytest.approx(10 + 1e6 / 250e6, rel=1e-9)
+
+
+def test_time_domain_loop_follows_the_z_domain_error():
+    print("time-domain loop against the z-domain transfer")
+    parameters = synthetic()
+    gain = parameters.fine_gain(20, 256)
+    plant = Plant(parameters, 10, 20, 256, phase=0.3, words=False)
+    tdc = loop.Tdc(STEP, 400e-12, quantise=False)
+    driver = calibration.Driver(plant, tdc)
+    code = loop.gain_code(gain) * abs(gain) / loop.GAIN_ONE / 250e6
+    phe, _ = calibration.track(driver, 10, 20, 256.0, loop.gain_code(gain), 60, quantise=False)
+
+    # Form the error transfer of the same loop
+    delay = 1.5 / 10
+    numerator = np.convolve([loop.ALPHA + loop.RHO, -loop.ALPHA], [0, 0, 1 - delay, delay]) * code
+    denominator = np.convolve([1, -1], [1, -1])
+    width = max(len(numerator), len(denominator))
+    numerator = np.pad(numerator, (0, width - len(numerator)))
+    denominator = np.pad(denominator, (0, width - len(denominator)))
+    expected = signal.lfilter(denominator, denominator + numerator, phe[0] * np.ones(60))
+    assert np.max(np.abs(phe - expected)) < 0.01 * abs(phe[0])
+    assert abs(phe[0]) > 0.1
+
+
+# Calibration
+
+def test_calibration_locks_within_the_limit():
+    print("calibration of the synthetic ring")
+    parameters = synthetic()
+    for n, band in ((8, 29), (10, 20), (12, 14)):
+        result = calibration.calibrate(parameters, n, 0.4)
+        assert not result.cal_fail
+        assert result.band == band
+        assert 0.9 < result.gain_error < 1.1
+        assert result.lock_us < 2.0
+
+
+def test_band_search_takes_the_nearer_middle():
+    parameters = synthetic()
+    result = calibration.calibrate(parameters, 10)
+    assert result.band == 20 and result.preset == 256
+    assert set(result.trials) == {32, 16, 24, 20, 22, 21}
+
+
+def test_target_outside_every_band_fails_calibration():
+    slow = 1 / (1 / 250e6 * 1.2)
+    parameters = synthetic(band_mid_hz=[slow * (1 - 0.01 * c) for c in range(64)],
+                           band_tables={c: [[0, slow * (1.05 - 0.01 * c)], [511, slow * (0.95 - 0.01 * c)]]
+                                        for c in range(64)})
+    assert calibration.calibrate(parameters, 12).cal_fail
+
+
+# Noise
+
+def test_dco_coefficients_of_a_flat_isf():
+    white, flicker = noise.dco_coefficients(np.linspace(0, 1, 16, endpoint=False), [200.0] * 16,
+                                            [1e-22] * 8, [4e-16] * 8)
+    assert white == pytest.approx(3 * 200.0 ** 2 * 1e-22 / 2)
+    assert flicker == pytest.approx(3 * (200.0 * 2e-8) ** 2)
+    odd = noise.dco_coefficients(np.linspace(0, 1, 16, endpoint=False),
+                                 200 * np.sin(2 * np.pi * np.linspace(0, 1, 16, endpoint=False)), [1e-22] * 8,
+                                 [4e-16] * 8)
+    assert odd[1] == pytest.approx(0.0, abs=1e-25)
+
+
+def test_dco_coefficients_refuse_bad_input():
+    with pytest.raises(noise.NoiseError):
+        noise.dco_coefficients([0.1, 0.2], [1.0, 2.0], [1e-22] * 8, [0.0] * 8)
+    with pytest.raises(noise.NoiseError):
+        noise.dco_coefficients(np.arange(16) / 16, [1.0] * 15 + [float("nan")], [1e-22] * 8, [0.0] * 8)
+
+
+def test_synthesized_sequence_has_its_density():
+    rng = np.random.default_rng(3)
+    sequence = noise.synthesize(lambda f: 1e-12 * np.ones_like(f), 2 ** 16, 250e6, rng)
+    assert np.var(sequence) == pytest.approx(1e-12 * 125e6, rel=0.05)
+    freq, density = noise.spectrum(sequence, 250e6)
+    assert np.median(density) == pytest.approx(1e-12, rel=0.1)
+
+
+def test_integration_refuses_short_data():
+    with pytest.raises(noise.NoiseError):
+        noise.integrate([1e5, 1e9], [1.0, 1.0])
+    with pytest.raises(noise.NoiseError):
+        noise.integrate([1e3, 1e9], [1.0, float("nan")])
+
+
+def test_integrated_tone_and_flat_density():
+    assert noise.integrate([1e3, 1e9], [4e-20, 4e-20]) == pytest.approx(math.sqrt(4e-20 * (1e8 - 1e4)), rel=1e-3)
+    time_axis = np.arange(2 ** 16) / 250e6
+    freq, density = noise.spectrum(1e-3 * np.sin(2 * np.pi * 10e6 * time_axis), 250e6)
+    assert noise.integrate(freq, density) == pytest.approx(1e-3 / math.sqrt(2), rel=0.03)
+
+
+def test_linear_estimate_splits_by_source():
+    parameters = synthetic()
+    estimate = noise.linear(parameters, 10)
+    assert set(estimate.parts) == {"DCO", "regulator", "reference", "TDC quantisation"}
+    louder = noise.linear(dataclasses.replace(parameters, dco_white_s2_per_s=4 * 2.6e-17), 10)
+    assert louder.rms_s > estimate.rms_s
+    assert estimate.rms_s < 5e-12
+
+
+# Parameter files
+
+def test_parameters_round_trip(tmp_path):
+    parameters = synthetic()
+    path = tmp_path / "parameters.json"
+    parameters.to_json(path)
+    again = Parameters.from_json(path)
+    assert again.band_tables == parameters.band_tables
+    assert again.frequency(20, 300) == parameters.frequency(20, 300)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(ParameterError):
+        Parameters.from_json(tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: "{ not json",
+    lambda data: json.dumps({key: value for key, value in data.items() if key != "tdc_step_s"}),
+    lambda data: json.dumps(data | {"tdc_step_s": -1.0}),
+    lambda data: json.dumps(data | {"band_mid_hz": data["band_mid_hz"][:10]}),
+    lambda data: json.dumps(data | {"band_tables": {"20": [[0, 2.4e9], [511, 2.6e9]]}}),
+    lambda data: json.dumps(data | {"tdc_step_s": "ten"}),
+    lambda data: json.dumps(data | {"surplus": 1}),
+    lambda data: json.dumps([1, 2, 3]),
+])
+def test_garbled_parameter_file_fails(tmp_path, change):
+    print("garbled parameter file")
+    data = json.loads(synthetic().to_json())
+    path = tmp_path / "parameters.json"
+    path.write_text(change(data))
+    with pytest.raises(ParameterError):
+        Parameters.from_json(path)
+
+
+def test_nan_in_parameters_fails():
+    with pytest.raises(ParameterError):
+        synthetic(tdc_step_s=float("nan"))
+
+
+def test_response_from_a_phase_error_settles_on_both_metrics():
+    print("response to a 0.25-cycle error")
+    parameters = synthetic()
+    gain = loop.gain_code(parameters.fine_gain(20, 256))
+    trace = calibration.respond(parameters, 10, 20, 256, gain, 0.25, 200)
+    assert trace.phe[0] == pytest.approx(0.25)
+    assert abs(trace.phe[-1]) < STEP * 2.5e9
+    assert abs(trace.output_phase[-1] - trace.output_phase[0] - 0.25) < 0.02
+    exact = calibration.respond(parameters, 10, 20, 256, gain, 0.25, 200, quantise=False)
+    assert np.max(np.abs(exact.output_phase - trace.output_phase)) < 0.05
