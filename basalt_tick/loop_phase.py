@@ -146,3 +146,37 @@ def agreement_pct(measured, modelled, offset=None):
     if not math.isfinite(initial) or initial == 0:
         raise ValueError(f"the initial error {initial!r} must be finite and non-zero")
     return measure.agreement_pct(run, model[:run.size] - model[0] + run[0], initial)
+
+
+def tdc_position(phase, phe, step_cycles):
+    """Where the first sample sat inside its TDC bin, as a share of a step from 0 to 1.
+
+    phase is the output phase error of each sample from edge times, and phe the PHE
+    that the logic read for it, both in cycles. As the error falls by u, the TDC's
+    reading of the edge moves by u / step across bin edges, so PHE moves by
+    floor(position + u / step) whole steps. Every position that explains the most
+    samples is found, and the middle of that range is returned with the share of
+    samples it explains.
+    """
+    error = _times(phase, "phase", 2)
+    reading = _times(phe, "phe", 2)
+    if reading.size != error.size:
+        raise ValueError(f"phase has {error.size} samples and phe has {reading.size}")
+    try:
+        step = float(step_cycles)
+    except (TypeError, ValueError):
+        raise ValueError(f"step {step_cycles!r} is not a number") from None
+    if not (math.isfinite(step) and 0 < step < 0.5):
+        raise ValueError(f"step {step!r} cycles is not a TDC step")
+    moved = (error[0] - error) / step
+    steps = np.rint((reading[0] - reading) / step)
+    if np.max(np.abs((reading[0] - reading) / step - steps)) > 0.25:
+        raise ValueError("PHE does not move in whole TDC steps")
+
+    # Score every position on a fine grid and keep the best run of them
+    grid = (np.arange(1000) + 0.5) / 1000
+    scores = np.array([np.count_nonzero(np.floor(position + moved) == steps) for position in grid])
+    best = np.flatnonzero(scores == scores.max())
+    runs = np.split(best, np.flatnonzero(np.diff(best) > 1) + 1)
+    widest = max(runs, key=len)
+    return float(np.mean(grid[widest])), float(scores.max() / error.size)

@@ -11,8 +11,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+# Put the repository first, so that the package model is found before benches/model.py
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
 from basalt_tick import dco, loop_phase, measure, spice, tdc  # noqa: E402
 from loop import harness  # noqa: E402
@@ -196,8 +197,12 @@ class Judged:
     fine: np.ndarray
 
 
-def judge(folder, table, vdd, n, period):
-    """Figures of a finished cycle run, from its harness log and its FREF and CKV waves."""
+def judge(folder, table, vdd, n, period, coarse, gain_hz, step, gain_code):
+    """Figures of a finished cycle run, from its harness log and its FREF and CKV waves.
+
+    coarse, gain_hz (the local fine gain in Hz per LSB), step and gain_code are the
+    bench's own measurements and settings, which the model takes for its run.
+    """
     folder = Path(folder)
 
     # Take the kept samples and the code in force during each
@@ -230,10 +235,27 @@ def judge(folder, table, vdd, n, period):
           + f" dBc, residual {spur.residual_rms * period * 1e12:.3f} ps rms, at most {spur.bound_dbc:.1f} dBc",
           flush=True)
 
+    # Run the model from the same start, with the DCO's rate at the preset measured over the first period
+    rate = harness.REF_HZ * (n - (phase[1] - phase[0]))
+    last_rise = clock[clock < reference[reference < previous_ckr[0]][-1]][-1]
+    fraction = (reference[reference < previous_ckr[0]][-1] - last_rise) * rate
+    delay = harness.ckr_delay(reference, log["time_ps"][first_row - 1:first_row + CYCLES] * 1e-12)
+    step_cycles = step * n * harness.REF_HZ
+    position, share = loop_phase.tdc_position(phase, phe, step_cycles)
+    model, model_phe = harness.model_phase(lambda code: rate + gain_hz * (code - preset), step, n, gain_code, coarse,
+                                           preset, phe[0], phe.size, fraction, position, delay)
+    print(f"model from {rate / 1e9:.5f} GHz at fine {preset}, {gain_hz / 1e6:.4f} MHz per LSB, CKR "
+          f"{delay * 1e12:.0f} ps after FREF, first edge {fraction:.3f} cycles before FREF, {position:.2f} of a "
+          f"TDC step into its bin ({share:.0%} of the PHE steps explained)", flush=True)
+    print("model output phase error " + " ".join(f"{value:.4f}" for value in model), flush=True)
+    print(f"model PHE differs from the run's by up to {loop_phase.agreement_pct(phe, model_phe):.1f}% of the "
+          "first PHE, which the edge-time comparison does not use", flush=True)
+
     figures = {
         "count_errors": measure.count_errors(phv, n),
         "sign_ok": measure.sign_ok(phe, fine, phase),
         "spur_dbc": spur.dbc,
+        "agreement_pct": loop_phase.agreement_pct(phase, model),
         "phe_initial": phe[0],
     }
     return Judged(figures, phase, preset, fine)
@@ -303,7 +325,7 @@ def run(args):
     harness.run_cosim(deck(setup, vvp, location, conditions, stop, args.max_step, table), setup.folder, "cycles")
     print(f"cycle run CPU {child_cpu() - before:.0f} s", flush=True)
 
-    result = judge(setup.folder, table, setup.vdd, n, period)
+    result = judge(setup.folder, table, setup.vdd, n, period, location.coarse, location.gain_hz, step, gain)
     print(f"preset fine code trimmed from {location.fine} to {result.preset} for N times the reference", flush=True)
     figures = {**result.figures, "cpu_s": child_cpu() + time.process_time() - began}
     for name, value in figures.items():

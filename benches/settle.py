@@ -7,11 +7,14 @@ import sys
 import time
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+import numpy as np
 
-from basalt_tick import dco, measure, spice, tdc  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
+# Put the repository first, so that the package model is found before benches/model.py
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+from basalt_tick import dco, loop_phase, measure, spice, tdc  # noqa: E402
 from loop import harness  # noqa: E402
 
 CELLS = ["refbuf", "regulator", "dco", "tdc"]
@@ -30,6 +33,7 @@ DRAIN_STEP_HZ = 250e9 / 3
 CKV_SOURCE_OHMS = 100
 LOGIC_LOAD = "0.5f"
 FLOP_RELAX = 2e-9
+EARLY_SAMPLES = 11
 
 
 def arguments():
@@ -136,6 +140,48 @@ def deck(setup, vvp, current, conditions, stop, max_step):
     return "\n".join(lines) + "\n"
 
 
+def judge(folder, n, step, step_cycles, gain, table, coarse, preset, limit):
+    """Figures of a finished settling run, from its harness log, and the model's run from the same start."""
+    folder = Path(folder)
+
+    # Judge the samples that were kept
+    log = harness.read_log(folder / "settle_log.txt")
+    samples = harness.tracking(log)
+    phe = samples["phe"]
+    attempts = int(samples["attempt"][0])
+    lock = measure.settled(phe, step_cycles, HOLD)
+    print(f"{phe.size} cycles kept after {attempts} attempt(s), first PHE {phe[0]:.4f}, "
+          f"last PHE {phe[-1]:.4f}, fine {int(samples['fine'][0])} to {int(samples['fine'][-1])}", flush=True)
+    if lock is None and phe.size < limit:
+        raise spice.SimulationError(f"the run ended after {phe.size} cycles, short of lock and of {limit}")
+
+    # Output phase from the oscillator's edges at each FREF
+    phase = harness.logged_phase(log, phe[0], n)
+    print("output phase error " + " ".join(f"{value:.4f}" for value in phase), flush=True)
+
+    # Run the model from the same start on the oscillator's own table
+    # The harness's counter places CKR at the second rising CKV edge after FREF, as the model does.
+    first_row = int(np.flatnonzero(log["state"] == harness.TRACKING)[0])
+    fraction = float(log["phase"][first_row - 1] % 1.0)
+    early = min(phe.size, EARLY_SAMPLES)
+    position, share = loop_phase.tdc_position(phase[:early], phe[:early], step_cycles)
+    model, model_phe = harness.model_phase(lambda code: table[int(code)], step, n, gain, coarse,
+                                           preset, phe[0], phe.size, fraction, position)
+    print(f"model on the oscillator table, first edge {fraction:.3f} cycles before FREF, {position:.2f} of a TDC "
+          f"step into its bin ({share:.0%} of the PHE steps of the first {early} samples explained)", flush=True)
+    print("model output phase error " + " ".join(f"{value:.4f}" for value in model), flush=True)
+    print(f"model PHE differs from the run's by up to {loop_phase.agreement_pct(phe, model_phe):.1f}% of the "
+          "first PHE, which the edge-time comparison does not use", flush=True)
+
+    figures = {"locked": 0 if lock is None else 1}
+    if lock is not None:
+        figures["lock_cycle"] = lock
+    figures["agreement_pct"] = loop_phase.agreement_pct(phase, model)
+    figures["cycles_run"] = phe.size
+    figures["phe_initial"] = phe[0]
+    return figures
+
+
 def run(args):
     began = time.process_time()
     signoff = bool(os.environ.get("SIGNOFF_HEADER"))
@@ -219,26 +265,7 @@ def run(args):
     run_cpu = child_cpu() - before
     print(f"settling run CPU {run_cpu:.0f} s", flush=True)
 
-    # Judge the samples that were kept
-    log = harness.read_log(setup.folder / "settle_log.txt")
-    samples = harness.tracking(log)
-    phe = samples["phe"]
-    attempts = int(samples["attempt"][0])
-    lock = measure.settled(phe, step_cycles, HOLD)
-    print(f"{phe.size} cycles kept after {attempts} attempt(s), first PHE {phe[0]:.4f}, "
-          f"last PHE {phe[-1]:.4f}, fine {int(samples['fine'][0])} to {int(samples['fine'][-1])}", flush=True)
-    if lock is None and phe.size < args.limit:
-        raise spice.SimulationError(f"the run ended after {phe.size} cycles, short of lock and of {args.limit}")
-
-    # Output phase from the oscillator's edges at each FREF
-    phase = harness.logged_phase(log, phe[0], n)
-    print("output phase error " + " ".join(f"{value:.4f}" for value in phase), flush=True)
-
-    figures = {"locked": 0 if lock is None else 1}
-    if lock is not None:
-        figures["lock_cycle"] = lock
-    figures["cycles_run"] = phe.size
-    figures["phe_initial"] = phe[0]
+    figures = judge(setup.folder, n, step, step_cycles, gain, table, location.coarse, location.fine, args.limit)
     figures["cpu_s"] = child_cpu() + time.process_time() - began
     for name, value in figures.items():
         print(f"{name} = {value:.5g}", flush=True)

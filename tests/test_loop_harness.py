@@ -8,10 +8,11 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+# Put the repository first, so that the package model is found before benches/model.py
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
-from basalt_tick import measure, spice  # noqa: E402
+from basalt_tick import loop_phase, measure, spice  # noqa: E402
 from loop import harness  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -589,3 +590,58 @@ def test_run_cosim_takes_a_run_to_its_stop_time(tmp_path):
     harness.run_cosim(flag_deck(4e-9), tmp_path, "flag")
     t, values = spice.read_table(tmp_path / "waves.txt", columns=1)
     assert t[-1] == pytest.approx(4e-9)
+
+
+# Model runs from a loop run's start
+def linear_dco(code):
+    return 2.5e9 - 0.25e6 * (code - 256)
+
+
+def test_delayed_plant_takes_the_code_at_its_ckr_delay():
+    print("one cycle with the code moved 10 codes at 0.7 ns after FREF")
+    plant = harness.DelayedPlant(harness.BenchLoop(linear_dco, 9.7e-12), 10, 19, 256, 0.7e-9, phase=0.25)
+    start = plant.clean_phase
+    plant.step(19, 246)
+    expected = 2.5e9 * 0.7e-9 + linear_dco(246) * (harness.REF_PERIOD - 0.7e-9)
+    assert plant.clean_phase - start == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("first", [0.1, -0.1])
+def test_model_phase_starts_at_the_first_phe_and_corrects_it(first):
+    print(f"model from a first PHE of {first} at N = 10")
+    gain = harness.norm_gain(-0.25e6)
+    phase, phe = harness.model_phase(linear_dco, 9.7e-12, 10, gain, 19, 256, first, 30, 0.3, 0.5, 0.7e-9)
+    assert phase.size == phe.size == 30
+    assert phase[0] == pytest.approx(first)
+    assert phe[0] == pytest.approx(first)
+    assert np.sign(phase[1:4] - phase[0]).tolist() == [0, -np.sign(first), -np.sign(first)]
+    assert abs(phase[-1]) < 0.3 * abs(first)
+
+
+def test_model_against_itself_half_a_step_apart_differs_less_in_phase_than_in_phe():
+    print("model from one start over eleven cycles, quantised half a TDC step apart: PHE and edge-time metrics")
+    gain = harness.norm_gain(-0.25e6)
+    step_cycles = 9.7e-12 * 2.5e9
+    runs = [harness.model_phase(linear_dco, 9.7e-12, 10, gain, 19, 256, 0.25, 11, 0.3, position)
+            for position in (0.25, 0.75)]
+    by_phe = loop_phase.agreement_pct(runs[0][1], runs[1][1])
+    by_phase = loop_phase.agreement_pct(runs[0][0], runs[1][0])
+    print(f"PHE differs by {by_phe:.1f}% of the offset ({by_phe / 100 * 0.25 / step_cycles:.2f} steps), "
+          f"the output phase by {by_phase:.1f}%")
+    assert by_phe / 100 * 0.25 > 0.9 * step_cycles
+    assert by_phase < 0.6 * by_phe
+
+
+def test_ckr_delay_is_the_mean_from_each_fref_edge():
+    print("CKR 0.70 and 0.72 ns after their FREF edges")
+    reference = np.array([1e-9, 5e-9, 9e-9])
+    assert harness.ckr_delay(reference, [5.70e-9, 9.72e-9]) == pytest.approx(0.71e-9)
+    with pytest.raises(harness.HarnessError):
+        harness.ckr_delay(reference, [0.5e-9])
+
+
+@pytest.mark.parametrize("delay", [0.0, -1e-10, 4.2e-9])
+def test_model_phase_refuses_a_ckr_delay_outside_the_period(delay):
+    print(f"model refuses a CKR delay of {delay} s")
+    with pytest.raises(harness.HarnessError):
+        harness.model_phase(linear_dco, 9.7e-12, 10, 16000, 19, 256, 0.1, 11, 0.3, 0.5, delay)

@@ -163,3 +163,43 @@ def test_agreement_refuses_garbled_or_short_input(measured, modelled, offset):
     print(f"agreement refuses {measured!r:.30} against {modelled!r:.30}, offset {offset}")
     with pytest.raises(ValueError):
         loop_phase.agreement_pct(measured, modelled, offset)
+
+
+# tdc_position
+def quantised(phase, position, step):
+    return phase[0] - step * np.floor(position + (phase[0] - phase) / step)
+
+
+@pytest.mark.parametrize("position", [0.1, 0.45, 0.9])
+def test_tdc_position_found_from_a_falling_error(position):
+    step = 0.0242
+    phase = 0.0881 * np.exp(-np.arange(11) / 4) + 0.01
+    phe = quantised(phase, position, step)
+    found, share = loop_phase.tdc_position(phase, phe, step)
+    print(f"position {position} found at {found:.3f}, explaining {share:.0%} of the samples")
+    assert share == 1.0
+    assert np.array_equal(quantised(phase, found, step), phe)
+    assert abs(found - position) < 0.2
+
+
+def test_tdc_position_follows_a_rising_error():
+    step = 0.0384
+    phase = 0.0774 + 0.004 * np.arange(11)
+    for position in (0.2, 0.8):
+        found, share = loop_phase.tdc_position(phase, quantised(phase, position, step), step)
+        print(f"rising error, position {position} found at {found:.3f}")
+        assert share == 1.0
+        assert abs(found - position) < 0.1
+
+
+@pytest.mark.parametrize("phase, phe, step", [
+    (DECAY, DECAY[:5], 0.0242),
+    (DECAY, DECAY + 0.3 * 0.0242 * (np.arange(11) == 3), 0.0242),
+    (DECAY, DECAY, 0.0),
+    (DECAY, DECAY, "step"),
+    ([np.nan, 0.1], [0.1, 0.1], 0.0242),
+])
+def test_tdc_position_refuses_garbled_input(phase, phe, step):
+    print("TDC position refuses a short, off-step, garbled or stepless input")
+    with pytest.raises(ValueError):
+        loop_phase.tdc_position(phase, phe, step)

@@ -8,6 +8,9 @@ from pathlib import Path
 import numpy as np
 
 from basalt_tick import measure, spice
+from model import calibration
+from model import loop as model_loop
+from model.plant import Plant
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
@@ -354,6 +357,82 @@ def locked_window(reference, clock, first_ckr, skip):
         raise HarnessError(f"the kept cycles after the first {skip} hold {max(last - first, 0)} whole reference "
                            f"periods, at least 2 needed")
     return float(reference[first]), float(reference[last])
+
+
+class BenchLoop:
+    """The loop parameters that a loop bench measured, in the form the model's plant reads.
+
+    frequency gives the DCO's frequency in Hz at a fine code. The band plays no part,
+    because the loop runs hold the coarse code.
+    """
+
+    def __init__(self, frequency, step, ref_hz=REF_HZ):
+        self.hertz = frequency
+        self.tdc_step_s = float(step)
+        self.ref_hz = ref_hz
+        self.alpha = model_loop.ALPHA
+        self.rho = model_loop.RHO
+
+    def frequency(self, coarse, fine):
+        return float(self.hertz(fine))
+
+
+class DelayedPlant(Plant):
+    """The model's plant with the code taken a measured time after each FREF edge.
+
+    The model puts CKR at the second rising CKV edge after FREF. The counter on
+    transistors adds its own delay to that, so the cycle run passes the delay it measured.
+    """
+
+    def __init__(self, parameters, n, coarse, fine, ckr_delay, phase=0.5):
+        super().__init__(parameters, n, coarse, fine, phase=phase, words=False)
+        self.ckr_delay = float(ckr_delay)
+
+    def step(self, coarse, fine):
+        old = self.frequency(self.code, self.time)
+        self.code = (int(coarse), fine)
+        new = self.frequency(self.code, self.time + self.ckr_delay)
+        self.clean_phase += old * self.ckr_delay + new * (self.ref_period - self.ckr_delay)
+        self.time += self.ref_period
+        self.cycle += 1
+        return self.sample()
+
+
+def model_phase(frequency, step, n, gain_code, coarse, preset, first_phe, cycles, fraction, position,
+                ckr_delay=None):
+    """Output phase error in cycles of the z-domain model at each sample, from the run's start.
+
+    The model starts from the run's preset codes and first PHE, with the bench's DCO
+    law, TDC step and NORM_GAIN. fraction is the share of a CKV period from the last
+    rising edge to FREF at the first sample, and position where that sample sat inside
+    its TDC bin (loop_phase.tdc_position), so the model's TDC quantises as the run's did.
+    """
+    parameters = BenchLoop(frequency, step)
+    rate = parameters.frequency(coarse, preset)
+    start = (fraction - rate / REF_HZ) % 1.0
+    if ckr_delay is None:
+        plant = Plant(parameters, n, coarse, preset, phase=start, words=False)
+    else:
+        if not 0 < ckr_delay < REF_PERIOD:
+            raise HarnessError(f"CKR delay {ckr_delay * 1e9:.3f} ns is outside one reference period")
+        plant = DelayedPlant(parameters, n, coarse, preset, ckr_delay, phase=start)
+    rise = fraction / rate / step
+    tdc = model_loop.Tdc(step, 1 / rate, offset=(position - (rise - np.floor(rise))) % 1.0)
+    driver = calibration.Driver(plant, tdc)
+    phe, output = calibration.track(driver, n, coarse, preset, gain_code, cycles, first_error=first_phe)
+    return first_phe - (output - output[0]), phe
+
+
+def ckr_delay(reference, ckr_times):
+    """Mean time from each FREF edge to the CKR edge that follows it, in seconds."""
+    reference = np.asarray(reference, dtype=float)
+    delays = []
+    for ckr in np.asarray(ckr_times, dtype=float):
+        before = reference[reference < ckr]
+        if before.size == 0:
+            raise HarnessError(f"no FREF edge before the CKR at {ckr * 1e9:.3f} ns")
+        delays.append(ckr - before[-1])
+    return float(np.mean(delays))
 
 
 def run_cosim(deck, folder, name, expect=()):
