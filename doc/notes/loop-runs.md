@@ -21,6 +21,7 @@ The time step is bounded by the harness (see the note on solver failures): 2 ps 
 |---|---|
 | `locked` | 1 when PHE stayed under one TDC step for 32 cycles |
 | `lock_cycle` | first cycle of that stretch, counted from the first sample, printed only when locked |
+| `agreement_pct` | largest difference of the model's output phase error from the run's, in percent of the first PHE (see the note on agreement with the model) |
 | `cycles_run` | cycles from the first sample to the end of the run |
 | `phe_initial` | first PHE, in cycles |
 | `cpu_s` | CPU time of the whole bench, block measurements included |
@@ -38,6 +39,7 @@ The run starts from the preset codes found by `dco.locate` on the same DCO and t
 | `count_errors` | cycles whose registered PHV step differs from N |
 | `sign_ok` | 1 when the fine code moves to cancel the first PHE, and the output phase error from FREF and CKV edge times shrinks over the run |
 | `spur_dbc` | reference spur from the CKV edges of the last six reference periods, with the loop's code steps taken out (see the note on the reference spur) |
+| `agreement_pct` | largest difference of the model's output phase error from the run's, in percent of the first PHE |
 | `phe_initial` | first PHE, in cycles |
 | `cpu_s` | CPU time of the whole bench, block measurements included |
 
