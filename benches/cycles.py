@@ -5,7 +5,6 @@ import re
 import resource
 import sys
 import time
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -189,16 +188,8 @@ def deck(setup, vvp, location, conditions, stop, max_step, table):
     return "\n".join(lines) + "\n"
 
 
-@dataclass
-class Judged:
-    figures: dict
-    phase: np.ndarray
-    preset: int
-    fine: np.ndarray
-
-
 def judge(folder, table, vdd, n, period, coarse, gain_hz, step, gain_code):
-    """Figures of a finished cycle run, from its harness log and its FREF and CKV waves.
+    """Figures of a finished cycle run, from its harness log and its FREF and CKV waves, and its trimmed preset.
 
     coarse, gain_hz (the local fine gain in Hz per LSB), step and gain_code are the
     bench's own measurements and settings, which the model takes for its run.
@@ -258,7 +249,7 @@ def judge(folder, table, vdd, n, period, coarse, gain_hz, step, gain_code):
         "agreement_pct": loop_phase.agreement_pct(phase, model),
         "phe_initial": phe[0],
     }
-    return Judged(figures, phase, preset, fine)
+    return figures, preset
 
 
 def run(args):
@@ -325,9 +316,9 @@ def run(args):
     harness.run_cosim(deck(setup, vvp, location, conditions, stop, args.max_step, table), setup.folder, "cycles")
     print(f"cycle run CPU {child_cpu() - before:.0f} s", flush=True)
 
-    result = judge(setup.folder, table, setup.vdd, n, period, location.coarse, location.gain_hz, step, gain)
-    print(f"preset fine code trimmed from {location.fine} to {result.preset} for N times the reference", flush=True)
-    figures = {**result.figures, "cpu_s": child_cpu() + time.process_time() - began}
+    figures, preset = judge(setup.folder, table, setup.vdd, n, period, location.coarse, location.gain_hz, step, gain)
+    print(f"preset fine code trimmed from {location.fine} to {preset} for N times the reference", flush=True)
+    figures["cpu_s"] = child_cpu() + time.process_time() - began
     for name, value in figures.items():
         print(f"{name} = {value:.5g}", flush=True)
 

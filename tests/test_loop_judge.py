@@ -1,0 +1,151 @@
+"""Loop bench figures from a run that the model made"""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import cycles  # noqa: E402
+from basalt_tick import spice  # noqa: E402
+from loop import harness  # noqa: E402
+from model import calibration  # noqa: E402
+from model import loop as model_loop  # noqa: E402
+
+N = 10
+STEP = 9.7e-12
+GAIN_HZ = -0.25e6
+PRESET = 256
+RATE = 2.5e9 - 0.3e6
+DELAY = 0.69e-9
+FIRST_FREF = 12.6e-9
+SAMPLE_ROW = 3
+VDD = 0.7
+EDGE = 20e-12
+
+
+class RecordingPlant(harness.DelayedPlant):
+    """Plant that keeps the phase and both rates of every reference period it runs."""
+
+    def __init__(self, *args, **options):
+        super().__init__(*args, **options)
+        self.periods = []
+
+    def step(self, coarse, fine):
+        old = self.frequency(self.code, self.time)
+        new = self.frequency((int(coarse), fine), self.time)
+        self.periods.append((self.time, self.clean_phase, old, new))
+        return super().step(coarse, fine)
+
+
+def model_run(gain_code, first_phe=0.1, fraction=0.34, position=0.4):
+    """Codes, PHE and CKV phase of the model from a first PHE, as a cycle run would make them."""
+    law = lambda code: RATE + GAIN_HZ * (code - PRESET)  # noqa: E731
+    parameters = harness.BenchLoop(law, STEP)
+    plant = RecordingPlant(parameters, N, 19, PRESET, DELAY, phase=(fraction - RATE / harness.REF_HZ) % 1.0)
+    rise = fraction / RATE / STEP
+    tdc = model_loop.Tdc(STEP, 1 / RATE, offset=(position - (rise - math.floor(rise))) % 1.0)
+    driver = calibration.Driver(plant, tdc)
+    codes = []
+    driver_cycle = driver.cycle
+
+    def cycle(code):
+        codes.append(code[1])
+        return driver_cycle(code)
+
+    driver.cycle = cycle
+    phe, _ = calibration.track(driver, N, 19, PRESET, gain_code, cycles.CYCLES + 1, first_error=first_phe)
+    return plant, np.array(codes[1:]), phe
+
+
+def ckv_edges(plant, shift, stop, beta=0.0):
+    """Rising CKV edge times on the run's clock, with a phase modulation of beta radians at fREF."""
+    edges = []
+    for start, phase, old, new in plant.periods:
+        end = phase + old * DELAY + new * (harness.REF_PERIOD - DELAY)
+        turn = phase + old * DELAY
+        for count in range(math.floor(phase) + 1, math.floor(end) + 1):
+            local = (count - phase) / old if count <= turn else DELAY + (count - turn) / new
+            edges.append(start + local + shift)
+    edges = np.array(edges)
+    before = edges[0] - np.arange(1, int((edges[0]) * RATE) + 1) / RATE
+    edges = np.concatenate((before[::-1], edges))
+    edges = edges - beta / (2 * np.pi) * np.sin(2 * np.pi * harness.REF_HZ * edges) / RATE
+    return edges[(edges > EDGE) & (edges < stop)]
+
+
+def square(t, rises):
+    """Clock with linear edges of EDGE, high for the first half of each period."""
+    index = np.clip(np.searchsorted(rises, t) - 1, 0, rises.size - 2)
+    since = t - rises[index]
+    half = (rises[index + 1] - rises[index]) / 2
+    level = np.clip(0.5 + since / EDGE, 0, 1) - np.clip(0.5 + (since - half) / EDGE, 0, 1)
+    level += np.clip(0.5 + (t - rises[index + 1]) / EDGE, 0, 1)
+    return VDD * np.clip(level, 0, 1)
+
+
+def write_run(folder, gain_code, beta=0.0, run_gain=None):
+    """Harness log and waves of a cycle run made by the model, in the bench's formats."""
+    plant, codes, phe = model_run(run_gain or gain_code)
+    fref = FIRST_FREF - SAMPLE_ROW * harness.REF_PERIOD + harness.REF_PERIOD * np.arange(15)
+
+    # Place the model's first sample on the FREF edge of the run's sample row
+    shift = fref[SAMPLE_ROW] - harness.REF_PERIOD
+    stop = fref[-1] + DELAY + 10e-12
+    clock = ckv_edges(plant, shift, stop, beta)
+    t = np.arange(0.0, stop, 2e-12)
+    waves = np.column_stack((t, square(t, fref), t, square(t, clock)))
+    np.savetxt(folder / "cycles_waves.txt", waves, fmt="%.9e")
+
+    # Log one row for each CKR, the kept ones from the row after the sample's
+    lines = [" ".join(harness.LOG_COLUMNS)]
+    for row, edge in enumerate(fref):
+        kept = row - SAMPLE_ROW - 1
+        state = harness.TRACKING if kept >= 0 else 1
+        error = phe[kept] if kept >= 0 else 0.0
+        fine = codes[kept] if kept >= 0 else PRESET
+        values = (row + 1, (edge + DELAY) * 1e12, 1, state, int(kept >= 0), error, error + 0.5, fine, 41.2,
+                  (N * row + 7) % 64, 0.0)
+        lines.append(" ".join(str(value) for value in values))
+    (folder / "cycles_log.txt").write_text("\n".join(lines) + "\n")
+    return phe
+
+
+def judge(folder, gain_code):
+    return cycles.judge(folder, "cycles_waves.txt", VDD, N, 1 / RATE, 19, GAIN_HZ, STEP, gain_code)
+
+
+def test_a_run_made_by_the_model_agrees_with_it(tmp_path):
+    gain = harness.norm_gain(GAIN_HZ)
+    print("cycle run made by the model itself, with a -60 dBc reference spur on its CKV edges")
+    phe = write_run(tmp_path, gain, beta=2 * 10 ** (-60 / 20))
+    figures, preset = judge(tmp_path, gain)
+    print(f"figures {figures}")
+    assert preset == PRESET
+    assert figures["phe_initial"] == pytest.approx(phe[0])
+    assert figures["count_errors"] == 0
+    assert figures["sign_ok"] == 1
+    assert figures["agreement_pct"] < 1.0
+    assert figures["spur_dbc"] == pytest.approx(-60, abs=1.0)
+
+
+def test_a_run_with_another_loop_gain_disagrees(tmp_path):
+    gain = harness.norm_gain(GAIN_HZ)
+    print("cycle run made with 1.6 times the model's NORM_GAIN")
+    write_run(tmp_path, gain, run_gain=int(gain * 1.6))
+    figures, _ = judge(tmp_path, gain)
+    print(f"agreement {figures['agreement_pct']:.1f}%")
+    assert figures["agreement_pct"] > 20
+
+
+def test_a_run_with_a_missing_table_fails(tmp_path):
+    gain = harness.norm_gain(GAIN_HZ)
+    print("cycle run whose waves were not written")
+    write_run(tmp_path, gain)
+    (tmp_path / "cycles_waves.txt").unlink()
+    with pytest.raises(spice.SimulationError):
+        judge(tmp_path, gain)
