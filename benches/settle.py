@@ -33,7 +33,6 @@ DRAIN_STEP_HZ = 250e9 / 3
 CKV_SOURCE_OHMS = 100
 LOGIC_LOAD = "0.5f"
 FLOP_RELAX = 2e-9
-EARLY_SAMPLES = 11
 
 
 def arguments():
@@ -163,12 +162,11 @@ def judge(folder, n, step, step_cycles, gain, table, coarse, preset, limit):
     # The harness's counter places CKR at the second rising CKV edge after FREF, as the model does.
     first_row = int(np.flatnonzero(log["state"] == harness.TRACKING)[0])
     fraction = float(log["phase"][first_row - 1] % 1.0)
-    early = min(phe.size, EARLY_SAMPLES)
-    position, share = loop_phase.tdc_position(phase[:early], phe[:early], step_cycles)
+    position, share = loop_phase.tdc_position(phase, phe, step_cycles)
     model, model_phe = harness.model_phase(lambda code: table[int(code)], step, n, gain, coarse,
                                            preset, phe[0], phe.size, fraction, position)
     print(f"model on the oscillator table, first edge {fraction:.3f} cycles before FREF, {position:.2f} of a TDC "
-          f"step into its bin ({share:.0%} of the PHE steps of the first {early} samples explained)", flush=True)
+          f"step into its bin ({share:.0%} of the PHE steps explained)", flush=True)
     print("model output phase error " + " ".join(f"{value:.4f}" for value in model), flush=True)
     print(f"model PHE differs from the run's by up to {loop_phase.agreement_pct(phe, model_phe):.1f}% of the "
           "first PHE, which the edge-time comparison does not use", flush=True)

@@ -149,3 +149,56 @@ def test_a_run_with_a_missing_table_fails(tmp_path):
     (tmp_path / "cycles_waves.txt").unlink()
     with pytest.raises(spice.SimulationError):
         judge(tmp_path, gain)
+
+
+def write_settle_log(folder, gain_code, cycles_kept, table, first_phe=0.25, fraction=0.25, position=0.6):
+    """Harness log of a settling run made by the model on an oscillator table."""
+    parameters = harness.BenchLoop(lambda code: table[int(code)], STEP)
+    rate = table[PRESET]
+    plant = RecordingPlant(parameters, N, 19, PRESET, 1e-9, phase=(fraction - rate / harness.REF_HZ) % 1.0)
+    plant.step = super(harness.DelayedPlant, plant).step
+    rise = fraction / rate / STEP
+    tdc = model_loop.Tdc(STEP, 1 / rate, offset=(position - (rise - math.floor(rise))) % 1.0)
+    driver = calibration.Driver(plant, tdc)
+    phases = [plant.clean_phase]
+    codes = []
+    driver_cycle = driver.cycle
+
+    def cycle(code):
+        codes.append(code[1])
+        sample = driver_cycle(code)
+        phases.append(plant.clean_phase)
+        return sample
+
+    driver.cycle = cycle
+    phe, _ = calibration.track(driver, N, 19, PRESET, gain_code, cycles_kept, first_error=first_phe)
+
+    # Log the phase at the FREF edge ahead of each CKR, the kept rows from the row after the sample's
+    lines = [" ".join(harness.LOG_COLUMNS)]
+    for row in range(SAMPLE_ROW + 1 + cycles_kept):
+        kept = row - SAMPLE_ROW - 1
+        index = row - SAMPLE_ROW + 1
+        phase = phases[index] if index >= 0 else phases[0] + index * rate / harness.REF_HZ
+        values = (row + 1, row * 4000.0 + 1300.0, 1, harness.TRACKING if kept >= 0 else 1, int(kept >= 0),
+                  phe[kept] if kept >= 0 else 0.0, 0.5, codes[kept + 1] if kept >= 0 else PRESET, 41.2,
+                  (N * row) % 64, phase)
+        lines.append(" ".join(repr(float(value)) if isinstance(value, float) else str(value) for value in values))
+    (folder / "settle_log.txt").write_text("\n".join(lines) + "\n")
+    return phe
+
+
+def test_a_settling_run_made_by_the_model_agrees_with_it(tmp_path):
+    import settle
+    table = 1 / (400e-12 + 0.04e-12 * (np.arange(512) - PRESET))
+    gain = harness.norm_gain(-0.25e6)
+    print("settling run made by the model itself on the oscillator table")
+    phe = write_settle_log(tmp_path, gain, 60, table)
+    figures = settle.judge(tmp_path, N, STEP, STEP * table[PRESET], gain, table, 19, PRESET, 60)
+    print(f"figures {figures}")
+    assert figures["phe_initial"] == pytest.approx(phe[0])
+    assert figures["cycles_run"] == 60
+    assert figures["agreement_pct"] < 0.5
+    other = write_settle_log(tmp_path, int(gain * 1.6), 60, table)
+    figures = settle.judge(tmp_path, N, STEP, STEP * table[PRESET], gain, table, 19, PRESET, 60)
+    print(f"run made with 1.6 times the gain: {figures['agreement_pct']:.1f}%, first PHE {other[0]:.3f}")
+    assert figures["agreement_pct"] > 20

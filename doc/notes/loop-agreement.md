@@ -10,13 +10,13 @@ Each loop bench runs the z-domain model (`model.calibration.track` on the model'
 | TDC step, N, NORM_GAIN, preset codes, first PHE | as the bench applied them | as the bench applied them |
 | CKR delay | the second rising CKV edge after FREF, the model's own rule, which the behavioural counter follows | measured from FREF to CKR over the eleven samples (`harness.ckr_delay`) |
 | Phase at the first sample | logged oscillator phase at that FREF edge | last rising CKV edge before that FREF edge |
-| Place of the first sample inside its TDC bin | fitted to the run's PHE steps over the first eleven samples (`loop_phase.tdc_position`) | fitted to the run's PHE steps |
+| Place of the first sample inside its TDC bin | fitted to the run's PHE steps (`loop_phase.tdc_position`) | fitted to the run's PHE steps |
 
 The output phase error of the run is the first PHE less the CKV phase gained on N cycles a reference period since the first sample. The cycle run takes it from the FREF and CKV crossings at VDD/2 in `cycles_waves.txt`. The settling run takes it from the behavioural oscillator's phase, which the harness logs at each FREF edge and which places every CKV edge exactly.
 
 ## Problems met
 
-**The bin position moves the trajectory.** With the measured phase at the first sample but the place inside its TDC bin swept over a step, the cycle run at ss read 18 to 53% and tt 3 to 14%. The loop's codes follow the quantised PHE, so the position decides when each code step comes. The model run against itself half a step apart differs by one TDC step in PHE (10 to 25% of the offset) and by 3 to 19% in output phase over 11 to 80 cycles at the tt step and gain. The output phase therefore has no floor of one step, but it is not free of quantisation either. The bench now places the model's first sample where the run's PHE steps show the run's sample sat. Every PHE step of the first eleven samples is explained by one position in each run except the settling run at ff, where the best position explains 73% of them.
+**The bin position moves the trajectory.** With the measured phase at the first sample but the place inside its TDC bin swept over a step, the cycle run at ss read 18 to 53% and tt 3 to 14%. The loop's codes follow the quantised PHE, so the position decides when each code step comes. The model run against itself half a step apart differs by one TDC step in PHE (10 to 25% of the offset) and by 3 to 19% in output phase over 11 to 80 cycles at the tt step and gain. The output phase therefore has no floor of one step, but it is not free of quantisation either. The bench now places the model's first sample where the run's PHE steps show the run's sample sat. In each run one position explains every PHE step, except the settling run at ff, where the best position explains 46% of them. A position fitted to the first eleven samples alone left a settling run that the model itself made 3.4% from the model, because the error sits near a bin edge for much of the tail, so every sample is used.
 
 **The CKR delay.** The counter on transistors puts CKR 605 to 827 ps after FREF, where the model's rule gives 1 to 2 CKV periods. With the model's rule the cycle run at tt read 8.9% and with the measured delay 3.4%, both from the model's default start (CKV edge half a period after FREF, no TDC offset).
 
@@ -28,8 +28,8 @@ Figures from the `signoff run` of 2026-12-20 that the README quotes, re-read wit
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| Settling run, `settle.agreement_pct` | 3.1 | 4.0 | 3.6 |
-| Settling run, the same comparison on PHE | 11.0 | 20.5 | 7.1 |
+| Settling run, `settle.agreement_pct` | 3.3 | 2.0 | 3.6 |
+| Settling run, the same comparison on PHE | 11.1 | 20.1 | 7.1 |
 | Cycle run, `cycles.agreement_pct` | 4.7 | 17.7 | 1.9 |
 | Cycle run, the same comparison on PHE | 27.6 | 50.4 | 13.8 |
 
