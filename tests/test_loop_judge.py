@@ -15,6 +15,7 @@ from basalt_tick import spice  # noqa: E402
 from loop import harness  # noqa: E402
 from model import calibration  # noqa: E402
 from model import loop as model_loop  # noqa: E402
+from model.plant import Plant  # noqa: E402
 
 N = 10
 STEP = 9.7e-12
@@ -155,8 +156,7 @@ def write_settle_log(folder, gain_code, cycles_kept, table, first_phe=0.25, frac
     """Harness log of a settling run made by the model on an oscillator table."""
     parameters = harness.BenchLoop(lambda code: table[int(code)], STEP)
     rate = table[PRESET]
-    plant = RecordingPlant(parameters, N, 19, PRESET, 1e-9, phase=(fraction - rate / harness.REF_HZ) % 1.0)
-    plant.step = super(harness.DelayedPlant, plant).step
+    plant = Plant(parameters, N, 19, PRESET, phase=(fraction - rate / harness.REF_HZ) % 1.0, words=False)
     rise = fraction / rate / STEP
     tdc = model_loop.Tdc(STEP, 1 / rate, offset=(position - (rise - math.floor(rise))) % 1.0)
     driver = calibration.Driver(plant, tdc)
