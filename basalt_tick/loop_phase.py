@@ -50,9 +50,10 @@ def reference_spur(edges, ref_hz, start, stop, updates=(), harmonics=3, order=2)
     The clock's phase in cycles is fitted against time with a polynomial of the given
     order, a change of slope at each time in updates, and a sine and cosine at each of
     the first harmonics of ref_hz. The DCO's frequency moves only when the loop changes
-    its code, so updates should hold those times and no others. A slope change at every
-    reference edge would be confused with the modulation at ref_hz. The polynomial
-    takes the ring's slow drift. The spur is read from the fitted modulation at ref_hz.
+    its code, so updates should hold those times and no others, because beside a
+    polynomial of second order a slope change at every reference edge can stand in for
+    part of the modulation at ref_hz. The polynomial takes the ring's slow drift. The
+    spur is read from the fitted modulation at ref_hz.
     """
     times = _times(edges, "edges", 3)
     if np.any(np.diff(times) <= 0):
