@@ -230,7 +230,7 @@ def judge(folder, table, vdd, n, period, coarse, gain_hz, step, gain_code):
     rate = harness.REF_HZ * (n - (phase[1] - phase[0]))
     last_rise = clock[clock < reference[reference < previous_ckr[0]][-1]][-1]
     fraction = (reference[reference < previous_ckr[0]][-1] - last_rise) * rate
-    delay = harness.ckr_delay(reference, log["time_ps"][first_row - 1:first_row + CYCLES] * 1e-12)
+    delay = harness.measured_ckr_delay(reference, log["time_ps"][first_row - 1:first_row + CYCLES] * 1e-12)
     step_cycles = step * n * harness.REF_HZ
     position, share = loop_phase.tdc_position(phase, phe, step_cycles)
     model, model_phe = harness.model_phase(lambda code: rate + gain_hz * (code - preset), step, n, gain_code, coarse,

@@ -635,9 +635,9 @@ def test_model_against_itself_half_a_step_apart_differs_less_in_phase_than_in_ph
 def test_ckr_delay_is_the_mean_from_each_fref_edge():
     print("CKR 0.70 and 0.72 ns after their FREF edges")
     reference = np.array([1e-9, 5e-9, 9e-9])
-    assert harness.ckr_delay(reference, [5.70e-9, 9.72e-9]) == pytest.approx(0.71e-9)
+    assert harness.measured_ckr_delay(reference, [5.70e-9, 9.72e-9]) == pytest.approx(0.71e-9)
     with pytest.raises(harness.HarnessError):
-        harness.ckr_delay(reference, [0.5e-9])
+        harness.measured_ckr_delay(reference, [0.5e-9])
 
 
 @pytest.mark.parametrize("delay", [0.0, -1e-10, 4.2e-9])

@@ -423,7 +423,7 @@ def model_phase(frequency, step, n, gain_code, coarse, preset, first_phe, cycles
     return first_phe - (output - output[0]), phe
 
 
-def ckr_delay(reference, ckr_times):
+def measured_ckr_delay(reference, ckr_times):
     """Mean time from each FREF edge to the CKR edge that follows it, in seconds."""
     reference = np.asarray(reference, dtype=float)
     delays = []

@@ -8,7 +8,7 @@ Each loop bench runs the z-domain model (`model.calibration.track` on the model'
 |---|---|---|
 | DCO law | the oscillator table that the harness runs | the rate at the preset, measured from the CKV edges over the first kept period, and the local fine gain from `dco.locate` |
 | TDC step, N, NORM_GAIN, preset codes, first PHE | as the bench applied them | as the bench applied them |
-| CKR delay | the second rising CKV edge after FREF, the model's own rule, which the behavioural counter follows | measured from FREF to CKR over the eleven samples (`harness.ckr_delay`) |
+| CKR delay | the second rising CKV edge after FREF, the model's own rule, which the behavioural counter follows | measured from FREF to CKR over the eleven samples (`harness.measured_ckr_delay`) |
 | Phase at the first sample | logged oscillator phase at that FREF edge | last rising CKV edge before that FREF edge |
 | Place of the first sample inside its TDC bin | fitted to the run's PHE steps (`loop_phase.tdc_position`) | fitted to the run's PHE steps |
 
