@@ -33,4 +33,6 @@ Figures from the `signoff run` of 2026-12-20 that the README quotes, re-read wit
 | Cycle run, `cycles.agreement_pct` | 4.7 | 17.7 | 1.9 |
 | Cycle run, the same comparison on PHE | 27.6 | 50.4 | 13.8 |
 
+The fresh stand-alone cycle run at tt that the note on the reference spur names gave the same log and waves, and its folder re-read with the present `cycles.judge` gave 4.7% as well.
+
 Every figure is under the specification's 20% limit. The cycle run at ss has the least margin, for the reason above.

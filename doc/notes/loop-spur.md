@@ -32,4 +32,6 @@ Figures from the CKV edges of the `signoff run` of 2026-12-20 that the README qu
 | ss, N = 12 | 32.50 to 56.50 | 72 | 1 | -67.4, -75.5, -80.4 | 0.165 | -55.8 |
 | ff, N = 8 | 32.75 to 56.75 | 48 | 5 | -98.6, -96.3, -97.8 | 0.008 | -83.4 |
 
+A fresh stand-alone run, `python benches/cycles.py --corner tt` on 2026-12-20 with the end-time check of the loop decks in place, printed the same count, sign, output phase and `spur_dbc = -78.709`. Its transient stopped at its done flag at 57.27 ns and passed the check, and the bench took 1,924 s of CPU, 1,756 s of it in the transient.
+
 Every level and every bound is more than 20 dB under the specification's limit. The runs are still correcting their offset (the output phase error falls from 0.088 to 0.033 cycles at tt and from 0.113 to 0.008 at ff, and drifts from 0.077 to 0.111 at ss), so the spur of a run that has settled is not shown by them.
