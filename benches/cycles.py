@@ -10,10 +10,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+# Put the repository first, so that the package model is found before benches/model.py
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
-from basalt_tick import dco, measure, spice, tdc  # noqa: E402
+from basalt_tick import dco, loop_phase, measure, spice, tdc  # noqa: E402
 from loop import harness  # noqa: E402
 
 CELLS = ["refbuf", "regulator", "dco", "counter", "tdc", "driver"]
@@ -22,6 +23,7 @@ TARGET_PHE = 0.1
 TOLERANCE_STEPS = 2
 CYCLES = 10
 ATTEMPTS = 3
+SPUR_SKIP = CYCLES // 2
 FIRST_EDGE = 0.5e-9
 STEER_AFTER = 200e-12
 REF_EDGE = 100e-12
@@ -179,13 +181,75 @@ def deck(setup, vvp, location, conditions, stop, max_step, table):
         ".control",
         "stop when v(done) > 0.5",
         f"tran 1p {stop:.6g} 0 {max_step:.6g}",
-        "let stop_time = time[length(time) - 1]",
-        "print stop_time",
         f"wrdata {table} v(xtop.fref) v(xtop.ckv)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def judge(folder, table, vdd, n, period, coarse, gain_hz, step, gain_code):
+    """Figures of a finished cycle run, from its harness log and its FREF and CKV waves, and its trimmed preset.
+
+    coarse, gain_hz (the local fine gain in Hz per LSB), step and gain_code are the
+    bench's own measurements and settings, which the model takes for its run.
+    """
+    folder = Path(folder)
+
+    # Take the kept samples and the code in force during each
+    log = harness.read_log(folder / "cycles_log.txt")
+    samples = harness.tracking(log)
+    if samples["phe"].size < CYCLES + 1:
+        raise harness.HarnessError(f"{samples['phe'].size} samples kept, {CYCLES + 1} needed")
+    first_row = int(np.flatnonzero(log["state"] == harness.TRACKING)[0])
+    preset = int(log["fine"][first_row - 1])
+    phe = samples["phe"][:CYCLES + 1]
+    fine = np.concatenate(([preset], samples["fine"][:CYCLES]))
+    phv = samples["phv"][:CYCLES + 1]
+    previous_ckr = log["time_ps"][first_row - 1:first_row + CYCLES] * 1e-12
+    print(f"{phe.size} samples after {int(samples['attempt'][0])} attempt(s), PHE {phe[0]:.4f} to {phe[-1]:.4f}, "
+          f"fine {preset} then {' '.join(str(int(code)) for code in samples['fine'][:CYCLES])}", flush=True)
+
+    # Output phase from the FREF and CKV edges
+    t, waves = spice.read_table(folder / table, columns=2)
+    phase = harness.output_phase(t, waves[:, 0], waves[:, 1], vdd, previous_ckr, phe[0], n)
+    print("output phase error " + " ".join(f"{value:.4f}" for value in phase), flush=True)
+
+    # Read the spur from the later cycles, with the loop's code steps taken out
+    reference = measure.crossings(t, waves[:, 0], vdd / 2)
+    clock = measure.crossings(t, waves[:, 1], vdd / 2)
+    start, stop = harness.locked_window(reference, clock, previous_ckr[0], SPUR_SKIP)
+    spur = loop_phase.reference_spur(clock, harness.REF_HZ, start, stop, harness.code_updates(log))
+    print(f"spur window {start * 1e9:.3f} to {stop * 1e9:.3f} ns, {spur.edges} CKV edges, "
+          f"{spur.updates} code update(s) taken out, harmonics "
+          + " ".join(f"{level:.1f}" for level in spur.levels_dbc)
+          + f" dBc, residual {spur.residual_rms * period * 1e12:.3f} ps rms, at most {spur.bound_dbc:.1f} dBc",
+          flush=True)
+
+    # Run the model from the same start, with the DCO's rate at the preset measured over the first period
+    rate = harness.REF_HZ * (n - (phase[1] - phase[0]))
+    last_rise = clock[clock < reference[reference < previous_ckr[0]][-1]][-1]
+    fraction = (reference[reference < previous_ckr[0]][-1] - last_rise) * rate
+    delay = harness.measured_ckr_delay(reference, log["time_ps"][first_row - 1:first_row + CYCLES] * 1e-12)
+    step_cycles = step * n * harness.REF_HZ
+    position, share = loop_phase.tdc_position(phase, phe, step_cycles)
+    model, model_phe = harness.model_phase(lambda code: rate + gain_hz * (code - preset), step, n, gain_code, coarse,
+                                           preset, phe[0], phe.size, fraction, position, delay)
+    print(f"model from {rate / 1e9:.5f} GHz at fine {preset}, {gain_hz / 1e6:.4f} MHz per LSB, CKR "
+          f"{delay * 1e12:.0f} ps after FREF, first edge {fraction:.3f} cycles before FREF, {position:.2f} of a "
+          f"TDC step into its bin ({share:.0%} of the PHE steps explained)", flush=True)
+    print("model output phase error " + " ".join(f"{value:.4f}" for value in model), flush=True)
+    print(f"model PHE differs from the run's by up to {loop_phase.agreement_pct(phe, model_phe):.1f}% of the "
+          "first PHE, which the edge-time comparison does not use", flush=True)
+
+    figures = {
+        "count_errors": measure.count_errors(phv, n),
+        "sign_ok": measure.sign_ok(phe, fine, phase),
+        "spur_dbc": spur.dbc,
+        "agreement_pct": loop_phase.agreement_pct(phase, model),
+        "phe_initial": phe[0],
+    }
+    return figures, preset
 
 
 def run(args):
@@ -249,37 +313,12 @@ def run(args):
     print(f"cycle run: {CYCLES} cycles after the first sample, at most {stop * 1e9:.0f} ns", flush=True)
     before = child_cpu()
     table = "cycles_waves.txt"
-    (setup.folder / table).unlink(missing_ok=True)
-    harness.run_cosim(deck(setup, vvp, location, conditions, stop, args.max_step, table), setup.folder, "cycles",
-              expect=["stop_time"])
+    harness.run_cosim(deck(setup, vvp, location, conditions, stop, args.max_step, table), setup.folder, "cycles")
     print(f"cycle run CPU {child_cpu() - before:.0f} s", flush=True)
 
-    # Take the kept samples and the code in force during each
-    log = harness.read_log(setup.folder / "cycles_log.txt")
-    samples = harness.tracking(log)
-    if samples["phe"].size < CYCLES + 1:
-        raise harness.HarnessError(f"{samples['phe'].size} samples kept, {CYCLES + 1} needed")
-    first_row = int(np.flatnonzero(log["state"] == harness.TRACKING)[0])
-    preset = int(log["fine"][first_row - 1])
-    phe = samples["phe"][:CYCLES + 1]
-    fine = np.concatenate(([preset], samples["fine"][:CYCLES]))
-    phv = samples["phv"][:CYCLES + 1]
-    previous_ckr = log["time_ps"][first_row - 1:first_row + CYCLES] * 1e-12
+    figures, preset = judge(setup.folder, table, setup.vdd, n, period, location.coarse, location.gain_hz, step, gain)
     print(f"preset fine code trimmed from {location.fine} to {preset} for N times the reference", flush=True)
-    print(f"{phe.size} samples after {int(samples['attempt'][0])} attempt(s), PHE {phe[0]:.4f} to {phe[-1]:.4f}, "
-          f"fine {preset} then {' '.join(str(int(code)) for code in samples['fine'][:CYCLES])}", flush=True)
-
-    # Output phase from the FREF and CKV edges
-    t, waves = spice.read_table(setup.folder / table, columns=2)
-    phase = harness.output_phase(t, waves[:, 0], waves[:, 1], setup.vdd, previous_ckr, phe[0], n)
-    print("output phase error " + " ".join(f"{value:.4f}" for value in phase), flush=True)
-
-    figures = {
-        "count_errors": measure.count_errors(phv, n),
-        "sign_ok": measure.sign_ok(phe, fine, phase),
-        "phe_initial": phe[0],
-        "cpu_s": child_cpu() + time.process_time() - began,
-    }
+    figures["cpu_s"] = child_cpu() + time.process_time() - began
     for name, value in figures.items():
         print(f"{name} = {value:.5g}", flush=True)
 

@@ -8,10 +8,11 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+# Put the repository first, so that the package model is found before benches/model.py
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
-from basalt_tick import measure, spice  # noqa: E402
+from basalt_tick import loop_phase, measure, spice  # noqa: E402
 from loop import harness  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -397,3 +398,250 @@ def test_cycles_harness_offsets_an_ideal_loop(tmp_path, offset_hz, preset):
     assert kept["phe"][0] == pytest.approx(0.1, abs=0.03)
     assert measure.count_errors(kept["phv"], 10) == 0
     assert measure.sign_ok(kept["phe"], np.concatenate(([preset], kept["fine"][:10]))) == 1
+
+
+# run_cosim with a stand-in simulator
+LOOP_DECK = """* Loop deck check
+Vdd vdd 0 0.7
+Rdone done 0 1meg
+.control
+stop when v(done) > 0.5
+tran 1p 100n 0 2p
+wrdata waves.txt v(fref) v(ckv)
+.endc
+.end
+"""
+
+STAND_IN = '''#!{python}
+"""Stand-in for ngspice -b on a loop deck: optional notes, an end time and the tables."""
+import os
+import sys
+
+deck = open(sys.argv[-1]).read()
+end = os.environ["STAND_IN_END"]
+for note in filter(None, os.environ.get("STAND_IN_NOTES", "").split("|")):
+    print(note)
+for line in deck.splitlines():
+    words = line.split()
+    if line.strip() == "{probe}":
+        print("time[length(time)-1] = " + end)
+    if words and words[0] == "wrdata" and os.environ.get("STAND_IN_WRITE", "1") == "1":
+        with open(words[1], "w") as table:
+            for k in range(11):
+                table.write(" %.8e %.8e %.8e %.8e\\n" % (k * float(end) / 10, 0.0, k * float(end) / 10, 0.7))
+sys.exit(int(os.environ.get("STAND_IN_EXIT", "0")))
+'''
+
+MET = "Reference value :  5.72730e-081 : condition met: stop  when v(done) > 0.5"
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    """A run folder with a stand-in ngspice on the path and a model file where spiceinit looks."""
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(STAND_IN.format(python=sys.executable, probe=spice.END_PROBE))
+    script.chmod(0o755)
+    osdi = tmp_path / "pdk" / "asap7" / "models" / "osdi"
+    osdi.mkdir(parents=True)
+    (osdi / "bsimcmg.osdi").write_text("")
+    monkeypatch.setenv("PATH", f"{tools}:{Path(sys.executable).parent}:/usr/bin:/bin")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return folder
+
+
+@pytest.mark.parametrize("end, notes", [
+    ("1.000000e-07", ""),
+    ("5.727347e-08", MET),
+    ("5.727347e-08", MET + "|Error: time reversal (2.0e-09->1.995e-09) in Icarus Shim VPI!"),
+])
+def test_run_cosim_passes_a_whole_run(stand_in, monkeypatch, end, notes):
+    print(f"loop run that ended at {end} s, notes: {notes or 'none'}")
+    monkeypatch.setenv("STAND_IN_END", end)
+    monkeypatch.setenv("STAND_IN_NOTES", notes)
+    harness.run_cosim(LOOP_DECK, stand_in, "loop")
+    assert spice.END_PROBE in (stand_in / "loop.sp").read_text()
+    t, waves = spice.read_table(stand_in / "waves.txt", columns=2)
+    assert t[-1] == pytest.approx(float(end))
+
+
+@pytest.mark.parametrize("end, notes, exit_code, message", [
+    ("5.727347e-08", "", 0, "before its stop time"),
+    ("5.727347e-08", "stop when v(done) > 0.5", 0, "before its stop time"),
+    ("1.000000e-07", "Error: time reversal (2.0e-09->1.9e-09) in Icarus Shim VPI!", 0, "ahead of a rejected step"),
+    ("1.000000e-07", "doAnalyses: TRAN:  Timestep too small", 0, "Timestep too small"),
+    ("1.000000e-07", "", 1, "exited with 1"),
+])
+def test_run_cosim_fails_a_truncated_or_failed_run(stand_in, monkeypatch, end, notes, exit_code, message):
+    print(f"loop run that ended at {end} s with exit code {exit_code}, notes: {notes or 'none'}")
+    monkeypatch.setenv("STAND_IN_END", end)
+    monkeypatch.setenv("STAND_IN_NOTES", notes)
+    monkeypatch.setenv("STAND_IN_EXIT", str(exit_code))
+    with pytest.raises(spice.SimulationError, match=message):
+        harness.run_cosim(LOOP_DECK, stand_in, "loop")
+
+
+def test_run_cosim_removes_stale_waves(stand_in, monkeypatch):
+    print("stale waves and log from an earlier run, and a run that writes no table")
+    (stand_in / "waves.txt").write_text("0 0 0 0\n1e-7 0.7 1e-7 0.7\n")
+    (stand_in / "loop.log").write_text("stale\n")
+    monkeypatch.setenv("STAND_IN_END", "1.000000e-07")
+    monkeypatch.setenv("STAND_IN_WRITE", "0")
+    with pytest.raises(spice.SimulationError, match="waves.txt not written"):
+        harness.run_cosim(LOOP_DECK, stand_in, "loop")
+    assert not (stand_in / "waves.txt").exists()
+    assert "stale" not in (stand_in / "loop.log").read_text()
+
+
+# Spur window, code updates and the settling run's logged phase
+LOCK_LOG = {
+    "time_ps": np.array([1300.0, 5300.0, 9300.0, 13300.0, 17300.0, 21300.0]),
+    "state": np.array([1, 1, 2, 2, 2, 2]),
+    "fine": np.array([351, 369, 354, 354, 353, 356]),
+    "phase": np.array([0.0, 10.0, 20.0, 29.99, 39.97, 49.96]),
+}
+
+
+def test_code_updates_are_the_rows_whose_code_changed():
+    print("code updates at the CKR rows where the fine code moved")
+    assert harness.code_updates(LOCK_LOG) == pytest.approx([5.3e-9, 9.3e-9, 17.3e-9, 21.3e-9])
+
+
+def test_logged_phase_starts_on_the_row_ahead_of_the_first_sample():
+    print("logged phase of four kept samples at N = 10")
+    phase = harness.logged_phase(LOCK_LOG, 0.25, 10)
+    assert phase == pytest.approx([0.25, 0.25, 0.26, 0.28])
+    with pytest.raises(harness.HarnessError):
+        harness.logged_phase({**LOCK_LOG, "state": np.array([2, 2, 2, 2, 2, 2])}, 0.25, 10)
+    with pytest.raises(harness.HarnessError):
+        harness.logged_phase({**LOCK_LOG, "state": np.zeros(6)}, 0.25, 10)
+
+
+def test_locked_window_skips_the_first_cycles_and_ends_on_covered_edges():
+    print("window from the fifth kept FREF edge to the last one the CKV edges cover")
+    reference = 0.6e-9 + 4e-9 * np.arange(15)
+    clock = np.arange(0.2e-9, 57.3e-9, 0.4e-9)
+    start, stop = harness.locked_window(reference, clock, 13.3e-9, 5)
+    assert start == pytest.approx(reference[8])
+    assert stop == pytest.approx(reference[14])
+    start, stop = harness.locked_window(reference, clock[clock < 50e-9], 13.3e-9, 5)
+    assert stop == pytest.approx(reference[12])
+
+
+@pytest.mark.parametrize("first_ckr, skip, clock_stop", [(0.5e-9, 5, 57.3e-9), (13.3e-9, 10, 57.3e-9),
+                                                         (13.3e-9, 5, 40e-9)])
+def test_locked_window_refuses_too_few_cycles(first_ckr, skip, clock_stop):
+    print(f"window refuses first CKR {first_ckr} s, {skip} skipped, CKV to {clock_stop} s")
+    reference = 0.6e-9 + 4e-9 * np.arange(15)
+    clock = np.arange(0.2e-9, clock_stop, 0.4e-9)
+    with pytest.raises(harness.HarnessError):
+        harness.locked_window(reference, clock, first_ckr, skip)
+
+
+def test_loop_decks_can_be_checked(tmp_path):
+    print("both loop decks: one transient that may stop at its done flag, and the waves the cycle run reads")
+    import cycles
+    import settle
+    setup = divider_setup(tmp_path)
+    settle_plan = spice.plan(settle.deck(setup, tmp_path / "settle.vvp", 1e-3, "", 330e-9, 100e-12))
+    assert settle_plan.transients == [spice.Transient(pytest.approx(330e-9), True)]
+    assert settle_plan.outputs == []
+    cycles_plan = spice.plan(cycles.deck(setup, tmp_path / "cycles.vvp", None, "", 100e-9, 2e-12, "waves.txt"))
+    assert cycles_plan.transients == [spice.Transient(pytest.approx(100e-9), True)]
+    assert cycles_plan.outputs == ["waves.txt"]
+
+
+def flag_deck(stop):
+    return "\n".join([
+        "* Done flag check",
+        harness.bridge_models(0.7).rstrip(),
+        harness.cosim_model("done.vvp").rstrip(),
+        "Vnone none 0 0",
+        "Ain [none] [d_none] to_logic",
+        "Aflag [d_none] [d_done] harness",
+        "Adone [d_done] [done] to_flag",
+        "Rdone done 0 1meg",
+        ".control",
+        "stop when v(done) > 0.5",
+        f"tran 1p {stop:g} 0 10p",
+        "wrdata waves.txt v(done)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+@needs_tools
+def test_run_cosim_takes_a_run_stopped_by_its_done_flag(tmp_path):
+    print("d_cosim run stopped by its done flag at 5 ns of a 20 ns transient")
+    harness.compile_harness(tmp_path, "done_flag", {}, "done.vvp", extra=[CASES / "done_flag.sv"])
+    harness.run_cosim(flag_deck(20e-9), tmp_path, "flag")
+    assert "condition met" in (tmp_path / "flag.log").read_text()
+    t, values = spice.read_table(tmp_path / "waves.txt", columns=1)
+    assert 5e-9 < t[-1] < 5.2e-9
+
+
+@needs_tools
+def test_run_cosim_takes_a_run_to_its_stop_time(tmp_path):
+    print("d_cosim run to its 4 ns stop time, before the done flag")
+    harness.compile_harness(tmp_path, "done_flag", {}, "done.vvp", extra=[CASES / "done_flag.sv"])
+    harness.run_cosim(flag_deck(4e-9), tmp_path, "flag")
+    t, values = spice.read_table(tmp_path / "waves.txt", columns=1)
+    assert t[-1] == pytest.approx(4e-9)
+
+
+# Model runs from a loop run's start
+def linear_dco(code):
+    return 2.5e9 - 0.25e6 * (code - 256)
+
+
+def test_delayed_plant_takes_the_code_at_its_ckr_delay():
+    print("one cycle with the code moved 10 codes at 0.7 ns after FREF")
+    plant = harness.DelayedPlant(harness.BenchLoop(linear_dco, 9.7e-12), 10, 19, 256, 0.7e-9, phase=0.25)
+    start = plant.clean_phase
+    plant.step(19, 246)
+    expected = 2.5e9 * 0.7e-9 + linear_dco(246) * (harness.REF_PERIOD - 0.7e-9)
+    assert plant.clean_phase - start == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("first", [0.1, -0.1])
+def test_model_phase_starts_at_the_first_phe_and_corrects_it(first):
+    print(f"model from a first PHE of {first} at N = 10")
+    gain = harness.norm_gain(-0.25e6)
+    phase, phe = harness.model_phase(linear_dco, 9.7e-12, 10, gain, 19, 256, first, 30, 0.3, 0.5, 0.7e-9)
+    assert phase.size == phe.size == 30
+    assert phase[0] == pytest.approx(first)
+    assert phe[0] == pytest.approx(first)
+    assert np.sign(phase[1:4] - phase[0]).tolist() == [0, -np.sign(first), -np.sign(first)]
+    assert abs(phase[-1]) < 0.3 * abs(first)
+
+
+def test_model_against_itself_half_a_step_apart_differs_less_in_phase_than_in_phe():
+    print("model from one start over eleven cycles, quantised half a TDC step apart: PHE and edge-time metrics")
+    gain = harness.norm_gain(-0.25e6)
+    step_cycles = 9.7e-12 * 2.5e9
+    runs = [harness.model_phase(linear_dco, 9.7e-12, 10, gain, 19, 256, 0.25, 11, 0.3, position)
+            for position in (0.25, 0.75)]
+    by_phe = loop_phase.agreement_pct(runs[0][1], runs[1][1])
+    by_phase = loop_phase.agreement_pct(runs[0][0], runs[1][0])
+    print(f"PHE differs by {by_phe:.1f}% of the offset ({by_phe / 100 * 0.25 / step_cycles:.2f} steps), "
+          f"the output phase by {by_phase:.1f}%")
+    assert by_phe / 100 * 0.25 > 0.9 * step_cycles
+    assert by_phase < 0.6 * by_phe
+
+
+def test_ckr_delay_is_the_mean_from_each_fref_edge():
+    print("CKR 0.70 and 0.72 ns after their FREF edges")
+    reference = np.array([1e-9, 5e-9, 9e-9])
+    assert harness.measured_ckr_delay(reference, [5.70e-9, 9.72e-9]) == pytest.approx(0.71e-9)
+    with pytest.raises(harness.HarnessError):
+        harness.measured_ckr_delay(reference, [0.5e-9])
+
+
+@pytest.mark.parametrize("delay", [0.0, -1e-10, 4.2e-9])
+def test_model_phase_refuses_a_ckr_delay_outside_the_period(delay):
+    print(f"model refuses a CKR delay of {delay} s")
+    with pytest.raises(harness.HarnessError):
+        harness.model_phase(linear_dco, 9.7e-12, 10, 16000, 19, 256, 0.1, 11, 0.3, 0.5, delay)

@@ -8,6 +8,9 @@ from pathlib import Path
 import numpy as np
 
 from basalt_tick import measure, spice
+from model import calibration
+from model import loop as model_loop
+from model.plant import Plant
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
@@ -315,6 +318,123 @@ def output_phase(t, fref, ckv, vdd, ckr_times, first_phe, n):
     return first_phe - (phase - phase[0] - n * np.arange(edges.size))
 
 
+def logged_phase(log, first_phe, n):
+    """Output phase error in cycles of each kept sample, from the logged oscillator phase.
+
+    The settling harness logs the behavioural oscillator's phase at each FREF edge,
+    which places its CKV edges exactly, so this is the phase that the edge times give.
+    Sample k was taken at the FREF edge logged on the row ahead of the one that
+    registered it, as in output_phase.
+    """
+    rows = np.flatnonzero(np.asarray(log["state"]) == TRACKING)
+    if rows.size == 0 or rows[0] == 0:
+        raise HarnessError("the log holds no row ahead of the first kept sample")
+    phase = np.asarray(log["phase"])[rows[0] - 1:rows[-1]]
+    return first_phe - (phase - phase[0] - n * np.arange(phase.size))
+
+
+def code_updates(log):
+    """CKR times in seconds at which the logged fine code changed."""
+    fine = np.asarray(log["fine"])
+    rows = np.flatnonzero(np.diff(fine) != 0) + 1
+    return np.asarray(log["time_ps"])[rows] * 1e-12
+
+
+def locked_window(reference, clock, first_ckr, skip):
+    """Start and end, on FREF edges, of the kept cycles after the first skip of them.
+
+    The first kept sample was taken at the last FREF edge before first_ckr. The window
+    ends on the last FREF edge that the CKV edges still cover.
+    """
+    reference = np.asarray(reference, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    before = np.flatnonzero(reference < first_ckr)
+    if before.size == 0 or clock.size == 0:
+        raise HarnessError(f"no FREF or CKV edge before the first kept sample at {first_ckr * 1e9:.3f} ns")
+    covered = np.flatnonzero(reference <= clock[-1])
+    first, last = before[-1] + skip, covered[-1]
+    if last - first < 2:
+        raise HarnessError(f"the kept cycles after the first {skip} hold {max(last - first, 0)} whole reference "
+                           f"periods, at least 2 needed")
+    return float(reference[first]), float(reference[last])
+
+
+class BenchLoop:
+    """The loop parameters that a loop bench measured, in the form the model's plant reads.
+
+    frequency gives the DCO's frequency in Hz at a fine code. The band plays no part,
+    because the loop runs hold the coarse code.
+    """
+
+    def __init__(self, frequency, step, ref_hz=REF_HZ):
+        self.hertz = frequency
+        self.tdc_step_s = float(step)
+        self.ref_hz = ref_hz
+        self.alpha = model_loop.ALPHA
+        self.rho = model_loop.RHO
+
+    def frequency(self, coarse, fine):
+        return float(self.hertz(fine))
+
+
+class DelayedPlant(Plant):
+    """The model's plant with the code taken a measured time after each FREF edge.
+
+    The model puts CKR at the second rising CKV edge after FREF. The counter on
+    transistors adds its own delay to that, so the cycle run passes the delay it measured.
+    """
+
+    def __init__(self, parameters, n, coarse, fine, ckr_delay, phase=0.5):
+        super().__init__(parameters, n, coarse, fine, phase=phase, words=False)
+        self.ckr_delay = float(ckr_delay)
+
+    def step(self, coarse, fine):
+        old = self.frequency(self.code, self.time)
+        self.code = (int(coarse), fine)
+        new = self.frequency(self.code, self.time + self.ckr_delay)
+        self.clean_phase += old * self.ckr_delay + new * (self.ref_period - self.ckr_delay)
+        self.time += self.ref_period
+        self.cycle += 1
+        return self.sample()
+
+
+def model_phase(frequency, step, n, gain_code, coarse, preset, first_phe, cycles, fraction, position,
+                ckr_delay=None):
+    """Output phase error in cycles of the z-domain model at each sample, from the run's start.
+
+    The model starts from the run's preset codes and first PHE, with the bench's DCO
+    law, TDC step and NORM_GAIN. fraction is the share of a CKV period from the last
+    rising edge to FREF at the first sample, and position where that sample sat inside
+    its TDC bin (loop_phase.tdc_position), so the model's TDC quantises as the run's did.
+    """
+    parameters = BenchLoop(frequency, step)
+    rate = parameters.frequency(coarse, preset)
+    start = (fraction - rate / REF_HZ) % 1.0
+    if ckr_delay is None:
+        plant = Plant(parameters, n, coarse, preset, phase=start, words=False)
+    else:
+        if not 0 < ckr_delay < REF_PERIOD:
+            raise HarnessError(f"CKR delay {ckr_delay * 1e9:.3f} ns is outside one reference period")
+        plant = DelayedPlant(parameters, n, coarse, preset, ckr_delay, phase=start)
+    rise = fraction / rate / step
+    tdc = model_loop.Tdc(step, 1 / rate, offset=(position - (rise - np.floor(rise))) % 1.0)
+    driver = calibration.Driver(plant, tdc)
+    phe, output = calibration.track(driver, n, coarse, preset, gain_code, cycles, first_error=first_phe)
+    return first_phe - (output - output[0]), phe
+
+
+def measured_ckr_delay(reference, ckr_times):
+    """Mean time from each FREF edge to the CKR edge that follows it, in seconds."""
+    reference = np.asarray(reference, dtype=float)
+    delays = []
+    for ckr in np.asarray(ckr_times, dtype=float):
+        before = reference[reference < ckr]
+        if before.size == 0:
+            raise HarnessError(f"no FREF edge before the CKR at {ckr * 1e9:.3f} ns")
+        delays.append(ckr - before[-1])
+    return float(np.mean(delays))
+
+
 def run_cosim(deck, folder, name, expect=()):
     """Run a deck with d_cosim and return its printed measures, as spice.run does.
 
@@ -323,9 +443,11 @@ def run_cosim(deck, folder, name, expect=()):
     the run fails if any went back by more than REVERSAL_LIMIT.
     """
     folder = Path(folder)
+    steps = spice.plan(deck)
+    spice.clear(steps, folder, name)
     spice.spiceinit(folder)
     path = folder / f"{name}.sp"
-    path.write_text(deck)
+    path.write_text(steps.deck)
     log = folder / f"{name}.log"
     began = time.time()
     with open(log, "w") as stream:
@@ -333,6 +455,8 @@ def run_cosim(deck, folder, name, expect=()):
                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     print(f"{name}: ngspice finished in {time.time() - began:.0f} s", flush=True)
     text = log.read_text(errors="replace")
+
+    # Take out the shim's notes of small reversals
     backs = [float(ahead) - float(target) for ahead, target in REVERSAL.findall(text)]
     if backs:
         print(f"{name}: {len(backs)} rejected step(s) behind the logic, at most {max(backs) * 1e12:.1f} ps",
@@ -343,15 +467,4 @@ def run_cosim(deck, folder, name, expect=()):
     text = REVERSAL.sub("", text)
     if process.returncode != 0:
         raise spice.SimulationError(f"{name}: ngspice exited with {process.returncode}, see {log}")
-    for pattern in ("simulation(s) aborted", "Error:", "ERROR", "doAnalyses: TRAN:  Timestep too small",
-                    "no such vector", "Fatal"):
-        if pattern in text:
-            raise spice.SimulationError(f"{name}: '{pattern.strip()}' in {log}")
-    values = {key.lower(): float(value) for key, value in spice.MEASURE.findall(text)}
-    for line in text.splitlines():
-        if re.match(r"^\s*\w+\s*=\s*failed", line, re.I) or "meas" in line.lower() and "failed" in line.lower():
-            values.pop(line.split("=")[0].strip().lower(), None)
-    missing = [key for key in expect if key.lower() not in values]
-    if missing:
-        raise spice.SimulationError(f"{name}: measure(s) {', '.join(missing)} missing or failed in {log}")
-    return values
+    return spice.check(text, steps, folder, name, expect)

@@ -21,9 +21,12 @@ The time step is bounded by the harness (see the note on solver failures): 2 ps 
 |---|---|
 | `locked` | 1 when PHE stayed under one TDC step for 32 cycles |
 | `lock_cycle` | first cycle of that stretch, counted from the first sample, printed only when locked |
+| `agreement_pct` | largest difference of the model's output phase error from the run's, in percent of the first PHE (see the note on agreement with the model) |
 | `cycles_run` | cycles from the first sample to the end of the run |
 | `phe_initial` | first PHE, in cycles |
 | `cpu_s` | CPU time of the whole bench, block measurements included |
+
+The bench also prints the output phase error of each kept sample. It is taken from the oscillator's phase that the harness logs at each FREF edge, which places the CKV edges exactly, and not from PHE.
 
 ## Cycle run
 
@@ -35,7 +38,13 @@ The run starts from the preset codes found by `dco.locate` on the same DCO and t
 |---|---|
 | `count_errors` | cycles whose registered PHV step differs from N |
 | `sign_ok` | 1 when the fine code moves to cancel the first PHE, and the output phase error from FREF and CKV edge times shrinks over the run |
+| `spur_dbc` | reference spur from the CKV edges of the last six reference periods, with the loop's code steps taken out (see the note on the reference spur) |
+| `agreement_pct` | largest difference of the model's output phase error from the run's, in percent of the first PHE |
 | `phe_initial` | first PHE, in cycles |
 | `cpu_s` | CPU time of the whole bench, block measurements included |
 
 The fine code judged for each sample is the one in force while it was taken, so the series starts from the preset.
+
+## Checks on both runs
+
+Both decks are run by `harness.run_cosim`, which plans, clears and checks them as `spice.run` does. Every file that the deck writes, and its log, is removed before ngspice starts, so a run that writes nothing can't be read from an earlier one. The transient must reach its stop time, or end early with the log showing that its `stop when` condition was met. The harness logs are written by Icarus, not by the deck, so each bench removes its own log before the run.
