@@ -219,7 +219,8 @@ def kick_shifts(rising, falling, kicks, period):
 
     Each polarity's edges lie on a line with its own offset and a common period,
     and each kick adds a step to every later edge. Edges within KICK_SETTLE cycles
-    after a kick are left out while the ring's amplitude recovers.
+    after a kick are left out while the ring's amplitude recovers, and so are edges
+    that the kick's own pulse overlaps.
     """
     kicks = np.asarray(kicks, dtype=float)
     rows, targets = [], []
@@ -230,7 +231,7 @@ def kick_shifts(rising, falling, kicks, period):
         index = np.round((edges - edges[0]) / period)
         for count, edge in zip(index, edges):
             since = edge - kicks
-            if np.any((since > 0) & (since < KICK_SETTLE * period)):
+            if np.any((since > -2 * KICK_WIDTH) & (since < KICK_SETTLE * period)):
                 continue
             row = np.zeros(3 + kicks.size)
             row[column] = 1.0

@@ -1,0 +1,55 @@
+"""Model bench on synthetic parameters"""
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from test_model import synthetic
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_dynamics_cover_every_word_and_position():
+    print("bench dynamics on the synthetic ring")
+    bench = load_bench()
+    results, bandwidths, margins, locks = bench.dynamics(synthetic())
+    assert len(results) == len(bench.WORDS) * len(bench.POSITIONS)
+    assert all(8.5 < value < 12 for value in bandwidths)
+    assert all(60 < value < 70 for value in margins)
+    assert max(locks) < 2.0
+
+
+def test_block_figures_name_every_parameter():
+    figures = load_bench().block_figures(synthetic())
+    assert figures["tdc_step_ps"] == pytest.approx(9.7)
+    assert figures["vdd_sensitivity_mhz_per_mv"] == pytest.approx(6.5e9 * 0.786 / 1e9)
+    assert figures["kdco_band20_mid_khz"] < 0
+
+
+@pytest.mark.parametrize("text", ["", "{\"corner\": \"tt\"}", "not json at all {"])
+def test_bench_fails_on_a_garbled_parameter_file(tmp_path, text):
+    print("bench with a garbled parameter file")
+    path = tmp_path / "parameters.json"
+    path.write_text(text)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py"), "--corner", "tt",
+                           "--parameters", str(path)], cwd=tmp_path, capture_output=True, text=True,
+                          env={"PATH": "/usr/bin:/bin", "PYTHONPATH": str(ROOT)})
+    assert done.returncode != 0
+    assert "model bench failed" in done.stderr
+    assert " = " not in done.stdout
+
+
+def test_bench_fails_on_a_missing_parameter_file(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py"), "--corner", "tt",
+                           "--parameters", str(tmp_path / "absent.json")], cwd=tmp_path, capture_output=True,
+                          text=True, env={"PATH": "/usr/bin:/bin", "PYTHONPATH": str(ROOT)})
+    assert done.returncode != 0
