@@ -2,14 +2,20 @@
 import dataclasses
 import json
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy import optimize, signal
 
-from model import calibration, loop, noise
-from model.parameters import ParameterError, Parameters
-from model.plant import Plant, tdc_word
+# Put the root ahead of benches/, which other tests add to the path and which holds a model.py too
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import calibration, loop, noise  # noqa: E402
+from model.parameters import ParameterError, Parameters  # noqa: E402
+from model.plant import Plant, tdc_word  # noqa: E402
 
 FINE_PERIOD = 0.04e-12
 STEP = 9.7e-12

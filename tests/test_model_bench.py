@@ -6,9 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from test_model import synthetic
-
+# Put the root ahead of benches/, which other tests add to the path and which holds a model.py too
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from test_model import synthetic  # noqa: E402
 
 
 def load_bench():

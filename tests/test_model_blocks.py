@@ -1,8 +1,15 @@
 """Block runs of the loop model: analysis of their results"""
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from model import blocks
+# Put the root ahead of benches/, which other tests add to the path and which holds a model.py too
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import blocks  # noqa: E402
 
 PERIOD = 400e-12
 

@@ -1,0 +1,106 @@
+# Loop model
+
+The loop model is a sampled loop, one step a reference cycle, that runs on parameters the `model` bench measures at its own corner. It carries the rows for bandwidth, phase margin, lock time and random jitter. Every figure it prints comes from the model, on block parameters simulated on the schematic.
+
+## Equations
+
+| Part | Model |
+|---|---|
+| Phase detector | PHE = PHR - (PHV - ε), PHR adding N a cycle, first sample aligned to PHASE_OFFSET = 1/2 |
+| TDC | edge before FREF read to the middle of its step, ε from the running period estimate (same-polarity pairs inside the 80-step span, 1/16 of each new pair a cycle) |
+| Loop filter | integral I -= ρ·G·PHE, code = I - α·G·PHE, α = 5/32, ρ = 1/256, code rounded and clamped to 0 to 511, integrator clamped |
+| Normalisation | G = NORM_GAIN/16, NORM_GAIN = round(16·fREF/KDCO), saturated at 16 bits |
+| Code path | a code from sample k is registered on CKR after sample k + 1, which follows FREF at the second rising CKV edge (1 + 1.5/N cycles in lock) |
+| DCO | phase integrator on the measured band tables, period linear in the fine code between measured points |
+
+In the z domain the open loop is
+
+L(z) = (α + ρ/(1 - z⁻¹)) · g · ((1 - d)·z⁻² + d·z⁻³)/(1 - z⁻¹), d = 1.5/N,
+
+where g is the total gain after normalisation, 1 when NORM_GAIN·KDCO equals fREF and the TDC reads its period exactly. Bandwidth is the -3 dB frequency of L/(1 + L), above its peaking, and phase margin is read at the first crossing of |L| = 1. At g = 1 and N = 8 this gives 10.26 MHz, 65.8° and 1.04 dB of peaking (9.83 MHz with d = 0). A gain of 0.92 or 1.08 gives 9.09 to 11.39 MHz over N = 8 to 12.
+
+`model/calibration.py` holds the start-up sequence as the logic runs it:
+
+1. Two cycles after reset, a binary search over the six coarse bits at fine code 256. Each trial waits 2 cycles and measures the phase advance (PHV - ε) over 16 cycles, and keeps its bit when the DCO runs faster than N·fREF.
+2. One trial of the band next to the result, so that both bands on either side of the target are measured, and the band whose mid frequency is nearer the target is kept.
+3. A first fine preset from the two bands' mid frequencies and the design ratio of coarse to fine capacitance (290 fine LSBs a coarse LSB).
+4. Gain normalisation: 2 + 32 cycles at that preset -32 and again at +32, KDCO from the two phase advances, NORM_GAIN and the final preset from it.
+5. Acquisition from the preset with the first PHE aligned to PHASE_OFFSET. Lock is the first sample of 32 in a row with |PHE| under one TDC step, and `lock_us` counts reference cycles from reset to it.
+
+CAL_FAIL is raised when the preset falls outside the fine range. The dynamics figures run this sequence for N = 8, 10 and 12 and five target positions within a fine step (0, 0.2, 0.4, 0.6 and 0.8 of a step), and read bandwidth and margin at each resulting total gain.
+
+## Parameters
+
+`model/parameters.py` holds the parameters as a dataclass, written to `model_parameters.json` in the bench's run folder. `Parameters.from_json` refuses a missing file, bad JSON, a missing, unknown, non-finite or negative entry, a short band list and a band table that does not fall with the fine code.
+
+| Parameter | Run that makes it |
+|---|---|
+| `band_mid_hz` | regulator and DCO, fine code 256 at all 64 bands in one transient (`dco.sweep`) |
+| `band_tables` | fine codes 0, 128, 256, 384 and 511 at the bands nearest 2.0, 2.5 and 3.0 GHz and their neighbours, one transient |
+| `tdc_step_s` | `tdc.step`, a CKV edge run through the chain |
+| `vreg_v`, `vreg_dc_gain`, `rejection_100mhz_db` | regulator AC run from 1 Hz to 1 GHz with a current-mirror load at the DCO's current |
+| `regulator_noise_v` | `.noise` of VREG with the same load |
+| `kvreg_hz_per_v` | 10 mV step of a VREG source at the end of the ISF run |
+| `dco_white_s2_per_s`, `dco_flicker_s2` | 48 charge kicks of 4 fC into ring1 in one transient, and `.noise` of the ring stage at 32 bias points of one cycle |
+
+Bands without a table borrow the period slope of the nearest measured band. The timing sensitivity h(φ) of each kick is the step it leaves in every later edge of ring1, from one least-squares fit of all edges. The stage that drives ring1 is held at each bias point with its output on an ideal source, and its noise current is read through a current-controlled source. Its white part is taken at 5 GHz and its flicker part at 100 kHz. Following the impulse sensitivity approach of the reference thesis (Frequency Generation for ADPLLs in Automotive FMCW Radar using Nano-Scale CMOS, section 3.2.2), the timing error grows by 3·⟨h²·S_white⟩/2 a second, and flicker noise reaches it through 3·⟨h·√S_flicker⟩². Each of the three stages is taken as alike and independent, so ring1's ISF stands for all three. The reference carries -150 dBc/Hz, flat.
+
+## Random jitter
+
+Random jitter is an estimate from simulated sensitivities and device noise, because ngspice's devices are silent in transient. The bench runs 2^16 reference cycles after 3,000 cycles of settling, with the DCO and regulator noise added to the DCO's phase and the reference noise as FREF timing error, each drawn from its spectrum with a fixed seed. The output phase is the DCO's true phase at each FREF against an ideal clock, and its Welch density (segments of 2^15 cycles, Hann window) is integrated from 10 kHz to 100 MHz. The worst of N = 8, 10 and 12 and the five target positions is `rj_rms_ps`. Beside it, `rj_no_quantiser_ps` is the same run with an exact TDC and an unrounded fine code, and `rj_linear_ps` integrates the sources through the linear transfers, with the TDC quantisation as white noise of step²/12.
+
+Note that the output phase is sampled once a reference cycle, so DCO noise above 125 MHz folds back into the band. The model does not correct for it.
+
+## Figures
+
+Run the bench stand-alone at a corner, or through signoff:
+
+```
+python benches/model.py --corner tt
+signoff sim signoff/basalt_tick.toml model --corner tt
+```
+
+`--parameters FILE` runs the model alone on a parameter file from an earlier run (stand-alone only), and `--plot PATH` writes the phase-noise plot there as well as in the run folder.
+
+| Figure | Meaning |
+|---|---|
+| `bw_mhz` | of the lowest and highest bandwidth over N and target positions, the one nearer its bound |
+| `bw_min_mhz`, `bw_max_mhz` | lowest and highest bandwidth |
+| `pm_deg` | lowest phase margin |
+| `lock_us` | longest lock time from reset |
+| `gain_error_min`, `gain_error_max` | total loop gain after normalisation, 1 being exact |
+| `rj_rms_ps` | worst time-domain jitter with both quantisers, and its N and position |
+| `rj_no_quantiser_ps`, `rj_linear_ps` | the run without quantisers and the linear estimate, worst over N |
+| `rj_linear_nN_SOURCE_ps` | each source's share of the linear estimate |
+| block figures | band range, fine gain of each tabled band at mid code, TDC step, VREG, rejection at 100 MHz, VREG and VDD sensitivity of the DCO, ISF rms, DCO phase noise at 1 MHz, VREG noise at 10 MHz |
+
+## Results
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `bw_mhz` (min, max) | 10.49 (9.67, 10.49) | | |
+| `pm_deg` | 65.8 | | |
+| `lock_us` | 1.29 | | |
+| `gain_error_min`, `gain_error_max` | 0.966, 1.024 | | |
+| `rj_rms_ps` | 2.64 (N = 10) | | |
+| `rj_no_quantiser_ps` | 1.21 | | |
+| `rj_linear_ps` | 1.52 | | |
+| TDC step | 9.69 ps | | |
+| Rejection at 100 MHz | 45.6 dB | | |
+| DCO gain from VREG | 6.50 GHz/V | | |
+| DCO gain from VDD through the regulator | 5.13 MHz/mV | | |
+| ISF rms | 0.313 ps/fC | | |
+| DCO phase noise at 1 MHz | -97.8 dBc/Hz at 2.50 GHz | | |
+| VREG noise at 10 MHz | 3.2 nV/√Hz | | |
+| CPU time | 416 s | | |
+
+The tt column comes from `signoff sim signoff/basalt_tick.toml model --corner tt` of 2026-12-20, which met every model row at tt, and matches the stand-alone `python benches/model.py --corner tt` of the same day figure for figure. The plot `doc/plots/phase_noise_tt.png` was drawn from that run's parameters with `--parameters` and `--plot`.
+
+At tt the time-domain jitter is twice the linear estimate. In lock the DCO's own noise moves its phase by about 0.3 ps a reference cycle, far less than the 9.7 ps TDC step, so the loop sees no error while the phase wanders inside one step. That wander is the flat part of the run's density below 1 MHz in the plot, and it sets the worst case at N = 10.
+
+## Design failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first linear model gave 8.2 MHz and 75° at N = 8 | The open loop applied a code one cycle early, (1 - d)·z⁻¹ + d·z⁻² in place of (1 - d)·z⁻² + d·z⁻³ | The time-domain loop, which registers the code on the next CKR, was compared with the z-domain error transfer in a test and disagreed by 15% of the first error. The transfer was corrected, and the test now holds them within 1% |
+| The total gain after normalisation spreads by about ±3.5%, where the plan expects KDCO to about 0.5% | Each 32-cycle phase advance carries up to a TDC step of quantisation at either end, 0.02 to 0.03 cycles against a difference of 1 to 3 cycles between the two codes, and the TDC's period estimate adds its own error | None in the model, which follows the logic. The total gain stays within 0.966 to 1.024 at tt, inside the ±8% that the bandwidth row allows |
