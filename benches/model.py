@@ -185,6 +185,7 @@ def run(args):
     figures["lock_us"] = loop.worst_high(locks)
     figures["gain_error_min"] = min(r.gain_error for r in results)
     figures["gain_error_max"] = max(r.gain_error for r in results)
+    figures["eps_lock_max_steps"] = max(abs(r.eps_error_steps) for r in results)
 
     # Run the loop with its noise sources
     print(f"model: {ESTIMATE}", flush=True)

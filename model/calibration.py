@@ -76,6 +76,7 @@ class Result:
     phe: np.ndarray = None
     output_phase: np.ndarray = None
     gain_error: float = None
+    eps_error_steps: float = None
 
 
 def band_search(driver, n, fine=FINE_MID):
@@ -203,6 +204,9 @@ def calibrate(parameters, n, position=0.0, phase=0.37, quantise=True):
     local = abs(parameters.fine_gain(band, preset)) * gain_code / loop.GAIN_ONE / parameters.ref_hz
     result.gain_error = local / (tdc.estimate * parameters.tdc_step_s * target)
     result.phe, result.output_phase = phe, output
+    last = driver.last
+    result.eps_error_steps = (wrap(last.since_rise_s / last.period_s - parameters.phase_offset)
+                              * last.period_s / parameters.tdc_step_s)
     result.cycles = driver.cycles
     if first is not None:
         result.lock_cycle = before + first + 1

@@ -202,6 +202,7 @@ def test_calibration_locks_within_the_limit():
         assert result.band == band
         assert 0.9 < result.gain_error < 1.1
         assert result.lock_us < 2.0
+        assert abs(result.eps_error_steps) < 2
 
 
 def test_band_search_takes_the_nearer_middle():

@@ -69,6 +69,7 @@ signoff sim signoff/basalt_tick.toml model --corner tt
 | `pm_deg` | lowest phase margin |
 | `lock_us` | longest lock time from reset |
 | `gain_error_min`, `gain_error_max` | total loop gain after normalisation, 1 being exact |
+| `eps_lock_max_steps` | largest distance of the true ε at lock from PHASE_OFFSET, in TDC steps (design review R2) |
 | `rj_rms_ps` | worst time-domain jitter with both quantisers, and its N and position |
 | `rj_no_quantiser_ps`, `rj_linear_ps` | the run without quantisers and the linear estimate, worst over N |
 | `rj_linear_nN_SOURCE_ps` | each source's share of the linear estimate |
@@ -82,6 +83,7 @@ signoff sim signoff/basalt_tick.toml model --corner tt
 | `pm_deg` | 65.8 | | |
 | `lock_us` | 1.29 | | |
 | `gain_error_min`, `gain_error_max` | 0.966, 1.024 | | |
+| `eps_lock_max_steps` | 0.68 | | |
 | `rj_rms_ps` | 2.64 (N = 10) | | |
 | `rj_no_quantiser_ps` | 1.21 | | |
 | `rj_linear_ps` | 1.52 | | |
