@@ -106,18 +106,21 @@ def dynamics(parameters):
             result = calibration.calibrate(parameters, n, position)
             if result.cal_fail:
                 raise calibration.CalibrationError(f"N = {n}, position {position}: calibration failed")
-            if result.lock_us is None:
-                raise calibration.CalibrationError(f"N = {n}, position {position}: no lock in "
-                                                   f"{calibration.ACQUIRE_LIMIT} cycles")
+            lock = result.lock_us
+            if lock is None:
+                lock = result.cycles / parameters.ref_hz * 1e6
+                print(f"model: N = {n} position {position:.1f}: no lock within {calibration.ACQUIRE_LIMIT} cycles "
+                      f"of acquisition, lock time taken as the end of the run ({lock:.3f} us)", flush=True)
             options = {"gain": result.gain_error, "ref_hz": parameters.ref_hz, "alpha": parameters.alpha,
                        "rho": parameters.rho}
             bandwidths.append(loop.bandwidth(n, **options) / 1e6)
             margins.append(loop.margin(n, **options)[1])
-            locks.append(result.lock_us)
+            locks.append(lock)
             results.append(result)
             print(f"model: N = {n} position {position:.1f}: band {result.band} preset {result.preset} "
-                  f"NORM_GAIN {result.gain_code}, gain {result.gain_error:.4f}, {bandwidths[-1]:.3f} MHz, "
-                  f"{margins[-1]:.1f} deg, lock at cycle {result.lock_cycle} ({result.lock_us:.3f} us)", flush=True)
+                  f"NORM_GAIN {result.gain_code}, gain {result.gain_error:.4f} (period estimate "
+                  f"{100 * result.period_estimate_error:+.1f}%), {bandwidths[-1]:.3f} MHz, {margins[-1]:.1f} deg, "
+                  f"lock {lock:.3f} us", flush=True)
     return results, bandwidths, margins, locks
 
 
@@ -186,6 +189,8 @@ def run(args):
     figures["gain_error_min"] = min(r.gain_error for r in results)
     figures["gain_error_max"] = max(r.gain_error for r in results)
     figures["eps_lock_max_steps"] = max(abs(r.eps_error_steps) for r in results)
+    figures["period_estimate_error_max_pct"] = 100 * max(abs(r.period_estimate_error) for r in results)
+    figures["unlocked_cases"] = sum(r.lock_us is None for r in results)
 
     # Run the loop with its noise sources
     print(f"model: {ESTIMATE}", flush=True)

@@ -77,6 +77,7 @@ class Result:
     output_phase: np.ndarray = None
     gain_error: float = None
     eps_error_steps: float = None
+    period_estimate_error: float = None
 
 
 def band_search(driver, n, fine=FINE_MID):
@@ -184,8 +185,8 @@ def calibrate(parameters, n, position=0.0, phase=0.37, quantise=True):
     band_guess = int(np.argmin(np.abs(np.array(parameters.band_mid_hz) - target)))
     offset = position * abs(parameters.fine_gain(band_guess, FINE_MID))
     plant = Plant(parameters, n, 32, FINE_MID, phase=phase, offset_hz=offset, words=False)
-    tdc = loop.Tdc(parameters.tdc_step_s, DEFAULT_PERIOD_STEPS * parameters.tdc_step_s, quantise=quantise)
-    tdc.estimate = DEFAULT_PERIOD_STEPS
+    tdc = loop.Tdc(parameters.tdc_step_s, DEFAULT_PERIOD_STEPS * parameters.tdc_step_s, quantise=quantise,
+                   seeded=False)
     driver = Driver(plant, tdc)
     for _ in range(RESET_CYCLES):
         driver.cycle((32, FINE_MID))
@@ -203,6 +204,7 @@ def calibrate(parameters, n, position=0.0, phase=0.37, quantise=True):
     first = measure.settled(phe, step_cycles, LOCK_HOLD)
     local = abs(parameters.fine_gain(band, preset)) * gain_code / loop.GAIN_ONE / parameters.ref_hz
     result.gain_error = local / (tdc.estimate * parameters.tdc_step_s * target)
+    result.period_estimate_error = tdc.estimate * parameters.tdc_step_s * target - 1
     result.phe, result.output_phase = phe, output
     last = driver.last
     result.eps_error_steps = (wrap(last.since_rise_s / last.period_s - parameters.phase_offset)

@@ -145,15 +145,17 @@ class Filter:
 class Tdc:
     """TDC reading of the phase at FREF, with the decoder's running period estimate.
 
-    The edge before FREF reads to the middle of its step, and the period is averaged
-    over same-polarity edge pairs inside the span, 1/16 of each new pair a cycle.
+    The edge before FREF reads to the middle of its step. The period estimate takes
+    the first same-polarity edge pair inside the span directly when it is not seeded,
+    then 1/16 of each new pair a cycle, and holds when the word shows no pair.
     """
 
-    def __init__(self, step_s, period_s, nt=NT, offset=0.0, quantise=True):
+    def __init__(self, step_s, period_s, nt=NT, offset=0.0, quantise=True, seeded=True):
         self.step = step_s
         self.nt = nt
         self.offset = offset
         self.quantise = quantise
+        self.seeded = seeded
         self.estimate = round(period_s / step_s * 256) / 256
 
     def pair(self, first, period):
@@ -172,7 +174,9 @@ class Tdc:
         fall = (since_rise_s + period_s / 2) % period_s / self.step
         pairs = [spacing for spacing in (self.pair(rise, period), self.pair(fall, period)) if spacing is not None]
         if pairs:
-            self.estimate += (float(np.mean(pairs)) - self.estimate) / PERIOD_AVERAGE
+            measured = sum(pairs) / len(pairs)
+            self.estimate += (measured - self.estimate) / PERIOD_AVERAGE if self.seeded else measured - self.estimate
+            self.seeded = True
         return (math.floor(rise + self.offset) + 0.5) / self.estimate
 
 

@@ -148,8 +148,8 @@ def time_domain(parameters, n, position, quantise, seed, cycles=RUN_CYCLES, sett
     """Calibrate, then track with the DCO, regulator and reference noise, and integrate the output phase."""
     carrier = n * parameters.ref_hz
     state = calibration.calibrate(parameters, n, position)
-    if state.cal_fail or state.lock_cycle is None:
-        raise NoiseError(f"N = {n} at position {position}: the model did not lock")
+    if state.cal_fail:
+        raise NoiseError(f"N = {n} at position {position}: calibration failed")
     rng = np.random.default_rng(seed)
     total = cycles + settle + 1
     free = synthesize(lambda f: dco_spectrum(parameters, f, carrier) + regulator_spectrum(parameters, f),
