@@ -67,8 +67,9 @@ signoff sim signoff/basalt_tick.toml model --corner tt
 | `bw_mhz` | of the lowest and highest bandwidth over N and target positions, the one nearer its bound |
 | `bw_min_mhz`, `bw_max_mhz` | lowest and highest bandwidth |
 | `pm_deg` | lowest phase margin |
-| `lock_us` | longest lock time from reset |
+| `lock_us` | longest lock time from reset. A case that does not lock within 1,500 cycles of acquisition counts the whole run, and is counted in `unlocked_cases` |
 | `gain_error_min`, `gain_error_max` | total loop gain after normalisation, 1 being exact |
+| `period_estimate_error_max_pct` | largest error of the TDC's period estimate at the end of acquisition |
 | `eps_lock_max_steps` | largest distance of the true ε at lock from PHASE_OFFSET, in TDC steps (design review R2) |
 | `rj_rms_ps` | worst time-domain jitter with both quantisers, and its N and position |
 | `rj_no_quantiser_ps`, `rj_linear_ps` | the run without quantisers and the linear estimate, worst over N |
@@ -79,30 +80,35 @@ signoff sim signoff/basalt_tick.toml model --corner tt
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| `bw_mhz` (min, max) | 10.49 (9.67, 10.49) | | |
-| `pm_deg` | 65.8 | | |
-| `lock_us` | 1.29 | | |
-| `gain_error_min`, `gain_error_max` | 0.966, 1.024 | | |
-| `eps_lock_max_steps` | 0.68 | | |
-| `rj_rms_ps` | 2.64 (N = 10) | | |
-| `rj_no_quantiser_ps` | 1.21 | | |
-| `rj_linear_ps` | 1.52 | | |
-| TDC step | 9.69 ps | | |
-| Rejection at 100 MHz | 45.6 dB | | |
-| DCO gain from VREG | 6.50 GHz/V | | |
-| DCO gain from VDD through the regulator | 5.13 MHz/mV | | |
-| ISF rms | 0.313 ps/fC | | |
-| DCO phase noise at 1 MHz | -97.8 dBc/Hz at 2.50 GHz | | |
-| VREG noise at 10 MHz | 3.2 nV/√Hz | | |
-| CPU time | 416 s | | |
+| `bw_mhz` (min, max) | 11.29 (8.89, 11.29) | 11.82 (8.86, 11.82) | 18.11 (9.27, 18.11) |
+| `pm_deg` | 65.6 | 65.0 | 61.4 |
+| `lock_us` | 1.36 | 1.24 | 1.20 |
+| `gain_error_min`, `gain_error_max` | 0.904, 1.081 | 0.898, 1.109 | 0.931, 1.469 |
+| `period_estimate_error_max_pct` | 1.1 | 2.1 | 24.4 |
+| `eps_lock_max_steps` | 0.81 | 0.45 | 7.86 |
+| `rj_rms_ps` | 2.54 (N = 10) | 3.50 (N = 8) | 2.29 (N = 12) |
+| `rj_no_quantiser_ps` | 2.54 (N = 10)NQ | 1.64 | 0.84 |
+| `rj_linear_ps` | 2.54 (N = 10)L | 2.05 | 1.19 |
+| TDC step | 9.69 ps | 12.81 ps | 7.73 ps |
+| Band mid frequencies | 1.19 to 4.64 GHz | 0.78 to 3.09 GHz | 1.89 to 7.19 GHz |
+| Rejection at 100 MHz | 45.6 dB | 50.9 dB | 42.6 dB |
+| DCO gain from VREG | 6.50 GHz/V | 6.03 GHz/V | 6.19 GHz/V |
+| DCO gain from VDD through the regulator | 5.13 MHz/mV | 4.75 MHz/mV | 4.89 MHz/mV |
+| ISF rms | 0.313 ps/fC | 0.465 ps/fC | 0.203 ps/fC |
+| DCO phase noise at 1 MHz | -97.8 dBc/Hz at 2.50 GHz | -94.9 dBc/Hz at 2.50 GHz | -100.8 dBc/Hz at 2.50 GHz |
+| VREG noise at 10 MHz | 3.2 nV/√Hz | 4.2 nV/√Hz | 2.5 nV/√Hz |
+| CPU time of the whole bench | 384 s | 404 s | FF_CPU |
 
-The tt column comes from `signoff sim signoff/basalt_tick.toml model --corner tt` of 2026-12-20, which met every model row at tt, and matches the stand-alone `python benches/model.py --corner tt` of the same day figure for figure. The plot `doc/plots/phase_noise_tt.png` was drawn from that run's parameters with `--parameters` and `--plot`.
+The tt column comes from `signoff sim signoff/basalt_tick.toml model --corner tt` of 2026-12-20, which met every model row at tt. The same bench stand-alone (`python benches/model.py --corner tt`) gave the same block figures to four digits. The ss column comes from `python benches/model.py --corner ss` of 2026-12-20 (404 s of CPU). Its block figures are that run's, and its model figures come from `python benches/model.py --corner ss --parameters` on that run's parameter file after the change of the period estimate below, which repeats no block simulation. RUNS_FF The plot `doc/plots/phase_noise_tt.png` was drawn from the tt parameters with `--parameters` and `--plot`.
 
-At tt the time-domain jitter is twice the linear estimate. In lock the DCO's own noise moves its phase by about 0.3 ps a reference cycle, far less than the 9.7 ps TDC step, so the loop sees no error while the phase wanders inside one step. That wander is the flat part of the run's density below 1 MHz in the plot, and it sets the worst case at N = 10.
+At tt the time-domain jitter is well above the linear estimate. In lock the DCO's own noise moves its phase by about 0.3 ps a reference cycle, far less than the 9.7 ps TDC step, so the loop sees no error while the phase wanders inside one step. That wander is the flat part of the run's density below 1 MHz in the plot.
+
+At ff and N = 8 the rows for bandwidth (at most 12 MHz) and the R2 check (ε within 2 steps of PHASE_OFFSET) are missed, because of the TDC's period estimate. The CKV period at 2.0 GHz is 64.7 steps of the 80-step span, so a same-polarity pair is seen only while an edge lies within 15 steps of FREF. The estimate is seeded during band search at other bands and ends 13 to 24% low. The loop then locks where the measured fraction is 1/2, which puts the true rising edge 25 to 28 steps before FREF and both polarities out of reach of a pair, so the estimate never recovers. The loop gain is 25 to 47% high (14 to 18 MHz). A preset of the period estimate before acquisition, or a decoder that also pairs a rising with a falling edge, would remove it. Neither is in the logic, and the model follows the logic.
 
 ## Design failures met
 
 | Failure | Cause | Fix |
 |---|---|---|
 | The first linear model gave 8.2 MHz and 75° at N = 8 | The open loop applied a code one cycle early, (1 - d)·z⁻¹ + d·z⁻² in place of (1 - d)·z⁻² + d·z⁻³ | The time-domain loop, which registers the code on the next CKR, was compared with the z-domain error transfer in a test and disagreed by 15% of the first error. The transfer was corrected, and the test now holds them within 1% |
-| The total gain after normalisation spreads by about ±3.5%, where the plan expects KDCO to about 0.5% | Each 32-cycle phase advance carries up to a TDC step of quantisation at either end, 0.02 to 0.03 cycles against a difference of 1 to 3 cycles between the two codes, and the TDC's period estimate adds its own error | None in the model, which follows the logic. The total gain stays within 0.966 to 1.024 at tt, inside the ±8% that the bandwidth row allows |
+| The total gain after normalisation spreads by about ±10% at tt and ss, where the plan expects KDCO to about 0.5% and allows ±8% | Each 32-cycle phase advance carries up to a TDC step of quantisation at either end, 0.02 to 0.03 cycles against a difference of 1 to 3 cycles between the two codes, and the TDC's period estimate, loaded from one pair of whole steps, adds up to 2% | None in the model, which follows the logic. The bandwidth still stays inside 8 to 12 MHz at tt and ss, with less than 1 MHz to spare |
+| The period estimate locks up low at ff and N = 8 (see Results) | No same-polarity pair fits the span at the lock point that the low estimate sets | Open. A period preset or a rise-to-fall pair in the decoder |
