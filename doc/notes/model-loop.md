@@ -97,9 +97,9 @@ signoff sim signoff/basalt_tick.toml model --corner tt
 | ISF rms | 0.313 ps/fC | 0.465 ps/fC | 0.203 ps/fC |
 | DCO phase noise at 1 MHz | -97.8 dBc/Hz at 2.50 GHz | -94.9 dBc/Hz at 2.50 GHz | -100.8 dBc/Hz at 2.50 GHz |
 | VREG noise at 10 MHz | 3.2 nV/√Hz | 4.2 nV/√Hz | 2.5 nV/√Hz |
-| CPU time of the whole bench | 384 s | 404 s | FF_CPU |
+| CPU time of the whole bench | 384 s | 404 s | 370 s |
 
-The tt column comes from `signoff sim signoff/basalt_tick.toml model --corner tt` of 2026-12-20, which met every model row at tt. The same bench stand-alone (`python benches/model.py --corner tt`) gave the same block figures to four digits. The ss column comes from `python benches/model.py --corner ss` of 2026-12-20 (404 s of CPU). Its block figures are that run's, and its model figures come from `python benches/model.py --corner ss --parameters` on that run's parameter file after the change of the period estimate below, which repeats no block simulation. RUNS_FF The plot `doc/plots/phase_noise_tt.png` was drawn from the tt parameters with `--parameters` and `--plot`.
+The tt column comes from `signoff sim signoff/basalt_tick.toml model --corner tt` of 2026-12-20, which met every model row at tt. The same bench stand-alone (`python benches/model.py --corner tt`) gave the same block figures to four digits. The ss column comes from `python benches/model.py --corner ss` of 2026-12-20 (404 s of CPU). Its block figures are that run's, and its model figures come from `python benches/model.py --corner ss --parameters` on that run's parameter file after the change of the period estimate below, which repeats no block simulation. The ff column comes from `python benches/model.py --corner ff` of 2026-12-20, run after that change. The plot `doc/plots/phase_noise_tt.png` was drawn from the tt parameters with `--parameters` and `--plot`.
 
 At tt the time-domain jitter is well above the linear estimate. In lock the DCO's own noise moves its phase by about 0.3 ps a reference cycle, far less than the 9.7 ps TDC step, so the loop sees no error while the phase wanders inside one step. That wander is the flat part of the run's density below 1 MHz in the plot.
 
