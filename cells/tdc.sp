@@ -1,114 +1,71 @@
 * Inverter-chain TDC
 
-* P-type TSPC flop with a regenerative second stage, sampling on the rising CLK
-.subckt tdc_flopp D CLK CLKB Q VDD VSS
-
-* first stage, transparent while CLK is low
-* 4+3-fin data pair: its gate load sets the chain step
-* 4-fin clocked device: in series with the data PMOS, so sized like it
-Np1 s1 D VDD VDD pmos_slvt l=20n nfin=4
-Np2 x CLK s1 VDD pmos_lvt l=20n nfin=4
-Nn1 x D VSS VSS nmos_slvt l=20n nfin=3
-
-* precharged second stage, evaluates on the rising CLK
-* The data device sits next to y, so no charge is shared into y when CLK rises.
-* 2-fin pull-down: y falls within 10 ps of CLK
-* 1-fin precharge: y has the whole low phase to rise
-Np3 y CLK VDD VDD pmos_rvt l=20n nfin=1
-Nn2 y x s2 VSS nmos_lvt l=20n nfin=2
-Nn3 s2 CLK VSS VSS nmos_lvt l=20n nfin=2
-
-* latch on y
-* The static inverter follows y through the precharge, so every evaluation
-* starts from the same state and the aperture does not depend on the last word.
-* 1-fin inverter: drives two gates only
-* 80 nm, high Vt keeper: weak against the evaluation
-* 2-fin helper: resolves a marginal sample within 150 ps
-Npi yk y VDD VDD pmos_rvt l=20n nfin=1
-Nni yk y VSS VSS nmos_rvt l=20n nfin=1
-Npk y yk VDD VDD pmos_sram l=80n nfin=1
-Nnk y yk s2 VSS nmos_lvt l=20n nfin=2
-
-* output stage, driven while CLK is high
-* It takes yk and CLKB, so Q follows D without an inverter.
-* The clocked device sits next to Q, so Q shares no charge once CLK falls.
-* 1 fin each: 0.5 fF logic load
-Np4 s3 yk VDD VDD pmos_rvt l=20n nfin=1
-Np5 Q CLKB s3 VDD pmos_rvt l=20n nfin=1
-Nn4 Q yk VSS VSS nmos_rvt l=20n nfin=1
-
-* wire load
-C1 s1 VSS {cwire}
-C2 x VSS {cwire}
-C3 y VSS {cwire}
-C4 s2 VSS {cwire}
-C5 yk VSS {cwire}
-C6 s3 VSS {cwire}
-C7 Q VSS {cwire}
-.ends
-
-* N-type TSPC flop with a regenerative second stage, sampling on the falling CLKB
-.subckt tdc_flopn D CLKB QB VDD VSS
-
-* first stage, transparent while CLKB is high
-* 4+3-fin data pair: its gate load sets the chain step
-* 4-fin clocked device: in series with the data NMOS, so sized like it
-Nn1 s1 D VSS VSS nmos_slvt l=20n nfin=4
-Nn2 x CLKB s1 VSS nmos_lvt l=20n nfin=4
-Np1 x D VDD VDD pmos_slvt l=20n nfin=3
-
-* predischarged second stage, evaluates on the falling CLKB
-* 3-fin pull-up: matches the P-type flop's aperture with the weaker PMOS
-* 1-fin predischarge: y has the whole high phase to fall
-Nn3 y CLKB VSS VSS nmos_rvt l=20n nfin=1
-Np2 y x s2 VDD pmos_lvt l=20n nfin=3
-Np3 s2 CLKB VDD VDD pmos_lvt l=20n nfin=3
-
-* latch on y, as in tdc_flopp
-* 1-fin inverter: drives two gates only
-* 80 nm, high Vt keeper: weak against the evaluation
-* 2-fin helper: resolves a marginal sample within 150 ps
-Npi yk y VDD VDD pmos_rvt l=20n nfin=1
-Nni yk y VSS VSS nmos_rvt l=20n nfin=1
-Nnk y yk VSS VSS nmos_sram l=80n nfin=1
-Npk y yk s2 VDD pmos_lvt l=20n nfin=2
-
-* output stage, driven while CLKB is low
-* 1 fin each: 0.5 fF logic load
-Nn4 QB y VSS VSS nmos_rvt l=20n nfin=1
-Np4 QB CLKB s3 VDD pmos_rvt l=20n nfin=1
-Np5 s3 y VDD VDD pmos_rvt l=20n nfin=1
-
-* wire load
-C1 s1 VSS {cwire}
-C2 x VSS {cwire}
-C3 y VSS {cwire}
-C4 s2 VSS {cwire}
-C5 yk VSS {cwire}
-C6 s3 VSS {cwire}
-C7 QB VSS {cwire}
-.ends
-
-* chain step sampled by a P-type flop
-.subckt tdc_tap_even IN OUT CLK CLKB Q VDD VSS
-* 1 fin, low Vt: the step comes from the load and stays flat over corners
+* chain step
+.subckt tdc_stage IN OUT VDD VSS
+* 1 fin, low Vt: the step comes from the latches' gate load and stays flat over corners
 Np OUT IN VDD VDD pmos_slvt l=20n nfin=1
 Nn OUT IN VSS VSS nmos_slvt l=20n nfin=1
-* 0.04 fF trim: centres the step between the typical and fast limits
-Ct OUT VSS {0.04f*cfac}
+* 0.025 fF trim: puts the ff span above 600 ps with the tt step under 10 ps
+Ct OUT VSS {0.025f*cfac}
 C1 OUT VSS {cwire}
-Xf OUT CLK CLKB Q VDD VSS tdc_flopp
 .ends
 
-* chain step sampled by an N-type flop, whose inverted output undoes the step's inversion
-.subckt tdc_tap_odd IN OUT CLKB Q VDD VSS
-* 1 fin, low Vt: the step comes from the load and stays flat over corners
-Np OUT IN VDD VDD pmos_slvt l=20n nfin=1
-Nn OUT IN VSS VSS nmos_slvt l=20n nfin=1
-* 0.04 fF trim: centres the step between the typical and fast limits
-Ct OUT VSS {0.04f*cfac}
-C1 OUT VSS {cwire}
-Xf OUT CLKB Q VDD VSS tdc_flopn
+* N-type sampling latch for an even tap, Q following D
+* A rising input takes effect while CLK is high, and the pair holds the word
+* while CLK is low.
+.subckt tdc_latchn D DB CLK Q VDD VSS
+
+* write stacks
+* The clocked device sits next to the latch node. With one tail under both
+* write devices, their shared node carried charge between Q and qb as the
+* chain toggled, and Q dipped by more than 20% of the supply.
+* 4-fin slvt inputs: two of them on each chain node set the step
+* 2-fin clocked devices: a write beats the pull-up within 20 ps at tt
+Ntd qb CLK sd VSS nmos_lvt l=20n nfin=2
+Nwd sd D VSS VSS nmos_slvt l=20n nfin=4
+Ntb Q CLK sb VSS nmos_lvt l=20n nfin=2
+Nwb sb DB VSS VSS nmos_slvt l=20n nfin=4
+
+* cross-coupled pair
+* 1-fin rvt pull-ups: weak against a write stack
+* 1-fin lvt pull-downs: regenerate a marginal sample
+Npq Q qb VDD VDD pmos_rvt l=20n nfin=1
+Nnq Q qb VSS VSS nmos_lvt l=20n nfin=1
+Npb qb Q VDD VDD pmos_rvt l=20n nfin=1
+Nnb qb Q VSS VSS nmos_lvt l=20n nfin=1
+
+* wire load
+C1 sd VSS {cwire}
+C2 sb VSS {cwire}
+C3 qb VSS {cwire}
+C4 Q VSS {cwire}
+.ends
+
+* P-type sampling latch for an odd tap, Q following the inverse of D
+* A falling input takes effect while CLKB is low.
+.subckt tdc_latchp D DB CLKB Q VDD VSS
+
+* write stacks, clocked device next to the latch node as in tdc_latchn
+* 4-fin slvt inputs: the same gate load as the N-type inputs
+* 3-fin clocked devices: make up for the weaker PMOS
+Nptd Q CLKB sd VDD pmos_lvt l=20n nfin=3
+Npwd sd D VDD VDD pmos_slvt l=20n nfin=4
+Nptb qb CLKB sb VDD pmos_lvt l=20n nfin=3
+Npwb sb DB VDD VDD pmos_slvt l=20n nfin=4
+
+* cross-coupled pair
+* 1-fin rvt pull-downs: weak against a write stack
+* 1-fin lvt pull-ups: regenerate a marginal sample
+Npq Q qb VDD VDD pmos_lvt l=20n nfin=1
+Nnq Q qb VSS VSS nmos_rvt l=20n nfin=1
+Npb qb Q VDD VDD pmos_lvt l=20n nfin=1
+Nnb qb Q VSS VSS nmos_rvt l=20n nfin=1
+
+* wire load
+C1 sd VSS {cwire}
+C2 sb VSS {cwire}
+C3 qb VSS {cwire}
+C4 Q VSS {cwire}
 .ends
 
 .subckt tdc CKV FREF
@@ -124,116 +81,241 @@ Npb cin CKV VDD VDD pmos_rvt l=20n nfin=1
 Nnb cin CKV VSS VSS nmos_rvt l=20n nfin=1
 C1 cin VSS {cwire}
 
-* FREF tree
-* The P-type flops take two inversions of FREF and the N-type flops three. The
-* first stage of the two-stage path is small, so that CLKB falls about 1 ps
-* before CLK rises, which evens the two flop types' apertures, and the last
-* stages have equal edges.
-* 2 fins: slow first stage of the two-stage path
+* sampling pulse
+* The latches sample when the pulse ends. It must outlast a full write,
+* because a latch that is still half written when an edge arrives keeps part
+* of the last word, and its sampling instant then moves with history.
+* 2 fins: light load on FREF
 Npa fa FREF VDD VDD pmos_lvt l=20n nfin=2
 Nna fa FREF VSS VSS nmos_lvt l=20n nfin=2
-* 8 fins each: 20 P-type flops a branch
-Npc0 clk0 fa VDD VDD pmos_lvt l=20n nfin=8
-Nnc0 clk0 fa VSS VSS nmos_lvt l=20n nfin=8
-Npc1 clk1 fa VDD VDD pmos_lvt l=20n nfin=8
-Nnc1 clk1 fa VSS VSS nmos_lvt l=20n nfin=8
-* 3 and 4 fins: first two stages of the three-stage path
-Npn fn FREF VDD VDD pmos_lvt l=20n nfin=3
-Nnn fn FREF VSS VSS nmos_lvt l=20n nfin=3
-Npm fm fn VDD VDD pmos_lvt l=20n nfin=4
-Nnm fm fn VSS VSS nmos_lvt l=20n nfin=4
-* 10 fins each: 20 N-type flops and 20 P-type output stages a branch
-Npd0 clkb0 fm VDD VDD pmos_lvt l=20n nfin=10
-Nnd0 clkb0 fm VSS VSS nmos_lvt l=20n nfin=10
-Npd1 clkb1 fm VDD VDD pmos_lvt l=20n nfin=10
-Nnd1 clkb1 fm VSS VSS nmos_lvt l=20n nfin=10
-C2 fa VSS {cwire}
-C3 fn VSS {cwire}
-C4 fm VSS {cwire}
-C5 clk0 VSS {cwire}
-C6 clk1 VSS {cwire}
-C7 clkb0 VSS {cwire}
-C8 clkb1 VSS {cwire}
+* five 1-fin rvt stages with 0.2 fF each: 54 ps of pulse at tt, 37 ps at ff
+Npd1 d1 fa VDD VDD pmos_rvt l=20n nfin=1
+Nnd1 d1 fa VSS VSS nmos_rvt l=20n nfin=1
+Npd2 d2 d1 VDD VDD pmos_rvt l=20n nfin=1
+Nnd2 d2 d1 VSS VSS nmos_rvt l=20n nfin=1
+Npd3 d3 d2 VDD VDD pmos_rvt l=20n nfin=1
+Nnd3 d3 d2 VSS VSS nmos_rvt l=20n nfin=1
+Npd4 d4 d3 VDD VDD pmos_rvt l=20n nfin=1
+Nnd4 d4 d3 VSS VSS nmos_rvt l=20n nfin=1
+Npd5 d5 d4 VDD VDD pmos_rvt l=20n nfin=1
+Nnd5 d5 d4 VSS VSS nmos_rvt l=20n nfin=1
+Cd1 d1 VSS {0.2f*cfac}
+Cd2 d2 VSS {0.2f*cfac}
+Cd3 d3 VSS {0.2f*cfac}
+Cd4 d4 VSS {0.2f*cfac}
+Cd5 d5 VSS {0.2f*cfac}
+* NOR of fa and d5, high from the rising FREF until d5 follows it
+* 4-fin series pull-ups: the start of the pulse is not timed
+* 2-fin pull-downs: a sharp end
+Npo1 po fa VDD VDD pmos_lvt l=20n nfin=4
+Npo2 pulse d5 po VDD pmos_lvt l=20n nfin=4
+Nno1 pulse fa VSS VSS nmos_lvt l=20n nfin=2
+Nno2 pulse d5 VSS VSS nmos_lvt l=20n nfin=2
 
-* chain and taps
-Xt0 cin c0 clk0 clkb0 Q0 VDD VSS tdc_tap_even
-Xt1 c0 c1 clkb0 Q1 VDD VSS tdc_tap_odd
-Xt2 c1 c2 clk0 clkb0 Q2 VDD VSS tdc_tap_even
-Xt3 c2 c3 clkb0 Q3 VDD VSS tdc_tap_odd
-Xt4 c3 c4 clk0 clkb0 Q4 VDD VSS tdc_tap_even
-Xt5 c4 c5 clkb0 Q5 VDD VSS tdc_tap_odd
-Xt6 c5 c6 clk0 clkb0 Q6 VDD VSS tdc_tap_even
-Xt7 c6 c7 clkb0 Q7 VDD VSS tdc_tap_odd
-Xt8 c7 c8 clk0 clkb0 Q8 VDD VSS tdc_tap_even
-Xt9 c8 c9 clkb0 Q9 VDD VSS tdc_tap_odd
-Xt10 c9 c10 clk0 clkb0 Q10 VDD VSS tdc_tap_even
-Xt11 c10 c11 clkb0 Q11 VDD VSS tdc_tap_odd
-Xt12 c11 c12 clk0 clkb0 Q12 VDD VSS tdc_tap_even
-Xt13 c12 c13 clkb0 Q13 VDD VSS tdc_tap_odd
-Xt14 c13 c14 clk0 clkb0 Q14 VDD VSS tdc_tap_even
-Xt15 c14 c15 clkb0 Q15 VDD VSS tdc_tap_odd
-Xt16 c15 c16 clk0 clkb0 Q16 VDD VSS tdc_tap_even
-Xt17 c16 c17 clkb0 Q17 VDD VSS tdc_tap_odd
-Xt18 c17 c18 clk0 clkb0 Q18 VDD VSS tdc_tap_even
-Xt19 c18 c19 clkb0 Q19 VDD VSS tdc_tap_odd
-Xt20 c19 c20 clk0 clkb0 Q20 VDD VSS tdc_tap_even
-Xt21 c20 c21 clkb0 Q21 VDD VSS tdc_tap_odd
-Xt22 c21 c22 clk0 clkb0 Q22 VDD VSS tdc_tap_even
-Xt23 c22 c23 clkb0 Q23 VDD VSS tdc_tap_odd
-Xt24 c23 c24 clk0 clkb0 Q24 VDD VSS tdc_tap_even
-Xt25 c24 c25 clkb0 Q25 VDD VSS tdc_tap_odd
-Xt26 c25 c26 clk0 clkb0 Q26 VDD VSS tdc_tap_even
-Xt27 c26 c27 clkb0 Q27 VDD VSS tdc_tap_odd
-Xt28 c27 c28 clk0 clkb0 Q28 VDD VSS tdc_tap_even
-Xt29 c28 c29 clkb0 Q29 VDD VSS tdc_tap_odd
-Xt30 c29 c30 clk0 clkb0 Q30 VDD VSS tdc_tap_even
-Xt31 c30 c31 clkb0 Q31 VDD VSS tdc_tap_odd
-Xt32 c31 c32 clk0 clkb0 Q32 VDD VSS tdc_tap_even
-Xt33 c32 c33 clkb0 Q33 VDD VSS tdc_tap_odd
-Xt34 c33 c34 clk0 clkb0 Q34 VDD VSS tdc_tap_even
-Xt35 c34 c35 clkb0 Q35 VDD VSS tdc_tap_odd
-Xt36 c35 c36 clk0 clkb0 Q36 VDD VSS tdc_tap_even
-Xt37 c36 c37 clkb0 Q37 VDD VSS tdc_tap_odd
-Xt38 c37 c38 clk0 clkb0 Q38 VDD VSS tdc_tap_even
-Xt39 c38 c39 clkb0 Q39 VDD VSS tdc_tap_odd
-Xt40 c39 c40 clk1 clkb1 Q40 VDD VSS tdc_tap_even
-Xt41 c40 c41 clkb1 Q41 VDD VSS tdc_tap_odd
-Xt42 c41 c42 clk1 clkb1 Q42 VDD VSS tdc_tap_even
-Xt43 c42 c43 clkb1 Q43 VDD VSS tdc_tap_odd
-Xt44 c43 c44 clk1 clkb1 Q44 VDD VSS tdc_tap_even
-Xt45 c44 c45 clkb1 Q45 VDD VSS tdc_tap_odd
-Xt46 c45 c46 clk1 clkb1 Q46 VDD VSS tdc_tap_even
-Xt47 c46 c47 clkb1 Q47 VDD VSS tdc_tap_odd
-Xt48 c47 c48 clk1 clkb1 Q48 VDD VSS tdc_tap_even
-Xt49 c48 c49 clkb1 Q49 VDD VSS tdc_tap_odd
-Xt50 c49 c50 clk1 clkb1 Q50 VDD VSS tdc_tap_even
-Xt51 c50 c51 clkb1 Q51 VDD VSS tdc_tap_odd
-Xt52 c51 c52 clk1 clkb1 Q52 VDD VSS tdc_tap_even
-Xt53 c52 c53 clkb1 Q53 VDD VSS tdc_tap_odd
-Xt54 c53 c54 clk1 clkb1 Q54 VDD VSS tdc_tap_even
-Xt55 c54 c55 clkb1 Q55 VDD VSS tdc_tap_odd
-Xt56 c55 c56 clk1 clkb1 Q56 VDD VSS tdc_tap_even
-Xt57 c56 c57 clkb1 Q57 VDD VSS tdc_tap_odd
-Xt58 c57 c58 clk1 clkb1 Q58 VDD VSS tdc_tap_even
-Xt59 c58 c59 clkb1 Q59 VDD VSS tdc_tap_odd
-Xt60 c59 c60 clk1 clkb1 Q60 VDD VSS tdc_tap_even
-Xt61 c60 c61 clkb1 Q61 VDD VSS tdc_tap_odd
-Xt62 c61 c62 clk1 clkb1 Q62 VDD VSS tdc_tap_even
-Xt63 c62 c63 clkb1 Q63 VDD VSS tdc_tap_odd
-Xt64 c63 c64 clk1 clkb1 Q64 VDD VSS tdc_tap_even
-Xt65 c64 c65 clkb1 Q65 VDD VSS tdc_tap_odd
-Xt66 c65 c66 clk1 clkb1 Q66 VDD VSS tdc_tap_even
-Xt67 c66 c67 clkb1 Q67 VDD VSS tdc_tap_odd
-Xt68 c67 c68 clk1 clkb1 Q68 VDD VSS tdc_tap_even
-Xt69 c68 c69 clkb1 Q69 VDD VSS tdc_tap_odd
-Xt70 c69 c70 clk1 clkb1 Q70 VDD VSS tdc_tap_even
-Xt71 c70 c71 clkb1 Q71 VDD VSS tdc_tap_odd
-Xt72 c71 c72 clk1 clkb1 Q72 VDD VSS tdc_tap_even
-Xt73 c72 c73 clkb1 Q73 VDD VSS tdc_tap_odd
-Xt74 c73 c74 clk1 clkb1 Q74 VDD VSS tdc_tap_even
-Xt75 c74 c75 clkb1 Q75 VDD VSS tdc_tap_odd
-Xt76 c75 c76 clk1 clkb1 Q76 VDD VSS tdc_tap_even
-Xt77 c76 c77 clkb1 Q77 VDD VSS tdc_tap_odd
-Xt78 c77 c78 clk1 clkb1 Q78 VDD VSS tdc_tap_even
-Xt79 c78 c79 clkb1 Q79 VDD VSS tdc_tap_odd
+* CLK through two inverters and CLKB through three
+* The P-type latch needs its input about 3 ps earlier than the N-type at tt,
+* so CLKB is sized to end its pulse about 3 ps after CLK (2 to 3.4 ps over
+* the corners) and both tap parities sample at the same instant.
+* 12 fins each: 40 clocked NMOS of 2 fins a branch
+Npx xe pulse VDD VDD pmos_lvt l=20n nfin=4
+Nnx xe pulse VSS VSS nmos_lvt l=20n nfin=4
+Npc0 clk0 xe VDD VDD pmos_lvt l=20n nfin=12
+Nnc0 clk0 xe VSS VSS nmos_lvt l=20n nfin=12
+Npc1 clk1 xe VDD VDD pmos_lvt l=20n nfin=12
+Nnc1 clk1 xe VSS VSS nmos_lvt l=20n nfin=12
+* 16 fins each: 40 clocked PMOS of 3 fins a branch
+Npy1 xo1 pulse VDD VDD pmos_lvt l=20n nfin=3
+Nny1 xo1 pulse VSS VSS nmos_lvt l=20n nfin=3
+Npy2 xo2 xo1 VDD VDD pmos_lvt l=20n nfin=8
+Nny2 xo2 xo1 VSS VSS nmos_lvt l=20n nfin=8
+Npb0 clkb0 xo2 VDD VDD pmos_lvt l=20n nfin=16
+Nnb0 clkb0 xo2 VSS VSS nmos_lvt l=20n nfin=16
+Npb1 clkb1 xo2 VDD VDD pmos_lvt l=20n nfin=16
+Nnb1 clkb1 xo2 VSS VSS nmos_lvt l=20n nfin=16
+
+* wire load
+C2 fa VSS {cwire}
+C3 d1 VSS {cwire}
+C4 d2 VSS {cwire}
+C5 d3 VSS {cwire}
+C6 d4 VSS {cwire}
+C7 d5 VSS {cwire}
+C8 po VSS {cwire}
+C9 pulse VSS {cwire}
+C10 xe VSS {cwire}
+C11 xo1 VSS {cwire}
+C12 xo2 VSS {cwire}
+C13 clk0 VSS {cwire}
+C14 clk1 VSS {cwire}
+C15 clkb0 VSS {cwire}
+C16 clkb1 VSS {cwire}
+
+* chain
+* Every latch reads two adjacent taps, so the chain has one step past the last
+* tap. The end nodes carry the gate load of the latch inputs they lack.
+Xs0 cin c0 VDD VSS tdc_stage
+Xs1 c0 c1 VDD VSS tdc_stage
+Xs2 c1 c2 VDD VSS tdc_stage
+Xs3 c2 c3 VDD VSS tdc_stage
+Xs4 c3 c4 VDD VSS tdc_stage
+Xs5 c4 c5 VDD VSS tdc_stage
+Xs6 c5 c6 VDD VSS tdc_stage
+Xs7 c6 c7 VDD VSS tdc_stage
+Xs8 c7 c8 VDD VSS tdc_stage
+Xs9 c8 c9 VDD VSS tdc_stage
+Xs10 c9 c10 VDD VSS tdc_stage
+Xs11 c10 c11 VDD VSS tdc_stage
+Xs12 c11 c12 VDD VSS tdc_stage
+Xs13 c12 c13 VDD VSS tdc_stage
+Xs14 c13 c14 VDD VSS tdc_stage
+Xs15 c14 c15 VDD VSS tdc_stage
+Xs16 c15 c16 VDD VSS tdc_stage
+Xs17 c16 c17 VDD VSS tdc_stage
+Xs18 c17 c18 VDD VSS tdc_stage
+Xs19 c18 c19 VDD VSS tdc_stage
+Xs20 c19 c20 VDD VSS tdc_stage
+Xs21 c20 c21 VDD VSS tdc_stage
+Xs22 c21 c22 VDD VSS tdc_stage
+Xs23 c22 c23 VDD VSS tdc_stage
+Xs24 c23 c24 VDD VSS tdc_stage
+Xs25 c24 c25 VDD VSS tdc_stage
+Xs26 c25 c26 VDD VSS tdc_stage
+Xs27 c26 c27 VDD VSS tdc_stage
+Xs28 c27 c28 VDD VSS tdc_stage
+Xs29 c28 c29 VDD VSS tdc_stage
+Xs30 c29 c30 VDD VSS tdc_stage
+Xs31 c30 c31 VDD VSS tdc_stage
+Xs32 c31 c32 VDD VSS tdc_stage
+Xs33 c32 c33 VDD VSS tdc_stage
+Xs34 c33 c34 VDD VSS tdc_stage
+Xs35 c34 c35 VDD VSS tdc_stage
+Xs36 c35 c36 VDD VSS tdc_stage
+Xs37 c36 c37 VDD VSS tdc_stage
+Xs38 c37 c38 VDD VSS tdc_stage
+Xs39 c38 c39 VDD VSS tdc_stage
+Xs40 c39 c40 VDD VSS tdc_stage
+Xs41 c40 c41 VDD VSS tdc_stage
+Xs42 c41 c42 VDD VSS tdc_stage
+Xs43 c42 c43 VDD VSS tdc_stage
+Xs44 c43 c44 VDD VSS tdc_stage
+Xs45 c44 c45 VDD VSS tdc_stage
+Xs46 c45 c46 VDD VSS tdc_stage
+Xs47 c46 c47 VDD VSS tdc_stage
+Xs48 c47 c48 VDD VSS tdc_stage
+Xs49 c48 c49 VDD VSS tdc_stage
+Xs50 c49 c50 VDD VSS tdc_stage
+Xs51 c50 c51 VDD VSS tdc_stage
+Xs52 c51 c52 VDD VSS tdc_stage
+Xs53 c52 c53 VDD VSS tdc_stage
+Xs54 c53 c54 VDD VSS tdc_stage
+Xs55 c54 c55 VDD VSS tdc_stage
+Xs56 c55 c56 VDD VSS tdc_stage
+Xs57 c56 c57 VDD VSS tdc_stage
+Xs58 c57 c58 VDD VSS tdc_stage
+Xs59 c58 c59 VDD VSS tdc_stage
+Xs60 c59 c60 VDD VSS tdc_stage
+Xs61 c60 c61 VDD VSS tdc_stage
+Xs62 c61 c62 VDD VSS tdc_stage
+Xs63 c62 c63 VDD VSS tdc_stage
+Xs64 c63 c64 VDD VSS tdc_stage
+Xs65 c64 c65 VDD VSS tdc_stage
+Xs66 c65 c66 VDD VSS tdc_stage
+Xs67 c66 c67 VDD VSS tdc_stage
+Xs68 c67 c68 VDD VSS tdc_stage
+Xs69 c68 c69 VDD VSS tdc_stage
+Xs70 c69 c70 VDD VSS tdc_stage
+Xs71 c70 c71 VDD VSS tdc_stage
+Xs72 c71 c72 VDD VSS tdc_stage
+Xs73 c72 c73 VDD VSS tdc_stage
+Xs74 c73 c74 VDD VSS tdc_stage
+Xs75 c74 c75 VDD VSS tdc_stage
+Xs76 c75 c76 VDD VSS tdc_stage
+Xs77 c76 c77 VDD VSS tdc_stage
+Xs78 c77 c78 VDD VSS tdc_stage
+Xs79 c78 c79 VDD VSS tdc_stage
+Xs80 c79 c80 VDD VSS tdc_stage
+Ce0 c0 VSS {0.25f*cfac}
+Ce1 c80 VSS {0.38f*cfac}
+
+* latches, N-type on even taps and P-type on odd taps
+Xl0 c0 c1 clk0 Q0 VDD VSS tdc_latchn
+Xl1 c1 c2 clkb0 Q1 VDD VSS tdc_latchp
+Xl2 c2 c3 clk0 Q2 VDD VSS tdc_latchn
+Xl3 c3 c4 clkb0 Q3 VDD VSS tdc_latchp
+Xl4 c4 c5 clk0 Q4 VDD VSS tdc_latchn
+Xl5 c5 c6 clkb0 Q5 VDD VSS tdc_latchp
+Xl6 c6 c7 clk0 Q6 VDD VSS tdc_latchn
+Xl7 c7 c8 clkb0 Q7 VDD VSS tdc_latchp
+Xl8 c8 c9 clk0 Q8 VDD VSS tdc_latchn
+Xl9 c9 c10 clkb0 Q9 VDD VSS tdc_latchp
+Xl10 c10 c11 clk0 Q10 VDD VSS tdc_latchn
+Xl11 c11 c12 clkb0 Q11 VDD VSS tdc_latchp
+Xl12 c12 c13 clk0 Q12 VDD VSS tdc_latchn
+Xl13 c13 c14 clkb0 Q13 VDD VSS tdc_latchp
+Xl14 c14 c15 clk0 Q14 VDD VSS tdc_latchn
+Xl15 c15 c16 clkb0 Q15 VDD VSS tdc_latchp
+Xl16 c16 c17 clk0 Q16 VDD VSS tdc_latchn
+Xl17 c17 c18 clkb0 Q17 VDD VSS tdc_latchp
+Xl18 c18 c19 clk0 Q18 VDD VSS tdc_latchn
+Xl19 c19 c20 clkb0 Q19 VDD VSS tdc_latchp
+Xl20 c20 c21 clk0 Q20 VDD VSS tdc_latchn
+Xl21 c21 c22 clkb0 Q21 VDD VSS tdc_latchp
+Xl22 c22 c23 clk0 Q22 VDD VSS tdc_latchn
+Xl23 c23 c24 clkb0 Q23 VDD VSS tdc_latchp
+Xl24 c24 c25 clk0 Q24 VDD VSS tdc_latchn
+Xl25 c25 c26 clkb0 Q25 VDD VSS tdc_latchp
+Xl26 c26 c27 clk0 Q26 VDD VSS tdc_latchn
+Xl27 c27 c28 clkb0 Q27 VDD VSS tdc_latchp
+Xl28 c28 c29 clk0 Q28 VDD VSS tdc_latchn
+Xl29 c29 c30 clkb0 Q29 VDD VSS tdc_latchp
+Xl30 c30 c31 clk0 Q30 VDD VSS tdc_latchn
+Xl31 c31 c32 clkb0 Q31 VDD VSS tdc_latchp
+Xl32 c32 c33 clk0 Q32 VDD VSS tdc_latchn
+Xl33 c33 c34 clkb0 Q33 VDD VSS tdc_latchp
+Xl34 c34 c35 clk0 Q34 VDD VSS tdc_latchn
+Xl35 c35 c36 clkb0 Q35 VDD VSS tdc_latchp
+Xl36 c36 c37 clk0 Q36 VDD VSS tdc_latchn
+Xl37 c37 c38 clkb0 Q37 VDD VSS tdc_latchp
+Xl38 c38 c39 clk0 Q38 VDD VSS tdc_latchn
+Xl39 c39 c40 clkb0 Q39 VDD VSS tdc_latchp
+Xl40 c40 c41 clk1 Q40 VDD VSS tdc_latchn
+Xl41 c41 c42 clkb1 Q41 VDD VSS tdc_latchp
+Xl42 c42 c43 clk1 Q42 VDD VSS tdc_latchn
+Xl43 c43 c44 clkb1 Q43 VDD VSS tdc_latchp
+Xl44 c44 c45 clk1 Q44 VDD VSS tdc_latchn
+Xl45 c45 c46 clkb1 Q45 VDD VSS tdc_latchp
+Xl46 c46 c47 clk1 Q46 VDD VSS tdc_latchn
+Xl47 c47 c48 clkb1 Q47 VDD VSS tdc_latchp
+Xl48 c48 c49 clk1 Q48 VDD VSS tdc_latchn
+Xl49 c49 c50 clkb1 Q49 VDD VSS tdc_latchp
+Xl50 c50 c51 clk1 Q50 VDD VSS tdc_latchn
+Xl51 c51 c52 clkb1 Q51 VDD VSS tdc_latchp
+Xl52 c52 c53 clk1 Q52 VDD VSS tdc_latchn
+Xl53 c53 c54 clkb1 Q53 VDD VSS tdc_latchp
+Xl54 c54 c55 clk1 Q54 VDD VSS tdc_latchn
+Xl55 c55 c56 clkb1 Q55 VDD VSS tdc_latchp
+Xl56 c56 c57 clk1 Q56 VDD VSS tdc_latchn
+Xl57 c57 c58 clkb1 Q57 VDD VSS tdc_latchp
+Xl58 c58 c59 clk1 Q58 VDD VSS tdc_latchn
+Xl59 c59 c60 clkb1 Q59 VDD VSS tdc_latchp
+Xl60 c60 c61 clk1 Q60 VDD VSS tdc_latchn
+Xl61 c61 c62 clkb1 Q61 VDD VSS tdc_latchp
+Xl62 c62 c63 clk1 Q62 VDD VSS tdc_latchn
+Xl63 c63 c64 clkb1 Q63 VDD VSS tdc_latchp
+Xl64 c64 c65 clk1 Q64 VDD VSS tdc_latchn
+Xl65 c65 c66 clkb1 Q65 VDD VSS tdc_latchp
+Xl66 c66 c67 clk1 Q66 VDD VSS tdc_latchn
+Xl67 c67 c68 clkb1 Q67 VDD VSS tdc_latchp
+Xl68 c68 c69 clk1 Q68 VDD VSS tdc_latchn
+Xl69 c69 c70 clkb1 Q69 VDD VSS tdc_latchp
+Xl70 c70 c71 clk1 Q70 VDD VSS tdc_latchn
+Xl71 c71 c72 clkb1 Q71 VDD VSS tdc_latchp
+Xl72 c72 c73 clk1 Q72 VDD VSS tdc_latchn
+Xl73 c73 c74 clkb1 Q73 VDD VSS tdc_latchp
+Xl74 c74 c75 clk1 Q74 VDD VSS tdc_latchn
+Xl75 c75 c76 clkb1 Q75 VDD VSS tdc_latchp
+Xl76 c76 c77 clk1 Q76 VDD VSS tdc_latchn
+Xl77 c77 c78 clkb1 Q77 VDD VSS tdc_latchp
+Xl78 c78 c79 clk1 Q78 VDD VSS tdc_latchn
+Xl79 c79 c80 clkb1 Q79 VDD VSS tdc_latchp
 .ends

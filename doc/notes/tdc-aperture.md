@@ -23,6 +23,10 @@ With a 9.7 ps step the remaining offset is under 0.04 of a step.
 
 The late and early apertures still differ by about 17 ps, so in a word a falling CKV edge sits about 2 steps nearer Q0 than a 50% duty CKV would put it (`fall_shift_steps`, about 2.0 at tt). Pair edges of one polarity only when you measure the period from a word, and add this shift when you place a rising edge from a falling one.
 
+## With the sampling latches
+
+The sampling latches keep the same split. The N-type latch acts on a rising input and the P-type latch on a falling one, so for a rising CKV edge every tap is keyed to its own chain node. An N-type latch on every tap keyed two adjacent taps to one node, and every falling edge then landed at an even position. The P-type latch needs its input about 3 ps earlier than the N-type at tt, so CLKB now ends its pulse 2.8 ps after CLK. The fine sweep at tt gave odd-tap offsets of 0.42 ps for rising and 0.09 ps for falling CKV edges with a 9.44 ps step. The falling shift is 0.86 steps at tt, because for a falling edge each latch is keyed to c[k+1].
+
 ## Runs
 
-tdc bench at tt with the fine sweep, before and after the tree change, on the schematic, 2026-12-20. One-flop characterisations at tt, ss and ff on the same day, from a scratch deck in the build folder that is not kept in the project.
+tdc bench at tt with the fine sweep, before and after the tree change, on the schematic, 2026-12-20. One-flop characterisations at tt, ss and ff on the same day, from a scratch deck in the build folder that is not kept in the project. The latch figures are from the tdc bench at tt, plain and with `--samples 16 --shift 2 --ckv 3.0`, on the schematic, 2026-12-20.

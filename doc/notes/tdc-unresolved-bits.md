@@ -16,6 +16,10 @@ A weak keeper on y, gated by the flop's own output, resolved every case, but the
 
 Each flop now has a latch on y. A static inverter drives yk from y, and yk gates a weak keeper (high Vt, 80 nm) and a 2-fin helper that pulls y on through the clocked foot. Because the inverter follows y through the precharge, every evaluation starts from the same state. The flop grows from 9 to 13 transistors. The P-type flop's output stage takes yk and CLKB, so its output has the polarity of D and the even taps need no output inverter. The TDC holds 1216 transistors instead of 976, and its CPU time grows by about a quarter.
 
+## Later change
+
+The 13-transistor flops were replaced by 8-transistor sampling latches, to cut the loop runs' CPU time (doc/notes/tdc-sampling-latch.md). Each latch is a static cross-coupled pair, so it regenerates a marginal sample and then holds it on both rails. The tdc bench gave `unresolved_bits = 0` at tt, ss and ff, and a one-latch sweep at ss in 0.025 ps steps found every output settled within 50 ps of the end of the sampling pulse.
+
 ## Runs
 
 - tdc bench at tt with the 9-transistor flops, 2026-12-20: `unresolved_bits = 2`, `valid_ps = 172`.
