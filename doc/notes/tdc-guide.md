@@ -47,7 +47,7 @@ An operating point of the TDC converges, but it can leave latches at their metas
 
 | Function | Returns |
 |---|---|
-| `step(setup, folder)` | the step in seconds at the setup's corner, from one short run with FREF low; not yet run with the latches, whose mean chain step in the tdc bench is 9.52 ps at tt, 7.70 ps at ff and 12.44 ps at ss |
+| `step(setup, folder)` | the step in seconds at the setup's corner, from one short run with FREF low; 9.44 ps at tt with the latches (24 s of CPU), not run at ff and ss, where the mean chain step in the tdc bench is 7.70 ps and 12.44 ps |
 | `bits(levels, vdd)` | a word of 0 and 1 from sampled output levels |
 | `edges(word)` | positions of rising and falling CKV edges in steps, after bubbles are removed |
 | `period(word)` | the mean spacing of same-polarity edges in steps, or None |

@@ -59,4 +59,6 @@ All on the schematic, 2026-12-20:
 
 - `python benches/tdc.py --corner tt`, `--corner ff` and `--corner ss` with the latches, and `--corner tt` and `--corner ff` with the flops from a copy of the project.
 - `python benches/tdc.py --corner tt --samples 16 --shift 2 --ckv 3.0` with the latches.
+- `signoff sim signoff/basalt_tick.toml tdc --corner tt` with the latches: the same figures as the stand-alone run, and row `tdc_span` met with 756.1 ps.
+- `basalt_tick.tdc.step` at tt with the latches: 9.44 ps.
 - The attempts above with the same bench at tt, and the one-latch characterisations and pulse timings from scratch decks that are not kept in the project.
