@@ -25,8 +25,8 @@ The late and early apertures still differ by about 17 ps, so in a word a falling
 
 ## With the sampling latches
 
-The sampling latches keep the same split. The N-type latch acts on a rising input and the P-type latch on a falling one, so for a rising CKV edge every tap is keyed to its own chain node. An N-type latch on every tap keyed two adjacent taps to one node, and every falling edge then landed at an even position. The P-type latch needs its input about 3 ps earlier than the N-type at tt, so CLKB now ends its pulse 2.8 ps after CLK. The fine sweep at tt gave odd-tap offsets of 0.42 ps for rising and 0.09 ps for falling CKV edges with a 9.44 ps step. The falling shift is 0.86 steps at tt, because for a falling edge each latch is keyed to c[k+1].
+The sampling latches keep the same split. The N-type latch acts on a rising input and the P-type latch on a falling one, so for a rising CKV edge every tap is keyed to its own chain node. An N-type latch on every tap keyed two adjacent taps to one node, and every falling edge then landed at an even position. The P-type latch needs its input about 3 ps earlier than the N-type at tt, so CLKB now ends its pulse 2.8 ps after CLK. The fine sweep gave odd-tap offsets of 0.42 ps for rising and 0.09 ps for falling CKV edges at tt (9.44 ps step), 2.50 and 5.17 ps at ss (12.32 ps step) and -2.08 and -1.24 ps at ff (7.65 ps step). The P-type latch slows more than the N-type from ff to ss, so the offset is worst at ss, 0.42 of a step. The falling shift is 0.86 steps at tt, because for a falling edge each latch is keyed to c[k+1].
 
 ## Runs
 
-tdc bench at tt with the fine sweep, before and after the tree change, on the schematic, 2026-12-20. One-flop characterisations at tt, ss and ff on the same day, from a scratch deck in the build folder that is not kept in the project. The latch figures are from the tdc bench at tt, plain and with `--samples 16 --shift 2 --ckv 3.0`, on the schematic, 2026-12-20.
+tdc bench at tt with the fine sweep, before and after the tree change, on the schematic, 2026-12-20. One-flop characterisations at tt, ss and ff on the same day, from a scratch deck in the build folder that is not kept in the project. The latch figures are from the tdc bench at tt, plain and with `--samples 16 --shift 2 --ckv 3.0`, and from the fine sweep at ss and ff, on the schematic, 2026-12-20.

@@ -37,7 +37,15 @@ Both designs were run with the tdc bench on the schematic, 2026-12-20, with the 
 
 At tt and ff the latches cut the TDC bench's CPU time by 34 to 40%, with 31% fewer transistors. The time probably falls by more than the count because the latch nodes stay still between pulses, while the flops' first stages followed the chain. That cause was not measured.
 
-The fine sweep at tt (`--samples 16 --shift 2 --ckv 3.0`) gave a step of 9.44 ps from the fit and 9.45 ps from the tap crossings, odd-tap offsets of 0.42 ps for rising and 0.09 ps for falling CKV edges, and `fit_rms_steps` of 0.29, in 314 s of CPU.
+The fine sweep (`--samples 16 --shift 2 --ckv 3.0`) gave these odd-tap offsets:
+
+| Corner | Step from the fit (ps) | Step from tap crossings (ps) | Odd-tap offset, rising CKV (ps) | Odd-tap offset, falling CKV (ps) | Fit residual (steps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 9.44 | 9.45 | 0.42 | 0.09 | 0.29 | 314 |
+| ss | 12.32 | 12.32 | 2.50 | 5.17 | 0.33 | 252 |
+| ff | 7.65 | 7.65 | -2.08 | -1.24 | 0.32 | 294 |
+
+The P-type latch slows more than the N-type latch from ff to ss, and the CLKB lag that matches them at tt cannot follow. The worst offset is 0.42 of a step, for falling edges at ss. Moving CLKB by a fixed amount would trade the ss offset against the ff one. The flops' offsets were measured at tt only (0.20 and 0.34 ps), so there is no figure to compare at ss and ff.
 
 The word is valid later than with the flops, because the latches sample when the pulse ends (82 ps after FREF at tt, 117 ps at ss and 59 ps at ff) instead of about 24 ps after FREF. The slowest word at ss settles 148 ps after FREF, within the 200 ps of the architecture.
 
@@ -58,7 +66,7 @@ A second sweep at ss in 0.025 ps steps over 1.2 ps around each boundary found no
 All on the schematic, 2026-12-20:
 
 - `python benches/tdc.py --corner tt`, `--corner ff` and `--corner ss` with the latches, and `--corner tt` and `--corner ff` with the flops from a copy of the project.
-- `python benches/tdc.py --corner tt --samples 16 --shift 2 --ckv 3.0` with the latches.
+- `python benches/tdc.py --corner tt --samples 16 --shift 2 --ckv 3.0` with the latches, and the same at ss and ff.
 - `signoff sim signoff/basalt_tick.toml tdc --corner tt` with the latches: the same figures as the stand-alone run, and row `tdc_span` met with 756.1 ps.
 - `basalt_tick.tdc.step` at tt with the latches: 9.44 ps.
 - The attempts above with the same bench at tt, and the one-latch characterisations and pulse timings from scratch decks that are not kept in the project.
