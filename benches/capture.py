@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from basalt_tick import measure, spice  # noqa: E402
 
 CELLS = ["refbuf", "tdc", "counter"]
+COUNT_PROBES = [f"xcounter.cb{k}" for k in range(6)]
 BITS = 6
 MODULO = 2 ** BITS
 TIMING_STEP = 1e-12
@@ -25,7 +26,7 @@ CKV_DELAY = 150e-12
 LOGIC_LOAD = 0.5e-15
 
 # Timing sweep, one FREF train a frequency, stepped by a fraction of a CKV period
-FREQUENCIES = (2.0e9, 3.0e9)
+FREQUENCIES = (2.0e9, 3.15e9)
 STEPS = 8
 REF_SPACING = 1.5e-9
 TIMING_PRESET = 0
@@ -57,9 +58,12 @@ class Capture:
     ckr: float
     first_edge: float
     counted_edge: float
+    capture_edge: float
     late: int
     captured: int
     expected: int
+    count_setup: float
+    count_value: int
     phv_setup: float
     phv_hold: float
     tdc_last: float
@@ -67,6 +71,11 @@ class Capture:
     @property
     def ckr_delay(self):
         return self.ckr - self.fref
+
+    @property
+    def phv_delay(self):
+        """Time from the capture edge to PHV's last change before CKR."""
+        return self.ckr - self.phv_setup - self.capture_edge
 
     @property
     def lead(self):
@@ -104,13 +113,19 @@ def value_at(t, bits, time, level):
     return sum(1 << k for k in range(bits.shape[1]) if np.interp(time, t, bits[:, k]) > level)
 
 
-def captures(t, ckv, fref, ckr, phv, tdc, vdd, preset):
+def captures(t, ckv, fref, ckr, phv, tdc, vdd, preset, count=None):
     """Each rising CKR edge with the count it registers and its timing.
 
     CKR registers PHV together with the TDC word. PHV must equal the count through the
     CKV edge before the one that launched CKR, where the count after the i-th rising CKV
     edge of the run (i from 0) is preset + i + 1 modulo 64. A capture is late when that
     edge is not the first CKV edge after FREF, so the retimer decided for the next one.
+
+    The count register takes the count on the falling CKV edge after the counted edge
+    (the capture edge). count holds the register's input bits, the inverse of the count,
+    bit 0 first. With it, count_setup is the capture edge less the last change of those
+    bits after the counted edge, negative when the count settles after the capture edge,
+    and count_value is the count they hold at the capture edge.
     """
     level = vdd / 2
     time = np.asarray(t, dtype=float)
@@ -118,6 +133,7 @@ def captures(t, ckv, fref, ckr, phv, tdc, vdd, preset):
     if phv.ndim != 2 or phv.shape != (time.size, BITS):
         raise CaptureError(f"phv must hold {BITS} columns of {time.size} samples")
     clock = measure.crossings(time, ckv, level)
+    falls = measure.crossings(time, ckv, level, rising=False)
     references = measure.crossings(time, fref, level)
     registers = measure.crossings(time, ckr, level)
     if references.size == 0:
@@ -129,6 +145,12 @@ def captures(t, ckv, fref, ckr, phv, tdc, vdd, preset):
         if tdc.ndim != 2 or tdc.shape[0] != time.size:
             raise CaptureError("tdc must hold one column a bit")
         word = np.sort(np.concatenate([transitions(time, tdc[:, k], level) for k in range(tdc.shape[1])]))
+    steps = None
+    if count is not None:
+        count = np.asarray(count, dtype=float)
+        if count.ndim != 2 or count.shape != (time.size, BITS):
+            raise CaptureError(f"count must hold {BITS} columns of {time.size} samples")
+        steps = np.sort(np.concatenate([transitions(time, count[:, k], level) for k in range(BITS)]))
 
     result = []
     for n, reference in enumerate(references):
@@ -144,6 +166,20 @@ def captures(t, ckv, fref, ckr, phv, tdc, vdd, preset):
         if launch.size < 2 or first.size == 0:
             raise CaptureError(f"too few CKV edges around the CKR edge at {register * 1e12:.1f} ps")
         counted = launch[-1] - 1
+        between = falls[(falls > clock[counted]) & (falls < clock[launch[-1]])]
+        if between.size != 1:
+            raise CaptureError(f"{between.size} falling CKV edges between the counted and launching edges "
+                               f"before the CKR edge at {register * 1e12:.1f} ps")
+        capture_edge = between[0]
+
+        # Time the count against its capture edge
+        count_setup, count_value = np.nan, -1
+        if steps is not None:
+            moves = steps[(steps > clock[counted]) & (steps < clock[launch[-1]])]
+            if moves.size == 0:
+                raise CaptureError(f"the count did not move after the CKV edge at {clock[counted] * 1e12:.1f} ps")
+            count_setup = capture_edge - moves[-1]
+            count_value = MODULO - 1 - value_at(time, count, capture_edge, level)
 
         # Take the slack of PHV and the last change of the TDC word
         before = changes[changes < register]
@@ -153,25 +189,37 @@ def captures(t, ckv, fref, ckr, phv, tdc, vdd, preset):
         settled = word[(word > reference) & (word < register)]
         result.append(Capture(
             fref=reference, ckr=register, first_edge=clock[first[0]], counted_edge=clock[counted],
-            late=int(counted - first[0]), captured=value_at(time, phv, register, level),
-            expected=int((preset + counted + 1) % MODULO), phv_setup=setup, phv_hold=hold,
+            capture_edge=capture_edge, late=int(counted - first[0]),
+            captured=value_at(time, phv, register, level), expected=int((preset + counted + 1) % MODULO),
+            count_setup=count_setup, count_value=count_value, phv_setup=setup, phv_hold=hold,
             tdc_last=settled[-1] if settled.size else np.nan))
     return result
 
 
+def worst(values, largest=False):
+    """Smallest (or largest) of the finite values, NaN when there is none."""
+    finite = [value for value in values if np.isfinite(value)]
+    if not finite:
+        return np.nan
+    return max(finite) if largest else min(finite)
+
+
 def summary(found):
-    """Figures over a list of captures."""
+    """Figures over a list of captures.
+
+    A PHV hold is infinite when the run ends before PHV moves again, so it is left out,
+    and a summary with no finite hold gives NaN, which the bench reports as a failure.
+    """
     if not found:
         raise CaptureError("no capture to summarise")
-    valid = [c.tdc_last - c.fref for c in found if np.isfinite(c.tdc_last)]
     return {
         "count_errors": sum(c.captured != c.expected for c in found),
         "late": sum(c.late != 0 for c in found),
-        "phv_setup_ps": min(c.phv_setup for c in found) * 1e12,
-        "phv_hold_ps": min(c.phv_hold for c in found) * 1e12,
-        "tdc_valid_ps": max(valid) * 1e12 if valid else np.nan,
-        "tdc_setup_ps": min(c.ckr - c.tdc_last for c in found if np.isfinite(c.tdc_last)) * 1e12
-        if valid else np.nan,
+        "phv_setup_ps": worst(c.count_setup for c in found) * 1e12,
+        "phv_setup_ckr_ps": worst(c.phv_setup for c in found) * 1e12,
+        "phv_hold_ckr_ps": worst(c.phv_hold for c in found) * 1e12,
+        "tdc_valid_ps": worst((c.tdc_last - c.fref for c in found), largest=True) * 1e12,
+        "tdc_setup_ps": worst(c.ckr - c.tdc_last for c in found) * 1e12,
         "ckr_delay_min_ps": min(c.ckr_delay for c in found) * 1e12,
         "ckr_delay_max_ps": max(c.ckr_delay for c in found) * 1e12,
     }
@@ -291,7 +339,7 @@ def simulate(setup, text, name, columns):
     return time, values
 
 
-def timing_sweep(setup, netlist, frequency, steps):
+def timing_sweep(setup, netlist, frequency, steps, with_tdc=True):
     """FREF train whose phase against CKV advances by one step of the period each cycle."""
     period = 1 / frequency
     spacing = round(REF_SPACING / period) * period + period / steps
@@ -303,11 +351,14 @@ def timing_sweep(setup, netlist, frequency, steps):
                       (rise + spacing / 2, setup.vdd), (rise + spacing / 2 + REF_EDGE, 0.0)]
     stop = start + steps * spacing
     name = f"timing_{frequency / 1e9:g}ghz"
-    text, width = deck(setup, netlist, name, frequency, reference, TIMING_PRESET, stop, max_step=TIMING_STEP)
-    print(f"capture: {name}, {steps} FREF edges over {stop * 1e9:.1f} ns with the TDC", flush=True)
-    time, values = simulate(setup, text, name, 3 + BITS + width)
-    return captures(time, values[:, 0], values[:, 1], values[:, 2], values[:, 3:3 + BITS],
-                    values[:, 3 + BITS:], setup.vdd, TIMING_PRESET)
+    text, width = deck(setup, netlist, name, frequency, reference, TIMING_PRESET, stop, with_tdc=with_tdc,
+                       max_step=TIMING_STEP, probes=COUNT_PROBES)
+    print(f"capture: {name}, {steps} FREF edges over {stop * 1e9:.1f} ns "
+          f"{'with the TDC' if with_tdc else 'with TDC input loads only'}", flush=True)
+    time, values = simulate(setup, text, name, 3 + BITS + width + BITS)
+    word = values[:, 3 + BITS:3 + BITS + width] if with_tdc else None
+    return captures(time, values[:, 0], values[:, 1], values[:, 2], values[:, 3:3 + BITS], word, setup.vdd,
+                    TIMING_PRESET, count=values[:, -BITS:])
 
 
 def carry_point(setup, netlist, start, n, middle):
@@ -318,12 +369,14 @@ def carry_point(setup, netlist, start, n, middle):
     reference = [(0.0, 0.0), (rise, 0.0), (rise + REF_EDGE, setup.vdd)]
     stop = CKV_DELAY + (CARRY_EDGE + 4) * period
     name = f"carry_{start}_{n}"
-    text, _ = deck(setup, netlist, name, CARRY_FREQUENCY, reference, preset, stop, with_tdc=False)
-    time, values = simulate(setup, text, name, 3 + BITS)
+    text, _ = deck(setup, netlist, name, CARRY_FREQUENCY, reference, preset, stop, with_tdc=False,
+                   probes=COUNT_PROBES)
+    time, values = simulate(setup, text, name, 3 + 2 * BITS)
     found = captures(time, values[:, 0], values[:, 1], values[:, 2], values[:, 3:3 + BITS], None, setup.vdd,
-                     preset)[0]
+                     preset, count=values[:, 3 + BITS:])[0]
     print(f"capture: start {start}, FREF {found.lead * 1e12:6.1f} ps before a CKV edge, "
-          f"counted {found.captured:2d}, expected {found.expected:2d}, late {found.late}", flush=True)
+          f"counted {found.captured:2d}, expected {found.expected:2d}, late {found.late}, "
+          f"count setup {found.count_setup * 1e12:.1f} ps", flush=True)
     return found, measure.crossings(time, values[:, 0], setup.vdd / 2)
 
 
@@ -357,7 +410,7 @@ def settle(setup, netlist, start):
     period = 1 / SETTLE_FREQUENCY
     preset = (start - 1) % MODULO
     stop = CKV_DELAY + 4.5 * period
-    probes = [f"xcounter.cb{k}" for k in range(BITS)]
+    probes = COUNT_PROBES
     reference = [(0.0, 0.0), (CKV_DELAY + 0.5 * period, 0.0), (CKV_DELAY + 0.5 * period + REF_EDGE, setup.vdd)]
     name = f"settle_{start}"
     text, _ = deck(setup, netlist, name, SETTLE_FREQUENCY, reference, preset, stop, with_tdc=False, probes=probes)
@@ -373,9 +426,16 @@ def settle(setup, netlist, start):
         if inside.size == 0:
             raise CaptureError(f"no count bit changed after the CKV edge at {edge * 1e12:.1f} ps")
         longest = max(longest, inside[-1] - edge)
-    counts = [value_at(time, values[:, 3:3 + BITS], edge, level) for edge in edges[2:]]
-    print(f"capture: settle from {start}, {longest * 1e12:.1f} ps, registered counts {counts}", flush=True)
-    return longest, measure.count_errors(counts, 1)
+    counts = [MODULO - 1 - value_at(time, values[:, 3 + BITS:], edge, level) for edge in edges[1:]]
+
+    # Time PHV after its capture edge
+    found = captures(time, values[:, 0], values[:, 1], values[:, 2], values[:, 3:3 + BITS], None, setup.vdd,
+                     preset, count=values[:, 3 + BITS:])
+    delay = max(c.phv_delay for c in found)
+    wrong = sum(c.captured != c.expected for c in found)
+    print(f"capture: settle from {start}, count {longest * 1e12:.1f} ps, counts {counts}, PHV "
+          f"{' '.join(str(c.captured) for c in found)} {delay * 1e12:.1f} ps after its capture edge", flush=True)
+    return longest, measure.count_errors(counts, 1) + wrong, delay
 
 
 def startup(setup, netlist, seed):
@@ -391,14 +451,21 @@ def startup(setup, netlist, seed):
     reference = [(0.0, 0.0), (CKV_DELAY + 1.3 * period, 0.0), (CKV_DELAY + 1.3 * period + REF_EDGE, setup.vdd)]
     name = f"startup_{seed}"
     text, _ = deck(setup, netlist, name, STARTUP_FREQUENCY, reference, preset_lines(0, setup.vdd, nodes), stop,
-                   with_tdc=False)
-    time, values = simulate(setup, text, name, 3 + BITS)
+                   with_tdc=False, probes=COUNT_PROBES)
+    time, values = simulate(setup, text, name, 3 + 2 * BITS)
 
-    # Read PHV on the rising CKV edges once two edges have passed
-    edges = measure.crossings(time, values[:, 0], setup.vdd / 2)
-    counts = [value_at(time, values[:, 3:3 + BITS], edge, setup.vdd / 2) for edge in edges[2:]]
-    print(f"capture: start-up seed {seed}, counts {counts}", flush=True)
-    return measure.count_errors(counts, 1)
+    # Read the count on the rising CKV edges once two edges have passed
+    level = setup.vdd / 2
+    edges = measure.crossings(time, values[:, 0], level)
+    counts = [MODULO - 1 - value_at(time, values[:, 3 + BITS:], edge, level) for edge in edges[2:]]
+
+    # Compare PHV at CKR with the count at its capture edge
+    found = captures(time, values[:, 0], values[:, 1], values[:, 2], values[:, 3:3 + BITS], None, setup.vdd, 0,
+                     count=values[:, 3 + BITS:])
+    wrong = sum(c.captured != c.count_value for c in found)
+    print(f"capture: start-up seed {seed}, counts {counts}, PHV at CKR "
+          f"{' '.join(f'{c.captured} (count {c.count_value})' for c in found)}", flush=True)
+    return measure.count_errors(counts, 1) + wrong
 
 
 def main():
@@ -409,10 +476,13 @@ def main():
     parser.add_argument("--steps", type=int, default=STEPS, help="FREF steps across a CKV period")
     parser.add_argument("--points", type=int, default=CARRY_POINTS, help="FREF points over two periods")
     parser.add_argument("--seeds", type=int, default=STARTUP_SEEDS, help="forced start-up states")
+    parser.add_argument("--no-tdc", action="store_true",
+                        help="timing part with the TDC's input stages as loads, no TDC word figures")
     args = parser.parse_args()
 
     parts = args.parts.split(",")
     figures = {}
+    timed = []
     try:
         unknown = set(parts) - {"settle", "timing", "carry", "startup"}
         if unknown:
@@ -426,21 +496,27 @@ def main():
         # Settle the count after a carry
         if "settle" in parts:
             runs = [settle(setup, netlist, start) for start in SETTLE_STARTS]
-            figures["settle_ps"] = max(longest for longest, _ in runs) * 1e12
+            figures["settle_ps"] = max(longest for longest, _, _ in runs) * 1e12
             figures["settle_pct"] = figures["settle_ps"] * 1e-12 * SETTLE_FREQUENCY * 100
-            figures["settle_count_errors"] = sum(errors for _, errors in runs)
+            figures["settle_count_errors"] = sum(errors for _, errors, _ in runs)
+            figures["settle_phv_delay_ps"] = max(delay for _, _, delay in runs) * 1e12
 
-        # Step FREF across a CKV period with the TDC in place
+        # Step FREF across a CKV period
         if "timing" in parts:
             for frequency in FREQUENCIES:
                 tag = f"{frequency / 1e9:g}ghz".replace(".", "p")
-                found = timing_sweep(setup, netlist, frequency, args.steps)
+                found = timing_sweep(setup, netlist, frequency, args.steps, with_tdc=not args.no_tdc)
                 for capture in found:
                     print(f"capture: {tag} FREF {capture.lead * 1e12:6.1f} ps before a CKV edge, "
                           f"CKR after {capture.ckr_delay * 1e12:6.1f} ps, PHV {capture.captured:2d} "
-                          f"(expected {capture.expected:2d}), TDC settled "
+                          f"(expected {capture.expected:2d}), count setup {capture.count_setup * 1e12:6.1f} ps, "
+                          f"PHV hold at CKR {capture.phv_hold * 1e12:7.1f} ps, TDC settled "
                           f"{(capture.tdc_last - capture.fref) * 1e12:6.1f} ps after FREF", flush=True)
-                figures |= {f"{name}_{tag}": value for name, value in summary(found).items()}
+                figures_here = summary(found)
+                if args.no_tdc:
+                    del figures_here["tdc_valid_ps"], figures_here["tdc_setup_ps"]
+                figures |= {f"{name}_{tag}": value for name, value in figures_here.items()}
+                timed += found
 
         # Sweep FREF over two periods before a carry
         if "carry" in parts:
@@ -449,14 +525,15 @@ def main():
                 found = carry_sweep(setup, netlist, start, args.points)
                 every += found
                 figures[f"carry_errors_{start}"] = sum(c.captured != c.expected for c in found)
-                figures[f"carry_setup_ps_{start}"] = min(c.phv_setup for c in found) * 1e12
-                figures[f"carry_hold_ps_{start}"] = min(c.phv_hold for c in found) * 1e12
+                figures[f"carry_setup_ps_{start}"] = min(c.count_setup for c in found) * 1e12
+                figures[f"carry_setup_ckr_ps_{start}"] = min(c.phv_setup for c in found) * 1e12
             late = [c.lead for c in every if c.late]
             caught = [c.lead for c in every if not c.late]
             if late:
                 figures["retimer_late_max_ps"] = max(late) * 1e12
             if caught:
                 figures["retimer_caught_min_ps"] = min(caught) * 1e12
+            timed += every
 
         # Release random internal states
         if "startup" in parts:
@@ -464,6 +541,14 @@ def main():
             for seed in range(1, args.seeds + 1):
                 errors += startup(setup, netlist, seed)
             figures["startup_errors"] = errors
+
+        # Take the worst PHV timing over the timing and carry runs
+        if timed:
+            overall = summary(timed)
+            figures["phv_setup_ps"] = overall["phv_setup_ps"]
+            figures["phv_setup_ckr_ps"] = overall["phv_setup_ckr_ps"]
+            if "timing" in parts:
+                figures["phv_hold_ckr_ps"] = overall["phv_hold_ckr_ps"]
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"capture: failed, {error}", flush=True)

@@ -129,13 +129,28 @@ Xm3 c3 cb3 t3 tb3 d3 VDD VSS counter_mux
 Xm4 c4 cb4 t4 tb4 d4 VDD VSS counter_mux
 Xm5 c5 cb5 t5 tb5 d5 VDD VSS counter_mux
 
-* Count register on the falling CKV edge
-Xs0 cb0 ckb pb0 VDD VSS counter_flop
-Xs1 cb1 ckb pb1 VDD VSS counter_flop
-Xs2 cb2 ckb pb2 VDD VSS counter_flop
-Xs3 cb3 ckb pb3 VDD VSS counter_flop
-Xs4 cb4 ckb pb4 VDD VSS counter_flop
-Xs5 cb5 ckb pb5 VDD VSS counter_flop
+* Load enable
+* r1 and r2 are both high only between the retimer's two rising edges, so the enable picks
+* the falling edge between them, once a reference cycle. It has half a period to settle.
+Xe1 r1 r2 enb VDD VSS counter_nand
+* 2 fins: drives twelve pass-gate fins
+Xe2 enb en VDD VSS counter_inv nfin=2
+
+* Count register on the enabled falling CKV edge
+* The flops recirculate their outputs instead of being clock-gated, so that every dynamic node
+* is rewritten each period and none has to hold for a whole reference period.
+Xh0 cb0 pb0 en enb ld0 VDD VSS counter_mux
+Xh1 cb1 pb1 en enb ld1 VDD VSS counter_mux
+Xh2 cb2 pb2 en enb ld2 VDD VSS counter_mux
+Xh3 cb3 pb3 en enb ld3 VDD VSS counter_mux
+Xh4 cb4 pb4 en enb ld4 VDD VSS counter_mux
+Xh5 cb5 pb5 en enb ld5 VDD VSS counter_mux
+Xs0 ld0 ckb pb0 VDD VSS counter_flop
+Xs1 ld1 ckb pb1 VDD VSS counter_flop
+Xs2 ld2 ckb pb2 VDD VSS counter_flop
+Xs3 ld3 ckb pb3 VDD VSS counter_flop
+Xs4 ld4 ckb pb4 VDD VSS counter_flop
+Xs5 ld5 ckb pb5 VDD VSS counter_flop
 * 2 fins: a 15 ps edge into a logic flop and its wire
 Xo0 pb0 PHV0 VDD VSS counter_inv nfin=2
 Xo1 pb1 PHV1 VDD VSS counter_inv nfin=2
@@ -196,4 +211,12 @@ C40 r1 VSS {cwire}
 C41 rb1 VSS {cwire}
 C42 r2 VSS {cwire}
 C43 CKR VSS {cwire}
+C44 ld0 VSS {cwire}
+C45 ld1 VSS {cwire}
+C46 ld2 VSS {cwire}
+C47 ld3 VSS {cwire}
+C48 ld4 VSS {cwire}
+C49 ld5 VSS {cwire}
+C50 en VSS {cwire}
+C51 enb VSS {cwire}
 .ends

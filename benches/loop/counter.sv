@@ -25,8 +25,9 @@ module loop_counter (
         ckr <= retimed;
     end
 
-    // Sample the count half a period after it moves
+    // Take the count on the falling edge between the retimer's flops
     always @(negedge ckv)
-        phv <= count;
+        if (retimed && !ckr)
+            phv <= count;
 
 endmodule
