@@ -487,7 +487,7 @@ def main():
         unknown = set(parts) - {"settle", "timing", "carry", "startup"}
         if unknown:
             raise CaptureError(f"unknown part(s) {', '.join(sorted(unknown))}")
-        folder = args.folder or (ROOT / "build" / "capture" / (args.corner or "signoff"))
+        folder = Path(args.folder).resolve() if args.folder else ROOT / "build" / "capture" / (args.corner or "signoff")
         setup = spice.setup(CELLS, args.corner, folder)
         netlist = Path(setup.netlist).read_text()
         print(f"capture: corner {setup.corner}, parts {', '.join(parts)}, in {setup.folder}", flush=True)
