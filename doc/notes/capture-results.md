@@ -83,6 +83,10 @@ The lock point puts FREF 167 to 250 ps before a CKV edge, far outside the retime
 
 Six seeds at each of ss, ff and ss_cold gave no error. In every run the count stepped by one from the second edge and PHV at CKR equalled the count at its capture edge.
 
+### Whole IP at ss
+
+The ten-cycle run of the whole IP on transistors was repeated at ss (N = 12) with this counter, stand-alone (`python benches/cycles.py --corner ss`, 2026-12-20, 1,792 s of CPU, 1,667 s of it in the transient). Every count stepped by 12 (`cycles.count_errors` = 0), and the PHE samples (0.0774 to 0.1155), the fine codes (202, then 195 and 191) and the output phase error (0.077 to 0.111 cycles) were those of the sign-off run with the previous counter. `cycles.sign_ok` stayed 0 at ss for the reason given in the note on the ten-cycle run at ss. The run was not repeated at the other corners.
+
 ## Figures for the logic's input delays
 
 Taken against CKR, PHV changes at least 152 ps before the rising CKR edge at the counter's output (ss, 3.15 GHz) and holds for the CKR interval less that. Against CKV, PHV changes 23 ps (ff) to 40 ps (ss) after the falling CKV edge that takes it.
