@@ -250,7 +250,8 @@ def deck(setup, netlist, name, frequency, reference, preset, stop, with_tdc=True
     counter = ports(netlist, "counter")
     tdc = ports(netlist, "tdc") if with_tdc else []
     refbuf = ports(netlist, "refbuf")
-    nets = {"VDD": "vdd", "VSS": "0", "CKV": "ckv", "FREF": "fref", "REF_IN": "ref_in", "CKR": "ckr"}
+    nets = {"VDD": "vdd", "VSS": "0", "CKV": "ckv", "FREF": "fref", "REF_IN": "ref_in", "CKR": "ckr",
+            "DIV64": "div64"}
     nets |= {f"PHV{k}": f"phv{k}" for k in range(BITS)}
     words = [port for port in tdc if re.fullmatch(r"Q\d+", port)]
     nets |= {port: port.lower() for port in words}

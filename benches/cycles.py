@@ -56,6 +56,7 @@ def code_nets():
 def loads():
     lines = ["Cl_ckr ckr 0 {2*" + LOGIC_LOAD + "*cfac}"]
     lines += [f"Cl_phv{i} phv{i} 0 {{{LOGIC_LOAD}*cfac}}" for i in range(6)]
+    lines += [f"Cl_div64 div64 0 {{{LOGIC_LOAD}*cfac}}"]
     lines += [f"Cl_q{k} q{k} 0 {{{LOGIC_LOAD}*cfac}}" for k in range(harness.TAPS)]
     return lines
 
@@ -76,8 +77,8 @@ def block_states(setup, location, start):
     """
     body = ["Vdd vdd 0 {vdd}", "Vckv ckv 0 0", "Vfref fref 0 0",
             "Xtdc ckv fref " + " ".join(f"q{k}" for k in range(harness.TAPS)) + " vdd 0 tdc",
-            "Xcounter ckv fref ckr " + " ".join(f"phv{i}" for i in range(6)) + " vdd 0 counter", *loads()]
-    flops = harness.held_state(setup, setup.folder, body, ["xtdc.", "xcounter.", "q", "phv", "ckr"],
+            "Xcounter ckv fref ckr " + " ".join(f"phv{i}" for i in range(6)) + " div64 vdd 0 counter", *loads()]
+    flops = harness.held_state(setup, setup.folder, body, ["xtdc.", "xcounter.", "q", "phv", "div64", "ckr"],
                                "flop_state", relax=FLOP_RELAX,
                                rename={"xtdc.": "xtop.xtdc.", "xcounter.": "xtop.xcounter."})
 
@@ -117,7 +118,7 @@ def deck(setup, vvp, location, conditions, stop, max_step, table):
     codes = code_nets()
     ports = (["ref_in", "0", "vdd", "0"] + [f"coarse{i}" for i in range(6)] + [f"fine{i}" for i in range(9)]
              + [("vdd" if (DUTY_CODE >> i) & 1 else "0") for i in range(4)]
-             + ["vreg_ok", "ckr"] + [f"phv{i}" for i in range(6)] + [f"q{k}" for k in range(harness.TAPS)]
+             + ["vreg_ok", "ckr"] + [f"phv{i}" for i in range(6)] + ["div64"] + [f"q{k}" for k in range(harness.TAPS)]
              + ["clk_p", "clk_n"])
     lines = [
         "* Cycle run",

@@ -89,7 +89,7 @@ C6 c1 VSS {cwire}
 C7 q1 VSS {cwire}
 .ends
 
-.subckt counter CKV FREF CKR PHV0 PHV1 PHV2 PHV3 PHV4 PHV5 VDD VSS
+.subckt counter CKV FREF CKR PHV0 PHV1 PHV2 PHV3 PHV4 PHV5 DIV64 VDD VSS
 
 * Local clocks
 * 3 fins: a light load on the oscillator buffer
@@ -159,6 +159,10 @@ Xo3 pb3 PHV3 VDD VSS counter_inv nfin=2
 Xo4 pb4 PHV4 VDD VSS counter_inv nfin=2
 Xo5 pb5 PHV5 VDD VSS counter_inv nfin=2
 
+* Free-running CKV/64 for the watchdog
+* PHV holds while FREF is missing, so the watchdog needs a clock taken before the register.
+Xo6 cb5 DIV64 VDD VSS counter_inv nfin=2
+
 * Retimer
 * The inverter between the flops adds gain to resolve a late FREF within a period.
 Xr1 FREF ckp r1 VDD VSS counter_flop
@@ -219,4 +223,5 @@ C48 ld4 VSS {cwire}
 C49 ld5 VSS {cwire}
 C50 en VSS {cwire}
 C51 enb VSS {cwire}
+C52 DIV64 VSS {cwire}
 .ends
