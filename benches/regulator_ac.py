@@ -16,11 +16,14 @@ from basalt_tick import spice  # noqa: E402
 CELL = "regulator"
 RATIO = 0.786
 SENSE_LINE = re.compile(r"^(\s*Rsense\s+)(VREG)\s+(sense)\s+.*$", re.I | re.M)
+C0_LINE = re.compile(r"^\s*Cscale\s+sense\s+scale\s+.*$", re.I | re.M)
 TONE_HZ = 100e6
 TONE_PEAK = 0.010
 BAND = (1e3, 1e9)
 SWEEP = (100e3, 200e6)
 NOISE_BAND = (10e6, 100e6)
+IMPEDANCE_BAND = (1e6, 1e9)
+IMPEDANCE_POINTS = {"1m": 1e6, "10m": 10e6, "100m": 100e6, "1g": 1e9}
 DEFAULT_CORNERS = ["ss", "ss_cold", "tt", "ff"]
 PLOT_CORNERS = ["ss", "tt", "ff"]
 PLOT = ROOT / "doc" / "plots" / "regulator_psrr.png"
@@ -192,6 +195,30 @@ def probe_netlist(text):
     return SENSE_LINE.sub(r"Vprobe \3 \2 dc 0 ac 1", text)
 
 
+def without_c0(text):
+    """The netlist with the scaler's capacitor C0 taken out."""
+    if len(C0_LINE.findall(text)) != 1:
+        raise spice.SimulationError("scaler capacitor Cscale sense scale not found once in the netlist")
+    return C0_LINE.sub("* Cscale removed by the bench", text)
+
+
+def impedance_figures(freq, impedance, suffix=""):
+    """Output impedance at the fixed points and its largest value between 1 MHz and 1 GHz."""
+    freq = _frequencies(freq)
+    impedance = _array(impedance, "impedance")
+    if impedance.size != freq.size:
+        raise ValueError(f"freq has {freq.size} points and impedance {impedance.size}")
+    figures = {f"zout_{name}{suffix}_ohm": abs(at_frequency(freq, impedance, target))
+               for name, target in IMPEDANCE_POINTS.items()}
+    inside = (freq >= IMPEDANCE_BAND[0]) & (freq <= IMPEDANCE_BAND[1])
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("fewer than two points between 1 MHz and 1 GHz")
+    index = int(np.argmax(np.abs(impedance[inside])))
+    figures[f"zout_max{suffix}_ohm"] = float(np.abs(impedance[inside][index]))
+    figures[f"zout_max{suffix}_mhz"] = float(freq[inside][index]) / 1e6
+    return figures
+
+
 def load_lines(load_ma):
     # Current-mirror load: 1:20 mirror of an ideal reference, so the load sinks a
     # constant current with almost no conductance, the worst case for rejection.
@@ -220,24 +247,28 @@ def operating_lines():
     return lines, list(names)
 
 
-def run_ac(setup, folder, load_ma):
+def run_ac(setup, folder, load_ma, netlist=None, noise=True):
     """Supply transfer, output impedance, loop gain and output noise at one corner."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = Path(netlist or setup.netlist)
     probe = folder / "regulator_probe.spice"
-    probe.write_text(probe_netlist(Path(setup.netlist).read_text()))
+    probe.write_text(probe_netlist(netlist.read_text()))
     vdd = setup.vdd
     results = {}
+    for stale in ("psrr.txt", "zout.txt", "loop.txt", "noise.txt"):
+        (folder / stale).unlink(missing_ok=True)
 
     # Supply transfer and operating point
     op, names = operating_lines()
-    deck = header_lines(setup, setup.netlist) + [f"Vdd vdd 0 dc {vdd:g} ac 1"] + load_lines(load_ma)
+    deck = header_lines(setup, netlist) + [f"Vdd vdd 0 dc {vdd:g} ac 1"] + load_lines(load_ma)
     deck += [".control", "set num_threads=1"] + op + [
         "ac dec 20 100 1e10", "wrdata psrr.txt v(vreg)", ".endc", ".end"]
     results.update(spice.run("\n".join(deck) + "\n", folder, "psrr", expect=names))
     freq, (supply,) = read_complex(folder / "psrr.txt", 1)
 
     # Output impedance
-    deck = header_lines(setup, setup.netlist) + [f"Vdd vdd 0 dc {vdd:g}", "Iprobe 0 vreg dc 0 ac 1"]
+    deck = header_lines(setup, netlist) + [f"Vdd vdd 0 dc {vdd:g}", "Iprobe 0 vreg dc 0 ac 1"]
     deck += load_lines(load_ma) + [".control", "set num_threads=1", "ac dec 20 100 1e10",
                                    "wrdata zout.txt v(vreg)", ".endc", ".end"]
     spice.run("\n".join(deck) + "\n", folder, "zout")
@@ -251,7 +282,9 @@ def run_ac(setup, folder, load_ma):
     freq_t, (output, sense) = read_complex(folder / "loop.txt", 2)
 
     # Output noise
-    deck = header_lines(setup, setup.netlist) + [f"Vdd vdd 0 dc {vdd:g} ac 1"] + load_lines(load_ma)
+    if not noise:
+        return results, freq, supply, freq_z, impedance, freq_t, -output / sense, None, None
+    deck = header_lines(setup, netlist) + [f"Vdd vdd 0 dc {vdd:g} ac 1"] + load_lines(load_ma)
     deck += [".control", "set num_threads=1", "noise v(vreg) vdd dec 20 1e4 1e9", "setplot noise1",
              "wrdata noise.txt onoise_spectrum", ".endc", ".end"]
     spice.run("\n".join(deck) + "\n", folder, "noise")
@@ -316,35 +349,64 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def bench(corner, load_ma, transient, folder_root):
+def ac_figures(setup, folder, load_ma, netlist=None, suffix=""):
+    """Figures of the AC runs at one load, with C0 or (suffix) without it."""
+    noise = not suffix
+    op, freq, supply, freq_z, impedance, freq_t, gain, noise_freq, density = run_ac(
+        setup, folder, load_ma, netlist, noise)
+    figures = {}
+    if not suffix:
+        figures["iq_ma"] = 1e3 * (op["idd"] - op["load_ids"])
+        figures["load_ma"] = 1e3 * op["load_ids"]
+        figures["vreg_err_mv"] = 1e3 * (op["vreg_dc"] - RATIO * setup.vdd)
+        figures["ref_err_mv"] = 1e3 * (op["ref_dc"] - RATIO * setup.vdd)
+        figures["vreg_ok"] = op["ok_dc"] / setup.vdd
+        figures["pass_gds_per_id"] = op["pass_gds"] / op["pass_ids"]
+        figures["pass_gm_per_id"] = op["pass_gm"] / op["pass_ids"]
+        figures["pass_vsd_mv"] = 1e3 * (setup.vdd - op["vreg_dc"])
+    figures.update(impedance_figures(freq_z, impedance, suffix))
+    transfer = at_frequency(freq, supply, TONE_HZ)
+    figures[f"rej_100m{suffix}_db"] = float(rejection_db(transfer))
+    figures[f"rej_100m_phase{suffix}_deg"] = float(np.degrees(np.angle(transfer)))
+    if not suffix:
+        figures["rej_worst_db"], figures["rej_worst_hz"] = worst_rejection(freq, supply, *BAND)
+        figures["rej_sweep_worst_db"], figures["rej_sweep_worst_hz"] = worst_rejection(freq, supply, *SWEEP)
+    unity, margin = phase_margin(freq_t, gain)
+    figures[f"ugf{suffix}_mhz"] = unity / 1e6
+    figures[f"pm{suffix}_deg"] = margin
+    if noise:
+        inside = (noise_freq >= NOISE_BAND[0]) & (noise_freq <= NOISE_BAND[1])
+        figures["noise_max_nv"] = 1e9 * float(np.max(density[inside]))
+    return figures, (freq, rejection_db(supply))
+
+
+def c0_cost(figures):
+    """Phase margin and rejection at 100 MHz lost when C0 is taken out."""
+    return {"pm_cost_deg": figures["pm_deg"] - figures["pm_no_c0_deg"],
+            "rej_cost_db": figures["rej_100m_db"] - figures["rej_100m_no_c0_db"]}
+
+
+def bench(corner, loads, transient, folder_root):
     folder = Path(folder_root).resolve() / corner
     folder.mkdir(parents=True, exist_ok=True)
     setup = spice.setup([CELL], corner=corner, folder=folder)
-    print(f"{corner}: AC runs with a {load_ma:g} mA current-mirror load", flush=True)
-    cpu = children_cpu()
-    op, freq, supply, freq_z, impedance, freq_t, gain, noise_freq, noise = run_ac(setup, folder, load_ma)
-    figures = {}
-    figures["iq_ma"] = 1e3 * (op["idd"] - op["load_ids"])
-    figures["load_ma"] = 1e3 * op["load_ids"]
-    figures["vreg_err_mv"] = 1e3 * (op["vreg_dc"] - RATIO * setup.vdd)
-    figures["ref_err_mv"] = 1e3 * (op["ref_dc"] - RATIO * setup.vdd)
-    figures["vreg_ok"] = op["ok_dc"] / setup.vdd
-    figures["pass_gds_per_id"] = op["pass_gds"] / op["pass_ids"]
-    figures["pass_gm_per_id"] = op["pass_gm"] / op["pass_ids"]
-    figures["pass_vsd_mv"] = 1e3 * (setup.vdd - op["vreg_dc"])
-    figures["zout_100m_ohm"] = abs(at_frequency(freq_z, impedance, TONE_HZ))
-    transfer = at_frequency(freq, supply, TONE_HZ)
-    figures["rej_100m_db"] = float(rejection_db(transfer))
-    figures["rej_100m_phase_deg"] = float(np.degrees(np.angle(transfer)))
-    figures["rej_worst_db"], figures["rej_worst_hz"] = worst_rejection(freq, supply, *BAND)
-    figures["rej_sweep_worst_db"], figures["rej_sweep_worst_hz"] = worst_rejection(freq, supply, *SWEEP)
-    figures["ugf_mhz"], figures["pm_deg"] = phase_margin(freq_t, gain)
-    figures["ugf_mhz"] /= 1e6
-    inside = (noise_freq >= NOISE_BAND[0]) & (noise_freq <= NOISE_BAND[1])
-    figures["noise_max_nv"] = 1e9 * float(np.max(noise[inside]))
-    figures["ac_cpu_s"] = children_cpu() - cpu
-    np.savetxt(folder / "rejection.csv", np.column_stack([freq, rejection_db(supply)]),
-               delimiter=",", header="freq_hz,rejection_db", comments="")
+    bare = folder / "regulator_no_c0.spice"
+    bare.write_text(without_c0(Path(setup.netlist).read_text()))
+    results = {}
+    curve = None
+    for load_ma in loads:
+        print(f"{corner}: AC runs with a {load_ma:g} mA current-mirror load, with and without C0", flush=True)
+        cpu = children_cpu()
+        figures, rejection = ac_figures(setup, folder / f"load{load_ma:g}", load_ma)
+        figures.update(ac_figures(setup, folder / f"load{load_ma:g}_no_c0", load_ma, bare, "_no_c0")[0])
+        figures.update(c0_cost(figures))
+        figures["ac_cpu_s"] = children_cpu() - cpu
+        results[load_ma] = figures
+        if curve is None:
+            curve = rejection
+            np.savetxt(folder / "rejection.csv", np.column_stack(rejection),
+                       delimiter=",", header="freq_hz,rejection_db", comments="")
+    figures = results[loads[0]]
     if transient:
         print(f"{corner}: tone transient with the ring load", flush=True)
         cpu = children_cpu()
@@ -356,9 +418,9 @@ def bench(corner, load_ma, transient, folder_root):
         figures["tone_cpu_s"] = children_cpu() - cpu
         print(f"{corner}: start-up transient, PD released at 20 ns", flush=True)
         cpu = children_cpu()
-        figures.update(run_startup(setup, folder, load_ma))
+        figures.update(run_startup(setup, folder, loads[0]))
         figures["startup_cpu_s"] = children_cpu() - cpu
-    return figures, (freq, rejection_db(supply))
+    return results, curve
 
 
 def plot(curves, path, load_ma):
@@ -389,25 +451,29 @@ def plot(curves, path, load_ma):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", action="append", help="corner (repeatable), default ss ss_cold tt ff")
-    parser.add_argument("--load-ma", type=float, default=4.0)
+    parser.add_argument("--load-ma", type=float, action="append",
+                        help="current-mirror load in mA (repeatable), default 4; transients use the first")
     parser.add_argument("--ac-only", action="store_true", help="skip the tone and start-up transients")
     parser.add_argument("--plot", default=str(PLOT), help="PNG of rejection against frequency at ss, tt and ff")
     parser.add_argument("--no-plot", action="store_true")
     parser.add_argument("--folder", default=str(ROOT / "build" / "regulator" / "ac"))
     args = parser.parse_args(argv)
     corners = args.corner or DEFAULT_CORNERS
+    loads = args.load_ma or [4.0]
     curves = {}
     began = time.time()
     for corner in corners:
         try:
-            figures, curves[corner] = bench(corner, args.load_ma, not args.ac_only, args.folder)
+            results, curves[corner] = bench(corner, loads, not args.ac_only, args.folder)
         except (spice.SimulationError, ValueError) as error:
             print(f"{corner}: {error}", file=sys.stderr)
             return 1
-        for name, value in figures.items():
-            print(f"{corner}.{name} = {value:.6g}", flush=True)
+        for load_ma, figures in results.items():
+            prefix = corner if len(loads) == 1 else f"{corner}.load{load_ma:g}ma"
+            for name, value in figures.items():
+                print(f"{prefix}.{name} = {value:.6g}", flush=True)
     if not args.no_plot and any(corner in curves for corner in PLOT_CORNERS):
-        plot(curves, args.plot, args.load_ma)
+        plot(curves, args.plot, loads[0])
         print(f"plot written to {args.plot}")
     print(f"done in {time.time() - began:.0f} s")
     return 0

@@ -183,3 +183,55 @@ def test_probe_netlist_replaces_the_sense_line_once():
         bench.probe_netlist(text.replace("Rsense", "Rother"))
     with pytest.raises(bench.spice.SimulationError):
         bench.probe_netlist(text + "\nRsense VREG sense 10\n")
+
+
+def test_without_c0_takes_out_the_scaler_capacitor_once():
+    text = (ROOT / "cells" / "regulator.sp").read_text()
+    bare = bench.without_c0(text)
+    assert not bench.C0_LINE.search(bare)
+    assert len(bare.splitlines()) == len(text.splitlines())
+    with pytest.raises(bench.spice.SimulationError):
+        bench.without_c0(bare)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.without_c0(text + "\nCscale sense scale 1p\n")
+
+
+# impedance_figures and c0_cost
+def test_impedance_of_a_capacitor_and_resistor():
+    def exact(freq):
+        return 1 / np.hypot(1 / 50, 2 * np.pi * freq * 100e-12)
+
+    impedance = 1 / (1 / 50 + 2j * np.pi * FREQ * 100e-12)
+    figures = bench.impedance_figures(FREQ, impedance)
+    assert figures["zout_1m_ohm"] == pytest.approx(exact(1e6), rel=1e-3)
+    assert figures["zout_100m_ohm"] == pytest.approx(exact(1e8), rel=1e-3)
+    assert figures["zout_100m_ohm"] == pytest.approx(15.17, abs=0.01)
+    assert figures["zout_1g_ohm"] == pytest.approx(exact(1e9), rel=1e-3)
+    assert figures["zout_max_ohm"] == pytest.approx(exact(1e6), rel=1e-3)
+    assert figures["zout_max_mhz"] == pytest.approx(1.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("peak", [3e6, 3e8])
+def test_impedance_maximum_wherever_it_is(peak):
+    impedance = np.full(FREQ.size, 1.0 + 0j)
+    index = np.argmin(np.abs(FREQ - peak))
+    impedance[index] = 4.0
+    impedance[FREQ > 2e9] = 9.0
+    figures = bench.impedance_figures(FREQ, impedance, "_no_c0")
+    assert figures["zout_max_no_c0_ohm"] == pytest.approx(4.0)
+    assert figures["zout_max_no_c0_mhz"] == pytest.approx(FREQ[index] / 1e6)
+
+
+def test_impedance_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        bench.impedance_figures(FREQ, np.ones(FREQ.size - 1))
+    with pytest.raises(ValueError):
+        bench.impedance_figures(FREQ, np.full(FREQ.size, np.nan))
+
+
+@pytest.mark.parametrize("with_c0, without_c0", [(60.0, 40.0), (40.0, 60.0)])
+def test_c0_cost_sign(with_c0, without_c0):
+    cost = bench.c0_cost({"pm_deg": with_c0, "pm_no_c0_deg": without_c0,
+                          "rej_100m_db": 33.0, "rej_100m_no_c0_db": 29.5})
+    assert cost["pm_cost_deg"] == pytest.approx(with_c0 - without_c0)
+    assert cost["rej_cost_db"] == pytest.approx(3.5)
