@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from basalt_tick import dco, measure, spice  # noqa: E402
+from basalt_tick import dco, measure, mismatch, spice  # noqa: E402
 
 CELLS = ["regulator", "dco", "driver"]
 TONE_HZ = 100e6
@@ -20,6 +20,8 @@ SETTLE = 5e-9
 PERIODS = 4
 MAX_STEP = 1.5e-12
 RING = "ring1"
+SEEDS = range(1, 9)
+SEED_LOAD_MA = 3.0
 BUS = re.compile(r"([A-Za-z]+)(\d+)")
 
 
@@ -64,7 +66,7 @@ def load_nets(port_names, clock):
     return {port: nets.get(port.upper(), clock) for port in port_names}
 
 
-def deck(setup, netlist, stop):
+def deck(setup, netlist, stop, alters=()):
     regulator_ports = ports(netlist, "regulator")
     dco_ports = ports(netlist, "dco")
     driver_ports = ports(netlist, "driver")
@@ -129,12 +131,97 @@ def deck(setup, netlist, stop):
         "",
         "* Run once from the control block, which a .tran line would repeat in batch mode",
         ".control",
+        *alters,
         f"tran 1p {stop:g} {SETTLE:g} {MAX_STEP:g}",
         f"wrdata supply.txt v(clk_p) v(clk_n) v(ckv) v(vreg) v(xdco.{RING})",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def seed_deck(setup, netlist, alters, load_ma=SEED_LOAD_MA):
+    """Regulator alone with a current-mirror load: operating point and the 100 MHz transfer."""
+    nets = {"VDD": "vdd", "VSS": "0", "PD": "0", "VREG": "vreg", "VREG_OK": "vreg_ok"}
+    lines = [
+        "* Supply bench, regulator mismatch seed",
+        f".include {Path(setup.header).resolve()}",
+        f".include {Path(setup.netlist).resolve()}",
+        ".options rshunt=1e12",
+        "",
+        f"Vsupply vdd 0 dc {setup.vdd:g} ac 1",
+        instance("Xregulator", "regulator", ports(netlist, "regulator"), nets),
+        "",
+        "* Load with almost no conductance, the worst case for rejection, at the DCO's",
+        "* largest current",
+        f"Iload 0 load_ref {load_ma / 20:g}m",
+        "Nload_ref load_ref load_ref 0 0 nmos_lvt l=40n nfin=10",
+        "Nload vreg load_ref 0 0 nmos_lvt l=40n nfin=200",
+        "",
+        ".control",
+        *alters,
+        "op",
+        "let vreg_dc = v(vreg)",
+        "let load_ma = 1e3 * @nload[ids]",
+        "print vreg_dc load_ma",
+        f"ac lin 1 {TONE_HZ:g} {TONE_HZ:g}",
+        "let rejection_db = -db(v(vreg))",
+        "print rejection_db",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def seed_alters(netlist, sigma, seed):
+    """Offsets for the seed run (regulator) and the transient (every block).
+
+    The regulator's devices come first in the transient's list, so both runs give them
+    the same offsets.
+    """
+    regulator = mismatch.devices(netlist, "regulator", "xregulator")
+    others = mismatch.devices(netlist, "dco", "xdco") + mismatch.devices(netlist, "driver", "xdriver")
+    return mismatch.alters(regulator, sigma, seed), mismatch.alters(regulator + others, sigma, seed)
+
+
+def worst_seed(rejections):
+    """Seed with the lowest rejection."""
+    if not rejections:
+        raise ValueError("no seed results")
+    values = np.array(list(rejections.values()), dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a seed's rejection is not finite")
+    return list(rejections)[int(np.argmin(values))]
+
+
+def offset_3sigma(levels):
+    """Three times the sample standard deviation of the seeds' VREG."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or levels.size < 3:
+        raise ValueError("at least three seeds are needed for a spread")
+    if not np.all(np.isfinite(levels)):
+        raise ValueError("a seed's VREG is not finite")
+    return 3 * float(np.std(levels, ddof=1))
+
+
+def tone_rejection_db(ripple, tone=TONE_PEAK):
+    """Rejection of the supply tone from the fitted VREG ripple, both as peak volts."""
+    if not (np.isfinite(ripple) and ripple > 0 and tone > 0):
+        raise ValueError(f"ripple {ripple!r} V is not a positive amplitude")
+    return 20 * float(np.log10(tone / ripple))
+
+
+def run_seeds(setup, netlist, sigma):
+    """VREG and 100 MHz rejection of the regulator at no mismatch and at every seed."""
+    results = {}
+    for seed in [0, *SEEDS]:
+        alters = seed_alters(netlist, sigma, seed)[0] if seed else []
+        values = spice.run(seed_deck(setup, netlist, alters), setup.folder, f"seed{seed}",
+                           expect=["vreg_dc", "load_ma", "rejection_db"])
+        results[seed] = values
+        print(f"supply: seed {seed}, VREG {values['vreg_dc']:.4f} V, load {values['load_ma']:.2f} mA, "
+              f"rejection at 100 MHz {values['rejection_db']:.2f} dB", flush=True)
+    return results
 
 
 def figures(table, vdd):
@@ -171,19 +258,49 @@ def main():
     try:
         folder = Path(args.folder or ROOT / "build" / "supply" / (args.corner or "signoff")).resolve()
         setup = spice.setup(CELLS, args.corner, folder)
+        netlist = Path(setup.netlist).read_text()
+        sigma = setup.param("sigvt")
         stop = SETTLE + args.periods / TONE_HZ
         print(f"supply: corner {setup.corner}, {stop * 1e9:.0f} ns with a {TONE_PEAK * 1e3:g} mV "
               f"{TONE_HZ / 1e6:g} MHz tone, in {setup.folder}", flush=True)
+        for stale in setup.folder.glob("*.txt"):
+            stale.unlink()
 
-        # Simulate
-        text = deck(setup, Path(setup.netlist).read_text(), stop)
+        # Run the regulator at every mismatch seed
+        print(f"supply: mismatch seeds {SEEDS[0]} to {SEEDS[-1]}, delvtrand sigma {sigma * 1e3:g} mV, "
+              f"{SEED_LOAD_MA:g} mA current-mirror load", flush=True)
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        seeds = run_seeds(setup, netlist, sigma)
+        rejections = {seed: seeds[seed]["rejection_db"] for seed in SEEDS}
+        worst = worst_seed(rejections)
+        levels = [seeds[seed]["vreg_dc"] for seed in SEEDS]
+        offsets = [level - seeds[0]["vreg_dc"] for level in levels]
+
+        # Simulate the tone at the worst seed
+        print(f"supply: tone transient at seed {worst}", flush=True)
+        text = deck(setup, netlist, stop, seed_alters(netlist, sigma, worst)[1])
         values = spice.run(text, setup.folder, "supply", expect=["vreg_mean", "supply_mean"])
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         print(f"supply: ngspice CPU time {cpu:.0f} s, mean VREG {values['vreg_mean']:.4f} V", flush=True)
 
         # Measure
         result = figures(spice.read_table(setup.folder / "supply.txt", 5), setup.vdd)
+        tone = tone_rejection_db(result["vreg_ripple_mv"] * 1e-3)
+        # The row is the tone at VREG with the DCO as the load. The AC figure, with a
+        # load of no conductance, only ranks the seeds and is printed beside it.
+        result = {
+            "vreg_rejection_db": tone,
+            "vreg_rejection_ac_db": rejections[worst],
+            **result,
+            "worst_seed": worst,
+            "mismatch_seeds": len(SEEDS),
+            "sigvt_mv": sigma * 1e3,
+            "vreg_nominal_v": seeds[0]["vreg_dc"],
+            "vreg_offset_3sigma_mv": offset_3sigma(levels) * 1e3,
+            "vreg_offset_max_mv": max(offsets, key=abs) * 1e3,
+            "vreg_rejection_nominal_db": seeds[0]["rejection_db"],
+            "cpu_s": cpu,
+        }
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"supply: failed, {error}", flush=True)
         return 1

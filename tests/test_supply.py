@@ -1,0 +1,107 @@
+"""Supply bench mismatch and rejection tests"""
+import importlib.util
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("supply_bench", ROOT / "benches" / "supply.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+CELLS = "".join((ROOT / "cells" / f"{cell}.sp").read_text() + "\n" for cell in bench.CELLS)
+
+
+class FakeSetup:
+    corner = "tt"
+    vdd = 0.7
+    header = Path("/tmp/header.spice")
+    netlist = Path("/tmp/cells.spice")
+
+
+def offsets(lines):
+    return {line.split("=")[0]: float(line.split("=")[1]) for line in lines}
+
+
+# worst_seed
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_seed_takes_the_lowest_rejection_in_either_order(order):
+    pairs = [(1, 34.2), (2, 31.7), (3, 36.0)][::order]
+    assert bench.worst_seed(dict(pairs)) == 2
+
+
+def test_worst_seed_rejects_empty_or_garbled_results():
+    with pytest.raises(ValueError):
+        bench.worst_seed({})
+    with pytest.raises(ValueError):
+        bench.worst_seed({1: 33.0, 2: float("nan")})
+
+
+# offset_3sigma
+def test_offset_3sigma_known_spread():
+    levels = 0.55 + np.array([-2, -1, 0, 1, 2, -2, -1, 0, 1, 2]) * 1e-3
+    expected = 3 * np.sqrt(np.sum((levels - levels.mean()) ** 2) / (levels.size - 1))
+    assert bench.offset_3sigma(levels) == pytest.approx(expected, rel=1e-12)
+    assert bench.offset_3sigma(levels) == pytest.approx(4.45e-3, rel=0.01)
+
+
+def test_offset_3sigma_ignores_a_common_shift_and_scales():
+    levels = np.random.default_rng(4).normal(0.55, 0.01, 8)
+    assert bench.offset_3sigma(levels + 0.1) == pytest.approx(bench.offset_3sigma(levels))
+    assert bench.offset_3sigma(2 * levels) == pytest.approx(2 * bench.offset_3sigma(levels))
+
+
+def test_offset_3sigma_rejects_too_few_or_garbled_levels():
+    with pytest.raises(ValueError):
+        bench.offset_3sigma([0.55, 0.56])
+    with pytest.raises(ValueError):
+        bench.offset_3sigma([0.55, np.nan, 0.56])
+
+
+# tone_rejection_db
+def test_tone_rejection_known_values():
+    assert bench.tone_rejection_db(0.1e-3) == pytest.approx(40.0)
+    assert bench.tone_rejection_db(0.316e-3) == pytest.approx(30.0, abs=0.01)
+    assert bench.tone_rejection_db(1e-3, tone=20e-3) == pytest.approx(26.02, abs=0.01)
+
+
+@pytest.mark.parametrize("ripple", [0.0, -1e-4, float("nan")])
+def test_tone_rejection_rejects_a_bad_ripple(ripple):
+    with pytest.raises(ValueError):
+        bench.tone_rejection_db(ripple)
+
+
+# seed_alters
+def test_seed_alters_give_the_regulator_the_same_offsets_in_both_runs():
+    sigma = 0.02
+    seed_run, transient = bench.seed_alters(CELLS, sigma, 3)
+    first, every = offsets(seed_run), offsets(transient)
+    assert first and len(every) > len(first)
+    assert all(every[name] == value for name, value in first.items())
+    assert all(".xregulator." in name for name in first)
+    assert any(".xdco." in name for name in every) and any(".xdriver." in name for name in every)
+    spread = np.std(list(every.values()))
+    assert 0.5 * sigma < spread < 1.5 * sigma
+
+
+def test_seed_alters_are_fixed_by_the_seed():
+    assert bench.seed_alters(CELLS, 0.02, 5) == bench.seed_alters(CELLS, 0.02, 5)
+    assert bench.seed_alters(CELLS, 0.02, 5)[0] != bench.seed_alters(CELLS, 0.02, 6)[0]
+
+
+def test_seed_alters_fail_without_the_regulator():
+    text = re.sub(r"\.subckt regulator", ".subckt other", CELLS, flags=re.I)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.seed_alters(text, 0.02, 1)
+
+
+# seed_deck
+def test_seed_deck_alters_before_the_operating_point():
+    alters = ["alter @n.xregulator.nin_fb[delvtrand]=0.01"]
+    text = bench.seed_deck(FakeSetup(), CELLS, alters)
+    lines = text.splitlines()
+    assert lines.index(alters[0]) < lines.index("op") < lines.index("ac lin 1 1e+08 1e+08")
+    assert "Xregulator vdd 0 vreg vreg_ok 0 regulator" in lines
+    assert "Iload 0 load_ref 0.15m" in lines
