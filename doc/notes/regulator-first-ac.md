@@ -6,11 +6,11 @@ The regulator makes the 0.55 V rail for the ring DCO from the shared supply. It 
 
 A resistor divider sets the reference at 0.786 VDD, and a 300 MΩ, 10 pF filter takes it below 53 Hz (40 to 74 Hz over the corners). A PMOS switch across the filter resistor holds the reference to the divider for 0.3 to 0.75 µs after power-up or after PD falls, so that the reference settles in that time.
 
-The error amplifier is an NMOS pair in weak inversion with a PMOS mirror load. Its tail current comes from a constant-gm reference made inside the block, so its transconductance holds across corners and its bias does not follow the supply. A 3 kΩ resistor and a 10 pF capacitor returned to VDD lower its gain from 11 to 37 at dc to 5 to 8 at 100 MHz.
+The error amplifier is an NMOS pair in weak inversion with a PMOS mirror load. Its tail current comes from a constant-gm reference made inside the block, so its transconductance holds across corners and its bias does not follow the supply. A 1.2 kΩ resistor and a 20 pF capacitor returned to VDD lower its gain from 11 to 37 at dc to 2 to 3 at 100 MHz. Every matched device of the amplifier and the reference is drawn as parallel instances (see the note on the supply bench under mismatch).
 
-The amplifier output follows VDD, so it drives a PMOS transconductor whose source is on VDD. Its current is mirrored four times by an NMOS mirror into a diode-connected PMOS that holds the gate of the pass device, and the pass device carries five times the diode's current. Because the diode ties the pass gate to VDD at every frequency, a supply tone changes the gate-source voltage of the pass device only through small errors in the chain. What is left is the pass device's own output conductance, which the loop and 100 pF of decoupling work against.
+The amplifier output follows VDD, so it drives a PMOS transconductor whose source is on VDD. Its current is mirrored four times by an NMOS mirror into a diode-connected PMOS that holds the gate of the pass device, and the pass device carries five times the diode's current. Because the diode ties the pass gate to VDD at every frequency, a supply tone changes the gate-source voltage of the pass device only through small errors in the chain. What is left is the pass device's own output conductance, which the loop and 75 pF of decoupling work against.
 
-The impedance scaler senses VREG with a 0.5 pF capacitor C0 on the sense line. Its current is mirrored by four into the chain's drive node and then by about 18 more through the chain onto VREG, which makes C0 look like about 37 pF below about 130 MHz. The scaler's dc current also loads the drive node, so the transconductor works over a 3:1 current range instead of 10:1 across the load range.
+The impedance scaler senses VREG with a 0.5 pF capacitor C0 on the sense line. Its current is mirrored by four into the chain's drive node and then by 20 more through the chain onto VREG (N·C0 = 40 pF), and it leads the amplifier's path at the loop's crossover. The note on the impedance scaler gives its design and what it is worth. The scaler's dc current also loads the drive node, so the transconductor works over a narrow current range across the load range.
 
 A comparator watches VREG against a divider tap at 0.66 VDD (84% of target). VREG_OK rises 100 ns after the start-up bypass opens, and 100 ns after VREG returns above the trip point. It falls within about 5 ns when VREG drops below the trip point and within 10 ns of PD rising, as a transient at tt and ss with a heavy load step showed (2026-12-20).
 
@@ -26,7 +26,7 @@ PD high turns the divider, the reference current and the amplifier off, pulls th
 | VREG_OK | output, VDD logic | high when VREG is above 84% of target, with 100 ns of qualification |
 | VSS | ground | |
 
-The block has 39 transistors. On its own it converges at every corner. These internal nodes are the ones to look at, or to set with `.nodeset`, when a deck around it does not converge.
+The block has 167 transistors, most of them parallel instances of matched devices. On its own it converges at every corner. These internal nodes are the ones to look at, or to set with `.nodeset`, when a deck around it does not converge.
 
 | Node | Steady value |
 |---|---|
@@ -41,7 +41,7 @@ The filter node `ref` sits at its dc value at the operating point, so a transien
 
 ## Running the bench
 
-`benches/regulator_ac.py` runs outside CI (`make regulator-ac`). By default it runs ss, ss_cold, tt and ff with a 4 mA load and writes `doc/plots/regulator_psrr.png`. Use `--corner` (repeatable), `--load-ma`, `--ac-only` to skip the transients, and `--no-plot`. It prints each figure as `corner.name = value`.
+`benches/regulator_ac.py` runs outside CI (`make regulator-ac`). By default it runs ss, ss_cold, tt and ff with a 4 mA load and writes `doc/plots/regulator_psrr.png`. Every AC run is made twice, with and without C0, and the figures without it end in `_no_c0`, with the cost of removing it as `pm_cost_deg` and `rej_cost_db`. Use `--corner` and `--load-ma` (both repeatable, the transients use the first load), `--ac-only` to skip the transients, and `--no-plot`. It prints each figure as `corner.name = value`, or `corner.loadXma.name = value` when several loads are given.
 
 The load is a 1:20 NMOS current mirror from an ideal reference current. It has almost no conductance, so the rejection it shows is the worst case. The tone transient instead loads VREG with a three-stage inverter ring standing in for the DCO (2.1 GHz and 2.4 mA at ss). The loop gain is measured by replacing the sense resistor with a series voltage probe, so the scaler, which also senses that node, is inside the measured loop.
 
@@ -65,6 +65,8 @@ The loop's output stage is itself a current-mode scaler. The transconductor's cu
 | ff | 40.37 dB | 40.35 dB | 1974, 1927 MHz | 54.6°, 54.2° |
 
 ## Results at 4 mA
+
+The tables in this section and the next are from the first design (100 pF of decoupling, 3 kΩ lag resistor, resistor-biased scaler). The note on the impedance scaler gives the figures of the present one.
 
 From `benches/regulator_ac.py` at each corner, 2026-12-20. The load reads 3.9 to 4.1 mA because the mirror's output sits at VREG.
 
@@ -124,17 +126,17 @@ The ring's conductance helps, so the ring load shows more rejection than the cur
 
 | Capacitor | Value | Kind | Area |
 |---|---|---|---|
-| Output decoupling | 100 pF | MOS | 10000 µm² |
+| Output decoupling | 75 pF | MOS | 7500 µm² |
 | Reference filter | 10 pF | MOM, because its 300 MΩ node must not see gate leakage | 5000 µm² |
-| Lag network to VDD | 10 pF | MOS | 1000 µm² |
+| Lag network to VDD | 20 pF | MOS | 2000 µm² |
 | Scaler C0, timer, tail gate, qualification | 3 pF | MOS | 300 µm² |
-| Total | 123 pF | | 16300 µm², 0.016 mm² |
+| Total | 108 pF | | 14800 µm², 0.015 mm² |
 
-The decoupling sets the loop's dominant pole and holds the unity-gain frequency at the fast corner under 2 GHz, where the amplifier's output pole still leaves 54° of margin. With 80 pF the fast corner had 48° at 4 mA. The filter capacitor and resistor set the 1 kHz rejection. The total is close to the 0.017 mm² of the reference design.
+The decoupling sets the loop's dominant pole. It was sized for 45° of margin at ff and 0.5 mA with the scaler in place (see the note on the impedance scaler). In the first design, without a working scaler, 100 pF held the fast corner at 54° and 80 pF gave 48° at 4 mA. The filter capacitor and resistor set the 1 kHz rejection. The total is close to the 0.017 mm² of the reference design.
 
 ## Open points
 
 * The operating point of the regulator alone converges at every corner and load tried (50 decks), 12 of them only after source stepping at ff and ss_cold. With the DCO attached and no help, 10 of 18 decks at ff and ss_cold failed. With `rshunt=1e12`, all 18 converged. See the note on the regulator's operating point.
 * The 1 kHz rejection at ff_hot_low is 22.1 dB, 2 dB above the 20 dB budget, because the bypass switch leaks at 125 °C.
-* Mismatch was not run. With 20 mV per device, the amplifier's offset moves VREG by an estimated 30 mV sigma and the comparator trip by about the same, which the trip point at 84% of target allows for.
-* The capacitive part of the scaler adds 0.1 dB at 100 MHz. Its dc current path is what it contributes.
+* Mismatch is run by the supply bench over seeds 1 to 8 (see the note on the supply bench under mismatch). The 3-sigma VREG offset is 21 mV. The comparator's devices are still single instances.
+* Removing C0 costs 5.5 to 8.4° of phase margin, short of the 10° aimed for (see the note on the impedance scaler).

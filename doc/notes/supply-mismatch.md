@@ -1,0 +1,49 @@
+# Supply bench under mismatch
+
+## How the bench runs the seeds
+
+The bench gives every transistor of the regulator a threshold offset (`delvtrand`) drawn from a Gaussian of sigma `sigvt` (20 mV) with fixed seeds 1 to 8, and runs the regulator alone at each seed and with no offset. Each of these runs is an operating point and an AC point at 100 MHz, with a current-mirror load of 3 mA (the DCO's largest current, with almost no conductance), and costs 1 to 3 s. The seed with the lowest rejection is then run as the tone transient, with offsets on the DCO and the driver too. The regulator's offsets are the same in both runs.
+
+| Figure | Meaning |
+|---|---|
+| `vreg_rejection_db` | rejection of the 100 MHz tone at VREG in the transient at the worst seed, the locked row |
+| `vreg_rejection_ac_db` | AC rejection at 100 MHz of the worst seed with the 3 mA current-mirror load |
+| `dj_pp_ps` | tone-locked peak-to-peak jitter at the driver output at the worst seed, the locked row |
+| `worst_seed`, `mismatch_seeds`, `sigvt_mv` | the seed run as a transient, the number of seeds and the sigma |
+| `vreg_offset_3sigma_mv` | three times the standard deviation of VREG over the seeds |
+| `vreg_offset_max_mv` | the largest VREG offset from the run with no offsets |
+
+The AC figure is stricter than the transient, because the ring's conductance helps the regulator. It ranks the seeds, and it is printed beside the row so that a regulator that only passes with the ring's help can be seen.
+
+## What was seen
+
+With the regulator as it stood, every matched device a single instance, seed 3 at tt rejected 16.1 dB at 100 MHz and seeds 6 and 7 22.8 and 24.3 dB, against 36.7 dB with no offsets. Offsets applied one group at a time showed the constant-gm reference as the cause (18.5 dB from its four devices alone), then the amplifier's tail. Their currents follow the offsets exponentially in weak inversion, the amplifier's tail current moves far from nominal, and the amplifier loses the balance that makes its output follow VDD (see the note on the regulator's supply coupling). The VREG offsets reached -17 mV.
+
+## Fix
+
+Every matched device of the regulator is drawn as parallel instances: the reference's four devices as 8 or 10 each (with its ratio raised from 1:4 to 1:8 for a larger difference voltage), the tail as 10, the input pair as 20 a side, the loads as 15 a side, the transconductor as 10 and the scaler's bias mirror as 4 and 8. Each instance's 20 mV then averages as a larger device would. The regulator has 167 transistors where it had 41.
+
+With the fix the 3-sigma VREG offset is 21 mV at every corner, and the worst AC rejection over the seeds is given below.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `vreg_rejection_db` (tone at VREG, worst seed) | 30.3 dB | 31.4 dB | 28.9 dB, fails the 30 dB row |
+| `vreg_rejection_ac_db` (worst seed, 3 mA mirror load) | 28.5 dB | 26.6 dB | 28.1 dB |
+| AC rejection with no offsets | 36.7 dB | 34.2 dB | 37.1 dB |
+| Worst seed | 3 | 3 | 5 |
+| `dj_pp_ps` at the worst seed | 1.41 ps | 1.98 ps | 2.55 ps |
+| `dj_ckv_pp_ps` at the worst seed | 2.25 ps | 3.60 ps | 2.83 ps |
+| VREG ripple at the worst seed | 0.31 mV | 0.27 mV | 0.36 mV |
+| `vreg_offset_3sigma_mv` | 21.5 mV | 21.5 mV | 21.0 mV |
+| `vreg_offset_max_mv` | -16.8 mV | -18.1 mV | -16.3 mV |
+| CPU time of the bench (ngspice) | 237 s | 212 s | 310 s |
+
+Before this change the bench ran the transient once with no offsets and printed no rejection figure. Its figures were `dj_pp_ps` 1.41, 2.68 and 0.75 ps and a VREG ripple of 0.052, 0.028 and 0.073 mV (46, 51 and 43 dB) at tt, ss and ff, in 161, 159 and 189 s of CPU time. At ff the worst seed's offset of -16 mV raises the jitter from 0.75 to 2.55 ps, still within the 6 ps row.
+
+## Open point
+
+The row `supply.vreg_rejection_db` fails at ff by 1.1 dB, at seed 5, whose VREG is 16 mV low. The worst seed's AC rejection with the current-mirror load is under 30 dB at every corner. Each group of devices (reference, tail, scaler, chain) still costs 2 to 4 dB at the worst seeds, and the regulator's nominal rejection at ss (34.2 dB at 3 mA) leaves little room for them.
+
+## Runs
+
+Seed runs cut from the bench, with offsets on one group of devices at a time, at tt and ss on 2026-12-20. The results table is from `python benches/supply.py --corner tt`, `--corner ss` and `--corner ff` on the same day, with the regulator as committed. The figures before the change are from the same command on the regulator before it, on the same day.
