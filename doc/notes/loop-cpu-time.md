@@ -42,7 +42,16 @@ Stand-alone runs of the same day, on the schematic, gave the effect of each chan
 | Ten-cycle run, 3 ps steps, kicked ring | tt, N = 10 | 57 ns | 2,276 s in the transient, 2,426 s for the bench | `benches/cycles.py --corner tt --max-step 3e-12` |
 | Ten-cycle run, 2 ps steps, kicked ring | tt, N = 10 | 57 ns | about 2,740 s for ngspice, 300 s of it in the operating point | `benches/cycles.py --corner tt` |
 
-The 3 ps run at tt and the 2 ps run, whose presets were trimmed 4 codes apart, agreed within 0.34 TDC steps on the output phase error over the ten cycles. The cycle run keeps 2 ps steps all the same, because the check that allows 3 ps, a 1 ps run at ff within half a TDC step of the 3 ps one, was started and stopped before it finished.
+The 3 ps run at tt and the 2 ps run, whose presets were trimmed 4 codes apart, agreed within 0.34 TDC steps on the output phase error over the ten cycles.
+
+The check that would allow 3 ps, a 1 ps run at ff within half a TDC step of the 3 ps one, was then run in full on the flop TDC, both with the same trimmed preset (fine 367). It fails, so the cycle run keeps 2 ps steps.
+
+| Step | Output phase error over the ten cycles, in cycles | Fine codes | CPU of the transient |
+|---|---|---|---|
+| 1 ps | 0.1133 0.1132 0.0995 0.0817 0.0630 0.0480 0.0354 0.0251 0.0170 0.0094 0.0034 | 321 320 318 330 335 341 347 347 352 352 | 3,234 s |
+| 3 ps | 0.1133 0.1139 0.1010 0.0839 0.0685 0.0547 0.0427 0.0336 0.0244 0.0170 0.0098 | 321 320 325 330 336 341 341 347 346 352 | 1,581 s |
+
+The largest difference is 0.0085 cycles at the eighth sample, against half a TDC step of 0.0077 cycles (7.73 ps in a 500 ps period). The 3 ps run read one TDC step differently at the third sample, and its codes differ from there on. Both runs are `benches/cycles.py --corner ff --max-step 1e-12` and `--max-step 3e-12` of 2026-12-20, on the project as it stood before the sampling-latch TDC.
 
 The settling run cannot be short. From a 0.25-cycle error the integrator's tail decays with a time constant of about α/ρ = 40 cycles, and the logic's own loop around an ideal TDC in Icarus first holds 32 cycles under one step from sample 48 to 59 at ff, 66 to 72 at tt and 10 to 11 at ss, with the blocks' own steps and gains. That is 80 to 100 reference cycles, 320 to 400 ns. At the floor of about one chain traversal a cycle in short steps, the run costs 7 to 8 s a ns with 1,216 TDC devices, 40 to 55 CPU minutes.
 
