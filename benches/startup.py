@@ -30,6 +30,7 @@ class Ramp:
 
 
 # Gear on the ring ramp, where trap stopped with a time step too small at 83 ns at tt
+# as the bias reference starts
 RAMPS = [
     Ramp("100ns", 100e-9, True, 12e-6, 2e-9, "gear"),
     Ramp("10us", 10e-6, False, 30e-6, 5e-9, "trap"),
@@ -123,7 +124,10 @@ def deck(setup, ramp, current, table):
         f"* Start-up with a {ramp.name} VDD ramp",
         f".include {setup.header}",
         f".include {setup.netlist}",
-        f".options method={ramp.method} rshunt=1e12",
+        "* trtol=1 takes the truncation error estimate at face value. With the default of",
+        "* 7 the regulator stopped with a time step too small as its bias reference",
+        "* started and again at the VREG_OK edge.",
+        f".options method={ramp.method} trtol=1 rshunt=1e12",
         "",
         "* Supply ramp and regulator",
         f"Vdd vdd 0 PWL(0 0 {ramp.rise:g} {{vdd}})",

@@ -1,5 +1,7 @@
 # Regulator start-up
 
+The first two designs below changed a copy of the cell that was never merged. The third is described after them.
+
 ## Design
 
 The reference divider has four taps besides the filter tap. `upper` and `lower` sit 15 mV above and below `tap` at 0.70 V, `trip` at 95% of `tap` and `half` at VDD/2. During start-up the bypass across the reference filter is closed while VREG_OK is low, and after that whenever `ref` leaves the window between `lower` and `upper`. Two 5-transistor comparators watch the window. Their inputs are the unfiltered taps and the filtered `ref`, so the reference follows a VDD ramp up or down within about 15 mV. The 10 mV supply tone puts 7.9 mV on `tap`, which stays inside the window.
@@ -59,3 +61,48 @@ The cell must not be merged as it stands.
 ## Runs
 
 Operating points of the regulator alone with a 2 mA load at tt, ss and ff, with the cell before this work and after it, and `python benches/startup.py --corner tt --ramp 10us --ramp 1ms` and `--ramp 100ns`, all on 2026-12-20. The failures above come from development decks of the same benches at tt on the same day.
+
+## Third design: continuous window follower
+
+This design keeps every element continuous, so that the operating point has one obvious solution. The timer and the bypass switch are removed. Two pass devices (pmos_sram, 4 fins each) sit between `tap` and `ref`, and each gate is driven by a window detector. Every detector is a symmetric OTA whose input pair is drawn as 4 and 6 matched 2-fin instances, which gives an offset of about 15 mV in weak inversion and a mismatch sigma of 13 mV. The upper detector closes its pass device when `tap` is more than about 15 mV above `ref`, and the lower one when `ref` is more than about 15 mV above `tap`. Because the pass devices carry no current while `ref` sits on `tap`, they cannot move the reference in steady state. Once VREG_OK is high, `ok_n` turns on a PMOS on each pass gate and holds it at VDD, so a later supply step reaches `ref` only through the filter.
+
+The VREG_OK trip tap was moved to 0.95 of `tap` by re-dividing the string (786 Ω and 14.934 kΩ under `tap`). The 100 ns qualification charges from `pd_n` instead of the timer's `done`.
+
+### Results
+
+The regulator alone with a 2 mA load converged at every corner (ngspice `op`, no `rshunt`, 2026-12-20).
+
+| Corner | VREG before | VREG after | Quiescent current before | Quiescent current after |
+|--------|-------------|------------|--------------------------|-------------------------|
+| tt | 0.55061 V | 0.55060 V | 1.045 mA | 1.055 mA |
+| ss | 0.52491 V | 0.52481 V | 1.030 mA | 1.042 mA |
+| ff | 0.57826 V | 0.57826 V | 1.141 mA | 1.152 mA |
+
+At tt, the ramps gave these figures.
+
+| Ramp | Outcome | VREG_OK rise | VREG at the rise | Error at the rise |
+|------|---------|--------------|------------------|-------------------|
+| 100 ns | ran to its end, 421 CKV edges before the swap | 505 ns | 0.5348 V | 2.8% |
+| 10 µs | stopped at 7.44 µs with a time step too small, as VREG_OK rose at 0.52 V of supply | | | |
+| 1 ms | ran to its end, but VREG_OK followed VDD up to 0.35 V | 500 µs (false), 1004 µs (final) | 0.037 V, 0.527 V | 86.7%, 4.2% |
+
+On the 1 ms ramp, VREG_OK fell again at 527 µs, rose and fell once more, and rose for good 4 µs after the ramp. VREG then was 0.527 V, 4.2% under 0.550 V, because the follower leaves `ref` at the edge of its window. On the 100 ns ramp `ref` ended 16 mV under `tap` for the same reason. The ss and ff corners were not run.
+
+The 100 ns and 10 µs figures are from `python benches/startup.py --corner tt` (ngspice CPU 11 s for the ring's current and 99 s for the 100 ns ramp) and the 1 ms figures from `python benches/startup.py --corner tt --ramp 1ms` (ngspice CPU 21 s, of which 11 s for the ring's current), both on 2026-12-20. `benches/supply.py` and `benches/dco.py` were not run with this cell, and the cell was not kept.
+
+### Failures met
+
+With the detectors' tails fed from `bias`, the 100 ns ramp stopped at 85.8 ns with a time step too small. The bias reference starts there, moving from 0.11 to 0.25 V within 2 ns, and both detectors switched their pass devices with it. With the tails on the amplifier's filtered tail gate `tgate` the detectors start over about 100 ns, and the run passed that point.
+
+With the trip at 95% of `tap`, VREG is only about 27 mV above the trip, so the 5-transistor comparator's low output is its tail node at about 0.31 V. The rvt qualification device conducts at that level, and VREG_OK was low in the operating point at tt and ss. A symmetric OTA that swings to VSS made the operating point fail at ff, and a level restorer (a skewed inverter and a second inverter driving an lvt discharge device) made it fail at tt and ff with NaN node voltages after gmin stepping. Both failures remained with the pass devices held off, so they come from the VREG_OK chain and not from the follower loop. An sram discharge device converged at all three corners, but development decks of the 10 µs ramp stopped at the VREG_OK edge whenever it was present, and ran to their end with an rvt device in its place.
+
+With ngspice's default `trtol` of 7, the 100 ns ramp also stopped at the VREG_OK edge (503 ns) with Gear, and at the bias reference start with trap. The bench now sets `trtol=1`. With it the 100 ns ramp of the cell as it stands in the repository runs as well, and its ring gives 812 CKV edges in the first 2 µs of a development deck at tt. With the default, that deck stopped at 221.8 ns with a time step too small. No run of the bench showed a ring with no edges at all.
+
+The sram discharge device does not discharge the qualification node until the supply reaches about 0.4 V, because the bias reference and the comparator are not running below that. The qualification node therefore follows `pd_n`, and VREG_OK follows VDD on a slow ramp.
+
+### Open
+
+- VREG_OK needs a supply lockout, so that it stays low while the bias reference is not running.
+- The window detectors release at their offset, so `ref` ends 15 to 20 mV under `tap`. A hysteresis that lets a detector release only near zero would remove this error.
+- A discharge device for the qualification that both converges in the operating point and does not stop the 10 µs ramp.
+- ss and ff, and the supply and dco benches with the cell.
