@@ -1,0 +1,216 @@
+"""Logic bench around the model"""
+import argparse
+import json
+import math
+import os
+import resource
+import shutil
+import sys
+import time
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.parameters import ParameterError, Parameters  # noqa: E402
+
+COCOTB = ROOT / "tests" / "cocotb"
+CASES = ROOT / "tests" / "cases"
+TOP = "basalt_tick_logic"
+MODULE = "model_cases"
+TESTS = ("reset_to_lock", "target_across_a_band", "reference_outside_every_band", "reference_stopped",
+         "power_down_pulse", "reset_during_vreg_ramp", "drift_across_the_carry", "control_word_refused")
+RESET_CASES = tuple(f"reset_{corner}_n{n}" for corner in ("tt", "ss", "ff") for n in (8, 10, 12))
+OUTSIDE_CASES = ("outside_low", "outside_high")
+RESULTS_FILE = "logic_results.json"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def arguments():
+    parser = argparse.ArgumentParser(description="cocotb bench of the logic top around the model's plant")
+    parser.add_argument("--case", action="append", choices=TESTS,
+                        help="run only this case (repeatable); the figures then cover what ran")
+    parser.add_argument("--import-parameters", metavar="JSON",
+                        help="copy a parameter file of the model bench into tests/cases and stop")
+    parser.add_argument("--corner", help="corner of the imported parameter file")
+    parser.add_argument("--run", help="the run that wrote the imported parameter file, as a command and date")
+    return parser.parse_args()
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def import_parameters(source, corner, run):
+    """Copy a model parameter file into the cases with the run that made it."""
+    if not corner or not run:
+        raise BenchError("--import-parameters needs --corner and --run")
+    parameters = Parameters.from_json(Path(source))
+    if parameters.corner != corner:
+        raise BenchError(f"{source} holds corner {parameters.corner}, not {corner}")
+    parameters.extra["source"] = f"written by benches/model.py in the run {run}, copied by benches/logic.py"
+    target = CASES / f"logic_parameters_{corner}.json"
+    parameters.to_json(target)
+    return target
+
+
+def read_results(path):
+    """Entries of the cases' results file."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"results file {path} is missing")
+    try:
+        entries = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise BenchError(f"results file {path} is not valid JSON: {error}") from None
+    if not isinstance(entries, list):
+        raise BenchError(f"results file {path} does not hold a list")
+    for entry in entries:
+        if not isinstance(entry, dict) or not isinstance(entry.get("case"), str):
+            raise BenchError(f"results entry {entry!r} has no case")
+        kinds = [key for key in ("check", "figure", "unknowns") if key in entry]
+        if len(kinds) != 1:
+            raise BenchError(f"results entry {entry!r} is not one check, figure or count")
+        if "check" in entry and not isinstance(entry.get("passed"), bool):
+            raise BenchError(f"check {entry!r} has no pass or fail")
+        if "figure" in entry:
+            value = entry.get("value")
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise BenchError(f"figure {entry!r} has no finite value")
+        if "unknowns" in entry:
+            count = entry["unknowns"]
+            if isinstance(count, bool) or not isinstance(count, int) or count < 0:
+                raise BenchError(f"unknown count {entry!r} is not a count")
+    return entries
+
+
+def read_outcomes(path):
+    """Pass or fail of each cocotb test in a results XML file."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"cocotb results {path} are missing, so the simulation did not finish")
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise BenchError(f"cocotb results {path} cannot be read: {error}") from None
+    outcomes = {}
+    for case in root.iter("testcase"):
+        name = case.get("name")
+        if not name:
+            raise BenchError(f"cocotb results {path} hold a test without a name")
+        outcomes[name] = case.find("failure") is None and case.find("error") is None
+    return outcomes
+
+
+def summarise(entries, outcomes, wanted=TESTS):
+    """Figures of a run: failed checks, the calibration flag, unknown outputs and the case figures.
+
+    A test that failed without a failed check (a crash or an assertion in the bench)
+    counts as one failure, and so does a test that did not run.
+    """
+    figures = {}
+    failed_checks = [entry for entry in entries if "check" in entry and not entry["passed"]]
+    missing = [name for name in wanted if name not in outcomes]
+    silent = [name for name in wanted if outcomes.get(name) is False
+              and not any(entry["case"].startswith(prefix) for entry in failed_checks
+                          for prefix in test_prefixes(name))]
+    figures["failures"] = len(failed_checks) + len(missing) + len(silent)
+    cases = {entry["case"] for entry in entries}
+
+    # Calibration flag with the reference outside every band
+    if "reference_outside_every_band" in wanted:
+        flags = [entry["value"] for entry in entries if entry.get("figure") == "cal_fail_flag"]
+        if len(flags) != 1 or not all(case in cases for case in OUTSIDE_CASES):
+            raise BenchError("the out-of-range cases did not record the CAL_FAIL flag")
+        figures["cal_fail_flag"] = int(flags[0])
+
+    # Unknown outputs from the first CKR after reset
+    if "reset_to_lock" in wanted:
+        counted = {entry["case"] for entry in entries if "unknowns" in entry}
+        absent = [case for case in RESET_CASES if case not in counted]
+        if absent:
+            raise BenchError(f"no unknown-output count from {', '.join(absent)}")
+        figures["reset_unknowns"] = sum(entry["unknowns"] for entry in entries if "unknowns" in entry)
+
+    for entry in entries:
+        if "figure" in entry and entry["figure"] != "cal_fail_flag":
+            figures[f"{entry['case']}_{entry['figure']}"] = entry["value"]
+    return figures, failed_checks, missing + silent
+
+
+def test_prefixes(name):
+    """Case names that a cocotb test records under."""
+    return {"reset_to_lock": ("reset_",), "target_across_a_band": ("sweep_",),
+            "reference_outside_every_band": ("outside",), "reference_stopped": ("fref_stop",),
+            "power_down_pulse": ("pd_pulse",), "reset_during_vreg_ramp": ("vreg_ramp",),
+            "drift_across_the_carry": ("drift",), "control_word_refused": ("registers",)}.get(name, (name,))
+
+
+def simulate(folder, tests):
+    """Build the logic top in Icarus and run the cases; return the results and XML paths."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise BenchError("Icarus Verilog (iverilog, vvp) is not on the path")
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        raise BenchError(f"cocotb cannot be imported: {error}") from None
+    folder.mkdir(parents=True, exist_ok=True)
+    results = folder / RESULTS_FILE
+    xml = folder / "results.xml"
+    for path in (results, xml):
+        path.unlink(missing_ok=True)
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise BenchError("no RTL in rtl/")
+    runner = get_runner("icarus")
+    print(f"logic: building {TOP} from {len(sources)} files", flush=True)
+    runner.build(sources=sources, hdl_toplevel=TOP, build_dir=folder / "sim", always=True)
+    # Put the cases on the path, which the runner hands to the simulator's Python
+    if str(COCOTB) not in sys.path:
+        sys.path.insert(0, str(COCOTB))
+    print(f"logic: running {', '.join(tests)}", flush=True)
+    runner.test(test_module=MODULE, hdl_toplevel=TOP, build_dir=folder / "sim", test_dir=folder,
+                results_xml=str(xml), testcase=list(tests),
+                extra_env={"LOGIC_RESULTS": str(results)},
+                log_file=folder / "cocotb.log")
+    return results, xml
+
+
+def run(args):
+    began = time.process_time()
+    folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "logic_bench"
+    tests = tuple(args.case) if args.case else TESTS
+    print(f"logic bench in {folder}; the logic simulates no corner, so every figure holds at each", flush=True)
+    results, xml = simulate(folder, tests)
+    entries = read_results(results)
+    outcomes = read_outcomes(xml)
+    figures, failed, lost = summarise(entries, outcomes, tests)
+    for entry in failed:
+        print(f"logic: listed miss {entry['case']}: {entry['check']} {entry.get('detail', '')}", flush=True)
+    for name in lost:
+        print(f"logic: {name} failed without a recorded check, or did not run", flush=True)
+    figures["cpu_s"] = child_cpu() + time.process_time() - began
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}", flush=True)
+
+
+def main():
+    args = arguments()
+    try:
+        if args.import_parameters:
+            print(f"logic: parameters written to {import_parameters(args.import_parameters, args.corner, args.run)}")
+            return 0
+        run(args)
+    except (BenchError, ParameterError, OSError) as error:
+        print(f"logic bench failed: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,381 @@
+"""Logic top cases around the model"""
+import json
+import math
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import FallingEdge, Timer
+
+from plant_loop import (ACQUIRE, BAND, FAIL, START, TRACK, ModelLoop, corner_parameters, nearest_band, now_ps,
+                        scaled_bands, spaced_bands)
+from register_cases import access
+
+N_ADDR = 0x00
+STATUS_ADDR = 0x18
+CFG_ERR_BIT = 1 << 3
+F_REF = 250e6
+LOCK_LIMIT_US = 2.0
+LOCK_DROP_STEPS = 8
+BAND_MARGIN_HZ = 2e6
+RESULTS = Path(os.environ.get("LOGIC_RESULTS", "logic_results.json"))
+
+
+class Record:
+    """Checks and figures of one case, kept in the results file as they are made."""
+
+    entries = []
+
+    def __init__(self, dut, case):
+        self.dut = dut
+        self.case = case
+        self.failed = []
+
+    def check(self, name, passed, detail=""):
+        passed = bool(passed)
+        self.dut._log.info("%s %s: %s %s", "pass" if passed else "FAIL", self.case, name, detail)
+        self.entries.append({"case": self.case, "check": name, "passed": passed, "detail": detail})
+        if not passed:
+            self.failed.append(name)
+        self.save()
+
+    def figure(self, name, value):
+        self.dut._log.info("%s: %s = %.6g", self.case, name, value)
+        self.entries.append({"case": self.case, "figure": name, "value": float(value)})
+        self.save()
+
+    def unknowns(self, loop):
+        """Count unknown outputs seen on CKR edges from reset on."""
+        count = sum(len(names) for _, names in loop.unknowns)
+        first = loop.unknowns[0] if loop.unknowns else None
+        self.entries.append({"case": self.case, "unknowns": count})
+        self.check("no unknown output from the first CKR", count == 0,
+                   f"first on edge {first[0]}: {', '.join(first[1])}" if first else "")
+
+    def save(self):
+        RESULTS.write_text(json.dumps(self.entries, indent=1) + "\n")
+
+    def finish(self):
+        assert not self.failed, f"{self.case}: failed {', '.join(self.failed)}"
+
+
+async def power_up(dut, n):
+    """Inputs at rest, the bus reset, N written, RST_N still low."""
+    dut.CKR.value = 0
+    dut.RST_N.value = 0
+    dut.PD.value = 0
+    dut.VREG_OK.value = 1
+    dut.PHV.value = 0
+    dut.TDC_Q.value = 0
+    dut.PCLK.value = 0
+    dut.PRESETN.value = 0
+    dut.PSEL.value = 0
+    dut.PENABLE.value = 0
+    dut.PWRITE.value = 0
+    dut.PADDR.value = 0
+    dut.PWDATA.value = 0
+    await Timer(10, unit="ns")
+    dut.PRESETN.value = 1
+    _, error = await access(dut, N_ADDR, n)
+    assert error == 0, f"write of N = {n} refused"
+
+
+async def release(dut, loop, cycles=2):
+    """Run a few CKR edges in reset, then release RST_N."""
+    await loop.run(cycles)
+    dut.RST_N.value = 1
+
+
+def lock_checks(record, loop, target_hz, cycles):
+    """Calibration and lock after a start from reset."""
+    outputs = loop.outputs
+    band, margin = nearest_band(loop.parameters, target_hz)
+    record.check("reaches TRACK with LOCK", cycles is not None and outputs.get("STATE") == TRACK
+                 and outputs.get("LOCK") == 1, f"state {outputs.get('STATE')} after {cycles} cycles")
+    record.check("no CAL_FAIL", outputs.get("CAL_FAIL") == 0)
+    chosen = outputs.get("COARSE")
+    record.check("band with the nearest mid frequency", chosen == band or margin < BAND_MARGIN_HZ,
+                 f"band {chosen}, nearest {band} by {margin / 1e6:.2f} MHz")
+    if cycles is not None:
+        record.figure("lock_us", cycles / F_REF * 1e6)
+        record.check("lock within 2 us", cycles / F_REF * 1e6 <= LOCK_LIMIT_US)
+
+
+async def held_lock(record, loop, cycles):
+    """LOCK holds over some cycles; return the peak |PHE| in TDC steps."""
+    worst = 0.0
+    dropped = None
+    for cycle in range(cycles):
+        await loop.step()
+        worst = max(worst, abs(loop.phe_steps()))
+        if loop.outputs.get("LOCK") != 1 and dropped is None:
+            dropped = cycle
+    record.check(f"LOCK held for {cycles} cycles", dropped is None, f"fell on cycle {dropped}")
+    return worst
+
+
+def total_gain(loop):
+    """NORM_GAIN times the local fine gain over fREF, 1 when exact."""
+    coarse, fine = loop.plant.code
+    return loop.outputs["NORM_GAIN"] / 16 * abs(loop.parameters.fine_gain(coarse, fine)) / F_REF
+
+
+@cocotb.test()
+async def reset_to_lock(dut):
+    """Each corner's band table and gains at N = 8, 10 and 12, from reset to lock with no unknown output."""
+    failed = []
+    for corner in ("tt", "ss", "ff"):
+        parameters = corner_parameters(corner)
+        for n in (8, 10, 12):
+            record = Record(dut, f"reset_{corner}_n{n}")
+            await power_up(dut, n)
+            loop = ModelLoop(dut, parameters, n)
+            await release(dut, loop)
+            cycles = await loop.run_to_lock(800)
+            if cycles is not None:
+                cycles = await loop.run_to((TRACK,), 40) and cycles
+            lock_checks(record, loop, n * F_REF, cycles)
+            if loop.outputs.get("LOCK") == 1:
+                record.figure("gain", total_gain(loop))
+                worst = await held_lock(record, loop, 32)
+                record.figure("peak_phe_steps", worst)
+            record.unknowns(loop)
+            failed += record.failed
+    assert not failed, f"failed {', '.join(failed)}"
+
+
+@cocotb.test()
+async def target_across_a_band(dut):
+    """Targets swept across one band spacing at 40% and 25% overlap calibrate with no CAL_FAIL (R5)."""
+    parameters = corner_parameters("tt")
+    failed = []
+    for overlap in (0.40, 0.25):
+        for n in (8, 12):
+            target = n * F_REF
+            home, _ = nearest_band(parameters, target)
+            for position in (0.2, 0.5, 0.8):
+                record = Record(dut, f"sweep_{round(overlap * 100)}_n{n}_{position:.1f}")
+                spaced = spaced_bands(parameters, target, home, position, overlap)
+                await power_up(dut, n)
+                loop = ModelLoop(dut, spaced, n)
+                await release(dut, loop)
+                cycles = await loop.run_to((START, FAIL), 500)
+                outputs = loop.outputs
+                band, margin = nearest_band(spaced, target)
+                record.check("reaches START", cycles is not None and outputs.get("STATE") == START,
+                             f"state {outputs.get('STATE')}")
+                record.check("no CAL_FAIL", outputs.get("CAL_FAIL") == 0)
+                record.check("band with the nearest mid frequency",
+                             outputs.get("COARSE") == band or margin < BAND_MARGIN_HZ,
+                             f"band {outputs.get('COARSE')}, nearest {band}")
+                # At 25% overlap a target near the midpoint lies 192 LSB from mid, outside the
+                # middle 70%, so there the preset is held to the tracking thresholds instead.
+                low, high = (77, 434) if overlap >= 0.4 else (32, 479)
+                preset = outputs.get("FINE", -1)
+                record.check(f"preset within {low} to {high}", low <= preset <= high, f"FINE {preset}")
+                failed += record.failed
+    assert not failed, f"failed {', '.join(failed)}"
+
+
+@cocotb.test()
+async def reference_outside_every_band(dut):
+    """A DCO that is too fast or too slow for the target raises CAL_FAIL and parks the codes."""
+    parameters = corner_parameters("tt")
+    failed = []
+    raised = []
+    for side, n, factor in (("low", 8, 1.9), ("high", 12, 0.55)):
+        record = Record(dut, f"outside_{side}")
+        bands = scaled_bands(parameters, factor)
+        await power_up(dut, n)
+        loop = ModelLoop(dut, bands, n)
+        await release(dut, loop)
+        cycles = await loop.run_to((TRACK, FAIL), 400)
+        await loop.run(8)
+        outputs = loop.outputs
+        record.check("CAL_FAIL raised", outputs.get("CAL_FAIL") == 1, f"state {outputs.get('STATE')} after {cycles}")
+        record.check("codes parked at mid", (outputs.get("COARSE"), outputs.get("FINE")) == (32, 256))
+        record.check("LOCK low", outputs.get("LOCK") == 0)
+        record.unknowns(loop)
+        raised.append(outputs.get("CAL_FAIL") == 1)
+        failed += record.failed
+    Record(dut, "outside").figure("cal_fail_flag", int(all(raised)))
+    assert not failed, f"failed {', '.join(failed)}"
+
+
+async def lock_up(dut, record, parameters, n, drift=None):
+    await power_up(dut, n)
+    loop = ModelLoop(dut, parameters, n, drift=drift)
+    await release(dut, loop)
+    cycles = await loop.run_to((TRACK, FAIL), 800)
+    lock_checks(record, loop, n * F_REF, cycles)
+    return loop
+
+
+class FallWatch:
+    """Time of the first fall of a signal after start."""
+
+    def __init__(self, signal):
+        self.time_ps = None
+        self.task = cocotb.start_soon(self.watch(signal))
+
+    async def watch(self, signal):
+        await FallingEdge(signal)
+        self.time_ps = now_ps()
+
+
+@cocotb.test()
+async def reference_stopped(dut):
+    """FREF stopped 1 us after lock drops LOCK within 150 ns and raises REF_LOSS, and the loop
+    relocks within 2 us of its return (R10)."""
+    record = Record(dut, "fref_stop")
+    loop = await lock_up(dut, record, corner_parameters("tt"), 10)
+    await loop.run(250)
+    record.check("LOCK before the stop", loop.outputs.get("LOCK") == 1)
+    watch = FallWatch(dut.LOCK)
+    stop_ps = now_ps()
+    loop.fref = False
+    await loop.run(250)
+    fall_ns = (watch.time_ps - stop_ps) / 1e3 if watch.time_ps is not None else math.inf
+    record.figure("lock_fall_ns", fall_ns if math.isfinite(fall_ns) else -1)
+    record.check("LOCK falls within 150 ns", fall_ns <= 150, f"{fall_ns:.1f} ns")
+    record.check("REF_LOSS raised", int(dut.REF_LOSS.value) == 1)
+    loop.fref = True
+    cycles = await loop.run_to_lock(500)
+    cycles = cycles and await loop.run_to((TRACK,), 40) and cycles
+    record.check("REF_LOSS cleared", loop.outputs.get("REF_LOSS") == 0)
+    record.check("relock within 2 us", cycles is not None, f"{cycles} cycles")
+    if cycles is not None:
+        record.figure("relock_us", cycles / F_REF * 1e6)
+    record.unknowns(loop)
+    record.finish()
+
+
+@cocotb.test()
+async def power_down_pulse(dut):
+    """A PD pulse during lock resets the logic at once, and it calibrates and relocks after it."""
+    record = Record(dut, "pd_pulse")
+    loop = await lock_up(dut, record, corner_parameters("tt"), 10)
+    await loop.run(64)
+    dut.PD.value = 1
+    await Timer(1, unit="ps")
+    record.check("LOCK low at once", int(dut.LOCK.value) == 0)
+    await loop.run(50)
+    outputs = loop.outputs
+    record.check("codes at mid during PD", (outputs.get("COARSE"), outputs.get("FINE")) == (32, 256))
+    record.check("LOCK low during PD", outputs.get("LOCK") == 0)
+    dut.PD.value = 0
+    cycles = await loop.run_to((TRACK,), 500)
+    record.check("relock within 2 us", cycles is not None and loop.outputs.get("LOCK") == 1, f"{cycles} cycles")
+    if cycles is not None:
+        record.figure("relock_us", cycles / F_REF * 1e6)
+    record.unknowns(loop)
+    record.finish()
+
+
+class Ramp:
+    """VREG rising from 80% of its level with a 150 ns time constant, seen by the DCO through KVREG."""
+
+    def __init__(self, parameters, start=0.8, tau_s=150e-9):
+        self.level = parameters.vreg_v
+        self.gain = parameters.kvreg_hz_per_v
+        self.start = start
+        self.tau_s = tau_s
+
+    def vreg(self, time):
+        return self.level * (1 - (1 - self.start) * math.exp(-time / self.tau_s))
+
+    def __call__(self, time):
+        return self.gain * (self.vreg(time) - self.level)
+
+
+@cocotb.test()
+async def reset_during_vreg_ramp(dut):
+    """RST_N released while VREG still rises: VREG_OK holds the logic until 100 ns after VREG
+    passes 84% of its level, and the band is the one of the settled DCO (R10)."""
+    record = Record(dut, "vreg_ramp")
+    parameters = corner_parameters("tt")
+    n = 10
+    ramp = Ramp(parameters)
+    await power_up(dut, n)
+    dut.VREG_OK.value = 0
+    loop = ModelLoop(dut, parameters, n, drift=ramp)
+    dut.RST_N.value = 1
+    trip_s = None
+    ready = False
+    while loop.cycles < 400 and not ready:
+        await loop.step()
+        time = loop.plant.time
+        if trip_s is None and ramp.vreg(time) >= 0.84 * ramp.level:
+            trip_s = time
+        ready = trip_s is not None and time - trip_s >= 100e-9
+    dut.VREG_OK.value = 1
+    record.figure("vreg_at_ok_pct", 100 * ramp.vreg(loop.plant.time) / ramp.level)
+    cycles = await loop.run_to((TRACK, FAIL), 800)
+    lock_checks(record, loop, n * F_REF, cycles)
+    record.unknowns(loop)
+    record.finish()
+
+
+class Drift:
+    """Free-running frequency ramp from a start time on."""
+
+    def __init__(self, total_hz, duration_s):
+        self.rate = total_hz / duration_s
+        self.duration_s = duration_s
+        self.start_s = None
+
+    def __call__(self, time):
+        if self.start_s is None or time <= self.start_s:
+            return 0.0
+        return self.rate * min(time - self.start_s, self.duration_s)
+
+
+@cocotb.test()
+async def drift_across_the_carry(dut):
+    """After lock near 3 GHz in band 31 at 25% overlap, the free-running frequency rises by 1.5 fine
+    ranges over 20 us. Band tracking crosses the 31 to 32 boundary, 7.1% wider than the others,
+    and LOCK holds with |PHE| under the 8-step drop level (R18, R26)."""
+    record = Record(dut, "drift")
+    n = 12
+    target = n * F_REF
+    parameters = spaced_bands(corner_parameters("ff"), target, 31, 0.3, 0.25, carry=0.071)
+    fine_range = parameters.frequency(31, 0) - parameters.frequency(31, 511)
+    drift = Drift(1.5 * fine_range, 20e-6)
+    loop = await lock_up(dut, record, parameters, n, drift=drift)
+    record.check("locked in band 31", loop.outputs.get("COARSE") == 31, f"band {loop.outputs.get('COARSE')}")
+    drift.start_s = loop.plant.time
+    bands = [loop.outputs.get("COARSE")]
+    worst = 0.0
+    dropped = None
+    for cycle in range(round(20e-6 * F_REF)):
+        await loop.step()
+        worst = max(worst, abs(loop.phe_steps()))
+        if loop.outputs.get("COARSE") != bands[-1]:
+            bands.append(loop.outputs.get("COARSE"))
+            dut._log.info("cycle %d: band %d, FINE %d", cycle, bands[-1], loop.outputs.get("FINE"))
+        if loop.outputs.get("LOCK") != 1 and dropped is None:
+            dropped = cycle
+    record.figure("peak_phe_steps", worst)
+    record.figure("gain_after", total_gain(loop))
+    record.check("LOCK held through the drift", dropped is None, f"fell on cycle {dropped}")
+    record.check("crosses 31 to 32", bands[:2] == [31, 32], f"bands {bands}")
+    record.check("peak |PHE| under 8 TDC steps", worst < LOCK_DROP_STEPS, f"{worst:.2f} steps")
+    record.unknowns(loop)
+    record.finish()
+
+
+@cocotb.test()
+async def control_word_refused(dut):
+    """Writes of N = 7 and 13 are refused with PSLVERR and CFG_ERR, and N keeps its value."""
+    record = Record(dut, "registers")
+    await power_up(dut, 10)
+    for value in (7, 13):
+        _, error = await access(dut, N_ADDR, value)
+        record.check(f"N = {value} refused", error == 1)
+        record.check(f"CFG_ERR after N = {value}", int(dut.CFG_ERR.value) == 1)
+        word, _ = await access(dut, N_ADDR)
+        record.check(f"N kept after {value}", word == 10, f"read {word}")
+        await access(dut, STATUS_ADDR, CFG_ERR_BIT)
+        await access(dut, STATUS_ADDR)
+        record.check(f"CFG_ERR cleared after {value}", int(dut.CFG_ERR.value) == 0)
+    record.finish()

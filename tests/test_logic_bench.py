@@ -1,0 +1,179 @@
+"""Logic bench parsing and loop helpers"""
+import importlib.util
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.plant import tdc_word
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tests" / "cocotb"))
+
+import plant_loop  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+logic = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(logic)
+
+
+def entries_for(unknowns=0, flag=1, failed=()):
+    """A full set of results with chosen unknown counts, flag and failed checks."""
+    entries = []
+    for case in logic.RESET_CASES:
+        entries.append({"case": case, "check": "reaches TRACK with LOCK", "passed": case not in failed})
+        entries.append({"case": case, "figure": "lock_us", "value": 1.5})
+        entries.append({"case": case, "unknowns": unknowns if case == "reset_ss_n10" else 0})
+    for case in logic.OUTSIDE_CASES:
+        entries.append({"case": case, "check": "CAL_FAIL raised", "passed": bool(flag)})
+        entries.append({"case": case, "unknowns": 0})
+    entries.append({"case": "outside", "figure": "cal_fail_flag", "value": flag})
+    entries.append({"case": "drift", "figure": "peak_phe_steps", "value": 3.25})
+    return entries
+
+
+def passing_outcomes():
+    return {name: True for name in logic.TESTS}
+
+
+def write_xml(path, outcomes):
+    cases = "".join(f'<testcase name="{name}" classname="model_cases">{"" if ok else "<failure/>"}</testcase>'
+                    for name, ok in outcomes.items())
+    path.write_text(f'<testsuites><testsuite name="all" tests="{len(outcomes)}">{cases}</testsuite></testsuites>')
+
+
+def test_summary_of_a_clean_run():
+    print("summary of a clean run", flush=True)
+    figures, failed, lost = logic.summarise(entries_for(), passing_outcomes())
+    assert figures["failures"] == 0 and figures["cal_fail_flag"] == 1 and figures["reset_unknowns"] == 0
+    assert figures["reset_tt_n8_lock_us"] == 1.5
+    assert figures["drift_peak_phe_steps"] == 3.25
+    assert failed == [] and lost == []
+
+
+def test_failed_checks_and_flag_are_counted():
+    print("failed checks, flag and unknowns", flush=True)
+    outcomes = passing_outcomes()
+    outcomes["reset_to_lock"] = False
+    outcomes["reference_outside_every_band"] = False
+    figures, failed, _ = logic.summarise(entries_for(unknowns=3, flag=0, failed=("reset_ff_n12", "reset_tt_n8")),
+                                         outcomes)
+    assert figures["failures"] == 4
+    assert figures["cal_fail_flag"] == 0
+    assert figures["reset_unknowns"] == 3
+    assert [entry["case"] for entry in failed[:2]] == ["reset_tt_n8", "reset_ff_n12"]
+
+
+def test_crash_without_a_check_and_a_missing_test_count():
+    print("a test that crashed and one that did not run", flush=True)
+    outcomes = passing_outcomes()
+    outcomes["drift_across_the_carry"] = False
+    del outcomes["control_word_refused"]
+    figures, _, lost = logic.summarise(entries_for(), outcomes)
+    assert figures["failures"] == 2
+    assert sorted(lost) == ["control_word_refused", "drift_across_the_carry"]
+
+
+def test_missing_flag_or_unknown_count_is_an_error():
+    print("no zero for a check that did not run", flush=True)
+    entries = [entry for entry in entries_for() if entry.get("figure") != "cal_fail_flag"]
+    with pytest.raises(logic.BenchError, match="CAL_FAIL"):
+        logic.summarise(entries, passing_outcomes())
+    entries = [entry for entry in entries_for() if not (entry["case"] == "reset_ff_n8" and "unknowns" in entry)]
+    with pytest.raises(logic.BenchError, match="reset_ff_n8"):
+        logic.summarise(entries, passing_outcomes())
+
+
+def test_results_file_round_trip_and_garbled(tmp_path):
+    print("results file: valid, missing and garbled", flush=True)
+    path = tmp_path / "results.json"
+    path.write_text(json.dumps(entries_for()))
+    assert len(logic.read_results(path)) == len(entries_for())
+    with pytest.raises(logic.BenchError, match="missing"):
+        logic.read_results(tmp_path / "none.json")
+    for text in ("[{\"case\": \"x\", \"check\": \"y\"}", "{}", "[{\"case\": \"x\", \"check\": \"y\"}]",
+                 "[{\"case\": \"x\", \"figure\": \"y\", \"value\": \"NaN\"}]",
+                 "[{\"case\": \"x\", \"unknowns\": -1}]", "[{\"case\": \"x\"}]"):
+        path.write_text(text)
+        with pytest.raises(logic.BenchError):
+            logic.read_results(path)
+
+
+def test_outcomes_from_xml(tmp_path):
+    print("cocotb results XML: pass, fail, missing and garbled", flush=True)
+    path = tmp_path / "results.xml"
+    write_xml(path, {"reset_to_lock": True, "drift_across_the_carry": False})
+    assert logic.read_outcomes(path) == {"reset_to_lock": True, "drift_across_the_carry": False}
+    with pytest.raises(logic.BenchError, match="did not finish"):
+        logic.read_outcomes(tmp_path / "none.xml")
+    path.write_text("<testsuites><testsuite>")
+    with pytest.raises(logic.BenchError, match="cannot be read"):
+        logic.read_outcomes(path)
+
+
+def test_thermometer_matches_the_plant():
+    print("TDC word against the model's plant", flush=True)
+    generator = np.random.default_rng(7)
+    for _ in range(200):
+        since, period, step = generator.uniform(0, 5e-10), generator.uniform(3e-10, 5e-10), generator.uniform(7e-12, 13e-12)
+        assert plant_loop.thermometer(since, period, step) == tdc_word(since, period, step)
+    # Edge 20 steps before FREF: bits 0 to 19 high (first half of the cycle), then low
+    assert plant_loop.thermometer(20.5e-12, 400e-12, 1e-12) & ((1 << 25) - 1) == (1 << 21) - 1
+
+
+def test_phase_error_word():
+    print("PHE word in cycles", flush=True)
+    assert plant_loop.signed_cycles(0x00800) == 0.5
+    assert plant_loop.signed_cycles((1 << 18) - 0x00400) == -0.25
+    assert plant_loop.signed_cycles(0x1F000) == 31.0
+
+
+def test_nearest_band_both_orders():
+    print("nearest band, unequal distances in both orders", flush=True)
+    parameters = plant_loop.corner_parameters("tt")
+    mids = parameters.band_mid_hz
+    below = mids[20] + 0.3 * (mids[19] - mids[20])
+    above = mids[20] + 0.7 * (mids[19] - mids[20])
+    assert plant_loop.nearest_band(parameters, below)[0] == 20
+    assert plant_loop.nearest_band(parameters, above)[0] == 19
+    band, margin = plant_loop.nearest_band(parameters, below)
+    assert margin == pytest.approx(0.4 * (mids[19] - mids[20]), rel=1e-9)
+
+
+def test_spaced_bands_overlap_and_position():
+    print("spaced bands: overlap, target position and carry", flush=True)
+    parameters = plant_loop.corner_parameters("tt")
+    target = 2.5e9
+    for overlap, position in ((0.4, 0.2), (0.25, 0.8)):
+        spaced = plant_loop.spaced_bands(parameters, target, 18, position, overlap)
+        mids = np.array(spaced.band_mid_hz)
+
+        # Overlap from the fine range in period, where the bands are even
+        periods = 1 / mids
+        span = 1 / spaced.frequency(18, 511) - 1 / spaced.frequency(18, 0)
+        assert (periods[19] - periods[18]) / span == pytest.approx((1 - overlap) * 512 / 511, rel=1e-6)
+        assert (1 / target - periods[18]) / (periods[19] - periods[18]) == pytest.approx(position, rel=1e-6)
+        assert mids[18] > target > mids[19]
+    carried = plant_loop.spaced_bands(plant_loop.corner_parameters("ff"), 3e9, 31, 0.3, 0.25, carry=0.071)
+    periods = 1 / np.array(carried.band_mid_hz)
+    assert (periods[32] - periods[31]) / (periods[31] - periods[30]) == pytest.approx(1.071, rel=1e-6)
+
+
+def test_scaled_bands_move_every_band():
+    print("scaled bands", flush=True)
+    parameters = plant_loop.corner_parameters("tt")
+    scaled = plant_loop.scaled_bands(parameters, 1.9)
+    assert scaled.frequency(63, 511) == pytest.approx(1.9 * parameters.frequency(63, 511), rel=1e-9)
+    assert min(scaled.band_mid_hz) > 2.0e9
+    assert max(plant_loop.scaled_bands(parameters, 0.55).frequency(0, 0), 0) < 3.0e9
+
+
+def test_import_needs_its_run(tmp_path):
+    print("parameter import refuses a missing run or a wrong corner", flush=True)
+    source = ROOT / "tests" / "cases" / "logic_parameters_tt.json"
+    with pytest.raises(logic.BenchError, match="--run"):
+        logic.import_parameters(source, "tt", None)
+    with pytest.raises(logic.BenchError, match="corner"):
+        logic.import_parameters(source, "ss", "a run")
