@@ -114,10 +114,10 @@ async def held_lock(record, loop, cycles):
     return worst
 
 
-def total_gain(loop):
-    """NORM_GAIN times the local fine gain over fREF, 1 when exact."""
+def norm_gain_error(loop):
+    """Error of NORM_GAIN against fREF over the local fine gain, in percent."""
     coarse, fine = loop.plant.code
-    return loop.outputs["NORM_GAIN"] / 16 * abs(loop.parameters.fine_gain(coarse, fine)) / F_REF
+    return 100 * (loop.outputs["NORM_GAIN"] / 16 * abs(loop.parameters.fine_gain(coarse, fine)) / F_REF - 1)
 
 
 @cocotb.test()
@@ -136,7 +136,7 @@ async def reset_to_lock(dut):
                 cycles = await loop.run_to((TRACK,), 40) and cycles
             lock_checks(record, loop, n * F_REF, cycles)
             if loop.outputs.get("LOCK") == 1:
-                record.figure("gain", total_gain(loop))
+                record.figure("norm_gain_error_pct", norm_gain_error(loop))
                 worst = await held_lock(record, loop, 32)
                 record.figure("peak_phe_steps", worst)
             record.unknowns(loop)
@@ -356,7 +356,7 @@ async def drift_across_the_carry(dut):
         if loop.outputs.get("LOCK") != 1 and dropped is None:
             dropped = cycle
     record.figure("peak_phe_steps", worst)
-    record.figure("gain_after", total_gain(loop))
+    record.figure("norm_gain_error_after_pct", norm_gain_error(loop))
     record.check("LOCK held through the drift", dropped is None, f"fell on cycle {dropped}")
     record.check("crosses 31 to 32", bands[:2] == [31, 32], f"bands {bands}")
     record.check("peak |PHE| under 8 TDC steps", worst < LOCK_DROP_STEPS, f"{worst:.2f} steps")

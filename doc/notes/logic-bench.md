@@ -1,0 +1,89 @@
+# Logic bench around the model
+
+The logic bench runs the logic top `basalt_tick_logic` in Icarus with its loops closed around the model's plant (`model.plant.Plant`), which holds the DCO band tables, the TDC step and the counter at one corner. Every figure it prints comes from the RTL and the model, none from a transistor run.
+
+Each reference cycle of the plant drives the logic as the counter and TDC would:
+
+| Input | When | Value |
+|---|---|---|
+| TDC_Q | 150 ps after FREF | the plant's thermometer word, bit k holding CKV k steps before FREF |
+| PHV | 20 ps before CKR | the count through the first rising CKV edge after FREF |
+| CKR | second rising CKV edge after FREF, high for 2 ns | the retimed reference |
+| PHV[5] | wherever the running count crosses a multiple of 32 | bit 5 of the count, which the counter takes on every falling CKV edge |
+
+The codes that the logic drives after a CKR edge reach the plant from that edge on. Because PHV follows the running count, PHV[5] keeps clocking the watchdog while FREF is stopped. The bench checks every output for X or Z on every CKR edge from the first edge after RST_N falls.
+
+## Running it
+
+```
+python benches/logic.py
+python benches/logic.py --case drift_across_the_carry
+signoff sim signoff/basalt_tick.toml logic
+```
+
+The bench builds the RTL, runs the cases in `tests/cocotb/model_cases.py`, and prints `name = number` lines. It exits non-zero when Icarus or cocotb is missing, when the simulation ends without its results, or when a figure that a row needs was not recorded. A check that fails is printed as a listed miss and counted in `failures`. A cocotb test that fails without a failed check, or that did not run, also counts as one failure. The bench runs once, without corners, because RTL has no process, supply or temperature. It reads the three corners' parameters itself.
+
+## Parameters
+
+The parameter files in `tests/cases` are copies of the files that the model bench writes, made with `benches/logic.py --import-parameters FILE --corner C --run "RUN"`. The run that wrote each is named in its `extra.source` field.
+
+| Corner | Run that wrote the parameters | Band mid frequencies | TDC step |
+|---|---|---|---|
+| tt | `signoff sim signoff/basalt_tick.toml model --corner tt`, 2026-12-20 | 1.19 to 4.64 GHz | 9.69 ps |
+| ss | `python benches/model.py --corner ss`, 2026-12-20 | 0.78 to 3.09 GHz | 12.81 ps |
+| ff | `python benches/model.py --corner ff`, 2026-12-20 | 1.89 to 7.19 GHz | 7.73 ps |
+
+The measured bands overlap by about 50%. The cases at 40% and 25% overlap keep a corner's fine gain and space all 64 bands evenly in load, with the period linear in the load. The fine gain is taken from the measured band nearest the target, and the target is placed at a chosen fraction of the spacing from one band's middle to the next. The drift case also widens the 31 to 32 boundary by 7.1% of a band step, as the binary coarse bank does. At 25% overlap a band step is 384 fine LSBs, so the bands span far more than the real DCO. Only the ff gain puts band 31 near 3 GHz with every band at a positive period, so the drift case runs at ff.
+
+## Cases
+
+| Case | Stimulus | Checks |
+|---|---|---|
+| `reset_to_lock` | each corner's tables at N = 8, 10 and 12, from reset | TRACK with LOCK, no CAL_FAIL, the band with the nearest mid frequency (either when the two differ by under 2 MHz), LOCK within 2 µs, LOCK held for 32 cycles, no unknown output |
+| `target_across_a_band` | tt gain, 40% and 25% overlap, N = 8 and 12, target at 0.2, 0.5 and 0.8 of a band spacing | START reached, no CAL_FAIL, nearest band, preset within 77 to 434 at 40% and within 32 to 479 at 25% |
+| `reference_outside_every_band` | tt tables scaled by 1.9 at N = 8 (target below every band) and by 0.55 at N = 12 (above every band) | CAL_FAIL, codes parked at 32 and 256, LOCK low, no unknown output |
+| `reference_stopped` | tt at N = 10, FREF stopped 1 µs after lock for 1 µs, then restored | LOCK falls within 150 ns, REF_LOSS rises, then clears, relock within 2 µs of the return |
+| `power_down_pulse` | tt at N = 10, PD high for 200 ns after lock | LOCK low at once, codes at mid during PD, relock within 2 µs |
+| `reset_during_vreg_ramp` | tt at N = 10, RST_N released while VREG rises from 80% of its level with a 150 ns time constant, the DCO moved by the measured KVREG, VREG_OK 100 ns after VREG passes 84% | nearest band of the settled DCO, lock, no unknown output |
+| `drift_across_the_carry` | ff gain, 25% overlap, N = 12, lock in band 31, then the free-running frequency rises by 1.5 fine ranges of band 31 over 20 µs | LOCK held at every edge, bands 31 then 32, peak \|PHE\| under 8 TDC steps |
+| `control_word_refused` | writes of N = 7 and 13 after N = 10 | PSLVERR and CFG_ERR, N reads 10, CFG_ERR cleared by a write of 1 to STATUS bit 3 |
+
+At 25% overlap a target midway between two bands lies 192 LSBs from the middle of either, outside the middle 70% of the fine range (77 to 434). The sweep at 25% therefore holds the preset to the band-tracking thresholds instead.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| `failures` | failed checks, plus cocotb tests that failed without one or did not run |
+| `cal_fail_flag` | 1 when CAL_FAIL was raised in both out-of-range cases, else 0 |
+| `reset_unknowns` | outputs found X or Z on CKR edges from reset, summed over every case |
+| `reset_C_nN_lock_us` | time from the release of RST_N to LOCK at corner C and word N |
+| `reset_C_nN_norm_gain_error_pct` | error of NORM_GAIN against fREF over the local fine gain, at lock |
+| `reset_C_nN_peak_phe_steps` | peak \|PHE\| in TDC steps over the 32 cycles after lock |
+| `fref_stop_lock_fall_ns`, `fref_stop_relock_us`, `pd_pulse_relock_us` | reference-loss and power-down timing |
+| `vreg_ramp_vreg_at_ok_pct` | VREG in percent of its level when VREG_OK rises |
+| `drift_peak_phe_steps` | peak \|PHE\| in TDC steps over the 20 µs drift |
+| `drift_norm_gain_error_after_pct` | NORM_GAIN error at the end of the drift |
+| `cpu_s` | CPU time of the bench and the simulator |
+
+## Results
+
+The run `python benches/logic.py` of 2026-12-20 passed every check (`failures = 0`, `cal_fail_flag = 1`, `reset_unknowns = 0`) in 234 s of CPU.
+
+| Corner | N = 8 lock | N = 10 lock | N = 12 lock | NORM_GAIN error | Peak \|PHE\| after lock |
+|---|---|---|---|---|---|
+| tt | 1.44 µs | 1.52 µs | 1.42 µs | -1.4 to +0.7% | 1.31 steps |
+| ss | 1.54 µs | 1.42 µs | 1.42 µs | -3.6 to +0.4% | 1.04 steps |
+| ff | 1.60 µs | 1.58 µs | 1.44 µs | -3.3 to +1.9% | 1.40 steps |
+
+With FREF stopped, LOCK fell 94 ns after the last FREF edge and the loop relocked 1.40 µs after FREF returned. After the PD pulse it relocked in 1.43 µs. VREG_OK rose with VREG at 91.9% of its level, and the search still chose the settled band (19) and locked 1.62 µs after release. In the drift the band changed from 31 to 32 after 618 cycles and from 32 to 33 after 3,151, LOCK held throughout, and the peak \|PHE\| was 5.44 TDC steps. NORM_GAIN ended 7.9% low, inside the ±8% that the loop allows but close to its edge.
+
+The NORM_GAIN error above leaves out the TDC's period estimate, so it is not the total loop gain that the model bench prints.
+
+## Logic fault
+
+The `[[fault]]` entry `band_choice_inverted` applies `tests/faults/band_choice_inverted.patch`, which inverts the comparison that keeps the nearer of the two bands around the target after the adjacent-band trial. The band checks of `reset_to_lock` and `target_across_a_band` must then fail, so the row on `logic.failures` fails.
+
+## Limits
+
+The sweep runs on the tt fine gain only, at N = 8 and 12. It does not repeat for ss and ff. The drift runs at ff only, for the reason above, so the larger gain error that the design review expects at ss after a drift is not shown here. A change of the TDC word costs Icarus about 13 ms of CPU (nearly all in the decoder), so calibration cycles, where the word changes on every edge, dominate the bench's time. The bench is not part of `make -C tests/cocotb`.
