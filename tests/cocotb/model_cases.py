@@ -7,7 +7,7 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import FallingEdge, Timer
 
-from plant_loop import (ACQUIRE, BAND, FAIL, START, TRACK, ModelLoop, corner_parameters, nearest_band, now_ps,
+from plant_loop import (FAIL, START, TRACK, ModelLoop, corner_parameters, nearest_band, now_ps,
                         scaled_bands, spaced_bands)
 from register_cases import access
 
@@ -208,7 +208,14 @@ async def lock_up(dut, record, parameters, n, drift=None):
     await release(dut, loop)
     cycles = await loop.run_to((TRACK, FAIL), 800)
     lock_checks(record, loop, n * F_REF, cycles)
-    return loop
+    return loop, cycles is not None and loop.outputs.get("LOCK") == 1
+
+
+def skipped(record, loop, what):
+    """Record the rest of a case as failed when its start did not lock."""
+    record.check(what, False, "not run, because the loop did not lock")
+    record.unknowns(loop)
+    record.finish()
 
 
 class FallWatch:
@@ -228,9 +235,13 @@ async def reference_stopped(dut):
     """FREF stopped 1 us after lock drops LOCK within 150 ns and raises REF_LOSS, and the loop
     relocks within 2 us of its return (R10)."""
     record = Record(dut, "fref_stop")
-    loop = await lock_up(dut, record, corner_parameters("tt"), 10)
+    loop, locked = await lock_up(dut, record, corner_parameters("tt"), 10)
+    if not locked:
+        return skipped(record, loop, "reference stopped after lock")
     await loop.run(250)
     record.check("LOCK before the stop", loop.outputs.get("LOCK") == 1)
+
+    # Stop FREF while the DCO runs on
     watch = FallWatch(dut.LOCK)
     stop_ps = now_ps()
     loop.fref = False
@@ -239,6 +250,8 @@ async def reference_stopped(dut):
     record.figure("lock_fall_ns", fall_ns if math.isfinite(fall_ns) else -1)
     record.check("LOCK falls within 150 ns", fall_ns <= 150, f"{fall_ns:.1f} ns")
     record.check("REF_LOSS raised", int(dut.REF_LOSS.value) == 1)
+
+    # Restore it and relock
     loop.fref = True
     cycles = await loop.run_to_lock(500)
     cycles = cycles and await loop.run_to((TRACK,), 40) and cycles
@@ -254,8 +267,12 @@ async def reference_stopped(dut):
 async def power_down_pulse(dut):
     """A PD pulse during lock resets the logic at once, and it calibrates and relocks after it."""
     record = Record(dut, "pd_pulse")
-    loop = await lock_up(dut, record, corner_parameters("tt"), 10)
+    loop, locked = await lock_up(dut, record, corner_parameters("tt"), 10)
+    if not locked:
+        return skipped(record, loop, "PD pulse after lock")
     await loop.run(64)
+
+    # Pulse PD with the reference running
     dut.PD.value = 1
     await Timer(1, unit="ps")
     record.check("LOCK low at once", int(dut.LOCK.value) == 0)
@@ -263,6 +280,8 @@ async def power_down_pulse(dut):
     outputs = loop.outputs
     record.check("codes at mid during PD", (outputs.get("COARSE"), outputs.get("FINE")) == (32, 256))
     record.check("LOCK low during PD", outputs.get("LOCK") == 0)
+
+    # Release it and relock
     dut.PD.value = 0
     cycles = await loop.run_to((TRACK,), 500)
     record.check("relock within 2 us", cycles is not None and loop.outputs.get("LOCK") == 1, f"{cycles} cycles")
@@ -300,6 +319,8 @@ async def reset_during_vreg_ramp(dut):
     dut.VREG_OK.value = 0
     loop = ModelLoop(dut, parameters, n, drift=ramp)
     dut.RST_N.value = 1
+
+    # Raise VREG_OK 100 ns after VREG passes the comparator's trip
     trip_s = None
     ready = False
     while loop.cycles < 400 and not ready:
@@ -341,8 +362,12 @@ async def drift_across_the_carry(dut):
     parameters = spaced_bands(corner_parameters("ff"), target, 31, 0.3, 0.25, carry=0.071)
     fine_range = parameters.frequency(31, 0) - parameters.frequency(31, 511)
     drift = Drift(1.5 * fine_range, 20e-6)
-    loop = await lock_up(dut, record, parameters, n, drift=drift)
+    loop, locked = await lock_up(dut, record, parameters, n, drift=drift)
     record.check("locked in band 31", loop.outputs.get("COARSE") == 31, f"band {loop.outputs.get('COARSE')}")
+    if not locked or loop.outputs.get("COARSE") != 31:
+        return skipped(record, loop, "drift after lock in band 31")
+
+    # Drift for 20 us and follow the bands
     drift.start_s = loop.plant.time
     bands = [loop.outputs.get("COARSE")]
     worst = 0.0

@@ -113,15 +113,12 @@ class ModelLoop:
     stopped.
     """
 
-    def __init__(self, dut, parameters, n, phase=0.3, drift=None, offset_hz=0.0):
+    def __init__(self, dut, parameters, n, phase=0.3, drift=None):
         self.dut = dut
         self.parameters = parameters
-        self.n = n
-        codes = self.codes_now()
-        self.plant = Plant(parameters, n, *codes, phase=phase, offset_hz=offset_hz, drift=drift, words=False)
+        self.plant = Plant(parameters, n, *self.codes_now(), phase=phase, drift=drift, words=False)
         self.origin_ps = now_ps()
         self.fref = True
-        self.watch_unknowns = True
         self.unknowns = []
         self.cycles = 0
         self.edges = 0
@@ -173,8 +170,7 @@ class ModelLoop:
         values = {name: handle.value for name, handle in self.handles.items()}
         bad = [name for name, value in values.items() if not value.is_resolvable]
         if bad:
-            if self.watch_unknowns:
-                self.unknowns.append((self.edges, bad))
+            self.unknowns.append((self.edges, bad))
             return False
         self.outputs = {name: int(value) for name, value in values.items()}
         return True
