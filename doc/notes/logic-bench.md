@@ -11,9 +11,11 @@ Each reference cycle of the plant drives the logic as the counter and TDC would:
 | CKR | second rising CKV edge after FREF, high for 2 ns | the retimed reference |
 | PHV[5] | wherever the running count crosses a multiple of 32 | bit 5 of the count, which the counter takes on every falling CKV edge |
 
-The codes that the logic drives after a CKR edge reach the plant from that edge on. Because PHV follows the running count, PHV[5] keeps clocking the watchdog while FREF is stopped. The bench checks every output for X or Z on every CKR edge from the first edge after RST_N falls.
+The codes that the logic drives after a CKR edge reach the plant from that edge on. Because PHV follows the running count, PHV[5] keeps clocking the watchdog while FREF is stopped. The bench checks every output for X or Z on every CKR edge of a case, from the first, which comes while RST_N is still low.
 
 ## Running it
+
+You can run the whole bench, one case of it, or its rows through signoff:
 
 ```
 python benches/logic.py
@@ -68,7 +70,7 @@ At 25% overlap a target midway between two bands lies 192 LSBs from the middle o
 
 ## Results
 
-The run `python benches/logic.py` of 2026-12-20 passed every check (`failures = 0`, `cal_fail_flag = 1`, `reset_unknowns = 0`) in 234 s of CPU.
+The run `signoff sim signoff/basalt_tick.toml logic` of 2026-12-20 met the three rows (`failures = 0`, `cal_fail_flag = 1`, `reset_unknowns = 0`) with 248 s of CPU in the bench (250 s for the whole command), and the stand-alone run `python benches/logic.py` of the same day gave the same figures. The figures below come from the sign-off run.
 
 | Corner | N = 8 lock | N = 10 lock | N = 12 lock | NORM_GAIN error | Peak \|PHE\| after lock |
 |---|---|---|---|---|---|
@@ -82,7 +84,11 @@ The NORM_GAIN error above leaves out the TDC's period estimate, so it is not the
 
 ## Logic fault
 
-The `[[fault]]` entry `band_choice_inverted` applies `tests/faults/band_choice_inverted.patch`, which inverts the comparison that keeps the nearer of the two bands around the target after the adjacent-band trial. The band checks of `reset_to_lock` and `target_across_a_band` must then fail, so the row on `logic.failures` fails.
+The `[[fault]]` entry `band_choice_inverted` applies `tests/faults/band_choice_inverted.patch`, which inverts the comparison that keeps the nearer of the two bands around the target after the adjacent-band trial. In a copy with the patch applied, `python benches/logic.py` on 2026-12-20 gave `failures = 32` in 223 s of CPU. Twenty of the misses are band checks, in every case that calibrates from reset, and the rest are presets at a fine rail and the drift case, which locked in band 32 and was not run. The row on `logic.failures` therefore fails, while `cal_fail_flag` stays 1 and `reset_unknowns` 0.
+
+## Failures met
+
+The first VREG ramp case held the logic in reset for its whole run. The case read VREG_OK back from the simulator right after writing it, before the write had been applied, so its wait loop ended at once and VREG_OK was never raised. The case now keeps the state of VREG_OK in its own variable. No failure of the logic itself was met.
 
 ## Limits
 
