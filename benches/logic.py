@@ -34,6 +34,8 @@ def arguments():
     parser = argparse.ArgumentParser(description="cocotb bench of the logic top around the model's plant")
     parser.add_argument("--case", action="append", choices=TESTS,
                         help="run only this case (repeatable); the figures then cover what ran")
+    parser.add_argument("--sweep-corners", default="tt",
+                        help="corners of the band sweep, comma-separated; sign-off runs tt alone")
     parser.add_argument("--import-parameters", metavar="JSON",
                         help="copy a parameter file of the model bench into tests/cases and stop")
     parser.add_argument("--corner", help="corner of the imported parameter file")
@@ -151,7 +153,7 @@ def test_prefixes(name):
             "drift_across_the_carry": ("drift",), "control_word_refused": ("registers",)}.get(name, (name,))
 
 
-def simulate(folder, tests):
+def simulate(folder, tests, sweep_corners="tt"):
     """Build the logic top in Icarus and run the cases; return the results and XML paths."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise BenchError("Icarus Verilog (iverilog, vvp) is not on the path")
@@ -176,7 +178,7 @@ def simulate(folder, tests):
     print(f"logic: running {', '.join(tests)}", flush=True)
     runner.test(test_module=MODULE, hdl_toplevel=TOP, build_dir=folder / "sim", test_dir=folder,
                 results_xml=str(xml), testcase=list(tests),
-                extra_env={"LOGIC_RESULTS": str(results)},
+                extra_env={"LOGIC_RESULTS": str(results), "LOGIC_SWEEP_CORNERS": sweep_corners},
                 log_file=folder / "cocotb.log")
     return results, xml
 
@@ -186,7 +188,11 @@ def run(args):
     folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "logic_bench"
     tests = tuple(args.case) if args.case else TESTS
     print(f"logic bench in {folder}; the logic simulates no corner, so every figure holds at each", flush=True)
-    results, xml = simulate(folder, tests)
+    corners = args.sweep_corners.split(",")
+    unknown = [corner for corner in corners if not (CASES / f"logic_parameters_{corner}.json").is_file()]
+    if unknown:
+        raise BenchError(f"no parameter file for sweep corner {', '.join(unknown)}")
+    results, xml = simulate(folder, tests, ",".join(corners))
     entries = read_results(results)
     outcomes = read_outcomes(xml)
     figures, failed, lost = summarise(entries, outcomes, tests)

@@ -1,4 +1,5 @@
 """Logic bench parsing and loop helpers"""
+import argparse
 import importlib.util
 import json
 import sys
@@ -177,3 +178,9 @@ def test_import_needs_its_run(tmp_path):
         logic.import_parameters(source, "tt", None)
     with pytest.raises(logic.BenchError, match="corner"):
         logic.import_parameters(source, "ss", "a run")
+
+
+def test_sweep_corner_without_parameters_fails():
+    print("a sweep corner without its parameter file", flush=True)
+    with pytest.raises(logic.BenchError, match="nokit"):
+        logic.run(argparse.Namespace(case=["target_across_a_band"], sweep_corners="tt,nokit"))

@@ -19,6 +19,7 @@ LOCK_LIMIT_US = 2.0
 LOCK_DROP_STEPS = 8
 BAND_MARGIN_HZ = 2e6
 RESULTS = Path(os.environ.get("LOGIC_RESULTS", "logic_results.json"))
+SWEEP_CORNERS = os.environ.get("LOGIC_SWEEP_CORNERS", "tt").split(",")
 
 
 class Record:
@@ -147,33 +148,35 @@ async def reset_to_lock(dut):
 @cocotb.test()
 async def target_across_a_band(dut):
     """Targets swept across one band spacing at 40% and 25% overlap calibrate with no CAL_FAIL (R5)."""
-    parameters = corner_parameters("tt")
     failed = []
-    for overlap in (0.40, 0.25):
-        for n in (8, 12):
-            target = n * F_REF
-            home, _ = nearest_band(parameters, target)
-            for position in (0.2, 0.5, 0.8):
-                record = Record(dut, f"sweep_{round(overlap * 100)}_n{n}_{position:.1f}")
-                spaced = spaced_bands(parameters, target, home, position, overlap)
-                await power_up(dut, n)
-                loop = ModelLoop(dut, spaced, n)
-                await release(dut, loop)
-                cycles = await loop.run_to((START, FAIL), 500)
-                outputs = loop.outputs
-                band, margin = nearest_band(spaced, target)
-                record.check("reaches START", cycles is not None and outputs.get("STATE") == START,
-                             f"state {outputs.get('STATE')}")
-                record.check("no CAL_FAIL", outputs.get("CAL_FAIL") == 0)
-                record.check("band with the nearest mid frequency",
-                             outputs.get("COARSE") == band or margin < BAND_MARGIN_HZ,
-                             f"band {outputs.get('COARSE')}, nearest {band}")
-                # At 25% overlap a target near the midpoint lies 192 LSB from mid, outside the
-                # middle 70%, so there the preset is held to the tracking thresholds instead.
-                low, high = (77, 434) if overlap >= 0.4 else (32, 479)
-                preset = outputs.get("FINE", -1)
-                record.check(f"preset within {low} to {high}", low <= preset <= high, f"FINE {preset}")
-                failed += record.failed
+    for corner, overlap, n in ((corner, overlap, n) for corner in SWEEP_CORNERS for overlap in (0.40, 0.25)
+                               for n in (8, 12)):
+        parameters = corner_parameters(corner)
+        target = n * F_REF
+        # Keep the target's band at 40 or below, where band 0 keeps a positive period at 25% overlap
+        home = min(nearest_band(parameters, target)[0], 40)
+        for position in (0.2, 0.5, 0.8):
+            prefix = "sweep" if corner == "tt" else f"sweep_{corner}"
+            record = Record(dut, f"{prefix}_{round(overlap * 100)}_n{n}_{position:.1f}")
+            spaced = spaced_bands(parameters, target, home, position, overlap)
+            await power_up(dut, n)
+            loop = ModelLoop(dut, spaced, n)
+            await release(dut, loop)
+            cycles = await loop.run_to((START, FAIL), 500)
+            outputs = loop.outputs
+            band, margin = nearest_band(spaced, target)
+            record.check("reaches START", cycles is not None and outputs.get("STATE") == START,
+                         f"state {outputs.get('STATE')}")
+            record.check("no CAL_FAIL", outputs.get("CAL_FAIL") == 0)
+            record.check("band with the nearest mid frequency",
+                         outputs.get("COARSE") == band or margin < BAND_MARGIN_HZ,
+                         f"band {outputs.get('COARSE')}, nearest {band}")
+            # At 25% overlap a target near the midpoint lies 192 LSB from mid, outside the
+            # middle 70%, so there the preset is held to the tracking thresholds instead.
+            low, high = (77, 434) if overlap >= 0.4 else (32, 479)
+            preset = outputs.get("FINE", -1)
+            record.check(f"preset within {low} to {high}", low <= preset <= high, f"FINE {preset}")
+            failed += record.failed
     assert not failed, f"failed {', '.join(failed)}"
 
 

@@ -20,6 +20,7 @@ You can run the whole bench, one case of it, or its rows through signoff:
 ```
 python benches/logic.py
 python benches/logic.py --case drift_across_the_carry
+python benches/logic.py --case target_across_a_band --sweep-corners tt,ss,ff
 signoff sim signoff/basalt_tick.toml logic
 ```
 
@@ -42,7 +43,7 @@ The measured bands overlap by about 50%. The cases at 40% and 25% overlap keep a
 | Case | Stimulus | Checks |
 |---|---|---|
 | `reset_to_lock` | each corner's tables at N = 8, 10 and 12, from reset | TRACK with LOCK, no CAL_FAIL, the band with the nearest mid frequency (either when the two differ by under 2 MHz), LOCK within 2 µs, LOCK held for 32 cycles, no unknown output |
-| `target_across_a_band` | tt gain, 40% and 25% overlap, N = 8 and 12, target at 0.2, 0.5 and 0.8 of a band spacing | START reached, no CAL_FAIL, nearest band, preset within 77 to 434 at 40% and within 32 to 479 at 25% |
+| `target_across_a_band` | tt gain (or each corner's with `--sweep-corners`), 40% and 25% overlap, N = 8 and 12, target at 0.2, 0.5 and 0.8 of a band spacing | START reached, no CAL_FAIL, nearest band, preset within 77 to 434 at 40% and within 32 to 479 at 25% |
 | `reference_outside_every_band` | tt tables scaled by 1.9 at N = 8 (target below every band) and by 0.55 at N = 12 (above every band) | CAL_FAIL, codes parked at 32 and 256, LOCK low, no unknown output |
 | `reference_stopped` | tt at N = 10, FREF stopped 1 µs after lock for 1 µs, then restored | LOCK falls within 150 ns, REF_LOSS rises, then clears, relock within 2 µs of the return |
 | `power_down_pulse` | tt at N = 10, PD high for 200 ns after lock | LOCK low at once, codes at mid during PD, relock within 2 µs |
@@ -50,7 +51,7 @@ The measured bands overlap by about 50%. The cases at 40% and 25% overlap keep a
 | `drift_across_the_carry` | ff gain, 25% overlap, N = 12, lock in band 31, then the free-running frequency rises by 1.5 fine ranges of band 31 over 20 µs | LOCK held at every edge, bands 31 then 32, peak \|PHE\| under 8 TDC steps |
 | `control_word_refused` | writes of N = 7 and 13 after N = 10 | PSLVERR and CFG_ERR, N reads 10, CFG_ERR cleared by a write of 1 to STATUS bit 3 |
 
-At 25% overlap a target midway between two bands lies 192 LSBs from the middle of either, outside the middle 70% of the fine range (77 to 434). The sweep at 25% therefore holds the preset to the band-tracking thresholds instead.
+The sweep places the target at the measured band nearest it, but at band 40 or below, because a higher band at 25% overlap would leave band 0 at a negative period. At 25% overlap a target midway between two bands lies 192 LSBs from the middle of either, outside the middle 70% of the fine range (77 to 434). The sweep at 25% therefore holds the preset to the band-tracking thresholds instead.
 
 ## Figures
 
@@ -82,6 +83,8 @@ With FREF stopped, LOCK fell 94 ns after the last FREF edge and the loop relocke
 
 The NORM_GAIN error above leaves out the TDC's period estimate, so it is not the total loop gain that the model bench prints.
 
+The sweep at all three corners is too long for sign-off, so it is an option of the bench. The run `python benches/logic.py --case target_across_a_band --sweep-corners tt,ss,ff` of 2026-12-20 passed every check at tt and ss and at ff with 40% overlap (269 s of CPU), and stopped at ff with 25% overlap and N = 8, where the nearest band (58) left band 0 at a negative period. After the limit to band 40, `--sweep-corners ff` passed all 48 checks at ff (100 s of CPU). No sweep raised CAL_FAIL, and every search kept the band with the nearest mid frequency.
+
 ## Logic fault
 
 The `[[fault]]` entry `band_choice_inverted` applies `tests/faults/band_choice_inverted.patch`, which inverts the comparison that keeps the nearer of the two bands around the target after the adjacent-band trial. In a copy with the patch applied, `python benches/logic.py` on 2026-12-20 gave `failures = 32` in 223 s of CPU. Twenty of the misses are band checks, in every case that calibrates from reset, and the rest are presets at a fine rail and the drift case, which locked in band 32 and was not run. The row on `logic.failures` therefore fails, while `cal_fail_flag` stays 1 and `reset_unknowns` 0.
@@ -92,4 +95,4 @@ The first VREG ramp case held the logic in reset for its whole run. The case rea
 
 ## Limits
 
-The sweep runs on the tt fine gain only, at N = 8 and 12. It does not repeat for ss and ff. The drift runs at ff only, for the reason above, so the larger gain error that the design review expects at ss after a drift is not shown here. A change of the TDC word costs Icarus about 13 ms of CPU (nearly all in the decoder), so calibration cycles, where the word changes on every edge, dominate the bench's time. The bench is not part of `make -C tests/cocotb`.
+In sign-off the sweep runs on the tt fine gain only, at N = 8 and 12. The drift runs at ff only, for the reason above, so the larger gain error that the design review expects at ss after a drift is not shown here. A change of the TDC word costs Icarus about 13 ms of CPU (nearly all in the decoder), so calibration cycles, where the word changes on every edge, dominate the bench's time. The bench is not part of `make -C tests/cocotb`.
