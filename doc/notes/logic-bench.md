@@ -71,7 +71,7 @@ The sweep places the target at the measured band nearest it, but at band 40 or b
 
 ## Results
 
-The run `signoff sim signoff/basalt_tick.toml logic` of 2026-12-20 met the three rows (`failures = 0`, `cal_fail_flag = 1`, `reset_unknowns = 0`) with 248 s of CPU in the bench (250 s for the whole command), and the stand-alone run `python benches/logic.py` of the same day gave the same figures. The figures below come from the sign-off run.
+The run `signoff sim signoff/basalt_tick.toml logic` of 2026-12-20 met the three rows (`failures = 0`, `cal_fail_flag = 1`, `reset_unknowns = 0`) and the stand-alone run `python benches/logic.py` of the same day gave the same figures. The bench took 248 s of CPU in one sign-off run and 317 s in a later one with the same figures, on a machine busy with other runs, so it sits close to five minutes. The figures below come from the sign-off run.
 
 | Corner | N = 8 lock | N = 10 lock | N = 12 lock | NORM_GAIN error | Peak \|PHE\| after lock |
 |---|---|---|---|---|---|
