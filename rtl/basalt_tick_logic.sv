@@ -10,6 +10,7 @@ module basalt_tick_logic #(
     input  logic          PD,
     input  logic          VREG_OK,
     input  logic [5:0]    PHV,
+    input  logic          DIV64,
     input  logic [NT-1:0] TDC_Q,
     input  logic          PCLK,
     input  logic          PRESETN,
@@ -221,7 +222,7 @@ module basalt_tick_logic #(
     watchdog monitor (
         .ckr(CKR),
         .ckr_rst_n(rst_n),
-        .phv5(PHV[5]),
+        .div64(DIV64),
         .rst_n(reset_n),
         .ref_loss(ref_loss)
     );

@@ -4,13 +4,13 @@
 module watchdog (
     input  logic ckr,
     input  logic ckr_rst_n,
-    input  logic phv5,
+    input  logic div64,
     input  logic rst_n,
     output logic ref_loss
 );
 
     // Count CKR edges in Gray code
-    // One bit changes an edge, so a sample taken mid-change is either neighbour. Every PHV[5]
+    // One bit changes an edge, so a sample taken mid-change is either neighbour. Every DIV64
     // period holds 5 to 9 CKR edges, never 16, so a live CKR always changes the sample.
     logic [3:0] count_q, gray_q;
 
@@ -24,10 +24,10 @@ module watchdog (
         end
     end
 
-    // Release the reset on PHV[5]
+    // Release the reset on DIV64
     logic [1:0] reset_sync;
 
-    always_ff @(posedge phv5 or negedge rst_n) begin
+    always_ff @(posedge div64 or negedge rst_n) begin
         if (!rst_n)
             reset_sync <= 2'b00;
         else
@@ -36,13 +36,13 @@ module watchdog (
 
     // Watch the count for a change
     // One sample without a change sets REF_LOSS. With the synchroniser that is two to
-    // four PHV[5] periods after the last CKR edge, about 60 to 120 ns from 3.0 down to
+    // four DIV64 periods after the last CKR edge, about 60 to 120 ns from 3.0 down to
     // 2.0 GHz. The first samples after release are taken as changes, until the pipeline
     // holds real ones.
     logic [3:0] first_q, second_q, last_q;
     logic [2:0] filled_q;
 
-    always_ff @(posedge phv5 or negedge reset_sync[1]) begin
+    always_ff @(posedge div64 or negedge reset_sync[1]) begin
         if (!reset_sync[1]) begin
             first_q <= '0;
             second_q <= '0;

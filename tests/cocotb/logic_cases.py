@@ -56,6 +56,7 @@ async def power_up(dut, n):
     dut.PD.value = 0
     dut.VREG_OK.value = 1
     dut.PHV.value = 0
+    dut.DIV64.value = 0
     dut.TDC_Q.value = 0
     dut.PCLK.value = 0
     dut.PRESETN.value = 0

@@ -108,9 +108,9 @@ class ModelLoop:
 
     Each step drives the TDC word 150 ps after FREF, the count before CKR, and CKR at
     the second rising CKV edge after FREF, as the retimer makes it. The codes read
-    after that edge go to the plant from CKR on. PHV follows the running count
-    through the whole cycle, so PHV[5] keeps clocking the watchdog while FREF is
-    stopped.
+    after that edge go to the plant from CKR on. PHV holds the count taken once a
+    cycle, and DIV64 follows the running count's bit 5, so it keeps clocking the
+    watchdog while FREF is stopped.
     """
 
     def __init__(self, dut, parameters, n, phase=0.3, drift=None):
@@ -141,11 +141,11 @@ class ModelLoop:
         return signed_cycles(self.outputs["PHE"]) * self.tdc_steps()
 
     def flips(self, start_ps, start_phase, end_ps, end_phase):
-        """PHV writes wherever the count's bit 5 changes between two times."""
+        """DIV64 writes wherever the running count's bit 5 changes between two times."""
         events = []
         for multiple in range(math.floor((start_phase - 0.5) / 32) + 1, math.floor((end_phase - 0.5) / 32) + 1):
             fraction = (32 * multiple + 0.5 - start_phase) / (end_phase - start_phase)
-            events.append((start_ps + fraction * (end_ps - start_ps), self.writer("PHV", 32 * (multiple % 2))))
+            events.append((start_ps + fraction * (end_ps - start_ps), self.writer("DIV64", multiple % 2)))
         return events
 
     def writer(self, name, value):

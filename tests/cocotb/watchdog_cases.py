@@ -8,14 +8,14 @@ REF_PERIOD_PS = 4000
 
 
 async def run_clocks(dut, f_ckv, stop_after_ns, watch_ns):
-    """Run CKR and PHV[5], stop CKR, and return (loss while running, ns from stop to loss)."""
+    """Run CKR and DIV64, stop CKR, and return (loss while running, ns from stop to loss)."""
     dut.ckr.value = 0
-    dut.phv5.value = 0
+    dut.div64.value = 0
     dut.rst_n.value = 0
     dut.ckr_rst_n.value = 0
-    phv5_period = round(64e12 / f_ckv)
+    div64_period = round(64e12 / f_ckv)
     ckr = cocotb.start_soon(Clock(dut.ckr, REF_PERIOD_PS, unit="ps").start())
-    phv5 = cocotb.start_soon(Clock(dut.phv5, phv5_period, unit="ps").start())
+    div64 = cocotb.start_soon(Clock(dut.div64, div64_period, unit="ps").start())
     await Timer(50, unit="ns")
     dut.rst_n.value = 1
     dut.ckr_rst_n.value = 1
@@ -31,7 +31,7 @@ async def run_clocks(dut, f_ckv, stop_after_ns, watch_ns):
         if int(dut.ref_loss.value):
             found = get_sim_time(unit="ns") - stopped
             break
-    return ckr, phv5, early, found
+    return ckr, div64, early, found
 
 
 @cocotb.test()
@@ -39,7 +39,7 @@ async def stopped_reference(dut):
     """With CKR running at 250 MHz REF_LOSS stays low at 2.0, 2.5 and 3.0 GHz, and it rises
     50 to 130 ns after CKR stops. It falls again once CKR returns."""
     for f_ckv in (2.0e9, 2.5e9, 3.0e9):
-        _, phv5, early, found = await run_clocks(dut, f_ckv, 1500, 300)
+        _, div64, early, found = await run_clocks(dut, f_ckv, 1500, 300)
         dut._log.info("CKV %.1f GHz: REF_LOSS while running %s, %s ns after CKR stopped",
                       f_ckv / 1e9, early, found)
         assert not early, "REF_LOSS with CKR running"
@@ -55,7 +55,7 @@ async def stopped_reference(dut):
                 break
         dut._log.info("REF_LOSS fell %s ns after CKR returned", cleared)
         assert cleared is not None and cleared <= 150
-        phv5.cancel()
+        div64.cancel()
         restarted.cancel()
         await Timer(10, unit="ns")
 
@@ -66,9 +66,9 @@ async def held_in_reset(dut):
     dut.ckr.value = 0
     dut.rst_n.value = 0
     dut.ckr_rst_n.value = 0
-    phv5 = cocotb.start_soon(Clock(dut.phv5, 25600, unit="ps").start())
+    div64 = cocotb.start_soon(Clock(dut.div64, 25600, unit="ps").start())
     for _ in range(50):
         await Timer(10, unit="ns")
         assert dut.ref_loss.value.is_resolvable and int(dut.ref_loss.value) == 0
-    phv5.cancel()
+    div64.cancel()
     dut._log.info("REF_LOSS low over 500 ns of reset without CKR")

@@ -10,6 +10,7 @@ The counter cell (`cells/counter.sp`, subcircuit `counter`) counts rising CKV ed
 | FREF | input | Reference from the reference buffer, one flop input of load |
 | CKR | output | FREF retimed by two rising CKV edges, 4-fin driver for the logic clock tree |
 | PHV0 to PHV5 | output | Count registered once a reference cycle on the falling CKV edge before CKR, PHV0 the LSB, 2-fin drivers |
+| DIV64 | output | Running count bit 5 through an inverter, CKV/64 free-running, for the watchdog, 2-fin driver |
 | VDD, VSS | supply | Core supply |
 
 ## Operation
@@ -20,7 +21,7 @@ The register is six twelve-transistor TSPC flops clocked by the inverted CKV, ea
 
 The count must settle within half a CKV period of the rising edge, before the falling edge that loads it. That setup window is 159 ps at 3.15 GHz and 139 ps at 3.6 GHz. The enable reads r1 half a period after the edge that set it, instead of the whole period that the second flop has, so a FREF edge inside the retimer's decision window has half a period less to resolve before it can load a mixed word. The lock point keeps FREF 167 to 250 ps from that window.
 
-PHV moves only once a reference cycle, so PHV5 toggles at about CKV/64 only while FREF runs. It stops with FREF and cannot clock a watchdog that has to notice a missing reference.
+PHV moves only once a reference cycle, so PHV5 toggles at about CKV/64 only while FREF runs. It stops with FREF and cannot clock a watchdog that has to notice a missing reference. The counter therefore has a seventh output, DIV64, an inverter on the running count's bit 5, which toggles at CKV/64 whether FREF runs or not. The watchdog is clocked by DIV64.
 
 The retimer is two twelve-transistor TSPC flops clocked by rising CKV, with an inverter between them for gain. CKR rises on the second rising CKV edge after FREF, one to two periods after FREF. The first flop takes FREF when FREF leads the CKV edge at the cell's inputs by 3 ps at ff and 12 ps at ss (capture bench). FREF arriving later is taken one edge later, and PHV then counts through that later edge too, so the count stays consistent with CKR.
 

@@ -9,9 +9,9 @@ Each reference cycle of the plant drives the logic as the counter and TDC would:
 | TDC_Q | 150 ps after FREF | the plant's thermometer word, bit k holding CKV k steps before FREF |
 | PHV | 20 ps before CKR | the count through the first rising CKV edge after FREF |
 | CKR | second rising CKV edge after FREF, high for 2 ns | the retimed reference |
-| PHV[5] | wherever the running count crosses a multiple of 32 | bit 5 of the count, which the counter takes on every falling CKV edge |
+| DIV64 | wherever the running count crosses a multiple of 32 | the counter's free-running CKV/64 output |
 
-The codes that the logic drives after a CKR edge reach the plant from that edge on. Because PHV follows the running count, PHV[5] keeps clocking the watchdog while FREF is stopped. The bench checks every output for X or Z on every CKR edge of a case, from the first, which comes while RST_N is still low.
+The codes that the logic drives after a CKR edge reach the plant from that edge on. PHV holds the count taken once a cycle, and DIV64 keeps clocking the watchdog while FREF is stopped. The bench checks every output for X or Z on every CKR edge of a case, from the first, which comes while RST_N is still low.
 
 ## Running it
 

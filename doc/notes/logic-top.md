@@ -1,6 +1,6 @@
 # Logic top
 
-`basalt_tick_logic` holds the loop core and the modules that start it, calibrate the DCO, watch the reference and talk to the bus. Everything runs on CKR except the register block, which runs on PCLK, and the watchdog, which runs on PHV[5]. The loop core is described in the loop logic core note.
+`basalt_tick_logic` holds the loop core and the modules that start it, calibrate the DCO, watch the reference and talk to the bus. Everything runs on CKR except the register block, which runs on PCLK, and the watchdog, which runs on DIV64 (CKV/64 from the counter). The loop core is described in the loop logic core note.
 
 ## Start-up
 
@@ -41,9 +41,9 @@ The gain is corrected at each band change. The ring's total load is about N·NOR
 
 LOCK rises after 32 consecutive samples with |PHE| under 2 TDC steps and falls after 4 consecutive samples over 8 steps. The step is taken from the core's period estimate. The detector runs only in ACQUIRE and TRACK.
 
-The watchdog counts CKR edges in a 4-bit Gray code and samples the count on PHV[5] through two flops. A live CKR gives 5 to 9 edges a PHV[5] period, never 16, so the sample always changes. One sample without a change sets REF_LOSS, 60 to 120 ns after the last CKR edge from 3.0 down to 2.0 GHz, and LOCK is masked at once. REF_LOSS falls when the count moves again.
+The watchdog counts CKR edges in a 4-bit Gray code and samples the count on DIV64 through two flops. A live CKR gives 5 to 9 edges a DIV64 period, never 16, so the sample always changes. One sample without a change sets REF_LOSS, 60 to 120 ns after the last CKR edge from 3.0 down to 2.0 GHz, and LOCK is masked at once. REF_LOSS falls when the count moves again.
 
-Note that the watchdog needs PHV[5] to keep toggling while FREF is stopped. The counter's count register now takes the count on every falling CKV edge, so it does. A count register that takes the count only once a reference cycle would stop PHV[5] with FREF, and REF_LOSS would never rise.
+Note that the watchdog needs a clock that keeps toggling while FREF is stopped. PHV is taken only once a reference cycle and holds while FREF is missing, so the watchdog is clocked by the counter's DIV64 output, which comes from the running count.
 
 ## Ports
 
@@ -53,7 +53,8 @@ Note that the watchdog needs PHV[5] to keep toggling while FREF is stopped. The 
 | RST_N | in | 1 | reset, active low |
 | PD | in | 1 | power-down, holds the logic in reset |
 | VREG_OK | in | 1 | regulator ready, low holds the logic in reset |
-| PHV | in | 6 | count of CKV edges, bit 5 clocks the watchdog |
+| PHV | in | 6 | count of CKV edges, taken once a reference cycle |
+| DIV64 | in | 1 | CKV/64 from the running count, clocks the watchdog |
 | TDC_Q | in | NT | TDC word |
 | PCLK | in | 1 | bus clock |
 | PRESETN | in | 1 | bus reset, active low, which keeps the configuration through RST_N |
@@ -67,7 +68,7 @@ Note that the watchdog needs PHV[5] to keep toggling while FREF is stopped. The 
 | FINE | out | 9 | fine code |
 | LOCK | out | 1 | lock, masked by REF_LOSS |
 | CAL_FAIL | out | 1 | no band reaches the target |
-| REF_LOSS | out | 1 | CKR missing, in the PHV[5] domain |
+| REF_LOSS | out | 1 | CKR missing, in the DIV64 domain |
 | CFG_ERR | out | 1 | a write of N was refused, in the PCLK domain |
 | PHE | out | 18 | phase error, S6.12 cycles, for debug |
 | STATE | out | 3 | sequencer state, for debug |
