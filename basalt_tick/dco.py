@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice
+from . import measure, mismatch, spice
 
 COARSE_BITS = 6
 FINE_BITS = 9
@@ -17,9 +17,6 @@ PORTS = (["VREG", "VDD", "VSS"] + [f"COARSE{i}" for i in range(COARSE_BITS)]
          + [f"FINE{i}" for i in range(FINE_BITS)] + ["CKV"])
 VREG_RATIO = 0.786
 
-# Share of the ring swing that reaches an open coarse or fine capacitor's floating plate
-PLATE_RATIO = 0.95
-FINE_PLATE_RATIO = 0.37
 
 # Coarse LSB in fine LSBs, as designed. Used only to predict periods for the windows.
 COARSE_WEIGHT = 290
@@ -46,6 +43,14 @@ CODE_DRIVER = [
 
 class MeasurementError(RuntimeError):
     pass
+
+
+@dataclass
+class RunOptions:
+    """VDD shift (V), shift of the source's VREG (V) and mismatch alter lines of one run."""
+    vdd_shift: float = 0.0
+    vreg_shift: float = 0.0
+    alters: tuple = ()
 
 
 @dataclass
@@ -118,12 +123,10 @@ class Schedule:
 
 
 def plate_settle(before, after):
-    """Extra settle time after a code change, for the coarse plates it leaves floating.
+    """Extra settle time after a code change that opens coarse switches.
 
-    An opened plate starts at 0 V wherever the ring node happens to be, and pumps
-    back to its running level through the switch's subthreshold current. Opening
-    half the bank (31 to 32) leaves the frequency 0.12% high after 1.4 ns and 0.03%
-    high after 4.5 ns.
+    An opened plate starts at 0 V and its hold device charges it to VDD with a time
+    constant of about 0.7 ns, so 4 ns for half the bank leaves a wide margin.
     """
     opened = before[0] & ~after[0]
     return PLATE_SETTLE * opened / (2 ** (COARSE_BITS - 1) - 1)
@@ -204,14 +207,16 @@ def has_subckt(netlist_text, name):
     return re.search(rf"^\s*\.subckt\s+{name}\b", netlist_text, re.I | re.M) is not None
 
 
-def deck(setup, codes, schedule, table_name, vreg_source=False, preload=0.0, shunt=1e12):
+def deck(setup, codes, schedule, table_name, vreg_source=False, preload=0.0, shunt=1e12, options=None):
     """Transient deck that steps the DCO through codes, one slot each.
 
     preload (A) is fed into VREG at the operating point, or drawn from it when
     negative, and removed as the ring starts. It makes up the difference between the
     DCO's current at its metastable operating point and its running current, so that
-    the regulator starts at its running load.
+    the regulator starts at its running load. options (a RunOptions) moves VDD or the
+    source's VREG and adds mismatch.
     """
+    options = options or RunOptions()
     netlist_text = Path(setup.netlist).read_text()
     if not has_subckt(netlist_text, "dco"):
         raise spice.SimulationError(f"no dco subcircuit in {setup.netlist}")
@@ -241,10 +246,10 @@ def deck(setup, codes, schedule, table_name, vreg_source=False, preload=0.0, shu
         ".ends",
         "",
         "* Supplies",
-        "Vdd vdd 0 {vdd}",
+        f"Vdd vdd 0 {{vdd+{options.vdd_shift:g}}}",
     ]
     if vreg_source:
-        lines += [f"Vreg vreg_source 0 {{{VREG_RATIO}*vdd}}", "Rreg vreg_source vreg 2"]
+        lines += [f"Vreg vreg_source 0 {{{VREG_RATIO}*vdd+{options.vreg_shift:g}}}", "Rreg vreg_source vreg 2"]
     else:
         lines += ["Xregulator vdd 0 vreg vreg_ok 0 regulator", "Cok vreg_ok 0 {2*cwire}"]
     lines += ["Vmeter vreg vreg_dco 0"]
@@ -272,6 +277,7 @@ def deck(setup, codes, schedule, table_name, vreg_source=False, preload=0.0, shu
         start_conditions("xdco", codes[0], VREG_RATIO * setup.vdd),
         f".tran {step:g} {schedule.stop:.9g} 0 {step:g}",
         ".control",
+        *options.alters,
         "run",
         f"wrdata {table_name} v(ckv) i(vmeter)",
         ".endc",
@@ -281,34 +287,21 @@ def deck(setup, codes, schedule, table_name, vreg_source=False, preload=0.0, shu
 
 
 def start_conditions(instance, code, vreg, kick=True):
-    """Lines that kick the ring and put the open bank plates where they run.
+    """Lines that kick the ring from its metastable operating point.
 
-    The operating point leaves the ring at its metastable point, near VREG/2, and a
-    small NMOS pulls ring1 low for 40 ps to start it. Holding a ring node with .ic
-    instead made the operating point of regulator and DCO fail at the fast corner.
-    Without the kick, the caller holds every node of the ring at a state solved with
-    ring1 forced low, and the ring starts from it at once.
-    An open plate would start near 0 V and pump back to its running level through
-    the switch's subthreshold current over several ns, moving the frequency by up to
-    0.7% meanwhile, so each starts at its share of the ring node's voltage.
+    The operating point leaves the ring near VREG/2, and a small NMOS pulls ring1
+    low for 40 ps to start it. Holding a ring node with .ic instead made the
+    operating point of regulator and DCO fail at the fast corner. Without the kick,
+    the caller holds every node of the ring at a state solved with ring1 forced low,
+    and the ring starts from it at once. The open bank plates need no condition,
+    because their hold devices set them in the operating point.
     """
-    coarse, fine = check_code(code)
+    check_code(code)
     tag = re.sub(r"\W", "_", instance)
-    middle = vreg / 2
-    nodes = []
-    for bit in range(COARSE_BITS):
-        if not (coarse >> bit) & 1:
-            nodes += [f"v({instance}.c{bit}{node})={PLATE_RATIO * middle:.4g}" for node in "abc"]
-    for plate, on in fine_plates(fine):
-        if not on:
-            nodes.append(f"v({instance}.{plate})={FINE_PLATE_RATIO * middle:.4g}")
-    lines = []
-    if kick:
-        lines += [f"N{tag}_kick {instance}.ring1 {tag}_kick 0 0 nmos_lvt l=20n nfin=4",
-                  f"V{tag}_kick {tag}_kick 0 PWL(0 0 10p 0 20p {{vdd}} 50p {{vdd}} 60p 0)"]
-    if nodes:
-        lines.append(".ic " + " ".join(nodes))
-    return "\n".join(lines)
+    if not kick:
+        return ""
+    return "\n".join([f"N{tag}_kick {instance}.ring1 {tag}_kick 0 0 nmos_lvt l=20n nfin=4",
+                      f"V{tag}_kick {tag}_kick 0 PWL(0 0 10p 0 20p {{vdd}} 50p {{vdd}} 60p 0)"])
 
 
 def fine_plates(fine):
@@ -366,13 +359,25 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def sweep(setup, folder, codes, name="dco_sweep", periods=None, timing=None, vreg_source=False, preload=0.0):
+def sweep(setup, folder, codes, name="dco_sweep", periods=None, timing=None, vreg_source=False, preload=0.0,
+          options=None):
     """Run codes in one transient and return the frequency and VREG current of each."""
     timing = timing or Timing()
     codes = [check_code(code) for code in codes]
     if not codes:
         raise ValueError("no codes to run")
     schedule = Schedule(timing, codes, periods)
+    t, values, cpu = simulate(setup, folder, codes, schedule, name, vreg_source, preload, options)
+
+    # The meter carries the VREG current into the DCO, so it reads positive
+    frequency, current = slot_figures(t, values[:, 0], values[:, 1], setup.vdd / 2, schedule)
+    print(f"{name}: {len(codes)} codes in {schedule.stop * 1e9:.0f} ns, {frequency.min() / 1e9:.3f} "
+          f"to {frequency.max() / 1e9:.3f} GHz, CPU {cpu:.0f} s", flush=True)
+    return Sweep(codes, frequency, current, cpu, float(values[0, 1]))
+
+
+def simulate(setup, folder, codes, schedule, name, vreg_source=False, preload=0.0, options=None):
+    """Run one schedule, with retries on the known convergence failures, and return its table."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     table = f"{name}.txt"
@@ -382,7 +387,7 @@ def sweep(setup, folder, codes, name="dco_sweep", periods=None, timing=None, vre
     for attempt, (shunt, preload_scale, step_scale) in enumerate(ATTEMPTS):
         schedule.step = round(step * step_scale, 13)
         try:
-            spice.run(deck(setup, codes, schedule, table, vreg_source, preload * preload_scale, shunt),
+            spice.run(deck(setup, codes, schedule, table, vreg_source, preload * preload_scale, shunt, options),
                       folder, name)
             break
         except spice.SimulationError:
@@ -397,12 +402,110 @@ def sweep(setup, folder, codes, name="dco_sweep", periods=None, timing=None, vre
     t, values = unique_times(t, values)
     if t[-1] < schedule.stop * (1 - 1e-6):
         raise MeasurementError(f"{name}: run stopped at {t[-1]:.4g} s of {schedule.stop:.4g} s")
+    return t, values, cpu
 
-    # The meter carries the VREG current into the DCO, so it reads positive
-    frequency, current = slot_figures(t, values[:, 0], values[:, 1], setup.vdd / 2, schedule)
-    print(f"{name}: {len(codes)} codes in {schedule.stop * 1e9:.0f} ns, {frequency.min() / 1e9:.3f} "
-          f"to {frequency.max() / 1e9:.3f} GHz, CPU {cpu:.0f} s", flush=True)
-    return Sweep(codes, frequency, current, cpu, float(values[0, 1]))
+
+# Creep windows after a code step, and the settled run before it
+CREEP_BEFORE = 5e-9
+CREEP_EARLY = 5e-9
+CREEP_LATE = 30e-9
+CREEP_WINDOW = 4e-9
+CREEP_STEP = 2e-12
+
+
+class StepSchedule:
+    """One code step after CREEP_BEFORE, with an early and a late window after it."""
+
+    def __init__(self, timing=None, step=CREEP_STEP):
+        self.timing = timing or Timing()
+        self.step = step
+        change = GRID * np.ceil((self.timing.start + CREEP_BEFORE) / GRID - 1e-6)
+        self.changes = [0.0, change]
+        self.windows = [(change + CREEP_EARLY, change + CREEP_EARLY + CREEP_WINDOW),
+                        (change + CREEP_LATE - CREEP_WINDOW, change + CREEP_LATE)]
+        self.stop = change + CREEP_LATE + GRID
+
+
+def creep(setup, folder, before, after, name="dco_creep", vreg_source=False, preload=0.0, options=None):
+    """Frequency in the early and the late window after one code step, in Hz."""
+    codes = [check_code(before), check_code(after)]
+    schedule = StepSchedule()
+    t, values, cpu = simulate(setup, folder, codes, schedule, name, vreg_source, preload, options)
+    early, late = (window_frequency(t, values[:, 0], setup.vdd / 2, begin, end)[0]
+                   for begin, end in schedule.windows)
+    print(f"{name}: {codes[0]} to {codes[1]}, {early / 1e9:.6f} GHz at 5 ns and {late / 1e9:.6f} GHz "
+          f"at 30 ns, CPU {cpu:.0f} s", flush=True)
+    return early, late, cpu
+
+
+def creep_steps(early, late, fine_step):
+    """Frequency change from the early to the late window, in fine steps."""
+    early, late, fine_step = (float(series([value], name, 1)[0])
+                              for value, name in ((early, "early"), (late, "late"), (fine_step, "fine step")))
+    if not fine_step > 0:
+        raise ValueError(f"fine step {fine_step!r} is not positive")
+    return (late - early) / fine_step
+
+
+def supply_sensitivity(low, high, low_vdd, high_vdd):
+    """Frequency change per volt of VDD between two runs, in Hz per V."""
+    low, high, low_vdd, high_vdd = (float(series([value], "value", 1)[0])
+                                    for value in (low, high, low_vdd, high_vdd))
+    if not high_vdd > low_vdd:
+        raise ValueError(f"VDD {high_vdd!r} is not above {low_vdd!r}")
+    return (high - low) / (high_vdd - low_vdd)
+
+
+def seed_spread(vreg):
+    """Seeds of the lowest and highest VREG and three sigma of VREG, from {seed: VREG}."""
+    if len(vreg) < 2:
+        raise ValueError(f"{len(vreg)} seed(s), at least 2 needed")
+    seeds = sorted(vreg)
+    values = series([vreg[seed] for seed in seeds], "VREG", 2)
+    low = seeds[int(values.argmin())]
+    high = seeds[int(values.argmax())]
+    return low, high, 3 * float(np.std(values, ddof=1))
+
+
+def vreg_points(setup, folder, load, seeds, name="dco_vreg"):
+    """VREG at the operating point without mismatch and at each seed, in V.
+
+    The regulator on transistors carries the running DCO's current (load, A) as a DC
+    load. The ring's own operating point sits at its metastable point, which failed
+    to converge under several seeds, and the DCO's devices move VREG only through
+    this current. Every seed sets every device, so the seeds follow one another in
+    one run. Returns (VREG without mismatch, {seed: VREG}, CPU seconds).
+    """
+    netlist = Path(setup.netlist).read_text()
+    if not has_subckt(netlist, "regulator"):
+        raise spice.SimulationError(f"no regulator subcircuit in {setup.netlist}")
+    names = mismatch.devices(netlist, "regulator", "xregulator")
+    sigma = setup.param("sigvt")
+    lines = [
+        "* Regulator operating point under mismatch seeds",
+        f".include {setup.header}",
+        f".include {setup.netlist}",
+        ".options rshunt=1e12",
+        "Vdd vdd 0 {vdd}",
+        "Xregulator vdd 0 vreg vreg_ok 0 regulator",
+        "Cok vreg_ok 0 {2*cwire}",
+        f"Iload vreg 0 DC {load:.6g}",
+        ".control",
+        "op",
+        "let vreg_seed0 = v(vreg)",
+        "print vreg_seed0",
+    ]
+    for seed in seeds:
+        lines += mismatch.alters(names, sigma, seed)
+        lines += ["op", f"let vreg_seed{seed} = v(vreg)", f"print vreg_seed{seed}"]
+    lines += [".endc", ".end"]
+    expect = [f"vreg_seed{seed}" for seed in (0, *seeds)]
+    before = child_cpu()
+    values = spice.run("\n".join(lines) + "\n", folder, name, expect=expect)
+    cpu = child_cpu() - before
+    print(f"{name}: {len(seeds)} seeds at {len(names)} devices, {load * 1e3:.3f} mA load, CPU {cpu:.0f} s",
+          flush=True)
+    return values["vreg_seed0"], {seed: values[f"vreg_seed{seed}"] for seed in seeds}, cpu
 
 
 @dataclass

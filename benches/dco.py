@@ -7,10 +7,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from basalt_tick import dco, spice  # noqa: E402
+from basalt_tick import dco, mismatch, spice  # noqa: E402
 
 CELLS = ["regulator", "dco"]
+SEEDS = tuple(range(1, 9))
+MID_CODE = (32, 256)
+CREEP_BAND = 32
+VDD_SHIFT = 0.02
 TOP_HZ = 3.0e9
+BOTTOM_HZ = 2.0e9
 GAIN_HZ = 2.5e9
 GAIN_SPAN = 32
 
@@ -61,15 +66,21 @@ def run(args):
         locate_all(setup, args)
         return
 
-    # Find the ends of the range to size the windows
-    ends, cpu = dco.span(setup, setup.folder, vreg_source=args.vreg_source)
+    if args.vreg_source:
+        figures, cpu = plain_range(setup)
+    else:
+        figures, cpu = seeded_range(setup)
+    print(f"CPU time {cpu:.0f} s in all", flush=True)
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}", flush=True)
 
-    # Step through fine 0 and 511 at every band
+
+def band_figures(setup, ends, options=None, vreg_source=False):
+    """Band table, fine step near 3 GHz, fine gain near 2.5 GHz and the current near 3 GHz."""
     codes = dco.band_sweep_codes()
     periods = [ends.period(code) for code in codes]
-    bands = dco.sweep(setup, setup.folder, codes, "dco_bands", periods, vreg_source=args.vreg_source,
-                      preload=ends.preload)
-    cpu += bands.cpu_s
+    bands = dco.sweep(setup, setup.folder, codes, "dco_bands", periods, vreg_source=vreg_source,
+                      preload=ends.preload, options=options)
     top, bottom = dco.band_edges(codes, bands.frequency)
     overlap = dco.overlaps(top, bottom)
     write_table(setup.folder / "dco_bands.csv", top, bottom, overlap)
@@ -87,11 +98,9 @@ def run(args):
     gain_band = dco.nearest_band(top, bottom, GAIN_HZ)
     gain_codes = [(gain_band, dco.FINE_MID - GAIN_SPAN), (gain_band, dco.FINE_MID + GAIN_SPAN)]
     gain_run = dco.sweep(setup, setup.folder, gain_codes, "dco_gain", [ends.period(code) for code in gain_codes],
-                         vreg_source=args.vreg_source, preload=ends.preload)
-    cpu += gain_run.cpu_s
+                         vreg_source=vreg_source, preload=ends.preload, options=options)
     kdco = (gain_run.frequency[1] - gain_run.frequency[0]) / (2 * GAIN_SPAN)
-    print(f"fine gain at band {gain_band}, CPU time {cpu:.0f} s in all", flush=True)
-
+    print(f"fine gain at band {gain_band}", flush=True)
     figures = {
         "fmin_ghz": bands.frequency.min() / 1e9,
         "fmax_ghz": bands.frequency.max() / 1e9,
@@ -100,8 +109,101 @@ def run(args):
         "kdco_fine_mhz": kdco / 1e6,
         "ivreg_ma": bands.current[nearest] * 1e3,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.5g}", flush=True)
+    steps = (top - bottom) / dco.FINE_MAX
+    return figures, steps, bands.cpu_s + gain_run.cpu_s
+
+
+def creep_figures(setup, ends, steps, vreg_source=False):
+    """Creep from 5 to 30 ns after a coarse and after a fine step, in fine steps of the band."""
+    figures = {}
+    cpu = 0.0
+    band = CREEP_BAND
+    for kind, before, after in (("coarse", (band - 1, dco.FINE_MID), (band, dco.FINE_MID)),
+                                ("fine", (band, dco.FINE_MID - 1), (band, dco.FINE_MID))):
+        early, late, seconds = dco.creep(setup, setup.folder, before, after, f"dco_creep_{kind}",
+                                         vreg_source=vreg_source, preload=ends.preload)
+        cpu += seconds
+        drift = dco.creep_steps(early, late, steps[band])
+        print(f"{kind} step creep {drift:+.3f} fine steps of {steps[band] / 1e3:.1f} kHz", flush=True)
+        figures[f"creep_{kind}_fine_steps"] = abs(drift)
+    return figures, cpu
+
+
+def plain_range(setup):
+    ends, cpu = dco.span(setup, setup.folder, vreg_source=True)
+    figures, steps, seconds = band_figures(setup, ends, vreg_source=True)
+    creep, more = creep_figures(setup, ends, steps, vreg_source=True)
+    return figures | creep, cpu + seconds + more
+
+
+def seeded_range(setup):
+    """Range at the seeds of lowest and highest VREG, creep, VDD sensitivity and the 3-sigma range."""
+    sigma = setup.param("sigvt")
+    print(f"mismatch: seeds {SEEDS[0]} to {SEEDS[-1]}, {sigma * 1e3:g} mV sigma on every device's threshold",
+          flush=True)
+
+    # Find the running current and the preload without mismatch
+    ends, cpu = dco.span(setup, setup.folder)
+    load = dco.sweep(setup, setup.folder, [MID_CODE], "dco_load", [ends.period(MID_CODE)], preload=ends.preload)
+    cpu += load.cpu_s
+
+    # Solve VREG at every seed
+    nominal, vreg, seconds = dco.vreg_points(setup, setup.folder, float(load.current[0]), SEEDS)
+    cpu += seconds
+    low_seed, high_seed, offset = dco.seed_spread(vreg)
+    for seed in SEEDS:
+        print(f"seed {seed}: VREG {vreg[seed] * 1e3:.2f} mV", flush=True)
+    print(f"VREG {nominal * 1e3:.2f} mV without mismatch, lowest at seed {low_seed}, highest at seed {high_seed}",
+          flush=True)
+    names = mismatch.devices(Path(setup.netlist).read_text(), "regulator", "xregulator")
+    names += mismatch.devices(Path(setup.netlist).read_text(), "dco", "xdco")
+    print(f"mismatch on {len(names)} devices of regulator and DCO in the range runs", flush=True)
+
+    # Run the top of the range at the lowest VREG
+    low = dco.RunOptions(alters=tuple(mismatch.alters(names, sigma, low_seed)))
+    top = dco.sweep(setup, setup.folder, [(0, 0)], "dco_top_seed", vreg_source=False, preload=ends.preload,
+                    options=low)
+    cpu += top.cpu_s
+
+    # Run every band at the highest VREG
+    high = dco.RunOptions(alters=tuple(mismatch.alters(names, sigma, high_seed)))
+    figures, steps, seconds = band_figures(setup, ends, high)
+    cpu += seconds
+    figures["fmax_ghz"] = min(figures["fmax_ghz"], top.frequency[0] / 1e9)
+    print(f"fmax {top.frequency[0] / 1e9:.4f} GHz at seed {low_seed}, band sweep at seed {high_seed}", flush=True)
+
+    # Measure the creep without mismatch
+    creep, seconds = creep_figures(setup, ends, steps)
+    cpu += seconds
+    figures |= creep
+
+    # Move VDD slowly at mid codes
+    runs = {}
+    for shift in (-VDD_SHIFT, VDD_SHIFT):
+        result = dco.sweep(setup, setup.folder, [MID_CODE], "dco_vdd", [ends.period(MID_CODE)],
+                           preload=ends.preload, options=dco.RunOptions(vdd_shift=shift))
+        runs[shift] = result.frequency[0]
+        cpu += result.cpu_s
+    sensitivity = dco.supply_sensitivity(runs[-VDD_SHIFT], runs[VDD_SHIFT], setup.vdd - VDD_SHIFT,
+                                         setup.vdd + VDD_SHIFT)
+    figures["vdd_sensitivity_mhz_per_v"] = sensitivity / 1e6
+
+    # Shift VREG by three sigma from its value without mismatch
+    centre = nominal - dco.VREG_RATIO * setup.vdd
+    shifted = {}
+    for code, shift in (((0, 0), centre - offset), ((dco.COARSE_MAX, dco.FINE_MAX), centre + offset)):
+        result = dco.sweep(setup, setup.folder, [code], "dco_vreg_shift", vreg_source=True,
+                           options=dco.RunOptions(vreg_shift=shift))
+        shifted[code] = result.frequency[0]
+        cpu += result.cpu_s
+    fmax3 = shifted[(0, 0)] / 1e9
+    fmin3 = shifted[(dco.COARSE_MAX, dco.FINE_MAX)] / 1e9
+    print(f"at a 3-sigma VREG offset of {offset * 1e3:.2f} mV: fmax {fmax3:.4f} GHz "
+          f"({'holds' if fmax3 >= TOP_HZ / 1e9 else 'fails'} 3.0 GHz), fmin {fmin3:.4f} GHz "
+          f"({'holds' if fmin3 <= BOTTOM_HZ / 1e9 else 'fails'} 2.0 GHz)", flush=True)
+    figures |= {"vreg_offset_3sigma_mv": offset * 1e3, "fmax_vreg_3sigma_ghz": fmax3,
+                "fmin_vreg_3sigma_ghz": fmin3}
+    return figures, cpu
 
 
 def main():

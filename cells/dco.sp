@@ -80,6 +80,32 @@ Cwc5a c5a VSS {cwire}
 Cwc5b c5b VSS {cwire}
 Cwc5c c5c VSS {cwire}
 
+* Coarse plate hold
+* A PMOS from each plate to VDD, gated by the code bit, holds an open plate at VDD
+* through its triode resistance, as in a CMOS-biased switched capacitor. The
+* resistance times the plate's capacitor is 0.6 to 0.7 ns at every weight, so an
+* opened plate settles well inside 5 ns, and it is 9 times the capacitor's
+* reactance at 2 GHz, so an open capacitor still adds little. A clamp-type hold
+* settled only logarithmically and left the frequency creeping.
+Nhc0a c0a COARSE0 VDD VDD pmos_rvt l=320n nfin=1
+Nhc0b c0b COARSE0 VDD VDD pmos_rvt l=320n nfin=1
+Nhc0c c0c COARSE0 VDD VDD pmos_rvt l=320n nfin=1
+Nhc1a c1a COARSE1 VDD VDD pmos_rvt l=160n nfin=1
+Nhc1b c1b COARSE1 VDD VDD pmos_rvt l=160n nfin=1
+Nhc1c c1c COARSE1 VDD VDD pmos_rvt l=160n nfin=1
+Nhc2a c2a COARSE2 VDD VDD pmos_rvt l=80n nfin=1
+Nhc2b c2b COARSE2 VDD VDD pmos_rvt l=80n nfin=1
+Nhc2c c2c COARSE2 VDD VDD pmos_rvt l=80n nfin=1
+Nhc3a c3a COARSE3 VDD VDD pmos_rvt l=20n nfin=1
+Nhc3b c3b COARSE3 VDD VDD pmos_rvt l=20n nfin=1
+Nhc3c c3c COARSE3 VDD VDD pmos_rvt l=20n nfin=1
+Nhc4a c4a COARSE4 VDD VDD pmos_rvt l=20n nfin=2
+Nhc4b c4b COARSE4 VDD VDD pmos_rvt l=20n nfin=2
+Nhc4c c4c COARSE4 VDD VDD pmos_rvt l=20n nfin=2
+Nhc5a c5a COARSE5 VDD VDD pmos_rvt l=20n nfin=4
+Nhc5b c5b COARSE5 VDD VDD pmos_rvt l=20n nfin=4
+Nhc5c c5c COARSE5 VDD VDD pmos_rvt l=20n nfin=4
+
 * Fine bank on ring3, seven binary bits and three unary segments of 128
 * 0.35 fF and 1 fin an LSB. Each plate carries 0.5 fF an LSB scaled with cfac, and
 * wire load in proportion to its weight, so that every element is an exact multiple of
@@ -146,6 +172,32 @@ Cwd3 seg1 VSS {cwire}
 Cwd4 nand3 VSS {cwire}
 Cwd5 nand3s VSS {cwire}
 Cwd6 seg3 VSS {cwire}
+
+* Fine plate hold
+* The larger fine plates are held at VDD by code-gated PMOS like the coarse plates,
+* with about 1 ns on the whole plate and at least 6 times the pad's reactance at
+* 2 GHz. Bits 0 to 2 would need lengths over 1 um for that, so their plates are
+* pulled up by an NMOS with its gate on VDD from the inverted bit. That hold creeps
+* slowly, but only over 7 LSB of weight.
+Nif0p f0n FINE0 VDD VDD pmos_rvt l=20n nfin=2
+Nif0n f0n FINE0 VSS VSS nmos_rvt l=20n nfin=2
+Nhf0 f0n VDD f0 VSS nmos_rvt l=20n nfin=1
+Cwf0n f0n VSS {cwire}
+Nif1p f1n FINE1 VDD VDD pmos_rvt l=20n nfin=2
+Nif1n f1n FINE1 VSS VSS nmos_rvt l=20n nfin=2
+Nhf1 f1n VDD f1 VSS nmos_rvt l=20n nfin=1
+Cwf1n f1n VSS {cwire}
+Nif2p f2n FINE2 VDD VDD pmos_rvt l=20n nfin=2
+Nif2n f2n FINE2 VSS VSS nmos_rvt l=20n nfin=2
+Nhf2 f2n VDD f2 VSS nmos_rvt l=20n nfin=1
+Cwf2n f2n VSS {cwire}
+Nhf3 f3 FINE3 VDD VDD pmos_rvt l=640n nfin=1
+Nhf4 f4 FINE4 VDD VDD pmos_rvt l=320n nfin=1
+Nhf5 f5 FINE5 VDD VDD pmos_rvt l=160n nfin=1
+Nhf6 f6 FINE6 VDD VDD pmos_rvt l=80n nfin=1
+Nhf7 u1 seg1 VDD VDD pmos_rvt l=20n nfin=1
+Nhf8 u2 FINE8 VDD VDD pmos_rvt l=20n nfin=1
+Nhf9 u3 seg3 VDD VDD pmos_rvt l=20n nfin=1
 
 * Level shifter and CKV buffer on VDD
 * The shifter is an inverter whose lvt PMOS sees only VDD - VREG (150 mV) when off.

@@ -252,30 +252,86 @@ def test_predict_band_on_model():
         assert dco.predict_band(ends, target) == band
 
 
-def test_start_conditions_only_open_plates():
-    print("start lines kick the ring and set only the open plates")
+def test_start_conditions_kick_only():
+    print("start lines kick the ring and set no plate")
     text = dco.start_conditions("xtop.xdco", (0b000101, 300), 0.55)
     lines = text.splitlines()
+    assert len(lines) == 2
     assert lines[0].startswith("Nxtop_xdco_kick xtop.xdco.ring1 ")
     assert lines[1].startswith("Vxtop_xdco_kick ")
-    ic = lines[2]
-    for bit in (0, 2):
-        assert f"xdco.c{bit}a" not in ic
-    for bit in (1, 3, 4, 5):
-        for node in "abc":
-            assert f"v(xtop.xdco.c{bit}{node})=0.2612" in ic
-    for plate in ("f0", "f1", "f4", "f6", "u3"):
-        assert f"v(xtop.xdco.{plate})=0.1018" in ic
-    for plate in ("f2", "f3", "f5", "u1", "u2"):
-        assert f"xdco.{plate})" not in ic
+    assert ".ic" not in text
 
 
 def test_start_conditions_without_kick():
-    print("start lines without the kick hold only the open plates")
-    lines = dco.start_conditions("xtop.xdco", (0b000101, 300), 0.55, kick=False).splitlines()
-    assert len(lines) == 1
-    assert lines[0].startswith(".ic ")
-    assert "kick" not in lines[0]
+    print("start lines without the kick are empty")
+    assert dco.start_conditions("xtop.xdco", (0b000101, 300), 0.55, kick=False) == ""
+    with pytest.raises(ValueError):
+        dco.start_conditions("xtop.xdco", (64, 0), 0.55, kick=False)
+
+
+def test_step_schedule_windows():
+    print("creep windows sit 5 to 9 ns and 26 to 30 ns after the code step")
+    schedule = dco.StepSchedule(dco.Timing(start=1e-9))
+    change = schedule.changes[1]
+    assert change == pytest.approx(6e-9)
+    assert [w - change for w in schedule.windows[0]] == pytest.approx([5e-9, 9e-9])
+    assert [w - change for w in schedule.windows[1]] == pytest.approx([26e-9, 30e-9])
+    assert schedule.stop > schedule.windows[1][1]
+
+
+def test_creep_windows_on_a_stepped_clock():
+    print("a clock that moves by 100 kHz between the windows reads +0.5 steps of 200 kHz")
+    schedule = dco.StepSchedule(dco.Timing(start=1e-9))
+    (early_begin, early_end), (late_begin, late_end) = schedule.windows
+    middle = (early_end + late_begin) / 2
+    t, v = stepped_clock((2.0e9, 2.0001e9), middle, schedule.stop, step=0.5e-12)
+    early = dco.window_frequency(t, v, 0.35, early_begin, early_end)[0]
+    late = dco.window_frequency(t, v, 0.35, late_begin, late_end)[0]
+    assert dco.creep_steps(early, late, 200e3) == pytest.approx(0.5, abs=0.05)
+    assert dco.creep_steps(late, early, 200e3) == pytest.approx(-0.5, abs=0.05)
+
+
+def test_creep_steps_rejects_bad_input():
+    print("a missing or garbled figure or a zero step fails")
+    with pytest.raises(ValueError):
+        dco.creep_steps(2e9, 2e9, 0.0)
+    with pytest.raises(ValueError):
+        dco.creep_steps(float("nan"), 2e9, 1e5)
+    with pytest.raises(ValueError):
+        dco.creep_steps("fast", 2e9, 1e5)
+    with pytest.raises(ValueError):
+        dco.creep_steps(None, 2e9, 1e5)
+
+
+def test_supply_sensitivity_known_slope():
+    print("2.5 GHz at 0.68 V and 2.6 GHz at 0.72 V is 2.5 GHz per V, in either order of the runs")
+    assert dco.supply_sensitivity(2.5e9, 2.6e9, 0.68, 0.72) == pytest.approx(2.5e9)
+    assert dco.supply_sensitivity(2.6e9, 2.5e9, 0.68, 0.72) == pytest.approx(-2.5e9)
+    with pytest.raises(ValueError):
+        dco.supply_sensitivity(2.5e9, 2.6e9, 0.72, 0.68)
+    with pytest.raises(ValueError):
+        dco.supply_sensitivity(2.5e9, float("inf"), 0.68, 0.72)
+
+
+def test_seed_spread_picks_both_ends():
+    print("lowest and highest VREG seeds and three sigma, with the extremes in either order")
+    vreg = {1: 0.550, 2: 0.540, 3: 0.560, 4: 0.550}
+    low, high, offset = dco.seed_spread(vreg)
+    assert (low, high) == (2, 3)
+    assert offset == pytest.approx(3 * np.std([0.55, 0.54, 0.56, 0.55], ddof=1))
+    assert offset == pytest.approx(0.0245, abs=1e-4)
+    swapped = {1: 0.550, 2: 0.560, 3: 0.540, 4: 0.550}
+    assert dco.seed_spread(swapped)[:2] == (3, 2)
+
+
+def test_seed_spread_rejects_bad_input():
+    print("one seed, or a VREG that is not a number, fails")
+    with pytest.raises(ValueError):
+        dco.seed_spread({1: 0.55})
+    with pytest.raises(ValueError):
+        dco.seed_spread({1: 0.55, 2: float("nan")})
+    with pytest.raises(ValueError):
+        dco.seed_spread({1: 0.55, 2: "low"})
 
 
 def test_fine_plates_follow_the_segments():
@@ -430,3 +486,28 @@ def test_sweep_gives_up_on_other_failures(monkeypatch, tmp_path):
     with pytest.raises(spice.SimulationError):
         dco.sweep(setup, tmp_path, [(10, 256)], "broken")
     assert len(calls) == 1
+
+
+def test_vreg_points_runs_every_seed(tmp_path, monkeypatch):
+    print("the operating-point deck sets every device at every seed and reads VREG after each")
+    setup = fake_setup(tmp_path)
+    text = setup.netlist.read_text().replace(
+        ".subckt dco " + " ".join(dco.PORTS) + "\n", ".subckt dco " + " ".join(dco.PORTS) + "\nNa x y VSS VSS nmos_rvt\n")
+    text = text.replace("VREG_OK VSS\n", "VREG_OK VSS\nNb x y VSS VSS nmos_rvt\nNc x y VSS VSS nmos_rvt\n")
+    setup.netlist.write_text(text)
+    setup.params["sigvt"] = 0.02
+    seen = {}
+
+    def fake_run(deck_text, folder, name, expect=(), timeout=None):
+        seen["deck"] = deck_text
+        return {key: 0.55 + 0.001 * index for index, key in enumerate(expect)}
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    nominal, vreg, _ = dco.vreg_points(setup, tmp_path, 1.7e-3, (1, 2, 3))
+    assert nominal == pytest.approx(0.55)
+    assert vreg == pytest.approx({1: 0.551, 2: 0.552, 3: 0.553})
+    control = seen["deck"][seen["deck"].index(".control"):]
+    assert control.count("alter @") == 2 * 3
+    assert control.count("\nop") == 4
+    assert "@n.xregulator.nb[delvtrand]" in control and "xdco" not in control
+    assert "Iload vreg 0 DC 0.0017" in seen["deck"]
