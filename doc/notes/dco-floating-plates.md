@@ -51,3 +51,8 @@ All figures are from the schematic, from development runs of the dco bench at ty
 2026-12-20: the start with VREG from a source at 0.786 VDD through 2 Ω, and the settle
 comparison with the regulator on transistors. The leakage figures are from an operating
 point of single switches at 125 °C.
+
+## Later change
+
+The plates no longer float and no bench sets them with an initial condition. Each
+open plate is held by its own device, described in the note on the DCO plate hold.

@@ -29,7 +29,7 @@ reference node, has not been tried.
 | 5 | 530.5 mV |
 | 7 | 548.9 mV |
 
-The six seeds that converged spread by 16.6 mV sigma, so three sigma is about 50 mV.
+The six seeds that converged spread by 17.3 mV sigma, so three sigma is about 52 mV.
 At the ring's sensitivity to VREG this moves the range by several hundred MHz, which
 the error amplifier's offset must bring down (design review R17).
 
