@@ -279,7 +279,7 @@ def deck(setup, codes, schedule, table_name, vreg_source=False, preload=0.0, shu
         ".control",
         *options.alters,
         "run",
-        f"wrdata {table_name} v(ckv) i(vmeter)",
+        f"wrdata {table_name} v(ckv) i(vmeter) v(vreg_dco)",
         ".endc",
         ".end",
     ]
@@ -398,7 +398,7 @@ def simulate(setup, folder, codes, schedule, name, vreg_source=False, preload=0.
             print(f"{name}: run failed to converge, retrying with a {shunt:g} ohm shunt, preload "
                   f"x{preload_scale:g} and time step x{step_scale:g}", flush=True)
     cpu = child_cpu() - before
-    t, values = spice.read_table(folder / table, columns=2)
+    t, values = spice.read_table(folder / table, columns=3)
     t, values = unique_times(t, values)
     if t[-1] < schedule.stop * (1 - 1e-6):
         raise MeasurementError(f"{name}: run stopped at {t[-1]:.4g} s of {schedule.stop:.4g} s")
@@ -426,16 +426,27 @@ class StepSchedule:
         self.stop = change + CREEP_LATE + GRID
 
 
+@dataclass
+class Creep:
+    """Frequency (Hz) and mean VREG (V) in the early and the late window after a code step."""
+    early: float
+    late: float
+    vreg_early: float
+    vreg_late: float
+    cpu_s: float
+
+
 def creep(setup, folder, before, after, name="dco_creep", vreg_source=False, preload=0.0, options=None):
-    """Frequency in the early and the late window after one code step, in Hz."""
+    """Frequency and VREG in the early and the late window after one code step."""
     codes = [check_code(before), check_code(after)]
     schedule = StepSchedule()
     t, values, cpu = simulate(setup, folder, codes, schedule, name, vreg_source, preload, options)
     early, late = (window_frequency(t, values[:, 0], setup.vdd / 2, begin, end)[0]
                    for begin, end in schedule.windows)
+    vreg_early, vreg_late = (window_mean(t, values[:, 2], begin, end) for begin, end in schedule.windows)
     print(f"{name}: {codes[0]} to {codes[1]}, {early / 1e9:.6f} GHz at 5 ns and {late / 1e9:.6f} GHz "
-          f"at 30 ns, CPU {cpu:.0f} s", flush=True)
-    return early, late, cpu
+          f"at 30 ns, VREG {vreg_early * 1e3:.3f} and {vreg_late * 1e3:.3f} mV, CPU {cpu:.0f} s", flush=True)
+    return Creep(early, late, vreg_early, vreg_late, cpu)
 
 
 def creep_steps(early, late, fine_step):
@@ -467,22 +478,23 @@ def seed_spread(vreg):
     return low, high, 3 * float(np.std(values, ddof=1))
 
 
-def vreg_points(setup, folder, load, seeds, name="dco_vreg"):
-    """VREG at the operating point without mismatch and at each seed, in V.
+# Seeded regulator states, relaxed from the solved state without mismatch
+RELAX = 1e-6
+RELAX_DRIFT = 50e-6
+RELAX_METHODS = ("gear", "trap")
 
-    The regulator on transistors carries the running DCO's current (load, A) as a DC
-    load. The ring's own operating point sits at its metastable point, which failed
-    to converge under several seeds, and the DCO's devices move VREG only through
-    this current. Every seed sets every device, so the seeds follow one another in
-    one run. Returns (VREG without mismatch, {seed: VREG}, CPU seconds).
-    """
-    netlist = Path(setup.netlist).read_text()
-    if not has_subckt(netlist, "regulator"):
-        raise spice.SimulationError(f"no regulator subcircuit in {setup.netlist}")
-    names = mismatch.devices(netlist, "regulator", "xregulator")
-    sigma = setup.param("sigvt")
-    lines = [
-        "* Regulator operating point under mismatch seeds",
+# Fractions of the offsets applied in turn. Seed 8 at tt stopped on a time step in
+# both methods when its offsets came in at once, and relaxed through a half step.
+RAMPS = ((1.0,), (0.5, 1.0), (0.25, 0.5, 0.75, 1.0))
+
+# The reference node settles through 300 Mohm and 10 pF, 3 ms, and moves with the
+# input pair's gate leakage, so the second pass solves it in the operating point.
+SLOW_NODES = ("xregulator.ref",)
+
+
+def regulator_deck(setup, load, title):
+    return [
+        f"* {title}",
         f".include {setup.header}",
         f".include {setup.netlist}",
         ".options rshunt=1e12",
@@ -490,22 +502,97 @@ def vreg_points(setup, folder, load, seeds, name="dco_vreg"):
         "Xregulator vdd 0 vreg vreg_ok 0 regulator",
         "Cok vreg_ok 0 {2*cwire}",
         f"Iload vreg 0 DC {load:.6g}",
-        ".control",
-        "op",
-        "let vreg_seed0 = v(vreg)",
-        "print vreg_seed0",
     ]
-    for seed in seeds:
-        lines += mismatch.alters(names, sigma, seed)
-        lines += ["op", f"let vreg_seed{seed} = v(vreg)", f"print vreg_seed{seed}"]
-    lines += [".endc", ".end"]
-    expect = [f"vreg_seed{seed}" for seed in (0, *seeds)]
+
+
+def relaxed_state(setup, folder, load, state, alters, name, solve=()):
+    """Node voltages after RELAX of transient from state, with the alter lines applied.
+
+    Nodes in solve are left out of the start state, so that the operating point that
+    starts the transient solves them with every other node held. The last fifth of
+    the run must move VREG by less than RELAX_DRIFT. A run that stops on a time step
+    is repeated with the next integration method.
+    """
+    nodes = [node for node in state if node not in solve]
+    held = [f"v({node})={state[node]:.9g}" for node in nodes]
+    measures = [f"meas tran node{index} find v({node}) at={RELAX:g}" for index, node in enumerate(state)]
+    expect = [f"node{index}" for index in range(len(state))] + ["vreg_early"]
+    for attempt, method in enumerate(RELAX_METHODS):
+        lines = regulator_deck(setup, load, "Seeded regulator relaxed from a solved state")
+        lines[3] += f" method={method}"
+        lines += [".ic " + " ".join(held[i:i + 8]) for i in range(0, len(held), 8)]
+        lines += [".control", *alters, f"tran 0.1n {RELAX:g} 0 0.5n", *measures,
+                  f"meas tran vreg_early find v(vreg) at={0.8 * RELAX:g}", ".endc", ".end"]
+        try:
+            values = spice.run("\n".join(lines) + "\n", folder, name, expect=expect)
+            break
+        except spice.SimulationError:
+            log = Path(folder, f"{name}.log").read_text(errors="replace")
+            if "Timestep too small" not in log or attempt == len(RELAX_METHODS) - 1:
+                raise
+            print(f"{name}: relaxation stopped on a time step, retrying with {RELAX_METHODS[attempt + 1]}",
+                  flush=True)
+    final = {node: values[f"node{index}"] for index, node in enumerate(state)}
+    if abs(final["vreg"] - values["vreg_early"]) > RELAX_DRIFT:
+        raise MeasurementError(f"{name}: VREG still moved {abs(final['vreg'] - values['vreg_early']) * 1e3:.3f} mV "
+                               f"in the last fifth of the relaxation")
+    return final
+
+
+def ramped_state(setup, folder, load, state, names, sigma, seed, name):
+    """State of one seed relaxed from state, bringing the offsets in by steps where a run fails."""
+    for attempt, ramp in enumerate(RAMPS):
+        try:
+            current = state
+            for fraction in ramp:
+                current = relaxed_state(setup, folder, load, current, mismatch.alters(names, sigma * fraction, seed),
+                                        name)
+            return current
+        except spice.SimulationError:
+            if attempt == len(RAMPS) - 1:
+                raise
+            print(f"{name}: relaxation failed, bringing the offsets in over {len(RAMPS[attempt + 1])} steps",
+                  flush=True)
+
+
+def vreg_points(setup, folder, load, seeds, name="dco_vreg"):
+    """VREG at the operating point without mismatch and at each seed, in V.
+
+    The regulator on transistors carries the running DCO's current (load, A) as a DC
+    load, because the DCO's devices move VREG only through this current. The seeded
+    operating points failed to converge at some seeds, with Newton cycling near the
+    zero-current switches (Ntop, Nbypass, the power-down inverter), so each seed is
+    relaxed by a transient from the state solved without mismatch, in two passes:
+    the first with every node started there, the second from the first's end with
+    the reference node solved. Returns (VREG without mismatch, {seed: VREG}, CPU s).
+    """
+    folder = Path(folder)
+    netlist = Path(setup.netlist).read_text()
+    if not has_subckt(netlist, "regulator"):
+        raise spice.SimulationError(f"no regulator subcircuit in {setup.netlist}")
+    names = mismatch.devices(netlist, "regulator", "xregulator")
+    sigma = setup.param("sigvt")
     before = child_cpu()
-    values = spice.run("\n".join(lines) + "\n", folder, name, expect=expect)
+
+    # Solve the regulator without mismatch
+    lines = regulator_deck(setup, load, "Regulator operating point") + [".control", "op", "print all", ".endc",
+                                                                         ".end"]
+    values = spice.run("\n".join(lines) + "\n", folder, f"{name}_nominal", expect=["vreg"])
+    state = {node: value for node, value in values.items() if "#" not in node and node != "vdd"}
+
+    # Relax each seed in two passes
+    vreg = {}
+    for seed in seeds:
+        first = ramped_state(setup, folder, load, state, names, sigma, seed, f"{name}_seed{seed}")
+        alters = mismatch.alters(names, sigma, seed)
+        second = relaxed_state(setup, folder, load, first, alters, f"{name}_seed{seed}", solve=SLOW_NODES)
+        vreg[seed] = second["vreg"]
+        print(f"{name}: seed {seed}, VREG {first['vreg'] * 1e3:.2f} mV with the reference held, "
+              f"{vreg[seed] * 1e3:.2f} mV with it solved", flush=True)
     cpu = child_cpu() - before
     print(f"{name}: {len(seeds)} seeds at {len(names)} devices, {load * 1e3:.3f} mA load, CPU {cpu:.0f} s",
           flush=True)
-    return values["vreg_seed0"], {seed: values[f"vreg_seed{seed}"] for seed in seeds}, cpu
+    return state["vreg"], vreg, cpu
 
 
 @dataclass

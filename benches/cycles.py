@@ -173,7 +173,7 @@ def deck(setup, vvp, location, conditions, stop, max_step, table):
         "Rdone done 0 1meg",
         "",
         "* Every transistor node held at a static state in the operating point, the ring with",
-        "* ring1 low, so the ring starts at once and the plates start where they run",
+        "* ring1 low, so the ring starts at once and the open plates start at their hold level",
         conditions.rstrip(),
         "",
         ".control",

@@ -14,6 +14,7 @@ SEEDS = tuple(range(1, 9))
 MID_CODE = (32, 256)
 CREEP_BAND = 32
 VDD_SHIFT = 0.02
+VREG_STEP = 0.01
 TOP_HZ = 3.0e9
 BOTTOM_HZ = 2.0e9
 GAIN_HZ = 2.5e9
@@ -113,19 +114,29 @@ def band_figures(setup, ends, options=None, vreg_source=False):
     return figures, steps, bands.cpu_s + gain_run.cpu_s
 
 
-def creep_figures(setup, ends, steps, vreg_source=False):
-    """Creep from 5 to 30 ns after a coarse and after a fine step, in fine steps of the band."""
+def creep_figures(setup, ends, steps, vreg_source=False, vreg_slope=None):
+    """Creep from 5 to 30 ns after a coarse and after a fine step, in fine steps of the band.
+
+    With vreg_slope (Hz per V of VREG at the creep band), the part that VREG's own
+    move between the windows explains is split from the rest, which is the plates'.
+    """
     figures = {}
     cpu = 0.0
     band = CREEP_BAND
     for kind, before, after in (("coarse", (band - 1, dco.FINE_MID), (band, dco.FINE_MID)),
                                 ("fine", (band, dco.FINE_MID - 1), (band, dco.FINE_MID))):
-        early, late, seconds = dco.creep(setup, setup.folder, before, after, f"dco_creep_{kind}",
-                                         vreg_source=vreg_source, preload=ends.preload)
-        cpu += seconds
-        drift = dco.creep_steps(early, late, steps[band])
-        print(f"{kind} step creep {drift:+.3f} fine steps of {steps[band] / 1e3:.1f} kHz", flush=True)
+        run = dco.creep(setup, setup.folder, before, after, f"dco_creep_{kind}", vreg_source=vreg_source,
+                        preload=ends.preload)
+        cpu += run.cpu_s
+        drift = dco.creep_steps(run.early, run.late, steps[band])
+        print(f"{kind} step creep {drift:+.3f} fine steps of {steps[band] / 1e3:.1f} kHz, VREG moved "
+              f"{(run.vreg_late - run.vreg_early) * 1e6:+.1f} uV", flush=True)
         figures[f"creep_{kind}_fine_steps"] = abs(drift)
+        if vreg_slope is not None:
+            supply = vreg_slope * (run.vreg_late - run.vreg_early) / steps[band]
+            print(f"{kind} step creep: {supply:+.3f} fine steps from VREG, {drift - supply:+.3f} from the plates",
+                  flush=True)
+            figures[f"creep_{kind}_plate_fine_steps"] = abs(drift - supply)
     return figures, cpu
 
 
@@ -172,8 +183,21 @@ def seeded_range(setup):
     figures["fmax_ghz"] = min(figures["fmax_ghz"], top.frequency[0] / 1e9)
     print(f"fmax {top.frequency[0] / 1e9:.4f} GHz at seed {low_seed}, band sweep at seed {high_seed}", flush=True)
 
+    # Measure the ring's slope to VREG at the creep band
+    centre = nominal - dco.VREG_RATIO * setup.vdd
+    slope_runs = {}
+    for shift in (-VREG_STEP, VREG_STEP):
+        result = dco.sweep(setup, setup.folder, [MID_CODE], "dco_vreg_slope", [ends.period(MID_CODE)],
+                           vreg_source=True, options=dco.RunOptions(vreg_shift=centre + shift))
+        slope_runs[shift] = result.frequency[0]
+        cpu += result.cpu_s
+    vreg_slope = dco.supply_sensitivity(slope_runs[-VREG_STEP], slope_runs[VREG_STEP], nominal - VREG_STEP,
+                                        nominal + VREG_STEP)
+    print(f"ring slope {vreg_slope / 1e6:.1f} MHz per V of VREG at code {MID_CODE}", flush=True)
+    figures["kvreg_mhz_per_v"] = vreg_slope / 1e6
+
     # Measure the creep without mismatch
-    creep, seconds = creep_figures(setup, ends, steps)
+    creep, seconds = creep_figures(setup, ends, steps, vreg_slope=vreg_slope)
     cpu += seconds
     figures |= creep
 
@@ -189,7 +213,6 @@ def seeded_range(setup):
     figures["vdd_sensitivity_mhz_per_v"] = sensitivity / 1e6
 
     # Shift VREG by three sigma from its value without mismatch
-    centre = nominal - dco.VREG_RATIO * setup.vdd
     shifted = {}
     for code, shift in (((0, 0), centre - offset), ((dco.COARSE_MAX, dco.FINE_MAX), centre + offset)):
         result = dco.sweep(setup, setup.folder, [code], "dco_vreg_shift", vreg_source=True,

@@ -121,7 +121,7 @@ def deck(setup, netlist, stop):
         instance("Xadc_p", "adc_load", load_ports, load_nets(load_ports, "clk_p")),
         instance("Xadc_n", "adc_load", load_ports, load_nets(load_ports, "clk_n")),
         "",
-        "* Start the ring with ring1 low and the open coarse plates at their running level",
+        "* Kick the ring from ring1. The hold devices set the open plates.",
         dco.start_conditions("xdco", (CODES["COARSE"], CODES["FINE"]), dco.VREG_RATIO * setup.vdd),
         "",
         f".meas tran vreg_mean avg v(vreg) from={SETTLE:g} to={stop:g}",

@@ -1,8 +1,10 @@
 """DCO measurement tests"""
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from basalt_tick import dco, spice
+from basalt_tick import dco, mismatch, spice
 
 
 def clock(frequency, stop, step=1e-12, duty=0.5, phase=0.0, vdd=0.7, edge=20e-12):
@@ -458,7 +460,7 @@ def test_sweep_retries_a_failed_run(monkeypatch, tmp_path):
         t, v = clock(2.5e9, stop)
         t = np.concatenate((t, [stop]))
         v = np.concatenate((v, [v[-1]]))
-        rows = np.column_stack((t, v, t, np.full(t.size, 1.7e-3)))
+        rows = np.column_stack((t, v, t, np.full(t.size, 1.7e-3), t, np.full(t.size, 0.55)))
         np.savetxt(tmp_path / f"{name}.txt", rows)
 
     monkeypatch.setattr(spice, "run", fake_run)
@@ -488,26 +490,109 @@ def test_sweep_gives_up_on_other_failures(monkeypatch, tmp_path):
     assert len(calls) == 1
 
 
-def test_vreg_points_runs_every_seed(tmp_path, monkeypatch):
-    print("the operating-point deck sets every device at every seed and reads VREG after each")
+def regulator_setup(tmp_path):
     setup = fake_setup(tmp_path)
     text = setup.netlist.read_text().replace(
         ".subckt dco " + " ".join(dco.PORTS) + "\n", ".subckt dco " + " ".join(dco.PORTS) + "\nNa x y VSS VSS nmos_rvt\n")
     text = text.replace("VREG_OK VSS\n", "VREG_OK VSS\nNb x y VSS VSS nmos_rvt\nNc x y VSS VSS nmos_rvt\n")
     setup.netlist.write_text(text)
     setup.params["sigvt"] = 0.02
-    seen = {}
+    return setup
+
+
+def relaxation_run(decks, vreg, drift=0.0, fail=()):
+    """Fake ngspice: the operating point, then relaxations whose final VREG vreg(deck) gives."""
+    nodes = ["vreg", "xregulator.ref", "xregulator.tail"]
 
     def fake_run(deck_text, folder, name, expect=(), timeout=None):
-        seen["deck"] = deck_text
-        return {key: 0.55 + 0.001 * index for index, key in enumerate(expect)}
+        decks.append(deck_text)
+        if "\nop\n" in deck_text:
+            return {"vreg": 0.55, "xregulator.ref": 0.549, "xregulator.tail": 0.28, "vdd": 0.7, "vdd#branch": -3e-3}
+        if len(decks) - 1 in fail:
+            (Path(folder) / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            raise spice.SimulationError("aborted")
+        final = vreg(deck_text)
+        values = {f"node{index}": final if node == "vreg" else 0.3 for index, node in enumerate(nodes)}
+        values["vreg_early"] = final - drift
+        return values
+    return fake_run
 
-    monkeypatch.setattr(spice, "run", fake_run)
+
+def seeded_vreg(deck_text):
+    """VREG that follows the first device's offset, so that seeds and ramp steps differ."""
+    return 0.55 + float(deck_text.split("@n.xregulator.nb[delvtrand]=")[1].split()[0])
+
+
+def first_offset(seed):
+    return float(mismatch.alters(["n.xregulator.nb"], 0.02, seed)[0].split("=")[1])
+
+
+def test_vreg_points_relaxes_every_seed(tmp_path, monkeypatch):
+    print("every seed is relaxed twice from the solved state, the second time with the reference solved")
+    setup = regulator_setup(tmp_path)
+    decks = []
+    monkeypatch.setattr(spice, "run", relaxation_run(decks, seeded_vreg))
     nominal, vreg, _ = dco.vreg_points(setup, tmp_path, 1.7e-3, (1, 2, 3))
     assert nominal == pytest.approx(0.55)
-    assert vreg == pytest.approx({1: 0.551, 2: 0.552, 3: 0.553})
-    control = seen["deck"][seen["deck"].index(".control"):]
-    assert control.count("alter @") == 2 * 3
-    assert control.count("\nop") == 4
-    assert "@n.xregulator.nb[delvtrand]" in control and "xdco" not in control
-    assert "Iload vreg 0 DC 0.0017" in seen["deck"]
+    assert len(decks) == 1 + 2 * 3
+    assert vreg == pytest.approx({seed: 0.55 + first_offset(seed) for seed in (1, 2, 3)})
+    first, second = decks[1], decks[2]
+    assert "v(xregulator.ref)=0.549" in first
+    assert "v(xregulator.ref)=" not in second
+    assert "v(vreg)=0.55" in first and "v(vreg)=" in second
+    assert first.count("alter @") == 2 and "xdco" not in first
+    assert "Iload vreg 0 DC 0.0017" in first and "method=gear" in first
+    assert "\nop\n" in decks[0] and "Iload vreg 0 DC 0.0017" in decks[0]
+
+
+def test_vreg_points_ramps_a_failed_seed(tmp_path, monkeypatch):
+    print("a seed whose relaxation stops in both methods comes in by halves and is never skipped")
+    setup = regulator_setup(tmp_path)
+    decks = []
+    monkeypatch.setattr(spice, "run", relaxation_run(decks, seeded_vreg, fail=(1, 2)))
+    _, vreg, _ = dco.vreg_points(setup, tmp_path, 1.7e-3, (4,))
+    assert "method=gear" in decks[1] and "method=trap" in decks[2]
+    half = float(decks[3].split("@n.xregulator.nb[delvtrand]=")[1].split()[0])
+    assert half == pytest.approx(first_offset(4) / 2, rel=1e-4)
+    assert vreg[4] == pytest.approx(0.55 + first_offset(4), abs=1e-6)
+    assert len(decks) == 1 + 2 + 2 + 1
+
+
+def test_vreg_points_refuses_a_drifting_seed(tmp_path, monkeypatch):
+    print("a relaxation that has not settled fails")
+    setup = regulator_setup(tmp_path)
+    monkeypatch.setattr(spice, "run", relaxation_run([], seeded_vreg, drift=2 * dco.RELAX_DRIFT))
+    with pytest.raises(dco.MeasurementError):
+        dco.vreg_points(setup, tmp_path, 1.7e-3, (1,))
+
+
+def test_vreg_points_needs_vreg(tmp_path, monkeypatch):
+    print("an operating point without VREG fails")
+    setup = regulator_setup(tmp_path)
+
+    def fake_run(deck_text, folder, name, expect=(), timeout=None):
+        raise spice.SimulationError("measure(s) vreg missing or failed")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(spice.SimulationError):
+        dco.vreg_points(setup, tmp_path, 1.7e-3, (1,))
+
+
+def test_creep_reads_vreg_in_both_windows(tmp_path, monkeypatch):
+    print("creep reports the mean VREG of each window from the third column")
+    setup = fake_setup(tmp_path)
+
+    def fake_run(text, folder, name, expect=(), timeout=None):
+        stop = float(next(row for row in text.splitlines() if row.startswith(".tran")).split()[2])
+        t, v = clock(2.0e9, stop, step=2e-12)
+        t = np.concatenate((t, [stop]))
+        v = np.concatenate((v, [v[-1]]))
+        vreg = np.where(t < 20e-9, 0.550, 0.552)
+        rows = np.column_stack((t, v, t, np.full(t.size, 1.7e-3), t, vreg))
+        np.savetxt(Path(folder) / f"{name}.txt", rows)
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    run = dco.creep(setup, tmp_path, (31, 256), (32, 256))
+    assert run.early == pytest.approx(2.0e9, rel=1e-4) and run.late == pytest.approx(2.0e9, rel=1e-4)
+    assert run.vreg_early == pytest.approx(0.550, abs=1e-6)
+    assert run.vreg_late == pytest.approx(0.552, abs=1e-6)
