@@ -126,7 +126,7 @@ def plate_settle(before, after):
     """Extra settle time after a code change that opens coarse switches.
 
     An opened plate starts at 0 V and its hold device charges it to VDD with a time
-    constant of about 0.7 ns, so 4 ns for half the bank leaves a wide margin.
+    constant of about 0.5 ns, so 4 ns for half the bank leaves a wide margin.
     """
     opened = before[0] & ~after[0]
     return PLATE_SETTLE * opened / (2 ** (COARSE_BITS - 1) - 1)
@@ -441,9 +441,11 @@ def creep(setup, folder, before, after, name="dco_creep", vreg_source=False, pre
     codes = [check_code(before), check_code(after)]
     schedule = StepSchedule()
     t, values, cpu = simulate(setup, folder, codes, schedule, name, vreg_source, preload, options)
-    early, late = (window_frequency(t, values[:, 0], setup.vdd / 2, begin, end)[0]
-                   for begin, end in schedule.windows)
-    vreg_early, vreg_late = (window_mean(t, values[:, 2], begin, end) for begin, end in schedule.windows)
+    # Average VREG over whole periods, because its ripple would bias a partial one
+    (early, early_edges), (late, late_edges) = (window_frequency(t, values[:, 0], setup.vdd / 2, begin, end)
+                                                for begin, end in schedule.windows)
+    vreg_early, vreg_late = (window_mean(t, values[:, 2], edges[0], edges[-1])
+                             for edges in (early_edges, late_edges))
     print(f"{name}: {codes[0]} to {codes[1]}, {early / 1e9:.6f} GHz at 5 ns and {late / 1e9:.6f} GHz "
           f"at 30 ns, VREG {vreg_early * 1e3:.3f} and {vreg_late * 1e3:.3f} mV, CPU {cpu:.0f} s", flush=True)
     return Creep(early, late, vreg_early, vreg_late, cpu)
@@ -478,9 +480,12 @@ def seed_spread(vreg):
     return low, high, 3 * float(np.std(values, ddof=1))
 
 
-# Seeded regulator states, relaxed from the solved state without mismatch
+# Seeded regulator states, relaxed from the solved state without mismatch. At ss the
+# tail's filtered gate moved with a time constant of about 250 ns under seed 3, so a
+# run that has not settled goes on from its end.
 RELAX = 1e-6
 RELAX_DRIFT = 50e-6
+RELAX_RUNS = 4
 RELAX_METHODS = ("gear", "trap")
 
 # Fractions of the offsets applied in turn. Seed 8 at tt stopped on a time step in
@@ -506,13 +511,27 @@ def regulator_deck(setup, load, title):
 
 
 def relaxed_state(setup, folder, load, state, alters, name, solve=()):
-    """Node voltages after RELAX of transient from state, with the alter lines applied.
+    """Node voltages after a transient of RELAX from state, with the alter lines applied.
 
     Nodes in solve are left out of the start state, so that the operating point that
     starts the transient solves them with every other node held. The last fifth of
-    the run must move VREG by less than RELAX_DRIFT. A run that stops on a time step
-    is repeated with the next integration method.
+    the run must move VREG by less than RELAX_DRIFT, or the run goes on from its end,
+    up to RELAX_RUNS runs. A run that stops on a time step is repeated with the next
+    integration method.
     """
+    for run in range(RELAX_RUNS):
+        values = relaxation(setup, folder, load, state, alters, name, solve)
+        final = {node: values[f"node{index}"] for index, node in enumerate(state)}
+        drift = abs(final["vreg"] - values["vreg_early"])
+        if drift <= RELAX_DRIFT:
+            return final
+        print(f"{name}: VREG moved {drift * 1e3:.3f} mV in the last fifth of run {run + 1}, going on",
+              flush=True)
+        state = final
+    raise MeasurementError(f"{name}: VREG still moved {drift * 1e3:.3f} mV after {RELAX_RUNS} relaxation runs")
+
+
+def relaxation(setup, folder, load, state, alters, name, solve):
     nodes = [node for node in state if node not in solve]
     held = [f"v({node})={state[node]:.9g}" for node in nodes]
     measures = [f"meas tran node{index} find v({node}) at={RELAX:g}" for index, node in enumerate(state)]
@@ -524,19 +543,13 @@ def relaxed_state(setup, folder, load, state, alters, name, solve=()):
         lines += [".control", *alters, f"tran 0.1n {RELAX:g} 0 0.5n", *measures,
                   f"meas tran vreg_early find v(vreg) at={0.8 * RELAX:g}", ".endc", ".end"]
         try:
-            values = spice.run("\n".join(lines) + "\n", folder, name, expect=expect)
-            break
+            return spice.run("\n".join(lines) + "\n", folder, name, expect=expect)
         except spice.SimulationError:
             log = Path(folder, f"{name}.log").read_text(errors="replace")
             if "Timestep too small" not in log or attempt == len(RELAX_METHODS) - 1:
                 raise
             print(f"{name}: relaxation stopped on a time step, retrying with {RELAX_METHODS[attempt + 1]}",
                   flush=True)
-    final = {node: values[f"node{index}"] for index, node in enumerate(state)}
-    if abs(final["vreg"] - values["vreg_early"]) > RELAX_DRIFT:
-        raise MeasurementError(f"{name}: VREG still moved {abs(final['vreg'] - values['vreg_early']) * 1e3:.3f} mV "
-                               f"in the last fifth of the relaxation")
-    return final
 
 
 def ramped_state(setup, folder, load, state, names, sigma, seed, name):

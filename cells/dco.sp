@@ -83,28 +83,29 @@ Cwc5c c5c VSS {cwire}
 * Coarse plate hold
 * A PMOS from each plate to VDD, gated by the code bit, holds an open plate at VDD
 * through its triode resistance, as in a CMOS-biased switched capacitor. The
-* resistance times the plate's capacitor is 0.6 to 0.7 ns at every weight, so an
-* opened plate settles well inside 5 ns, and it is 9 times the capacitor's
-* reactance at 2 GHz, so an open capacitor still adds little. A clamp-type hold
-* settled only logarithmically and left the frequency creeping.
-Nhc0a c0a COARSE0 VDD VDD pmos_rvt l=320n nfin=1
-Nhc0b c0b COARSE0 VDD VDD pmos_rvt l=320n nfin=1
-Nhc0c c0c COARSE0 VDD VDD pmos_rvt l=320n nfin=1
-Nhc1a c1a COARSE1 VDD VDD pmos_rvt l=160n nfin=1
-Nhc1b c1b COARSE1 VDD VDD pmos_rvt l=160n nfin=1
-Nhc1c c1c COARSE1 VDD VDD pmos_rvt l=160n nfin=1
-Nhc2a c2a COARSE2 VDD VDD pmos_rvt l=80n nfin=1
-Nhc2b c2b COARSE2 VDD VDD pmos_rvt l=80n nfin=1
-Nhc2c c2c COARSE2 VDD VDD pmos_rvt l=80n nfin=1
-Nhc3a c3a COARSE3 VDD VDD pmos_rvt l=20n nfin=1
-Nhc3b c3b COARSE3 VDD VDD pmos_rvt l=20n nfin=1
-Nhc3c c3c COARSE3 VDD VDD pmos_rvt l=20n nfin=1
-Nhc4a c4a COARSE4 VDD VDD pmos_rvt l=20n nfin=2
-Nhc4b c4b COARSE4 VDD VDD pmos_rvt l=20n nfin=2
-Nhc4c c4c COARSE4 VDD VDD pmos_rvt l=20n nfin=2
-Nhc5a c5a COARSE5 VDD VDD pmos_rvt l=20n nfin=4
-Nhc5b c5b COARSE5 VDD VDD pmos_rvt l=20n nfin=4
-Nhc5c c5c COARSE5 VDD VDD pmos_rvt l=20n nfin=4
+* resistance times the plate's capacitor is 0.3 to 0.5 ns at every weight, so an
+* opened plate settles inside 5 ns with the switch's own capacitance added, and it
+* is at least 4 times the capacitor's reactance at 2 GHz. Twice these resistances
+* left a plate 3 mV short of its level 5 ns after opening, about one fine step.
+* A clamp-type hold settled only logarithmically and left the frequency creeping.
+Nhc0a c0a COARSE0 VDD VDD pmos_rvt l=160n nfin=1
+Nhc0b c0b COARSE0 VDD VDD pmos_rvt l=160n nfin=1
+Nhc0c c0c COARSE0 VDD VDD pmos_rvt l=160n nfin=1
+Nhc1a c1a COARSE1 VDD VDD pmos_rvt l=80n nfin=1
+Nhc1b c1b COARSE1 VDD VDD pmos_rvt l=80n nfin=1
+Nhc1c c1c COARSE1 VDD VDD pmos_rvt l=80n nfin=1
+Nhc2a c2a COARSE2 VDD VDD pmos_rvt l=40n nfin=1
+Nhc2b c2b COARSE2 VDD VDD pmos_rvt l=40n nfin=1
+Nhc2c c2c COARSE2 VDD VDD pmos_rvt l=40n nfin=1
+Nhc3a c3a COARSE3 VDD VDD pmos_rvt l=20n nfin=2
+Nhc3b c3b COARSE3 VDD VDD pmos_rvt l=20n nfin=2
+Nhc3c c3c COARSE3 VDD VDD pmos_rvt l=20n nfin=2
+Nhc4a c4a COARSE4 VDD VDD pmos_rvt l=20n nfin=4
+Nhc4b c4b COARSE4 VDD VDD pmos_rvt l=20n nfin=4
+Nhc4c c4c COARSE4 VDD VDD pmos_rvt l=20n nfin=4
+Nhc5a c5a COARSE5 VDD VDD pmos_rvt l=20n nfin=8
+Nhc5b c5b COARSE5 VDD VDD pmos_rvt l=20n nfin=8
+Nhc5c c5c COARSE5 VDD VDD pmos_rvt l=20n nfin=8
 
 * Fine bank on ring3, seven binary bits and three unary segments of 128
 * 0.35 fF and 1 fin an LSB. Each plate carries 0.5 fF an LSB scaled with cfac, and

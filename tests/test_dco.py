@@ -559,11 +559,38 @@ def test_vreg_points_ramps_a_failed_seed(tmp_path, monkeypatch):
 
 
 def test_vreg_points_refuses_a_drifting_seed(tmp_path, monkeypatch):
-    print("a relaxation that has not settled fails")
+    print("a relaxation that never settles fails after its last run")
     setup = regulator_setup(tmp_path)
-    monkeypatch.setattr(spice, "run", relaxation_run([], seeded_vreg, drift=2 * dco.RELAX_DRIFT))
+    decks = []
+    monkeypatch.setattr(spice, "run", relaxation_run(decks, seeded_vreg, drift=2 * dco.RELAX_DRIFT))
     with pytest.raises(dco.MeasurementError):
         dco.vreg_points(setup, tmp_path, 1.7e-3, (1,))
+    assert len(decks) == 1 + dco.RELAX_RUNS
+
+
+def test_vreg_points_goes_on_from_a_drifting_run(tmp_path, monkeypatch):
+    print("a run still moving at its end goes on from its own end state")
+    setup = regulator_setup(tmp_path)
+    decks = []
+    settle = {"runs": 0}
+
+    def vreg(deck_text):
+        settle["runs"] += 1
+        return 0.56 + 0.001 * settle["runs"]
+
+    fake = relaxation_run(decks, vreg)
+
+    def drifting(deck_text, folder, name, expect=(), timeout=None):
+        values = fake(deck_text, folder, name, expect, timeout)
+        if "vreg_early" in values and settle["runs"] == 1:
+            values["vreg_early"] -= 1e-3
+        return values
+
+    monkeypatch.setattr(spice, "run", drifting)
+    _, vreg_seeds, _ = dco.vreg_points(setup, tmp_path, 1.7e-3, (1,))
+    assert len(decks) == 1 + 3
+    assert "v(vreg)=0.561" in decks[2]
+    assert vreg_seeds[1] == pytest.approx(0.563)
 
 
 def test_vreg_points_needs_vreg(tmp_path, monkeypatch):
@@ -579,20 +606,20 @@ def test_vreg_points_needs_vreg(tmp_path, monkeypatch):
 
 
 def test_creep_reads_vreg_in_both_windows(tmp_path, monkeypatch):
-    print("creep reports the mean VREG of each window from the third column")
+    print("creep reports the mean VREG of each window over whole periods, ripple left out")
     setup = fake_setup(tmp_path)
 
     def fake_run(text, folder, name, expect=(), timeout=None):
         stop = float(next(row for row in text.splitlines() if row.startswith(".tran")).split()[2])
-        t, v = clock(2.0e9, stop, step=2e-12)
+        t, v = clock(2.3e9, stop, step=2e-12)
         t = np.concatenate((t, [stop]))
         v = np.concatenate((v, [v[-1]]))
-        vreg = np.where(t < 20e-9, 0.550, 0.552)
+        vreg = np.where(t < 20e-9, 0.550, 0.552) + 0.001 * np.sin(2 * np.pi * 2.3e9 * t)
         rows = np.column_stack((t, v, t, np.full(t.size, 1.7e-3), t, vreg))
         np.savetxt(Path(folder) / f"{name}.txt", rows)
 
     monkeypatch.setattr(spice, "run", fake_run)
     run = dco.creep(setup, tmp_path, (31, 256), (32, 256))
-    assert run.early == pytest.approx(2.0e9, rel=1e-4) and run.late == pytest.approx(2.0e9, rel=1e-4)
-    assert run.vreg_early == pytest.approx(0.550, abs=1e-6)
-    assert run.vreg_late == pytest.approx(0.552, abs=1e-6)
+    assert run.early == pytest.approx(2.3e9, rel=1e-4) and run.late == pytest.approx(2.3e9, rel=1e-4)
+    assert run.vreg_early == pytest.approx(0.550, abs=2e-6)
+    assert run.vreg_late == pytest.approx(0.552, abs=2e-6)
