@@ -13,7 +13,7 @@ CELLS = ["regulator", "dco"]
 SEEDS = tuple(range(1, 9))
 MID_CODE = (32, 256)
 CREEP_BAND = 32
-VDD_SHIFT = 0.02
+VDD_SHIFTS = (0.02, 0.015, 0.025)
 VREG_STEP = 0.01
 TOP_HZ = 3.0e9
 BOTTOM_HZ = 2.0e9
@@ -147,6 +147,26 @@ def plain_range(setup):
     return figures | creep, cpu + seconds + more
 
 
+def vdd_run(setup, ends, sign):
+    """Mid code at VDD moved by one of VDD_SHIFTS, the first whose run converges.
+
+    At ff the operating point failed at -20 mV in every retry and passed at -15 and
+    -25 mV, so the next size is tried instead of giving up.
+    """
+    before = dco.child_cpu()
+    for attempt, size in enumerate(VDD_SHIFTS):
+        shift = sign * size
+        try:
+            result = dco.sweep(setup, setup.folder, [MID_CODE], "dco_vdd", [ends.period(MID_CODE)],
+                               preload=ends.preload, options=dco.RunOptions(vdd_shift=shift))
+            return result, shift, dco.child_cpu() - before
+        except spice.SimulationError:
+            if attempt == len(VDD_SHIFTS) - 1:
+                raise
+            print(f"dco_vdd: no run at {shift * 1e3:+.0f} mV, trying {sign * VDD_SHIFTS[attempt + 1] * 1e3:+.0f} mV",
+                  flush=True)
+
+
 def seeded_range(setup):
     """Range at the seeds of lowest and highest VREG, creep, VDD sensitivity and the 3-sigma range."""
     sigma = setup.param("sigvt")
@@ -203,13 +223,12 @@ def seeded_range(setup):
 
     # Move VDD slowly at mid codes
     runs = {}
-    for shift in (-VDD_SHIFT, VDD_SHIFT):
-        result = dco.sweep(setup, setup.folder, [MID_CODE], "dco_vdd", [ends.period(MID_CODE)],
-                           preload=ends.preload, options=dco.RunOptions(vdd_shift=shift))
-        runs[shift] = result.frequency[0]
-        cpu += result.cpu_s
-    sensitivity = dco.supply_sensitivity(runs[-VDD_SHIFT], runs[VDD_SHIFT], setup.vdd - VDD_SHIFT,
-                                         setup.vdd + VDD_SHIFT)
+    for sign in (-1, 1):
+        result, shift, seconds = vdd_run(setup, ends, sign)
+        runs[sign] = (result.frequency[0], setup.vdd + shift)
+        cpu += seconds
+    sensitivity = dco.supply_sensitivity(runs[-1][0], runs[1][0], runs[-1][1], runs[1][1])
+    print(f"VDD sensitivity from {runs[-1][1]:.3f} V and {runs[1][1]:.3f} V", flush=True)
     figures["vdd_sensitivity_mhz_per_v"] = sensitivity / 1e6
 
     # Shift VREG by three sigma from its value without mismatch

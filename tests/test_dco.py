@@ -1,4 +1,5 @@
 """DCO measurement tests"""
+import importlib.util
 from pathlib import Path
 
 import numpy as np
@@ -623,3 +624,42 @@ def test_creep_reads_vreg_in_both_windows(tmp_path, monkeypatch):
     assert run.early == pytest.approx(2.3e9, rel=1e-4) and run.late == pytest.approx(2.3e9, rel=1e-4)
     assert run.vreg_early == pytest.approx(0.550, abs=2e-6)
     assert run.vreg_late == pytest.approx(0.552, abs=2e-6)
+
+
+def dco_bench():
+    path = Path(__file__).resolve().parent.parent / "benches" / "dco.py"
+    spec = importlib.util.spec_from_file_location("dco_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def fake_vdd_sweep(fails):
+    def sweep(setup, folder, codes, name="dco_sweep", periods=None, timing=None, vreg_source=False, preload=0.0,
+              options=None):
+        if round(options.vdd_shift, 6) in fails:
+            raise spice.SimulationError("operating point failed")
+        return dco.Sweep(list(codes), np.array([2.5e9 + 4e9 * options.vdd_shift]), np.array([1.7e-3]), 1.0)
+    return sweep
+
+
+def test_vdd_run_tries_the_next_shift(tmp_path, monkeypatch):
+    print("a VDD run that fails at -20 mV is made at -15 mV, and +20 mV is kept")
+    bench = dco_bench()
+    setup = fake_setup(tmp_path)
+    ends = dco.Span(5e9, 1.2e9)
+    monkeypatch.setattr(dco, "sweep", fake_vdd_sweep({-0.02}))
+    low, low_shift, _ = bench.vdd_run(setup, ends, -1)
+    high, high_shift, _ = bench.vdd_run(setup, ends, 1)
+    assert (low_shift, high_shift) == (-0.015, 0.02)
+    slope = dco.supply_sensitivity(low.frequency[0], high.frequency[0], 0.7 + low_shift, 0.7 + high_shift)
+    assert slope == pytest.approx(4e9, rel=1e-9)
+
+
+def test_vdd_run_fails_when_every_shift_fails(tmp_path, monkeypatch):
+    print("no converging VDD shift is a failure")
+    bench = dco_bench()
+    setup = fake_setup(tmp_path)
+    monkeypatch.setattr(dco, "sweep", fake_vdd_sweep({-0.02, -0.015, -0.025}))
+    with pytest.raises(spice.SimulationError):
+        bench.vdd_run(setup, dco.Span(5e9, 1.2e9), -1)

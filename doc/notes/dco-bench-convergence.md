@@ -43,8 +43,20 @@ stopped just short of the corner and could not converge on the step left over. T
 so that a breakpoint closer than 1 fs counts as reached, and the same deck ran through
 that point.
 
+## VDD moved at the fast corner
+
+The VDD sensitivity runs move VDD by 20 mV each way at code 32/256. At ff the operating
+point at -20 mV failed in every retry, with the trouble reported at the regulator's
+power-down inverter, while -15 and -25 mV passed on the last retry. A larger shunt is
+no way out, because the shunt on the reference node, which sits behind 300 MΩ, moves
+VREG (1e10 Ω lowers it by about 3%). The bench now tries 20, 15 and 25 mV in turn on
+each side and takes the sensitivity from the two VDD values that ran. Note that the
+last retry runs without the preload, so the regulator then starts away from its
+running load.
+
 ## Runs
 
 All three failures were met on 2026-12-20 in the dco bench with the regulator on
 transistors at the fast corner, except the one at the stop time, which came from a
-development run at typical with VREG from a source.
+development run at typical with VREG from a source. The VDD failure at ff is from `python benches/dco.py --corner ff`
+on 2026-12-20, and the trial shifts from development runs of the same deck.

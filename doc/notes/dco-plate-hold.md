@@ -7,20 +7,25 @@ the benches no longer set any plate with an initial condition.
 
 | Plates | Hold device | Time constant on the plate |
 |---|---|---|
-| Coarse bits 0 to 5 | PMOS to VDD, gate on the code bit, 1 fin at 320, 160 and 80 nm, then 1, 2 and 4 fins at 20 nm | 0.6 to 0.7 ns |
+| Coarse bits 0 to 2 | PMOS to VDD, gate on the code bit, 1 fin at 160, 80 and 40 nm | 0.3 to 0.5 ns |
+| Coarse bits 3 to 5 | PMOS to VDD, gate on the code bit, 2, 4 and 8 fins at 20 nm | 0.35 ns |
 | Fine bits 3 to 6 | PMOS to VDD, gate on the code bit, 1 fin at 640, 320, 160 and 80 nm | about 1 ns |
 | Fine segments | PMOS to VDD, gate on the segment line, 1 fin at 20 nm | about 1 ns |
 | Fine bits 0 to 2 | NMOS with its gate on VDD from the inverted bit | slow, 7 LSB of weight |
 
-The PMOS resistance is at least 6 times the capacitor's reactance at 2 GHz, so an
-open capacitor still adds little to the ring node. A 1-fin rvt PMOS measured 8.4,
-11.2, 17.3, 30 and 55 kΩ at 20, 40, 80, 160 and 320 nm (operating point at tt,
-50 mV across it).
+The time constants are the hold's resistance times the bank capacitor alone. With the
+switch's own capacitance on the plate, an opened coarse plate settled with about 1.5
+times that. The coarse hold resistance is at least 4 times the capacitor's reactance
+at 2 GHz, and the fine hold at least 6 times. A 1-fin rvt PMOS measured 8.4, 11.2,
+17.3, 30 and 55 kΩ at 20, 40, 80, 160 and 320 nm (operating point at tt, 50 mV
+across it).
 
 ## Failures met
 
-The dco bench now reads the frequency in a window 5 to 9 ns and in a window 26 to
-30 ns after a code step (31/256 to 32/256, and 32/255 to 32/256), with no initial
+### Clamp-type hold
+
+The dco bench reads the frequency in a window 5 to 9 ns and in a window 26 to 30 ns
+after a code step (31/256 to 32/256, and 32/255 to 32/256), with no initial
 condition on any plate. These development runs used VREG from a source at tt.
 
 | Plate hold | After the coarse step | After the fine step |
@@ -29,7 +34,7 @@ condition on any plate. These development runs used VREG from a source at tt.
 | NMOS, gate on VDD, from the inverted bit, on every plate | -3.18 MHz | -0.574 MHz |
 | PMOS on the coarse plates, NMOS on the fine plates | +0.156 MHz | -0.082 MHz |
 
-The fine step near 1.9 GHz is about 0.13 MHz at tt, so even the best of these is
+The fine step near 1.9 GHz is about 0.15 MHz at tt, so even the best of these is
 about one fine step.
 
 The NMOS hold of the thesis's constantly conducting NMOS bias (Frequency Generation
@@ -42,10 +47,56 @@ the frequency fell as the plate rose, because the switch's drain then swings up 
 settles exponentially. Bits 0 to 2 of the fine bank would need PMOS over 1 µm long,
 so they keep the NMOS hold.
 
+### Coarse hold too weak
+
+The first PMOS hold had twice the resistances above (1 fin at 320, 160 and 80 nm, then
+1, 2 and 4 fins at 20 nm). With the regulator on transistors the coarse step still
+crept by +1.24 fine steps at tt, of which VREG's own move explained 0.26. The plates'
+mean levels, taken over whole periods in 4 ns windows after the step, showed why. An
+opened plate charges from 0 V, first in saturation and then with a time constant of
+about 0.95 ns, not the 0.6 to 0.7 ns of the bank capacitor alone, so 5 ns after the
+step plate c2a was still 3.5 mV below its level. The frequency rises as the plates
+rise, because the switch's junction capacitance falls. The frequency was flat from
+9 ns on.
+
+Halving the coarse hold resistances cut the same creep, with VREG from a source, from
++0.168 MHz to +0.003 MHz (0.02 fine steps). It also raised the top of the range at ss
+from 3.407 to 3.571 GHz without mismatch, because the open plates sit closer to VDD.
+The bottom of the range, with every switch closed, did not move. What remains, about
+0.07 fine steps between 12 and 26 ns, comes from the NMOS hold of fine bits 0 to 2,
+whose plates still rise by about 2 mV over that time.
+
+## Creep at the corners
+
+The dco bench records VREG through both creep windows and splits the creep into the
+part that VREG's move explains, at the ring's measured slope to VREG at code 32/256,
+and the rest, which is the plates'. Figures are in fine steps of band 32.
+
+| Corner | Fine step | Coarse step creep | of it the plates' | Fine step creep | of it the plates' | VREG move, coarse / fine step |
+|---|---|---|---|---|---|---|
+| tt | 151.6 kHz | +0.392 | -0.004 | +0.371 | -0.072 | +11.4 / +12.8 µV |
+| ss | 105.7 kHz | +0.907 | +0.833 | -0.011 | -0.246 | +2.4 / +7.7 µV |
+| ff | 236.3 kHz | +0.376 | -0.018 | +0.473 | +0.048 | +11.5 / +12.4 µV |
+
+At tt and ff the creep is VREG's. VREG rises by 11 to 13 µV between the windows after
+either step, and a run at tt with no code step at all (32/256 throughout) moved by
++68.5 kHz (0.45 fine steps) with VREG rising by 13.0 µV over the same windows. VREG is
+therefore still recovering from the run's start 6 ns before the step, and the bench's
+creep at tt and ff measures that recovery, not the plates. At ss the coarse step's plates still creep by
+0.83 fine steps, so the coarse hold at 125 °C and the slow corner is still too weak
+for the 0.2-step target. The fine-step split at ss is near its resolution, because
+VREG's part and the plates' part are of equal size and opposite sign.
+
 ## Runs
 
-All rows of the table above are from development runs of the DCO library's `creep`
+The table of clamp-type holds is from development runs of the DCO library's `creep`
 on the DCO alone, with VREG from a source at 0.786 VDD through 2 Ω, at tt on
-2026-12-20, 39 to 89 CPU seconds a step. The final cell, with PMOS holds on fine bits
-3 to 6 and the segments as well, has not had a creep run yet, and no corner run of
-the dco bench has finished with it (see the note on the DCO mismatch seeds).
+2026-12-20, 39 to 89 CPU seconds a step. The weak-hold figures are from
+`python benches/dco.py --corner tt` on 2026-12-20 (513 CPU s), and the plate levels
+and the comparison of the two holds from development runs of the same coarse step on
+the DCO alone with VREG from a source and the plates recorded, at tt on 2026-12-20,
+64 CPU s each. The ss figures are from `span` runs with the regulator at ss on the
+same day, 26 and 27 CPU s. The creep table is from `python benches/dco.py --corner tt`,
+`--corner ss` and `--corner ff` on 2026-12-20 with the present cell, and the run
+without a step from a development run of the DCO library's `creep` with the regulator
+at tt on the same day (90 CPU s).

@@ -13,3 +13,13 @@ Not proven. The ring starts from a held state with its open bank plates set to f
 ## Fix
 
 Open, listed in `signoff/pending` on `lock_corners_sign`. Holding every open plate with a weak device (R20) removes the creep at its source. A trim fitted later, after the creep has settled, would also serve, but it lengthens a run that is already over its CPU budget.
+
+## Later check
+
+Every open plate is now held by its own device and the cycle deck solves the plates at
+their hold level (note on the DCO plate hold). With the plates held, the dco bench at ss
+reads a creep of +0.91 fine steps (+96 kHz) from 5 to 30 ns after a coarse step, 0.83 of
+them the plates', and none after a fine step (`python benches/dco.py --corner ss`,
+2026-12-20). The floating plates' fall of 0.8 MHz at tt was of the size of the miss,
+about 1 MHz, while what the held plates leave at ss is a tenth of it. The cycles bench
+has not been run at ss with the held plates, so whether the miss is gone is not known.
