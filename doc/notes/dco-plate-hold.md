@@ -84,7 +84,12 @@ either step, and a run at tt with no code step at all (32/256 throughout) moved 
 therefore still recovering from the run's start 6 ns before the step, and the bench's
 creep at tt and ff measures that recovery, not the plates. At ss the coarse step's plates still creep by
 0.83 fine steps, so the coarse hold at 125 °C and the slow corner is still too weak
-for the 0.2-step target. The fine-step split at ss is near its resolution, because
+for the 0.2-step target. The same step at ss with VREG from a source crept by +86 kHz
+(0.82 fine steps), with plate c2a still 5 mV short of its level 5 ns after the step.
+With the coarse hold doubled once more (1 fin at 80, 40 and 20 nm, then 4, 8 and 16
+fins at 20 nm) it crept by +4 kHz (0.04 fine steps). That hold has not been run through
+the dco bench, so its range and overlap at the three corners are not known, and the
+cell keeps the present one. The fine-step split at ss is near its resolution, because
 VREG's part and the plates' part are of equal size and opposite sign.
 
 ## Runs
@@ -99,4 +104,6 @@ the DCO alone with VREG from a source and the plates recorded, at tt on 2026-12-
 same day, 26 and 27 CPU s. The creep table is from `python benches/dco.py --corner tt`,
 `--corner ss` and `--corner ff` on 2026-12-20 with the present cell, and the run
 without a step from a development run of the DCO library's `creep` with the regulator
-at tt on the same day (90 CPU s).
+at tt on the same day (90 CPU s). The two ss runs with VREG from a source are
+development runs of the same coarse step with the plates recorded, at ss on 2026-12-20,
+about 60 CPU s each.
