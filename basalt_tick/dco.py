@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice
+from . import measure, mismatch, spice
 
 COARSE_BITS = 6
 FINE_BITS = 9
@@ -17,9 +17,6 @@ PORTS = (["VREG", "VDD", "VSS"] + [f"COARSE{i}" for i in range(COARSE_BITS)]
          + [f"FINE{i}" for i in range(FINE_BITS)] + ["CKV"])
 VREG_RATIO = 0.786
 
-# Share of the ring swing that reaches an open coarse or fine capacitor's floating plate
-PLATE_RATIO = 0.95
-FINE_PLATE_RATIO = 0.37
 
 # Coarse LSB in fine LSBs, as designed. Used only to predict periods for the windows.
 COARSE_WEIGHT = 290
@@ -46,6 +43,14 @@ CODE_DRIVER = [
 
 class MeasurementError(RuntimeError):
     pass
+
+
+@dataclass
+class RunOptions:
+    """VDD shift (V), shift of the source's VREG (V) and mismatch alter lines of one run."""
+    vdd_shift: float = 0.0
+    vreg_shift: float = 0.0
+    alters: tuple = ()
 
 
 @dataclass
@@ -118,12 +123,10 @@ class Schedule:
 
 
 def plate_settle(before, after):
-    """Extra settle time after a code change, for the coarse plates it leaves floating.
+    """Extra settle time after a code change that opens coarse switches.
 
-    An opened plate starts at 0 V wherever the ring node happens to be, and pumps
-    back to its running level through the switch's subthreshold current. Opening
-    half the bank (31 to 32) leaves the frequency 0.12% high after 1.4 ns and 0.03%
-    high after 4.5 ns.
+    An opened plate starts at 0 V and its hold device charges it to VDD with a time
+    constant of about 0.5 ns, so 4 ns for half the bank leaves a wide margin.
     """
     opened = before[0] & ~after[0]
     return PLATE_SETTLE * opened / (2 ** (COARSE_BITS - 1) - 1)
@@ -204,14 +207,16 @@ def has_subckt(netlist_text, name):
     return re.search(rf"^\s*\.subckt\s+{name}\b", netlist_text, re.I | re.M) is not None
 
 
-def deck(setup, codes, schedule, table_name, vreg_source=False, preload=0.0, shunt=1e12):
+def deck(setup, codes, schedule, table_name, vreg_source=False, preload=0.0, shunt=1e12, options=None):
     """Transient deck that steps the DCO through codes, one slot each.
 
     preload (A) is fed into VREG at the operating point, or drawn from it when
     negative, and removed as the ring starts. It makes up the difference between the
     DCO's current at its metastable operating point and its running current, so that
-    the regulator starts at its running load.
+    the regulator starts at its running load. options (a RunOptions) moves VDD or the
+    source's VREG and adds mismatch.
     """
+    options = options or RunOptions()
     netlist_text = Path(setup.netlist).read_text()
     if not has_subckt(netlist_text, "dco"):
         raise spice.SimulationError(f"no dco subcircuit in {setup.netlist}")
@@ -241,10 +246,10 @@ def deck(setup, codes, schedule, table_name, vreg_source=False, preload=0.0, shu
         ".ends",
         "",
         "* Supplies",
-        "Vdd vdd 0 {vdd}",
+        f"Vdd vdd 0 {{vdd+{options.vdd_shift:g}}}",
     ]
     if vreg_source:
-        lines += [f"Vreg vreg_source 0 {{{VREG_RATIO}*vdd}}", "Rreg vreg_source vreg 2"]
+        lines += [f"Vreg vreg_source 0 {{{VREG_RATIO}*vdd+{options.vreg_shift:g}}}", "Rreg vreg_source vreg 2"]
     else:
         lines += ["Xregulator vdd 0 vreg vreg_ok 0 regulator", "Cok vreg_ok 0 {2*cwire}"]
     lines += ["Vmeter vreg vreg_dco 0"]
@@ -272,8 +277,9 @@ def deck(setup, codes, schedule, table_name, vreg_source=False, preload=0.0, shu
         start_conditions("xdco", codes[0], VREG_RATIO * setup.vdd),
         f".tran {step:g} {schedule.stop:.9g} 0 {step:g}",
         ".control",
+        *options.alters,
         "run",
-        f"wrdata {table_name} v(ckv) i(vmeter)",
+        f"wrdata {table_name} v(ckv) i(vmeter) v(vreg_dco)",
         ".endc",
         ".end",
     ]
@@ -281,34 +287,21 @@ def deck(setup, codes, schedule, table_name, vreg_source=False, preload=0.0, shu
 
 
 def start_conditions(instance, code, vreg, kick=True):
-    """Lines that kick the ring and put the open bank plates where they run.
+    """Lines that kick the ring from its metastable operating point.
 
-    The operating point leaves the ring at its metastable point, near VREG/2, and a
-    small NMOS pulls ring1 low for 40 ps to start it. Holding a ring node with .ic
-    instead made the operating point of regulator and DCO fail at the fast corner.
-    Without the kick, the caller holds every node of the ring at a state solved with
-    ring1 forced low, and the ring starts from it at once.
-    An open plate would start near 0 V and pump back to its running level through
-    the switch's subthreshold current over several ns, moving the frequency by up to
-    0.7% meanwhile, so each starts at its share of the ring node's voltage.
+    The operating point leaves the ring near VREG/2, and a small NMOS pulls ring1
+    low for 40 ps to start it. Holding a ring node with .ic instead made the
+    operating point of regulator and DCO fail at the fast corner. Without the kick,
+    the caller holds every node of the ring at a state solved with ring1 forced low,
+    and the ring starts from it at once. The open bank plates need no condition,
+    because their hold devices set them in the operating point.
     """
-    coarse, fine = check_code(code)
+    check_code(code)
     tag = re.sub(r"\W", "_", instance)
-    middle = vreg / 2
-    nodes = []
-    for bit in range(COARSE_BITS):
-        if not (coarse >> bit) & 1:
-            nodes += [f"v({instance}.c{bit}{node})={PLATE_RATIO * middle:.4g}" for node in "abc"]
-    for plate, on in fine_plates(fine):
-        if not on:
-            nodes.append(f"v({instance}.{plate})={FINE_PLATE_RATIO * middle:.4g}")
-    lines = []
-    if kick:
-        lines += [f"N{tag}_kick {instance}.ring1 {tag}_kick 0 0 nmos_lvt l=20n nfin=4",
-                  f"V{tag}_kick {tag}_kick 0 PWL(0 0 10p 0 20p {{vdd}} 50p {{vdd}} 60p 0)"]
-    if nodes:
-        lines.append(".ic " + " ".join(nodes))
-    return "\n".join(lines)
+    if not kick:
+        return ""
+    return "\n".join([f"N{tag}_kick {instance}.ring1 {tag}_kick 0 0 nmos_lvt l=20n nfin=4",
+                      f"V{tag}_kick {tag}_kick 0 PWL(0 0 10p 0 20p {{vdd}} 50p {{vdd}} 60p 0)"])
 
 
 def fine_plates(fine):
@@ -366,13 +359,25 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def sweep(setup, folder, codes, name="dco_sweep", periods=None, timing=None, vreg_source=False, preload=0.0):
+def sweep(setup, folder, codes, name="dco_sweep", periods=None, timing=None, vreg_source=False, preload=0.0,
+          options=None):
     """Run codes in one transient and return the frequency and VREG current of each."""
     timing = timing or Timing()
     codes = [check_code(code) for code in codes]
     if not codes:
         raise ValueError("no codes to run")
     schedule = Schedule(timing, codes, periods)
+    t, values, cpu = simulate(setup, folder, codes, schedule, name, vreg_source, preload, options)
+
+    # The meter carries the VREG current into the DCO, so it reads positive
+    frequency, current = slot_figures(t, values[:, 0], values[:, 1], setup.vdd / 2, schedule)
+    print(f"{name}: {len(codes)} codes in {schedule.stop * 1e9:.0f} ns, {frequency.min() / 1e9:.3f} "
+          f"to {frequency.max() / 1e9:.3f} GHz, CPU {cpu:.0f} s", flush=True)
+    return Sweep(codes, frequency, current, cpu, float(values[0, 1]))
+
+
+def simulate(setup, folder, codes, schedule, name, vreg_source=False, preload=0.0, options=None):
+    """Run one schedule, with retries on the known convergence failures, and return its table."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     table = f"{name}.txt"
@@ -382,7 +387,7 @@ def sweep(setup, folder, codes, name="dco_sweep", periods=None, timing=None, vre
     for attempt, (shunt, preload_scale, step_scale) in enumerate(ATTEMPTS):
         schedule.step = round(step * step_scale, 13)
         try:
-            spice.run(deck(setup, codes, schedule, table, vreg_source, preload * preload_scale, shunt),
+            spice.run(deck(setup, codes, schedule, table, vreg_source, preload * preload_scale, shunt, options),
                       folder, name)
             break
         except spice.SimulationError:
@@ -393,16 +398,214 @@ def sweep(setup, folder, codes, name="dco_sweep", periods=None, timing=None, vre
             print(f"{name}: run failed to converge, retrying with a {shunt:g} ohm shunt, preload "
                   f"x{preload_scale:g} and time step x{step_scale:g}", flush=True)
     cpu = child_cpu() - before
-    t, values = spice.read_table(folder / table, columns=2)
+    t, values = spice.read_table(folder / table, columns=3)
     t, values = unique_times(t, values)
     if t[-1] < schedule.stop * (1 - 1e-6):
         raise MeasurementError(f"{name}: run stopped at {t[-1]:.4g} s of {schedule.stop:.4g} s")
+    return t, values, cpu
 
-    # The meter carries the VREG current into the DCO, so it reads positive
-    frequency, current = slot_figures(t, values[:, 0], values[:, 1], setup.vdd / 2, schedule)
-    print(f"{name}: {len(codes)} codes in {schedule.stop * 1e9:.0f} ns, {frequency.min() / 1e9:.3f} "
-          f"to {frequency.max() / 1e9:.3f} GHz, CPU {cpu:.0f} s", flush=True)
-    return Sweep(codes, frequency, current, cpu, float(values[0, 1]))
+
+# Creep windows after a code step, and the settled run before it
+CREEP_BEFORE = 5e-9
+CREEP_EARLY = 5e-9
+CREEP_LATE = 30e-9
+CREEP_WINDOW = 4e-9
+CREEP_STEP = 2e-12
+
+
+class StepSchedule:
+    """One code step after CREEP_BEFORE, with an early and a late window after it."""
+
+    def __init__(self, timing=None, step=CREEP_STEP):
+        self.timing = timing or Timing()
+        self.step = step
+        change = GRID * np.ceil((self.timing.start + CREEP_BEFORE) / GRID - 1e-6)
+        self.changes = [0.0, change]
+        self.windows = [(change + CREEP_EARLY, change + CREEP_EARLY + CREEP_WINDOW),
+                        (change + CREEP_LATE - CREEP_WINDOW, change + CREEP_LATE)]
+        self.stop = change + CREEP_LATE + GRID
+
+
+@dataclass
+class Creep:
+    """Frequency (Hz) and mean VREG (V) in the early and the late window after a code step."""
+    early: float
+    late: float
+    vreg_early: float
+    vreg_late: float
+    cpu_s: float
+
+
+def creep(setup, folder, before, after, name="dco_creep", vreg_source=False, preload=0.0, options=None):
+    """Frequency and VREG in the early and the late window after one code step."""
+    codes = [check_code(before), check_code(after)]
+    schedule = StepSchedule()
+    t, values, cpu = simulate(setup, folder, codes, schedule, name, vreg_source, preload, options)
+    # Average VREG over whole periods, because its ripple would bias a partial one
+    (early, early_edges), (late, late_edges) = (window_frequency(t, values[:, 0], setup.vdd / 2, begin, end)
+                                                for begin, end in schedule.windows)
+    vreg_early, vreg_late = (window_mean(t, values[:, 2], edges[0], edges[-1])
+                             for edges in (early_edges, late_edges))
+    print(f"{name}: {codes[0]} to {codes[1]}, {early / 1e9:.6f} GHz at 5 ns and {late / 1e9:.6f} GHz "
+          f"at 30 ns, VREG {vreg_early * 1e3:.3f} and {vreg_late * 1e3:.3f} mV, CPU {cpu:.0f} s", flush=True)
+    return Creep(early, late, vreg_early, vreg_late, cpu)
+
+
+def creep_steps(early, late, fine_step):
+    """Frequency change from the early to the late window, in fine steps."""
+    early, late, fine_step = (float(series([value], name, 1)[0])
+                              for value, name in ((early, "early"), (late, "late"), (fine_step, "fine step")))
+    if not fine_step > 0:
+        raise ValueError(f"fine step {fine_step!r} is not positive")
+    return (late - early) / fine_step
+
+
+def supply_sensitivity(low, high, low_vdd, high_vdd):
+    """Frequency change per volt of VDD between two runs, in Hz per V."""
+    low, high, low_vdd, high_vdd = (float(series([value], "value", 1)[0])
+                                    for value in (low, high, low_vdd, high_vdd))
+    if not high_vdd > low_vdd:
+        raise ValueError(f"VDD {high_vdd!r} is not above {low_vdd!r}")
+    return (high - low) / (high_vdd - low_vdd)
+
+
+def seed_spread(vreg):
+    """Seeds of the lowest and highest VREG and three sigma of VREG, from {seed: VREG}."""
+    if len(vreg) < 2:
+        raise ValueError(f"{len(vreg)} seed(s), at least 2 needed")
+    seeds = sorted(vreg)
+    values = series([vreg[seed] for seed in seeds], "VREG", 2)
+    low = seeds[int(values.argmin())]
+    high = seeds[int(values.argmax())]
+    return low, high, 3 * float(np.std(values, ddof=1))
+
+
+# Seeded regulator states, relaxed from the solved state without mismatch. At ss the
+# tail's filtered gate moved with a time constant of about 250 ns under seed 3, so a
+# run that has not settled goes on from its end.
+RELAX = 1e-6
+RELAX_DRIFT = 50e-6
+RELAX_RUNS = 4
+RELAX_METHODS = ("gear", "trap")
+
+# Fractions of the offsets applied in turn. Seed 8 at tt stopped on a time step in
+# both methods when its offsets came in at once, and relaxed through a half step.
+RAMPS = ((1.0,), (0.5, 1.0), (0.25, 0.5, 0.75, 1.0))
+
+# The reference node settles through 300 Mohm and 10 pF, 3 ms, and moves with the
+# input pair's gate leakage, so the second pass solves it in the operating point.
+SLOW_NODES = ("xregulator.ref",)
+
+
+def regulator_deck(setup, load, title):
+    return [
+        f"* {title}",
+        f".include {setup.header}",
+        f".include {setup.netlist}",
+        ".options rshunt=1e12",
+        "Vdd vdd 0 {vdd}",
+        "Xregulator vdd 0 vreg vreg_ok 0 regulator",
+        "Cok vreg_ok 0 {2*cwire}",
+        f"Iload vreg 0 DC {load:.6g}",
+    ]
+
+
+def relaxed_state(setup, folder, load, state, alters, name, solve=()):
+    """Node voltages after a transient of RELAX from state, with the alter lines applied.
+
+    Nodes in solve are left out of the start state, so that the operating point that
+    starts the transient solves them with every other node held. The last fifth of
+    the run must move VREG by less than RELAX_DRIFT, or the run goes on from its end,
+    up to RELAX_RUNS runs. A run that stops on a time step is repeated with the next
+    integration method.
+    """
+    for run in range(RELAX_RUNS):
+        values = relaxation(setup, folder, load, state, alters, name, solve)
+        final = {node: values[f"node{index}"] for index, node in enumerate(state)}
+        drift = abs(final["vreg"] - values["vreg_early"])
+        if drift <= RELAX_DRIFT:
+            return final
+        print(f"{name}: VREG moved {drift * 1e3:.3f} mV in the last fifth of run {run + 1}, going on",
+              flush=True)
+        state = final
+    raise MeasurementError(f"{name}: VREG still moved {drift * 1e3:.3f} mV after {RELAX_RUNS} relaxation runs")
+
+
+def relaxation(setup, folder, load, state, alters, name, solve):
+    nodes = [node for node in state if node not in solve]
+    held = [f"v({node})={state[node]:.9g}" for node in nodes]
+    measures = [f"meas tran node{index} find v({node}) at={RELAX:g}" for index, node in enumerate(state)]
+    expect = [f"node{index}" for index in range(len(state))] + ["vreg_early"]
+    for attempt, method in enumerate(RELAX_METHODS):
+        lines = regulator_deck(setup, load, "Seeded regulator relaxed from a solved state")
+        lines[3] += f" method={method}"
+        lines += [".ic " + " ".join(held[i:i + 8]) for i in range(0, len(held), 8)]
+        lines += [".control", *alters, f"tran 0.1n {RELAX:g} 0 0.5n", *measures,
+                  f"meas tran vreg_early find v(vreg) at={0.8 * RELAX:g}", ".endc", ".end"]
+        try:
+            return spice.run("\n".join(lines) + "\n", folder, name, expect=expect)
+        except spice.SimulationError:
+            log = Path(folder, f"{name}.log").read_text(errors="replace")
+            if "Timestep too small" not in log or attempt == len(RELAX_METHODS) - 1:
+                raise
+            print(f"{name}: relaxation stopped on a time step, retrying with {RELAX_METHODS[attempt + 1]}",
+                  flush=True)
+
+
+def ramped_state(setup, folder, load, state, names, sigma, seed, name):
+    """State of one seed relaxed from state, bringing the offsets in by steps where a run fails."""
+    for attempt, ramp in enumerate(RAMPS):
+        try:
+            current = state
+            for fraction in ramp:
+                current = relaxed_state(setup, folder, load, current, mismatch.alters(names, sigma * fraction, seed),
+                                        name)
+            return current
+        except spice.SimulationError:
+            if attempt == len(RAMPS) - 1:
+                raise
+            print(f"{name}: relaxation failed, bringing the offsets in over {len(RAMPS[attempt + 1])} steps",
+                  flush=True)
+
+
+def vreg_points(setup, folder, load, seeds, name="dco_vreg"):
+    """VREG at the operating point without mismatch and at each seed, in V.
+
+    The regulator on transistors carries the running DCO's current (load, A) as a DC
+    load, because the DCO's devices move VREG only through this current. The seeded
+    operating points failed to converge at some seeds, with Newton cycling near the
+    zero-current switches (Ntop, Nbypass, the power-down inverter), so each seed is
+    relaxed by a transient from the state solved without mismatch, in two passes:
+    the first with every node started there, the second from the first's end with
+    the reference node solved. Returns (VREG without mismatch, {seed: VREG}, CPU s).
+    """
+    folder = Path(folder)
+    netlist = Path(setup.netlist).read_text()
+    if not has_subckt(netlist, "regulator"):
+        raise spice.SimulationError(f"no regulator subcircuit in {setup.netlist}")
+    names = mismatch.devices(netlist, "regulator", "xregulator")
+    sigma = setup.param("sigvt")
+    before = child_cpu()
+
+    # Solve the regulator without mismatch
+    lines = regulator_deck(setup, load, "Regulator operating point") + [".control", "op", "print all", ".endc",
+                                                                         ".end"]
+    values = spice.run("\n".join(lines) + "\n", folder, f"{name}_nominal", expect=["vreg"])
+    state = {node: value for node, value in values.items() if "#" not in node and node != "vdd"}
+
+    # Relax each seed in two passes
+    vreg = {}
+    for seed in seeds:
+        first = ramped_state(setup, folder, load, state, names, sigma, seed, f"{name}_seed{seed}")
+        alters = mismatch.alters(names, sigma, seed)
+        second = relaxed_state(setup, folder, load, first, alters, f"{name}_seed{seed}", solve=SLOW_NODES)
+        vreg[seed] = second["vreg"]
+        print(f"{name}: seed {seed}, VREG {first['vreg'] * 1e3:.2f} mV with the reference held, "
+              f"{vreg[seed] * 1e3:.2f} mV with it solved", flush=True)
+    cpu = child_cpu() - before
+    print(f"{name}: {len(seeds)} seeds at {len(names)} devices, {load * 1e3:.3f} mA load, CPU {cpu:.0f} s",
+          flush=True)
+    return state["vreg"], vreg, cpu
 
 
 @dataclass

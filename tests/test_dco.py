@@ -1,8 +1,11 @@
 """DCO measurement tests"""
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from basalt_tick import dco, spice
+from basalt_tick import dco, mismatch, spice
 
 
 def clock(frequency, stop, step=1e-12, duty=0.5, phase=0.0, vdd=0.7, edge=20e-12):
@@ -252,30 +255,86 @@ def test_predict_band_on_model():
         assert dco.predict_band(ends, target) == band
 
 
-def test_start_conditions_only_open_plates():
-    print("start lines kick the ring and set only the open plates")
+def test_start_conditions_kick_only():
+    print("start lines kick the ring and set no plate")
     text = dco.start_conditions("xtop.xdco", (0b000101, 300), 0.55)
     lines = text.splitlines()
+    assert len(lines) == 2
     assert lines[0].startswith("Nxtop_xdco_kick xtop.xdco.ring1 ")
     assert lines[1].startswith("Vxtop_xdco_kick ")
-    ic = lines[2]
-    for bit in (0, 2):
-        assert f"xdco.c{bit}a" not in ic
-    for bit in (1, 3, 4, 5):
-        for node in "abc":
-            assert f"v(xtop.xdco.c{bit}{node})=0.2612" in ic
-    for plate in ("f0", "f1", "f4", "f6", "u3"):
-        assert f"v(xtop.xdco.{plate})=0.1018" in ic
-    for plate in ("f2", "f3", "f5", "u1", "u2"):
-        assert f"xdco.{plate})" not in ic
+    assert ".ic" not in text
 
 
 def test_start_conditions_without_kick():
-    print("start lines without the kick hold only the open plates")
-    lines = dco.start_conditions("xtop.xdco", (0b000101, 300), 0.55, kick=False).splitlines()
-    assert len(lines) == 1
-    assert lines[0].startswith(".ic ")
-    assert "kick" not in lines[0]
+    print("start lines without the kick are empty")
+    assert dco.start_conditions("xtop.xdco", (0b000101, 300), 0.55, kick=False) == ""
+    with pytest.raises(ValueError):
+        dco.start_conditions("xtop.xdco", (64, 0), 0.55, kick=False)
+
+
+def test_step_schedule_windows():
+    print("creep windows sit 5 to 9 ns and 26 to 30 ns after the code step")
+    schedule = dco.StepSchedule(dco.Timing(start=1e-9))
+    change = schedule.changes[1]
+    assert change == pytest.approx(6e-9)
+    assert [w - change for w in schedule.windows[0]] == pytest.approx([5e-9, 9e-9])
+    assert [w - change for w in schedule.windows[1]] == pytest.approx([26e-9, 30e-9])
+    assert schedule.stop > schedule.windows[1][1]
+
+
+def test_creep_windows_on_a_stepped_clock():
+    print("a clock that moves by 100 kHz between the windows reads +0.5 steps of 200 kHz")
+    schedule = dco.StepSchedule(dco.Timing(start=1e-9))
+    (early_begin, early_end), (late_begin, late_end) = schedule.windows
+    middle = (early_end + late_begin) / 2
+    t, v = stepped_clock((2.0e9, 2.0001e9), middle, schedule.stop, step=0.5e-12)
+    early = dco.window_frequency(t, v, 0.35, early_begin, early_end)[0]
+    late = dco.window_frequency(t, v, 0.35, late_begin, late_end)[0]
+    assert dco.creep_steps(early, late, 200e3) == pytest.approx(0.5, abs=0.05)
+    assert dco.creep_steps(late, early, 200e3) == pytest.approx(-0.5, abs=0.05)
+
+
+def test_creep_steps_rejects_bad_input():
+    print("a missing or garbled figure or a zero step fails")
+    with pytest.raises(ValueError):
+        dco.creep_steps(2e9, 2e9, 0.0)
+    with pytest.raises(ValueError):
+        dco.creep_steps(float("nan"), 2e9, 1e5)
+    with pytest.raises(ValueError):
+        dco.creep_steps("fast", 2e9, 1e5)
+    with pytest.raises(ValueError):
+        dco.creep_steps(None, 2e9, 1e5)
+
+
+def test_supply_sensitivity_known_slope():
+    print("2.5 GHz at 0.68 V and 2.6 GHz at 0.72 V is 2.5 GHz per V, in either order of the runs")
+    assert dco.supply_sensitivity(2.5e9, 2.6e9, 0.68, 0.72) == pytest.approx(2.5e9)
+    assert dco.supply_sensitivity(2.6e9, 2.5e9, 0.68, 0.72) == pytest.approx(-2.5e9)
+    with pytest.raises(ValueError):
+        dco.supply_sensitivity(2.5e9, 2.6e9, 0.72, 0.68)
+    with pytest.raises(ValueError):
+        dco.supply_sensitivity(2.5e9, float("inf"), 0.68, 0.72)
+
+
+def test_seed_spread_picks_both_ends():
+    print("lowest and highest VREG seeds and three sigma, with the extremes in either order")
+    vreg = {1: 0.550, 2: 0.540, 3: 0.560, 4: 0.550}
+    low, high, offset = dco.seed_spread(vreg)
+    assert (low, high) == (2, 3)
+    assert offset == pytest.approx(3 * np.std([0.55, 0.54, 0.56, 0.55], ddof=1))
+    assert offset == pytest.approx(0.0245, abs=1e-4)
+    swapped = {1: 0.550, 2: 0.560, 3: 0.540, 4: 0.550}
+    assert dco.seed_spread(swapped)[:2] == (3, 2)
+
+
+def test_seed_spread_rejects_bad_input():
+    print("one seed, or a VREG that is not a number, fails")
+    with pytest.raises(ValueError):
+        dco.seed_spread({1: 0.55})
+    with pytest.raises(ValueError):
+        dco.seed_spread({1: 0.55, 2: float("nan")})
+    with pytest.raises(ValueError):
+        dco.seed_spread({1: 0.55, 2: "low"})
 
 
 def test_fine_plates_follow_the_segments():
@@ -402,7 +461,7 @@ def test_sweep_retries_a_failed_run(monkeypatch, tmp_path):
         t, v = clock(2.5e9, stop)
         t = np.concatenate((t, [stop]))
         v = np.concatenate((v, [v[-1]]))
-        rows = np.column_stack((t, v, t, np.full(t.size, 1.7e-3)))
+        rows = np.column_stack((t, v, t, np.full(t.size, 1.7e-3), t, np.full(t.size, 0.55)))
         np.savetxt(tmp_path / f"{name}.txt", rows)
 
     monkeypatch.setattr(spice, "run", fake_run)
@@ -430,3 +489,177 @@ def test_sweep_gives_up_on_other_failures(monkeypatch, tmp_path):
     with pytest.raises(spice.SimulationError):
         dco.sweep(setup, tmp_path, [(10, 256)], "broken")
     assert len(calls) == 1
+
+
+def regulator_setup(tmp_path):
+    setup = fake_setup(tmp_path)
+    text = setup.netlist.read_text().replace(
+        ".subckt dco " + " ".join(dco.PORTS) + "\n", ".subckt dco " + " ".join(dco.PORTS) + "\nNa x y VSS VSS nmos_rvt\n")
+    text = text.replace("VREG_OK VSS\n", "VREG_OK VSS\nNb x y VSS VSS nmos_rvt\nNc x y VSS VSS nmos_rvt\n")
+    setup.netlist.write_text(text)
+    setup.params["sigvt"] = 0.02
+    return setup
+
+
+def relaxation_run(decks, vreg, drift=0.0, fail=()):
+    """Fake ngspice: the operating point, then relaxations whose final VREG vreg(deck) gives."""
+    nodes = ["vreg", "xregulator.ref", "xregulator.tail"]
+
+    def fake_run(deck_text, folder, name, expect=(), timeout=None):
+        decks.append(deck_text)
+        if "\nop\n" in deck_text:
+            return {"vreg": 0.55, "xregulator.ref": 0.549, "xregulator.tail": 0.28, "vdd": 0.7, "vdd#branch": -3e-3}
+        if len(decks) - 1 in fail:
+            (Path(folder) / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            raise spice.SimulationError("aborted")
+        final = vreg(deck_text)
+        values = {f"node{index}": final if node == "vreg" else 0.3 for index, node in enumerate(nodes)}
+        values["vreg_early"] = final - drift
+        return values
+    return fake_run
+
+
+def seeded_vreg(deck_text):
+    """VREG that follows the first device's offset, so that seeds and ramp steps differ."""
+    return 0.55 + float(deck_text.split("@n.xregulator.nb[delvtrand]=")[1].split()[0])
+
+
+def first_offset(seed):
+    return float(mismatch.alters(["n.xregulator.nb"], 0.02, seed)[0].split("=")[1])
+
+
+def test_vreg_points_relaxes_every_seed(tmp_path, monkeypatch):
+    print("every seed is relaxed twice from the solved state, the second time with the reference solved")
+    setup = regulator_setup(tmp_path)
+    decks = []
+    monkeypatch.setattr(spice, "run", relaxation_run(decks, seeded_vreg))
+    nominal, vreg, _ = dco.vreg_points(setup, tmp_path, 1.7e-3, (1, 2, 3))
+    assert nominal == pytest.approx(0.55)
+    assert len(decks) == 1 + 2 * 3
+    assert vreg == pytest.approx({seed: 0.55 + first_offset(seed) for seed in (1, 2, 3)})
+    first, second = decks[1], decks[2]
+    assert "v(xregulator.ref)=0.549" in first
+    assert "v(xregulator.ref)=" not in second
+    assert "v(vreg)=0.55" in first and "v(vreg)=" in second
+    assert first.count("alter @") == 2 and "xdco" not in first
+    assert "Iload vreg 0 DC 0.0017" in first and "method=gear" in first
+    assert "\nop\n" in decks[0] and "Iload vreg 0 DC 0.0017" in decks[0]
+
+
+def test_vreg_points_ramps_a_failed_seed(tmp_path, monkeypatch):
+    print("a seed whose relaxation stops in both methods comes in by halves and is never skipped")
+    setup = regulator_setup(tmp_path)
+    decks = []
+    monkeypatch.setattr(spice, "run", relaxation_run(decks, seeded_vreg, fail=(1, 2)))
+    _, vreg, _ = dco.vreg_points(setup, tmp_path, 1.7e-3, (4,))
+    assert "method=gear" in decks[1] and "method=trap" in decks[2]
+    half = float(decks[3].split("@n.xregulator.nb[delvtrand]=")[1].split()[0])
+    assert half == pytest.approx(first_offset(4) / 2, rel=1e-4)
+    assert vreg[4] == pytest.approx(0.55 + first_offset(4), abs=1e-6)
+    assert len(decks) == 1 + 2 + 2 + 1
+
+
+def test_vreg_points_refuses_a_drifting_seed(tmp_path, monkeypatch):
+    print("a relaxation that never settles fails after its last run")
+    setup = regulator_setup(tmp_path)
+    decks = []
+    monkeypatch.setattr(spice, "run", relaxation_run(decks, seeded_vreg, drift=2 * dco.RELAX_DRIFT))
+    with pytest.raises(dco.MeasurementError):
+        dco.vreg_points(setup, tmp_path, 1.7e-3, (1,))
+    assert len(decks) == 1 + dco.RELAX_RUNS
+
+
+def test_vreg_points_goes_on_from_a_drifting_run(tmp_path, monkeypatch):
+    print("a run still moving at its end goes on from its own end state")
+    setup = regulator_setup(tmp_path)
+    decks = []
+    settle = {"runs": 0}
+
+    def vreg(deck_text):
+        settle["runs"] += 1
+        return 0.56 + 0.001 * settle["runs"]
+
+    fake = relaxation_run(decks, vreg)
+
+    def drifting(deck_text, folder, name, expect=(), timeout=None):
+        values = fake(deck_text, folder, name, expect, timeout)
+        if "vreg_early" in values and settle["runs"] == 1:
+            values["vreg_early"] -= 1e-3
+        return values
+
+    monkeypatch.setattr(spice, "run", drifting)
+    _, vreg_seeds, _ = dco.vreg_points(setup, tmp_path, 1.7e-3, (1,))
+    assert len(decks) == 1 + 3
+    assert "v(vreg)=0.561" in decks[2]
+    assert vreg_seeds[1] == pytest.approx(0.563)
+
+
+def test_vreg_points_needs_vreg(tmp_path, monkeypatch):
+    print("an operating point without VREG fails")
+    setup = regulator_setup(tmp_path)
+
+    def fake_run(deck_text, folder, name, expect=(), timeout=None):
+        raise spice.SimulationError("measure(s) vreg missing or failed")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(spice.SimulationError):
+        dco.vreg_points(setup, tmp_path, 1.7e-3, (1,))
+
+
+def test_creep_reads_vreg_in_both_windows(tmp_path, monkeypatch):
+    print("creep reports the mean VREG of each window over whole periods, ripple left out")
+    setup = fake_setup(tmp_path)
+
+    def fake_run(text, folder, name, expect=(), timeout=None):
+        stop = float(next(row for row in text.splitlines() if row.startswith(".tran")).split()[2])
+        t, v = clock(2.3e9, stop, step=2e-12)
+        t = np.concatenate((t, [stop]))
+        v = np.concatenate((v, [v[-1]]))
+        vreg = np.where(t < 20e-9, 0.550, 0.552) + 0.001 * np.sin(2 * np.pi * 2.3e9 * t)
+        rows = np.column_stack((t, v, t, np.full(t.size, 1.7e-3), t, vreg))
+        np.savetxt(Path(folder) / f"{name}.txt", rows)
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    run = dco.creep(setup, tmp_path, (31, 256), (32, 256))
+    assert run.early == pytest.approx(2.3e9, rel=1e-4) and run.late == pytest.approx(2.3e9, rel=1e-4)
+    assert run.vreg_early == pytest.approx(0.550, abs=2e-6)
+    assert run.vreg_late == pytest.approx(0.552, abs=2e-6)
+
+
+def dco_bench():
+    path = Path(__file__).resolve().parent.parent / "benches" / "dco.py"
+    spec = importlib.util.spec_from_file_location("dco_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def fake_vdd_sweep(fails):
+    def sweep(setup, folder, codes, name="dco_sweep", periods=None, timing=None, vreg_source=False, preload=0.0,
+              options=None):
+        if round(options.vdd_shift, 6) in fails:
+            raise spice.SimulationError("operating point failed")
+        return dco.Sweep(list(codes), np.array([2.5e9 + 4e9 * options.vdd_shift]), np.array([1.7e-3]), 1.0)
+    return sweep
+
+
+def test_vdd_run_tries_the_next_shift(tmp_path, monkeypatch):
+    print("a VDD run that fails at -20 mV is made at -15 mV, and +20 mV is kept")
+    bench = dco_bench()
+    setup = fake_setup(tmp_path)
+    ends = dco.Span(5e9, 1.2e9)
+    monkeypatch.setattr(dco, "sweep", fake_vdd_sweep({-0.02}))
+    low, low_shift, _ = bench.vdd_run(setup, ends, -1)
+    high, high_shift, _ = bench.vdd_run(setup, ends, 1)
+    assert (low_shift, high_shift) == (-0.015, 0.02)
+    slope = dco.supply_sensitivity(low.frequency[0], high.frequency[0], 0.7 + low_shift, 0.7 + high_shift)
+    assert slope == pytest.approx(4e9, rel=1e-9)
+
+
+def test_vdd_run_fails_when_every_shift_fails(tmp_path, monkeypatch):
+    print("no converging VDD shift is a failure")
+    bench = dco_bench()
+    setup = fake_setup(tmp_path)
+    monkeypatch.setattr(dco, "sweep", fake_vdd_sweep({-0.02, -0.015, -0.025}))
+    with pytest.raises(spice.SimulationError):
+        bench.vdd_run(setup, dco.Span(5e9, 1.2e9), -1)
