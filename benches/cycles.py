@@ -73,7 +73,6 @@ def block_states(setup, location, start):
     driver on that VREG with ring1 forced low, which puts CKV low as the flops see it.
     A ring forced low draws another current than a running one, so it is kept off the
     regulator's solution, which VREG would otherwise leave in a slow recovery.
-    The plates that start sets are left to it.
     """
     body = ["Vdd vdd 0 {vdd}", "Vckv ckv 0 0", "Vfref fref 0 0",
             "Xtdc ckv fref " + " ".join(f"q{k}" for k in range(harness.TAPS)) + " vdd 0 tdc",
