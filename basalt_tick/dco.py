@@ -740,6 +740,7 @@ def predict_band(ends, target):
 
 LOCATE_FINE = (0, 128, 256, 384, 511)
 LOCAL_SPAN = 32
+LOCATE_ROUNDS = 3
 
 
 def locate(setup, folder, f_target, timing=None, vreg_source=False, ends=None):
@@ -760,18 +761,36 @@ def locate(setup, folder, f_target, timing=None, vreg_source=False, ends=None):
     if ends is None:
         ends, cpu = span(setup, folder, timing, vreg_source)
     guess = predict_band(ends, f_target)
-    candidates = sorted({min(max(guess + step, 0), COARSE_MAX) for step in (-1, 0, 1)})
     print(f"locate: {f_target / 1e9:.4f} GHz predicted in band {guess}", flush=True)
 
     # Pick the band that centres the target
-    codes = [(band, fine) for band in candidates for fine in LOCATE_FINE]
-    periods = [ends.period(code) for code in codes]
-    second = sweep(setup, folder, codes, "dco_locate_bands", periods, timing, vreg_source, ends.preload)
-    tables = {band: (list(LOCATE_FINE), [float(f) for (b, _), f in zip(codes, second.frequency) if b == band])
-              for band in candidates}
-    choice = select(tables, f_target)
+    # The prediction interpolates between the code range's ends, so it can miss by a band or
+    # two. Where every band tried lies on one side of the target, the next bands on the far
+    # side are swept too.
+    tables = {}
+    for round_number in range(LOCATE_ROUNDS):
+        candidates = sorted({min(max(guess + step, 0), COARSE_MAX) for step in (-1, 0, 1)} - set(tables))
+        if not candidates:
+            break
+        codes = [(band, fine) for band in candidates for fine in LOCATE_FINE]
+        periods = [ends.period(code) for code in codes]
+        name = "dco_locate_bands" + (f"_{round_number + 1}" if round_number else "")
+        second = sweep(setup, folder, codes, name, periods, timing, vreg_source, ends.preload)
+        cpu += second.cpu_s
+        tables |= {band: (list(LOCATE_FINE), [float(f) for (b, _), f in zip(codes, second.frequency) if b == band])
+                   for band in candidates}
+        choice = select(tables, f_target)
+        if choice is not None:
+            break
+        frequencies = [f for _, values in tables.values() for f in values]
+        if min(frequencies) > f_target:
+            guess = max(tables) + 2
+        elif max(frequencies) < f_target:
+            guess = min(tables) - 2
+        else:
+            break
     if choice is None:
-        raise MeasurementError(f"no band among {candidates} reaches {f_target / 1e9:.4f} GHz")
+        raise MeasurementError(f"no band among {sorted(tables)} reaches {f_target / 1e9:.4f} GHz")
     band, fine = choice
 
     # Measure the local gain around the chosen code
@@ -788,6 +807,6 @@ def locate(setup, folder, f_target, timing=None, vreg_source=False, ends=None):
     # Merge the band's points into one table
     points = dict(zip(tables[band][0], tables[band][1]))
     points |= {code[1]: float(f) for code, f in zip(local, third.frequency)}
-    cpu += second.cpu_s + third.cpu_s
+    cpu += third.cpu_s
     print(f"locate: band {band} fine {final}, {gain / 1e6:.4f} MHz per LSB, CPU {cpu:.0f} s", flush=True)
     return Location(band, final, float(gain), predicted, sorted(points.items()), cpu, float(third.current[1]))

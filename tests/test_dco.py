@@ -427,6 +427,33 @@ def test_locate_on_a_model(monkeypatch, tmp_path, target):
     assert all(f == pytest.approx(model((band, code))) for code, f in location.table)
 
 
+@pytest.mark.parametrize("bow", [0.3, -0.3])
+def test_locate_past_a_wrong_prediction(monkeypatch, tmp_path, bow):
+    print(f"locate 2.5 GHz on an oscillator bowed {bow:+.0%} away from the line between its ends")
+    ends = dco.Span(3.3e9, 1.2e9)
+    target = 2.5e9
+
+    def model(code):
+        fraction = ends.fraction(code)
+        return 1 / ends.period(code) * (1 + bow * fraction * (1 - fraction))
+
+    names = []
+
+    def sweep(setup, folder, codes, name="dco_sweep", *args, **kwargs):
+        names.append(name)
+        return fake_sweep(model)(setup, folder, codes, name)
+
+    monkeypatch.setattr(dco, "sweep", sweep)
+    monkeypatch.setattr(dco, "span", lambda *args, **kwargs: (ends, 1.0))
+    guess = dco.predict_band(ends, target)
+    band, fine = brute_force(model, target)
+    assert abs(band - guess) >= 2
+    location = dco.locate(None, tmp_path, target)
+    assert location.coarse == band
+    assert abs(location.fine - fine) <= 1
+    assert names[:2] == ["dco_locate_bands", "dco_locate_bands_2"]
+
+
 def test_locate_out_of_range(monkeypatch, tmp_path):
     print("a target outside every band must fail")
     ends = dco.Span(3.3e9, 1.2e9)
