@@ -7,18 +7,28 @@ import numpy as np
 from basalt_tick import measure
 
 from . import loop
-from .parameters import COARSE_WEIGHT, FINE_CODES, FINE_MID
+from .parameters import FINE_CODES, FINE_MID
 from .plant import Plant
 
 COARSE_BITS = 6
-RESET_CYCLES = 2
-TRIAL_WAIT = 2
+RESET_CYCLES = 10
+TRIAL_WAIT = 4
 TRIAL_CYCLES = 16
 GAIN_OFFSET = 32
 GAIN_CYCLES = 32
+DIVIDE_CYCLES = 19
+START_CYCLES = 4
 LOCK_HOLD = 32
 ACQUIRE_LIMIT = 1500
 DEFAULT_PERIOD_STEPS = 40
+NOMINAL_GAIN = 16000
+PHASE_ONE = 4096
+ERROR_LIMIT = 2 ** 20 - 1
+OFFSET_LIMIT = 2047
+GAIN_SATURATED = 0xFFFF
+PERIOD_ONE = 256
+PERIOD_LOW = 8 * PERIOD_ONE
+PERIOD_HIGH = 128 * PERIOD_ONE - 1
 
 
 class CalibrationError(RuntimeError):
@@ -51,14 +61,26 @@ class Driver:
         sample = sample or self.last
         return sample.count + self.tdc.read(sample.since_rise_s, sample.period_s)
 
-    def measure(self, code, wait, cycles):
-        """Phase advance over cycles reference periods at code, after wait cycles."""
+    def measure(self, code, wait, cycles, periods=None):
+        """Phase advance over cycles reference periods at code, after wait cycles, in 2^-12 cycle.
+
+        As in the logic's phase meter, the advance is the difference of the sums of the
+        later and the earlier half of the phases, scaled to the whole window, so that the
+        TDC's quantisation averages while the phase ramps through its steps. periods
+        collects the period estimate at each summed sample, in 1/256 step.
+        """
         for _ in range(wait):
             self.cycle(code)
         start = self.phase(self.cycle(code))
-        for _ in range(cycles):
-            self.cycle(code)
-        return self.phase() - start
+        half = cycles // 2
+        total = 0
+        for k in range(cycles):
+            phase = round((self.phase(self.cycle(code)) - start) * PHASE_ONE)
+            total += phase if k >= half else -phase
+            if periods is not None:
+                periods.append(round(self.tdc.estimate * PERIOD_ONE))
+        shift = int(math.log2(half * half // cycles))
+        return (total + (1 << (shift - 1))) >> shift
 
 
 @dataclass
@@ -78,11 +100,16 @@ class Result:
     gain_error: float = None
     eps_error_steps: float = None
     period_estimate_error: float = None
+    period_preset: int = None
 
 
 def band_search(driver, n, fine=FINE_MID):
-    """Binary search over the coarse bits, then the adjacent band, keeping the nearer mid frequency."""
-    target = n * TRIAL_CYCLES
+    """Binary search over the coarse bits, then the adjacent band, keeping the nearer mid frequency.
+
+    Returns the band, the trials' phase advances and whether the target lies beyond the
+    fine rail of an end band.
+    """
+    target = n * TRIAL_CYCLES * PHASE_ONE
     measured = {}
     band = 0
     for bit in reversed(range(COARSE_BITS)):
@@ -93,32 +120,70 @@ def band_search(driver, n, fine=FINE_MID):
     for candidate in (band, band + 1):
         if candidate <= 2 ** COARSE_BITS - 1 and candidate not in measured:
             measured[candidate] = driver.measure((candidate, fine), TRIAL_WAIT, TRIAL_CYCLES)
-    candidates = [b for b in (band, band + 1) if b in measured]
-    chosen = min(candidates, key=lambda b: abs(measured[b] - target))
-    return chosen, measured
+    faster = [b for b in measured if measured[b] > target]
+    slower = [b for b in measured if measured[b] <= target]
+
+    # Check the end band's fine rail when no band lies on one side of the target
+    if not faster or not slower:
+        end, rail = (2 ** COARSE_BITS - 1, FINE_CODES - 1) if faster else (0, 0)
+        reached = driver.measure((end, rail), TRIAL_WAIT, TRIAL_CYCLES)
+        fail = reached > target if faster else reached < target
+        return end, measured, fail
+    fast, slow = max(faster), min(slower)
+    chosen = fast if measured[fast] - target <= target - measured[slow] else slow
+    return chosen, measured, False
 
 
-def gain_normalisation(driver, n, band, measured):
-    """Local fine gain at the first preset guess, NORM_GAIN and the fine preset."""
+def offset_code(error, gain, shift):
+    """Error times a U12.4 gain, rounded to a code offset and limited as the logic does."""
+    return min(max((error * gain + (1 << (shift - 1))) >> shift, -OFFSET_LIMIT), OFFSET_LIMIT)
+
+
+def limit_error(measured, target):
+    return min(max(measured - target, -ERROR_LIMIT), ERROR_LIMIT)
+
+
+def gain_normalisation(driver, n, band, measured, nominal=NOMINAL_GAIN):
+    """NORM_GAIN, the fine preset and the period preset, in the logic's arithmetic.
+
+    Returns the preset, NORM_GAIN, the fine gain in Hz per LSB, the period preset in
+    1/256 step and whether calibration failed.
+    """
     ref_hz = driver.plant.parameters.ref_hz
-    target = n * ref_hz
-    here = measured[band] / TRIAL_CYCLES * ref_hz
-    neighbour = band + 1 if band + 1 in measured else band - 1
-    if neighbour not in measured:
-        raise CalibrationError(f"no neighbour of band {band} was measured")
-    there = measured[neighbour] / TRIAL_CYCLES * ref_hz
-    period_step = abs(1 / there - 1 / here) / COARSE_WEIGHT
-    guess = FINE_MID + (1 / target - 1 / here) / period_step
-    guess = int(round(min(max(guess, GAIN_OFFSET), FINE_CODES - 1 - GAIN_OFFSET)))
 
-    low = driver.measure((band, guess - GAIN_OFFSET), TRIAL_WAIT, GAIN_CYCLES) / GAIN_CYCLES * ref_hz
-    high = driver.measure((band, guess + GAIN_OFFSET), TRIAL_WAIT, GAIN_CYCLES) / GAIN_CYCLES * ref_hz
-    kdco = (high - low) / (2 * GAIN_OFFSET)
-    if not kdco < 0:
-        raise CalibrationError(f"measured fine gain {kdco:.4g} Hz per LSB is not negative")
-    preset = guess + (target - (low + high) / 2) / kdco
-    fail = not 0 <= preset <= FINE_CODES - 1
-    return int(round(min(max(preset, 0), FINE_CODES - 1))), loop.gain_code(kdco, ref_hz), kdco, fail
+    # Estimate the first code from the band's trial and the nominal gain
+    code = offset_code(limit_error(measured[band], n * TRIAL_CYCLES * PHASE_ONE), nominal, 20)
+    first = min(max(FINE_MID + code, GAIN_OFFSET), FINE_CODES - 1 - GAIN_OFFSET)
+
+    # Measure at the first code +32 and -32
+    periods = []
+    slow = driver.measure((band, first + GAIN_OFFSET), TRIAL_WAIT, GAIN_CYCLES, periods)
+    fast = driver.measure((band, first - GAIN_OFFSET), TRIAL_WAIT, GAIN_CYCLES, periods)
+    difference = fast - slow
+    for _ in range(DIVIDE_CYCLES):
+        driver.cycle((band, first))
+    if difference <= 0:
+        return first, GAIN_SATURATED, 0.0, DEFAULT_PERIOD_STEPS * PERIOD_ONE, True
+    gain = GAIN_SATURATED if difference <= 2048 else (2048 << 16) // difference
+    kdco = -difference / PHASE_ONE / GAIN_CYCLES * ref_hz / (2 * GAIN_OFFSET)
+
+    # Move the preset by the error at the first code
+    error = limit_error((slow + fast) >> 1, n * GAIN_CYCLES * PHASE_ONE)
+    preset = min(max(first + offset_code(error, gain, 21), 0), FINE_CODES - 1)
+
+    # Scale the mean period estimate from the trials' mean frequency to the target
+    average = (sum(periods) + len(periods) // 2) // len(periods)
+    scaled = min(max((error * average) >> 15, -ERROR_LIMIT), ERROR_LIMIT)
+    reciprocal = round(2 ** 18 / n)
+    period = min(max(average + ((scaled * reciprocal + (1 << 19)) >> 20), PERIOD_LOW), PERIOD_HIGH)
+
+    # Measure both neighbours for the band steps, which the loop uses only in tracking
+    for neighbour in (band + 1, band - 1):
+        if 0 <= neighbour <= 2 ** COARSE_BITS - 1:
+            driver.measure((neighbour, FINE_MID), TRIAL_WAIT, TRIAL_CYCLES)
+    for _ in range(START_CYCLES):
+        driver.cycle((band, preset))
+    return preset, gain, kdco, period, False
 
 
 def wrap(value):
@@ -186,16 +251,23 @@ def calibrate(parameters, n, position=0.0, phase=0.37, quantise=True):
     offset = position * abs(parameters.fine_gain(band_guess, FINE_MID))
     plant = Plant(parameters, n, 32, FINE_MID, phase=phase, offset_hz=offset, words=False)
     tdc = loop.Tdc(parameters.tdc_step_s, DEFAULT_PERIOD_STEPS * parameters.tdc_step_s, quantise=quantise,
-                   seeded=False)
+                   hold=True)
     driver = Driver(plant, tdc)
     for _ in range(RESET_CYCLES):
         driver.cycle((32, FINE_MID))
 
-    band, trials = band_search(driver, n)
-    preset, gain_code, kdco, fail = gain_normalisation(driver, n, band, trials)
-    result = Result(n, band, preset, gain_code, kdco, fail, trials=trials)
+    band, trials, fail = band_search(driver, n)
+    if fail:
+        return Result(n, band, FINE_MID, GAIN_SATURATED, 0.0, True, trials=trials)
+    preset, gain_code, kdco, period, fail = gain_normalisation(driver, n, band, trials)
+    result = Result(n, band, preset, gain_code, kdco, fail, trials=trials, period_preset=period)
     if fail:
         return result
+
+    # Restart the decoder from the period preset
+    tdc.estimate = period / PERIOD_ONE
+    tdc.seeded = True
+    tdc.hold = False
 
     # Acquire until |PHE| holds under one TDC step
     step_cycles = parameters.tdc_step_s * target

@@ -146,16 +146,17 @@ class Tdc:
     """TDC reading of the phase at FREF, with the decoder's running period estimate.
 
     The edge before FREF reads to the middle of its step. The period estimate takes
-    the first same-polarity edge pair inside the span directly when it is not seeded,
-    then 1/16 of each new pair a cycle, and holds when the word shows no pair.
+    each same-polarity edge pair inside the span directly while held for calibration,
+    otherwise 1/16 of each new pair a cycle, and holds when the word shows no pair.
     """
 
-    def __init__(self, step_s, period_s, nt=NT, offset=0.0, quantise=True, seeded=True):
+    def __init__(self, step_s, period_s, nt=NT, offset=0.0, quantise=True, seeded=True, hold=False):
         self.step = step_s
         self.nt = nt
         self.offset = offset
         self.quantise = quantise
         self.seeded = seeded
+        self.hold = hold
         self.estimate = round(period_s / step_s * 256) / 256
 
     def pair(self, first, period):
@@ -175,7 +176,10 @@ class Tdc:
         pairs = [spacing for spacing in (self.pair(rise, period), self.pair(fall, period)) if spacing is not None]
         if pairs:
             measured = sum(pairs) / len(pairs)
-            self.estimate += (measured - self.estimate) / PERIOD_AVERAGE if self.seeded else measured - self.estimate
+            if self.seeded and not self.hold:
+                self.estimate += (measured - self.estimate) / PERIOD_AVERAGE
+            else:
+                self.estimate = measured
             self.seeded = True
         return (math.floor(rise + self.offset) + 0.5) / self.estimate
 

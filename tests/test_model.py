@@ -209,7 +209,8 @@ def test_band_search_takes_the_nearer_middle():
     parameters = synthetic()
     result = calibration.calibrate(parameters, 10)
     assert result.band == 20 and result.preset == 256
-    assert set(result.trials) == {32, 16, 24, 20, 22, 21}
+    # Band 20 sits on the target, reads at or under it and is not kept, so the search ends on 19
+    assert set(result.trials) == {32, 16, 24, 20, 18, 19}
 
 
 def test_target_outside_every_band_fails_calibration():
