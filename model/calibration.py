@@ -12,10 +12,11 @@ from .plant import Plant
 
 COARSE_BITS = 6
 RESET_CYCLES = 10
-TRIAL_WAIT = 4
+TRIAL_WAIT = 6
 TRIAL_CYCLES = 16
 GAIN_OFFSET = 32
 GAIN_CYCLES = 32
+FIRST_CYCLES = 2
 DIVIDE_CYCLES = 19
 START_CYCLES = 4
 LOCK_HOLD = 32
@@ -143,6 +144,17 @@ def limit_error(measured, target):
     return min(max(measured - target, -ERROR_LIMIT), ERROR_LIMIT)
 
 
+def scale_period(average, error, n):
+    """Period estimate in 1/256 step at the target, from one at a frequency error over 32 cycles.
+
+    error is the phase advance over the target's in 2^-12 cycle, so the frequency is
+    1 + error / (N 2^17) times the target's.
+    """
+    scaled = min(max((error * average) >> 15, -ERROR_LIMIT), ERROR_LIMIT)
+    reciprocal = round(2 ** 18 / n)
+    return min(max(average + ((scaled * reciprocal + (1 << 19)) >> 20), PERIOD_LOW), PERIOD_HIGH)
+
+
 def gain_normalisation(driver, n, band, measured, nominal=NOMINAL_GAIN):
     """NORM_GAIN, the fine preset and the period preset, in the logic's arithmetic.
 
@@ -154,6 +166,8 @@ def gain_normalisation(driver, n, band, measured, nominal=NOMINAL_GAIN):
     # Estimate the first code from the band's trial and the nominal gain
     code = offset_code(limit_error(measured[band], n * TRIAL_CYCLES * PHASE_ONE), nominal, 20)
     first = min(max(FINE_MID + code, GAIN_OFFSET), FINE_CODES - 1 - GAIN_OFFSET)
+    for _ in range(FIRST_CYCLES):
+        driver.cycle((band, FINE_MID))
 
     # Measure at the first code +32 and -32
     periods = []
@@ -173,9 +187,7 @@ def gain_normalisation(driver, n, band, measured, nominal=NOMINAL_GAIN):
 
     # Scale the mean period estimate from the trials' mean frequency to the target
     average = (sum(periods) + len(periods) // 2) // len(periods)
-    scaled = min(max((error * average) >> 15, -ERROR_LIMIT), ERROR_LIMIT)
-    reciprocal = round(2 ** 18 / n)
-    period = min(max(average + ((scaled * reciprocal + (1 << 19)) >> 20), PERIOD_LOW), PERIOD_HIGH)
+    period = scale_period(average, error, n)
 
     # Measure both neighbours for the band steps, which the loop uses only in tracking
     for neighbour in (band + 1, band - 1):

@@ -41,6 +41,7 @@ module band_search (
         .valid(valid),
         .phase(phase),
         .done(meter_done),
+        .summing(),
         .sum(sum)
     );
 

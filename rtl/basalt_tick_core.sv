@@ -105,6 +105,7 @@ module basalt_tick_core #(
         .rst_n(rst_n),
         .load(load),
         .enable(sample),
+        .hold(HOLD),
         .preset_en(PRESET_EN),
         .preset_period(PRESET_PERIOD),
         .gain(gain),

@@ -80,6 +80,7 @@ module basalt_tick_logic #(
     logic [15:0] measured_gain;
     logic [1:0]  step_valid;
     logic [8:0]  step_below, step_above;
+    logic [15:0] period_preset;
 
     band_search search (
         .clk(CKR),
@@ -105,6 +106,7 @@ module basalt_tick_logic #(
         .nominal_gain(preset_gain),
         .valid(1'b1),
         .phase(phase),
+        .period(period),
         .coarse(gain_coarse),
         .fine(gain_fine),
         .done(gain_done),
@@ -113,18 +115,9 @@ module basalt_tick_logic #(
         .preset(preset),
         .step_valid(step_valid),
         .step_below(step_below),
-        .step_above(step_above)
+        .step_above(step_above),
+        .period_preset(period_preset)
     );
-
-    // Keep the period estimate at the end of calibration for the core's restart
-    logic [15:0] period_q;
-
-    always_ff @(posedge CKR or negedge rst_n) begin
-        if (!rst_n)
-            period_q <= 16'd10240;
-        else if (state == GAIN && gain_done)
-            period_q <= period;
-    end
 
     // Choose the codes and presets for the core
     // They pass straight through the core while it holds or restarts, and they are the
@@ -156,7 +149,7 @@ module basalt_tick_logic #(
     end
 
     assign core_gain = gain_override || start_locked ? preset_gain : measured_gain;
-    assign core_period = running && !start_locked ? period_q : preset_period;
+    assign core_period = running && !start_locked ? period_preset : preset_period;
 
     basalt_tick_core #(.NT(NT), .PHASE_OFFSET(PHASE_OFFSET)) core (
         .CKR(CKR),

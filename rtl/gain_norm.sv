@@ -11,6 +11,7 @@ module gain_norm (
     input  logic [15:0] nominal_gain,
     input  logic        valid,
     input  logic [17:0] phase,
+    input  logic [15:0] period,
     output logic [5:0]  coarse,
     output logic [8:0]  fine,
     output logic        done,
@@ -19,7 +20,8 @@ module gain_norm (
     output logic [8:0]  preset,
     output logic [1:0]  step_valid,
     output logic [8:0]  step_below,
-    output logic [8:0]  step_above
+    output logic [8:0]  step_above,
+    output logic [15:0] period_preset
 );
 
     localparam logic [3:0] IDLE = 4'd0;
@@ -42,9 +44,11 @@ module gain_norm (
     logic [15:0] gain_q;
     logic [22:0] slow_sum_q, divisor_q;
     logic [23:0] remainder_q;
-    logic        done_q, fail_q, meter_start_q, long_q;
+    logic        done_q, fail_q, meter_start_q, long_q, saturate_q;
+    logic [21:0] period_sum_q;
+    logic [15:0] period_preset_q;
 
-    logic        meter_done;
+    logic        meter_done, summing;
     logic [22:0] sum;
 
     phase_meter meter (
@@ -55,6 +59,7 @@ module gain_norm (
         .valid(valid),
         .phase(phase),
         .done(meter_done),
+        .summing(summing),
         .sum(sum)
     );
 
@@ -106,6 +111,39 @@ module gain_norm (
     assign code_long = 13'(code_offset(product_q, 21));
     assign neighbour = 13'sd256 + code_short;
 
+    // Scale the mean period estimate of the two trials to the target frequency
+    // The decoder loads every pair while the codes are held, so the estimate at each summed
+    // sample is the last pair seen, at the band and near the target. The mean is multiplied
+    // by the centre's frequency over the target's, 1 + error / (N 2^17), in two passes of the
+    // multiplier during the division.
+    logic [15:0]        period_average, reciprocal_n;
+    logic signed [20:0] period_scaled;
+    logic signed [37:0] period_rounded;
+    logic signed [17:0] period_next;
+
+    assign period_average = 16'((period_sum_q + 22'd32) >> 6);
+    assign period_scaled = limit_product(product_q >>> 15);
+    assign period_rounded = (product_q + (38'sd1 <<< 19)) >>> 20;
+    assign period_next = $signed({2'b0, period_average}) + 18'(period_rounded);
+
+    function automatic logic signed [20:0] limit_product(input logic signed [37:0] value);
+        if (value > 38'sd1048575)
+            return 21'sd1048575;
+        else if (value < -38'sd1048575)
+            return -21'sd1048575;
+        return value[20:0];
+    endfunction
+
+    always_comb begin
+        case (n)
+            4'd8: reciprocal_n = 16'd32768;
+            4'd9: reciprocal_n = 16'd29127;
+            4'd11: reciprocal_n = 16'd23831;
+            4'd12: reciprocal_n = 16'd21845;
+            default: reciprocal_n = 16'd26214;
+        endcase
+    end
+
     // Divide 2^27 by the phase difference one quotient bit a cycle
     logic [23:0] shifted;
 
@@ -130,6 +168,9 @@ module gain_norm (
             fail_q <= 1'b0;
             meter_start_q <= 1'b0;
             long_q <= 1'b0;
+            saturate_q <= 1'b0;
+            period_sum_q <= '0;
+            period_preset_q <= 16'd10240;
             error_q <= '0;
             factor_q <= '0;
             product_q <= '0;
@@ -145,6 +186,7 @@ module gain_norm (
                 fine_q <= 9'd256;
                 fail_q <= 1'b0;
                 step_valid_q <= '0;
+                period_sum_q <= '0;
                 error_q <= limit_error(band_sum, target_short);
                 factor_q <= nominal_gain;
             end else begin
@@ -157,6 +199,11 @@ module gain_norm (
                         meter_start_q <= 1'b1;
                         state_q <= SLOW;
                     end
+                    SLOW, FAST: if (summing)
+                        period_sum_q <= period_sum_q + 22'(period);
+                    default: ;
+                endcase
+                case (state_q)
                     SLOW: if (meter_done) begin
                         slow_sum_q <= sum;
                         fine_q <= first_q - 9'd32;
@@ -173,15 +220,25 @@ module gain_norm (
                             fail_q <= 1'b1;
                             done_q <= 1'b1;
                             state_q <= FINISH;
-                        end else if (sum - slow_sum_q <= 23'd2048) begin
-                            gain_q <= 16'hFFFF;
-                            state_q <= CENTRE;
                         end else begin
+                            saturate_q <= sum - slow_sum_q <= 23'd2048;
                             gain_q <= '0;
                             state_q <= DIVIDE;
                         end
                     end
                     DIVIDE: begin
+                        // Scale the period beside the division, then restore the centre's error
+                        case (count_q)
+                            5'd0: factor_q <= period_average;
+                            5'd2: begin
+                                error_q <= period_scaled;
+                                factor_q <= reciprocal_n;
+                            end
+                            5'd4: period_preset_q <= period_next < 18'sd2048 ? 16'd2048
+                                                   : period_next > 18'sd32767 ? 16'd32767 : period_next[15:0];
+                            5'd5: error_q <= limit_error(centre_sum, target_long);
+                            default: ;
+                        endcase
                         if (shifted >= {1'b0, divisor_q}) begin
                             remainder_q <= shifted - {1'b0, divisor_q};
                             gain_q <= {gain_q[14:0], 1'b1};
@@ -192,6 +249,8 @@ module gain_norm (
                         if (count_q == 5'd15) begin
                             count_q <= '0;
                             state_q <= CENTRE;
+                            if (saturate_q)
+                                gain_q <= 16'hFFFF;
                         end
                     end
                     CENTRE: begin
@@ -269,5 +328,6 @@ module gain_norm (
     assign step_valid = step_valid_q;
     assign step_below = step_below_q;
     assign step_above = step_above_q;
+    assign period_preset = period_preset_q;
 
 endmodule

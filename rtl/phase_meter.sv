@@ -9,6 +9,7 @@ module phase_meter (
     input  logic        valid,
     input  logic [17:0] phase,
     output logic        done,
+    output logic        summing,
     output logic [22:0] sum
 );
 
@@ -20,10 +21,12 @@ module phase_meter (
     localparam logic [17:0] ONE = 18'h01000;
     localparam logic signed [17:0] HALF = 18'sh00800;
 
-    logic        busy_q, done_q;
-    logic [5:0]  count_q, last;
+    logic        busy_q, done_q, add_q, late_q, finish_q;
+    logic [5:0]  count_q, last, half;
     logic [17:0] previous_q, increment_q;
     logic [22:0] sum_q;
+    logic [22:0] ramp_q;
+    logic signed [27:0] total_q;
 
     // Correct a one-cycle jump against the previous increment
     logic [17:0]        increment, corrected;
@@ -44,6 +47,19 @@ module phase_meter (
     end
 
     assign last = long_window ? FIRST_SUMMED + 6'd31 : FIRST_SUMMED + 6'd15;
+    assign half = long_window ? FIRST_SUMMED + 6'd16 : FIRST_SUMMED + 6'd8;
+
+    // Sum the phases of the later half less those of the earlier half
+    // Every phase is taken from the start of the window, so the difference is 256 times the
+    // mean advance over 16 cycles for the long window and 64 times that over 8 for the short
+    // one. Averaging 16 or 8 phases spreads the TDC's quantisation across the steps the
+    // phase ramps through, where the advance between two end points would carry it whole.
+    // Each phase is added one edge after it is formed, to keep the sum off the jump path.
+    logic signed [27:0] total;
+    logic signed [28:0] rounded;
+
+    assign total = late_q ? total_q + $signed({5'd0, ramp_q}) : total_q - $signed({5'd0, ramp_q});
+    assign rounded = long_window ? (29'(total) + 29'sd4) >>> 3 : (29'(total) + 29'sd2) >>> 2;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -53,12 +69,27 @@ module phase_meter (
             previous_q <= '0;
             increment_q <= '0;
             sum_q <= '0;
+            ramp_q <= '0;
+            total_q <= '0;
+            add_q <= 1'b0;
+            late_q <= 1'b0;
+            finish_q <= 1'b0;
         end else begin
             done_q <= 1'b0;
+            add_q <= 1'b0;
+            finish_q <= 1'b0;
+            if (add_q)
+                total_q <= total;
+            if (finish_q) begin
+                sum_q <= 23'(rounded);
+                done_q <= 1'b1;
+            end
             if (start) begin
                 busy_q <= 1'b1;
                 count_q <= '0;
                 sum_q <= '0;
+                ramp_q <= '0;
+                total_q <= '0;
             end else if (busy_q && valid) begin
                 count_q <= count_q + 6'd1;
                 if (count_q == 6'd1) begin
@@ -67,17 +98,21 @@ module phase_meter (
                     previous_q <= previous_q + corrected;
                     increment_q <= corrected;
                 end
-                if (count_q >= FIRST_SUMMED)
-                    sum_q <= sum_q + 23'(corrected);
+                if (count_q >= FIRST_SUMMED) begin
+                    ramp_q <= ramp_q + 23'(corrected);
+                    add_q <= 1'b1;
+                    late_q <= count_q >= half;
+                end
                 if (count_q == last) begin
                     busy_q <= 1'b0;
-                    done_q <= 1'b1;
+                    finish_q <= 1'b1;
                 end
             end
         end
     end
 
     assign done = done_q;
+    assign summing = busy_q && valid && count_q >= FIRST_SUMMED;
     assign sum = sum_q;
 
 endmodule

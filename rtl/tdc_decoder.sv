@@ -10,6 +10,7 @@ module tdc_decoder #(
     input  logic          rst_n,
     input  logic          load,
     input  logic          enable,
+    input  logic          hold,
     input  logic          preset_en,
     input  logic [15:0]   preset_period,
     input  logic [15:0]   gain,
@@ -200,7 +201,9 @@ module tdc_decoder #(
     end
 
     // Track the period estimate
-    // A period is loaded directly while unseeded, then averaged over 16 pairs.
+    // A period is loaded directly while unseeded, then averaged over 16 pairs. While the
+    // codes are held for calibration every pair is loaded directly, because the trials
+    // change the frequency faster than the average would follow.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             period_q <= DEFAULT_PERIOD;
@@ -213,7 +216,7 @@ module tdc_decoder #(
         end else if (enable) begin
             since_rise_q <= since_rise;
             if (pair_seen) begin
-                period_q <= seeded_q ? period_next : measured;
+                period_q <= seeded_q && !hold ? period_next : measured;
                 seeded_q <= 1'b1;
             end
         end

@@ -135,6 +135,16 @@ def test_tdc_estimate_follows_the_period():
     assert tdc.estimate == pytest.approx(45, abs=0.6)
 
 
+def test_tdc_estimate_loads_each_pair_while_held():
+    reading = (0.1 * 45 * STEP, 45 * STEP)
+    held = loop.Tdc(STEP, 40 * STEP, hold=True)
+    held.read(*reading)
+    assert held.estimate == 45
+    running = loop.Tdc(STEP, 40 * STEP)
+    running.read(*reading)
+    assert running.estimate == pytest.approx(40 + 5 / 16)
+
+
 # Plant
 
 def test_plant_word_and_count():
@@ -211,6 +221,66 @@ def test_band_search_takes_the_nearer_middle():
     assert result.band == 20 and result.preset == 256
     # Band 20 sits on the target, reads at or under it and is not kept, so the search ends on 19
     assert set(result.trials) == {32, 16, 24, 20, 18, 19}
+
+
+def test_meter_reads_the_advance_of_a_steady_ring():
+    print("phase meter on an exact TDC")
+    parameters = synthetic()
+    for cycles in (16, 32):
+        plant = Plant(parameters, 10, 20, 300, phase=0.3, words=False)
+        driver = calibration.Driver(plant, loop.Tdc(STEP, 400e-12, quantise=False))
+        advance = driver.measure((20, 300), calibration.TRIAL_WAIT, cycles)
+        expected = cycles * parameters.frequency(20, 300) / 250e6 * calibration.PHASE_ONE
+        assert advance == pytest.approx(expected, abs=1)
+
+
+def test_meter_averages_the_tdc_steps():
+    print("phase meter on a 9.7 ps TDC against the end points")
+    parameters = synthetic()
+    worst_meter, worst_ends = 0.0, 0.0
+    for fine in (200, 230, 260, 290, 320):
+        plant = Plant(parameters, 10, 20, fine, phase=0.3, words=False)
+        driver = calibration.Driver(plant, loop.Tdc(STEP, 1 / parameters.frequency(20, fine)))
+        expected = 32 * parameters.frequency(20, fine) / 250e6
+        start = driver.phase(driver.cycle((20, fine)))
+        for _ in range(32):
+            driver.cycle((20, fine))
+        worst_ends = max(worst_ends, abs(driver.phase() - start - expected))
+        advance = driver.measure((20, fine), calibration.TRIAL_WAIT, 32) / calibration.PHASE_ONE
+        worst_meter = max(worst_meter, abs(advance - expected))
+    step = STEP * 2.5e9
+    print(f"worst error {worst_meter / step:.3f} steps, end points {worst_ends / step:.3f} steps")
+    assert worst_meter < 0.25 * step
+    assert worst_ends > 0.5 * step
+
+
+@pytest.mark.parametrize("error, expected", [(10 * 2 ** 17 // 50, 40.8), (-(10 * 2 ** 17) // 50, 39.2)])
+def test_period_scales_to_the_target(error, expected):
+    assert calibration.scale_period(40 * 256, error, 10) / 256 == pytest.approx(expected, abs=2 / 256)
+
+
+def test_period_scale_is_limited():
+    assert calibration.scale_period(8 * 256, -2 ** 20, 8) == calibration.PERIOD_LOW
+    assert calibration.scale_period(127 * 256, 2 ** 20, 8) == calibration.PERIOD_HIGH
+
+
+def test_period_preset_at_a_long_period():
+    print("period preset with 65 TDC steps a period at N = 8")
+    parameters = synthetic(tdc_step_s=7.73e-12)
+    for position in (0.0, 0.4, 0.8):
+        result = calibration.calibrate(parameters, 8, position)
+        print(f"position {position}: period preset {result.period_preset / 256:.2f} steps, "
+              f"error {100 * result.period_estimate_error:+.2f}%, eps at lock {result.eps_error_steps:+.2f} steps")
+        assert abs(result.period_estimate_error) < 0.01
+        assert abs(result.eps_error_steps) < 2
+        assert 0.92 < result.gain_error < 1.08
+
+
+def test_fine_bank_without_gain_fails_calibration():
+    flat = synthetic()
+    flat = synthetic(band_tables={c: [[0, flat.band_mid_hz[c] + 0.01], [511, flat.band_mid_hz[c] - 0.01]]
+                                  for c in range(64)})
+    assert calibration.calibrate(flat, 10).cal_fail
 
 
 def test_target_outside_every_band_fails_calibration():

@@ -1,17 +1,26 @@
 """Gain normalisation cases"""
+import math
+
 import cocotb
 
 from ring_model import F_REF, LinearRing, Ring, Trials, band_sum, reset
 
 N = 10
 EDGE_LIMIT = 2 * 37 + 2 * 21 + 40
+STEP_S = 10e-12
 JUMPS = {12: 1, 40: -1, 41: 1, 76: -1, 90: 1}
 
 
-async def normalise(dut, ring, band, nominal, jumps=None):
+def period_code(ring, codes):
+    """Period estimate in 1/256 TDC step that the decoder would hold at these codes."""
+    return round(256 / (ring.frequency(*codes) * STEP_S))
+
+
+async def normalise(dut, ring, band, nominal, jumps=None, step=None):
     """Run one normalisation and return its outputs."""
-    trials = Trials(dut, ring, jumps=jumps)
+    trials = Trials(dut, ring, step=step, jumps=jumps)
     codes = lambda: (int(dut.coarse.value), int(dut.fine.value))
+    dut.period.value = period_code(ring, (band, 256))
     await reset(dut)
     dut.n.value = N
     dut.band.value = band
@@ -23,6 +32,7 @@ async def normalise(dut, ring, band, nominal, jumps=None):
     dut.start.value = 0
     for edges in range(EDGE_LIMIT):
         await trials.edge(codes)
+        dut.period.value = period_code(ring, codes())
         if int(dut.done.value):
             return {
                 "edges": edges + 1,
@@ -34,6 +44,7 @@ async def normalise(dut, ring, band, nominal, jumps=None):
                 "below": int(dut.step_below.value),
                 "above": int(dut.step_above.value),
                 "codes": codes(),
+                "period": int(dut.period_preset.value) / 256,
             }
     raise AssertionError(f"gain normalisation gave no done in {EDGE_LIMIT} edges")
 
@@ -61,6 +72,49 @@ async def linear_gain(dut):
         assert result["valid"] == 3
         assert abs(result["below"] - ring.band_step) <= 1 and abs(result["above"] - ring.band_step) <= 1
         assert result["codes"] == (band, result["preset"]), "codes not left at the band and preset"
+
+
+@cocotb.test()
+async def period_at_the_target(dut):
+    """The period preset is the trials' mean period scaled to the target within 0.25%, with
+    first codes on both sides of the target and more than 1% from it."""
+    target_period = 1 / (N * F_REF * STEP_S)
+    offsets = []
+    for gain_hz, nominal, offset in ((0.5e6, 2000, 0.3), (0.5e6, 2000, -0.3), (0.25e6, 3000, -0.4)):
+        top = N * F_REF + gain_hz * (20 * 0.6 * 512 + offset * 0.6 * 512)
+        ring = LinearRing(f_mid_top=top, gain_hz=gain_hz)
+        band = ring.nearest_band(N * F_REF)
+        result = await normalise(dut, ring, band, nominal)
+        first = 1 / (ring.frequency(band, result["first"]) * STEP_S)
+        error = result["period"] / target_period - 1
+        offsets.append(first / target_period - 1)
+        dut._log.info("K %.3f MHz/LSB: first code %d runs at %.3f steps, period preset %.3f for %.3f (%+.3f%%)",
+                      gain_hz / 1e6, result["first"], first, result["period"], target_period, 100 * error)
+        assert abs(error) < 0.0025
+    assert min(offsets) < -0.01 and max(offsets) > 0.01, "first codes do not test the scaling in both signs"
+
+
+@cocotb.test()
+async def quantised_gain(dut):
+    """With a 1/37-cycle TDC, NORM_GAIN stays within 1.5% of the fine gain, and within 0.75%
+    rms, at 0.097, 0.25 and 0.5 MHz per LSB and five positions of the target within a fine
+    step."""
+    errors = []
+    for gain_hz, nominal in ((0.097e6, 2577), (0.25e6, 1000), (0.5e6, 500)):
+        for position in (0.0, 0.2, 0.4, 0.6, 0.8):
+            top = N * F_REF + gain_hz * (20 * 0.6 * 512 + position)
+            ring = LinearRing(f_mid_top=top, gain_hz=gain_hz)
+            band = ring.nearest_band(N * F_REF)
+            result = await normalise(dut, ring, band, nominal, step=1 / 37)
+            error = result["gain"] / (F_REF / gain_hz) - 1
+            errors.append(error)
+            dut._log.info("K %.3f MHz/LSB, position %.1f: NORM_GAIN %.2f (%+.2f%%)", gain_hz / 1e6, position,
+                          result["gain"], 100 * error)
+    worst = max(abs(error) for error in errors)
+    rms = math.sqrt(sum(error * error for error in errors) / len(errors))
+    dut._log.info("NORM_GAIN error with the quantised TDC: %.2f%% largest, %.2f%% rms", 100 * worst, 100 * rms)
+    assert worst < 0.015
+    assert rms < 0.0075
 
 
 @cocotb.test()

@@ -23,7 +23,7 @@ CASES = [
     ("basalt_tick_core", "reset_cases", 3),
     ("basalt_tick_core", "loop_cases", 1),
     ("band_search", "band_cases", 3),
-    ("gain_norm", "gain_cases", 3),
+    ("gain_norm", "gain_cases", 5),
     ("lock_detect", "lock_cases", 3),
     ("watchdog", "watchdog_cases", 2),
     ("registers", "register_cases", 3),
