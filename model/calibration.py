@@ -118,9 +118,10 @@ def band_search(driver, n, fine=FINE_MID):
         measured[trial] = driver.measure((trial, fine), TRIAL_WAIT, TRIAL_CYCLES)
         if measured[trial] > target:
             band = trial
-    for candidate in (band, band + 1):
-        if candidate <= 2 ** COARSE_BITS - 1 and candidate not in measured:
-            measured[candidate] = driver.measure((candidate, fine), TRIAL_WAIT, TRIAL_CYCLES)
+
+    # Try the neighbour that the last bit did not measure, or the result again
+    adjacent = band + 1 if band % 2 and band != 2 ** COARSE_BITS - 1 else band
+    measured[adjacent] = driver.measure((adjacent, fine), TRIAL_WAIT, TRIAL_CYCLES)
     faster = [b for b in measured if measured[b] > target]
     slower = [b for b in measured if measured[b] <= target]
 

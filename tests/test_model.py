@@ -276,6 +276,18 @@ def test_period_preset_at_a_long_period():
         assert 0.92 < result.gain_error < 1.08
 
 
+def test_period_preset_on_the_ff_band_tables():
+    print("calibration at N = 8 on the ff band tables, 64.7 TDC steps a period")
+    parameters = Parameters.from_json(ROOT / "tests" / "cases" / "model_parameters_ff.json")
+    for position in (0.0, 0.2, 0.4, 0.6, 0.8):
+        result = calibration.calibrate(parameters, 8, position)
+        print(f"position {position}: band {result.band}, period error {100 * result.period_estimate_error:+.2f}%, "
+              f"eps at lock {result.eps_error_steps:+.2f} steps, gain {result.gain_error:.3f}")
+        assert abs(result.period_estimate_error) < 0.01
+        assert abs(result.eps_error_steps) < 2
+        assert 0.92 < result.gain_error < 1.08
+
+
 def test_fine_bank_without_gain_fails_calibration():
     flat = synthetic()
     flat = synthetic(band_tables={c: [[0, flat.band_mid_hz[c] + 0.01], [511, flat.band_mid_hz[c] - 0.01]]
