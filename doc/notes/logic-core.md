@@ -78,7 +78,7 @@ PHE = PHR - (PHV - eps) modulo 64 cycles. PHR adds N each cycle. During ACQ, whe
 
 ## Period estimate
 
-Two rising edges in the word give T = k2 - k1 steps, and two falling edges do the same. With both pairs the two are averaged. The estimate moves by a sixteenth of the error each sample, rounded, and holds when the word has no pair. The reciprocal used for F comes from a table of 2^20/T at whole steps from 8 to 128, interpolated linearly, and trails the estimate by two cycles.
+Two rising edges in the word give T = k2 - k1 steps, and two falling edges do the same. With both pairs the two are averaged. The estimate moves by a sixteenth of the error each sample, rounded, and holds when the word has no pair. While HOLD is high, every pair is loaded directly instead, because calibration changes the frequency faster than the average could follow. The loop runs tie HOLD low, so this does not reach them. The reciprocal used for F comes from a table of 2^20/T at whole steps from 8 to 128, interpolated linearly, and trails the estimate by two cycles.
 
 ## Loop filter
 

@@ -17,17 +17,19 @@ The logic reset is asserted while RST_N is low, PD is high or VREG_OK is low. It
 | FAIL | 6 | 32 and 256, CAL_FAIL high | reset, or the reference returns after a loss |
 | OPEN | 7 | the PRESET_COARSE and PRESET_FINE registers | reset |
 
-The core keeps sampling through WAIT, BAND and GAIN with HOLD high, so its period estimate follows the DCO and its codes follow the presets on the edge that sets them. In START the core is reset for one cycle and takes the band, the preset, the measured NORM_GAIN and the period estimate as its presets. When CKR returns after a reference loss, the sequencer starts again from BAND.
+The core keeps sampling through WAIT, BAND and GAIN with HOLD high, so its period estimate follows the DCO and its codes follow the presets on the edge that sets them. In START the core is reset for one cycle and takes the band, the preset, the measured NORM_GAIN and the period preset from gain normalisation as its presets. When CKR returns after a reference loss, the sequencer starts again from BAND.
 
 With CONTROL.START_LOCKED set, WAIT goes straight to START and the loop starts from the PRESET registers and PRESET_GAIN, as the runs started in lock need. With CONTROL.OPEN_LOOP set, the logic stays in OPEN and drives the preset codes.
 
 ## Calibration
 
-Each trial sets the codes, then measures the frequency as the phase PHV - eps over a window of 16 or 32 cycles. The first sample after the code change is dropped, because the code reaches the DCO after FREF. The next two increments only train the jump reference, and then 16 or 32 increments are summed. Every increment that differs from the one before by more than 1/2 cycle is moved by one cycle, which removes the one-cycle jumps of the count. A 16-cycle trial takes 22 edges, a 32-cycle trial 38.
+Each trial sets the codes, then measures the frequency as the phase PHV - eps over a window of 16 or 32 cycles. The first sample after the code change is dropped, because the code reaches the DCO after FREF. The next two increments only train the jump reference, and the following 16 or 32 increments are accumulated into phases taken from the start of the window. Every increment that differs from the one before by more than 1/2 cycle is moved by one cycle, which removes the one-cycle jumps of the count. The result is the sum of the later half of those phases less the sum of the earlier half, divided by 4 (16 cycles) or 8 (32 cycles), which gives the advance over the whole window for a steady frequency. Because every phase enters the result, the TDC's quantisation averages while the phase ramps through its steps, where an advance read between two end points carries up to a step at each end. A 16-cycle trial takes 23 edges, a 32-cycle trial 39, one more than the phases because each phase is added to the sum on the edge after it is formed.
 
-Band search tries bits 5 to 0 of COARSE with FINE at 256, keeping a bit when the band runs faster than N times the reference. A seventh trial measures whichever neighbour of the result the search did not, and the band whose mid frequency is nearer the target is kept. When the target is beyond the middle of band 0 or band 63, the seventh trial is replaced by one at that band's fine rail (FINE = 0 or 511). CAL_FAIL is raised only when that rail does not reach the target. The search takes 154 cycles, or 176 with the rail trial.
+Band search tries bits 5 to 0 of COARSE with FINE at 256, keeping a bit when the band runs faster than N times the reference. A seventh trial measures whichever neighbour of the result the search did not, and the band whose mid frequency is nearer the target is kept. When the target is beyond the middle of band 0 or band 63, the seventh trial is replaced by one at that band's fine rail (FINE = 0 or 511). CAL_FAIL is raised only when that rail does not reach the target. The search takes 161 cycles, or 184 with the rail trial.
 
-Gain normalisation first estimates the preset from the band's mid frequency and PRESET_GAIN, limited to 32 to 479. It then measures at that code +32 and -32 over 32 cycles each. With D the phase difference of the two trials in 2^-12 cycle, NORM_GAIN = 2^27 / D in U12.4, found by a 16-cycle division. D at or below 2^11 gives 0xFFFF, and D at or below 0 is a calibration failure. The preset then moves from the estimate by the measured error times the new gain. Two 16-cycle trials at FINE = 256 in the bands above and below give the codes at which each reaches the target, and the steps to both neighbours are their differences from the preset. Normalisation takes 145 cycles.
+Gain normalisation first estimates the preset from the band's mid frequency and PRESET_GAIN, limited to 32 to 479. It then measures at that code +32 and -32 over 32 cycles each. With D the phase difference of the two trials in 2^-12 cycle, NORM_GAIN = 2^27 / D in U12.4, found by a 16-cycle division. D at or below 2^11 gives 0xFFFF, and D at or below 0 is a calibration failure. The preset then moves from the estimate by the measured error times the new gain. Two 16-cycle trials at FINE = 256 in the bands above and below give the codes at which each reaches the target, and the steps to both neighbours are their differences from the preset. Normalisation takes 149 cycles.
+
+Normalisation also sets the period estimate that the loop starts from. While the codes are held, the decoder loads every same-polarity pair it sees directly, so its estimate at any sample is the last pair, and gain_norm adds the estimate at each of the 64 summed samples of its two 32-cycle trials. The mean is taken at the band and near the target, and it is scaled to the target by the ratio of the two trials' mean frequency to N·fREF. The scaling uses the trials' error E (2^-12 cycle over 32 cycles), T = T_mean·(1 + E / (N·2^17)), with 1/N from a table of five constants, in two passes of the existing 21 by 16 bit multiplier during the division. The result is limited to 8 to 128 steps. The loop does not depend on the decoder's estimate at the end of calibration, which comes from the neighbouring bands' trials.
 
 ## Band tracking
 
@@ -105,21 +107,21 @@ Run the cases with `make -C tests/cocotb`. The cases below were added with the l
 | Case file | Module | What it checks | Result |
 |---|---|---|---|
 | `band_cases` | `band_search` | targets at 0.1 to 0.9 of a band spacing around bands 2, 31 and 60 at N = 8, 10 and 12, 40% and 25% overlap, 1/40-cycle TDC; one-cycle count errors at the ends and inside the trials; targets beyond both end bands and just inside their fine rails | 30 of 30 searches give the nearest band; fail only beyond the rails |
-| `gain_cases` | `gain_norm` | linear fine gains of 0.097, 0.25 and 0.5 MHz per LSB with five count errors; a ring whose gain follows its load; a fine bank without gain | NORM_GAIN within 0.008% (linear) and 0.023% of the local gain, preset within one LSB, steps within one LSB, fail without gain |
+| `gain_cases` | `gain_norm` | linear fine gains of 0.097, 0.25 and 0.5 MHz per LSB with five count errors; the period preset with first codes 2.6% above and below the target; the same gains at five target positions with a 1/37-cycle TDC; a ring whose gain follows its load; a fine bank without gain | NORM_GAIN within 0.022% (linear) and 0.021% of the local gain, preset within one LSB, steps within one LSB; period preset within 0.010% of the target's; NORM_GAIN within 1.16% (0.50% rms) with the quantised TDC; fail without gain |
 | `tracking_cases` | `loop_filter` | FINE ramped to each rail and back; a boundary without a stored step, with different drifts before and after the change; FINE kept between the rails with and without tracking | steps of 280 and 310 applied to one LSB, no change within 256 cycles, gain correction 15.000 for 14.961, learned step 375 for 375.0, identical FINE when inert |
 | `lock_cases` | `lock_detect` | 1.9 and 2.1 steps at T = 40 and 25, 8.1 and 7.9 steps, invalid samples, clear | LOCK on the 32nd sample, dropped on the 4th over 8 steps |
 | `watchdog_cases` | `watchdog` | CKR at 250 MHz with CKV at 2.0, 2.5 and 3.0 GHz, stopped and restarted; reset without CKR | no REF_LOSS while running, REF_LOSS 116, 90 and 72 ns after the stop |
 | `register_cases` | `registers` | N = 7, 13 and 25 refused, 8 to 12 taken, CFG_ERR cleared; defaults and writes; status synchronisers | as expected |
-| `logic_cases` | `basalt_tick_logic` | reset to lock at N = 8, 10 and 12 around a ring whose frequency follows its load, no unknown output from reset on; a ring that cannot reach the target; a drift of 0.5 fine LSB a cycle after lock at N = 10 | TRACK with LOCK after 391, 352 and 360 cycles (1.56, 1.41 and 1.44 us); CAL_FAIL with the codes at mid; band 25 to 26 and 26 to 27 at FINE 482 and 481, LOCK held, largest \|PHE\| 2.04 TDC steps, step 309 learned for 307.2 |
+| `logic_cases` | `basalt_tick_logic` | reset to lock at N = 8, 10 and 12 around a ring whose frequency follows its load, no unknown output from reset on; a ring that cannot reach the target; a drift of 0.5 fine LSB a cycle after lock at N = 10 | TRACK with LOCK after 418, 363 and 369 cycles (1.67, 1.45 and 1.48 us); CAL_FAIL with the codes at mid; band 25 to 26 and 26 to 27 at FINE 482, LOCK held, largest \|PHE\| 2.03 TDC steps, step 306 learned for 307.2 |
 
-The whole suite, 39 cases in 12 files, passed with 58 s of CPU. The existing core cases ran unchanged and gave the same settling cycles and PHE differences as before the change. The test ring's fine gain falls to 43 kHz per LSB at 2 GHz, below what U12.4 can normalise, so NORM_GAIN sits at 0xFFFF in the N = 8 case. The bench that closes the loop around the block model, with the benches' band steps and the drift across the 31 to 32 boundary at 25% overlap, has not been written. The drift case above first crosses the boundary measured in calibration and then one that it learns, with no binary carry between them.
+The whole suite, 41 cases in 12 files, passed with 55 s of CPU. The existing core cases ran unchanged and gave the same settling cycles and PHE differences as before the change. The test ring's fine gain falls to 43 kHz per LSB at 2 GHz, below what U12.4 can normalise, so NORM_GAIN sits at 0xFFFF in the N = 8 case. The bench that closes the loop around the block model, with the benches' band steps and the drift across the 31 to 32 boundary at 25% overlap, has not been written. The drift case above first crosses the boundary measured in calibration and then one that it learns, with no binary carry between them.
 
 ## Synthesis
 
-The `make rtl` target compiles the logic top in Icarus and synthesises it with `yosys -p "read_slang rtl/*.sv --top basalt_tick_logic; synth -top basalt_tick_logic; stat"`. On 2026-12-20 it finished in 69 s of CPU (140 s wall, beside another run) with 31,501 generic cells and no warning from the RTL. Of the cells 1,851 are flip-flops, 576 of them in the band step table, against 426 in the core alone.
+The `make rtl` target compiles the logic top in Icarus and synthesises it with `yosys -p "read_slang rtl/*.sv --top basalt_tick_logic; synth -top basalt_tick_logic; stat"`. On 2026-12-20 it finished in 96 s of CPU with 32,974 generic cells and no warning from the RTL. Of the cells 1,980 are flip-flops, 576 of them in the band step table, against 426 in the core alone. The split-half meter and the period preset added 1,473 cells and 129 flip-flops to the 31,501 and 1,851 before them, and no multiplier.
 
-A scratch timing run on 2026-12-20 mapped the same RTL to the ASAP7 slow RVT libraries (Yosys `dfflibmap` and `abc -D 3000`), then ran OpenROAD `repair_design` and `repair_timing -setup_margin 400` with ideal clocks and no placement. It reports a worst setup slack of +0.19 ns at 3.0 ns on CKR and 2,888 µm², with 95 s of CPU in Yosys and 458 s in OpenROAD. Before the repair the worst slack was -2.4 ns, set by unbuffered fanout. This run did not use the carry map and ABC script of the core's earlier runs, so its slack is not comparable with their +0.36 ns. The stock flow with placement, routing and the 5% derate has not been run on the logic top.
+A scratch timing run on 2026-12-20 mapped the same RTL to the ASAP7 slow RVT libraries (Yosys `dfflibmap` and `abc -D 3000`), then ran OpenROAD `repair_design` and `repair_timing -setup_margin 400` with ideal clocks and no placement. It reports a worst setup slack of +0.19 ns at 3.0 ns on CKR and 2,888 µm², with 95 s of CPU in Yosys and 458 s in OpenROAD. Before the repair the worst slack was -2.4 ns, set by unbuffered fanout. This run did not use the carry map and ABC script of the core's earlier runs, so its slack is not comparable with their +0.36 ns. It predates the split-half meter and the period preset. For those, `gain_norm` with its meter was mapped alone in the same way (Yosys `dfflibmap` and `abc -D 3000` on the slow RVT libraries, 37 s of CPU) and timed in OpenSTA at 3.0 ns with the phase input arriving at 500 ps, without repair or wire load. The worst slack is +1.09 ns, from the phase input through the jump correction, a path the change did not lengthen, because each phase is added to the sum one edge after it is formed. The stock flow with placement, routing and the 5% derate has not been run on the logic top.
 
 ## Limits
 
-Gain normalisation resolves D to the TDC step at each end of its two trials. At 0.097 MHz per LSB and a 10 ps step at 2 GHz, D is about 0.8 cycle and the quantisation alone can move NORM_GAIN by about 5%. The cases above feed exact phases to `gain_cases` and 1/40-cycle phases to `band_cases`.
+Gain normalisation measures D, about 0.8 cycle at 0.097 MHz per LSB, with a TDC step of 1/40 to 1/25 cycle. The split-half meter averages the quantisation only while the phase ramps through several steps within a half window. When the ramp is close to a simple fraction of a step a cycle (1/2 step at 0.097 MHz per LSB and a 1/40-cycle step), the phases repeat a short pattern and are not averaged. With a 1/40-cycle step in place of 1/37, `quantised_gain` gives 2.09% largest and 0.63% rms, and the same RTL with the meter reading its end points gives 0.68% and 0.40% (scratch copies of the worktree, 2026-12-20). At 1/37 the end points give 1.96% and 1.13%, and the case fails with them. Neither reading is better at every ramp, so the split-half meter is a gain on average only. Most of the improvement in the loop model comes from the period estimate during the trials, as described in the calibration accuracy note. The cases above feed exact phases to `linear_gain`, 1/37-cycle phases to `quantised_gain` and 1/40-cycle phases to `band_cases`.

@@ -7,9 +7,9 @@ The loop model is a sampled loop, one step a reference cycle, that runs on param
 | Part | Model |
 |---|---|
 | Phase detector | PHE = PHR - (PHV - ε), PHR adding N a cycle, first sample aligned to PHASE_OFFSET = 1/2 |
-| TDC | edge before FREF read to the middle of its step, ε from the running period estimate (same-polarity pairs inside the 80-step span, 1/16 of each new pair a cycle) |
+| TDC | edge before FREF read to the middle of its step, ε from the period estimate (same-polarity pairs inside the 80-step span, each pair loaded directly during calibration, 1/16 of each new pair a cycle in the loop) |
 | Loop filter | integral I -= ρ·G·PHE, code = I - α·G·PHE, α = 5/32, ρ = 1/256, code rounded and clamped to 0 to 511, integrator clamped |
-| Normalisation | G = NORM_GAIN/16, NORM_GAIN = round(16·fREF/KDCO), saturated at 16 bits |
+| Normalisation | G = NORM_GAIN/16, NORM_GAIN = 2^27/D in the logic's integer arithmetic, 0xFFFF for D ≤ 2^11 |
 | Code path | a code from sample k is registered on CKR after sample k + 1, which follows FREF at the second rising CKV edge (1 + 1.5/N cycles in lock) |
 | DCO | phase integrator on the measured band tables, period linear in the fine code between measured points |
 
@@ -19,15 +19,17 @@ L(z) = (α + ρ/(1 - z⁻¹)) · g · ((1 - d)·z⁻² + d·z⁻³)/(1 - z⁻¹)
 
 where g is the total gain after normalisation, 1 when NORM_GAIN·KDCO equals fREF and the TDC reads its period exactly. Bandwidth is the -3 dB frequency of L/(1 + L), above its peaking, and phase margin is read at the first crossing of |L| = 1. At g = 1 and N = 8 this gives 10.26 MHz, 65.8° and 1.04 dB of peaking (9.83 MHz with d = 0). A gain of 0.92 or 1.08 gives 9.09 to 11.39 MHz over N = 8 to 12.
 
-`model/calibration.py` holds the start-up sequence as the logic runs it:
+`model/calibration.py` holds the start-up sequence as the logic runs it, in the logic's integer arithmetic (phases in 2^-12 cycle, periods in 1/256 step):
 
-1. Two cycles after reset, a binary search over the six coarse bits at fine code 256. Each trial waits 2 cycles and measures the phase advance (PHV - ε) over 16 cycles, and keeps its bit when the DCO runs faster than N·fREF.
-2. One trial of the band next to the result, so that both bands on either side of the target are measured, and the band whose mid frequency is nearer the target is kept.
-3. A first fine preset from the two bands' mid frequencies and the design ratio of coarse to fine capacitance (290 fine LSBs a coarse LSB).
-4. Gain normalisation: 2 + 32 cycles at that preset -32 and again at +32, KDCO from the two phase advances, NORM_GAIN and the final preset from it.
-5. Acquisition from the preset with the first PHE aligned to PHASE_OFFSET. Lock is the first sample of 32 in a row with |PHE| under one TDC step, and `lock_us` counts reference cycles from reset to it.
+1. Ten cycles after reset, a binary search over the six coarse bits at fine code 256. Each trial waits 6 cycles and reads the phase PHV - ε at 17 samples, and its advance over 16 cycles is the sum of the later 8 phases less the earlier 8, divided by 4, as in the logic's phase meter. A bit is kept when the DCO runs faster than N·fREF.
+2. A seventh trial of the band next to the result, or of the result again, and the band whose reading is nearer the target is kept. When every band lies on one side of the target, the end band is tried at its fine rail instead, and calibration fails if the rail does not reach the target.
+3. A first code from the band's reading and the nominal gain (PRESET_GAIN, 16000 by default), limited to 32 to 479.
+4. Gain normalisation at the first code +32 and then -32, 32 cycles each, read the same way over 32 phases. NORM_GAIN comes from the difference D and the preset from the mean error, as in the logic. The period estimate at each summed sample is averaged and scaled to the target by the trials' mean frequency. The model then spends the cycles of the division, of the two neighbour trials and of the restart.
+5. Acquisition from the preset with the period preset and the first PHE aligned to PHASE_OFFSET. Lock is the first sample of 32 in a row with |PHE| under one TDC step, and `lock_us` counts reference cycles from reset to it.
 
-CAL_FAIL is raised when the preset falls outside the fine range. The dynamics figures run this sequence for N = 8, 10 and 12 and five target positions within a fine step (0, 0.2, 0.4, 0.6 and 0.8 of a step), and read bandwidth and margin at each resulting total gain.
+While the codes are held for steps 1 to 4, the model's TDC loads every pair it sees directly, as the logic's decoder does with HOLD high. CAL_FAIL is raised when the end band's rail does not reach the target or D is not positive, and a preset beyond the fine range is limited to it, as in the logic. The dynamics figures run this sequence for N = 8, 10 and 12 and five target positions within a fine step (0, 0.2, 0.4, 0.6 and 0.8 of a step), and read bandwidth and margin at each resulting total gain.
+
+The model still differs from the logic in these points. Its count never jumps, so the meter's one-cycle correction is not modelled. It reads ε from the exact time since the edge to the middle of a step, where the logic rounds F through its reciprocal table to 2^-12. It averages the period in floating point in the loop, and it takes the period estimate at a sample without the decoder's one-cycle delay. The jitter runs (`model/noise.py`) start the TDC from the exact period at the preset, not from the period preset.
 
 ## Parameters
 
@@ -80,15 +82,15 @@ signoff sim signoff/basalt_tick.toml model --corner tt
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| `bw_mhz` (min, max) | 11.29 (8.89, 11.29) | 11.82 (8.86, 11.82) | 18.11 (9.27, 18.11) |
-| `pm_deg` | 65.6 | 65.0 | 61.4 |
-| `lock_us` | 1.36 | 1.24 | 1.20 |
-| `gain_error_min`, `gain_error_max` | 0.904, 1.081 | 0.898, 1.109 | 0.931, 1.469 |
-| `period_estimate_error_max_pct` | 1.1 | 2.1 | 24.4 |
-| `eps_lock_max_steps` | 0.81 | 0.45 | 7.86 |
-| `rj_rms_ps` | 2.54 (N = 10) | 3.50 (N = 8) | 2.29 (N = 12) |
-| `rj_no_quantiser_ps` | 2.54 (N = 10)NQ | 1.64 | 0.84 |
-| `rj_linear_ps` | 2.54 (N = 10)L | 2.05 | 1.19 |
+| `bw_mhz` (min, max) | 10.47 (9.64, 10.47) | 9.60 (9.60, 10.37) | 10.73 (9.94, 10.73) |
+| `pm_deg` | 65.8 | 65.7 | 65.8 |
+| `lock_us` | 1.83 | 1.88 | 1.46 |
+| `gain_error_min`, `gain_error_max` | 0.964, 1.023 | 0.961, 1.008 | 0.977, 1.041 |
+| `period_estimate_error_max_pct` | 1.6 | 0.7 | 0.6 |
+| `eps_lock_max_steps` | 0.78 | 0.93 | 0.95 |
+| `rj_rms_ps` | 2.63 (N = 10) | 3.51 (N = 8) | 2.24 (N = 12) |
+| `rj_no_quantiser_ps` | 1.19 | 1.63 | 0.88 |
+| `rj_linear_ps` | 1.52 | 2.05 | 1.15 |
 | TDC step | 9.69 ps | 12.81 ps | 7.73 ps |
 | Band mid frequencies | 1.19 to 4.64 GHz | 0.78 to 3.09 GHz | 1.89 to 7.19 GHz |
 | Rejection at 100 MHz | 45.6 dB | 50.9 dB | 42.6 dB |
@@ -97,18 +99,18 @@ signoff sim signoff/basalt_tick.toml model --corner tt
 | ISF rms | 0.313 ps/fC | 0.465 ps/fC | 0.203 ps/fC |
 | DCO phase noise at 1 MHz | -97.8 dBc/Hz at 2.50 GHz | -94.9 dBc/Hz at 2.50 GHz | -100.8 dBc/Hz at 2.50 GHz |
 | VREG noise at 10 MHz | 3.2 nV/√Hz | 4.2 nV/√Hz | 2.5 nV/√Hz |
-| CPU time of the whole bench | 384 s | 404 s | 370 s |
+| CPU time of the whole bench | 329 s | 355 s | 361 s |
 
-The tt column comes from `signoff sim signoff/basalt_tick.toml model --corner tt` of 2026-12-20, which met every model row at tt. The same bench stand-alone (`python benches/model.py --corner tt`) gave the same block figures to four digits. The ss column comes from `python benches/model.py --corner ss` of 2026-12-20 (404 s of CPU). Its block figures are that run's, and its model figures come from `python benches/model.py --corner ss --parameters` on that run's parameter file after the change of the period estimate below, which repeats no block simulation. The ff column comes from `python benches/model.py --corner ff` of 2026-12-20, run after that change. The plot `doc/plots/phase_noise_tt.png` was drawn from the tt parameters with `--parameters` and `--plot`.
+Every column comes from `python benches/model.py --corner CORNER` of 2026-12-20, with the calibration described above. The ss column is that run's own. The tt and ff runs were started with an earlier step of the same change, so their block figures and CPU times are theirs, and their model figures come from `python benches/model.py --corner CORNER --parameters` on each run's parameter file with the final calibration (35 s and 36 s of CPU), which repeats no block simulation. Every model row is met at all three corners. Lock is the row with the least margin, 0.12 us at ss. The plot `doc/plots/phase_noise_tt.png` was drawn from the tt parameters with `--parameters` and `--plot`.
 
 At tt the time-domain jitter is well above the linear estimate. In lock the DCO's own noise moves its phase by about 0.3 ps a reference cycle, far less than the 9.7 ps TDC step, so the loop sees no error while the phase wanders inside one step. That wander is the flat part of the run's density below 1 MHz in the plot.
 
-At ff and N = 8 the rows for bandwidth (at most 12 MHz) and the R2 check (ε within 2 steps of PHASE_OFFSET) are missed, because of the TDC's period estimate. The CKV period at 2.0 GHz is 64.7 steps of the 80-step span, so a same-polarity pair is seen only while an edge lies within 15 steps of FREF. The estimate is seeded during band search at other bands and ends 13 to 24% low. The loop then locks where the measured fraction is 1/2, which puts the true rising edge 25 to 28 steps before FREF and both polarities out of reach of a pair, so the estimate never recovers. The loop gain is 25 to 47% high (14 to 18 MHz). A preset of the period estimate before acquisition, or a decoder that also pairs a rising with a falling edge, would remove it. Neither is in the logic, and the model follows the logic.
+At ff and N = 8 the CKV period at 2.0 GHz is 64.7 steps of the 80-step span, so a same-polarity pair is seen only while an edge lies within 15 steps of FREF. With a period estimate that followed the pairs at 1/16 a pair through calibration, the estimate ended 13 to 24% low, the loop locked where no pair fits the span and never recovered, and the bandwidth reached 18.1 MHz. The logic now loads every pair directly while the codes are held and starts the loop from a period preset taken during gain normalisation, and the model does the same. The calibration accuracy note describes the preset and its figures before and after.
 
 ## Design failures met
 
 | Failure | Cause | Fix |
 |---|---|---|
 | The first linear model gave 8.2 MHz and 75° at N = 8 | The open loop applied a code one cycle early, (1 - d)·z⁻¹ + d·z⁻² in place of (1 - d)·z⁻² + d·z⁻³ | The time-domain loop, which registers the code on the next CKR, was compared with the z-domain error transfer in a test and disagreed by 15% of the first error. The transfer was corrected, and the test now holds them within 1% |
-| The total gain after normalisation spreads by about ±10% at tt and ss, where the plan expects KDCO to about 0.5% and allows ±8% | Each 32-cycle phase advance carries up to a TDC step of quantisation at either end, 0.02 to 0.03 cycles against a difference of 1 to 3 cycles between the two codes, and the TDC's period estimate, loaded from one pair of whole steps, adds up to 2% | None in the model, which follows the logic. The bandwidth still stays inside 8 to 12 MHz at tt and ss, with less than 1 MHz to spare |
-| The period estimate locks up low at ff and N = 8 (see Results) | No same-polarity pair fits the span at the lock point that the low estimate sets | Open. A period preset or a rise-to-fall pair in the decoder |
+| The total gain after normalisation spread by about ±10% at tt and ss, where the architecture expects KDCO to about 0.5% and allows ±8% | Mostly the period estimate during the gain trials, which still carried earlier bands and scaled ε at the ends of each trial, and then the TDC step at each end of a trial's advance | Every pair loaded directly during calibration, and the split-half phase meter. The spread is now 0.961 to 1.041 |
+| The period estimate locked up low at ff and N = 8 (see Results) | The estimate lagged from band search, and no same-polarity pair fits the span at the lock point that the low estimate sets | Every pair loaded directly during calibration, and a period preset from the gain trials scaled to the target |
