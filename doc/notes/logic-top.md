@@ -114,11 +114,11 @@ Run the cases with `make -C tests/cocotb`. The cases below were added with the l
 | `register_cases` | `registers` | N = 7, 13 and 25 refused, 8 to 12 taken, CFG_ERR cleared; defaults and writes; status synchronisers | as expected |
 | `logic_cases` | `basalt_tick_logic` | reset to lock at N = 8, 10 and 12 around a ring whose frequency follows its load, no unknown output from reset on; a ring that cannot reach the target; a drift of 0.5 fine LSB a cycle after lock at N = 10 | TRACK with LOCK after 418, 363 and 369 cycles (1.67, 1.45 and 1.48 us); CAL_FAIL with the codes at mid; band 25 to 26 and 26 to 27 at FINE 482, LOCK held, largest \|PHE\| 2.03 TDC steps, step 306 learned for 307.2 |
 
-The whole suite, 41 cases in 12 files, passed with 55 s of CPU. The existing core cases ran unchanged and gave the same settling cycles and PHE differences as before the change. The test ring's fine gain falls to 43 kHz per LSB at 2 GHz, below what U12.4 can normalise, so NORM_GAIN sits at 0xFFFF in the N = 8 case. The bench that closes the loop around the block model, with the benches' band steps and the drift across the 31 to 32 boundary at 25% overlap, has not been written. The drift case above first crosses the boundary measured in calibration and then one that it learns, with no binary carry between them.
+The whole suite, 41 cases in 12 files, passed with 63 s of CPU. The existing core cases ran unchanged and gave the same settling cycles and PHE differences as before the change. The test ring's fine gain falls to 43 kHz per LSB at 2 GHz, below what U12.4 can normalise, so NORM_GAIN sits at 0xFFFF in the N = 8 case. The bench that closes the loop around the block model, with the benches' band steps and the drift across the 31 to 32 boundary at 25% overlap, has not been written. The drift case above first crosses the boundary measured in calibration and then one that it learns, with no binary carry between them.
 
 ## Synthesis
 
-The `make rtl` target compiles the logic top in Icarus and synthesises it with `yosys -p "read_slang rtl/*.sv --top basalt_tick_logic; synth -top basalt_tick_logic; stat"`. On 2026-12-20 it finished in 96 s of CPU with 32,974 generic cells and no warning from the RTL. Of the cells 1,980 are flip-flops, 576 of them in the band step table, against 426 in the core alone. The split-half meter and the period preset added 1,473 cells and 129 flip-flops to the 31,501 and 1,851 before them, and no multiplier.
+The `make rtl` target compiles the logic top in Icarus and synthesises it with `yosys -p "read_slang rtl/*.sv --top basalt_tick_logic; synth -top basalt_tick_logic; stat"`. On 2026-12-20 it finished in 130 s of CPU with 32,974 generic cells and no warning from the RTL. Of the cells 1,980 are flip-flops, 576 of them in the band step table, against 426 in the core alone. The split-half meter and the period preset added 1,473 cells and 129 flip-flops to the 31,501 and 1,851 before them, and no multiplier.
 
 A scratch timing run on 2026-12-20 mapped the same RTL to the ASAP7 slow RVT libraries (Yosys `dfflibmap` and `abc -D 3000`), then ran OpenROAD `repair_design` and `repair_timing -setup_margin 400` with ideal clocks and no placement. It reports a worst setup slack of +0.19 ns at 3.0 ns on CKR and 2,888 µm², with 95 s of CPU in Yosys and 458 s in OpenROAD. Before the repair the worst slack was -2.4 ns, set by unbuffered fanout. This run did not use the carry map and ABC script of the core's earlier runs, so its slack is not comparable with their +0.36 ns. It predates the split-half meter and the period preset. For those, `gain_norm` with its meter was mapped alone in the same way (Yosys `dfflibmap` and `abc -D 3000` on the slow RVT libraries, 37 s of CPU) and timed in OpenSTA at 3.0 ns with the phase input arriving at 500 ps, without repair or wire load. The worst slack is +1.09 ns, from the phase input through the jump correction, a path the change did not lengthen, because each phase is added to the sum one edge after it is formed. The stock flow with placement, routing and the 5% derate has not been run on the logic top.
 
