@@ -50,10 +50,11 @@ module phase_meter (
     assign half = long_window ? FIRST_SUMMED + 6'd16 : FIRST_SUMMED + 6'd8;
 
     // Sum the phases of the later half less those of the earlier half
-    // Every phase is taken from the start of the window, so the difference is 256 times the
-    // mean advance over 16 cycles for the long window and 64 times that over 8 for the short
-    // one. Averaging 16 or 8 phases spreads the TDC's quantisation across the steps the
-    // phase ramps through, where the advance between two end points would carry it whole.
+    // Every phase is taken from the start of the window, so for a steady frequency the
+    // difference is 256 times the advance a cycle for the long window and 64 times it for the
+    // short one, and a shift by 3 or 2 gives the advance over the window. Averaging 16 or 8
+    // phases spreads the TDC's quantisation across the steps the phase ramps through, where
+    // the advance between two end points would carry it whole.
     // Each phase is added one edge after it is formed, to keep the sum off the jump path.
     logic signed [27:0] total;
     logic signed [28:0] rounded;
