@@ -20,12 +20,12 @@ The logic does not know the TDC step in seconds, so the preset cannot come from 
 
 | Failure | Cause | Fix |
 |---|---|---|
-| At ff and N = 8 the period estimate ended 13 to 24% low, the loop gain was 25 to 47% high (14 to 18 MHz) and ε locked up to 7.9 steps from PHASE_OFFSET | The estimate moved by 1/16 of each pair. Band search started it at bands near 4 GHz (32 steps), and at 2.0 GHz pairs were too rare to pull it back. The loop then locked where the low estimate put the true edge 25 to 28 steps before FREF, where no pair of either polarity fits the span, so it never recovered | Direct loading while held, and the period preset above |
+| At ff and N = 8 the period estimate ended 13 to 24% low, the loop gain was 25 to 47% high (14 to 18 MHz) and ε locked up to 7.9 steps from PHASE_OFFSET | The estimate moved by 1/16 of each pair. Band search started it at band 32, near 3.0 GHz (43 steps), and near 2.0 GHz pairs were too rare to pull it back. The loop then locked where the low estimate put the true edge 25 to 28 steps before FREF, where no pair of either polarity fits the span, so it never recovered | Direct loading while held, and the period preset above |
 | The total gain after normalisation spread by about ±10% at tt and ss | The same lagging estimate scaled eps at both ends of each gain trial. An error of a few percent in the period moves each end by up to a few hundredths of a cycle, against a difference D of 1 to 3 cycles between the two trials. TDC quantisation added to it | Direct loading while held, and the split-half meter |
 
 The loop model, run with the previous calibration and only the decoder changed to load every pair while held, put KDCO within 0.975 to 1.024 of the local gain at tt and 0.978 to 1.023 at ss, against 0.925 to 1.106 and 0.891 to 1.106 with the running average (scratch runs of 2026-12-20 on the tt and ss parameter files of that day, N = 8, 10 and 12 at ten target positions). Most of the spread came from the estimate, not from the quantisation.
 
-The split-half meter then adds a smaller gain. With the present model and its meter replaced by end points, the total gain over the same 30 cases spreads as below (scratch runs of 2026-12-20 on the same files).
+The split-half meter then adds a smaller gain. With the present model and its meter replaced by end points, the total gain over the same 30 cases spreads as below (scratch runs of 2026-12-20 on the tt, ss and ff parameter files of that day).
 
 | Corner | Split-half meter | End points |
 |---|---|---|
