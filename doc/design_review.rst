@@ -38,12 +38,12 @@ A status of *built* means the test or run exists and runs in CI. *Pending* means
      - serious
      - A five-trial binary band search can end a whole band step from the target and raise CAL_FAIL for a reachable target.
      - A sixth trial on the adjacent band, keeping the nearer middle, each trial measured as phase, CAL_FAIL only when neither band reaches.
-     - Band search is not built yet (pending).
+     - ``band_search`` with its cocotb cases, and the logic bench's target sweep across one band spacing at 40% and 25% overlap with no CAL_FAIL (built, ``logic.failures``). At 25% overlap the bench checks the preset within 32 to 479 instead of the middle 70% of the fine range, which a target midway between two bands cannot meet (``doc/notes/logic-bench.md``).
    * - R6
      - serious
      - KDCO measured at mid code differs by up to 13% from the local KDCO at a preset near the end of the fine range.
      - Gain normalisation at the preset code plus and minus 32.
-     - ``model.bw_mhz`` (pending with gain normalisation and the model).
+     - ``gain_norm`` and its cocotb cases, and ``model.bw_mhz`` after normalisation at every corner (built).
    * - R7
      - serious
      - A closed loop of about two thousand devices needs hours a corner, and 40 cycles from a 0.25-cycle error leave no locked part.
@@ -53,17 +53,17 @@ A status of *built* means the test or run exists and runs in CI. *Pending* means
      - moderate
      - Agreement taken on quantised PHE has a floor of one TDC step.
      - Agreement on the output phase from FREF and CKV edge times.
-     - Pending with the model comparison.
+     - ``settle.agreement_pct`` and ``cycles.agreement_pct``, compared on the output phase from FREF and CKV edge times (built). The model's start within the TDC bin is fitted to the run's PHE steps, because a half-step offset moves the model's own output phase by 3 to 19% (``doc/notes/loop-agreement.md``).
    * - R9
      - serious
      - Quantisation is not white in an integer-N loop, so a linear budget underestimates random jitter.
      - Fine step of at most 0.5 MHz at the top of the range, and random jitter from a time-domain model run with both quantisers.
-     - ``model.rj_rms_ps`` (pending with the model). Fine step reported by the ``dco`` bench (built).
+     - ``model.rj_rms_ps`` from the time-domain run with both quantisers, with the linear estimate and the run without quantisers printed beside it (built). Fine step reported by the ``dco`` bench (built).
    * - R10
      - serious
      - With CKR as the only clock, a stopped reference freezes the logic with LOCK high, and reset released during the VREG ramp picks a wrong band.
-     - Reset while RST_N is low, PD is high or VREG_OK is low, a VREG_OK comparator, and a watchdog on PHV[5].
-     - VREG_OK is built in the regulator. Watchdog, sequencer and their cocotb cases are pending.
+     - Reset while RST_N is low, PD is high or VREG_OK is low, a VREG_OK comparator, and a watchdog on the counter's free-running CKV/64 (DIV64).
+     - Logic bench cases with FREF stopped and restored, a PD pulse and reset released during a VREG ramp (built, ``logic.failures``), and the watchdog's cocotb cases (built).
    * - R11
      - serious
      - A reference divider filtered at 2 MHz lets VREG follow VDD below 15 MHz, so a 1 MHz tone gives hundreds of ps.
@@ -90,6 +90,86 @@ A status of *built* means the test or run exists and runs in CI. *Pending* means
      - Level shifter at the driver's input, VDD share budgeted at 2.0 ps and the DCO share at 3.5 ps.
      - ``supply`` bench prints the DCO-output and ring shares beside the driver-output figure (built).
 
+Review of the first loop
+------------------------
+
+The first closed loop on transistors was reviewed in the same way, and a second reading corrected some of its first fixes (R24 to R28). The figures in the status column come from the sign-off run that the README quotes unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Coverage and status
+   * - R16
+     - serious
+     - The impedance scaler carried almost none of the regulator's rejection. At ss with a 4 mA load, shorting C0 moved the rejection at 100 MHz from 33.34 to 33.20 dB, because a 100 pF output capacitor and a fast regulation loop did the work.
+     - The scaler stands in for output capacitance that the phase margin needs. C0 is 0.5 pF with N = 80, so N·C0 is 40 pF, and the on-chip capacitor shrinks from 100 to 75 pF (7,500 µm² of MOS). The crossover lies between 0.52 and 2.41 GHz.
+     - Regulator AC bench with and without C0 at every corner (outside CI, ``make regulator-ac``, ``doc/notes/regulator-impedance-scaler.md``). Removing C0 costs 5.5 to 8.4° of margin and at most 0.12 dB of rejection, short of the 10° or 3 dB aimed for, which stays open in that note. The margin is at least 47.8° at every corner and load.
+   * - R17
+     - serious
+     - Mismatch was never run. The amplifier's offset of about 30 mV sigma can drop the rejection at ss to 21 dB, hold the logic in reset through VREG_OK, or take the top of the range below 3.0 GHz.
+     - Matched devices drawn as parallel instances. The dco and supply benches run seeds 1 to 8 at every corner, every seed for the cheap regulator operating point and AC rejection, the transients at the worst seeds, and print the worst and the 3-sigma VREG offset.
+     - ``supply.vreg_rejection_db`` and ``supply.dj_pp_ps`` are the worst seed (built). The rejection row is met at tt and ss (30.2 and 31.2 dB) and missed at ff (28.8 dB at seed 5), so it is pending. The dco rows hold at every corner over the seeds (built), and the 3-sigma VREG offset of 21 to 22 mV leaves the range at 1.94 to 7.88 GHz at ff and 0.81 to 3.37 GHz at ss (``doc/notes/dco-mismatch-seeds.md``).
+   * - R18
+     - serious
+     - VREG follows VDD below the reference filter, so a slow 35 mV supply change after calibration moves the DCO by about the whole fine range and restarts calibration.
+     - Band tracking in the loop filter: COARSE steps by one band near a fine rail and the loop state moves by that boundary's step, both neighbours measured in calibration, others learned at their first crossing, NORM_GAIN corrected for the band.
+     - cocotb drift case of the logic bench across the 31 to 32 boundary at 25% overlap at ff, LOCK held with a peak PHE of 6.4 TDC steps against the 8-step drop level (``logic.failures``, built). The dco bench prints the DCO's sensitivity to VDD through the regulator (built).
+   * - R19
+     - serious
+     - A start-up bypass released by a timer never closes on a slow supply ramp, and VREG_OK rises while VREG is about 85 mV low.
+     - Bypass closed while the divider and the filtered reference differ by more than about 15 mV, disabled after VREG_OK, and VREG_OK within 5% of the unfiltered divider.
+     - ``startup`` bench with 100 ns, 10 µs and 1 ms ramps (built). Three attempts at the start-up circuit are recorded in ``doc/notes/regulator-startup.md``, and none was kept, so the cell still has the timer and ``startup.vreg_error_pct`` is open (pending).
+   * - R20
+     - serious
+     - The open capacitor plates of the DCO banks float, so the frequency creeps for 30 ns after a code step and the benches hid it with initial conditions.
+     - Every open plate is held by a weak device, and no plate has an initial condition.
+     - The dco bench prints the creep from 5 to 30 ns after a coarse and a fine step at every corner, split into VREG's part and the plates' part (built). The plates' part is under 0.05 fine steps at tt and ff and 0.86 fine steps after a coarse step at ss, and VREG's slow recovery adds 0.26 to 0.49 fine steps at every corner, so the 0.2 aimed for is missed (``doc/notes/dco-plate-hold.md``).
+   * - R21
+     - serious
+     - The count was registered on every falling CKV edge, so its hold at CKR was about 161 ps at 3 GHz.
+     - The count register takes the count only on the falling CKV edge between the retimer's two flops, so PHV holds for a whole reference period. A free-running CKV/64 output (DIV64) clocks the watchdog, because PHV now stops with FREF.
+     - Capture bench at ss and ff (outside CI, ``make capture``): PHV setup 152 and 157 ps at CKR, hold over 1.2 ns (``doc/notes/capture-results.md``). ``cycles.count_errors`` at every corner (built).
+   * - R22
+     - serious
+     - The loop runs could not finish in CI: a refused oscillator table at tt, a failed held state at ff, a retried reference timing and a 300 s operating point.
+     - Reference timed from measured delays with ±2 TDC steps accepted, every block of the cycle deck started from its solved state, and an 8-transistor sampling latch in place of each 13-transistor TDC flop.
+     - CPU time of every bench in the README (built). The loop runs still take more than 25 CPU minutes at some corners, and the sign-off run more than 45 minutes (``doc/notes/loop-cpu-time.md``). A 5 ps drain stopped at ff, and a 1 ps cycle run at ff differed from the 3 ps one by more than half a TDC step, so 3 ps and 2 ps steps stay.
+   * - R23
+     - moderate
+     - A truncated or stale run could pass, the tone fit let part of an unlocked tone through, and the TDC span counted NT steps.
+     - Every transient's end time is checked and its outputs removed before it runs, the fit takes out an unlocked tone and holds its residual under 0.1 ps rms, and the span is NT - 1 steps.
+     - pytest cases for each (built, ``doc/notes/measurement-hygiene.md``).
+   * - R24
+     - serious
+     - A bypass held until the filtered reference meets the divider releases at once, so a 1 ms ramp ends 245 to 258 mV low.
+     - As R19.
+     - ``startup`` bench (built, open as R19).
+   * - R25
+     - serious
+     - A 1 ms ramp with the ring on transistors costs tens of CPU-hours a corner.
+     - The ring is on transistors for the 100 ns ramp only, and the slower ramps load the regulator with the ring's measured current, which the bench says.
+     - ``startup`` bench CPU time in the README (built).
+   * - R26
+     - serious
+     - One measured band step fails at the binary carry, where the 31 to 32 step is 7.1% larger than bit 0's.
+     - Steps to both neighbours measured in calibration, others learned at their first crossing, NORM_GAIN corrected for the band.
+     - As R18 (built).
+   * - R27
+     - serious
+     - A 20 pF capacitor, 30 dB of rejection at ss and 45° of margin cannot all hold.
+     - The capacitor is sized from the phase margin, and the scaler's share is shown by the bench.
+     - As R16.
+   * - R28
+     - moderate
+     - Registering PHV on CKR inside the counter races the logic's own CKR register.
+     - Not used; the count is taken once a cycle between the retimer's flops.
+     - As R21.
+
 Cases from a second reading
 ---------------------------
 
@@ -106,7 +186,7 @@ Three further cases were found by reading the plan and the specification. Each i
    * - C1
      - The retimer and the TDC decide separately which CKV edge follows FREF. During gain normalisation the ring runs free through every phase, so a skew between them slips one endpoint by a cycle and moves the measured KDCO by about 24% at 3 GHz, far beyond the 8% allowed.
      - The one-cycle correction must apply to every phase sample used by band search and gain normalisation, the model must carry the retimer-to-TDC skew, and the logic bench must sweep the starting phase.
-     - Gain normalisation and band search are not built yet. The rule is written into their pending rows.
+     - Band search and gain normalisation apply the correction to every phase sample, with cocotb cases that inject one-cycle count jumps (built). The model's plant carries no retimer-to-TDC skew and the logic bench does not sweep the starting phase, so that part is open.
    * - C2
      - Fixed sources on the DCO's code inputs hide the ripple that a VDD tone puts on the gates of the bank switches, which could use the whole supply-jitter margin.
      - The supply bench drives every COARSE and FINE input from inverters on the same VDD node that carries the tone.
@@ -114,4 +194,4 @@ Three further cases were found by reading the plan and the specification. Each i
    * - C3
      - The ten-cycle run started with a 0.1-cycle offset never settles, so a spur read from it mixes the settling drift with the real spur.
      - The spur is read from a ten-cycle transistor run started in lock with no phase offset, at every corner. The offset run serves the sign of the correction and the model comparison.
-     - Not built yet (pending on ``reference_spur``).
+     - Changed in the design: the spur is read from the later cycles of the offset run, with a slope change at every CKR where the fine code moved taken out of the fit along with the drift (``doc/notes/loop-spur.md``). The bench prints the fit's residual and a 3-sigma bound beside ``cycles.spur_dbc`` (built).

@@ -6,11 +6,14 @@ basalt-tick is an integer-N all-digital PLL that makes the 2.0 to 3.0 GHz sampli
 
 ```
  REF_IN ─► refbuf ─► FREF ─┬─────────────────────────────► tdc ─► Q[79:0] ─────────┐
-                           └─► counter (FREF retimed by CKV) ─► CKR, PHV[5:0] ────┤
+                           └─► counter (FREF retimed by CKV) ─► CKR, PHV[5:0], DIV64 ┤
                                         ▲                                          ▼
- VDD ─► regulator ─► VREG ─► dco ─ CKV ─┤               logic on CKR: TDC decoder, phase detector,
-   PD ─┘    └─► VREG_OK                 ▼               PI loop filter (basalt_tick_core)
-                                      driver ─► CLK_P / CLK_N ─► ADC sampling switches
+ VDD ─► regulator ─► VREG ─► dco ─ CKV ─┤        logic on CKR (basalt_tick_logic): TDC decoder,
+   PD ─┘    └─► VREG_OK                 ▼        phase detector, PI filter with band tracking, band
+                                      driver     search, gain normalisation, sequencer, lock detector,
+                                        │        watchdog on DIV64, registers on PCLK
+                                        ▼
+                          CLK_P / CLK_N ─► ADC sampling switches
                           dco ◄── COARSE[5:0], FINE[8:0] ◄─────────────────────────┘
 ```
 
@@ -18,60 +21,79 @@ basalt-tick is an integer-N all-digital PLL that makes the 2.0 to 3.0 GHz sampli
 |---|---|---|
 | Reference buffer | `cells/refbuf.sp` | VDD |
 | Regulator with impedance scaler | `cells/regulator.sp` | VDD to VREG |
-| Ring DCO, coarse and fine banks, level shifter | `cells/dco.sp` | VREG, output stage VDD |
-| Counter and two-flop retimer | `cells/counter.sp` | VDD |
-| TDC | `cells/tdc.sp` | VDD |
+| Ring DCO, coarse and fine banks with held plates, level shifter | `cells/dco.sp` | VREG, output stage VDD |
+| Counter, two-flop retimer, count register, CKV/64 output | `cells/counter.sp` | VDD |
+| TDC with 8-transistor sampling latches | `cells/tdc.sp` | VDD |
 | Differential driver | `cells/driver.sp` | VDD |
 | Top level wiring (included by decks) | `cells/basalt_tick.sp` | |
-| Loop logic | `rtl/*.sv` | VDD |
+| Logic top and its modules | `rtl/*.sv`, top `basalt_tick_logic` | VDD |
+| z-domain loop model | `model/` | |
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/basalt_tick.toml` inside one `.ci/run` of 2026-12-20, from a fresh clone of this tree with an empty HOME, on the schematic (transistors, no layout). None comes from the z-domain model, which is not built yet. That sign-off run took 61 minutes on 8 cores and ended in SIGNOFF OPEN, and the whole `.ci/run` took 64 minutes. An earlier stand-alone sign-off run of the same code gave the same figures. A row marked open is listed in `signoff/pending` with its reason.
+Every figure below comes from one `signoff run signoff/basalt_tick.toml` of 2026-12-20, from a fresh clone of this tree at 72011f3 with an empty HOME (the later commits change only documents and `signoff/pending`). Figures marked schematic come from transistors with no layout, and figures marked model come from the z-domain loop model on parameters that its bench measured on transistors at the same corner. The run took 82 minutes on 8 cores and ended in SIGNOFF OPEN. A row marked open is listed in `signoff/pending` with its reason.
 
-| Row | Limit | tt | ss | ff | Bench | Status |
+| Row | Limit | tt | ss | ff | Source, bench | Status |
 |---|---|---|---|---|---|---|
-| Supply-induced jitter at the driver output (`supply.dj_pp_ps`) | ≤ 6 ps | 1.41 | 2.68 | 0.75 | supply | met |
-| Lowest DCO frequency (`dco.fmin_ghz`) | ≤ 2.0 GHz | 1.18 | 0.77 | 1.87 | dco | met |
-| Highest DCO frequency (`dco.fmax_ghz`) | ≥ 3.0 GHz | 4.84 | 3.23 | 7.48 | dco | met |
-| Smallest band overlap (`dco.overlap_min_pct`) | ≥ 25% | 45.1 | 46.5 | 43.8 | dco | met |
-| TDC span (`tdc.span_ps`) | ≥ 500 ps | 776 | 1023 | 619 | tdc | met |
-| Settling run locks (`settle.locked`), N = 10, 12, 8 | 1 | 1 (lock from sample 48, 80 cycles) | 1 (lock from sample 10, 42 cycles) | 1 (lock from sample 58, 90 cycles) | settle | met (`lock_typical`, `lock_corners`) |
-| Ten cycles on transistors, count errors (`cycles.count_errors`) | 0 | 0 | 0 | 0 | cycles | met (`lock_typical_count`, `lock_corners_count`) |
-| Ten cycles on transistors, sign of the correction (`cycles.sign_ok`) | 1 | 1 | 0 | 1 | cycles | met at tt (`lock_typical_sign`), open at ss (`lock_corners_sign`) |
-| Regulator rejection at 100 MHz (`supply.vreg_rejection_db`) | ≥ 30 dB | | | | supply | open, not printed yet |
-| Regulator error at VREG_OK (`startup.vreg_error_pct`) | ≤ 5% | | | | startup | open, not built |
-| Random jitter, bandwidth, phase margin, lock time, model agreement, spur, power, logic bench and flow | | | | | | open, not built |
+| Supply-induced jitter at the driver output, worst of 8 seeds (`supply.dj_pp_ps`) | ≤ 6 ps | 2.84 | 3.45 | 3.01 | schematic, supply | met |
+| Regulator rejection at 100 MHz, worst of 8 seeds (`supply.vreg_rejection_db`) | ≥ 30 dB | 30.2 | 31.2 | 28.8 | schematic, supply | open, missed at ff |
+| Regulator error at VREG_OK (`startup.vreg_error_pct`) | ≤ 5% | none | none | none | schematic, startup | open, VREG_OK never rises on the bench's ramps |
+| Random jitter, 10 kHz to 100 MHz (`model.rj_rms_ps`) | ≤ 5 ps (4 stretch) | 2.59 | 3.45 | 2.04 | model, model | met at tt, where the row applies |
+| Lowest DCO frequency, worst seed (`dco.fmin_ghz`) | ≤ 2.0 GHz | 1.26 | 0.77 | 1.99 | schematic, dco | met |
+| Highest DCO frequency, worst seed (`dco.fmax_ghz`) | ≥ 3.0 GHz | 5.20 | 3.42 | 8.10 | schematic, dco | met |
+| Smallest band overlap (`dco.overlap_min_pct`) | ≥ 25% | 36.0 | 32.9 | 39.6 | schematic, dco | met |
+| TDC span, NT - 1 steps (`tdc.span_ps`) | ≥ 500 ps | 747 | 980 | 598 | schematic, tdc | met |
+| Bandwidth after normalisation, worst over N and bands (`model.bw_mhz`) | 8 to 12 MHz | 10.17 to 10.51 | 9.88 to 10.38 | 10.09 to 10.48 | model, model | met |
+| Phase margin after normalisation (`model.pm_deg`) | ≥ 50° | 65.7 | 65.7 | 65.7 | model, model | met |
+| Lock from reset, worst over N and five targets (`model.lock_us`) | ≤ 2 µs | 1.64 | 1.85 | 1.58 | model, model | met |
+| Settling run locks (`settle.locked`), N = 10, 12, 8 | 1 | 1 | 1 | 1 | schematic, settle | met (`lock_typical`, `lock_corners`) |
+| Ten cycles on transistors, count errors (`cycles.count_errors`) | 0 | 0 | 0 | 0 | schematic, cycles | met (`lock_typical_count`, `lock_corners_count`) |
+| Ten cycles on transistors, sign of the correction (`cycles.sign_ok`) | 1 | 1 | 0 | 1 | schematic, cycles | met at tt (`lock_typical_sign`), open at ss (`lock_corners_sign`) |
+| Model against the ten-cycle run (`cycles.agreement_pct`) | ≤ 20% | 10.0 | 10.0 | 7.9 | schematic and model, cycles | met |
+| Model against the settling run (`settle.agreement_pct`) | ≤ 20% | 4.4 | 4.4 | 3.7 | schematic and model, settle | met |
+| Reference spur (`cycles.spur_dbc`) | ≤ -35 dBc | -66.9 | -56.1 | -62.7 | schematic, cycles | met |
+| Logic bench around the model (`logic.failures`, `logic.cal_fail_flag`, `logic.reset_unknowns`) | 0, 1, 0 | 0, 1, 0 | | | model and RTL, logic | met |
+| Power, flow violations and slack | | | | | | open, not built |
 
-In the ten-cycle runs the first PHE was 0.088, 0.077 and 0.113 cycles against a target of 0.1, each on the first attempt. The output phase error, from FREF and CKV edge times, went from 0.088 to 0.033 cycles at tt and from 0.113 to 0.008 at ff. At ss it grew from 0.077 to 0.111, because the trimmed preset left the DCO slow (`doc/notes/loop-cycles-ss-sign.md`).
+In the ten-cycle runs the first PHE was 0.075, 0.093 and 0.087 cycles against a target of 0.1. The output phase error, from FREF and CKV edge times, went from 0.075 to -0.016 cycles at tt and from 0.087 to -0.008 at ff. At ss it went through zero to -0.099 cycles, because the trimmed preset left the DCO about 4.8 MHz fast, and the model started from that rate follows the run (`doc/notes/loop-cycles-ss-sign.md`). The model's agreement rows compare its output phase with the run's on edge times, with the model started at the run's own codes, rate, CKR delay and position within the first TDC bin (`doc/notes/loop-agreement.md`). The spur is read from the last six reference periods with the drift and each code step taken out of the fit (`doc/notes/loop-spur.md`).
 
-Further figures from the same run, all from the schematic:
+Random jitter is an estimate. ngspice's devices are silent in a transient, so the model takes the DCO's noise from its impulse sensitivity function (charge kicks in one transient) and `.noise` at the ring's bias points, and the regulator's from `.noise`, and runs the loop in the time domain with the TDC and fine-code quantisers. At tt it gives 2.59 ps rms, against 1.58 ps from the linear estimate and 1.28 ps without the quantisers (`doc/plots/phase_noise_tt.png`, `doc/notes/model-loop.md`).
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Supply jitter at the DCO output, before the driver (`supply.dj_ckv_pp_ps`) | 2.33 ps | 4.04 ps | 1.32 ps |
-| VREG ripple at 100 MHz (`supply.vreg_ripple_mv`, peak) | 0.052 mV | 0.028 mV | 0.073 mV |
-| Fine step near the top of the range (`dco.fine_step_top_mhz`) | 0.32 MHz | 0.46 MHz | 0.21 MHz |
-| DCO current from VREG at the top frequency (`dco.ivreg_ma`) | 1.71 mA | 1.20 mA | 2.55 mA |
-| TDC step (`tdc.step_ps`) | 9.69 ps | 12.79 ps | 7.73 ps |
-| TDC word valid after FREF (`tdc.valid_ps`) | 76 ps | 79 ps | 52 ps |
-| Reference buffer 20-80% edge (`tdc.refbuf_edge_ps`) | 9.0 ps | 12.9 ps | 6.7 ps |
+Further figures from the same run:
+
+| Figure | tt | ss | ff | Source |
+|---|---|---|---|---|
+| Supply jitter at the DCO output, before the driver (`supply.dj_ckv_pp_ps`) | 3.51 ps | 4.72 ps | 3.31 ps | schematic |
+| Regulator rejection without mismatch (`supply.vreg_rejection_nominal_db`) | 36.7 dB | 34.2 dB | 37.1 dB | schematic |
+| 3-sigma VREG offset over 8 seeds (`dco.vreg_offset_3sigma_mv`) | 21.5 mV | 21.8 mV | 21.0 mV | schematic |
+| DCO range at a 3-sigma VREG offset (`dco.fmin_vreg_3sigma_ghz`, `dco.fmax_vreg_3sigma_ghz`) | 1.24 to 5.08 GHz | 0.81 to 3.37 GHz | 1.94 to 7.88 GHz | schematic |
+| Fine step near the top of the range (`dco.fine_step_top_mhz`) | 0.29 MHz | 0.45 MHz | 0.20 MHz | schematic |
+| Creep 5 to 30 ns after a coarse step, of it the plates' (`dco.creep_coarse_fine_steps`) | 0.42, 0.00 fine steps | 1.12, 0.86 | 0.43, 0.01 | schematic |
+| DCO sensitivity to VDD through the regulator (`dco.vdd_sensitivity_mhz_per_v`) | 4,156 MHz/V | 2,511 MHz/V | 6,444 MHz/V | schematic |
+| TDC step (`tdc.step_ps`) | 9.45 ps | 12.41 ps | 7.57 ps | schematic |
+| TDC word valid after FREF (`tdc.valid_ps`) | 98 ps | 148 ps | 65 ps | schematic |
+| Settling run, lock from sample, cycles run | 29, 61 | 28, 60 | 80, 112 | schematic |
+| Logic bench: lock from reset, N = 8 to 12 at the three corners' parameters | 1.45 to 1.56 µs | | | model and RTL |
+| Logic bench: peak PHE across the 31 to 32 boundary in the drift case | 6.40 TDC steps, under the 8-step drop level | | | model and RTL |
+
+The logic top synthesises to 32,974 Yosys cells (`make rtl`), and its cocotb cases pass (`make cocotb`). The other blocks' stand-alone figures, such as the driver's edges, the regulator's phase margin with and without C0, and the counter's timing at the slow and fast corners, are in `doc/notes` with the runs that made them.
 
 ### CPU time
 
-Each bench runs on one thread. The CPU times below are from the same run, with eight benches at a time on the machine, and include every block measurement that a bench makes before its main run. They vary by about 10% from run to run with the load.
+Each bench runs on one thread, with eight at a time on the machine, and the times include every block measurement that a bench makes before its main run. They vary by 10 to 50% with the load, and the model bench took about 400 s a corner on a quiet machine.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| dco | 416 s | 521 s | 427 s |
-| tdc | 232 s | 221 s | 263 s |
-| supply (ngspice only) | 238 s | 218 s | 248 s |
-| settle | 3,121 s | 1,890 s | 3,406 s |
-| cycles | 2,545 s | 2,418 s | 2,774 s |
+| dco | 1,386 s | 1,590 s | 1,519 s |
+| tdc | 141 s | 125 s | 124 s |
+| supply | 422 s | 387 s | 463 s |
+| startup (wall time of its ngspice runs; each corner stopped when VREG_OK never rose) | 725 s | 646 s | 709 s |
+| model | 891 s | 1,007 s | 962 s |
+| settle | 2,047 s | 2,088 s | 3,246 s |
+| cycles | 2,599 s | 2,344 s | 2,202 s |
+| logic (no corner) | 313 s | | |
 
-Both loop runs take more than the 25 CPU minutes a corner that they are budgeted, and so the sign-off run takes more than 45 minutes. The settling run needs about 80 reference cycles from its 0.25-cycle start, and both runs spend most of their time on the TDC's 1,216 devices. `doc/notes/loop-cpu-time.md` gives the breakdown and what was cut.
-
-The logic's figures come from its own cases: the cocotb cases pass (`make cocotb`), and Yosys maps the core to 18,845 cells. The other blocks' stand-alone figures, such as the driver's edges and the counter's timing at the slow and fast corners, are in `doc/notes` with the runs that made them.
+Both loop runs still take more than the 25 CPU minutes a corner that they are budgeted, so the sign-off run takes more than 45 minutes. The TDC's sampling latches cut its devices from 1,216 to 834 and the TDC bench's time by about 40%, but the settling runs at every corner and the ten-cycle runs at tt and ss each retried their reference timing once, because the latch decides later after FREF than the timing assumes. `doc/notes/loop-cpu-time.md` gives the breakdown.
 
 ## Tools you need
 
@@ -79,8 +101,8 @@ The logic's figures come from its own cases: the cocotb cases pass (`make cocotb
 |---|---|
 | `signoff` | The project's sign-off. `signoff run signoff/basalt_tick.toml` runs every bench at the three corners and judges each figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. |
 | ngspice 45 with OSDI and XSPICE `d_cosim` | Every transistor bench, and the closed loop with the logic in Icarus |
-| Icarus Verilog 13 | The logic, in cocotb and inside ngspice |
-| Yosys with `read_slang` | Synthesis check of the logic |
+| Icarus Verilog 13 | The logic, in cocotb (its unit cases and the logic bench around the model) and inside ngspice |
+| Yosys with `read_slang` | Synthesis check of the logic top |
 | Python 3.11 | Benches, measurements and tests (numpy, scipy, control, matplotlib, pytest, cocotb, installed by `make`) |
 
 The ASAP7 kit is expected under `$PDK_ROOT`.
@@ -94,7 +116,7 @@ On a fresh machine two commands do all the set-up:
 | `make` | Creates the Python environment in `.venv`, builds the logic, runs the settling run and the ten-cycle run at the typical corner, and prints their table |
 | `make test` | Runs the pytest and cocotb cases, then `signoff run signoff/basalt_tick.toml` |
 
-Runs outside CI, whose results are recorded in `doc/notes`, are `make regulator-ac`, `make capture` and `make driver-check CORNER=tt`. Each bench can also be run alone at a corner, for example `.venv/bin/python benches/dco.py --corner ss`.
+Runs outside CI, whose results are recorded in `doc/notes`, are `make regulator-ac`, `make capture` and `make driver-check CORNER=tt`. Each bench can also be run alone at a corner, for example `.venv/bin/python benches/dco.py --corner ss` or `.venv/bin/python benches/model.py --corner tt`. The logic bench simulates no corner and runs as `.venv/bin/python benches/logic.py`. The loop model and its parameters are described in `doc/notes/model-loop.md`, and the logic top's ports and registers in `doc/notes/logic-top.md`.
 
 ## Open items
 

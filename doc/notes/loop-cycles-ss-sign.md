@@ -23,3 +23,7 @@ them the plates', and none after a fine step (`python benches/dco.py --corner ss
 2026-12-20). The floating plates' fall of 0.8 MHz at tt was of the size of the miss,
 about 1 MHz, while what the held plates leave at ss is a tenth of it. The cycles bench
 has not been run at ss with the held plates, so whether the miss is gone is not known.
+
+## Run with the held plates
+
+The sign-off run of 2026-12-20 that the README quotes ran the cycle bench at ss with the held plates, the sampling-latch TDC and the once-a-cycle count register. The count was right, but `cycles.sign_ok` was again 0. The output phase error went from 0.093 cycles through zero to -0.099 cycles, and the fine code rose from 291 to 307, so the loop was slowing a DCO that ran fast. locate put 3.0 GHz at band 3, fine 303, and the trim moved the preset to 299. The model's fit to the run's first period reads 3.00476 GHz at fine 299, about 4.8 MHz or ten fine steps fast, which gives 0.19 cycles of phase in the ten cycles. The model, started from that rate, follows the run within 10% of the offset (-0.107 cycles at the end). The miss therefore comes from the preset trim at ss, not from the loop's sign, and the trim's error is now in the other direction from the first run's. It stays open on `lock_corners_sign`.
