@@ -31,7 +31,7 @@ basalt-tick is an integer-N all-digital PLL that makes the 2.0 to 3.0 GHz sampli
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/basalt_tick.toml` of 2026-12-20, from a fresh clone of this tree at 72011f3 with an empty HOME (the later commits change only documents and `signoff/pending`). Figures marked schematic come from transistors with no layout, and figures marked model come from the z-domain loop model on parameters that its bench measured on transistors at the same corner. The run took 82 minutes on 8 cores and ended in SIGNOFF OPEN. A row marked open is listed in `signoff/pending` with its reason.
+Every figure below comes from one `signoff run signoff/basalt_tick.toml` of 2026-12-20, from a fresh clone of this tree at 72011f3 with an empty HOME (the later commits change only documents and `signoff/pending`). Figures marked schematic come from transistors with no layout, and figures marked model come from the z-domain loop model on parameters that its bench measured on transistors at the same corner. The run took 84 minutes on 8 cores and ended in SIGNOFF OPEN. A row marked open is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Source, bench | Status |
 |---|---|---|---|---|---|---|
