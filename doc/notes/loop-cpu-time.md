@@ -4,7 +4,7 @@ Both loop runs take longer than the budget of 25 CPU minutes a corner, and with 
 
 ## Where the time goes
 
-Device evaluation is nearly all of it. In the tdc bench at tt with 2 ps steps, ngspice took 3,836 steps with no rejection, 4.0 Newton iterations a step, and 10 us a device an iteration, and 88% of the analysis time was matrix load. A run therefore costs devices times steps times iterations. The TDC's 1,216 devices are most of either deck.
+Device evaluation is nearly all of it. In the tdc bench at tt with 2 ps steps, ngspice took 3,836 steps with no rejection, 4.0 Newton iterations a step, and 10 us a device an iteration, and 88% of the analysis time was matrix load. A run therefore costs devices times steps times iterations. The TDC's devices, 1,216 with flops and 834 with the sampling latches, are most of either deck.
 
 A step over about 3 ps that meets an edge in the TDC chain ends the run (see the note on solver failures), so the step is bounded wherever the chain moves. In the cycle run the real DCO drives the chain all the time, so the whole run takes 2 ps steps. In the settling run the chain takes edges only in a window around each FREF and drains after it.
 
@@ -57,4 +57,21 @@ The settling run cannot be short. From a 0.25-cycle error the integrator's tail 
 
 The cycle run is 57 ns of the whole IP at 2 ps. The trim of the preset and the three cycles that the logic needs after reset before its first valid sample take 17 ns of it, and the ten cycles the rest.
 
-Reaching 25 CPU minutes needs fewer devices in the TDC, since its flops are most of both decks. A lighter flop is not tried yet. The plain 9-transistor TSPC flop it replaced left bits unresolved (see the note on unresolved bits), so the latch can go only with another way to resolve a marginal sample.
+Reaching 25 CPU minutes needs fewer devices in the TDC, since its flops are most of both decks. The plain 9-transistor TSPC flop it replaced left bits unresolved (see the note on unresolved bits), so the latch can go only with another way to resolve a marginal sample.
+
+## Sampling-latch TDC
+
+The TDC now samples each tap pair with an 8-transistor latch, written during a short pulse after the rising FREF (note on the sampling latch). The TDC has 834 devices instead of 1,216, and the TDC bench takes about 40% less CPU. The settling run keeps fine steps to 180 ps after FREF, from 100 ps, because the latch samples 59 to 117 ps after FREF and can take another 50 ps to settle at ss.
+
+In the sign-off run of 72011f3 that the README quotes, the loop runs took these CPU times, with the whole IP also carrying the regulator's new devices (167 from 41) and the held DCO plates:
+
+| Run | tt, N = 10 | ss, N = 12 | ff, N = 8 |
+|---|---|---|---|
+| Settling run, CPU of the bench | 2,047 s | 2,088 s | 3,246 s |
+| Settling run, CPU of the transient | 1,747 s | 1,845 s | 2,942 s |
+| Settling run, attempts, cycles to the end | 2, 61 | 2, 60 | 2, 112 |
+| Ten-cycle run, CPU of the bench | 2,599 s | 2,344 s | 2,202 s |
+| Ten-cycle run, CPU of the transient | 2,332 s | 2,130 s | 1,919 s |
+| Ten-cycle run, attempts | 2 | 2 | 1 |
+
+Every settling run and two of the ten-cycle runs retried their reference timing. At tt the first settling attempt read a PHE of 0.169 cycles against its target of 0.25, about 3.5 TDC steps short, because the latch decides later after FREF than the timing, measured with the flop TDC's delays, assumes. Each retry costs about four reference cycles of run. Timing the reference from the latch's own sampling instant is the next step, and the settling runs at tt and ss then fall to about 1,600 s. Before the latch, a stand-alone ten-cycle run at ff with 3 ps steps took 1,581 s in the transient, and with the latch 943 s (`benches/cycles.py --corner ff --max-step 3e-12`, 2026-12-20), but 3 ps steps are not used, as above.
