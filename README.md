@@ -93,7 +93,7 @@ Each bench runs on one thread, with eight at a time on the machine, and the time
 | cycles | 2,599 s | 2,344 s | 2,202 s |
 | logic (no corner) | 313 s | | |
 
-Both loop runs still take more than the 25 CPU minutes a corner that they are budgeted, so the sign-off run takes more than 45 minutes. The TDC's sampling latches cut its devices from 1,216 to 834 and the TDC bench's time by about 40%, but the settling runs at every corner and the ten-cycle runs at tt and ss each retried their reference timing once, because the latch decides later after FREF than the timing assumes. `doc/notes/loop-cpu-time.md` gives the breakdown.
+Both loop runs still take more than the 25 CPU minutes a corner that they are budgeted, so the sign-off run takes more than 45 minutes. The TDC's sampling latches cut its devices from 1,216 to 834 and the TDC bench's time by about 40%, but the settling runs at every corner and the ten-cycle runs at tt and ss each retried their reference timing once, most likely because the latch decides later after FREF than the timing assumes. `doc/notes/loop-cpu-time.md` gives the breakdown.
 
 ## Tools you need
 

@@ -74,4 +74,4 @@ In the sign-off run of 72011f3 that the README quotes, the loop runs took these 
 | Ten-cycle run, CPU of the transient | 2,332 s | 2,130 s | 1,919 s |
 | Ten-cycle run, attempts | 2 | 2 | 1 |
 
-Every settling run and two of the ten-cycle runs retried their reference timing. At tt the first settling attempt read a PHE of 0.169 cycles against its target of 0.25, about 3.5 TDC steps short, because the latch decides later after FREF than the timing, measured with the flop TDC's delays, assumes. Each retry costs about four reference cycles of run. Timing the reference from the latch's own sampling instant is the next step. Before the latch, a stand-alone ten-cycle run at ff with 3 ps steps took 1,581 s in the transient, and with the latch 943 s (`benches/cycles.py --corner ff --max-step 3e-12`, 2026-12-20), but 3 ps steps are not used, as above.
+Every settling run and two of the ten-cycle runs retried their reference timing. At tt the first settling attempt read a PHE of 0.169 cycles against its target of 0.25, about 3.4 TDC steps short. No run with the flop TDC retried, so the likely cause is that the latch decides later after FREF than the timing assumes, but that is not shown yet. Each retry costs about four reference cycles of run. Timing the reference from the latch's own sampling instant is the next step. Before the latch, a stand-alone ten-cycle run at ff with 3 ps steps took 1,581 s in the transient, and with the latch 943 s (`benches/cycles.py --corner ff --max-step 3e-12`, 2026-12-20), but 3 ps steps are not used, as above.
