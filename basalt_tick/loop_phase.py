@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import measure
+from .dco import series
 
 
 @dataclass
@@ -26,18 +27,6 @@ class SpurFit:
     bound_dbc: float
 
 
-def _times(values, name, minimum):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} is not a list of numbers") from None
-    if array.ndim != 1 or array.size < minimum:
-        raise ValueError(f"{name} needs at least {minimum} values, got shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} holds a value that is not finite")
-    return array
-
-
 def _level(beta):
     # A phase modulation of beta radians at fm puts a sideband of J1(beta), about
     # beta / 2, at each of +/-fm, so the spur is 20 log10(beta / 2) dBc.
@@ -55,7 +44,7 @@ def reference_spur(edges, ref_hz, start, stop, updates=(), harmonics=3, order=2)
     part of the modulation at ref_hz. The polynomial takes the ring's slow drift. The
     spur is read from the fitted modulation at ref_hz.
     """
-    times = _times(edges, "edges", 3)
+    times = series(edges, "edges", 3)
     if np.any(np.diff(times) <= 0):
         raise ValueError("edges are not strictly increasing")
     try:
@@ -70,7 +59,7 @@ def reference_spur(edges, ref_hz, start, stop, updates=(), harmonics=3, order=2)
         raise ValueError(f"harmonics must be a whole number of at least 1, got {harmonics!r}")
     if isinstance(order, bool) or not isinstance(order, (int, np.integer)) or not 1 <= order <= 4:
         raise ValueError(f"order must be a whole number from 1 to 4, got {order!r}")
-    knots = _times(updates, "updates", 0)
+    knots = series(updates, "updates", 0)
     window = stop - start
     if window * ref_hz < 2 - 1e-9:
         raise ValueError(f"the window holds {window * ref_hz:.2f} reference periods, at least 2 needed")
@@ -135,8 +124,8 @@ def agreement_pct(measured, modelled, offset=None):
     one at the first sample. A longer model trace is cut to the run's length. The
     result is in percent of offset, the run's initial error by default.
     """
-    run = _times(measured, "measured", 2)
-    model = _times(modelled, "modelled", 2)
+    run = series(measured, "measured", 2)
+    model = series(modelled, "modelled", 2)
     if model.size < run.size:
         raise ValueError(f"the model gives {model.size} cycles and the run {run.size}")
     initial = run[0] if offset is None else offset
@@ -159,8 +148,8 @@ def tdc_position(phase, phe, step_cycles):
     samples is found, and the middle of that range is returned with the share of
     samples it explains.
     """
-    error = _times(phase, "phase", 2)
-    reading = _times(phe, "phe", 2)
+    error = series(phase, "phase", 2)
+    reading = series(phe, "phe", 2)
     if reading.size != error.size:
         raise ValueError(f"phase has {error.size} samples and phe has {reading.size}")
     try:
