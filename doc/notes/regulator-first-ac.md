@@ -6,7 +6,7 @@ The regulator makes the 0.55 V rail for the ring DCO from the shared supply. It 
 
 A resistor divider sets the reference at 0.786 VDD, and a 300 MΩ, 10 pF filter takes it below 53 Hz (40 to 74 Hz over the corners). A PMOS switch across the filter resistor holds the reference to the divider for 0.3 to 0.75 µs after power-up or after PD falls, so that the reference settles in that time.
 
-The error amplifier is an NMOS pair in weak inversion with a PMOS mirror load. Its tail current comes from a constant-gm reference made inside the block, so its transconductance holds across corners and its bias does not follow the supply. A 1.2 kΩ resistor and a 20 pF capacitor returned to VDD lower its gain from 11 to 37 at dc to 2 to 3 at 100 MHz. Every matched device of the amplifier and the reference is drawn as parallel instances (see the note on the supply bench under mismatch).
+The error amplifier is an NMOS pair in weak inversion with a PMOS mirror load. Its tail current comes from a constant-gm reference made inside the block, so its transconductance holds across corners and its bias does not follow the supply. The tail takes its own copy of the reference current through a degenerated PMOS branch and diode, and the tail itself is degenerated, because the rejection at 100 MHz follows the tail current and a bare mirror let mismatch move it by a third. A 1.2 kΩ resistor and a 20 pF capacitor returned to VDD lower its gain from 11 to 37 at dc to 2 to 3 at 100 MHz. Every matched device of the amplifier and the reference is drawn as parallel instances (see the note on the supply bench under mismatch).
 
 The amplifier output follows VDD, so it drives a PMOS transconductor whose source is on VDD. Its current is mirrored four times by an NMOS mirror into a diode-connected PMOS that holds the gate of the pass device, and the pass device carries five times the diode's current. Because the diode ties the pass gate to VDD at every frequency, a supply tone changes the gate-source voltage of the pass device only through small errors in the chain. What is left is the pass device's own output conductance, which the loop and 75 pF of decoupling work against.
 
@@ -26,7 +26,7 @@ PD high turns the divider, the reference current and the amplifier off, pulls th
 | VREG_OK | output, VDD logic | high when VREG is above 84% of target, with 100 ns of qualification |
 | VSS | ground | |
 
-The block has 167 transistors, most of them parallel instances of matched devices. On its own it converges at every corner. These internal nodes are the ones to look at, or to set with `.nodeset`, when a deck around it does not converge.
+The block has 246 transistors, most of them parallel instances of matched devices. On its own it converges at every corner. These internal nodes are the ones to look at, or to set with `.nodeset`, when a deck around it does not converge.
 
 | Node | Steady value |
 |---|---|
@@ -138,5 +138,5 @@ The decoupling sets the loop's dominant pole. It was sized for 45° of margin at
 
 * The operating point of the regulator alone converges at every corner and load tried (50 decks), 12 of them only after source stepping at ff and ss_cold. With the DCO attached and no help, 10 of 18 decks at ff and ss_cold failed. With `rshunt=1e12`, all 18 converged. See the note on the regulator's operating point.
 * The 1 kHz rejection at ff_hot_low is 22.1 dB, 2 dB above the 20 dB budget, because the bypass switch leaks at 125 °C.
-* Mismatch is run by the supply bench over seeds 1 to 8 (see the note on the supply bench under mismatch). The 3-sigma VREG offset is 21 mV. The comparator's devices are still single instances.
-* Removing C0 costs 5.5 to 8.4° of phase margin, short of the 10° aimed for (see the note on the impedance scaler).
+* Mismatch is run by the supply bench over seeds 1 to 8 (see the note on the supply bench under mismatch). The 3-sigma VREG offset is 25.5 to 26.1 mV. The comparator's devices are still single instances.
+* Removing C0 costs 5.7 to 8.5° of phase margin, short of the 10° aimed for (see the note on the impedance scaler).

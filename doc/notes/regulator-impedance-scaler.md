@@ -60,4 +60,4 @@ Removing C0 costs 5.5 to 8.4° of phase margin at every corner and load (8.4° a
 
 Exploratory AC runs of the schematic with and without C0 at ss, ss_cold, tt and ff, 0.5 to 5 mA, on 2026-12-20, through the functions of `benches/regulator_ac.py`. The results table is from `python benches/regulator_ac.py --corner ss --corner ss_cold --corner tt --corner ff --load-ma 4 --load-ma 0.5 --load-ma 2.5 --load-ma 5` with the regulator as committed, on the same day. The figures of the first design are from the note on the regulator and its first AC bench.
 
-A second attempt on the regulator's mismatch (see the note on the supply bench under mismatch) left the scaler as it is, and removing C0 still cost 8.5° at ff and 0.5 mA in its candidate cell. The scaler's share remains open.
+A second attempt on the regulator's mismatch (see the note on the supply bench under mismatch) left the scaler as it is. With the degenerated tail the margin at ff and 0.5 mA is 50.2°, and removing C0 costs 8.5° there. The scaler's share remains open.
