@@ -56,8 +56,8 @@ Returning the scaler's dc current to the drive node through a PMOS on the sense 
 
 Removing C0 costs 5.5 to 8.4° of phase margin at every corner and load (8.4° at ff and 0.5 mA, the worst corner for the margin), and the rejection at 100 MHz moves by 0.12 dB or less. The aim of 10° or 3 dB at the worst corner is not met. The scaler's lead is set by its admittance against the amplifier's at the crossover, and both grow with the transconductor's current, so the lead rises only slowly with the scaler's bias. Rejection at ss needs the amplifier's path to be strong at 100 MHz, and the margin at ff limits how strong it can be for a given capacitor.
 
+A second attempt on the regulator's mismatch (see the note on the supply bench under mismatch) left the scaler as it is. With the degenerated tail the margin at ff and 0.5 mA is 50.2°, and removing C0 costs 8.5° there (`python benches/regulator_ac.py --ac-only --no-plot --corner ff --load-ma 0.5 --load-ma 5`, 2026-12-20). One step toward a larger share was tried at ff and 0.5 mA. C0 of 1 pF (N·C0 = 80 pF) with a 60 pF output capacitor gave 41.7° of margin, and removing C0 cost 7.1°, so the crossover rose faster than the scaler's lead. The scaler's share remains open.
+
 ## Runs
 
-Exploratory AC runs of the schematic with and without C0 at ss, ss_cold, tt and ff, 0.5 to 5 mA, on 2026-12-20, through the functions of `benches/regulator_ac.py`. The results table is from `python benches/regulator_ac.py --corner ss --corner ss_cold --corner tt --corner ff --load-ma 4 --load-ma 0.5 --load-ma 2.5 --load-ma 5` with the regulator as committed, on the same day. The figures of the first design are from the note on the regulator and its first AC bench.
-
-A second attempt on the regulator's mismatch (see the note on the supply bench under mismatch) left the scaler as it is. With the degenerated tail the margin at ff and 0.5 mA is 50.2°, and removing C0 costs 8.5° there. The scaler's share remains open.
+Exploratory AC runs of the schematic with and without C0 at ss, ss_cold, tt and ff, 0.5 to 5 mA, on 2026-12-20, through the functions of `benches/regulator_ac.py`. The results table is from `python benches/regulator_ac.py --corner ss --corner ss_cold --corner tt --corner ff --load-ma 4 --load-ma 0.5 --load-ma 2.5 --load-ma 5` with the regulator of the first attempt, on the same day. The figures of the first design are from the note on the regulator and its first AC bench.
