@@ -91,4 +91,6 @@ The row `supply.vreg_rejection_db` is now met at every corner, by 1.5 dB at ff, 
 
 The scaler's share was not changed, so removing C0 still costs under 10°.
 
+At ff and 4 mA the regulator's own bench gave 53.6° of margin, 35.5 dB of AC rejection at 100 MHz, 35.2 dB of tone rejection with the ring load, and VREG within 5 mV of its final value 218 ns after PD falls (`python benches/regulator_ac.py --corner ff --corner ss --corner tt`, stopped after ff for time, so ss and tt have no transient figures and the rejection plot still shows the first attempt's regulator).
+
 Runs for the second attempt (2026-12-20): group and shift runs of the seed deck at ff; `python benches/regulator_ac.py --ac-only --no-plot --corner ff --corner ss --corner tt --corner ss_cold --load-ma 0.5 --load-ma 5` (ss_cold again after `rshunt=1e12` was added); `python benches/supply.py --corner ff`, `--corner ss` and `--corner tt` with the regulator as committed.
