@@ -370,12 +370,15 @@ def test_oscillator_edges_match_the_table(tmp_path):
 
 @needs_tools
 def test_settle_harness_locks_an_ideal_loop(tmp_path):
-    print("settle harness with an ideal TDC: first PHE at 0.25, then lock")
+    print("settle harness with an ideal TDC: measured delay, first PHE at 0.25 without a retry, then lock")
     harness.write_table(tmp_path / "oscillator.txt", LINEAR_TABLE)
     harness.compile_harness(tmp_path, "settle_ideal_tdc", {}, "settle.vvp", extra=[CASES / "settle_ideal_tdc.sv"])
     result = subprocess.run(["vvp", "settle.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     assert "no done flag" not in result.stdout
-    kept = harness.tracking(harness.read_log(tmp_path / "settle_log.txt"))
+    assert "sampling delay" in result.stdout
+    log = harness.read_log(tmp_path / "settle_log.txt")
+    kept = harness.tracking(log)
+    assert log["attempt"][log["state"] == harness.TRACKING][0] == 1
     assert kept["phe"][0] == pytest.approx(0.25, abs=0.02)
     assert kept["fine"][0] < 256
     assert measure.settled(kept["phe"], 0.0175) is not None
@@ -384,7 +387,7 @@ def test_settle_harness_locks_an_ideal_loop(tmp_path):
 @needs_tools
 @pytest.mark.parametrize("offset_hz, preset", [(0.0, 256), (6e6, 268), (-3e6, 250)])
 def test_cycles_harness_offsets_an_ideal_loop(tmp_path, offset_hz, preset):
-    print(f"cycle harness around an ideal IP {offset_hz / 1e6:+.0f} MHz off: trim, first PHE at 0.1, count N, sign")
+    print(f"cycle harness around an ideal IP {offset_hz / 1e6:+.0f} MHz off: trim, measured delay, first PHE at 0.1 without a retry, count N, sign")
     table = LINEAR_TABLE + offset_hz
     harness.write_table(tmp_path / "oscillator.txt", table)
     harness.compile_harness(tmp_path, "cycles_ideal_loop", {}, "cycles.vvp", extra=[CASES / "cycles_ideal_loop.sv"])
@@ -393,6 +396,8 @@ def test_cycles_harness_offsets_an_ideal_loop(tmp_path, offset_hz, preset):
     log = harness.read_log(tmp_path / "cycles_log.txt")
     kept = harness.tracking(log)
     first = int(np.flatnonzero(log["state"] == harness.TRACKING)[0])
+    assert "sampling delay" in result.stdout
+    assert log["attempt"][first] == 1
     assert int(log["fine"][first - 1]) == preset
     assert kept["phe"].size == 11
     assert kept["phe"][0] == pytest.approx(0.1, abs=0.03)

@@ -47,9 +47,12 @@ module settle_harness #(
     logic [17:0] phe;
     logic [12:0] eps;
     logic [15:0] period;
+    logic        edge_found;
+    int          edge_position;
 
     int  state, since, attempt, cycle, samples, held, log_file, arrivals;
-    real delay_ps, reference_phase, first_phe, first_arrival;
+    bit  measure_pending;
+    real delay_ps, reference_phase, first_phe, first_arrival, sample_phase, sample_rate;
 
     loop_oscillator #(.TABLE(TABLE)) oscillator (
         .fine(fine),
@@ -90,8 +93,17 @@ module settle_harness #(
         .GAIN_USED()
     );
 
+    word_edge #(.NT(80)) sample_edge (
+        .word({q_high, q_middle, q_low}),
+        .found(edge_found),
+        .position(edge_position)
+    );
+
     initial begin
         state = HOLDING;
+        measure_pending = 1'b0;
+        sample_phase = 0.0;
+        sample_rate = 0.0;
         since = 0;
         attempt = 0;
         cycle = 0;
@@ -138,6 +150,20 @@ module settle_harness #(
         oscillator.shift(delta);
     endtask
 
+    // Measure the delay from FREF to the TDC's sampling instant
+    // The word of the sample taken as the logic leaves reset gives the CKV phase that the
+    // TDC saw, against the oscillator's phase at that FREF edge. The delay then holds the
+    // FREF tree and the latch's decision together.
+    task automatic measure_delay();
+        real seen, expected, shift;
+        seen = $itor(edge_position) * 256.0 / $itor(PRESET_PERIOD);
+        expected = fraction(sample_phase + sample_rate * delay_ps);
+        shift = seen - expected;
+        shift = shift - $floor(shift + 0.5);
+        delay_ps = delay_ps + shift / sample_rate;
+        $display("settle_harness: sampling delay %.1f ps from a word edge at %0d steps", delay_ps, edge_position);
+    endtask
+
     // Time of the last rising CKV edge before limit_ps, at the present code
     function automatic real last_rise(input real limit_ps);
         real at_limit;
@@ -158,6 +184,9 @@ module settle_harness #(
         real next_fref, falling, rise, open;
         if (arrivals == 0)
             first_arrival = $realtime;
+        sample_phase = oscillator.phase_now() - oscillator.cycles_per_ps()
+                       * ($realtime - first_arrival - arrivals * REF_PERIOD_PS);
+        sample_rate = oscillator.cycles_per_ps();
         arrivals = arrivals + 1;
         next_fref = first_arrival + arrivals * REF_PERIOD_PS;
         falling = next_fref - REF_PERIOD_PS / 2.0;
@@ -172,6 +201,7 @@ module settle_harness #(
                 drive_rst_n = 1'b1;
                 state = STARTING;
                 since = 0;
+                measure_pending = 1'b1;
             end
         end else if (state == STARTING) begin
             since = since + 1;
@@ -211,6 +241,10 @@ module settle_harness #(
         #(1.0e-3);
         cycle = cycle + 1;
         error = $itor($signed(phe)) / 4096.0;
+        if (measure_pending && edge_found) begin
+            measure_delay();
+            measure_pending = 1'b0;
+        end
         if (state == STARTING && valid) begin
             first_phe = error;
             attempt = attempt + 1;
