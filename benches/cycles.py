@@ -82,7 +82,9 @@ def block_states(setup, location, start):
                                rename={"xtdc.": "xtop.xtdc.", "xcounter.": "xtop.xcounter."})
 
     # Regulator with the running DCO's current
-    body = ["Vdd vdd 0 {vdd}", "Vref ref_in 0 0", "Xrefbuf ref_in fref vdd 0 refbuf",
+    # The shunt conductance lets the operating point converge at ff, where gmin and source
+    # stepping both fail without it.
+    body = [".options rshunt=1e12", "Vdd vdd 0 {vdd}", "Vref ref_in 0 0", "Xrefbuf ref_in fref vdd 0 refbuf",
             "Xregulator vdd 0 vreg vreg_ok 0 regulator", f"Idco vreg 0 DC {location.current:.6g}"]
     supply = harness.held_state(setup, setup.folder, body, ["xrefbuf.", "xregulator.", "vreg", "fref"],
                                 "regulator_state",

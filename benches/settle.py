@@ -209,7 +209,8 @@ def run(args):
             "Xtdc ckv fref " + " ".join(f"q{k}" for k in range(harness.TAPS)) + " vdd 0 tdc"]
     body += [f"Cq{k} q{k} 0 {{{LOGIC_LOAD}*cfac}}" for k in range(harness.TAPS)]
     conditions = harness.held_state(setup, setup.folder, body, ["xtdc.", "q"], "tdc_state", relax=FLOP_RELAX)
-    body = ["Vdd vdd 0 {vdd}", "Vref ref_in 0 0", "Xrefbuf ref_in fref vdd 0 refbuf", *retimer_load(),
+    body = [".options rshunt=1e12", "Vdd vdd 0 {vdd}", "Vref ref_in 0 0", "Xrefbuf ref_in fref vdd 0 refbuf",
+            *retimer_load(),
             "Xregulator vdd 0 vreg vreg_ok 0 regulator", f"Idco vreg 0 DC {current:.6g}",
             "Cw_vreg_ok vreg_ok 0 {cwire}"]
     conditions += harness.held_state(setup, setup.folder, body, ["xregulator.", "xrefbuf.", "vreg", "fref"],
