@@ -256,6 +256,7 @@ def analyse(folder, vdd, ckv_period, period, samples, fine):
     figures["unresolved_bits"] = unresolved
     figures["fit_rms_steps"] = float(np.sqrt(np.mean(residuals ** 2)))
     figures["fall_shift_steps"] = (fall_offset - rise_offset) / step
+    figures["sample_delay_ps"] = -rise_offset * 1e12
     figures["clock_skew_ps"] = clock_skew(tap_time, clocks, samples_at, level) * 1e12
     print(f"tdc: fit over {len(rising_pairs)} rising and {len(falling_pairs)} falling edges", flush=True)
 

@@ -380,3 +380,17 @@ def test_analyse_fails_on_garbled_waves(tmp_path):
     np.savetxt(tmp_path / "taps.txt", np.zeros((10, 8)))
     with pytest.raises(spice.SimulationError):
         bench.analyse(tmp_path, 0.7, PERIOD, 1.4e-9, 5, False)
+
+
+def test_fit_gives_the_sampling_delay_after_fref():
+    print("chain sampled 45 ps after FREF, so edges up to 45 ps after it reach tap 0")
+    rises, falls = ckv_edges(8e-9)
+    rising_pairs, falling_pairs = [], []
+    for m in range(6):
+        fref = 1.25e-9 + m * (3 * PERIOD - 37e-12)
+        word = word_at(fref, rises, falls, STEP, -45e-12, -27e-12)
+        rising, falling = tdc.edges(word)
+        rising_pairs += tdc.match(rising, fref - rises[rises < fref + 45e-12], PERIOD, STEP)
+        falling_pairs += tdc.match(falling, fref - falls[falls < fref + 27e-12], PERIOD, STEP)
+    _, rise_offset, _, _ = tdc.fit(rising_pairs, falling_pairs)
+    assert -rise_offset == pytest.approx(45e-12, abs=3e-12)

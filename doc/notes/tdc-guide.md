@@ -66,6 +66,7 @@ Run `python3 benches/tdc.py --corner tt` from the project root. It runs about 7 
 | `unresolved_bits` | outputs more than 20% of the supply from both rails just before the next FREF |
 | `fit_rms_steps` | residual of the step fit, about 0.29 for pure quantisation |
 | `fall_shift_steps` | offset of falling-edge positions against rising ones |
+| `sample_delay_ps` | time after FREF at which a rising CKV edge at the cell's input lands on tap 0, from the offset of the step fit: 51.1 ps at tt, 77.0 ps at ss and 33.1 ps at ff (runs of 2026-12-21) |
 | `clock_skew_ps` | time by which CLKB falls after CLK rises at the start of the pulse; the end of the pulse, which is the sampling instant, is not in this figure |
 | `parity_rise_ps`, `parity_fall_ps` | odd-tap offsets, fine sweep only |
 | `refbuf_edge_ps`, `refbuf_delay_ps`, `refbuf_ua` | FREF edge, delay from REF_IN and buffer current scaled to 250 MHz |
