@@ -99,14 +99,17 @@ module phase_detector #(
 
     // Form the base, the error and the next reference phase
     // PHR keeps the fraction PHASE_OFFSET from the first sample on, so the base has the
-    // same fraction and only its whole cycles change.
+    // same fraction and only its whole cycles change. A slip moves PHR rather than the
+    // stored phase. The retimer can count one cycle more or less than the TDC for many
+    // samples, and a slip kept in the stored phase would be taken again on every sample
+    // until ACQ falls, when PHE would step by a whole cycle.
     logic [W-1:0] reference, jump, measured;
 
     assign reference = phr_q + {n, {PF{1'b0}}};
     assign base_cycles = align ? 6'sd0 : 6'(reference[W-1:PF] - phv + 6'd1);
     assign phe = W'(error_total >> (X - W)) - (W'(slip) << PF);
     assign jump = align ? '0 : W'(slip) << PF;
-    assign measured = W'(measured_total >> (X - W)) + jump;
+    assign measured = W'(measured_total >> (X - W));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -116,7 +119,7 @@ module phase_detector #(
             have_measured_q <= 1'b0;
             have_increment_q <= 1'b0;
         end else if (enable) begin
-            phr_q <= align ? phv_less_one + W'(PHASE_OFFSET) - (W'(slip) << PF) : reference;
+            phr_q <= align ? phv_less_one + W'(PHASE_OFFSET) - (W'(slip) << PF) : reference - jump;
             measured_q <= measured;
             increment_q <= W'(increment_total >> (X - W)) + jump;
             have_measured_q <= 1'b1;

@@ -15,15 +15,20 @@ module phase_meter (
 
     // Phases are S6.12 cycles modulo 64, so an increment read as unsigned is 0 to 64 cycles.
     // Start comes one edge after the code, so the first sample is the FREF before the code
-    // reached the DCO and is dropped. The next two increments only train the jump reference,
-    // because a jump in the first one could not be told from a jump in the second.
-    localparam logic [5:0]  FIRST_SUMMED = 6'd4;
+    // reached the DCO and is dropped. The next four increments only train the jump reference,
+    // which is their mean. The retimer and the TDC decide apart, so a phase can carry one
+    // extra cycle for as long as FREF sits between them. A single increment can then be off
+    // by a whole cycle and drag the corrections after it, while the span of four is off by
+    // one cycle at most and their mean by a quarter.
+    localparam logic [5:0]  FIRST_SUMMED = 6'd6;
+    localparam logic [5:0]  TRAINED = FIRST_SUMMED - 6'd1;
     localparam logic [17:0] ONE = 18'h01000;
     localparam logic signed [17:0] HALF = 18'sh00800;
 
     logic        busy_q, done_q, add_q, late_q, finish_q;
     logic [5:0]  count_q, last, half;
     logic [17:0] previous_q, increment_q;
+    logic [19:0] training_q, trained;
     logic [22:0] sum_q;
     logic [22:0] ramp_q;
     logic signed [27:0] total_q;
@@ -35,8 +40,10 @@ module phase_meter (
     assign increment = phase - previous_q;
     assign change = $signed(increment - increment_q);
 
+    assign trained = training_q + 20'(increment) + 20'd2;
+
     always_comb begin
-        if (count_q == 6'd2)
+        if (count_q < FIRST_SUMMED)
             corrected = increment;
         else if (change > HALF)
             corrected = increment - ONE;
@@ -69,6 +76,7 @@ module phase_meter (
             count_q <= '0;
             previous_q <= '0;
             increment_q <= '0;
+            training_q <= '0;
             sum_q <= '0;
             ramp_q <= '0;
             total_q <= '0;
@@ -95,9 +103,11 @@ module phase_meter (
                 count_q <= count_q + 6'd1;
                 if (count_q == 6'd1) begin
                     previous_q <= phase;
+                    training_q <= '0;
                 end else if (count_q > 6'd1) begin
                     previous_q <= previous_q + corrected;
-                    increment_q <= corrected;
+                    increment_q <= count_q == TRAINED ? 18'(trained >> 2) : corrected;
+                    training_q <= training_q + 20'(increment);
                 end
                 if (count_q >= FIRST_SUMMED) begin
                     ramp_q <= ramp_q + 23'(corrected);

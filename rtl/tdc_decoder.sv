@@ -117,6 +117,27 @@ module tdc_decoder #(
         period_next = 16'($signed({1'b0, period_q}) + ((period_error + 17'sd8) >>> 4));
     end
 
+    // Catch an estimate that is too short for the word
+    // A band trial can start with the estimate of a faster band and see no same-polarity
+    // pair for a whole trial, which at 2 GHz and ff happens while the edge lies more than
+    // 15 steps from FREF. F then reaches 1 and the phase stops, so a trial reads whole cycles.
+    // While the codes are held, an estimate that is at or below the time since the rising
+    // edge, or short of a second edge of either polarity that the span would show, is
+    // replaced by twice the spacing of the first rising and falling edges, which are
+    // adjacent. That assumes a duty cycle near 50%, and the next pair replaces it.
+    logic [7:0]  period_whole;
+    logic [IW-1:0] half_spacing;
+    logic        too_short;
+    logic [15:0] spaced;
+
+    assign period_whole = period_q[15:8];
+    assign half_spacing = rise_first > fall_first ? rise_first - fall_first : fall_first - rise_first;
+    assign spaced = {7'(half_spacing), 9'd0};
+    assign too_short = rise_found && fall_found && !pair_seen
+                     && ({1'b0, rise_first} >= {1'b0, period_whole}
+                         || 9'(NT) - 9'(rise_first) > {1'b0, period_whole} + 9'd1
+                         || 9'(NT) - 9'(fall_first) > {1'b0, period_whole} + 9'd1);
+
     // Time since the last rising edge, in U8.1
     // With no rising edge in the word, the rising edge is taken half an estimated period
     // beyond the first falling edge, which assumes a CKV duty cycle near 50%. The time is
@@ -218,6 +239,8 @@ module tdc_decoder #(
             if (pair_seen) begin
                 period_q <= seeded_q && !hold ? period_next : measured;
                 seeded_q <= 1'b1;
+            end else if (hold && too_short) begin
+                period_q <= spaced;
             end
         end
     end

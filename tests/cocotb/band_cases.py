@@ -4,7 +4,7 @@ import cocotb
 from ring_model import F_REF, Ring, Trials, reset
 
 TDC_STEP = 1 / 40
-TRIAL_LIMIT = 8 * 24
+TRIAL_LIMIT = 8 * 26
 
 
 async def search(dut, ring, n, jumps=None):
@@ -63,6 +63,23 @@ async def corrects_count_jumps(dut):
         band, fail, _ = await search(dut, ring, n, jumps=jumps)
         dut._log.info("count errors at FREF %s: band %d, expected %d", sorted(jumps), band, expected)
         assert band == expected and not fail
+
+
+@cocotb.test()
+async def corrects_lasting_count_jumps(dut):
+    """A count one cycle off for 12 samples, starting anywhere in the first trial's training,
+    as when FREF sits between the retimer's decision and the TDC's sampling instant, leaves
+    the result unchanged."""
+    ring = Ring()
+    n = 10
+    expected = ring.nearest_band(n * F_REF)
+    for sign in (1, -1):
+        for start in range(1, 8):
+            jumps = {index: sign for index in range(start, start + 12)}
+            band, fail, _ = await search(dut, ring, n, jumps=jumps)
+            dut._log.info("count %+d from FREF %d to %d: band %d, expected %d", sign, start, start + 11,
+                          band, expected)
+            assert band == expected and not fail
 
 
 @cocotb.test()

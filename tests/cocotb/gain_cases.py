@@ -6,7 +6,7 @@ import cocotb
 from ring_model import F_REF, LinearRing, Ring, Trials, band_sum, reset
 
 N = 10
-EDGE_LIMIT = 2 * 37 + 2 * 21 + 40
+EDGE_LIMIT = 2 * 39 + 2 * 23 + 40
 STEP_S = 10e-12
 JUMPS = {12: 1, 40: -1, 41: 1, 76: -1, 90: 1}
 
@@ -135,6 +135,27 @@ async def gain_at_the_preset(dut):
         assert not result["fail"]
         assert abs(result["gain"] / local - 1) < 0.005
         assert abs(result["preset"] - code) <= 2
+
+
+@cocotb.test()
+async def lasting_count_jumps(dut):
+    """A count one cycle off for 12 samples, starting anywhere across the slow trial's training
+    and the fast trial's start, as when FREF sits between the retimer's decision and the TDC's
+    sampling instant, leaves NORM_GAIN within 0.5% of the fine gain."""
+    gain_hz = 0.25e6
+    top = N * F_REF + gain_hz * (20 * 0.6 * 512 - 0.4 * 0.6 * 512)
+    ring = LinearRing(f_mid_top=top, gain_hz=gain_hz)
+    band = ring.nearest_band(N * F_REF)
+    expected = F_REF / gain_hz
+    for sign in (1, -1):
+        for start in list(range(2, 16)) + list(range(40, 52, 2)):
+            jumps = {index: sign for index in range(start, start + 12)}
+            result = await normalise(dut, ring, band, 3000, jumps=jumps)
+            error = result["gain"] / expected - 1
+            dut._log.info("count %+d from FREF %d to %d: NORM_GAIN %.2f (%+.3f%%)", sign, start, start + 11,
+                          result["gain"], 100 * error)
+            assert not result["fail"]
+            assert abs(error) < 0.005
 
 
 @cocotb.test()

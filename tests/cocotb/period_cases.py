@@ -67,6 +67,25 @@ async def single_edges_hold(dut):
 
 
 @cocotb.test()
+async def short_estimate_while_held(dut):
+    """While held, a word with no pair that shows the estimate too short loads twice the spacing of
+    its rising and falling edges, and a word that allows the estimate keeps it. Without HOLD the
+    same words keep the estimate."""
+    words = [(edges_word(fall=[22], rise=[54]), 0),
+             (edges_word(fall=[22], rise=[54]), 0),
+             (edges_word(rise=[30], fall=[63]), 0)]
+    for hold, expected in ((1, [64, 64, 64]), (0, [43, 43, 43])):
+        drive_defaults(dut, preset_en=1, period=43 * SCALE)
+        await start(dut)
+        dut.HOLD.value = hold
+        results = await run_samples(dut, words)
+        periods = [r["PERIOD"] / SCALE for r in results]
+        dut._log.info("HOLD %d, 43-step preset, rising edge 54 and falling edge 22 steps back: %s steps",
+                      hold, ", ".join(f"{p:.2f}" for p in periods))
+        assert periods == expected
+
+
+@cocotb.test()
 async def bubbles_and_both_polarities(dut):
     """A single bubble leaves the pair intact, and both pairs are averaged."""
     drive_defaults(dut, preset_en=0)

@@ -2,7 +2,7 @@
 import cocotb
 
 from edge_train import PHASE_LSB, counter_value, initial_error, signed_cycles, tdc_word
-from harness import drive_defaults, run_samples, start
+from harness import cycle, drive_defaults, run_samples, start
 
 N = 10
 PERIOD_STEPS = 40
@@ -98,3 +98,32 @@ async def jump_correction(dut):
         assert abs(held[7] - held[6]) <= PHASE_LSB, "ACQ high left the jump in PHE"
         assert abs(passed[7] - passed[6] + slip) <= PHASE_LSB, "ACQ low changed the measured jump"
         assert abs(held[-1] - held[6]) <= PHASE_LSB and abs(passed[-1] - passed[6]) <= PHASE_LSB
+
+
+async def lasting(dut, slip, acquiring=10, samples=20, first=5):
+    """Miscount PHV by one from one sample on, with ACQ high for the first samples only."""
+    drive_defaults(dut, n=N, period=PERIOD_STEPS * 256, acq=1)
+    await start(dut)
+    inputs = []
+    for k in range(samples):
+        phase = START_PHASE + k * N
+        count = counter_value(phase, COUNT_OFFSET)
+        inputs.append((tdc_word(phase, PERIOD_STEPS), (count + slip) % 64 if k >= first else count))
+    results = []
+    await cycle(dut, *inputs[0])
+    for k, (word, phv) in enumerate(inputs[1:] + inputs[-1:], 1):
+        dut.ACQ.value = int(k < acquiring)
+        results.append(await cycle(dut, word, phv))
+    return [signed_cycles(r["PHE"]) for r in results]
+
+
+@cocotb.test()
+async def lasting_jump_through_acq_fall(dut):
+    """A count that stays one cycle off from a sample in acquisition on, as while FREF sits between
+    the retimer's decision and the TDC's sampling instant, is corrected once and leaves PHE
+    steady when ACQ falls."""
+    for slip in (1, -1):
+        phe = await lasting(dut, slip)
+        dut._log.info("count error %+d from sample 5, ACQ low from sample 10: PHE %s", slip,
+                      " ".join(f"{value:.4f}" for value in phe))
+        assert max(abs(value - phe[0]) for value in phe) <= PHASE_LSB, "PHE moved with the lasting count error"

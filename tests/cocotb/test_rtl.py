@@ -17,13 +17,13 @@ BENCHES = {"filter_bench": [HERE / "filter_bench.sv"]}
 sys.path.insert(0, str(HERE))
 
 CASES = [
-    ("basalt_tick_core", "phase_cases", 4),
+    ("basalt_tick_core", "phase_cases", 5),
     ("filter_bench", "filter_cases", 6),
-    ("basalt_tick_core", "period_cases", 5),
+    ("basalt_tick_core", "period_cases", 6),
     ("basalt_tick_core", "reset_cases", 3),
     ("basalt_tick_core", "loop_cases", 1),
-    ("band_search", "band_cases", 3),
-    ("gain_norm", "gain_cases", 5),
+    ("band_search", "band_cases", 4),
+    ("gain_norm", "gain_cases", 6),
     ("lock_detect", "lock_cases", 3),
     ("watchdog", "watchdog_cases", 2),
     ("registers", "register_cases", 3),
