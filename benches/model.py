@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 from basalt_tick import dco, spice  # noqa: E402
 from model import blocks, calibration, loop, noise  # noqa: E402
 from model.parameters import ParameterError, Parameters  # noqa: E402
+from model.plant import retimer_skew  # noqa: E402
 
 CELLS = ["refbuf", "regulator", "dco", "counter", "tdc", "driver"]
 WORDS = (8, 10, 12)
@@ -175,8 +176,14 @@ def run(args):
         print(f"model: parameters read from {args.parameters}, no block runs", flush=True)
     else:
         parameters = measure_blocks(setup)
+
+    # Put the retimer's decision apart from the TDC's sampling instant
+    skew, source = retimer_skew(parameters.corner)
+    parameters.retimer_skew_s = skew
+    print(f"model: retimer decides {skew * 1e12:+.1f} ps from the TDC's sampling instant ({source})", flush=True)
     parameters.to_json(Path(setup.folder) / PARAMETER_FILE)
     figures = block_figures(parameters)
+    figures["retimer_skew_ps"] = skew * 1e12
 
     # Calibrate and read the dynamics at each word and target position
     results, bandwidths, margins, locks = dynamics(parameters)

@@ -14,6 +14,7 @@ COARSE_BITS = 6
 RESET_CYCLES = 10
 TRIAL_WAIT = 6
 TRIAL_CYCLES = 16
+METER_TRAINING = 4
 GAIN_OFFSET = 32
 GAIN_CYCLES = 32
 FIRST_CYCLES = 2
@@ -34,6 +35,46 @@ PERIOD_HIGH = 128 * PERIOD_ONE - 1
 
 class CalibrationError(RuntimeError):
     pass
+
+
+class Jumps:
+    """One-cycle correction of measured phases against the last increment, as the logic makes it.
+
+    The first `train` increments are taken as they come, and their mean becomes the
+    reference. A skewed retimer only ever adds the same one cycle to a phase, so the
+    span of four increments is off by one cycle at most and their mean by a quarter.
+    Each later increment that differs from the one before by more than half a cycle
+    is moved by one cycle, and the phase is carried on from the corrected increments.
+    """
+
+    def __init__(self, train=1):
+        self.train = train
+        self.training = []
+        self.previous = None
+        self.increment = None
+        self.count = 0
+
+    def __call__(self, phase):
+        if self.previous is None:
+            self.previous = phase
+            return phase
+        increment = phase - self.previous
+        if len(self.training) < self.train:
+            self.training.append(increment)
+            self.previous = phase
+            if len(self.training) == self.train:
+                self.increment = sum(self.training) / self.train
+            return phase
+        change = increment - self.increment
+        if change > 0.5:
+            increment -= 1
+            self.count += 1
+        elif change < -0.5:
+            increment += 1
+            self.count += 1
+        self.previous += increment
+        self.increment = increment
+        return self.previous
 
 
 class Driver:
@@ -60,7 +101,7 @@ class Driver:
     def phase(self, sample=None):
         """Measured phase PHV - eps as an unwrapped count, with the TDC's quantisation."""
         sample = sample or self.last
-        return sample.count + self.tdc.read(sample.since_rise_s, sample.period_s)
+        return sample.counted + self.tdc.read(sample.since_rise_s, sample.period_s)
 
     def measure(self, code, wait, cycles, periods=None):
         """Phase advance over cycles reference periods at code, after wait cycles, in 2^-12 cycle.
@@ -70,13 +111,17 @@ class Driver:
         TDC's quantisation averages while the phase ramps through its steps. periods
         collects the period estimate at each summed sample, in 1/256 step.
         """
-        for _ in range(wait):
-            self.cycle(code)
-        start = self.phase(self.cycle(code))
+        # Train the jump correction on the last four waiting samples and the start
+        jumps = Jumps(METER_TRAINING)
+        for k in range(wait):
+            sample = self.cycle(code)
+            if k >= wait - METER_TRAINING:
+                jumps(self.phase(sample))
+        start = jumps(self.phase(self.cycle(code)))
         half = cycles // 2
         total = 0
         for k in range(cycles):
-            phase = round((self.phase(self.cycle(code)) - start) * PHASE_ONE)
+            phase = round((jumps(self.phase(self.cycle(code))) - start) * PHASE_ONE)
             total += phase if k >= half else -phase
             if periods is not None:
                 periods.append(round(self.tdc.estimate * PERIOD_ONE))
@@ -213,8 +258,9 @@ def track(driver, n, band, preset, gain_code, cycles, quantise=True, hold=None, 
     """
     parameters = driver.plant.parameters
     pi = loop.Filter(gain_code, preset, parameters.alpha, parameters.rho, quantise=quantise)
+    jumps = Jumps()
     sample = driver.cycle((band, preset))
-    measured = driver.phase(sample)
+    measured = jumps(driver.phase(sample))
     if first_error is None:
         first_error = wrap(parameters.phase_offset - (measured - math.floor(measured)))
     reference = measured + first_error
@@ -235,7 +281,7 @@ def track(driver, n, band, preset, gain_code, cycles, quantise=True, hold=None, 
             if run == hold:
                 break
         sample = driver.cycle((band, code))
-        measured = driver.phase(sample)
+        measured = jumps(driver.phase(sample))
         reference += n
     return np.array(phe), np.array(output)
 
@@ -246,7 +292,7 @@ def respond(parameters, n, band, preset, gain_code, first_error, cycles, quantis
     The DCO starts with its CKV edge half a period after FREF and the period estimate
     preset, as in the settling run.
     """
-    plant = Plant(parameters, n, band, preset, phase=phase, words=False)
+    plant = Plant(parameters, n, band, preset, phase=phase, words=False, skew_s=parameters.retimer_skew_s)
     tdc = loop.Tdc(parameters.tdc_step_s, 1 / parameters.frequency(band, preset), quantise=quantise)
     driver = Driver(plant, tdc)
     phe, output = track(driver, n, band, preset, gain_code, cycles, quantise, first_error=first_error)
@@ -262,7 +308,8 @@ def calibrate(parameters, n, position=0.0, phase=0.37, quantise=True):
     target = n * parameters.ref_hz
     band_guess = int(np.argmin(np.abs(np.array(parameters.band_mid_hz) - target)))
     offset = position * abs(parameters.fine_gain(band_guess, FINE_MID))
-    plant = Plant(parameters, n, 32, FINE_MID, phase=phase, offset_hz=offset, words=False)
+    plant = Plant(parameters, n, 32, FINE_MID, phase=phase, offset_hz=offset, words=False,
+                  skew_s=parameters.retimer_skew_s)
     tdc = loop.Tdc(parameters.tdc_step_s, DEFAULT_PERIOD_STEPS * parameters.tdc_step_s, quantise=quantise,
                    hold=True)
     driver = Driver(plant, tdc)

@@ -148,6 +148,8 @@ class Tdc:
     The edge before FREF reads to the middle of its step. The period estimate takes
     each same-polarity edge pair inside the span directly while held for calibration,
     otherwise 1/16 of each new pair a cycle, and holds when the word shows no pair.
+    While held, an estimate that the word shows too short is replaced by twice the
+    spacing of the rising and falling edges, as the logic's decoder does.
     """
 
     def __init__(self, step_s, period_s, nt=NT, offset=0.0, quantise=True, seeded=True, hold=False):
@@ -181,7 +183,17 @@ class Tdc:
             else:
                 self.estimate = measured
             self.seeded = True
+        elif self.hold and self.too_short(rise, fall):
+            self.estimate = 2 * abs(math.floor(rise + self.offset) - math.floor(fall + self.offset))
         return (math.floor(rise + self.offset) + 0.5) / self.estimate
+
+    def too_short(self, rise, fall):
+        """Whether the word shows the estimate too short: at or below the time since the rising
+        edge, or short of a second edge that the span would hold."""
+        whole = math.floor(self.estimate)
+        first_rise = math.floor(rise + self.offset)
+        first_fall = math.floor(fall + self.offset)
+        return first_rise >= whole or self.nt - first_rise > whole + 1 or self.nt - first_fall > whole + 1
 
 
 @dataclass

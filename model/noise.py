@@ -157,7 +157,8 @@ def time_domain(parameters, n, position, quantise, seed, cycles=RUN_CYCLES, sett
     reference = synthesize(lambda f: reference_spectrum(parameters, f, 1), total, parameters.ref_hz, rng)
     offset = position * abs(parameters.fine_gain(state.band, calibration.FINE_MID))
     plant = Plant(parameters, n, state.band, state.preset, phase=0.37, offset_hz=offset,
-                  excess=free, jitter=reference / parameters.ref_hz, words=False)
+                  excess=free, jitter=reference / parameters.ref_hz, words=False,
+                  skew_s=parameters.retimer_skew_s)
     period = 1 / parameters.frequency(state.band, state.preset)
     tdc = loop.Tdc(parameters.tdc_step_s, period, quantise=quantise)
     driver = calibration.Driver(plant, tdc)

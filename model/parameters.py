@@ -39,6 +39,7 @@ class Parameters:
     alpha: float = 5 / 32
     rho: float = 1 / 256
     phase_offset: float = 0.5
+    retimer_skew_s: float = 0.0
     extra: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -73,7 +74,7 @@ class Parameters:
         for name in ("tdc_step_s", "vreg_v", "isf_frequency_hz", "ref_hz", "alpha", "rho"):
             _positive(getattr(self, name), name)
         for name in ("vreg_dc_gain", "rejection_100mhz_db", "kvreg_hz_per_v", "ref_noise_dbc_hz",
-                     "phase_offset"):
+                     "phase_offset", "retimer_skew_s"):
             _finite(getattr(self, name), name)
         for name in ("dco_white_s2_per_s", "dco_flicker_s2"):
             if not _finite(getattr(self, name), name) >= 0:

@@ -6,12 +6,21 @@ from .loop import NT
 
 COUNT_MOD = 64
 
+# Retimer decision and TDC sampling instant after FREF at the reference buffer's output
+# The retimer's is midway between the largest FREF lead on a CKV edge that it missed and
+# the smallest that it took, from the capture bench's carry part. The TDC's is the tdc
+# bench's sample_delay_ps, where a rising CKV edge at the cell's input reaches tap 0.
+RETIMER_DECISION_S = {"ss": 9.0e-12, "ff": 1.5e-12, "ss_cold": 4.5e-12}
+TDC_SAMPLE_S = {"tt": 51.09e-12, "ss": 76.98e-12, "ff": 33.13e-12}
+SKEW_SWEEP = (-1.0, -0.5, 0.5, 1.0)
+
 
 @dataclass
 class Sample:
     phv: int
     tdc_q: int
     count: int
+    counted: int
     since_rise_s: float
     period_s: float
     phase: float
@@ -28,10 +37,15 @@ class Plant:
     frequency offset that varies with time (supply or temperature drift). excess
     holds a phase in cycles added at each sample, and jitter a FREF timing error in
     seconds at each sample, for noise runs.
+
+    The plant's FREF instant is the TDC's sampling instant. The retimer decides
+    which CKV edge follows FREF skew_s later (earlier when negative), so a CKV edge
+    between the two instants is counted in PHV and not seen by the TDC, or the other
+    way round, and CKR moves with the retimer's edge.
     """
 
     def __init__(self, parameters, n, coarse=32, fine=256, phase=0.0, offset_hz=0.0, drift=None,
-                 excess=None, jitter=None, words=True):
+                 excess=None, jitter=None, words=True, skew_s=0.0):
         if not 8 <= n <= 12:
             raise ValueError(f"control word {n} is outside 8 to 12")
         self.parameters = parameters
@@ -42,6 +56,9 @@ class Plant:
         self.excess = excess
         self.jitter = jitter
         self.words = words
+        self.skew_s = float(skew_s)
+        if not math.isfinite(self.skew_s) or abs(self.skew_s) >= self.ref_period / 2:
+            raise ValueError(f"retimer skew {skew_s!r} s is not within half a reference period")
         self.cycle = 0
         self.time = 0.0
         self.clean_phase = float(phase)
@@ -67,8 +84,13 @@ class Plant:
         period = 1 / frequency
         since_rise = (phase - count) * period
         word = tdc_word(since_rise, period, self.parameters.tdc_step_s) if self.words else 0
-        return Sample((count + 1) % COUNT_MOD, word, count, since_rise, period, phase,
-                      self.time + jitter, self.time + jitter + (1 - (phase - count)) * period)
+
+        # Count through the first edge after the retimer's decision
+        retimed = phase + self.skew_s * frequency
+        counted = math.floor(retimed)
+        fref = self.time + jitter
+        edge = fref + self.skew_s + (counted + 1 - retimed) * period
+        return Sample((counted + 1) % COUNT_MOD, word, count, counted, since_rise, period, phase, fref, edge)
 
     def step(self, coarse, fine):
         """Advance one reference period with a new code from this cycle's CKR, and sample."""
@@ -92,3 +114,27 @@ def tdc_word(since_rise_s, period_s, step_s, nt=NT):
         if fraction < 0.5:
             word |= 1 << k
     return word
+
+
+def retimer_skew(corner):
+    """Retimer decision less TDC sampling instant at a corner, with where it came from.
+
+    A corner with no TDC figure of its own (ss_cold, for one) takes its process
+    corner's. Where the retimer was not measured its decision is taken at FREF, so
+    the skew is the TDC's sampling delay with its sign turned.
+    """
+    process = corner if corner in TDC_SAMPLE_S else corner.split("_")[0]
+    if process not in TDC_SAMPLE_S:
+        raise ValueError(f"no TDC sampling delay for corner {corner}")
+    if corner not in RETIMER_DECISION_S:
+        return -TDC_SAMPLE_S[process], "retimer at FREF"
+    source = "measured" if process == corner else f"measured, the TDC's at {process}"
+    return RETIMER_DECISION_S[corner] - TDC_SAMPLE_S[process], source
+
+
+def skew_sweep(corner):
+    """Skews to run at a corner: the measured one, or a sweep of sign and size where the retimer was not measured."""
+    skew, source = retimer_skew(corner)
+    if source != "retimer at FREF":
+        return [(skew, source)]
+    return [(factor * abs(skew), f"swept, {factor:+.1f} times the TDC's sampling delay") for factor in SKEW_SWEEP]

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import calibration, loop, noise  # noqa: E402
 from model.parameters import ParameterError, Parameters  # noqa: E402
-from model.plant import Plant, tdc_word  # noqa: E402
+from model.plant import TDC_SAMPLE_S, Plant, retimer_skew, skew_sweep, tdc_word  # noqa: E402
 
 FINE_PERIOD = 0.04e-12
 STEP = 9.7e-12
@@ -159,6 +159,92 @@ def test_plant_word_and_count():
     second = plant.step(20, 256)
     assert second.phase - first.phase == pytest.approx(10.0, rel=1e-9)
     assert second.phv == (first.phv + 10) % 64
+
+
+@pytest.mark.parametrize("fraction, skew_cycles, counted, edge_cycles", [
+    (0.9, 0.2, 1, 1.1),
+    (0.9, 0.05, 0, 0.1),
+    (0.05, -0.1, -1, -0.05),
+    (0.05, 0.0, 0, 0.95),
+    (0.5, -0.3, 0, 0.5),
+])
+def test_plant_counts_at_the_retimer_and_reads_at_the_tdc(fraction, skew_cycles, counted, edge_cycles):
+    print(f"phase {fraction} of a cycle at the TDC, retimer {skew_cycles:+} cycles from it")
+    parameters = synthetic()
+    period = 1 / parameters.frequency(20, 256)
+    plant = Plant(parameters, 10, 20, 256, phase=3 + fraction, skew_s=skew_cycles * period)
+    sample = plant.sample()
+    assert sample.count == 3
+    assert sample.counted == 3 + counted
+    assert sample.phv == 4 + counted
+    assert sample.since_rise_s == pytest.approx(fraction * period, rel=1e-9)
+    assert sample.tdc_q == tdc_word(fraction * period, period, STEP)
+    assert (sample.edge_s - sample.fref_s) / period == pytest.approx(edge_cycles, abs=1e-9)
+
+
+def test_plant_ckr_follows_the_retimer():
+    print("an edge between the two instants moves CKR by one period")
+    parameters = synthetic()
+    period = 1 / parameters.frequency(20, 256)
+    early = Plant(parameters, 10, 20, 256, phase=0.9, skew_s=0.05 * period).sample()
+    late = Plant(parameters, 10, 20, 256, phase=0.9, skew_s=0.2 * period).sample()
+    assert (late.edge_s - early.edge_s) / period == pytest.approx(1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("skew", [math.nan, 2e-9, -2e-9])
+def test_plant_refuses_a_skew_beyond_half_a_reference_period(skew):
+    with pytest.raises(ValueError):
+        Plant(synthetic(), 10, 20, 256, skew_s=skew)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_jump_reference_is_the_mean_of_four(sign):
+    print(f"a {sign:+} cycle window entered on the first training increment and left on the fifth")
+    offsets = [0] + [sign] * 4 + [0] * 9
+    phases = [8.96 * k + offset for k, offset in enumerate(offsets)]
+    jumps = calibration.Jumps(4)
+    corrected = [jumps(phase) for phase in phases]
+    assert np.diff(corrected[4:]) == pytest.approx(8.96, abs=1e-9)
+
+    # A reference from the first increment alone is a cycle off and drags later increments with it
+    single = calibration.Jumps(1)
+    taken = [single(phase) for phase in phases]
+    assert np.max(np.abs(np.diff(taken[1:]) - 8.96)) == pytest.approx(1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [(1, -1), (-1, 1)])
+def test_jumps_inside_the_window_are_corrected(order):
+    print(f"jumps of {order[0]:+} then {order[1]:+} cycle after training")
+    offsets = [0] * 6 + [order[0]] * 3 + [order[0] + order[1]] * 4
+    phases = [7.8 * k + offset for k, offset in enumerate(offsets)]
+    jumps = calibration.Jumps(3)
+    corrected = [jumps(phase) for phase in phases]
+    assert np.diff(corrected[3:]) == pytest.approx(7.8, abs=1e-9)
+    assert jumps.count == 3
+
+
+def test_retimer_skew_of_each_corner():
+    print("measured at ss and ff, retimer at FREF at tt, no figure for nokit")
+    skew, source = retimer_skew("ss")
+    assert source == "measured" and -100e-12 < skew < 0
+    skew, source = retimer_skew("tt")
+    assert source == "retimer at FREF" and skew == -TDC_SAMPLE_S["tt"]
+    sweep = [value for value, _ in skew_sweep("tt")]
+    assert sweep == pytest.approx([-TDC_SAMPLE_S["tt"], -TDC_SAMPLE_S["tt"] / 2, TDC_SAMPLE_S["tt"] / 2,
+                                   TDC_SAMPLE_S["tt"]])
+    assert skew_sweep("ff") == [retimer_skew("ff")]
+    with pytest.raises(ValueError):
+        retimer_skew("nokit")
+
+
+def test_calibration_through_a_skew_of_either_sign():
+    print("calibration with the retimer 60 ps either side of the TDC, from eight starting phases")
+    for skew in (-60e-12, 60e-12):
+        parameters = synthetic(retimer_skew_s=skew)
+        for index in range(8):
+            result = calibration.calibrate(parameters, 10, phase=index / 8)
+            local = abs(parameters.fine_gain(result.band, result.preset)) * result.gain_code / 16 / 250e6
+            assert result.band == 20 and abs(local - 1) < 0.08 and result.lock_cycle is not None
 
 
 def test_plant_applies_a_code_from_ckr():
@@ -378,6 +464,8 @@ def test_missing_parameter_file_fails(tmp_path):
     lambda data: json.dumps(data | {"band_tables": {"20": [[0, 2.4e9], [511, 2.6e9]]}}),
     lambda data: json.dumps(data | {"tdc_step_s": "ten"}),
     lambda data: json.dumps(data | {"surplus": 1}),
+    lambda data: json.dumps(data | {"retimer_skew_s": "late"}),
+    lambda data: json.dumps(data | {"retimer_skew_s": math.nan}),
     lambda data: json.dumps([1, 2, 3]),
 ])
 def test_garbled_parameter_file_fails(tmp_path, change):
@@ -404,3 +492,22 @@ def test_response_from_a_phase_error_settles_on_both_metrics():
     assert abs(trace.output_phase[-1] - trace.output_phase[0] - 0.25) < 0.02
     exact = calibration.respond(parameters, 10, 20, 256, gain, 0.25, 200, quantise=False)
     assert np.max(np.abs(exact.output_phase - trace.output_phase)) < 0.05
+
+
+def test_tdc_replaces_an_estimate_that_the_word_shows_too_short():
+    print("43-step estimate, 64.7-step period, rising edge 54 steps before FREF, no pair")
+    period = 64.7 * STEP
+    held = loop.Tdc(STEP, 43 * STEP, hold=True)
+    held.read(54.2 * STEP, period)
+    assert held.estimate == 66
+    running = loop.Tdc(STEP, 43 * STEP)
+    running.read(54.2 * STEP, period)
+    assert running.estimate == 43
+
+
+@pytest.mark.parametrize("estimate", [62.0, 70.0])
+def test_tdc_keeps_an_estimate_that_the_word_allows(estimate):
+    print(f"{estimate}-step estimate against a 64.7-step period with the rising edge 30 steps back")
+    held = loop.Tdc(STEP, estimate * STEP, hold=True)
+    held.read(30.2 * STEP, 64.7 * STEP)
+    assert held.estimate == estimate
