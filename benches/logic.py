@@ -14,16 +14,18 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.parameters import ParameterError, Parameters  # noqa: E402
+from model.plant import skew_sweep  # noqa: E402
 
 COCOTB = ROOT / "tests" / "cocotb"
 CASES = ROOT / "tests" / "cases"
 TOP = "basalt_tick_logic"
 MODULE = "model_cases"
-TESTS = ("reset_to_lock", "target_across_a_band", "reference_outside_every_band", "reference_stopped",
+TESTS = ("reset_to_lock", "starting_phase", "target_across_a_band", "reference_outside_every_band", "reference_stopped",
          "power_down_pulse", "reset_during_vreg_ramp", "drift_across_the_carry", "control_word_refused")
 RESET_CASES = tuple(f"reset_{corner}_n{n}" for corner in ("tt", "ss", "ff") for n in (8, 10, 12))
 OUTSIDE_CASES = ("outside_low", "outside_high")
 RESULTS_FILE = "logic_results.json"
+REF_MHZ = 250
 
 
 class BenchError(RuntimeError):
@@ -36,6 +38,8 @@ def arguments():
                         help="run only this case (repeatable); the figures then cover what ran")
     parser.add_argument("--sweep-corners", default="tt",
                         help="corners of the band sweep, comma-separated; sign-off runs tt alone")
+    parser.add_argument("--phase-runs", default="tt:10",
+                        help="corner:N pairs of the starting-phase sweep, comma-separated; sign-off runs tt:10")
     parser.add_argument("--import-parameters", metavar="JSON",
                         help="copy a parameter file of the model bench into tests/cases and stop")
     parser.add_argument("--corner", help="corner of the imported parameter file")
@@ -140,20 +144,56 @@ def summarise(entries, outcomes, wanted=TESTS):
         figures["reset_unknowns"] = sum(entry["unknowns"] for entry in entries if "unknowns" in entry)
 
     for entry in entries:
-        if "figure" in entry and entry["figure"] != "cal_fail_flag":
+        if "figure" in entry and entry["figure"] not in ("cal_fail_flag", "start_phase", "skew_ps"):
             figures[f"{entry['case']}_{entry['figure']}"] = entry["value"]
     return figures, failed_checks, missing + silent
 
 
+def phase_runs(text):
+    """Corner and control word pairs of the starting-phase sweep from "tt:10,ff:8"."""
+    pairs = []
+    for item in text.split(","):
+        corner, _, word = item.partition(":")
+        if not corner or not word.isdigit() or not 8 <= int(word) <= 12:
+            raise BenchError(f"phase run {item!r} is not corner:N with N from 8 to 12")
+        if not (CASES / f"logic_parameters_{corner}.json").is_file():
+            raise BenchError(f"no parameter file for phase run corner {corner}")
+        pairs.append((corner, int(word)))
+    return pairs
+
+
+def phase_rows(entries):
+    """Phase, skew, NORM_GAIN error and lock time of each starting-phase case, in case order.
+
+    A case without a gain error or lock time did not lock, and keeps None there.
+    """
+    rows = {}
+    for entry in entries:
+        if not entry["case"].startswith("phase_") or "figure" not in entry:
+            continue
+        rows.setdefault(entry["case"], {})[entry["figure"]] = entry["value"]
+    for case, row in rows.items():
+        if "start_phase" not in row or "skew_ps" not in row:
+            raise BenchError(f"starting-phase case {case} recorded no phase or skew")
+    return [(case, row["start_phase"], row["skew_ps"], row.get("norm_gain_error_pct"), row.get("lock_us"))
+            for case, row in rows.items()]
+
+
+def worst_gain_error(rows):
+    """The NORM_GAIN error of largest magnitude over the rows, with its sign, or None when none locked."""
+    errors = [row[3] for row in rows if row[3] is not None]
+    return max(errors, key=abs) if errors else None
+
+
 def test_prefixes(name):
     """Case names that a cocotb test records under."""
-    return {"reset_to_lock": ("reset_",), "target_across_a_band": ("sweep_",),
+    return {"reset_to_lock": ("reset_",), "starting_phase": ("phase_",), "target_across_a_band": ("sweep_",),
             "reference_outside_every_band": ("outside",), "reference_stopped": ("fref_stop",),
             "power_down_pulse": ("pd_pulse",), "reset_during_vreg_ramp": ("vreg_ramp",),
             "drift_across_the_carry": ("drift",), "control_word_refused": ("registers",)}.get(name, (name,))
 
 
-def simulate(folder, tests, sweep_corners="tt"):
+def simulate(folder, tests, sweep_corners="tt", phase_runs="tt:10"):
     """Build the logic top in Icarus and run the cases; return the results and XML paths."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise BenchError("Icarus Verilog (iverilog, vvp) is not on the path")
@@ -178,7 +218,8 @@ def simulate(folder, tests, sweep_corners="tt"):
     print(f"logic: running {', '.join(tests)}", flush=True)
     runner.test(test_module=MODULE, hdl_toplevel=TOP, build_dir=folder / "sim", test_dir=folder,
                 results_xml=str(xml), testcase=list(tests),
-                extra_env={"LOGIC_RESULTS": str(results), "LOGIC_SWEEP_CORNERS": sweep_corners},
+                extra_env={"LOGIC_RESULTS": str(results), "LOGIC_SWEEP_CORNERS": sweep_corners,
+                           "LOGIC_PHASE_RUNS": phase_runs},
                 log_file=folder / "cocotb.log")
     return results, xml
 
@@ -192,10 +233,28 @@ def run(args):
     unknown = [corner for corner in corners if not (CASES / f"logic_parameters_{corner}.json").is_file()]
     if unknown:
         raise BenchError(f"no parameter file for sweep corner {', '.join(unknown)}")
-    results, xml = simulate(folder, tests, ",".join(corners))
+    runs = phase_runs(args.phase_runs)
+    results, xml = simulate(folder, tests, ",".join(corners), ",".join(f"{c}:{n}" for c, n in runs))
     entries = read_results(results)
     outcomes = read_outcomes(xml)
     figures, failed, lost = summarise(entries, outcomes, tests)
+
+    # Print the starting-phase rows
+    if "starting_phase" in tests:
+        rows = phase_rows(entries)
+        if len(rows) != 8 * len(runs):
+            raise BenchError(f"the starting-phase sweep recorded {len(rows)} cases, not {8 * len(runs)}")
+        sources = {f"phase_{corner}_n{n}_": skew_sweep(corner)[0][1] for corner, n in runs}
+        for case, phase, skew, error, lock in rows:
+            source = next((label for prefix, label in sources.items() if case.startswith(prefix)), "unknown")
+            source = "measured" if source == "measured" else "swept"
+            gain = f"{error:+.2f}%" if error is not None else "none"
+            cycle = f"{round(lock * REF_MHZ)}" if lock is not None else "none"
+            print(f"logic: {case} phase {phase:.3f}, skew {skew:+.1f} ps ({source}), NORM_GAIN error {gain}, "
+                  f"lock cycle {cycle}", flush=True)
+        worst = worst_gain_error(rows)
+        if worst is not None:
+            figures["phase_norm_gain_error_worst_pct"] = worst
     for entry in failed:
         print(f"logic: listed miss {entry['case']}: {entry['check']} {entry.get('detail', '')}", flush=True)
     for name in lost:

@@ -184,3 +184,53 @@ def test_sweep_corner_without_parameters_fails():
     print("a sweep corner without its parameter file", flush=True)
     with pytest.raises(logic.BenchError, match="nokit"):
         logic.run(argparse.Namespace(case=["target_across_a_band"], sweep_corners="tt,nokit"))
+
+
+def phase_entries(errors, skews=(-51.09, 25.5)):
+    entries = []
+    for index, (error, skew) in enumerate(zip(errors, skews)):
+        case = f"phase_tt_n10_{index}"
+        entries += [{"case": case, "figure": "start_phase", "value": index / 8},
+                    {"case": case, "figure": "skew_ps", "value": skew}]
+        if error is not None:
+            entries += [{"case": case, "figure": "norm_gain_error_pct", "value": error},
+                        {"case": case, "figure": "lock_us", "value": 1.5}]
+    return entries
+
+
+def test_phase_runs_parse_and_refuse():
+    print("phase runs tt:10,ff:8, then garbled ones")
+    assert logic.phase_runs("tt:10,ff:8") == [("tt", 10), ("ff", 8)]
+    for text in ("tt", "tt:13", "tt:x", ":10", "nokit:10"):
+        with pytest.raises(logic.BenchError):
+            logic.phase_runs(text)
+
+
+def test_phase_rows_keep_phase_skew_and_gain():
+    print("two phase cases, the second not locked")
+    rows = logic.phase_rows(phase_entries([-1.5, None]))
+    assert rows == [("phase_tt_n10_0", 0.0, -51.09, -1.5, 1.5), ("phase_tt_n10_1", 0.125, 25.5, None, None)]
+
+
+def test_phase_row_without_its_skew_is_an_error():
+    entries = [entry for entry in phase_entries([-1.5, 2.0]) if entry.get("figure") != "skew_ps"]
+    with pytest.raises(logic.BenchError):
+        logic.phase_rows(entries)
+
+
+@pytest.mark.parametrize("errors, worst", [((-1.5, 68.5), 68.5), ((68.5, -1.5), 68.5), ((-9.0, 2.0), -9.0),
+                                           ((2.0, -9.0), -9.0), ((None, 3.0), 3.0)])
+def test_worst_gain_error_in_both_orders(errors, worst):
+    rows = logic.phase_rows(phase_entries(errors))
+    assert logic.worst_gain_error(rows) == worst
+
+
+def test_worst_gain_error_of_no_lock_is_none():
+    assert logic.worst_gain_error(logic.phase_rows(phase_entries([None, None]))) is None
+
+
+def test_phase_case_figures_leave_out_phase_and_skew():
+    entries = entries_for() + phase_entries([-1.5, 2.0])
+    figures, _, _ = logic.summarise(entries, passing_outcomes())
+    assert figures["phase_tt_n10_1_norm_gain_error_pct"] == 2.0
+    assert "phase_tt_n10_1_skew_ps" not in figures and "phase_tt_n10_0_start_phase" not in figures

@@ -7,6 +7,7 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import FallingEdge, Timer
 
+from model.plant import skew_sweep
 from plant_loop import (FAIL, START, TRACK, ModelLoop, corner_parameters, nearest_band, now_ps,
                         scaled_bands, spaced_bands)
 from register_cases import access
@@ -18,6 +19,10 @@ F_REF = 250e6
 LOCK_LIMIT_US = 2.0
 LOCK_DROP_STEPS = 8
 BAND_MARGIN_HZ = 2e6
+GAIN_LIMIT_PCT = 8.0
+START_PHASES = 8
+PHASE_RUNS = tuple((corner, int(n)) for corner, n in
+                   (item.split(":") for item in os.environ.get("LOGIC_PHASE_RUNS", "tt:10").split(",")))
 RESULTS = Path(os.environ.get("LOGIC_RESULTS", "logic_results.json"))
 SWEEP_CORNERS = os.environ.get("LOGIC_SWEEP_CORNERS", "tt").split(",")
 
@@ -141,6 +146,41 @@ async def reset_to_lock(dut):
                 record.figure("norm_gain_error_pct", norm_gain_error(loop))
                 worst = await held_lock(record, loop, 32)
                 record.figure("peak_phe_steps", worst)
+            record.unknowns(loop)
+            failed += record.failed
+    assert not failed, f"failed {', '.join(failed)}"
+
+
+@cocotb.test()
+async def starting_phase(dut):
+    """From reset to lock from eight starting phases of CKV against FREF, with the retimer deciding
+    apart from the TDC's sampling instant (C1), and LOCK held for 32 cycles. Where the corner's skew
+    was measured every phase runs with it, and elsewhere the phases take the sweep's skews in turn."""
+    failed = []
+    for corner, n in PHASE_RUNS:
+        parameters = corner_parameters(corner)
+        skews = skew_sweep(corner)
+        for index in range(START_PHASES):
+            phase = index / START_PHASES
+            skew, source = skews[index % len(skews)]
+            record = Record(dut, f"phase_{corner}_n{n}_{index}")
+            await power_up(dut, n)
+            loop = ModelLoop(dut, parameters, n, phase=phase, skew_s=skew)
+            await release(dut, loop)
+            cycles = await loop.run_to_lock(800)
+            if cycles is not None:
+                cycles = await loop.run_to((TRACK,), 40) and cycles
+            record.figure("start_phase", phase)
+            record.figure("skew_ps", skew * 1e12)
+            lock_checks(record, loop, n * F_REF, cycles)
+            error = norm_gain_error(loop) if "NORM_GAIN" in loop.outputs else math.inf
+            if math.isfinite(error):
+                record.figure("norm_gain_error_pct", error)
+            record.check("NORM_GAIN within 8%", abs(error) <= GAIN_LIMIT_PCT, f"{error:+.2f}%")
+            if loop.outputs.get("LOCK") == 1:
+                await held_lock(record, loop, 32)
+            dut._log.info("%s: phase %.3f, skew %+.1f ps (%s), NORM_GAIN error %+.2f%%, lock cycle %s",
+                          record.case, phase, skew * 1e12, source, error, cycles)
             record.unknowns(loop)
             failed += record.failed
     assert not failed, f"failed {', '.join(failed)}"

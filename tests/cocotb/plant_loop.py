@@ -8,7 +8,7 @@ from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
 from model.parameters import BANDS, FINE_CODES, FINE_MID, Parameters
-from model.plant import Plant
+from model.plant import Plant, retimer_skew
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -25,8 +25,10 @@ WAIT, BAND, GAIN, START, ACQUIRE, TRACK, FAIL, OPEN = range(8)
 
 
 def corner_parameters(corner):
-    """Block parameters of a corner, as the model bench wrote them."""
-    return Parameters.from_json(CASES / f"logic_parameters_{corner}.json")
+    """Block parameters of a corner, as the model bench wrote them, with the corner's retimer skew."""
+    parameters = Parameters.from_json(CASES / f"logic_parameters_{corner}.json")
+    skew, _ = retimer_skew(corner)
+    return dataclasses.replace(parameters, retimer_skew_s=skew)
 
 
 def signed_cycles(raw):
@@ -107,16 +109,20 @@ class ModelLoop:
     """Close the logic top around the plant, one reference cycle a step.
 
     Each step drives the TDC word 150 ps after FREF, the count before CKR, and CKR at
-    the second rising CKV edge after FREF, as the retimer makes it. The codes read
+    the second rising CKV edge after the retimer's decision, as the retimer makes it.
+    The plant's FREF is the TDC's sampling instant, and the retimer decides skew_s
+    after it (the corner's figure unless given). The codes read
     after that edge go to the plant from CKR on. PHV holds the count taken once a
     cycle, and DIV64 follows the running count's bit 5, so it keeps clocking the
     watchdog while FREF is stopped.
     """
 
-    def __init__(self, dut, parameters, n, phase=0.3, drift=None):
+    def __init__(self, dut, parameters, n, phase=0.3, drift=None, skew_s=None):
         self.dut = dut
         self.parameters = parameters
-        self.plant = Plant(parameters, n, *self.codes_now(), phase=phase, drift=drift, words=False)
+        self.skew_s = parameters.retimer_skew_s if skew_s is None else skew_s
+        self.plant = Plant(parameters, n, *self.codes_now(), phase=phase, drift=drift, words=False,
+                           skew_s=self.skew_s)
         self.origin_ps = now_ps()
         self.fref = True
         self.unknowns = []
