@@ -2,14 +2,16 @@
 
 The logic bench runs the logic top `basalt_tick_logic` in Icarus with its loops closed around the model's plant (`model.plant.Plant`), which holds the DCO band tables, the TDC step and the counter at one corner. Every figure it prints comes from the RTL and the model, none from a transistor run.
 
-Each reference cycle of the plant drives the logic as the counter and TDC would:
+Each reference cycle of the plant drives the logic as the counter and TDC would. The plant's FREF is the TDC's sampling instant, and the retimer decides which CKV edge follows FREF at its own instant, the skew later (earlier when negative), as in the circuit:
 
 | Input | When | Value |
 |---|---|---|
-| TDC_Q | 150 ps after FREF | the plant's thermometer word, bit k holding CKV k steps before FREF |
-| PHV | 20 ps before CKR | the count through the first rising CKV edge after FREF |
-| CKR | second rising CKV edge after FREF, high for 2 ns | the retimed reference |
+| TDC_Q | 150 ps after FREF | the plant's thermometer word, bit k holding CKV k steps before the sampling instant |
+| PHV | 20 ps before CKR | the count through the first rising CKV edge after the retimer's decision |
+| CKR | second rising CKV edge after the retimer's decision, high for 2 ns | the retimed reference |
 | DIV64 | wherever the running count crosses a multiple of 32 | the counter's free-running CKV/64 output |
+
+A CKV edge between the two instants is therefore counted in PHV and not seen in the word, or the other way round. Every case takes its corner's skew (`model.plant.retimer_skew`), -68.0 ps at ss and -31.6 ps at ff from the capture and tdc benches, and -51.1 ps at tt, where the capture bench has not measured the retimer and its decision is taken at FREF. The figures and their runs are in doc/notes/logic-retimer-skew.md.
 
 The codes that the logic drives after a CKR edge reach the plant from that edge on. PHV holds the count taken once a cycle, and DIV64 keeps clocking the watchdog while FREF is stopped. The bench checks every output for X or Z on every CKR edge of a case, from the first, which comes while RST_N is still low.
 
@@ -21,6 +23,7 @@ You can run the whole bench, one case of it, or its rows through signoff:
 python benches/logic.py
 python benches/logic.py --case drift_across_the_carry
 python benches/logic.py --case target_across_a_band --sweep-corners tt,ss,ff
+python benches/logic.py --case starting_phase --phase-runs tt:10,ff:8
 signoff sim signoff/basalt_tick.toml logic
 ```
 
@@ -43,6 +46,7 @@ The measured bands overlap by about 50%. The cases at 40% and 25% overlap keep a
 | Case | Stimulus | Checks |
 |---|---|---|
 | `reset_to_lock` | each corner's tables at N = 8, 10 and 12, from reset | TRACK with LOCK, no CAL_FAIL, the band with the nearest mid frequency (either when the two differ by under 2 MHz), LOCK within 2 µs, LOCK held for 32 cycles, no unknown output |
+| `starting_phase` | tt tables at N = 10 (or each `--phase-runs` corner and word) from reset, CKV starting at 0, 1/8, ... 7/8 of a cycle against FREF. At tt the eight phases take skews of -51.1, -25.5, +25.5 and +51.1 ps in turn (±0.5 and ±1 times the TDC's sampling delay), at a corner with a measured skew every phase takes it | TRACK with LOCK, no CAL_FAIL, nearest band, LOCK within 2 µs, NORM_GAIN within 8% of fREF over the local fine gain, LOCK held for 32 cycles, no unknown output. Each case prints its phase, skew and its source, NORM_GAIN error and lock cycle |
 | `target_across_a_band` | tt gain (or each corner's with `--sweep-corners`), 40% and 25% overlap, N = 8 and 12, target at 0.2, 0.5 and 0.8 of a band spacing | START reached, no CAL_FAIL, nearest band, preset within 77 to 434 at 40% and within 32 to 479 at 25% |
 | `reference_outside_every_band` | tt tables scaled by 1.9 at N = 8 (target below every band) and by 0.55 at N = 12 (above every band) | CAL_FAIL, codes parked at 32 and 256, LOCK low, no unknown output |
 | `reference_stopped` | tt at N = 10, FREF stopped 1 µs after lock for 1 µs, then restored | LOCK falls within 150 ns, REF_LOSS rises, then clears, relock within 2 µs of the return |
@@ -63,6 +67,8 @@ The sweep places the target at the measured band nearest it, but at band 40 or b
 | `reset_C_nN_lock_us` | time from the release of RST_N to LOCK at corner C and word N |
 | `reset_C_nN_norm_gain_error_pct` | error of NORM_GAIN against fREF over the local fine gain, at lock |
 | `reset_C_nN_peak_phe_steps` | peak \|PHE\| in TDC steps over the 32 cycles after lock |
+| `phase_C_nN_K_norm_gain_error_pct`, `phase_C_nN_K_lock_us` | the same for starting phase K/8 |
+| `phase_norm_gain_error_worst_pct` | NORM_GAIN error of largest magnitude over the starting phases, with its sign |
 | `fref_stop_lock_fall_ns`, `fref_stop_relock_us`, `pd_pulse_relock_us` | reference-loss and power-down timing |
 | `vreg_ramp_vreg_at_ok_pct` | VREG in percent of its level when VREG_OK rises |
 | `drift_peak_phe_steps` | peak \|PHE\| in TDC steps over the 20 µs drift |
@@ -71,19 +77,36 @@ The sweep places the target at the measured band nearest it, but at band 40 or b
 
 ## Results
 
-The run `signoff sim signoff/basalt_tick.toml logic` of 2026-12-20 met the three rows (`failures = 0`, `cal_fail_flag = 1`, `reset_unknowns = 0`) and the stand-alone run `python benches/logic.py` of the same day gave the same figures. The bench took 248 s of CPU in one sign-off run and 317 s in a later one with the same figures, on a machine busy with other runs, so it sits close to five minutes. The figures below come from the sign-off run.
+The run `signoff sim signoff/basalt_tick.toml logic` of 2026-12-21, with the skew in the plant and the logic mended as described in doc/notes/logic-retimer-skew.md, met the three rows (`failures = 0`, `cal_fail_flag = 1`, `reset_unknowns = 0`) in 420 s of CPU. The stand-alone run `python benches/logic.py --phase-runs tt:10,ff:8` of the same day gave the same figures with the ff sweep added, in 489 s. The figures below come from the sign-off run.
 
 | Corner | N = 8 lock | N = 10 lock | N = 12 lock | NORM_GAIN error | Peak \|PHE\| after lock |
 |---|---|---|---|---|---|
-| tt | 1.44 µs | 1.52 µs | 1.42 µs | -1.4 to +0.7% | 1.31 steps |
-| ss | 1.54 µs | 1.42 µs | 1.42 µs | -3.6 to +0.4% | 1.04 steps |
-| ff | 1.60 µs | 1.58 µs | 1.44 µs | -3.3 to +1.9% | 1.40 steps |
+| tt | 1.55 µs | 1.56 µs | 1.56 µs | -2.2 to +0.3% | 1.33 steps |
+| ss | 1.57 µs | 1.57 µs | 1.55 µs | -3.7 to -0.2% | 1.64 steps |
+| ff | 1.56 µs | 1.70 µs | 1.56 µs | +0.6 to +7.1% | 1.39 steps |
 
-With FREF stopped, LOCK fell 94 ns after the last FREF edge and the loop relocked 1.40 µs after FREF returned. After the PD pulse it relocked in 1.43 µs. VREG_OK rose with VREG at 91.9% of its level, and the search still chose the settled band (19) and locked 1.62 µs after release. In the drift the band changed from 31 to 32 after 618 cycles and from 32 to 33 after 3,151, LOCK held throughout, and the peak \|PHE\| was 5.44 TDC steps. NORM_GAIN ended 7.9% low, inside the ±8% that the loop allows but close to its edge.
+The starting-phase sweep at tt and N = 10:
+
+| Phase | Skew | Skew source | NORM_GAIN error | Lock cycle |
+|---|---|---|---|---|
+| 0 | -51.1 ps | swept | -0.62% | 393 |
+| 1/8 | -25.5 ps | swept | +2.37% | 409 |
+| 2/8 | +25.5 ps | swept | -0.39% | 415 |
+| 3/8 | +51.1 ps | swept | -0.44% | 392 |
+| 4/8 | -51.1 ps | swept | -0.27% | 388 |
+| 5/8 | -25.5 ps | swept | -0.74% | 392 |
+| 6/8 | +25.5 ps | swept | -1.04% | 393 |
+| 7/8 | +51.1 ps | swept | +0.31% | 389 |
+
+Every phase chose band 19, the nearest, and held LOCK for 32 cycles. In the stand-alone run the sweep at ff and N = 8 with the measured -31.6 ps chose band 58 from every phase, with NORM_GAIN errors of -3.05 to +3.24% and lock at cycles 384 to 437.
+
+With FREF stopped, LOCK fell 82 ns after the last FREF edge and the loop relocked 1.53 µs after FREF returned. After the PD pulse it relocked in 1.56 µs. VREG_OK rose with VREG at 91.9% of its level, and the search still chose the settled band and locked 1.54 µs after release. In the drift LOCK held throughout and the peak \|PHE\| was 5.44 TDC steps. NORM_GAIN ended 7.7% low, inside the ±8% that the loop allows but close to its edge.
+
+At ff and N = 8 the reset case's NORM_GAIN error is +7.1%, with or without the skew. The two gain trials there differ by only 0.77 cycles over 32 samples, because the fine step near 2 GHz at ff is about 88 kHz, and a TDC step is 1/64.7 of a cycle, so the quantisation alone moves the difference by several percent. The reset cases record the error as a figure and do not check it.
 
 The NORM_GAIN error above leaves out the TDC's period estimate, so it is not the total loop gain that the model bench prints.
 
-The sweep at all three corners is too long for sign-off, so it is an option of the bench. The run `python benches/logic.py --case target_across_a_band --sweep-corners tt,ss,ff` of 2026-12-20 passed every check at tt and ss and at ff with 40% overlap (269 s of CPU), and stopped at ff with 25% overlap and N = 8, where the nearest band (58) left band 0 at a negative period. After the limit to band 40, `--sweep-corners ff` passed all 48 checks at ff (100 s of CPU). No sweep raised CAL_FAIL, and every search kept the band with the nearest mid frequency.
+The band sweep at all three corners is too long for sign-off, so it is an option of the bench, and so is the starting-phase sweep at ff. The run `python benches/logic.py --case target_across_a_band --sweep-corners tt,ss,ff` of 2026-12-20, before the skew was added, passed every check at tt and ss and at ff with 40% overlap (269 s of CPU), and stopped at ff with 25% overlap and N = 8, where the nearest band (58) left band 0 at a negative period. After the limit to band 40, `--sweep-corners ff` passed all 48 checks at ff (100 s of CPU). It was not repeated with the skew.
 
 ## Logic fault
 
@@ -91,8 +114,10 @@ The `[[fault]]` entry `band_choice_inverted` applies `tests/faults/band_choice_i
 
 ## Failures met
 
+The starting-phase sweep with the skew found three faults of the logic, each mended in the RTL: a jump in the phase meter's single training increment, a period estimate left from a faster band at ff, and a slip kept in the phase detector's stored phase that stepped PHE by a cycle when ACQ fell. Their causes, fixes and runs are in doc/notes/logic-retimer-skew.md.
+
 The first VREG ramp case held the logic in reset for its whole run. The case read VREG_OK back from the simulator right after writing it, before the write had been applied, so its wait loop ended at once and VREG_OK was never raised. The case now keeps the state of VREG_OK in its own variable. No failure of the logic itself was met.
 
 ## Limits
 
-In sign-off the sweep runs on the tt fine gain only, at N = 8 and 12. The drift runs at ff only, for the reason above, so the larger gain error that the design review expects at ss after a drift is not shown here. A change of the TDC word costs Icarus about 13 ms of CPU (nearly all in the decoder), so calibration cycles, where the word changes on every edge, dominate the bench's time. The bench is not part of `make -C tests/cocotb`.
+In sign-off the band sweep runs on the tt fine gain only, at N = 8 and 12, and the starting-phase sweep at tt and N = 10 only, where the retimer's decision has not been measured and the skew is swept. The measured skews at ss and ff reach the sign-off run through the reset cases, each at one starting phase. The drift runs at ff only, for the reason above, so the larger gain error that the design review expects at ss after a drift is not shown here. A change of the TDC word costs Icarus about 13 ms of CPU (nearly all in the decoder), so calibration cycles, where the word changes on every edge, dominate the bench's time. The bench is not part of `make -C tests/cocotb`.

@@ -4,7 +4,7 @@ Calibration sets three things the loop depends on: NORM_GAIN, the fine preset an
 
 ## Design
 
-While the sequencer holds the codes (WAIT, BAND and GAIN), the TDC decoder loads every same-polarity edge pair it sees directly. Its estimate is then always a period measured at the current band, never a running average that still carries a band tried earlier.
+While the sequencer holds the codes (WAIT, BAND and GAIN), the TDC decoder loads every same-polarity edge pair it sees directly. Its estimate is then a period measured at the current band whenever a pair has been seen there, never a running average that still carries a band tried earlier. A trial that sees no pair keeps the estimate of an earlier band, and when the word shows it too short the decoder loads twice the spacing of a rising and a falling edge instead (doc/notes/logic-retimer-skew.md).
 
 Each calibration trial reads its frequency with the split-half phase meter described in the logic top note. Gain normalisation adds up the decoder's estimate at the 64 summed samples of its two 32-cycle trials, which run at the calibrated band and its first code ±32. The mean is scaled to the target by the trials' mean frequency over N·fREF, and the result is the PRESET_PERIOD of the core's restart in START. The loop therefore starts with the period at the target, so the decoder needs no edge pair in acquisition or lock.
 

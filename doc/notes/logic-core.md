@@ -74,7 +74,7 @@ The reciprocal registers have no reset. They are unknown inside Icarus until the
 
 The decoder removes single bubbles with a three-bit majority, then takes the time since the rising edge dtr as the position of the first 1-to-0 step in the word. With no rising edge in the word, it takes the first falling edge plus half the period estimate, which assumes a duty cycle near 50%. A word with no edge keeps the previous time. The fraction is F = dtr / T and eps = 1 - F.
 
-PHE = PHR - (PHV - eps) modulo 64 cycles. PHR adds N each cycle. During ACQ, when the increment of PHV - eps differs from the previous increment by more than 1/2 cycle, the measured phase moves by one cycle against the jump. That comparison is made on the time since the edge against a threshold times the whole-step period, which places the 1/2-cycle threshold to about 1/64 cycle and one TDC step.
+PHE = PHR - (PHV - eps) modulo 64 cycles. PHR adds N each cycle. During ACQ, when the increment of PHV - eps differs from the previous increment by more than 1/2 cycle, PHE and the increment move by one cycle against the jump, and so does PHR from then on. The stored phase stays as measured, so a count that stays a cycle off (while FREF sits between the retimer's decision and the TDC's sampling instant) is corrected once and not again on every sample. That comparison is made on the time since the edge against a threshold times the whole-step period, which places the 1/2-cycle threshold to about 1/64 cycle and one TDC step.
 
 ## Period estimate
 

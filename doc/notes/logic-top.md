@@ -23,13 +23,13 @@ With CONTROL.START_LOCKED set, WAIT goes straight to START and the loop starts f
 
 ## Calibration
 
-Each trial sets the codes, then measures the frequency as the phase PHV - eps over a window of 16 or 32 cycles. The first sample after the code change is dropped, because the code reaches the DCO after FREF. The next two increments only train the jump reference, and the following 16 or 32 increments are accumulated into phases taken from the start of the window. Every increment that differs from the one before by more than 1/2 cycle is moved by one cycle, which removes the one-cycle jumps of the count. The result is the sum of the later half of those phases less the sum of the earlier half, divided by 4 (16 cycles) or 8 (32 cycles), which gives the advance over the whole window for a steady frequency. Because every phase enters the result, the TDC's quantisation averages while the phase ramps through its steps, where an advance read between two end points carries up to a step at each end. A 16-cycle trial takes 23 edges, a 32-cycle trial 39, one more than the phases because each phase is added to the sum on the edge after it is formed.
+Each trial sets the codes, then measures the frequency as the phase PHV - eps over a window of 16 or 32 cycles. The first sample after the code change is dropped, because the code reaches the DCO after FREF. The next four increments only train the jump reference, which is their mean, and the following 16 or 32 increments are accumulated into phases taken from the start of the window. The first of them is compared with that mean and every later one with the increment before it, and an increment that differs by more than 1/2 cycle is moved by one cycle, which removes the one-cycle jumps of the count. A single training increment could itself carry a jump, which the retimer-to-TDC skew makes common (doc/notes/logic-retimer-skew.md). The result is the sum of the later half of those phases less the sum of the earlier half, divided by 4 (16 cycles) or 8 (32 cycles), which gives the advance over the whole window for a steady frequency. Because every phase enters the result, the TDC's quantisation averages while the phase ramps through its steps, where an advance read between two end points carries up to a step at each end. A 16-cycle trial takes 25 edges, a 32-cycle trial 41, one more than the phases because each phase is added to the sum on the edge after it is formed.
 
-Band search tries bits 5 to 0 of COARSE with FINE at 256, keeping a bit when the band runs faster than N times the reference. A seventh trial measures whichever neighbour of the result the search did not, and the band whose mid frequency is nearer the target is kept. When the target is beyond the middle of band 0 or band 63, the seventh trial is replaced by one at that band's fine rail (FINE = 0 or 511). CAL_FAIL is raised only when that rail does not reach the target. The search takes 161 cycles, or 184 with the rail trial.
+Band search tries bits 5 to 0 of COARSE with FINE at 256, keeping a bit when the band runs faster than N times the reference. A seventh trial measures whichever neighbour of the result the search did not, and the band whose mid frequency is nearer the target is kept. When the target is beyond the middle of band 0 or band 63, the seventh trial is replaced by one at that band's fine rail (FINE = 0 or 511). CAL_FAIL is raised only when that rail does not reach the target. The search takes 175 cycles, or 198 with the rail trial, which is 14 more than before the four-increment training.
 
-Gain normalisation first estimates the preset from the band's mid frequency and PRESET_GAIN, limited to 32 to 479. It then measures at that code +32 and -32 over 32 cycles each. With D the phase difference of the two trials in 2^-12 cycle, NORM_GAIN = 2^27 / D in U12.4, found by a 16-cycle division. D at or below 2^11 gives 0xFFFF, and D at or below 0 is a calibration failure. The preset then moves from the estimate by the measured error times the new gain. Two 16-cycle trials at FINE = 256 in the bands above and below give the codes at which each reaches the target, and the steps to both neighbours are their differences from the preset. Normalisation takes 149 cycles.
+Gain normalisation first estimates the preset from the band's mid frequency and PRESET_GAIN, limited to 32 to 479. It then measures at that code +32 and -32 over 32 cycles each. With D the phase difference of the two trials in 2^-12 cycle, NORM_GAIN = 2^27 / D in U12.4, found by a 16-cycle division. D at or below 2^11 gives 0xFFFF, and D at or below 0 is a calibration failure. The preset then moves from the estimate by the measured error times the new gain. Two 16-cycle trials at FINE = 256 in the bands above and below give the codes at which each reaches the target, and the steps to both neighbours are their differences from the preset. Normalisation takes 157 cycles, 8 more than before the four-increment training.
 
-Normalisation also sets the period estimate that the loop starts from. While the codes are held, the decoder loads every same-polarity pair it sees directly, so its estimate at any sample is the last pair, and gain_norm adds the estimate at each of the 64 summed samples of its two 32-cycle trials. The mean is taken at the band and near the target, and it is scaled to the target by the ratio of the two trials' mean frequency to N·fREF. The scaling uses the trials' error E (2^-12 cycle over 32 cycles), T = T_mean·(1 + E / (N·2^17)), with 1/N from a table of five constants, in two passes of the existing 21 by 16 bit multiplier during the division. The result is limited to 8 to 128 steps. The loop does not depend on the decoder's estimate at the end of calibration, which comes from the neighbouring bands' trials.
+Normalisation also sets the period estimate that the loop starts from. While the codes are held, the decoder loads every same-polarity pair it sees directly, so its estimate at any sample is the last pair. When the word shows that estimate too short and holds no pair, it loads twice the spacing of the first rising and falling edges until the next pair comes (doc/notes/logic-retimer-skew.md). gain_norm adds the estimate at each of the 64 summed samples of its two 32-cycle trials. The mean is taken at the band and near the target, and it is scaled to the target by the ratio of the two trials' mean frequency to N·fREF. The scaling uses the trials' error E (2^-12 cycle over 32 cycles), T = T_mean·(1 + E / (N·2^17)), with 1/N from a table of five constants, in two passes of the existing 21 by 16 bit multiplier during the division. The result is limited to 8 to 128 steps. The loop does not depend on the decoder's estimate at the end of calibration, which comes from the neighbouring bands' trials.
 
 ## Band tracking
 

@@ -29,7 +29,9 @@ where g is the total gain after normalisation, 1 when NORM_GAIN·KDCO equals fRE
 
 While the codes are held for steps 1 to 4, the model's TDC loads every pair it sees directly, as the logic's decoder does with HOLD high. CAL_FAIL is raised when the end band's rail does not reach the target or D is not positive, and a preset beyond the fine range is limited to it, as in the logic. The dynamics figures run this sequence for N = 8, 10 and 12 and five target positions within a fine step (0, 0.2, 0.4, 0.6 and 0.8 of a step), and read bandwidth and margin at each resulting total gain.
 
-The model still differs from the logic in these points. Its count never jumps, so the meter's one-cycle correction is not modelled. It reads ε from the exact time since the edge to the middle of a step, where the logic rounds F through its reciprocal table to 2^-12. It averages the period in floating point in the loop, and it takes the period estimate at a sample without the decoder's one-cycle delay. The jitter runs (`model/noise.py`) start the TDC from the exact period at the preset, not from the period preset.
+The plant takes FREF at the TDC's sampling instant and counts PHV at the retimer's decision, `retimer_skew_ps` apart (doc/notes/logic-retimer-skew.md), so the count jumps by a cycle while FREF sits between the two. The meter removes the jumps as the logic does, with a reference trained on the mean of four increments, and acquisition corrects each jump once against the previous increment. While the codes are held, the TDC replaces an estimate that the word shows too short by twice the spacing of the rising and falling edges, as the logic's decoder does.
+
+The model still differs from the logic in these points. It reads ε from the exact time since the edge to the middle of a step, where the logic rounds F through its reciprocal table to 2^-12. It averages the period in floating point in the loop, and it takes the period estimate at a sample without the decoder's one-cycle delay. The jitter runs (`model/noise.py`) start the TDC from the exact period at the preset, not from the period preset.
 
 ## Parameters
 
@@ -73,6 +75,7 @@ signoff sim signoff/basalt_tick.toml model --corner tt
 | `gain_error_min`, `gain_error_max` | total loop gain after normalisation, 1 being exact |
 | `period_estimate_error_max_pct` | largest error of the TDC's period estimate at the end of acquisition |
 | `eps_lock_max_steps` | largest distance of the true ε at lock from PHASE_OFFSET, in TDC steps (design review R2) |
+| `retimer_skew_ps` | retimer's decision less the TDC's sampling instant that the plant carries, from the corner's table in `model/plant.py`, printed with its source |
 | `rj_rms_ps` | worst time-domain jitter with both quantisers, and its N and position |
 | `rj_no_quantiser_ps`, `rj_linear_ps` | the run without quantisers and the linear estimate, worst over N |
 | `rj_linear_nN_SOURCE_ps` | each source's share of the linear estimate |
@@ -106,6 +109,21 @@ Every column comes from `python benches/model.py --corner CORNER` of 2026-12-20,
 At tt the time-domain jitter is well above the linear estimate. In lock the DCO's own noise moves its phase by about 0.3 ps a reference cycle, far less than the 9.7 ps TDC step, so the loop sees no error while the phase wanders inside one step. That wander is the flat part of the run's density below 1 MHz in the plot.
 
 At ff and N = 8 the CKV period at 2.0 GHz is 64.7 steps of the 80-step span, so a same-polarity pair is seen only while an edge lies within 15 steps of FREF. With a period estimate that followed the pairs at 1/16 a pair through calibration, the estimate ended 13 to 24% low, the loop locked where no pair fits the span and never recovered, and the bandwidth reached 18.1 MHz. The logic now loads every pair directly while the codes are held and starts the loop from a period preset taken during gain normalisation, and the model does the same. The calibration accuracy note describes the preset and its figures before and after.
+
+## With the retimer skew
+
+The bench with `--parameters` on the parameter files in `tests/cases` was run on 2026-12-21 at each corner, once with the model of commit 9f0bde7 and once with the skew, the four-increment meter and the decoder's half-period estimate (`python benches/model.py --corner C --parameters tests/cases/logic_parameters_C.json`, 36 to 48 s of CPU each). The figures that moved are below, and the jitter figures moved by less than 1%.
+
+| Figure | tt before, after | ss before, after | ff before, after |
+|---|---|---|---|
+| `retimer_skew_ps` | -51.1 | -68.0 | -31.6 |
+| `bw_min_mhz`, `bw_max_mhz` | 9.64, 10.47 then 9.63, 10.34 | 9.60, 10.37 then 9.57, 10.30 | 9.94, 10.73 unchanged |
+| `lock_us` | 1.83 then 1.76 | 1.88 then 2.00 | 1.46 unchanged |
+| `gain_error_min`, `gain_error_max` | 0.964, 1.023 then 0.964, 1.006 | 0.961, 1.008 then 0.959, 1.003 | 0.977, 1.041 unchanged |
+| `eps_lock_max_steps` | 0.78 then 0.81 | 0.93 then 0.94 | 0.95 then 0.70 |
+| `rj_rms_ps` | 2.63 then 2.61 | 3.51 then 3.50 | 2.24 unchanged |
+
+At ss the lock time of N = 8 at position 0 went from 1.876 to 2.000 us, which meets the specification's 2 us with no margin. With the skew at zero the same case locks at 1.876 us, so the skew moves it. The retimer then takes a different CKV edge on some acquisition samples, so CKR and the code change move by a CKV period, and the loop reaches the same code along a slightly different path. In both runs |PHE| then dwells at one TDC step for many cycles before 32 samples in a row fall under it, so the lock time depends on small changes of the path.
 
 ## Design failures met
 
