@@ -143,7 +143,9 @@ async def reset_to_lock(dut):
                 cycles = await loop.run_to((TRACK,), 40) and cycles
             lock_checks(record, loop, n * F_REF, cycles)
             if loop.outputs.get("LOCK") == 1:
-                record.figure("norm_gain_error_pct", norm_gain_error(loop))
+                error = norm_gain_error(loop)
+                record.figure("norm_gain_error_pct", error)
+                record.check("NORM_GAIN within 8%", abs(error) <= GAIN_LIMIT_PCT, f"{error:+.2f}%")
                 worst = await held_lock(record, loop, 32)
                 record.figure("peak_phe_steps", worst)
             record.unknowns(loop)
@@ -425,7 +427,9 @@ async def drift_across_the_carry(dut):
         if loop.outputs.get("LOCK") != 1 and dropped is None:
             dropped = cycle
     record.figure("peak_phe_steps", worst)
-    record.figure("norm_gain_error_after_pct", norm_gain_error(loop))
+    error = norm_gain_error(loop)
+    record.figure("norm_gain_error_after_pct", error)
+    record.check("NORM_GAIN within 8% after the drift", abs(error) <= GAIN_LIMIT_PCT, f"{error:+.2f}%")
     record.check("LOCK held through the drift", dropped is None, f"fell on cycle {dropped}")
     record.check("crosses 31 to 32", bands[:2] == [31, 32], f"bands {bands}")
     record.check("peak |PHE| under 8 TDC steps", worst < LOCK_DROP_STEPS, f"{worst:.2f} steps")

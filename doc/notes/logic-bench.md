@@ -45,14 +45,14 @@ The measured bands overlap by about 50%. The cases at 40% and 25% overlap keep a
 
 | Case | Stimulus | Checks |
 |---|---|---|
-| `reset_to_lock` | each corner's tables at N = 8, 10 and 12, from reset | TRACK with LOCK, no CAL_FAIL, the band with the nearest mid frequency (either when the two differ by under 2 MHz), LOCK within 2 µs, LOCK held for 32 cycles, no unknown output |
+| `reset_to_lock` | each corner's tables at N = 8, 10 and 12, from reset | TRACK with LOCK, no CAL_FAIL, the band with the nearest mid frequency (either when the two differ by under 2 MHz), LOCK within 2 µs, NORM_GAIN within 8% of fREF over the local fine gain, LOCK held for 32 cycles, no unknown output |
 | `starting_phase` | tt tables at N = 10 (or each `--phase-runs` corner and word) from reset, CKV starting at 0, 1/8, ... 7/8 of a cycle against FREF. At tt the eight phases take skews of -51.1, -25.5, +25.5 and +51.1 ps in turn (±0.5 and ±1 times the TDC's sampling delay), at a corner with a measured skew every phase takes it | TRACK with LOCK, no CAL_FAIL, nearest band, LOCK within 2 µs, NORM_GAIN within 8% of fREF over the local fine gain, LOCK held for 32 cycles, no unknown output. Each case prints its phase, skew and its source, NORM_GAIN error and lock cycle |
 | `target_across_a_band` | tt gain (or each corner's with `--sweep-corners`), 40% and 25% overlap, N = 8 and 12, target at 0.2, 0.5 and 0.8 of a band spacing | START reached, no CAL_FAIL, nearest band, preset within 77 to 434 at 40% and within 32 to 479 at 25% |
 | `reference_outside_every_band` | tt tables scaled by 1.9 at N = 8 (target below every band) and by 0.55 at N = 12 (above every band) | CAL_FAIL, codes parked at 32 and 256, LOCK low, no unknown output |
 | `reference_stopped` | tt at N = 10, FREF stopped 1 µs after lock for 1 µs, then restored | LOCK falls within 150 ns, REF_LOSS rises, then clears, relock within 2 µs of the return |
 | `power_down_pulse` | tt at N = 10, PD high for 200 ns after lock | LOCK low at once, codes at mid during PD, relock within 2 µs |
 | `reset_during_vreg_ramp` | tt at N = 10, RST_N released while VREG rises from 80% of its level with a 150 ns time constant, the DCO moved by the measured KVREG, VREG_OK 100 ns after VREG passes 84% | nearest band of the settled DCO, lock, no unknown output |
-| `drift_across_the_carry` | ff gain, 25% overlap, N = 12, lock in band 31, then the free-running frequency rises by 1.5 fine ranges of band 31 over 20 µs | LOCK held at every edge, bands 31 then 32, peak \|PHE\| under 8 TDC steps |
+| `drift_across_the_carry` | ff gain, 25% overlap, N = 12, lock in band 31, then the free-running frequency rises by 1.5 fine ranges of band 31 over 20 µs | LOCK held at every edge, bands 31 then 32, peak \|PHE\| under 8 TDC steps, NORM_GAIN within 8% at the end |
 | `control_word_refused` | writes of N = 7 and 13 after N = 10 | PSLVERR and CFG_ERR, N reads 10, CFG_ERR cleared by a write of 1 to STATUS bit 3 |
 
 The sweep places the target at the measured band nearest it, but at band 40 or below, because a higher band at 25% overlap would leave band 0 at a negative period. At 25% overlap a target midway between two bands lies 192 LSBs from the middle of either, outside the middle 70% of the fine range (77 to 434). The sweep at 25% therefore holds the preset to the band-tracking thresholds instead.

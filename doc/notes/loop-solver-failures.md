@@ -22,6 +22,8 @@ The settling run needs short steps only while the TDC, the reference buffer or t
 
 The drain first ran in 2.5 ps steps. With 5 ps steps that began as the window shut, the run at tt stopped with the time step too small in its 13th cycle, 100 ps after FREF, as the gate's falling edge entered the chain. With 2 ps steps for the first 60 ps after the window shuts, the 5 ps drain gave the same PHE, fraction, fine code, count and CKR times as the 2.5 ps drain over 32 rows of the log at tt, and about 18% less CPU a nanosecond. At ff it stopped the same way in its first drain, 0.8 ns into the run, where the window had been open from the start and the chain held several edges. The drain therefore runs in 3 ps steps, which passed 20 cycles at ff and gave the same log as the 2.5 ps drain over 29 rows at tt, and then the whole sign-off run.
 
+The 5 ps drain was tried again at ff with the sampling-latch TDC, which has fewer devices on the chain's taps. With 5 ps from the start it stopped in the first drain again, at 0.82 ns. With the first drain in 2 ps steps and 5 ps in every later one, it stopped in the second drain at 4.82 ns, about 30 ps after the step rose to 5 ps, with the time step at 1.25e-22 s (`python benches/settle.py --corner ff --limit 12` on a copy of the tree with both changes, 2026-12-21). So the 5 ps drain fails at ff with either TDC and the 3 ps drain stays.
+
 ## Trapezoidal ringing
 
 With trap and steps of 10 ps, the settling deck stopped within 10 ps of its start with the trouble on `ref_in`, the pad node, whose time constant is 1 ps. Trapezoidal integration rings on a node much faster than its step. The settling deck uses gear, because it takes long steps between the guarded windows. The cycle run keeps trap at 2 ps.
