@@ -108,12 +108,12 @@ The first closed loop on transistors was reviewed in the same way, and a second 
      - serious
      - The impedance scaler carried almost none of the regulator's rejection. At ss with a 4 mA load, shorting C0 moved the rejection at 100 MHz from 33.34 to 33.20 dB, because a 100 pF output capacitor and a fast regulation loop did the work.
      - The scaler stands in for output capacitance that the phase margin needs. C0 is 0.5 pF with N = 80, so N·C0 is 40 pF, and the on-chip capacitor shrinks from 100 to 75 pF (7,500 µm² of MOS). The crossover lies between 0.52 and 2.41 GHz.
-     - Regulator AC bench with and without C0 at every corner (outside CI, ``make regulator-ac``, ``doc/notes/regulator-impedance-scaler.md``). Removing C0 costs 5.5 to 8.4° of margin and at most 0.12 dB of rejection, short of the 10° or 3 dB aimed for, which stays open in that note. The margin is at least 47.8° at every corner and load.
+     - Regulator AC bench with and without C0 at every corner (outside CI, ``make regulator-ac``, ``doc/notes/regulator-impedance-scaler.md``). Removing C0 costs at most 8.5° of margin and at most 0.12 dB of rejection, short of the 10° or 3 dB aimed for, which stays open in that note and in ``signoff/pending``. With the degenerated bias of R17's second attempt the margin is at least 50.2° at every corner and load.
    * - R17
      - serious
      - Mismatch was never run. The amplifier's offset of about 30 mV sigma can drop the rejection at ss to 21 dB, hold the logic in reset through VREG_OK, or take the top of the range below 3.0 GHz.
      - Matched devices drawn as parallel instances. The dco and supply benches run seeds 1 to 8 at every corner, every seed for the cheap regulator operating point and AC rejection, the transients at the worst seeds, and print the worst and the 3-sigma VREG offset.
-     - ``supply.vreg_rejection_db`` and ``supply.dj_pp_ps`` are the worst seed (built). The rejection row is met at tt and ss (30.2 and 31.2 dB) and missed at ff (28.8 dB at seed 5), so it is pending. The dco rows hold at every corner over the seeds (built), and the 3-sigma VREG offset of 21 to 22 mV leaves the range at 1.94 to 7.88 GHz at ff and 0.81 to 3.37 GHz at ss (``doc/notes/dco-mismatch-seeds.md``).
+     - ``supply.vreg_rejection_db`` and ``supply.dj_pp_ps`` are the worst seed (built). The first regulator missed the rejection row at ff (28.8 dB at seed 5). A second attempt degenerates the reference mirror and gives the tail its own degenerated copy of the reference current, and the supply bench then gave 32.9, 33.5 and 31.5 dB at the worst seed (``doc/notes/supply-mismatch.md``). The dco rows hold at every corner over the seeds (built), and the 3-sigma VREG offset of 21 to 22 mV leaves the range at 1.94 to 7.88 GHz at ff and 0.81 to 3.37 GHz at ss (``doc/notes/dco-mismatch-seeds.md``).
    * - R18
      - serious
      - VREG follows VDD below the reference filter, so a slow 35 mV supply change after calibration moves the DCO by about the whole fine range and restarts calibration.
@@ -138,7 +138,7 @@ The first closed loop on transistors was reviewed in the same way, and a second 
      - serious
      - The loop runs could not finish in CI: a refused oscillator table at tt, a failed held state at ff, a retried reference timing and a 300 s operating point.
      - Reference timed from measured delays with ±2 TDC steps accepted, every block of the cycle deck started from its solved state, and an 8-transistor sampling latch in place of each 13-transistor TDC flop.
-     - CPU time of every bench in the README (built). The loop runs still take more than 25 CPU minutes at some corners, and the sign-off run more than 45 minutes (``doc/notes/loop-cpu-time.md``). A 5 ps drain stopped at ff, and a 1 ps cycle run at ff differed from the 3 ps one by more than half a TDC step, so 3 ps and 2 ps steps stay.
+     - CPU time of every bench in the README (built). Both harnesses measure the sampling delay from the TDC's word as the logic leaves reset, and no loop run retries its timing. The loop runs still take 1,744 to 2,553 s a corner, over 25 CPU minutes, and the sign-off run more than 45 minutes, which stays pending after three recorded attempts (``doc/notes/loop-cpu-time.md``). The 5 ps drain stopped at ff with either TDC, and a 1 ps cycle run at ff differed from the 3 ps one by more than half a TDC step, so 3 ps and 2 ps steps stay.
    * - R23
      - moderate
      - A truncated or stale run could pass, the tone fit let part of an unlocked tone through, and the TDC span counted NT steps.

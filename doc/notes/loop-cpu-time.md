@@ -75,3 +75,27 @@ In the sign-off run of 72011f3 that the README quotes, the loop runs took these 
 | Ten-cycle run, attempts | 2 | 2 | 1 |
 
 Every settling run and two of the ten-cycle runs retried their reference timing. At tt the first settling attempt read a PHE of 0.169 cycles against its target of 0.25, about 3.4 TDC steps short. No run with the flop TDC retried, so the likely cause is that the latch decides later after FREF than the timing assumes, but that is not shown yet. Each retry costs about four reference cycles of run. Timing the reference from the latch's own sampling instant is the next step. Before the latch, a stand-alone ten-cycle run at ff with 3 ps steps took 1,581 s in the transient, and with the latch 943 s (`benches/cycles.py --corner ff --max-step 3e-12`, 2026-12-20), but 3 ps steps are not used, as above.
+
+## Reference timing from the TDC word
+
+Both harnesses now measure the delay from the reference edge to the TDC's sampling instant on the sample taken as the logic leaves reset. The word's first rising edge gives the CKV phase that the TDC saw, in the decoder's own convention, and the harness compares it with the CKV phase at the reference edge (the fitted line of CKV edges in the cycle run, the behavioural oscillator's phase in the settling run). The steer on the next reference edge uses the measured delay. The delay holds the reference buffer, the FREF tree and the latch's decision together, and it costs no extra reference cycle. An ideal loop in Icarus (`tests/test_loop_harness.py`) checks that its first PHE lands on target without a retry.
+
+The cycle run also fits its trim from 4.5 ns instead of 1 ns, after the DCO's start (note on the ten-cycle run at ss), so its first valid sample comes one reference period later.
+
+| Run | tt, N = 10 | ss, N = 12 | ff, N = 8 |
+|---|---|---|---|
+| Cycle run, measured delay from the reference edge | 125.0 ps | 147.2 ps | 107.4 ps |
+| Settling run, measured delay from the FREF edge | 36.2 ps | 55.7 ps | 16.5 ps |
+| Cycle run, first PHE against 0.1, attempts | 0.0986, 1 | 0.0930, 1 | 0.1025, 1 |
+| Settling run, first PHE against 0.25, attempts | 0.2639, 1 | 0.2410, 1 | 0.2554, 1 |
+| Cycle run, CPU of the transient | 1,736 s | 1,631 s | 1,883 s |
+| Cycle run, CPU of the bench | 2,016 s | 1,812 s | 2,149 s |
+| Settling run, cycles to the end, lock from sample | 58, 26 | 70, 38 | 92, 60 |
+| Settling run, CPU of the transient | 1,439 s | 1,836 s | 2,168 s |
+| Settling run, CPU of the bench | 1,744 s | 2,041 s | 2,553 s |
+
+The delays agree with what the retries of the sign-off run of 2026-12-20 implied (about 129, 154 and 106 ps in the cycle run and 36, 55 and 17 ps in the settling run), and no run retried. The runs are `python benches/cycles.py --corner C` and `python benches/settle.py --corner C` of 2026-12-21, seven at a time on the 8 cores, with the regulator's second attempt (246 devices in place of 167). They ran the logic before the fixes of the note on the retimer skew, which act only while the codes are held or on a phase slip. The cycle run at ss first stopped at 22.4 ns with the time step too small, with the trouble on a code bridge's output, from a held state solved without the regulator's shunt. The run above, from the held state solved with the shunt, went through.
+
+Each bench also spends 250 to 340 s before its transient, most of it locating the preset (dco span, band and local runs, 209 to 229 s at ff). The transient of the settling run is the larger share. A short settling run at ff (`--limit 6`, 5,532 time points) took 56% of its points in 2 ps steps, 35% in the 3 ps drain and 8% in the long steps between, at 3.6 Newton iterations a point and about 9 µs a device an iteration. The fine steps cover the CKV edge's travel down the chain from the window's opening to the latch's decision and the falling FREF edge, so each cycle costs about 340 fine and 210 drain points. The 5 ps drain stopped the run at ff again (note on solver failures).
+
+With the retries gone the settling run at tt is inside 25 minutes in its transient but not as a bench, and every other loop run is still over. The settling run at ff is the longest, because from a 0.25-cycle error its PHE dwells one TDC step out for many cycles before 32 samples fall under one step. The budget stays open in `signoff/pending` after three recorded attempts: the cuts and solved states of the first section, the sampling-latch TDC, and the reference timing from the TDC word.

@@ -27,3 +27,9 @@ has not been run at ss with the held plates, so whether the miss is gone is not 
 ## Run with the held plates
 
 The sign-off run of 2026-12-20 that the README quotes ran the cycle bench at ss with the held plates, the sampling-latch TDC and the once-a-cycle count register. The count was right, but `cycles.sign_ok` was again 0. The output phase error went from 0.093 cycles through zero to -0.099 cycles, and the fine code rose from 291 to 307, so the loop was slowing a DCO that ran fast. locate put 3.0 GHz at band 3, fine 303, and the trim moved the preset to 299. The model's fit to the run's first period reads 3.00476 GHz at fine 299, about 4.8 MHz or ten fine steps fast, which gives 0.19 cycles of phase in the ten cycles. The model, started from that rate, follows the run within 10% of the offset (-0.107 cycles at the end). The miss therefore comes from the preset trim at ss, not from the loop's sign, and the trim's error is now in the other direction from the first run's. It stays open on `lock_corners_sign`.
+
+## Cause and fix
+
+The CKV edges of that run show the cause. Fitted over 2 ns windows, the DCO ran at 2.945 GHz in the first 2 ns, 3.0005 GHz from 2 to 4 ns and 3.0048 GHz from 6 ns on, where it stayed until the loop moved the code. The ring starts from its held state while the regulator takes up the running ring's current, and at ss that start takes about 5 ns. The trim fitted the CKV period from 1 to 4.5 ns, so it read the DCO slow and moved the preset the wrong way. At tt and ff the same trim left the DCO 0.66 and 0.68 MHz from N times the reference in that run, and the sign came out right.
+
+The cycle harness now fits the trim from 4.5 ns, after the start, and trims on the reference edge at 8.5 ns, one reference period later than before. With that fit the trim moved the preset at ss by one code (288 to 289), the first PHE was 0.093, and the output phase error fell from 0.093 to -0.0005 cycles with `cycles.sign_ok` = 1, count errors 0 and a spur of -67.2 dBc (`python benches/cycles.py --corner ss`, 2026-12-21, with the regulator's second attempt and the reference timed from the TDC word). At tt and ff the same runs gave `sign_ok` = 1, from 0.0986 to 0.0130 cycles and from 0.1025 to 0.0115 cycles. Fitted over 2.5 ns windows after the trim, the DCO ran 0.17 MHz slow at tt, 0.27 MHz fast at ss and 0.04 MHz slow at ff. In these runs the DCO at ss reached 3.000 GHz by 2.5 ns, faster than before, with the regulator's second attempt.
