@@ -74,10 +74,15 @@ class Timing:
 # The operating point of regulator and DCO at the fast corner, and now and then a
 # step in its transient, converge or not on changes as small as the fourth digit of
 # the preload. A failed run is retried with a lower shunt resistance, then with a
-# smaller time step, then also without the preload. Each attempt is (shunt
-# resistance, preload scale, time step scale).
+# smaller time step, then also without the preload, and last from a nodeset of the
+# regulator solved alone. Each attempt is (shunt resistance, preload scale, time
+# step scale, nodeset).
 FAILURES = ("operating point could not be simulated", "Timestep too small")
-ATTEMPTS = ((1e12, 1.0, 1.0), (5e11, 1.0, 1.0), (5e11, 1.0, 0.9), (5e11, 0.0, 0.9))
+ATTEMPTS = ((1e12, 1.0, 1.0, False), (5e11, 1.0, 1.0, False), (5e11, 1.0, 0.9, False), (5e11, 0.0, 0.9, False),
+            (1e12, 0.0, 0.9, True))
+
+# Load of the regulator solved alone for a nodeset, about the ring's running current
+NODESET_LOAD = 2e-3
 
 # Extra settle time after opening half the coarse bank
 PLATE_SETTLE = 4e-9
@@ -207,7 +212,8 @@ def has_subckt(netlist_text, name):
     return re.search(rf"^\s*\.subckt\s+{name}\b", netlist_text, re.I | re.M) is not None
 
 
-def deck(setup, codes, schedule, table_name, vreg_source=False, preload=0.0, shunt=1e12, options=None):
+def deck(setup, codes, schedule, table_name, vreg_source=False, preload=0.0, shunt=1e12, options=None,
+         nodeset=None):
     """Transient deck that steps the DCO through codes, one slot each.
 
     preload (A) is fed into VREG at the operating point, or drawn from it when
@@ -252,6 +258,8 @@ def deck(setup, codes, schedule, table_name, vreg_source=False, preload=0.0, shu
         lines += [f"Vreg vreg_source 0 {{{VREG_RATIO}*vdd+{options.vreg_shift:g}}}", "Rreg vreg_source vreg 2"]
     else:
         lines += ["Xregulator vdd 0 vreg vreg_ok 0 regulator", "Cok vreg_ok 0 {2*cwire}"]
+        if nodeset:
+            lines += [".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in nodeset.items())]
     lines += ["Vmeter vreg vreg_dco 0"]
     if preload:
         lines += [f"Ipreload vdd vreg PWL(0 {preload:.6g} 20p {preload:.6g} 100p 0)"]
@@ -384,19 +392,24 @@ def simulate(setup, folder, codes, schedule, name, vreg_source=False, preload=0.
     (folder / table).unlink(missing_ok=True)
     before = child_cpu()
     step = schedule.step
-    for attempt, (shunt, preload_scale, step_scale) in enumerate(ATTEMPTS):
+    for attempt, (shunt, preload_scale, step_scale, seeded) in enumerate(ATTEMPTS):
+        if seeded and vreg_source:
+            continue
         schedule.step = round(step * step_scale, 13)
+        nodeset = regulator_nodeset(setup, folder, name) if seeded else None
         try:
-            spice.run(deck(setup, codes, schedule, table, vreg_source, preload * preload_scale, shunt, options),
-                      folder, name)
+            spice.run(deck(setup, codes, schedule, table, vreg_source, preload * preload_scale, shunt, options,
+                           nodeset), folder, name)
             break
         except spice.SimulationError:
             log = (folder / f"{name}.log").read_text(errors="replace")
-            if not any(failure in log for failure in FAILURES) or attempt == len(ATTEMPTS) - 1:
+            later = [entry for entry in ATTEMPTS[attempt + 1:] if not (entry[3] and vreg_source)]
+            if not any(failure in log for failure in FAILURES) or not later:
                 raise
-            shunt, preload_scale, step_scale = ATTEMPTS[attempt + 1]
+            shunt, preload_scale, step_scale, seeded = later[0]
             print(f"{name}: run failed to converge, retrying with a {shunt:g} ohm shunt, preload "
-                  f"x{preload_scale:g} and time step x{step_scale:g}", flush=True)
+                  f"x{preload_scale:g}, time step x{step_scale:g}"
+                  f"{' and a nodeset of the regulator solved alone' if seeded else ''}", flush=True)
     cpu = child_cpu() - before
     t, values = spice.read_table(folder / table, columns=3)
     t, values = unique_times(t, values)
@@ -495,6 +508,15 @@ RAMPS = ((1.0,), (0.5, 1.0), (0.25, 0.5, 0.75, 1.0))
 # The reference node settles through 300 Mohm and 10 pF, 3 ms, and moves with the
 # input pair's gate leakage, so the second pass solves it in the operating point.
 SLOW_NODES = ("xregulator.ref",)
+
+
+def regulator_nodeset(setup, folder, name):
+    """The regulator's node voltages, solved alone with NODESET_LOAD, for a .nodeset."""
+    lines = regulator_deck(setup, NODESET_LOAD, "Regulator operating point for a nodeset")
+    lines += [".control", "op", "print all", ".endc", ".end"]
+    values = spice.run("\n".join(lines) + "\n", folder, f"{name}_nodeset", expect=["vreg"])
+    return {node: value for node, value in values.items()
+            if "#" not in node and (node.startswith("xregulator.") or node in ("vreg", "vreg_ok"))}
 
 
 def regulator_deck(setup, load, title):

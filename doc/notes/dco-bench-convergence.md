@@ -60,3 +60,7 @@ All three failures were met on 2026-12-20 in the dco bench with the regulator on
 transistors at the fast corner, except the one at the stop time, which came from a
 development run at typical with VREG from a source. The VDD failure at ff is from `python benches/dco.py --corner ff`
 on 2026-12-20, and the trial shifts from development runs of the same deck.
+
+## Regulator's second attempt at ff
+
+With the regulator's degenerated bias (246 devices), the dco bench at ff stopped in `dco_load`, the first run of the regulator and DCO together: the operating point failed in all four attempts, each through gmin and source stepping (`signoff run` inside `.ci/run` of 2026-12-21). The same deck, without the preload and with a `.nodeset` of every regulator node from the regulator solved alone with a 2 mA load, converged and ran to its stop time in 14 s. A run that fails the four attempts now takes a fifth with that nodeset. Runs that passed an earlier attempt are unchanged, because the fifth comes only after the other four fail.
