@@ -47,10 +47,12 @@ class MeasurementError(RuntimeError):
 
 @dataclass
 class RunOptions:
-    """VDD shift (V), shift of the source's VREG (V) and mismatch alter lines of one run."""
+    """VDD shift (V), shift of the source's VREG (V), mismatch alter lines of one run, and
+    the regulator's (node, voltage) pairs at those alters for a last attempt's nodeset."""
     vdd_shift: float = 0.0
     vreg_shift: float = 0.0
     alters: tuple = ()
+    nodeset: tuple = ()
 
 
 @dataclass
@@ -74,12 +76,14 @@ class Timing:
 # The operating point of regulator and DCO at the fast corner, and now and then a
 # step in its transient, converge or not on changes as small as the fourth digit of
 # the preload. A failed run is retried with a lower shunt resistance, then with a
-# smaller time step, then also without the preload, and last from a nodeset of the
+# smaller time step, then also without the preload, then from a nodeset of the
+# regulator's nodes, and last with those nodes held in the operating point. The
+# regulator's nodes are its own seeded state where the run has one, else the
 # regulator solved alone. Each attempt is (shunt resistance, preload scale, time
-# step scale, nodeset).
+# step scale, use of the regulator's nodes).
 FAILURES = ("operating point could not be simulated", "Timestep too small")
-ATTEMPTS = ((1e12, 1.0, 1.0, False), (5e11, 1.0, 1.0, False), (5e11, 1.0, 0.9, False), (5e11, 0.0, 0.9, False),
-            (1e12, 0.0, 0.9, True))
+ATTEMPTS = ((1e12, 1.0, 1.0, None), (5e11, 1.0, 1.0, None), (5e11, 1.0, 0.9, None), (5e11, 0.0, 0.9, None),
+            (1e12, 0.0, 0.9, "nodeset"), (1e12, 0.0, 0.9, "ic"))
 
 # Load of the regulator solved alone for a nodeset, about the ring's running current
 NODESET_LOAD = 2e-3
@@ -213,7 +217,7 @@ def has_subckt(netlist_text, name):
 
 
 def deck(setup, codes, schedule, table_name, vreg_source=False, preload=0.0, shunt=1e12, options=None,
-         nodeset=None):
+         nodeset=None, hold=False):
     """Transient deck that steps the DCO through codes, one slot each.
 
     preload (A) is fed into VREG at the operating point, or drawn from it when
@@ -259,7 +263,8 @@ def deck(setup, codes, schedule, table_name, vreg_source=False, preload=0.0, shu
     else:
         lines += ["Xregulator vdd 0 vreg vreg_ok 0 regulator", "Cok vreg_ok 0 {2*cwire}"]
         if nodeset:
-            lines += [".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in nodeset.items())]
+            lines += [(".ic " if hold else ".nodeset ")
+                      + " ".join(f"v({node})={value:.6g}" for node, value in nodeset.items())]
     lines += ["Vmeter vreg vreg_dco 0"]
     if preload:
         lines += [f"Ipreload vdd vreg PWL(0 {preload:.6g} 20p {preload:.6g} 100p 0)"]
@@ -392,24 +397,27 @@ def simulate(setup, folder, codes, schedule, name, vreg_source=False, preload=0.
     (folder / table).unlink(missing_ok=True)
     before = child_cpu()
     step = schedule.step
-    for attempt, (shunt, preload_scale, step_scale, seeded) in enumerate(ATTEMPTS):
-        if seeded and vreg_source:
+    for attempt, (shunt, preload_scale, step_scale, start) in enumerate(ATTEMPTS):
+        if start and vreg_source:
             continue
         schedule.step = round(step * step_scale, 13)
-        nodeset = regulator_nodeset(setup, folder, name) if seeded else None
+        nodeset = None
+        if start:
+            nodeset = dict(options.nodeset) if options and options.nodeset else regulator_nodeset(setup, folder, name)
         try:
             spice.run(deck(setup, codes, schedule, table, vreg_source, preload * preload_scale, shunt, options,
-                           nodeset), folder, name)
+                           nodeset, hold=start == "ic"), folder, name)
             break
         except spice.SimulationError:
             log = (folder / f"{name}.log").read_text(errors="replace")
             later = [entry for entry in ATTEMPTS[attempt + 1:] if not (entry[3] and vreg_source)]
             if not any(failure in log for failure in FAILURES) or not later:
                 raise
-            shunt, preload_scale, step_scale, seeded = later[0]
+            shunt, preload_scale, step_scale, start = later[0]
+            note = {"nodeset": " and a nodeset of the regulator's nodes",
+                    "ic": " and the regulator's nodes held in the operating point"}.get(start, "")
             print(f"{name}: run failed to converge, retrying with a {shunt:g} ohm shunt, preload "
-                  f"x{preload_scale:g}, time step x{step_scale:g}"
-                  f"{' and a nodeset of the regulator solved alone' if seeded else ''}", flush=True)
+                  f"x{preload_scale:g}, time step x{step_scale:g}{note}", flush=True)
     cpu = child_cpu() - before
     t, values = spice.read_table(folder / table, columns=3)
     t, values = unique_times(t, values)
@@ -515,6 +523,11 @@ def regulator_nodeset(setup, folder, name):
     lines = regulator_deck(setup, NODESET_LOAD, "Regulator operating point for a nodeset")
     lines += [".control", "op", "print all", ".endc", ".end"]
     values = spice.run("\n".join(lines) + "\n", folder, f"{name}_nodeset", expect=["vreg"])
+    return regulator_nodes(values)
+
+
+def regulator_nodes(values):
+    """The regulator's nodes among a run's node voltages."""
     return {node: value for node, value in values.items()
             if "#" not in node and (node.startswith("xregulator.") or node in ("vreg", "vreg_ok"))}
 
@@ -590,7 +603,7 @@ def ramped_state(setup, folder, load, state, names, sigma, seed, name):
                   flush=True)
 
 
-def vreg_points(setup, folder, load, seeds, name="dco_vreg"):
+def vreg_points(setup, folder, load, seeds, name="dco_vreg", states=None):
     """VREG at the operating point without mismatch and at each seed, in V.
 
     The regulator on transistors carries the running DCO's current (load, A) as a DC
@@ -600,6 +613,7 @@ def vreg_points(setup, folder, load, seeds, name="dco_vreg"):
     relaxed by a transient from the state solved without mismatch, in two passes:
     the first with every node started there, the second from the first's end with
     the reference node solved. Returns (VREG without mismatch, {seed: VREG}, CPU s).
+    A states dict, when given, receives each seed's regulator nodes.
     """
     folder = Path(folder)
     netlist = Path(setup.netlist).read_text()
@@ -622,6 +636,8 @@ def vreg_points(setup, folder, load, seeds, name="dco_vreg"):
         alters = mismatch.alters(names, sigma, seed)
         second = relaxed_state(setup, folder, load, first, alters, f"{name}_seed{seed}", solve=SLOW_NODES)
         vreg[seed] = second["vreg"]
+        if states is not None:
+            states[seed] = regulator_nodes(second)
         print(f"{name}: seed {seed}, VREG {first['vreg'] * 1e3:.2f} mV with the reference held, "
               f"{vreg[seed] * 1e3:.2f} mV with it solved", flush=True)
     cpu = child_cpu() - before

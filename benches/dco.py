@@ -179,7 +179,8 @@ def seeded_range(setup):
     cpu += load.cpu_s
 
     # Solve VREG at every seed
-    nominal, vreg, seconds = dco.vreg_points(setup, setup.folder, float(load.current[0]), SEEDS)
+    states = {}
+    nominal, vreg, seconds = dco.vreg_points(setup, setup.folder, float(load.current[0]), SEEDS, states=states)
     cpu += seconds
     low_seed, high_seed, offset = dco.seed_spread(vreg)
     for seed in SEEDS:
@@ -191,13 +192,15 @@ def seeded_range(setup):
     print(f"mismatch on {len(names)} devices of regulator and DCO in the range runs", flush=True)
 
     # Run the top of the range at the lowest VREG
-    low = dco.RunOptions(alters=tuple(mismatch.alters(names, sigma, low_seed)))
+    low = dco.RunOptions(alters=tuple(mismatch.alters(names, sigma, low_seed)),
+                         nodeset=tuple(states[low_seed].items()))
     top = dco.sweep(setup, setup.folder, [(0, 0)], "dco_top_seed", vreg_source=False, preload=ends.preload,
                     options=low)
     cpu += top.cpu_s
 
     # Run every band at the highest VREG
-    high = dco.RunOptions(alters=tuple(mismatch.alters(names, sigma, high_seed)))
+    high = dco.RunOptions(alters=tuple(mismatch.alters(names, sigma, high_seed)),
+                          nodeset=tuple(states[high_seed].items()))
     figures, steps, seconds = band_figures(setup, ends, high)
     cpu += seconds
     figures["fmax_ghz"] = min(figures["fmax_ghz"], top.frequency[0] / 1e9)

@@ -63,4 +63,4 @@ on 2026-12-20, and the trial shifts from development runs of the same deck.
 
 ## Regulator's second attempt at ff
 
-With the regulator's degenerated bias (246 devices), the dco bench at ff stopped in `dco_load`, the first run of the regulator and DCO together: the operating point failed in all four attempts, each through gmin and source stepping (`signoff run` inside `.ci/run` of 2026-12-21). The same deck, without the preload and with a `.nodeset` of every regulator node from the regulator solved alone with a 2 mA load, converged and ran to its stop time in 14 s. A run that fails the four attempts now takes a fifth with that nodeset. Runs that passed an earlier attempt are unchanged, because the fifth comes only after the other four fail.
+With the regulator's degenerated bias (246 devices), the dco bench at ff stopped in `dco_load`, the first run of the regulator and DCO together: the operating point failed in all four attempts, each through gmin and source stepping (`signoff run` inside `.ci/run` of 2026-12-21). The same deck, without the preload and with a `.nodeset` of every regulator node from the regulator solved alone with a 2 mA load, converged and ran to its stop time in 14 s. A run that fails the four attempts now takes a fifth with that nodeset. The next run, `dco_top_seed` at the seed of lowest VREG, failed the fifth attempt too, with the trouble on the power-down inverter's node `pd_n`, even with the nodeset taken from that seed's own relaxed regulator state. With those nodes held by `.ic` in the operating point instead, the same deck ran to its stop time in 35 s and read 8.42 GHz (`python benches/dco.py --corner ff`, 2026-12-21, and the deck rerun by hand). A sixth attempt therefore holds the regulator's nodes, and seeded runs take their seed's relaxed state. Runs that passed an earlier attempt are unchanged, because the last two attempts come only after the other four fail.
