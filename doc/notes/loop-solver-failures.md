@@ -27,3 +27,7 @@ The 5 ps drain was tried again at ff with the sampling-latch TDC, which has fewe
 ## Trapezoidal ringing
 
 With trap and steps of 10 ps, the settling deck stopped within 10 ps of its start with the trouble on `ref_in`, the pad node, whose time constant is 1 ps. Trapezoidal integration rings on a node much faster than its step. The settling deck uses gear, because it takes long steps between the guarded windows. The cycle run keeps trap at 2 ps.
+
+## Ten-cycle run at ss stops after the first code update
+
+The ten-cycle run at ss stopped with "Timestep too small", the time step at 2.5e-24 s and the trouble on the first code bridge's branch (`acodes#branch_1_0`), at 22.42 ns and again at 22.44 ns, about 1.28 ns after the first tracked CKR had moved the fine code by 8. The first stop came from `python benches/cycles.py --corner ss` of 2026-12-21 with the regulator's second attempt and a held state solved without the shunt, the second from the `.ci/run` of 2026-12-21 at 0c66c96 with the first regulator and the shunt. The run with the second regulator and the shunt went through to its end. The cause is not known. The failure falls about 80 ps before the falling reference edge from the harness's bridge, and that is the next thing to look at. Until it is mended, the cycle run at ss can stop, and `cycles.count_errors`, `cycles.sign_ok`, `cycles.spur_dbc` and `cycles.agreement_pct` at ss then have no figure.
