@@ -397,13 +397,16 @@ def simulate(setup, folder, codes, schedule, name, vreg_source=False, preload=0.
     (folder / table).unlink(missing_ok=True)
     before = child_cpu()
     step = schedule.step
+    solved = None
     for attempt, (shunt, preload_scale, step_scale, start) in enumerate(ATTEMPTS):
         if start and vreg_source:
             continue
         schedule.step = round(step * step_scale, 13)
         nodeset = None
         if start:
-            nodeset = dict(options.nodeset) if options and options.nodeset else regulator_nodeset(setup, folder, name)
+            if solved is None:
+                solved = dict(options.nodeset) if options and options.nodeset else regulator_nodeset(setup, folder, name)
+            nodeset = solved
         try:
             spice.run(deck(setup, codes, schedule, table, vreg_source, preload * preload_scale, shunt, options,
                            nodeset, hold=start == "ic"), folder, name)
