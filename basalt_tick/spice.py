@@ -288,7 +288,8 @@ def read_table(path, columns=None, until=None):
     """Read a wrdata file: pairs of (time, value) columns, one pair a vector.
 
     A table that run wrote after a transient must reach that transient's stop time,
-    and so must any table when until is given.
+    and so must any table when until is given. Steps shorter than the table's printed
+    resolution repeat a time, and only the last row of each repeat is kept.
     """
     path = Path(path)
     if not path.exists():
@@ -301,6 +302,14 @@ def read_table(path, columns=None, until=None):
         raise SimulationError(f"{path} is empty")
     if data.shape[1] % 2:
         raise SimulationError(f"{path} does not hold (time, value) pairs")
+    if np.any(data[:, 2::2] != data[:, :1]):
+        raise SimulationError(f"{path} holds vectors on different time axes")
+
+    # Keep the last row of each repeated time
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise SimulationError(f"{path} goes back in time after {data[np.flatnonzero(step < 0)[0], 0]:.9g} s")
+    data = data[np.append(step > 0, True)]
     time_axis = data[:, 0]
     values = data[:, 1::2]
     if columns is not None and values.shape[1] != columns:

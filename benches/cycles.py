@@ -152,9 +152,12 @@ def deck(setup, vvp, location, conditions, stop, max_step, table):
         "",
         "* Code lines through bridges and buffers",
         "* Each bridge output has a load, because one alone on its node stalled the solver.",
+        "* The series resistor keeps the buffer's gate off the bridge, because a bridge driving",
+        "* the gate directly stopped the ss run with the time step too small on its branch.",
     ]
     lines += code_buffers(codes)
     lines += [f"Rb_{net} s_{net} 0 1meg" for net in codes]
+    lines += [f"Rt_{net} t_{net} s_{net} 1k" for net in codes]
     lines += [
         "",
         "* Logic",
@@ -171,7 +174,7 @@ def deck(setup, vvp, location, conditions, stop, max_step, table):
         + " ".join(f"d_{net}" for net in taps) + "] [d_ref " + " ".join(f"d_{net}" for net in codes)
         + " d_done] harness",
         "Aref [d_ref] [ref_source] to_ref",
-        "Acodes [" + " ".join(f"d_{net}" for net in codes) + "] [" + " ".join(f"s_{net}" for net in codes)
+        "Acodes [" + " ".join(f"d_{net}" for net in codes) + "] [" + " ".join(f"t_{net}" for net in codes)
         + "] to_code",
         "Adone [d_done] [done] to_flag",
         "Rdone done 0 1meg",

@@ -239,6 +239,31 @@ def test_read_table_until(tmp_path):
         spice.read_table(path, 1, until=6e-9)
 
 
+def test_read_table_keeps_the_last_of_repeated_times(tmp_path):
+    print("steps below the printed resolution repeat a time")
+    path = tmp_path / "table.txt"
+    rows = [(0.0, 0.0), (1e-12, 0.1), (2e-12, 0.2), (2e-12, 0.25), (2e-12, 0.3), (3e-12, 0.4)]
+    path.write_text("".join(f" {t:.8e} {v:.8e} {t:.8e} {1 - v:.8e}\n" for t, v in rows))
+    time_axis, values = spice.read_table(path, 2)
+    assert time_axis.tolist() == pytest.approx([0.0, 1e-12, 2e-12, 3e-12])
+    assert values[:, 0].tolist() == pytest.approx([0.0, 0.1, 0.3, 0.4])
+    assert values[:, 1].tolist() == pytest.approx([1.0, 0.9, 0.7, 0.6])
+
+
+def test_read_table_refuses_time_going_back(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(" 0.0e+00 0.0e+00\n 2.0e-12 0.2e+00\n 1.0e-12 0.1e+00\n 3.0e-12 0.3e+00\n")
+    with pytest.raises(spice.SimulationError, match="goes back in time after 2e-12"):
+        spice.read_table(path, 1)
+
+
+def test_read_table_refuses_mixed_time_axes(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(" 0.0e+00 0.0e+00 0.0e+00 1.0e+00\n 1.0e-12 0.1e+00 1.5e-12 0.9e+00\n")
+    with pytest.raises(spice.SimulationError, match="different time axes"):
+        spice.read_table(path, 2)
+
+
 def test_read_table_cut_mid_line(tmp_path):
     print("a table whose last line was cut short")
     path = tmp_path / "table.txt"

@@ -30,4 +30,9 @@ With trap and steps of 10 ps, the settling deck stopped within 10 ps of its star
 
 ## Ten-cycle run at ss stops after the first code update
 
-The ten-cycle run at ss stopped with "Timestep too small", the time step at 2.5e-24 s and the trouble on the first code bridge's branch (`acodes#branch_1_0`), at 22.42 ns and again at 22.44 ns, about 1.28 ns after the first tracked CKR had moved the fine code by 8. The first stop came from `python benches/cycles.py --corner ss` of 2026-12-21 with the regulator's second attempt and a held state solved without the shunt, the second from the `.ci/run` of 2026-12-21 at 0c66c96 with the first regulator and the shunt. The run with the second regulator and the shunt went through to its end. The cause is not known. The failure falls about 80 ps before the falling reference edge from the harness's bridge, and that is the next thing to look at. Until it is mended, the cycle run at ss can stop, and `cycles.count_errors`, `cycles.sign_ok`, `cycles.spur_dbc` and `cycles.agreement_pct` at ss then have no figure.
+The ten-cycle run at ss stopped with "Timestep too small", the time step at 2.5e-24 s and the trouble on the first code bridge's branch (`acodes#branch_1_0`), at 22.42 ns and again at 22.44 ns, about 1.28 ns after the first tracked CKR had moved the fine code by 8. The first stop came from `python benches/cycles.py --corner ss` of 2026-12-21 with the regulator's second attempt and a held state solved without the shunt, the second from the `.ci/run` of 2026-12-21 at 0c66c96 with the first regulator and the shunt.
+
+The deck of that `.ci/run` was copied and run to 24 ns in six versions (2026-12-21, about 13 minutes each). Unchanged, it stopped at 22.438 ns as in CI. Each of the following also stopped between 22.428 and 22.439 ns with the trouble on the same branch: a 100 ps edge on the code bridges in place of 20 ps, gear in place of trap, a 1 fF capacitor on each bridge output in place of the 1 Mohm resistor, and `abstol=1e-11`. With a 1 kohm resistor in series between each bridge and its buffer's gate it ran through to 24 ns. The exact mechanism inside the bridge's output branch is not known, but the stop needs the bridge to drive the buffer's gate directly. The deck now has that resistor on every code line. With the buffer's input of about 0.5 fF, gate and wire together, its time constant is about 0.5 ps, small beside the bridge's 20 ps edge.
+
+In the whole run at ss with the resistor (`python benches/cycles.py --corner ss`, 2026-12-21, 1,865 s of CPU in ngspice), the solver still cut its step at 22.438 ns, as a CKV edge began, but recovered. Sixteen rows of the wave table then carried the same printed time, and the edge finder refused the table as not strictly increasing. The table reader now keeps the last row of each repeated time and refuses a table whose time goes back. Judged again from that run's files, the run at ss counted right, corrected with the right sign (PHE 0.093 to 0.018 cycles) and agreed with the model within 4.1%.
+
