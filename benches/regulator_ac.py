@@ -27,6 +27,7 @@ IMPEDANCE_POINTS = {"1m": 1e6, "10m": 10e6, "100m": 100e6, "1g": 1e9}
 DEFAULT_CORNERS = ["ss", "ss_cold", "tt", "ff"]
 PLOT_CORNERS = ["ss", "tt", "ff"]
 PLOT = ROOT / "doc" / "plots" / "regulator_psrr.png"
+PASS_INSTANCES = 10
 
 
 def _array(values, name, minimum=2):
@@ -228,18 +229,24 @@ def load_lines(load_ma):
 
 
 def header_lines(setup, netlist):
+    # The 1 Tohm shunt on every node lets the operating point converge at ss_cold and 5 mA
     return [f"* regulator bench {setup.corner}",
             f".include {setup.header}",
             f".include {netlist}",
-            ".options method=trap",
+            ".options method=trap rshunt=1e12",
             "Vpd pd 0 0",
             "Xreg vdd pd vreg ok 0 regulator"]
 
 
+def pass_sum(parameter):
+    """Sum of one operating-point value over the pass device's parallel instances."""
+    return "+".join(f"@n.xreg.npass{index}[{parameter}]" for index in range(1, PASS_INSTANCES + 1))
+
+
 def operating_lines():
     names = {"vreg_dc": "v(vreg)", "ref_dc": "v(xreg.ref)", "tap_dc": "v(xreg.tap)",
-             "ok_dc": "v(ok)", "idd": "-i(vdd)", "pass_ids": "abs(@n.xreg.npass[ids])",
-             "pass_gds": "@n.xreg.npass[gds]", "pass_gm": "@n.xreg.npass[gm]",
+             "ok_dc": "v(ok)", "idd": "-i(vdd)", "pass_ids": f"abs({pass_sum('ids')})",
+             "pass_gds": pass_sum("gds"), "pass_gm": pass_sum("gm"),
              "load_ids": "@nload[ids]"}
     lines = ["op"]
     lines += [f"let {name} = {expression}" for name, expression in names.items()]

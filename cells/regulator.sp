@@ -57,48 +57,79 @@ Nbdeg6 bias_p bias bias_r VSS nmos_lvt l=40n nfin=40
 Nbdeg7 bias_p bias bias_r VSS nmos_lvt l=40n nfin=40
 Nbdeg8 bias_p bias bias_r VSS nmos_lvt l=40n nfin=40
 Rbdeg bias_r VSS {3k*rfac}
-Nbpd1 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpd2 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpd3 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpd4 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpd5 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpd6 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpd7 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpd8 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpd9 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpd10 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpm1 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpm2 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpm3 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpm4 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpm5 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpm6 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpm7 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpm8 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpm9 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpm10 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
+Nbpd1 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
+Nbpd2 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
+Nbpd3 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
+Nbpd4 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
+Nbpd5 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
+Nbpd6 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
+Nbpd7 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
+Nbpd8 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
+Nbpd9 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
+Nbpd10 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
+Nbpm1 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
+Nbpm2 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
+Nbpm3 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
+Nbpm4 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
+Nbpm5 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
+Nbpm6 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
+Nbpm7 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
+Nbpm8 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
+Nbpm9 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
+Nbpm10 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
+* Degenerate both sides of the PMOS mirror, 45 to 135 mV, so that the instances'
+* offsets move the reference current about a third as much.
+Rbpd VDD ref_pd {3k*rfac}
+Rbpm VDD ref_pm {3k*rfac}
 * Rstart feeds 0.3 to 0.5 uA, enough to start the reference at -40 C.
 Rstart pd_n bias {1meg*rfac}
 Nbpoff bias_p pd_n VDD VDD pmos_lvt l=20n nfin=2
 Nboff bias PD VSS VSS nmos_lvt l=20n nfin=2
 
 * error amplifier
-* Filter the tail gate, because noise and supply ripple on the bias line reach the
+* The tail takes its own degenerated copy of the reference current instead of a bare
+* mirror from the bias line, because the amplifier's gain at 100 MHz, and the supply
+* rejection with it, follows the tail current. 60 to 180 mV across Rtdiode and Rtail
+* cuts the mirror's offset sensitivity about threefold. The bias line is left as it
+* was for the comparator.
+Ntref1 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
+Ntref2 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
+Ntref3 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
+Ntref4 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
+Ntref5 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
+Ntref6 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
+Ntref7 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
+Ntref8 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
+Ntref9 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
+Ntref10 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
+Rtref VDD tref_s {3k*rfac}
+Ntdiode1 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
+Ntdiode2 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
+Ntdiode3 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
+Ntdiode4 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
+Ntdiode5 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
+Ntdiode6 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
+Ntdiode7 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
+Ntdiode8 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
+Ntdiode9 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
+Ntdiode10 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
+Rtdiode tdiode_s VSS {4k*rfac}
+* Filter the tail gate, because noise and supply ripple on its bias reach the
 * output through the amplifier's imbalance.
-Rtgate bias tgate {100k*rfac}
+Rtgate tref tgate {100k*rfac}
 Ctgate tgate VSS {1p*cfac}
 * 10x the reference: the pair stays in weak inversion for gm and noise
-* 10 parallel instances, like the reference, so the tail current holds under mismatch
-Ntail1 tail tgate VSS VSS nmos_lvt l=40n nfin=40
-Ntail2 tail tgate VSS VSS nmos_lvt l=40n nfin=40
-Ntail3 tail tgate VSS VSS nmos_lvt l=40n nfin=40
-Ntail4 tail tgate VSS VSS nmos_lvt l=40n nfin=40
-Ntail5 tail tgate VSS VSS nmos_lvt l=40n nfin=40
-Ntail6 tail tgate VSS VSS nmos_lvt l=40n nfin=40
-Ntail7 tail tgate VSS VSS nmos_lvt l=40n nfin=40
-Ntail8 tail tgate VSS VSS nmos_lvt l=40n nfin=40
-Ntail9 tail tgate VSS VSS nmos_lvt l=40n nfin=40
-Ntail10 tail tgate VSS VSS nmos_lvt l=40n nfin=40
+Ntail1 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
+Ntail2 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
+Ntail3 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
+Ntail4 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
+Ntail5 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
+Ntail6 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
+Ntail7 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
+Ntail8 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
+Ntail9 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
+Ntail10 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
+Rtail tail_s VSS {400*rfac}
 * Each side of the pair is drawn as 20 parallel instances and each side of the load
 * as 15, so the 20 mV threshold offset of each instance averages to 4.5 and 5.2 mV,
 * as a device of the whole size would. The amplifier's offset is the VREG offset.
@@ -195,13 +226,56 @@ Ndrive7 drive ea_out VDD VDD pmos_slvt l=20n nfin=50
 Ndrive8 drive ea_out VDD VDD pmos_slvt l=20n nfin=50
 Ndrive9 drive ea_out VDD VDD pmos_slvt l=20n nfin=50
 Ndrive10 drive ea_out VDD VDD pmos_slvt l=20n nfin=50
-Ndiode drive drive VSS VSS nmos_lvt l=40n nfin=60
+* The chain's devices are parallel instances too, so that mismatch leaves the
+* ratios M and K, and the pass device's share of the loop gain, near nominal.
+Ndiode1 drive drive VSS VSS nmos_lvt l=40n nfin=12
+Ndiode2 drive drive VSS VSS nmos_lvt l=40n nfin=12
+Ndiode3 drive drive VSS VSS nmos_lvt l=40n nfin=12
+Ndiode4 drive drive VSS VSS nmos_lvt l=40n nfin=12
+Ndiode5 drive drive VSS VSS nmos_lvt l=40n nfin=12
 * M = 4
-Nmirror gate drive VSS VSS nmos_lvt l=40n nfin=240
+Nmirror1 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror2 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror3 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror4 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror5 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror6 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror7 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror8 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror9 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror10 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror11 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror12 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror13 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror14 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror15 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror16 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror17 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror18 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror19 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror20 gate drive VSS VSS nmos_lvt l=40n nfin=12
 * K = 5, the diode holds the pass gate to VDD at every frequency
-Ngdiode gate gate VDD VDD pmos_lvt l=20n nfin=1000
+Ngdiode1 gate gate VDD VDD pmos_lvt l=20n nfin=100
+Ngdiode2 gate gate VDD VDD pmos_lvt l=20n nfin=100
+Ngdiode3 gate gate VDD VDD pmos_lvt l=20n nfin=100
+Ngdiode4 gate gate VDD VDD pmos_lvt l=20n nfin=100
+Ngdiode5 gate gate VDD VDD pmos_lvt l=20n nfin=100
+Ngdiode6 gate gate VDD VDD pmos_lvt l=20n nfin=100
+Ngdiode7 gate gate VDD VDD pmos_lvt l=20n nfin=100
+Ngdiode8 gate gate VDD VDD pmos_lvt l=20n nfin=100
+Ngdiode9 gate gate VDD VDD pmos_lvt l=20n nfin=100
+Ngdiode10 gate gate VDD VDD pmos_lvt l=20n nfin=100
 * 5000 fins: 0.8 uA a fin at 4 mA, gds/ID 1.1 to 1.7 per volt at 142 mV
-Npass VREG gate VDD VDD pmos_lvt l=20n nfin=5000
+Npass1 VREG gate VDD VDD pmos_lvt l=20n nfin=500
+Npass2 VREG gate VDD VDD pmos_lvt l=20n nfin=500
+Npass3 VREG gate VDD VDD pmos_lvt l=20n nfin=500
+Npass4 VREG gate VDD VDD pmos_lvt l=20n nfin=500
+Npass5 VREG gate VDD VDD pmos_lvt l=20n nfin=500
+Npass6 VREG gate VDD VDD pmos_lvt l=20n nfin=500
+Npass7 VREG gate VDD VDD pmos_lvt l=20n nfin=500
+Npass8 VREG gate VDD VDD pmos_lvt l=20n nfin=500
+Npass9 VREG gate VDD VDD pmos_lvt l=20n nfin=500
+Npass10 VREG gate VDD VDD pmos_lvt l=20n nfin=500
 Ngoff gate pd_n VDD VDD pmos_lvt l=20n nfin=4
 
 * impedance scaler
@@ -210,8 +284,27 @@ Ngoff gate pd_n VDD VDD pmos_lvt l=20n nfin=4
 * 1 to 2 GHz and leads the amplifier's path at the loop's crossover.
 Cscale sense scale {0.5p*cfac}
 * l=20n: keeps the drive node light at 0.5 mA load, where its pole is lowest
-Nsdiode scale scale VSS VSS nmos_lvt l=20n nfin=120
-Nsmirror drive scale VSS VSS nmos_lvt l=20n nfin=480
+* 4 and 16 instances, so the scaler's ratio holds under mismatch
+Nsdiode1 scale scale VSS VSS nmos_lvt l=20n nfin=30
+Nsdiode2 scale scale VSS VSS nmos_lvt l=20n nfin=30
+Nsdiode3 scale scale VSS VSS nmos_lvt l=20n nfin=30
+Nsdiode4 scale scale VSS VSS nmos_lvt l=20n nfin=30
+Nsmirror1 drive scale VSS VSS nmos_lvt l=20n nfin=30
+Nsmirror2 drive scale VSS VSS nmos_lvt l=20n nfin=30
+Nsmirror3 drive scale VSS VSS nmos_lvt l=20n nfin=30
+Nsmirror4 drive scale VSS VSS nmos_lvt l=20n nfin=30
+Nsmirror5 drive scale VSS VSS nmos_lvt l=20n nfin=30
+Nsmirror6 drive scale VSS VSS nmos_lvt l=20n nfin=30
+Nsmirror7 drive scale VSS VSS nmos_lvt l=20n nfin=30
+Nsmirror8 drive scale VSS VSS nmos_lvt l=20n nfin=30
+Nsmirror9 drive scale VSS VSS nmos_lvt l=20n nfin=30
+Nsmirror10 drive scale VSS VSS nmos_lvt l=20n nfin=30
+Nsmirror11 drive scale VSS VSS nmos_lvt l=20n nfin=30
+Nsmirror12 drive scale VSS VSS nmos_lvt l=20n nfin=30
+Nsmirror13 drive scale VSS VSS nmos_lvt l=20n nfin=30
+Nsmirror14 drive scale VSS VSS nmos_lvt l=20n nfin=30
+Nsmirror15 drive scale VSS VSS nmos_lvt l=20n nfin=30
+Nsmirror16 drive scale VSS VSS nmos_lvt l=20n nfin=30
 Nsoff scale PD VSS VSS nmos_lvt l=20n nfin=2
 * Bias the diode from a PMOS mirror on the sense line, whose gate follows VREG, so that
 * no resistive path from VREG reaches the scale node and C0 alone carries its signal.
@@ -283,4 +376,10 @@ Cw23 low VSS {cwire}
 Cw24 qual VSS {cwire}
 Cw25 ok_n VSS {cwire}
 Cw26 VREG_OK VSS {cwire}
+Cw27 ref_pd VSS {cwire}
+Cw28 ref_pm VSS {cwire}
+Cw29 tref VSS {cwire}
+Cw30 tref_s VSS {cwire}
+Cw31 tdiode_s VSS {cwire}
+Cw32 tail_s VSS {cwire}
 .ends regulator

@@ -1,5 +1,6 @@
 """Regulator AC bench measurement tests"""
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -235,3 +236,12 @@ def test_c0_cost_sign(with_c0, without_c0):
                           "rej_100m_db": 33.0, "rej_100m_no_c0_db": 29.5})
     assert cost["pm_cost_deg"] == pytest.approx(with_c0 - without_c0)
     assert cost["rej_cost_db"] == pytest.approx(3.5)
+
+
+# pass device operating point
+def test_pass_sum_covers_every_instance_in_the_cell():
+    cell = (ROOT / "cells" / "regulator.sp").read_text()
+    instances = sorted(int(index) for index in re.findall(r"^Npass(\d+)\s", cell, re.M))
+    assert instances == list(range(1, bench.PASS_INSTANCES + 1))
+    terms = bench.pass_sum("gds").split("+")
+    assert terms == [f"@n.xreg.npass{index}[gds]" for index in instances]

@@ -94,7 +94,3 @@ The scaler's share was not changed, so removing C0 still costs under 10°.
 At ff and 4 mA the regulator's own bench gave 53.6° of margin, 35.5 dB of AC rejection at 100 MHz, 35.2 dB of tone rejection with the ring load, and VREG within 5 mV of its final value 218 ns after PD falls (`python benches/regulator_ac.py --corner ff --corner ss --corner tt`, stopped after ff for time, so ss and tt have no transient figures and the rejection plot still shows the first attempt's regulator).
 
 Runs for the second attempt (2026-12-20): group and shift runs of the seed deck at ff; `python benches/regulator_ac.py --ac-only --no-plot --corner ff --corner ss --corner tt --corner ss_cold --load-ma 0.5 --load-ma 5` (ss_cold again after `rshunt=1e12` was added); `python benches/supply.py --corner ff`, `--corner ss` and `--corner tt` with the regulator as committed.
-
-## Second attempt not kept
-
-The second attempt was merged and then taken out again. In the dco bench at ff, with the second regulator, the band sweep at the seed of highest VREG put the lowest band at 2.0227 GHz, over the 2.0 GHz that `dco.fmin_ghz` must reach, where the first regulator gave 1.99 GHz (`python benches/dco.py --corner ff`, 2026-12-21, 2,239 s of CPU, with the convergence attempts of the note on the dco bench). The seeds draw every device's offset in device order, so the larger regulator also changed the DCO's draws at each seed, and the DCO's range at ff has almost no margin at the bottom. The cell therefore keeps the first regulator, and `regulator_rejection` stays pending at 28.8 dB at ff. Meeting both rows needs more range at the bottom of the DCO at ff as well as the second regulator's bias. The loop runs of 2026-12-21 quoted in the notes on loop CPU time and on the ten-cycle run at ss ran with the second regulator.
