@@ -130,80 +130,125 @@ Ntail8 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
 Ntail9 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
 Ntail10 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
 Rtail tail_s VSS {400*rfac}
-* Each side of the pair is drawn as 20 parallel instances and each side of the load
-* as 15, so the 20 mV threshold offset of each instance averages to 4.5 and 5.2 mV,
-* as a device of the whole size would. The amplifier's offset is the VREG offset.
-Nin_fb1 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb2 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb3 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb4 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb5 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb6 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb7 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb8 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb9 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb10 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb11 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb12 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb13 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb14 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb15 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb16 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb17 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb18 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb19 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb20 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_ref1 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref2 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref3 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref4 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref5 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref6 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref7 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref8 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref9 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref10 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref11 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref12 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref13 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref14 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref15 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref16 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref17 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref18 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref19 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref20 ea_out ref tail VSS nmos_lvt l=40n nfin=10
+* Each side of the pair is drawn as 40 parallel instances of 5 fins, the same 200
+* fins as 20 of 10, so each instance's 20 mV averages to 3.2 mV a side, as a device
+* of the whole size would. The pair's offset reaches VREG one for one.
+Nin_fb1 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb2 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb3 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb4 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb5 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb6 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb7 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb8 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb9 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb10 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb11 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb12 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb13 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb14 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb15 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb16 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb17 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb18 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb19 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb20 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb21 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb22 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb23 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb24 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb25 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb26 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb27 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb28 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb29 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb30 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb31 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb32 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb33 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb34 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb35 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb36 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb37 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb38 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb39 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb40 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_ref1 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref2 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref3 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref4 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref5 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref6 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref7 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref8 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref9 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref10 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref11 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref12 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref13 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref14 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref15 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref16 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref17 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref18 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref19 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref20 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref21 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref22 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref23 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref24 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref25 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref26 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref27 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref28 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref29 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref30 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref31 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref32 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref33 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref34 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref35 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref36 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref37 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref38 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref39 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref40 ea_out ref tail VSS nmos_lvt l=40n nfin=5
 * slvt loads: leave ea_out room above the tail at 0.665 V
-Nldd1 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldd2 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldd3 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldd4 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldd5 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldd6 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldd7 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldd8 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldd9 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldd10 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldd11 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldd12 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldd13 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldd14 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldd15 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo1 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo2 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo3 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo4 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo5 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo6 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo7 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo8 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo9 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo10 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo11 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo12 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo13 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo14 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo15 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
+* 15 instances a side over 400 ohm, 35 to 60 mV: the degeneration cuts the loads'
+* share of the VREG offset from 0.8 to 0.4 of their own offset. Above about 500 ohm
+* the output side leaves saturation at ss and the rejection falls.
+Nldd1 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldd2 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldd3 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldd4 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldd5 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldd6 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldd7 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldd8 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldd9 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldd10 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldd11 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldd12 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldd13 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldd14 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldd15 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldo1 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Nldo2 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Nldo3 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Nldo4 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Nldo5 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Nldo6 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Nldo7 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Nldo8 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Nldo9 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Nldo10 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Nldo11 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Nldo12 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Nldo13 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Nldo14 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Nldo15 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Rldd VDD ldd_s {400*rfac}
+Rldo VDD ldo_s {400*rfac}
 * lag-lead, gain 11 to 37 at dc and 2 to 3 at 100 MHz
 * Return it to VDD so that ea_out, and the VSG of Ndrive, follow the supply. Rlag is
 * low because Ndrive also carries the scaler's current, and its gm would otherwise
@@ -382,4 +427,6 @@ Cw29 tref VSS {cwire}
 Cw30 tref_s VSS {cwire}
 Cw31 tdiode_s VSS {cwire}
 Cw32 tail_s VSS {cwire}
+Cw33 ldd_s VSS {cwire}
+Cw34 ldo_s VSS {cwire}
 .ends regulator
