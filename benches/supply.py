@@ -67,7 +67,7 @@ def load_nets(port_names, clock):
     return {port: nets.get(port.upper(), clock) for port in port_names}
 
 
-def deck(setup, netlist, stop, alters=(), nodeset=None):
+def deck(setup, netlist, stop, alters=(), nodeset=None, hold=False):
     regulator_ports = ports(netlist, "regulator")
     dco_ports = ports(netlist, "dco")
     driver_ports = ports(netlist, "driver")
@@ -127,7 +127,7 @@ def deck(setup, netlist, stop, alters=(), nodeset=None):
         "* Kick the ring from ring1. The hold devices set the open plates.",
         dco.start_conditions("xdco", (CODES["COARSE"], CODES["FINE"]), dco.VREG_RATIO * setup.vdd),
         "",
-        *nodeset_lines(nodeset or {}),
+        *nodeset_lines(nodeset or {}, hold),
         f".meas tran vreg_mean avg v(vreg) from={SETTLE:g} to={stop:g}",
         f".meas tran supply_mean avg v(vdd) from={SETTLE:g} to={stop:g}",
         "",
@@ -142,14 +142,33 @@ def deck(setup, netlist, stop, alters=(), nodeset=None):
     return "\n".join(lines) + "\n"
 
 
-def nodeset_lines(nodes):
-    """A .nodeset of the regulator's nodes, or nothing."""
+def nodeset_lines(nodes, hold=False):
+    """A .nodeset of the regulator's nodes, or an .ic that holds them in the operating point, or nothing."""
     if not nodes:
         return []
     return ["* Start the regulator from its seed run's operating point, without which the",
             "* operating point with the DCO attached can fail at ff",
-            ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items()),
+            (".ic " if hold else ".nodeset ") + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items()),
             ""]
+
+
+def tone_run(setup, netlist, stop, alters, nodes):
+    """The tone transient, retried with the regulator's nodes held where its operating point fails.
+
+    With the input pair of 40 instances a side, the operating point at ff and seed 5
+    failed from the nodeset in gmin and source stepping, and converged with the same
+    nodes held by .ic, as in the dco bench.
+    """
+    expect = ["vreg_mean", "supply_mean"]
+    try:
+        return spice.run(deck(setup, netlist, stop, alters, nodes), setup.folder, "supply", expect=expect)
+    except spice.SimulationError:
+        log = Path(setup.folder, "supply.log")
+        text = log.read_text(errors="replace") if log.exists() else ""
+        if not any(failure in text for failure in dco.FAILURES):
+            raise
+    print("supply: tone transient failed to converge, retrying with the regulator's nodes held", flush=True)
+    return spice.run(deck(setup, netlist, stop, alters, nodes, hold=True), setup.folder, "supply", expect=expect)
 
 
 def regulator_nodes(path):
@@ -315,8 +334,7 @@ def main():
 
         # Simulate the tone at the worst seed
         print(f"supply: tone transient at seed {worst}", flush=True)
-        text = deck(setup, netlist, stop, seed_alters(netlist, sigma, worst)[1], seeds[worst]["nodes"])
-        values = spice.run(text, setup.folder, "supply", expect=["vreg_mean", "supply_mean"])
+        values = tone_run(setup, netlist, stop, seed_alters(netlist, sigma, worst)[1], seeds[worst]["nodes"])
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         print(f"supply: ngspice CPU time {cpu:.0f} s, mean VREG {values['vreg_mean']:.4f} V", flush=True)
 

@@ -6,6 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from basalt_tick import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("supply_bench", ROOT / "benches" / "supply.py")
 bench = importlib.util.module_from_spec(SPEC)
@@ -144,3 +146,44 @@ def test_tone_deck_starts_from_the_given_nodes():
     assert ".nodeset v(xregulator.bias)=0.2447 v(xregulator.tail_s)=0.095" in lines
     assert lines.index(".nodeset v(xregulator.bias)=0.2447 v(xregulator.tail_s)=0.095") < lines.index(".control")
     assert not any(line.startswith(".nodeset") for line in bench.deck(FakeSetup(), CELLS, 45e-9).splitlines())
+
+
+# retry of the tone transient
+class FolderSetup(FakeSetup):
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def tone_runs(tmp_path, monkeypatch, failures):
+    decks = []
+
+    def fake_run(text, folder, name, expect=(), timeout=None):
+        decks.append(text)
+        if len(decks) <= len(failures):
+            (Path(folder) / f"{name}.log").write_text(failures[len(decks) - 1])
+            raise spice.SimulationError("aborted")
+        return {"vreg_mean": 0.55, "supply_mean": 0.7}
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    nodes = {"xregulator.bias": 0.2447}
+    return decks, lambda: bench.tone_run(FolderSetup(tmp_path), CELLS, 45e-9, [], nodes)
+
+
+def test_tone_run_holds_the_nodes_after_a_failed_operating_point(tmp_path, monkeypatch):
+    print("a tone transient whose operating point fails is run again with the regulator's nodes held")
+    decks, run = tone_runs(tmp_path, monkeypatch, ["Error: The operating point could not be simulated successfully.\n"])
+    assert run()["vreg_mean"] == 0.55
+    assert len(decks) == 2
+    assert ".nodeset v(xregulator.bias)=0.2447" in decks[0].splitlines()
+    assert ".ic v(xregulator.bias)=0.2447" in decks[1].splitlines()
+    assert not any(line.startswith(".nodeset") for line in decks[1].splitlines())
+
+
+@pytest.mark.parametrize("failures", [["Error: unknown subckt dco\n"],
+                                      ["doAnalyses: TRAN:  Timestep too small\n"] * 2])
+def test_tone_run_gives_up(tmp_path, monkeypatch, failures):
+    print("another failure, or a second convergence failure, ends the bench")
+    decks, run = tone_runs(tmp_path, monkeypatch, failures)
+    with pytest.raises(spice.SimulationError):
+        run()
+    assert len(decks) == len(failures)
