@@ -160,3 +160,26 @@ In the dco bench at ff the seed of highest VREG is again seed 4, at 584.58 mV, 5
 | CPU time of the bench | 2,239 s | 2,540 s |
 
 The row `dco.fmin_ghz` is met at ff, by 134 MHz. About 33 MHz of that margin comes from this seed's DCO offsets, which change whenever the regulator's device count changes. Without them the bottom code would be near 1.90 GHz, and at the 3-sigma VREG offset with no offsets on the DCO it is 1.905 GHz. The remaining margin of about 100 MHz covers the DCO's own offsets to about one standard deviation, so the row stays sensitive to them. Note that the bench's CPU time at ff rose by 300 s, mostly in the VREG solve and in retries of the DCO runs, and is now over the 40 minutes allowed to the bench if its wall time matches its CPU time.
+
+| AC figure of the third attempt, no offsets | Value |
+|---|---|
+| Phase margin, worst of 0.5 and 5 mA | 49.8°, 59.3°, 80.0°, 61.4° at ff, tt, ss, ss_cold |
+| Cost of removing C0, worst | 9.6° (ss, 0.5 mA) |
+| AC rejection at 100 MHz, 5 mA current-mirror load | 37.0, 37.6, 35.2, 35.2 dB at ff, tt, ss, ss_cold |
+| AC rejection at 100 MHz, 0.5 mA | 42.7, 50.7, 32.2, 45.6 dB at ff, tt, ss, ss_cold |
+| Worst rejection from 100 kHz to 200 MHz | 28.9 dB at 2 MHz (ss, 0.5 mA), where the second attempt gave 43.9 dB |
+| VREG error, 0.5 and 5 mA | up to 8.3 mV (ss, 0.5 mA), where it was up to 3.8 mV |
+| Largest output noise density, 10 to 100 MHz | 4.99 nV/√Hz (ss, 0.5 mA), where it was 4.53 nV/√Hz |
+
+At ff and 4 mA the regulator's own bench gave 53.1° of margin, 37.9 dB of AC rejection at 100 MHz, 37.5 dB of tone rejection with the ring load, and VREG within 5 mV of its final value 219 ns after PD falls, with VREG_OK at 426 ns.
+
+The cost of the degeneration is at ss and light load. The output side of the load has the least headroom there, because the pass device's small current leaves `ea_out` high, so the amplifier's gain falls. The rejection dips to 28.9 dB at 2 MHz and the VREG error grows to 8.3 mV at 0.5 mA. The rejection row is at 100 MHz and at the DCO's current, and neither is affected, but a smaller degeneration would trade some of the VREG spread for this light-load gain.
+
+The AC set at ss_cold and 0.5 mA failed its operating point with the 1 TΩ shunt, in gmin and source stepping, and converged with 0.5 TΩ. The AC bench now runs a set again with 0.5 TΩ when its operating point fails, which moves VREG by under 0.5 mV through the reference node.
+
+Runs for the third attempt (2026-12-21):
+
+* Group shifts, seed runs and candidate loads (400 to 2,000 Ω, 20 to 40 pair instances) with the seed deck of the supply bench at tt, ss and ff. The DCO's bottom code with VREG from a source and the DCO's offsets alone, for the draws with 167, 246 and 286 regulator devices ahead, at ff.
+* `python benches/supply.py --corner ff`, `--corner tt` and `--corner ss`, in that order, with the regulator as committed (CPU in the table).
+* `python benches/dco.py --corner ff`, 2,540 s of CPU.
+* `python benches/regulator_ac.py --corner ff --no-plot` (676 s), `python benches/regulator_ac.py --ac-only --no-plot --corner ff --corner ss --corner tt --corner ss_cold --load-ma 0.5 --load-ma 5` (295 s, ss_cold failed there before the shunt retry), and `python benches/regulator_ac.py --ac-only --no-plot --corner ss_cold --corner ss --load-ma 0.5 --load-ma 5` after it (318 s).
