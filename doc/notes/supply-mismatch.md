@@ -167,13 +167,13 @@ The row `dco.fmin_ghz` is met at ff, by 134 MHz. About 33 MHz of that margin com
 | Cost of removing C0, worst | 9.6° (ss, 0.5 mA) |
 | AC rejection at 100 MHz, 5 mA current-mirror load | 37.0, 37.6, 35.2, 35.2 dB at ff, tt, ss, ss_cold |
 | AC rejection at 100 MHz, 0.5 mA | 42.7, 50.7, 32.2, 45.6 dB at ff, tt, ss, ss_cold |
-| Worst rejection from 100 kHz to 200 MHz | 28.9 dB at 2 MHz (ss, 0.5 mA), where the second attempt gave 43.9 dB |
-| VREG error, 0.5 and 5 mA | up to 8.3 mV (ss, 0.5 mA), where it was up to 3.8 mV |
-| Largest output noise density, 10 to 100 MHz | 4.99 nV/√Hz (ss, 0.5 mA), where it was 4.53 nV/√Hz |
+| Worst rejection from 100 kHz to 200 MHz | 28.9 dB at 2 MHz (ss, 0.5 mA), where the first regulator gave 43.9 dB |
+| VREG error, 0.5 and 5 mA | up to 8.3 mV (ss, 0.5 mA), where the first regulator gave 3.8 mV |
+| Largest output noise density, 10 to 100 MHz | 4.99 nV/√Hz (ss, 0.5 mA), where the first regulator gave 4.53 nV/√Hz |
 
 At ff and 4 mA the regulator's own bench gave 53.1° of margin, 37.9 dB of AC rejection at 100 MHz, 37.5 dB of tone rejection with the ring load, and VREG within 5 mV of its final value 219 ns after PD falls, with VREG_OK at 426 ns.
 
-The cost of the degeneration is at ss and light load. The output side of the load has the least headroom there, because the pass device's small current leaves `ea_out` high, so the amplifier's gain falls. The rejection dips to 28.9 dB at 2 MHz and the VREG error grows to 8.3 mV at 0.5 mA. The rejection row is at 100 MHz and at the DCO's current, and neither is affected, but a smaller degeneration would trade some of the VREG spread for this light-load gain.
+The cost of the degeneration is at ss and light load. The output side of the load has the least headroom there, because the pass device's small current leaves `ea_out` high, so the amplifier's gain falls. The rejection dips to 28.9 dB at 2 MHz and the VREG error grows to 8.3 mV at 0.5 mA. The rejection row, at 100 MHz with the DCO's running current, still holds at ss (41.6 dB in the tone transient), but a smaller degeneration would trade some of the VREG spread for gain at light load. The second attempt's figures at these points were not recorded, so the comparison is with the first regulator's AC runs in the note on the impedance scaler.
 
 The AC set at ss_cold and 0.5 mA failed its operating point with the 1 TΩ shunt, in gmin and source stepping, and converged with 0.5 TΩ. The AC bench now runs a set again with 0.5 TΩ when its operating point fails, which moves VREG by under 0.5 mV through the reference node.
 
