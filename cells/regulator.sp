@@ -214,9 +214,9 @@ Nin_ref38 ea_out ref tail VSS nmos_lvt l=40n nfin=5
 Nin_ref39 ea_out ref tail VSS nmos_lvt l=40n nfin=5
 Nin_ref40 ea_out ref tail VSS nmos_lvt l=40n nfin=5
 * slvt loads: leave ea_out room above the tail at 0.665 V
-* 15 instances a side over 400 ohm, 35 to 60 mV: the degeneration cuts the loads'
-* share of the VREG offset from 0.8 to 0.4 of their own offset. Above about 500 ohm
-* the output side leaves saturation at ss and the rejection falls.
+* Each side of the load is 15 instances over 400 ohm (35 to 60 mV), which cuts the
+* loads' share of the VREG offset from 0.8 to 0.4 of their own offset. From about
+* 500 ohm the output side leaves saturation at ss and the rejection falls.
 Nldd1 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
 Nldd2 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
 Nldd3 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
