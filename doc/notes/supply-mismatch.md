@@ -159,7 +159,7 @@ In the dco bench at ff the seed of highest VREG is again seed 4, at 584.58 mV, 5
 | `fmin_vreg_3sigma_ghz` | 1.963 GHz | 1.905 GHz |
 | CPU time of the bench | 2,239 s | 2,540 s |
 
-The row `dco.fmin_ghz` is met at ff, by 134 MHz. About 33 MHz of that margin comes from this seed's DCO offsets, which change whenever the regulator's device count changes. Without them the bottom code would be near 1.90 GHz, and at the 3-sigma VREG offset with no offsets on the DCO it is 1.905 GHz. The remaining margin of about 100 MHz covers the DCO's own offsets to about one standard deviation, so the row stays sensitive to them. Note that the bench's CPU time at ff rose by 300 s, mostly in the VREG solve and in retries of the DCO runs, and is now over the 40 minutes allowed to the bench if its wall time matches its CPU time.
+The row `dco.fmin_ghz` is met at ff, by 134 MHz. About 33 MHz of that margin comes from this seed's DCO offsets, which change whenever the regulator's device count changes. Without them the bottom code would be near 1.90 GHz, and at the 3-sigma VREG offset with no offsets on the DCO it is 1.905 GHz. The remaining margin of about 100 MHz covers the DCO's own offsets to about one standard deviation, so the row stays sensitive to them. At ss the dco bench gave `dco.fmax_ghz` 3.4236 GHz, from the band sweep at seed 6, the seed of highest VREG, and 3.523 GHz at code 0/0 at seed 3, the seed of lowest VREG. The smallest overlap was 34.7 %, the lowest frequency 0.743 GHz and the 3-sigma VREG offset 13.4 mV, in 2,167 s of CPU (`python benches/dco.py --corner ss`). Note that the bench's CPU time at ff rose by 300 s, mostly in the VREG solve and in retries of the DCO runs, and is now over the 40 minutes allowed to the bench if its wall time matches its CPU time.
 
 | AC figure of the third attempt, no offsets | Value |
 |---|---|
@@ -181,5 +181,5 @@ Runs for the third attempt (2026-12-21):
 
 * Group shifts, seed runs and candidate loads (400 to 2,000 Ω, 20 to 40 pair instances) with the seed deck of the supply bench at tt, ss and ff. The DCO's bottom code with VREG from a source and the DCO's offsets alone, for the draws with 167, 246 and 286 regulator devices ahead, at ff.
 * `python benches/supply.py --corner ff`, `--corner tt` and `--corner ss`, in that order, with the regulator as committed (CPU in the table).
-* `python benches/dco.py --corner ff`, 2,540 s of CPU.
+* `python benches/dco.py --corner ff`, 2,540 s of CPU, then `--corner ss`, 2,167 s.
 * `python benches/regulator_ac.py --corner ff --no-plot` (676 s), `python benches/regulator_ac.py --ac-only --no-plot --corner ff --corner ss --corner tt --corner ss_cold --load-ma 0.5 --load-ma 5` (295 s, ss_cold failed there before the shunt retry), and `python benches/regulator_ac.py --ac-only --no-plot --corner ss_cold --corner ss --load-ma 0.5 --load-ma 5` after it (318 s).
