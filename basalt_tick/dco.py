@@ -523,31 +523,10 @@ SLOW_NODES = ("xregulator.ref",)
 
 def regulator_nodeset(setup, folder, name):
     """The regulator's node voltages, solved alone with NODESET_LOAD, for a .nodeset."""
-    return regulator_nodes(regulator_op(setup, folder, NODESET_LOAD, "Regulator operating point for a nodeset",
-                                        f"{name}_nodeset"))
-
-
-# The regulator alone failed its operating point at ff and 2.6 mA, after gmin and
-# source stepping, once its input pair had 40 instances a side. It converged with
-# finer gmin steps, so a failed operating point is retried with them.
-OP_RETRY = "gminsteps=100"
-
-
-def regulator_op(setup, folder, load, title, name):
-    """Every node voltage of the regulator alone at a DC load (A)."""
-    for retry in (False, True):
-        lines = regulator_deck(setup, load, title)
-        if retry:
-            lines[3] += f" {OP_RETRY}"
-        lines += [".control", "op", "print all", ".endc", ".end"]
-        try:
-            return spice.run("\n".join(lines) + "\n", folder, name, expect=["vreg"])
-        except spice.SimulationError:
-            log = Path(folder, f"{name}.log")
-            text = log.read_text(errors="replace") if log.exists() else ""
-            if retry or not any(failure in text for failure in FAILURES):
-                raise
-            print(f"{name}: operating point failed, retrying with {OP_RETRY}", flush=True)
+    lines = regulator_deck(setup, NODESET_LOAD, "Regulator operating point for a nodeset")
+    lines += [".control", "op", "print all", ".endc", ".end"]
+    values = spice.run("\n".join(lines) + "\n", folder, f"{name}_nodeset", expect=["vreg"])
+    return regulator_nodes(values)
 
 
 def regulator_nodes(values):
@@ -648,7 +627,9 @@ def vreg_points(setup, folder, load, seeds, name="dco_vreg", states=None):
     before = child_cpu()
 
     # Solve the regulator without mismatch
-    values = regulator_op(setup, folder, load, "Regulator operating point", f"{name}_nominal")
+    lines = regulator_deck(setup, load, "Regulator operating point") + [".control", "op", "print all", ".endc",
+                                                                         ".end"]
+    values = spice.run("\n".join(lines) + "\n", folder, f"{name}_nominal", expect=["vreg"])
     state = {node: value for node, value in values.items() if "#" not in node and node != "vdd"}
 
     # Relax each seed in two passes

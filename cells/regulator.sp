@@ -57,198 +57,122 @@ Nbdeg6 bias_p bias bias_r VSS nmos_lvt l=40n nfin=40
 Nbdeg7 bias_p bias bias_r VSS nmos_lvt l=40n nfin=40
 Nbdeg8 bias_p bias bias_r VSS nmos_lvt l=40n nfin=40
 Rbdeg bias_r VSS {3k*rfac}
-Nbpd1 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
-Nbpd2 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
-Nbpd3 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
-Nbpd4 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
-Nbpd5 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
-Nbpd6 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
-Nbpd7 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
-Nbpd8 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
-Nbpd9 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
-Nbpd10 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
-Nbpm1 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
-Nbpm2 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
-Nbpm3 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
-Nbpm4 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
-Nbpm5 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
-Nbpm6 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
-Nbpm7 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
-Nbpm8 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
-Nbpm9 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
-Nbpm10 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
-* Degenerate both sides of the PMOS mirror, 45 to 135 mV, so that the instances'
-* offsets move the reference current about a third as much.
-Rbpd VDD ref_pd {3k*rfac}
-Rbpm VDD ref_pm {3k*rfac}
+Nbpd1 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
+Nbpd2 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
+Nbpd3 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
+Nbpd4 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
+Nbpd5 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
+Nbpd6 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
+Nbpd7 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
+Nbpd8 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
+Nbpd9 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
+Nbpd10 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
+Nbpm1 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
+Nbpm2 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
+Nbpm3 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
+Nbpm4 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
+Nbpm5 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
+Nbpm6 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
+Nbpm7 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
+Nbpm8 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
+Nbpm9 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
+Nbpm10 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
 * Rstart feeds 0.3 to 0.5 uA, enough to start the reference at -40 C.
 Rstart pd_n bias {1meg*rfac}
 Nbpoff bias_p pd_n VDD VDD pmos_lvt l=20n nfin=2
 Nboff bias PD VSS VSS nmos_lvt l=20n nfin=2
 
 * error amplifier
-* The tail takes its own degenerated copy of the reference current instead of a bare
-* mirror from the bias line, because the amplifier's gain at 100 MHz, and the supply
-* rejection with it, follows the tail current. 60 to 180 mV across Rtdiode and Rtail
-* cuts the mirror's offset sensitivity about threefold. The bias line is left as it
-* was for the comparator.
-Ntref1 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
-Ntref2 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
-Ntref3 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
-Ntref4 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
-Ntref5 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
-Ntref6 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
-Ntref7 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
-Ntref8 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
-Ntref9 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
-Ntref10 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
-Rtref VDD tref_s {3k*rfac}
-Ntdiode1 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
-Ntdiode2 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
-Ntdiode3 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
-Ntdiode4 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
-Ntdiode5 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
-Ntdiode6 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
-Ntdiode7 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
-Ntdiode8 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
-Ntdiode9 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
-Ntdiode10 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
-Rtdiode tdiode_s VSS {4k*rfac}
-* Filter the tail gate, because noise and supply ripple on its bias reach the
+* Filter the tail gate, because noise and supply ripple on the bias line reach the
 * output through the amplifier's imbalance.
-Rtgate tref tgate {100k*rfac}
+Rtgate bias tgate {100k*rfac}
 Ctgate tgate VSS {1p*cfac}
 * 10x the reference: the pair stays in weak inversion for gm and noise
-Ntail1 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
-Ntail2 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
-Ntail3 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
-Ntail4 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
-Ntail5 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
-Ntail6 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
-Ntail7 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
-Ntail8 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
-Ntail9 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
-Ntail10 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
-Rtail tail_s VSS {400*rfac}
-* Each side of the pair is drawn as 40 parallel instances of 5 fins, the same 200
-* fins as 20 of 10, so each instance's 20 mV averages to 3.2 mV a side, as a device
-* of the whole size would. The pair's offset reaches VREG one for one.
-Nin_fb1 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb2 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb3 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb4 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb5 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb6 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb7 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb8 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb9 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb10 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb11 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb12 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb13 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb14 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb15 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb16 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb17 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb18 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb19 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb20 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb21 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb22 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb23 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb24 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb25 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb26 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb27 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb28 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb29 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb30 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb31 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb32 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb33 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb34 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb35 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb36 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb37 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb38 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb39 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_fb40 mirror sense tail VSS nmos_lvt l=40n nfin=5
-Nin_ref1 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref2 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref3 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref4 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref5 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref6 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref7 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref8 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref9 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref10 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref11 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref12 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref13 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref14 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref15 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref16 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref17 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref18 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref19 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref20 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref21 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref22 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref23 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref24 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref25 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref26 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref27 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref28 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref29 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref30 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref31 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref32 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref33 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref34 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref35 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref36 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref37 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref38 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref39 ea_out ref tail VSS nmos_lvt l=40n nfin=5
-Nin_ref40 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+* 10 parallel instances, like the reference, so the tail current holds under mismatch
+Ntail1 tail tgate VSS VSS nmos_lvt l=40n nfin=40
+Ntail2 tail tgate VSS VSS nmos_lvt l=40n nfin=40
+Ntail3 tail tgate VSS VSS nmos_lvt l=40n nfin=40
+Ntail4 tail tgate VSS VSS nmos_lvt l=40n nfin=40
+Ntail5 tail tgate VSS VSS nmos_lvt l=40n nfin=40
+Ntail6 tail tgate VSS VSS nmos_lvt l=40n nfin=40
+Ntail7 tail tgate VSS VSS nmos_lvt l=40n nfin=40
+Ntail8 tail tgate VSS VSS nmos_lvt l=40n nfin=40
+Ntail9 tail tgate VSS VSS nmos_lvt l=40n nfin=40
+Ntail10 tail tgate VSS VSS nmos_lvt l=40n nfin=40
+* Each side of the pair is drawn as 20 parallel instances and each side of the load
+* as 15, so the 20 mV threshold offset of each instance averages to 4.5 and 5.2 mV,
+* as a device of the whole size would. The amplifier's offset is the VREG offset.
+Nin_fb1 mirror sense tail VSS nmos_lvt l=40n nfin=10
+Nin_fb2 mirror sense tail VSS nmos_lvt l=40n nfin=10
+Nin_fb3 mirror sense tail VSS nmos_lvt l=40n nfin=10
+Nin_fb4 mirror sense tail VSS nmos_lvt l=40n nfin=10
+Nin_fb5 mirror sense tail VSS nmos_lvt l=40n nfin=10
+Nin_fb6 mirror sense tail VSS nmos_lvt l=40n nfin=10
+Nin_fb7 mirror sense tail VSS nmos_lvt l=40n nfin=10
+Nin_fb8 mirror sense tail VSS nmos_lvt l=40n nfin=10
+Nin_fb9 mirror sense tail VSS nmos_lvt l=40n nfin=10
+Nin_fb10 mirror sense tail VSS nmos_lvt l=40n nfin=10
+Nin_fb11 mirror sense tail VSS nmos_lvt l=40n nfin=10
+Nin_fb12 mirror sense tail VSS nmos_lvt l=40n nfin=10
+Nin_fb13 mirror sense tail VSS nmos_lvt l=40n nfin=10
+Nin_fb14 mirror sense tail VSS nmos_lvt l=40n nfin=10
+Nin_fb15 mirror sense tail VSS nmos_lvt l=40n nfin=10
+Nin_fb16 mirror sense tail VSS nmos_lvt l=40n nfin=10
+Nin_fb17 mirror sense tail VSS nmos_lvt l=40n nfin=10
+Nin_fb18 mirror sense tail VSS nmos_lvt l=40n nfin=10
+Nin_fb19 mirror sense tail VSS nmos_lvt l=40n nfin=10
+Nin_fb20 mirror sense tail VSS nmos_lvt l=40n nfin=10
+Nin_ref1 ea_out ref tail VSS nmos_lvt l=40n nfin=10
+Nin_ref2 ea_out ref tail VSS nmos_lvt l=40n nfin=10
+Nin_ref3 ea_out ref tail VSS nmos_lvt l=40n nfin=10
+Nin_ref4 ea_out ref tail VSS nmos_lvt l=40n nfin=10
+Nin_ref5 ea_out ref tail VSS nmos_lvt l=40n nfin=10
+Nin_ref6 ea_out ref tail VSS nmos_lvt l=40n nfin=10
+Nin_ref7 ea_out ref tail VSS nmos_lvt l=40n nfin=10
+Nin_ref8 ea_out ref tail VSS nmos_lvt l=40n nfin=10
+Nin_ref9 ea_out ref tail VSS nmos_lvt l=40n nfin=10
+Nin_ref10 ea_out ref tail VSS nmos_lvt l=40n nfin=10
+Nin_ref11 ea_out ref tail VSS nmos_lvt l=40n nfin=10
+Nin_ref12 ea_out ref tail VSS nmos_lvt l=40n nfin=10
+Nin_ref13 ea_out ref tail VSS nmos_lvt l=40n nfin=10
+Nin_ref14 ea_out ref tail VSS nmos_lvt l=40n nfin=10
+Nin_ref15 ea_out ref tail VSS nmos_lvt l=40n nfin=10
+Nin_ref16 ea_out ref tail VSS nmos_lvt l=40n nfin=10
+Nin_ref17 ea_out ref tail VSS nmos_lvt l=40n nfin=10
+Nin_ref18 ea_out ref tail VSS nmos_lvt l=40n nfin=10
+Nin_ref19 ea_out ref tail VSS nmos_lvt l=40n nfin=10
+Nin_ref20 ea_out ref tail VSS nmos_lvt l=40n nfin=10
 * slvt loads: leave ea_out room above the tail at 0.665 V
-* Each side of the load is 15 instances over 400 ohm (35 to 60 mV), which cuts the
-* loads' share of the VREG offset from 0.8 to 0.4 of their own offset. From about
-* 500 ohm the output side leaves saturation at ss and the rejection falls.
-Nldd1 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
-Nldd2 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
-Nldd3 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
-Nldd4 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
-Nldd5 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
-Nldd6 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
-Nldd7 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
-Nldd8 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
-Nldd9 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
-Nldd10 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
-Nldd11 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
-Nldd12 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
-Nldd13 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
-Nldd14 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
-Nldd15 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
-Nldo1 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
-Nldo2 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
-Nldo3 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
-Nldo4 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
-Nldo5 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
-Nldo6 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
-Nldo7 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
-Nldo8 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
-Nldo9 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
-Nldo10 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
-Nldo11 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
-Nldo12 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
-Nldo13 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
-Nldo14 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
-Nldo15 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
-Rldd VDD ldd_s {400*rfac}
-Rldo VDD ldo_s {400*rfac}
+Nldd1 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
+Nldd2 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
+Nldd3 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
+Nldd4 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
+Nldd5 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
+Nldd6 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
+Nldd7 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
+Nldd8 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
+Nldd9 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
+Nldd10 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
+Nldd11 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
+Nldd12 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
+Nldd13 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
+Nldd14 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
+Nldd15 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
+Nldo1 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
+Nldo2 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
+Nldo3 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
+Nldo4 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
+Nldo5 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
+Nldo6 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
+Nldo7 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
+Nldo8 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
+Nldo9 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
+Nldo10 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
+Nldo11 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
+Nldo12 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
+Nldo13 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
+Nldo14 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
+Nldo15 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
 * lag-lead, gain 11 to 37 at dc and 2 to 3 at 100 MHz
 * Return it to VDD so that ea_out, and the VSG of Ndrive, follow the supply. Rlag is
 * low because Ndrive also carries the scaler's current, and its gm would otherwise
@@ -271,56 +195,13 @@ Ndrive7 drive ea_out VDD VDD pmos_slvt l=20n nfin=50
 Ndrive8 drive ea_out VDD VDD pmos_slvt l=20n nfin=50
 Ndrive9 drive ea_out VDD VDD pmos_slvt l=20n nfin=50
 Ndrive10 drive ea_out VDD VDD pmos_slvt l=20n nfin=50
-* The chain's devices are parallel instances too, so that mismatch leaves the
-* ratios M and K, and the pass device's share of the loop gain, near nominal.
-Ndiode1 drive drive VSS VSS nmos_lvt l=40n nfin=12
-Ndiode2 drive drive VSS VSS nmos_lvt l=40n nfin=12
-Ndiode3 drive drive VSS VSS nmos_lvt l=40n nfin=12
-Ndiode4 drive drive VSS VSS nmos_lvt l=40n nfin=12
-Ndiode5 drive drive VSS VSS nmos_lvt l=40n nfin=12
+Ndiode drive drive VSS VSS nmos_lvt l=40n nfin=60
 * M = 4
-Nmirror1 gate drive VSS VSS nmos_lvt l=40n nfin=12
-Nmirror2 gate drive VSS VSS nmos_lvt l=40n nfin=12
-Nmirror3 gate drive VSS VSS nmos_lvt l=40n nfin=12
-Nmirror4 gate drive VSS VSS nmos_lvt l=40n nfin=12
-Nmirror5 gate drive VSS VSS nmos_lvt l=40n nfin=12
-Nmirror6 gate drive VSS VSS nmos_lvt l=40n nfin=12
-Nmirror7 gate drive VSS VSS nmos_lvt l=40n nfin=12
-Nmirror8 gate drive VSS VSS nmos_lvt l=40n nfin=12
-Nmirror9 gate drive VSS VSS nmos_lvt l=40n nfin=12
-Nmirror10 gate drive VSS VSS nmos_lvt l=40n nfin=12
-Nmirror11 gate drive VSS VSS nmos_lvt l=40n nfin=12
-Nmirror12 gate drive VSS VSS nmos_lvt l=40n nfin=12
-Nmirror13 gate drive VSS VSS nmos_lvt l=40n nfin=12
-Nmirror14 gate drive VSS VSS nmos_lvt l=40n nfin=12
-Nmirror15 gate drive VSS VSS nmos_lvt l=40n nfin=12
-Nmirror16 gate drive VSS VSS nmos_lvt l=40n nfin=12
-Nmirror17 gate drive VSS VSS nmos_lvt l=40n nfin=12
-Nmirror18 gate drive VSS VSS nmos_lvt l=40n nfin=12
-Nmirror19 gate drive VSS VSS nmos_lvt l=40n nfin=12
-Nmirror20 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror gate drive VSS VSS nmos_lvt l=40n nfin=240
 * K = 5, the diode holds the pass gate to VDD at every frequency
-Ngdiode1 gate gate VDD VDD pmos_lvt l=20n nfin=100
-Ngdiode2 gate gate VDD VDD pmos_lvt l=20n nfin=100
-Ngdiode3 gate gate VDD VDD pmos_lvt l=20n nfin=100
-Ngdiode4 gate gate VDD VDD pmos_lvt l=20n nfin=100
-Ngdiode5 gate gate VDD VDD pmos_lvt l=20n nfin=100
-Ngdiode6 gate gate VDD VDD pmos_lvt l=20n nfin=100
-Ngdiode7 gate gate VDD VDD pmos_lvt l=20n nfin=100
-Ngdiode8 gate gate VDD VDD pmos_lvt l=20n nfin=100
-Ngdiode9 gate gate VDD VDD pmos_lvt l=20n nfin=100
-Ngdiode10 gate gate VDD VDD pmos_lvt l=20n nfin=100
+Ngdiode gate gate VDD VDD pmos_lvt l=20n nfin=1000
 * 5000 fins: 0.8 uA a fin at 4 mA, gds/ID 1.1 to 1.7 per volt at 142 mV
-Npass1 VREG gate VDD VDD pmos_lvt l=20n nfin=500
-Npass2 VREG gate VDD VDD pmos_lvt l=20n nfin=500
-Npass3 VREG gate VDD VDD pmos_lvt l=20n nfin=500
-Npass4 VREG gate VDD VDD pmos_lvt l=20n nfin=500
-Npass5 VREG gate VDD VDD pmos_lvt l=20n nfin=500
-Npass6 VREG gate VDD VDD pmos_lvt l=20n nfin=500
-Npass7 VREG gate VDD VDD pmos_lvt l=20n nfin=500
-Npass8 VREG gate VDD VDD pmos_lvt l=20n nfin=500
-Npass9 VREG gate VDD VDD pmos_lvt l=20n nfin=500
-Npass10 VREG gate VDD VDD pmos_lvt l=20n nfin=500
+Npass VREG gate VDD VDD pmos_lvt l=20n nfin=5000
 Ngoff gate pd_n VDD VDD pmos_lvt l=20n nfin=4
 
 * impedance scaler
@@ -329,27 +210,8 @@ Ngoff gate pd_n VDD VDD pmos_lvt l=20n nfin=4
 * 1 to 2 GHz and leads the amplifier's path at the loop's crossover.
 Cscale sense scale {0.5p*cfac}
 * l=20n: keeps the drive node light at 0.5 mA load, where its pole is lowest
-* 4 and 16 instances, so the scaler's ratio holds under mismatch
-Nsdiode1 scale scale VSS VSS nmos_lvt l=20n nfin=30
-Nsdiode2 scale scale VSS VSS nmos_lvt l=20n nfin=30
-Nsdiode3 scale scale VSS VSS nmos_lvt l=20n nfin=30
-Nsdiode4 scale scale VSS VSS nmos_lvt l=20n nfin=30
-Nsmirror1 drive scale VSS VSS nmos_lvt l=20n nfin=30
-Nsmirror2 drive scale VSS VSS nmos_lvt l=20n nfin=30
-Nsmirror3 drive scale VSS VSS nmos_lvt l=20n nfin=30
-Nsmirror4 drive scale VSS VSS nmos_lvt l=20n nfin=30
-Nsmirror5 drive scale VSS VSS nmos_lvt l=20n nfin=30
-Nsmirror6 drive scale VSS VSS nmos_lvt l=20n nfin=30
-Nsmirror7 drive scale VSS VSS nmos_lvt l=20n nfin=30
-Nsmirror8 drive scale VSS VSS nmos_lvt l=20n nfin=30
-Nsmirror9 drive scale VSS VSS nmos_lvt l=20n nfin=30
-Nsmirror10 drive scale VSS VSS nmos_lvt l=20n nfin=30
-Nsmirror11 drive scale VSS VSS nmos_lvt l=20n nfin=30
-Nsmirror12 drive scale VSS VSS nmos_lvt l=20n nfin=30
-Nsmirror13 drive scale VSS VSS nmos_lvt l=20n nfin=30
-Nsmirror14 drive scale VSS VSS nmos_lvt l=20n nfin=30
-Nsmirror15 drive scale VSS VSS nmos_lvt l=20n nfin=30
-Nsmirror16 drive scale VSS VSS nmos_lvt l=20n nfin=30
+Nsdiode scale scale VSS VSS nmos_lvt l=20n nfin=120
+Nsmirror drive scale VSS VSS nmos_lvt l=20n nfin=480
 Nsoff scale PD VSS VSS nmos_lvt l=20n nfin=2
 * Bias the diode from a PMOS mirror on the sense line, whose gate follows VREG, so that
 * no resistive path from VREG reaches the scale node and C0 alone carries its signal.
@@ -421,12 +283,4 @@ Cw23 low VSS {cwire}
 Cw24 qual VSS {cwire}
 Cw25 ok_n VSS {cwire}
 Cw26 VREG_OK VSS {cwire}
-Cw27 ref_pd VSS {cwire}
-Cw28 ref_pm VSS {cwire}
-Cw29 tref VSS {cwire}
-Cw30 tref_s VSS {cwire}
-Cw31 tdiode_s VSS {cwire}
-Cw32 tail_s VSS {cwire}
-Cw33 ldd_s VSS {cwire}
-Cw34 ldo_s VSS {cwire}
 .ends regulator

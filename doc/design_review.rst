@@ -108,12 +108,12 @@ The first closed loop on transistors was reviewed in the same way, and a second 
      - serious
      - The impedance scaler carried almost none of the regulator's rejection. At ss with a 4 mA load, shorting C0 moved the rejection at 100 MHz from 33.34 to 33.20 dB, because a 100 pF output capacitor and a fast regulation loop did the work.
      - The scaler stands in for output capacitance that the phase margin needs. C0 is 0.5 pF with N = 80, so N·C0 is 40 pF, and the on-chip capacitor shrinks from 100 to 75 pF (7,500 µm² of MOS). The crossover lies between 0.52 and 2.41 GHz.
-     - Regulator AC bench with and without C0 at every corner (outside CI, ``make regulator-ac``, ``doc/notes/regulator-impedance-scaler.md``). Removing C0 costs at most 8.5° of margin and at most 0.12 dB of rejection, short of the 10° or 3 dB aimed for, which stays open in that note and in ``signoff/pending``. With the degenerated bias of R17's second attempt the margin is at least 50.2° at every corner and load.
+     - Regulator AC bench with and without C0 at every corner (outside CI, ``make regulator-ac``, ``doc/notes/regulator-impedance-scaler.md``). Removing C0 costs at most 8.5° of margin and at most 0.12 dB of rejection, short of the 10° or 3 dB aimed for, which stays open in that note and in ``signoff/pending``. The margin is at least 47.8° at every corner and load with the regulator in the cell, and 50.2° with the degenerated bias of R17's second attempt, which is not used.
    * - R17
      - serious
      - Mismatch was never run. The amplifier's offset of about 30 mV sigma can drop the rejection at ss to 21 dB, hold the logic in reset through VREG_OK, or take the top of the range below 3.0 GHz.
      - Matched devices drawn as parallel instances. The dco and supply benches run seeds 1 to 8 at every corner, every seed for the cheap regulator operating point and AC rejection, the transients at the worst seeds, and print the worst and the 3-sigma VREG offset.
-     - ``supply.vreg_rejection_db`` and ``supply.dj_pp_ps`` are the worst seed (built). The first regulator missed the rejection row at ff (28.8 dB at seed 5). A second attempt degenerates the reference mirror and gives the tail its own degenerated copy of the reference current, and the supply bench then gave 32.9, 33.5 and 31.5 dB at the worst seed (``doc/notes/supply-mismatch.md``). The dco rows hold at every corner over the seeds (built), and the 3-sigma VREG offset of 21 to 22 mV leaves the range at 1.94 to 7.88 GHz at ff and 0.81 to 3.37 GHz at ss (``doc/notes/dco-mismatch-seeds.md``).
+     - ``supply.vreg_rejection_db`` and ``supply.dj_pp_ps`` are the worst seed (built). The first regulator missed the rejection row at ff (28.8 dB at seed 5). A second attempt degenerates the reference mirror and gives the tail its own degenerated copy of the reference current, and the supply bench then gave 32.9, 33.5 and 31.5 dB at the worst seed, but it moved the DCO's lowest frequency at ff to 2.023 GHz at the worst seed, so the cell keeps the first regulator and the row stays pending (``doc/notes/supply-mismatch.md``). The dco rows hold at every corner over the seeds (built), and the 3-sigma VREG offset of 21 to 22 mV leaves the range at 1.94 to 7.88 GHz at ff and 0.81 to 3.37 GHz at ss (``doc/notes/dco-mismatch-seeds.md``).
    * - R18
      - serious
      - VREG follows VDD below the reference filter, so a slow 35 mV supply change after calibration moves the DCO by about the whole fine range and restarts calibration.

@@ -633,45 +633,6 @@ def test_vreg_points_needs_vreg(tmp_path, monkeypatch):
         dco.vreg_points(setup, tmp_path, 1.7e-3, (1,))
 
 
-def test_vreg_points_retries_a_failed_operating_point(tmp_path, monkeypatch):
-    print("an operating point that fails to converge is retried once with finer gmin steps")
-    setup = regulator_setup(tmp_path)
-    decks = []
-    fake = relaxation_run(decks, seeded_vreg)
-
-    def failing_first(deck_text, folder, name, expect=(), timeout=None):
-        if "\nop\n" in deck_text and len(decks) == 0:
-            decks.append(deck_text)
-            (Path(folder) / f"{name}.log").write_text("Error: The operating point could not be simulated successfully.\n")
-            raise spice.SimulationError("aborted")
-        return fake(deck_text, folder, name, expect, timeout)
-
-    monkeypatch.setattr(spice, "run", failing_first)
-    nominal, vreg, _ = dco.vreg_points(setup, tmp_path, 1.7e-3, (1,))
-    assert dco.OP_RETRY not in decks[0] and dco.OP_RETRY in decks[1]
-    assert "\nop\n" in decks[1] and dco.OP_RETRY not in decks[2]
-    assert nominal == pytest.approx(0.55)
-    assert vreg[1] == pytest.approx(0.55 + first_offset(1))
-
-
-@pytest.mark.parametrize("message", ["Error: unknown subckt regulator\n", None])
-def test_regulator_op_gives_up(tmp_path, monkeypatch, message):
-    print("a second failure, or a failure that is not convergence, is not retried")
-    setup = regulator_setup(tmp_path)
-    calls = []
-
-    def fake_run(deck_text, folder, name, expect=(), timeout=None):
-        calls.append(deck_text)
-        text = message or "Error: The operating point could not be simulated successfully.\n"
-        (Path(folder) / f"{name}.log").write_text(text)
-        raise spice.SimulationError("aborted")
-
-    monkeypatch.setattr(spice, "run", fake_run)
-    with pytest.raises(spice.SimulationError):
-        dco.regulator_op(setup, tmp_path, 2e-3, "Regulator operating point", "op")
-    assert len(calls) == (1 if message else 2)
-
-
 def test_creep_reads_vreg_in_both_windows(tmp_path, monkeypatch):
     print("creep reports the mean VREG of each window over whole periods, ripple left out")
     setup = fake_setup(tmp_path)

@@ -64,7 +64,3 @@ on 2026-12-20, and the trial shifts from development runs of the same deck.
 ## Regulator's second attempt at ff
 
 With the regulator's degenerated bias (246 devices), the dco bench at ff stopped in `dco_load`, the first run of the regulator and DCO together: the operating point failed in all four attempts, each through gmin and source stepping (`signoff run` inside `.ci/run` of 2026-12-21). The same deck, without the preload and with a `.nodeset` of every regulator node from the regulator solved alone with a 2 mA load, converged and ran to its stop time in 14 s. A run that fails the four attempts now takes a fifth with that nodeset. The next run, `dco_top_seed` at the seed of lowest VREG, failed the fifth attempt too, with the trouble on the power-down inverter's node `pd_n`, even with the nodeset taken from that seed's own relaxed regulator state. With those nodes held by `.ic` in the operating point instead, the same deck ran to its stop time in 35 s and read 8.42 GHz (`python benches/dco.py --corner ff`, 2026-12-21, and the deck rerun by hand). A sixth attempt therefore holds the regulator's nodes, and seeded runs take their seed's relaxed state. Runs that passed an earlier attempt are unchanged, because the last two attempts come only after the other four fail.
-
-## Regulator's third attempt at ff
-
-With the regulator's input pair as 40 instances a side and degenerated loads (286 devices), the first operating point of the VREG solve, the regulator alone with the DCO's running current of 2.6 mA, failed at ff through gmin and source stepping, with the trouble reported at `pd_n`. The same deck converged with `gminsteps=100`, with VREG within 0.1 mV of the supply bench's seed run at 3 mA. A failed operating point of the regulator alone (the VREG solve and the nodeset of the last attempts) is now retried once with that option, and an operating point that fails for another reason still ends the bench (`python benches/dco.py --corner ff`, 2026-12-21, and the deck rerun by hand).
