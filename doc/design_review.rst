@@ -48,7 +48,7 @@ A status of *built* means the test or run exists and runs in CI. *Pending* means
      - serious
      - A closed loop of about two thousand devices needs hours a corner, and 40 cycles from a 0.25-cycle error leave no locked part.
      - The two-run form at every corner: a settling run with a behavioural oscillator and counter, and ten cycles of the whole IP on transistors started in lock.
-     - Benches ``settle`` and ``cycles`` (built, in CI at every corner). In the sign-off run that the README quotes, the settling run locked at tt, ss and ff, and the ten-cycle runs counted right at every corner and corrected with the right sign at tt and ff. At ss the sign is pending (``doc/notes/loop-cycles-ss-sign.md``). Each run is over its budget of 25 CPU minutes a corner, with the reasons in ``doc/notes/loop-cpu-time.md``.
+     - Benches ``settle`` and ``cycles`` (built, in CI at every corner). In the sign-off run that the README quotes, the settling run locked at tt, ss and ff, and the ten-cycle runs counted right and corrected with the right sign at every corner (``doc/notes/loop-cycles-ss-sign.md``, ``doc/notes/loop-solver-failures.md``). Each run is over its budget of 25 CPU minutes a corner, with the reasons in ``doc/notes/loop-cpu-time.md``.
    * - R8
      - moderate
      - Agreement taken on quantised PHE has a floor of one TDC step.
@@ -113,7 +113,7 @@ The first closed loop on transistors was reviewed in the same way, and a second 
      - serious
      - Mismatch was never run. The amplifier's offset of about 30 mV sigma can drop the rejection at ss to 21 dB, hold the logic in reset through VREG_OK, or take the top of the range below 3.0 GHz.
      - Matched devices drawn as parallel instances. The dco and supply benches run seeds 1 to 8 at every corner, every seed for the cheap regulator operating point and AC rejection, the transients at the worst seeds, and print the worst and the 3-sigma VREG offset.
-     - ``supply.vreg_rejection_db`` and ``supply.dj_pp_ps`` are the worst seed (built). The first regulator missed the rejection row at ff (28.8 dB at seed 5). A second attempt degenerates the reference mirror and gives the tail its own degenerated copy of the reference current, and the supply bench then gave 32.9, 33.5 and 31.5 dB at the worst seed, but it moved the DCO's lowest frequency at ff to 2.023 GHz at the worst seed, so the cell keeps the first regulator and the row stays pending (``doc/notes/supply-mismatch.md``). The dco rows hold at every corner over the seeds (built), and the 3-sigma VREG offset of 21 to 22 mV leaves the range at 1.94 to 7.88 GHz at ff and 0.81 to 3.37 GHz at ss (``doc/notes/dco-mismatch-seeds.md``).
+     - ``supply.vreg_rejection_db`` and ``supply.dj_pp_ps`` are the worst seed (built). The first regulator missed the rejection row at ff (28.8 dB at seed 5). A second attempt degenerated the reference mirror and gave the tail its own degenerated copy of the reference current. It met the rejection row (32.9, 33.5 and 31.5 dB at the worst seed), but its larger VREG spread moved the DCO's lowest frequency at ff to 2.023 GHz at the worst seed. A third attempt kept that bias, drew each side of the input pair as 40 instances and degenerated the loads. It met both rows in its stand-alone runs (32.0 dB and 1.866 GHz at ff), but in a sign-off run the settling bench's held state of that regulator failed its operating point at ff, so the cell keeps the first regulator and the row stays pending after three attempts (``doc/notes/supply-mismatch.md``). The dco rows hold at every corner over the seeds (built), and the 3-sigma VREG offset of 21 to 22 mV leaves the range at 1.94 to 7.88 GHz at ff and 0.81 to 3.37 GHz at ss (``doc/notes/dco-mismatch-seeds.md``).
    * - R18
      - serious
      - VREG follows VDD below the reference filter, so a slow 35 mV supply change after calibration moves the DCO by about the whole fine range and restarts calibration.
