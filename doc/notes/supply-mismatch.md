@@ -192,3 +192,5 @@ Runs for the third attempt (2026-12-21):
 
 The third attempt was merged with its bench retries and the dco bench's time-out raised from 40 to 75 minutes, and then taken out again. In the `.ci/run` of 2026-12-21 at 75a0c5d the supply bench gave 34.9, 41.6 and 32.0 dB, the same as the stand-alone runs, the dco bench 1.180 to 5.29 GHz at tt and 0.743 to 3.42 GHz at ss, and the model bench a lock time of 1.784, 1.896 and 1.768 us. But the settling run at ff stopped before its run, because the regulator's held state (the regulator alone with the DCO's current at the preset and a 1e12 ohm shunt) failed its operating point with every node at NaN. The same deck with `gminsteps=100` added converged in 2 s, so the loop benches need the retry that the dco bench has. No whole sign-off run has been made with that retry, so the cell keeps the first regulator and `regulator_rejection` stays pending after three attempts.
 
+The other loop runs of that `.ci/run` went through with the third regulator. The ten-cycle runs counted right and corrected with the right sign at tt, ss and ff (spur -67.3, -66.5 and -57.7 dBc, agreement 8.1%, 8.2% and 11.0%, 2,142, 2,142 and 2,398 s of CPU), and the settling runs locked at tt and ss (agreement 1.7% and 4.4%). In its dco bench at ff, `dco.fmin_ghz` was 1.8659 GHz, as in the stand-alone run. With the held state retried once with `gminsteps=100`, the settling bench at ff solved that state in 2 s and went on into its settling run (`python benches/settle.py --corner ff` of 2026-12-21 on a tree with the third regulator and the retry). It locked at cycle 88 of 120 with 3.8% agreement, in 3,385 s of CPU, against cycle 78 of 110 and 2,808 s with the first regulator in the `.ci/run` at 322d761.
+
