@@ -261,7 +261,7 @@ def deck(setup, codes, schedule, table_name, vreg_source=False, preload=0.0, shu
     if vreg_source:
         lines += [f"Vreg vreg_source 0 {{{VREG_RATIO}*vdd+{options.vreg_shift:g}}}", "Rreg vreg_source vreg 2"]
     else:
-        lines += ["Xregulator vdd 0 vreg vreg_ok 0 regulator", "Cok vreg_ok 0 {2*cwire}"]
+        lines += ["Xregulator vdd 0 0 vreg vreg_ok 0 regulator", "Cok vreg_ok 0 {2*cwire}"]
         if nodeset:
             lines += [(".ic " if hold else ".nodeset ")
                       + " ".join(f"v({node})={value:.6g}" for node, value in nodeset.items())]
@@ -542,7 +542,7 @@ def regulator_deck(setup, load, title):
         f".include {setup.netlist}",
         ".options rshunt=1e12",
         "Vdd vdd 0 {vdd}",
-        "Xregulator vdd 0 vreg vreg_ok 0 regulator",
+        "Xregulator vdd 0 0 vreg vreg_ok 0 regulator",
         "Cok vreg_ok 0 {2*cwire}",
         f"Iload vreg 0 DC {load:.6g}",
     ]

@@ -85,7 +85,7 @@ def block_states(setup, location, start):
     # The shunt conductance lets the operating point converge at ff, where gmin and source
     # stepping both fail without it.
     body = [".options rshunt=1e12", "Vdd vdd 0 {vdd}", "Vref ref_in 0 0", "Xrefbuf ref_in fref vdd 0 refbuf",
-            "Xregulator vdd 0 vreg vreg_ok 0 regulator", f"Idco vreg 0 DC {location.current:.6g}"]
+            "Xregulator vdd 0 0 vreg vreg_ok 0 regulator", f"Idco vreg 0 DC {location.current:.6g}"]
     supply = harness.held_state(setup, setup.folder, body, ["xrefbuf.", "xregulator.", "vreg", "fref"],
                                 "regulator_state",
                                 rename={"xrefbuf.": "xtop.xrefbuf.", "xregulator.": "xtop.xregulator.",
@@ -117,7 +117,7 @@ def deck(setup, vvp, location, conditions, stop, max_step, table):
     """Whole-IP deck: every block on transistors, the logic in d_cosim behind bridges and buffers."""
     taps = harness.tap_nets()
     codes = code_nets()
-    ports = (["ref_in", "0", "vdd", "0"] + [f"coarse{i}" for i in range(6)] + [f"fine{i}" for i in range(9)]
+    ports = (["ref_in", "0", "0", "vdd", "0"] + [f"coarse{i}" for i in range(6)] + [f"fine{i}" for i in range(9)]
              + [("vdd" if (DUTY_CODE >> i) & 1 else "0") for i in range(4)]
              + ["vreg_ok", "ckr"] + [f"phv{i}" for i in range(6)] + ["div64"] + [f"q{k}" for k in range(harness.TAPS)]
              + ["clk_p", "clk_n"])

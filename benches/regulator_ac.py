@@ -233,7 +233,7 @@ def header_lines(setup, netlist):
             f".include {netlist}",
             ".options method=trap",
             "Vpd pd 0 0",
-            "Xreg vdd pd vreg ok 0 regulator"]
+            "Xreg vdd pd 0 vreg ok 0 regulator"]
 
 
 def operating_lines():
@@ -330,7 +330,7 @@ def run_startup(setup, folder, load_ma, release=20e-9, stop=1.5e-6):
             f"Vpdsrc pdsrc 0 pwl(0 {vdd:g} {release:g} {vdd:g} {release + 20e-12:g} 0)",
             "Npd1p pdmid pdsrc vdd vdd pmos_lvt l=20n nfin=2", "Npd1n pdmid pdsrc 0 0 nmos_lvt l=20n nfin=2",
             "Npd2p pd pdmid vdd vdd pmos_lvt l=20n nfin=2", "Npd2n pd pdmid 0 0 nmos_lvt l=20n nfin=2",
-            "Xreg vdd pd vreg ok 0 regulator"] + load_lines(load_ma)
+            "Xreg vdd pd 0 vreg ok 0 regulator"] + load_lines(load_ma)
     # Hold the step to 50 ps, because with 1 ns steps the start at ss_cold stopped with
     # "timestep too small" while the bias reference came up.
     deck += [".control", "set num_threads=1", f"tran 50p {stop:g} 0 50p",

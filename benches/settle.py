@@ -87,7 +87,7 @@ def deck(setup, vvp, current, conditions, stop, max_step):
         *retimer_load(),
         "",
         "* Regulator loaded by the DCO's current at the preset code",
-        "Xregulator vdd 0 vreg vreg_ok 0 regulator",
+        "Xregulator vdd 0 0 vreg vreg_ok 0 regulator",
         f"Idco vreg 0 DC {current:.6g}",
         "Cw_vreg_ok vreg_ok 0 {cwire}",
         "",
@@ -211,7 +211,7 @@ def run(args):
     conditions = harness.held_state(setup, setup.folder, body, ["xtdc.", "q"], "tdc_state", relax=FLOP_RELAX)
     body = [".options rshunt=1e12", "Vdd vdd 0 {vdd}", "Vref ref_in 0 0", "Xrefbuf ref_in fref vdd 0 refbuf",
             *retimer_load(),
-            "Xregulator vdd 0 vreg vreg_ok 0 regulator", f"Idco vreg 0 DC {current:.6g}",
+            "Xregulator vdd 0 0 vreg vreg_ok 0 regulator", f"Idco vreg 0 DC {current:.6g}",
             "Cw_vreg_ok vreg_ok 0 {cwire}"]
     conditions += harness.held_state(setup, setup.folder, body, ["xregulator.", "xrefbuf.", "vreg", "fref"],
                                      "regulator_state")

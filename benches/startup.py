@@ -131,7 +131,7 @@ def deck(setup, ramp, current, table):
         "",
         "* Supply ramp and regulator",
         f"Vdd vdd 0 PWL(0 0 {ramp.rise:g} {{vdd}})",
-        "Xregulator vdd 0 vreg vreg_ok 0 regulator",
+        "Xregulator vdd 0 0 vreg vreg_ok 0 regulator",
         "Cok vreg_ok 0 {2*cwire}",
     ]
     if ramp.ring:

@@ -73,7 +73,7 @@ def deck(setup, netlist, stop, alters=()):
     load_ports = ports((ROOT / "benches" / "adc_load.sp").read_text(), "adc_load")
 
     # Name the bench nets
-    nets = {"VDD": "vdd", "VSS": "0", "PD": "pd", "VREG": "vreg", "VREG_OK": "vreg_ok",
+    nets = {"VDD": "vdd", "VSS": "0", "PD": "pd", "HOLD": "0", "VREG": "vreg", "VREG_OK": "vreg_ok",
             "CKV": "ckv", "CLK_P": "clk_p", "CLK_N": "clk_n"}
     bits = code_lines(dco_ports, CODES) | code_lines(driver_ports, CODES)
     for port in bits:
@@ -142,7 +142,7 @@ def deck(setup, netlist, stop, alters=()):
 
 def seed_deck(setup, netlist, alters, load_ma=SEED_LOAD_MA):
     """Regulator alone with a current-mirror load: operating point and the 100 MHz transfer."""
-    nets = {"VDD": "vdd", "VSS": "0", "PD": "0", "VREG": "vreg", "VREG_OK": "vreg_ok"}
+    nets = {"VDD": "vdd", "VSS": "0", "PD": "0", "HOLD": "0", "VREG": "vreg", "VREG_OK": "vreg_ok"}
     lines = [
         "* Supply bench, regulator mismatch seed",
         f".include {Path(setup.header).resolve()}",

@@ -1,6 +1,6 @@
 * basalt-tick top level
 
-.subckt basalt_tick REF_IN PD VDD VSS
+.subckt basalt_tick REF_IN PD HOLD VDD VSS
 + COARSE0 COARSE1 COARSE2 COARSE3 COARSE4 COARSE5
 + FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8
 + DCC0 DCC1 DCC2 DCC3 VREG_OK CKR PHV0 PHV1 PHV2 PHV3 PHV4 PHV5 DIV64
@@ -14,7 +14,7 @@
 Xrefbuf REF_IN FREF VDD VSS refbuf
 
 * regulator
-Xregulator VDD PD VREG VREG_OK VSS regulator
+Xregulator VDD PD HOLD VREG VREG_OK VSS regulator
 
 * oscillator
 Xdco VREG VDD VSS COARSE0 COARSE1 COARSE2 COARSE3 COARSE4 COARSE5

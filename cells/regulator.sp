@@ -1,5 +1,5 @@
 * basalt-tick oscillator regulator
-.subckt regulator VDD PD VREG VREG_OK VSS
+.subckt regulator VDD PD HOLD VREG VREG_OK VSS
 
 * power-down inverter
 * 2 fins: drives gates and two high-value resistors only

@@ -112,7 +112,7 @@ def regulator_deck(setup, current_a, analysis, output):
              ".options method=trap",
              f"Vdd vdd 0 dc {setup.vdd:g} ac 1",
              "Vpd pd 0 0",
-             "Xregulator vdd pd vreg vreg_ok 0 regulator",
+             "Xregulator vdd pd 0 vreg vreg_ok 0 regulator",
              "Cw_vreg_ok vreg_ok 0 {cwire}",
              *load_lines(current_a),
              ".control",

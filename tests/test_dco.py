@@ -349,7 +349,7 @@ def fake_setup(tmp_path, regulator=True):
     netlist = tmp_path / "cells.spice"
     text = ".subckt dco " + " ".join(dco.PORTS) + "\n.ends\n"
     if regulator:
-        text += ".subckt regulator VDD PD VREG VREG_OK VSS\n.ends\n"
+        text += ".subckt regulator VDD PD HOLD VREG VREG_OK VSS\n.ends\n"
     netlist.write_text(text)
     header = tmp_path / "header.spice"
     header.write_text("* tt\n")
@@ -364,7 +364,7 @@ def test_deck_wires_the_ports(tmp_path):
     line = next(row for row in text.splitlines() if row.startswith("Xdco "))
     assert line.split()[1:] == ["vreg_dco", "vdd", "0"] + [f"coarse{i}" for i in range(6)] + \
         [f"fine{i}" for i in range(9)] + ["ckv", "dco"]
-    assert "Xregulator vdd 0 vreg vreg_ok 0 regulator" in text
+    assert "Xregulator vdd 0 0 vreg vreg_ok 0 regulator" in text
     assert f".tran 2e-12 {schedule.stop:g}" in text
 
 

@@ -103,5 +103,5 @@ def test_seed_deck_alters_before_the_operating_point():
     text = bench.seed_deck(FakeSetup(), CELLS, alters)
     lines = text.splitlines()
     assert lines.index(alters[0]) < lines.index("op") < lines.index("ac lin 1 1e+08 1e+08")
-    assert "Xregulator vdd 0 vreg vreg_ok 0 regulator" in lines
+    assert "Xregulator vdd 0 0 vreg vreg_ok 0 regulator" in lines
     assert "Iload 0 load_ref 0.15m" in lines
