@@ -28,20 +28,22 @@ module basalt_tick_logic #(
     output logic          CAL_FAIL,
     output logic          REF_LOSS,
     output logic          CFG_ERR,
+    output logic          HOLD,
     output logic [17:0]   PHE,
-    output logic [2:0]    STATE,
+    output logic [3:0]    STATE,
     output logic [15:0]   NORM_GAIN
 );
 
-    localparam logic [2:0] GAIN = 3'd2;
-    localparam logic [2:0] BAND = 3'd1;
-    localparam logic [2:0] START = 3'd3;
-    localparam logic [2:0] ACQUIRE = 3'd4;
-    localparam logic [2:0] TRACK = 3'd5;
-    localparam logic [2:0] OPEN = 3'd7;
+    localparam logic [3:0] BAND = 4'd1;
+    localparam logic [3:0] GAIN = 4'd2;
+    localparam logic [3:0] START = 4'd3;
+    localparam logic [3:0] ACQUIRE = 4'd4;
+    localparam logic [3:0] TRACK = 4'd5;
+    localparam logic [3:0] OPEN = 4'd7;
 
     logic        rst_n, core_run, hold, acq, tracking, band_start, gain_start, step_load, cal_fail;
-    logic [2:0]  state;
+    logic        settle_start, settle_done, starting, supply_hold;
+    logic [3:0]  state;
     logic        lock, ref_loss, sample_valid;
     logic [3:0]  n;
     logic        start_locked, open_loop, gain_override, track_en;
@@ -72,6 +74,15 @@ module basalt_tick_logic #(
     end
 
     assign phase = {phv_second_q, 12'd0} - {5'd0, eps};
+
+    // Wait for the supply to settle
+    settle_detect supply (
+        .clk(CKR),
+        .rst_n(rst_n),
+        .start(settle_start),
+        .phase(phase),
+        .done(settle_done)
+    );
 
     // Calibration
     logic        band_done, band_fail, gain_done, gain_fail;
@@ -184,6 +195,7 @@ module basalt_tick_logic #(
         .reset_n(reset_n),
         .start_locked(start_locked),
         .open_loop(open_loop),
+        .settle_done(settle_done),
         .band_done(band_done),
         .band_fail(band_fail),
         .gain_done(gain_done),
@@ -192,10 +204,13 @@ module basalt_tick_logic #(
         .ref_loss(ref_loss),
         .rst_n(rst_n),
         .state(state),
+        .starting(starting),
+        .supply_hold(supply_hold),
         .core_run(core_run),
         .hold(hold),
         .acq(acq),
         .tracking(tracking),
+        .settle_start(settle_start),
         .band_start(band_start),
         .gain_start(gain_start),
         .step_load(step_load),
@@ -234,6 +249,10 @@ module basalt_tick_logic #(
         .lock(LOCK),
         .cal_fail(cal_fail),
         .ref_loss(ref_loss),
+        .vreg_ok(VREG_OK),
+        .pin_rst_n(RST_N),
+        .pd(PD),
+        .starting(starting),
         .state(state),
         .band(COARSE),
         .norm_gain(gain_used),
@@ -252,6 +271,10 @@ module basalt_tick_logic #(
     assign LOCK = lock & ~ref_loss;
     assign CAL_FAIL = cal_fail;
     assign REF_LOSS = ref_loss;
+
+    // Release the regulator at once for a start in lock
+    // Those runs begin with the regulator already at its operating point.
+    assign HOLD = supply_hold & ~(start_locked & ~open_loop);
     assign STATE = state;
     assign NORM_GAIN = gain_used;
 

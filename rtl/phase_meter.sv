@@ -1,7 +1,9 @@
 // Calibration phase meter
 `timescale 1ps/1fs
 
-module phase_meter (
+module phase_meter #(
+    parameter int LONG_CYCLES = 32
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
@@ -20,13 +22,16 @@ module phase_meter (
     // extra cycle for as long as FREF sits between them. A single increment can then be off
     // by a whole cycle and drag the corrections after it, while the span of four is off by
     // one cycle at most and their mean by a quarter.
-    localparam logic [5:0]  FIRST_SUMMED = 6'd6;
-    localparam logic [5:0]  TRAINED = FIRST_SUMMED - 6'd1;
+    localparam int          COUNT_BITS = $clog2(6 + LONG_CYCLES);
+    localparam int          LONG_SHIFT = $clog2(LONG_CYCLES) - 2;
+    localparam logic [COUNT_BITS-1:0] FIRST_SUMMED = COUNT_BITS'(6);
+    localparam logic [COUNT_BITS-1:0] TRAINED = FIRST_SUMMED - COUNT_BITS'(1);
     localparam logic [17:0] ONE = 18'h01000;
     localparam logic signed [17:0] HALF = 18'sh00800;
+    localparam logic signed [28:0] LONG_ROUND = 29'sd1 <<< (LONG_SHIFT - 1);
 
     logic        busy_q, done_q, add_q, late_q, finish_q;
-    logic [5:0]  count_q, last, half;
+    logic [COUNT_BITS-1:0] count_q, last, half;
     logic [17:0] previous_q, increment_q;
     logic [19:0] training_q, trained;
     logic [22:0] sum_q;
@@ -53,13 +58,13 @@ module phase_meter (
             corrected = increment;
     end
 
-    assign last = long_window ? FIRST_SUMMED + 6'd31 : FIRST_SUMMED + 6'd15;
-    assign half = long_window ? FIRST_SUMMED + 6'd16 : FIRST_SUMMED + 6'd8;
+    assign last = long_window ? FIRST_SUMMED + COUNT_BITS'(LONG_CYCLES - 1) : FIRST_SUMMED + COUNT_BITS'(15);
+    assign half = long_window ? FIRST_SUMMED + COUNT_BITS'(LONG_CYCLES / 2) : FIRST_SUMMED + COUNT_BITS'(8);
 
     // Sum the phases of the later half less those of the earlier half
     // Every phase is taken from the start of the window, so for a steady frequency the
-    // difference is 256 times the advance a cycle for the long window and 64 times it for the
-    // short one, and a shift by 3 or 2 gives the advance over the window. Averaging 16 or 8
+    // difference is (W/2)^2 times the advance a cycle for a window of W cycles, and a shift by
+    // log2(W) - 2 gives the advance over the window (2 for 16, 3 for 32). Averaging 16 or 8
     // phases spreads the TDC's quantisation across the steps the phase ramps through, where
     // the advance between two end points would carry it whole.
     // Each phase is added one edge after it is formed, to keep the sum off the jump path.
@@ -67,7 +72,7 @@ module phase_meter (
     logic signed [28:0] rounded;
 
     assign total = late_q ? total_q + $signed({5'd0, ramp_q}) : total_q - $signed({5'd0, ramp_q});
-    assign rounded = long_window ? (29'(total) + 29'sd4) >>> 3 : (29'(total) + 29'sd2) >>> 2;
+    assign rounded = long_window ? (29'(total) + LONG_ROUND) >>> LONG_SHIFT : (29'(total) + 29'sd2) >>> 2;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -100,11 +105,11 @@ module phase_meter (
                 ramp_q <= '0;
                 total_q <= '0;
             end else if (busy_q && valid) begin
-                count_q <= count_q + 6'd1;
-                if (count_q == 6'd1) begin
+                count_q <= count_q + COUNT_BITS'(1);
+                if (count_q == COUNT_BITS'(1)) begin
                     previous_q <= phase;
                     training_q <= '0;
-                end else if (count_q > 6'd1) begin
+                end else if (count_q > COUNT_BITS'(1)) begin
                     previous_q <= previous_q + corrected;
                     increment_q <= count_q == TRAINED ? 18'(trained >> 2) : corrected;
                     training_q <= training_q + 20'(increment);

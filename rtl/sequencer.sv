@@ -6,6 +6,7 @@ module sequencer (
     input  logic       reset_n,
     input  logic       start_locked,
     input  logic       open_loop,
+    input  logic       settle_done,
     input  logic       band_done,
     input  logic       band_fail,
     input  logic       gain_done,
@@ -13,25 +14,29 @@ module sequencer (
     input  logic       lock,
     input  logic       ref_loss,
     output logic       rst_n,
-    output logic [2:0] state,
+    output logic [3:0] state,
+    output logic       starting,
+    output logic       supply_hold,
     output logic       core_run,
     output logic       hold,
     output logic       acq,
     output logic       tracking,
+    output logic       settle_start,
     output logic       band_start,
     output logic       gain_start,
     output logic       step_load,
     output logic       cal_fail
 );
 
-    localparam logic [2:0] WAIT = 3'd0;
-    localparam logic [2:0] BAND = 3'd1;
-    localparam logic [2:0] GAIN = 3'd2;
-    localparam logic [2:0] START = 3'd3;
-    localparam logic [2:0] ACQUIRE = 3'd4;
-    localparam logic [2:0] TRACK = 3'd5;
-    localparam logic [2:0] FAIL = 3'd6;
-    localparam logic [2:0] OPEN = 3'd7;
+    localparam logic [3:0] WAIT = 4'd0;
+    localparam logic [3:0] BAND = 4'd1;
+    localparam logic [3:0] GAIN = 4'd2;
+    localparam logic [3:0] START = 4'd3;
+    localparam logic [3:0] ACQUIRE = 4'd4;
+    localparam logic [3:0] TRACK = 4'd5;
+    localparam logic [3:0] FAIL = 4'd6;
+    localparam logic [3:0] OPEN = 4'd7;
+    localparam logic [3:0] SETTLE = 4'd8;
 
     // Cycles in WAIT, enough for the core to release and deliver its first eps
     localparam logic [9:0] WAIT_CYCLES = 10'd7;
@@ -67,23 +72,32 @@ module sequencer (
 
     assign restart = loss_sync[1] & ~loss_sync[2];
 
-    logic [2:0] state_q;
+    logic [3:0] state_q;
     logic [9:0] count_q;
-    logic       core_run_q, band_start_q, gain_start_q, cal_fail_q;
+    logic       core_run_q, settle_start_q, band_start_q, gain_start_q, cal_fail_q;
+    logic       starting_q, supply_hold_q;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state_q <= WAIT;
             count_q <= '0;
             core_run_q <= 1'b0;
+            settle_start_q <= 1'b0;
             band_start_q <= 1'b0;
             gain_start_q <= 1'b0;
             cal_fail_q <= 1'b0;
+            starting_q <= 1'b1;
+            supply_hold_q <= 1'b1;
         end else begin
+            settle_start_q <= 1'b0;
             band_start_q <= 1'b0;
             gain_start_q <= 1'b0;
+            starting_q <= state_q == WAIT || state_q == SETTLE;
             count_q <= count_q + 10'd1;
-            if (restart && state_q != WAIT && state_q != OPEN) begin
+            if (restart && state_q == SETTLE) begin
+                // Readings across a reference loss are void, so the pair starts again
+                settle_start_q <= 1'b1;
+            end else if (restart && state_q != WAIT && state_q != OPEN) begin
                 state_q <= BAND;
                 band_start_q <= 1'b1;
                 cal_fail_q <= 1'b0;
@@ -93,15 +107,23 @@ module sequencer (
                         core_run_q <= 1'b1;
                         if (count_q == WAIT_CYCLES) begin
                             count_q <= '0;
-                            if (open_loop) begin
-                                state_q <= OPEN;
-                            end else if (start_locked) begin
+                            if (start_locked && !open_loop) begin
                                 state_q <= START;
                                 core_run_q <= 1'b0;
+                                supply_hold_q <= 1'b0;
                             end else begin
-                                state_q <= BAND;
-                                band_start_q <= 1'b1;
+                                state_q <= SETTLE;
+                                settle_start_q <= 1'b1;
                             end
+                        end
+                    end
+                    SETTLE: if (settle_done) begin
+                        supply_hold_q <= 1'b0;
+                        if (open_loop) begin
+                            state_q <= OPEN;
+                        end else begin
+                            state_q <= BAND;
+                            band_start_q <= 1'b1;
                         end
                     end
                     BAND: if (band_done) begin
@@ -149,10 +171,13 @@ module sequencer (
     end
 
     assign state = state_q;
+    assign starting = starting_q;
+    assign supply_hold = supply_hold_q;
     assign core_run = core_run_q;
     assign hold = state_q != START && state_q != ACQUIRE && state_q != TRACK;
     assign acq = state_q == START || state_q == ACQUIRE;
     assign tracking = state_q == TRACK;
+    assign settle_start = settle_start_q;
     assign band_start = band_start_q;
     assign gain_start = gain_start_q;
     assign step_load = state_q == START;

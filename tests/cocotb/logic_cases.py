@@ -7,10 +7,12 @@ from ring_model import F_REF, Ring
 
 TDC_STEP = 10e-12
 DELAY = 0.15
-OUTPUTS = ("COARSE", "FINE", "LOCK", "CAL_FAIL", "REF_LOSS", "CFG_ERR", "PHE", "STATE", "NORM_GAIN",
+OUTPUTS = ("COARSE", "FINE", "LOCK", "CAL_FAIL", "REF_LOSS", "CFG_ERR", "HOLD", "PHE", "STATE", "NORM_GAIN",
            "PRDATA", "PREADY", "PSLVERR")
+WAIT = 0
 TRACK = 5
 FAIL = 6
+SETTLE = 8
 
 
 def unknown(dut):
@@ -27,6 +29,7 @@ class Loop:
         self.codes = (32, 256)
         self.speed = 1.0
         self.drift = 0.0
+        self.starting = 0
 
     def frequency(self, codes):
         return self.ring.frequency(*codes) * self.speed
@@ -44,6 +47,8 @@ class Loop:
         bad = unknown(self.dut)
         assert not bad, f"unknown value on {', '.join(bad)}"
         codes = (int(self.dut.COARSE.value), int(self.dut.FINE.value))
+        if int(self.dut.STATE.value) in (WAIT, SETTLE):
+            self.starting += 1
         after = self.frequency(codes)
         self.phase += (frequency * DELAY + after * (1 - DELAY)) / F_REF
         self.codes = codes
@@ -94,21 +99,24 @@ async def run_to(dut, loop, wanted, limit):
 
 @cocotb.test()
 async def reset_to_lock(dut):
-    """From reset, N = 8, 10 and 12 calibrate, lock and track with no unknown output, within
-    2 us, with NORM_GAIN within 2% of the local gain or at the top of its range."""
+    """From reset, N = 8, 10 and 12 settle, calibrate, lock and track with no unknown output,
+    within 2 us of the end of SETTLE, with NORM_GAIN within 2% of the local gain or at the top
+    of its range. HOLD falls as SETTLE ends."""
     for n in (8, 10, 12):
         ring = Ring()
         await power_up(dut, n)
+        assert int(dut.HOLD.value) == 1, "HOLD low in reset"
         loop = Loop(dut, ring)
-        cycles = await run_to(dut, loop, (TRACK, FAIL), 800)
+        cycles = await run_to(dut, loop, (TRACK, FAIL), 1200)
         band, fine = loop.codes
-        dut._log.info("N %d: state %d after %s cycles (%.2f us), band %d (nearest %d), FINE %d, "
-                      "NORM_GAIN %.1f (local %.1f)", n, int(dut.STATE.value), cycles,
-                      (cycles or 0) / F_REF * 1e6, band, ring.nearest_band(n * F_REF), fine,
+        dut._log.info("N %d: state %d after %s cycles (%.2f us), %d of them in WAIT and SETTLE, band %d "
+                      "(nearest %d), FINE %d, NORM_GAIN %.1f (local %.1f)", n, int(dut.STATE.value), cycles,
+                      (cycles or 0) / F_REF * 1e6, loop.starting, band, ring.nearest_band(n * F_REF), fine,
                       int(dut.NORM_GAIN.value) / 16, F_REF / ring.slope(band, fine))
         assert cycles is not None and int(dut.STATE.value) == TRACK
         assert int(dut.LOCK.value) == 1 and int(dut.CAL_FAIL.value) == 0
-        assert cycles / F_REF < 2e-6
+        assert int(dut.HOLD.value) == 0
+        assert (cycles - loop.starting) / F_REF < 2e-6
         expected = min(F_REF / ring.slope(band, fine), 0xFFFF / 16)
         assert abs(int(dut.NORM_GAIN.value) / 16 / expected - 1) < 0.02
         worst = 0.0
@@ -127,7 +135,7 @@ async def calibration_fails_outside(dut):
     ring = Ring(f_top=3.15e9 * 1.5, f_bottom=1.9e9 * 1.5)
     await power_up(dut, 10)
     loop = Loop(dut, ring)
-    cycles = await run_to(dut, loop, (TRACK, FAIL), 400)
+    cycles = await run_to(dut, loop, (TRACK, FAIL), 800)
     for _ in range(8):
         await loop.edge()
     dut._log.info("state %d after %s cycles, CAL_FAIL %d, codes %s, LOCK %d", int(dut.STATE.value), cycles,
@@ -146,7 +154,7 @@ async def tracks_a_drift(dut):
     n = 10
     await power_up(dut, n)
     loop = Loop(dut, ring)
-    assert await run_to(dut, loop, (TRACK, FAIL), 800) is not None
+    assert await run_to(dut, loop, (TRACK, FAIL), 1200) is not None
     assert int(dut.STATE.value) == TRACK
     band, fine = loop.codes
     loop.drift = 0.5 * ring.slope(band, fine) / ring.frequency(band, fine)

@@ -8,7 +8,7 @@ import cocotb
 from cocotb.triggers import FallingEdge, Timer
 
 from model.plant import skew_sweep
-from plant_loop import (FAIL, START, TRACK, ModelLoop, corner_parameters, nearest_band, now_ps,
+from plant_loop import (FAIL, START, TRACK, WAIT, ModelLoop, corner_parameters, nearest_band, now_ps,
                         scaled_bands, spaced_bands)
 from register_cases import access
 
@@ -94,8 +94,14 @@ async def release(dut, loop, cycles=2):
 
 
 def lock_checks(record, loop, target_hz, cycles):
-    """Calibration and lock after a start from reset."""
+    """Calibration and lock after a start from reset.
+
+    The lock time counts from the release of reset and includes SETTLE, whose own time is
+    recorded beside it. The 2 us limit applies from the end of SETTLE, where calibration
+    starts, because SETTLE lasts as long as the supply takes to settle.
+    """
     outputs = loop.outputs
+    settle_edges = loop.settle_edges
     band, margin = nearest_band(loop.parameters, target_hz)
     record.check("reaches TRACK with LOCK", cycles is not None and outputs.get("STATE") == TRACK
                  and outputs.get("LOCK") == 1, f"state {outputs.get('STATE')} after {cycles} cycles")
@@ -103,9 +109,13 @@ def lock_checks(record, loop, target_hz, cycles):
     chosen = outputs.get("COARSE")
     record.check("band with the nearest mid frequency", chosen == band or margin < BAND_MARGIN_HZ,
                  f"band {chosen}, nearest {band} by {margin / 1e6:.2f} MHz")
+    record.check("HOLD low after SETTLE", outputs.get("HOLD") == 0 and settle_edges > 0,
+                 f"HOLD {outputs.get('HOLD')}, {settle_edges} edges in SETTLE")
     if cycles is not None:
         record.figure("lock_us", cycles / F_REF * 1e6)
-        record.check("lock within 2 us", cycles / F_REF * 1e6 <= LOCK_LIMIT_US)
+        record.figure("settle_us", settle_edges / F_REF * 1e6)
+        after = (cycles - settle_edges) / F_REF * 1e6
+        record.check("lock within 2 us of the end of SETTLE", after <= LOCK_LIMIT_US, f"{after:.2f} us")
 
 
 async def held_lock(record, loop, cycles):
@@ -138,7 +148,7 @@ async def reset_to_lock(dut):
             await power_up(dut, n)
             loop = ModelLoop(dut, parameters, n)
             await release(dut, loop)
-            cycles = await loop.run_to_lock(800)
+            cycles = await loop.run_to_lock(1200)
             if cycles is not None:
                 cycles = await loop.run_to((TRACK,), 40) and cycles
             lock_checks(record, loop, n * F_REF, cycles)
@@ -169,7 +179,7 @@ async def starting_phase(dut):
             await power_up(dut, n)
             loop = ModelLoop(dut, parameters, n, phase=phase, skew_s=skew)
             await release(dut, loop)
-            cycles = await loop.run_to_lock(800)
+            cycles = await loop.run_to_lock(1200)
             if cycles is not None:
                 cycles = await loop.run_to((TRACK,), 40) and cycles
             record.figure("start_phase", phase)
@@ -205,7 +215,7 @@ async def target_across_a_band(dut):
             await power_up(dut, n)
             loop = ModelLoop(dut, spaced, n)
             await release(dut, loop)
-            cycles = await loop.run_to((START, FAIL), 500)
+            cycles = await loop.run_to((START, FAIL), 900)
             outputs = loop.outputs
             band, margin = nearest_band(spaced, target)
             record.check("reaches START", cycles is not None and outputs.get("STATE") == START,
@@ -235,7 +245,7 @@ async def reference_outside_every_band(dut):
         await power_up(dut, n)
         loop = ModelLoop(dut, bands, n)
         await release(dut, loop)
-        cycles = await loop.run_to((TRACK, FAIL), 400)
+        cycles = await loop.run_to((TRACK, FAIL), 800)
         await loop.run(8)
         outputs = loop.outputs
         record.check("CAL_FAIL raised", outputs.get("CAL_FAIL") == 1, f"state {outputs.get('STATE')} after {cycles}")
@@ -252,7 +262,7 @@ async def lock_up(dut, record, parameters, n, drift=None):
     await power_up(dut, n)
     loop = ModelLoop(dut, parameters, n, drift=drift)
     await release(dut, loop)
-    cycles = await loop.run_to((TRACK, FAIL), 800)
+    cycles = await loop.run_to((TRACK, FAIL), 1200)
     lock_checks(record, loop, n * F_REF, cycles)
     return loop, cycles is not None and loop.outputs.get("LOCK") == 1
 
@@ -302,6 +312,7 @@ async def reference_stopped(dut):
     cycles = await loop.run_to_lock(500)
     cycles = cycles and await loop.run_to((TRACK,), 40) and cycles
     record.check("REF_LOSS cleared", loop.outputs.get("REF_LOSS") == 0)
+    record.check("HOLD low through the loss", int(dut.HOLD.value) == 0 and loop.outputs.get("HOLD") == 0)
     record.check("relock within 2 us", cycles is not None, f"{cycles} cycles")
     if cycles is not None:
         record.figure("relock_us", cycles / F_REF * 1e6)
@@ -322,17 +333,25 @@ async def power_down_pulse(dut):
     dut.PD.value = 1
     await Timer(1, unit="ps")
     record.check("LOCK low at once", int(dut.LOCK.value) == 0)
+    record.check("HOLD high at once", int(dut.HOLD.value) == 1)
     await loop.run(50)
     outputs = loop.outputs
     record.check("codes at mid during PD", (outputs.get("COARSE"), outputs.get("FINE")) == (32, 256))
     record.check("LOCK low during PD", outputs.get("LOCK") == 0)
+    record.check("HOLD high during PD", outputs.get("HOLD") == 1)
 
-    # Release it and relock
+    # Release it and relock after SETTLE
     dut.PD.value = 0
-    cycles = await loop.run_to((TRACK,), 500)
-    record.check("relock within 2 us", cycles is not None and loop.outputs.get("LOCK") == 1, f"{cycles} cycles")
+    settled = loop.settle_edges
+    cycles = await loop.run_to((TRACK,), 900)
+    settle_edges = loop.settle_edges
+    after = (cycles - settle_edges) / F_REF * 1e6 if cycles is not None else math.inf
+    record.check("relock within 2 us of the end of SETTLE", after <= LOCK_LIMIT_US and loop.outputs.get("LOCK") == 1,
+                 f"{cycles} cycles, {settle_edges} in SETTLE")
+    record.check("HOLD low after SETTLE", loop.outputs.get("HOLD") == 0)
     if cycles is not None:
         record.figure("relock_us", cycles / F_REF * 1e6)
+        record.figure("settle_us", settle_edges / F_REF * 1e6)
     record.unknowns(loop)
     record.finish()
 
@@ -355,8 +374,9 @@ class Ramp:
 
 @cocotb.test()
 async def reset_during_vreg_ramp(dut):
-    """RST_N released while VREG still rises: VREG_OK holds the logic until 100 ns after VREG
-    passes 84% of its level, and the band is the one of the settled DCO (R10)."""
+    """RST_N released while VREG still rises: VREG_OK holds the logic, with STATE in WAIT, the
+    codes at mid and HOLD high on every edge, until 100 ns after VREG passes 84% of its level,
+    and the band is the one of the settled DCO (R10)."""
     record = Record(dut, "vreg_ramp")
     parameters = corner_parameters("tt")
     n = 10
@@ -369,15 +389,22 @@ async def reset_during_vreg_ramp(dut):
     # Raise VREG_OK 100 ns after VREG passes the comparator's trip
     trip_s = None
     ready = False
+    held = []
     while loop.cycles < 400 and not ready:
         await loop.step()
+        outputs = loop.outputs
+        held.append(outputs.get("STATE") == WAIT and (outputs.get("COARSE"), outputs.get("FINE")) == (32, 256)
+                    and outputs.get("HOLD") == 1 and outputs.get("CAL_FAIL") == 0)
         time = loop.plant.time
         if trip_s is None and ramp.vreg(time) >= 0.84 * ramp.level:
             trip_s = time
         ready = trip_s is not None and time - trip_s >= 100e-9
+    first = held.index(False) if not all(held) else None
+    record.check("held in reset while VREG_OK is low", held and first is None,
+                 f"{len(held)} edges, first left on edge {first}")
     dut.VREG_OK.value = 1
     record.figure("vreg_at_ok_pct", 100 * ramp.vreg(loop.plant.time) / ramp.level)
-    cycles = await loop.run_to((TRACK, FAIL), 800)
+    cycles = await loop.run_to((TRACK, FAIL), 1200)
     lock_checks(record, loop, n * F_REF, cycles)
     record.unknowns(loop)
     record.finish()

@@ -18,10 +18,10 @@ CKR_HIGH_PS = 2000
 PHV_BEFORE_CKR_PS = 20
 PHASE_BITS = 18
 PHASE_LSB = 2.0 ** -12
-OUTPUTS = ("COARSE", "FINE", "LOCK", "CAL_FAIL", "REF_LOSS", "CFG_ERR", "PHE", "STATE", "NORM_GAIN",
+OUTPUTS = ("COARSE", "FINE", "LOCK", "CAL_FAIL", "REF_LOSS", "CFG_ERR", "HOLD", "PHE", "STATE", "NORM_GAIN",
            "PRDATA", "PREADY", "PSLVERR")
 
-WAIT, BAND, GAIN, START, ACQUIRE, TRACK, FAIL, OPEN = range(8)
+WAIT, BAND, GAIN, START, ACQUIRE, TRACK, FAIL, OPEN, SETTLE = range(9)
 
 
 def corner_parameters(corner):
@@ -128,6 +128,7 @@ class ModelLoop:
         self.unknowns = []
         self.cycles = 0
         self.edges = 0
+        self.settle_edges = 0
         self.outputs = {}
         self.handles = {name: getattr(dut, name) for name in OUTPUTS}
         self.word = None
@@ -179,6 +180,8 @@ class ModelLoop:
             self.unknowns.append((self.edges, bad))
             return False
         self.outputs = {name: int(value) for name, value in values.items()}
+        if self.outputs["STATE"] == SETTLE:
+            self.settle_edges += 1
         return True
 
     async def step(self):

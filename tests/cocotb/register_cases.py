@@ -11,6 +11,9 @@ PERIOD_ADDR = 0x14
 STATUS_ADDR = 0x18
 BAND_ADDR = 0x1C
 NORM_GAIN_ADDR = 0x20
+LIMIT_ADDR = 0x24
+TIMEOUT_BIT = 1 << 9
+VREG_OK_BIT = 1 << 8
 
 
 async def clock(dut):
@@ -51,6 +54,10 @@ async def reset(dut):
     dut.lock.value = 0
     dut.cal_fail.value = 0
     dut.ref_loss.value = 0
+    dut.vreg_ok.value = 0
+    dut.pin_rst_n.value = 0
+    dut.pd.value = 0
+    dut.starting.value = 1
     dut.state.value = 0
     dut.band.value = 0
     dut.norm_gain.value = 0
@@ -86,11 +93,13 @@ async def refuses_n_outside_range(dut):
 async def configuration_round_trip(dut):
     """Reset values read back, and each configuration register takes a write."""
     await reset(dut)
-    defaults = {CONTROL_ADDR: 0x8, COARSE_ADDR: 32, FINE_ADDR: 256, GAIN_ADDR: 16000, PERIOD_ADDR: 10240}
+    defaults = {CONTROL_ADDR: 0x8, COARSE_ADDR: 32, FINE_ADDR: 256, GAIN_ADDR: 16000, PERIOD_ADDR: 10240,
+                LIMIT_ADDR: 200000}
     for address, value in defaults.items():
         read, error = await access(dut, address)
         assert (read, error) == (value, 0), f"register {address:#x} reads {read}"
-    written = {CONTROL_ADDR: 0x5, COARSE_ADDR: 45, FINE_ADDR: 401, GAIN_ADDR: 41237, PERIOD_ADDR: 9000}
+    written = {CONTROL_ADDR: 0x5, COARSE_ADDR: 45, FINE_ADDR: 401, GAIN_ADDR: 41237, PERIOD_ADDR: 9000,
+               LIMIT_ADDR: 0xABCDEF}
     for address, value in written.items():
         assert (await access(dut, address, value))[1] == 0
     for address, value in written.items():
@@ -98,7 +107,7 @@ async def configuration_round_trip(dut):
     assert int(dut.start_locked.value) == 1 and int(dut.open_loop.value) == 0
     assert int(dut.gain_override.value) == 1 and int(dut.track_en.value) == 0
     assert int(dut.preset_fine.value) == 401 and int(dut.preset_gain.value) == 41237
-    for address in (0x24, 0x80, BAND_ADDR, NORM_GAIN_ADDR):
+    for address in (0x28, 0x80, BAND_ADDR, NORM_GAIN_ADDR):
         _, error = await access(dut, address, 1)
         assert error == 1, f"write to {address:#x} accepted"
     dut._log.info("defaults, writes and refused addresses checked")
@@ -110,17 +119,51 @@ async def status_through_synchronisers(dut):
     await reset(dut)
     dut.lock.value = 1
     dut.cal_fail.value = 1
-    dut.state.value = 5
+    dut.vreg_ok.value = 1
+    dut.state.value = 8
     dut.band.value = 17
     dut.norm_gain.value = 1234
     await Timer(1, unit="ns")
     status, _ = await access(dut, STATUS_ADDR)
     dut._log.info("STATUS one edge after the change: %#x", status)
-    assert status & 0x7 == 0
+    assert status & 0x1FF == 0
     await clock(dut)
     status, _ = await access(dut, STATUS_ADDR)
     band, _ = await access(dut, BAND_ADDR)
     gain, _ = await access(dut, NORM_GAIN_ADDR)
     dut._log.info("after the synchroniser: STATUS %#x, BAND %d, NORM_GAIN %d", status, band, gain)
-    assert status == 0x1 | 0x2 | (5 << 4)
+    assert status == 0x1 | 0x2 | (8 << 4) | VREG_OK_BIT
     assert band == 17 and gain == 1234
+
+
+async def timed_start(dut, rst_n, pd, starting, cycles):
+    """Hold the start inputs for some PCLK cycles and return the time-out bit."""
+    dut.pin_rst_n.value = rst_n
+    dut.pd.value = pd
+    dut.starting.value = starting
+    for _ in range(cycles):
+        await clock(dut)
+    status, _ = await access(dut, STATUS_ADDR)
+    return int(bool(status & TIMEOUT_BIT))
+
+
+@cocotb.test()
+async def start_timeout(dut):
+    """START_TIMEOUT rises after LIMIT cycles of a start with RST_N high and PD low, holds until
+    a write of 1 to STATUS bit 9, and does not rise while RST_N is low or PD high."""
+    await reset(dut)
+    await access(dut, LIMIT_ADDR, 40)
+    assert await timed_start(dut, 1, 0, 1, 36) == 0
+    assert await timed_start(dut, 1, 0, 0, 2) == 0, "the count did not restart when the start ended"
+    assert await timed_start(dut, 1, 0, 1, 36) == 0
+    assert await timed_start(dut, 1, 0, 1, 6) == 1
+    assert await timed_start(dut, 0, 0, 1, 80) == 1, "START_TIMEOUT is not sticky"
+    dut._log.info("START_TIMEOUT after 40 cycles of a start, and sticky")
+    await access(dut, STATUS_ADDR, 0x8)
+    assert await timed_start(dut, 0, 0, 1, 2) == 1, "a write of bit 3 cleared START_TIMEOUT"
+    await access(dut, STATUS_ADDR, TIMEOUT_BIT)
+    assert await timed_start(dut, 0, 0, 1, 2) == 0
+    for rst_n, pd in ((0, 0), (1, 1)):
+        assert await timed_start(dut, rst_n, pd, 1, 80) == 0, f"counted with RST_N {rst_n}, PD {pd}"
+    dut._log.info("cleared by a write of bit 9, not counted with RST_N low or PD high")
+

@@ -26,7 +26,7 @@ CASES = [
     ("gain_norm", "gain_cases", 6),
     ("lock_detect", "lock_cases", 3),
     ("watchdog", "watchdog_cases", 2),
-    ("registers", "register_cases", 3),
+    ("registers", "register_cases", 4),
     ("loop_filter", "tracking_cases", 3),
     ("basalt_tick_logic", "logic_cases", 3),
 ]
