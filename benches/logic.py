@@ -179,6 +179,21 @@ def phase_rows(entries):
             for case, row in rows.items()]
 
 
+def lock_rows(entries):
+    """Lock time from reset and SETTLE's part of it for each case that locked, in case order.
+
+    A case that records a lock time without SETTLE's beside it is an error.
+    """
+    rows = {}
+    for entry in entries:
+        if entry.get("figure") in ("lock_us", "settle_us"):
+            rows.setdefault(entry["case"], {})[entry["figure"]] = entry["value"]
+    for case, row in rows.items():
+        if "lock_us" in row and "settle_us" not in row:
+            raise BenchError(f"case {case} recorded a lock time without SETTLE's")
+    return [(case, row["lock_us"], row["settle_us"]) for case, row in rows.items() if "lock_us" in row]
+
+
 def worst_gain_error(rows):
     """The NORM_GAIN error of largest magnitude over the rows, with its sign, or None when none locked."""
     errors = [row[3] for row in rows if row[3] is not None]
@@ -255,6 +270,10 @@ def run(args):
         worst = worst_gain_error(rows)
         if worst is not None:
             figures["phase_norm_gain_error_worst_pct"] = worst
+    # Print the lock times beside SETTLE
+    for case, lock, settle in lock_rows(entries):
+        print(f"logic: {case} lock {lock:.2f} us from reset, SETTLE {settle:.2f} us of it, "
+              f"{lock - settle:.2f} us after it", flush=True)
     for entry in failed:
         print(f"logic: listed miss {entry['case']}: {entry['check']} {entry.get('detail', '')}", flush=True)
     for name in lost:

@@ -212,6 +212,21 @@ def test_phase_rows_keep_phase_skew_and_gain():
     assert rows == [("phase_tt_n10_0", 0.0, -51.09, -1.5, 1.5), ("phase_tt_n10_1", 0.125, 25.5, None, None)]
 
 
+def test_lock_rows_pair_lock_and_settle():
+    print("lock and SETTLE times of two cases, one without a lock")
+    entries = [{"case": "reset_tt_n8", "figure": "settle_us", "value": 1.3},
+               {"case": "reset_tt_n8", "figure": "lock_us", "value": 2.9},
+               {"case": "vreg_ramp", "figure": "lock_us", "value": 3.8},
+               {"case": "vreg_ramp", "figure": "settle_us", "value": 2.3},
+               {"case": "outside_low", "figure": "settle_us", "value": 1.3}]
+    assert logic.lock_rows(entries) == [("reset_tt_n8", 2.9, 1.3), ("vreg_ramp", 3.8, 2.3)]
+
+
+def test_lock_without_settle_is_an_error():
+    with pytest.raises(logic.BenchError, match="SETTLE"):
+        logic.lock_rows([{"case": "reset_tt_n8", "figure": "lock_us", "value": 2.9}])
+
+
 def test_phase_row_without_its_skew_is_an_error():
     entries = [entry for entry in phase_entries([-1.5, 2.0]) if entry.get("figure") != "skew_ps"]
     with pytest.raises(logic.BenchError):

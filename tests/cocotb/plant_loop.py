@@ -114,15 +114,17 @@ class ModelLoop:
     after it (the corner's figure unless given). The codes read
     after that edge go to the plant from CKR on. PHV holds the count taken once a
     cycle, and DIV64 follows the running count's bit 5, so it keeps clocking the
-    watchdog while FREF is stopped.
+    watchdog while FREF is stopped. While word_held() is true the TDC word of the last
+    cycle stays on TDC_Q, which long runs use where the logic reads no word.
     """
 
-    def __init__(self, dut, parameters, n, phase=0.3, drift=None, skew_s=None):
+    def __init__(self, dut, parameters, n, phase=0.3, drift=None, skew_s=None, plant_type=Plant):
         self.dut = dut
         self.parameters = parameters
         self.skew_s = parameters.retimer_skew_s if skew_s is None else skew_s
-        self.plant = Plant(parameters, n, *self.codes_now(), phase=phase, drift=drift, words=False,
-                           skew_s=self.skew_s)
+        self.plant = plant_type(parameters, n, *self.codes_now(), phase=phase, drift=drift, words=False,
+                                skew_s=self.skew_s)
+        self.word_held = None
         self.origin_ps = now_ps()
         self.fref = True
         self.unknowns = []
@@ -205,9 +207,10 @@ class ModelLoop:
         ckr_ps = start_ps + ckr_s * 1e12
         ckr_phase = start_phase + old * ckr_s
         count_ps = ckr_ps - PHV_BEFORE_CKR_PS
-        word = thermometer(sample.since_rise_s, sample.period_s, self.parameters.tdc_step_s)
         events = self.flips(start_ps, start_phase, count_ps, ckr_phase - PHV_BEFORE_CKR_PS * 1e-12 * old)
-        events.append((start_ps + TDC_DELAY_PS, self.write_word(word)))
+        if self.word_held is None or not self.word_held():
+            word = thermometer(sample.since_rise_s, sample.period_s, self.parameters.tdc_step_s)
+            events.append((start_ps + TDC_DELAY_PS, self.write_word(word)))
         events.append((count_ps + 0.5, self.writer("PHV", sample.phv)))
         await self.play(events)
 

@@ -29,6 +29,7 @@ CASES = [
     ("registers", "register_cases", 4),
     ("loop_filter", "tracking_cases", 3),
     ("basalt_tick_logic", "logic_cases", 3),
+    ("basalt_tick_logic", "supply_cases", 4),
 ]
 
 
