@@ -94,10 +94,11 @@ module sequencer (
             gain_start_q <= 1'b0;
             starting_q <= state_q == WAIT || state_q == SETTLE;
             count_q <= count_q + 10'd1;
-            if (restart && state_q == SETTLE) begin
-                // Readings across a reference loss are void, so the pair starts again
-                settle_start_q <= 1'b1;
-            end else if (restart && state_q != WAIT && state_q != OPEN) begin
+            // Leave SETTLE to its readings after a reference loss
+            // A reading across the gap only delays the agreement by one interval, while a
+            // restart on every REF_LOSS would keep SETTLE from ending on a mid-code ring
+            // slow enough (under about 1.07 GHz) to give the watchdog false losses.
+            if (restart && state_q != WAIT && state_q != SETTLE && state_q != OPEN) begin
                 state_q <= BAND;
                 band_start_q <= 1'b1;
                 cal_fail_q <= 1'b0;

@@ -249,3 +249,74 @@ def test_phase_case_figures_leave_out_phase_and_skew():
     figures, _, _ = logic.summarise(entries, passing_outcomes())
     assert figures["phase_tt_n10_1_norm_gain_error_pct"] == 2.0
     assert "phase_tt_n10_1_skew_ps" not in figures and "phase_tt_n10_0_start_phase" not in figures
+
+
+def ramp_regulator(ramp_s=10e-6):
+    import supply_model
+    parameters = plant_loop.corner_parameters("ff")
+    supply = supply_model.Supply(0.735, ramp_s)
+    return supply_model, parameters, supply, supply_model.Regulator(parameters, supply, 0.735)
+
+
+def test_supply_ramp_and_steps():
+    print("a 1 ms ramp to 0.735 V, then a step of -35 mV")
+    import supply_model
+    supply = supply_model.Supply(0.735, 1e-3)
+    assert supply.vdd(-1e-6) == 0.0 and supply.vdd(0.5e-3) == pytest.approx(0.3675)
+    assert supply.time_at(0.65) == pytest.approx(884.35e-6, rel=1e-4)
+    supply.step(2e-3, -0.035)
+    assert supply.vdd(1.9e-3) == pytest.approx(0.735) and supply.vdd(2.1e-3) == pytest.approx(0.700)
+
+
+def test_vreg_ok_waits_for_the_lockout_and_qualification():
+    print("VREG_OK on a 10 us ramp, 50 and 160 ns after the lockout")
+    supply_model, parameters, supply, regulator = ramp_regulator()
+    lockout_s = supply.time_at(supply_model.LOCKOUT_V)
+    for time_s in (lockout_s - 1e-6, lockout_s - 4e-9, lockout_s + 50e-9):
+        assert not regulator.update(time_s, 1), f"VREG_OK at {time_s * 1e6:.3f} us"
+    assert regulator.update(lockout_s + 160e-9, 1)
+    assert regulator.vreg(9.5e-6) == pytest.approx(regulator.ratio * supply.vdd(9.5e-6))
+    assert regulator.ratio == pytest.approx(parameters.vreg_v / 0.735)
+
+
+def test_release_latches_the_divider_and_filters_a_step():
+    print("HOLD falls at 9.5 us of a 10 us ramp, then VDD steps by -35 mV")
+    supply_model, parameters, supply, regulator = ramp_regulator()
+    regulator.update(9.0e-6, 1)
+    regulator.update(9.2e-6, 1)
+    assert regulator.ok and not regulator.released
+    regulator.update(9.5e-6, 0)
+    latched = regulator.ratio * supply.vdd(9.5e-6)
+    assert regulator.released and regulator.vreg(12e-6) == pytest.approx(latched)
+    regulator.update(10.0e-6, 1)
+    assert regulator.released, "HOLD high again reopened the latch"
+    supply.step(20e-6, -0.035)
+    regulator.update(20e-6, 0)
+    before = regulator.vreg(20e-6)
+    assert regulator.update(30e-6, 0), "VREG_OK fell on the step"
+    target = regulator.ratio * 0.700
+    expected = before + (target - before) * (1 - np.exp(-10e-6 / supply_model.FILTER_TAU_S))
+    assert regulator.vreg(30e-6) == pytest.approx(expected, rel=1e-9)
+    assert -0.2e-3 < regulator.vreg(30e-6) - before < -0.05e-3
+
+
+def test_brown_out_drops_vreg_ok_and_the_latch():
+    print("VDD steps below the lockout after start-up")
+    supply_model, parameters, supply, regulator = ramp_regulator()
+    regulator.update(9.0e-6, 1)
+    regulator.update(9.2e-6, 0)
+    assert regulator.released
+    supply.step(15e-6, -0.1)
+    assert not regulator.update(15e-6, 0) and not regulator.released
+
+
+def test_supply_plant_slows_with_vreg():
+    print("the ring at the corner's VREG, and 10 mV under it")
+    supply_model, parameters, supply, regulator = ramp_regulator(0.0)
+    plant = supply_model.SupplyPlant(parameters, 10, regulator=regulator, origin_s=0.0)
+    base = parameters.frequency(32, 256)
+    assert plant.frequency((32, 256), 0.0) == pytest.approx(base)
+    supply.step(0.0, -0.010 / regulator.ratio)
+    sensitivity = parameters.kvreg_hz_per_v / parameters.isf_frequency_hz
+    assert plant.frequency((32, 256), 1e-6) == pytest.approx(base * (1 - 0.010 * sensitivity))
+    assert 0.97 < plant.frequency((32, 256), 1e-6) / base < 0.98

@@ -344,14 +344,14 @@ async def power_down_pulse(dut):
     dut.PD.value = 0
     settled = loop.settle_edges
     cycles = await loop.run_to((TRACK,), 900)
-    settle_edges = loop.settle_edges
+    settle_edges = loop.settle_edges - settled
     after = (cycles - settle_edges) / F_REF * 1e6 if cycles is not None else math.inf
     record.check("relock within 2 us of the end of SETTLE", after <= LOCK_LIMIT_US and loop.outputs.get("LOCK") == 1,
                  f"{cycles} cycles, {settle_edges} in SETTLE")
     record.check("HOLD low after SETTLE", loop.outputs.get("HOLD") == 0)
     if cycles is not None:
         record.figure("relock_us", cycles / F_REF * 1e6)
-        record.figure("settle_us", settle_edges / F_REF * 1e6)
+        record.figure("relock_settle_us", settle_edges / F_REF * 1e6)
     record.unknowns(loop)
     record.finish()
 

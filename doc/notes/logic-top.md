@@ -4,11 +4,12 @@
 
 ## Start-up
 
-The logic reset is asserted while RST_N is low, PD is high or VREG_OK is low. It is released on the second CKR edge after all three are good. The codes follow the reset at once, so the DCO runs at COARSE = 32 and FINE = 256 from power-up. After release the sequencer steps through the states below. STATE shows the code.
+The logic reset is asserted while RST_N is low, PD is high or VREG_OK is low. It is released on the second CKR edge after all three are good. The codes follow the reset at once, so the DCO runs at COARSE = 32 and FINE = 256 from power-up. HOLD, which keeps the regulator's start-up bypass closed, is set by the reset as well. After release the sequencer steps through the states below. STATE shows the code.
 
 | State | Code | Codes at the DCO | Leaves when |
 |---|---|---|---|
 | WAIT | 0 | 32 and 256 | 8 cycles have passed, so the core delivers eps |
+| SETTLE | 8 | 32 and 256 | two successive readings of the rate agree within 1 MHz, then HOLD falls |
 | BAND | 1 | band search trials | the search is done, to FAIL if no band reaches the target |
 | GAIN | 2 | gain normalisation trials | the gain, preset and band steps are measured |
 | START | 3 | the band and the preset | the core has restarted from them (4 cycles) |
@@ -17,9 +18,29 @@ The logic reset is asserted while RST_N is low, PD is high or VREG_OK is low. It
 | FAIL | 6 | 32 and 256, CAL_FAIL high | reset, or the reference returns after a loss |
 | OPEN | 7 | the PRESET_COARSE and PRESET_FINE registers | reset |
 
-The core keeps sampling through WAIT, BAND and GAIN with HOLD high, so its period estimate follows the DCO and its codes follow the presets on the edge that sets them. In START the core is reset for one cycle and takes the band, the preset, the measured NORM_GAIN and the period preset from gain normalisation as its presets. When CKR returns after a reference loss, the sequencer starts again from BAND.
+The core keeps sampling through WAIT, SETTLE, BAND and GAIN with its own HOLD input high, so its period estimate follows the DCO and its codes follow the presets on the edge that sets them. In START the core is reset for one cycle and takes the band, the preset, the measured NORM_GAIN and the period preset from gain normalisation as its presets. When CKR returns after a reference loss, the sequencer starts again from BAND. SETTLE carries on instead, because a reading across the gap only delays the agreement by one interval (see the note on SETTLE and false reference losses).
 
-With CONTROL.START_LOCKED set, WAIT goes straight to START and the loop starts from the PRESET registers and PRESET_GAIN, as the runs started in lock need. With CONTROL.OPEN_LOOP set, the logic stays in OPEN and drives the preset codes.
+With CONTROL.START_LOCKED set, WAIT goes straight to START without SETTLE and the loop starts from the PRESET registers and PRESET_GAIN, as the runs started in lock need. HOLD is then low throughout, in reset too, because those runs begin with the regulator at its operating point. With CONTROL.OPEN_LOOP set, the logic goes through SETTLE to OPEN and then drives the preset codes.
+
+## Supply settling
+
+SETTLE keeps the regulator's bypass closed until the supply has stopped moving, so that the reference is left on the divider of the settled supply and calibration sees the DCO at its final VREG. It measures the rate at COARSE = 32 and FINE = 256 with a 64-cycle window of the calibration meter, started on entry and again every 250 cycles (1 µs). The reading is the advance over the window in 2^-12 CKV cycles, found from the split halves as in the trials. When a reading differs from the one before it by 1,048 or less, HOLD falls and band search starts on the next edge. HOLD then stays low until the next logic reset, whatever the sequencer does.
+
+The reading counts CKV cycles against the fixed 250 MHz reference, so 1 MHz is 64 · 4096 / 250 = 1,048.6 units at every N. The threshold is rounded down to 1,048 (0.9998 MHz).
+
+| N | Target | Reading at the target | 1 MHz |
+|---|---|---|---|
+| 8 | 2.00 GHz | 2,097,152 | 1,048 |
+| 9 | 2.25 GHz | 2,359,296 | 1,048 |
+| 10 | 2.50 GHz | 2,621,440 | 1,048 |
+| 11 | 2.75 GHz | 2,883,584 | 1,048 |
+| 12 | 3.00 GHz | 3,145,728 | 1,048 |
+
+The mid-code reading does not depend on N, so SETTLE takes the same time at every N. On a settled supply SETTLE lasts 325 cycles (1.30 µs), which is one interval and one reading. A ring that moves faster than 1 MHz/µs keeps SETTLE going. A 1 ms ramp at ff moves the mid-code ring about 4.3 MHz/µs, so SETTLE holds through the last 116 µs of the ramp after VREG_OK and releases HOLD on the final supply. A ramp slower than about 4 ms at ff, with the sensitivity of the logic bench's ff parameters, would pass as settled.
+
+## Start time-out
+
+START_TIMEOUT is a sticky STATUS bit, set when WAIT or SETTLE has lasted START_LIMIT PCLK cycles with RST_N high and PD low. The time in reset while VREG_OK is low counts, because STATE reads WAIT then. The count runs on PCLK, since CKR need not run before VREG_OK. RST_N, PD and a flag from the sequencer that is high in WAIT and SETTLE (and in reset) reach PCLK through the two status flops. The reset value of START_LIMIT, 200,000, is 2 ms at a PCLK of 100 MHz, so a different bus clock needs its own value written before RST_N rises. PRESETN or a write of 1 to STATUS bit 9 clears the bit and restarts the count.
 
 ## Calibration
 
@@ -72,8 +93,9 @@ Note that the watchdog needs a clock that keeps toggling while FREF is stopped. 
 | CAL_FAIL | out | 1 | no band reaches the target |
 | REF_LOSS | out | 1 | CKR missing, in the DIV64 domain |
 | CFG_ERR | out | 1 | a write of N was refused, in the PCLK domain |
+| HOLD | out | 1 | keeps the regulator's start-up bypass closed, high from reset until SETTLE ends |
 | PHE | out | 18 | phase error, S6.12 cycles, for debug |
-| STATE | out | 3 | sequencer state, for debug |
+| STATE | out | 4 | sequencer state, for debug |
 | NORM_GAIN | out | 16 | gain in use, U12.4, for debug |
 
 | Parameter | Default | Meaning |
@@ -95,9 +117,10 @@ The configuration is quasi-static. Write it while RST_N is low, because the CKR 
 | 0x0C | PRESET_FINE | read, write | 256 | [8:0] fine code for OPEN_LOOP and START_LOCKED |
 | 0x10 | PRESET_GAIN | read, write | 16000 | [15:0] U12.4 gain for START_LOCKED and GAIN_OVERRIDE, and the nominal gain of the first preset estimate |
 | 0x14 | PRESET_PERIOD | read, write | 10240 | [15:0] U8.8 TDC steps, the period estimate at the first start |
-| 0x18 | STATUS | read, write 1 to clear bit 3 | 0 | [0] LOCK, [1] CAL_FAIL, [2] REF_LOSS, [3] CFG_ERR, [6:4] STATE |
+| 0x18 | STATUS | read, write 1 to clear bits 3 and 9 | 0 | [0] LOCK, [1] CAL_FAIL, [2] REF_LOSS, [3] CFG_ERR, [7:4] STATE, [8] VREG_OK, [9] START_TIMEOUT |
 | 0x1C | BAND | read | 0 | [5:0] COARSE |
 | 0x20 | NORM_GAIN | read | 0 | [15:0] gain in use, U12.4 |
+| 0x24 | START_LIMIT | read, write | 200000 | [23:0] PCLK cycles of WAIT and SETTLE before START_TIMEOUT |
 
 A write of N outside 8 to 12 is refused with PSLVERR, N keeps its old value and CFG_ERR is set. A write to BAND, NORM_GAIN or an unmapped address also returns PSLVERR and changes nothing. GAIN_OVERRIDE uses PRESET_GAIN in the loop instead of the measured gain.
 
