@@ -45,15 +45,17 @@ The measured bands overlap by about 50%. The cases at 40% and 25% overlap keep a
 
 | Case | Stimulus | Checks |
 |---|---|---|
-| `reset_to_lock` | each corner's tables at N = 8, 10 and 12, from reset | TRACK with LOCK, no CAL_FAIL, the band with the nearest mid frequency (either when the two differ by under 2 MHz), LOCK within 2 µs, NORM_GAIN within 8% of fREF over the local fine gain, LOCK held for 32 cycles, no unknown output |
-| `starting_phase` | tt tables at N = 10 (or each `--phase-runs` corner and word) from reset, CKV starting at 0, 1/8, ... 7/8 of a cycle against FREF. At tt the eight phases take skews of -51.1, -25.5, +25.5 and +51.1 ps in turn (±0.5 and ±1 times the TDC's sampling delay), at a corner with a measured skew every phase takes it | TRACK with LOCK, no CAL_FAIL, nearest band, LOCK within 2 µs, NORM_GAIN within 8% of fREF over the local fine gain, LOCK held for 32 cycles, no unknown output. Each case prints its phase, skew and its source, NORM_GAIN error and lock cycle |
+| `reset_to_lock` | each corner's tables at N = 8, 10 and 12, from reset | TRACK with LOCK, no CAL_FAIL, the band with the nearest mid frequency (either when the two differ by under 2 MHz), HOLD low after SETTLE, LOCK within 2 µs of the end of SETTLE, NORM_GAIN within 8% of fREF over the local fine gain, LOCK held for 32 cycles, no unknown output |
+| `starting_phase` | tt tables at N = 10 (or each `--phase-runs` corner and word) from reset, CKV starting at 0, 1/8, ... 7/8 of a cycle against FREF. At tt the eight phases take skews of -51.1, -25.5, +25.5 and +51.1 ps in turn (±0.5 and ±1 times the TDC's sampling delay), at a corner with a measured skew every phase takes it | TRACK with LOCK, no CAL_FAIL, nearest band, HOLD low after SETTLE, LOCK within 2 µs of the end of SETTLE, NORM_GAIN within 8% of fREF over the local fine gain, LOCK held for 32 cycles, no unknown output. Each case prints its phase, skew and its source, NORM_GAIN error and lock cycle |
 | `target_across_a_band` | tt gain (or each corner's with `--sweep-corners`), 40% and 25% overlap, N = 8 and 12, target at 0.2, 0.5 and 0.8 of a band spacing | START reached, no CAL_FAIL, nearest band, preset within 77 to 434 at 40% and within 32 to 479 at 25% |
 | `reference_outside_every_band` | tt tables scaled by 1.9 at N = 8 (target below every band) and by 0.55 at N = 12 (above every band) | CAL_FAIL, codes parked at 32 and 256, LOCK low, no unknown output |
-| `reference_stopped` | tt at N = 10, FREF stopped 1 µs after lock for 1 µs, then restored | LOCK falls within 150 ns, REF_LOSS rises, then clears, relock within 2 µs of the return |
-| `power_down_pulse` | tt at N = 10, PD high for 200 ns after lock | LOCK low at once, codes at mid during PD, relock within 2 µs |
-| `reset_during_vreg_ramp` | tt at N = 10, RST_N released while VREG rises from 80% of its level with a 150 ns time constant, the DCO moved by the measured KVREG, VREG_OK 100 ns after VREG passes 84% | nearest band of the settled DCO, lock, no unknown output |
+| `reference_stopped` | tt at N = 10, FREF stopped 1 µs after lock for 1 µs, then restored | LOCK falls within 150 ns, REF_LOSS rises, then clears, relock within 2 µs of the return, HOLD low through the loss |
+| `power_down_pulse` | tt at N = 10, PD high for 200 ns after lock | LOCK low and HOLD high at once, codes at mid and HOLD high during PD, relock within 2 µs of the end of the SETTLE that follows PD, HOLD low after it |
+| `reset_during_vreg_ramp` | tt at N = 10, RST_N released while VREG rises from 80% of its level with a 150 ns time constant, the DCO moved by the measured KVREG, VREG_OK 100 ns after VREG passes 84% | STATE WAIT, codes at mid and HOLD high on every CKR edge while VREG_OK is low, then the nearest band of the settled DCO, lock, no unknown output |
 | `drift_across_the_carry` | ff gain, 25% overlap, N = 12, lock in band 31, then the free-running frequency rises by 1.5 fine ranges of band 31 over 20 µs | LOCK held at every edge, bands 31 then 32, peak \|PHE\| under 8 TDC steps, NORM_GAIN within 8% at the end |
 | `control_word_refused` | writes of N = 7 and 13 after N = 10 | PSLVERR and CFG_ERR, N reads 10, CFG_ERR cleared by a write of 1 to STATUS bit 3 |
+
+Every start from reset passes through SETTLE, which lasts 325 cycles (1.30 µs) on the bench's steady supply at every N, because it measures the DCO at mid code whatever N is. Each case records its lock time from the release of RST_N with SETTLE included, and SETTLE's time beside it. The 2 µs check counts from the end of SETTLE, where calibration starts, so it holds calibration and acquisition to the budget that the model's lock time covers. The bench prints both for every case that locks.
 
 The sweep places the target at the measured band nearest it, but at band 40 or below, because a higher band at 25% overlap would leave band 0 at a negative period. At 25% overlap a target midway between two bands lies 192 LSBs from the middle of either, outside the middle 70% of the fine range (77 to 434). The sweep at 25% therefore holds the preset to the band-tracking thresholds instead.
 
@@ -64,12 +66,14 @@ The sweep places the target at the measured band nearest it, but at band 40 or b
 | `failures` | failed checks, plus cocotb tests that failed without one or did not run |
 | `cal_fail_flag` | 1 when CAL_FAIL was raised in both out-of-range cases, else 0 |
 | `reset_unknowns` | outputs found X or Z on CKR edges from reset, summed over every case |
-| `reset_C_nN_lock_us` | time from the release of RST_N to LOCK at corner C and word N |
+| `reset_C_nN_lock_us` | time from the release of RST_N to LOCK at corner C and word N, SETTLE included |
+| `reset_C_nN_settle_us` | the part of that time spent in SETTLE (every case that locks from reset records its `settle_us`) |
 | `reset_C_nN_norm_gain_error_pct` | error of NORM_GAIN against fREF over the local fine gain, at lock |
 | `reset_C_nN_peak_phe_steps` | peak \|PHE\| in TDC steps over the 32 cycles after lock |
 | `phase_C_nN_K_norm_gain_error_pct`, `phase_C_nN_K_lock_us` | the same for starting phase K/8 |
 | `phase_norm_gain_error_worst_pct` | NORM_GAIN error of largest magnitude over the starting phases, with its sign |
 | `fref_stop_lock_fall_ns`, `fref_stop_relock_us`, `pd_pulse_relock_us` | reference-loss and power-down timing |
+| `pd_pulse_relock_settle_us` | time in SETTLE after the PD pulse, part of `pd_pulse_relock_us` |
 | `vreg_ramp_vreg_at_ok_pct` | VREG in percent of its level when VREG_OK rises |
 | `drift_peak_phe_steps` | peak \|PHE\| in TDC steps over the 20 µs drift |
 | `drift_norm_gain_error_after_pct` | NORM_GAIN error at the end of the drift |
@@ -77,36 +81,34 @@ The sweep places the target at the measured band nearest it, but at band 40 or b
 
 ## Results
 
-The run `signoff sim signoff/basalt_tick.toml logic` of 2026-12-21, with the skew in the plant and the logic mended as described in doc/notes/logic-retimer-skew.md, met the three rows (`failures = 0`, `cal_fail_flag = 1`, `reset_unknowns = 0`) in 420 s of CPU. The stand-alone run `python benches/logic.py --phase-runs tt:10,ff:8` of the same day gave the same figures with the ff sweep added, in 489 s. The figures below come from the sign-off run.
+The run `PYTHONPATH=$PWD .venv/bin/python benches/logic.py` of 2026-12-21, with SETTLE in the logic, met the three rows (`failures = 0`, `cal_fail_flag = 1`, `reset_unknowns = 0`) in 434 s of CPU (`cpu_s`). The lock times below run from the release of RST_N and include SETTLE, which took 1.30 µs in every case on the steady supply.
 
-| Corner | N = 8 lock | N = 10 lock | N = 12 lock | NORM_GAIN error | Peak \|PHE\| after lock |
+| Corner | Lock at N = 8, 10, 12 | SETTLE | After SETTLE | NORM_GAIN error | Peak \|PHE\| after lock |
 |---|---|---|---|---|---|
-| tt | 1.55 µs | 1.56 µs | 1.56 µs | -2.2 to +0.3% | 1.33 steps |
-| ss | 1.57 µs | 1.57 µs | 1.55 µs | -3.7 to -0.2% | 1.64 steps |
-| ff | 1.56 µs | 1.70 µs | 1.56 µs | +0.6 to +7.1% | 1.39 steps |
+| tt | 2.87, 2.87, 2.87 µs | 1.30 µs | 1.57, 1.57, 1.57 µs | -1.9 to +0.3% | 1.35 steps |
+| ss | 2.86, 2.88, 2.87 µs | 1.30 µs | 1.56, 1.58, 1.57 µs | -3.7 to +0.3% | 1.62 steps |
+| ff | 2.84, 2.84, 2.94 µs | 1.30 µs | 1.54, 1.54, 1.64 µs | +1.1 to +3.1% | 1.10 steps |
 
-The starting-phase sweep at tt and N = 10:
+The starting-phase sweep at tt and N = 10, with lock cycles counted from reset and SETTLE's 325 cycles included:
 
 | Phase | Skew | Skew source | NORM_GAIN error | Lock cycle |
 |---|---|---|---|---|
-| 0 | -51.1 ps | swept | -0.62% | 393 |
-| 1/8 | -25.5 ps | swept | +2.37% | 409 |
-| 2/8 | +25.5 ps | swept | -0.39% | 415 |
-| 3/8 | +51.1 ps | swept | -0.44% | 392 |
-| 4/8 | -51.1 ps | swept | -0.27% | 388 |
-| 5/8 | -25.5 ps | swept | -0.74% | 392 |
-| 6/8 | +25.5 ps | swept | -1.04% | 393 |
-| 7/8 | +51.1 ps | swept | +0.31% | 389 |
+| 0 | -51.1 ps | swept | -2.39% | 714 |
+| 1/8 | -25.5 ps | swept | -0.73% | 718 |
+| 2/8 | +25.5 ps | swept | +2.76% | 742 |
+| 3/8 | +51.1 ps | swept | -0.36% | 736 |
+| 4/8 | -51.1 ps | swept | +0.94% | 715 |
+| 5/8 | -25.5 ps | swept | -0.40% | 714 |
+| 6/8 | +25.5 ps | swept | +0.06% | 717 |
+| 7/8 | +51.1 ps | swept | -1.15% | 712 |
 
-Every phase chose band 19, the nearest, and held LOCK for 32 cycles. In the stand-alone run the sweep at ff and N = 8 with the measured -31.6 ps chose band 58 from every phase, with NORM_GAIN errors of -3.05 to +3.24% and lock at cycles 384 to 437.
+Every phase chose band 19, the nearest, and held LOCK for 32 cycles. With FREF stopped, LOCK fell 84 ns after the last FREF edge and the loop relocked 1.53 µs after FREF returned, with HOLD low throughout. After the PD pulse it relocked 2.86 µs after PD fell, 1.30 µs of it in SETTLE. VREG_OK rose with VREG at 91.9% of its level, after 34 CKR edges in reset with STATE, the codes and HOLD checked on each. SETTLE then lasted 2.30 µs, one interval longer than on a steady supply, because the first reading was taken while VREG still rose, and the loop locked 1.56 µs after SETTLE ended. In the drift LOCK held throughout, the peak \|PHE\| was 5.43 TDC steps and NORM_GAIN ended 7.4% low, inside the ±8% that the loop allows but close to its edge.
 
-With FREF stopped, LOCK fell 82 ns after the last FREF edge and the loop relocked 1.53 µs after FREF returned. After the PD pulse it relocked in 1.56 µs. VREG_OK rose with VREG at 91.9% of its level, and the search still chose the settled band and locked 1.54 µs after release. In the drift LOCK held throughout and the peak \|PHE\| was 5.44 TDC steps. NORM_GAIN ended 7.7% low, inside the ±8% that the loop allows but close to its edge.
-
-At ff and N = 8 the reset case's NORM_GAIN error is +7.1%, with or without the skew. The two gain trials there differ by only 0.77 cycles over 32 samples, because the fine step near 2 GHz at ff is about 88 kHz, and a TDC step is 1/64.7 of a cycle, so the quantisation alone moves the difference by several percent. The reset cases record the error as a figure and do not check it.
+The NORM_GAIN errors changed from the run before SETTLE (+0.6 to +7.1% at ff, -2.2 to +0.3% at tt), because calibration now starts from a different CKV phase and period estimate. At ff and N = 8 the two gain trials differ by less than a cycle over 32 samples, so the quantisation alone moves the error by several percent from one starting phase to another. The reset cases record the error as a figure and check it against 8%.
 
 The NORM_GAIN error above leaves out the TDC's period estimate, so it is not the total loop gain that the model bench prints.
 
-The band sweep at all three corners is too long for sign-off, so it is an option of the bench, and so is the starting-phase sweep at ff. The run `python benches/logic.py --case target_across_a_band --sweep-corners tt,ss,ff` of 2026-12-20, before the skew was added, passed every check at tt and ss and at ff with 40% overlap (269 s of CPU), and stopped at ff with 25% overlap and N = 8, where the nearest band (58) left band 0 at a negative period. After the limit to band 40, `--sweep-corners ff` passed all 48 checks at ff (100 s of CPU). It was not repeated with the skew.
+The band sweep at all three corners is too long for sign-off, so it is an option of the bench, and so is the starting-phase sweep at ff. The run `python benches/logic.py --case target_across_a_band --sweep-corners tt,ss,ff` of 2026-12-20, before the skew was added, passed every check at tt and ss and at ff with 40% overlap (269 s of CPU), and stopped at ff with 25% overlap and N = 8, where the nearest band (58) left band 0 at a negative period. After the limit to band 40, `--sweep-corners ff` passed all 48 checks at ff (100 s of CPU). Neither was repeated with the skew or with SETTLE.
 
 ## Logic fault
 
@@ -116,8 +118,12 @@ The `[[fault]]` entry `band_choice_inverted` applies `tests/faults/band_choice_i
 
 The starting-phase sweep with the skew found three faults of the logic, each mended in the RTL: a jump in the phase meter's single training increment, a period estimate left from a faster band at ff, and a slip kept in the phase detector's stored phase that stepped PHE by a cycle when ACQ fell. Their causes, fixes and runs are in doc/notes/logic-retimer-skew.md.
 
+Until SETTLE was added, the VREG ramp case stated that VREG_OK held the logic in reset but did not check it. It now checks STATE, the codes and HOLD on every CKR edge while VREG_OK is low. The first run with SETTLE left the case `outside_high` in SETTLE, because the watchdog reports false reference losses from a mid-code ring under about 1.07 GHz, and the note on SETTLE and false reference losses gives the cause and the fix.
+
 The first VREG ramp case held the logic in reset for its whole run. The case read VREG_OK back from the simulator right after writing it, before the write had been applied, so its wait loop ended at once and VREG_OK was never raised. The case now keeps the state of VREG_OK in its own variable. No failure of the logic itself was met.
 
 ## Limits
 
 In sign-off the band sweep runs on the tt fine gain only, at N = 8 and 12, and the starting-phase sweep at tt and N = 10 only, where the retimer's decision has not been measured and the skew is swept. The measured skews at ss and ff reach the sign-off run through the reset cases, each at one starting phase. The drift runs at ff only, for the reason above, so the larger gain error that the design review expects at ss after a drift is not shown here. A change of the TDC word costs Icarus about 13 ms of CPU (nearly all in the decoder), so calibration cycles, where the word changes on every edge, dominate the bench's time. The bench is not part of `make -C tests/cocotb`.
+
+The specification's lock row is judged on the model, whose lock time starts at band search. With SETTLE the logic locks 2.84 to 2.98 µs after reset on a steady supply, so the 2 µs holds from the end of SETTLE and not from reset.
