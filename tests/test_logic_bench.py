@@ -279,8 +279,8 @@ def test_vreg_ok_waits_for_the_lockout_and_qualification():
     assert regulator.ratio == pytest.approx(parameters.vreg_v / 0.735)
 
 
-def test_release_latches_the_divider_and_filters_a_step():
-    print("HOLD falls at 9.5 us of a 10 us ramp, then VDD steps by -35 mV")
+def test_release_latches_the_divider():
+    print("HOLD falls at 9.5 us of a 10 us ramp")
     supply_model, parameters, supply, regulator = ramp_regulator()
     regulator.update(9.0e-6, 1)
     regulator.update(9.2e-6, 1)
@@ -288,16 +288,26 @@ def test_release_latches_the_divider_and_filters_a_step():
     regulator.update(9.5e-6, 0)
     latched = regulator.ratio * supply.vdd(9.5e-6)
     assert regulator.released and regulator.vreg(12e-6) == pytest.approx(latched)
+    assert regulator.vreg(12e-6) < regulator.target(12e-6) - 5e-3
     regulator.update(10.0e-6, 1)
     assert regulator.released, "HOLD high again reopened the latch"
-    supply.step(20e-6, -0.035)
-    regulator.update(20e-6, 0)
-    before = regulator.vreg(20e-6)
-    assert regulator.update(30e-6, 0), "VREG_OK fell on the step"
+
+
+def test_step_after_release_passes_the_filter():
+    print("release on a steady 0.735 V, then VDD steps by -35 mV for 10 us")
+    supply_model, parameters, supply, regulator = ramp_regulator(0.0)
+    regulator.update(0.0, 1)
+    regulator.update(200e-9, 1)
+    regulator.update(300e-9, 0)
+    assert regulator.released and regulator.vreg(1e-6) == pytest.approx(parameters.vreg_v)
+    supply.step(1e-6, -0.035)
+    regulator.update(1e-6, 0)
+    before = regulator.vreg(1e-6)
+    assert regulator.update(11e-6, 0), "VREG_OK fell on the step"
     target = regulator.ratio * 0.700
     expected = before + (target - before) * (1 - np.exp(-10e-6 / supply_model.FILTER_TAU_S))
-    assert regulator.vreg(30e-6) == pytest.approx(expected, rel=1e-9)
-    assert -0.2e-3 < regulator.vreg(30e-6) - before < -0.05e-3
+    assert regulator.vreg(11e-6) == pytest.approx(expected, rel=1e-9)
+    assert -0.2e-3 < regulator.vreg(11e-6) - before < -0.05e-3
 
 
 def test_brown_out_drops_vreg_ok_and_the_latch():

@@ -126,7 +126,7 @@ A write of N outside 8 to 12 is refused with PSLVERR, N keeps its old value and 
 
 ## Tests
 
-Run the cases with `make -C tests/cocotb`. The cases below were added with the logic top. The figures come from the run of `make -C tests/cocotb PYTHON=/work/main/.venv/bin/python` on 2026-12-20 in Icarus 13, none from a transistor run.
+Run the cases with `make -C tests/cocotb`. The cases below were added with the logic top. The figures come from the run of `make -C tests/cocotb PYTHON=/work/main/.venv/bin/python` on 2026-12-20 in Icarus 13, and those of `register_cases`, `logic_cases` and `supply_cases` from the run of `make cocotb` on 2026-12-21 with SETTLE, none from a transistor run.
 
 | Case file | Module | What it checks | Result |
 |---|---|---|---|
@@ -135,17 +135,24 @@ Run the cases with `make -C tests/cocotb`. The cases below were added with the l
 | `tracking_cases` | `loop_filter` | FINE ramped to each rail and back; a boundary without a stored step, with different drifts before and after the change; FINE kept between the rails with and without tracking | steps of 280 and 310 applied to one LSB, no change within 256 cycles, gain correction 15.000 for 14.961, learned step 375 for 375.0, identical FINE when inert |
 | `lock_cases` | `lock_detect` | 1.9 and 2.1 steps at T = 40 and 25, 8.1 and 7.9 steps, invalid samples, clear | LOCK on the 32nd sample, dropped on the 4th over 8 steps |
 | `watchdog_cases` | `watchdog` | CKR at 250 MHz with CKV at 2.0, 2.5 and 3.0 GHz, stopped and restarted; reset without CKR | no REF_LOSS while running, REF_LOSS 116, 90 and 72 ns after the stop |
-| `register_cases` | `registers` | N = 7, 13 and 25 refused, 8 to 12 taken, CFG_ERR cleared; defaults and writes; status synchronisers | as expected |
-| `logic_cases` | `basalt_tick_logic` | reset to lock at N = 8, 10 and 12 around a ring whose frequency follows its load, no unknown output from reset on; a ring that cannot reach the target; a drift of 0.5 fine LSB a cycle after lock at N = 10 | TRACK with LOCK after 418, 363 and 369 cycles (1.67, 1.45 and 1.48 us); CAL_FAIL with the codes at mid; band 25 to 26 and 26 to 27 at FINE 482, LOCK held, largest \|PHE\| 2.03 TDC steps, step 306 learned for 307.2 |
+| `register_cases` | `registers` | N = 7, 13 and 25 refused, 8 to 12 taken, CFG_ERR cleared; defaults and writes; status synchronisers with VREG_OK; START_LIMIT of 40 cycles with the start inputs toggled | as expected; START_TIMEOUT after 40 cycles of a start and not after two runs of 36 split by an end, sticky, cleared by bit 9 and not by bit 3, never with RST_N low or PD high |
+| `logic_cases` | `basalt_tick_logic` | reset to lock at N = 8, 10 and 12 around a ring whose frequency follows its load, no unknown output from reset on, HOLD high in reset and low in TRACK; a ring that cannot reach the target; a drift of 0.5 fine LSB a cycle after lock at N = 10 | TRACK with LOCK after 761, 754 and 717 cycles, 334 of them in WAIT and SETTLE (1.71, 1.68 and 1.53 us after them); CAL_FAIL with the codes at mid; band 25 to 26 and 26 to 27 at FINE 481, LOCK held, largest \|PHE\| 2.04 TDC steps, step 307 learned for 307.2 |
+| `supply_cases` | `basalt_tick_logic` | VREG_OK held low with RST_N high and no CKR; a 10 us and a 1 ms VDD ramp at ff and N = 10 with RST_N released at its start, against a start on the steady supply; a 35 mV VDD step down after lock | START_TIMEOUT low at 1 ms and high at 3 ms, cleared by bit 9 and by PRESETN, low after 3 ms of RST_N low; on both ramps STATE, the codes and HOLD held in reset on 276 edges before VREG_OK, HOLD released at 0.735 V after SETTLE of 2.30 and 117.3 us (1.30 us steady), band 42 as on the steady supply, NORM_GAIN +0.33% and -0.15% from it; after the step VREG_OK high, HOLD low, LOCK held in TRACK for 10 us, VREG 0.094 mV lower |
 
-The whole suite, 41 cases in 12 files, passed with 63 s of CPU. The existing core cases ran unchanged and gave the same settling cycles and PHE differences as before the change. The test ring's fine gain falls to 43 kHz per LSB at 2 GHz, below what U12.4 can normalise, so NORM_GAIN sits at 0xFFFF in the N = 8 case. The bench that closes the loop around the block model, with the benches' band steps and the drift across the 31 to 32 boundary at 25% overlap, has not been written. The drift case above first crosses the boundary measured in calibration and then one that it learns, with no binary carry between them.
+The whole suite, 46 cases in 13 files, passed with 300 s of CPU on 2026-12-21, 203 s of it in `supply_cases` and 151 s of that in the 1 ms ramp.
+
+The supply cases close the loop around the model's plant at ff with a regulator model. While the bypass is closed (VREG_OK low or HOLD high) VREG sits on the divider of VDD, scaled so that VREG is the corner's level at 0.735 V. The release is latched and leaves the reference on the divider of VDD at that instant, from where it follows the divider through the 3 ms reference filter. VREG_OK rises 100 ns after VDD passes the 0.65 V lockout and falls only below the lockout or under 85% of the divider. The ring scales with VREG by the parameter file's KVREG over the frequency at which it was measured (2.47 per volt at ff). The TDC step is held at its value on the steady supply. CKR runs from 1 us before the lockout, because the logic is in reset before that. Between SETTLE's readings (settle timer 80 to 239) the TDC word of the last cycle is held on TDC_Q, which the logic reads only through the core's period estimate there, and that estimate is loaded again from the fresh words before each reading. This keeps the 1 ms ramp, about 30,000 cycles in SETTLE, within three minutes.
+
+Each case was also run against a deliberate slip in a scratch copy of the RTL. With the agreement limit opened so that the first pair of readings always passes, the 1 ms ramp released HOLD at 0.651 V and chose band 32 with NORM_GAIN 17.7% low. With WAIT going straight to BAND, the 10 us ramp released HOLD at 0.661 V and chose band 33 with NORM_GAIN 16.4% low. The 10 us ramp does not catch the first slip, because less than SETTLE's shortest time (1.30 us) of the ramp remains after VREG_OK. The existing core cases ran unchanged and gave the same settling cycles and PHE differences as before the change. The test ring's fine gain falls to 43 kHz per LSB at 2 GHz, below what U12.4 can normalise, so NORM_GAIN sits at 0xFFFF in the N = 8 case. The bench that closes the loop around the block model, with the benches' band steps and the drift across the 31 to 32 boundary at 25% overlap, has not been written. The drift case above first crosses the boundary measured in calibration and then one that it learns, with no binary carry between them.
 
 ## Synthesis
 
-The `make rtl` target compiles the logic top in Icarus and synthesises it with `yosys -p "read_slang rtl/*.sv --top basalt_tick_logic; synth -top basalt_tick_logic; stat"`. On 2026-12-20 it finished in 130 s of CPU with 32,974 generic cells and no warning from the RTL. Of the cells 1,980 are flip-flops, 576 of them in the band step table, against 426 in the core alone. The split-half meter and the period preset added 1,473 cells and 129 flip-flops to the 31,501 and 1,851 before them, and no multiplier.
+The `make rtl` target compiles the logic top in Icarus and synthesises it with `yosys -p "read_slang rtl/*.sv --top basalt_tick_logic; synth -top basalt_tick_logic; stat"`. On 2026-12-21, with SETTLE, HOLD and the start time-out, it finished in 47 s of CPU with 35,171 generic cells, of which 2,259 are flip-flops, and no warning from the RTL. The same target gave 33,635 cells on the branch just before the change, so the settle detector with its 64-cycle meter, the sequencer's state and the PCLK time-out with START_LIMIT added 1,536 cells. No timing run has been made with them. On 2026-12-20 it finished in 130 s of CPU with 32,974 generic cells and no warning from the RTL. Of the cells 1,980 are flip-flops, 576 of them in the band step table, against 426 in the core alone. The split-half meter and the period preset added 1,473 cells and 129 flip-flops to the 31,501 and 1,851 before them, and no multiplier.
 
 A scratch timing run on 2026-12-20 mapped the same RTL to the ASAP7 slow RVT libraries (Yosys `dfflibmap` and `abc -D 3000`), then ran OpenROAD `repair_design` and `repair_timing -setup_margin 400` with ideal clocks and no placement. It reports a worst setup slack of +0.19 ns at 3.0 ns on CKR and 2,888 µm², with 95 s of CPU in Yosys and 458 s in OpenROAD. Before the repair the worst slack was -2.4 ns, set by unbuffered fanout. This run did not use the carry map and ABC script of the core's earlier runs, so its slack is not comparable with their +0.36 ns. It predates the split-half meter and the period preset. For those, `gain_norm` with its meter was mapped alone in the same way (Yosys `dfflibmap` and `abc -D 3000` on the slow RVT libraries, 37 s of CPU) and timed in OpenSTA at 3.0 ns with the phase input arriving at 500 ps, without repair or wire load. The worst slack is +1.09 ns, from the phase input through the jump correction, a path the change did not lengthen, because each phase is added to the sum one edge after it is formed. The whole logic top with the change was then mapped and repaired as in the first scratch run, with a near-zero wire resistance and capacitance set for `repair_design` and every input and output timed at 0 ns against CKR. It reports a worst setup slack of +0.14 ns at 3.0 ns on CKR and 3,037 µm² after repair, and -3.09 ns before it, with 154 s of CPU in Yosys and 399 s in OpenROAD (run of 2026-12-20). Its set-up differs from the first run's in those two points, so the two slacks are close but not strictly comparable. The stock flow with placement, routing and the 5% derate has not been run on the logic top.
 
 ## Limits
+
+With SETTLE the logic locks 2.84 to 2.98 µs after reset on a steady supply in the logic bench, and calibration with acquisition takes 1.54 to 1.68 µs of that. The specification's lock row is judged on the model, which starts at band search and leaves SETTLE out.
 
 Gain normalisation measures D, about 0.8 cycle at 0.097 MHz per LSB, with a TDC step of 1/40 to 1/25 cycle. The split-half meter averages the quantisation only while the phase ramps through several steps within a half window. When the ramp is close to a simple fraction of a step a cycle (1/2 step at 0.097 MHz per LSB and a 1/40-cycle step), the phases repeat a short pattern and are not averaged. With a 1/40-cycle step in place of 1/37, `quantised_gain` gives 2.09% largest and 0.63% rms, and the same RTL with the meter reading its end points gives 0.68% and 0.40% (scratch copies of the worktree, 2026-12-20). At 1/37 the end points give 1.96% and 1.13%, and the case fails with them. Neither reading is better at every ramp, so the split-half meter is a gain on average only. Most of the improvement in the loop model comes from the period estimate during the trials, as described in the calibration accuracy note. The cases above feed exact phases to `linear_gain`, 1/37-cycle phases to `quantised_gain` and 1/40-cycle phases to `band_cases`.
