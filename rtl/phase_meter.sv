@@ -64,8 +64,8 @@ module phase_meter #(
     // Sum the phases of the later half less those of the earlier half
     // Every phase is taken from the start of the window, so for a steady frequency the
     // difference is (W/2)^2 times the advance a cycle for a window of W cycles, and a shift by
-    // log2(W) - 2 gives the advance over the window (2 for 16, 3 for 32). Averaging 16 or 8
-    // phases spreads the TDC's quantisation across the steps the phase ramps through, where
+    // log2(W) - 2 gives the advance over the window (2 for 16, 3 for 32, 4 for 64). Averaging
+    // the phases spreads the TDC's quantisation across the steps the phase ramps through, where
     // the advance between two end points would carry it whole.
     // Each phase is added one edge after it is formed, to keep the sum off the jump path.
     logic signed [27:0] total;

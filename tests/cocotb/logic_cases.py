@@ -3,6 +3,7 @@ import cocotb
 from cocotb.triggers import Timer
 
 from edge_train import counter_value, signed_cycles, tdc_word
+from register_cases import CONTROL_ADDR, access
 from ring_model import F_REF, Ring
 
 TDC_STEP = 10e-12
@@ -10,6 +11,8 @@ DELAY = 0.15
 OUTPUTS = ("COARSE", "FINE", "LOCK", "CAL_FAIL", "REF_LOSS", "CFG_ERR", "HOLD", "PHE", "STATE", "NORM_GAIN",
            "PRDATA", "PREADY", "PSLVERR")
 WAIT = 0
+START = 3
+ACQUIRE = 4
 TRACK = 5
 FAIL = 6
 SETTLE = 8
@@ -179,3 +182,27 @@ async def tracks_a_drift(dut):
     dut._log.info("step learned for boundary %d: %d LSB, ring %.1f LSB", band + 1, learned, ring.band_step)
     assert abs(learned - ring.band_step) <= 5
     assert worst < 8
+
+
+@cocotb.test()
+async def start_locked_skips_settle(dut):
+    """With START_LOCKED set, WAIT goes straight to START and ACQUIRE without SETTLE, and HOLD
+    stays low from reset on."""
+    await power_up(dut, 10)
+    dut.RST_N.value = 0
+    _, error = await access(dut, CONTROL_ADDR, 0x9)
+    assert error == 0
+    await Timer(1, unit="ns")
+    assert int(dut.HOLD.value) == 0, "HOLD high in reset with START_LOCKED"
+    dut.RST_N.value = 1
+    loop = Loop(dut, Ring())
+    states = []
+    for _ in range(24):
+        await loop.edge()
+        states.append(int(dut.STATE.value))
+        assert int(dut.HOLD.value) == 0, f"HOLD high in STATE {states[-1]}"
+    dut._log.info("states after release: %s", states)
+    assert SETTLE not in states
+    assert states.index(START) < states.index(ACQUIRE)
+    assert set(states) <= {WAIT, START, ACQUIRE, TRACK}
+

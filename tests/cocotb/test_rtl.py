@@ -28,7 +28,7 @@ CASES = [
     ("watchdog", "watchdog_cases", 2),
     ("registers", "register_cases", 4),
     ("loop_filter", "tracking_cases", 3),
-    ("basalt_tick_logic", "logic_cases", 3),
+    ("basalt_tick_logic", "logic_cases", 4),
     ("basalt_tick_logic", "supply_cases", 4),
 ]
 
