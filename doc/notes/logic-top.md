@@ -139,7 +139,7 @@ Run the cases with `make -C tests/cocotb`. The cases below were added with the l
 | `logic_cases` | `basalt_tick_logic` | reset to lock at N = 8, 10 and 12 around a ring whose frequency follows its load, no unknown output from reset on, HOLD high in reset and low in TRACK; a ring that cannot reach the target; a drift of 0.5 fine LSB a cycle after lock at N = 10; a start with START_LOCKED | TRACK with LOCK after 761, 754 and 717 cycles, 334 of them in WAIT and SETTLE (1.71, 1.68 and 1.53 us after them); CAL_FAIL with the codes at mid; band 25 to 26 and 26 to 27 at FINE 481, LOCK held, largest \|PHE\| 2.04 TDC steps, step 307 learned for 307.2; with START_LOCKED, START after 9 edges of WAIT and ACQUIRE 4 edges later, no SETTLE, HOLD low from reset on |
 | `supply_cases` | `basalt_tick_logic` | VREG_OK held low with RST_N high and no CKR; a 10 us and a 1 ms VDD ramp at ff and N = 10 with RST_N released at its start, against a start on the steady supply; a 35 mV VDD step down after lock | START_TIMEOUT low at 1 ms and high at 3 ms, cleared by bit 9 and by PRESETN, low after 3 ms of RST_N low; on both ramps STATE, the codes and HOLD held in reset on 276 edges before VREG_OK, HOLD released at 0.735 V after SETTLE of 2.30 and 117.3 us (1.30 us steady), band 42 as on the steady supply, NORM_GAIN +0.33% and -0.15% from it; after the step VREG_OK high, HOLD low, LOCK held in TRACK for 10 us, VREG 0.094 mV lower |
 
-The whole suite, then 46 cases in 13 files, passed with 300 s of CPU on 2026-12-21, 203 s of it in `supply_cases` and 151 s of that in the 1 ms ramp. The START_LOCKED case was added after that run and passed with the other `logic_cases` in a run of that file alone (42 s).
+The whole suite, 47 cases in 13 files, passed with 276 s of CPU on 2026-12-21 (`make cocotb`). In the run before the START_LOCKED case was added, `supply_cases` took 203 s of 300, and the 1 ms ramp 151 s of that.
 
 The supply cases close the loop around the model's plant at ff with a regulator model. While the bypass is closed (VREG_OK low or HOLD high) VREG sits on the divider of VDD, scaled so that VREG is the corner's level at 0.735 V. The release is latched and leaves the reference on the divider of VDD at that instant, from where it follows the divider through the 3 ms reference filter. VREG_OK rises 100 ns after VDD passes the 0.65 V lockout and falls only below the lockout or under 85% of the divider. The ring scales with VREG by the parameter file's KVREG over the frequency at which it was measured (2.47 per volt at ff). The TDC step is held at its value on the steady supply. CKR runs from 1 us before the lockout, because the logic is in reset before that. Between SETTLE's readings (settle timer 80 to 239) the TDC word of the last cycle is held on TDC_Q, which the logic reads only through the core's period estimate there, and that estimate is loaded again from the fresh words before each reading. This keeps the 1 ms ramp, about 30,000 cycles in SETTLE, within three minutes.
 
