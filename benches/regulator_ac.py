@@ -27,6 +27,7 @@ IMPEDANCE_POINTS = {"1m": 1e6, "10m": 10e6, "100m": 100e6, "1g": 1e9}
 DEFAULT_CORNERS = ["ss", "ss_cold", "tt", "ff"]
 PLOT_CORNERS = ["ss", "tt", "ff"]
 PLOT = ROOT / "doc" / "plots" / "regulator_psrr.png"
+PASS_INSTANCES = 10
 
 
 def _array(values, name, minimum=2):
@@ -227,19 +228,32 @@ def load_lines(load_ma):
             "Nload vreg ldref 0 0 nmos_lvt l=40n nfin=200"]
 
 
-def header_lines(setup, netlist):
+# The 1 Tohm shunt on every node lets the operating point converge at ss_cold and 5 mA.
+# With degenerated loads in the amplifier, ss_cold at 0.5 mA failed with it and
+# converged with 0.5 Tohm, which moves VREG by under 0.5 mV through the reference node.
+SHUNTS = (1e12, 5e11)
+FAILURES = ("operating point could not be simulated", "Timestep too small")
+AC_RUNS = ("psrr", "zout", "loop", "noise")
+
+
+def header_lines(setup, netlist, shunt=SHUNTS[0]):
     return [f"* regulator bench {setup.corner}",
             f".include {setup.header}",
             f".include {netlist}",
-            ".options method=trap",
+            f".options method=trap rshunt={shunt:g}",
             "Vpd pd 0 0",
             "Xreg vdd pd 0 vreg ok 0 regulator"]
 
 
+def pass_sum(parameter):
+    """Sum of one operating-point value over the pass device's parallel instances."""
+    return "+".join(f"@n.xreg.npass{index}[{parameter}]" for index in range(1, PASS_INSTANCES + 1))
+
+
 def operating_lines():
     names = {"vreg_dc": "v(vreg)", "ref_dc": "v(xreg.ref)", "tap_dc": "v(xreg.tap)",
-             "ok_dc": "v(ok)", "idd": "-i(vdd)", "pass_ids": "abs(@n.xreg.npass[ids])",
-             "pass_gds": "@n.xreg.npass[gds]", "pass_gm": "@n.xreg.npass[gm]",
+             "ok_dc": "v(ok)", "idd": "-i(vdd)", "pass_ids": f"abs({pass_sum('ids')})",
+             "pass_gds": pass_sum("gds"), "pass_gm": pass_sum("gm"),
              "load_ids": "@nload[ids]"}
     lines = ["op"]
     lines += [f"let {name} = {expression}" for name, expression in names.items()]
@@ -248,7 +262,23 @@ def operating_lines():
 
 
 def run_ac(setup, folder, load_ma, netlist=None, noise=True):
-    """Supply transfer, output impedance, loop gain and output noise at one corner."""
+    """Supply transfer, output impedance, loop gain and output noise at one corner.
+
+    A set whose operating point fails is run again with the next shunt of SHUNTS.
+    """
+    for attempt, shunt in enumerate(SHUNTS):
+        try:
+            return ac_runs(setup, folder, load_ma, netlist, noise, shunt)
+        except spice.SimulationError:
+            logs = [Path(folder, f"{name}.log") for name in AC_RUNS]
+            text = "".join(path.read_text(errors="replace") for path in logs if path.exists())
+            if attempt == len(SHUNTS) - 1 or not any(failure in text for failure in FAILURES):
+                raise
+            print(f"{setup.corner}: operating point failed, AC runs again with a {SHUNTS[attempt + 1]:g} ohm shunt",
+                  flush=True)
+
+
+def ac_runs(setup, folder, load_ma, netlist, noise, shunt):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = Path(netlist or setup.netlist)
@@ -261,21 +291,21 @@ def run_ac(setup, folder, load_ma, netlist=None, noise=True):
 
     # Supply transfer and operating point
     op, names = operating_lines()
-    deck = header_lines(setup, netlist) + [f"Vdd vdd 0 dc {vdd:g} ac 1"] + load_lines(load_ma)
+    deck = header_lines(setup, netlist, shunt) + [f"Vdd vdd 0 dc {vdd:g} ac 1"] + load_lines(load_ma)
     deck += [".control", "set num_threads=1"] + op + [
         "ac dec 20 100 1e10", "wrdata psrr.txt v(vreg)", ".endc", ".end"]
     results.update(spice.run("\n".join(deck) + "\n", folder, "psrr", expect=names))
     freq, (supply,) = read_complex(folder / "psrr.txt", 1)
 
     # Output impedance
-    deck = header_lines(setup, netlist) + [f"Vdd vdd 0 dc {vdd:g}", "Iprobe 0 vreg dc 0 ac 1"]
+    deck = header_lines(setup, netlist, shunt) + [f"Vdd vdd 0 dc {vdd:g}", "Iprobe 0 vreg dc 0 ac 1"]
     deck += load_lines(load_ma) + [".control", "set num_threads=1", "ac dec 20 100 1e10",
                                    "wrdata zout.txt v(vreg)", ".endc", ".end"]
     spice.run("\n".join(deck) + "\n", folder, "zout")
     freq_z, (impedance,) = read_complex(folder / "zout.txt", 1)
 
     # Loop gain through the sense line
-    deck = header_lines(setup, probe) + [f"Vdd vdd 0 dc {vdd:g}"] + load_lines(load_ma)
+    deck = header_lines(setup, probe, shunt) + [f"Vdd vdd 0 dc {vdd:g}"] + load_lines(load_ma)
     deck += [".control", "set num_threads=1", "ac dec 20 100 1e10",
              "wrdata loop.txt v(vreg) v(xreg.sense)", ".endc", ".end"]
     spice.run("\n".join(deck) + "\n", folder, "loop")
@@ -284,7 +314,7 @@ def run_ac(setup, folder, load_ma, netlist=None, noise=True):
     # Output noise
     if not noise:
         return results, freq, supply, freq_z, impedance, freq_t, -output / sense, None, None
-    deck = header_lines(setup, netlist) + [f"Vdd vdd 0 dc {vdd:g} ac 1"] + load_lines(load_ma)
+    deck = header_lines(setup, netlist, shunt) + [f"Vdd vdd 0 dc {vdd:g} ac 1"] + load_lines(load_ma)
     deck += [".control", "set num_threads=1", "noise v(vreg) vdd dec 20 1e4 1e9", "setplot noise1",
              "wrdata noise.txt onoise_spectrum", ".endc", ".end"]
     spice.run("\n".join(deck) + "\n", folder, "noise")

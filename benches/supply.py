@@ -23,6 +23,7 @@ RING = "ring1"
 SEEDS = range(1, 9)
 SEED_LOAD_MA = 3.0
 BUS = re.compile(r"([A-Za-z]+)(\d+)")
+NODE_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 
 def ports(netlist, name):
@@ -66,7 +67,7 @@ def load_nets(port_names, clock):
     return {port: nets.get(port.upper(), clock) for port in port_names}
 
 
-def deck(setup, netlist, stop, alters=()):
+def deck(setup, netlist, stop, alters=(), nodeset=None, hold=False):
     regulator_ports = ports(netlist, "regulator")
     dco_ports = ports(netlist, "dco")
     driver_ports = ports(netlist, "driver")
@@ -126,6 +127,7 @@ def deck(setup, netlist, stop, alters=()):
         "* Kick the ring from ring1. The hold devices set the open plates.",
         dco.start_conditions("xdco", (CODES["COARSE"], CODES["FINE"]), dco.VREG_RATIO * setup.vdd),
         "",
+        *nodeset_lines(nodeset or {}, hold),
         f".meas tran vreg_mean avg v(vreg) from={SETTLE:g} to={stop:g}",
         f".meas tran supply_mean avg v(vdd) from={SETTLE:g} to={stop:g}",
         "",
@@ -140,7 +142,58 @@ def deck(setup, netlist, stop, alters=()):
     return "\n".join(lines) + "\n"
 
 
-def seed_deck(setup, netlist, alters, load_ma=SEED_LOAD_MA):
+def nodeset_lines(nodes, hold=False):
+    """A .nodeset of the regulator's nodes, or an .ic that holds them in the operating point, or nothing."""
+    if not nodes:
+        return []
+    return ["* Start the regulator from its seed run's operating point, without which the",
+            "* operating point with the DCO attached can fail at ff",
+            (".ic " if hold else ".nodeset ") + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items()),
+            ""]
+
+
+def tone_run(setup, netlist, stop, alters, nodes):
+    """The tone transient, retried with the regulator's nodes held where its operating point fails.
+
+    With the input pair of 40 instances a side, the operating point at ff and seed 5
+    failed from the nodeset in gmin and source stepping, and converged with the same
+    nodes held by .ic, as in the dco bench.
+    """
+    expect = ["vreg_mean", "supply_mean"]
+    try:
+        return spice.run(deck(setup, netlist, stop, alters, nodes), setup.folder, "supply", expect=expect)
+    except spice.SimulationError:
+        log = Path(setup.folder, "supply.log")
+        text = log.read_text(errors="replace") if log.exists() else ""
+        if not any(failure in text for failure in dco.FAILURES):
+            raise
+    print("supply: tone transient failed to converge, retrying with the regulator's nodes held", flush=True)
+    return spice.run(deck(setup, netlist, stop, alters, nodes, hold=True), setup.folder, "supply", expect=expect)
+
+
+def regulator_nodes(path):
+    """Node voltages under the regulator instance from a print of every vector."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"{path} was not written")
+    nodes = {}
+    for line in path.read_text().splitlines():
+        match = NODE_LINE.match(line)
+        if not match:
+            raise ValueError(f"{path}: unparsed line {line!r}")
+        name, text = match.groups()
+        if not name.lower().startswith("xregulator.") or "#" in name:
+            continue
+        value = float(text)
+        if not np.isfinite(value):
+            raise ValueError(f"{path}: {name} is not finite")
+        nodes[name.lower()] = value
+    if not nodes:
+        raise ValueError(f"{path} holds no regulator node")
+    return nodes
+
+
+def seed_deck(setup, netlist, alters, load_ma=SEED_LOAD_MA, nodes_file="nodes.txt"):
     """Regulator alone with a current-mirror load: operating point and the 100 MHz transfer."""
     nets = {"VDD": "vdd", "VSS": "0", "PD": "0", "HOLD": "0", "VREG": "vreg", "VREG_OK": "vreg_ok"}
     lines = [
@@ -164,6 +217,7 @@ def seed_deck(setup, netlist, alters, load_ma=SEED_LOAD_MA):
         "let vreg_dc = v(vreg)",
         "let load_ma = 1e3 * @nload[ids]",
         "print vreg_dc load_ma",
+        f"print all > {nodes_file}",
         f"ac lin 1 {TONE_HZ:g} {TONE_HZ:g}",
         "let rejection_db = -db(v(vreg))",
         "print rejection_db",
@@ -216,8 +270,10 @@ def run_seeds(setup, netlist, sigma):
     results = {}
     for seed in [0, *SEEDS]:
         alters = seed_alters(netlist, sigma, seed)[0] if seed else []
-        values = spice.run(seed_deck(setup, netlist, alters), setup.folder, f"seed{seed}",
-                           expect=["vreg_dc", "load_ma", "rejection_db"])
+        nodes_file = f"seed{seed}_nodes.txt"
+        values = spice.run(seed_deck(setup, netlist, alters, nodes_file=nodes_file), setup.folder,
+                           f"seed{seed}", expect=["vreg_dc", "load_ma", "rejection_db"])
+        values["nodes"] = regulator_nodes(setup.folder / nodes_file)
         results[seed] = values
         print(f"supply: seed {seed}, VREG {values['vreg_dc']:.4f} V, load {values['load_ma']:.2f} mA, "
               f"rejection at 100 MHz {values['rejection_db']:.2f} dB", flush=True)
@@ -278,8 +334,7 @@ def main():
 
         # Simulate the tone at the worst seed
         print(f"supply: tone transient at seed {worst}", flush=True)
-        text = deck(setup, netlist, stop, seed_alters(netlist, sigma, worst)[1])
-        values = spice.run(text, setup.folder, "supply", expect=["vreg_mean", "supply_mean"])
+        values = tone_run(setup, netlist, stop, seed_alters(netlist, sigma, worst)[1], seeds[worst]["nodes"])
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         print(f"supply: ngspice CPU time {cpu:.0f} s, mean VREG {values['vreg_mean']:.4f} V", flush=True)
 

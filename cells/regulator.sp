@@ -57,134 +57,211 @@ Nbdeg6 bias_p bias bias_r VSS nmos_lvt l=40n nfin=40
 Nbdeg7 bias_p bias bias_r VSS nmos_lvt l=40n nfin=40
 Nbdeg8 bias_p bias bias_r VSS nmos_lvt l=40n nfin=40
 Rbdeg bias_r VSS {3k*rfac}
-Nbpd1 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpd2 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpd3 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpd4 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpd5 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpd6 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpd7 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpd8 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpd9 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpd10 bias_p bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpm1 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpm2 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpm3 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpm4 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpm5 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpm6 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpm7 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpm8 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpm9 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
-Nbpm10 bias bias_p VDD VDD pmos_slvt l=40n nfin=2
+Nbpd1 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
+Nbpd2 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
+Nbpd3 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
+Nbpd4 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
+Nbpd5 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
+Nbpd6 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
+Nbpd7 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
+Nbpd8 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
+Nbpd9 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
+Nbpd10 bias_p bias_p ref_pd VDD pmos_slvt l=40n nfin=2
+Nbpm1 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
+Nbpm2 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
+Nbpm3 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
+Nbpm4 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
+Nbpm5 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
+Nbpm6 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
+Nbpm7 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
+Nbpm8 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
+Nbpm9 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
+Nbpm10 bias bias_p ref_pm VDD pmos_slvt l=40n nfin=2
+* Degenerate both sides of the PMOS mirror, 45 to 135 mV, so that the instances'
+* offsets move the reference current about a third as much.
+Rbpd VDD ref_pd {3k*rfac}
+Rbpm VDD ref_pm {3k*rfac}
 * Rstart feeds 0.3 to 0.5 uA, enough to start the reference at -40 C.
 Rstart pd_n bias {1meg*rfac}
 Nbpoff bias_p pd_n VDD VDD pmos_lvt l=20n nfin=2
 Nboff bias PD VSS VSS nmos_lvt l=20n nfin=2
 
 * error amplifier
-* Filter the tail gate, because noise and supply ripple on the bias line reach the
+* The tail takes its own degenerated copy of the reference current instead of a bare
+* mirror from the bias line, because the amplifier's gain at 100 MHz, and the supply
+* rejection with it, follows the tail current. 60 to 180 mV across Rtdiode and Rtail
+* cuts the mirror's offset sensitivity about threefold. The bias line is left as it
+* was for the comparator.
+Ntref1 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
+Ntref2 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
+Ntref3 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
+Ntref4 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
+Ntref5 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
+Ntref6 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
+Ntref7 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
+Ntref8 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
+Ntref9 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
+Ntref10 tref bias_p tref_s VDD pmos_slvt l=40n nfin=2
+Rtref VDD tref_s {3k*rfac}
+Ntdiode1 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
+Ntdiode2 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
+Ntdiode3 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
+Ntdiode4 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
+Ntdiode5 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
+Ntdiode6 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
+Ntdiode7 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
+Ntdiode8 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
+Ntdiode9 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
+Ntdiode10 tref tref tdiode_s VSS nmos_lvt l=40n nfin=4
+Rtdiode tdiode_s VSS {4k*rfac}
+* Filter the tail gate, because noise and supply ripple on its bias reach the
 * output through the amplifier's imbalance.
-Rtgate bias tgate {100k*rfac}
+Rtgate tref tgate {100k*rfac}
 Ctgate tgate VSS {1p*cfac}
 * 10x the reference: the pair stays in weak inversion for gm and noise
-* 10 parallel instances, like the reference, so the tail current holds under mismatch
-Ntail1 tail tgate VSS VSS nmos_lvt l=40n nfin=40
-Ntail2 tail tgate VSS VSS nmos_lvt l=40n nfin=40
-Ntail3 tail tgate VSS VSS nmos_lvt l=40n nfin=40
-Ntail4 tail tgate VSS VSS nmos_lvt l=40n nfin=40
-Ntail5 tail tgate VSS VSS nmos_lvt l=40n nfin=40
-Ntail6 tail tgate VSS VSS nmos_lvt l=40n nfin=40
-Ntail7 tail tgate VSS VSS nmos_lvt l=40n nfin=40
-Ntail8 tail tgate VSS VSS nmos_lvt l=40n nfin=40
-Ntail9 tail tgate VSS VSS nmos_lvt l=40n nfin=40
-Ntail10 tail tgate VSS VSS nmos_lvt l=40n nfin=40
-* Each side of the pair is drawn as 20 parallel instances and each side of the load
-* as 15, so the 20 mV threshold offset of each instance averages to 4.5 and 5.2 mV,
-* as a device of the whole size would. The amplifier's offset is the VREG offset.
-Nin_fb1 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb2 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb3 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb4 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb5 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb6 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb7 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb8 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb9 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb10 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb11 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb12 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb13 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb14 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb15 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb16 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb17 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb18 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb19 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_fb20 mirror sense tail VSS nmos_lvt l=40n nfin=10
-Nin_ref1 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref2 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref3 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref4 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref5 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref6 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref7 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref8 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref9 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref10 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref11 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref12 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref13 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref14 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref15 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref16 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref17 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref18 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref19 ea_out ref tail VSS nmos_lvt l=40n nfin=10
-Nin_ref20 ea_out ref tail VSS nmos_lvt l=40n nfin=10
+Ntail1 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
+Ntail2 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
+Ntail3 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
+Ntail4 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
+Ntail5 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
+Ntail6 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
+Ntail7 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
+Ntail8 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
+Ntail9 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
+Ntail10 tail tgate tail_s VSS nmos_lvt l=40n nfin=40
+Rtail tail_s VSS {400*rfac}
+* Each side of the pair is drawn as 40 parallel instances of 5 fins, the same 200
+* fins as 20 of 10, so each instance's 20 mV averages to 3.2 mV a side, as a device
+* of the whole size would. The pair's offset reaches VREG one for one.
+Nin_fb1 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb2 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb3 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb4 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb5 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb6 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb7 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb8 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb9 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb10 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb11 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb12 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb13 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb14 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb15 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb16 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb17 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb18 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb19 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb20 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb21 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb22 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb23 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb24 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb25 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb26 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb27 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb28 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb29 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb30 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb31 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb32 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb33 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb34 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb35 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb36 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb37 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb38 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb39 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_fb40 mirror sense tail VSS nmos_lvt l=40n nfin=5
+Nin_ref1 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref2 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref3 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref4 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref5 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref6 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref7 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref8 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref9 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref10 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref11 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref12 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref13 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref14 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref15 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref16 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref17 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref18 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref19 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref20 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref21 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref22 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref23 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref24 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref25 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref26 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref27 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref28 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref29 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref30 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref31 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref32 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref33 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref34 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref35 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref36 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref37 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref38 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref39 ea_out ref tail VSS nmos_lvt l=40n nfin=5
+Nin_ref40 ea_out ref tail VSS nmos_lvt l=40n nfin=5
 * slvt loads: leave ea_out room above the tail at 0.665 V
-Nldd1 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldd2 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldd3 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldd4 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldd5 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldd6 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldd7 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldd8 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldd9 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldd10 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldd11 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldd12 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldd13 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldd14 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldd15 mirror mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo1 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo2 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo3 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo4 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo5 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo6 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo7 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo8 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo9 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo10 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo11 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo12 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo13 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo14 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
-Nldo15 ea_out mirror VDD VDD pmos_slvt l=40n nfin=10
+* Each side of the load is 15 instances over 400 ohm (35 to 60 mV), which cuts the
+* loads' share of the VREG offset from 0.8 to 0.4 of their own offset. From about
+* 500 ohm the output side leaves saturation at ss and the rejection falls.
+Nldd1 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldd2 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldd3 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldd4 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldd5 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldd6 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldd7 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldd8 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldd9 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldd10 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldd11 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldd12 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldd13 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldd14 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldd15 mirror mirror ldd_s VDD pmos_slvt l=40n nfin=10
+Nldo1 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Nldo2 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Nldo3 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Nldo4 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Nldo5 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Nldo6 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Nldo7 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Nldo8 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Nldo9 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Nldo10 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Nldo11 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Nldo12 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Nldo13 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Nldo14 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Nldo15 ea_out mirror ldo_s VDD pmos_slvt l=40n nfin=10
+Rldd VDD ldd_s {400*rfac}
+Rldo VDD ldo_s {400*rfac}
 * lag-lead, gain 11 to 37 at dc and 2 to 3 at 100 MHz
 * Return it to VDD so that ea_out, and the VSG of Ndrive, follow the supply. Rlag is
-* low because Ndrive also carries the scaler's current, and its gm would otherwise
-* put the loop's crossover past 3 GHz at ff.
+* low because Ndrive also carries part of the scaler's current, and its gm would
+* otherwise put the loop's crossover past 3 GHz at ff.
 Rlag ea_out lag {1.2k*rfac}
 Clag lag VDD {20p*cfac}
 Neaoff ea_out pd_n VDD VDD pmos_lvt l=20n nfin=2
 
 * transconductor and mirror chain to the pass gate
 * l=20n keeps ea_out light, so its pole stays above the loop's unity-gain frequency.
-* 500 fins in 10 instances for matching: about 0.2 mA of load share plus 0.6 mA for
-* the scaler, sized so that the amplifier balances near the middle of the load range.
+* 500 fins in 10 instances for matching: 0.03 to 0.3 mA of load share plus 0.2 to
+* 0.4 mA of the scaler's current, so Ndrive stays in weak inversion for gm and the
+* amplifier balances near the middle of the load range.
 Ndrive1 drive ea_out VDD VDD pmos_slvt l=20n nfin=50
 Ndrive2 drive ea_out VDD VDD pmos_slvt l=20n nfin=50
 Ndrive3 drive ea_out VDD VDD pmos_slvt l=20n nfin=50
@@ -195,46 +272,134 @@ Ndrive7 drive ea_out VDD VDD pmos_slvt l=20n nfin=50
 Ndrive8 drive ea_out VDD VDD pmos_slvt l=20n nfin=50
 Ndrive9 drive ea_out VDD VDD pmos_slvt l=20n nfin=50
 Ndrive10 drive ea_out VDD VDD pmos_slvt l=20n nfin=50
-Ndiode drive drive VSS VSS nmos_lvt l=40n nfin=60
+* The chain's devices are parallel instances too, so that mismatch leaves the
+* ratios M and K, and the pass device's share of the loop gain, near nominal.
+Ndiode1 drive drive VSS VSS nmos_lvt l=40n nfin=12
+Ndiode2 drive drive VSS VSS nmos_lvt l=40n nfin=12
+Ndiode3 drive drive VSS VSS nmos_lvt l=40n nfin=12
+Ndiode4 drive drive VSS VSS nmos_lvt l=40n nfin=12
+Ndiode5 drive drive VSS VSS nmos_lvt l=40n nfin=12
 * M = 4
-Nmirror gate drive VSS VSS nmos_lvt l=40n nfin=240
+Nmirror1 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror2 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror3 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror4 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror5 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror6 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror7 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror8 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror9 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror10 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror11 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror12 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror13 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror14 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror15 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror16 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror17 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror18 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror19 gate drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror20 gate drive VSS VSS nmos_lvt l=40n nfin=12
 * K = 5, the diode holds the pass gate to VDD at every frequency
-Ngdiode gate gate VDD VDD pmos_lvt l=20n nfin=1000
+Ngdiode1 gate gate VDD VDD pmos_lvt l=20n nfin=100
+Ngdiode2 gate gate VDD VDD pmos_lvt l=20n nfin=100
+Ngdiode3 gate gate VDD VDD pmos_lvt l=20n nfin=100
+Ngdiode4 gate gate VDD VDD pmos_lvt l=20n nfin=100
+Ngdiode5 gate gate VDD VDD pmos_lvt l=20n nfin=100
+Ngdiode6 gate gate VDD VDD pmos_lvt l=20n nfin=100
+Ngdiode7 gate gate VDD VDD pmos_lvt l=20n nfin=100
+Ngdiode8 gate gate VDD VDD pmos_lvt l=20n nfin=100
+Ngdiode9 gate gate VDD VDD pmos_lvt l=20n nfin=100
+Ngdiode10 gate gate VDD VDD pmos_lvt l=20n nfin=100
 * 5000 fins: 0.8 uA a fin at 4 mA, gds/ID 1.1 to 1.7 per volt at 142 mV
-Npass VREG gate VDD VDD pmos_lvt l=20n nfin=5000
+Npass1 VREG gate VDD VDD pmos_lvt l=20n nfin=500
+Npass2 VREG gate VDD VDD pmos_lvt l=20n nfin=500
+Npass3 VREG gate VDD VDD pmos_lvt l=20n nfin=500
+Npass4 VREG gate VDD VDD pmos_lvt l=20n nfin=500
+Npass5 VREG gate VDD VDD pmos_lvt l=20n nfin=500
+Npass6 VREG gate VDD VDD pmos_lvt l=20n nfin=500
+Npass7 VREG gate VDD VDD pmos_lvt l=20n nfin=500
+Npass8 VREG gate VDD VDD pmos_lvt l=20n nfin=500
+Npass9 VREG gate VDD VDD pmos_lvt l=20n nfin=500
+Npass10 VREG gate VDD VDD pmos_lvt l=20n nfin=500
 Ngoff gate pd_n VDD VDD pmos_lvt l=20n nfin=4
 
 * impedance scaler
-* C0 current is mirrored by 4 into the drive node and by 20 more onto VREG (N = 80,
-* N*C0 = 40 pF). The diode is biased at about 150 uA, so C0 stays capacitive up to
-* 1 to 2 GHz and leads the amplifier's path at the loop's crossover.
-Cscale sense scale {0.5p*cfac}
-* l=20n: keeps the drive node light at 0.5 mA load, where its pole is lowest
-Nsdiode scale scale VSS VSS nmos_lvt l=20n nfin=120
-Nsmirror drive scale VSS VSS nmos_lvt l=20n nfin=480
+* C0 current is mirrored by 8 into the drive node and by 20 more onto VREG (N = 160,
+* N*C0 = 40 pF). The diode carries 50 to 95 uA, so C0's corner (1.2 to 1.9 GHz)
+* lies above the loop's crossover at every corner and load.
+Cscale sense scale {0.25p*cfac}
+* l=20n: keeps the scale node light, so the diode's gm and not its gate load sets
+* C0's corner. 4 and 16 instances, so the ratio holds under mismatch.
+Nsdiode1 scale scale VSS VSS nmos_lvt l=20n nfin=30
+Nsdiode2 scale scale VSS VSS nmos_lvt l=20n nfin=30
+Nsdiode3 scale scale VSS VSS nmos_lvt l=20n nfin=30
+Nsdiode4 scale scale VSS VSS nmos_lvt l=20n nfin=30
+Nsmirror1 drive scale VSS VSS nmos_lvt l=20n nfin=60
+Nsmirror2 drive scale VSS VSS nmos_lvt l=20n nfin=60
+Nsmirror3 drive scale VSS VSS nmos_lvt l=20n nfin=60
+Nsmirror4 drive scale VSS VSS nmos_lvt l=20n nfin=60
+Nsmirror5 drive scale VSS VSS nmos_lvt l=20n nfin=60
+Nsmirror6 drive scale VSS VSS nmos_lvt l=20n nfin=60
+Nsmirror7 drive scale VSS VSS nmos_lvt l=20n nfin=60
+Nsmirror8 drive scale VSS VSS nmos_lvt l=20n nfin=60
+Nsmirror9 drive scale VSS VSS nmos_lvt l=20n nfin=60
+Nsmirror10 drive scale VSS VSS nmos_lvt l=20n nfin=60
+Nsmirror11 drive scale VSS VSS nmos_lvt l=20n nfin=60
+Nsmirror12 drive scale VSS VSS nmos_lvt l=20n nfin=60
+Nsmirror13 drive scale VSS VSS nmos_lvt l=20n nfin=60
+Nsmirror14 drive scale VSS VSS nmos_lvt l=20n nfin=60
+Nsmirror15 drive scale VSS VSS nmos_lvt l=20n nfin=60
+Nsmirror16 drive scale VSS VSS nmos_lvt l=20n nfin=60
 Nsoff scale PD VSS VSS nmos_lvt l=20n nfin=2
-* Bias the diode from a PMOS mirror on the sense line, whose gate follows VREG, so that
-* no resistive path from VREG reaches the scale node and C0 alone carries its signal.
-* 1:6 in parallel instances, because the diode current sets the drive node's share.
-Nsref1 sbias sbias sense sense pmos_lvt l=40n nfin=2
-Nsref2 sbias sbias sense sense pmos_lvt l=40n nfin=2
-Nsref3 sbias sbias sense sense pmos_lvt l=40n nfin=2
-Nsref4 sbias sbias sense sense pmos_lvt l=40n nfin=2
-Rsbias sbias VSS {9k*rfac}
-Nssrc1 scale sbias sense sense pmos_lvt l=40n nfin=6
-Nssrc2 scale sbias sense sense pmos_lvt l=40n nfin=6
-Nssrc3 scale sbias sense sense pmos_lvt l=40n nfin=6
-Nssrc4 scale sbias sense sense pmos_lvt l=40n nfin=6
-Nssrc5 scale sbias sense sense pmos_lvt l=40n nfin=6
-Nssrc6 scale sbias sense sense pmos_lvt l=40n nfin=6
-Nssrc7 scale sbias sense sense pmos_lvt l=40n nfin=6
-Nssrc8 scale sbias sense sense pmos_lvt l=40n nfin=6
-Cwsbias sbias VSS {cwire}
 
-* output decoupling, MOS capacitor, 7500 um2
-* Sized for 45 deg of phase margin at ff and 0.5 mA with C0 in place. The loop
-* crosses over at 0.5 to 2.5 GHz over the corners and loads.
-Cdecap VREG VSS {75p*cfac}
+* scaler bias from the constant-gm reference
+* The sources' gate is filtered to VDD, because bias_p alone lags VDD at 100 MHz
+* under its gate load, and that VSG ripple reached the scale node at 67 uA/V.
+Rsgate bias_p sgate {100k*rfac}
+Csgate sgate VDD {1p*cfac}
+* 4 times the reference in 8 instances, degenerated like the reference, and
+* cascoded, so that VDD reaches the scale node only through the cascode.
+Nsbias1 sbias_d sgate sbias_s VDD pmos_slvt l=40n nfin=10
+Nsbias2 sbias_d sgate sbias_s VDD pmos_slvt l=40n nfin=10
+Nsbias3 sbias_d sgate sbias_s VDD pmos_slvt l=40n nfin=10
+Nsbias4 sbias_d sgate sbias_s VDD pmos_slvt l=40n nfin=10
+Nsbias5 sbias_d sgate sbias_s VDD pmos_slvt l=40n nfin=10
+Nsbias6 sbias_d sgate sbias_s VDD pmos_slvt l=40n nfin=10
+Nsbias7 sbias_d sgate sbias_s VDD pmos_slvt l=40n nfin=10
+Nsbias8 sbias_d sgate sbias_s VDD pmos_slvt l=40n nfin=10
+Rsbias VDD sbias_s {750*rfac}
+Nsbcas scale casc sbias_d VDD pmos_slvt l=20n nfin=80
+* About half the scaler's mirror current is sourced into the drive node, so the
+* transconductor carries less and the crossover falls. A larger share cost
+* rejection at ss, where Ndrive's gm sets the loop's admittance at 100 MHz.
+Ndsrc1 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=20
+Ndsrc2 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=20
+Ndsrc3 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=20
+Ndsrc4 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=20
+Ndsrc5 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=20
+Ndsrc6 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=20
+Ndsrc7 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=20
+Ndsrc8 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=20
+Ndsrc9 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=20
+Ndsrc10 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=20
+Ndsrc11 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=20
+Ndsrc12 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=20
+Rdsrc VDD dsrc_s {125*rfac}
+Ndscas drive casc dsrc_d VDD pmos_slvt l=20n nfin=240
+* cascode gate, 0.2 to 0.4 V below VDD
+* The dense 1-fin diode sets the cascodes' VSG above the sources' own, so each
+* source keeps 0.1 V or more across it at ss and 5 mA.
+Ncasn casc bias VSS VSS nmos_lvt l=40n nfin=10
+Ncasp casc casc cas_s VDD pmos_slvt l=40n nfin=1
+Rcas VDD cas_s {6k*rfac}
+Ccas casc VDD {0.5p*cfac}
+
+* output decoupling, MOS capacitor, 4000 um2
+* Sized for 45 deg of phase margin with C0 in place, with a few degrees to spare at
+* ff, where the margin is least. Without the scaler the same margin needs about
+* 100 pF.
+Cdecap VREG VSS {40p*cfac}
 
 * VREG_OK comparator, trip at 0.66 VDD (84 % of target)
 * 4 fins, 1.5 to 4.5 uA: speed is not needed
@@ -277,6 +442,21 @@ Cw17 drive VSS {cwire}
 Cw18 gate VSS {cwire}
 Cw19 scale VSS {cwire}
 Cw20 VREG VSS {cwire}
+Cw27 ref_pd VSS {cwire}
+Cw28 ref_pm VSS {cwire}
+Cw29 tref VSS {cwire}
+Cw30 tref_s VSS {cwire}
+Cw31 tdiode_s VSS {cwire}
+Cw32 tail_s VSS {cwire}
+Cw33 ldd_s VSS {cwire}
+Cw34 ldo_s VSS {cwire}
+Cw35 sgate VSS {cwire}
+Cw36 sbias_s VSS {cwire}
+Cw37 sbias_d VSS {cwire}
+Cw38 dsrc_s VSS {cwire}
+Cw39 dsrc_d VSS {cwire}
+Cw40 casc VSS {cwire}
+Cw41 cas_s VSS {cwire}
 Cw21 ctail VSS {cwire}
 Cw22 cmirror VSS {cwire}
 Cw23 low VSS {cwire}

@@ -1,5 +1,6 @@
 """Regulator AC bench measurement tests"""
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -235,3 +236,51 @@ def test_c0_cost_sign(with_c0, without_c0):
                           "rej_100m_db": 33.0, "rej_100m_no_c0_db": 29.5})
     assert cost["pm_cost_deg"] == pytest.approx(with_c0 - without_c0)
     assert cost["rej_cost_db"] == pytest.approx(3.5)
+
+
+# pass device operating point
+def test_pass_sum_covers_every_instance_in_the_cell():
+    cell = (ROOT / "cells" / "regulator.sp").read_text()
+    instances = sorted(int(index) for index in re.findall(r"^Npass(\d+)\s", cell, re.M))
+    assert instances == list(range(1, bench.PASS_INSTANCES + 1))
+    terms = bench.pass_sum("gds").split("+")
+    assert terms == [f"@n.xreg.npass{index}[gds]" for index in instances]
+
+
+# retry of the AC set with a lower shunt
+class ShuntSetup:
+    corner = "ss_cold"
+    header = Path("/tmp/header.spice")
+
+
+def ac_attempts(tmp_path, monkeypatch, failures):
+    shunts = []
+
+    def fake_runs(setup, folder, load_ma, netlist, noise, shunt):
+        shunts.append(shunt)
+        if len(shunts) <= len(failures):
+            (Path(folder) / "psrr.log").write_text(failures[len(shunts) - 1])
+            raise bench.spice.SimulationError("aborted")
+        return "figures"
+
+    monkeypatch.setattr(bench, "ac_runs", fake_runs)
+    return shunts, lambda: bench.run_ac(ShuntSetup(), tmp_path, 0.5)
+
+
+def test_run_ac_retries_with_a_lower_shunt(tmp_path, monkeypatch):
+    print("an AC set whose operating point fails runs again with the 0.5 Tohm shunt")
+    shunts, run = ac_attempts(tmp_path, monkeypatch, ["Error: The operating point could not be simulated successfully.\n"])
+    assert run() == "figures"
+    assert shunts == [1e12, 5e11]
+    assert ".options method=trap rshunt=5e+11" in bench.header_lines(ShuntSetup(), Path("/tmp/cells.spice"), 5e11)
+    assert ".options method=trap rshunt=1e+12" in bench.header_lines(ShuntSetup(), Path("/tmp/cells.spice"))
+
+
+@pytest.mark.parametrize("failures", [["Error: unknown subckt regulator\n"],
+                                      ["doAnalyses: AC:  Timestep too small\n"] * 2])
+def test_run_ac_gives_up(tmp_path, monkeypatch, failures):
+    print("another failure, or a failure at the last shunt, ends the bench")
+    shunts, run = ac_attempts(tmp_path, monkeypatch, failures)
+    with pytest.raises(bench.spice.SimulationError):
+        run()
+    assert len(shunts) == len(failures)
