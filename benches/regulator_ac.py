@@ -28,6 +28,11 @@ DEFAULT_CORNERS = ["ss", "ss_cold", "tt", "ff"]
 PLOT_CORNERS = ["ss", "tt", "ff"]
 PLOT = ROOT / "doc" / "plots" / "regulator_psrr.png"
 PASS_INSTANCES = 10
+SCALER_POINTS = {"10m": 10e6, "100m": 100e6}
+CHAIN = (("Nsmirror", "Nsdiode"), ("Nmirror", "Ndiode"), ("Npass", "Ngdiode"))
+C0_VALUE = re.compile(r"^\s*Cscale\s+sense\s+scale\s+\{?\s*([0-9.eE+-]+[a-zA-Z]*)\s*\*\s*cfac\s*\}?\s*$", re.M)
+DEFAULT_LOADS = [0.5, 2.5, 4.0, 5.0]
+TRANSIENT_LOAD = 4.0
 
 
 def _array(values, name, minimum=2):
@@ -233,7 +238,7 @@ def load_lines(load_ma):
 # converged with 0.5 Tohm, which moves VREG by under 0.5 mV through the reference node.
 SHUNTS = (1e12, 5e11)
 FAILURES = ("operating point could not be simulated", "Timestep too small")
-AC_RUNS = ("psrr", "zout", "loop", "noise")
+AC_RUNS = ("psrr", "zout", "loop", "scaler", "noise")
 
 
 def header_lines(setup, netlist, shunt=SHUNTS[0]):
@@ -286,7 +291,7 @@ def ac_runs(setup, folder, load_ma, netlist, noise, shunt):
     probe.write_text(probe_netlist(netlist.read_text()))
     vdd = setup.vdd
     results = {}
-    for stale in ("psrr.txt", "zout.txt", "loop.txt", "noise.txt"):
+    for stale in ("psrr.txt", "zout.txt", "loop.txt", "scaler.txt", "noise.txt"):
         (folder / stale).unlink(missing_ok=True)
 
     # Supply transfer and operating point
@@ -311,15 +316,27 @@ def ac_runs(setup, folder, load_ma, netlist, noise, shunt):
     spice.run("\n".join(deck) + "\n", folder, "loop")
     freq_t, (output, sense) = read_complex(folder / "loop.txt", 2)
 
+    # Scaler current with VREG held at AC ground
+    # A 1 F capacitor holds VREG at AC ground without moving the operating point, so
+    # the current into it is what the pass device delivers for the sense line's drive.
+    deck = header_lines(setup, probe, shunt) + [f"Vdd vdd 0 dc {vdd:g}", "Vhold vreg vhold 0", "Chold vhold 0 1"]
+    deck += load_lines(load_ma) + [".control", "set num_threads=1", "ac dec 20 1e5 1e10",
+                                   "let into_hold = i(vhold)", "let into_probe = -i(vprobe)",
+                                   "wrdata scaler.txt into_hold into_probe", ".endc", ".end"]
+    spice.run("\n".join(deck) + "\n", folder, "scaler")
+    freq_s, (hold, drawn) = read_complex(folder / "scaler.txt", 2)
+    scaler = (freq_s, hold + drawn, drawn)
+
     # Output noise
     if not noise:
-        return results, freq, supply, freq_z, impedance, freq_t, -output / sense, None, None
+        return results, freq, supply, freq_z, impedance, freq_t, -output / sense, scaler, None, None
     deck = header_lines(setup, netlist, shunt) + [f"Vdd vdd 0 dc {vdd:g} ac 1"] + load_lines(load_ma)
     deck += [".control", "set num_threads=1", "noise v(vreg) vdd dec 20 1e4 1e9", "setplot noise1",
              "wrdata noise.txt onoise_spectrum", ".endc", ".end"]
     spice.run("\n".join(deck) + "\n", folder, "noise")
     noise_freq, noise_density = spice.read_table(folder / "noise.txt", columns=1)
-    return results, freq, supply, freq_z, impedance, freq_t, -output / sense, noise_freq, noise_density[:, 0]
+    return (results, freq, supply, freq_z, impedance, freq_t, -output / sense, scaler, noise_freq,
+            noise_density[:, 0])
 
 
 def ring_lines(stages=3):
@@ -382,7 +399,7 @@ def children_cpu():
 def ac_figures(setup, folder, load_ma, netlist=None, suffix=""):
     """Figures of the AC runs at one load, with C0 or (suffix) without it."""
     noise = not suffix
-    op, freq, supply, freq_z, impedance, freq_t, gain, noise_freq, density = run_ac(
+    op, freq, supply, freq_z, impedance, freq_t, gain, scaler, noise_freq, density = run_ac(
         setup, folder, load_ma, netlist, noise)
     figures = {}
     if not suffix:
@@ -407,7 +424,47 @@ def ac_figures(setup, folder, load_ma, netlist=None, suffix=""):
     if noise:
         inside = (noise_freq >= NOISE_BAND[0]) & (noise_freq <= NOISE_BAND[1])
         figures["noise_max_nv"] = 1e9 * float(np.max(density[inside]))
-    return figures, (freq, rejection_db(supply))
+    return figures, (freq, rejection_db(supply)), scaler
+
+
+def sum_fins(text, prefix):
+    """Total fins of the devices named prefix followed by digits or nothing."""
+    fins = [int(value) for value in re.findall(rf"^\s*{prefix}\d*\s.*\bnfin=(\d+)", text, re.M | re.I)]
+    if not fins:
+        raise spice.SimulationError(f"no device {prefix} with nfin in the netlist")
+    return sum(fins)
+
+
+def designed_nc0(text, cfac):
+    """N and N*C0 (F) as drawn: C0 times the fin ratios of the scaler's mirror and the chain."""
+    match = C0_VALUE.findall(text)
+    if len(match) != 1:
+        raise spice.SimulationError("scaler capacitor Cscale sense scale {value*cfac} not found once")
+    ratio = 1.0
+    for output, diode in CHAIN:
+        ratio *= sum_fins(text, output) / sum_fins(text, diode)
+    return ratio, ratio * spice.spice_number(match[0]) * cfac
+
+
+def scaler_figures(with_c0, without_c0):
+    """Measured N*C0 and N from the current delivered into a held VREG, with and without C0.
+
+    Each argument is (freq, current delivered to VREG, current drawn by the sense line)
+    for a 1 V drive of the sense line. The difference between the two sets is the
+    scaler's own current, and the sense line's difference is the current in C0.
+    """
+    freq, delivered, drawn = (np.asarray(part) for part in with_c0)
+    freq_b, delivered_b, drawn_b = (np.asarray(part) for part in without_c0)
+    if freq.shape != freq_b.shape or not np.allclose(freq, freq_b):
+        raise ValueError("the two scaler runs have different frequencies")
+    scaler = delivered - delivered_b
+    c0_current = drawn - drawn_b
+    figures = {}
+    for name, target in SCALER_POINTS.items():
+        current = at_frequency(freq, scaler, target)
+        figures[f"nc0_{name}_pf"] = 1e12 * abs(current) / (2 * np.pi * target)
+        figures[f"n_{name}"] = abs(current) / abs(at_frequency(freq, c0_current, target))
+    return figures
 
 
 def c0_cost(figures):
@@ -422,21 +479,28 @@ def bench(corner, loads, transient, folder_root):
     setup = spice.setup([CELL], corner=corner, folder=folder)
     bare = folder / "regulator_no_c0.spice"
     bare.write_text(without_c0(Path(setup.netlist).read_text()))
+    ratio, nc0 = designed_nc0(Path(setup.netlist).read_text(), setup.param("cfac"))
     results = {}
     curve = None
     for load_ma in loads:
         print(f"{corner}: AC runs with a {load_ma:g} mA current-mirror load, with and without C0", flush=True)
         cpu = children_cpu()
-        figures, rejection = ac_figures(setup, folder / f"load{load_ma:g}", load_ma)
-        figures.update(ac_figures(setup, folder / f"load{load_ma:g}_no_c0", load_ma, bare, "_no_c0")[0])
+        figures, rejection, scaler = ac_figures(setup, folder / f"load{load_ma:g}", load_ma)
+        bare_figures, _, bare_scaler = ac_figures(setup, folder / f"load{load_ma:g}_no_c0", load_ma, bare, "_no_c0")
+        figures.update(bare_figures)
         figures.update(c0_cost(figures))
+        figures.update(scaler_figures(scaler, bare_scaler))
+        figures["n_design"] = ratio
+        figures["nc0_design_pf"] = 1e12 * nc0
         figures["ac_cpu_s"] = children_cpu() - cpu
         results[load_ma] = figures
-        if curve is None:
+        if load_ma == plot_load(loads):
             curve = rejection
             np.savetxt(folder / "rejection.csv", np.column_stack(rejection),
                        delimiter=",", header="freq_hz,rejection_db", comments="")
-    figures = results[loads[0]]
+    figures = results[TRANSIENT_LOAD] if TRANSIENT_LOAD in results else None
+    if transient and figures is None:
+        raise ValueError(f"the transients run at {TRANSIENT_LOAD:g} mA, which is not among the loads")
     if transient:
         print(f"{corner}: tone transient with the ring load", flush=True)
         cpu = children_cpu()
@@ -448,9 +512,14 @@ def bench(corner, loads, transient, folder_root):
         figures["tone_cpu_s"] = children_cpu() - cpu
         print(f"{corner}: start-up transient, PD released at 20 ns", flush=True)
         cpu = children_cpu()
-        figures.update(run_startup(setup, folder, loads[0]))
+        figures.update(run_startup(setup, folder, TRANSIENT_LOAD))
         figures["startup_cpu_s"] = children_cpu() - cpu
     return results, curve
+
+
+def plot_load(loads):
+    """Load of the plotted rejection curve: the transients' load when it was run, else the first."""
+    return TRANSIENT_LOAD if TRANSIENT_LOAD in loads else loads[0]
 
 
 def plot(curves, path, load_ma):
@@ -482,14 +551,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", action="append", help="corner (repeatable), default ss ss_cold tt ff")
     parser.add_argument("--load-ma", type=float, action="append",
-                        help="current-mirror load in mA (repeatable), default 4; transients use the first")
+                        help="current-mirror load in mA (repeatable), default 0.5, 2.5, 4 and 5; "
+                             "the transients run at 4 mA")
     parser.add_argument("--ac-only", action="store_true", help="skip the tone and start-up transients")
     parser.add_argument("--plot", default=str(PLOT), help="PNG of rejection against frequency at ss, tt and ff")
     parser.add_argument("--no-plot", action="store_true")
     parser.add_argument("--folder", default=str(ROOT / "build" / "regulator" / "ac"))
     args = parser.parse_args(argv)
     corners = args.corner or DEFAULT_CORNERS
-    loads = args.load_ma or [4.0]
+    loads = args.load_ma or DEFAULT_LOADS
     curves = {}
     began = time.time()
     for corner in corners:
@@ -503,7 +573,7 @@ def main(argv=None):
             for name, value in figures.items():
                 print(f"{prefix}.{name} = {value:.6g}", flush=True)
     if not args.no_plot and any(corner in curves for corner in PLOT_CORNERS):
-        plot(curves, args.plot, loads[0])
+        plot(curves, args.plot, plot_load(loads))
         print(f"plot written to {args.plot}")
     print(f"done in {time.time() - began:.0f} s")
     return 0
