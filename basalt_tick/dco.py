@@ -48,7 +48,7 @@ class MeasurementError(RuntimeError):
 @dataclass
 class RunOptions:
     """VDD shift (V), shift of the source's VREG (V), mismatch alter lines of one run, and
-    the regulator's (node, voltage) pairs at those alters for a last attempt's nodeset."""
+    the regulator's (node, voltage) pairs solved at those alters, held in its operating point."""
     vdd_shift: float = 0.0
     vreg_shift: float = 0.0
     alters: tuple = ()
@@ -77,10 +77,12 @@ class Timing:
 # step in its transient, converge or not on changes as small as the fourth digit of
 # the preload. A failed run is retried with a lower shunt resistance, then with a
 # smaller time step, then also without the preload, then from a nodeset of the
-# regulator's nodes, and last with those nodes held in the operating point. The
-# regulator's nodes are its own seeded state where the run has one, else the
-# regulator solved alone. Each attempt is (shunt resistance, preload scale, time
-# step scale, use of the regulator's nodes).
+# regulator's nodes solved alone, and last with those nodes held in the operating
+# point. A seeded run holds its seed's own solved regulator state in the operating
+# point of every attempt, because with mismatch the operating point of regulator and
+# DCO at ff failed from the default start and from a nodeset, and each failed attempt
+# costs a full gmin and source stepping. Each attempt is (shunt resistance, preload
+# scale, time step scale, use of the regulator's nodes).
 FAILURES = ("operating point could not be simulated", "Timestep too small")
 ATTEMPTS = ((1e12, 1.0, 1.0, None), (5e11, 1.0, 1.0, None), (5e11, 1.0, 0.9, None), (5e11, 0.0, 0.9, None),
             (1e12, 0.0, 0.9, "nodeset"), (1e12, 0.0, 0.9, "ic"))
@@ -397,19 +399,20 @@ def simulate(setup, folder, codes, schedule, name, vreg_source=False, preload=0.
     (folder / table).unlink(missing_ok=True)
     before = child_cpu()
     step = schedule.step
-    solved = None
+    seeded = dict(options.nodeset) if options and options.nodeset else None
+    solved = seeded
     for attempt, (shunt, preload_scale, step_scale, start) in enumerate(ATTEMPTS):
         if start and vreg_source:
             continue
         schedule.step = round(step * step_scale, 13)
-        nodeset = None
+        nodeset = seeded
         if start:
             if solved is None:
-                solved = dict(options.nodeset) if options and options.nodeset else regulator_nodeset(setup, folder, name)
+                solved = regulator_nodeset(setup, folder, name)
             nodeset = solved
         try:
             spice.run(deck(setup, codes, schedule, table, vreg_source, preload * preload_scale, shunt, options,
-                           nodeset, hold=start == "ic"), folder, name)
+                           nodeset, hold=start == "ic" or seeded is not None), folder, name)
             break
         except spice.SimulationError:
             log = (folder / f"{name}.log").read_text(errors="replace")
@@ -504,23 +507,6 @@ def seed_spread(vreg):
     return low, high, 3 * float(np.std(values, ddof=1))
 
 
-# Seeded regulator states, relaxed from the solved state without mismatch. At ss the
-# tail's filtered gate moved with a time constant of about 250 ns under seed 3, so a
-# run that has not settled goes on from its end.
-RELAX = 1e-6
-RELAX_DRIFT = 50e-6
-RELAX_RUNS = 4
-RELAX_METHODS = ("gear", "trap")
-
-# Fractions of the offsets applied in turn. Seed 8 at tt stopped on a time step in
-# both methods when its offsets came in at once, and relaxed through a half step.
-RAMPS = ((1.0,), (0.5, 1.0), (0.25, 0.5, 0.75, 1.0))
-
-# The reference node settles through 300 Mohm and 10 pF, 3 ms, and moves with the
-# input pair's gate leakage, so the second pass solves it in the operating point.
-SLOW_NODES = ("xregulator.ref",)
-
-
 def regulator_nodeset(setup, folder, name):
     """The regulator's node voltages, solved alone with NODESET_LOAD, for a .nodeset."""
     lines = regulator_deck(setup, NODESET_LOAD, "Regulator operating point for a nodeset")
@@ -548,75 +534,24 @@ def regulator_deck(setup, load, title):
     ]
 
 
-def relaxed_state(setup, folder, load, state, alters, name, solve=()):
-    """Node voltages after a transient of RELAX from state, with the alter lines applied.
-
-    Nodes in solve are left out of the start state, so that the operating point that
-    starts the transient solves them with every other node held. The last fifth of
-    the run must move VREG by less than RELAX_DRIFT, or the run goes on from its end,
-    up to RELAX_RUNS runs. A run that stops on a time step is repeated with the next
-    integration method.
-    """
-    for run in range(RELAX_RUNS):
-        values = relaxation(setup, folder, load, state, alters, name, solve)
-        final = {node: values[f"node{index}"] for index, node in enumerate(state)}
-        drift = abs(final["vreg"] - values["vreg_early"])
-        if drift <= RELAX_DRIFT:
-            return final
-        print(f"{name}: VREG moved {drift * 1e3:.3f} mV in the last fifth of run {run + 1}, going on",
-              flush=True)
-        state = final
-    raise MeasurementError(f"{name}: VREG still moved {drift * 1e3:.3f} mV after {RELAX_RUNS} relaxation runs")
-
-
-def relaxation(setup, folder, load, state, alters, name, solve):
-    nodes = [node for node in state if node not in solve]
-    held = [f"v({node})={state[node]:.9g}" for node in nodes]
-    measures = [f"meas tran node{index} find v({node}) at={RELAX:g}" for index, node in enumerate(state)]
-    expect = [f"node{index}" for index in range(len(state))] + ["vreg_early"]
-    for attempt, method in enumerate(RELAX_METHODS):
-        lines = regulator_deck(setup, load, "Seeded regulator relaxed from a solved state")
-        lines[3] += f" method={method}"
-        lines += [".ic " + " ".join(held[i:i + 8]) for i in range(0, len(held), 8)]
-        lines += [".control", *alters, f"tran 0.1n {RELAX:g} 0 0.5n", *measures,
-                  f"meas tran vreg_early find v(vreg) at={0.8 * RELAX:g}", ".endc", ".end"]
-        try:
-            return spice.run("\n".join(lines) + "\n", folder, name, expect=expect)
-        except spice.SimulationError:
-            log = Path(folder, f"{name}.log").read_text(errors="replace")
-            if "Timestep too small" not in log or attempt == len(RELAX_METHODS) - 1:
-                raise
-            print(f"{name}: relaxation stopped on a time step, retrying with {RELAX_METHODS[attempt + 1]}",
-                  flush=True)
-
-
-def ramped_state(setup, folder, load, state, names, sigma, seed, name):
-    """State of one seed relaxed from state, bringing the offsets in by steps where a run fails."""
-    for attempt, ramp in enumerate(RAMPS):
-        try:
-            current = state
-            for fraction in ramp:
-                current = relaxed_state(setup, folder, load, current, mismatch.alters(names, sigma * fraction, seed),
-                                        name)
-            return current
-        except spice.SimulationError:
-            if attempt == len(RAMPS) - 1:
-                raise
-            print(f"{name}: relaxation failed, bringing the offsets in over {len(RAMPS[attempt + 1])} steps",
-                  flush=True)
+def seed_state(setup, folder, load, start, alters, name):
+    """Node voltages of the regulator alone at one seed's offsets, solved from a nodeset of start."""
+    nodes = [f"v({node})={value:.9g}" for node, value in start.items()]
+    lines = regulator_deck(setup, load, "Seeded regulator operating point")
+    lines += [".nodeset " + " ".join(nodes[i:i + 8]) for i in range(0, len(nodes), 8)]
+    lines += [".control", *alters, "op", "print all", ".endc", ".end"]
+    values = spice.run("\n".join(lines) + "\n", folder, name, expect=["vreg"])
+    return {node: value for node, value in values.items() if "#" not in node and node != "vdd"}
 
 
 def vreg_points(setup, folder, load, seeds, name="dco_vreg", states=None):
     """VREG at the operating point without mismatch and at each seed, in V.
 
     The regulator on transistors carries the running DCO's current (load, A) as a DC
-    load, because the DCO's devices move VREG only through this current. The seeded
-    operating points failed to converge at some seeds, with Newton cycling near the
-    zero-current switches (Ntop, Nbypass, the power-down inverter), so each seed is
-    relaxed by a transient from the state solved without mismatch, in two passes:
-    the first with every node started there, the second from the first's end with
-    the reference node solved. Returns (VREG without mismatch, {seed: VREG}, CPU s).
-    A states dict, when given, receives each seed's regulator nodes.
+    load, because the DCO's devices move VREG only through this current. Each seed is
+    solved as its own operating point, started from a nodeset of the state without
+    mismatch. Returns (VREG without mismatch, {seed: VREG}, CPU s). A states dict,
+    when given, receives each seed's regulator nodes.
     """
     folder = Path(folder)
     netlist = Path(setup.netlist).read_text()
@@ -632,17 +567,14 @@ def vreg_points(setup, folder, load, seeds, name="dco_vreg", states=None):
     values = spice.run("\n".join(lines) + "\n", folder, f"{name}_nominal", expect=["vreg"])
     state = {node: value for node, value in values.items() if "#" not in node and node != "vdd"}
 
-    # Relax each seed in two passes
+    # Solve each seed from the state without mismatch
     vreg = {}
     for seed in seeds:
-        first = ramped_state(setup, folder, load, state, names, sigma, seed, f"{name}_seed{seed}")
-        alters = mismatch.alters(names, sigma, seed)
-        second = relaxed_state(setup, folder, load, first, alters, f"{name}_seed{seed}", solve=SLOW_NODES)
-        vreg[seed] = second["vreg"]
+        solved = seed_state(setup, folder, load, state, mismatch.alters(names, sigma, seed), f"{name}_seed{seed}")
+        vreg[seed] = solved["vreg"]
         if states is not None:
-            states[seed] = regulator_nodes(second)
-        print(f"{name}: seed {seed}, VREG {first['vreg'] * 1e3:.2f} mV with the reference held, "
-              f"{vreg[seed] * 1e3:.2f} mV with it solved", flush=True)
+            states[seed] = regulator_nodes(solved)
+        print(f"{name}: seed {seed}, VREG {vreg[seed] * 1e3:.2f} mV", flush=True)
     cpu = child_cpu() - before
     print(f"{name}: {len(seeds)} seeds at {len(names)} devices, {load * 1e3:.3f} mA load, CPU {cpu:.0f} s",
           flush=True)

@@ -528,26 +528,21 @@ def regulator_setup(tmp_path):
     return setup
 
 
-def relaxation_run(decks, vreg, drift=0.0, fail=()):
-    """Fake ngspice: the operating point, then relaxations whose final VREG vreg(deck) gives."""
-    nodes = ["vreg", "xregulator.ref", "xregulator.tail"]
-
+def seed_run(decks, vreg, fail=()):
+    """Fake ngspice: the operating point without mismatch, then one per seed whose VREG vreg(deck) gives."""
     def fake_run(deck_text, folder, name, expect=(), timeout=None):
         decks.append(deck_text)
-        if "\nop\n" in deck_text:
-            return {"vreg": 0.55, "xregulator.ref": 0.549, "xregulator.tail": 0.28, "vdd": 0.7, "vdd#branch": -3e-3}
         if len(decks) - 1 in fail:
-            (Path(folder) / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            (Path(folder) / f"{name}.log").write_text("Error: The operating point could not be simulated successfully.\n")
             raise spice.SimulationError("aborted")
-        final = vreg(deck_text)
-        values = {f"node{index}": final if node == "vreg" else 0.3 for index, node in enumerate(nodes)}
-        values["vreg_early"] = final - drift
-        return values
+        level = vreg(deck_text) if "alter @" in deck_text else 0.55
+        return {"vreg": level, "xregulator.ref": 0.549, "xregulator.tail": 0.28, "vdd": 0.7, "vdd#branch": -3e-3,
+                "n.xregulator.nb#dbody": 0.1}
     return fake_run
 
 
 def seeded_vreg(deck_text):
-    """VREG that follows the first device's offset, so that seeds and ramp steps differ."""
+    """VREG that follows the first device's offset, so that seeds differ."""
     return 0.55 + float(deck_text.split("@n.xregulator.nb[delvtrand]=")[1].split()[0])
 
 
@@ -555,70 +550,66 @@ def first_offset(seed):
     return float(mismatch.alters(["n.xregulator.nb"], 0.02, seed)[0].split("=")[1])
 
 
-def test_vreg_points_relaxes_every_seed(tmp_path, monkeypatch):
-    print("every seed is relaxed twice from the solved state, the second time with the reference solved")
+def test_vreg_points_solves_every_seed_once(tmp_path, monkeypatch):
+    print("every seed is one operating point with its offsets, started from the state without mismatch")
     setup = regulator_setup(tmp_path)
     decks = []
-    monkeypatch.setattr(spice, "run", relaxation_run(decks, seeded_vreg))
-    nominal, vreg, _ = dco.vreg_points(setup, tmp_path, 1.7e-3, (1, 2, 3))
+    monkeypatch.setattr(spice, "run", seed_run(decks, seeded_vreg))
+    states = {}
+    nominal, vreg, _ = dco.vreg_points(setup, tmp_path, 1.7e-3, (1, 2, 3), states=states)
     assert nominal == pytest.approx(0.55)
-    assert len(decks) == 1 + 2 * 3
-    assert vreg == pytest.approx({seed: 0.55 + first_offset(seed) for seed in (1, 2, 3)})
-    first, second = decks[1], decks[2]
-    assert "v(xregulator.ref)=0.549" in first
-    assert "v(xregulator.ref)=" not in second
-    assert "v(vreg)=0.55" in first and "v(vreg)=" in second
-    assert first.count("alter @") == 2 and "xdco" not in first
-    assert "Iload vreg 0 DC 0.0017" in first and "method=gear" in first
-    assert "\nop\n" in decks[0] and "Iload vreg 0 DC 0.0017" in decks[0]
-
-
-def test_vreg_points_ramps_a_failed_seed(tmp_path, monkeypatch):
-    print("a seed whose relaxation stops in both methods comes in by halves and is never skipped")
-    setup = regulator_setup(tmp_path)
-    decks = []
-    monkeypatch.setattr(spice, "run", relaxation_run(decks, seeded_vreg, fail=(1, 2)))
-    _, vreg, _ = dco.vreg_points(setup, tmp_path, 1.7e-3, (4,))
-    assert "method=gear" in decks[1] and "method=trap" in decks[2]
-    half = float(decks[3].split("@n.xregulator.nb[delvtrand]=")[1].split()[0])
-    assert half == pytest.approx(first_offset(4) / 2, rel=1e-4)
-    assert vreg[4] == pytest.approx(0.55 + first_offset(4), abs=1e-6)
-    assert len(decks) == 1 + 2 + 2 + 1
-
-
-def test_vreg_points_refuses_a_drifting_seed(tmp_path, monkeypatch):
-    print("a relaxation that never settles fails after its last run")
-    setup = regulator_setup(tmp_path)
-    decks = []
-    monkeypatch.setattr(spice, "run", relaxation_run(decks, seeded_vreg, drift=2 * dco.RELAX_DRIFT))
-    with pytest.raises(dco.MeasurementError):
-        dco.vreg_points(setup, tmp_path, 1.7e-3, (1,))
-    assert len(decks) == 1 + dco.RELAX_RUNS
-
-
-def test_vreg_points_goes_on_from_a_drifting_run(tmp_path, monkeypatch):
-    print("a run still moving at its end goes on from its own end state")
-    setup = regulator_setup(tmp_path)
-    decks = []
-    settle = {"runs": 0}
-
-    def vreg(deck_text):
-        settle["runs"] += 1
-        return 0.56 + 0.001 * settle["runs"]
-
-    fake = relaxation_run(decks, vreg)
-
-    def drifting(deck_text, folder, name, expect=(), timeout=None):
-        values = fake(deck_text, folder, name, expect, timeout)
-        if "vreg_early" in values and settle["runs"] == 1:
-            values["vreg_early"] -= 1e-3
-        return values
-
-    monkeypatch.setattr(spice, "run", drifting)
-    _, vreg_seeds, _ = dco.vreg_points(setup, tmp_path, 1.7e-3, (1,))
     assert len(decks) == 1 + 3
-    assert "v(vreg)=0.561" in decks[2]
-    assert vreg_seeds[1] == pytest.approx(0.563)
+    assert vreg == pytest.approx({seed: 0.55 + first_offset(seed) for seed in (1, 2, 3)})
+    assert "alter @" not in decks[0] and ".nodeset" not in decks[0]
+    for seed, text in zip((1, 2, 3), decks[1:]):
+        lines = text.splitlines()
+        assert text.count("alter @") == 2 and "xdco" not in text
+        assert "Iload vreg 0 DC 0.0017" in lines
+        assert any(line.startswith(".nodeset") and "v(xregulator.ref)=0.549" in line for line in lines)
+        assert lines.index("op") > max(i for i, line in enumerate(lines) if line.startswith("alter @"))
+        assert states[seed]["vreg"] == pytest.approx(vreg[seed])
+        assert "n.xregulator.nb#dbody" not in states[seed] and "vdd" not in states[seed]
+
+
+def test_vreg_points_fails_on_a_seed_that_does_not_converge(tmp_path, monkeypatch):
+    print("a seed whose operating point fails ends the bench, with no retry and no skipped seed")
+    setup = regulator_setup(tmp_path)
+    decks = []
+    monkeypatch.setattr(spice, "run", seed_run(decks, seeded_vreg, fail=(2,)))
+    with pytest.raises(spice.SimulationError):
+        dco.vreg_points(setup, tmp_path, 1.7e-3, (1, 2, 3))
+    assert len(decks) == 3
+
+
+def sweep_table(tmp_path, name, text):
+    stop = float(next(row for row in text.splitlines() if row.startswith(".tran")).split()[2])
+    t, v = clock(2.5e9, stop)
+    t = np.concatenate((t, [stop]))
+    v = np.concatenate((v, [v[-1]]))
+    rows = np.column_stack((t, v, t, np.full(t.size, 1.7e-3), t, np.full(t.size, 0.55)))
+    np.savetxt(tmp_path / f"{name}.txt", rows)
+
+
+@pytest.mark.parametrize("seeded", [True, False])
+def test_seeded_run_holds_its_own_state_from_the_first_attempt(monkeypatch, tmp_path, seeded):
+    print("a seeded run holds its seed's regulator state in the first attempt; a plain run starts free")
+    setup = fake_setup(tmp_path)
+    decks = []
+
+    def fake_run(text, folder, name, expect=(), timeout=None):
+        decks.append(text)
+        sweep_table(tmp_path, name, text)
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    state = (("xregulator.bias", 0.2447), ("vreg", 0.5791))
+    options = dco.RunOptions(alters=("alter @n.xregulator.nb[delvtrand]=0.01",), nodeset=state if seeded else ())
+    dco.sweep(setup, tmp_path, [(10, 256)], "seeded", options=options)
+    assert len(decks) == 1
+    lines = decks[0].splitlines()
+    if seeded:
+        assert ".ic v(xregulator.bias)=0.2447 v(vreg)=0.5791" in lines
+    assert not any(line.startswith(".nodeset") for line in lines)
+    assert any(line.startswith(".ic") for line in lines) == seeded
 
 
 def test_vreg_points_needs_vreg(tmp_path, monkeypatch):
