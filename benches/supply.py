@@ -146,29 +146,17 @@ def nodeset_lines(nodes, hold=False):
     """A .nodeset of the regulator's nodes, or an .ic that holds them in the operating point, or nothing."""
     if not nodes:
         return []
-    return ["* Start the regulator from its seed run's operating point, without which the",
-            "* operating point with the DCO attached can fail at ff",
+    return ["* Start the regulator from its seed run's own solved state. The operating point",
+            "* of regulator, DCO and driver with mismatch failed at ff from the default start",
+            "* and from a nodeset.",
             (".ic " if hold else ".nodeset ") + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items()),
             ""]
 
 
 def tone_run(setup, netlist, stop, alters, nodes):
-    """The tone transient, retried with the regulator's nodes held where its operating point fails.
-
-    With the input pair of 40 instances a side, the operating point at ff and seed 5
-    failed from the nodeset in gmin and source stepping, and converged with the same
-    nodes held by .ic, as in the dco bench.
-    """
-    expect = ["vreg_mean", "supply_mean"]
-    try:
-        return spice.run(deck(setup, netlist, stop, alters, nodes), setup.folder, "supply", expect=expect)
-    except spice.SimulationError:
-        log = Path(setup.folder, "supply.log")
-        text = log.read_text(errors="replace") if log.exists() else ""
-        if not any(failure in text for failure in dco.FAILURES):
-            raise
-    print("supply: tone transient failed to converge, retrying with the regulator's nodes held", flush=True)
-    return spice.run(deck(setup, netlist, stop, alters, nodes, hold=True), setup.folder, "supply", expect=expect)
+    """The tone transient, with the regulator's nodes held at the seed run's state in its operating point."""
+    return spice.run(deck(setup, netlist, stop, alters, nodes, hold=True), setup.folder, "supply",
+                     expect=["vreg_mean", "supply_mean"])
 
 
 def regulator_nodes(path):
