@@ -284,3 +284,82 @@ def test_run_ac_gives_up(tmp_path, monkeypatch, failures):
     with pytest.raises(bench.spice.SimulationError):
         run()
     assert len(shunts) == len(failures)
+
+
+# designed and measured N*C0
+CELL_TEXT = """.subckt regulator VDD PD HOLD VREG VREG_OK VSS
+Cscale sense scale {0.25p*cfac}
+Nsdiode1 scale scale VSS VSS nmos_lvt l=20n nfin=30
+Nsdiode2 scale scale VSS VSS nmos_lvt l=20n nfin=30
+Nsmirror1 drive scale VSS VSS nmos_lvt l=20n nfin=240
+Ndiode1 drive drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror1 gate drive VSS VSS nmos_lvt l=40n nfin=24
+Nmirror2 gate drive VSS VSS nmos_lvt l=40n nfin=24
+Ngdiode1 gate gate VDD VDD pmos_lvt l=20n nfin=100
+Npass1 VREG gate VDD VDD pmos_lvt l=20n nfin=500
+.ends
+"""
+
+
+def test_designed_nc0_from_the_fin_ratios():
+    ratio, nc0 = bench.designed_nc0(CELL_TEXT, 1.1)
+    assert ratio == pytest.approx(4 * 4 * 5)
+    assert nc0 == pytest.approx(80 * 0.25e-12 * 1.1)
+
+
+def test_designed_nc0_of_the_cell():
+    ratio, nc0 = bench.designed_nc0((ROOT / "cells" / "regulator.sp").read_text(), 1.0)
+    assert ratio == pytest.approx(160)
+    assert nc0 == pytest.approx(40e-12)
+
+
+@pytest.mark.parametrize("broken", [
+    CELL_TEXT.replace("Cscale sense scale {0.25p*cfac}\n", ""),
+    CELL_TEXT + "Cscale sense scale {1p*cfac}\n",
+    CELL_TEXT.replace("Npass1 VREG gate VDD VDD pmos_lvt l=20n nfin=500\n", ""),
+])
+def test_designed_nc0_fails_on_a_missing_or_repeated_part(broken):
+    with pytest.raises(bench.spice.SimulationError):
+        bench.designed_nc0(broken, 1.0)
+
+
+def scaler_sets(nc0, ratio, corner_hz=2e9):
+    freq = np.logspace(5, 10, 101)
+    s = 2j * np.pi * freq
+    c0 = nc0 / ratio
+    c0_current = s * c0 / (1 + s / (2 * np.pi * corner_hz))
+    amplifier = 0.3 / (1 + s / (2 * np.pi * 1e8))
+    drawn = 1e-6 * s * 1e-15
+    with_c0 = (freq, amplifier + ratio * c0_current, drawn + c0_current)
+    without_c0 = (freq, amplifier + drawn, drawn)
+    return with_c0, without_c0
+
+
+@pytest.mark.parametrize("nc0, ratio", [(40e-12, 160), (20e-12, 80)])
+def test_scaler_figures_known_answer(nc0, ratio):
+    with_c0, without_c0 = scaler_sets(nc0, ratio)
+    figures = bench.scaler_figures(with_c0, without_c0)
+    assert figures["nc0_10m_pf"] == pytest.approx(1e12 * nc0, rel=2e-3)
+    assert figures["n_10m"] == pytest.approx(ratio, rel=1e-6)
+    assert figures["nc0_100m_pf"] < figures["nc0_10m_pf"]
+
+
+def test_scaler_figures_swapped_sets_keep_the_magnitude():
+    with_c0, without_c0 = scaler_sets(40e-12, 160)
+    assert bench.scaler_figures(without_c0, with_c0)["nc0_10m_pf"] == pytest.approx(
+        bench.scaler_figures(with_c0, without_c0)["nc0_10m_pf"])
+
+
+def test_scaler_figures_fail_on_garbled_sets():
+    with_c0, without_c0 = scaler_sets(40e-12, 160)
+    short = tuple(part[:-1] for part in without_c0)
+    with pytest.raises(ValueError):
+        bench.scaler_figures(with_c0, short)
+    nan = (with_c0[0], np.full(with_c0[0].size, np.nan + 0j), with_c0[2])
+    with pytest.raises(ValueError):
+        bench.scaler_figures(nan, without_c0)
+
+
+def test_plot_load_prefers_the_transient_load():
+    assert bench.plot_load([0.5, 2.5, 4.0, 5.0]) == 4.0
+    assert bench.plot_load([0.5, 5.0]) == 0.5

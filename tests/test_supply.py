@@ -6,6 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from basalt_tick import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("supply_bench", ROOT / "benches" / "supply.py")
 bench = importlib.util.module_from_spec(SPEC)
@@ -105,3 +107,81 @@ def test_seed_deck_alters_before_the_operating_point():
     assert lines.index(alters[0]) < lines.index("op") < lines.index("ac lin 1 1e+08 1e+08")
     assert "Xregulator vdd 0 0 vreg vreg_ok 0 regulator" in lines
     assert "Iload 0 load_ref 0.15m" in lines
+
+
+# regulator_nodes
+def test_regulator_nodes_keeps_only_the_regulator_voltages(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text("load_ma = 3.080574e+00\n"
+                    "n.xregulator.nbdeg1#di = 3.179317e-02\n"
+                    "xregulator.bias = 2.447079e-01\n"
+                    "xregulator.tail_s = 9.5e-02\n"
+                    "vreg = 5.784745e-01\n")
+    assert bench.regulator_nodes(path) == {"xregulator.bias": 0.2447079, "xregulator.tail_s": 0.095}
+
+
+def test_regulator_nodes_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(bench.spice.SimulationError):
+        bench.regulator_nodes(tmp_path / "nodes.txt")
+
+
+@pytest.mark.parametrize("content", ["", "vreg = 0.57\n", "xregulator.bias = nan\n",
+                                     "xregulator.bias 0.24\n", "xregulator.bias = abc\n"])
+def test_regulator_nodes_fails_on_garbled_or_empty_input(tmp_path, content):
+    path = tmp_path / "nodes.txt"
+    path.write_text(content)
+    with pytest.raises(ValueError):
+        bench.regulator_nodes(path)
+
+
+# nodeset in the tone deck
+def test_seed_deck_writes_the_nodes_after_the_operating_point():
+    lines = bench.seed_deck(FakeSetup(), CELLS, [], nodes_file="seed3_nodes.txt").splitlines()
+    assert lines.index("op") < lines.index("print all > seed3_nodes.txt") < lines.index("ac lin 1 1e+08 1e+08")
+
+
+def test_tone_deck_starts_from_the_given_nodes():
+    nodes = {"xregulator.bias": 0.2447, "xregulator.tail_s": 0.095}
+    lines = bench.deck(FakeSetup(), CELLS, 45e-9, nodeset=nodes).splitlines()
+    assert ".nodeset v(xregulator.bias)=0.2447 v(xregulator.tail_s)=0.095" in lines
+    assert lines.index(".nodeset v(xregulator.bias)=0.2447 v(xregulator.tail_s)=0.095") < lines.index(".control")
+    assert not any(line.startswith(".nodeset") for line in bench.deck(FakeSetup(), CELLS, 45e-9).splitlines())
+
+
+# tone transient from the seed's state
+class FolderSetup(FakeSetup):
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def test_tone_run_holds_the_seed_state_in_one_run(tmp_path, monkeypatch):
+    print("the tone transient holds the worst seed's regulator nodes by .ic, in a single run")
+    decks = []
+
+    def fake_run(text, folder, name, expect=(), timeout=None):
+        decks.append(text)
+        return {"vreg_mean": 0.55, "supply_mean": 0.7}
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    nodes = {"xregulator.bias": 0.2447, "xregulator.casc": 0.3599}
+    assert bench.tone_run(FolderSetup(tmp_path), CELLS, 45e-9, [], nodes)["vreg_mean"] == 0.55
+    assert len(decks) == 1
+    lines = decks[0].splitlines()
+    assert ".ic v(xregulator.bias)=0.2447 v(xregulator.casc)=0.3599" in lines
+    assert not any(line.startswith(".nodeset") for line in lines)
+
+
+@pytest.mark.parametrize("message", ["Error: unknown subckt dco\n", "doAnalyses: TRAN:  Timestep too small\n"])
+def test_tone_run_failure_ends_the_bench(tmp_path, monkeypatch, message):
+    print("a tone transient that fails is not retried")
+    decks = []
+
+    def fake_run(text, folder, name, expect=(), timeout=None):
+        decks.append(text)
+        (Path(folder) / f"{name}.log").write_text(message)
+        raise spice.SimulationError("aborted")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(spice.SimulationError):
+        bench.tone_run(FolderSetup(tmp_path), CELLS, 45e-9, [], {"xregulator.bias": 0.2447})
+    assert len(decks) == 1
