@@ -464,7 +464,32 @@ def scaler_figures(with_c0, without_c0):
         current = at_frequency(freq, scaler, target)
         figures[f"nc0_{name}_pf"] = 1e12 * abs(current) / (2 * np.pi * target)
         figures[f"n_{name}"] = abs(current) / abs(at_frequency(freq, c0_current, target))
+    figures["c0_corner_mhz"] = c0_corner(freq, c0_current) / 1e6
     return figures
+
+
+def c0_corner(freq, current):
+    """Frequency where C0's current falls 3 dB below that of a pure capacitor.
+
+    The capacitance seen through C0 is the current over omega, taken against its value
+    at the lowest frequency, and the first crossing of 1/sqrt(2) is interpolated in
+    log frequency.
+    """
+    freq = _frequencies(freq)
+    current = _array(current, "current")
+    if current.size != freq.size:
+        raise ValueError(f"freq has {freq.size} points and current {current.size}")
+    share = np.abs(current) / (2 * np.pi * freq)
+    share = share / share[0]
+    below = np.nonzero(share < 2 ** -0.5)[0]
+    if below.size == 0:
+        raise ValueError("C0's current never falls 3 dB below a capacitor's")
+    k = below[0]
+    if k == 0:
+        raise ValueError("C0's current is below a capacitor's from the first point")
+    logf = np.log10(freq)
+    fraction = (share[k - 1] - 2 ** -0.5) / (share[k - 1] - share[k])
+    return float(10 ** (logf[k - 1] + fraction * (logf[k] - logf[k - 1])))
 
 
 def c0_cost(figures):

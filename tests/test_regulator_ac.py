@@ -363,3 +363,23 @@ def test_scaler_figures_fail_on_garbled_sets():
 def test_plot_load_prefers_the_transient_load():
     assert bench.plot_load([0.5, 2.5, 4.0, 5.0]) == 4.0
     assert bench.plot_load([0.5, 5.0]) == 0.5
+
+
+@pytest.mark.parametrize("corner_hz", [3e8, 2e9])
+def test_c0_corner_of_a_capacitor_behind_a_diode(corner_hz):
+    freq = np.logspace(5, 10, 401)
+    s = 2j * np.pi * freq
+    current = s * 0.25e-12 / (1 + s / (2 * np.pi * corner_hz))
+    assert bench.c0_corner(freq, current) == pytest.approx(corner_hz, rel=0.01)
+    with_c0, without_c0 = scaler_sets(40e-12, 160, corner_hz)
+    assert bench.scaler_figures(with_c0, without_c0)["c0_corner_mhz"] == pytest.approx(corner_hz / 1e6, rel=0.02)
+
+
+def test_c0_corner_fails_without_a_corner_or_with_bad_input():
+    freq = np.logspace(5, 9, 101)
+    with pytest.raises(ValueError):
+        bench.c0_corner(freq, 2j * np.pi * freq * 1e-12)
+    with pytest.raises(ValueError):
+        bench.c0_corner(freq, np.full(freq.size, np.nan + 0j))
+    with pytest.raises(ValueError):
+        bench.c0_corner(freq[:-1], 2j * np.pi * freq * 1e-12)
