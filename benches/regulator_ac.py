@@ -321,7 +321,7 @@ def ac_runs(setup, folder, load_ma, netlist, noise, shunt):
     # the current into it is what the pass device delivers for the sense line's drive.
     deck = header_lines(setup, probe, shunt) + [f"Vdd vdd 0 dc {vdd:g}", "Vhold vreg vhold 0", "Chold vhold 0 1"]
     deck += load_lines(load_ma) + [".control", "set num_threads=1", "ac dec 20 1e5 1e10",
-                                   "let into_hold = i(vhold)", "let into_probe = -i(vprobe)",
+                                   "let into_hold = i(vhold)", "let into_probe = -i(v.xreg.vprobe)",
                                    "wrdata scaler.txt into_hold into_probe", ".endc", ".end"]
     spice.run("\n".join(deck) + "\n", folder, "scaler")
     freq_s, (hold, drawn) = read_complex(folder / "scaler.txt", 2)
