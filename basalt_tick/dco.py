@@ -507,6 +507,14 @@ def seed_spread(vreg):
     return low, high, 3 * float(np.std(values, ddof=1))
 
 
+def regulator_state(setup, folder, load, name, vdd_shift=0.0):
+    """The regulator's nodes solved alone at a DC load (A) and a VDD shift (V), as (node, voltage) pairs."""
+    lines = regulator_deck(setup, load, "Regulator operating point for a held start", vdd_shift)
+    lines += [".control", "op", "print all", ".endc", ".end"]
+    values = spice.run("\n".join(lines) + "\n", folder, name, expect=["vreg"])
+    return tuple(regulator_nodes(values).items())
+
+
 def regulator_nodeset(setup, folder, name):
     """The regulator's node voltages, solved alone with NODESET_LOAD, for a .nodeset."""
     lines = regulator_deck(setup, NODESET_LOAD, "Regulator operating point for a nodeset")
@@ -521,13 +529,13 @@ def regulator_nodes(values):
             if "#" not in node and (node.startswith("xregulator.") or node in ("vreg", "vreg_ok"))}
 
 
-def regulator_deck(setup, load, title):
+def regulator_deck(setup, load, title, vdd_shift=0.0):
     return [
         f"* {title}",
         f".include {setup.header}",
         f".include {setup.netlist}",
         ".options rshunt=1e12",
-        "Vdd vdd 0 {vdd}",
+        f"Vdd vdd 0 {{vdd+{vdd_shift:g}}}",
         "Xregulator vdd 0 0 vreg vreg_ok 0 regulator",
         "Cok vreg_ok 0 {2*cwire}",
         f"Iload vreg 0 DC {load:.6g}",
@@ -551,7 +559,8 @@ def vreg_points(setup, folder, load, seeds, name="dco_vreg", states=None):
     load, because the DCO's devices move VREG only through this current. Each seed is
     solved as its own operating point, started from a nodeset of the state without
     mismatch. Returns (VREG without mismatch, {seed: VREG}, CPU s). A states dict,
-    when given, receives each seed's regulator nodes.
+    when given, receives each seed's regulator nodes, and those without mismatch as
+    seed 0.
     """
     folder = Path(folder)
     netlist = Path(setup.netlist).read_text()
@@ -574,6 +583,8 @@ def vreg_points(setup, folder, load, seeds, name="dco_vreg", states=None):
         vreg[seed] = solved["vreg"]
         if states is not None:
             states[seed] = regulator_nodes(solved)
+    if states is not None:
+        states[0] = regulator_nodes(state)
         print(f"{name}: seed {seed}, VREG {vreg[seed] * 1e3:.2f} mV", flush=True)
     cpu = child_cpu() - before
     print(f"{name}: {len(seeds)} seeds at {len(names)} devices, {load * 1e3:.3f} mA load, CPU {cpu:.0f} s",

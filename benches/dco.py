@@ -114,11 +114,12 @@ def band_figures(setup, ends, options=None, vreg_source=False):
     return figures, steps, bands.cpu_s + gain_run.cpu_s
 
 
-def creep_figures(setup, ends, steps, vreg_source=False, vreg_slope=None):
+def creep_figures(setup, ends, steps, vreg_source=False, vreg_slope=None, state=()):
     """Creep from 5 to 30 ns after a coarse and after a fine step, in fine steps of the band.
 
     With vreg_slope (Hz per V of VREG at the creep band), the part that VREG's own
     move between the windows explains is split from the rest, which is the plates'.
+    A regulator state, as (node, voltage) pairs, is held in the operating point.
     """
     figures = {}
     cpu = 0.0
@@ -126,7 +127,7 @@ def creep_figures(setup, ends, steps, vreg_source=False, vreg_slope=None):
     for kind, before, after in (("coarse", (band - 1, dco.FINE_MID), (band, dco.FINE_MID)),
                                 ("fine", (band, dco.FINE_MID - 1), (band, dco.FINE_MID))):
         run = dco.creep(setup, setup.folder, before, after, f"dco_creep_{kind}", vreg_source=vreg_source,
-                        preload=ends.preload)
+                        preload=ends.preload, options=dco.RunOptions(nodeset=state))
         cpu += run.cpu_s
         drift = dco.creep_steps(run.early, run.late, steps[band])
         print(f"{kind} step creep {drift:+.3f} fine steps of {steps[band] / 1e3:.1f} kHz, VREG moved "
@@ -147,18 +148,20 @@ def plain_range(setup):
     return figures | creep, cpu + seconds + more
 
 
-def vdd_run(setup, ends, sign):
+def vdd_run(setup, ends, sign, load):
     """Mid code at VDD moved by one of VDD_SHIFTS, the first whose run converges.
 
     At ff the operating point failed at -20 mV in every retry and passed at -15 and
-    -25 mV, so the next size is tried instead of giving up.
+    -25 mV, so the next size is tried instead of giving up. Each run holds the
+    regulator's state solved alone at its VDD and the running load (A).
     """
     before = dco.child_cpu()
     for attempt, size in enumerate(VDD_SHIFTS):
         shift = sign * size
         try:
+            state = dco.regulator_state(setup, setup.folder, load, "dco_vdd_state", shift)
             result = dco.sweep(setup, setup.folder, [MID_CODE], "dco_vdd", [ends.period(MID_CODE)],
-                               preload=ends.preload, options=dco.RunOptions(vdd_shift=shift))
+                               preload=ends.preload, options=dco.RunOptions(vdd_shift=shift, nodeset=state))
             return result, shift, dco.child_cpu() - before
         except spice.SimulationError:
             if attempt == len(VDD_SHIFTS) - 1:
@@ -220,14 +223,14 @@ def seeded_range(setup):
     figures["kvreg_mhz_per_v"] = vreg_slope / 1e6
 
     # Measure the creep without mismatch
-    creep, seconds = creep_figures(setup, ends, steps, vreg_slope=vreg_slope)
+    creep, seconds = creep_figures(setup, ends, steps, vreg_slope=vreg_slope, state=tuple(states[0].items()))
     cpu += seconds
     figures |= creep
 
     # Move VDD slowly at mid codes
     runs = {}
     for sign in (-1, 1):
-        result, shift, seconds = vdd_run(setup, ends, sign)
+        result, shift, seconds = vdd_run(setup, ends, sign, float(load.current[0]))
         runs[sign] = (result.frequency[0], setup.vdd + shift)
         cpu += seconds
     sensitivity = dco.supply_sensitivity(runs[-1][0], runs[1][0], runs[-1][1], runs[1][1])

@@ -652,13 +652,23 @@ def dco_bench():
     return module
 
 
-def fake_vdd_sweep(fails):
+def fake_vdd_sweep(fails, states=None):
     def sweep(setup, folder, codes, name="dco_sweep", periods=None, timing=None, vreg_source=False, preload=0.0,
               options=None):
+        if states is not None:
+            assert options.nodeset == states[-1]
         if round(options.vdd_shift, 6) in fails:
             raise spice.SimulationError("operating point failed")
         return dco.Sweep(list(codes), np.array([2.5e9 + 4e9 * options.vdd_shift]), np.array([1.7e-3]), 1.0)
     return sweep
+
+
+def fake_state(states):
+    def regulator_state(setup, folder, load, name, vdd_shift=0.0):
+        assert load == pytest.approx(1.7e-3)
+        states.append((("vreg", 0.55 + vdd_shift * 0.786), ("xregulator.bias", 0.25)))
+        return states[-1]
+    return regulator_state
 
 
 def test_vdd_run_tries_the_next_shift(tmp_path, monkeypatch):
@@ -666,10 +676,14 @@ def test_vdd_run_tries_the_next_shift(tmp_path, monkeypatch):
     bench = dco_bench()
     setup = fake_setup(tmp_path)
     ends = dco.Span(5e9, 1.2e9)
-    monkeypatch.setattr(dco, "sweep", fake_vdd_sweep({-0.02}))
-    low, low_shift, _ = bench.vdd_run(setup, ends, -1)
-    high, high_shift, _ = bench.vdd_run(setup, ends, 1)
+    states = []
+    monkeypatch.setattr(dco, "regulator_state", fake_state(states))
+    monkeypatch.setattr(dco, "sweep", fake_vdd_sweep({-0.02}, states))
+    low, low_shift, _ = bench.vdd_run(setup, ends, -1, 1.7e-3)
+    high, high_shift, _ = bench.vdd_run(setup, ends, 1, 1.7e-3)
     assert (low_shift, high_shift) == (-0.015, 0.02)
+    assert [state[0][1] for state in states] == pytest.approx([0.55 - 0.02 * 0.786, 0.55 - 0.015 * 0.786,
+                                                                0.55 + 0.02 * 0.786])
     slope = dco.supply_sensitivity(low.frequency[0], high.frequency[0], 0.7 + low_shift, 0.7 + high_shift)
     assert slope == pytest.approx(4e9, rel=1e-9)
 
@@ -678,6 +692,29 @@ def test_vdd_run_fails_when_every_shift_fails(tmp_path, monkeypatch):
     print("no converging VDD shift is a failure")
     bench = dco_bench()
     setup = fake_setup(tmp_path)
+    monkeypatch.setattr(dco, "regulator_state", fake_state([]))
     monkeypatch.setattr(dco, "sweep", fake_vdd_sweep({-0.02, -0.015, -0.025}))
     with pytest.raises(spice.SimulationError):
-        bench.vdd_run(setup, dco.Span(5e9, 1.2e9), -1)
+        bench.vdd_run(setup, dco.Span(5e9, 1.2e9), -1, 1.7e-3)
+
+
+def test_regulator_state_is_solved_at_the_shifted_supply(tmp_path, monkeypatch):
+    print("the held start of a VDD run is the regulator solved at that VDD and the running load")
+    setup = regulator_setup(tmp_path)
+    decks = []
+    monkeypatch.setattr(spice, "run", seed_run(decks, seeded_vreg))
+    state = dict(dco.regulator_state(setup, tmp_path, 1.7e-3, "state", -0.015))
+    lines = decks[0].splitlines()
+    assert "Vdd vdd 0 {vdd+-0.015}" in lines and "Iload vreg 0 DC 0.0017" in lines
+    assert state["vreg"] == pytest.approx(0.55) and "vdd" not in state
+    assert not any(name.startswith("n.") for name in state)
+
+
+def test_vreg_points_keeps_the_state_without_mismatch(tmp_path, monkeypatch):
+    print("the state without mismatch is kept as seed 0 for the runs without offsets")
+    setup = regulator_setup(tmp_path)
+    decks = []
+    monkeypatch.setattr(spice, "run", seed_run(decks, seeded_vreg))
+    states = {}
+    dco.vreg_points(setup, tmp_path, 1.7e-3, (1,), states=states)
+    assert states[0]["vreg"] == pytest.approx(0.55) and states[0]["xregulator.ref"] == pytest.approx(0.549)
