@@ -238,16 +238,27 @@ def load_lines(load_ma):
 # converged with 0.5 Tohm, which moves VREG by under 0.5 mV through the reference node.
 SHUNTS = (1e12, 5e11)
 FAILURES = ("operating point could not be simulated", "Timestep too small")
-AC_RUNS = ("psrr", "zout", "loop", "scaler", "noise")
+AC_RUNS = ("state", "psrr", "zout", "loop", "scaler", "noise")
 
 
-def header_lines(setup, netlist, shunt=SHUNTS[0]):
-    return [f"* regulator bench {setup.corner}",
-            f".include {setup.header}",
-            f".include {netlist}",
-            f".options method=trap rshunt={shunt:g}",
-            "Vpd pd 0 0",
-            "Xreg vdd pd 0 vreg ok 0 regulator"]
+def header_lines(setup, netlist, shunt=SHUNTS[0], state=None):
+    lines = [f"* regulator bench {setup.corner}",
+             f".include {setup.header}",
+             f".include {netlist}",
+             f".options method=trap rshunt={shunt:g}",
+             "Vpd pd 0 0",
+             "Xreg vdd pd 0 vreg ok 0 regulator"]
+    nodes = [f"v({node})={value:.9g}" for node, value in (state or {}).items()]
+    return lines + [".nodeset " + " ".join(nodes[i:i + 8]) for i in range(0, len(nodes), 8)]
+
+
+def start_nodes(values):
+    """The bench's node voltages from a print of every vector, for a .nodeset."""
+    nodes = {node: value for node, value in values.items()
+             if "#" not in node and (node.startswith("xreg.") or node in ("vreg", "ok", "ldref"))}
+    if "vreg" not in nodes or not all(np.isfinite(value) for value in nodes.values()):
+        raise spice.SimulationError("the operating point gave no finite VREG")
+    return nodes
 
 
 def pass_sum(parameter):
@@ -294,23 +305,31 @@ def ac_runs(setup, folder, load_ma, netlist, noise, shunt):
     for stale in ("psrr.txt", "zout.txt", "loop.txt", "scaler.txt", "noise.txt"):
         (folder / stale).unlink(missing_ok=True)
 
+    # Solve the operating point once as every run's start
+    # At ss_cold and 2.5 mA the operating point converged by source stepping, and the
+    # AC analysis after it failed its own, with the trouble at the power-down node
+    # pd_n, so each run starts from the solved state.
+    deck = header_lines(setup, netlist, shunt) + [f"Vdd vdd 0 dc {vdd:g}"] + load_lines(load_ma)
+    deck += [".control", "set num_threads=1", "op", "print all", ".endc", ".end"]
+    state = start_nodes(spice.run("\n".join(deck) + "\n", folder, "state", expect=["vreg"]))
+
     # Supply transfer and operating point
     op, names = operating_lines()
-    deck = header_lines(setup, netlist, shunt) + [f"Vdd vdd 0 dc {vdd:g} ac 1"] + load_lines(load_ma)
+    deck = header_lines(setup, netlist, shunt, state) + [f"Vdd vdd 0 dc {vdd:g} ac 1"] + load_lines(load_ma)
     deck += [".control", "set num_threads=1"] + op + [
         "ac dec 20 100 1e10", "wrdata psrr.txt v(vreg)", ".endc", ".end"]
     results.update(spice.run("\n".join(deck) + "\n", folder, "psrr", expect=names))
     freq, (supply,) = read_complex(folder / "psrr.txt", 1)
 
     # Output impedance
-    deck = header_lines(setup, netlist, shunt) + [f"Vdd vdd 0 dc {vdd:g}", "Iprobe 0 vreg dc 0 ac 1"]
+    deck = header_lines(setup, netlist, shunt, state) + [f"Vdd vdd 0 dc {vdd:g}", "Iprobe 0 vreg dc 0 ac 1"]
     deck += load_lines(load_ma) + [".control", "set num_threads=1", "ac dec 20 100 1e10",
                                    "wrdata zout.txt v(vreg)", ".endc", ".end"]
     spice.run("\n".join(deck) + "\n", folder, "zout")
     freq_z, (impedance,) = read_complex(folder / "zout.txt", 1)
 
     # Loop gain through the sense line
-    deck = header_lines(setup, probe, shunt) + [f"Vdd vdd 0 dc {vdd:g}"] + load_lines(load_ma)
+    deck = header_lines(setup, probe, shunt, state) + [f"Vdd vdd 0 dc {vdd:g}"] + load_lines(load_ma)
     deck += [".control", "set num_threads=1", "ac dec 20 100 1e10",
              "wrdata loop.txt v(vreg) v(xreg.sense)", ".endc", ".end"]
     spice.run("\n".join(deck) + "\n", folder, "loop")
@@ -319,7 +338,8 @@ def ac_runs(setup, folder, load_ma, netlist, noise, shunt):
     # Scaler current with VREG held at AC ground
     # A 1 F capacitor holds VREG at AC ground without moving the operating point, so
     # the current into it is what the pass device delivers for the sense line's drive.
-    deck = header_lines(setup, probe, shunt) + [f"Vdd vdd 0 dc {vdd:g}", "Vhold vreg vhold 0", "Chold vhold 0 1"]
+    deck = header_lines(setup, probe, shunt, state) + [f"Vdd vdd 0 dc {vdd:g}", "Vhold vreg vhold 0",
+                                                       "Chold vhold 0 1"]
     deck += load_lines(load_ma) + [".control", "set num_threads=1", "ac dec 20 1e5 1e10",
                                    "let into_hold = i(vhold)", "let into_probe = -i(v.xreg.vprobe)",
                                    "wrdata scaler.txt into_hold into_probe", ".endc", ".end"]
@@ -330,7 +350,7 @@ def ac_runs(setup, folder, load_ma, netlist, noise, shunt):
     # Output noise
     if not noise:
         return results, freq, supply, freq_z, impedance, freq_t, -output / sense, scaler, None, None
-    deck = header_lines(setup, netlist, shunt) + [f"Vdd vdd 0 dc {vdd:g} ac 1"] + load_lines(load_ma)
+    deck = header_lines(setup, netlist, shunt, state) + [f"Vdd vdd 0 dc {vdd:g} ac 1"] + load_lines(load_ma)
     deck += [".control", "set num_threads=1", "noise v(vreg) vdd dec 20 1e4 1e9", "setplot noise1",
              "wrdata noise.txt onoise_spectrum", ".endc", ".end"]
     spice.run("\n".join(deck) + "\n", folder, "noise")

@@ -383,3 +383,25 @@ def test_c0_corner_fails_without_a_corner_or_with_bad_input():
         bench.c0_corner(freq, np.full(freq.size, np.nan + 0j))
     with pytest.raises(ValueError):
         bench.c0_corner(freq[:-1], 2j * np.pi * freq * 1e-12)
+
+
+# solved start of the AC runs
+def test_start_nodes_keeps_the_bench_nodes():
+    values = {"vreg": 0.5501, "xreg.sense": 0.5501, "ok": 0.7, "ldref": 0.3, "vdd": 0.7,
+              "n.xreg.npass1#dbody": 0.1, "vdd#branch": -3e-3}
+    assert bench.start_nodes(values) == {"vreg": 0.5501, "xreg.sense": 0.5501, "ok": 0.7, "ldref": 0.3}
+
+
+@pytest.mark.parametrize("values", [{"xreg.sense": 0.55}, {"vreg": float("nan"), "xreg.sense": 0.55}])
+def test_start_nodes_fails_without_a_finite_vreg(values):
+    with pytest.raises(bench.spice.SimulationError):
+        bench.start_nodes(values)
+
+
+def test_header_lines_set_the_solved_state():
+    state = {f"xreg.n{index}": 0.1 * index for index in range(10)}
+    lines = bench.header_lines(ShuntSetup(), Path("/tmp/cells.spice"), 1e12, state)
+    nodesets = [line for line in lines if line.startswith(".nodeset")]
+    assert len(nodesets) == 2
+    assert nodesets[0].split()[1] == "v(xreg.n0)=0" and nodesets[1].split()[-1] == "v(xreg.n9)=0.9"
+    assert not any(line.startswith(".nodeset") for line in bench.header_lines(ShuntSetup(), Path("/tmp/c.spice")))

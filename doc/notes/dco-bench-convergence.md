@@ -64,3 +64,9 @@ on 2026-12-20, and the trial shifts from development runs of the same deck.
 ## Regulator's second attempt at ff
 
 With the regulator's degenerated bias (246 devices), the dco bench at ff stopped in `dco_load`, the first run of the regulator and DCO together: the operating point failed in all four attempts, each through gmin and source stepping (`signoff run` inside `.ci/run` of 2026-12-21). The same deck, without the preload and with a `.nodeset` of every regulator node from the regulator solved alone with a 2 mA load, converged and ran to its stop time in 14 s. A run that fails the four attempts now takes a fifth with that nodeset. The next run, `dco_top_seed` at the seed of lowest VREG, failed the fifth attempt too, with the trouble on the power-down inverter's node `pd_n`, even with the nodeset taken from that seed's own relaxed regulator state. With those nodes held by `.ic` in the operating point instead, the same deck ran to its stop time in 35 s and read 8.42 GHz (`python benches/dco.py --corner ff`, 2026-12-21, and the deck rerun by hand). A sixth attempt therefore holds the regulator's nodes, and seeded runs take their seed's relaxed state. Runs that passed an earlier attempt are unchanged, because the last two attempts come only after the other four fail.
+
+## Seeded regulator states
+
+The dco bench solved each seed's regulator by relaxing it in 1 µs transients from the state without mismatch, in two passes, going on while VREG still moved by more than 50 µV in the last fifth, and bringing the offsets in by steps when a run stopped. That scheme came from seeded operating points of the first regulator that cycled near its zero-current switches with a bare operating point. With the third attempt's regulator it took most of the 2,540 s of CPU at ff, in relaxations that went on and in ramps, and each seeded run of regulator and DCO then failed its first four attempts before the held state of the sixth converged.
+
+Each seed is now one operating point of the regulator alone, with its offsets and a `.nodeset` of the state without mismatch. Every seed converged at once at tt, ss and ff with the regulator of the new scaler (under 1 s each, 7 to 11 s for the nine points). Every run that has a solved regulator state holds it by `.ic` in its operating point from the first attempt: the seeded runs their seed's state, the creep runs the state without mismatch, and each VDD run the regulator solved alone at its own VDD. Runs before the state is known, and those with VREG from a source, keep the retry ladder above.

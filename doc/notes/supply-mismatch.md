@@ -2,7 +2,7 @@
 
 ## How the bench runs the seeds
 
-The bench gives every transistor of the regulator a threshold offset (`delvtrand`) drawn from a Gaussian of sigma `sigvt` (20 mV) with fixed seeds 1 to 8, and runs the regulator alone at each seed and with no offset. Each of these runs is an operating point and an AC point at 100 MHz, with a current-mirror load of 3 mA (the DCO's largest current, with almost no conductance), and costs 1 to 3 s. The seed with the lowest rejection is then run as the tone transient, with offsets on the DCO and the driver too. The regulator's offsets are the same in both runs.
+The bench gives every transistor of the regulator a threshold offset (`delvtrand`) drawn from a Gaussian of sigma `sigvt` (20 mV) with fixed seeds 1 to 8, and runs the regulator alone at each seed and with no offset. Each of these runs is an operating point and an AC point at 100 MHz, with a current-mirror load of 3 mA (the DCO's largest current, with almost no conductance), and costs 1 to 3 s. The seed with the lowest rejection is then run as the tone transient, with offsets on the DCO and the driver too. The regulator's offsets are the same in both runs, and the transient's operating point holds the regulator's nodes (`.ic`) at that seed's solved state, because with mismatch the operating point of regulator, DCO and driver failed at ff from the default start and from a nodeset.
 
 | Figure | Meaning |
 |---|---|
