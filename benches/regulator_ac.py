@@ -277,14 +277,14 @@ def operating_lines():
     return lines, list(names)
 
 
-def run_ac(setup, folder, load_ma, netlist=None, noise=True):
+def run_ac(setup, folder, load_ma, netlist=None, noise=True, state=None):
     """Supply transfer, output impedance, loop gain and output noise at one corner.
 
     A set whose operating point fails is run again with the next shunt of SHUNTS.
     """
     for attempt, shunt in enumerate(SHUNTS):
         try:
-            return ac_runs(setup, folder, load_ma, netlist, noise, shunt)
+            return ac_runs(setup, folder, load_ma, netlist, noise, shunt, state)
         except spice.SimulationError:
             logs = [Path(folder, f"{name}.log") for name in AC_RUNS]
             text = "".join(path.read_text(errors="replace") for path in logs if path.exists())
@@ -294,7 +294,7 @@ def run_ac(setup, folder, load_ma, netlist=None, noise=True):
                   flush=True)
 
 
-def ac_runs(setup, folder, load_ma, netlist, noise, shunt):
+def ac_runs(setup, folder, load_ma, netlist, noise, shunt, state=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = Path(netlist or setup.netlist)
@@ -308,8 +308,9 @@ def ac_runs(setup, folder, load_ma, netlist, noise, shunt):
     # Solve the operating point once as every run's start
     # At ss_cold and 2.5 mA the operating point converged by source stepping, and the
     # AC analysis after it failed its own, with the trouble at the power-down node
-    # pd_n, so each run starts from the solved state.
-    deck = header_lines(setup, netlist, shunt) + [f"Vdd vdd 0 dc {vdd:g}"] + load_lines(load_ma)
+    # pd_n, so each run starts from the solved state. A state given by the caller,
+    # solved on the same dc circuit, is used as it is.
+    deck = header_lines(setup, netlist, shunt, state) + [f"Vdd vdd 0 dc {vdd:g}"] + load_lines(load_ma)
     deck += [".control", "set num_threads=1", "op", "print all", ".endc", ".end"]
     state = start_nodes(spice.run("\n".join(deck) + "\n", folder, "state", expect=["vreg"]))
 
@@ -349,14 +350,14 @@ def ac_runs(setup, folder, load_ma, netlist, noise, shunt):
 
     # Output noise
     if not noise:
-        return results, freq, supply, freq_z, impedance, freq_t, -output / sense, scaler, None, None
+        return results, freq, supply, freq_z, impedance, freq_t, -output / sense, scaler, None, None, state
     deck = header_lines(setup, netlist, shunt, state) + [f"Vdd vdd 0 dc {vdd:g} ac 1"] + load_lines(load_ma)
     deck += [".control", "set num_threads=1", "noise v(vreg) vdd dec 20 1e4 1e9", "setplot noise1",
              "wrdata noise.txt onoise_spectrum", ".endc", ".end"]
     spice.run("\n".join(deck) + "\n", folder, "noise")
     noise_freq, noise_density = spice.read_table(folder / "noise.txt", columns=1)
     return (results, freq, supply, freq_z, impedance, freq_t, -output / sense, scaler, noise_freq,
-            noise_density[:, 0])
+            noise_density[:, 0], state)
 
 
 def ring_lines(stages=3):
@@ -416,11 +417,11 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def ac_figures(setup, folder, load_ma, netlist=None, suffix=""):
+def ac_figures(setup, folder, load_ma, netlist=None, suffix="", state=None):
     """Figures of the AC runs at one load, with C0 or (suffix) without it."""
     noise = not suffix
-    op, freq, supply, freq_z, impedance, freq_t, gain, scaler, noise_freq, density = run_ac(
-        setup, folder, load_ma, netlist, noise)
+    op, freq, supply, freq_z, impedance, freq_t, gain, scaler, noise_freq, density, state = run_ac(
+        setup, folder, load_ma, netlist, noise, state)
     figures = {}
     if not suffix:
         figures["iq_ma"] = 1e3 * (op["idd"] - op["load_ids"])
@@ -444,7 +445,7 @@ def ac_figures(setup, folder, load_ma, netlist=None, suffix=""):
     if noise:
         inside = (noise_freq >= NOISE_BAND[0]) & (noise_freq <= NOISE_BAND[1])
         figures["noise_max_nv"] = 1e9 * float(np.max(density[inside]))
-    return figures, (freq, rejection_db(supply)), scaler
+    return figures, (freq, rejection_db(supply)), scaler, state
 
 
 def sum_fins(text, prefix):
@@ -530,8 +531,10 @@ def bench(corner, loads, transient, folder_root):
     for load_ma in loads:
         print(f"{corner}: AC runs with a {load_ma:g} mA current-mirror load, with and without C0", flush=True)
         cpu = children_cpu()
-        figures, rejection, scaler = ac_figures(setup, folder / f"load{load_ma:g}", load_ma)
-        bare_figures, _, bare_scaler = ac_figures(setup, folder / f"load{load_ma:g}_no_c0", load_ma, bare, "_no_c0")
+        # Start the set without C0 from the state with it, because C0 changes no dc node
+        figures, rejection, scaler, state = ac_figures(setup, folder / f"load{load_ma:g}", load_ma)
+        bare_figures, _, bare_scaler, _ = ac_figures(setup, folder / f"load{load_ma:g}_no_c0", load_ma, bare, "_no_c0",
+                                                     state)
         figures.update(bare_figures)
         figures.update(c0_cost(figures))
         figures.update(scaler_figures(scaler, bare_scaler))

@@ -256,7 +256,7 @@ class ShuntSetup:
 def ac_attempts(tmp_path, monkeypatch, failures):
     shunts = []
 
-    def fake_runs(setup, folder, load_ma, netlist, noise, shunt):
+    def fake_runs(setup, folder, load_ma, netlist, noise, shunt, state=None):
         shunts.append(shunt)
         if len(shunts) <= len(failures):
             (Path(folder) / "psrr.log").write_text(failures[len(shunts) - 1])
@@ -405,3 +405,20 @@ def test_header_lines_set_the_solved_state():
     assert len(nodesets) == 2
     assert nodesets[0].split()[1] == "v(xreg.n0)=0" and nodesets[1].split()[-1] == "v(xreg.n9)=0.9"
     assert not any(line.startswith(".nodeset") for line in bench.header_lines(ShuntSetup(), Path("/tmp/c.spice")))
+
+
+def test_run_ac_hands_the_given_state_to_every_attempt(tmp_path, monkeypatch):
+    print("a set started from a given state keeps it through the shunt retry")
+    seen = []
+
+    def fake_runs(setup, folder, load_ma, netlist, noise, shunt, state=None):
+        seen.append((shunt, state))
+        if len(seen) == 1:
+            (Path(folder) / "state.log").write_text("Error: The operating point could not be simulated successfully.\n")
+            raise bench.spice.SimulationError("aborted")
+        return "figures"
+
+    monkeypatch.setattr(bench, "ac_runs", fake_runs)
+    state = {"vreg": 0.52, "xreg.sense": 0.52}
+    assert bench.run_ac(ShuntSetup(), tmp_path, 4.0, state=state) == "figures"
+    assert seen == [(1e12, state), (5e11, state)]

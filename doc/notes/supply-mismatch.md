@@ -194,3 +194,36 @@ The third attempt was merged with its bench retries and the dco bench's time-out
 
 The other loop runs of that `.ci/run` went through with the third regulator. The ten-cycle runs counted right and corrected with the right sign at tt, ss and ff (spur -67.3, -66.5 and -57.7 dBc, agreement 8.1%, 8.2% and 11.0%, 2,142, 2,142 and 2,398 s of CPU), and the settling runs locked at tt and ss (agreement 1.7% and 4.4%). In its dco bench at ff, `dco.fmin_ghz` was 1.8659 GHz, as in the stand-alone run. With the held state retried once with `gminsteps=100`, the settling bench at ff solved that state in 2 s and went on into its settling run (`python benches/settle.py --corner ff` of 2026-12-21 on a tree with the third regulator and the retry). It locked at cycle 88 of 120 with 3.8% agreement, in 3,385 s of CPU, against cycle 78 of 110 and 2,808 s with the first regulator in the `.ci/run` at 322d761.
 
+
+## Third attempt in the cell, with the new scaler
+
+The third attempt's amplifier (input pair of 40 instances a side, degenerated loads and bias) is back in the cell, together with a new impedance scaler (see the note on the impedance scaler): C0 of 0.25 pF on a 1:8 mirror, biased from the constant-gm reference, about half of its mirror current sourced into the drive node, and a 40 pF output capacitor in place of 75 pF. The regulator has 298 transistors. The supply bench's tone transient now holds the worst seed's solved regulator state in its operating point, so it runs once at every corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `vreg_rejection_db` (tone at VREG, worst seed) | 37.1 dB | 40.3 dB | 33.1 dB |
+| `vreg_rejection_ac_db` (worst seed, 3 mA mirror load) | 33.9 dB | 33.1 dB | 32.3 dB |
+| AC rejection with no offsets | 43.2 dB | 44.1 dB | 39.1 dB |
+| Worst seed | 5 | 5 | 5 |
+| `dj_pp_ps` at the worst seed | 1.47 ps | 2.30 ps | 1.65 ps |
+| `dj_ckv_pp_ps` at the worst seed | 2.48 ps | 3.79 ps | 2.01 ps |
+| VREG ripple at the worst seed | 0.14 mV | 0.10 mV | 0.22 mV |
+| `vreg_offset_3sigma_mv` | 11.8 mV | 12.9 mV | 11.7 mV |
+| `vreg_offset_max_mv` | -5.8 mV | 6.4 mV | -5.5 mV |
+| CPU time of the bench (ngspice) | 227 s | 267 s | 370 s |
+
+The row `supply.vreg_rejection_db` is met at every corner, by 3.1 dB at ff, where the third attempt with the earlier scaler gave 32.0 dB, and `dj_pp_ps` is 2.30 ps at most. The AC rejection with no offsets at 3 mA rose from 42.6, 45.4 and 38.9 dB to 43.2, 44.1 and 39.1 dB at tt, ss and ff. The rejection at ss and 5 mA fell from 35.2 to 32.1 dB, because the transconductor carries less current, but the bench's 3 mA load and the DCO's own current keep ss the corner with the most margin.
+
+| dco bench | tt | ss | ff |
+|---|---|---|---|
+| `dco.fmin_ghz` | 1.177 GHz | 0.818 GHz | 1.836 GHz |
+| `dco.fmax_ghz` | 4.936 GHz | 3.307 GHz | 7.668 GHz |
+| `dco.overlap_min_pct` | 37.1 % | 36.0 % | 39.4 % |
+| Seed of highest VREG, its offset | 5, +4.9 mV | 2, +9.8 mV | 4, +5.1 mV |
+| VREG spread over the seeds, 3 sigma | 11.7 mV | 14.6 mV | 11.7 mV |
+| `fmin_vreg_3sigma_ghz` | 1.209 GHz | 0.803 GHz | 1.900 GHz |
+| CPU time of the bench | 1,329 s | 1,482 s | 1,487 s |
+
+The DCO's rows hold at every corner, `dco.fmin_ghz` at ff by 164 MHz. The regulator's device count changed from 286 to 298, so the DCO's draws at each seed changed again, as described above. The seeded regulator states are now solved directly (see the note on dco bench convergence), so the VREG solve takes 6 to 21 s of CPU at each corner and no seeded run retries. The bench still takes more than 20 CPU minutes at every corner. The band sweep takes 755 to 988 s and the two creep runs 300 to 360 s, and the regulator is 298 of the deck's 449 transistors. At tt and ff the first run of regulator and DCO together (`dco_load`, before any regulator state is solved) still fails three attempts before it converges without the preload, which costs about 45 s.
+
+Runs (2026-12-21, the regulator as committed, with up to three of these benches and other projects' runs beside each other, a load of about 5.5 on 8 cores): `python benches/supply.py --corner ff`, `--corner ss` and `--corner tt`; `python benches/dco.py --corner ff`, `--corner ss` and `--corner tt`, side by side (1,500, 1,495 and 1,341 s of wall time).
