@@ -326,8 +326,8 @@ Ngoff gate pd_n VDD VDD pmos_lvt l=20n nfin=4
 
 * impedance scaler
 * C0 current is mirrored by 8 into the drive node and by 20 more onto VREG (N = 160,
-* N*C0 = 40 pF). The diode carries 50 to 95 uA, so C0's corner (1.2 to 1.9 GHz)
-* lies above the loop's crossover at every corner and load.
+* N*C0 = 40 pF). The diode carries 70 to 120 uA, so C0's corner lies above the
+* loop's crossover at every corner and load.
 Cscale sense scale {0.25p*cfac}
 * l=20n: keeps the scale node light, so the diode's gm and not its gate load sets
 * C0's corner. 4 and 16 instances, so the ratio holds under mismatch.
@@ -358,38 +358,40 @@ Nsoff scale PD VSS VSS nmos_lvt l=20n nfin=2
 * under its gate load, and that VSG ripple reached the scale node at 67 uA/V.
 Rsgate bias_p sgate {100k*rfac}
 Csgate sgate VDD {1p*cfac}
-* 4 times the reference in 8 instances, degenerated like the reference, and
-* cascoded, so that VDD reaches the scale node only through the cascode.
-Nsbias1 sbias_d sgate sbias_s VDD pmos_slvt l=40n nfin=10
-Nsbias2 sbias_d sgate sbias_s VDD pmos_slvt l=40n nfin=10
-Nsbias3 sbias_d sgate sbias_s VDD pmos_slvt l=40n nfin=10
-Nsbias4 sbias_d sgate sbias_s VDD pmos_slvt l=40n nfin=10
-Nsbias5 sbias_d sgate sbias_s VDD pmos_slvt l=40n nfin=10
-Nsbias6 sbias_d sgate sbias_s VDD pmos_slvt l=40n nfin=10
-Nsbias7 sbias_d sgate sbias_s VDD pmos_slvt l=40n nfin=10
-Nsbias8 sbias_d sgate sbias_s VDD pmos_slvt l=40n nfin=10
-Rsbias VDD sbias_s {750*rfac}
-Nsbcas scale casc sbias_d VDD pmos_slvt l=20n nfin=80
+* 5.2 times the reference in 8 instances, degenerated like the reference, and
+* cascoded, so that VDD reaches the scale node only through the cascode. Less
+* current put C0's corner under the crossover at ss_cold and 4 to 5 mA.
+Nsbias1 sbias_d sgate sbias_s VDD pmos_slvt l=40n nfin=13
+Nsbias2 sbias_d sgate sbias_s VDD pmos_slvt l=40n nfin=13
+Nsbias3 sbias_d sgate sbias_s VDD pmos_slvt l=40n nfin=13
+Nsbias4 sbias_d sgate sbias_s VDD pmos_slvt l=40n nfin=13
+Nsbias5 sbias_d sgate sbias_s VDD pmos_slvt l=40n nfin=13
+Nsbias6 sbias_d sgate sbias_s VDD pmos_slvt l=40n nfin=13
+Nsbias7 sbias_d sgate sbias_s VDD pmos_slvt l=40n nfin=13
+Nsbias8 sbias_d sgate sbias_s VDD pmos_slvt l=40n nfin=13
+Rsbias VDD sbias_s {577*rfac}
+Nsbcas scale casc sbias_d VDD pmos_slvt l=20n nfin=104
 * About half the scaler's mirror current is sourced into the drive node, so the
 * transconductor carries less and the crossover falls. A larger share cost
 * rejection at ss, where Ndrive's gm sets the loop's admittance at 100 MHz.
-Ndsrc1 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=20
-Ndsrc2 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=20
-Ndsrc3 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=20
-Ndsrc4 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=20
-Ndsrc5 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=20
-Ndsrc6 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=20
-Ndsrc7 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=20
-Ndsrc8 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=20
-Ndsrc9 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=20
-Ndsrc10 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=20
-Ndsrc11 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=20
-Ndsrc12 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=20
-Rdsrc VDD dsrc_s {125*rfac}
-Ndscas drive casc dsrc_d VDD pmos_slvt l=20n nfin=240
-* cascode gate, 0.2 to 0.4 V below VDD
-* The dense 1-fin diode sets the cascodes' VSG above the sources' own, so each
-* source keeps 0.1 V or more across it at ss and 5 mA.
+Ndsrc1 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=26
+Ndsrc2 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=26
+Ndsrc3 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=26
+Ndsrc4 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=26
+Ndsrc5 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=26
+Ndsrc6 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=26
+Ndsrc7 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=26
+Ndsrc8 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=26
+Ndsrc9 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=26
+Ndsrc10 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=26
+Ndsrc11 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=26
+Ndsrc12 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=26
+Rdsrc VDD dsrc_s {96*rfac}
+Ndscas drive casc dsrc_d VDD pmos_slvt l=20n nfin=312
+* cascode gate, 0.37 to 0.44 V below VDD
+* The dense 1-fin diode puts the gate low enough that each source keeps 0.1 V or
+* more across it, and high enough that the drive node's cascode keeps 80 mV at ss
+* and 5 mA, where the drive node sits highest.
 Ncasn casc bias VSS VSS nmos_lvt l=40n nfin=10
 Ncasp casc casc cas_s VDD pmos_slvt l=40n nfin=1
 Rcas VDD cas_s {6k*rfac}
