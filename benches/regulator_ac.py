@@ -32,6 +32,8 @@ SCALER_POINTS = {"10m": 10e6, "100m": 100e6}
 CHAIN = (("Nsmirror", "Nsdiode"), ("Nmirror", "Ndiode"), ("Npass", "Ngdiode"))
 C0_VALUE = re.compile(r"^\s*Cscale\s+sense\s+scale\s+\{?\s*([0-9.eE+-]+[a-zA-Z]*)\s*\*\s*cfac\s*\}?\s*$", re.M)
 DEFAULT_LOADS = [0.5, 2.5, 4.0, 5.0]
+SCALER_CURRENTS = {"scale_diode": "Nsdiode", "scale_mirror": "Nsmirror", "drive_source": "Ndsrc",
+                   "transconductor": "Ndrive"}
 TRANSIENT_LOAD = 4.0
 
 
@@ -266,11 +268,21 @@ def pass_sum(parameter):
     return "+".join(f"@n.xreg.npass{index}[{parameter}]" for index in range(1, PASS_INSTANCES + 1))
 
 
-def operating_lines():
+def device_sum(text, prefix, parameter):
+    """Sum of one operating-point value over the devices named prefix and a number, read from the netlist."""
+    names = re.findall(rf"^\s*({prefix}\d+)\s", text, re.M | re.I)
+    if not names:
+        raise spice.SimulationError(f"no device {prefix} with a number in the netlist")
+    return "+".join(f"@n.xreg.{name.lower()}[{parameter}]" for name in names)
+
+
+def operating_lines(text):
     names = {"vreg_dc": "v(vreg)", "ref_dc": "v(xreg.ref)", "tap_dc": "v(xreg.tap)",
              "ok_dc": "v(ok)", "idd": "-i(vdd)", "pass_ids": f"abs({pass_sum('ids')})",
              "pass_gds": pass_sum("gds"), "pass_gm": pass_sum("gm"),
              "load_ids": "@nload[ids]"}
+    for name, prefix in SCALER_CURRENTS.items():
+        names[name] = f"abs({device_sum(text, prefix, 'ids')})"
     lines = ["op"]
     lines += [f"let {name} = {expression}" for name, expression in names.items()]
     lines.append("print " + " ".join(names))
@@ -315,7 +327,7 @@ def ac_runs(setup, folder, load_ma, netlist, noise, shunt, state=None):
     state = start_nodes(spice.run("\n".join(deck) + "\n", folder, "state", expect=["vreg"]))
 
     # Supply transfer and operating point
-    op, names = operating_lines()
+    op, names = operating_lines(netlist.read_text())
     deck = header_lines(setup, netlist, shunt, state) + [f"Vdd vdd 0 dc {vdd:g} ac 1"] + load_lines(load_ma)
     deck += [".control", "set num_threads=1"] + op + [
         "ac dec 20 100 1e10", "wrdata psrr.txt v(vreg)", ".endc", ".end"]
@@ -432,6 +444,7 @@ def ac_figures(setup, folder, load_ma, netlist=None, suffix="", state=None):
         figures["pass_gds_per_id"] = op["pass_gds"] / op["pass_ids"]
         figures["pass_gm_per_id"] = op["pass_gm"] / op["pass_ids"]
         figures["pass_vsd_mv"] = 1e3 * (setup.vdd - op["vreg_dc"])
+        figures |= {f"{name}_ua": 1e6 * op[name] for name in SCALER_CURRENTS}
     figures.update(impedance_figures(freq_z, impedance, suffix))
     transfer = at_frequency(freq, supply, TONE_HZ)
     figures[f"rej_100m{suffix}_db"] = float(rejection_db(transfer))

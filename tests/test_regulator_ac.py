@@ -422,3 +422,13 @@ def test_run_ac_hands_the_given_state_to_every_attempt(tmp_path, monkeypatch):
     state = {"vreg": 0.52, "xreg.sense": 0.52}
     assert bench.run_ac(ShuntSetup(), tmp_path, 4.0, state=state) == "figures"
     assert seen == [(1e12, state), (5e11, state)]
+
+
+def test_device_sum_reads_the_instances_from_the_netlist():
+    assert bench.device_sum(CELL_TEXT, "Nmirror", "ids") == "@n.xreg.nmirror1[ids]+@n.xreg.nmirror2[ids]"
+    with pytest.raises(bench.spice.SimulationError):
+        bench.device_sum(CELL_TEXT, "Ndsrc", "ids")
+    lines, names = bench.operating_lines((ROOT / "cells" / "regulator.sp").read_text())
+    assert {"scale_diode", "drive_source", "transconductor"} <= set(names)
+    assert "let drive_source = abs(" + bench.device_sum((ROOT / "cells" / "regulator.sp").read_text(), "Ndsrc",
+                                                         "ids") + ")" in lines
