@@ -509,18 +509,12 @@ def seed_spread(vreg):
 
 def regulator_state(setup, folder, load, name, vdd_shift=0.0):
     """The regulator's nodes solved alone at a DC load (A) and a VDD shift (V), as (node, voltage) pairs."""
-    lines = regulator_deck(setup, load, "Regulator operating point for a held start", vdd_shift)
-    lines += [".control", "op", "print all", ".endc", ".end"]
-    values = spice.run("\n".join(lines) + "\n", folder, name, expect=["vreg"])
-    return tuple(regulator_nodes(values).items())
+    return tuple(regulator_nodes(solved_regulator(setup, folder, load, name, vdd_shift)).items())
 
 
 def regulator_nodeset(setup, folder, name):
     """The regulator's node voltages, solved alone with NODESET_LOAD, for a .nodeset."""
-    lines = regulator_deck(setup, NODESET_LOAD, "Regulator operating point for a nodeset")
-    lines += [".control", "op", "print all", ".endc", ".end"]
-    values = spice.run("\n".join(lines) + "\n", folder, f"{name}_nodeset", expect=["vreg"])
-    return regulator_nodes(values)
+    return regulator_nodes(solved_regulator(setup, folder, NODESET_LOAD, f"{name}_nodeset"))
 
 
 def regulator_nodes(values):
@@ -529,8 +523,8 @@ def regulator_nodes(values):
             if "#" not in node and (node.startswith("xregulator.") or node in ("vreg", "vreg_ok"))}
 
 
-def regulator_deck(setup, load, title, vdd_shift=0.0):
-    return [
+def regulator_deck(setup, load, title, vdd_shift=0.0, mirror=False):
+    lines = [
         f"* {title}",
         f".include {setup.header}",
         f".include {setup.netlist}",
@@ -538,14 +532,31 @@ def regulator_deck(setup, load, title, vdd_shift=0.0):
         f"Vdd vdd 0 {{vdd+{vdd_shift:g}}}",
         "Xregulator vdd 0 0 vreg vreg_ok 0 regulator",
         "Cok vreg_ok 0 {2*cwire}",
-        f"Iload vreg 0 DC {load:.6g}",
     ]
+    if mirror:
+        return lines + [f"Iload 0 load_ref DC {load / 20:.6g}", "Nload_ref load_ref load_ref 0 0 nmos_lvt l=40n nfin=10",
+                        "Nload vreg load_ref 0 0 nmos_lvt l=40n nfin=200"]
+    return lines + [f"Iload vreg 0 DC {load:.6g}"]
 
 
-def seed_state(setup, folder, load, start, alters, name):
+def solved_regulator(setup, folder, load, name, vdd_shift=0.0):
+    """Every node voltage of the regulator alone at an ideal DC load (A), solved in two steps.
+
+    With the ideal load the operating point failed at ff, the trouble shown at pd_n,
+    because the load pulls VREG below ground while the solver homes in. Through a 1:20
+    mirror, whose current stops as VREG falls, it converges, and that state is the
+    nodeset of the operating point with the ideal load.
+    """
+    lines = regulator_deck(setup, load, "Regulator operating point through a mirror load", vdd_shift, mirror=True)
+    lines += [".control", "op", "print all", ".endc", ".end"]
+    start = regulator_nodes(spice.run("\n".join(lines) + "\n", folder, f"{name}_mirror", expect=["vreg"]))
+    return seed_state(setup, folder, load, start, [], name, vdd_shift)
+
+
+def seed_state(setup, folder, load, start, alters, name, vdd_shift=0.0):
     """Node voltages of the regulator alone at one seed's offsets, solved from a nodeset of start."""
     nodes = [f"v({node})={value:.9g}" for node, value in start.items()]
-    lines = regulator_deck(setup, load, "Seeded regulator operating point")
+    lines = regulator_deck(setup, load, "Seeded regulator operating point", vdd_shift)
     lines += [".nodeset " + " ".join(nodes[i:i + 8]) for i in range(0, len(nodes), 8)]
     lines += [".control", *alters, "op", "print all", ".endc", ".end"]
     values = spice.run("\n".join(lines) + "\n", folder, name, expect=["vreg"])
@@ -571,10 +582,7 @@ def vreg_points(setup, folder, load, seeds, name="dco_vreg", states=None):
     before = child_cpu()
 
     # Solve the regulator without mismatch
-    lines = regulator_deck(setup, load, "Regulator operating point") + [".control", "op", "print all", ".endc",
-                                                                         ".end"]
-    values = spice.run("\n".join(lines) + "\n", folder, f"{name}_nominal", expect=["vreg"])
-    state = {node: value for node, value in values.items() if "#" not in node and node != "vdd"}
+    state = solved_regulator(setup, folder, load, f"{name}_nominal")
 
     # Solve each seed from the state without mismatch
     vreg = {}

@@ -558,10 +558,14 @@ def test_vreg_points_solves_every_seed_once(tmp_path, monkeypatch):
     states = {}
     nominal, vreg, _ = dco.vreg_points(setup, tmp_path, 1.7e-3, (1, 2, 3), states=states)
     assert nominal == pytest.approx(0.55)
-    assert len(decks) == 1 + 3
+    assert len(decks) == 2 + 3
     assert vreg == pytest.approx({seed: 0.55 + first_offset(seed) for seed in (1, 2, 3)})
     assert "alter @" not in decks[0] and ".nodeset" not in decks[0]
-    for seed, text in zip((1, 2, 3), decks[1:]):
+    assert "Nload vreg load_ref 0 0 nmos_lvt l=40n nfin=200" in decks[0].splitlines()
+    assert "Iload 0 load_ref DC 8.5e-05" in decks[0].splitlines()
+    assert "Iload vreg 0 DC 0.0017" in decks[1].splitlines() and ".nodeset" in decks[1]
+    assert "alter @" not in decks[1]
+    for seed, text in zip((1, 2, 3), decks[2:]):
         lines = text.splitlines()
         assert text.count("alter @") == 2 and "xdco" not in text
         assert "Iload vreg 0 DC 0.0017" in lines
@@ -575,10 +579,10 @@ def test_vreg_points_fails_on_a_seed_that_does_not_converge(tmp_path, monkeypatc
     print("a seed whose operating point fails ends the bench, with no retry and no skipped seed")
     setup = regulator_setup(tmp_path)
     decks = []
-    monkeypatch.setattr(spice, "run", seed_run(decks, seeded_vreg, fail=(2,)))
+    monkeypatch.setattr(spice, "run", seed_run(decks, seeded_vreg, fail=(3,)))
     with pytest.raises(spice.SimulationError):
         dco.vreg_points(setup, tmp_path, 1.7e-3, (1, 2, 3))
-    assert len(decks) == 3
+    assert len(decks) == 4
 
 
 def sweep_table(tmp_path, name, text):
@@ -704,8 +708,11 @@ def test_regulator_state_is_solved_at_the_shifted_supply(tmp_path, monkeypatch):
     decks = []
     monkeypatch.setattr(spice, "run", seed_run(decks, seeded_vreg))
     state = dict(dco.regulator_state(setup, tmp_path, 1.7e-3, "state", -0.015))
-    lines = decks[0].splitlines()
+    assert len(decks) == 2
+    assert "Vdd vdd 0 {vdd+-0.015}" in decks[0].splitlines() and "Nload vreg load_ref" in decks[0]
+    lines = decks[1].splitlines()
     assert "Vdd vdd 0 {vdd+-0.015}" in lines and "Iload vreg 0 DC 0.0017" in lines
+    assert any(line.startswith(".nodeset") and "v(vreg)=0.55" in line for line in lines)
     assert state["vreg"] == pytest.approx(0.55) and "vdd" not in state
     assert not any(name.startswith("n.") for name in state)
 
