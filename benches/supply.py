@@ -127,6 +127,9 @@ def deck(setup, netlist, stop, alters=(), nodeset=None, hold=False):
         "* Kick the ring from ring1. The hold devices set the open plates.",
         dco.start_conditions("xdco", (CODES["COARSE"], CODES["FINE"]), dco.VREG_RATIO * setup.vdd),
         "",
+        "* Start the regulator from its seed run's own solved state. The operating point of",
+        "* regulator, DCO and driver with mismatch failed at ff from the default start and",
+        "* from a nodeset.",
         *nodeset_lines(nodeset or {}, hold),
         f".meas tran vreg_mean avg v(vreg) from={SETTLE:g} to={stop:g}",
         f".meas tran supply_mean avg v(vdd) from={SETTLE:g} to={stop:g}",
@@ -146,10 +149,7 @@ def nodeset_lines(nodes, hold=False):
     """A .nodeset of the regulator's nodes, or an .ic that holds them in the operating point, or nothing."""
     if not nodes:
         return []
-    return ["* Start the regulator from its seed run's own solved state. The operating point",
-            "* of regulator, DCO and driver with mismatch failed at ff from the default start",
-            "* and from a nodeset.",
-            (".ic " if hold else ".nodeset ") + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items()),
+    return [(".ic " if hold else ".nodeset ") + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items()),
             ""]
 
 
@@ -181,8 +181,11 @@ def regulator_nodes(path):
     return nodes
 
 
-def seed_deck(setup, netlist, alters, load_ma=SEED_LOAD_MA, nodes_file="nodes.txt"):
-    """Regulator alone with a current-mirror load: operating point and the 100 MHz transfer."""
+def seed_deck(setup, netlist, alters, load_ma=SEED_LOAD_MA, nodes_file="nodes.txt", start=None):
+    """Regulator alone with a current-mirror load: operating point and the 100 MHz transfer.
+
+    start, the regulator's nodes without mismatch, is the seed's nodeset.
+    """
     nets = {"VDD": "vdd", "VSS": "0", "PD": "0", "HOLD": "0", "VREG": "vreg", "VREG_OK": "vreg_ok"}
     lines = [
         "* Supply bench, regulator mismatch seed",
@@ -192,7 +195,7 @@ def seed_deck(setup, netlist, alters, load_ma=SEED_LOAD_MA, nodes_file="nodes.tx
         "",
         f"Vsupply vdd 0 dc {setup.vdd:g} ac 1",
         instance("Xregulator", "regulator", ports(netlist, "regulator"), nets),
-        "",
+        *nodeset_lines(start or {}),
         "* Load with almost no conductance, the worst case for rejection, at the DCO's",
         "* largest current",
         f"Iload 0 load_ref {load_ma / 20:g}m",
@@ -259,7 +262,10 @@ def run_seeds(setup, netlist, sigma):
     for seed in [0, *SEEDS]:
         alters = seed_alters(netlist, sigma, seed)[0] if seed else []
         nodes_file = f"seed{seed}_nodes.txt"
-        values = spice.run(seed_deck(setup, netlist, alters, nodes_file=nodes_file), setup.folder,
+        # Start each seed from the state without mismatch, because at tt seed 1 failed its
+        # operating point from the default start, the trouble shown at pd_n
+        start = results[0]["nodes"] if seed else None
+        values = spice.run(seed_deck(setup, netlist, alters, nodes_file=nodes_file, start=start), setup.folder,
                            f"seed{seed}", expect=["vreg_dc", "load_ma", "rejection_db"])
         values["nodes"] = regulator_nodes(setup.folder / nodes_file)
         results[seed] = values

@@ -185,3 +185,11 @@ def test_tone_run_failure_ends_the_bench(tmp_path, monkeypatch, message):
     with pytest.raises(spice.SimulationError):
         bench.tone_run(FolderSetup(tmp_path), CELLS, 45e-9, [], {"xregulator.bias": 0.2447})
     assert len(decks) == 1
+
+
+def test_seed_deck_starts_from_the_state_without_mismatch():
+    start = {"xregulator.bias": 0.2447, "vreg": 0.5515}
+    lines = bench.seed_deck(FakeSetup(), CELLS, [], start=start).splitlines()
+    assert ".nodeset v(xregulator.bias)=0.2447 v(vreg)=0.5515" in lines
+    assert lines.index(".nodeset v(xregulator.bias)=0.2447 v(vreg)=0.5515") < lines.index(".control")
+    assert not any(line.startswith(".nodeset") for line in bench.seed_deck(FakeSetup(), CELLS, []).splitlines())
