@@ -69,4 +69,6 @@ With the regulator's degenerated bias (246 devices), the dco bench at ff stopped
 
 The dco bench solved each seed's regulator by relaxing it in 1 µs transients from the state without mismatch, in two passes, going on while VREG still moved by more than 50 µV in the last fifth, and bringing the offsets in by steps when a run stopped. That scheme came from seeded operating points of the first regulator that cycled near its zero-current switches. With the third attempt's regulator the bench took 2,540 s of CPU at ff. The relaxation was not where the time went: run again on its own with that regulator at ff and 2.6 mA, it relaxed all eight seeds without a single further run, ramp or method change, in 79 s of CPU. The rest was in the regulator and DCO runs. A seeded run took its seed's relaxed state only in its fifth attempt, as a nodeset, and held it only in its sixth, so every seeded run whose operating point failed from the default start (as `dco_top_seed` did at ff with the second regulator, above) paid four failed attempts first, each a full gmin and source stepping of about 440 transistors, or a transient that stopped part-way. The bench's log of that run was not kept, so the split of the 2,540 s between these attempts is not known.
 
-Each seed is now one operating point of the regulator alone, with its offsets and a `.nodeset` of the state without mismatch. Every seed converged at once at tt, ss and ff with the regulator of the new scaler (under 1 s each, 7 to 11 s for the nine points). Every run that has a solved regulator state holds it by `.ic` in its operating point from the first attempt: the seeded runs their seed's state, the creep runs the state without mismatch, and each VDD run the regulator solved alone at its own VDD. Runs before the state is known, and those with VREG from a source, keep the retry ladder above.
+Each seed is now one operating point of the regulator alone, with its offsets and a `.nodeset` of the state without mismatch. Every seed converged at once at tt, ss and ff with the regulator of the new scaler, in 3 to 17 s of CPU for the nine points.
+
+The state without mismatch is solved in two steps. With the ideal DC load the regulator alone failed its operating point at ff (gmin and source stepping, the trouble shown at `pd_n`), because the load keeps pulling its current out of VREG while the solver holds VREG near ground. Through a 1:20 mirror of the same current, whose output stops drawing as VREG falls, it converged at the first gmin stepping, and that state is the nodeset of the operating point with the ideal load. The same pull is left in the first runs of regulator and DCO together, whose preload draws an ideal current from VREG at the operating point, and they still retry at tt and ff. Every run that has a solved regulator state holds it by `.ic` in its operating point from the first attempt: the seeded runs their seed's state, the creep runs the state without mismatch, and each VDD run the regulator solved alone at its own VDD. Runs before the state is known, and those with VREG from a source, keep the retry ladder above.

@@ -197,33 +197,34 @@ The other loop runs of that `.ci/run` went through with the third regulator. The
 
 ## Third attempt in the cell, with the new scaler
 
-The third attempt's amplifier (input pair of 40 instances a side, degenerated loads and bias) is back in the cell, together with a new impedance scaler (see the note on the impedance scaler): C0 of 0.25 pF on a 1:8 mirror, biased from the constant-gm reference, about half of its mirror current sourced into the drive node, and a 40 pF output capacitor in place of 75 pF. The regulator has 298 transistors. The supply bench's tone transient now holds the worst seed's solved regulator state in its operating point, so it runs once at every corner.
+The third attempt's amplifier (input pair of 40 instances a side, degenerated loads and bias) is back in the cell, together with a new impedance scaler (see the note on the impedance scaler): C0 of 0.25 pF on a 1:8 mirror, biased from the constant-gm reference, about half of its mirror current sourced into the drive node, and a 40 pF output capacitor in place of 75 pF. The regulator has 298 transistors. The supply bench now starts each seed's operating point from the state without mismatch, because at tt seed 1 failed its own from the default start, and the tone transient holds the worst seed's solved regulator state in its operating point, so it runs once at every corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| `vreg_rejection_db` (tone at VREG, worst seed) | 37.1 dB | 40.3 dB | 33.1 dB |
-| `vreg_rejection_ac_db` (worst seed, 3 mA mirror load) | 33.9 dB | 33.1 dB | 32.3 dB |
-| AC rejection with no offsets | 43.2 dB | 44.1 dB | 39.1 dB |
+| `vreg_rejection_db` (tone at VREG, worst seed) | 37.6 dB | 41.0 dB | 33.8 dB |
+| `vreg_rejection_ac_db` (worst seed, 3 mA mirror load) | 34.4 dB | 33.4 dB | 32.9 dB |
+| AC rejection with no offsets | 42.8 dB | 44.3 dB | 39.1 dB |
 | Worst seed | 5 | 5 | 5 |
-| `dj_pp_ps` at the worst seed | 1.47 ps | 2.30 ps | 1.65 ps |
-| `dj_ckv_pp_ps` at the worst seed | 2.48 ps | 3.79 ps | 2.01 ps |
-| VREG ripple at the worst seed | 0.14 mV | 0.10 mV | 0.22 mV |
-| `vreg_offset_3sigma_mv` | 11.8 mV | 12.9 mV | 11.7 mV |
-| `vreg_offset_max_mv` | -5.8 mV | 6.4 mV | -5.5 mV |
-| CPU time of the bench (ngspice) | 227 s | 267 s | 370 s |
+| `dj_pp_ps` at the worst seed | 1.46 ps | 2.42 ps | 1.53 ps |
+| `dj_ckv_pp_ps` at the worst seed | 2.48 ps | 3.91 ps | 1.91 ps |
+| VREG ripple at the worst seed | 0.13 mV | 0.09 mV | 0.21 mV |
+| `vreg_offset_3sigma_mv` | 11.8 mV | 12.6 mV | 11.6 mV |
+| `vreg_offset_max_mv` | -5.7 mV | 5.9 mV | -5.5 mV |
+| CPU time of the bench (ngspice) | 293 s | 263 s | 307 s |
 
-The row `supply.vreg_rejection_db` is met at every corner, by 3.1 dB at ff, where the third attempt with the earlier scaler gave 32.0 dB, and `dj_pp_ps` is 2.30 ps at most. The AC rejection with no offsets at 3 mA rose from 42.6, 45.4 and 38.9 dB to 43.2, 44.1 and 39.1 dB at tt, ss and ff. The rejection at ss and 5 mA fell from 35.2 to 32.1 dB, because the transconductor carries less current, but the bench's 3 mA load and the DCO's own current keep ss the corner with the most margin.
+The row `supply.vreg_rejection_db` is met at every corner, by 3.8 dB at ff, where the third attempt with the earlier scaler gave 32.0 dB, and `dj_pp_ps` is 2.42 ps at most. The AC rejection with no offsets at 3 mA moved from 42.6, 45.4 and 38.9 dB to 42.8, 44.3 and 39.1 dB at tt, ss and ff. The rejection at ss and 5 mA fell from 35.2 to 31.3 dB, because the transconductor carries less current, but the bench's 3 mA load and the DCO's own current keep ss the corner with the most margin.
 
 | dco bench | tt | ss | ff |
 |---|---|---|---|
-| `dco.fmin_ghz` | 1.177 GHz | 0.818 GHz | 1.836 GHz |
-| `dco.fmax_ghz` | 4.936 GHz | 3.307 GHz | 7.668 GHz |
-| `dco.overlap_min_pct` | 37.1 % | 36.0 % | 39.4 % |
-| Seed of highest VREG, its offset | 5, +4.9 mV | 2, +9.8 mV | 4, +5.1 mV |
-| VREG spread over the seeds, 3 sigma | 11.7 mV | 14.6 mV | 11.7 mV |
-| `fmin_vreg_3sigma_ghz` | 1.209 GHz | 0.803 GHz | 1.900 GHz |
-| CPU time of the bench | 1,329 s | 1,482 s | 1,487 s |
+| `dco.fmin_ghz` | 1.176 GHz | 0.811 GHz | 1.836 GHz |
+| `dco.fmax_ghz` | 4.932 GHz | 3.292 GHz | 7.666 GHz |
+| `dco.overlap_min_pct` | 37.1 % | 36.8 % | 39.4 % |
+| Seed of highest VREG, its offset | 5, +4.9 mV | 2, +8.3 mV | 4, +5.1 mV |
+| VREG spread over the seeds, 3 sigma | 11.7 mV | 13.6 mV | 11.7 mV |
+| `fmin_vreg_3sigma_ghz` | 1.208 GHz | 0.797 GHz | 1.899 GHz |
+| CPU time of the bench | 1,033 s | 1,188 s | 1,077 s |
+| of which the band sweep and the two creep runs | 594 s, 260 s | 761 s, 267 s | 616 s, 250 s |
 
-The DCO's rows hold at every corner, `dco.fmin_ghz` at ff by 164 MHz. The regulator's device count changed from 286 to 298, so the DCO's draws at each seed changed again, as described above. The seeded regulator states are now solved directly (see the note on dco bench convergence), so the VREG solve takes 6 to 21 s of CPU at each corner and no seeded run retries. The bench still takes more than 20 CPU minutes at every corner. The band sweep takes 755 to 988 s and the two creep runs 300 to 360 s, and the regulator is 298 of the deck's 449 transistors. At tt and ff the first run of regulator and DCO together (`dco_load`, before any regulator state is solved) still fails three attempts before it converges without the preload, which costs about 45 s.
+The DCO's rows hold at every corner, `dco.fmin_ghz` at ff by 164 MHz and `dco.fmax_ghz` at ss by 292 MHz. The regulator's device count changed from 286 to 298, so the DCO's draws at each seed changed again, as described above. The seeded regulator states are now solved directly (see the note on dco bench convergence), so the VREG solve takes 3 to 17 s of CPU, no seeded run retries, and the bench stays within 20 CPU minutes at every corner, by 12 s at ss. The regulator is 298 of the deck's 449 transistors, so most of what is left is its share of the band sweep. The first runs of regulator and DCO together, before any regulator state is solved, still retry: at ff the span run fails once and `dco_load` four times before it converges from a nodeset of the regulator solved alone, and at tt `dco_load` fails three times, about 50 to 100 s in all. Their preload is an ideal current drawn from VREG at the operating point, the same kind of load that made the regulator alone fail its operating point at ff (see the note on dco bench convergence), and it was not changed.
 
-Runs (2026-12-21, the regulator as committed, with up to three of these benches and other projects' runs beside each other, a load of about 5.5 on 8 cores): `python benches/supply.py --corner ff`, `--corner ss` and `--corner tt`; `python benches/dco.py --corner ff`, `--corner ss` and `--corner tt`, side by side (1,500, 1,495 and 1,341 s of wall time).
+Runs (2026-12-21, the regulator as committed, with up to three of these benches and other projects' runs beside each other, a load of about 5.5 on 8 cores): `python benches/supply.py --corner tt`, `--corner ss` and `--corner ff`; `python benches/dco.py --corner ss`, `--corner tt` and `--corner ff`, side by side (wall time within 1% of the CPU time). The dco runs at ss and tt ran before the regulator alone was solved through a mirror load first, which changes no figure there because their operating points converged either way, and the supply run at ss before the seeds started from the state without mismatch, for the same reason. An earlier set of the same runs, with the scaler's bias at 4 times the reference and a heavier load on the machine, gave 37.1, 40.3 and 33.1 dB and 1,329, 1,482 and 1,487 s of dco CPU, with band sweeps of 755 to 988 s.
