@@ -398,9 +398,8 @@ Rcas VDD cas_s {6k*rfac}
 Ccas casc VDD {0.5p*cfac}
 
 * output decoupling, MOS capacitor, 4000 um2
-* Sized for 45 deg of phase margin with C0 in place, with a few degrees to spare at
-* ff, where the margin is least. Without the scaler the same margin needs about
-* 100 pF.
+* Sized for 45 deg of phase margin with C0 in place, 46.6 deg at ff and 0.5 mA,
+* where the margin is least. Without C0 the same 45 deg needs about 71 pF.
 Cdecap VREG VSS {40p*cfac}
 
 * VREG_OK comparator, trip at 0.66 VDD (84 % of target)
