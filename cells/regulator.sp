@@ -372,8 +372,9 @@ Nsbias8 sbias_d sgate sbias_s VDD pmos_slvt l=40n nfin=13
 Rsbias VDD sbias_s {577*rfac}
 Nsbcas scale casc sbias_d VDD pmos_slvt l=20n nfin=104
 * About half the scaler's mirror current is sourced into the drive node, so the
-* transconductor carries less and the crossover falls. A larger share cost
-* rejection at ss, where Ndrive's gm sets the loop's admittance at 100 MHz.
+* transconductor carries less and the crossover falls. A larger share lowers
+* Ndrive's gm, which sets the loop's admittance at 100 MHz at ss, and at three
+* quarters VREG sat 15 mV high at ss and 0.5 mA.
 Ndsrc1 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=26
 Ndsrc2 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=26
 Ndsrc3 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=26
