@@ -539,18 +539,21 @@ def regulator_deck(setup, load, title, vdd_shift=0.0, mirror=False):
     return lines + [f"Iload vreg 0 DC {load:.6g}"]
 
 
-def solved_regulator(setup, folder, load, name, vdd_shift=0.0):
+def solved_regulator(setup, folder, load, name, vdd_shift=0.0, alters=(), start=None):
     """Every node voltage of the regulator alone at an ideal DC load (A), solved in two steps.
 
-    With the ideal load the operating point failed at ff, the trouble shown at pd_n,
-    because the load pulls VREG below ground while the solver homes in. Through a 1:20
-    mirror, whose current stops as VREG falls, it converges, and that state is the
-    nodeset of the operating point with the ideal load.
+    With the ideal load the operating point failed at ff, and at ss for one seed, the
+    trouble shown at pd_n, because the load pulls VREG below ground while the solver
+    homes in. Through a 1:20 mirror, whose current stops as VREG falls, it converges,
+    and that state is the nodeset of the operating point with the ideal load. start,
+    when given, is the nodeset of the mirror's step, and alters apply to both steps.
     """
     lines = regulator_deck(setup, load, "Regulator operating point through a mirror load", vdd_shift, mirror=True)
-    lines += [".control", "op", "print all", ".endc", ".end"]
-    start = regulator_nodes(spice.run("\n".join(lines) + "\n", folder, f"{name}_mirror", expect=["vreg"]))
-    return seed_state(setup, folder, load, start, [], name, vdd_shift)
+    nodes = [f"v({node})={value:.9g}" for node, value in (start or {}).items()]
+    lines += [".nodeset " + " ".join(nodes[i:i + 8]) for i in range(0, len(nodes), 8)]
+    lines += [".control", *alters, "op", "print all", ".endc", ".end"]
+    first = regulator_nodes(spice.run("\n".join(lines) + "\n", folder, f"{name}_mirror", expect=["vreg"]))
+    return seed_state(setup, folder, load, first, list(alters), name, vdd_shift)
 
 
 def seed_state(setup, folder, load, start, alters, name, vdd_shift=0.0):
@@ -568,8 +571,8 @@ def vreg_points(setup, folder, load, seeds, name="dco_vreg", states=None):
 
     The regulator on transistors carries the running DCO's current (load, A) as a DC
     load, because the DCO's devices move VREG only through this current. Each seed is
-    solved as its own operating point, started from a nodeset of the state without
-    mismatch. Returns (VREG without mismatch, {seed: VREG}, CPU s). A states dict,
+    solved as its own operating point, through the mirror load first, started from a
+    nodeset of the state without mismatch. Returns (VREG without mismatch, {seed: VREG}, CPU s). A states dict,
     when given, receives each seed's regulator nodes, and those without mismatch as
     seed 0.
     """
@@ -587,7 +590,8 @@ def vreg_points(setup, folder, load, seeds, name="dco_vreg", states=None):
     # Solve each seed from the state without mismatch
     vreg = {}
     for seed in seeds:
-        solved = seed_state(setup, folder, load, state, mismatch.alters(names, sigma, seed), f"{name}_seed{seed}")
+        solved = solved_regulator(setup, folder, load, f"{name}_seed{seed}", alters=mismatch.alters(names, sigma, seed),
+                                  start=state)
         vreg[seed] = solved["vreg"]
         if states is not None:
             states[seed] = regulator_nodes(solved)

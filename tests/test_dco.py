@@ -551,26 +551,28 @@ def first_offset(seed):
 
 
 def test_vreg_points_solves_every_seed_once(tmp_path, monkeypatch):
-    print("every seed is one operating point with its offsets, started from the state without mismatch")
+    print("every seed is solved through the mirror load and then at the ideal load, with its offsets in both")
     setup = regulator_setup(tmp_path)
     decks = []
     monkeypatch.setattr(spice, "run", seed_run(decks, seeded_vreg))
     states = {}
     nominal, vreg, _ = dco.vreg_points(setup, tmp_path, 1.7e-3, (1, 2, 3), states=states)
     assert nominal == pytest.approx(0.55)
-    assert len(decks) == 2 + 3
+    assert len(decks) == 2 + 2 * 3
     assert vreg == pytest.approx({seed: 0.55 + first_offset(seed) for seed in (1, 2, 3)})
     assert "alter @" not in decks[0] and ".nodeset" not in decks[0]
     assert "Nload vreg load_ref 0 0 nmos_lvt l=40n nfin=200" in decks[0].splitlines()
     assert "Iload 0 load_ref DC 8.5e-05" in decks[0].splitlines()
     assert "Iload vreg 0 DC 0.0017" in decks[1].splitlines() and ".nodeset" in decks[1]
     assert "alter @" not in decks[1]
-    for seed, text in zip((1, 2, 3), decks[2:]):
-        lines = text.splitlines()
-        assert text.count("alter @") == 2 and "xdco" not in text
-        assert "Iload vreg 0 DC 0.0017" in lines
-        assert any(line.startswith(".nodeset") and "v(xregulator.ref)=0.549" in line for line in lines)
-        assert lines.index("op") > max(i for i, line in enumerate(lines) if line.startswith("alter @"))
+    for index, seed in enumerate((1, 2, 3)):
+        mirror, ideal = decks[2 + 2 * index], decks[3 + 2 * index]
+        assert "Nload vreg load_ref" in mirror and "Iload vreg 0 DC 0.0017" in ideal.splitlines()
+        for text in (mirror, ideal):
+            lines = text.splitlines()
+            assert text.count("alter @") == 2 and "xdco" not in text
+            assert any(line.startswith(".nodeset") and "v(xregulator.ref)=0.549" in line for line in lines)
+            assert lines.index("op") > max(i for i, line in enumerate(lines) if line.startswith("alter @"))
         assert states[seed]["vreg"] == pytest.approx(vreg[seed])
         assert "n.xregulator.nb#dbody" not in states[seed] and "vdd" not in states[seed]
 
@@ -579,10 +581,10 @@ def test_vreg_points_fails_on_a_seed_that_does_not_converge(tmp_path, monkeypatc
     print("a seed whose operating point fails ends the bench, with no retry and no skipped seed")
     setup = regulator_setup(tmp_path)
     decks = []
-    monkeypatch.setattr(spice, "run", seed_run(decks, seeded_vreg, fail=(3,)))
+    monkeypatch.setattr(spice, "run", seed_run(decks, seeded_vreg, fail=(4,)))
     with pytest.raises(spice.SimulationError):
         dco.vreg_points(setup, tmp_path, 1.7e-3, (1, 2, 3))
-    assert len(decks) == 4
+    assert len(decks) == 5
 
 
 def sweep_table(tmp_path, name, text):
