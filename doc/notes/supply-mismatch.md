@@ -227,4 +227,4 @@ The row `supply.vreg_rejection_db` is met at every corner, by 3.8 dB at ff, wher
 
 The DCO's rows hold at every corner, `dco.fmin_ghz` at ff by 164 MHz and `dco.fmax_ghz` at ss by 292 MHz. The regulator's device count changed from 286 to 298, so the DCO's draws at each seed changed again, as described above. The seeded regulator states are now solved directly (see the note on dco bench convergence), so the VREG solve takes 3 to 17 s of CPU, no seeded run retries, and the bench stays within 20 CPU minutes at every corner, by 12 s at ss. The regulator is 298 of the deck's 449 transistors, so most of what is left is its share of the band sweep. The first runs of regulator and DCO together, before any regulator state is solved, still retry: at ff the span run fails once and `dco_load` four times before it converges from a nodeset of the regulator solved alone, and at tt `dco_load` fails three times, about 50 to 100 s in all. Their preload is an ideal current drawn from VREG at the operating point, the same kind of load that made the regulator alone fail its operating point at ff (see the note on dco bench convergence), and it was not changed.
 
-Runs (2026-12-21, the regulator as committed, with up to three of these benches and other projects' runs beside each other, a load of about 5.5 on 8 cores): `python benches/supply.py --corner tt`, `--corner ss` and `--corner ff`; `python benches/dco.py --corner ss`, `--corner tt` and `--corner ff`, side by side (wall time within 1% of the CPU time). `signoff sim signoff/basalt_tick.toml supply --corner ff` and `--corner ss` gave the same figures (33.76 and 41.02 dB, 1.526 and 2.42 ps, 251 and 208 s of CPU). The dco runs at ss and tt ran before the regulator alone was solved through a mirror load first, and all three before each seed was solved through it too, which changes no figure there because their operating points converged either way, and the supply run at ss before the seeds started from the state without mismatch, for the same reason. An earlier set of the same runs, with the scaler's bias at 4 times the reference and a heavier load on the machine, gave 37.1, 40.3 and 33.1 dB and 1,329, 1,482 and 1,487 s of dco CPU, with band sweeps of 755 to 988 s.
+Runs (2026-12-21, the regulator as committed, with up to three of these benches and other projects' runs beside each other, a load of about 5.5 on 8 cores): `python benches/supply.py --corner tt`, `--corner ss` and `--corner ff`; `python benches/dco.py --corner ss`, `--corner tt` and `--corner ff`, side by side (wall time within 1% of the CPU time). `signoff sim signoff/basalt_tick.toml dco --corner ss`, with every seed solved through the mirror load, gave 3.2912 GHz and 36.8 % in 978 s of CPU. `signoff sim signoff/basalt_tick.toml supply --corner ff` and `--corner ss` gave the same figures (33.76 and 41.02 dB, 1.526 and 2.42 ps, 251 and 208 s of CPU). The dco runs at ss and tt ran before the regulator alone was solved through a mirror load first, and all three before each seed was solved through it too, which changes no figure there because their operating points converged either way, and the supply run at ss before the seeds started from the state without mismatch, for the same reason. An earlier set of the same runs, with the scaler's bias at 4 times the reference and a heavier load on the machine, gave 37.1, 40.3 and 33.1 dB and 1,329, 1,482 and 1,487 s of dco CPU, with band sweeps of 755 to 988 s.
