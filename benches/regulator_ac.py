@@ -27,6 +27,14 @@ IMPEDANCE_POINTS = {"1m": 1e6, "10m": 10e6, "100m": 100e6, "1g": 1e9}
 DEFAULT_CORNERS = ["ss", "ss_cold", "tt", "ff"]
 PLOT_CORNERS = ["ss", "tt", "ff"]
 PLOT = ROOT / "doc" / "plots" / "regulator_psrr.png"
+PASS_INSTANCES = 10
+SCALER_POINTS = {"10m": 10e6, "100m": 100e6}
+CHAIN = (("Nsmirror", "Nsdiode"), ("Nmirror", "Ndiode"), ("Npass", "Ngdiode"))
+C0_VALUE = re.compile(r"^\s*Cscale\s+sense\s+scale\s+\{?\s*([0-9.eE+-]+[a-zA-Z]*)\s*\*\s*cfac\s*\}?\s*$", re.M)
+DEFAULT_LOADS = [0.5, 2.5, 4.0, 5.0]
+SCALER_CURRENTS = {"scale_diode": "Nsdiode", "scale_mirror": "Nsmirror", "drive_source": "Ndsrc",
+                   "transconductor": "Ndrive"}
+TRANSIENT_LOAD = 4.0
 
 
 def _array(values, name, minimum=2):
@@ -227,28 +235,78 @@ def load_lines(load_ma):
             "Nload vreg ldref 0 0 nmos_lvt l=40n nfin=200"]
 
 
-def header_lines(setup, netlist):
-    return [f"* regulator bench {setup.corner}",
-            f".include {setup.header}",
-            f".include {netlist}",
-            ".options method=trap",
-            "Vpd pd 0 0",
-            "Xreg vdd pd 0 vreg ok 0 regulator"]
+# The 1 Tohm shunt on every node lets the operating point converge at ss_cold and 5 mA.
+# With degenerated loads in the amplifier, ss_cold at 0.5 mA failed with it and
+# converged with 0.5 Tohm, which moves VREG by under 0.5 mV through the reference node.
+SHUNTS = (1e12, 5e11)
+FAILURES = ("operating point could not be simulated", "Timestep too small")
+AC_RUNS = ("state", "psrr", "zout", "loop", "scaler", "noise")
 
 
-def operating_lines():
+def header_lines(setup, netlist, shunt=SHUNTS[0], state=None):
+    lines = [f"* regulator bench {setup.corner}",
+             f".include {setup.header}",
+             f".include {netlist}",
+             f".options method=trap rshunt={shunt:g}",
+             "Vpd pd 0 0",
+             "Xreg vdd pd 0 vreg ok 0 regulator"]
+    nodes = [f"v({node})={value:.9g}" for node, value in (state or {}).items()]
+    return lines + [".nodeset " + " ".join(nodes[i:i + 8]) for i in range(0, len(nodes), 8)]
+
+
+def start_nodes(values):
+    """The bench's node voltages from a print of every vector, for a .nodeset."""
+    nodes = {node: value for node, value in values.items()
+             if "#" not in node and (node.startswith("xreg.") or node in ("vreg", "ok", "ldref"))}
+    if "vreg" not in nodes or not all(np.isfinite(value) for value in nodes.values()):
+        raise spice.SimulationError("the operating point gave no finite VREG")
+    return nodes
+
+
+def pass_sum(parameter):
+    """Sum of one operating-point value over the pass device's parallel instances."""
+    return "+".join(f"@n.xreg.npass{index}[{parameter}]" for index in range(1, PASS_INSTANCES + 1))
+
+
+def device_sum(text, prefix, parameter):
+    """Sum of one operating-point value over the devices named prefix and a number, read from the netlist."""
+    names = re.findall(rf"^\s*({prefix}\d+)\s", text, re.M | re.I)
+    if not names:
+        raise spice.SimulationError(f"no device {prefix} with a number in the netlist")
+    return "+".join(f"@n.xreg.{name.lower()}[{parameter}]" for name in names)
+
+
+def operating_lines(text):
     names = {"vreg_dc": "v(vreg)", "ref_dc": "v(xreg.ref)", "tap_dc": "v(xreg.tap)",
-             "ok_dc": "v(ok)", "idd": "-i(vdd)", "pass_ids": "abs(@n.xreg.npass[ids])",
-             "pass_gds": "@n.xreg.npass[gds]", "pass_gm": "@n.xreg.npass[gm]",
+             "ok_dc": "v(ok)", "idd": "-i(vdd)", "pass_ids": f"abs({pass_sum('ids')})",
+             "pass_gds": pass_sum("gds"), "pass_gm": pass_sum("gm"),
              "load_ids": "@nload[ids]"}
+    for name, prefix in SCALER_CURRENTS.items():
+        names[name] = f"abs({device_sum(text, prefix, 'ids')})"
     lines = ["op"]
     lines += [f"let {name} = {expression}" for name, expression in names.items()]
     lines.append("print " + " ".join(names))
     return lines, list(names)
 
 
-def run_ac(setup, folder, load_ma, netlist=None, noise=True):
-    """Supply transfer, output impedance, loop gain and output noise at one corner."""
+def run_ac(setup, folder, load_ma, netlist=None, noise=True, state=None):
+    """Supply transfer, output impedance, loop gain and output noise at one corner.
+
+    A set whose operating point fails is run again with the next shunt of SHUNTS.
+    """
+    for attempt, shunt in enumerate(SHUNTS):
+        try:
+            return ac_runs(setup, folder, load_ma, netlist, noise, shunt, state)
+        except spice.SimulationError:
+            logs = [Path(folder, f"{name}.log") for name in AC_RUNS]
+            text = "".join(path.read_text(errors="replace") for path in logs if path.exists())
+            if attempt == len(SHUNTS) - 1 or not any(failure in text for failure in FAILURES):
+                raise
+            print(f"{setup.corner}: operating point failed, AC runs again with a {SHUNTS[attempt + 1]:g} ohm shunt",
+                  flush=True)
+
+
+def ac_runs(setup, folder, load_ma, netlist, noise, shunt, state=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = Path(netlist or setup.netlist)
@@ -256,40 +314,62 @@ def run_ac(setup, folder, load_ma, netlist=None, noise=True):
     probe.write_text(probe_netlist(netlist.read_text()))
     vdd = setup.vdd
     results = {}
-    for stale in ("psrr.txt", "zout.txt", "loop.txt", "noise.txt"):
+    for stale in ("psrr.txt", "zout.txt", "loop.txt", "scaler.txt", "noise.txt"):
         (folder / stale).unlink(missing_ok=True)
 
+    # Solve the operating point once as every run's start
+    # At ss_cold and 2.5 mA the operating point converged by source stepping, and the
+    # AC analysis after it failed its own, with the trouble at the power-down node
+    # pd_n, so each run starts from the solved state. A state given by the caller,
+    # solved on the same dc circuit, is used as it is.
+    deck = header_lines(setup, netlist, shunt, state) + [f"Vdd vdd 0 dc {vdd:g}"] + load_lines(load_ma)
+    deck += [".control", "set num_threads=1", "op", "print all", ".endc", ".end"]
+    state = start_nodes(spice.run("\n".join(deck) + "\n", folder, "state", expect=["vreg"]))
+
     # Supply transfer and operating point
-    op, names = operating_lines()
-    deck = header_lines(setup, netlist) + [f"Vdd vdd 0 dc {vdd:g} ac 1"] + load_lines(load_ma)
+    op, names = operating_lines(netlist.read_text())
+    deck = header_lines(setup, netlist, shunt, state) + [f"Vdd vdd 0 dc {vdd:g} ac 1"] + load_lines(load_ma)
     deck += [".control", "set num_threads=1"] + op + [
         "ac dec 20 100 1e10", "wrdata psrr.txt v(vreg)", ".endc", ".end"]
     results.update(spice.run("\n".join(deck) + "\n", folder, "psrr", expect=names))
     freq, (supply,) = read_complex(folder / "psrr.txt", 1)
 
     # Output impedance
-    deck = header_lines(setup, netlist) + [f"Vdd vdd 0 dc {vdd:g}", "Iprobe 0 vreg dc 0 ac 1"]
+    deck = header_lines(setup, netlist, shunt, state) + [f"Vdd vdd 0 dc {vdd:g}", "Iprobe 0 vreg dc 0 ac 1"]
     deck += load_lines(load_ma) + [".control", "set num_threads=1", "ac dec 20 100 1e10",
                                    "wrdata zout.txt v(vreg)", ".endc", ".end"]
     spice.run("\n".join(deck) + "\n", folder, "zout")
     freq_z, (impedance,) = read_complex(folder / "zout.txt", 1)
 
     # Loop gain through the sense line
-    deck = header_lines(setup, probe) + [f"Vdd vdd 0 dc {vdd:g}"] + load_lines(load_ma)
+    deck = header_lines(setup, probe, shunt, state) + [f"Vdd vdd 0 dc {vdd:g}"] + load_lines(load_ma)
     deck += [".control", "set num_threads=1", "ac dec 20 100 1e10",
              "wrdata loop.txt v(vreg) v(xreg.sense)", ".endc", ".end"]
     spice.run("\n".join(deck) + "\n", folder, "loop")
     freq_t, (output, sense) = read_complex(folder / "loop.txt", 2)
 
+    # Scaler current with VREG held at AC ground
+    # A 1 F capacitor holds VREG at AC ground without moving the operating point, so
+    # the current into it is what the pass device delivers for the sense line's drive.
+    deck = header_lines(setup, probe, shunt, state) + [f"Vdd vdd 0 dc {vdd:g}", "Vhold vreg vhold 0",
+                                                       "Chold vhold 0 1"]
+    deck += load_lines(load_ma) + [".control", "set num_threads=1", "ac dec 20 1e5 1e10",
+                                   "let into_hold = i(vhold)", "let into_probe = -i(v.xreg.vprobe)",
+                                   "wrdata scaler.txt into_hold into_probe", ".endc", ".end"]
+    spice.run("\n".join(deck) + "\n", folder, "scaler")
+    freq_s, (hold, drawn) = read_complex(folder / "scaler.txt", 2)
+    scaler = (freq_s, hold + drawn, drawn)
+
     # Output noise
     if not noise:
-        return results, freq, supply, freq_z, impedance, freq_t, -output / sense, None, None
-    deck = header_lines(setup, netlist) + [f"Vdd vdd 0 dc {vdd:g} ac 1"] + load_lines(load_ma)
+        return results, freq, supply, freq_z, impedance, freq_t, -output / sense, scaler, None, None, state
+    deck = header_lines(setup, netlist, shunt, state) + [f"Vdd vdd 0 dc {vdd:g} ac 1"] + load_lines(load_ma)
     deck += [".control", "set num_threads=1", "noise v(vreg) vdd dec 20 1e4 1e9", "setplot noise1",
              "wrdata noise.txt onoise_spectrum", ".endc", ".end"]
     spice.run("\n".join(deck) + "\n", folder, "noise")
     noise_freq, noise_density = spice.read_table(folder / "noise.txt", columns=1)
-    return results, freq, supply, freq_z, impedance, freq_t, -output / sense, noise_freq, noise_density[:, 0]
+    return (results, freq, supply, freq_z, impedance, freq_t, -output / sense, scaler, noise_freq,
+            noise_density[:, 0], state)
 
 
 def ring_lines(stages=3):
@@ -349,11 +429,11 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def ac_figures(setup, folder, load_ma, netlist=None, suffix=""):
+def ac_figures(setup, folder, load_ma, netlist=None, suffix="", state=None):
     """Figures of the AC runs at one load, with C0 or (suffix) without it."""
     noise = not suffix
-    op, freq, supply, freq_z, impedance, freq_t, gain, noise_freq, density = run_ac(
-        setup, folder, load_ma, netlist, noise)
+    op, freq, supply, freq_z, impedance, freq_t, gain, scaler, noise_freq, density, state = run_ac(
+        setup, folder, load_ma, netlist, noise, state)
     figures = {}
     if not suffix:
         figures["iq_ma"] = 1e3 * (op["idd"] - op["load_ids"])
@@ -364,6 +444,7 @@ def ac_figures(setup, folder, load_ma, netlist=None, suffix=""):
         figures["pass_gds_per_id"] = op["pass_gds"] / op["pass_ids"]
         figures["pass_gm_per_id"] = op["pass_gm"] / op["pass_ids"]
         figures["pass_vsd_mv"] = 1e3 * (setup.vdd - op["vreg_dc"])
+        figures |= {f"{name}_ua": 1e6 * op[name] for name in SCALER_CURRENTS}
     figures.update(impedance_figures(freq_z, impedance, suffix))
     transfer = at_frequency(freq, supply, TONE_HZ)
     figures[f"rej_100m{suffix}_db"] = float(rejection_db(transfer))
@@ -377,7 +458,72 @@ def ac_figures(setup, folder, load_ma, netlist=None, suffix=""):
     if noise:
         inside = (noise_freq >= NOISE_BAND[0]) & (noise_freq <= NOISE_BAND[1])
         figures["noise_max_nv"] = 1e9 * float(np.max(density[inside]))
-    return figures, (freq, rejection_db(supply))
+    return figures, (freq, rejection_db(supply)), scaler, state
+
+
+def sum_fins(text, prefix):
+    """Total fins of the devices named prefix followed by digits or nothing."""
+    fins = [int(value) for value in re.findall(rf"^\s*{prefix}\d*\s.*\bnfin=(\d+)", text, re.M | re.I)]
+    if not fins:
+        raise spice.SimulationError(f"no device {prefix} with nfin in the netlist")
+    return sum(fins)
+
+
+def designed_nc0(text, cfac):
+    """N and N*C0 (F) as drawn: C0 times the fin ratios of the scaler's mirror and the chain."""
+    match = C0_VALUE.findall(text)
+    if len(match) != 1:
+        raise spice.SimulationError("scaler capacitor Cscale sense scale {value*cfac} not found once")
+    ratio = 1.0
+    for output, diode in CHAIN:
+        ratio *= sum_fins(text, output) / sum_fins(text, diode)
+    return ratio, ratio * spice.spice_number(match[0]) * cfac
+
+
+def scaler_figures(with_c0, without_c0):
+    """Measured N*C0 and N from the current delivered into a held VREG, with and without C0.
+
+    Each argument is (freq, current delivered to VREG, current drawn by the sense line)
+    for a 1 V drive of the sense line. The difference between the two sets is the
+    scaler's own current, and the sense line's difference is the current in C0.
+    """
+    freq, delivered, drawn = (np.asarray(part) for part in with_c0)
+    freq_b, delivered_b, drawn_b = (np.asarray(part) for part in without_c0)
+    if freq.shape != freq_b.shape or not np.allclose(freq, freq_b):
+        raise ValueError("the two scaler runs have different frequencies")
+    scaler = delivered - delivered_b
+    c0_current = drawn - drawn_b
+    figures = {}
+    for name, target in SCALER_POINTS.items():
+        current = at_frequency(freq, scaler, target)
+        figures[f"nc0_{name}_pf"] = 1e12 * abs(current) / (2 * np.pi * target)
+        figures[f"n_{name}"] = abs(current) / abs(at_frequency(freq, c0_current, target))
+    figures["c0_corner_mhz"] = c0_corner(freq, c0_current) / 1e6
+    return figures
+
+
+def c0_corner(freq, current):
+    """Frequency where C0's current falls 3 dB below that of a pure capacitor.
+
+    The capacitance seen through C0 is the current over omega, taken against its value
+    at the lowest frequency, and the first crossing of 1/sqrt(2) is interpolated in
+    log frequency.
+    """
+    freq = _frequencies(freq)
+    current = _array(current, "current")
+    if current.size != freq.size:
+        raise ValueError(f"freq has {freq.size} points and current {current.size}")
+    share = np.abs(current) / (2 * np.pi * freq)
+    share = share / share[0]
+    below = np.nonzero(share < 2 ** -0.5)[0]
+    if below.size == 0:
+        raise ValueError("C0's current never falls 3 dB below a capacitor's")
+    k = below[0]
+    if k == 0:
+        raise ValueError("C0's current is below a capacitor's from the first point")
+    logf = np.log10(freq)
+    fraction = (share[k - 1] - 2 ** -0.5) / (share[k - 1] - share[k])
+    return float(10 ** (logf[k - 1] + fraction * (logf[k] - logf[k - 1])))
 
 
 def c0_cost(figures):
@@ -392,21 +538,30 @@ def bench(corner, loads, transient, folder_root):
     setup = spice.setup([CELL], corner=corner, folder=folder)
     bare = folder / "regulator_no_c0.spice"
     bare.write_text(without_c0(Path(setup.netlist).read_text()))
+    ratio, nc0 = designed_nc0(Path(setup.netlist).read_text(), setup.param("cfac"))
     results = {}
     curve = None
     for load_ma in loads:
         print(f"{corner}: AC runs with a {load_ma:g} mA current-mirror load, with and without C0", flush=True)
         cpu = children_cpu()
-        figures, rejection = ac_figures(setup, folder / f"load{load_ma:g}", load_ma)
-        figures.update(ac_figures(setup, folder / f"load{load_ma:g}_no_c0", load_ma, bare, "_no_c0")[0])
+        # Start the set without C0 from the state with it, because C0 changes no dc node
+        figures, rejection, scaler, state = ac_figures(setup, folder / f"load{load_ma:g}", load_ma)
+        bare_figures, _, bare_scaler, _ = ac_figures(setup, folder / f"load{load_ma:g}_no_c0", load_ma, bare, "_no_c0",
+                                                     state)
+        figures.update(bare_figures)
         figures.update(c0_cost(figures))
+        figures.update(scaler_figures(scaler, bare_scaler))
+        figures["n_design"] = ratio
+        figures["nc0_design_pf"] = 1e12 * nc0
         figures["ac_cpu_s"] = children_cpu() - cpu
         results[load_ma] = figures
-        if curve is None:
+        if load_ma == plot_load(loads):
             curve = rejection
             np.savetxt(folder / "rejection.csv", np.column_stack(rejection),
                        delimiter=",", header="freq_hz,rejection_db", comments="")
-    figures = results[loads[0]]
+    figures = results[TRANSIENT_LOAD] if TRANSIENT_LOAD in results else None
+    if transient and figures is None:
+        raise ValueError(f"the transients run at {TRANSIENT_LOAD:g} mA, which is not among the loads")
     if transient:
         print(f"{corner}: tone transient with the ring load", flush=True)
         cpu = children_cpu()
@@ -418,9 +573,14 @@ def bench(corner, loads, transient, folder_root):
         figures["tone_cpu_s"] = children_cpu() - cpu
         print(f"{corner}: start-up transient, PD released at 20 ns", flush=True)
         cpu = children_cpu()
-        figures.update(run_startup(setup, folder, loads[0]))
+        figures.update(run_startup(setup, folder, TRANSIENT_LOAD))
         figures["startup_cpu_s"] = children_cpu() - cpu
     return results, curve
+
+
+def plot_load(loads):
+    """Load of the plotted rejection curve: the transients' load when it was run, else the first."""
+    return TRANSIENT_LOAD if TRANSIENT_LOAD in loads else loads[0]
 
 
 def plot(curves, path, load_ma):
@@ -452,14 +612,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", action="append", help="corner (repeatable), default ss ss_cold tt ff")
     parser.add_argument("--load-ma", type=float, action="append",
-                        help="current-mirror load in mA (repeatable), default 4; transients use the first")
+                        help="current-mirror load in mA (repeatable), default 0.5, 2.5, 4 and 5; "
+                             "the transients run at 4 mA")
     parser.add_argument("--ac-only", action="store_true", help="skip the tone and start-up transients")
     parser.add_argument("--plot", default=str(PLOT), help="PNG of rejection against frequency at ss, tt and ff")
     parser.add_argument("--no-plot", action="store_true")
     parser.add_argument("--folder", default=str(ROOT / "build" / "regulator" / "ac"))
     args = parser.parse_args(argv)
     corners = args.corner or DEFAULT_CORNERS
-    loads = args.load_ma or [4.0]
+    loads = args.load_ma or DEFAULT_LOADS
     curves = {}
     began = time.time()
     for corner in corners:
@@ -473,7 +634,7 @@ def main(argv=None):
             for name, value in figures.items():
                 print(f"{prefix}.{name} = {value:.6g}", flush=True)
     if not args.no_plot and any(corner in curves for corner in PLOT_CORNERS):
-        plot(curves, args.plot, loads[0])
+        plot(curves, args.plot, plot_load(loads))
         print(f"plot written to {args.plot}")
     print(f"done in {time.time() - began:.0f} s")
     return 0

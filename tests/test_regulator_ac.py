@@ -1,5 +1,6 @@
 """Regulator AC bench measurement tests"""
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -235,3 +236,199 @@ def test_c0_cost_sign(with_c0, without_c0):
                           "rej_100m_db": 33.0, "rej_100m_no_c0_db": 29.5})
     assert cost["pm_cost_deg"] == pytest.approx(with_c0 - without_c0)
     assert cost["rej_cost_db"] == pytest.approx(3.5)
+
+
+# pass device operating point
+def test_pass_sum_covers_every_instance_in_the_cell():
+    cell = (ROOT / "cells" / "regulator.sp").read_text()
+    instances = sorted(int(index) for index in re.findall(r"^Npass(\d+)\s", cell, re.M))
+    assert instances == list(range(1, bench.PASS_INSTANCES + 1))
+    terms = bench.pass_sum("gds").split("+")
+    assert terms == [f"@n.xreg.npass{index}[gds]" for index in instances]
+
+
+# retry of the AC set with a lower shunt
+class ShuntSetup:
+    corner = "ss_cold"
+    header = Path("/tmp/header.spice")
+
+
+def ac_attempts(tmp_path, monkeypatch, failures):
+    shunts = []
+
+    def fake_runs(setup, folder, load_ma, netlist, noise, shunt, state=None):
+        shunts.append(shunt)
+        if len(shunts) <= len(failures):
+            (Path(folder) / "psrr.log").write_text(failures[len(shunts) - 1])
+            raise bench.spice.SimulationError("aborted")
+        return "figures"
+
+    monkeypatch.setattr(bench, "ac_runs", fake_runs)
+    return shunts, lambda: bench.run_ac(ShuntSetup(), tmp_path, 0.5)
+
+
+def test_run_ac_retries_with_a_lower_shunt(tmp_path, monkeypatch):
+    print("an AC set whose operating point fails runs again with the 0.5 Tohm shunt")
+    shunts, run = ac_attempts(tmp_path, monkeypatch, ["Error: The operating point could not be simulated successfully.\n"])
+    assert run() == "figures"
+    assert shunts == [1e12, 5e11]
+    assert ".options method=trap rshunt=5e+11" in bench.header_lines(ShuntSetup(), Path("/tmp/cells.spice"), 5e11)
+    assert ".options method=trap rshunt=1e+12" in bench.header_lines(ShuntSetup(), Path("/tmp/cells.spice"))
+
+
+@pytest.mark.parametrize("failures", [["Error: unknown subckt regulator\n"],
+                                      ["doAnalyses: AC:  Timestep too small\n"] * 2])
+def test_run_ac_gives_up(tmp_path, monkeypatch, failures):
+    print("another failure, or a failure at the last shunt, ends the bench")
+    shunts, run = ac_attempts(tmp_path, monkeypatch, failures)
+    with pytest.raises(bench.spice.SimulationError):
+        run()
+    assert len(shunts) == len(failures)
+
+
+# designed and measured N*C0
+CELL_TEXT = """.subckt regulator VDD PD HOLD VREG VREG_OK VSS
+Cscale sense scale {0.25p*cfac}
+Nsdiode1 scale scale VSS VSS nmos_lvt l=20n nfin=30
+Nsdiode2 scale scale VSS VSS nmos_lvt l=20n nfin=30
+Nsmirror1 drive scale VSS VSS nmos_lvt l=20n nfin=240
+Ndiode1 drive drive VSS VSS nmos_lvt l=40n nfin=12
+Nmirror1 gate drive VSS VSS nmos_lvt l=40n nfin=24
+Nmirror2 gate drive VSS VSS nmos_lvt l=40n nfin=24
+Ngdiode1 gate gate VDD VDD pmos_lvt l=20n nfin=100
+Npass1 VREG gate VDD VDD pmos_lvt l=20n nfin=500
+.ends
+"""
+
+
+def test_designed_nc0_from_the_fin_ratios():
+    ratio, nc0 = bench.designed_nc0(CELL_TEXT, 1.1)
+    assert ratio == pytest.approx(4 * 4 * 5)
+    assert nc0 == pytest.approx(80 * 0.25e-12 * 1.1)
+
+
+def test_designed_nc0_of_the_cell():
+    ratio, nc0 = bench.designed_nc0((ROOT / "cells" / "regulator.sp").read_text(), 1.0)
+    assert ratio == pytest.approx(160)
+    assert nc0 == pytest.approx(40e-12)
+
+
+@pytest.mark.parametrize("broken", [
+    CELL_TEXT.replace("Cscale sense scale {0.25p*cfac}\n", ""),
+    CELL_TEXT + "Cscale sense scale {1p*cfac}\n",
+    CELL_TEXT.replace("Npass1 VREG gate VDD VDD pmos_lvt l=20n nfin=500\n", ""),
+])
+def test_designed_nc0_fails_on_a_missing_or_repeated_part(broken):
+    with pytest.raises(bench.spice.SimulationError):
+        bench.designed_nc0(broken, 1.0)
+
+
+def scaler_sets(nc0, ratio, corner_hz=2e9):
+    freq = np.logspace(5, 10, 101)
+    s = 2j * np.pi * freq
+    c0 = nc0 / ratio
+    c0_current = s * c0 / (1 + s / (2 * np.pi * corner_hz))
+    amplifier = 0.3 / (1 + s / (2 * np.pi * 1e8))
+    drawn = 1e-6 * s * 1e-15
+    with_c0 = (freq, amplifier + ratio * c0_current, drawn + c0_current)
+    without_c0 = (freq, amplifier + drawn, drawn)
+    return with_c0, without_c0
+
+
+@pytest.mark.parametrize("nc0, ratio", [(40e-12, 160), (20e-12, 80)])
+def test_scaler_figures_known_answer(nc0, ratio):
+    with_c0, without_c0 = scaler_sets(nc0, ratio)
+    figures = bench.scaler_figures(with_c0, without_c0)
+    assert figures["nc0_10m_pf"] == pytest.approx(1e12 * nc0, rel=2e-3)
+    assert figures["n_10m"] == pytest.approx(ratio, rel=1e-6)
+    assert figures["nc0_100m_pf"] < figures["nc0_10m_pf"]
+
+
+def test_scaler_figures_swapped_sets_keep_the_magnitude():
+    with_c0, without_c0 = scaler_sets(40e-12, 160)
+    assert bench.scaler_figures(without_c0, with_c0)["nc0_10m_pf"] == pytest.approx(
+        bench.scaler_figures(with_c0, without_c0)["nc0_10m_pf"])
+
+
+def test_scaler_figures_fail_on_garbled_sets():
+    with_c0, without_c0 = scaler_sets(40e-12, 160)
+    short = tuple(part[:-1] for part in without_c0)
+    with pytest.raises(ValueError):
+        bench.scaler_figures(with_c0, short)
+    nan = (with_c0[0], np.full(with_c0[0].size, np.nan + 0j), with_c0[2])
+    with pytest.raises(ValueError):
+        bench.scaler_figures(nan, without_c0)
+
+
+def test_plot_load_prefers_the_transient_load():
+    assert bench.plot_load([0.5, 2.5, 4.0, 5.0]) == 4.0
+    assert bench.plot_load([0.5, 5.0]) == 0.5
+
+
+@pytest.mark.parametrize("corner_hz", [3e8, 2e9])
+def test_c0_corner_of_a_capacitor_behind_a_diode(corner_hz):
+    freq = np.logspace(5, 10, 401)
+    s = 2j * np.pi * freq
+    current = s * 0.25e-12 / (1 + s / (2 * np.pi * corner_hz))
+    assert bench.c0_corner(freq, current) == pytest.approx(corner_hz, rel=0.01)
+    with_c0, without_c0 = scaler_sets(40e-12, 160, corner_hz)
+    assert bench.scaler_figures(with_c0, without_c0)["c0_corner_mhz"] == pytest.approx(corner_hz / 1e6, rel=0.02)
+
+
+def test_c0_corner_fails_without_a_corner_or_with_bad_input():
+    freq = np.logspace(5, 9, 101)
+    with pytest.raises(ValueError):
+        bench.c0_corner(freq, 2j * np.pi * freq * 1e-12)
+    with pytest.raises(ValueError):
+        bench.c0_corner(freq, np.full(freq.size, np.nan + 0j))
+    with pytest.raises(ValueError):
+        bench.c0_corner(freq[:-1], 2j * np.pi * freq * 1e-12)
+
+
+# solved start of the AC runs
+def test_start_nodes_keeps_the_bench_nodes():
+    values = {"vreg": 0.5501, "xreg.sense": 0.5501, "ok": 0.7, "ldref": 0.3, "vdd": 0.7,
+              "n.xreg.npass1#dbody": 0.1, "vdd#branch": -3e-3}
+    assert bench.start_nodes(values) == {"vreg": 0.5501, "xreg.sense": 0.5501, "ok": 0.7, "ldref": 0.3}
+
+
+@pytest.mark.parametrize("values", [{"xreg.sense": 0.55}, {"vreg": float("nan"), "xreg.sense": 0.55}])
+def test_start_nodes_fails_without_a_finite_vreg(values):
+    with pytest.raises(bench.spice.SimulationError):
+        bench.start_nodes(values)
+
+
+def test_header_lines_set_the_solved_state():
+    state = {f"xreg.n{index}": 0.1 * index for index in range(10)}
+    lines = bench.header_lines(ShuntSetup(), Path("/tmp/cells.spice"), 1e12, state)
+    nodesets = [line for line in lines if line.startswith(".nodeset")]
+    assert len(nodesets) == 2
+    assert nodesets[0].split()[1] == "v(xreg.n0)=0" and nodesets[1].split()[-1] == "v(xreg.n9)=0.9"
+    assert not any(line.startswith(".nodeset") for line in bench.header_lines(ShuntSetup(), Path("/tmp/c.spice")))
+
+
+def test_run_ac_hands_the_given_state_to_every_attempt(tmp_path, monkeypatch):
+    print("a set started from a given state keeps it through the shunt retry")
+    seen = []
+
+    def fake_runs(setup, folder, load_ma, netlist, noise, shunt, state=None):
+        seen.append((shunt, state))
+        if len(seen) == 1:
+            (Path(folder) / "state.log").write_text("Error: The operating point could not be simulated successfully.\n")
+            raise bench.spice.SimulationError("aborted")
+        return "figures"
+
+    monkeypatch.setattr(bench, "ac_runs", fake_runs)
+    state = {"vreg": 0.52, "xreg.sense": 0.52}
+    assert bench.run_ac(ShuntSetup(), tmp_path, 4.0, state=state) == "figures"
+    assert seen == [(1e12, state), (5e11, state)]
+
+
+def test_device_sum_reads_the_instances_from_the_netlist():
+    assert bench.device_sum(CELL_TEXT, "Nmirror", "ids") == "@n.xreg.nmirror1[ids]+@n.xreg.nmirror2[ids]"
+    with pytest.raises(bench.spice.SimulationError):
+        bench.device_sum(CELL_TEXT, "Ndsrc", "ids")
+    lines, names = bench.operating_lines((ROOT / "cells" / "regulator.sp").read_text())
+    assert {"scale_diode", "drive_source", "transconductor"} <= set(names)
+    assert "let drive_source = abs(" + bench.device_sum((ROOT / "cells" / "regulator.sp").read_text(), "Ndsrc",
+                                                         "ids") + ")" in lines

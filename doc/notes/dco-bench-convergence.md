@@ -64,3 +64,11 @@ on 2026-12-20, and the trial shifts from development runs of the same deck.
 ## Regulator's second attempt at ff
 
 With the regulator's degenerated bias (246 devices), the dco bench at ff stopped in `dco_load`, the first run of the regulator and DCO together: the operating point failed in all four attempts, each through gmin and source stepping (`signoff run` inside `.ci/run` of 2026-12-21). The same deck, without the preload and with a `.nodeset` of every regulator node from the regulator solved alone with a 2 mA load, converged and ran to its stop time in 14 s. A run that fails the four attempts now takes a fifth with that nodeset. The next run, `dco_top_seed` at the seed of lowest VREG, failed the fifth attempt too, with the trouble on the power-down inverter's node `pd_n`, even with the nodeset taken from that seed's own relaxed regulator state. With those nodes held by `.ic` in the operating point instead, the same deck ran to its stop time in 35 s and read 8.42 GHz (`python benches/dco.py --corner ff`, 2026-12-21, and the deck rerun by hand). A sixth attempt therefore holds the regulator's nodes, and seeded runs take their seed's relaxed state. Runs that passed an earlier attempt are unchanged, because the last two attempts come only after the other four fail.
+
+## Seeded regulator states
+
+The dco bench solved each seed's regulator by relaxing it in 1 µs transients from the state without mismatch, in two passes, going on while VREG still moved by more than 50 µV in the last fifth, and bringing the offsets in by steps when a run stopped. That scheme came from seeded operating points of the first regulator that cycled near its zero-current switches. With the third attempt's regulator the bench took 2,540 s of CPU at ff. The relaxation was not where the time went: run again on its own with that regulator at ff and 2.6 mA, it relaxed all eight seeds without a single further run, ramp or method change, in 79 s of CPU. The rest was in the regulator and DCO runs. A seeded run took its seed's relaxed state only in its fifth attempt, as a nodeset, and held it only in its sixth, so every seeded run whose operating point failed from the default start (as `dco_top_seed` did at ff with the second regulator, above) paid four failed attempts first, each a full gmin and source stepping of about 440 transistors, or a transient that stopped part-way. The bench's log of that run was not kept, so the split of the 2,540 s between these attempts is not known.
+
+Each seed is now one operating point of the regulator alone, with its offsets and a `.nodeset` of the state without mismatch. Every seed converged at once at tt, ss and ff with the regulator of the new scaler, in 3 to 17 s of CPU for the nine points.
+
+The state without mismatch is solved in two steps. With the ideal DC load the regulator alone failed its operating point at ff (gmin and source stepping, the trouble shown at `pd_n`), because the load keeps pulling its current out of VREG while the solver holds VREG near ground. Through a 1:20 mirror of the same current, whose output stops drawing as VREG falls, it converged at the first gmin stepping, and that state is the nodeset of the operating point with the ideal load. Under `signoff sim signoff/basalt_tick.toml dco --corner ss` (2026-12-21, 80 s before it stopped) seed 7 then failed its own operating point at the ideal load in the same way, although the stand-alone run had solved it, so every seed now takes the same two steps, with its offsets in both and the state without mismatch as the mirror step's nodeset. On that run's netlist all eight seeds then converged, in 8.5 s of CPU, with the same VREG to 0.01 mV as the stand-alone run. The same pull is left in the first runs of regulator and DCO together, whose preload draws an ideal current from VREG at the operating point, and they still retry at tt and ff. Every run that has a solved regulator state holds it by `.ic` in its operating point from the first attempt: the seeded runs their seed's state, the creep runs the state without mismatch, and each VDD run the regulator solved alone at its own VDD. Runs before the state is known, and those with VREG from a source, keep the retry ladder above.

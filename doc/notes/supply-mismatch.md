@@ -2,7 +2,7 @@
 
 ## How the bench runs the seeds
 
-The bench gives every transistor of the regulator a threshold offset (`delvtrand`) drawn from a Gaussian of sigma `sigvt` (20 mV) with fixed seeds 1 to 8, and runs the regulator alone at each seed and with no offset. Each of these runs is an operating point and an AC point at 100 MHz, with a current-mirror load of 3 mA (the DCO's largest current, with almost no conductance), and costs 1 to 3 s. The seed with the lowest rejection is then run as the tone transient, with offsets on the DCO and the driver too. The regulator's offsets are the same in both runs.
+The bench gives every transistor of the regulator a threshold offset (`delvtrand`) drawn from a Gaussian of sigma `sigvt` (20 mV) with fixed seeds 1 to 8, and runs the regulator alone at each seed and with no offset. Each of these runs is an operating point and an AC point at 100 MHz, with a current-mirror load of 3 mA (the DCO's largest current, with almost no conductance), and costs 1 to 3 s. The seed with the lowest rejection is then run as the tone transient, with offsets on the DCO and the driver too. The regulator's offsets are the same in both runs, and the transient's operating point holds the regulator's nodes (`.ic`) at that seed's solved state, because with mismatch the operating point of regulator, DCO and driver failed at ff from the default start and from a nodeset.
 
 | Figure | Meaning |
 |---|---|
@@ -194,3 +194,37 @@ The third attempt was merged with its bench retries and the dco bench's time-out
 
 The other loop runs of that `.ci/run` went through with the third regulator. The ten-cycle runs counted right and corrected with the right sign at tt, ss and ff (spur -67.3, -66.5 and -57.7 dBc, agreement 8.1%, 8.2% and 11.0%, 2,142, 2,142 and 2,398 s of CPU), and the settling runs locked at tt and ss (agreement 1.7% and 4.4%). In its dco bench at ff, `dco.fmin_ghz` was 1.8659 GHz, as in the stand-alone run. With the held state retried once with `gminsteps=100`, the settling bench at ff solved that state in 2 s and went on into its settling run (`python benches/settle.py --corner ff` of 2026-12-21 on a tree with the third regulator and the retry). It locked at cycle 88 of 120 with 3.8% agreement, in 3,385 s of CPU, against cycle 78 of 110 and 2,808 s with the first regulator in the `.ci/run` at 322d761.
 
+
+## Third attempt in the cell, with the new scaler
+
+The third attempt's amplifier (input pair of 40 instances a side, degenerated loads and bias) is back in the cell, together with a new impedance scaler (see the note on the impedance scaler): C0 of 0.25 pF on a 1:8 mirror, biased from the constant-gm reference, about half of its mirror current sourced into the drive node, and a 40 pF output capacitor in place of 75 pF. The regulator has 298 transistors. The supply bench now starts each seed's operating point from the state without mismatch, because at tt seed 1 failed its own from the default start, and the tone transient holds the worst seed's solved regulator state in its operating point, so it runs once at every corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `vreg_rejection_db` (tone at VREG, worst seed) | 37.6 dB | 41.0 dB | 33.8 dB |
+| `vreg_rejection_ac_db` (worst seed, 3 mA mirror load) | 34.4 dB | 33.4 dB | 32.9 dB |
+| AC rejection with no offsets | 42.8 dB | 44.3 dB | 39.1 dB |
+| Worst seed | 5 | 5 | 5 |
+| `dj_pp_ps` at the worst seed | 1.46 ps | 2.42 ps | 1.53 ps |
+| `dj_ckv_pp_ps` at the worst seed | 2.48 ps | 3.91 ps | 1.91 ps |
+| VREG ripple at the worst seed | 0.13 mV | 0.09 mV | 0.21 mV |
+| `vreg_offset_3sigma_mv` | 11.8 mV | 12.6 mV | 11.6 mV |
+| `vreg_offset_max_mv` | -5.7 mV | 5.9 mV | -5.5 mV |
+| CPU time of the bench (ngspice) | 293 s | 263 s | 307 s |
+
+The row `supply.vreg_rejection_db` is met at every corner, by 3.8 dB at ff, where the third attempt with the earlier scaler gave 32.0 dB, and `dj_pp_ps` is 2.42 ps at most. The AC rejection with no offsets at 3 mA moved from 42.6, 45.4 and 38.9 dB to 42.8, 44.3 and 39.1 dB at tt, ss and ff. The rejection at ss and 5 mA fell from 35.2 to 31.3 dB, because the transconductor carries less current, but the bench's 3 mA load and the DCO's own current keep ss the corner with the most margin.
+
+| dco bench | tt | ss | ff |
+|---|---|---|---|
+| `dco.fmin_ghz` | 1.176 GHz | 0.811 GHz | 1.836 GHz |
+| `dco.fmax_ghz` | 4.932 GHz | 3.292 GHz | 7.666 GHz |
+| `dco.overlap_min_pct` | 37.1 % | 36.8 % | 39.4 % |
+| Seed of highest VREG, its offset | 5, +4.9 mV | 2, +8.3 mV | 4, +5.1 mV |
+| VREG spread over the seeds, 3 sigma | 11.7 mV | 13.6 mV | 11.7 mV |
+| `fmin_vreg_3sigma_ghz` | 1.208 GHz | 0.797 GHz | 1.899 GHz |
+| CPU time of the bench | 1,033 s | 1,188 s | 1,077 s |
+| of which the band sweep and the two creep runs | 594 s, 260 s | 761 s, 267 s | 616 s, 250 s |
+
+The DCO's rows hold at every corner, `dco.fmin_ghz` at ff by 164 MHz and `dco.fmax_ghz` at ss by 292 MHz. The regulator's device count changed from 286 to 298, so the DCO's draws at each seed changed again, as described above. The seeded regulator states are now solved directly (see the note on dco bench convergence), so the VREG solve takes 3 to 17 s of CPU, no seeded run retries, and the bench stays within 20 CPU minutes at every corner, by 12 s at ss. The regulator is 298 of the deck's 449 transistors, so most of what is left is its share of the band sweep. The first runs of regulator and DCO together, before any regulator state is solved, still retry: at ff the span run fails once and `dco_load` four times before it converges from a nodeset of the regulator solved alone, and at tt `dco_load` fails three times, about 50 to 100 s in all. Their preload is an ideal current drawn from VREG at the operating point, the same kind of load that made the regulator alone fail its operating point at ff (see the note on dco bench convergence), and it was not changed.
+
+Runs (2026-12-21, the regulator as committed, with up to three of these benches and other projects' runs beside each other, a load of about 5.5 on 8 cores): `python benches/supply.py --corner tt`, `--corner ss` and `--corner ff`; `python benches/dco.py --corner ss`, `--corner tt` and `--corner ff`, side by side (wall time within 1% of the CPU time). `signoff sim signoff/basalt_tick.toml dco --corner ss`, with every seed solved through the mirror load, gave 3.2912 GHz and 36.8 % in 978 s of CPU. `signoff sim signoff/basalt_tick.toml supply --corner ff` and `--corner ss` gave the same figures (33.76 and 41.02 dB, 1.526 and 2.42 ps, 251 and 208 s of CPU). The dco runs at ss and tt ran before the regulator alone was solved through a mirror load first, and all three before each seed was solved through it too, which changes no figure there because their operating points converged either way, and the supply run at ss before the seeds started from the state without mismatch, for the same reason. An earlier set of the same runs, with the scaler's bias at 4 times the reference and a heavier load on the machine, gave 37.1, 40.3 and 33.1 dB and 1,329, 1,482 and 1,487 s of dco CPU, with band sweeps of 755 to 988 s.
