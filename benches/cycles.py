@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
-from basalt_tick import dco, loop_phase, measure, spice, tdc  # noqa: E402
+from basalt_tick import dco, loop_phase, measure, regulator_start, spice, tdc  # noqa: E402
 from loop import harness  # noqa: E402
 
 CELLS = ["refbuf", "regulator", "dco", "counter", "tdc", "driver"]
@@ -68,9 +68,10 @@ def code_buffers(codes):
 def block_states(setup, location, start):
     """.ic lines that hold every transistor node of the cycle deck at a solved static state.
 
-    The flops are solved with the clocks low. The regulator and reference buffer are
-    solved with the DCO's running current as their load, and the DCO, code buffers and
-    driver on that VREG with ring1 forced low, which puts CKV low as the flops see it.
+    The flops are solved with the clocks low and the reference buffer alone. The
+    regulator is solved alone with the DCO's running current as its load, and the DCO,
+    code buffers and driver on that VREG with ring1 forced low, which puts CKV low as
+    the flops see it.
     A ring forced low draws another current than a running one, so it is kept off the
     regulator's solution, which VREG would otherwise leave in a slow recovery.
     """
@@ -81,19 +82,15 @@ def block_states(setup, location, start):
                                "flop_state", relax=FLOP_RELAX,
                                rename={"xtdc.": "xtop.xtdc.", "xcounter.": "xtop.xcounter."})
 
-    # Regulator with the running DCO's current
-    # The shunt conductance lets the operating point converge at ff, where gmin and source
-    # stepping both fail without it.
-    body = [".options rshunt=1e12", "Vdd vdd 0 {vdd}", "Vref ref_in 0 0", "Xrefbuf ref_in fref vdd 0 refbuf",
-            "Xregulator vdd 0 0 vreg vreg_ok 0 regulator", f"Idco vreg 0 DC {location.current:.6g}"]
-    supply = harness.held_state(setup, setup.folder, body, ["xrefbuf.", "xregulator.", "vreg", "fref"],
-                                "regulator_state",
-                                rename={"xrefbuf.": "xtop.xrefbuf.", "xregulator.": "xtop.xregulator.",
-                                        "vreg": "xtop.vreg", "fref": "xtop.fref"})
-    found = re.search(r"v\(xtop\.vreg\)=(\S+)", supply)
-    if found is None:
-        raise harness.HarnessError("the regulator's held state has no VREG")
-    vreg = float(found.group(1))
+    # Solve the reference buffer
+    body = ["Vdd vdd 0 {vdd}", "Vref ref_in 0 0", "Xrefbuf ref_in fref vdd 0 refbuf"]
+    buffer = harness.held_state(setup, setup.folder, body, ["xrefbuf.", "fref"], "refbuf_state",
+                                rename={"xrefbuf.": "xtop.xrefbuf.", "fref": "xtop.fref"})
+
+    # Solve the regulator alone with the running DCO's current
+    state = regulator_start.solve(setup, setup.folder, location.current, "regulator_alone")
+    supply = regulator_start.lines(regulator_start.placed(state, "xtop.xregulator", {"vreg": "xtop.vreg"}))
+    vreg = state["vreg"]
 
     # DCO, code buffers and driver at the preset, ring1 low
     codes = code_nets()
@@ -110,7 +107,7 @@ def block_states(setup, location, start):
     rename = {"xdco.": "xtop.xdco.", "xdriver.": "xtop.xdriver.", "ckv": "xtop.ckv"}
     plates = set(re.findall(r"v\(([^)]*)\)=", start))
     blocks = harness.held_state(setup, setup.folder, body, keep, "block_state", rename=rename, skip=plates)
-    return flops + supply + blocks
+    return flops + buffer + supply + blocks
 
 
 def deck(setup, vvp, location, conditions, stop, max_step, table):

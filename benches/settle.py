@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
-from basalt_tick import dco, loop_phase, measure, spice, tdc  # noqa: E402
+from basalt_tick import dco, loop_phase, measure, regulator_start, spice, tdc  # noqa: E402
 from loop import harness  # noqa: E402
 
 CELLS = ["refbuf", "regulator", "dco", "tdc"]
@@ -209,12 +209,13 @@ def run(args):
             "Xtdc ckv fref " + " ".join(f"q{k}" for k in range(harness.TAPS)) + " vdd 0 tdc"]
     body += [f"Cq{k} q{k} 0 {{{LOGIC_LOAD}*cfac}}" for k in range(harness.TAPS)]
     conditions = harness.held_state(setup, setup.folder, body, ["xtdc.", "q"], "tdc_state", relax=FLOP_RELAX)
-    body = [".options rshunt=1e12", "Vdd vdd 0 {vdd}", "Vref ref_in 0 0", "Xrefbuf ref_in fref vdd 0 refbuf",
-            *retimer_load(),
-            "Xregulator vdd 0 0 vreg vreg_ok 0 regulator", f"Idco vreg 0 DC {current:.6g}",
-            "Cw_vreg_ok vreg_ok 0 {cwire}"]
-    conditions += harness.held_state(setup, setup.folder, body, ["xregulator.", "xrefbuf.", "vreg", "fref"],
-                                     "regulator_state")
+    body = ["Vdd vdd 0 {vdd}", "Vref ref_in 0 0", "Xrefbuf ref_in fref vdd 0 refbuf", *retimer_load()]
+    conditions += harness.held_state(setup, setup.folder, body, ["xrefbuf.", "fref"], "refbuf_state")
+
+    # Start the regulator from its state solved alone
+    # Solved together with the reference buffer, its operating point at ff failed with
+    # every node at NaN, where the regulator alone converges.
+    conditions += regulator_start.lines(regulator_start.solve(setup, setup.folder, current, "regulator_alone"))
 
     # Measure the TDC step
     step = float(tdc.step(setup, setup.folder))

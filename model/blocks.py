@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from basalt_tick import dco, spice, tdc
+from basalt_tick import dco, regulator_start, spice, tdc
 
 REF_HZ = 250e6
 TABLE_FINE = (0, 128, 256, 384, 511)
@@ -98,14 +98,17 @@ def tdc_step(setup, folder):
     return float(step), child_cpu() - before
 
 
+def load_bias(current_a):
+    return [f"Iload_ref 0 load_ref {current_a / LOAD_MIRROR:.6g}",
+            "Nload_ref load_ref load_ref 0 0 nmos_lvt l=40n nfin=10"]
+
+
 def load_lines(current_a):
     """Current-mirror load, so the regulator sees a constant current with almost no conductance."""
-    return [f"Iload_ref 0 load_ref {current_a / LOAD_MIRROR:.6g}",
-            "Nload_ref load_ref load_ref 0 0 nmos_lvt l=40n nfin=10",
-            f"Nload vreg load_ref 0 0 nmos_lvt l=40n nfin={10 * LOAD_MIRROR}"]
+    return load_bias(current_a) + [f"Nload vreg load_ref 0 0 nmos_lvt l=40n nfin={10 * LOAD_MIRROR}"]
 
 
-def regulator_deck(setup, current_a, analysis, output):
+def regulator_deck(setup, current_a, analysis, output, start=""):
     lines = [f"* Regulator {analysis} at {setup.corner}",
              f".include {setup.header}",
              f".include {setup.netlist}",
@@ -115,6 +118,7 @@ def regulator_deck(setup, current_a, analysis, output):
              "Xregulator vdd pd 0 vreg vreg_ok 0 regulator",
              "Cw_vreg_ok vreg_ok 0 {cwire}",
              *load_lines(current_a),
+             start.rstrip(),
              ".control",
              "set num_threads=1",
              "op",
@@ -156,14 +160,22 @@ def regulator(setup, folder, current_a):
     before = child_cpu()
     for name in ("model_psrr.txt", "model_vreg_noise.txt"):
         (folder / name).unlink(missing_ok=True)
-    values = spice.run(regulator_deck(setup, current_a, "ac", "model_psrr.txt"), folder, "model_psrr",
+
+    # Start from the regulator solved alone under the same current
+    # The mirror's gate is solved beside it, because a nodeset without it left the
+    # operating point to gmin stepping.
+    state = regulator_start.solve(setup, folder, current_a, "model_regulator_alone", load_bias(current_a),
+                                  keep=["load_ref"])
+    start = regulator_start.lines(state, ".nodeset")
+
+    values = spice.run(regulator_deck(setup, current_a, "ac", "model_psrr.txt", start), folder, "model_psrr",
                        expect=["vreg_dc"])
     data = np.loadtxt(folder / "model_psrr.txt", ndmin=2)
     if data.shape[1] != 3 or data.shape[0] < 10:
         raise BlockError("the regulator's AC table is garbled")
     freq, transfer = data[:, 0], data[:, 1] + 1j * data[:, 2]
-    spice.run(regulator_deck(setup, current_a, "noise", "model_vreg_noise.txt"), folder, "model_vreg_noise",
-              expect=["vreg_dc"])
+    spice.run(regulator_deck(setup, current_a, "noise", "model_vreg_noise.txt", start), folder,
+              "model_vreg_noise", expect=["vreg_dc"])
     noise_hz, noise = spice.read_table(folder / "model_vreg_noise.txt", columns=1)
     at_100 = complex_at(freq, transfer, 100e6)
     return Regulator(float(values["vreg_dc"]), float(np.abs(transfer[0])), float(-20 * np.log10(abs(at_100))),

@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from basalt_tick import spice  # noqa: E402
 from model import blocks  # noqa: E402
 
 PERIOD = 400e-12
@@ -91,3 +92,14 @@ def test_complex_at_interpolates_on_log_frequency():
     assert abs(blocks.complex_at(freq, values, 1e7)) == pytest.approx(0.1)
     with pytest.raises(blocks.BlockError):
         blocks.complex_at(freq, values, 1e11)
+
+
+def test_regulator_deck_starts_from_the_given_state(tmp_path):
+    print("regulator deck carries the start lines ahead of its analyses, and the mirror's bias")
+    setup = spice.Setup("ff", "ff", 0.735, -40, {}, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    start = ".nodeset v(load_ref)=0.428981 v(vreg)=0.579369\n"
+    text = blocks.regulator_deck(setup, 2.564e-3, "ac", "psrr.txt", start)
+    assert text.index(".nodeset v(load_ref)=0.428981") < text.index(".control") < text.index("\nop\n")
+    assert "Iload_ref 0 load_ref 0.0001282" in text
+    assert blocks.load_lines(2.564e-3)[:2] == blocks.load_bias(2.564e-3)
+    assert ".nodeset" not in blocks.regulator_deck(setup, 2.564e-3, "noise", "noise.txt")

@@ -1,0 +1,125 @@
+"""Regulator start from its state solved alone"""
+import math
+import re
+from pathlib import Path
+
+from . import spice
+
+PORTS = ("VDD", "PD", "HOLD", "VREG", "VREG_OK", "VSS")
+INSTANCE = "xregulator"
+NETS = ("vreg", "vreg_ok")
+LINE_NODES = 8
+
+
+class StartError(spice.SimulationError):
+    pass
+
+
+def ports(netlist_text):
+    """Port names of the regulator subcircuit in a netlist, in order."""
+    text = re.sub(r"\n\s*\+", " ", netlist_text)
+    found = re.search(r"^\s*\.subckt\s+regulator\s+([^\n]*)$", text, re.I | re.M)
+    if found is None:
+        raise StartError("no regulator subcircuit in the netlist")
+    return tuple(word.upper() for word in found.group(1).split() if "=" not in word)
+
+
+def deck(setup, load_a, extra=()):
+    """The regulator alone, released, with load_a drawn from VREG as a DC current."""
+    found = ports(Path(setup.netlist).read_text())
+    if found != PORTS:
+        raise StartError(f"the regulator's ports are {' '.join(found)}, expected {' '.join(PORTS)}")
+    if not (math.isfinite(load_a) and load_a >= 0):
+        raise StartError(f"regulator load {load_a!r} A is not a current of zero or more")
+    lines = [
+        "* Regulator solved alone",
+        f".include {setup.header}",
+        f".include {setup.netlist}",
+        "* The shunt lets the operating point converge at ff, where gmin and source stepping",
+        "* both failed without it.",
+        ".options rshunt=1e12",
+        "Vdd vdd 0 {vdd}",
+        "Xregulator vdd 0 0 vreg vreg_ok 0 regulator",
+        "Cw_vreg_ok vreg_ok 0 {cwire}",
+        f"Iload vreg 0 DC {load_a:.6g}",
+        *extra,
+        ".control",
+        "op",
+        "print all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def regulator_state(values, vdd, keep=()):
+    """Nodes under the regulator instance, its VREG and VREG_OK nets and any in keep, checked.
+
+    Device-internal nodes are left out. The state must hold VREG, every value must be
+    finite, and VREG_OK must be high, because the loop decks run the regulator released.
+    """
+    state = {}
+    for node, value in values.items():
+        node = node.lower()
+        if "#" in node:
+            continue
+        if node.startswith(INSTANCE + ".") or node in NETS or node in keep:
+            state[node] = float(value)
+    missing = [node for node in (*NETS, *keep) if node not in state]
+    if missing:
+        raise StartError(f"the regulator's solved state has no {', '.join(missing)}")
+    if not any(node.startswith(INSTANCE + ".") for node in state):
+        raise StartError(f"the regulator's solved state holds no node under {INSTANCE}.")
+    bad = sorted(node for node, value in state.items() if not math.isfinite(value))
+    if bad:
+        raise StartError(f"the regulator's solved state is not finite at {', '.join(bad[:4])}")
+    if not state["vreg_ok"] > vdd / 2:
+        raise StartError(f"VREG_OK is {state['vreg_ok']:.4g} V in the regulator's solved state, "
+                         f"not high at VDD {vdd:.4g} V")
+    return state
+
+
+def solve(setup, folder, load_a, name, extra=(), keep=()):
+    """The regulator's node voltages solved alone under load_a, by lower-case node name.
+
+    extra adds lines to the deck that leave the regulator alone, such as the bias of a
+    load, and keep names the nodes of theirs to take with the state.
+    """
+    values = spice.run(deck(setup, load_a, extra), folder, name, expect=["vreg", "vreg_ok"])
+    state = regulator_state(values, setup.vdd, keep)
+    print(f"{name}: regulator alone at {load_a * 1e3:.3f} mA, VREG {state['vreg'] * 1e3:.2f} mV, "
+          f"VREG_OK {state['vreg_ok']:.3f} V, {len(state)} nodes", flush=True)
+    return state
+
+
+def placed(state, instance=INSTANCE, nets=None):
+    """The state under the names of another deck.
+
+    Nodes under the regulator instance move under instance, and each net in nets
+    (a dict from the solved deck's name) takes its new name. Other names are kept.
+    """
+    nets = nets or {}
+    moved = {}
+    for node, value in state.items():
+        if node.startswith(INSTANCE + "."):
+            node = instance + node[len(INSTANCE):]
+        else:
+            node = nets.get(node, node)
+        if node in moved:
+            raise StartError(f"two nodes of the regulator's state land on {node}")
+        moved[node] = value
+    return moved
+
+
+def lines(state, card=".ic"):
+    """.ic or .nodeset lines that give every node of the state its solved voltage."""
+    if card not in (".ic", ".nodeset"):
+        raise StartError(f"'{card}' is neither .ic nor .nodeset")
+    if not state:
+        raise StartError("the regulator's state is empty")
+    items = []
+    for node, value in sorted(state.items()):
+        if not math.isfinite(value) or not re.fullmatch(r"[\w.]+", node):
+            raise StartError(f"node '{node}' at {value!r} V can't be written as a condition")
+        items.append(f"v({node})={value:.6g}")
+    return "\n".join(f"{card} " + " ".join(items[i:i + LINE_NODES]) for i in range(0, len(items), LINE_NODES)) + "\n"

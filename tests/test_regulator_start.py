@@ -1,0 +1,150 @@
+"""Regulator start tests"""
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from basalt_tick import regulator_start, spice  # noqa: E402
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")
+
+# Resistor stand-in with the regulator's ports: VDD, 1k, mid, 1k, VREG, 2k, VSS
+DIVIDER = """.subckt regulator VDD PD
++ HOLD VREG VREG_OK VSS
+R1 VDD mid 1k
+R2 mid VREG 1k
+R3 VREG VSS 2k
+R4 VDD VREG_OK {ok_ohms}
+R5 VREG_OK VSS {ok_low_ohms}
+.ends
+"""
+
+
+def stand_in(tmp_path, ok_ohms="1k", ok_low_ohms="1meg", ports=None):
+    text = DIVIDER.format(ok_ohms=ok_ohms, ok_low_ohms=ok_low_ohms)
+    if ports is not None:
+        text = text.replace("VDD PD\n+ HOLD VREG VREG_OK VSS", ports)
+    (tmp_path / "header.spice").write_text(".param vdd=0.7\n.param cwire=0.15f\n")
+    (tmp_path / "cells.spice").write_text(text)
+    return spice.Setup("tt", "tt", 0.7, 25, {}, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+
+
+def test_ports_read_across_continuation_lines():
+    print("regulator ports from a subcircuit line with a continuation")
+    text = ".subckt dco A B\n.ends\n" + DIVIDER.format(ok_ohms="1k", ok_low_ohms="1meg")
+    assert regulator_start.ports(text) == regulator_start.PORTS
+
+
+def test_ports_refuse_a_netlist_without_the_regulator():
+    print("a netlist with no regulator fails")
+    with pytest.raises(regulator_start.StartError):
+        regulator_start.ports(".subckt dco A B\n.ends\n")
+
+
+def test_deck_refuses_the_old_port_list_and_a_bad_load(tmp_path):
+    print("the deck refuses a regulator without HOLD, a negative load and a NaN load")
+    with pytest.raises(regulator_start.StartError):
+        regulator_start.deck(stand_in(tmp_path, ports="VDD PD VREG VREG_OK VSS"), 1e-3)
+    setup = stand_in(tmp_path)
+    for load in (-1e-3, math.nan):
+        with pytest.raises(regulator_start.StartError):
+            regulator_start.deck(setup, load)
+    text = regulator_start.deck(setup, 2.5e-3)
+    assert "Xregulator vdd 0 0 vreg vreg_ok 0 regulator" in text
+    assert "Iload vreg 0 DC 0.0025" in text
+
+
+def test_state_keeps_the_regulator_nodes_only():
+    print("state keeps the instance's nodes, VREG and VREG_OK, and leaves device and other nodes out")
+    values = {"xregulator.mid": 0.475, "vreg": 0.25, "vreg_ok": 0.7, "vdd": 0.7, "xrefbuf.mid": 0.1,
+              "n.xregulator.n1#di": 0.3, "xregulator.n1#t": 0.2, "load_ref": 0.43}
+    state = regulator_start.regulator_state(values, 0.7)
+    assert state == {"xregulator.mid": 0.475, "vreg": 0.25, "vreg_ok": 0.7}
+    assert regulator_start.regulator_state(values, 0.7, keep=["load_ref"])["load_ref"] == 0.43
+
+
+@pytest.mark.parametrize("values", [
+    {"xregulator.mid": math.nan, "vreg": 0.25, "vreg_ok": 0.7},
+    {"xregulator.mid": 0.475, "vreg_ok": 0.7},
+    {"vreg": 0.25, "vreg_ok": 0.7},
+    {"xregulator.mid": 0.475, "vreg": 0.25, "vreg_ok": 0.2},
+    {"xregulator.mid": 0.475, "vreg": 0.25, "vreg_ok": math.inf},
+])
+def test_state_refuses_a_garbled_or_unreleased_solution(values):
+    print(f"state refuses {values}")
+    with pytest.raises(regulator_start.StartError):
+        regulator_start.regulator_state(values, 0.7)
+
+
+def test_state_refuses_a_missing_kept_node():
+    print("state refuses a kept node that the run did not print")
+    with pytest.raises(regulator_start.StartError):
+        regulator_start.regulator_state({"xregulator.mid": 0.475, "vreg": 0.25, "vreg_ok": 0.7}, 0.7,
+                                        keep=["load_ref"])
+
+
+def test_placed_moves_the_instance_and_renames_nets():
+    print("placed moves the nodes under the top instance and renames VREG alone")
+    state = {"xregulator.mid": 0.475, "xregulator.vreg_sense": 0.26, "vreg": 0.25, "vreg_ok": 0.7}
+    moved = regulator_start.placed(state, "xtop.xregulator", {"vreg": "xtop.vreg"})
+    assert moved == {"xtop.xregulator.mid": 0.475, "xtop.xregulator.vreg_sense": 0.26, "xtop.vreg": 0.25,
+                     "vreg_ok": 0.7}
+    assert regulator_start.placed(state) == state
+
+
+def test_placed_refuses_two_nodes_on_one_name():
+    print("placed refuses a renaming that merges two nodes")
+    with pytest.raises(regulator_start.StartError):
+        regulator_start.placed({"vreg": 0.25, "vreg_ok": 0.7}, nets={"vreg": "vreg_ok"})
+
+
+def test_lines_write_every_node_eight_to_a_card():
+    print("condition lines hold every node once, eight to a card")
+    state = {f"xregulator.n{k}": 0.01 * k for k in range(10)} | {"vreg": 0.579369, "vreg_ok": 0.735}
+    text = regulator_start.lines(state)
+    cards = text.splitlines()
+    assert len(cards) == 2 and all(card.startswith(".ic ") for card in cards)
+    assert len(cards[0].split()) == 9 and len(cards[1].split()) == 5
+    assert "v(vreg)=0.579369" in text and "v(xregulator.n3)=0.03" in text
+    assert regulator_start.lines(state, ".nodeset").startswith(".nodeset v(")
+
+
+@pytest.mark.parametrize("state, card", [({}, ".ic"), ({"vreg": math.nan}, ".ic"), ({"v reg": 0.5}, ".ic"),
+                                         ({"vreg": 0.5}, ".tran")])
+def test_lines_refuse_garbled_input(state, card):
+    print(f"condition lines refuse {state} with {card}")
+    with pytest.raises(regulator_start.StartError):
+        regulator_start.lines(state, card)
+
+
+@needs_ngspice
+def test_solve_gives_the_loaded_divider(tmp_path):
+    print("solve on a divider stand-in: 0.25 V at VREG with 0.1 mA drawn, 0.35 V with none")
+    setup = stand_in(tmp_path)
+    state = regulator_start.solve(setup, tmp_path, 1e-4, "divider_loaded")
+    assert state["vreg"] == pytest.approx(0.25, abs=1e-4)
+    assert state["xregulator.mid"] == pytest.approx(0.475, abs=1e-4)
+    assert state["vreg_ok"] == pytest.approx(0.7, abs=1e-3)
+    assert set(state) == {"vreg", "vreg_ok", "xregulator.mid"}
+    assert regulator_start.solve(setup, tmp_path, 0.0, "divider_open")["vreg"] == pytest.approx(0.35, abs=1e-4)
+
+
+@needs_ngspice
+def test_solve_keeps_a_load_bias_beside_the_regulator(tmp_path):
+    print("solve keeps the node of an extra branch that leaves the regulator alone")
+    state = regulator_start.solve(stand_in(tmp_path), tmp_path, 1e-4, "divider_bias",
+                                  extra=["Rbias vdd load_ref 1k", "Rbias_low load_ref 0 3k"], keep=["load_ref"])
+    assert state["load_ref"] == pytest.approx(0.525, abs=1e-4)
+    assert state["vreg"] == pytest.approx(0.25, abs=1e-4)
+
+
+@needs_ngspice
+def test_solve_refuses_a_regulator_with_vreg_ok_low(tmp_path):
+    print("solve refuses a stand-in whose VREG_OK sits low")
+    with pytest.raises(regulator_start.StartError):
+        regulator_start.solve(stand_in(tmp_path, ok_ohms="1meg", ok_low_ohms="1k"), tmp_path, 1e-4, "divider_low")
