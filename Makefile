@@ -7,6 +7,7 @@ export PYTHONPATH := $(CURDIR)
 export TMPDIR := /tmp
 CONFIG := signoff/basalt_tick.toml
 CORNER ?= tt
+LOCK := build/lock
 
 .PHONY: all venv rtl lock test pytest cocotb signoff regulator-ac capture driver-check clean
 
@@ -31,9 +32,8 @@ rtl:
 
 # Lock the loop at one corner and print the table
 lock: venv
-	signoff sim $(CONFIG) settle --corner $(CORNER)
-	signoff sim $(CONFIG) cycles --corner $(CORNER)
-	@cat spec/table.md
+	signoff sim $(CONFIG) settle cycles --corner $(CORNER) --out $(LOCK)
+	@cat $(LOCK)/spec/table.md
 
 test: venv rtl pytest cocotb signoff
 
