@@ -9,6 +9,7 @@ PORTS = ("VDD", "PD", "HOLD", "VREG", "VREG_OK", "VSS")
 INSTANCE = "xregulator"
 NETS = ("vreg", "vreg_ok")
 LINE_NODES = 8
+SWEEP_STEPS = 40
 
 
 class StartError(spice.SimulationError):
@@ -24,13 +25,20 @@ def ports(netlist_text):
     return tuple(word.upper() for word in found.group(1).split() if "=" not in word)
 
 
-def deck(setup, load_a, extra=()):
-    """The regulator alone, released, with load_a drawn from VREG as a DC current."""
+def deck(setup, load_a, raw, extra=()):
+    """The regulator alone, released, with its load swept from zero to load_a on VREG.
+
+    The operating point is found once, at zero load, and the sweep carries it to
+    load_a in SWEEP_STEPS steps, each started from the last. At ff the operating point
+    at the running load converged or failed on the fourth digit of the load (2.564 and
+    2.5604 mA), where the zero-load point converges.
+    """
     found = ports(Path(setup.netlist).read_text())
     if found != PORTS:
         raise StartError(f"the regulator's ports are {' '.join(found)}, expected {' '.join(PORTS)}")
     if not (math.isfinite(load_a) and load_a >= 0):
         raise StartError(f"regulator load {load_a!r} A is not a current of zero or more")
+    analysis = f"dc Iload 0 {load_a:.9g} {load_a / SWEEP_STEPS:.9g}" if load_a > 0 else "op"
     lines = [
         "* Regulator solved alone",
         f".include {setup.header}",
@@ -41,15 +49,47 @@ def deck(setup, load_a, extra=()):
         "Vdd vdd 0 {vdd}",
         "Xregulator vdd 0 0 vreg vreg_ok 0 regulator",
         "Cw_vreg_ok vreg_ok 0 {cwire}",
-        f"Iload vreg 0 DC {load_a:.6g}",
+        "Iload vreg 0 DC 0",
         *extra,
         ".control",
-        "op",
-        "print all",
+        analysis,
+        "set filetype=ascii",
+        f"write {raw}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def last_point(path):
+    """Every vector's value at the last point of an ASCII raw file, by lower-case name.
+
+    Voltages lose their v( ), and the first vector, the sweep or time, is returned apart.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise StartError(f"the raw file {path} was not written")
+    head, marker, values = path.read_text(errors="replace").partition("\nValues:")
+    names = []
+    for line in head.partition("\nVariables:")[2].splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[0].isdigit():
+            names.append(fields[1].lower())
+    points = re.search(r"^No\. Points:\s*(\d+)", head, re.M)
+    tokens = values.split()
+    if not marker or not names or not points or int(points.group(1)) < 1 \
+            or len(tokens) != int(points.group(1)) * (len(names) + 1):
+        raise StartError(f"{path} does not hold the points that its header lists")
+    try:
+        last = [float(token) for token in tokens[-len(names):]]
+    except ValueError:
+        raise StartError(f"{path} ends in a value that is not a number") from None
+    vectors = {}
+    for name, value in zip(names[1:], last[1:]):
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        vectors[name] = value
+    return last[0], vectors
 
 
 def regulator_state(values, vdd, keep=()):
@@ -85,7 +125,11 @@ def solve(setup, folder, load_a, name, extra=(), keep=()):
     extra adds lines to the deck that leave the regulator alone, such as the bias of a
     load, and keep names the nodes of theirs to take with the state.
     """
-    values = spice.run(deck(setup, load_a, extra), folder, name, expect=["vreg", "vreg_ok"])
+    raw = f"{name}.raw"
+    spice.run(deck(setup, load_a, raw, extra), folder, name)
+    reached, values = last_point(Path(folder) / raw)
+    if load_a > 0 and not math.isclose(reached, load_a, rel_tol=1e-6):
+        raise StartError(f"{name}: the load sweep ended at {reached * 1e3:.6g} mA, short of {load_a * 1e3:.6g} mA")
     state = regulator_state(values, setup.vdd, keep)
     print(f"{name}: regulator alone at {load_a * 1e3:.3f} mA, VREG {state['vreg'] * 1e3:.2f} mV, "
           f"VREG_OK {state['vreg_ok']:.3f} V, {len(state)} nodes", flush=True)

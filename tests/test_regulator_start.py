@@ -49,14 +49,58 @@ def test_ports_refuse_a_netlist_without_the_regulator():
 def test_deck_refuses_the_old_port_list_and_a_bad_load(tmp_path):
     print("the deck refuses a regulator without HOLD, a negative load and a NaN load")
     with pytest.raises(regulator_start.StartError):
-        regulator_start.deck(stand_in(tmp_path, ports="VDD PD VREG VREG_OK VSS"), 1e-3)
+        regulator_start.deck(stand_in(tmp_path, ports="VDD PD VREG VREG_OK VSS"), 1e-3, "state.raw")
     setup = stand_in(tmp_path)
     for load in (-1e-3, math.nan):
         with pytest.raises(regulator_start.StartError):
-            regulator_start.deck(setup, load)
-    text = regulator_start.deck(setup, 2.5e-3)
+            regulator_start.deck(setup, load, "state.raw")
+    text = regulator_start.deck(setup, 2.5e-3, "state.raw")
     assert "Xregulator vdd 0 0 vreg vreg_ok 0 regulator" in text
-    assert "Iload vreg 0 DC 0.0025" in text
+    assert "Iload vreg 0 DC 0\n" in text
+    assert f"dc Iload 0 0.0025 {2.5e-3 / regulator_start.SWEEP_STEPS:.9g}" in text
+    assert "write state.raw" in text
+    assert "\nop\n" in regulator_start.deck(setup, 0.0, "state.raw")
+
+
+RAW = """Title: * sweep
+Plotname: DC transfer characteristic
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ti(i-sweep)\tcurrent
+\t1\tv(vreg)\tvoltage
+\t2\tv(n.xregulator.n1#di)\tvoltage
+\t3\tv(xregulator.mid)\tvoltage
+Values:
+ 0\t0.000000e+00
+\t3.500000e-01
+\t1.000000e-01
+\t5.250000e-01
+ 1\t1.000000e-04
+\t2.500000e-01
+\t1.100000e-01
+\t4.750000e-01
+"""
+
+
+def test_last_point_reads_the_end_of_a_sweep(tmp_path):
+    print("last point of a two-point sweep, with the sweep value apart")
+    (tmp_path / "sweep.raw").write_text(RAW)
+    reached, values = regulator_start.last_point(tmp_path / "sweep.raw")
+    assert reached == 1e-4
+    assert values == {"vreg": 0.25, "n.xregulator.n1#di": 0.11, "xregulator.mid": 0.475}
+
+
+@pytest.mark.parametrize("text", [RAW.replace("No. Points: 2", "No. Points: 3"), RAW.replace("4.750000e-01", "x"),
+                                  RAW.partition("Values:")[0], ""])
+def test_last_point_refuses_a_garbled_file(tmp_path, text):
+    print("last point refuses a short, garbled or empty raw file")
+    (tmp_path / "sweep.raw").write_text(text)
+    with pytest.raises(regulator_start.StartError):
+        regulator_start.last_point(tmp_path / "sweep.raw")
+    with pytest.raises(regulator_start.StartError):
+        regulator_start.last_point(tmp_path / "missing.raw")
 
 
 def test_state_keeps_the_regulator_nodes_only():
