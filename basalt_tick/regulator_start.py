@@ -38,7 +38,10 @@ def deck(setup, load_a, raw, extra=()):
         raise StartError(f"the regulator's ports are {' '.join(found)}, expected {' '.join(PORTS)}")
     if not (math.isfinite(load_a) and load_a >= 0):
         raise StartError(f"regulator load {load_a!r} A is not a current of zero or more")
-    analysis = f"dc Iload 0 {load_a:.9g} {load_a / SWEEP_STEPS:.9g}" if load_a > 0 else "op"
+    # Stop half a step past the load, because ngspice sums the steps and can drop a last
+    # point that lands on the stop time by rounding.
+    step = load_a / SWEEP_STEPS
+    analysis = f"dc Iload 0 {load_a + step / 2:.9g} {step:.9g}" if load_a > 0 else "op"
     lines = [
         "* Regulator solved alone",
         f".include {setup.header}",

@@ -57,7 +57,8 @@ def test_deck_refuses_the_old_port_list_and_a_bad_load(tmp_path):
     text = regulator_start.deck(setup, 2.5e-3, "state.raw")
     assert "Xregulator vdd 0 0 vreg vreg_ok 0 regulator" in text
     assert "Iload vreg 0 DC 0\n" in text
-    assert f"dc Iload 0 0.0025 {2.5e-3 / regulator_start.SWEEP_STEPS:.9g}" in text
+    step = 2.5e-3 / regulator_start.SWEEP_STEPS
+    assert f"dc Iload 0 {2.5e-3 + step / 2:.9g} {step:.9g}" in text
     assert "write state.raw" in text
     assert "\nop\n" in regulator_start.deck(setup, 0.0, "state.raw")
 
@@ -176,6 +177,10 @@ def test_solve_gives_the_loaded_divider(tmp_path):
     assert state["vreg_ok"] == pytest.approx(0.7, abs=1e-3)
     assert set(state) == {"vreg", "vreg_ok", "xregulator.mid"}
     assert regulator_start.solve(setup, tmp_path, 0.0, "divider_open")["vreg"] == pytest.approx(0.35, abs=1e-4)
+    for load in (2.56358028384e-3, 2.5604e-3):
+        print(f"solve reaches the whole load of {load * 1e3:g} mA")
+        expected = (0.7 - 2e3 * load) / 2
+        assert regulator_start.solve(setup, tmp_path, load, "divider_odd")["vreg"] == pytest.approx(expected, abs=1e-6)
 
 
 @needs_ngspice
