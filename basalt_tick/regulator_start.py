@@ -11,6 +11,9 @@ NETS = ("vreg", "vreg_ok")
 LINE_NODES = 8
 SWEEP_STEPS = 40
 
+# Load at which the regulator's operating point is searched, about the DCO's running current
+START_LOAD = 2e-3
+
 
 class StartError(spice.SimulationError):
     pass
@@ -26,22 +29,27 @@ def ports(netlist_text):
 
 
 def deck(setup, load_a, raw, extra=()):
-    """The regulator alone, released, with its load swept from zero to load_a on VREG.
+    """The regulator alone, released, with its load swept from START_LOAD to load_a on VREG.
 
-    The operating point is found once, at zero load, and the sweep carries it to
+    The operating point is found once, at START_LOAD, and the sweep carries it to
     load_a in SWEEP_STEPS steps, each started from the last. At ff the operating point
     at the running load converged or failed on the fourth digit of the load (2.564 and
-    2.5604 mA), where the zero-load point converges.
+    2.5604 mA), and a regulator that is not in regulation at zero load failed its
+    first step up from there.
     """
     found = ports(Path(setup.netlist).read_text())
     if found != PORTS:
         raise StartError(f"the regulator's ports are {' '.join(found)}, expected {' '.join(PORTS)}")
     if not (math.isfinite(load_a) and load_a >= 0):
         raise StartError(f"regulator load {load_a!r} A is not a current of zero or more")
+
     # Stop half a step past the load, because ngspice sums the steps and can drop a last
-    # point that lands on the stop time by rounding.
-    step = load_a / SWEEP_STEPS
-    analysis = f"dc Iload 0 {load_a + step / 2:.9g} {step:.9g}" if load_a > 0 else "op"
+    # point that lands on the stop by rounding.
+    if math.isclose(load_a, START_LOAD, rel_tol=1e-9):
+        analysis = "op"
+    else:
+        step = (load_a - START_LOAD) / SWEEP_STEPS
+        analysis = f"dc Iload {START_LOAD:.9g} {load_a + step / 2:.9g} {step:.9g}"
     lines = [
         "* Regulator solved alone",
         f".include {setup.header}",
@@ -52,7 +60,7 @@ def deck(setup, load_a, raw, extra=()):
         "Vdd vdd 0 {vdd}",
         "Xregulator vdd 0 0 vreg vreg_ok 0 regulator",
         "Cw_vreg_ok vreg_ok 0 {cwire}",
-        "Iload vreg 0 DC 0",
+        f"Iload vreg 0 DC {START_LOAD:.9g}",
         *extra,
         ".control",
         analysis,
@@ -67,7 +75,8 @@ def deck(setup, load_a, raw, extra=()):
 def last_point(path):
     """Every vector's value at the last point of an ASCII raw file, by lower-case name.
 
-    Voltages lose their v( ), and the first vector, the sweep or time, is returned apart.
+    Voltages lose their v( ). A DC sweep's first vector is its swept value, which is
+    returned apart, and None takes its place for an operating point.
     """
     path = Path(path)
     if not path.exists():
@@ -84,15 +93,18 @@ def last_point(path):
             or len(tokens) != int(points.group(1)) * (len(names) + 1):
         raise StartError(f"{path} does not hold the points that its header lists")
     try:
-        last = [float(token) for token in tokens[-len(names):]]
+        last = dict(zip(names, (float(token) for token in tokens[-len(names):])))
     except ValueError:
         raise StartError(f"{path} ends in a value that is not a number") from None
+    swept = None
+    if re.search(r"^Plotname:\s*DC transfer", head, re.M):
+        swept = last.pop(names[0])
     vectors = {}
-    for name, value in zip(names[1:], last[1:]):
+    for name, value in last.items():
         if name.startswith("v(") and name.endswith(")"):
             name = name[2:-1]
         vectors[name] = value
-    return last[0], vectors
+    return swept, vectors
 
 
 def regulator_state(values, vdd, keep=()):
@@ -130,8 +142,9 @@ def solve(setup, folder, load_a, name, extra=(), keep=()):
     """
     raw = f"{name}.raw"
     spice.run(deck(setup, load_a, raw, extra), folder, name)
-    reached, values = last_point(Path(folder) / raw)
-    if load_a > 0 and not math.isclose(reached, load_a, rel_tol=1e-6):
+    swept, values = last_point(Path(folder) / raw)
+    reached = START_LOAD if swept is None else swept
+    if not math.isclose(reached, load_a, rel_tol=1e-6, abs_tol=1e-12):
         raise StartError(f"{name}: the load sweep ended at {reached * 1e3:.6g} mA, short of {load_a * 1e3:.6g} mA")
     state = regulator_state(values, setup.vdd, keep)
     print(f"{name}: regulator alone at {load_a * 1e3:.3f} mA, VREG {state['vreg'] * 1e3:.2f} mV, "

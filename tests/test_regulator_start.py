@@ -56,11 +56,13 @@ def test_deck_refuses_the_old_port_list_and_a_bad_load(tmp_path):
             regulator_start.deck(setup, load, "state.raw")
     text = regulator_start.deck(setup, 2.5e-3, "state.raw")
     assert "Xregulator vdd 0 0 vreg vreg_ok 0 regulator" in text
-    assert "Iload vreg 0 DC 0\n" in text
-    step = 2.5e-3 / regulator_start.SWEEP_STEPS
-    assert f"dc Iload 0 {2.5e-3 + step / 2:.9g} {step:.9g}" in text
+    assert "Iload vreg 0 DC 0.002\n" in text
+    step = 0.5e-3 / regulator_start.SWEEP_STEPS
+    assert f"dc Iload 0.002 {2.5e-3 + step / 2:.9g} {step:.9g}" in text
     assert "write state.raw" in text
-    assert "\nop\n" in regulator_start.deck(setup, 0.0, "state.raw")
+    down = regulator_start.deck(setup, 0.0, "state.raw")
+    assert f"dc Iload 0.002 {-1e-3 / regulator_start.SWEEP_STEPS:.9g} {-2e-3 / regulator_start.SWEEP_STEPS:.9g}" in down
+    assert "\nop\n" in regulator_start.deck(setup, 2e-3, "state.raw")
 
 
 RAW = """Title: * sweep
@@ -91,6 +93,14 @@ def test_last_point_reads_the_end_of_a_sweep(tmp_path):
     reached, values = regulator_start.last_point(tmp_path / "sweep.raw")
     assert reached == 1e-4
     assert values == {"vreg": 0.25, "n.xregulator.n1#di": 0.11, "xregulator.mid": 0.475}
+
+
+def test_last_point_keeps_every_vector_of_an_operating_point(tmp_path):
+    print("last point of an operating point has no swept value and keeps its first vector")
+    (tmp_path / "op.raw").write_text(RAW.replace("DC transfer characteristic", "Operating Point"))
+    swept, values = regulator_start.last_point(tmp_path / "op.raw")
+    assert swept is None
+    assert values["i(i-sweep)"] == 1e-4 and values["vreg"] == 0.25
 
 
 @pytest.mark.parametrize("text", [RAW.replace("No. Points: 2", "No. Points: 3"), RAW.replace("4.750000e-01", "x"),
@@ -177,7 +187,7 @@ def test_solve_gives_the_loaded_divider(tmp_path):
     assert state["vreg_ok"] == pytest.approx(0.7, abs=1e-3)
     assert set(state) == {"vreg", "vreg_ok", "xregulator.mid"}
     assert regulator_start.solve(setup, tmp_path, 0.0, "divider_open")["vreg"] == pytest.approx(0.35, abs=1e-4)
-    for load in (2.56358028384e-3, 2.5604e-3):
+    for load in (2.56358028384e-3, 2.5604e-3, 2e-3, 1.20000000384e-3):
         print(f"solve reaches the whole load of {load * 1e3:g} mA")
         expected = (0.7 - 2e3 * load) / 2
         assert regulator_start.solve(setup, tmp_path, load, "divider_odd")["vreg"] == pytest.approx(expected, abs=1e-6)
