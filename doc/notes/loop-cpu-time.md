@@ -99,3 +99,26 @@ The delays agree with what the retries of the sign-off run of 2026-12-20 implied
 Each bench also spends 250 to 340 s before its transient, most of it locating the preset (dco span, band and local runs, 209 to 229 s at ff). The transient of the settling run is the larger share. A short settling run at ff (`--limit 6`, 5,532 time points) took 56% of its points in 2 ps steps, 35% in the 3 ps drain and 8% in the long steps between, at 3.6 Newton iterations a point and about 9 µs a device an iteration. The fine steps cover the CKV edge's travel down the chain from the window's opening to the latch's decision and the falling FREF edge, so each cycle costs about 340 fine and 210 drain points. The 5 ps drain stopped the run at ff again (note on solver failures).
 
 With the retries gone the settling run at tt is inside 25 minutes in its transient but not as a bench, and every other loop run is still over. The settling run at ff is the longest, because from a 0.25-cycle error its PHE dwells one TDC step out for many cycles before 32 samples fall under one step. The budget stays open in `signoff/pending` after three recorded attempts: the cuts and solved states of the first section, the sampling-latch TDC, and the reference timing from the TDC word.
+
+## Start-up of the settling run at ff
+
+The settling bench spends its start-up in the DCO runs of `dco.locate`, not in the blocks' held states or the loop deck's operating point. With every block held, the settling deck's operating point needs no stepping. The short runs below (`python benches/settle.py --corner ff --limit 6`, 2026-12-21, with two or three other ngspice runs on the machine) give the CPU of each step before the transient.
+
+| Step | First regulator | Third regulator |
+|---|---|---|
+| DCO span, both ends of the code range | 25 s | 64 s, 10 s of it a failed first attempt |
+| DCO band runs, 15 codes | 56 s, 16 s of it a failed first attempt | 98 s, 11 s failed |
+| DCO local runs, 3 codes | 16 s, 7 s failed | 77 s, 47 s in three failed attempts |
+| DCO current at the preset (`dco_load`) | 13 s | 35 s |
+| TDC state, 2 ns relaxation | 11 s | 13 s |
+| Reference buffer and regulator solved alone | 1 s | 2 s |
+| TDC step | 14 s | 19 s |
+| Before the transient, in all | 136 s | 308 s |
+| Transient, 6 cycles after the first sample (33 ns) | 102 s | 170 s |
+
+Two parts of the start-up could be saved without touching the loop's timing:
+
+* The DCO runs search the regulator's state in their own operating points, with the DCO's metastable ring beside it, and at ff their first attempts fail. The failed attempts cost 23 s with the first regulator and 68 s with the third. Those runs are the dco bench's own (`dco.sweep`), and they take the regulator's solved state only in their last two retries. Starting their first attempt from the regulator solved alone would save that time.
+* The settling bench runs the DCO once more at the preset to take its current as the regulator's load (`dco_load`, 13 to 35 s). The cycle bench takes the current that the local runs measured at the code nearest the preset, which lies within a few codes of it.
+
+Together that is 36 s with the first regulator and 103 s with the third, against about 2,800 s for the whole settling run at ff in the sign-off run, so the budget still depends on the transient.

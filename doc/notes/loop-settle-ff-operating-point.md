@@ -10,7 +10,7 @@ The flops' nodes float while their clock is low, so their DC values are set only
 
 ## Fix
 
-The flops' held state is now the end of a 2 ns transient from zero with `uic`, both clocks low and 2 ps steps (`relax` in `harness.held_state`), with no shunt. The TDC bench had always started this way. At ff the TDC and counter together take 45 s of CPU, and both loop runs at ff went on into their transients. The regulator and reference buffer are still solved by an operating point.
+The flops' held state is now the end of a 2 ns transient from zero with `uic`, both clocks low and 2 ps steps (`relax` in `harness.held_state`), with no shunt. The TDC bench had always started this way. At ff the TDC and counter together take 45 s of CPU, and both loop runs at ff went on into their transients. The regulator's state later failed at ff in the same way, and it is now solved alone (note on the regulator start in the loop decks).
 
 ## Runs
 

@@ -8,7 +8,7 @@ The operating point of a deck that holds the TDC fails at every corner: dynamic 
 
 Starting from zero with `uic` avoids the operating point but not the problem. With the regulator's nodes set from its own operating point, VREG still fell from 0.578 V to 0.494 V within 3 ns at ff, because the devices' internal nodes start at zero and kick the pass-device loop.
 
-The benches therefore solve each block alone and hold every transistor node at that state with `.ic` (`harness.held_state`). The loop deck's own operating point then solves at once, where the settling deck at ff had needed 275 s of gmin stepping with only the TDC held. The shunt later failed too: at ff the TDC's state with the 1 Gohm shunt ran through every stepping method and then stalled in the transient operating point for over 10 minutes, in the settling run of the `signoff run` and again stand-alone. The flops' state is now the end of a 2 ns transient from zero with `uic` and 2 ps steps, with both clocks low. It takes 45 s of CPU at ff for the TDC and counter together and needs no shunt. The regulator and reference buffer are still solved by an operating point, with the DCO's running current as their load.
+The benches therefore solve each block alone and hold every transistor node at that state with `.ic` (`harness.held_state`). The loop deck's own operating point then solves at once, where the settling deck at ff had needed 275 s of gmin stepping with only the TDC held. The shunt later failed too: at ff the TDC's state with the 1 Gohm shunt ran through every stepping method and then stalled in the transient operating point for over 10 minutes, in the settling run of the `signoff run` and again stand-alone. The flops' state is now the end of a 2 ns transient from zero with `uic` and 2 ps steps, with both clocks low. It takes 45 s of CPU at ff for the TDC and counter together and needs no shunt. The reference buffer is solved by its own operating point, and the regulator alone by a sweep of its load from zero to the DCO's running current (note on the regulator start in the loop decks).
 
 The cycle run also holds the DCO, the code buffers, the driver and the ADC load, solved on the regulator's VREG with ring1 forced low by a source. Its operating point at tt then took under a minute, against 300 s of gmin stepping with only the flops held. The ring starts from that state at once, so it needs no kick. A first version solved the regulator together with the forced ring, whose current differs from a running ring's, and the fit of the CKV period 1 to 4.5 ns later moved the preset by 48 codes, so VREG was still recovering.
 

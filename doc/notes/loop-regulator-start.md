@@ -1,0 +1,56 @@
+# Regulator start in the loop decks
+
+The settling and cycle decks hold every transistor node at a solved static state, so that their own operating points have nothing left to search. The regulator's part of that state comes from the regulator solved alone (`basalt_tick/regulator_start.py`). The regulator is released, with PD and HOLD low, and the DCO's running current at the preset is drawn from VREG as a DC current. The operating point is found at a load of 2 mA, about the DCO's running current, and a DC sweep of the load then carries it to the running current in 40 steps, each started from the last. Every node under `xregulator.` and the VREG and VREG_OK nets are taken from the last point of the sweep, and VREG_OK must be high there. No internal node name of the regulator is used, so any regulator with the ports below can be started this way.
+
+| Port | Net in the solve |
+|---|---|
+| VDD | `vdd`, the corner's supply |
+| PD | ground |
+| HOLD | ground |
+| VREG | `vreg`, with the load |
+| VREG_OK | `vreg_ok`, with a wire load |
+| VSS | ground |
+
+The loop decks hold those nodes with `.ic`, under the names of their own deck (`xtop.xregulator.` and `xtop.vreg` in the cycle run). The reference buffer is solved apart, by its own operating point. The model bench's AC and noise runs of the regulator take the same state as a `.nodeset`, with the gate of their current-mirror load solved beside the regulator. Without that gate in the nodeset their operating point still went to gmin stepping, and with it the operating point converged at once.
+
+## What was seen
+
+With the regulator's third attempt, the settling bench at ff stopped before its run. Its held state then came from one operating point of the regulator and the reference buffer together, with the DCO's current at the preset (2.564 mA) as the load. Gmin stepping, source stepping and the transient operating point all failed, with every node at NaN and the trouble reported at `xregulator.pd_n`.
+
+The regulator alone at ff behaves no better at its running load. The operating point converges or fails on the fourth digit of the load, and finer gmin steps only move the failures.
+
+| Load at ff | Plain operating point | With `gminsteps=100` |
+|---|---|---|
+| 0 | converges after source stepping | |
+| 1.0, 2.0, 2.5, 2.55 mA | converges | |
+| 2.4 mA | | fails |
+| 2.5604 mA (the cycle run's load) | fails | converges |
+| 2.564 mA (the settling run's load) | converges after source stepping | |
+| 2.58, 2.6, 3.0 mA | converges | |
+
+## Cause
+
+The search for the regulator's state passes or fails on small changes of the load, so a deck that searches it at the DCO's measured current works by chance. A first version of this change solved the regulator alone by one operating point at the running load. It let the settling bench at ff through at 2.564 mA, and the cycle bench stopped at 2.5604 mA.
+
+## Fix
+
+The search is made once, at 2 mA, which is the same point whatever current the DCO draws. The load sweep from there needed no stepping at any of its points. The sweep ends half a step past the load, because ngspice sums its steps and dropped the last point when the printed step rounded up.
+
+A second version searched at zero load. It worked for the first and third regulators, but a draft of the regulator with the VREG_OK comparator and the HOLD input sits at VDD with no load, out of regulation, and its sweep failed on the first step up at tt, ff and ss_cold. From 2 mA the sweep reached 1.2, 2.56 and 3.5 mA at tt, ss, ff, ss_cold, ss_hot and ff_hot_low with each of the three regulators, with one stepped search at 2 mA each time.
+
+The solved VREG differs from that of an operating point found directly at the load by up to 0.3 mV. Nearly all of the difference is on the reference node, which hangs on a 300 Mohm resistor and is converged only to the default tolerance (0.58 mV at 0.58 V). Tighter tolerances made the search fail, so they are not used.
+
+## Runs
+
+All runs are of 2026-12-21. The third attempt was run from a scratch copy of the tree holding `cells/regulator.sp` of 41fadd6 with the port list `VDD PD HOLD VREG VREG_OK VSS`, and the first regulator from the tree itself.
+
+| Run | Regulator | Result |
+|---|---|---|
+| `python benches/settle.py --corner ff --limit 6`, before the change | third attempt | the held state failed after 39 s, as in the sign-off run |
+| `python benches/cycles.py --corner ff`, solve alone by one operating point at the load | third attempt | the solve alone failed after 38 s at 2.5604 mA |
+| `python benches/settle.py --corner ff --limit 6` | third attempt | VREG 579.36 mV and VREG_OK 0.735 V at 2.564 mA, the deck's operating point with no stepping, all 6 cycles run, 478 s of CPU |
+| `python benches/cycles.py --corner ff` | third attempt | VREG 579.36 mV and VREG_OK 0.735 V at 2.560 mA, the deck's operating point with no stepping, stopped by hand at 13.6 ns, 654 s of CPU |
+| `python benches/settle.py --corner ff --limit 6` | first | VREG 578.89 mV at 2.559 mA, no stepping in the deck, all 6 cycles run, 238 s of CPU |
+| `signoff sim signoff/basalt_tick.toml cycles --corner ff` | first | see below |
+
+The model bench's AC and noise runs of the regulator at ff, with and without the nodeset, gave the same rejection at 100 MHz within 0.001 dB (37.448 dB with the first regulator at 2.559 mA, 39.449 dB with the third at 2.564 mA), the same DC gain and noise, and the operating point's VREG within 3 µV. Without the nodeset each of their operating points went through gmin stepping, and with it none did (`model.blocks.regulator` run alone at ff, and at tt at 1.7 mA with the first regulator).
