@@ -213,8 +213,8 @@ def run(args):
     conditions += harness.held_state(setup, setup.folder, body, ["xrefbuf.", "fref"], "refbuf_state")
 
     # Start the regulator from its state solved alone
-    # Solved together with the reference buffer, its operating point at ff failed with
-    # every node at NaN, where the regulator alone converges.
+    # One operating point of the regulator and reference buffer at the DCO's current
+    # failed at ff with every node at NaN.
     conditions += regulator_start.lines(regulator_start.solve(setup, setup.folder, current, "regulator_alone"))
 
     # Measure the TDC step

@@ -53,4 +53,4 @@ All runs are of 2026-12-21. The third attempt was run from a scratch copy of the
 | `python benches/settle.py --corner ff --limit 6` | first | VREG 578.89 mV at 2.559 mA, no stepping in the deck, all 6 cycles run, 238 s of CPU |
 | `signoff sim signoff/basalt_tick.toml cycles --corner ff` | first | see below |
 
-The model bench's AC and noise runs of the regulator at ff, with and without the nodeset, gave the same rejection at 100 MHz within 0.001 dB (37.448 dB with the first regulator at 2.559 mA, 39.449 dB with the third at 2.564 mA), the same DC gain and noise, and the operating point's VREG within 3 µV. Without the nodeset each of their operating points went through gmin stepping, and with it none did (`model.blocks.regulator` run alone at ff, and at tt at 1.7 mA with the first regulator).
+The model bench's AC and noise runs of the regulator at ff, with and without the nodeset, gave the same rejection at 100 MHz within 0.001 dB (37.448 dB with the first regulator at 2.559 mA, 39.449 dB with the third at 2.564 mA), the same DC gain and noise, and the operating point's VREG within 41 µV. Without the nodeset each of their operating points went through gmin stepping, and with it none did (`model.blocks.regulator` run alone at ff, and at tt at 1.7 mA with the first regulator).
