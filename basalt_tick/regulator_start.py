@@ -28,7 +28,7 @@ def ports(netlist_text):
     return tuple(word.upper() for word in found.group(1).split() if "=" not in word)
 
 
-def deck(setup, load_a, raw, extra=()):
+def deck(setup, load_a, raw):
     """The regulator alone, released, with its load swept from START_LOAD to load_a on VREG.
 
     The operating point is found once, at START_LOAD, and the sweep carries it to
@@ -61,7 +61,6 @@ def deck(setup, load_a, raw, extra=()):
         "Xregulator vdd 0 0 vreg vreg_ok 0 regulator",
         "Cw_vreg_ok vreg_ok 0 {cwire}",
         f"Iload vreg 0 DC {START_LOAD:.9g}",
-        *extra,
         ".control",
         analysis,
         "set filetype=ascii",
@@ -107,8 +106,8 @@ def last_point(path):
     return swept, vectors
 
 
-def regulator_state(values, vdd, keep=()):
-    """Nodes under the regulator instance, its VREG and VREG_OK nets and any in keep, checked.
+def regulator_state(values, vdd):
+    """Nodes under the regulator instance and its VREG and VREG_OK nets, checked.
 
     Device-internal nodes are left out. The state must hold VREG, every value must be
     finite, and VREG_OK must be high, because the loop decks run the regulator released.
@@ -118,9 +117,9 @@ def regulator_state(values, vdd, keep=()):
         node = node.lower()
         if "#" in node:
             continue
-        if node.startswith(INSTANCE + ".") or node in NETS or node in keep:
+        if node.startswith(INSTANCE + ".") or node in NETS:
             state[node] = float(value)
-    missing = [node for node in (*NETS, *keep) if node not in state]
+    missing = [node for node in NETS if node not in state]
     if missing:
         raise StartError(f"the regulator's solved state has no {', '.join(missing)}")
     if not any(node.startswith(INSTANCE + ".") for node in state):
@@ -134,19 +133,19 @@ def regulator_state(values, vdd, keep=()):
     return state
 
 
-def solve(setup, folder, load_a, name, extra=(), keep=()):
+def solve(setup, folder, load_a, name):
     """The regulator's node voltages solved alone under load_a, by lower-case node name.
 
-    extra adds lines to the deck that leave the regulator alone, such as the bias of a
-    load, and keep names the nodes of theirs to take with the state.
+    The deck holds nothing but the regulator and its load, because any other device
+    changes the search at START_LOAD, and one more branch made it fail at ff.
     """
     raw = f"{name}.raw"
-    spice.run(deck(setup, load_a, raw, extra), folder, name)
+    spice.run(deck(setup, load_a, raw), folder, name)
     swept, values = last_point(Path(folder) / raw)
     reached = START_LOAD if swept is None else swept
     if not math.isclose(reached, load_a, rel_tol=1e-6, abs_tol=1e-12):
         raise StartError(f"{name}: the load sweep ended at {reached * 1e3:.6g} mA, short of {load_a * 1e3:.6g} mA")
-    state = regulator_state(values, setup.vdd, keep)
+    state = regulator_state(values, setup.vdd)
     print(f"{name}: regulator alone at {load_a * 1e3:.3f} mA, VREG {state['vreg'] * 1e3:.2f} mV, "
           f"VREG_OK {state['vreg_ok']:.3f} V, {len(state)} nodes", flush=True)
     return state

@@ -103,6 +103,14 @@ def load_bias(current_a):
             "Nload_ref load_ref load_ref 0 0 nmos_lvt l=40n nfin=10"]
 
 
+def load_gate(setup, folder, current_a):
+    """Gate voltage of the current-mirror load, from its reference branch alone."""
+    lines = ["* Load mirror gate", f".include {setup.header}", *load_bias(current_a),
+             ".control", "op", "let load_gate = v(load_ref)", "print load_gate", ".endc", ".end"]
+    values = spice.run("\n".join(lines) + "\n", folder, "model_load_gate", expect=["load_gate"])
+    return float(values["load_gate"])
+
+
 def load_lines(current_a):
     """Current-mirror load, so the regulator sees a constant current with almost no conductance."""
     return load_bias(current_a) + [f"Nload vreg load_ref 0 0 nmos_lvt l=40n nfin={10 * LOAD_MIRROR}"]
@@ -162,10 +170,11 @@ def regulator(setup, folder, current_a):
         (folder / name).unlink(missing_ok=True)
 
     # Start from the regulator solved alone under the same current
-    # The mirror's gate is solved beside it, because a nodeset without it left the
-    # operating point to gmin stepping.
-    state = regulator_start.solve(setup, folder, current_a, "model_regulator_alone", load_bias(current_a),
-                                  keep=["load_ref"])
+    # The mirror's gate goes into the nodeset too, because without it the operating
+    # point still went to gmin stepping. It is solved apart, because beside the
+    # regulator it made the regulator's own search fail at ff.
+    state = regulator_start.solve(setup, folder, current_a, "model_regulator_alone")
+    state["load_ref"] = load_gate(setup, folder, current_a)
     start = regulator_start.lines(state, ".nodeset")
 
     values = spice.run(regulator_deck(setup, current_a, "ac", "model_psrr.txt", start), folder, "model_psrr",

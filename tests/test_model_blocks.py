@@ -1,4 +1,5 @@
 """Block runs of the loop model: analysis of their results"""
+import shutil
 import sys
 from pathlib import Path
 
@@ -103,3 +104,17 @@ def test_regulator_deck_starts_from_the_given_state(tmp_path):
     assert "Iload_ref 0 load_ref 0.0001282" in text
     assert blocks.load_lines(2.564e-3)[:2] == blocks.load_bias(2.564e-3)
     assert ".nodeset" not in blocks.regulator_deck(setup, 2.564e-3, "noise", "noise.txt")
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")
+def test_load_gate_of_a_resistor_stand_in(tmp_path, monkeypatch):
+    print("mirror gate from its reference branch alone: 20 uA into 10 kohm gives 0.2 V, a missing device fails")
+    (tmp_path / "header.spice").write_text(".subckt stand_in d g s b\nR1 d s 10k\n.ends\n")
+    setup = spice.Setup("tt", "tt", 0.7, 25, {}, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    monkeypatch.setattr(blocks, "load_bias", lambda current_a: [
+        f"Iload_ref 0 load_ref {current_a / blocks.LOAD_MIRROR:.6g}", "Xload_ref load_ref load_ref 0 0 stand_in"])
+    assert blocks.load_gate(setup, tmp_path, 0.4e-3) == pytest.approx(0.2, rel=1e-6)
+    monkeypatch.setattr(blocks, "load_bias", lambda current_a: [
+        f"Iload_ref 0 load_ref {current_a / blocks.LOAD_MIRROR:.6g}", "Xload_ref load_ref load_ref 0 0 missing"])
+    with pytest.raises(spice.SimulationError):
+        blocks.load_gate(setup, tmp_path, 0.4e-3)

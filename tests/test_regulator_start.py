@@ -120,7 +120,6 @@ def test_state_keeps_the_regulator_nodes_only():
               "n.xregulator.n1#di": 0.3, "xregulator.n1#t": 0.2, "load_ref": 0.43}
     state = regulator_start.regulator_state(values, 0.7)
     assert state == {"xregulator.mid": 0.475, "vreg": 0.25, "vreg_ok": 0.7}
-    assert regulator_start.regulator_state(values, 0.7, keep=["load_ref"])["load_ref"] == 0.43
 
 
 @pytest.mark.parametrize("values", [
@@ -134,13 +133,6 @@ def test_state_refuses_a_garbled_or_unreleased_solution(values):
     print(f"state refuses {values}")
     with pytest.raises(regulator_start.StartError):
         regulator_start.regulator_state(values, 0.7)
-
-
-def test_state_refuses_a_missing_kept_node():
-    print("state refuses a kept node that the run did not print")
-    with pytest.raises(regulator_start.StartError):
-        regulator_start.regulator_state({"xregulator.mid": 0.475, "vreg": 0.25, "vreg_ok": 0.7}, 0.7,
-                                        keep=["load_ref"])
 
 
 def test_placed_moves_the_instance_and_renames_nets():
@@ -191,15 +183,6 @@ def test_solve_gives_the_loaded_divider(tmp_path):
         print(f"solve reaches the whole load of {load * 1e3:g} mA")
         expected = (0.7 - 2e3 * load) / 2
         assert regulator_start.solve(setup, tmp_path, load, "divider_odd")["vreg"] == pytest.approx(expected, abs=1e-6)
-
-
-@needs_ngspice
-def test_solve_keeps_a_load_bias_beside_the_regulator(tmp_path):
-    print("solve keeps the node of an extra branch that leaves the regulator alone")
-    state = regulator_start.solve(stand_in(tmp_path), tmp_path, 1e-4, "divider_bias",
-                                  extra=["Rbias vdd load_ref 1k", "Rbias_low load_ref 0 3k"], keep=["load_ref"])
-    assert state["load_ref"] == pytest.approx(0.525, abs=1e-4)
-    assert state["vreg"] == pytest.approx(0.25, abs=1e-4)
 
 
 @needs_ngspice
