@@ -11,7 +11,7 @@ The settling and cycle decks hold every transistor node at a solved static state
 | VREG_OK | `vreg_ok`, with a wire load |
 | VSS | ground |
 
-The loop decks hold those nodes with `.ic`, under the names of their own deck (`xtop.xregulator.` and `xtop.vreg` in the cycle run). The reference buffer is solved apart, by its own operating point. The model bench's AC and noise runs of the regulator take the same state as a `.nodeset`, with the gate of their current-mirror load solved beside the regulator. Without that gate in the nodeset their operating point still went to gmin stepping, and with it the operating point converged at once.
+The loop decks hold those nodes with `.ic`, under the names of their own deck (`xtop.xregulator.` and `xtop.vreg` in the cycle run). The reference buffer is solved apart, by its own operating point. The model bench's AC and noise runs of the regulator take the same state as a `.nodeset`, with the gate of their current-mirror load solved from the mirror's reference branch alone. Without that gate in the nodeset their operating point still went to gmin stepping, and with it the operating point converged at once. The solve deck holds nothing but the regulator and its load. With the mirror's reference branch beside it, the search at 2 mA failed at ff with the first regulator in the model bench (`signoff sim signoff/basalt_tick.toml model --corner ff`), so even a branch that leaves the regulator alone changes the search.
 
 ## What was seen
 
@@ -51,6 +51,18 @@ All runs are of 2026-12-21. The third attempt was run from a scratch copy of the
 | `python benches/settle.py --corner ff --limit 6` | third attempt | VREG 579.36 mV and VREG_OK 0.735 V at 2.564 mA, the deck's operating point with no stepping, all 6 cycles run, 478 s of CPU |
 | `python benches/cycles.py --corner ff` | third attempt | VREG 579.36 mV and VREG_OK 0.735 V at 2.560 mA, the deck's operating point with no stepping, stopped by hand at 13.6 ns, 654 s of CPU |
 | `python benches/settle.py --corner ff --limit 6` | first | VREG 578.89 mV at 2.559 mA, no stepping in the deck, all 6 cycles run, 238 s of CPU |
-| `signoff sim signoff/basalt_tick.toml cycles --corner ff` | first | see below |
+| `signoff sim signoff/basalt_tick.toml cycles --corner ff` | first | VREG 578.88 mV at 2.563 mA, run to its done flag, every row met, 1,473 s of CPU for the bench and 1,260 s in the transient |
 
-The model bench's AC and noise runs of the regulator at ff, with and without the nodeset, gave the same rejection at 100 MHz within 0.001 dB (37.448 dB with the first regulator at 2.559 mA, 39.449 dB with the third at 2.564 mA), the same DC gain and noise, and the operating point's VREG within 41 µV. Without the nodeset each of their operating points went through gmin stepping, and with it none did (`model.blocks.regulator` run alone at ff, and at tt at 1.7 mA with the first regulator).
+The model bench's AC and noise runs of the regulator at ff, with and without the nodeset, gave the same rejection at 100 MHz within 0.001 dB (37.397 dB with the first regulator at 2.617 mA, the model bench's load, and 39.449 dB with the third at 2.564 mA), the same DC gain and noise, and the operating point's VREG within 41 µV. Without the nodeset each of their operating points went through gmin stepping, and with it none did (`model.blocks.regulator` run alone at ff, and at tt at 1.7 mA with the first regulator).
+
+The ten-cycle run at ff with the first regulator gave the figures below, beside those of the sign-off run at 322d761 that the README quotes. The first PHE and the output phase error are those of that run within 0.0003 cycles. The spur is 11 dB higher, from a window in which the fine code still rose by 30 codes and six code updates were taken out of the fit.
+
+| Figure | This run | Sign-off run at 322d761 |
+|---|---|---|
+| `cycles.count_errors` | 0 | 0 |
+| `cycles.sign_ok` | 1 | 1 |
+| `cycles.phe_initial` | 0.1025 | 0.1025 |
+| Output phase error, first to last sample | 0.1025 to 0.0112 cycles | 0.1025 to 0.0115 cycles |
+| `cycles.agreement_pct` | 12.3 % | 13.0 % |
+| `cycles.spur_dbc` | -53.8 dBc | -65.2 dBc |
+
