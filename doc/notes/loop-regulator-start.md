@@ -55,14 +55,18 @@ All runs are of 2026-12-21. The third attempt was run from a scratch copy of the
 
 The model bench's AC and noise runs of the regulator at ff, with and without the nodeset, gave the same rejection at 100 MHz within 0.001 dB (37.397 dB with the first regulator at 2.617 mA, the model bench's load, and 39.449 dB with the third at 2.564 mA), the same DC gain and noise, and the operating point's VREG within 41 µV. Without the nodeset each of their operating points went through gmin stepping, and with it none did (`model.blocks.regulator` run alone at ff, and at tt at 1.7 mA with the first regulator).
 
-The ten-cycle run at ff with the first regulator gave the figures below, beside those of the sign-off run at 322d761 that the README quotes. The first PHE and the output phase error are those of that run within 0.0003 cycles. The spur is 11 dB higher, from a window in which the fine code still rose by 30 codes and six code updates were taken out of the fit.
+The ten-cycle run at ff with the first regulator gave the figures below, beside those of the same command on the tree before this change (bf4df5f), which reproduced the figures of the sign-off run that the README quotes. The held VREG of the two runs differs by 2 µV (578.885 and 578.887 mV). The trim of the preset came out one code apart (226 and 225), and every later code with it, so the spur's window of 48 CKV edges held six code updates instead of four. The spur read from it is 11 dB higher, with a bound of -42.1 dBc in place of -56.2 dBc. The first PHE and the output phase error agree within 0.003 cycles, so the loop ran the same, and the spur figure moves by that much on a one-code change of the trim.
 
-| Figure | This run | Sign-off run at 322d761 |
+| Figure | Regulator solved alone | Before the change |
 |---|---|---|
 | `cycles.count_errors` | 0 | 0 |
 | `cycles.sign_ok` | 1 | 1 |
 | `cycles.phe_initial` | 0.1025 | 0.1025 |
 | Output phase error, first to last sample | 0.1025 to 0.0112 cycles | 0.1025 to 0.0115 cycles |
+| Preset trimmed from 210 to | 226 | 225 |
 | `cycles.agreement_pct` | 12.3 % | 13.0 % |
 | `cycles.spur_dbc` | -53.8 dBc | -65.2 dBc |
+| CPU of the bench, of the transient | 1,473 s, 1,260 s | 1,416 s, 1,252 s |
+
+Both runs are `signoff sim signoff/basalt_tick.toml cycles --corner ff` of 2026-12-21, side by side with one or two other ngspice runs on the machine.
 
