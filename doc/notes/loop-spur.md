@@ -35,3 +35,5 @@ Figures from the CKV edges of the `signoff run` of 2026-12-20 that the README qu
 A fresh stand-alone run, `python benches/cycles.py --corner tt` on 2026-12-20 with the end-time check of the loop decks in place, printed the same count, sign, output phase and `spur_dbc = -78.709`. Its transient stopped at its done flag at 57.27 ns and passed the check, and the bench took 1,924 s of CPU, 1,756 s of it in the transient.
 
 Every level and every bound is more than 20 dB under the specification's limit. The runs are still correcting their offset (the output phase error falls from 0.088 to 0.033 cycles at tt and from 0.113 to 0.008 at ff, and drifts from 0.077 to 0.111 at ss), so the spur of a run that has settled is not shown by them.
+
+The figure is sensitive to the codes in its window. In two ten-cycle runs at ff whose trims came out one code apart (226 and 225), the window held six and four code updates, and the spur read -53.8 and -65.2 dBc, with bounds of -42.1 and -56.2 dBc (note on the regulator start in the loop decks).
