@@ -53,7 +53,7 @@ All runs are of 2026-12-21. The third attempt was run from a scratch copy of the
 | `python benches/settle.py --corner ff --limit 6` | first | VREG 578.89 mV at 2.559 mA, no stepping in the deck, all 6 cycles run, 238 s of CPU |
 | `signoff sim signoff/basalt_tick.toml cycles --corner ff` | first | VREG 578.88 mV at 2.563 mA, run to its done flag, every row met, 1,473 s of CPU for the bench and 1,260 s in the transient |
 
-The model bench's AC and noise runs of the regulator at ff, with and without the nodeset, gave the same rejection at 100 MHz within 0.002 dB (37.397 dB with the first regulator and 39.387 dB with the third, both at 2.617 mA, the model bench's load), the same DC gain and noise, and the operating point's VREG within 41 µV. Without the nodeset each of their operating points went through gmin stepping, which took the third regulator's two runs 14 s of CPU against 1.9 s with it (`model.blocks.regulator` run alone at ff, and at tt at 1.7 mA with the first regulator).
+The model bench's AC and noise runs of the regulator at ff, with and without the nodeset, gave the same rejection at 100 MHz within 0.002 dB (37.397 dB with the first regulator and 39.387 dB with the third, both at 2.617 mA, the model bench's load), the same DC gain and noise, and the operating point's VREG within 41 µV. Without the nodeset each of their operating points went through gmin stepping, which took the third regulator's two runs 14 s of CPU against 1.9 s with it (`model.blocks.regulator` run alone at ff, and at tt at 1.7 mA with the first regulator). The whole model bench at ff with the first regulator (`signoff sim signoff/basalt_tick.toml model --corner ff`, 479 s of CPU) gave a bandwidth of 10.09 to 10.47 MHz, 65.69° of phase margin, a lock time of 1.58 µs and 2.04 ps of random jitter, the figures of the sign-off run that the README quotes.
 
 The ten-cycle run at ff with the first regulator gave the figures below, beside those of the same command on the tree before this change (bf4df5f), which reproduced the figures of the sign-off run that the README quotes. The held VREG of the two runs differs by 2 µV (578.885 and 578.887 mV). The trim of the preset came out one code apart (226 and 225), and every later code with it, so the spur's window of 48 CKV edges held six code updates instead of four. The spur read from it is 11 dB higher, with a bound of -42.1 dBc in place of -56.2 dBc. The first PHE and the output phase error agree within 0.003 cycles, so the loop ran the same, and the spur figure moves by that much on a one-code change of the trim.
 
