@@ -38,7 +38,7 @@ The search is made once, at 2 mA, which is the same point whatever current the D
 
 A second version searched at zero load. It worked for the first and third regulators, but a draft of the regulator with the VREG_OK comparator and the HOLD input sits at VDD with no load, out of regulation, and its sweep failed on the first step up at tt, ff and ss_cold. From 2 mA the sweep reached 1.2, 2.56 and 3.5 mA at tt, ss, ff, ss_cold, ss_hot and ff_hot_low with each of the three regulators, with one stepped search at 2 mA each time.
 
-The solved VREG differs from that of an operating point found directly at the load by up to 0.3 mV. Nearly all of the difference is on the reference node, which hangs on a 300 Mohm resistor and is converged only to the default tolerance (0.58 mV at 0.58 V). Tighter tolerances made the search fail, so they are not used.
+The search at 2 mA is the same computation whatever the DCO draws, so for a given cell and corner it passes every time or fails every time, and a cell that fails it stops every loop bench at that corner in its first deck. Solutions reached along different paths differ in VREG by up to 0.3 mV (579.08 mV from zero load and 579.37 mV from 2 mA or directly, for the third attempt at ff and 2.564 mA). Nearly all of the difference is on the reference node, which hangs on a 300 Mohm resistor and is converged only to the default tolerance (0.58 mV at 0.58 V). Tighter tolerances made the search fail, so they are not used.
 
 ## Runs
 
