@@ -70,3 +70,18 @@ The ten-cycle run at ff with the first regulator gave the figures below, beside 
 
 Both runs are `signoff sim signoff/basalt_tick.toml cycles --corner ff` of 2026-12-21, side by side with one or two other ngspice runs on the machine.
 
+
+Two more ten-cycle runs went to their done flags with the regulator solved alone, stand-alone with one other ngspice run on the machine (`python benches/cycles.py --corner C`, 2026-12-21).
+
+| Figure | Third attempt, ff | First regulator, tt |
+|---|---|---|
+| `cycles.count_errors` | 0 | 0 |
+| `cycles.sign_ok` | 1 | 1 |
+| `cycles.phe_initial` | 0.0872 | 0.0986 |
+| Output phase error, first to last sample | 0.0872 to 0.0122 cycles | 0.0986 to 0.0097 cycles |
+| Preset trimmed | from 191 to 256 | from 243 to 235 |
+| `cycles.agreement_pct` | 13.7 % | 17.4 % |
+| `cycles.spur_dbc` | -58.6 dBc | -62.0 dBc |
+| CPU of the bench, of the transient | 1,328 s, 1,114 s | 1,158 s, 1,006 s |
+
+The run at tt agrees with the model less well than the sign-off run that the README quotes (9.2 %), and its output phase error ends at 0.0097 cycles against 0.0024 there.
