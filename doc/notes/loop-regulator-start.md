@@ -85,3 +85,5 @@ Two more ten-cycle runs went to their done flags with the regulator solved alone
 | CPU of the bench, of the transient | 1,328 s, 1,114 s | 1,158 s, 1,006 s |
 
 The run at tt agrees with the model less well than the sign-off run that the README quotes (9.2 %), and its output phase error ends at 0.0097 cycles against 0.0024 there.
+
+The same command on the tree before this change (bf4df5f) gave the README's figures at tt again: a trim from 243 to 244, 9.2 % agreement, -59.7 dBc and 1,142 s of CPU. The regulator solved alone therefore moves the trim at tt by nine codes, which is about 0.5 mV of VREG at the ring, the size of the spread between solution paths given above, and the agreement moves from 9.2 % to 17.4 %, still inside 20 %. Why the held VREG at tt moves that much was not run down.
