@@ -86,4 +86,4 @@ Two more ten-cycle runs went to their done flags with the regulator solved alone
 
 The run at tt agrees with the model less well than the sign-off run that the README quotes (9.2 %), and its output phase error ends at 0.0097 cycles against 0.0024 there.
 
-The same command on the tree before this change (bf4df5f) gave the README's figures at tt again: a trim from 243 to 244, 9.2 % agreement, -59.7 dBc and 1,142 s of CPU. The regulator solved alone therefore moves the trim at tt by nine codes, which is about 0.5 mV of VREG at the ring, the size of the spread between solution paths given above, and the agreement moves from 9.2 % to 17.4 %, still inside 20 %. Why the held VREG at tt moves that much was not run down.
+The same command on the tree before this change (bf4df5f) gave the README's figures at tt again: a trim from 243 to 244, 9.2 % agreement, -59.7 dBc and 1,142 s of CPU. The regulator solved alone therefore moves the trim at tt by nine codes, and the agreement moves from 9.2 % to 17.4 %, still inside 20 %. The held VREG is 550.924 mV against 551.323 mV before, 0.4 mV apart, the size of the spread between solution paths given above. Which of the two is nearer the DC solution was not run down.
