@@ -1,0 +1,184 @@
+"""Regulator start from its state solved alone"""
+import math
+import re
+from pathlib import Path
+
+from . import spice
+
+PORTS = ("VDD", "PD", "HOLD", "VREG", "VREG_OK", "VSS")
+INSTANCE = "xregulator"
+NETS = ("vreg", "vreg_ok")
+LINE_NODES = 8
+SWEEP_STEPS = 40
+
+# Load at which the regulator's operating point is searched, about the DCO's running current
+START_LOAD = 2e-3
+
+
+class StartError(spice.SimulationError):
+    pass
+
+
+def ports(netlist_text):
+    """Port names of the regulator subcircuit in a netlist, in order."""
+    text = re.sub(r"\n\s*\+", " ", netlist_text)
+    found = re.search(r"^\s*\.subckt\s+regulator\s+([^\n]*)$", text, re.I | re.M)
+    if found is None:
+        raise StartError("no regulator subcircuit in the netlist")
+    return tuple(word.upper() for word in found.group(1).split() if "=" not in word)
+
+
+def deck(setup, load_a, raw):
+    """The regulator alone, released, with its load swept from START_LOAD to load_a on VREG.
+
+    The operating point is found once, at START_LOAD, and the sweep carries it to
+    load_a in SWEEP_STEPS steps, each started from the last. At ff the operating point
+    at the running load converged or failed on the fourth digit of the load (2.564 and
+    2.5604 mA), and a regulator that is not in regulation at zero load failed its
+    first step up from there.
+    """
+    found = ports(Path(setup.netlist).read_text())
+    if found != PORTS:
+        raise StartError(f"the regulator's ports are {' '.join(found)}, expected {' '.join(PORTS)}")
+    if not (math.isfinite(load_a) and load_a >= 0):
+        raise StartError(f"regulator load {load_a!r} A is not a current of zero or more")
+
+    # Stop half a step past the load, because ngspice sums the steps and can drop a last
+    # point that lands on the stop by rounding.
+    if math.isclose(load_a, START_LOAD, rel_tol=1e-9):
+        analysis = "op"
+    else:
+        step = (load_a - START_LOAD) / SWEEP_STEPS
+        analysis = f"dc Iload {START_LOAD:.9g} {load_a + step / 2:.9g} {step:.9g}"
+    lines = [
+        "* Regulator solved alone",
+        f".include {setup.header}",
+        f".include {setup.netlist}",
+        "* The shunt lets the operating point converge at ff, where gmin and source stepping",
+        "* both failed without it.",
+        ".options rshunt=1e12",
+        "Vdd vdd 0 {vdd}",
+        "Xregulator vdd 0 0 vreg vreg_ok 0 regulator",
+        "Cw_vreg_ok vreg_ok 0 {cwire}",
+        f"Iload vreg 0 DC {START_LOAD:.9g}",
+        ".control",
+        analysis,
+        "set filetype=ascii",
+        f"write {raw}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def last_point(path):
+    """Every vector's value at the last point of an ASCII raw file, by lower-case name.
+
+    Voltages lose their v( ). A DC sweep's first vector is its swept value, which is
+    returned apart, and None takes its place for an operating point.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise StartError(f"the raw file {path} was not written")
+    head, marker, values = path.read_text(errors="replace").partition("\nValues:")
+    names = []
+    for line in head.partition("\nVariables:")[2].splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[0].isdigit():
+            names.append(fields[1].lower())
+    points = re.search(r"^No\. Points:\s*(\d+)", head, re.M)
+    tokens = values.split()
+    if not marker or not names or not points or int(points.group(1)) < 1 \
+            or len(tokens) != int(points.group(1)) * (len(names) + 1):
+        raise StartError(f"{path} does not hold the points that its header lists")
+    try:
+        last = dict(zip(names, (float(token) for token in tokens[-len(names):])))
+    except ValueError:
+        raise StartError(f"{path} ends in a value that is not a number") from None
+    swept = None
+    if re.search(r"^Plotname:\s*DC transfer", head, re.M):
+        swept = last.pop(names[0])
+    vectors = {}
+    for name, value in last.items():
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        vectors[name] = value
+    return swept, vectors
+
+
+def regulator_state(values, vdd):
+    """Nodes under the regulator instance and its VREG and VREG_OK nets, checked.
+
+    Device-internal nodes are left out. The state must hold VREG, every value must be
+    finite, and VREG_OK must be high, because the loop decks run the regulator released.
+    """
+    state = {}
+    for node, value in values.items():
+        node = node.lower()
+        if "#" in node:
+            continue
+        if node.startswith(INSTANCE + ".") or node in NETS:
+            state[node] = float(value)
+    missing = [node for node in NETS if node not in state]
+    if missing:
+        raise StartError(f"the regulator's solved state has no {', '.join(missing)}")
+    if not any(node.startswith(INSTANCE + ".") for node in state):
+        raise StartError(f"the regulator's solved state holds no node under {INSTANCE}.")
+    bad = sorted(node for node, value in state.items() if not math.isfinite(value))
+    if bad:
+        raise StartError(f"the regulator's solved state is not finite at {', '.join(bad[:4])}")
+    if not state["vreg_ok"] > vdd / 2:
+        raise StartError(f"VREG_OK is {state['vreg_ok']:.4g} V in the regulator's solved state, "
+                         f"not high at VDD {vdd:.4g} V")
+    return state
+
+
+def solve(setup, folder, load_a, name):
+    """The regulator's node voltages solved alone under load_a, by lower-case node name.
+
+    The deck holds nothing but the regulator and its load, because any other device
+    changes the search at START_LOAD, and one more branch made it fail at ff.
+    """
+    raw = f"{name}.raw"
+    spice.run(deck(setup, load_a, raw), folder, name)
+    swept, values = last_point(Path(folder) / raw)
+    reached = START_LOAD if swept is None else swept
+    if not math.isclose(reached, load_a, rel_tol=1e-6, abs_tol=1e-12):
+        raise StartError(f"{name}: the load sweep ended at {reached * 1e3:.6g} mA, short of {load_a * 1e3:.6g} mA")
+    state = regulator_state(values, setup.vdd)
+    print(f"{name}: regulator alone at {load_a * 1e3:.3f} mA, VREG {state['vreg'] * 1e3:.2f} mV, "
+          f"VREG_OK {state['vreg_ok']:.3f} V, {len(state)} nodes", flush=True)
+    return state
+
+
+def placed(state, instance=INSTANCE, nets=None):
+    """The state under the names of another deck.
+
+    Nodes under the regulator instance move under instance, and each net in nets
+    (a dict from the solved deck's name) takes its new name. Other names are kept.
+    """
+    nets = nets or {}
+    moved = {}
+    for node, value in state.items():
+        if node.startswith(INSTANCE + "."):
+            node = instance + node[len(INSTANCE):]
+        else:
+            node = nets.get(node, node)
+        if node in moved:
+            raise StartError(f"two nodes of the regulator's state land on {node}")
+        moved[node] = value
+    return moved
+
+
+def lines(state, card=".ic"):
+    """.ic or .nodeset lines that give every node of the state its solved voltage."""
+    if card not in (".ic", ".nodeset"):
+        raise StartError(f"'{card}' is neither .ic nor .nodeset")
+    if not state:
+        raise StartError("the regulator's state is empty")
+    items = []
+    for node, value in sorted(state.items()):
+        if not math.isfinite(value) or not re.fullmatch(r"[\w.]+", node):
+            raise StartError(f"node '{node}' at {value!r} V can't be written as a condition")
+        items.append(f"v({node})={value:.6g}")
+    return "\n".join(f"{card} " + " ".join(items[i:i + LINE_NODES]) for i in range(0, len(items), LINE_NODES)) + "\n"
