@@ -170,6 +170,38 @@ The first closed loop on transistors was reviewed in the same way, and a second 
      - Not used; the count is taken once a cycle between the retimer's flops.
      - As R21.
 
+The logic, the model and the corners were reviewed in the same way after they landed, and a review of that review's fixes corrected some of them (R42 to R46, which take precedence). The rows below are those that the regulator's start-up and scaler carry. R32 to R41 and R43 to R46 stay open in ``signoff/pending`` until the work on the model and the figures builds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Coverage and status
+   * - R29
+     - blocker
+     - On a supply ramp slower than about 1 µs the start-up timer never lifts, the bypass stays open and VREG creeps up through the 3 ms reference filter. VREG_OK trips at 84% of the target, and the logic shows a dead regulator as a normal WAIT.
+     - VREG_OK rises when VDD is above a lockout and VREG is within 5% of the unfiltered divider's target, and falls only on a brown-out. No start-up element is lifted by the supply's own edge. STATUS shows VREG_OK, and a sticky START_TIMEOUT rises when WAIT or SETTLE lasts 2 ms with RST_N high and PD low.
+     - Logic built: VREG_OK and START_TIMEOUT in STATUS, START_LIMIT register, cocotb cases for the 3 ms timeout and for reset held through a ramp (``make cocotb``). Cell open: a fourth start-up design ran the 10 µs ramp at every corner with 0.27 to 0.67% error at VREG_OK, but its 1 ms and 100 ns ramps stop and the supply bench's seeded operating points fail at ff with it, so the cell keeps the timer and ``regulator_startup`` stays in ``signoff/pending`` (``doc/notes/regulator-startup.md``).
+   * - R30
+     - serious
+     - The scaler's mirror starves its drive diode, C0's corner sits at the loop's crossover, and removing C0 costs only 5.5 to 8.4° of margin, because a 75 pF output capacitor does the work.
+     - The scaler's DC current is sourced into the drive node by a cascoded copy of the bias reference, C0 is 0.25 pF on a 1:8 mirror (N = 160, N·C0 = 40 pF), the scale diode takes a cascoded copy of the constant-gm reference, and the output capacitor is sized from the margin with C0 in place (40 pF, about 4,000 µm² of MOS, against about 71 pF that 45° needs without C0).
+     - Regulator AC bench at tt, ss and ff and 0.5 to 5 mA (outside CI, ``make regulator-ac``, ``doc/notes/regulator-impedance-scaler.md``): margin at least 46.6° with C0, removing C0 costs 16.7 to 20.9°, and 19.3° at the point of least margin. C0's measured corner lies 1.08 to 4.5 times above the crossover. Measured N·C0 is 16.5 to 31.5 pF against 36 to 44 pF drawn, and the output noise from 10 to 100 MHz reaches 5.81 nV/√Hz at ss and 0.5 mA, over the plan's 5 nV/√Hz; both are listed in ``signoff/pending``.
+   * - R31
+     - serious
+     - The third regulator was reverted because its held state failed the settling run's operating point at ff, a failure of the solver and not of the circuit.
+     - The cell carries the third regulator's amplifier with R30's scaler. Every deck that holds the regulator starts it from the regulator solved alone: an operating point at 2 mA and a DC sweep of the load to the running current, held by ``.ic`` in the loop decks and given as a ``.nodeset`` to the model's regulator runs.
+     - ``supply.vreg_rejection_db`` at every corner over 8 seeds (built); the settling and cycle decks at ff reached their transients with the third regulator in stand-alone runs (``doc/notes/loop-regulator-start.md``).
+   * - R42
+     - blocker
+     - The regulator alone cannot tell a settled supply from a slow ramp. A VREG_OK at the lockout leaves the reference 61 mV low after a 1 ms ramp at ff, and a bypass held through the ramp lets gain normalisation run on a moving DCO.
+     - The logic's HOLD output keeps the bypass closed from reset until its SETTLE state has seen two mid-code rate readings, 1 µs apart, agree within 1 MHz. It then drops HOLD and starts band search. HOLD stays low until the next reset, PD or brown-out.
+     - Logic built: SETTLE and HOLD in the RTL, cocotb cases with 10 µs and 1 ms ramps at ff in the plant (band equal to the settled one, NORM_GAIN within 0.33%) and a 35 mV step after lock (VREG_OK high, HOLD low). SETTLE adds 1.30 µs on a settled supply, so lock from reset in the logic bench is 2.84 to 2.98 µs, and the model, whose calibration starts at band search, does not include it (``lock_from_reset_settle`` in ``signoff/pending``). The cell's HOLD input is not yet connected inside (R29).
+
 Cases from a second reading
 ---------------------------
 
