@@ -595,9 +595,9 @@ def vreg_points(setup, folder, load, seeds, name="dco_vreg", states=None):
         vreg[seed] = solved["vreg"]
         if states is not None:
             states[seed] = regulator_nodes(solved)
+        print(f"{name}: seed {seed}, VREG {vreg[seed] * 1e3:.2f} mV", flush=True)
     if states is not None:
         states[0] = regulator_nodes(state)
-        print(f"{name}: seed {seed}, VREG {vreg[seed] * 1e3:.2f} mV", flush=True)
     cpu = child_cpu() - before
     print(f"{name}: {len(seeds)} seeds at {len(names)} devices, {load * 1e3:.3f} mA load, CPU {cpu:.0f} s",
           flush=True)
