@@ -24,12 +24,12 @@ def waveforms(offset=-0.03, rise_at=2e-6, step_at=5e-6, step=2e-3, stop=20e-6):
 
 
 def test_known_answer():
-    print("known answer: 3 % low, VREG_OK at 2 us, 2 mV step after it")
+    print("known answer: 3 % low, VREG_OK at 2 us")
     result = startup.evaluate(*waveforms(), SUPPLY)
     assert result.error_pct == pytest.approx(3.0, abs=0.01)
-    assert result.final_error_pct == pytest.approx(3.0, abs=0.01)
+    assert result.rise_s == pytest.approx(2e-6, abs=2e-9)
     assert result.startup_s == pytest.approx(2e-6 - 0.95e-6, abs=2e-9)
-    assert result.drift_v == pytest.approx(2e-3, abs=1e-5)
+    assert result.vdd_at_rise == pytest.approx(SUPPLY, abs=1e-6)
     assert result.rises == 1
 
 
@@ -42,13 +42,13 @@ def test_error_scales_and_takes_its_magnitude():
     assert high == pytest.approx(2.0, abs=0.01)
 
 
-def test_early_rise_gives_negative_startup_time():
-    print("VREG_OK during the ramp: start-up time below zero")
-    t, vdd, vreg, ok = waveforms(rise_at=0.6e-6)
-    ok = np.where(t >= 0.6e-6, vdd, 0.0)
+def test_early_rise_gives_negative_startup_time_and_its_supply():
+    print("VREG_OK during the ramp: start-up time below zero, VDD at the rise")
+    t, vdd, vreg, ok = waveforms(rise_at=0.8e-6)
+    ok = np.where(t >= 0.8e-6, vdd, 0.0)
     result = startup.evaluate(t, vdd, vreg, ok, SUPPLY)
-    assert result.startup_s == pytest.approx(0.6e-6 - 0.95e-6, abs=2e-9)
-    assert result.vdd_at_rise == pytest.approx(0.42, abs=1e-3)
+    assert result.startup_s == pytest.approx(0.8e-6 - 0.95e-6, abs=2e-9)
+    assert result.vdd_at_rise == pytest.approx(0.56, abs=1e-3)
 
 
 def test_vreg_ok_following_a_low_supply_is_not_a_rise():
@@ -59,20 +59,65 @@ def test_vreg_ok_following_a_low_supply_is_not_a_rise():
     assert result.startup_s == pytest.approx(2e-6 - 0.95e-6, abs=2e-9)
 
 
-def test_final_error_uses_the_settled_supply():
-    print("VREG_OK at 60 % of the ramp: error against the final target")
+def test_readings_follow_a_vreg_ramp():
+    print("readings: VREG rising 1 mV/us at 5 GHz/V gives 5 MHz between readings")
+    t = np.linspace(0, 10e-6, 10001)
+    vreg = 0.5 + 1e3 * t
+    times, rates = startup.readings(t, vreg, 2e-6, 5e9)
+    assert times[0] == pytest.approx(3e-6)
+    assert np.diff(times) == pytest.approx(np.full(times.size - 1, 1e-6))
+    assert np.diff(rates) == pytest.approx(np.full(times.size - 1, 5e6), rel=1e-6)
+    falling = startup.readings(t, 1.0 - vreg, 2e-6, 5e9)[1]
+    assert np.diff(falling) == pytest.approx(np.full(times.size - 1, -5e6), rel=1e-6)
+
+
+def test_reading_averages_its_window():
+    print("readings: a 1 mV step halfway through the 256 ns window reads half")
+    t = np.linspace(0, 3e-6, 300001)
+    vreg = np.where(t >= 2e-6 - 128e-9, 1e-3, 0.0)
+    times, rates = startup.readings(t, vreg, 0.0, 1e9)
+    assert rates[1] == pytest.approx(0.5e6, rel=0.03)
+    assert rates[0] == pytest.approx(0.0, abs=1.0)
+
+
+def test_release_at_the_first_agreement():
+    print("release: steps of 5, 0.5 and 0.1 MHz release at the third reading")
+    times = np.array([1e-6, 2e-6, 3e-6, 4e-6])
+    assert startup.release_time(times, np.array([0.0, 5e6, 5.5e6, 5.6e6])) == pytest.approx(3e-6)
+    assert startup.release_time(times, np.array([0.0, -5e6, -5.5e6, -5.6e6])) == pytest.approx(3e-6)
+    assert startup.release_time(times, np.array([0.0, 2e6, 4e6, 6e6])) is None
+
+
+def test_after_release_known_answer():
+    print("after the release: 3 % under the settled target, 2 mV step in the window")
+    t, vdd, vreg, ok = waveforms()
+    result = startup.after_release(t, vreg, 4e-6, SUPPLY)
+    assert result.error_pct == pytest.approx(3.0, abs=0.01)
+    assert result.drift_v == pytest.approx(2e-3, abs=1e-5)
+    assert result.time_s == 4e-6
+
+
+def test_after_release_uses_the_settled_supply():
+    print("after the release: the target is the settled divider's, not the one at the release")
     t, vdd, vreg, ok = waveforms(offset=0.0)
-    ok = np.where(t >= 0.6e-6, vdd, 0.0)
-    result = startup.evaluate(t, vdd, vreg, ok, SUPPLY)
-    assert result.error_pct == pytest.approx(0.0, abs=0.05)
-    assert result.final_error_pct == pytest.approx(40.0, abs=0.1)
+    result = startup.after_release(t, vreg, 0.5e-6, SUPPLY)
+    assert result.error_pct == pytest.approx(50.0, abs=0.1)
+
+
+def test_short_run_and_a_release_outside_fail():
+    print("a run that ends inside the drift window, or a release outside the run, must fail")
+    t, vdd, vreg, ok = waveforms(stop=8e-6)
+    with pytest.raises(startup.MeasurementError, match="drift window"):
+        startup.after_release(t, vreg, 2e-6, SUPPLY)
+    with pytest.raises(startup.MeasurementError, match="outside"):
+        startup.after_release(t, vreg, 9e-6, SUPPLY)
 
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
 def test_worst_error_in_both_orders(order):
     print(f"worst error over ramps in order {order}")
     values = {"a": 1.5, "b": 4.0}
-    results = {name: startup.Startup(values[name], 0.0, 0.7, 0.0, 0.0, 1) for name in order}
+    results = {name: startup.Startup(values[name], 0.7, 1e-6, 0.0, 1) for name in order}
     assert startup.worst_error(results) == (4.0, "b")
 
 
@@ -83,32 +128,34 @@ def test_missing_vreg_ok_edge_fails():
         startup.evaluate(t, vdd, vreg, np.zeros_like(t), SUPPLY)
 
 
-def test_short_run_fails():
-    print("a run that ends inside the drift window must fail")
-    with pytest.raises(startup.MeasurementError, match="drift window"):
-        startup.evaluate(*waveforms(stop=8e-6), SUPPLY)
-
-
 def test_garbled_input_fails():
-    print("non-finite and unequal waveforms must fail")
+    print("non-finite and unequal waveforms, and a bad sensitivity, must fail")
     t, vdd, vreg, ok = waveforms()
-    vreg = vreg.copy()
-    vreg[100] = np.nan
+    bad = vreg.copy()
+    bad[100] = np.nan
     with pytest.raises(startup.MeasurementError):
-        startup.evaluate(t, vdd, vreg, ok, SUPPLY)
+        startup.evaluate(t, vdd, bad, ok, SUPPLY)
     with pytest.raises(startup.MeasurementError):
         startup.evaluate(t, vdd[:-1], vreg, ok, SUPPLY)
+    with pytest.raises(startup.MeasurementError):
+        startup.readings(t, bad, 1e-6, 5e9)
+    with pytest.raises(startup.MeasurementError):
+        startup.readings(t, vreg, 1e-6, 0.0)
+    with pytest.raises(startup.MeasurementError):
+        startup.release_time(np.array([1e-6, 2e-6]), np.array([0.0, np.nan]))
+    with pytest.raises(startup.MeasurementError):
+        startup.after_release(t, bad, 4e-6, SUPPLY)
 
 
 def test_missing_and_garbled_tables_fail(tmp_path):
     print("missing, garbled and truncated tables must fail")
     with pytest.raises(startup.spice.SimulationError):
-        startup.read_waveforms(tmp_path / "none.txt", 3, 1e-6)
+        startup.read_waveforms(tmp_path / "none.txt", 4, 1e-6)
     garbled = tmp_path / "garbled.txt"
-    garbled.write_text("0 0.1 0 0.2 0\n1e-6 x 1e-6 0.3 1e-6\n")
+    garbled.write_text("0 0.1 0 0.2 0 0 0 0\n1e-6 x 1e-6 0.3 1e-6 0 1e-6 0\n")
     with pytest.raises((startup.MeasurementError, startup.spice.SimulationError)):
-        startup.read_waveforms(garbled, 3, 1e-6)
+        startup.read_waveforms(garbled, 4, 1e-6)
     short = tmp_path / "short.txt"
-    short.write_text("0 0 0 0 0 0\n5e-7 0.1 5e-7 0.1 5e-7 0\n")
+    short.write_text("0 0 0 0 0 0 0 0\n5e-7 0.1 5e-7 0.1 5e-7 0 5e-7 0\n")
     with pytest.raises(startup.MeasurementError, match="stopped"):
-        startup.read_waveforms(short, 3, 1e-6)
+        startup.read_waveforms(short, 4, 1e-6)
