@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, mismatch, spice
+from . import measure, mismatch, regulator_start, spice
 
 COARSE_BITS = 6
 FINE_BITS = 9
@@ -400,6 +400,11 @@ def simulate(setup, folder, codes, schedule, name, vreg_source=False, preload=0.
     before = child_cpu()
     step = schedule.step
     seeded = dict(options.nodeset) if options and options.nodeset else None
+
+    # Hold the regulator at its state solved alone from the first attempt, because its
+    # operating point with HOLD low failed in the search through the reference node
+    if seeded is None and not vreg_source:
+        seeded = regulator_nodeset(setup, folder, name)
     solved = seeded
     for attempt, (shunt, preload_scale, step_scale, start) in enumerate(ATTEMPTS):
         if start and vreg_source:
@@ -509,61 +514,12 @@ def seed_spread(vreg):
 
 def regulator_state(setup, folder, load, name, vdd_shift=0.0):
     """The regulator's nodes solved alone at a DC load (A) and a VDD shift (V), as (node, voltage) pairs."""
-    return tuple(regulator_nodes(solved_regulator(setup, folder, load, name, vdd_shift)).items())
+    return tuple(regulator_start.solve(setup, folder, load, name, vdd_shift=vdd_shift).items())
 
 
 def regulator_nodeset(setup, folder, name):
     """The regulator's node voltages, solved alone with NODESET_LOAD, for a .nodeset."""
-    return regulator_nodes(solved_regulator(setup, folder, NODESET_LOAD, f"{name}_nodeset"))
-
-
-def regulator_nodes(values):
-    """The regulator's nodes among a run's node voltages."""
-    return {node: value for node, value in values.items()
-            if "#" not in node and (node.startswith("xregulator.") or node in ("vreg", "vreg_ok"))}
-
-
-def regulator_deck(setup, load, title, vdd_shift=0.0, mirror=False):
-    lines = [
-        f"* {title}",
-        f".include {setup.header}",
-        f".include {setup.netlist}",
-        ".options rshunt=1e12",
-        f"Vdd vdd 0 {{vdd+{vdd_shift:g}}}",
-        "Xregulator vdd 0 0 vreg vreg_ok 0 regulator",
-        "Cok vreg_ok 0 {2*cwire}",
-    ]
-    if mirror:
-        return lines + [f"Iload 0 load_ref DC {load / 20:.6g}", "Nload_ref load_ref load_ref 0 0 nmos_lvt l=40n nfin=10",
-                        "Nload vreg load_ref 0 0 nmos_lvt l=40n nfin=200"]
-    return lines + [f"Iload vreg 0 DC {load:.6g}"]
-
-
-def solved_regulator(setup, folder, load, name, vdd_shift=0.0, alters=(), start=None):
-    """Every node voltage of the regulator alone at an ideal DC load (A), solved in two steps.
-
-    With the ideal load the operating point failed at ff, and at ss for one seed, the
-    trouble shown at pd_n, because the load pulls VREG below ground while the solver
-    homes in. Through a 1:20 mirror, whose current stops as VREG falls, it converges,
-    and that state is the nodeset of the operating point with the ideal load. start,
-    when given, is the nodeset of the mirror's step, and alters apply to both steps.
-    """
-    lines = regulator_deck(setup, load, "Regulator operating point through a mirror load", vdd_shift, mirror=True)
-    nodes = [f"v({node})={value:.9g}" for node, value in (start or {}).items()]
-    lines += [".nodeset " + " ".join(nodes[i:i + 8]) for i in range(0, len(nodes), 8)]
-    lines += [".control", *alters, "op", "print all", ".endc", ".end"]
-    first = regulator_nodes(spice.run("\n".join(lines) + "\n", folder, f"{name}_mirror", expect=["vreg"]))
-    return seed_state(setup, folder, load, first, list(alters), name, vdd_shift)
-
-
-def seed_state(setup, folder, load, start, alters, name, vdd_shift=0.0):
-    """Node voltages of the regulator alone at one seed's offsets, solved from a nodeset of start."""
-    nodes = [f"v({node})={value:.9g}" for node, value in start.items()]
-    lines = regulator_deck(setup, load, "Seeded regulator operating point", vdd_shift)
-    lines += [".nodeset " + " ".join(nodes[i:i + 8]) for i in range(0, len(nodes), 8)]
-    lines += [".control", *alters, "op", "print all", ".endc", ".end"]
-    values = spice.run("\n".join(lines) + "\n", folder, name, expect=["vreg"])
-    return {node: value for node, value in values.items() if "#" not in node and node != "vdd"}
+    return regulator_start.solve(setup, folder, NODESET_LOAD, f"{name}_nodeset")
 
 
 def vreg_points(setup, folder, load, seeds, name="dco_vreg", states=None):
@@ -571,8 +527,7 @@ def vreg_points(setup, folder, load, seeds, name="dco_vreg", states=None):
 
     The regulator on transistors carries the running DCO's current (load, A) as a DC
     load, because the DCO's devices move VREG only through this current. Each seed is
-    solved as its own operating point, through the mirror load first, started from a
-    nodeset of the state without mismatch. Returns (VREG without mismatch, {seed: VREG}, CPU s). A states dict,
+    solved alone as its own operating point. Returns (VREG without mismatch, {seed: VREG}, CPU s). A states dict,
     when given, receives each seed's regulator nodes, and those without mismatch as
     seed 0.
     """
@@ -584,20 +539,17 @@ def vreg_points(setup, folder, load, seeds, name="dco_vreg", states=None):
     sigma = setup.param("sigvt")
     before = child_cpu()
 
-    # Solve the regulator without mismatch
-    state = solved_regulator(setup, folder, load, f"{name}_nominal")
-
-    # Solve each seed from the state without mismatch
+    # Solve the regulator without mismatch and at each seed
+    state = regulator_start.solve(setup, folder, load, f"{name}_nominal")
     vreg = {}
     for seed in seeds:
-        solved = solved_regulator(setup, folder, load, f"{name}_seed{seed}", alters=mismatch.alters(names, sigma, seed),
-                                  start=state)
+        solved = regulator_start.solve(setup, folder, load, f"{name}_seed{seed}", mismatch.alters(names, sigma, seed))
         vreg[seed] = solved["vreg"]
         if states is not None:
-            states[seed] = regulator_nodes(solved)
+            states[seed] = solved
         print(f"{name}: seed {seed}, VREG {vreg[seed] * 1e3:.2f} mV", flush=True)
     if states is not None:
-        states[0] = regulator_nodes(state)
+        states[0] = state
     cpu = child_cpu() - before
     print(f"{name}: {len(seeds)} seeds at {len(names)} devices, {load * 1e3:.3f} mA load, CPU {cpu:.0f} s",
           flush=True)

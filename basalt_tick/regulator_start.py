@@ -8,11 +8,11 @@ from . import spice
 PORTS = ("VDD", "PD", "HOLD", "VREG", "VREG_OK", "VSS")
 INSTANCE = "xregulator"
 NETS = ("vreg", "vreg_ok")
+# The mirror load's gate, which a nodeset must hold too: without it the seeded
+# operating point of the supply deck failed at tt
+LOAD_NETS = ("load_ref",)
 LINE_NODES = 8
-SWEEP_STEPS = 40
-
-# Load at which the regulator's operating point is searched, about the DCO's running current
-START_LOAD = 2e-3
+HOLD_STEPS = 20
 
 
 class StartError(spice.SimulationError):
@@ -28,28 +28,36 @@ def ports(netlist_text):
     return tuple(word.upper() for word in found.group(1).split() if "=" not in word)
 
 
-def deck(setup, load_a, raw):
-    """The regulator alone, released, with its load swept from START_LOAD to load_a on VREG.
+def load_lines(load_a, mirror):
+    """An ideal DC load on VREG, or the same current through a 1:20 NMOS mirror."""
+    if mirror:
+        return [f"Iload 0 load_ref DC {load_a / 20:.9g}",
+                "Nload_ref load_ref load_ref 0 0 nmos_lvt l=40n nfin=10",
+                "Nload vreg load_ref 0 0 nmos_lvt l=40n nfin=200"]
+    return [f"Iload vreg 0 DC {load_a:.9g}"]
 
-    The operating point is found once, at START_LOAD, and the sweep carries it to
-    load_a in SWEEP_STEPS steps, each started from the last. At ff the operating point
-    at the running load converged or failed on the fourth digit of the load (2.564 and
-    2.5604 mA), and a regulator that is not in regulation at zero load failed its
-    first step up from there.
+
+def deck(setup, load_a, raw, alters=(), mirror=False, vdd_shift=0.0):
+    """The regulator alone under load_a, solved with HOLD high and then swept to HOLD low.
+
+    With HOLD high the bypass ties the reference to its divider and every start-up
+    condition sits far from its threshold, so the operating point has one solution
+    and converged at every corner. Solved with HOLD low, the search through the
+    300 Mohm reference node failed at tt and ff. The sweep of HOLD then carries the
+    solution to the released state in HOLD_STEPS steps, each started from the last.
     """
     found = ports(Path(setup.netlist).read_text())
     if found != PORTS:
         raise StartError(f"the regulator's ports are {' '.join(found)}, expected {' '.join(PORTS)}")
     if not (math.isfinite(load_a) and load_a >= 0):
         raise StartError(f"regulator load {load_a!r} A is not a current of zero or more")
+    if not math.isfinite(vdd_shift):
+        raise StartError(f"supply shift {vdd_shift!r} V is not a number")
 
-    # Stop half a step past the load, because ngspice sums the steps and can drop a last
+    # Stop half a step past zero, because ngspice sums the steps and can drop a last
     # point that lands on the stop by rounding.
-    if math.isclose(load_a, START_LOAD, rel_tol=1e-9):
-        analysis = "op"
-    else:
-        step = (load_a - START_LOAD) / SWEEP_STEPS
-        analysis = f"dc Iload {START_LOAD:.9g} {load_a + step / 2:.9g} {step:.9g}"
+    vdd = setup.vdd + vdd_shift
+    step = vdd / HOLD_STEPS
     lines = [
         "* Regulator solved alone",
         f".include {setup.header}",
@@ -57,12 +65,14 @@ def deck(setup, load_a, raw):
         "* The shunt lets the operating point converge at ff, where gmin and source stepping",
         "* both failed without it.",
         ".options rshunt=1e12",
-        "Vdd vdd 0 {vdd}",
-        "Xregulator vdd 0 0 vreg vreg_ok 0 regulator",
+        f"Vdd vdd 0 {vdd:.9g}",
+        f"Vhold hold 0 {vdd:.9g}",
+        "Xregulator vdd 0 hold vreg vreg_ok 0 regulator",
         "Cw_vreg_ok vreg_ok 0 {cwire}",
-        f"Iload vreg 0 DC {START_LOAD:.9g}",
+        *load_lines(load_a, mirror),
         ".control",
-        analysis,
+        *alters,
+        f"dc Vhold {vdd:.9g} {-step / 2:.9g} {-step:.9g}",
         "set filetype=ascii",
         f"write {raw}",
         ".endc",
@@ -107,7 +117,7 @@ def last_point(path):
 
 
 def regulator_state(values, vdd):
-    """Nodes under the regulator instance and its VREG and VREG_OK nets, checked.
+    """Nodes under the regulator instance, its VREG and VREG_OK nets and its load's, checked.
 
     Device-internal nodes are left out. The state must hold VREG, every value must be
     finite, and VREG_OK must be high, because the loop decks run the regulator released.
@@ -117,7 +127,7 @@ def regulator_state(values, vdd):
         node = node.lower()
         if "#" in node:
             continue
-        if node.startswith(INSTANCE + ".") or node in NETS:
+        if node.startswith(INSTANCE + ".") or node in NETS or node in LOAD_NETS:
             state[node] = float(value)
     missing = [node for node in NETS if node not in state]
     if missing:
@@ -133,19 +143,20 @@ def regulator_state(values, vdd):
     return state
 
 
-def solve(setup, folder, load_a, name):
-    """The regulator's node voltages solved alone under load_a, by lower-case node name.
+def solve(setup, folder, load_a, name, alters=(), mirror=False, vdd_shift=0.0):
+    """The regulator's node voltages solved alone under load_a with HOLD low, by lower-case node name.
 
+    alters are control lines applied before the analysis, such as one seed's offsets.
     The deck holds nothing but the regulator and its load, because any other device
-    changes the search at START_LOAD, and one more branch made it fail at ff.
+    changes the search, and one more branch made it fail at ff.
     """
     raw = f"{name}.raw"
-    spice.run(deck(setup, load_a, raw), folder, name)
+    spice.run(deck(setup, load_a, raw, alters, mirror, vdd_shift), folder, name)
     swept, values = last_point(Path(folder) / raw)
-    reached = START_LOAD if swept is None else swept
-    if not math.isclose(reached, load_a, rel_tol=1e-6, abs_tol=1e-12):
-        raise StartError(f"{name}: the load sweep ended at {reached * 1e3:.6g} mA, short of {load_a * 1e3:.6g} mA")
-    state = regulator_state(values, setup.vdd)
+    step = (setup.vdd + vdd_shift) / HOLD_STEPS
+    if swept is None or abs(swept) > step:
+        raise StartError(f"{name}: the sweep of HOLD ended at {swept!r} V, not at zero")
+    state = regulator_state(values, setup.vdd + vdd_shift)
     print(f"{name}: regulator alone at {load_a * 1e3:.3f} mA, VREG {state['vreg'] * 1e3:.2f} mV, "
           f"VREG_OK {state['vreg_ok']:.3f} V, {len(state)} nodes", flush=True)
     return state
@@ -180,5 +191,5 @@ def lines(state, card=".ic"):
     for node, value in sorted(state.items()):
         if not math.isfinite(value) or not re.fullmatch(r"[\w.]+", node):
             raise StartError(f"node '{node}' at {value!r} V can't be written as a condition")
-        items.append(f"v({node})={value:.6g}")
+        items.append(f"v({node})={value:.9g}")
     return "\n".join(f"{card} " + " ".join(items[i:i + LINE_NODES]) for i in range(0, len(items), LINE_NODES)) + "\n"

@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from basalt_tick import dco, measure, mismatch, spice  # noqa: E402
+from basalt_tick import dco, measure, mismatch, regulator_start, spice  # noqa: E402
 
 CELLS = ["regulator", "dco", "driver"]
 TONE_HZ = 100e6
@@ -184,7 +184,7 @@ def regulator_nodes(path):
 def seed_deck(setup, netlist, alters, load_ma=SEED_LOAD_MA, nodes_file="nodes.txt", start=None):
     """Regulator alone with a current-mirror load: operating point and the 100 MHz transfer.
 
-    start, the regulator's nodes without mismatch, is the seed's nodeset.
+    start, the seed's regulator and load nodes solved alone, is its nodeset.
     """
     nets = {"VDD": "vdd", "VSS": "0", "PD": "0", "HOLD": "0", "VREG": "vreg", "VREG_OK": "vreg_ok"}
     lines = [
@@ -195,7 +195,7 @@ def seed_deck(setup, netlist, alters, load_ma=SEED_LOAD_MA, nodes_file="nodes.tx
         "",
         f"Vsupply vdd 0 dc {setup.vdd:g} ac 1",
         instance("Xregulator", "regulator", ports(netlist, "regulator"), nets),
-        *nodeset_lines(start or {}),
+        *([regulator_start.lines(start, ".nodeset")] if start else []),
         "* Load with almost no conductance, the worst case for rejection, at the DCO's",
         "* largest current",
         f"Iload 0 load_ref {load_ma / 20:g}m",
@@ -262,9 +262,11 @@ def run_seeds(setup, netlist, sigma):
     for seed in [0, *SEEDS]:
         alters = seed_alters(netlist, sigma, seed)[0] if seed else []
         nodes_file = f"seed{seed}_nodes.txt"
-        # Start each seed from the state without mismatch, because at tt seed 1 failed its
-        # operating point from the default start, the trouble shown at pd_n
-        start = results[0]["nodes"] if seed else None
+
+        # Start each seed from its own state solved alone, because the operating point
+        # with HOLD low failed from the default start at tt and ff
+        start = regulator_start.solve(setup, setup.folder, SEED_LOAD_MA * 1e-3, f"seed{seed}_alone", alters,
+                                      mirror=True)
         values = spice.run(seed_deck(setup, netlist, alters, nodes_file=nodes_file, start=start), setup.folder,
                            f"seed{seed}", expect=["vreg_dc", "load_ma", "rejection_db"])
         values["nodes"] = regulator_nodes(setup.folder / nodes_file)
