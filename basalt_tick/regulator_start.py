@@ -12,7 +12,12 @@ NETS = ("vreg", "vreg_ok")
 # operating point of the supply deck failed at tt
 LOAD_NETS = ("load_ref",)
 LINE_NODES = 8
-HOLD_STEPS = 20
+RAIL_MARGIN = 0.1
+# HOLD's release in the start deck: the regulator settles within about 100 ns of it
+HOLD_AT = 10e-9
+HOLD_FALL = 20e-12
+RELEASE_STOP = 400e-9
+RELEASE_STEP = 1e-9
 
 
 class StartError(spice.SimulationError):
@@ -37,14 +42,16 @@ def load_lines(load_a, mirror):
     return [f"Iload vreg 0 DC {load_a:.9g}"]
 
 
-def deck(setup, load_a, raw, alters=(), mirror=False, vdd_shift=0.0):
-    """The regulator alone under load_a, solved with HOLD high and then swept to HOLD low.
+def deck(setup, load_a, raw, alters=(), mirror=False, vdd_shift=0.0, start=None):
+    """The regulator alone under load_a, solved with HOLD high and then released in a short transient.
 
     With HOLD high the bypass ties the reference to its divider and every start-up
-    condition sits far from its threshold, so the operating point has one solution
-    and converged at every corner. Solved with HOLD low, the search through the
-    300 Mohm reference node failed at tt and ff. The sweep of HOLD then carries the
-    solution to the released state in HOLD_STEPS steps, each started from the last.
+    condition sits far from its threshold, so the operating point has one solution.
+    Solved with HOLD low, the search through the 300 Mohm reference node failed at tt
+    and ff, and a DC sweep of HOLD failed at some seeds where the gates on HOLD switch.
+    HOLD then falls as the logic drops it, and the run's last point is the released
+    state. With start, a released state, the deck is instead one operating point with
+    HOLD low and start as its nodeset.
     """
     found = ports(Path(setup.netlist).read_text())
     if found != PORTS:
@@ -54,11 +61,13 @@ def deck(setup, load_a, raw, alters=(), mirror=False, vdd_shift=0.0):
     if not math.isfinite(vdd_shift):
         raise StartError(f"supply shift {vdd_shift!r} V is not a number")
 
-    # Stop half a step past zero, because ngspice sums the steps and can drop a last
-    # point that lands on the stop by rounding.
     vdd = setup.vdd + vdd_shift
-    step = vdd / HOLD_STEPS
-    lines = [
+    if start:
+        hold, analysis = "0", ["op"]
+    else:
+        hold = f"PWL(0 {vdd:.9g} {HOLD_AT:.9g} {vdd:.9g} {HOLD_AT + HOLD_FALL:.9g} 0)"
+        analysis = [f"tran {RELEASE_STEP:.9g} {RELEASE_STOP:.9g} 0 {RELEASE_STEP:.9g}"]
+    text = [
         "* Regulator solved alone",
         f".include {setup.header}",
         f".include {setup.netlist}",
@@ -66,26 +75,27 @@ def deck(setup, load_a, raw, alters=(), mirror=False, vdd_shift=0.0):
         "* both failed without it.",
         ".options rshunt=1e12",
         f"Vdd vdd 0 {vdd:.9g}",
-        f"Vhold hold 0 {vdd:.9g}",
+        f"Vhold hold 0 {hold}",
         "Xregulator vdd 0 hold vreg vreg_ok 0 regulator",
         "Cw_vreg_ok vreg_ok 0 {cwire}",
         *load_lines(load_a, mirror),
+        *([lines(start, ".nodeset")] if start else []),
         ".control",
         *alters,
-        f"dc Vhold {vdd:.9g} {-step / 2:.9g} {-step:.9g}",
+        *analysis,
         "set filetype=ascii",
         f"write {raw}",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(text) + "\n"
 
 
 def last_point(path):
     """Every vector's value at the last point of an ASCII raw file, by lower-case name.
 
-    Voltages lose their v( ). A DC sweep's first vector is its swept value, which is
-    returned apart, and None takes its place for an operating point.
+    Voltages lose their v( ). The first vector of a DC sweep or a transient, its swept
+    value or time, is returned apart, and None takes its place for an operating point.
     """
     path = Path(path)
     if not path.exists():
@@ -106,7 +116,7 @@ def last_point(path):
     except ValueError:
         raise StartError(f"{path} ends in a value that is not a number") from None
     swept = None
-    if re.search(r"^Plotname:\s*DC transfer", head, re.M):
+    if re.search(r"^Plotname:\s*(DC transfer|Transient Analysis)", head, re.M):
         swept = last.pop(names[0])
     vectors = {}
     for name, value in last.items():
@@ -120,7 +130,7 @@ def regulator_state(values, vdd):
     """Nodes under the regulator instance, its VREG and VREG_OK nets and its load's, checked.
 
     Device-internal nodes are left out. The state must hold VREG, every value must be
-    finite, and VREG_OK must be high, because the loop decks run the regulator released.
+    finite and within RAIL_MARGIN of the rails, and VREG_OK must be high, because the loop decks run the regulator released.
     """
     state = {}
     for node, value in values.items():
@@ -137,6 +147,11 @@ def regulator_state(values, vdd):
     bad = sorted(node for node, value in state.items() if not math.isfinite(value))
     if bad:
         raise StartError(f"the regulator's solved state is not finite at {', '.join(bad[:4])}")
+
+    # A search that ngspice reports as converged has left nodes at 1e10 V
+    wild = sorted(node for node, value in state.items() if not -RAIL_MARGIN <= value <= vdd + RAIL_MARGIN)
+    if wild:
+        raise StartError(f"the regulator's solved state lies outside the rails at {', '.join(wild[:4])}")
     if not state["vreg_ok"] > vdd / 2:
         raise StartError(f"VREG_OK is {state['vreg_ok']:.4g} V in the regulator's solved state, "
                          f"not high at VDD {vdd:.4g} V")
@@ -147,16 +162,29 @@ def solve(setup, folder, load_a, name, alters=(), mirror=False, vdd_shift=0.0):
     """The regulator's node voltages solved alone under load_a with HOLD low, by lower-case node name.
 
     alters are control lines applied before the analysis, such as one seed's offsets.
-    The deck holds nothing but the regulator and its load, because any other device
-    changes the search, and one more branch made it fail at ff.
+    An ideal load is solved in two steps. Through a 1:20 mirror, whose current stops as
+    VREG falls, the sweep of HOLD converges, and its state is the nodeset of the
+    operating point with the ideal load. With the ideal load alone the search failed at
+    tt and ff, with trouble shown at pd_n, as the load pulled VREG below ground. The deck
+    holds nothing but the regulator and its load, because any other device changes the
+    search.
     """
-    raw = f"{name}.raw"
-    spice.run(deck(setup, load_a, raw, alters, mirror, vdd_shift), folder, name)
-    swept, values = last_point(Path(folder) / raw)
-    step = (setup.vdd + vdd_shift) / HOLD_STEPS
-    if swept is None or abs(swept) > step:
-        raise StartError(f"{name}: the sweep of HOLD ended at {swept!r} V, not at zero")
-    state = regulator_state(values, setup.vdd + vdd_shift)
+    vdd = setup.vdd + vdd_shift
+    first = f"{name}_mirror" if not mirror else name
+    spice.run(deck(setup, load_a, f"{first}.raw", alters, True, vdd_shift), folder, first)
+    swept, values = last_point(Path(folder) / f"{first}.raw")
+    if swept is None or not math.isclose(swept, RELEASE_STOP, rel_tol=1e-6):
+        raise StartError(f"{first}: the release run ended at {swept!r} s, not at {RELEASE_STOP:g} s")
+    if not values.get("hold", 1.0) == 0.0:
+        raise StartError(f"{first}: HOLD is not low at the end of the release run")
+    state = regulator_state(values, vdd)
+    if not mirror:
+        start = {node: value for node, value in state.items() if node not in LOAD_NETS}
+        spice.run(deck(setup, load_a, f"{name}.raw", alters, False, vdd_shift, start), folder, name)
+        swept, values = last_point(Path(folder) / f"{name}.raw")
+        if swept is not None:
+            raise StartError(f"{name}: the ideal load's run is not an operating point")
+        state = regulator_state(values, vdd)
     print(f"{name}: regulator alone at {load_a * 1e3:.3f} mA, VREG {state['vreg'] * 1e3:.2f} mV, "
           f"VREG_OK {state['vreg_ok']:.3f} V, {len(state)} nodes", flush=True)
     return state

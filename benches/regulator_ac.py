@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from basalt_tick import spice  # noqa: E402
+from basalt_tick import regulator_start, spice  # noqa: E402
 
 CELL = "regulator"
 RATIO = 0.786
@@ -321,7 +321,11 @@ def ac_runs(setup, folder, load_ma, netlist, noise, shunt, state=None):
     # At ss_cold and 2.5 mA the operating point converged by source stepping, and the
     # AC analysis after it failed its own, with the trouble at the power-down node
     # pd_n, so each run starts from the solved state. A state given by the caller,
-    # solved on the same dc circuit, is used as it is.
+    # solved on the same dc circuit, is used as it is. Otherwise the search starts from
+    # the regulator solved alone, because with HOLD low it failed from the default start.
+    if state is None:
+        alone = regulator_start.solve(setup, folder, load_ma * 1e-3, "alone", mirror=True)
+        state = regulator_start.placed(alone, "xreg", {"vreg_ok": "ok", "load_ref": "ldref"})
     deck = header_lines(setup, netlist, shunt, state) + [f"Vdd vdd 0 dc {vdd:g}"] + load_lines(load_ma)
     deck += [".control", "set num_threads=1", "op", "print all", ".endc", ".end"]
     state = start_nodes(spice.run("\n".join(deck) + "\n", folder, "state", expect=["vreg"]))

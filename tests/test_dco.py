@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from basalt_tick import dco, mismatch, spice
+from basalt_tick import dco, mismatch, regulator_start, spice
 
 
 def clock(frequency, stop, step=1e-12, duty=0.5, phase=0.0, vdd=0.7, edge=20e-12):
@@ -492,8 +492,10 @@ def test_sweep_retries_a_failed_run(monkeypatch, tmp_path):
         np.savetxt(tmp_path / f"{name}.txt", rows)
 
     monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setattr(dco, "regulator_nodeset", lambda *args: {"xregulator.bias": 0.2447, "vreg": 0.5515})
     result = dco.sweep(setup, tmp_path, [(10, 256)], "retry", preload=1e-3)
     assert len(decks) == 3
+    assert all(".ic v(xregulator.bias)=0.2447 v(vreg)=0.5515" in deck.splitlines() for deck in decks)
     assert "rshunt=1e+12" in decks[0] and "rshunt=5e+11" in decks[1]
     assert all("Ipreload" in deck for deck in decks)
     step = [float(next(row for row in deck.splitlines() if row.startswith(".tran")).split()[1]) for deck in decks]
@@ -513,6 +515,7 @@ def test_sweep_gives_up_on_other_failures(monkeypatch, tmp_path):
         raise spice.SimulationError("bad deck")
 
     monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setattr(dco, "regulator_nodeset", lambda *args: {"vreg": 0.5515})
     with pytest.raises(spice.SimulationError):
         dco.sweep(setup, tmp_path, [(10, 256)], "broken")
     assert len(calls) == 1
@@ -528,22 +531,15 @@ def regulator_setup(tmp_path):
     return setup
 
 
-def seed_run(decks, vreg, fail=()):
-    """Fake ngspice: the operating point without mismatch, then one per seed whose VREG vreg(deck) gives."""
-    def fake_run(deck_text, folder, name, expect=(), timeout=None):
-        decks.append(deck_text)
-        if len(decks) - 1 in fail:
-            (Path(folder) / f"{name}.log").write_text("Error: The operating point could not be simulated successfully.\n")
+def fake_solve(calls, fail=()):
+    """Stand-in for the regulator solved alone: VREG follows the first device's offset, so that seeds differ."""
+    def solve(setup, folder, load_a, name, alters=(), mirror=False, vdd_shift=0.0):
+        calls.append((name, load_a, list(alters), mirror, vdd_shift))
+        if len(calls) - 1 in fail:
             raise spice.SimulationError("aborted")
-        level = vreg(deck_text) if "alter @" in deck_text else 0.55
-        return {"vreg": level, "xregulator.ref": 0.549, "xregulator.tail": 0.28, "vdd": 0.7, "vdd#branch": -3e-3,
-                "n.xregulator.nb#dbody": 0.1}
-    return fake_run
-
-
-def seeded_vreg(deck_text):
-    """VREG that follows the first device's offset, so that seeds differ."""
-    return 0.55 + float(deck_text.split("@n.xregulator.nb[delvtrand]=")[1].split()[0])
+        offset = float(alters[0].split("=")[1]) if alters else 0.0
+        return {"vreg": 0.55 + offset + 0.786 * vdd_shift, "vreg_ok": 0.7, "xregulator.ref": 0.549}
+    return solve
 
 
 def first_offset(seed):
@@ -551,40 +547,31 @@ def first_offset(seed):
 
 
 def test_vreg_points_solves_every_seed_once(tmp_path, monkeypatch):
-    print("every seed is solved through the mirror load and then at the ideal load, with its offsets in both")
+    print("the regulator is solved alone once without mismatch and once at each seed, with that seed's offsets")
     setup = regulator_setup(tmp_path)
-    decks = []
-    monkeypatch.setattr(spice, "run", seed_run(decks, seeded_vreg))
+    calls = []
+    monkeypatch.setattr(regulator_start, "solve", fake_solve(calls))
     states = {}
     nominal, vreg, _ = dco.vreg_points(setup, tmp_path, 1.7e-3, (1, 2, 3), states=states)
     assert nominal == pytest.approx(0.55)
-    assert len(decks) == 2 + 2 * 3
-    assert vreg == pytest.approx({seed: 0.55 + first_offset(seed) for seed in (1, 2, 3)})
-    assert "alter @" not in decks[0] and ".nodeset" not in decks[0]
-    assert "Nload vreg load_ref 0 0 nmos_lvt l=40n nfin=200" in decks[0].splitlines()
-    assert "Iload 0 load_ref DC 8.5e-05" in decks[0].splitlines()
-    assert "Iload vreg 0 DC 0.0017" in decks[1].splitlines() and ".nodeset" in decks[1]
-    assert "alter @" not in decks[1]
+    assert len(calls) == 4
+    assert calls[0][2] == [] and all(call[1] == pytest.approx(1.7e-3) and not call[3] for call in calls)
     for index, seed in enumerate((1, 2, 3)):
-        mirror, ideal = decks[2 + 2 * index], decks[3 + 2 * index]
-        assert "Nload vreg load_ref" in mirror and "Iload vreg 0 DC 0.0017" in ideal.splitlines()
-        for text in (mirror, ideal):
-            lines = text.splitlines()
-            assert text.count("alter @") == 2 and "xdco" not in text
-            assert any(line.startswith(".nodeset") and "v(xregulator.ref)=0.549" in line for line in lines)
-            assert lines.index("op") > max(i for i, line in enumerate(lines) if line.startswith("alter @"))
+        assert calls[1 + index][2] == mismatch.alters(["n.xregulator.nb", "n.xregulator.nc"], 0.02, seed)
+        assert "xdco" not in " ".join(calls[1 + index][2])
         assert states[seed]["vreg"] == pytest.approx(vreg[seed])
-        assert "n.xregulator.nb#dbody" not in states[seed] and "vdd" not in states[seed]
+    assert vreg == pytest.approx({seed: 0.55 + first_offset(seed) for seed in (1, 2, 3)})
+    assert len({vreg[seed] for seed in (1, 2, 3)}) == 3
 
 
 def test_vreg_points_fails_on_a_seed_that_does_not_converge(tmp_path, monkeypatch):
     print("a seed whose operating point fails ends the bench, with no retry and no skipped seed")
     setup = regulator_setup(tmp_path)
-    decks = []
-    monkeypatch.setattr(spice, "run", seed_run(decks, seeded_vreg, fail=(4,)))
+    calls = []
+    monkeypatch.setattr(regulator_start, "solve", fake_solve(calls, fail=(2,)))
     with pytest.raises(spice.SimulationError):
         dco.vreg_points(setup, tmp_path, 1.7e-3, (1, 2, 3))
-    assert len(decks) == 5
+    assert len(calls) == 3
 
 
 def sweep_table(tmp_path, name, text):
@@ -598,7 +585,7 @@ def sweep_table(tmp_path, name, text):
 
 @pytest.mark.parametrize("seeded", [True, False])
 def test_seeded_run_holds_its_own_state_from_the_first_attempt(monkeypatch, tmp_path, seeded):
-    print("a seeded run holds its seed's regulator state in the first attempt; a plain run starts free")
+    print("a seeded run holds its seed's regulator state in the first attempt; a plain run holds the state solved alone")
     setup = fake_setup(tmp_path)
     decks = []
 
@@ -606,16 +593,36 @@ def test_seeded_run_holds_its_own_state_from_the_first_attempt(monkeypatch, tmp_
         decks.append(text)
         sweep_table(tmp_path, name, text)
 
+    solved = []
     monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setattr(dco, "regulator_nodeset",
+                        lambda *args: solved.append(args) or {"xregulator.bias": 0.2501, "vreg": 0.5515})
     state = (("xregulator.bias", 0.2447), ("vreg", 0.5791))
     options = dco.RunOptions(alters=("alter @n.xregulator.nb[delvtrand]=0.01",), nodeset=state if seeded else ())
     dco.sweep(setup, tmp_path, [(10, 256)], "seeded", options=options)
-    assert len(decks) == 1
+    assert len(decks) == 1 and len(solved) == (0 if seeded else 1)
     lines = decks[0].splitlines()
-    if seeded:
-        assert ".ic v(xregulator.bias)=0.2447 v(vreg)=0.5791" in lines
+    held = "v(xregulator.bias)=0.2447 v(vreg)=0.5791" if seeded else "v(xregulator.bias)=0.2501 v(vreg)=0.5515"
+    assert ".ic " + held in lines
     assert not any(line.startswith(".nodeset") for line in lines)
-    assert any(line.startswith(".ic") for line in lines) == seeded
+
+
+def test_source_run_solves_no_regulator(monkeypatch, tmp_path):
+    print("a run with VREG from a source neither solves nor holds a regulator")
+    setup = fake_setup(tmp_path)
+    decks = []
+
+    def fake_run(text, folder, name, expect=(), timeout=None):
+        decks.append(text)
+        sweep_table(tmp_path, name, text)
+
+    def refuse(*args):
+        raise AssertionError("the regulator was solved")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setattr(dco, "regulator_nodeset", refuse)
+    dco.sweep(setup, tmp_path, [(10, 256)], "source", vreg_source=True)
+    assert len(decks) == 1 and not any(line.startswith((".ic", ".nodeset")) for line in decks[0].splitlines())
 
 
 def test_vreg_points_needs_vreg(tmp_path, monkeypatch):
@@ -644,6 +651,7 @@ def test_creep_reads_vreg_in_both_windows(tmp_path, monkeypatch):
         np.savetxt(Path(folder) / f"{name}.txt", rows)
 
     monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setattr(dco, "regulator_nodeset", lambda *args: {"vreg": 0.5515})
     run = dco.creep(setup, tmp_path, (31, 256), (32, 256))
     assert run.early == pytest.approx(2.3e9, rel=1e-4) and run.late == pytest.approx(2.3e9, rel=1e-4)
     assert run.vreg_early == pytest.approx(0.550, abs=2e-6)
@@ -705,25 +713,19 @@ def test_vdd_run_fails_when_every_shift_fails(tmp_path, monkeypatch):
 
 
 def test_regulator_state_is_solved_at_the_shifted_supply(tmp_path, monkeypatch):
-    print("the held start of a VDD run is the regulator solved at that VDD and the running load")
+    print("the held start of a VDD run is the regulator solved alone at that VDD and the running load")
     setup = regulator_setup(tmp_path)
-    decks = []
-    monkeypatch.setattr(spice, "run", seed_run(decks, seeded_vreg))
+    calls = []
+    monkeypatch.setattr(regulator_start, "solve", fake_solve(calls))
     state = dict(dco.regulator_state(setup, tmp_path, 1.7e-3, "state", -0.015))
-    assert len(decks) == 2
-    assert "Vdd vdd 0 {vdd+-0.015}" in decks[0].splitlines() and "Nload vreg load_ref" in decks[0]
-    lines = decks[1].splitlines()
-    assert "Vdd vdd 0 {vdd+-0.015}" in lines and "Iload vreg 0 DC 0.0017" in lines
-    assert any(line.startswith(".nodeset") and "v(vreg)=0.55" in line for line in lines)
-    assert state["vreg"] == pytest.approx(0.55) and "vdd" not in state
-    assert not any(name.startswith("n.") for name in state)
+    assert [(call[1], call[4]) for call in calls] == [(pytest.approx(1.7e-3), -0.015)]
+    assert state["vreg"] == pytest.approx(0.55 - 0.015 * 0.786)
 
 
 def test_vreg_points_keeps_the_state_without_mismatch(tmp_path, monkeypatch):
     print("the state without mismatch is kept as seed 0 for the runs without offsets")
     setup = regulator_setup(tmp_path)
-    decks = []
-    monkeypatch.setattr(spice, "run", seed_run(decks, seeded_vreg))
+    monkeypatch.setattr(regulator_start, "solve", fake_solve([]))
     states = {}
     dco.vreg_points(setup, tmp_path, 1.7e-3, (1,), states=states)
     assert states[0]["vreg"] == pytest.approx(0.55) and states[0]["xregulator.ref"] == pytest.approx(0.549)

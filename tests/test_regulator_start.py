@@ -9,16 +9,16 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from basalt_tick import regulator_start, spice  # noqa: E402
+from basalt_tick import corners, regulator_start, spice  # noqa: E402
 
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")
 
-# Resistor stand-in with the regulator's ports: VDD, 1k, mid, 1k, VREG, 2k, VSS
+# Resistor stand-in with the regulator's ports: VDD, 100, mid, 100, VREG, 200, VSS
 DIVIDER = """.subckt regulator VDD PD
 + HOLD VREG VREG_OK VSS
-R1 VDD mid 1k
-R2 mid VREG 1k
-R3 VREG VSS 2k
+R1 VDD mid 100
+R2 mid VREG 100
+R3 VREG VSS 200
 R4 VDD VREG_OK {ok_ohms}
 R5 VREG_OK VSS {ok_low_ohms}
 .ends
@@ -26,10 +26,11 @@ R5 VREG_OK VSS {ok_low_ohms}
 
 
 def stand_in(tmp_path, ok_ohms="1k", ok_low_ohms="1meg", ports=None):
+    """The stand-in under the kit's tt header, because the solve's first step loads it through NMOS devices."""
     text = DIVIDER.format(ok_ohms=ok_ohms, ok_low_ohms=ok_low_ohms)
     if ports is not None:
         text = text.replace("VDD PD\n+ HOLD VREG VREG_OK VSS", ports)
-    (tmp_path / "header.spice").write_text(".param vdd=0.7\n.param cwire=0.15f\n")
+    (tmp_path / "header.spice").write_text(corners.get("tt").header())
     (tmp_path / "cells.spice").write_text(text)
     return spice.Setup("tt", "tt", 0.7, 25, {}, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
 
@@ -47,22 +48,38 @@ def test_ports_refuse_a_netlist_without_the_regulator():
 
 
 def test_deck_refuses_the_old_port_list_and_a_bad_load(tmp_path):
-    print("the deck refuses a regulator without HOLD, a negative load and a NaN load")
+    print("the deck refuses a regulator without HOLD, a negative load, a NaN load and a NaN supply shift")
     with pytest.raises(regulator_start.StartError):
         regulator_start.deck(stand_in(tmp_path, ports="VDD PD VREG VREG_OK VSS"), 1e-3, "state.raw")
     setup = stand_in(tmp_path)
     for load in (-1e-3, math.nan):
         with pytest.raises(regulator_start.StartError):
             regulator_start.deck(setup, load, "state.raw")
+    with pytest.raises(regulator_start.StartError):
+        regulator_start.deck(setup, 1e-3, "state.raw", vdd_shift=math.nan)
+
+
+def test_deck_releases_hold_in_a_short_transient(tmp_path):
+    print("the deck starts with HOLD at VDD and drops it at 10 ns in a 400 ns run, under an ideal or a mirror load")
+    setup = stand_in(tmp_path)
     text = regulator_start.deck(setup, 2.5e-3, "state.raw")
-    assert "Xregulator vdd 0 0 vreg vreg_ok 0 regulator" in text
-    assert "Iload vreg 0 DC 0.002\n" in text
-    step = 0.5e-3 / regulator_start.SWEEP_STEPS
-    assert f"dc Iload 0.002 {2.5e-3 + step / 2:.9g} {step:.9g}" in text
+    assert "Xregulator vdd 0 hold vreg vreg_ok 0 regulator" in text
+    assert "Vhold hold 0 PWL(0 0.7 1e-08 0.7 1.002e-08 0)\n" in text
+    assert "Iload vreg 0 DC 0.0025\n" in text
+    assert "tran 1e-09 4e-07 0 1e-09\n" in text
     assert "write state.raw" in text
-    down = regulator_start.deck(setup, 0.0, "state.raw")
-    assert f"dc Iload 0.002 {-1e-3 / regulator_start.SWEEP_STEPS:.9g} {-2e-3 / regulator_start.SWEEP_STEPS:.9g}" in down
-    assert "\nop\n" in regulator_start.deck(setup, 2e-3, "state.raw")
+    mirror = regulator_start.deck(setup, 3e-3, "state.raw", mirror=True)
+    assert "Iload 0 load_ref DC 0.00015\n" in mirror and "Nload vreg load_ref 0 0" in mirror
+    shifted = regulator_start.deck(setup, 1e-3, "state.raw", vdd_shift=-0.035)
+    assert "Vdd vdd 0 0.665\n" in shifted and "PWL(0 0.665 1e-08 0.665 " in shifted
+
+
+def test_deck_from_a_start_is_one_operating_point_with_hold_low(tmp_path):
+    print("with a start the deck holds HOLD low and runs one operating point from its nodeset")
+    text = regulator_start.deck(stand_in(tmp_path), 1e-3, "state.raw", start={"vreg": 0.25, "xregulator.mid": 0.475})
+    assert "Vhold hold 0 0\n" in text
+    assert ".nodeset v(vreg)=0.25 v(xregulator.mid)=0.475\n" in text
+    assert "\nop\n" in text and "dc Vhold" not in text
 
 
 RAW = """Title: * sweep
@@ -115,11 +132,11 @@ def test_last_point_refuses_a_garbled_file(tmp_path, text):
 
 
 def test_state_keeps_the_regulator_nodes_only():
-    print("state keeps the instance's nodes, VREG and VREG_OK, and leaves device and other nodes out")
-    values = {"xregulator.mid": 0.475, "vreg": 0.25, "vreg_ok": 0.7, "vdd": 0.7, "xrefbuf.mid": 0.1,
+    print("state keeps the instance's nodes, VREG, VREG_OK and the load's gate, and leaves device and other nodes out")
+    values = {"xregulator.mid": 0.475, "vreg": 0.25, "vreg_ok": 0.7, "vdd": 0.7, "hold": 0.0, "xrefbuf.mid": 0.1,
               "n.xregulator.n1#di": 0.3, "xregulator.n1#t": 0.2, "load_ref": 0.43}
     state = regulator_start.regulator_state(values, 0.7)
-    assert state == {"xregulator.mid": 0.475, "vreg": 0.25, "vreg_ok": 0.7}
+    assert state == {"xregulator.mid": 0.475, "vreg": 0.25, "vreg_ok": 0.7, "load_ref": 0.43}
 
 
 @pytest.mark.parametrize("values", [
@@ -128,6 +145,8 @@ def test_state_keeps_the_regulator_nodes_only():
     {"vreg": 0.25, "vreg_ok": 0.7},
     {"xregulator.mid": 0.475, "vreg": 0.25, "vreg_ok": 0.2},
     {"xregulator.mid": 0.475, "vreg": 0.25, "vreg_ok": math.inf},
+    {"xregulator.mid": 4.25e10, "vreg": 0.25, "vreg_ok": 0.7},
+    {"xregulator.mid": -0.11, "vreg": 0.25, "vreg_ok": 0.7},
 ])
 def test_state_refuses_a_garbled_or_unreleased_solution(values):
     print(f"state refuses {values}")
@@ -171,22 +190,31 @@ def test_lines_refuse_garbled_input(state, card):
 
 @needs_ngspice
 def test_solve_gives_the_loaded_divider(tmp_path):
-    print("solve on a divider stand-in: 0.25 V at VREG with 0.1 mA drawn, 0.35 V with none")
+    print("solve on a divider stand-in: 0.25 V at VREG with 1 mA drawn, 0.35 V with none")
     setup = stand_in(tmp_path)
-    state = regulator_start.solve(setup, tmp_path, 1e-4, "divider_loaded")
+    state = regulator_start.solve(setup, tmp_path, 1e-3, "divider_loaded")
     assert state["vreg"] == pytest.approx(0.25, abs=1e-4)
     assert state["xregulator.mid"] == pytest.approx(0.475, abs=1e-4)
     assert state["vreg_ok"] == pytest.approx(0.7, abs=1e-3)
     assert set(state) == {"vreg", "vreg_ok", "xregulator.mid"}
     assert regulator_start.solve(setup, tmp_path, 0.0, "divider_open")["vreg"] == pytest.approx(0.35, abs=1e-4)
-    for load in (2.56358028384e-3, 2.5604e-3, 2e-3, 1.20000000384e-3):
-        print(f"solve reaches the whole load of {load * 1e3:g} mA")
-        expected = (0.7 - 2e3 * load) / 2
+    for load in (1.20000000384e-3, 0.75604e-3):
+        print(f"solve reaches the whole ideal load of {load * 1e3:g} mA")
+        expected = (0.7 - 200 * load) / 2
         assert regulator_start.solve(setup, tmp_path, load, "divider_odd")["vreg"] == pytest.approx(expected, abs=1e-6)
+
+
+@needs_ngspice
+def test_solve_through_the_mirror_keeps_the_load_gate(tmp_path):
+    print("solve through the mirror load: VREG under about 1 mA, and the mirror's gate in the state")
+    state = regulator_start.solve(stand_in(tmp_path), tmp_path, 1e-3, "divider_mirror", mirror=True)
+    assert 0.2 < state["vreg"] < 0.3
+    assert 0.05 < state["load_ref"] < 0.7
+    assert set(state) == {"vreg", "vreg_ok", "xregulator.mid", "load_ref"}
 
 
 @needs_ngspice
 def test_solve_refuses_a_regulator_with_vreg_ok_low(tmp_path):
     print("solve refuses a stand-in whose VREG_OK sits low")
     with pytest.raises(regulator_start.StartError):
-        regulator_start.solve(stand_in(tmp_path, ok_ohms="1meg", ok_low_ohms="1k"), tmp_path, 1e-4, "divider_low")
+        regulator_start.solve(stand_in(tmp_path, ok_ohms="1meg", ok_low_ohms="1k"), tmp_path, 1e-3, "divider_low")

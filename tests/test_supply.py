@@ -187,9 +187,41 @@ def test_tone_run_failure_ends_the_bench(tmp_path, monkeypatch, message):
     assert len(decks) == 1
 
 
-def test_seed_deck_starts_from_the_state_without_mismatch():
-    start = {"xregulator.bias": 0.2447, "vreg": 0.5515}
+def test_seed_deck_starts_from_the_given_state():
+    print("the seed deck's nodeset holds the given state at full precision before the analyses")
+    start = {"xregulator.bias": 0.24470123, "vreg": 0.5515, "load_ref": 0.49}
     lines = bench.seed_deck(FakeSetup(), CELLS, [], start=start).splitlines()
-    assert ".nodeset v(xregulator.bias)=0.2447 v(vreg)=0.5515" in lines
-    assert lines.index(".nodeset v(xregulator.bias)=0.2447 v(vreg)=0.5515") < lines.index(".control")
+    card = ".nodeset v(load_ref)=0.49 v(vreg)=0.5515 v(xregulator.bias)=0.24470123"
+    assert card in lines
+    assert lines.index(card) < lines.index(".control")
     assert not any(line.startswith(".nodeset") for line in bench.seed_deck(FakeSetup(), CELLS, []).splitlines())
+
+
+def test_run_seeds_solves_each_seed_alone_with_its_own_offsets(tmp_path, monkeypatch):
+    print("each seed's AC deck starts from that seed's regulator solved alone through the mirror load")
+    calls = []
+
+    def solve(setup, folder, load_a, name, alters=(), mirror=False, vdd_shift=0.0):
+        calls.append((load_a, list(alters), mirror))
+        return {"vreg": 0.55 + 0.001 * len(calls), "load_ref": 0.49}
+
+    decks = []
+
+    def fake_run(text, folder, name, expect=(), timeout=None):
+        decks.append(text)
+        nodes = Path(folder) / f"{name}_nodes.txt"
+        nodes.write_text("xregulator.bias = 2.5e-01\n")
+        return {"vreg_dc": 0.55, "load_ma": 3.0, "rejection_db": 40.0 - len(decks)}
+
+    setup = FakeSetup()
+    setup.folder = tmp_path
+    monkeypatch.setattr(bench.regulator_start, "solve", solve)
+    monkeypatch.setattr(bench.spice, "run", fake_run)
+    results = bench.run_seeds(setup, CELLS, 0.02)
+    assert list(results) == [0, *bench.SEEDS]
+    assert calls[0] == (pytest.approx(3e-3), [], True)
+    for index, seed in enumerate(bench.SEEDS, start=1):
+        offsets = bench.seed_alters(CELLS, 0.02, seed)[0]
+        assert calls[index][1] == offsets and calls[index][2]
+        assert f"v(vreg)={0.55 + 0.001 * (index + 1):.9g}" in decks[index]
+        assert all(line in decks[index].splitlines() for line in offsets)
