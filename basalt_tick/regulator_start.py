@@ -19,6 +19,12 @@ HOLD_FALL = 20e-12
 RELEASE_STOP = 400e-9
 RELEASE_STEP = 1e-9
 
+# Shunt conductance on every node, tried in turn when the operating point fails. At ff
+# one seed failed with 1 Tohm and converged with 0.5 and 10 Tohm. Through the 300 Mohm
+# reference node 0.5 Tohm moves VREG by under 0.4 mV.
+SHUNTS = (1e12, 5e11, 1e13)
+FAILURES = ("Timestep too small", "could not be simulated", "simulation(s) aborted")
+
 
 class StartError(spice.SimulationError):
     pass
@@ -42,7 +48,7 @@ def load_lines(load_a, mirror):
     return [f"Iload vreg 0 DC {load_a:.9g}"]
 
 
-def deck(setup, load_a, raw, alters=(), mirror=False, vdd_shift=0.0, start=None):
+def deck(setup, load_a, raw, alters=(), mirror=False, vdd_shift=0.0, start=None, shunt=SHUNTS[0]):
     """The regulator alone under load_a, solved with HOLD high and then released in a short transient.
 
     With HOLD high the bypass ties the reference to its divider and every start-up
@@ -66,14 +72,13 @@ def deck(setup, load_a, raw, alters=(), mirror=False, vdd_shift=0.0, start=None)
         hold, analysis = "0", ["op"]
     else:
         hold = f"PWL(0 {vdd:.9g} {HOLD_AT:.9g} {vdd:.9g} {HOLD_AT + HOLD_FALL:.9g} 0)"
-        analysis = [f"tran {RELEASE_STEP:.9g} {RELEASE_STOP:.9g} 0 {RELEASE_STEP:.9g}"]
+        analysis = [f"tran {RELEASE_STOP:.9g} {RELEASE_STOP:.9g} 0 {RELEASE_STEP:.9g}"]
     text = [
         "* Regulator solved alone",
         f".include {setup.header}",
         f".include {setup.netlist}",
-        "* The shunt lets the operating point converge at ff, where gmin and source stepping",
-        "* both failed without it.",
-        ".options rshunt=1e12",
+        "* interp writes only the start and the end of the release run",
+        f".options rshunt={shunt:g} interp",
         f"Vdd vdd 0 {vdd:.9g}",
         f"Vhold hold 0 {hold}",
         "Xregulator vdd 0 hold vreg vreg_ok 0 regulator",
@@ -158,12 +163,27 @@ def regulator_state(values, vdd):
     return state
 
 
+def run_deck(setup, folder, name, load_a, alters, mirror, vdd_shift, start=None):
+    """One start deck, run again with the next of SHUNTS while its operating point fails."""
+    for attempt, shunt in enumerate(SHUNTS):
+        try:
+            spice.run(deck(setup, load_a, f"{name}.raw", alters, mirror, vdd_shift, start, shunt), folder, name)
+            break
+        except spice.SimulationError:
+            log = Path(folder) / f"{name}.log"
+            text = log.read_text(errors="replace") if log.exists() else ""
+            if attempt == len(SHUNTS) - 1 or not any(failure in text for failure in FAILURES):
+                raise
+            print(f"{name}: operating point failed, run again with a {SHUNTS[attempt + 1]:g} ohm shunt", flush=True)
+    return last_point(Path(folder) / f"{name}.raw")
+
+
 def solve(setup, folder, load_a, name, alters=(), mirror=False, vdd_shift=0.0):
     """The regulator's node voltages solved alone under load_a with HOLD low, by lower-case node name.
 
     alters are control lines applied before the analysis, such as one seed's offsets.
     An ideal load is solved in two steps. Through a 1:20 mirror, whose current stops as
-    VREG falls, the sweep of HOLD converges, and its state is the nodeset of the
+    VREG falls, the release run converges, and its state is the nodeset of the
     operating point with the ideal load. With the ideal load alone the search failed at
     tt and ff, with trouble shown at pd_n, as the load pulled VREG below ground. The deck
     holds nothing but the regulator and its load, because any other device changes the
@@ -171,8 +191,7 @@ def solve(setup, folder, load_a, name, alters=(), mirror=False, vdd_shift=0.0):
     """
     vdd = setup.vdd + vdd_shift
     first = f"{name}_mirror" if not mirror else name
-    spice.run(deck(setup, load_a, f"{first}.raw", alters, True, vdd_shift), folder, first)
-    swept, values = last_point(Path(folder) / f"{first}.raw")
+    swept, values = run_deck(setup, folder, first, load_a, alters, True, vdd_shift)
     if swept is None or not math.isclose(swept, RELEASE_STOP, rel_tol=1e-6):
         raise StartError(f"{first}: the release run ended at {swept!r} s, not at {RELEASE_STOP:g} s")
     if not values.get("hold", 1.0) == 0.0:
@@ -180,8 +199,7 @@ def solve(setup, folder, load_a, name, alters=(), mirror=False, vdd_shift=0.0):
     state = regulator_state(values, vdd)
     if not mirror:
         start = {node: value for node, value in state.items() if node not in LOAD_NETS}
-        spice.run(deck(setup, load_a, f"{name}.raw", alters, False, vdd_shift, start), folder, name)
-        swept, values = last_point(Path(folder) / f"{name}.raw")
+        swept, values = run_deck(setup, folder, name, load_a, alters, False, vdd_shift, start)
         if swept is not None:
             raise StartError(f"{name}: the ideal load's run is not an operating point")
         state = regulator_state(values, vdd)

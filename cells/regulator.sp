@@ -376,10 +376,11 @@ Nsbias7 sbias_d sgate sbias_s VDD pmos_slvt l=40n nfin=13
 Nsbias8 sbias_d sgate sbias_s VDD pmos_slvt l=40n nfin=13
 Rsbias VDD sbias_s {577*rfac}
 Nsbcas scale casc sbias_d VDD pmos_slvt l=20n nfin=104
-* About half the scaler's mirror current is sourced into the drive node, so the
-* transconductor carries less and the crossover falls. A larger share lowers
-* Ndrive's gm, which sets the loop's admittance at 100 MHz at ss, and at three
-* quarters VREG sat 15 mV high at ss and 0.5 mA.
+* About 30 % of the scaler's mirror current is sourced into the drive node, so the
+* transconductor carries less and the crossover falls. Ndrive carries the rest, a
+* difference of two mirrored currents, and Ndrive's gm sets the loop's admittance
+* at 100 MHz. With half sourced, one mismatch seed cut Ndrive's current by 60 %
+* and the rejection at ss to 27 dB.
 Ndsrc1 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=26
 Ndsrc2 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=26
 Ndsrc3 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=26
@@ -392,7 +393,7 @@ Ndsrc9 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=26
 Ndsrc10 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=26
 Ndsrc11 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=26
 Ndsrc12 dsrc_d sgate dsrc_s VDD pmos_slvt l=40n nfin=26
-Rdsrc VDD dsrc_s {96*rfac}
+Rdsrc VDD dsrc_s {288*rfac}
 Ndscas drive casc dsrc_d VDD pmos_slvt l=20n nfin=312
 * cascode gate, 0.37 to 0.44 V below VDD
 * The dense 1-fin diode puts the gate low enough that each source keeps 0.1 V or
@@ -403,10 +404,10 @@ Ncasp casc casc cas_s VDD pmos_slvt l=40n nfin=1
 Rcas VDD cas_s {6k*rfac}
 Ccas casc VDD {0.5p*cfac}
 
-* output decoupling, MOS capacitor, 4000 um2
-* Sized for 45 deg of phase margin with C0 in place, 46.6 deg at ff and 0.5 mA,
-* where the margin is least. Without C0 the same 45 deg needs about 71 pF.
-Cdecap VREG VSS {40p*cfac}
+* output decoupling, MOS capacitor, 5500 um2
+* Sized for 45 deg of phase margin with C0 in place, 45.6 deg at ff and 0.5 mA,
+* where the margin is least. Without C0 the same 45 deg needs about 89 pF.
+Cdecap VREG VSS {55p*cfac}
 
 * rise comparator, VREG within 5 % of the unfiltered divider's target
 * 4 fins, 1.5 to 4.5 uA: speed is not needed

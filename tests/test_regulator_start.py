@@ -66,7 +66,7 @@ def test_deck_releases_hold_in_a_short_transient(tmp_path):
     assert "Xregulator vdd 0 hold vreg vreg_ok 0 regulator" in text
     assert "Vhold hold 0 PWL(0 0.7 1e-08 0.7 1.002e-08 0)\n" in text
     assert "Iload vreg 0 DC 0.0025\n" in text
-    assert "tran 1e-09 4e-07 0 1e-09\n" in text
+    assert "tran 4e-07 4e-07 0 1e-09\n" in text and "rshunt=1e+12 interp" in text
     assert "write state.raw" in text
     mirror = regulator_start.deck(setup, 3e-3, "state.raw", mirror=True)
     assert "Iload 0 load_ref DC 0.00015\n" in mirror and "Nload vreg load_ref 0 0" in mirror
@@ -218,3 +218,30 @@ def test_solve_refuses_a_regulator_with_vreg_ok_low(tmp_path):
     print("solve refuses a stand-in whose VREG_OK sits low")
     with pytest.raises(regulator_start.StartError):
         regulator_start.solve(stand_in(tmp_path, ok_ohms="1meg", ok_low_ohms="1k"), tmp_path, 1e-3, "divider_low")
+
+
+def test_run_deck_tries_the_next_shunt_on_a_failed_operating_point(tmp_path, monkeypatch):
+    print("a start deck whose operating point fails runs again with the next shunt, and other errors end it")
+    setup = stand_in(tmp_path)
+    decks = []
+
+    def fake_run(text, folder, name, expect=(), timeout=None):
+        decks.append(text)
+        if len(decks) == 1:
+            (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; initial timepoint\n")
+            raise spice.SimulationError("aborted")
+        (tmp_path / f"{name}.raw").write_text(RAW)
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    swept, values = regulator_start.run_deck(setup, tmp_path, "retry", 1e-3, [], True, 0.0)
+    assert len(decks) == 2
+    assert "rshunt=1e+12 " in decks[0] and "rshunt=5e+11 " in decks[1]
+    assert values["vreg"] == 0.25
+
+    def broken(text, folder, name, expect=(), timeout=None):
+        (tmp_path / f"{name}.log").write_text("Error: unknown subckt\n")
+        raise spice.SimulationError("bad deck")
+
+    monkeypatch.setattr(spice, "run", broken)
+    with pytest.raises(spice.SimulationError):
+        regulator_start.run_deck(setup, tmp_path, "broken", 1e-3, [], True, 0.0)
