@@ -35,6 +35,8 @@ DEFAULT_LOADS = [0.5, 2.5, 4.0, 5.0]
 SCALER_CURRENTS = {"scale_diode": "Nsdiode", "scale_mirror": "Nsmirror", "drive_source": "Ndsrc",
                    "transconductor": "Ndrive"}
 TRANSIENT_LOAD = 4.0
+# About the ring stand-in's running current
+RING_CURRENT = 2.5e-3
 
 
 def _array(values, name, minimum=2):
@@ -392,9 +394,14 @@ def ring_lines(stages=3):
 def run_tone(setup, folder, settle=20e-9, periods=5):
     """VREG ripple from a 10 mV tone on VDD with the ring load, as a complex transfer."""
     stop = settle + periods / TONE_HZ
+
+    # Hold the regulator at its state solved alone near the ring's current in the
+    # operating point, because with HOLD low the search failed from the default start
+    alone = regulator_start.solve(setup, folder, RING_CURRENT, "tone_alone")
+    held = regulator_start.placed(alone, "xreg", {"vreg_ok": "ok"})
     deck = header_lines(setup, setup.netlist)
     deck += [f"Vdd vdd 0 dc {setup.vdd:g} sin({setup.vdd:g} {TONE_PEAK:g} {TONE_HZ:g} 0 0 0)"]
-    deck += ring_lines()
+    deck += ring_lines() + [regulator_start.lines(held)]
     deck += [".control", "set num_threads=1", f"tran 1p {stop:g} 0 1p",
              "let idd = -i(vdd)", "wrdata tone.txt v(vreg) v(vdd) idd", ".endc", ".end"]
     spice.run("\n".join(deck) + "\n", folder, "tone")

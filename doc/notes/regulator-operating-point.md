@@ -17,3 +17,13 @@ If a deck with the regulator does not converge, set `rshunt=1e12` (it moves the 
 ## Runs
 
 Operating-point decks of the schematic at tt, ss, ff, ss_cold and ff_hot_low, with the regulator alone, with its loop probe, and with the DCO cell, and the start-up transient of `benches/regulator_ac.py` at ss_cold, all on 2026-12-20.
+
+## Solved alone with HOLD high, then released
+
+With the start-up section of the lockout and the rise and brown-out comparators, the regulator alone with HOLD low failed its operating point in about half the decks at tt and ff. The bypass is open then, and gmin stepping pulls the 300 MΩ reference node to ground at every step above about 3 nS, so the amplifier loses its input and the search jumps as the node recovers. A full nodeset of the solved state converged in one pass, and one without the load mirror's gate failed, so a nodeset must cover every node the bench adds.
+
+Every bench now starts the regulator from `basalt_tick/regulator_start.py`. It solves the regulator alone with HOLD high, where the bypass ties the reference to its divider and every start-up condition sits far from its threshold, and drops HOLD in a 400 ns transient as the logic does. The run's last point is the released state. A load through the 1:20 mirror is solved first, and an ideal load then takes that state as its nodeset, because an ideal load pulled VREG below ground in the search (trouble shown at `pd_n`). A DC sweep of HOLD in place of the transient failed at mid-supply at two seeds, where the gates on HOLD switch.
+
+With this, the regulator alone converged at tt, ss and ff in 39 of 39 survey sets: nine loads from 0.5 to 5 mA, VDD ± 15 mV, the dco bench's eight seeds at 1.7 mA and the supply bench's nine seeds at 3 mA through the mirror, each seed's AC deck from its own state (a survey script run on 2026-12-21, about 2 to 3 s of CPU a state). One seed at ff failed with the 1 TΩ shunt and converged with 0.5 TΩ, so the start deck tries 1, 0.5 and 10 TΩ in turn.
+
+In a stand-in of three resistors and the load mirror, ngspice reported an operating point with nodes at 4·10¹⁰ V with `rshunt=1e12` at one load and a correct one without the shunt. The solved state is therefore refused when a node lies more than 0.1 V outside the rails.
