@@ -189,12 +189,12 @@ The logic, the model and the corners were reviewed in the same way after they la
    * - R30
      - serious
      - The scaler's mirror starves its drive diode, C0's corner sits at the loop's crossover, and removing C0 costs only 5.5 to 8.4° of margin, because a 75 pF output capacitor does the work.
-     - The scaler's DC current is sourced into the drive node by a cascoded copy of the bias reference, C0 is 0.25 pF on a 1:8 mirror (N = 160, N·C0 = 40 pF), the scale diode takes a cascoded copy of the constant-gm reference, and the output capacitor is sized from the margin with C0 in place (40 pF, about 4,000 µm² of MOS, against about 71 pF that 45° needs without C0).
-     - Regulator AC bench at tt, ss and ff and 0.5 to 5 mA (outside CI, ``make regulator-ac``, ``doc/notes/regulator-impedance-scaler.md``): margin at least 46.6° with C0, removing C0 costs 16.7 to 20.9°, and 19.3° at the point of least margin. C0's measured corner lies 1.08 to 4.5 times above the crossover. Measured N·C0 is 16.5 to 31.5 pF against 36 to 44 pF drawn, and the output noise from 10 to 100 MHz reaches 5.81 nV/√Hz at ss and 0.5 mA, over the plan's 5 nV/√Hz; both are listed in ``signoff/pending``.
+     - About 30% of the scaler's DC current is sourced into the drive node by a cascoded copy of the bias reference, C0 is 0.25 pF on a 1:8 mirror (N = 160, N·C0 = 40 pF), the scale diode takes a cascoded copy of the constant-gm reference, and the output capacitor is sized from the margin with C0 in place (55 pF, about 5,500 µm² of MOS, against about 89 pF that 45° needs without C0). Half the current was sourced at first, and one mismatch seed then cut the transconductor's current by 60% and the rejection at ss to 27.2 dB.
+     - Regulator AC bench at ss, ss_cold, tt and ff and 0.5 to 5 mA (outside CI, ``benches/regulator_ac.py --ac-only``, ``doc/notes/regulator-impedance-scaler.md``): margin at least 45.6° with C0, removing C0 costs 13.2 to 17.7°, and 15.3° at the point of least margin. C0's measured corner lies 1.41 to 6.6 times above the crossover. Measured N·C0 is 15.6 to 31.6 pF against 36 to 44 pF drawn, and the output noise from 10 to 100 MHz reaches 5.21 nV/√Hz at ss and 0.5 mA, over the plan's 5 nV/√Hz; both are listed in ``signoff/pending``, and so is the bench's PD transient, which stops on this cell.
    * - R31
      - serious
      - The third regulator was reverted because its held state failed the settling run's operating point at ff, a failure of the solver and not of the circuit.
-     - The cell carries the third regulator's amplifier with R30's scaler. Every deck that holds the regulator starts it from the regulator solved alone: an operating point at 2 mA and a DC sweep of the load to the running current, held by ``.ic`` in the loop decks and given as a ``.nodeset`` to the model's regulator runs.
+     - The cell carries the third regulator's amplifier with R30's scaler. Every deck that holds the regulator starts it from the regulator solved alone (``basalt_tick/regulator_start.py``): an operating point with HOLD high, where the start-up has one solution, and HOLD dropped in a 400 ns transient, whose last point is held by ``.ic`` in the transient decks and given as a ``.nodeset`` to the operating points of the AC and noise runs (``doc/notes/regulator-operating-point.md``).
      - ``supply.vreg_rejection_db`` at every corner over 8 seeds (built); the settling and cycle decks at ff reached their transients with the third regulator in stand-alone runs (``doc/notes/loop-regulator-start.md``), and in the sign-off run of 3005f65 both loop benches ran at every corner with the cell, with rejection 37.6, 41.0 and 33.8 dB at tt, ss and ff (``doc/runs/signoff-3005f65.md``).
    * - R42
      - blocker
