@@ -416,12 +416,15 @@ def run_tone(setup, folder, settle=20e-9, periods=5):
 def run_startup(setup, folder, load_ma, release=20e-9, stop=1.5e-6):
     """PD released at 20 ns with a 20 ps edge through an inverter pair, from the PD-high state."""
     vdd = setup.vdd
+    # chgtol=1e-18 lets the step control see the start-up gates' nodes, which carry only
+    # their wire load; with the default the run stopped 30 ps after PD fell at ff
     deck = [f"* regulator start-up {setup.corner}", f".include {setup.header}", f".include {setup.netlist}",
-            ".options method=trap", f"Vdd vdd 0 dc {vdd:g}",
+            ".options method=trap trtol=1 chgtol=1e-18", f"Vdd vdd 0 dc {vdd:g}",
             f"Vpdsrc pdsrc 0 pwl(0 {vdd:g} {release:g} {vdd:g} {release + 20e-12:g} 0)",
             "Npd1p pdmid pdsrc vdd vdd pmos_lvt l=20n nfin=2", "Npd1n pdmid pdsrc 0 0 nmos_lvt l=20n nfin=2",
             "Npd2p pd pdmid vdd vdd pmos_lvt l=20n nfin=2", "Npd2n pd pdmid 0 0 nmos_lvt l=20n nfin=2",
-            "Xreg vdd pd 0 vreg ok 0 regulator"] + load_lines(load_ma)
+            "* HOLD high, as the logic holds it while VREG_OK is low",
+            "Xreg vdd pd vdd vreg ok 0 regulator"] + load_lines(load_ma)
     # Hold the step to 50 ps, because with 1 ns steps the start at ss_cold stopped with
     # "timestep too small" while the bias reference came up.
     deck += [".control", "set num_threads=1", f"tran 50p {stop:g} 0 50p",
