@@ -1,6 +1,7 @@
 """Regulator start-up bench"""
 import argparse
 import os
+import re
 import resource
 import sys
 from dataclasses import dataclass
@@ -29,27 +30,45 @@ DRIFT_WINDOW = 10e-6
 SENSITIVITY_STEP = 0.027
 
 
+# A segment ends at a share of the ramp's rise, once VREG_OK has risen (end None), or
+# at the stop (end inf). Each segment after the first starts from the node voltages at
+# the end of the one before, held as initial conditions at its operating point. The
+# run with HOLD released starts from the end of the segment in which VREG_OK rose.
+@dataclass
+class Segment:
+    end: float | None
+    max_step: float
+    ring: bool = False
+
+
 @dataclass
 class Ramp:
     name: str
     rise: float
-    ring: bool
     search: float
-    max_step: float
     options: str
+    segments: tuple
 
 
-# trtol=1 takes the truncation error estimate at face value. The defaults stopped
-# every ramp with a time step too small, as the bias reference started (83 ns into
-# the ring ramp at tt) or as the start-up gates switched under 0.55 V of supply. On
-# the ring ramp Gear and reltol=1e-4 pass these points. On the slow ramps
-# chgtol=1e-18 lets the step control see nodes that carry only their wire load,
-# which the default of 10 fC hides; on the ring it costs twice the steps. search is
-# how long the first run goes on after the ramp, to find HOLD's release.
+# The ring runs at most this long after the ramp, waiting for VREG_OK
+RING_LIMIT = 1e-6
+
+# ngspice restarts a rejected step from the iterate that failed, because the OSDI
+# devices have no predictor of their own, so one Newton failure at a logic edge stops
+# the run however far the step is cut. The step must therefore be short where the
+# start-up gates switch. chgtol=1e-18 lets the step control see nodes that carry only
+# their wire load (0.08 fC), which the default of 10 fC hides, and trtol=1 takes the
+# truncation error estimate at face value. On the 1 ms ramp the gates cross their
+# thresholds at 0.7 mV a microsecond, and 100 ns steps ran into every edge, so 5 ns
+# steps are kept from 65 % of the ramp until VREG_OK has risen. search is how long the
+# run with HOLD high goes on after the ramp, to find HOLD's release.
 RAMPS = [
-    Ramp("100ns", 100e-9, True, 4e-6, 2e-9, "method=gear trtol=1 reltol=1e-4"),
-    Ramp("10us", 10e-6, False, 8e-6, 5e-9, "method=trap trtol=1 chgtol=1e-18"),
-    Ramp("1ms", 1e-3, False, 8e-6, 100e-9, "method=trap trtol=1 chgtol=1e-18"),
+    Ramp("100ns", 100e-9, 4e-6, "method=trap trtol=1 chgtol=1e-18",
+         (Segment(None, 2e-9, ring=True), Segment(float("inf"), 2e-9))),
+    Ramp("10us", 10e-6, 8e-6, "method=trap trtol=1 chgtol=1e-18",
+         (Segment(None, 5e-9), Segment(float("inf"), 5e-9))),
+    Ramp("1ms", 1e-3, 8e-6, "method=trap trtol=1 chgtol=1e-18",
+         (Segment(0.65, 100e-9), Segment(None, 5e-9), Segment(float("inf"), 100e-9))),
 ]
 
 
@@ -178,6 +197,10 @@ def worst_error(results):
     return results[name].error_pct, name
 
 
+def cpu_since(mark):
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - mark
+
+
 def ring_current(setup):
     """VREG current of the running DCO at mid codes, from a short run at the corner."""
     sweep = dco.sweep(setup, setup.folder, [CODE], "startup_ring")
@@ -201,10 +224,67 @@ def ring_sensitivity(setup):
     return gain
 
 
-def deck(setup, ramp, current, table, stop, release=None):
+def state_nodes(netlist):
+    """Nodes that hold the regulator's state, named as in the bench."""
+    text = Path(netlist).read_text()
+    match = re.search(r"^\s*\.subckt\s+regulator\s+(.*?)^\s*\.ends", text, re.I | re.M | re.S)
+    if not match:
+        raise MeasurementError(f"no regulator subcircuit in {netlist}")
+    lines = match.group(1).splitlines()
+    ports = [word.lower() for word in lines[0].split()]
+    nets = set()
+    for line in lines[1:]:
+        words = line.split()
+        if not words or words[0].startswith(("*", "+", ".")):
+            continue
+        count = 4 if words[0][0] in "Nn" else 2 if words[0][0] in "RrCc" else 0
+        nets.update(word.lower() for word in words[1:1 + count])
+    if not nets:
+        raise MeasurementError(f"the regulator in {netlist} has no devices")
+    inside = sorted(f"xregulator.{net}" for net in nets - set(ports) - {"0"})
+    return ["hold", "xhold.mid", "vreg", "vreg_ok", "watch", *inside]
+
+
+def state_of(values, nodes):
+    """Node voltages and time printed at a segment's end, as state_0 ... and state_time."""
+    names = [f"state_{index}" for index in range(len(nodes))] + ["state_time"]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"the segment printed no {', '.join(missing[:3])} of its end state")
+    state = {node: values[f"state_{index}"] for index, node in enumerate(nodes)}
+    if not all(np.isfinite(list(state.values()))) or not np.isfinite(values["state_time"]):
+        raise MeasurementError("the end state holds a non-finite value")
+    return values["state_time"], state
+
+
+def joined(parts):
+    """One time axis from segment tables, each (start, t, values) with t from its start."""
+    if not parts:
+        raise MeasurementError("no segment to join")
+    times, rows = [], []
+    end = None
+    for start, t, values in parts:
+        t = np.asarray(t, dtype=float) + start
+        values = np.asarray(values, dtype=float)
+        if t.ndim != 1 or values.shape[0] != t.size:
+            raise MeasurementError("a segment's time and values differ in length")
+        if end is not None and abs(t[0] - end) > 1e-12 + 1e-9 * abs(end):
+            raise MeasurementError(f"a segment starts at {t[0]:.9g} s, not where the one before ended ({end:.9g} s)")
+        end = t[-1]
+        times.append(t)
+        rows.append(values)
+    return dco.unique_times(np.concatenate(times), np.concatenate(rows))
+
+
+def deck(setup, ramp, current, table, start, stop, segment, release=None, state=None, nodes=()):
+    """One segment of a ramp from start (s), its time axis counted from start."""
     vnom = dco.VREG_RATIO * setup.vdd
     load = f"{current:.6g} * pow(max(v(vreg), 0) / {vnom:.6g}, 2)"
-    hold = "DC 1" if release is None else f"PWL(0 1 {release:.9g} 1 {release + 20e-12:.9g} 0)"
+    if start < ramp.rise:
+        supply = f"PWL(0 {{vdd*{start / ramp.rise:.12g}}} {ramp.rise - start:.12g} {{vdd}})"
+    else:
+        supply = "DC {vdd}"
+    hold = "DC 1" if release is None else f"PWL(0 1 {release - start:.12g} 1 {release - start + 20e-12:.12g} 0)"
     lines = [
         f"* Start-up with a {ramp.name} VDD ramp",
         f".include {setup.header}",
@@ -214,7 +294,7 @@ def deck(setup, ramp, current, table, stop, release=None):
         *dco.CODE_DRIVER,
         "",
         "* Supply ramp, and HOLD from a logic-type driver, high until the release",
-        f"Vdd vdd 0 PWL(0 0 {ramp.rise:g} {{vdd}})",
+        f"Vdd vdd 0 {supply}",
         f"Vsettle settle 0 {hold}",
         "Bhold hold_in 0 V = v(vdd) * v(settle)",
         "Xhold hold_in hold vdd 0 code_driver",
@@ -222,22 +302,18 @@ def deck(setup, ramp, current, table, stop, release=None):
         "* Regulator",
         "Xregulator vdd 0 hold vreg vreg_ok 0 regulator",
         "Cok vreg_ok 0 {2*cwire}",
+        "",
+        "* VREG_OK seen through 20 ns, so that a segment that ends on it ends after its edge",
+        "Rwatch vreg_ok watch 200k",
+        "Cwatch watch 0 0.1p",
     ]
-    if ramp.ring:
+    if segment.ring:
         levels = dco.bit_levels([CODE])
-        nets = {"VREG": "vreg_dco", "VDD": "vdd", "VSS": "0", "CKV": "ckv"}
+        nets = {"VREG": "vreg", "VDD": "vdd", "VSS": "0", "CKV": "ckv"}
         nets |= {port: "vdd" if level[0] else "0" for port, level in levels.items()}
-        half = setup.vdd / 2
         lines += [
             "",
-            "* The ring runs until VREG_OK rises, then the measured current replaces it, so",
-            "* that the 10 us after VREG_OK do not cost ring steps. A 0.05 ohm conductance",
-            "* in the bench makes the swap, faded over 20 ns of a filtered VREG_OK, because",
-            "* a hard switch stalls the time step.",
-            "Rfade vreg_ok fade 200k",
-            "Cfade fade 0 0.1p",
-            f"Bring vreg vreg_dco I = (v(vreg) - v(vreg_dco)) * 20 / (1 + exp((v(fade) - {half:g}) / 0.02))",
-            f"Bload vreg 0 I = {load} / (1 + exp(({half:g} - v(fade)) / 0.02))",
+            "* Ring on transistors",
             "Xdco " + " ".join(nets[port] for port in dco.PORTS) + " dco",
             "Cload ckv 0 {10f*cfac}",
             "",
@@ -249,14 +325,22 @@ def deck(setup, ramp, current, table, stop, release=None):
     else:
         lines += ["", "* The ring is replaced by its measured current, quadratic in VREG",
                   f"Bload vreg 0 I = {load}"]
-    lines += [
-        "",
-        ".control",
-        f"tran {ramp.max_step / 10:g} {stop:.9g} 0 {ramp.max_step:g}",
-        f"wrdata {table} v(vdd) v(vreg) v(vreg_ok) v(hold)" + (" v(ckv)" if ramp.ring else ""),
-        ".endc",
-        ".end",
-    ]
+    if state:
+        lines += ["", "* State at the end of the segment before",
+                  *(f".ic v({node})={value:.9g}" for node, value in state.items())]
+
+    # Stop the segment once VREG_OK has risen, or at its stop time
+    lines += ["", ".control"]
+    if segment.end is None:
+        lines.append(f"stop when v(watch) > {setup.vdd / 2:.6g}")
+    lines.append(f"tran {segment.max_step / 10:g} {stop - start:.12g} 0 {segment.max_step:g}")
+    columns = " v(ckv)" if segment.ring else ""
+    lines += [f"wrdata {table} v(vdd) v(vreg) v(vreg_ok) v(hold){columns}",
+              "let state_time = time[length(time)-1]",
+              "print state_time"]
+    for index, node in enumerate(nodes):
+        lines += [f"let state_{index} = v({node})[length(time)-1]", f"print state_{index}"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -272,24 +356,55 @@ def read_waveforms(path, columns, stop):
     return t, values
 
 
-def simulate(setup, ramp, current, name, stop, release=None):
+def simulate(setup, ramp, current, name, start, stop, segment, release=None, state=None):
+    """One segment, its table from start and the state at its end."""
     table = f"{name}.txt"
     (setup.folder / table).unlink(missing_ok=True)
-    spice.run(deck(setup, ramp, current, table, stop, release), setup.folder, name)
-    t, values = read_waveforms(setup.folder / table, 5 if ramp.ring else 4, stop)
-    print(f"{name}: {t.size} time points to {stop * 1e6:.4g} us", flush=True)
-    return t, values
+    nodes = state_nodes(setup.netlist)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    values = spice.run(deck(setup, ramp, current, table, start, stop, segment, release, state, nodes),
+                       setup.folder, name)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    end, final = state_of(values, nodes)
+    if segment.end is None and start + end >= stop * (1 - 1e-9):
+        raise MeasurementError(f"{name}: VREG_OK did not rise by {stop * 1e6:.4g} us")
+    t, table_values = read_waveforms(setup.folder / table, 5 if segment.ring else 4, end * (1 - 1e-6))
+
+    # Take the segment's end from the table, because ngspice prints the state's time to
+    # 7 digits only
+    if abs(t[-1] - end) > 1e-15 + 1e-6 * end:
+        raise MeasurementError(f"{name}: the table ends at {t[-1]:.9g} s, the state at {end:.9g} s")
+    end = float(t[-1])
+    print(f"{name}: {t.size} time points from {start * 1e6:.4g} to {(start + end) * 1e6:.4g} us, "
+          f"{segment.max_step * 1e9:g} ns largest step, ngspice CPU {cpu:.0f} s", flush=True)
+    return (start, t, table_values), start + end, final
+
+
+def segment_stop(ramp, segment, stop):
+    if segment.end is None:
+        return ramp.rise + RING_LIMIT if segment.ring else stop
+    return min(segment.end * ramp.rise, stop)
 
 
 def run_ramp(setup, ramp, current, gain):
     """Start-up, HOLD's release and the drift after it, for one ramp."""
     # Run with HOLD high to find VREG_OK and the release
-    t, values = simulate(setup, ramp, current, f"startup_{ramp.name}_hold", ramp.rise + ramp.search)
-    if ramp.ring:
-        edges = measure.crossings(t, values[:, 4], setup.vdd / 2)
-        if edges.size < 20:
-            raise MeasurementError(f"{ramp.name}: the ring gave only {edges.size} CKV edges")
-        print(f"{ramp.name}: ring started, {edges.size} CKV edges before the swap", flush=True)
+    stop = ramp.rise + ramp.search
+    parts, start, state, handover = [], 0.0, None, None
+    for index, segment in enumerate(ramp.segments):
+        part, start, state = simulate(setup, ramp, current, f"startup_{ramp.name}_hold{index}", start,
+                                      segment_stop(ramp, segment, stop), segment, state=state)
+        parts.append(part)
+        if segment.ring:
+            edges = measure.crossings(part[1], part[2][:, 4], setup.vdd / 2)
+            if edges.size < 20:
+                raise MeasurementError(f"{ramp.name}: the ring gave only {edges.size} CKV edges")
+            print(f"{ramp.name}: ring started, {edges.size} CKV edges before the handover", flush=True)
+        if segment.end is None:
+            handover = (len(parts), start, state)
+    if handover is None:
+        raise MeasurementError(f"{ramp.name}: no segment ends at VREG_OK")
+    t, values = joined([(s, x, v[:, :4]) for s, x, v in parts])
     first = evaluate(t, values[:, 0], values[:, 1], values[:, 2], setup.vdd)
     times, rates = readings(t, values[:, 1], first.rise_s, gain)
     found = release_time(times, rates)
@@ -297,12 +412,18 @@ def run_ramp(setup, ramp, current, gain):
         raise MeasurementError(f"{ramp.name}: no two readings agreed within {AGREEMENT / 1e6:g} MHz "
                                f"in the {len(times)} after VREG_OK")
     release = found + ACTION_DELAY
-    steps = " ".join(f"{(b - a) / 1e6:+.3f}" for a, b in zip(rates[:-1], rates[1:]))
-    print(f"{ramp.name}: VREG_OK at {first.rise_s * 1e6:.4g} us, rate steps between readings {steps} MHz, "
-          f"HOLD released at {release * 1e6:.4g} us", flush=True)
+    count = int(np.searchsorted(times, found)) + 1
+    steps = " ".join(f"{step / 1e6:+.3f}" for step in np.diff(rates[:count])[-4:])
+    print(f"{ramp.name}: VREG_OK at {first.rise_s * 1e6:.4g} us, agreement at reading {count}, rate steps "
+          f"before it {steps} MHz, HOLD released at {release * 1e6:.4g} us", flush=True)
 
-    # Run again with HOLD dropped at the release
-    t, values = simulate(setup, ramp, current, f"startup_{ramp.name}", release + DRIFT_WINDOW + 0.5e-6, release)
+    # Run again from the handover with HOLD dropped at the release
+    count, start, state = handover
+    if release <= start:
+        raise MeasurementError(f"{ramp.name}: the release at {release * 1e6:.4g} us comes before the handover")
+    part, _, _ = simulate(setup, ramp, current, f"startup_{ramp.name}", start, release + DRIFT_WINDOW + 0.5e-6,
+                          ramp.segments[-1], release, state)
+    t, values = joined([(s, x, v[:, :4]) for s, x, v in parts[:count]] + [part])
     result = evaluate(t, values[:, 0], values[:, 1], values[:, 2], setup.vdd)
     if result.rises != 1 or np.any(values[t > result.rise_s + 50e-9, 2] < setup.vdd / 2):
         raise MeasurementError(f"{ramp.name}: VREG_OK fell after its rise ({result.rises} rises)")
@@ -326,8 +447,11 @@ def main():
 
         # Measure the ring's running current and its rate sensitivity to VREG
         current, _ = ring_current(setup)
-        print(f"startup: ring current {current * 1e3:.4f} mA at code {CODE[0]}/{CODE[1]}", flush=True)
+        print(f"startup: ring current {current * 1e3:.4f} mA at code {CODE[0]}/{CODE[1]}, ngspice CPU "
+              f"{cpu_since(before):.0f} s", flush=True)
+        mark = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         gain = ring_sensitivity(setup)
+        print(f"startup: sensitivity runs, ngspice CPU {cpu_since(mark):.0f} s", flush=True)
         print(f"startup: DCO rate sensitivity {gain / 1e9:.4g} GHz/V at code {CODE[0]}/{CODE[1]}, from "
               f"VREG at +-{SENSITIVITY_STEP * 1e3:g} mV; each SETTLE reading is this times VREG's mean "
               f"over {READING_WINDOW * 1e9:g} ns, every {READING_PERIOD * 1e6:g} us after VREG_OK, and HOLD "
@@ -339,12 +463,14 @@ def main():
         for ramp in RAMPS:
             if args.ramp and ramp.name not in args.ramp:
                 continue
-            if ramp.ring:
+            if any(segment.ring for segment in ramp.segments):
                 print(f"{ramp.name}: ring on transistors until VREG_OK, then its measured current", flush=True)
             else:
                 print(f"{ramp.name}: ring replaced by its measured current {current * 1e3:.4f} mA", flush=True)
+            mark = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
             results[ramp.name], releases[ramp.name] = run_ramp(setup, ramp, current, gain)
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+            print(f"{ramp.name}: ngspice CPU {cpu_since(mark):.0f} s", flush=True)
+        cpu = cpu_since(before)
         error, name = worst_error(results)
         print(f"startup: worst error in the {name} ramp, ngspice CPU time {cpu:.0f} s", flush=True)
     except (spice.SimulationError, dco.MeasurementError, MeasurementError, ValueError, OSError) as failure:

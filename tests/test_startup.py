@@ -159,3 +159,63 @@ def test_missing_and_garbled_tables_fail(tmp_path):
     short.write_text("0 0 0 0 0 0 0 0\n5e-7 0.1 5e-7 0.1 5e-7 0 5e-7 0\n")
     with pytest.raises(startup.MeasurementError, match="stopped"):
         startup.read_waveforms(short, 4, 1e-6)
+
+
+def test_segments_join_on_one_axis():
+    print("join: two segments from 0 and 1 us give one axis, the shared point once")
+    first = (0.0, np.array([0.0, 0.5e-6, 1e-6]), np.array([[0.0], [1.0], [2.0]]))
+    second = (1e-6, np.array([0.0, 0.5e-6, 1e-6]), np.array([[2.5], [3.0], [4.0]]))
+    t, values = startup.joined([first, second])
+    assert t == pytest.approx([0.0, 0.5e-6, 1e-6, 1.5e-6, 2e-6])
+    assert values[:, 0] == pytest.approx([0.0, 1.0, 2.5, 3.0, 4.0])
+
+
+def test_segments_with_a_gap_or_an_overlap_fail():
+    print("join: a segment that starts after or before the end of the one before must fail")
+    first = (0.0, np.array([0.0, 1e-6]), np.array([[0.0], [1.0]]))
+    for start in (1.5e-6, 0.5e-6):
+        later = (start, np.array([0.0, 1e-6]), np.array([[1.0], [2.0]]))
+        with pytest.raises(startup.MeasurementError, match="not where"):
+            startup.joined([first, later])
+    with pytest.raises(startup.MeasurementError):
+        startup.joined([])
+    with pytest.raises(startup.MeasurementError):
+        startup.joined([(0.0, np.array([0.0, 1e-6]), np.array([[0.0]]))])
+
+
+REGULATOR = """* test regulator
+.subckt regulator VDD PD HOLD VREG VREG_OK VSS
+* comment line
+Ntop top PD VDD VDD pmos_lvt l=20n nfin=64
+Rtop top tap {4.18k*rfac}
+Cw3 tap VSS {cwire}
+Nout VREG_OK tap VSS VSS nmos_lvt l=20n nfin=2
+.ends regulator
+.subckt other A B
+Rx A inner 1k
+.ends
+"""
+
+
+def test_state_nodes_are_the_regulators_own(tmp_path):
+    print("state nodes: the regulator's inside nets and the bench's nets, no ports, no other cell")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(REGULATOR)
+    nodes = startup.state_nodes(netlist)
+    assert nodes == ["hold", "xhold.mid", "vreg", "vreg_ok", "watch", "xregulator.tap", "xregulator.top"]
+    netlist.write_text(".subckt dco A B\n.ends\n")
+    with pytest.raises(startup.MeasurementError, match="no regulator"):
+        startup.state_nodes(netlist)
+
+
+def test_state_of_a_segment():
+    print("end state: printed values map to their nodes, a missing or non-finite one fails")
+    nodes = ["vreg", "xregulator.ref"]
+    values = {"state_0": 0.55, "state_1": 0.53, "state_time": 2e-6}
+    assert startup.state_of(values, nodes) == (2e-6, {"vreg": 0.55, "xregulator.ref": 0.53})
+    with pytest.raises(startup.MeasurementError, match="state_1"):
+        startup.state_of({"state_0": 0.55, "state_time": 2e-6}, nodes)
+    with pytest.raises(startup.MeasurementError, match="state_time"):
+        startup.state_of({"state_0": 0.55, "state_1": 0.53}, nodes)
+    with pytest.raises(startup.MeasurementError, match="non-finite"):
+        startup.state_of(values | {"state_1": float("nan")}, nodes)
