@@ -26,7 +26,15 @@ The bypass is one pmos_sram device of 8 fins, driven by a NOR of PD, HOLD and th
 
 The `startup` bench ramps VDD from 0 V in 100 ns, 10 µs and 1 ms with PD low. HOLD is driven through a logic-type inverter pair from VDD, high from the start, as the logic's SETTLE state would drive it. The bench first runs each ramp with HOLD high. It takes a reading every 1 µs after VREG_OK, each the DCO's rate sensitivity to VREG times VREG's mean over 64 reference cycles (256 ns), and finds the first reading that agrees with the one before within 1 MHz. The sensitivity is measured in the same run, at code 32/256 with VREG from a source at ±27 mV. The bench then runs the ramp again with HOLD dropped one reference cycle after that reading and measures the 10 µs after it.
 
-The ring is on transistors for the 100 ns ramp until VREG_OK rises, then its measured current replaces it. The 10 µs and 1 ms ramps load the regulator with the ring's measured current, quadratic in VREG.
+Each run is made of segments. A segment after the first starts from the node voltages at the end of the one before, held as initial conditions while ngspice solves its operating point, so the devices' internal nodes are solved again and the waveforms join to within the printed precision (0.1 µV). A segment that waits for VREG_OK ends when VREG_OK, seen through a 20 ns RC in the bench (`watch`), crosses half the settled supply, about 14 ns after VREG_OK's own edge. The run with HOLD released starts from the end of that segment, because the two runs are the same until then, and its waveforms are those of the first run up to that point.
+
+| Ramp | Segments, with their largest step | Ring |
+|------|-----------------------------------|------|
+| 100 ns | to VREG_OK (2 ns), then to 4 µs after the ramp (2 ns) | on transistors in the first segment, for at most 1 µs after the ramp |
+| 10 µs | to VREG_OK (5 ns), then to 8 µs after the ramp (5 ns) | measured current |
+| 1 ms | to 65% of the ramp (100 ns), to VREG_OK (5 ns), then to 8 µs after the ramp (100 ns) | measured current |
+
+The ring's measured current, quadratic in VREG, replaces it after the first segment of the 100 ns ramp and loads the regulator throughout the 10 µs and 1 ms ramps. Every segment runs with trap, trtol=1 and chgtol=1e-18, for the reason given under Failures met. The bench prints the ngspice CPU time of every segment, of every ramp and of the whole bench.
 
 | Figure | Meaning |
 |--------|---------|
@@ -38,7 +46,7 @@ The ring is on transistors for the 100 ns ramp until VREG_OK rises, then its mea
 | `release_error_pct_RAMP` | error of VREG at the release against the settled divider's target |
 | `drift_mv_RAMP` | largest move of VREG in the 10 µs after the release |
 
-The bench fails when VREG_OK never rises, falls after it has risen, when no two readings agree, or when a run stops early.
+The bench fails when VREG_OK does not rise within the segment that waits for it, falls after it has risen, when no two readings agree, when a run stops early, or when a segment's table and its printed end state disagree.
 
 ## Results
 
@@ -54,28 +62,43 @@ The regulator alone, with HOLD low, converged at every corner tried. The decks a
 
 The seed-0 rejections equal those of the cell before this work, so the bypass is open in the operating point.
 
-The 10 µs ramp ran at every corner, from `python benches/startup.py --corner C --ramp 10us` on 2026-12-21 (ngspice CPU 61, 74 and 110 s at tt, ss and ff, with one other run beside it). The first two readings after VREG_OK differ by 100 to 470 MHz while VDD still ramps, and the third and fourth agree within 1 kHz, so HOLD drops at the fourth reading, 1.8 to 1.9 µs after the ramp ends.
+The whole bench ran at every corner, from `PYTHONPATH=$PWD .venv/bin/python benches/startup.py --corner C` on 2026-12-21, with the three corners side by side. VREG_OK rose once on every ramp at every corner and stayed high. `startup.vreg_error_pct` is 1.589, 1.306 and 1.317% at tt, ss and ff, each from the 100 ns ramp.
 
-| Corner | Ring current | Rate sensitivity | VREG_OK | VDD at VREG_OK | Error at VREG_OK | HOLD release | Error at release | Drift in 10 µs |
-|--------|--------------|------------------|---------|----------------|------------------|--------------|------------------|----------------|
-| tt | 1.7685 mA | 5.261 GHz/V | 7.831 µs (-1.669 µs) | 0.548 V | 0.67% | 11.84 µs | 0.30% | 0.010 mV |
-| ss | 1.2483 mA | 3.220 GHz/V | 7.875 µs (-1.625 µs) | 0.524 V | 0.27% | 11.88 µs | 0.69% | 0.008 mV |
-| ff | 2.6405 mA | 8.071 GHz/V | 7.667 µs (-1.833 µs) | 0.564 V | 0.46% | 11.67 µs | 0.29% | 0.015 mV |
+| Corner | Ramp | VREG_OK | Start-up time | VDD at VREG_OK | Error at VREG_OK | HOLD release | Error at release | Drift in 10 µs |
+|--------|------|---------|---------------|----------------|------------------|--------------|------------------|----------------|
+| tt | 100 ns | 0.3695 µs | 0.2745 µs | 0.700 V | 1.589% | 2.373 µs | 0.300% | 0.011 mV |
+| tt | 10 µs | 7.782 µs | -1.718 µs | 0.545 V | 0.664% | 11.79 µs | 0.300% | 0.011 mV |
+| tt | 1 ms | 764.6 µs | -185.4 µs | 0.535 V | 0.240% | 1002 µs | 0.300% | 0.011 mV |
+| ss | 100 ns | 0.4689 µs | 0.3739 µs | 0.665 V | 1.306% | 2.473 µs | 1.088% | 0.009 mV |
+| ss | 10 µs | 7.723 µs | -1.777 µs | 0.514 V | 0.565% | 11.73 µs | 1.088% | 0.009 mV |
+| ss | 1 ms | 753.4 µs | -196.6 µs | 0.501 V | 0.808% | 1001 µs | 1.088% | 0.009 mV |
+| ff | 100 ns | 0.2825 µs | 0.1875 µs | 0.735 V | 1.317% | 2.286 µs | 0.188% | 0.015 mV |
+| ff | 10 µs | 7.642 µs | -1.858 µs | 0.562 V | 0.486% | 11.65 µs | 0.188% | 0.015 mV |
+| ff | 1 ms | 754.6 µs | -195.4 µs | 0.555 V | 0.126% | 1002 µs | 0.188% | 0.015 mV |
 
-VDD at VREG_OK includes the 100 ns qualification, 7 mV of supply on this ramp, so the rising lockout is about 0.54, 0.52 and 0.56 V at tt, ss and ff. A DC sweep of VDD at tt with HOLD low put the falling lockout between 0.50 and 0.525 V, so its hysteresis is 15 to 40 mV. The falling lockout at ss and ff, the brown-out level and the spread of every level over seeds were not simulated.
+On the 100 ns ramp the first two readings after VREG_OK agree, so HOLD drops 2 µs after VREG_OK. On the 10 µs ramp the first readings differ by 83 to 470 MHz while VDD still ramps, and HOLD drops at the fourth, 1.65 to 1.79 µs after the ramp ends. On the 1 ms ramp the readings step by 1.7 to 4.7 MHz while VDD ramps, so none agree until the ramp has ended, and HOLD drops 1.4 to 1.6 µs after it. The error at the release is the same on every ramp at a corner, so VREG has settled by then.
+
+On the 1 ms ramp the 100 ns qualification adds under 0.1 mV of supply. At tt the lockout was the last of the three conditions to be met there, so the rising lockout is about 0.535 V at tt, and VDD at VREG_OK puts it near 0.50 and 0.555 V at ss and ff. The ss figure lies under the 0.52 V that `bias`/0.478 gives. A DC sweep of VDD at tt with HOLD low put the falling lockout between 0.50 and 0.525 V. The falling lockout at ss and ff, the brown-out level and the spread of every level over seeds were not simulated.
+
+The ngspice CPU time of each part follows, with the three corners side by side and other runs on the machine. The first segment of the 100 ns ramp, with the ring on transistors, is most of the bench.
+
+| Corner | Ring current | Rate sensitivity | DCO runs | Ring segment | 100 ns ramp | 10 µs ramp | 1 ms ramp | Whole bench | Wall time |
+|--------|--------------|------------------|----------|--------------|-------------|------------|-----------|-------------|-----------|
+| tt | 1.7779 mA | 5.261 GHz/V | 30 s | 308 s | 335 s | 25 s | 110 s | 501 s | 8 min 23 s |
+| ss | 1.2728 mA | 3.220 GHz/V | 29 s | 234 s | 260 s | 22 s | 112 s | 422 s | 7 min 5 s |
+| ff | 2.6299 mA | 8.071 GHz/V | 29 s | 362 s | 392 s | 24 s | 103 s | 549 s | 9 min 11 s |
+
+SIGNOFF_LINE
 
 These runs did not give figures:
 
-- The 1 ms ramp stopped with a time step too small at 769 µs at tt and ss and at 757 µs at ff, as the lockout switched near 0.54 V of supply. At tt it stopped at the same point with a 20 ns largest step.
-- The 100 ns ramp stopped at 68 ns at tt with Gear and reltol=1e-4. With chgtol=1e-18 the ring on transistors advanced about 65 ns of simulated time a minute, and the run was stopped at 375 ns. At ss, with reltol=1e-4, it was stopped at 426 ns. Two passes of this ramp would cost over the bench's 15 minutes.
-- `startup.vreg_error_pct` is printed only when every ramp runs, so the bench gives no figure.
 - `signoff sim signoff/basalt_tick.toml supply --corner ff` failed at seed 1, whose operating point was not found after gmin stepping, source stepping and the transient fallback. A nodeset from seed 0 did not help. At ff the dco runs of the startup bench converged only at their last retry, with the regulator's nodes held.
 
 The supply bench's seed deck was then run alone at every seed with the same script (2026-12-21). At tt seeds 1 to 3 and 5 to 8 converged, with 100 MHz rejections of 30.9, 34.2, 39.3, 42.8, 33.9, 51.6 and 27.9 dB, and seed 4 failed. At ff only seeds 5 (42.1 dB) and 7 (49.1 dB) converged. The added devices shift the order in which the seeds' offsets are drawn, so these rejections are not comparable with earlier runs.
 
 With HOLD low the rise comparator is masked but still biased, and at some seeds it sits near balance. A variant that switches its tail off while HOLD is low converged at ff seeds 1, 2, 4, 5 and 7 and at tt seed 4, but failed at ff seeds 3, 6 and 8, at tt seed 8, and with the ideal 2 mA load at tt. It was not kept, and it is the next step to try.
 
-The cell must not be merged until the supply bench runs at every seed and the 1 ms and 100 ns ramps run.
+The cell must not be merged until the supply bench runs at every seed.
 
 ## Failures met
 
@@ -85,7 +108,13 @@ The cell must not be merged until the supply bench runs at every seed and the 1 
 
 **A floating stack node.** A complex gate that masked the rise condition with HOLD had a series PMOS pair with both devices off in the operating point, so its middle node was set by leakage alone. A PMOS on `rise_ok`, gated by HOLD, now masks the condition, and the three conditions meet in a NAND whose stack is tied in the operating point.
 
-**Time step too small as the start-up gates switched.** The 10 µs ramp stopped with a time step too small at 7.73 µs at tt, as the NAND switched at 0.54 V of supply, and the 100 ns ramp at 66 to 68 ns. ngspice named an unrelated node. The default `chgtol` of 10 fC is far above the charge of a node that carries only its wire load (0.15 fF at 0.5 V is 0.08 fC), so the step control did not see the gates and stepped over their switching. With `chgtol=1e-18` the 10 µs ramp runs at every corner, but the 1 ms ramp still stops where the lockout switches, so its cause is not found. rvt pull-ups in the NAND let the 10 µs ramp run without the option, but made the operating point fail in 2 of 9 decks, and were not kept. A lockout that selects its own tap, for a sharper edge, made every operating point fail.
+**Time step too small at the start-up gates' edges.** The 10 µs ramp stopped with a time step too small at 7.73 µs at tt as the NAND switched, the 100 ns ramp at 66 to 86 ns as the lockout switched, and the 1 ms ramp at 757 to 769 µs at tt, ss and ff. ngspice named an unrelated node (`xhold.mid`, the HOLD driver's inner node). On the 1 ms ramp at tt the stop came at 764.6 µs, 0.535 V of supply, as `qual` crossed the threshold of the qualification's inverter. It came at the same time with Gear, with the sparse solver, with itl4=200, with the default chgtol and with a 10 ns largest step. A copy of the cell without that inverter and the output stage ran past it, and a copy with a Schmitt trigger in place of the inverter stopped at its edge.
+
+The stop is the solver's, not the circuit's. Two lvt inverters in a deck of their own, the first driven through 290 kΩ and 0.5 pF from a 1 µs ramp at a fixed 0.7 V supply, stop in the same way with a 100 ns largest step and run with 5 ns. ngspice starts the retry of a step that did not converge from the last Newton iterate, and the BSIM-CMG devices, loaded through OSDI, take their bias from that iterate, where the built-in models predict it from the accepted points. One Newton failure at an edge therefore makes every shorter step fail too, down to the smallest, and the node named is the first in ngspice's list.
+
+The fix is in the step control, which must keep the step short where a gate switches. chgtol=1e-18 lets it see the nodes that carry only their wire load (0.15 fF at 0.5 V is 0.08 fC, under the default of 10 fC), so it cuts the step as such a node starts to move. On the 1 ms ramp the gates cross their thresholds as VDD moves 0.7 mV a microsecond, and the step had grown to 100 ns, so that ramp keeps 5 ns steps from 65% of the ramp until VREG_OK has risen. Restarted from its state at 740 µs at tt, the 1 ms ramp passed 764.6 µs with 5 ns steps and chgtol=1e-18, and stopped there with 5 ns alone and with 10 ns and chgtol=1e-18. On the 100 ns ramp chgtol=1e-18 with trap also passes the start of the bias reference, for which Gear and reltol=1e-4 had been used, and trap ran the ring about twice as fast as Gear at reltol=1e-4 in runs to 300 ns at tt. rvt pull-ups in the NAND let the 10 µs ramp run without chgtol=1e-18, but made the operating point fail in 2 of 9 decks, and were not kept. A lockout that selects its own tap, for a sharper edge, made every operating point fail.
+
+**A segment stopped on VREG_OK's edge stopped the run when resumed.** Ending a segment as VREG_OK crossed half the supply, and resuming it for 20 ns more, stopped with a time step too small at once on the 1 ms ramp, because the segment had paused in the middle of VREG_OK's 1 ns edge. The segment now ends on VREG_OK through the bench's 20 ns RC, after the edge, and no segment is resumed.
 
 **The bypass barely conducts at low supply.** At 0.43 V of supply on the 10 µs ramp, `ref` was 136 mV under `tap` with the bypass closed, because the pmos_sram device has only 0.19 to 0.33 V across its gate. `ref` catches up as VDD rises, and HOLD keeps the bypass closed until the readings agree, so the release is not affected.
 
