@@ -80,7 +80,7 @@ On the 100 ns ramp the first two readings after VREG_OK agree, so HOLD drops 2 �
 
 On the 1 ms ramp the 100 ns qualification adds under 0.1 mV of supply. At tt the lockout was the last of the three conditions to be met there, so the rising lockout is about 0.535 V at tt, and VDD at VREG_OK puts it near 0.50 and 0.555 V at ss and ff. The ss figure lies under the 0.52 V that `bias`/0.478 gives. A DC sweep of VDD at tt with HOLD low put the falling lockout between 0.50 and 0.525 V. The falling lockout at ss and ff, the brown-out level and the spread of every level over seeds were not simulated.
 
-The ngspice CPU time of each part follows, with the three corners side by side and other runs on the machine. The first segment of the 100 ns ramp, with the ring on transistors, is most of the bench.
+The ngspice CPU time of each part follows, with the three corners side by side and other runs on the machine. The first segment of the 100 ns ramp, with the ring on transistors, is most of the bench. Run again at tt as the only run of this work, 2026-12-21, while other runs kept the machine's load average at 7 to 9, the bench printed the same figures in 590 s of ngspice CPU (ring segment 381 s) and 9 min 53 s of wall time, so no run of the bench alone on an idle machine was made.
 
 | Corner | Ring current | Rate sensitivity | DCO runs | Ring segment | 100 ns ramp | 10 µs ramp | 1 ms ramp | Whole bench | Wall time |
 |--------|--------------|------------------|----------|--------------|-------------|------------|-----------|-------------|-----------|
@@ -88,7 +88,7 @@ The ngspice CPU time of each part follows, with the three corners side by side a
 | ss | 1.2728 mA | 3.220 GHz/V | 29 s | 234 s | 260 s | 22 s | 112 s | 422 s | 7 min 5 s |
 | ff | 2.6299 mA | 8.071 GHz/V | 29 s | 362 s | 392 s | 24 s | 103 s | 549 s | 9 min 11 s |
 
-SIGNOFF_LINE
+`signoff sim signoff/basalt_tick.toml startup --corner tt`, run on 2026-12-21 with the venv's python first on PATH (the bench imports scipy, which the system python lacks), printed the same figures and met the row at 1.589% against at most 5%. It took 611 s of ngspice CPU and 10 min 26 s of wall time, with other runs on the machine (load average about 6), and its output is under build/signoff/basalt_tick.sim.startup/.
 
 These runs did not give figures:
 
@@ -110,9 +110,9 @@ The cell must not be merged until the supply bench runs at every seed.
 
 **Time step too small at the start-up gates' edges.** The 10 µs ramp stopped with a time step too small at 7.73 µs at tt as the NAND switched, the 100 ns ramp at 66 to 86 ns as the lockout switched, and the 1 ms ramp at 757 to 769 µs at tt, ss and ff. ngspice named an unrelated node (`xhold.mid`, the HOLD driver's inner node). On the 1 ms ramp at tt the stop came at 764.6 µs, 0.535 V of supply, as `qual` crossed the threshold of the qualification's inverter. It came at the same time with Gear, with the sparse solver, with itl4=200, with the default chgtol and with a 10 ns largest step. A copy of the cell without that inverter and the output stage ran past it, and a copy with a Schmitt trigger in place of the inverter stopped at its edge.
 
-The stop is the solver's, not the circuit's. Two lvt inverters in a deck of their own, the first driven through 290 kΩ and 0.5 pF from a 1 µs ramp at a fixed 0.7 V supply, stop in the same way with a 100 ns largest step and run with 5 ns. ngspice starts the retry of a step that did not converge from the last Newton iterate, and the BSIM-CMG devices, loaded through OSDI, take their bias from that iterate, where the built-in models predict it from the accepted points. One Newton failure at an edge therefore makes every shorter step fail too, down to the smallest, and the node named is the first in ngspice's list.
+The stop is the solver's, not the circuit's. Two lvt inverters in a deck of their own, the first driven through 290 kΩ and 0.5 pF from a 1 µs ramp at a fixed 0.7 V supply, stop in the same way with a 100 ns largest step and run with 5 ns, while the same pair drawn with ngspice's built-in level 1 MOSFET runs with 100 ns. As ngspice's source for its transient loop and its OSDI load reads, ngspice starts the retry of a step that did not converge from the last Newton iterate, and the BSIM-CMG devices, loaded through OSDI, take their bias from that iterate, where the built-in models predict it from the accepted points. One Newton failure at an edge therefore makes every shorter step fail too, down to the smallest, and the node named is the first in ngspice's list.
 
-The fix is in the step control, which must keep the step short where a gate switches. chgtol=1e-18 lets it see the nodes that carry only their wire load (0.15 fF at 0.5 V is 0.08 fC, under the default of 10 fC), so it cuts the step as such a node starts to move. On the 1 ms ramp the gates cross their thresholds as VDD moves 0.7 mV a microsecond, and the step had grown to 100 ns, so that ramp keeps 5 ns steps from 65% of the ramp until VREG_OK has risen. Restarted from its state at 740 µs at tt, the 1 ms ramp passed 764.6 µs with 5 ns steps and chgtol=1e-18, and stopped there with 5 ns alone and with 10 ns and chgtol=1e-18. On the 100 ns ramp chgtol=1e-18 with trap also passes the start of the bias reference, for which Gear and reltol=1e-4 had been used, and trap ran the ring about twice as fast as Gear at reltol=1e-4 in runs to 300 ns at tt. rvt pull-ups in the NAND let the 10 µs ramp run without chgtol=1e-18, but made the operating point fail in 2 of 9 decks, and were not kept. A lockout that selects its own tap, for a sharper edge, made every operating point fail.
+The fix is in the step control, which must keep the step short where a gate switches. chgtol=1e-18 lets it see the nodes that carry only their wire load (0.15 fF at 0.5 V is 0.08 fC, under the default of 10 fC), so it cuts the step as such a node starts to move. On the 1 ms ramp the gates cross their thresholds as VDD moves 0.7 mV a microsecond, and the step had grown to 100 ns, so that ramp keeps 5 ns steps from 65% of the ramp until VREG_OK has risen. Restarted from its state at 740 µs at tt, the 1 ms ramp passed 764.6 µs with 5 ns steps and chgtol=1e-18, and stopped there with 5 ns alone and with 10 ns and chgtol=1e-18. On the 100 ns ramp chgtol=1e-18 with trap also passes the start of the bias reference, for which Gear and reltol=1e-4 had been used, and trap reached 300 ns at tt in under half the CPU time of Gear at reltol=1e-4. With the default trtol instead of trtol=1 the ring ramp stopped with a time step too small at 75 ns at tt and at 247 ns at ff. rvt pull-ups in the NAND let the 10 µs ramp run without chgtol=1e-18, but made the operating point fail in 2 of 9 decks, and were not kept. A lockout that selects its own tap, for a sharper edge, made every operating point fail.
 
 **A segment stopped on VREG_OK's edge stopped the run when resumed.** Ending a segment as VREG_OK crossed half the supply, and resuming it for 20 ns more, stopped with a time step too small at once on the 1 ms ramp, because the segment had paused in the middle of VREG_OK's 1 ns edge. The segment now ends on VREG_OK through the bench's 20 ns RC, after the edge, and no segment is resumed.
 
