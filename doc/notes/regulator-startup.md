@@ -80,7 +80,7 @@ On the 100 ns ramp the first two readings after VREG_OK agree, so HOLD drops 2 Â
 
 On the 1 ms ramp the 100 ns qualification adds under 0.1 mV of supply. At tt the lockout was the last of the three conditions to be met there, so the rising lockout is about 0.535 V at tt, and VDD at VREG_OK puts it near 0.50 and 0.555 V at ss and ff. The ss figure lies under the 0.52 V that `bias`/0.478 gives. A DC sweep of VDD at tt with HOLD low put the falling lockout between 0.50 and 0.525 V. The falling lockout at ss and ff, the brown-out level and the spread of every level over seeds were not simulated.
 
-The ngspice CPU time of each part follows, with the three corners side by side and other runs on the machine. The first segment of the 100 ns ramp, with the ring on transistors, is most of the bench. Run again at tt as the only run of this work, 2026-12-21, while other runs kept the machine's load average at 7 to 9, the bench printed the same figures in 590 s of ngspice CPU (ring segment 381 s) and 9 min 53 s of wall time, so no run of the bench alone on an idle machine was made.
+The ngspice CPU time of each part follows, with the three corners side by side and other runs on the machine. The first segment of the 100 ns ramp, with the ring on transistors, is most of the bench. Run again at tt as the only run of this work, 2026-12-21, while other runs kept the machine's load average at 7 to 9, the bench printed the same figures in 590 s of ngspice CPU (ring segment 381 s) and 9 min 53 s of wall time. No run was made on an idle machine.
 
 | Corner | Ring current | Rate sensitivity | DCO runs | Ring segment | 100 ns ramp | 10 Âµs ramp | 1 ms ramp | Whole bench | Wall time |
 |--------|--------------|------------------|----------|--------------|-------------|------------|-----------|-------------|-----------|
