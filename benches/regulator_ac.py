@@ -413,21 +413,26 @@ def run_tone(setup, folder, settle=20e-9, periods=5):
             "tone_idd_ma": 1e3 * float(np.mean(values[window, 2]))}
 
 
-def run_startup(setup, folder, load_ma, release=20e-9, stop=1.5e-6):
-    """PD released at 20 ns with a 20 ps edge through an inverter pair, from the PD-high state."""
+def run_startup(setup, folder, load_ma, release=100e-9, stop=1.6e-6):
+    """PD released at 100 ns with a 20 ps edge through an inverter pair, after VDD has risen with PD high.
+
+    The run starts from every node at zero and VDD rises in 1 ns, because the
+    operating point with PD high failed at ff and ss_cold with the start-up section's
+    comparators unbiased.
+    """
     vdd = setup.vdd
     # chgtol=1e-18 lets the step control see the start-up gates' nodes, which carry only
     # their wire load; with the default the run stopped 30 ps after PD fell at ff
     deck = [f"* regulator start-up {setup.corner}", f".include {setup.header}", f".include {setup.netlist}",
-            ".options method=trap trtol=1 chgtol=1e-18", f"Vdd vdd 0 dc {vdd:g}",
-            f"Vpdsrc pdsrc 0 pwl(0 {vdd:g} {release:g} {vdd:g} {release + 20e-12:g} 0)",
+            ".options method=trap trtol=1 chgtol=1e-18", f"Vdd vdd 0 pwl(0 0 1n {vdd:g})",
+            f"Vpdsrc pdsrc 0 pwl(0 0 1n {vdd:g} {release:g} {vdd:g} {release + 20e-12:g} 0)",
             "Npd1p pdmid pdsrc vdd vdd pmos_lvt l=20n nfin=2", "Npd1n pdmid pdsrc 0 0 nmos_lvt l=20n nfin=2",
             "Npd2p pd pdmid vdd vdd pmos_lvt l=20n nfin=2", "Npd2n pd pdmid 0 0 nmos_lvt l=20n nfin=2",
             "* HOLD high, as the logic holds it while VREG_OK is low",
             "Xreg vdd pd vdd vreg ok 0 regulator"] + load_lines(load_ma)
     # Hold the step to 50 ps, because with 1 ns steps the start at ss_cold stopped with
     # "timestep too small" while the bias reference came up.
-    deck += [".control", "set num_threads=1", f"tran 50p {stop:g} 0 50p",
+    deck += [".control", "set num_threads=1", f"tran 50p {stop:g} 0 50p uic",
              "wrdata startup.txt v(vreg) v(ok) v(xreg.ref)", ".endc", ".end"]
     spice.run("\n".join(deck) + "\n", folder, "startup")
     t, values = spice.read_table(Path(folder) / "startup.txt", columns=3)
@@ -585,7 +590,7 @@ def bench(corner, loads, transient, folder_root):
         figures["tone_phase_deg"] = float(np.degrees(np.angle(tone["tone_transfer"])))
         figures["tone_idd_ma"] = tone["tone_idd_ma"]
         figures["tone_cpu_s"] = children_cpu() - cpu
-        print(f"{corner}: start-up transient, PD released at 20 ns", flush=True)
+        print(f"{corner}: start-up transient, PD released at 100 ns", flush=True)
         cpu = children_cpu()
         figures.update(run_startup(setup, folder, TRANSIENT_LOAD))
         figures["startup_cpu_s"] = children_cpu() - cpu
