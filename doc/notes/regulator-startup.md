@@ -50,17 +50,7 @@ The bench fails when VREG_OK does not rise within the segment that waits for it,
 
 ## Results
 
-The regulator alone, with HOLD low, converged at every corner tried. The decks are those of the dco bench (ideal 1.7 and 2 mA loads) and of the supply bench's seed 0 (3 mA current-mirror load, with the 100 MHz rejection). They were run on 2026-12-21 with a script that calls the benches' own deck functions, in 33 s of CPU for tt, ss and ff.
-
-| Corner | VREG, 1.7 mA | VREG, 2 mA | Seed 0 VREG | Seed 0 rejection | VREG_OK | Bypass |
-|--------|--------------|------------|-------------|------------------|---------|--------|
-| tt | 0.5513 V | 0.5512 V | 0.5510 V | 36.6 dB | high | open |
-| ss | 0.5250 V | 0.5247 V | 0.5239 V | 34.2 dB | high | open |
-| ff | 0.5790 V | 0.5790 V | 0.5788 V | 37.1 dB | high | open |
-| ff_hot_low | 0.5263 V | 0.5261 V | 0.5255 V | 37.0 dB | high | open |
-| ss_cold | failed | failed | failed | | | |
-
-The seed-0 rejections equal those of the cell before this work, so the bypass is open in the operating point.
+Every bench that holds the settled regulator starts it from the regulator solved alone with HOLD high and released in a short transient, because with HOLD low its operating point failed in about half the decks at tt and ff (`doc/notes/regulator-operating-point.md`). The supply bench's seeded operating points, which failed with this start-up section at first, then converged at every seed and corner.
 
 The whole bench ran at every corner, from `PYTHONPATH=$PWD .venv/bin/python benches/startup.py --corner C` on 2026-12-21, with the three corners side by side. VREG_OK rose once on every ramp at every corner and stayed high. `startup.vreg_error_pct` is 1.589, 1.306 and 1.317% at tt, ss and ff, each from the 100 ns ramp.
 
@@ -90,15 +80,7 @@ The ngspice CPU time of each part follows, with the three corners side by side a
 
 `signoff sim signoff/basalt_tick.toml startup --corner tt`, run on 2026-12-21 with the venv's python first on PATH (the bench imports scipy, which the system python lacks), printed the same figures and met the row at 1.589% against at most 5%. It took 611 s of ngspice CPU and 10 min 26 s of wall time, with other runs on the machine (load average about 6), and its output is under build/signoff/basalt_tick.sim.startup/.
 
-These runs did not give figures:
-
-- `signoff sim signoff/basalt_tick.toml supply --corner ff` failed at seed 1, whose operating point was not found after gmin stepping, source stepping and the transient fallback. A nodeset from seed 0 did not help. At ff the dco runs of the startup bench converged only at their last retry, with the regulator's nodes held.
-
-The supply bench's seed deck was then run alone at every seed with the same script (2026-12-21). At tt seeds 1 to 3 and 5 to 8 converged, with 100 MHz rejections of 30.9, 34.2, 39.3, 42.8, 33.9, 51.6 and 27.9 dB, and seed 4 failed. At ff only seeds 5 (42.1 dB) and 7 (49.1 dB) converged. The added devices shift the order in which the seeds' offsets are drawn, so these rejections are not comparable with earlier runs.
-
-With HOLD low the rise comparator is masked but still biased, and at some seeds it sits near balance. A variant that switches its tail off while HOLD is low converged at ff seeds 1, 2, 4, 5 and 7 and at tt seed 4, but failed at ff seeds 3, 6 and 8, at tt seed 8, and with the ideal 2 mA load at tt. It was not kept, and it is the next step to try.
-
-The cell must not be merged until the supply bench runs at every seed.
+The runs of this section were made on the cell with half the scaler's mirror current sourced into the drive node and a 40 pF output capacitor. The cell as merged sources a third and has 55 pF (`doc/notes/regulator-impedance-scaler.md`), and the startup bench's figures on it are those of the sign-off run that the README quotes.
 
 ## Failures met
 
