@@ -20,7 +20,7 @@ With HOLD low a settled supply has one DC solution: VREG near its target, every 
 
 The comparators that set a level are drawn as parallel instances. Under the 20 mV per-device model the rise comparator (16 instances a side of the pair, 8 of the degenerated loads) has about 8 to 9 mV of offset sigma at its input, the brown-out comparator about 11 mV and the lockout about 12 mV, which is 25 mV of VDD. These figures are estimates from the instance counts and were not simulated over seeds.
 
-The bypass is one pmos_sram device of 8 fins, driven by a NOR of PD, HOLD and the inverted lockout. The logic gates are lvt, and the start-up section has 135 transistors, against 18 before.
+The bypass is one pmos_sram device of 8 fins, driven by a NOR of PD, HOLD and the inverted lockout. The logic gates are lvt. Under PD the rise and brown-out comparators' tails are pulled low, so that their pairs' sources do not float, because the operating point with PD high failed at tt and ff with them floating. The start-up section has 137 transistors, against 18 before.
 
 ## Testbench
 
