@@ -31,9 +31,10 @@ rtl:
 	@grep -E "^ +[0-9]+ +cells$$|Number of cells" build/rtl/synth.log | tail -1
 
 # Lock the loop at one corner and print the table
+# The table is printed when a row is missed too, and make then exits with signoff's status.
 lock: venv
-	signoff sim $(CONFIG) settle cycles --corner $(CORNER) --out $(LOCK)
-	@cat $(LOCK)/spec/table.md
+	@status=0; signoff sim $(CONFIG) settle cycles --corner $(CORNER) --out $(LOCK) || status=$$?; \
+	cat $(LOCK)/spec/table.md && exit $$status
 
 test: venv rtl pytest cocotb signoff
 

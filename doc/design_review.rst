@@ -190,7 +190,7 @@ The logic, the model and the corners were reviewed in the same way after they la
      - serious
      - The scaler's mirror starves its drive diode, C0's corner sits at the loop's crossover, and removing C0 costs only 5.5 to 8.4° of margin, because a 75 pF output capacitor does the work.
      - About 30% of the scaler's DC current is sourced into the drive node by a cascoded copy of the bias reference, C0 is 0.25 pF on a 1:8 mirror (N = 160, N·C0 = 40 pF), the scale diode takes a cascoded copy of the constant-gm reference, and the output capacitor is sized from the margin with C0 in place (55 pF, about 5,500 µm² of MOS, against about 89 pF that 45° needs without C0). Half the current was sourced at first, and one mismatch seed then cut the transconductor's current by 60% and the rejection at ss to 27.2 dB.
-     - Regulator AC bench at ss, ss_cold, tt and ff and 0.5 to 5 mA (outside CI, ``benches/regulator_ac.py --ac-only``, ``doc/notes/regulator-impedance-scaler.md``): margin at least 45.6° with C0, removing C0 costs 13.2 to 17.7°, and 15.3° at the point of least margin. C0's measured corner lies 1.41 to 6.6 times above the crossover. Measured N·C0 is 15.6 to 31.6 pF against 36 to 44 pF drawn, and the output noise from 10 to 100 MHz reaches 5.21 nV/√Hz at ss and 0.5 mA, over the plan's 5 nV/√Hz; both are listed in ``signoff/pending``, and so is the bench's PD transient, which stops on this cell.
+     - Regulator AC bench at ss, ss_cold, tt and ff and 0.5 to 5 mA (outside CI, ``benches/regulator_ac.py --ac-only``, ``doc/notes/regulator-impedance-scaler.md``): margin at least 45.6° with C0, removing C0 costs 13.2 to 17.7°, and 15.3° at the point of least margin. C0's measured corner lies 1.41 to 6.6 times above the crossover. Measured N·C0 is 15.6 to 31.6 pF against 36 to 44 pF drawn, and the output noise from 10 to 100 MHz reaches 5.21 nV/√Hz at ss and 0.5 mA, over the plan's 5 nV/√Hz; both are listed in ``signoff/pending``. The bench's tone transient rejects 37.8 to 44.1 dB at 4 mA, and VREG_OK rises 222 to 458 ns after PD falls.
    * - R31
      - serious
      - The third regulator was reverted because its held state failed the settling run's operating point at ff, a failure of the solver and not of the circuit.

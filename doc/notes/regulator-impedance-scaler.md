@@ -65,7 +65,7 @@ The regulator AC bench at every corner and load, with C0 and without it. The N·
 | ff | 4 mA | 0.14, 0.79, 1.07, 1.20 Ω | 2.76 nV/√Hz | 4 s |
 | ff | 5 mA | 0.13, 0.75, 1.01, 1.13 Ω | 2.75 nV/√Hz | 3 s |
 
-The tone and PD transients of the bench have not been run on this cell. The PD transient stops with a time step too small 30 ps after PD falls, at the start-up section's gates, and the runs before it (42.1, 42.2 and 37.7 dB of tone rejection at ss, tt and ff) were made on the cell with the start-up timer.
+With the ring load at 4 mA the tone transient rejects 44.1, 41.5, 37.8 and 40.0 dB at ss, tt, ff and ss_cold. With HOLD high, as the logic holds it while VREG_OK is low, VREG is within 5 mV of its final value 469, 330, 225 and 489 ns after PD falls, and VREG_OK rises at 402, 298, 222 and 458 ns (`python benches/regulator_ac.py --no-plot --corner C`, one run a corner side by side, 2026-12-21, 538 to 560 s of wall time each). The PD transient starts from every node at zero with VDD rising in 1 ns under PD, because the operating point with PD high failed at ff and ss_cold, and it runs with chgtol=1e-18, without which it stopped 30 ps after PD fell.
 
 ![Supply rejection against frequency](../plots/regulator_psrr.png)
 
