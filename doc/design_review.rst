@@ -185,7 +185,7 @@ The logic, the model and the corners were reviewed in the same way after they la
      - blocker
      - On a supply ramp slower than about 1 µs the start-up timer never lifts, the bypass stays open and VREG creeps up through the 3 ms reference filter. VREG_OK trips at 84% of the target, and the logic shows a dead regulator as a normal WAIT.
      - VREG_OK rises when VDD is above a lockout and VREG is within 5% of the unfiltered divider's target, and falls only on a brown-out. No start-up element is lifted by the supply's own edge. STATUS shows VREG_OK, and a sticky START_TIMEOUT rises when WAIT or SETTLE lasts 2 ms with RST_N high and PD low.
-     - Logic built: VREG_OK and START_TIMEOUT in STATUS, START_LIMIT register, cocotb cases for the 3 ms timeout and for reset held through a ramp (``make cocotb``). Cell open: a fourth start-up design ran the 10 µs ramp at every corner with 0.27 to 0.67% error at VREG_OK, but its 1 ms and 100 ns ramps stop and the supply bench's seeded operating points fail at ff with it, so the cell keeps the timer and ``regulator_startup`` stays in ``signoff/pending`` (``doc/notes/regulator-startup.md``).
+     - Built. Cell: a supply lockout, a rise comparator on the unfiltered divider that counts while HOLD is high, a brown-out comparator on the filtered reference, and the bypass closed by PD, HOLD or the lockout, with no timer (``doc/notes/regulator-startup.md``). Logic: VREG_OK and START_TIMEOUT in STATUS, START_LIMIT register, cocotb cases for the 3 ms timeout and for reset held through a ramp (``make cocotb``). The startup bench, in CI, ramps VDD in 100 ns, 10 µs and 1 ms at tt, ss and ff with HOLD driven as SETTLE drives it. Stand-alone runs before the scaler change gave ``startup.vreg_error_pct`` 1.589, 1.306 and 1.317% with VREG_OK rising once on every ramp, and a run at ff on the merged cell 1.433%.
    * - R30
      - serious
      - The scaler's mirror starves its drive diode, C0's corner sits at the loop's crossover, and removing C0 costs only 5.5 to 8.4° of margin, because a 75 pF output capacitor does the work.
@@ -200,7 +200,7 @@ The logic, the model and the corners were reviewed in the same way after they la
      - blocker
      - The regulator alone cannot tell a settled supply from a slow ramp. A VREG_OK at the lockout leaves the reference 61 mV low after a 1 ms ramp at ff, and a bypass held through the ramp lets gain normalisation run on a moving DCO.
      - The logic's HOLD output keeps the bypass closed from reset until its SETTLE state has seen two mid-code rate readings, 1 µs apart, agree within 1 MHz. It then drops HOLD and starts band search. HOLD stays low until the next reset, PD or brown-out.
-     - Logic built: SETTLE and HOLD in the RTL, cocotb cases with 10 µs and 1 ms ramps at ff in the plant (band equal to the settled one, NORM_GAIN within 0.33%) and a 35 mV step after lock (VREG_OK high, HOLD low). SETTLE adds 1.30 µs on a settled supply, so lock from reset in the logic bench is 2.84 to 2.98 µs, and the model, whose calibration starts at band search, does not include it (``lock_from_reset_settle`` in ``signoff/pending``). The cell's HOLD input is not yet connected inside (R29).
+     - Logic built: SETTLE and HOLD in the RTL, cocotb cases with 10 µs and 1 ms ramps at ff in the plant (band equal to the settled one, NORM_GAIN within 0.33%) and a 35 mV step after lock (VREG_OK high, HOLD low). SETTLE adds 1.30 µs on a settled supply, so lock from reset in the logic bench is 2.84 to 2.98 µs, and the model, whose calibration starts at band search, does not include it (``lock_from_reset_settle`` in ``signoff/pending``). The cell's HOLD input closes the bypass and selects the rise levels (R29), and on the startup bench's ramps HOLD drops 1.4 to 2.0 µs after the ramp or VREG_OK, with VREG within 1.1% of the settled divider's target at the release and 15 µV of drift in the 10 µs after it.
 
 Cases from a second reading
 ---------------------------
