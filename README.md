@@ -116,7 +116,7 @@ On a fresh machine two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make` | Creates the Python environment in `.venv`, builds the logic, runs the settling run and the ten-cycle run at the typical corner, and prints their table, which it leaves in `build/lock/spec/table.md` |
+| `make` | Creates the Python environment in `.venv`, builds the logic, runs the settling run and the ten-cycle run at the typical corner, and prints their table, which it leaves in `build/lock/spec/table.md`. It exits non-zero when a row of that table is missed. |
 | `make test` | Runs the pytest and cocotb cases, then `signoff run signoff/basalt_tick.toml` |
 
 Runs outside CI, whose results are recorded in `doc/notes`, are `make regulator-ac`, `make capture` and `make driver-check CORNER=tt`. Each bench can also be run alone at a corner, for example `.venv/bin/python benches/dco.py --corner ss` or `.venv/bin/python benches/model.py --corner tt`. The logic bench simulates no corner and runs as `.venv/bin/python benches/logic.py`. The loop model and its parameters are described in `doc/notes/model-loop.md`, and the logic top's ports and registers in `doc/notes/logic-top.md`.
