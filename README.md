@@ -31,51 +31,54 @@ basalt-tick is an integer-N all-digital PLL that makes the 2.0 to 3.0 GHz sampli
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/basalt_tick.toml` inside one `.ci/run` of 2026-12-21, from a fresh clone of this tree at 3005f65 with an empty HOME (the later commits change only documents, the table generator and its test). Its figures are kept in `doc/runs/signoff-3005f65.md`, made by `doc/runs/run_table.py` from that run's report and command logs. Figures marked schematic come from transistors with no layout, and figures marked model come from the z-domain loop model on parameters that its bench measured on transistors at the same corner. The sign-off run took 54 minutes on 8 cores (2,846 s for the rows and 368 s for the fault) and ended in SIGNOFF OPEN. A row marked open is listed in `signoff/pending` with its reason.
+Every figure below comes from the `signoff run signoff/basalt_tick.toml` inside one `.ci/run` of 2026-12-21, from a fresh clone of this tree at 89e7b17 with an empty HOME (the later commits change only documents). Its figures are kept in `doc/runs/signoff-89e7b17.md`, made by `doc/runs/run_table.py` from that run's report and command logs. Figures marked schematic come from transistors with no layout, and figures marked model come from the z-domain loop model on parameters that its bench measured on transistors at the same corner. The sign-off run took 38 minutes on 8 cores (1,999 s for the rows and 291 s for the fault) and ended in SIGNOFF OPEN. A row marked open is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Source, bench | Status |
 |---|---|---|---|---|---|---|
-| Supply-induced jitter at the driver output, tone transient at the seed of lowest AC rejection of 8 (`supply.dj_pp_ps`) | ≤ 6 ps | 1.46 | 2.42 | 1.53 | schematic, supply | met |
-| Regulator rejection at 100 MHz, same transient (`supply.vreg_rejection_db`) | ≥ 30 dB | 37.6 | 41.0 | 33.8 | schematic, supply | met |
-| Regulator error at VREG_OK (`startup.vreg_error_pct`) | ≤ 5% | none | none | none | schematic, startup | open, VREG_OK never rises on the bench's ramps |
-| Random jitter, 10 kHz to 100 MHz (`model.rj_rms_ps`) | ≤ 5 ps (4 stretch) | 2.59 | 3.46 | 2.02 | model, model | met at tt, where the row applies |
-| Lowest DCO frequency, worst seed (`dco.fmin_ghz`) | ≤ 2.0 GHz | 1.18 | 0.81 | 1.84 | schematic, dco | met |
-| Highest DCO frequency, worst seed (`dco.fmax_ghz`) | ≥ 3.0 GHz | 4.93 | 3.29 | 7.67 | schematic, dco | met |
-| Smallest band overlap (`dco.overlap_min_pct`) | ≥ 25% | 37.2 | 36.8 | 39.3 | schematic, dco | met |
+| Supply-induced jitter at the driver output, tone transient at the seed of lowest AC rejection of 8 (`supply.dj_pp_ps`) | ≤ 6 ps | 1.56 | 2.46 | 1.74 | schematic, supply | met |
+| Regulator rejection at 100 MHz, same transient (`supply.vreg_rejection_db`) | ≥ 30 dB | 36.5 | 40.6 | 32.4 | schematic, supply | met |
+| Regulator error at VREG_OK, worst of 100 ns, 10 µs and 1 ms ramps (`startup.vreg_error_pct`) | ≤ 5% | 1.60 | 1.62 | 1.43 | schematic, startup | met |
+| Random jitter, 10 kHz to 100 MHz (`model.rj_rms_ps`) | ≤ 5 ps (4 stretch) | 2.59 | 3.51 | 2.05 | model, model | met at tt, where the row applies |
+| Lowest DCO frequency, worst seed (`dco.fmin_ghz`) | ≤ 2.0 GHz | 1.25 | 0.82 | 1.97 | schematic, dco | met |
+| Highest DCO frequency, worst seed (`dco.fmax_ghz`) | ≥ 3.0 GHz | 5.28 | 3.50 | 8.34 | schematic, dco | met |
+| Smallest band overlap (`dco.overlap_min_pct`) | ≥ 25% | 35.3 | 33.6 | 38.7 | schematic, dco | met |
 | TDC span, NT - 1 steps (`tdc.span_ps`) | ≥ 500 ps | 747 | 980 | 598 | schematic, tdc | met |
-| Bandwidth after normalisation, worst over N and bands (`model.bw_mhz`) | 8 to 12 MHz | 10.16 to 10.63 | 10.10 to 10.79 | 9.92 to 10.56 | model, model | met |
-| Phase margin after normalisation (`model.pm_deg`) | ≥ 50° | 65.6 | 65.8 | 65.6 | model, model | met |
-| Lock from the start of band search, worst over N and five targets (`model.lock_us`) | ≤ 2 µs | 1.92 | 1.74 | 1.63 | model, model | met, without SETTLE (below) |
+| Bandwidth after normalisation, worst over N and bands (`model.bw_mhz`) | 8 to 12 MHz | 10.18 to 10.65 | 10.04 to 10.38 | 10.06 to 10.34 | model, model | met |
+| Phase margin after normalisation (`model.pm_deg`) | ≥ 50° | 65.6 | 65.8 | 65.7 | model, model | met |
+| Lock from the start of band search, worst over N and five targets (`model.lock_us`) | ≤ 2 µs | 1.70 | 1.82 | 1.94 | model, model | met, without SETTLE (below) |
 | Settling run locks (`settle.locked`), N = 10, 12, 8 | 1 | 1 | 1 | 1 | schematic, settle | met (`lock_typical`, `lock_corners`) |
 | Ten cycles on transistors, count errors (`cycles.count_errors`) | 0 | 0 | 0 | 0 | schematic, cycles | met (`lock_typical_count`, `lock_corners_count`) |
 | Ten cycles on transistors, sign of the correction (`cycles.sign_ok`) | 1 | 1 | 1 | 1 | schematic, cycles | met (`lock_typical_sign`, `lock_corners_sign`) |
-| Model against the ten-cycle run (`cycles.agreement_pct`) | ≤ 20% | 5.9 | 13.5 | 11.4 | schematic and model, cycles | met on the old metric (below) |
-| Model against the settling run (`settle.agreement_pct`) | ≤ 20% | 2.8 | 4.7 | 3.4 | schematic and model, settle | met on the old metric (below) |
-| Reference spur (`cycles.spur_dbc`) | ≤ -35 dBc | -67.7 | -72.6 | -54.1 | schematic, cycles | met |
+| Model against the ten-cycle run (`cycles.agreement_pct`) | ≤ 20% | 27.2 | 9.3 | 4.0 | schematic and model, cycles | open at tt, on the old metric (below) |
+| Model against the settling run (`settle.agreement_pct`) | ≤ 20% | 7.7 | 3.7 | 4.1 | schematic and model, settle | met on the old metric (below) |
+| Reference spur (`cycles.spur_dbc`) | ≤ -35 dBc | -52.2 | -60.6 | -61.0 | schematic, cycles | met |
 | Logic bench around the model (`logic.failures`, `logic.cal_fail_flag`, `logic.reset_unknowns`) | 0, 1, 0 | 0, 1, 0 | | | model and RTL, logic | met |
 | Power, flow violations and slack | | | | | | open, not built |
 
-The supply rows come from one tone transient a corner, at seed 5, whose regulator has the lowest AC rejection of the 8 seeds (34.4, 33.4 and 32.9 dB in the AC run at tt, ss and ff). The other seeds' transients were not run. The agreement rows still compare the largest output phase difference with the initial offset, not the per-cycle increments that the locked rows now describe, and the ten-cycle run still starts from a 0.1-cycle offset (`agreement_increment_metric` in `signoff/pending`).
+The supply rows come from one tone transient a corner, at seed 6, whose regulator has the lowest AC rejection of the 8 seeds (33.8, 32.6 and 31.8 dB in the AC run at tt, ss and ff, with a current-mirror load of almost no conductance). The other seeds' transients were not run. The agreement rows still compare the largest output phase difference with the initial offset, not the per-cycle increments that the locked rows now describe, and the ten-cycle run still starts from a 0.1-cycle offset (`agreement_increment_metric` in `signoff/pending`).
 
-The logic now starts with a SETTLE state that holds the regulator's bypass through HOLD until two mid-code rate readings 1 µs apart agree within 1 MHz. On a settled supply it takes 1.30 µs, so lock from reset in the logic bench is 2.84 to 2.98 µs. The model's calibration starts at band search and has no SETTLE, so `model.lock_us` measures lock from the start of band search, and lock from reset as the logic now runs it misses the specification's 2 µs (`lock_from_reset_settle` in `signoff/pending`). The regulator's HOLD input is not yet connected inside the cell (`regulator_hold`).
+At tt the ten-cycle run's model explains 10 of its 11 TDC phase readings, and the run's output phase stalls for three cycles where the model's keeps falling, so the agreement reads 27.2%. The same run on the cell before its last scaler change read 8.3% from another preset. The model still takes the TDC's bin offset and the first edge from the run it is judged against, and the row stays open until measured block parameters and a larger phase step replace them (`basalt_tick:spec:model_agreement` in `signoff/pending`).
 
-In the ten-cycle runs the first PHE was 0.0750, 0.0930 and 0.1025 cycles, with no retry. The settling runs locked at samples 12, 29 and 87 of 44, 61 and 119 cycles run. The model's plant carries the retimer-to-TDC skew, -51.1, -68.0 and -31.6 ps at tt, ss and ff (`doc/notes/logic-retimer-skew.md`).
+The logic starts with a SETTLE state that holds the regulator's bypass through HOLD until two mid-code rate readings 1 µs apart agree within 1 MHz. On a settled supply it takes 1.30 µs, so lock from reset in the logic bench is 2.84 to 2.97 µs. The model's calibration starts at band search and has no SETTLE, so `model.lock_us` measures lock from the start of band search, and lock from reset as the logic now runs it misses the specification's 2 µs (`lock_from_reset_settle` in `signoff/pending`). On the startup bench's ramps VREG_OK rises once and stays high, HOLD drops 1.4 to 2.0 µs after the ramp or VREG_OK, and VREG is then within 0.68% of the settled divider's target and moves under 16 µV in the next 10 µs.
 
-Random jitter is an estimate. ngspice's devices are silent in a transient, so the model takes the DCO's noise from its impulse sensitivity function (charge kicks in one transient) and `.noise` at the ring's bias points, and the regulator's from `.noise`, and runs the loop in the time domain with the TDC and fine-code quantisers. At tt it gives 2.59 ps rms, against 1.60 ps from the linear estimate and 1.31 ps without the quantisers (`doc/plots/phase_noise_tt.png`, `doc/notes/model-loop.md`).
+In the ten-cycle runs the first PHE was 0.0986, 0.0930 and 0.0872 cycles, with no retry. The settling runs locked at cycles 36, 41 and 71 of 68, 73 and 103 run. The model's plant carries the retimer-to-TDC skew, -51.1, -68.0 and -31.6 ps at tt, ss and ff (`doc/notes/logic-retimer-skew.md`).
+
+Random jitter is an estimate. ngspice's devices are silent in a transient, so the model takes the DCO's noise from its impulse sensitivity function (charge kicks in one transient) and `.noise` at the ring's bias points, and the regulator's from `.noise`, and runs the loop in the time domain with the TDC and fine-code quantisers. At tt it gives 2.59 ps rms, against 1.60 ps from the linear estimate and 1.30 ps without the quantisers (`doc/plots/phase_noise_tt.png`, `doc/notes/model-loop.md`).
 
 Further figures from the same run:
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Regulator rejection without mismatch (`supply.vreg_rejection_nominal_db`) | 42.8 dB | 44.3 dB | 39.1 dB | schematic |
-| 3-sigma VREG offset over 8 seeds (`dco.vreg_offset_3sigma_mv`) | 11.8 mV | 13.6 mV | 11.7 mV | schematic |
-| DCO range at a 3-sigma VREG offset (`dco.fmin_vreg_3sigma_ghz`, `dco.fmax_vreg_3sigma_ghz`) | 1.21 to 5.21 GHz | 0.80 to 3.46 GHz | 1.90 to 8.06 GHz | schematic |
-| Fine step near the top of the range (`dco.fine_step_top_mhz`) | 0.34 MHz | 0.43 MHz | 0.21 MHz | schematic |
-| Creep 5 to 30 ns after a coarse step, of it the plates' (`dco.creep_coarse_fine_steps`) | 0.31, 0.01 fine steps | 0.46, 0.65 | 0.31, 0.03 | schematic |
-| DCO sensitivity to VDD through the regulator (`dco.vdd_sensitivity_mhz_per_v`) | 4,031 MHz/V | 2,498 MHz/V | 6,328 MHz/V | schematic |
+| Regulator rejection without mismatch (`supply.vreg_rejection_nominal_db`) | 42.0 dB | 44.3 dB | 39.2 dB | schematic |
+| 3-sigma VREG offset over 8 seeds (`dco.vreg_offset_3sigma_mv`) | 13.2 mV | 16.3 mV | 13.3 mV | schematic |
+| DCO range at a 3-sigma VREG offset (`dco.fmin_vreg_3sigma_ghz`, `dco.fmax_vreg_3sigma_ghz`) | 1.21 to 5.19 GHz | 0.80 to 3.41 GHz | 1.90 to 8.02 GHz | schematic |
+| Fine step near the top of the range (`dco.fine_step_top_mhz`) | 0.30 MHz | 0.41 MHz | 0.20 MHz | schematic |
+| Creep 5 to 30 ns after a coarse step, of it the plates' (`dco.creep_coarse_fine_steps`) | 0.03, 0.04 fine steps | 0.40, 0.83 | 0.20, 0.03 | schematic |
+| DCO sensitivity to VDD through the regulator (`dco.vdd_sensitivity_mhz_per_v`) | 4,144 MHz/V | 2,516 MHz/V | 6,336 MHz/V | schematic |
 | TDC step (`tdc.step_ps`) | 9.45 ps | 12.41 ps | 7.57 ps | schematic |
 | TDC word valid after FREF (`tdc.valid_ps`) | 98 ps | 148 ps | 65 ps | schematic |
 | TDC sampling instant after FREF (`tdc.sample_delay_ps`) | 51.1 ps | 77.0 ps | 33.1 ps | schematic |
+| Start-up time after VDD reaches 95% on the 100 ns ramp (`startup.startup_us_100ns`) | 0.28 µs | 0.38 µs | 0.19 µs | schematic |
 
 The regulator carries the impedance scaler with N·C0 = 40 pF drawn (C0 0.25 pF on a 1:8 and 1:20 mirror chain) and a 55 pF output capacitor, about 5,500 µm² of MOS. About 89 pF would be needed for 45° of margin without C0, so the scaler saves about 34 pF and 3,400 µm². In the regulator AC bench (outside CI, `.venv/bin/python benches/regulator_ac.py --ac-only`, run on 2026-12-21) the margin with C0 is at least 45.6° at ss, ss_cold, tt and ff and every load from 0.5 to 5 mA, and removing C0 costs 13.2 to 17.7° (`doc/notes/regulator-impedance-scaler.md`).
 
@@ -83,20 +86,20 @@ The logic top synthesises to 35,171 Yosys cells (`make rtl`), and its cocotb cas
 
 ### CPU time
 
-Each bench runs on one thread, with eight at a time on the machine, and the times include every block measurement that a bench makes before its main run. They vary by 10 to 50% with the load, and a bench run alone takes about half as long.
+Each bench runs on one thread, with eight at a time on the machine in the sign-off run quoted above, and the times include every block measurement that a bench makes before its main run. They vary by 10 to 50% with the load, and a bench run alone takes about half as long. The times of the benches run alone were not measured.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| settle | 1,291 s | 1,530 s | 2,794 s |
-| cycles | 1,781 s | 1,529 s | 1,896 s |
-| dco | 1,269 s | 1,463 s | 1,497 s |
-| model | 945 s | 977 s | 1,171 s |
-| supply | 426 s | 369 s | 444 s |
-| tdc | 109 s | 101 s | 100 s |
-| startup (ngspice time of its runs; each corner stopped when a ramp failed) | about 740 s | about 690 s | about 80 s |
-| logic (no corner) | 463 s | | |
+| settle | 1,187 s | 1,240 s | 1,614 s |
+| cycles | 1,174 s | 1,045 s | 1,191 s |
+| dco | 932 s | 1,061 s | 1,012 s |
+| model | 606 s | 671 s | 722 s |
+| startup (ngspice time of its runs) | 509 s | 437 s | 563 s |
+| supply | 277 s | 251 s | 281 s |
+| tdc | 58 s | 54 s | 62 s |
+| logic (no corner) | 291 s | | |
 
-No loop run retried its reference timing. The settling run at ff sets the sign-off's length, and the run took 54 minutes against the 45 aimed for, so `cpu_budget` stays open in `signoff/pending` (`doc/notes/loop-cpu-time.md`).
+No loop run retried its reference timing. The benches' CPU time in the sign-off adds up to 15,239 s (254 minutes), and the sign-off ran in 38 minutes on 8 cores, inside the 45 aimed for. The budgets of 20 minutes a bench and 180 minutes in all are of runs alone, which were not measured, so `cpu_budget` stays open in `signoff/pending` (`doc/notes/loop-cpu-time.md`).
 
 ## Tools you need
 
