@@ -195,7 +195,7 @@ The logic, the model and the corners were reviewed in the same way after they la
      - serious
      - The third regulator was reverted because its held state failed the settling run's operating point at ff, a failure of the solver and not of the circuit.
      - The cell carries the third regulator's amplifier with R30's scaler. Every deck that holds the regulator starts it from the regulator solved alone (``basalt_tick/regulator_start.py``): an operating point with HOLD high, where the start-up has one solution, and HOLD dropped in a 400 ns transient, whose last point is held by ``.ic`` in the transient decks and given as a ``.nodeset`` to the operating points of the AC and noise runs (``doc/notes/regulator-operating-point.md``).
-     - ``supply.vreg_rejection_db`` at every corner over 8 seeds (built); the settling and cycle decks at ff reached their transients with the third regulator in stand-alone runs (``doc/notes/loop-regulator-start.md``), and in the sign-off run of 3005f65 both loop benches ran at every corner with the cell, with rejection 37.6, 41.0 and 33.8 dB at tt, ss and ff (``doc/runs/signoff-3005f65.md``).
+     - ``supply.vreg_rejection_db`` at every corner over 8 seeds (built); the settling and cycle decks at ff reached their transients with the third regulator in stand-alone runs (``doc/notes/loop-regulator-start.md``), and in the sign-off run of 89e7b17, with the start-up section and the regulator solved from HOLD high, every bench that holds the regulator ran at every corner, with rejection 36.5, 40.6 and 32.4 dB at tt, ss and ff at the seed of lowest AC rejection (``doc/runs/signoff-89e7b17.md``).
    * - R42
      - blocker
      - The regulator alone cannot tell a settled supply from a slow ramp. A VREG_OK at the lockout leaves the reference 61 mV low after a 1 ms ramp at ff, and a bypass held through the ramp lets gain normalisation run on a moving DCO.
