@@ -125,4 +125,4 @@ Together that is 36 s with the first regulator and 103 s with the third, against
 
 ## Sign-off run of 89e7b17
 
-Every DCO run now holds the regulator's state solved alone from its first attempt, so no first attempt fails on the regulator's operating point. In the sign-off run of 89e7b17 (`.ci/run` of 2026-12-21, eight runs side by side) the settling run took 1,187, 1,240 and 1,614 CPU s at tt, ss and ff, against 1,291, 1,530 and 2,794 s in the run of 3005f65, and the ten-cycle run 1,174, 1,045 and 1,191 s. The sign-off's rows took 1,999 s and its fault 291 s, 38 minutes together on 8 cores. The stand-alone times of these runs were not measured.
+Every DCO run now holds the regulator's state solved alone from its first attempt. In the sign-off run of 89e7b17 one DCO run retried, the model bench's fine-gain run at ff, twice. In that run (`.ci/run` of 2026-12-21, eight runs side by side) the settling run took 1,187, 1,240 and 1,614 CPU s at tt, ss and ff, against 1,291, 1,530 and 2,794 s in the run of 3005f65, and the ten-cycle run 1,174, 1,045 and 1,191 s. The sign-off's rows took 1,999 s and its fault 291 s, 38 minutes together on 8 cores. The stand-alone times of these runs were not measured.
