@@ -33,7 +33,8 @@ rtl:
 # Lock the loop at one corner and print the table
 # The table is printed when a row is missed too, and make then exits with signoff's status.
 lock: venv
-	@status=0; signoff sim $(CONFIG) settle cycles --corner $(CORNER) --out $(LOCK) || status=$$?; \
+	@rm -f $(LOCK)/spec/table.md; status=0; \
+	signoff sim $(CONFIG) settle cycles --corner $(CORNER) --out $(LOCK) || status=$$?; \
 	cat $(LOCK)/spec/table.md && exit $$status
 
 test: venv rtl pytest cocotb signoff
