@@ -123,7 +123,7 @@ The first closed loop on transistors was reviewed in the same way, and a second 
      - serious
      - A start-up bypass released by a timer never closes on a slow supply ramp, and VREG_OK rises while VREG is about 85 mV low.
      - Bypass closed while the divider and the filtered reference differ by more than about 15 mV, disabled after VREG_OK, and VREG_OK within 5% of the unfiltered divider.
-     - ``startup`` bench with 100 ns, 10 µs and 1 ms ramps (built). Three attempts at the start-up circuit are recorded in ``doc/notes/regulator-startup.md``, and none was kept, so the cell still has the timer and ``startup.vreg_error_pct`` is open (pending).
+     - ``startup`` bench with 100 ns, 10 µs and 1 ms ramps (built). Three attempts at the start-up circuit are recorded in ``doc/notes/regulator-startup.md`` and none was kept. The fourth, with the lockout and HOLD (R29, R42), is in the cell, and ``startup.vreg_error_pct`` is met at 1.60, 1.62 and 1.43% in the sign-off run of 89e7b17.
    * - R20
      - serious
      - The open capacitor plates of the DCO banks float, so the frequency creeps for 30 ns after a code step and the benches hid it with initial conditions.

@@ -12,7 +12,7 @@ For 20 dB at 1 kHz the filter corner must stay under about 110 Hz at the fast pa
 
 The filter is 300 MΩ and 10 pF (53 Hz nominal, 40 to 74 Hz over the corners), and the bypass is an sram PMOS of 8 fins, about 0.8 GΩ off at 125 °C and 1.6 to 2.8 kΩ on. The worst rejection at 1 kHz is now 22.1 dB at ff_hot_low and 24.7 dB at ff. The resistor stands for a subthreshold pseudo-resistor, and the capacitor must be MOM, because gate leakage into a 300 MΩ node would shift the reference. The amplifier's own gate leakage through the resistor already moves the reference by up to 1 mV.
 
-The bypass stays on for 0.3 to 0.75 µs after power-up or PD falling, set by a 650 kΩ, 1 pF timer, and the reference settles within 1 mV through it. VREG is within 5 mV of its final value 240 to 510 ns after PD falls.
+The bypass was first held on for 0.3 to 0.75 µs after power-up or PD falling by a 650 kΩ, 1 pF timer. It is now closed while PD or HOLD is high or VDD is under the lockout, and the logic drops HOLD once the supply has settled (`doc/notes/regulator-startup.md`). With HOLD high, VREG is within 5 mV of its final value 225 to 489 ns after PD falls.
 
 ## Runs
 
