@@ -228,3 +228,22 @@ The row `supply.vreg_rejection_db` is met at every corner, by 3.8 dB at ff, wher
 The DCO's rows hold at every corner, `dco.fmin_ghz` at ff by 164 MHz and `dco.fmax_ghz` at ss by 292 MHz. The regulator's device count changed from 286 to 298, so the DCO's draws at each seed changed again, as described above. The seeded regulator states are now solved directly (see the note on dco bench convergence), so the VREG solve takes 3 to 17 s of CPU, no seeded run retries, and the bench stays within 20 CPU minutes at every corner, by 12 s at ss. The regulator is 298 of the deck's 449 transistors, so most of what is left is its share of the band sweep. The first runs of regulator and DCO together, before any regulator state is solved, still retry: at ff the span run fails once and `dco_load` four times before it converges from a nodeset of the regulator solved alone, and at tt `dco_load` fails three times, about 50 to 100 s in all. Their preload is an ideal current drawn from VREG at the operating point, the same kind of load that made the regulator alone fail its operating point at ff (see the note on dco bench convergence), and it was not changed.
 
 Runs (2026-12-21, the regulator as committed, with up to three of these benches and other projects' runs beside each other, a load of about 5.5 on 8 cores): `python benches/supply.py --corner tt`, `--corner ss` and `--corner ff`; `python benches/dco.py --corner ss`, `--corner tt` and `--corner ff`, side by side (wall time within 1% of the CPU time). `signoff sim signoff/basalt_tick.toml dco --corner ss`, with every seed solved through the mirror load, gave 3.2912 GHz and 36.8 % in 978 s of CPU. `signoff sim signoff/basalt_tick.toml supply --corner ff` and `--corner ss` gave the same figures (33.76 and 41.02 dB, 1.526 and 2.42 ps, 251 and 208 s of CPU). The dco runs at ss and tt ran before the regulator alone was solved through a mirror load first, and all three before each seed was solved through it too, which changes no figure there because their operating points converged either way, and the supply run at ss before the seeds started from the state without mismatch, for the same reason. An earlier set of the same runs, with the scaler's bias at 4 times the reference and a heavier load on the machine, gave 37.1, 40.3 and 33.1 dB and 1,329, 1,482 and 1,487 s of dco CPU, with band sweeps of 755 to 988 s.
+
+## With the start-up section and a third of the scaler current sourced
+
+The start-up section adds devices ahead of the amplifier in the cell, so every seed draws other offsets. At seed 6 the AC rejection fell to 30.9, 27.2 and 27.8 dB at tt, ss and ff, because the transconductor's current is the difference of two mirrored currents and that seed cut it by 60% (the cause and the fix are in the note on the impedance scaler). With a third of the scaler's current sourced into the drive node and a 55 pF output capacitor, the sign-off run of 89e7b17 (`.ci/run` of 2026-12-21) gave:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `vreg_rejection_db` (tone at VREG, worst seed) | 36.5 dB | 40.6 dB | 32.4 dB |
+| `vreg_rejection_ac_db` (worst seed, 3 mA mirror load) | 33.8 dB | 32.6 dB | 31.8 dB |
+| AC rejection with no offsets | 42.0 dB | 44.3 dB | 39.2 dB |
+| Worst seed | 6 | 6 | 6 |
+| `dj_pp_ps` at the worst seed | 1.56 ps | 2.46 ps | 1.74 ps |
+| `dj_ckv_pp_ps` at the worst seed | 2.56 ps | 3.94 ps | 2.12 ps |
+| VREG ripple at the worst seed | 0.15 mV | 0.09 mV | 0.24 mV |
+| `vreg_offset_3sigma_mv` | 13.1 mV | 15.1 mV | 13.2 mV |
+| `vreg_offset_max_mv` | 7.9 mV | 9.7 mV | 8.5 mV |
+| CPU time of the bench | 277 s | 251 s | 281 s |
+
+Each seed's AC deck starts from that seed's regulator solved alone (`doc/notes/regulator-operating-point.md`), and every seed converged at every corner. The tone transient ran at seed 6 only.
