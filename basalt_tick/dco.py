@@ -76,16 +76,16 @@ class Timing:
 # The operating point of regulator and DCO at the fast corner, and now and then a
 # step in its transient, converge or not on changes as small as the fourth digit of
 # the preload. A failed run is retried with a lower shunt resistance, then with a
-# smaller time step, then also without the preload, then from a nodeset of the
-# regulator's nodes solved alone, and last with those nodes held in the operating
-# point. A seeded run holds its seed's own solved regulator state in the operating
-# point of every attempt, because with mismatch the operating point of regulator and
+# smaller time step, then also without the preload, and last, where the deck holds the
+# regulator, with the first shunt again and no preload. Every attempt of a deck with
+# the regulator holds its solved state in the operating point: the state solved alone,
+# or a seeded run's own, because with mismatch the operating point of regulator and
 # DCO at ff failed from the default start and from a nodeset, and each failed attempt
 # costs a full gmin and source stepping. Each attempt is (shunt resistance, preload
-# scale, time step scale, use of the regulator's nodes).
+# scale, time step scale, whether it needs the regulator in the deck).
 FAILURES = ("operating point could not be simulated", "Timestep too small")
-ATTEMPTS = ((1e12, 1.0, 1.0, None), (5e11, 1.0, 1.0, None), (5e11, 1.0, 0.9, None), (5e11, 0.0, 0.9, None),
-            (1e12, 0.0, 0.9, "nodeset"), (1e12, 0.0, 0.9, "ic"))
+ATTEMPTS = ((1e12, 1.0, 1.0, False), (5e11, 1.0, 1.0, False), (5e11, 1.0, 0.9, False), (5e11, 0.0, 0.9, False),
+            (1e12, 0.0, 0.9, True))
 
 # Load of the regulator solved alone for a nodeset, about the ring's running current
 NODESET_LOAD = 2e-3
@@ -405,30 +405,20 @@ def simulate(setup, folder, codes, schedule, name, vreg_source=False, preload=0.
     # operating point with HOLD low failed in the search through the reference node
     if seeded is None and not vreg_source:
         seeded = regulator_nodeset(setup, folder, name)
-    solved = seeded
-    for attempt, (shunt, preload_scale, step_scale, start) in enumerate(ATTEMPTS):
-        if start and vreg_source:
-            continue
+    attempts = [entry for entry in ATTEMPTS if not (entry[3] and vreg_source)]
+    for attempt, (shunt, preload_scale, step_scale, _) in enumerate(attempts):
         schedule.step = round(step * step_scale, 13)
-        nodeset = seeded
-        if start:
-            if solved is None:
-                solved = regulator_nodeset(setup, folder, name)
-            nodeset = solved
         try:
             spice.run(deck(setup, codes, schedule, table, vreg_source, preload * preload_scale, shunt, options,
-                           nodeset, hold=start == "ic" or seeded is not None), folder, name)
+                           seeded, hold=seeded is not None), folder, name)
             break
         except spice.SimulationError:
             log = (folder / f"{name}.log").read_text(errors="replace")
-            later = [entry for entry in ATTEMPTS[attempt + 1:] if not (entry[3] and vreg_source)]
-            if not any(failure in log for failure in FAILURES) or not later:
+            if not any(failure in log for failure in FAILURES) or attempt == len(attempts) - 1:
                 raise
-            shunt, preload_scale, step_scale, start = later[0]
-            note = {"nodeset": " and a nodeset of the regulator's nodes",
-                    "ic": " and the regulator's nodes held in the operating point"}.get(start, "")
+            shunt, preload_scale, step_scale, _ = attempts[attempt + 1]
             print(f"{name}: run failed to converge, retrying with a {shunt:g} ohm shunt, preload "
-                  f"x{preload_scale:g}, time step x{step_scale:g}{note}", flush=True)
+                  f"x{preload_scale:g}, time step x{step_scale:g}", flush=True)
     cpu = child_cpu() - before
     t, values = spice.read_table(folder / table, columns=3)
     t, values = unique_times(t, values)
