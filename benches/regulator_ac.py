@@ -252,8 +252,7 @@ def header_lines(setup, netlist, shunt=SHUNTS[0], state=None):
              f".options method=trap rshunt={shunt:g}",
              "Vpd pd 0 0",
              "Xreg vdd pd 0 vreg ok 0 regulator"]
-    nodes = [f"v({node})={value:.9g}" for node, value in (state or {}).items()]
-    return lines + [".nodeset " + " ".join(nodes[i:i + 8]) for i in range(0, len(nodes), 8)]
+    return lines + (regulator_start.lines(state, ".nodeset").splitlines() if state else [])
 
 
 def start_nodes(values):
