@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from basalt_tick import dco, measure, spice  # noqa: E402
+from basalt_tick import dco, measure, regulator_start, spice  # noqa: E402
 
 CELLS = ["regulator", "dco"]
 CODE = (32, 256)
@@ -326,8 +326,7 @@ def deck(setup, ramp, current, table, start, stop, segment, release=None, state=
         lines += ["", "* The ring is replaced by its measured current, quadratic in VREG",
                   f"Bload vreg 0 I = {load}"]
     if state:
-        lines += ["", "* State at the end of the segment before",
-                  *(f".ic v({node})={value:.9g}" for node, value in state.items())]
+        lines += ["", "* State at the end of the segment before", regulator_start.lines(state)]
 
     # Stop the segment once VREG_OK has risen, or at its stop time
     lines += ["", ".control"]
