@@ -22,12 +22,14 @@ DIVIDE_CYCLES = 19
 START_CYCLES = 4
 LOCK_HOLD = 32
 ACQUIRE_LIMIT = 1500
+ACQUIRE_ATTEMPTS = 4
 DEFAULT_PERIOD_STEPS = 40
 NOMINAL_GAIN = 16000
 PHASE_ONE = 4096
 ERROR_LIMIT = 2 ** 20 - 1
 OFFSET_LIMIT = 2047
 GAIN_SATURATED = 0xFFFF
+LEAST_DIFFERENCE = 2049
 PERIOD_ONE = 256
 PERIOD_LOW = 8 * PERIOD_ONE
 PERIOD_HIGH = 128 * PERIOD_ONE - 1
@@ -131,12 +133,16 @@ class Driver:
 
 @dataclass
 class Result:
+    """Outcome of a calibration. cal_fail marks one that ended in FAIL, and acq_fail one that
+    ended there after four failed acquisitions rather than for want of a band."""
+
     n: int
     band: int
     preset: int
     gain_code: int
     kdco_hz: float
     cal_fail: bool
+    acq_fail: bool = False
     lock_cycle: int = None
     lock_us: float = None
     cycles: int = 0
@@ -222,9 +228,9 @@ def gain_normalisation(driver, n, band, measured, nominal=NOMINAL_GAIN):
     difference = fast - slow
     for _ in range(DIVIDE_CYCLES):
         driver.cycle((band, first))
-    if difference <= 0:
+    if difference < LEAST_DIFFERENCE:
         return first, GAIN_SATURATED, 0.0, DEFAULT_PERIOD_STEPS * PERIOD_ONE, True
-    gain = GAIN_SATURATED if difference <= 2048 else (2048 << 16) // difference
+    gain = (2048 << 16) // difference
     kdco = -difference / PHASE_ONE / GAIN_CYCLES * ref_hz / (2 * GAIN_OFFSET)
 
     # Move the preset by the error at the first code
@@ -316,13 +322,32 @@ def calibrate(parameters, n, position=0.0, phase=0.37, quantise=True):
     for _ in range(RESET_CYCLES):
         driver.cycle((32, FINE_MID))
 
+    # Start again from band search after a failed acquisition, and stop after four
+    for _ in range(ACQUIRE_ATTEMPTS):
+        result, failed = acquire(driver, tdc, n, quantise)
+        if not failed:
+            return result
+        tdc.hold = True
+    result.cal_fail = result.acq_fail = True
+    return result
+
+
+def acquire(driver, tdc, n, quantise):
+    """Band search, gain normalisation and acquisition from the driver's present state.
+
+    Returns the result and whether the acquisition failed, by a gain too small to normalise
+    or by no lock within ACQUIRE_LIMIT cycles. A band that does not reach the target is a
+    calibration failure and not a failed acquisition.
+    """
+    parameters = driver.plant.parameters
+    target = n * parameters.ref_hz
     band, trials, fail = band_search(driver, n)
     if fail:
-        return Result(n, band, FINE_MID, GAIN_SATURATED, 0.0, True, trials=trials)
+        return Result(n, band, FINE_MID, GAIN_SATURATED, 0.0, True, trials=trials), False
     preset, gain_code, kdco, period, fail = gain_normalisation(driver, n, band, trials)
-    result = Result(n, band, preset, gain_code, kdco, fail, trials=trials, period_preset=period)
+    result = Result(n, band, preset, gain_code, kdco, False, trials=trials, period_preset=period)
     if fail:
-        return result
+        return result, True
 
     # Restart the decoder from the period preset
     tdc.estimate = period / PERIOD_ONE
@@ -342,7 +367,8 @@ def calibrate(parameters, n, position=0.0, phase=0.37, quantise=True):
     result.eps_error_steps = (wrap(last.since_rise_s / last.period_s - parameters.phase_offset)
                               * last.period_s / parameters.tdc_step_s)
     result.cycles = driver.cycles
-    if first is not None:
-        result.lock_cycle = before + first + 1
-        result.lock_us = result.lock_cycle / parameters.ref_hz * 1e6
-    return result
+    if first is None:
+        return result, True
+    result.lock_cycle = before + first + 1
+    result.lock_us = result.lock_cycle / parameters.ref_hz * 1e6
+    return result, False

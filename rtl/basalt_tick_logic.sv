@@ -26,6 +26,7 @@ module basalt_tick_logic #(
     output logic [8:0]    FINE,
     output logic          LOCK,
     output logic          CAL_FAIL,
+    output logic          ACQ_FAIL,
     output logic          REF_LOSS,
     output logic          CFG_ERR,
     output logic          HOLD,
@@ -42,6 +43,7 @@ module basalt_tick_logic #(
     localparam logic [3:0] OPEN = 4'd7;
 
     logic        rst_n, core_run, hold, acq, tracking, band_start, gain_start, step_load, cal_fail;
+    logic        acq_fail;
     logic        settle_start, settle_done, starting, supply_hold;
     logic [3:0]  state;
     logic        lock, ref_loss, sample_valid;
@@ -112,6 +114,7 @@ module basalt_tick_logic #(
         .clk(CKR),
         .rst_n(rst_n),
         .start(gain_start),
+        .load(band_done),
         .n(n),
         .band(band_coarse),
         .band_sum(band_sum),
@@ -214,7 +217,8 @@ module basalt_tick_logic #(
         .band_start(band_start),
         .gain_start(gain_start),
         .step_load(step_load),
-        .cal_fail(cal_fail)
+        .cal_fail(cal_fail),
+        .acq_fail(acq_fail)
     );
 
     lock_detect detector (
@@ -246,8 +250,11 @@ module basalt_tick_logic #(
         .PRDATA(PRDATA),
         .PREADY(PREADY),
         .PSLVERR(PSLVERR),
+        .CKR(CKR),
+        .ckr_rst_n(rst_n),
         .lock(LOCK),
         .cal_fail(cal_fail),
+        .acq_fail(acq_fail),
         .ref_loss(ref_loss),
         .vreg_ok(VREG_OK),
         .pin_rst_n(RST_N),
@@ -270,6 +277,7 @@ module basalt_tick_logic #(
 
     assign LOCK = lock & ~ref_loss;
     assign CAL_FAIL = cal_fail;
+    assign ACQ_FAIL = acq_fail;
     assign REF_LOSS = ref_loss;
 
     // Release the regulator at once for a start in lock

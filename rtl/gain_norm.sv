@@ -5,6 +5,7 @@ module gain_norm (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
+    input  logic        load,
     input  logic [3:0]  n,
     input  logic [5:0]  band,
     input  logic [22:0] band_sum,
@@ -36,6 +37,9 @@ module gain_norm (
     localparam logic [3:0] BELOW_CODE = 4'd9;
     localparam logic [3:0] FINISH = 4'd10;
 
+    // Smallest phase difference that U12.4 can normalise, 2^27 / 2^11 being 0x10000
+    localparam logic [22:0] LEAST_DIFFERENCE = 23'd2049;
+
     logic [3:0]  state_q;
     logic [4:0]  count_q;
     logic [5:0]  coarse_q;
@@ -44,7 +48,7 @@ module gain_norm (
     logic [15:0] gain_q;
     logic [22:0] slow_sum_q, divisor_q;
     logic [23:0] remainder_q;
-    logic        done_q, fail_q, meter_start_q, long_q, saturate_q;
+    logic        done_q, fail_q, meter_start_q, long_q;
     logic [21:0] period_sum_q;
     logic [15:0] period_preset_q;
 
@@ -168,7 +172,6 @@ module gain_norm (
             fail_q <= 1'b0;
             meter_start_q <= 1'b0;
             long_q <= 1'b0;
-            saturate_q <= 1'b0;
             period_sum_q <= '0;
             period_preset_q <= 16'd10240;
             error_q <= '0;
@@ -179,6 +182,11 @@ module gain_norm (
             done_q <= 1'b0;
             product_q <= error_q * $signed({1'b0, factor_q});
             count_q <= count_q + 5'd1;
+            // Take the band with the search's result, so that COARSE changes only once
+            if (load) begin
+                coarse_q <= band;
+                fine_q <= 9'd256;
+            end
             if (start) begin
                 state_q <= FIRST;
                 count_q <= '0;
@@ -216,12 +224,11 @@ module gain_norm (
                         remainder_q <= 24'd2048;
                         error_q <= limit_error(centre_sum, target_long);
                         count_q <= '0;
-                        if (sum <= slow_sum_q) begin
+                        if (sum <= slow_sum_q || sum - slow_sum_q < LEAST_DIFFERENCE) begin
                             fail_q <= 1'b1;
                             done_q <= 1'b1;
                             state_q <= FINISH;
                         end else begin
-                            saturate_q <= sum - slow_sum_q <= 23'd2048;
                             gain_q <= '0;
                             state_q <= DIVIDE;
                         end
@@ -249,8 +256,6 @@ module gain_norm (
                         if (count_q == 5'd15) begin
                             count_q <= '0;
                             state_q <= CENTRE;
-                            if (saturate_q)
-                                gain_q <= 16'hFFFF;
                         end
                     end
                     CENTRE: begin

@@ -12,8 +12,11 @@ module registers (
     output logic [31:0] PRDATA,
     output logic        PREADY,
     output logic        PSLVERR,
+    input  logic        CKR,
+    input  logic        ckr_rst_n,
     input  logic        lock,
     input  logic        cal_fail,
+    input  logic        acq_fail,
     input  logic        ref_loss,
     input  logic        vreg_ok,
     input  logic        pin_rst_n,
@@ -48,30 +51,83 @@ module registers (
     // Start time-out, 2 ms of a 100 MHz PCLK
     localparam logic [23:0] LIMIT_RESET = 24'd200000;
 
-    // Bring the status into PCLK through two flops
-    // The band and the gain change only at a band step or a calibration, so a read that
-    // straddles a change can mix two values. Read them twice if that matters.
-    localparam int STATUS_BITS = 4 + 3 + 4 + 6 + 16;
+    // Bring the flags into PCLK through two flops each
+    localparam int FLAG_BITS = 9;
 
-    logic [STATUS_BITS-1:0] status_first_q, status_q;
-    logic [15:0]            gain_status;
-    logic [5:0]             band_status;
-    logic [3:0]             state_status;
-    logic [2:0]             flag_status;
-    logic                   vreg_ok_status, rst_n_status, pd_status, starting_status;
+    logic [FLAG_BITS-1:0] flag_first_q, flag_q;
+    logic [2:0]           flag_status;
+    logic                 acq_fail_status, running_status;
+    logic                 vreg_ok_status, rst_n_status, pd_status, starting_status;
 
     always_ff @(posedge PCLK or negedge PRESETN) begin
         if (!PRESETN) begin
-            status_first_q <= '0;
-            status_q <= '0;
+            flag_first_q <= '0;
+            flag_q <= '0;
         end else begin
-            status_first_q <= {starting, pd, pin_rst_n, vreg_ok, norm_gain, band, state, ref_loss, cal_fail, lock};
-            status_q <= status_first_q;
+            flag_first_q <= {ckr_rst_n, acq_fail, starting, pd, pin_rst_n, vreg_ok, ref_loss, cal_fail, lock};
+            flag_q <= flag_first_q;
         end
     end
 
-    assign {starting_status, pd_status, rst_n_status, vreg_ok_status, gain_status, band_status, state_status,
-            flag_status} = status_q;
+    assign {running_status, acq_fail_status, starting_status, pd_status, rst_n_status, vreg_ok_status,
+            flag_status} = flag_q;
+
+    // Take STATE, BAND and NORM_GAIN together on CKR
+    // The bus side toggles a request, and the CKR side answers by loading the snapshot and
+    // toggling the acknowledge. The bus side takes the snapshot only after the acknowledge
+    // has passed its two flops, and asks again on that edge, so the snapshot is still for at
+    // least two PCLK cycles whenever PCLK samples it. The flow must treat the snapshot as a
+    // path between unrelated clocks.
+    localparam int SNAPSHOT_BITS = 16 + 6 + 4;
+    localparam logic [SNAPSHOT_BITS-1:0] RESET_VIEW = {16'd0, 6'd32, 4'd0};
+
+    logic [1:0]               bus_reset_sync, request_sync, acknowledge_sync;
+    logic                     ckr_presetn, request_q, acknowledge_q;
+    logic [SNAPSHOT_BITS-1:0] snapshot_q, snapshot_status;
+    logic [15:0]              gain_status;
+    logic [5:0]               band_status;
+    logic [3:0]               state_status;
+
+    always_ff @(posedge CKR or negedge PRESETN) begin
+        if (!PRESETN)
+            bus_reset_sync <= 2'b00;
+        else
+            bus_reset_sync <= {bus_reset_sync[0], 1'b1};
+    end
+
+    assign ckr_presetn = bus_reset_sync[1];
+
+    always_ff @(posedge CKR or negedge ckr_presetn) begin
+        if (!ckr_presetn) begin
+            request_sync <= 2'b00;
+            acknowledge_q <= 1'b0;
+            snapshot_q <= RESET_VIEW;
+        end else begin
+            request_sync <= {request_sync[0], request_q};
+            if (request_sync[1] != acknowledge_q) begin
+                snapshot_q <= {norm_gain, band, state};
+                acknowledge_q <= request_sync[1];
+            end
+        end
+    end
+
+    always_ff @(posedge PCLK or negedge PRESETN) begin
+        if (!PRESETN) begin
+            acknowledge_sync <= 2'b00;
+            request_q <= 1'b0;
+            snapshot_status <= RESET_VIEW;
+        end else begin
+            acknowledge_sync <= {acknowledge_sync[0], acknowledge_q};
+            if (acknowledge_sync[1] == request_q) begin
+                snapshot_status <= snapshot_q;
+                request_q <= ~request_q;
+            end
+        end
+    end
+
+    // Show the reset view while the CKR logic is in reset
+    // CKR may be stopped then, and the last snapshot would show the state before the reset.
+    assign {gain_status, band_status, state_status} = running_status ? snapshot_status : RESET_VIEW;
 
     // Time the start while RST_N is high and PD low
     // The logic reads WAIT while VREG_OK holds it in reset, so a regulator that never comes
@@ -98,11 +154,23 @@ module registers (
     end
 
     // Decode the access phase
-    logic write, read, n_valid, known;
+    // The CKR side uses the configuration without a synchroniser, so it is written only
+    // while RST_N is low or PD is high, as seen through the flag flops.
+    logic write, read, n_valid, known, configuration, configurable, refused;
 
     assign write = PSEL & PENABLE & PWRITE;
     assign read = PSEL & PENABLE & ~PWRITE;
     assign n_valid = PWDATA[31:4] == '0 && PWDATA[3:0] >= 4'd8 && PWDATA[3:0] <= 4'd12;
+    assign configurable = ~rst_n_status | pd_status;
+
+    always_comb begin
+        case (PADDR)
+            N_ADDR, CONTROL_ADDR, COARSE_ADDR, FINE_ADDR, GAIN_ADDR, PERIOD_ADDR: configuration = 1'b1;
+            default: configuration = 1'b0;
+        endcase
+    end
+
+    assign refused = write & configuration & (~configurable | (PADDR == N_ADDR && !n_valid));
 
     always_comb begin
         case (PADDR)
@@ -114,12 +182,12 @@ module registers (
     end
 
     assign PREADY = 1'b1;
-    assign PSLVERR = (write | read) & (~known | (write && PADDR == N_ADDR && !n_valid));
+    assign PSLVERR = (write | read) & ~known | refused;
 
     assign clear_timeout = write && PADDR == STATUS_ADDR && PWDATA[9];
 
     // Write the configuration
-    // A refused N keeps the old value and sets CFG_ERR, which a write of 1 to STATUS bit 3 clears.
+    // A refused write keeps the old value and sets CFG_ERR, which a write of 1 to STATUS bit 3 clears.
     always_ff @(posedge PCLK or negedge PRESETN) begin
         if (!PRESETN) begin
             n <= 4'd10;
@@ -133,13 +201,11 @@ module registers (
             preset_period <= 16'd10240;
             limit <= LIMIT_RESET;
             cfg_err <= 1'b0;
+        end else if (refused) begin
+            cfg_err <= 1'b1;
         end else if (write) begin
             case (PADDR)
-                N_ADDR:
-                    if (n_valid)
-                        n <= PWDATA[3:0];
-                    else
-                        cfg_err <= 1'b1;
+                N_ADDR: n <= PWDATA[3:0];
                 CONTROL_ADDR: {track_en, gain_override, open_loop, start_locked} <= PWDATA[3:0];
                 COARSE_ADDR: preset_coarse <= PWDATA[5:0];
                 FINE_ADDR: preset_fine <= PWDATA[8:0];
@@ -165,7 +231,8 @@ module registers (
                 FINE_ADDR: PRDATA[8:0] = preset_fine;
                 GAIN_ADDR: PRDATA[15:0] = preset_gain;
                 PERIOD_ADDR: PRDATA[15:0] = preset_period;
-                STATUS_ADDR: PRDATA[9:0] = {start_timeout, vreg_ok_status, state_status, cfg_err, flag_status};
+                STATUS_ADDR: PRDATA[10:0] = {acq_fail_status, start_timeout, vreg_ok_status, state_status, cfg_err,
+                                             flag_status};
                 BAND_ADDR: PRDATA[5:0] = band_status;
                 NORM_GAIN_ADDR: PRDATA[15:0] = gain_status;
                 LIMIT_ADDR: PRDATA[23:0] = limit;

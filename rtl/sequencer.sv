@@ -25,7 +25,8 @@ module sequencer (
     output logic       band_start,
     output logic       gain_start,
     output logic       step_load,
-    output logic       cal_fail
+    output logic       cal_fail,
+    output logic       acq_fail
 );
 
     localparam logic [3:0] WAIT = 4'd0;
@@ -44,6 +45,8 @@ module sequencer (
     localparam logic [9:0] START_CYCLES = 10'd3;
     // Cycles of acquisition without LOCK before calibration starts again
     localparam logic [9:0] ACQUIRE_LIMIT = 10'd1023;
+    // Failed acquisitions before FAIL, less one
+    localparam logic [1:0] LAST_ATTEMPT = 2'd3;
 
     // Release the reset on CKR
     logic [1:0] reset_sync;
@@ -75,7 +78,8 @@ module sequencer (
     logic [3:0] state_q;
     logic [9:0] count_q;
     logic       core_run_q, settle_start_q, band_start_q, gain_start_q, cal_fail_q;
-    logic       starting_q, supply_hold_q;
+    logic       starting_q, supply_hold_q, acq_fail_q;
+    logic [1:0] attempt_q;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -86,6 +90,8 @@ module sequencer (
             band_start_q <= 1'b0;
             gain_start_q <= 1'b0;
             cal_fail_q <= 1'b0;
+            acq_fail_q <= 1'b0;
+            attempt_q <= '0;
             starting_q <= 1'b1;
             supply_hold_q <= 1'b1;
         end else begin
@@ -102,6 +108,8 @@ module sequencer (
                 state_q <= BAND;
                 band_start_q <= 1'b1;
                 cal_fail_q <= 1'b0;
+                acq_fail_q <= 1'b0;
+                attempt_q <= '0;
             end else begin
                 case (state_q)
                     WAIT: begin
@@ -138,9 +146,14 @@ module sequencer (
                     end
                     GAIN: if (gain_done) begin
                         count_q <= '0;
-                        if (gain_fail) begin
+                        // Count a gain that cannot be normalised as a failed acquisition
+                        if (gain_fail && attempt_q == LAST_ATTEMPT) begin
                             state_q <= FAIL;
-                            cal_fail_q <= 1'b1;
+                            acq_fail_q <= 1'b1;
+                        end else if (gain_fail) begin
+                            state_q <= BAND;
+                            band_start_q <= 1'b1;
+                            attempt_q <= attempt_q + 2'd1;
                         end else begin
                             state_q <= START;
                             core_run_q <= 1'b0;
@@ -156,9 +169,14 @@ module sequencer (
                     ACQUIRE: begin
                         if (lock) begin
                             state_q <= TRACK;
+                            attempt_q <= '0;
+                        end else if (count_q == ACQUIRE_LIMIT && attempt_q == LAST_ATTEMPT) begin
+                            state_q <= FAIL;
+                            acq_fail_q <= 1'b1;
                         end else if (count_q == ACQUIRE_LIMIT) begin
                             state_q <= BAND;
                             band_start_q <= 1'b1;
+                            attempt_q <= attempt_q + 2'd1;
                         end
                     end
                     TRACK: if (!lock) begin
@@ -183,5 +201,6 @@ module sequencer (
     assign gain_start = gain_start_q;
     assign step_load = state_q == START;
     assign cal_fail = cal_fail_q;
+    assign acq_fail = acq_fail_q;
 
 endmodule

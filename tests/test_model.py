@@ -374,11 +374,44 @@ def test_period_preset_on_the_ff_band_tables():
         assert 0.92 < result.gain_error < 1.08
 
 
-def test_fine_bank_without_gain_fails_calibration():
-    flat = synthetic()
-    flat = synthetic(band_tables={c: [[0, flat.band_mid_hz[c] + 0.01], [511, flat.band_mid_hz[c] - 0.01]]
-                                  for c in range(64)})
-    assert calibration.calibrate(flat, 10).cal_fail
+def weakened(scale):
+    """The synthetic ring with its fine gain scaled about the mid code of every band."""
+    ring = synthetic()
+    tables = {c: [[f, ring.band_mid_hz[c] + scale * (hz - ring.band_mid_hz[c])] for f, hz in ring.band_tables[c]]
+              for c in range(64)}
+    return synthetic(band_tables=tables)
+
+
+def counted_searches(monkeypatch):
+    calls = []
+    search = calibration.band_search
+
+    def counting(*args, **kwargs):
+        calls.append(args[1])
+        return search(*args, **kwargs)
+
+    monkeypatch.setattr(calibration, "band_search", counting)
+    return calls
+
+
+@pytest.mark.parametrize("scale", [1e-9, 0.22])
+def test_weak_fine_bank_fails_after_four_acquisitions(monkeypatch, scale):
+    # 250 kHz per LSB at 2.5 GHz gives D = 8,389, so 0.22 of it is 1,846, under the 2,049 that U12.4 needs
+    print(f"fine gain {scale} of the synthetic ring's")
+    searches = counted_searches(monkeypatch)
+    result = calibration.calibrate(weakened(scale), 10)
+    assert result.cal_fail and result.acq_fail
+    assert len(searches) == calibration.ACQUIRE_ATTEMPTS == 4
+
+
+def test_fine_bank_just_over_the_threshold_locks(monkeypatch):
+    # 0.27 of 8,389 is 2,265, whose NORM_GAIN of about 59,000 still fits U12.4
+    searches = counted_searches(monkeypatch)
+    result = calibration.calibrate(weakened(0.27), 10)
+    print(f"NORM_GAIN {result.gain_code}, gain {result.gain_error:.3f}, lock {result.lock_us:.2f} us")
+    assert not result.cal_fail and not result.acq_fail and len(searches) == 1
+    assert 55000 < result.gain_code < 0xFFFF
+    assert result.lock_us is not None
 
 
 def test_target_outside_every_band_fails_calibration():
@@ -386,7 +419,8 @@ def test_target_outside_every_band_fails_calibration():
     parameters = synthetic(band_mid_hz=[slow * (1 - 0.01 * c) for c in range(64)],
                            band_tables={c: [[0, slow * (1.05 - 0.01 * c)], [511, slow * (0.95 - 0.01 * c)]]
                                         for c in range(64)})
-    assert calibration.calibrate(parameters, 12).cal_fail
+    result = calibration.calibrate(parameters, 12)
+    assert result.cal_fail and not result.acq_fail
 
 
 # Noise
