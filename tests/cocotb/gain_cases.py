@@ -21,6 +21,7 @@ async def normalise(dut, ring, band, nominal, jumps=None, step=None):
     trials = Trials(dut, ring, step=step, jumps=jumps)
     codes = lambda: (int(dut.coarse.value), int(dut.fine.value))
     dut.period.value = period_code(ring, (band, 256))
+    dut.load.value = 0
     await reset(dut)
     dut.n.value = N
     dut.band.value = band
@@ -156,6 +157,25 @@ async def lasting_count_jumps(dut):
                           result["gain"], 100 * error)
             assert not result["fail"]
             assert abs(error) < 0.005
+
+
+@cocotb.test()
+async def gain_threshold(dut):
+    """Fine gains of 58 and 66 kHz per LSB, in both orders, give phase differences of about 1,946
+    and 2,215 over the two 32-cycle trials. The first is under the 2,049 that U12.4 can normalise
+    and fails, and the second passes with NORM_GAIN within 0.5% of the fine gain."""
+    for gain_hz in (0.058e6, 0.066e6, 0.058e6):
+        ring = LinearRing(f_mid_top=N * F_REF + gain_hz * 20 * 0.6 * 512, gain_hz=gain_hz)
+        band = ring.nearest_band(N * F_REF)
+        result = await normalise(dut, ring, band, 3800, jumps=JUMPS)
+        difference = 2 ** 23 * gain_hz / F_REF
+        dut._log.info("K %.3f MHz/LSB, D about %.0f: fail %d, NORM_GAIN %.2f", gain_hz / 1e6, difference,
+                      result["fail"], result["gain"])
+        if difference < 2049:
+            assert result["fail"] == 1, "a gain under the threshold passed"
+        else:
+            assert result["fail"] == 0, "a gain over the threshold failed"
+            assert abs(result["gain"] / (F_REF / gain_hz) - 1) < 0.005
 
 
 @cocotb.test()

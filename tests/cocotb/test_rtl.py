@@ -23,12 +23,12 @@ CASES = [
     ("basalt_tick_core", "reset_cases", 3),
     ("basalt_tick_core", "loop_cases", 1),
     ("band_search", "band_cases", 4),
-    ("gain_norm", "gain_cases", 6),
+    ("gain_norm", "gain_cases", 7),
     ("lock_detect", "lock_cases", 3),
     ("watchdog", "watchdog_cases", 2),
-    ("registers", "register_cases", 4),
+    ("registers", "register_cases", 6),
     ("loop_filter", "tracking_cases", 3),
-    ("basalt_tick_logic", "logic_cases", 4),
+    ("basalt_tick_logic", "logic_cases", 7),
     ("basalt_tick_logic", "supply_cases", 4),
 ]
 
