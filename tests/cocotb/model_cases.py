@@ -20,6 +20,11 @@ LOCK_LIMIT_US = 2.0
 LOCK_DROP_STEPS = 8
 BAND_MARGIN_HZ = 2e6
 GAIN_LIMIT_PCT = 8.0
+FINE_CODES = 512
+FINE_MID = 256
+TRACK_LOW = 32
+TRACK_HIGH = 479
+PRESET_CODES = 2
 START_PHASES = 8
 PHASE_RUNS = tuple((corner, int(n)) for corner, n in
                    (item.split(":") for item in os.environ.get("LOGIC_PHASE_RUNS", "tt:10").split(",")))
@@ -131,6 +136,19 @@ async def held_lock(record, loop, cycles):
     return worst
 
 
+def preset_window(overlap):
+    """Fine codes where calibration may leave the preset of a reachable target.
+
+    Bands that overlap by a share o of the fine range lie (1 - o) of the range apart, so a
+    target midway between two band middles sits (1 - o) / 2 of the range from the nearer one.
+    The window is 0.5 +- (1 - o) / 2 of the range, widened on each side by the two codes to
+    which the gain cases hold the preset, and kept inside band tracking's thresholds.
+    """
+    half = (1 - overlap) / 2 * FINE_CODES
+    return (max(math.floor(FINE_MID - half) - PRESET_CODES, TRACK_LOW),
+            min(math.ceil(FINE_MID + half) + PRESET_CODES, TRACK_HIGH))
+
+
 def norm_gain_error(loop):
     """Error of NORM_GAIN against fREF over the local fine gain, in percent."""
     coarse, fine = loop.plant.code
@@ -200,7 +218,8 @@ async def starting_phase(dut):
 
 @cocotb.test()
 async def target_across_a_band(dut):
-    """Targets swept across one band spacing at 40% and 25% overlap calibrate with no CAL_FAIL (R5)."""
+    """Targets swept across one band spacing at 40% and 25% overlap calibrate with no CAL_FAIL, with
+    the preset within 0.5 +- (1 - overlap) / 2 of the fine range and inside codes 32 to 479 (R5)."""
     failed = []
     for corner, overlap, n in ((corner, overlap, n) for corner in SWEEP_CORNERS for overlap in (0.40, 0.25)
                                for n in (8, 12)):
@@ -224,9 +243,7 @@ async def target_across_a_band(dut):
             record.check("band with the nearest mid frequency",
                          outputs.get("COARSE") == band or margin < BAND_MARGIN_HZ,
                          f"band {outputs.get('COARSE')}, nearest {band}")
-            # At 25% overlap a target near the midpoint lies 192 LSB from mid, outside the
-            # middle 70%, so there the preset is held to the tracking thresholds instead.
-            low, high = (77, 434) if overlap >= 0.4 else (32, 479)
+            low, high = preset_window(overlap)
             preset = outputs.get("FINE", -1)
             record.check(f"preset within {low} to {high}", low <= preset <= high, f"FINE {preset}")
             failed += record.failed

@@ -47,7 +47,7 @@ The measured bands overlap by about 50%. The cases at 40% and 25% overlap keep a
 |---|---|---|
 | `reset_to_lock` | each corner's tables at N = 8, 10 and 12, from reset | TRACK with LOCK, no CAL_FAIL, the band with the nearest mid frequency (either when the two differ by under 2 MHz), HOLD low after SETTLE, LOCK within 2 µs of the end of SETTLE, NORM_GAIN within 8% of fREF over the local fine gain, LOCK held for 32 cycles, no unknown output |
 | `starting_phase` | tt tables at N = 10 (or each `--phase-runs` corner and word) from reset, CKV starting at 0, 1/8, ... 7/8 of a cycle against FREF. At tt the eight phases take skews of -51.1, -25.5, +25.5 and +51.1 ps in turn (±0.5 and ±1 times the TDC's sampling delay), at a corner with a measured skew every phase takes it | TRACK with LOCK, no CAL_FAIL, nearest band, HOLD low after SETTLE, LOCK within 2 µs of the end of SETTLE, NORM_GAIN within 8% of fREF over the local fine gain, LOCK held for 32 cycles, no unknown output. Each case prints its phase, skew and its source, NORM_GAIN error and lock cycle |
-| `target_across_a_band` | tt gain (or each corner's with `--sweep-corners`), 40% and 25% overlap, N = 8 and 12, target at 0.2, 0.5 and 0.8 of a band spacing | START reached, no CAL_FAIL, nearest band, preset within 77 to 434 at 40% and within 32 to 479 at 25% |
+| `target_across_a_band` | tt gain (or each corner's with `--sweep-corners`), 40% and 25% overlap, N = 8 and 12, target at 0.2, 0.5 and 0.8 of a band spacing | START reached, no CAL_FAIL, nearest band, preset within 100 to 412 at 40% and within 62 to 450 at 25% |
 | `reference_outside_every_band` | tt tables scaled by 1.9 at N = 8 (target below every band) and by 0.55 at N = 12 (above every band) | CAL_FAIL, codes parked at 32 and 256, LOCK low, no unknown output |
 | `reference_stopped` | tt at N = 10, FREF stopped 1 µs after lock for 1 µs, then restored | LOCK falls within 150 ns, REF_LOSS rises, then clears, relock within 2 µs of the return, HOLD low through the loss |
 | `power_down_pulse` | tt at N = 10, PD high for 200 ns after lock | LOCK low and HOLD high at once, codes at mid and HOLD high during PD, relock within 2 µs of the end of the SETTLE that follows PD, HOLD low after it |
@@ -57,7 +57,7 @@ The measured bands overlap by about 50%. The cases at 40% and 25% overlap keep a
 
 Every start from reset passes through SETTLE, which lasts 325 cycles (1.30 µs) on the bench's steady supply at every N, because it measures the DCO at mid code whatever N is. Each case records its lock time from the release of RST_N with SETTLE included, and SETTLE's time beside it. The 2 µs check counts from the end of SETTLE, where calibration starts, so it holds calibration and acquisition to the budget that the model's lock time covers. The bench prints both for every case that locks.
 
-The sweep places the target at the measured band nearest it, but at band 40 or below, because a higher band at 25% overlap would leave band 0 at a negative period. At 25% overlap a target midway between two bands lies 192 LSBs from the middle of either, outside the middle 70% of the fine range (77 to 434). The sweep at 25% therefore holds the preset to the band-tracking thresholds instead.
+The sweep places the target at the measured band nearest it, but at band 40 or below, because a higher band at 25% overlap would leave band 0 at a negative period. Bands that overlap by a share o of the fine range lie (1 - o) of the range apart, so a target midway between two band middles sits (1 - o) / 2 of the range from the nearer one. The preset of a reachable target therefore lies within 0.5 ± (1 - o) / 2 of the 512-code range, which at the specification's least overlap of 25% comes to 12.5% of the range from a rail, and the middle 70% holds only from 30% overlap up. The sweep checks that window, widened by the two codes to which the gain cases hold the preset, and inside band tracking's thresholds of 32 to 479: codes 100 to 412 at 40% and 62 to 450 at 25%. The target at 0.5 of a spacing is the midway case, whose ideal presets are 102.4 and 64.
 
 ## Figures
 
@@ -109,6 +109,8 @@ The NORM_GAIN errors changed from the run before SETTLE (+0.6 to +7.1% at ff, -2
 The NORM_GAIN error above leaves out the TDC's period estimate, so it is not the total loop gain that the model bench prints.
 
 The band sweep at all three corners is too long for sign-off, so it is an option of the bench, and so is the starting-phase sweep at ff. The run `python benches/logic.py --case target_across_a_band --sweep-corners tt,ss,ff` of 2026-12-20, before the skew was added, passed every check at tt and ss and at ff with 40% overlap (269 s of CPU), and stopped at ff with 25% overlap and N = 8, where the nearest band (58) left band 0 at a negative period. After the limit to band 40, `--sweep-corners ff` passed all 48 checks at ff (100 s of CPU). Neither was repeated with the skew or with SETTLE.
+
+The run `python benches/logic.py --case target_across_a_band --sweep-corners tt,ss,ff` of 2026-12-22, with the repairs of the dead fine bank, the clock crossings and the band change, passed all 144 checks at the three corners (`failures = 0`, 262 s of CPU). It held the window without the two codes' widening, one code instead (101 to 411 and 63 to 449), which the window now used contains. The midway targets gave presets of 101 to 105 at 40% overlap and 64 to 65 at 25%, against 102.4 and 64.
 
 ## Logic fault
 

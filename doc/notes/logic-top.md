@@ -11,12 +11,14 @@ The logic reset is asserted while RST_N is low, PD is high or VREG_OK is low. It
 | WAIT | 0 | 32 and 256 | 8 cycles have passed, so the core delivers eps |
 | SETTLE | 8 | 32 and 256 | two successive readings of the rate agree within 1 MHz, then HOLD falls |
 | BAND | 1 | band search trials | the search is done, to FAIL if no band reaches the target |
-| GAIN | 2 | gain normalisation trials | the gain, preset and band steps are measured |
+| GAIN | 2 | gain normalisation trials | the gain, preset and band steps are measured, or back to BAND when the gain cannot be normalised |
 | START | 3 | the band and the preset | the core has restarted from them (4 cycles) |
 | ACQUIRE | 4 | loop, ACQ high | LOCK rises, or after 1,024 cycles without it back to BAND |
 | TRACK | 5 | loop, band tracking on | LOCK falls, back to BAND |
-| FAIL | 6 | 32 and 256, CAL_FAIL high | reset, or the reference returns after a loss |
+| FAIL | 6 | 32 and 256, CAL_FAIL or ACQ_FAIL high | reset, or the reference returns after a loss |
 | OPEN | 7 | the PRESET_COARSE and PRESET_FINE registers | reset |
+
+An acquisition fails when gain normalisation cannot normalise the gain or when ACQUIRE ends without LOCK. The sequencer counts failed acquisitions from reset, clears the count when LOCK rises, and goes to FAIL with ACQ_FAIL instead of BAND after the fourth, so a DCO that cannot lock does not recalibrate without end. A band search that finds no band reaching the target goes to FAIL at once with CAL_FAIL. The restart after a reference loss clears both flags and the count.
 
 The core keeps sampling through WAIT, SETTLE, BAND and GAIN with its own HOLD input high, so its period estimate follows the DCO and its codes follow the presets on the edge that sets them. In START the core is reset for one cycle and takes the band, the preset, the measured NORM_GAIN and the period preset from gain normalisation as its presets. When CKR returns after a reference loss, the sequencer starts again from BAND. SETTLE carries on instead, because a reading across the gap only delays the agreement by one interval (see the note on SETTLE and false reference losses).
 
@@ -48,7 +50,7 @@ Each trial sets the codes, then measures the frequency as the phase PHV - eps ov
 
 Band search tries bits 5 to 0 of COARSE with FINE at 256, keeping a bit when the band runs faster than N times the reference. A seventh trial measures whichever neighbour of the result the search did not, and the band whose mid frequency is nearer the target is kept. When the target is beyond the middle of band 0 or band 63, the seventh trial is replaced by one at that band's fine rail (FINE = 0 or 511). CAL_FAIL is raised only when that rail does not reach the target. The search takes 175 cycles, or 198 with the rail trial, which is 14 more than before the four-increment training.
 
-Gain normalisation first estimates the preset from the band's mid frequency and PRESET_GAIN, limited to 32 to 479. It then measures at that code +32 and -32 over 32 cycles each. With D the phase difference of the two trials in 2^-12 cycle, NORM_GAIN = 2^27 / D in U12.4, found by a 16-cycle division. D at or below 2^11 gives 0xFFFF, and D at or below 0 is a calibration failure. The preset then moves from the estimate by the measured error times the new gain. Two 16-cycle trials at FINE = 256 in the bands above and below give the codes at which each reaches the target, and the steps to both neighbours are their differences from the preset. Normalisation takes 157 cycles, 8 more than before the four-increment training.
+Gain normalisation loads the band on the edge where the search ends, so COARSE changes once, from the last trial to the result, and gain normalisation's own trials start on it. Gain normalisation first estimates the preset from the band's mid frequency and PRESET_GAIN, limited to 32 to 479. It then measures at that code +32 and -32 over 32 cycles each. With D the phase difference of the two trials in 2^-12 cycle, NORM_GAIN = 2^27 / D in U12.4, found by a 16-cycle division. A fine gain K gives D = 2^23 · K / fREF. Normalisation fails when D is 2,048 or less, where 2^27 / D no longer fits 16 bits, which is a fine gain of 61 kHz per LSB. The weakest fine gain in the three corners' tables between 2.0 and 3.0 GHz is about 94 kHz per LSB, at ff near 2.0 GHz (D about 3,150), so a working bank clears the threshold by 35%, and a dead or weak bank fails instead of running with a saturated gain. The preset then moves from the estimate by the measured error times the new gain. Two 16-cycle trials at FINE = 256 in the bands above and below give the codes at which each reaches the target, and the steps to both neighbours are their differences from the preset. Normalisation takes 157 cycles, 8 more than before the four-increment training.
 
 Normalisation also sets the period estimate that the loop starts from. While the codes are held, the decoder loads every same-polarity pair it sees directly, so its estimate at any sample is the last pair. When the word shows that estimate too short and holds no pair, it loads twice the spacing of the first rising and falling edges until the next pair comes (doc/notes/logic-retimer-skew.md). gain_norm adds the estimate at each of the 64 summed samples of its two 32-cycle trials. The mean is taken at the band and near the target, and it is scaled to the target by the ratio of the two trials' mean frequency to N·fREF. The scaling uses the trials' error E (2^-12 cycle over 32 cycles), T = T_mean·(1 + E / (N·2^17)), with 1/N from a table of five constants, in two passes of the existing 21 by 16 bit multiplier during the division. The result is limited to 8 to 128 steps. The loop does not depend on the decoder's estimate at the end of calibration, which comes from the neighbouring bands' trials.
 
@@ -91,8 +93,9 @@ Note that the watchdog needs a clock that keeps toggling while FREF is stopped. 
 | FINE | out | 9 | fine code |
 | LOCK | out | 1 | lock, masked by REF_LOSS |
 | CAL_FAIL | out | 1 | no band reaches the target |
+| ACQ_FAIL | out | 1 | four acquisitions failed in a row |
 | REF_LOSS | out | 1 | CKR missing, in the DIV64 domain |
-| CFG_ERR | out | 1 | a write of N was refused, in the PCLK domain |
+| CFG_ERR | out | 1 | a configuration write was refused, in the PCLK domain |
 | HOLD | out | 1 | keeps the regulator's start-up bypass closed, high from reset until SETTLE ends |
 | PHE | out | 18 | phase error, S6.12 cycles, for debug |
 | STATE | out | 4 | sequencer state, for debug |
@@ -107,22 +110,26 @@ PHASE_OFFSET stays a parameter because the phase detector builds its thresholds 
 
 ## Registers
 
-The configuration is quasi-static. Write it while RST_N is low, because the CKR side uses it without a synchroniser. The status comes through two PCLK flops, and a read that straddles a change of the band or the gain can mix two values.
+N, CONTROL and the four preset registers are written only while RST_N is low or PD is high, because the CKR logic uses them without a synchroniser. A write at any other time is refused with PSLVERR, keeps the old value and sets CFG_ERR. Refusal was chosen over a handshake that restarts at band search, because such a handshake can finish only while CKR runs, and CKR is missing whenever the reference or the ring is, so the write would hang or be lost. To change N in service, hold RST_N low or PD high, wait two PCLK cycles, write, and release. The loop then calibrates again from SETTLE.
+
+RST_N and PD reach PCLK through two flops, so the refusal starts two to three PCLK cycles after RST_N rises or PD falls. The CKR logic first reads the configuration at the end of WAIT, at least nine CKR cycles (35 ns) after that release, so PCLK must run at 86 MHz or faster for a write in that window to be taken before it is read.
+
+The flags (LOCK, CAL_FAIL, ACQ_FAIL, REF_LOSS, VREG_OK and the start inputs) pass two PCLK flops each. STATE, BAND and NORM_GAIN cross together as a snapshot. The bus side toggles a request, the CKR side loads all three on one CKR edge and toggles an acknowledge, and the bus side takes the snapshot once the acknowledge has passed its two flops, and asks again on that edge. A read therefore shows one snapshot, never a mix of two, and the snapshot is at most six PCLK and three CKR cycles old (72 ns at 100 and 250 MHz). While the CKR logic is in reset the three read WAIT, 32 and 0, because CKR may be stopped then. When CKR stops with the logic out of reset, after a reference loss, they keep the last snapshot. The flow must constrain the snapshot and its handshake as paths between unrelated clocks.
 
 | Address | Name | Access | Reset | Bits |
 |---|---|---|---|---|
-| 0x00 | N | read, write | 10 | [3:0] control word, 8 to 12 |
-| 0x04 | CONTROL | read, write | 0x8 | [0] START_LOCKED, [1] OPEN_LOOP, [2] GAIN_OVERRIDE, [3] TRACK_EN |
-| 0x08 | PRESET_COARSE | read, write | 32 | [5:0] coarse code for OPEN_LOOP and START_LOCKED |
-| 0x0C | PRESET_FINE | read, write | 256 | [8:0] fine code for OPEN_LOOP and START_LOCKED |
-| 0x10 | PRESET_GAIN | read, write | 16000 | [15:0] U12.4 gain for START_LOCKED and GAIN_OVERRIDE, and the nominal gain of the first preset estimate |
-| 0x14 | PRESET_PERIOD | read, write | 10240 | [15:0] U8.8 TDC steps, the period estimate at the first start |
-| 0x18 | STATUS | read, write 1 to clear bits 3 and 9 | 0 | [0] LOCK, [1] CAL_FAIL, [2] REF_LOSS, [3] CFG_ERR, [7:4] STATE, [8] VREG_OK, [9] START_TIMEOUT |
-| 0x1C | BAND | read | 0 | [5:0] COARSE |
+| 0x00 | N | read, write in reset | 10 | [3:0] control word, 8 to 12 |
+| 0x04 | CONTROL | read, write in reset | 0x8 | [0] START_LOCKED, [1] OPEN_LOOP, [2] GAIN_OVERRIDE, [3] TRACK_EN |
+| 0x08 | PRESET_COARSE | read, write in reset | 32 | [5:0] coarse code for OPEN_LOOP and START_LOCKED |
+| 0x0C | PRESET_FINE | read, write in reset | 256 | [8:0] fine code for OPEN_LOOP and START_LOCKED |
+| 0x10 | PRESET_GAIN | read, write in reset | 16000 | [15:0] U12.4 gain for START_LOCKED and GAIN_OVERRIDE, and the nominal gain of the first preset estimate |
+| 0x14 | PRESET_PERIOD | read, write in reset | 10240 | [15:0] U8.8 TDC steps, the period estimate at the first start |
+| 0x18 | STATUS | read, write 1 to clear bits 3 and 9 | 0 | [0] LOCK, [1] CAL_FAIL, [2] REF_LOSS, [3] CFG_ERR, [7:4] STATE, [8] VREG_OK, [9] START_TIMEOUT, [10] ACQ_FAIL |
+| 0x1C | BAND | read | 32 | [5:0] COARSE |
 | 0x20 | NORM_GAIN | read | 0 | [15:0] gain in use, U12.4 |
 | 0x24 | START_LIMIT | read, write | 200000 | [23:0] PCLK cycles of WAIT and SETTLE before START_TIMEOUT |
 
-A write of N outside 8 to 12 is refused with PSLVERR, N keeps its old value and CFG_ERR is set. A write to BAND, NORM_GAIN or an unmapped address also returns PSLVERR and changes nothing. GAIN_OVERRIDE uses PRESET_GAIN in the loop instead of the measured gain.
+Here "in reset" means while RST_N is low or PD is high, as seen on PCLK. A write of N outside 8 to 12 is refused in the same way. A write to BAND, NORM_GAIN or an unmapped address also returns PSLVERR and changes nothing. GAIN_OVERRIDE uses PRESET_GAIN in the loop instead of the measured gain.
 
 ## Tests
 
