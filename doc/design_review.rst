@@ -38,7 +38,7 @@ A status of *built* means the test or run exists and runs in CI. *Pending* means
      - serious
      - A five-trial binary band search can end a whole band step from the target and raise CAL_FAIL for a reachable target.
      - A sixth trial on the adjacent band, keeping the nearer middle, each trial measured as phase, CAL_FAIL only when neither band reaches.
-     - ``band_search`` with its cocotb cases, and the logic bench's target sweep across one band spacing at 40% and 25% overlap with no CAL_FAIL (built, ``logic.failures``). At 25% overlap the bench checks the preset within 32 to 479 instead of the middle 70% of the fine range, which a target midway between two bands cannot meet (``doc/notes/logic-bench.md``).
+     - ``band_search`` with its cocotb cases, and the logic bench's target sweep across one band spacing at 40% and 25% overlap with no CAL_FAIL (built, ``logic.failures``). As corrected in the later review, the preset of a target midway between two bands lies (1 - o)/2 of the fine range from the nearer middle, so the bench checks it within 0.5 ± (1 - o)/2 of the range and inside codes 32 to 479, not in the middle 70%, which holds only from 30% overlap up (``doc/notes/logic-bench.md``).
    * - R6
      - serious
      - KDCO measured at mid code differs by up to 13% from the local KDCO at a preset near the end of the fine range.
@@ -170,7 +170,7 @@ The first closed loop on transistors was reviewed in the same way, and a second 
      - Not used; the count is taken once a cycle between the retimer's flops.
      - As R21.
 
-The logic, the model and the corners were reviewed in the same way after they landed, and a review of that review's fixes corrected some of them (R42 to R46, which take precedence). The rows below are those that the regulator's start-up and scaler carry. R32 to R41 and R43 to R46 stay open in ``signoff/pending`` until the work on the model and the figures builds them.
+The logic, the model and the corners were reviewed in the same way after they landed, and a review of that review's fixes corrected some of them (R42 to R46, which take precedence). The rows below are those that the regulator's start-up and scaler and the logic's repairs carry. R32 to R34, R38 to R41 and R43 to R46 stay open in ``signoff/pending`` until the work on the model and the figures builds them.
 
 .. list-table::
    :header-rows: 1
@@ -196,6 +196,21 @@ The logic, the model and the corners were reviewed in the same way after they la
      - The third regulator was reverted because its held state failed the settling run's operating point at ff, a failure of the solver and not of the circuit.
      - The cell carries the third regulator's amplifier with R30's scaler. Every deck that holds the regulator starts it from the regulator solved alone (``basalt_tick/regulator_start.py``): an operating point with HOLD high, where the start-up has one solution, and HOLD dropped in a 400 ns transient, whose last point is held by ``.ic`` in the transient decks and given as a ``.nodeset`` to the operating points of the AC and noise runs (``doc/notes/regulator-operating-point.md``).
      - ``supply.vreg_rejection_db`` at every corner over 8 seeds (built); the settling and cycle decks at ff reached their transients with the third regulator in stand-alone runs (``doc/notes/loop-regulator-start.md``), and in the sign-off run of 89e7b17, with the start-up section and the regulator solved from HOLD high, every bench that holds the regulator ran at every corner, with rejection 36.5, 40.6 and 32.4 dB at tt, ss and ff at the seed of lowest AC rejection (``doc/runs/signoff-89e7b17.md``).
+   * - R35
+     - moderate
+     - A dead fine bank is not flagged. A phase difference of 1 to 2,048 in gain normalisation saturates NORM_GAIN at 0xFFFF without failing, and with no lock the sequencer recalibrates every 1,024 cycles without end.
+     - Normalisation fails when the difference is 2,048 or less (61 kHz per LSB, against about 94 kHz for the weakest measured fine gain). After four failed acquisitions the sequencer stops in FAIL with ACQ_FAIL, on a pin and in STATUS bit 10. The model's calibration does the same.
+     - Built. cocotb: a fine bank without gain and one with a quarter of the ring's fail after four attempts with ACQ_FAIL, and the threshold case at 58 and 66 kHz per LSB; pytest on the model (``make cocotb``, ``doc/notes/logic-dead-fine-bank.md``).
+   * - R36
+     - serious
+     - Configuration reaches the CKR logic with no synchroniser and can be written while it runs, and STATE, BAND and NORM_GAIN cross to PCLK one bit at a time, so a read across a change can show any code.
+     - Configuration writes are taken only while RST_N is low or PD is high and are refused with PSLVERR and CFG_ERR otherwise. STATE, BAND and NORM_GAIN cross as one snapshot with a request and acknowledge.
+     - Built. cocotb: a write of N while locked is refused and LOCK holds, and taken with RST_N low; reads of status whose bits change 50 ps apart are never torn (24 of 222 were on the former register block) (``make cocotb``, ``doc/notes/logic-clock-crossings.md``).
+   * - R37
+     - moderate
+     - COARSE shows the previous band for one cycle between band search and gain normalisation, because the gain block loads its band one edge late.
+     - The gain block loads the search's result on the edge where the search ends, so COARSE changes once.
+     - Built. cocotb: from reset and in a relock into another band, COARSE holds the result from the last edge of band search, and gain normalisation drives only the result and its neighbours (``make cocotb``, ``doc/notes/logic-band-glitch.md``).
    * - R42
      - blocker
      - The regulator alone cannot tell a settled supply from a slow ramp. A VREG_OK at the lockout leaves the reference 61 mV low after a 1 ms ramp at ff, and a bypass held through the ramp lets gain normalisation run on a moving DCO.

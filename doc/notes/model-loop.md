@@ -9,7 +9,7 @@ The loop model is a sampled loop, one step a reference cycle, that runs on param
 | Phase detector | PHE = PHR - (PHV - ε), PHR adding N a cycle, first sample aligned to PHASE_OFFSET = 1/2 |
 | TDC | edge before FREF read to the middle of its step, ε from the period estimate (same-polarity pairs inside the 80-step span, each pair loaded directly during calibration, 1/16 of each new pair a cycle in the loop) |
 | Loop filter | integral I -= ρ·G·PHE, code = I - α·G·PHE, α = 5/32, ρ = 1/256, code rounded and clamped to 0 to 511, integrator clamped |
-| Normalisation | G = NORM_GAIN/16, NORM_GAIN = 2^27/D in the logic's integer arithmetic, 0xFFFF for D ≤ 2^11 |
+| Normalisation | G = NORM_GAIN/16, NORM_GAIN = 2^27/D in the logic's integer arithmetic, a failed acquisition for D ≤ 2^11 |
 | Code path | a code from sample k is registered on CKR after sample k + 1, which follows FREF at the second rising CKV edge (1 + 1.5/N cycles in lock) |
 | DCO | phase integrator on the measured band tables, period linear in the fine code between measured points |
 
@@ -27,7 +27,7 @@ where g is the total gain after normalisation, 1 when NORM_GAIN·KDCO equals fRE
 4. Gain normalisation at the first code +32 and then -32, 32 cycles each, read the same way over 32 phases. NORM_GAIN comes from the difference D and the preset from the mean error, as in the logic. The period estimate at each summed sample is averaged and scaled to the target by the trials' mean frequency. The model then spends the cycles of the division, of the two neighbour trials and of the restart.
 5. Acquisition from the preset with the period preset and the first PHE aligned to PHASE_OFFSET. Lock is the first sample of 32 in a row with |PHE| under one TDC step, and `lock_us` counts reference cycles from reset to it.
 
-While the codes are held for steps 1 to 4, the model's TDC loads every pair it sees directly, as the logic's decoder does with HOLD high. CAL_FAIL is raised when the end band's rail does not reach the target or D is not positive, and a preset beyond the fine range is limited to it, as in the logic. The dynamics figures run this sequence for N = 8, 10 and 12 and five target positions within a fine step (0, 0.2, 0.4, 0.6 and 0.8 of a step), and read bandwidth and margin at each resulting total gain.
+While the codes are held for steps 1 to 4, the model's TDC loads every pair it sees directly, as the logic's decoder does with HOLD high. CAL_FAIL is raised when the end band's rail does not reach the target, and a preset beyond the fine range is limited to it, as in the logic. A D of 2^11 or less, or an acquisition without lock, is a failed acquisition, after which the sequence starts again from band search, and the fourth ends the calibration with both `cal_fail` and `acq_fail` set. The dynamics figures run this sequence for N = 8, 10 and 12 and five target positions within a fine step (0, 0.2, 0.4, 0.6 and 0.8 of a step), and read bandwidth and margin at each resulting total gain.
 
 The plant takes FREF at the TDC's sampling instant and counts PHV at the retimer's decision, `retimer_skew_ps` apart (doc/notes/logic-retimer-skew.md), so the count jumps by a cycle while FREF sits between the two. The meter removes the jumps as the logic does, with a reference trained on the mean of four increments, and acquisition corrects each jump once against the previous increment. While the codes are held, the TDC replaces an estimate that the word shows too short by twice the spacing of the rising and falling edges, as the logic's decoder does.
 
