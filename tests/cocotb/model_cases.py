@@ -458,6 +458,7 @@ async def drift_across_the_carry(dut):
         return skipped(record, loop, "drift after lock in band 31")
 
     # Drift for 20 us and follow the bands
+    record.figure("norm_gain_error_pct", norm_gain_error(loop))
     drift.start_s = loop.plant.time
     bands = [loop.outputs.get("COARSE")]
     worst = 0.0

@@ -52,7 +52,7 @@ The measured bands overlap by about 50%. The cases at 40% and 25% overlap keep a
 | `reference_stopped` | tt at N = 10, FREF stopped 1 µs after lock for 1 µs, then restored | LOCK falls within 150 ns, REF_LOSS rises, then clears, relock within 2 µs of the return, HOLD low through the loss |
 | `power_down_pulse` | tt at N = 10, PD high for 200 ns after lock | LOCK low and HOLD high at once, codes at mid and HOLD high during PD, relock within 2 µs of the end of the SETTLE that follows PD, HOLD low after it |
 | `reset_during_vreg_ramp` | tt at N = 10, RST_N released while VREG rises from 80% of its level with a 150 ns time constant, the DCO moved by the measured KVREG, VREG_OK 100 ns after VREG passes 84% | STATE WAIT, codes at mid and HOLD high on every CKR edge while VREG_OK is low, then the nearest band of the settled DCO, lock, no unknown output |
-| `drift_across_the_carry` | ff gain, 25% overlap, N = 12, lock in band 31, then the free-running frequency rises by 1.5 fine ranges of band 31 over 20 µs | LOCK held at every edge, bands 31 then 32, peak \|PHE\| under 8 TDC steps, NORM_GAIN within 8% at the end |
+| `drift_across_the_carry` | ff gain, 25% overlap, N = 12, lock in band 31, then the free-running frequency rises by 1.5 fine ranges of band 31 over 20 µs | LOCK held at every edge, bands 31 then 32, peak \|PHE\| under 8 TDC steps, NORM_GAIN within 8% at the end, with its error at lock recorded beside it |
 | `control_word_refused` | writes of N = 7 and 13 after N = 10 | PSLVERR and CFG_ERR, N reads 10, CFG_ERR cleared by a write of 1 to STATUS bit 3 |
 
 Every start from reset passes through SETTLE, which lasts 325 cycles (1.30 µs) on the bench's steady supply at every N, because it measures the DCO at mid code whatever N is. Each case records its lock time from the release of RST_N with SETTLE included, and SETTLE's time beside it. The 2 µs check counts from the end of SETTLE, where calibration starts, so it holds calibration and acquisition to the budget that the model's lock time covers. The bench prints both for every case that locks.
@@ -75,34 +75,37 @@ The sweep places the target at the measured band nearest it, but at band 40 or b
 | `fref_stop_lock_fall_ns`, `fref_stop_relock_us`, `pd_pulse_relock_us` | reference-loss and power-down timing |
 | `pd_pulse_relock_settle_us` | time in SETTLE after the PD pulse, part of `pd_pulse_relock_us` |
 | `vreg_ramp_vreg_at_ok_pct` | VREG in percent of its level when VREG_OK rises |
+| `drift_norm_gain_error_pct` | NORM_GAIN error at lock, before the drift |
 | `drift_peak_phe_steps` | peak \|PHE\| in TDC steps over the 20 µs drift |
 | `drift_norm_gain_error_after_pct` | NORM_GAIN error at the end of the drift |
 | `cpu_s` | CPU time of the bench and the simulator |
 
 ## Results
 
-The run `PYTHONPATH=$PWD .venv/bin/python benches/logic.py` of 2026-12-21, with SETTLE in the logic, met the three rows (`failures = 0`, `cal_fail_flag = 1`, `reset_unknowns = 0`) in 434 s of CPU (`cpu_s`). The lock times below run from the release of RST_N and include SETTLE, which took 1.30 µs in every case on the steady supply.
+The run `signoff sim signoff/basalt_tick.toml logic --out build/chk_logic` of 2026-12-22, with the repairs of the dead fine bank, the clock crossings and the band change, gave `failures = 1`, `cal_fail_flag = 1` and `reset_unknowns = 0` in 276 s of CPU (`cpu_s`), so the row on `logic.failures` was missed. The one miss is the drift case's NORM_GAIN after the drift, described below and in the note on the drift's gain margin. The lock times below run from the release of RST_N and include SETTLE, which took 1.30 µs in every case on the steady supply.
 
 | Corner | Lock at N = 8, 10, 12 | SETTLE | After SETTLE | NORM_GAIN error | Peak \|PHE\| after lock |
 |---|---|---|---|---|---|
-| tt | 2.87, 2.87, 2.87 µs | 1.30 µs | 1.57, 1.57, 1.57 µs | -1.9 to +0.3% | 1.35 steps |
-| ss | 2.86, 2.88, 2.87 µs | 1.30 µs | 1.56, 1.58, 1.57 µs | -3.7 to +0.3% | 1.62 steps |
-| ff | 2.84, 2.84, 2.94 µs | 1.30 µs | 1.54, 1.54, 1.64 µs | +1.1 to +3.1% | 1.10 steps |
+| tt | 2.87, 2.87, 2.86 µs | 1.30 µs | 1.57, 1.57, 1.56 µs | -2.1 to -0.7% | 1.12 steps |
+| ss | 2.86, 2.86, 2.84 µs | 1.30 µs | 1.56, 1.56, 1.54 µs | -3.5 to -0.4% | 1.55 steps |
+| ff | 3.02, 2.86, 2.94 µs | 1.30 µs | 1.72, 1.56, 1.64 µs | -1.2 to +3.0% | 1.31 steps |
 
 The starting-phase sweep at tt and N = 10, with lock cycles counted from reset and SETTLE's 325 cycles included:
 
 | Phase | Skew | Skew source | NORM_GAIN error | Lock cycle |
 |---|---|---|---|---|
-| 0 | -51.1 ps | swept | -2.39% | 714 |
-| 1/8 | -25.5 ps | swept | -0.73% | 718 |
-| 2/8 | +25.5 ps | swept | +2.76% | 742 |
-| 3/8 | +51.1 ps | swept | -0.36% | 736 |
-| 4/8 | -51.1 ps | swept | +0.94% | 715 |
-| 5/8 | -25.5 ps | swept | -0.40% | 714 |
-| 6/8 | +25.5 ps | swept | +0.06% | 717 |
-| 7/8 | +51.1 ps | swept | -1.15% | 712 |
+| 0 | -51.1 ps | swept | -1.19% | 748 |
+| 1/8 | -25.5 ps | swept | +1.00% | 709 |
+| 2/8 | +25.5 ps | swept | +0.88% | 714 |
+| 3/8 | +51.1 ps | swept | +1.26% | 717 |
+| 4/8 | -51.1 ps | swept | -0.42% | 738 |
+| 5/8 | -25.5 ps | swept | -0.90% | 746 |
+| 6/8 | +25.5 ps | swept | +0.64% | 718 |
+| 7/8 | +51.1 ps | swept | +0.26% | 718 |
 
-Every phase chose band 19, the nearest, and held LOCK for 32 cycles. With FREF stopped, LOCK fell 84 ns after the last FREF edge and the loop relocked 1.53 µs after FREF returned, with HOLD low throughout. After the PD pulse it relocked 2.86 µs after PD fell, 1.30 µs of it in SETTLE. VREG_OK rose with VREG at 91.9% of its level, after 34 CKR edges in reset with STATE, the codes and HOLD checked on each. SETTLE then lasted 2.30 µs, one interval longer than on a steady supply, because the first reading was taken while VREG still rose, and the loop locked 1.56 µs after SETTLE ended. In the drift LOCK held throughout, the peak \|PHE\| was 5.43 TDC steps and NORM_GAIN ended 7.4% low, inside the ±8% that the loop allows but close to its edge.
+Every phase chose band 19, the nearest, and held LOCK for 32 cycles. With FREF stopped, LOCK fell 87 ns after the last FREF edge and the loop relocked 1.51 µs after FREF returned, with HOLD low throughout. After the PD pulse it relocked 2.98 µs after PD fell, 1.30 µs of it in SETTLE. VREG_OK rose with VREG at 91.9% of its level, after 34 CKR edges in reset with STATE, the codes and HOLD checked on each. SETTLE then lasted 2.30 µs, one interval longer than on a steady supply, because the first reading was taken while VREG still rose, and the loop locked 1.69 µs after SETTLE ended. In the drift LOCK held throughout, bands 31, 32 and 33 were crossed and the peak \|PHE\| was 5.43 TDC steps, but NORM_GAIN ended 8.07% low, over the ±8% that the loop allows. The run before these repairs, of 2026-12-21, ended the drift 7.4% low.
+
+A run of the drift case alone, `python benches/logic.py --case drift_across_the_carry` of 2026-12-22 (20 s of CPU), records the error at lock as well: -0.57% at lock and -8.07% after the drift. The same case on a scratch copy with the RTL of b529c8e gave +0.09% and -7.43%. The band changes take about 7.5% off the gain in both, and the calibration's own error, which the band change at the end of search moved by 0.66%, decides whether the check passes.
 
 The NORM_GAIN errors changed from the run before SETTLE (+0.6 to +7.1% at ff, -2.2 to +0.3% at tt), because calibration now starts from a different CKV phase and period estimate. At ff and N = 8 the two gain trials differ by less than a cycle over 32 samples, so the quantisation alone moves the error by several percent from one starting phase to another. The reset cases record the error as a figure and check it against 8%.
 

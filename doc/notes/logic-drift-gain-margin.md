@@ -1,0 +1,15 @@
+# Gain margin of the drift case
+
+The logic bench's case `drift_across_the_carry` locks at N = 12 in band 31 at 25% overlap with the ff fine gain, then raises the free-running frequency by 1.5 fine ranges over 20 µs, so that band tracking crosses the 31 to 32 boundary and the next. NORM_GAIN must end within 8% of fREF over the local fine gain.
+
+## What was seen
+
+In the run `signoff sim signoff/basalt_tick.toml logic --out build/chk_logic` of 2026-12-22, NORM_GAIN ended 8.07% low, and `logic.failures` read 1. LOCK held and the peak |PHE| was 5.43 TDC steps, as before. The case alone (`python benches/logic.py --case drift_across_the_carry`, 2026-12-22, 20 s of CPU) gave -0.57% at lock and -8.07% after the drift. On a scratch copy with the RTL of b529c8e it gave +0.09% at lock and -7.43% after.
+
+## Cause
+
+The band changes take about 7.5% off NORM_GAIN against the local gain in both designs. Their gain correction assumes a drift that scales the ring, as a change of VREG does, while the case adds the same frequency to every code. The design review raises that difference as R34 (Review of logic, model and corners), and it is not built. The case passed before with 0.57% to spare, and the repair of the band change at the end of search (the note on the COARSE glitch after band search) moved the calibration's own error from +0.09% to -0.57%, because the first cycle of gain normalisation now drives the search's result instead of band 32. The gain measurement's quantisation moves that error by a few percent with the phase history, so the case cannot rely on 0.57%.
+
+## Fix
+
+None in the logic yet. The case keeps its 8% check and stands as a listed miss. The drift that R34 asks for, built from the ring's measured VREG sensitivity so that it scales every band, is the stimulus that the correction is designed for. If the case still misses with that drift, the correction itself needs mending.
