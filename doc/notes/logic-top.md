@@ -154,7 +154,7 @@ Each case was also run against a deliberate slip in a scratch copy of the RTL. W
 
 ## Synthesis
 
-The `make rtl` target compiles the logic top in Icarus and synthesises it with `yosys -p "read_slang rtl/*.sv --top basalt_tick_logic; synth -top basalt_tick_logic; stat"`. On 2026-12-21, with SETTLE, HOLD and the start time-out, it finished in 47 s of CPU with 35,171 generic cells, of which 2,259 are flip-flops, and no warning from the RTL. The same target gave 33,635 cells on the branch just before the change, so the settle detector with its 64-cycle meter, the sequencer's state and the PCLK time-out with START_LIMIT added 1,536 cells. No timing run has been made with them. On 2026-12-20 it finished in 130 s of CPU with 32,974 generic cells and no warning from the RTL. Of the cells 1,980 are flip-flops, 576 of them in the band step table, against 426 in the core alone. The split-half meter and the period preset added 1,473 cells and 129 flip-flops to the 31,501 and 1,851 before them, and no multiplier.
+The `make rtl` target compiles the logic top in Icarus and synthesises it with `yosys -p "read_slang rtl/*.sv --top basalt_tick_logic; synth -top basalt_tick_logic; stat"`. On 2026-12-22, with the repairs of the dead fine bank, the clock crossings and the band change, it finished in 40 s of CPU with 35,184 generic cells, of which 2,273 are flip-flops, and no warning from the RTL. The status snapshot and its handshake replace the 33 bits of the former status synchronisers, and the saturation of NORM_GAIN is gone, so the count rose by 13 cells and 14 flip-flops. No timing run has been made with them. On 2026-12-21, with SETTLE, HOLD and the start time-out, it finished in 47 s of CPU with 35,171 generic cells, of which 2,259 are flip-flops, and no warning from the RTL. The same target gave 33,635 cells on the branch just before the change, so the settle detector with its 64-cycle meter, the sequencer's state and the PCLK time-out with START_LIMIT added 1,536 cells. No timing run has been made with them. On 2026-12-20 it finished in 130 s of CPU with 32,974 generic cells and no warning from the RTL. Of the cells 1,980 are flip-flops, 576 of them in the band step table, against 426 in the core alone. The split-half meter and the period preset added 1,473 cells and 129 flip-flops to the 31,501 and 1,851 before them, and no multiplier.
 
 A scratch timing run on 2026-12-20 mapped the same RTL to the ASAP7 slow RVT libraries (Yosys `dfflibmap` and `abc -D 3000`), then ran OpenROAD `repair_design` and `repair_timing -setup_margin 400` with ideal clocks and no placement. It reports a worst setup slack of +0.19 ns at 3.0 ns on CKR and 2,888 µm², with 95 s of CPU in Yosys and 458 s in OpenROAD. Before the repair the worst slack was -2.4 ns, set by unbuffered fanout. This run did not use the carry map and ABC script of the core's earlier runs, so its slack is not comparable with their +0.36 ns. It predates the split-half meter and the period preset. For those, `gain_norm` with its meter was mapped alone in the same way (Yosys `dfflibmap` and `abc -D 3000` on the slow RVT libraries, 37 s of CPU) and timed in OpenSTA at 3.0 ns with the phase input arriving at 500 ps, without repair or wire load. The worst slack is +1.09 ns, from the phase input through the jump correction, a path the change did not lengthen, because each phase is added to the sum one edge after it is formed. The whole logic top with the change was then mapped and repaired as in the first scratch run, with a near-zero wire resistance and capacitance set for `repair_design` and every input and output timed at 0 ns against CKR. It reports a worst setup slack of +0.14 ns at 3.0 ns on CKR and 3,037 µm² after repair, and -3.09 ns before it, with 154 s of CPU in Yosys and 399 s in OpenROAD (run of 2026-12-20). Its set-up differs from the first run's in those two points, so the two slacks are close but not strictly comparable. The stock flow with placement, routing and the 5% derate has not been run on the logic top.
 
