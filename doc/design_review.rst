@@ -215,7 +215,7 @@ The logic, the model and the corners were reviewed in the same way after they la
      - blocker
      - The regulator alone cannot tell a settled supply from a slow ramp. A VREG_OK at the lockout leaves the reference 61 mV low after a 1 ms ramp at ff, and a bypass held through the ramp lets gain normalisation run on a moving DCO.
      - The logic's HOLD output keeps the bypass closed from reset until its SETTLE state has seen two mid-code rate readings, 1 µs apart, agree within 1 MHz. It then drops HOLD and starts band search. HOLD stays low until the next reset, PD or brown-out.
-     - Logic built: SETTLE and HOLD in the RTL, cocotb cases with 10 µs and 1 ms ramps at ff in the plant (band equal to the settled one, NORM_GAIN within 0.33%) and a 35 mV step after lock (VREG_OK high, HOLD low). SETTLE adds 1.30 µs on a settled supply, so lock from reset in the logic bench is 2.84 to 2.98 µs, and the model, whose calibration starts at band search, does not include it (``lock_from_reset_settle`` in ``signoff/pending``). The cell's HOLD input closes the bypass and selects the rise levels (R29), and on the startup bench's ramps HOLD drops 1.4 to 2.0 µs after the ramp or VREG_OK, with VREG within 1.1% of the settled divider's target at the release and 15 µV of drift in the 10 µs after it.
+     - Logic built: SETTLE and HOLD in the RTL, cocotb cases with 10 µs and 1 ms ramps at ff in the plant (band equal to the settled one, NORM_GAIN within 0.33%) and a 35 mV step after lock (VREG_OK high, HOLD low). SETTLE adds 1.30 µs on a settled supply, so lock from reset in the logic bench is 2.84 to 3.02 µs, and the model, whose calibration starts at band search, does not include it (``lock_from_reset_settle`` in ``signoff/pending``). The cell's HOLD input closes the bypass and selects the rise levels (R29), and on the startup bench's ramps HOLD drops 1.4 to 2.0 µs after the ramp or VREG_OK, with VREG within 1.1% of the settled divider's target at the release and 15 µV of drift in the 10 µs after it.
 
 Cases from a second reading
 ---------------------------

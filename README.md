@@ -82,7 +82,7 @@ Further figures from the same run:
 
 The regulator carries the impedance scaler with N·C0 = 40 pF drawn (C0 0.25 pF on a 1:8 and 1:20 mirror chain) and a 55 pF output capacitor, about 5,500 µm² of MOS. About 89 pF would be needed for 45° of margin without C0, so the scaler saves about 34 pF and 3,400 µm². In the regulator AC bench (outside CI, `.venv/bin/python benches/regulator_ac.py --ac-only`, run on 2026-12-21) the margin with C0 is at least 45.6° at ss, ss_cold, tt and ff and every load from 0.5 to 5 mA, and removing C0 costs 13.2 to 17.7° (`doc/notes/regulator-impedance-scaler.md`).
 
-The logic top synthesises to 35,171 Yosys cells (`make rtl`), and its cocotb cases pass (`make cocotb`). The other blocks' stand-alone figures, such as the driver's edges and the counter's timing at the slow and fast corners, are in `doc/notes` with the runs that made them.
+The logic top synthesises to 35,184 Yosys cells (`make rtl` of 2026-12-22), and its cocotb cases pass (`make cocotb`). The other blocks' stand-alone figures, such as the driver's edges and the counter's timing at the slow and fast corners, are in `doc/notes` with the runs that made them.
 
 ### CPU time
 

@@ -82,7 +82,7 @@ The sweep places the target at the measured band nearest it, but at band 40 or b
 
 ## Results
 
-The run `signoff sim signoff/basalt_tick.toml logic --out build/chk_logic` of 2026-12-22, with the repairs of the dead fine bank, the clock crossings and the band change, gave `failures = 1`, `cal_fail_flag = 1` and `reset_unknowns = 0` in 276 s of CPU (`cpu_s`), so the row on `logic.failures` was missed. The one miss is the drift case's NORM_GAIN after the drift, described below and in the note on the drift's gain margin. The lock times below run from the release of RST_N and include SETTLE, which took 1.30 µs in every case on the steady supply.
+The run `signoff sim signoff/basalt_tick.toml logic --out build/chk_logic` of 2026-12-22, with the repairs of the dead fine bank, the clock crossings and the band change, gave `failures = 1`, `cal_fail_flag = 1` and `reset_unknowns = 0` in 274 s of CPU (`cpu_s`), so the row on `logic.failures` was missed. The one miss is the drift case's NORM_GAIN after the drift, described below and in the note on the drift's gain margin. The lock times below run from the release of RST_N and include SETTLE, which took 1.30 µs in every case on the steady supply.
 
 | Corner | Lock at N = 8, 10, 12 | SETTLE | After SETTLE | NORM_GAIN error | Peak \|PHE\| after lock |
 |---|---|---|---|---|---|
@@ -105,7 +105,7 @@ The starting-phase sweep at tt and N = 10, with lock cycles counted from reset a
 
 Every phase chose band 19, the nearest, and held LOCK for 32 cycles. With FREF stopped, LOCK fell 87 ns after the last FREF edge and the loop relocked 1.51 µs after FREF returned, with HOLD low throughout. After the PD pulse it relocked 2.98 µs after PD fell, 1.30 µs of it in SETTLE. VREG_OK rose with VREG at 91.9% of its level, after 34 CKR edges in reset with STATE, the codes and HOLD checked on each. SETTLE then lasted 2.30 µs, one interval longer than on a steady supply, because the first reading was taken while VREG still rose, and the loop locked 1.69 µs after SETTLE ended. In the drift LOCK held throughout, bands 31, 32 and 33 were crossed and the peak \|PHE\| was 5.43 TDC steps, but NORM_GAIN ended 8.07% low, over the ±8% that the loop allows. The run before these repairs, of 2026-12-21, ended the drift 7.4% low.
 
-A run of the drift case alone, `python benches/logic.py --case drift_across_the_carry` of 2026-12-22 (20 s of CPU), records the error at lock as well: -0.57% at lock and -8.07% after the drift. The same case on a scratch copy with the RTL of b529c8e gave +0.09% and -7.43%. The band changes take about 7.5% off the gain in both, and the calibration's own error, which the band change at the end of search moved by 0.66%, decides whether the check passes.
+The run records the error at lock as well, -0.57% against -8.07% after the drift. The same case on a scratch copy with the RTL of b529c8e gave +0.09% and -7.43%. The band changes take about 7.5% off the gain in both, and the calibration's own error, which the band change at the end of search moved by 0.66%, decides whether the check passes.
 
 The NORM_GAIN errors changed from the run before SETTLE (+0.6 to +7.1% at ff, -2.2 to +0.3% at tt), because calibration now starts from a different CKV phase and period estimate. At ff and N = 8 the two gain trials differ by less than a cycle over 32 samples, so the quantisation alone moves the error by several percent from one starting phase to another. The reset cases record the error as a figure and check it against 8%.
 
@@ -131,4 +131,4 @@ The first VREG ramp case held the logic in reset for its whole run. The case rea
 
 In sign-off the band sweep runs on the tt fine gain only, at N = 8 and 12, and the starting-phase sweep at tt and N = 10 only, where the retimer's decision has not been measured and the skew is swept. The measured skews at ss and ff reach the sign-off run through the reset cases, each at one starting phase. The drift runs at ff only, for the reason above, so the larger gain error that the design review expects at ss after a drift is not shown here. A change of the TDC word costs Icarus about 13 ms of CPU (nearly all in the decoder), so calibration cycles, where the word changes on every edge, dominate the bench's time. The bench is not part of `make -C tests/cocotb`.
 
-The specification's lock row is judged on the model, whose lock time starts at band search. With SETTLE the logic locks 2.84 to 2.98 µs after reset on a steady supply, so the 2 µs holds from the end of SETTLE and not from reset.
+The specification's lock row is judged on the model, whose lock time starts at band search. With SETTLE the logic locks 2.84 to 3.02 µs after reset on a steady supply, so the 2 µs holds from the end of SETTLE and not from reset.

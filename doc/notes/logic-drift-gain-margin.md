@@ -4,7 +4,7 @@ The logic bench's case `drift_across_the_carry` locks at N = 12 in band 31 at 25
 
 ## What was seen
 
-In the run `signoff sim signoff/basalt_tick.toml logic --out build/chk_logic` of 2026-12-22, NORM_GAIN ended 8.07% low, and `logic.failures` read 1. LOCK held and the peak |PHE| was 5.43 TDC steps, as before. The case alone (`python benches/logic.py --case drift_across_the_carry`, 2026-12-22, 20 s of CPU) gave -0.57% at lock and -8.07% after the drift. On a scratch copy with the RTL of b529c8e it gave +0.09% at lock and -7.43% after.
+In the run `signoff sim signoff/basalt_tick.toml logic --out build/chk_logic` of 2026-12-22 (274 s of CPU), NORM_GAIN was 0.57% low at lock and 8.07% low after the drift, and `logic.failures` read 1. LOCK held and the peak |PHE| was 5.43 TDC steps, as before. The case alone on a scratch copy with the RTL of b529c8e (cocotb's runner, 2026-12-22, 15 s of CPU) gave +0.09% at lock and -7.43% after.
 
 ## Cause
 

@@ -160,6 +160,6 @@ A scratch timing run on 2026-12-20 mapped the same RTL to the ASAP7 slow RVT lib
 
 ## Limits
 
-With SETTLE the logic locks 2.84 to 2.98 µs after reset on a steady supply in the logic bench, and calibration with acquisition takes 1.54 to 1.68 µs of that. The specification's lock row is judged on the model, which starts at band search and leaves SETTLE out.
+With SETTLE the logic locks 2.84 to 3.02 µs after reset on a steady supply in the logic bench, and calibration with acquisition takes 1.54 to 1.72 µs of that. The specification's lock row is judged on the model, which starts at band search and leaves SETTLE out.
 
 Gain normalisation measures D, about 0.8 cycle at 0.097 MHz per LSB, with a TDC step of 1/40 to 1/25 cycle. The split-half meter averages the quantisation only while the phase ramps through several steps within a half window. When the ramp is close to a simple fraction of a step a cycle (1/2 step at 0.097 MHz per LSB and a 1/40-cycle step), the phases repeat a short pattern and are not averaged. With a 1/40-cycle step in place of 1/37, `quantised_gain` gives 2.09% largest and 0.63% rms, and the same RTL with the meter reading its end points gives 0.68% and 0.40% (scratch copies of the worktree, 2026-12-20). At 1/37 the end points give 1.96% and 1.13%, and the case fails with them. Neither reading is better at every ramp, so the split-half meter is a gain on average only. Most of the improvement in the loop model comes from the period estimate during the trials, as described in the calibration accuracy note. The cases above feed exact phases to `linear_gain`, 1/37-cycle phases to `quantised_gain` and 1/40-cycle phases to `band_cases`.
