@@ -12,4 +12,4 @@ The band changes take about 7.5% off NORM_GAIN against the local gain in both de
 
 ## Fix
 
-None in the logic yet. The case keeps its 8% check and stands as a listed miss. The drift that R34 asks for, built from the ring's measured VREG sensitivity so that it scales every band, is the stimulus that the correction is designed for. If the case still misses with that drift, the correction itself needs mending.
+None in the logic yet. The case keeps its 8% check and stands as a listed miss. The drift that R34 asks for, built from the ring's measured VREG sensitivity so that it scales every band, is the stimulus that the correction is designed for. A scratch copy of the case made the same rise of 1.5 fine ranges a scaling of every band, 5.5% at the end (cocotb's runner on the RTL of this change, 2026-12-22, 12 s of CPU). It crossed bands 31, 32 and 33 with a peak |PHE| of 5.48 steps, and NORM_GAIN ended 2.44% low against the scaled ring's gain, from the same -0.57% at lock. The case's error figure takes the fine gain of the unscaled tables, so with R34's drift it has to take the scale as well.
