@@ -199,7 +199,7 @@ The logic, the model and the corners were reviewed in the same way after they la
    * - R35
      - moderate
      - A dead fine bank is not flagged. A phase difference of 1 to 2,048 in gain normalisation saturates NORM_GAIN at 0xFFFF without failing, and with no lock the sequencer recalibrates every 1,024 cycles without end.
-     - Normalisation fails when the difference is 2,048 or less (61 kHz per LSB, against about 94 kHz for the weakest measured fine gain). After four failed acquisitions the sequencer stops in FAIL with ACQ_FAIL, on a pin and in STATUS bit 10. The model's calibration does the same.
+     - Normalisation fails on a difference under the weakest measured fine gain's, where NORM_GAIN would overflow U12.4. After four failed acquisitions the sequencer stops in FAIL with ACQ_FAIL, on a pin and in STATUS bit 10. The model's calibration does the same.
      - Built. cocotb: a fine bank without gain and one with a quarter of the ring's fail after four attempts with ACQ_FAIL, and the threshold case at 58 and 66 kHz per LSB; pytest on the model (``make cocotb``, ``doc/notes/logic-dead-fine-bank.md``).
    * - R36
      - serious

@@ -8,7 +8,7 @@ Only D at or below zero failed normalisation. A D from 1 to 2,048, where 2^27 / 
 
 ## Fix
 
-Normalisation now fails when D is 2,048 or less. That is a fine gain of 61 kHz per LSB, against about 94 kHz per LSB for the weakest in the three corners' tables between 2.0 and 3.0 GHz (ff near 2.0 GHz, D about 3,150). The sequencer counts failed acquisitions, a failed normalisation or an ACQUIRE that ends without LOCK, and after the fourth it stops in FAIL with its own flag, ACQ_FAIL, on a pin and in STATUS bit 10. CAL_FAIL keeps its meaning, no band reaching the target. The count clears when LOCK rises and on the restart after a reference loss. The saturation of NORM_GAIN is gone, because every D that passes gives a quotient under 2^16.
+Normalisation now fails when D is 2,048 or less, the threshold that the note on the logic top derives from the weakest measured fine gain. The sequencer counts failed acquisitions, a failed normalisation or an ACQUIRE that ends without LOCK, and after the fourth it stops in FAIL with its own flag, ACQ_FAIL, on a pin and in STATUS bit 10. CAL_FAIL keeps its meaning, no band reaching the target. The count clears when LOCK rises and on the restart after a reference loss. The saturation of NORM_GAIN is gone, because every D that passes gives a quotient under 2^16.
 
 The model's calibration (`model.calibration.calibrate`) makes the same test on D and starts again from band search after a failed normalisation or an acquisition without lock. After four it returns with `cal_fail` and `acq_fail` set.
 
