@@ -75,7 +75,7 @@ module registers (
     // Take STATE, BAND and NORM_GAIN together on CKR
     // The bus side toggles a request, and the CKR side answers by loading the snapshot and
     // toggling the acknowledge. The bus side takes the snapshot only after the acknowledge
-    // has passed its two flops, and asks again on that edge, so the snapshot is still for at
+    // has passed its two flops, and asks again on that edge, so the snapshot has held for at
     // least two PCLK cycles whenever PCLK samples it. The flow must treat the snapshot as a
     // path between unrelated clocks.
     localparam int SNAPSHOT_BITS = 16 + 6 + 4;
