@@ -10,7 +10,7 @@ Only D at or below zero failed normalisation. A D from 1 to 2,048, where 2^27 / 
 
 Normalisation now fails when D is 2,048 or less, the threshold that the note on the logic top derives from the weakest measured fine gain. The sequencer counts failed acquisitions, a failed normalisation or an ACQUIRE that ends without LOCK, and after the fourth it stops in FAIL with its own flag, ACQ_FAIL, on a pin and in STATUS bit 10. CAL_FAIL keeps its meaning, no band reaching the target. The count clears when LOCK rises and on the restart after a reference loss. The saturation of NORM_GAIN is gone, because every D that passes gives a quotient under 2^16.
 
-The model's calibration (`model.calibration.calibrate`) makes the same test on D and starts again from band search after a failed normalisation or an acquisition without lock. After four it returns with `cal_fail` and `acq_fail` set.
+The model's calibration (`model.calibration.calibrate`) makes the same test on D and starts again from band search after a failed normalisation or an acquisition without lock. After four it returns with `cal_fail` and `acq_fail` set. On the three corners' parameter tables in `tests/cases`, the model's calibration at N = 8, 10 and 12 and five target positions gave the same band, preset, NORM_GAIN and lock cycle in all 45 runs as before the change (a comparison script outside the project, 2026-12-22), so no model figure moves where calibration succeeds.
 
 The test ring of the logic top's cases spanned 1.9 to 3.15 GHz at 40% overlap, which gives 43 kHz per LSB at 2 GHz (D = 1,447). It locked at N = 8 with NORM_GAIN stuck at 0xFFFF, and with the fix it fails, as it should. Those cases now use a ring spanning 1.2 to 4.6 GHz, about the bands measured at tt, with 127 kHz per LSB at 2 GHz (D = 4,267).
 
