@@ -97,6 +97,9 @@ PLATE_SETTLE = 4e-9
 # "timestep too small" on the very last step.
 GRID = 10e-12
 
+# Codes share a transient while their own steps lie within this ratio
+STEP_SHARE = 1.25
+
 
 class Schedule:
     """Code change times and measurement windows of one transient.
@@ -374,21 +377,60 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def step_groups(timing, periods, count):
+    """Consecutive runs of codes, as (first, end) index pairs, that share one time step.
+
+    Each code's own step is its predicted period over timing.points, and a run keeps
+    every member's own step within STEP_SHARE of the run's step, which is the
+    smallest of them. Without predicted periods every code shares one run.
+    """
+    if count < 1:
+        raise ValueError("no codes to group")
+    if periods is None:
+        return [(0, count)]
+    if len(periods) != count:
+        raise ValueError(f"{len(periods)} predicted periods for {count} codes")
+    steps = [timing.step([period]) for period in periods]
+    groups, first = [], 0
+    for index in range(1, count):
+        members = steps[first:index + 1]
+        if max(members) > STEP_SHARE * min(members):
+            groups.append((first, index))
+            first = index
+    groups.append((first, count))
+    return groups
+
+
 def sweep(setup, folder, codes, name="dco_sweep", periods=None, timing=None, vreg_source=False, preload=0.0,
           options=None):
-    """Run codes in one transient and return the frequency and VREG current of each."""
+    """Run codes and return the frequency and VREG current of each.
+
+    Codes run in order, in one transient for each run of codes whose own time
+    steps agree (step_groups), so a slow code does not take the fastest code's step.
+    """
     timing = timing or Timing()
     codes = [check_code(code) for code in codes]
     if not codes:
         raise ValueError("no codes to run")
-    schedule = Schedule(timing, codes, periods)
-    t, values, cpu = simulate(setup, folder, codes, schedule, name, vreg_source, preload, options)
+    groups = step_groups(timing, periods, len(codes))
+    frequency, current, cpu, start_current = [], [], 0.0, None
+    for index, (first, end) in enumerate(groups):
+        part = name if len(groups) == 1 else f"{name}_{index + 1}"
+        schedule = Schedule(timing, codes[first:end], None if periods is None else periods[first:end])
+        t, values, seconds = simulate(setup, folder, codes[first:end], schedule, part, vreg_source, preload,
+                                      options)
 
-    # The meter carries the VREG current into the DCO, so it reads positive
-    frequency, current = slot_figures(t, values[:, 0], values[:, 1], setup.vdd / 2, schedule)
-    print(f"{name}: {len(codes)} codes in {schedule.stop * 1e9:.0f} ns, {frequency.min() / 1e9:.3f} "
-          f"to {frequency.max() / 1e9:.3f} GHz, CPU {cpu:.0f} s", flush=True)
-    return Sweep(codes, frequency, current, cpu, float(values[0, 1]))
+        # The meter carries the VREG current into the DCO, so it reads positive
+        slot_frequency, slot_current = slot_figures(t, values[:, 0], values[:, 1], setup.vdd / 2, schedule)
+        frequency.append(slot_frequency)
+        current.append(slot_current)
+        cpu += seconds
+        if start_current is None:
+            start_current = float(values[0, 1])
+        print(f"{part}: {end - first} codes in {schedule.stop * 1e9:.0f} ns at {schedule.step * 1e12:.2f} ps "
+              f"steps, {slot_frequency.min() / 1e9:.3f} to {slot_frequency.max() / 1e9:.3f} GHz, CPU {seconds:.0f} s",
+              flush=True)
+    return Sweep(codes, np.concatenate(frequency), np.concatenate(current), cpu, start_current)
 
 
 def simulate(setup, folder, codes, schedule, name, vreg_source=False, preload=0.0, options=None):

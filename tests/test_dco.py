@@ -729,3 +729,44 @@ def test_vreg_points_keeps_the_state_without_mismatch(tmp_path, monkeypatch):
     states = {}
     dco.vreg_points(setup, tmp_path, 1.7e-3, (1,), states=states)
     assert states[0]["vreg"] == pytest.approx(0.55) and states[0]["xregulator.ref"] == pytest.approx(0.549)
+
+
+def test_step_groups_follow_each_code_period():
+    print("codes share a transient only while their own steps agree within 1.25")
+    timing = dco.Timing(max_step=3.5e-12, points=50)
+    periods = [130e-12, 145e-12, 170e-12, 200e-12, 400e-12, 500e-12]
+    groups = dco.step_groups(timing, periods, len(periods))
+    assert groups == [(0, 2), (2, 6)]
+    steps = [timing.step(periods[first:end]) for first, end in groups]
+    assert steps == pytest.approx([2.6e-12, 3.4e-12])
+    assert dco.step_groups(timing, periods[::-1], len(periods)) == [(0, 5), (5, 6)]
+
+
+def test_step_groups_without_periods_or_with_a_bad_list():
+    print("no prediction keeps one transient, a short or empty list fails")
+    timing = dco.Timing()
+    assert dco.step_groups(timing, None, 3) == [(0, 3)]
+    with pytest.raises(ValueError):
+        dco.step_groups(timing, [1e-9], 2)
+    with pytest.raises(ValueError):
+        dco.step_groups(timing, [], 0)
+
+
+def test_sweep_runs_each_group_at_its_own_step(monkeypatch, tmp_path):
+    print("a fast and a slow code run in two transients, each at its own step")
+    runs = []
+
+    def simulate(setup, folder, codes, schedule, name, *args):
+        runs.append((name, schedule.step, list(codes)))
+        t = np.linspace(0, schedule.stop, 20001)
+        period = 130e-12 if codes[0] == (0, 0) else 500e-12
+        v = 0.35 + 0.35 * np.sin(2 * np.pi * t / period)
+        return t, np.column_stack([v, np.full_like(t, 1e-3), np.full_like(t, 0.5)]), 10.0
+
+    monkeypatch.setattr(dco, "simulate", simulate)
+    setup = type("Setup", (), {"vdd": 0.7})()
+    result = dco.sweep(setup, tmp_path, [(0, 0), (63, 511)], "split", [130e-12, 500e-12])
+    assert [name for name, _, _ in runs] == ["split_1", "split_2"]
+    assert [step for _, step, _ in runs] == pytest.approx([2.6e-12, 3.5e-12])
+    assert result.frequency == pytest.approx([1 / 130e-12, 1 / 500e-12], rel=1e-3)
+    assert result.cpu_s == pytest.approx(20.0)
