@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from basalt_tick import dco, spice  # noqa: E402
 from model import blocks, calibration, loop, noise  # noqa: E402
 from model.parameters import ParameterError, Parameters  # noqa: E402
-from model.plant import retimer_skew  # noqa: E402
+from model.plant import measured_skew, retimer_skew  # noqa: E402
 
 CELLS = ["refbuf", "regulator", "dco", "counter", "tdc", "driver"]
 WORDS = (8, 10, 12)
@@ -24,6 +24,21 @@ BW_LIMITS = (8.0, 12.0)
 NOISE_SEED = 20261220
 PARAMETER_FILE = "model_parameters.json"
 ESTIMATE = "random jitter and phase noise are estimates from simulated sensitivities and device noise"
+
+# Run that each parameter comes from, printed with the parameters
+SOURCES = (
+    ("band_mid_hz", "regulator and DCO, fine code 256 at every band in one transient for each step size"),
+    ("band_tables", "regulator and DCO, five fine codes at the bands nearest 2.0, 2.5 and 3.0 GHz"),
+    ("tdc_step_s", "TDC with CKV run through the chain and FREF held low (tdc.step)"),
+    ("tdc_sample_delay_s", "reference buffer and TDC with CKV at 2 GHz and three FREF edges, the tdc bench's step fit"),
+    ("retimer_decision_s", "reference buffer and counter, one FREF edge a run on the carry out of 31 at 3.15 GHz"),
+    ("retimer_skew_s", "retimer_decision_s less tdc_sample_delay_s"),
+    ("vreg_v, vreg_dc_gain, rejection_100mhz_db", "regulator AC run with a mirror load at the DCO's current"),
+    ("regulator_noise_v", "regulator .noise with the same load"),
+    ("vreg_response", "DCO on a VREG source at VREG and VREG +/- 27 mV, fine code +/- 64 at the ISF code"),
+    ("kvreg_hz_per_v", "10 mV VREG step at the end of the ISF run"),
+    ("dco_white_s2_per_s, dco_flicker_s2", "48 charge kicks into ring1 and .noise of its stage at 32 bias points"),
+)
 
 
 def arguments():
@@ -51,8 +66,18 @@ def measure_blocks(setup):
     table = blocks.dco_table(setup, folder, targets)
     print(f"model: DCO tables of bands {sorted(table.tables)} in {table.cpu_s:.0f} s of CPU", flush=True)
 
-    # Measure the TDC step
+    # Measure the TDC step and sampling instant
     step, step_cpu = blocks.tdc_step(setup, folder)
+    sampling = blocks.tdc_sampling(setup, folder)
+    print(f"model: TDC samples {sampling.delay_s * 1e12:.2f} ps after FREF (fit step "
+          f"{sampling.step_s * 1e12:.2f} ps, residual {sampling.fit_rms_steps:.2f} steps) in {sampling.cpu_s:.0f} s "
+          "of CPU", flush=True)
+
+    # Bracket the retimer's decision
+    retimer = blocks.retimer_decision(setup, folder)
+    print(f"model: retimer decides {retimer.decision_s * 1e12:.2f} ps after FREF (missed at "
+          f"{retimer.missed_s * 1e12:.2f} ps, taken at {retimer.taken_s * 1e12:.2f} ps, {len(retimer.points)} runs) "
+          f"in {retimer.cpu_s:.0f} s of CPU", flush=True)
 
     # Run the regulator with the DCO's current as its load
     regulator = blocks.regulator(setup, folder, table.current_a)
@@ -69,12 +94,53 @@ def measure_blocks(setup):
     stage = blocks.stage_noise(setup, folder, regulator.vreg_v, isf.bias_in, isf.bias_out)
     white, flicker = noise.dco_coefficients(isf.phases, isf.sensitivity_s_per_c, stage.white_a2, stage.flicker_a2)
 
+    # Run the ring across the supply window's share of VREG
+    response = blocks.vreg_response(setup, folder, (band, fine), regulator.vreg_v, 1 / draft.frequency(band, fine))
+
+    cpu = {"dco_table": table.cpu_s, "tdc_step": step_cpu, "tdc_sampling": sampling.cpu_s,
+           "retimer_decision": retimer.cpu_s, "regulator": regulator.cpu_s, "isf": isf.cpu_s,
+           "stage_noise": stage.cpu_s, "vreg_response": response.cpu_s}
     extra = {"isf_rms_s_per_c": noise.isf_rms(isf.sensitivity_s_per_c), "isf_fit_rms_s": isf.fit_rms_s,
              "isf_code": [band, fine], "dco_current_a": table.current_a, "tdc_step_cpu_s": step_cpu,
-             "block_cpu_s": table.cpu_s + step_cpu + regulator.cpu_s + isf.cpu_s + stage.cpu_s}
+             "tdc_sampling_step_s": sampling.step_s, "tdc_sampling_fit_rms_steps": sampling.fit_rms_steps,
+             "retimer_points": [[lead, taken] for lead, taken in retimer.points],
+             "block_cpu_s": sum(cpu.values()), "block_cpu_parts_s": cpu}
     return Parameters(setup.corner, table.mid_hz, table.tables, step, regulator.vreg_v, regulator.dc_gain,
                       regulator.rejection_db, isf.kvreg_hz_per_v, white, flicker, isf.frequency_hz,
-                      regulator.noise_hz, regulator.noise_v, extra=extra)
+                      regulator.noise_hz, regulator.noise_v, retimer_skew_s=retimer.decision_s - sampling.delay_s,
+                      tdc_sample_delay_s=sampling.delay_s, retimer_decision_s=retimer.decision_s,
+                      vreg_response=response.as_dict(), extra=extra)
+
+
+def response_figures(parameters):
+    """Frequency and fine step at the VREG response's ends, in percent of their values at the measured VREG."""
+    response = parameters.vreg_response
+    if response is None:
+        return {}
+    offsets = response["offsets_v"]
+    middle = offsets.index(0.0)
+    figures = {"vreg_response_ghz": response["frequency_hz"][middle] / 1e9,
+               "vreg_response_fine_step_khz": response["fine_step_hz"][middle] / 1e3}
+    for index in (0, len(offsets) - 1):
+        tag = f"{'minus' if offsets[index] < 0 else 'plus'}_{abs(round(offsets[index] * 1e3))}mv"
+        figures[f"vreg_response_frequency_{tag}_pct"] = 100 * (response["frequency_hz"][index]
+                                                               / response["frequency_hz"][middle] - 1)
+        figures[f"vreg_response_fine_step_{tag}_pct"] = 100 * (response["fine_step_hz"][index]
+                                                               / response["fine_step_hz"][middle] - 1)
+    return figures
+
+
+def print_sources(parameters, skew_source):
+    """Where each parameter was measured, or the file it was read from."""
+    read = parameters.extra.get("read_from")
+    for name, run in SOURCES:
+        if read:
+            run = f"read from {read}"
+        if name == "retimer_skew_s":
+            run = skew_source
+        if name in ("tdc_sample_delay_s", "retimer_decision_s", "vreg_response") and getattr(parameters, name) is None:
+            run = "not in the parameter file"
+        print(f"model: parameter {name}: {run}", flush=True)
 
 
 def block_figures(parameters):
@@ -90,6 +156,11 @@ def block_figures(parameters):
     figures["rejection_100mhz_db"] = parameters.rejection_100mhz_db
     figures["kvreg_ghz_per_v"] = parameters.kvreg_hz_per_v / 1e9
     figures["vdd_sensitivity_mhz_per_mv"] = parameters.kvreg_hz_per_v * parameters.vreg_dc_gain / 1e9
+    if parameters.tdc_sample_delay_s is not None:
+        figures["tdc_sample_delay_ps"] = parameters.tdc_sample_delay_s * 1e12
+    if parameters.retimer_decision_s is not None:
+        figures["retimer_decision_ps"] = parameters.retimer_decision_s * 1e12
+    figures.update(response_figures(parameters))
     if "isf_rms_s_per_c" in parameters.extra:
         figures["isf_rms_ps_per_fc"] = parameters.extra["isf_rms_s_per_c"] * 1e-3
     carrier = parameters.isf_frequency_hz
@@ -173,14 +244,18 @@ def run(args):
     # Measure the blocks, or read them when asked
     if args.parameters:
         parameters = Parameters.from_json(args.parameters)
+        parameters.extra["read_from"] = str(args.parameters)
         print(f"model: parameters read from {args.parameters}, no block runs", flush=True)
     else:
         parameters = measure_blocks(setup)
 
     # Put the retimer's decision apart from the TDC's sampling instant
-    skew, source = retimer_skew(parameters.corner)
+    skew, source = retimer_skew(parameters.corner, parameters)
+    if measured_skew(parameters) is None:
+        source = f"from the table of other benches' figures, {source}"
     parameters.retimer_skew_s = skew
     print(f"model: retimer decides {skew * 1e12:+.1f} ps from the TDC's sampling instant ({source})", flush=True)
+    print_sources(parameters, source)
     parameters.to_json(Path(setup.folder) / PARAMETER_FILE)
     figures = block_figures(parameters)
     figures["retimer_skew_ps"] = skew * 1e12

@@ -1,4 +1,6 @@
 """Block runs for the loop model"""
+import importlib.util
+import math
 import re
 import resource
 from dataclasses import dataclass
@@ -8,9 +10,27 @@ import numpy as np
 
 from basalt_tick import dco, regulator_start, spice, tdc
 
+ROOT = Path(__file__).resolve().parent.parent
 REF_HZ = 250e6
 TABLE_FINE = (0, 128, 256, 384, 511)
 LOAD_MIRROR = 20
+
+# TDC sampling run, as the tdc bench's at 2 GHz
+SAMPLE_CKV_HZ = 2.0e9
+SAMPLE_SHIFT = -100e-12
+SAMPLE_COUNT = 3
+SAMPLE_REF_MIN = 1.3e-9
+
+# Retimer decision, bracketed in FREF lead on the carry out of 31
+RETIMER_START = 31
+RETIMER_BRACKET = (-6e-12, 18e-12)
+RETIMER_WIDEN = 24e-12
+RETIMER_RESOLUTION = 2e-12
+RETIMER_POINTS = 10
+
+# Ring response to VREG, about the supply window's share of VREG
+VREG_OFFSET = 0.027
+VREG_SPAN = 64
 
 # Charge kicks on ring1
 KICKS = 48
@@ -96,6 +116,199 @@ def tdc_step(setup, folder):
     before = child_cpu()
     step = tdc.step(setup, folder)
     return float(step), child_cpu() - before
+
+
+def bench_module(name):
+    """A bench script loaded as a module, for its decks and their reading."""
+    path = ROOT / "benches" / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", path)
+    if spec is None or not path.is_file():
+        raise BlockError(f"bench {path} is missing")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@dataclass
+class Sampling:
+    delay_s: float
+    step_s: float
+    fit_rms_steps: float
+    cpu_s: float
+
+
+def tdc_sampling(setup, folder):
+    """TDC sampling instant after FREF at the reference buffer's output, as the tdc bench's sample_delay_ps.
+
+    The reference buffer and the TDC run with CKV at 2 GHz and SAMPLE_COUNT FREF edges,
+    each 100 ps earlier against CKV than the one before, and the step fit over the
+    words' edges gives the time at which a rising CKV edge lands on tap 0.
+    """
+    folder = Path(folder)
+    bench = bench_module("tdc")
+    ckv_period = 1 / SAMPLE_CKV_HZ
+    cycles = math.ceil((SAMPLE_REF_MIN - SAMPLE_SHIFT) / ckv_period)
+    period = cycles * ckv_period + SAMPLE_SHIFT
+    before = child_cpu()
+    for table in ("waves.txt", "taps.txt"):
+        (folder / table).unlink(missing_ok=True)
+    spice.run(bench.deck(setup, ckv_period, period, SAMPLE_COUNT), folder, "model_tdc_sampling")
+    try:
+        figures = bench.analyse(folder, setup.vdd, ckv_period, period, SAMPLE_COUNT, False)
+    except ValueError as error:
+        raise BlockError(f"TDC sampling run: {error}") from None
+    return sampling_figures(figures, child_cpu() - before)
+
+
+def sampling_figures(figures, cpu_s):
+    """Sampling delay, fitted step and fit residual from the tdc bench's figures."""
+    try:
+        delay, step, rms = (float(figures[name]) for name in ("sample_delay_ps", "step_ps", "fit_rms_steps"))
+    except (KeyError, TypeError, ValueError):
+        raise BlockError("the TDC sampling run gave no sampling delay, step and fit residual") from None
+    if not all(math.isfinite(value) for value in (delay, step, rms)) or not step > 0:
+        raise BlockError(f"the TDC sampling run gave delay {delay} ps and step {step} ps")
+    return Sampling(delay * 1e-12, step * 1e-12, rms, cpu_s)
+
+
+@dataclass
+class Decision:
+    decision_s: float
+    missed_s: float
+    taken_s: float
+    points: list
+    cpu_s: float
+
+
+def decision(points):
+    """Retimer decision from (lead, taken) points: midway between the largest lead of a
+    missed edge and the smallest of a taken one.
+
+    The lead is the time from FREF to the CKV edge, negative for an edge before FREF.
+    Points that do not bracket the decision, or a missed edge that leads a taken one,
+    fail.
+    """
+    missed = [float(lead) for lead, taken in points if not taken]
+    taken = [float(lead) for lead, taken in points if taken]
+    if not missed or not taken:
+        raise BlockError(f"{len(missed)} missed and {len(taken)} taken edges do not bracket the retimer's decision")
+    if not all(math.isfinite(lead) for lead in missed + taken):
+        raise BlockError("a retimer point has no lead")
+    if max(missed) >= min(taken):
+        raise BlockError(f"the retimer missed an edge {max(missed) * 1e12:.1f} ps after FREF and took one "
+                         f"{min(taken) * 1e12:.1f} ps after it")
+    return (max(missed) + min(taken)) / 2, max(missed), min(taken)
+
+
+def next_lead(points, resolution=RETIMER_RESOLUTION, widen=RETIMER_WIDEN):
+    """Lead to run next, or None once the bracket is narrower than resolution.
+
+    Until both outcomes are seen, the bracket widens away from the side that was
+    seen, and then each point halves it.
+    """
+    missed = [lead for lead, taken in points if not taken]
+    taken = [lead for lead, taken in points if taken]
+    if not taken:
+        return max(missed) + widen
+    if not missed:
+        return min(taken) - widen
+    low, high = max(missed), min(taken)
+    if high - low <= resolution:
+        return None
+    return (low + high) / 2
+
+
+def retimer_decision(setup, folder):
+    """Retimer's decision time after FREF at the reference buffer's output, as in the capture bench's carry part.
+
+    One FREF edge a run, on the carry out of RETIMER_START at 3.15 GHz, with the
+    reference buffer and the counter on transistors and the TDC's input stages as
+    loads. The first two runs bracket the decision in FREF lead, and each further
+    run halves the bracket until it is narrower than RETIMER_RESOLUTION.
+    """
+    bench = bench_module("capture")
+    netlist = Path(setup.netlist).read_text()
+    period = 1 / bench.CARRY_FREQUENCY
+    edge = bench.CKV_DELAY + bench.CARRY_EDGE * period
+    before = child_cpu()
+    delay = None
+    points = []
+    leads = list(RETIMER_BRACKET[::-1])
+    while len(points) < RETIMER_POINTS:
+        lead = leads.pop(0) if leads else next_lead(points)
+        if lead is None:
+            break
+        if not -period / 2 < lead < period / 2:
+            raise BlockError(f"the retimer's bracket reached a lead of {lead * 1e12:.1f} ps")
+
+        # Place the source so that FREF leads the carry edge by lead
+        # The first run takes the source's edge time for the carry edge's, and every
+        # later run the edge and the buffer delay that the run before measured.
+        middle = edge - lead - (delay if delay is not None else bench.REF_EDGE / 5)
+        found, edges = bench.carry_point(setup, netlist, RETIMER_START, len(points), middle)
+        delay = found.fref - middle
+        if edges.size <= bench.CARRY_EDGE:
+            raise BlockError("the retimer run has too few CKV edges")
+        edge = edges[bench.CARRY_EDGE]
+        points.append((float(edge - found.fref), bool(found.counted_edge < edge + period / 2)))
+        print(f"model: retimer, FREF {points[-1][0] * 1e12:+.1f} ps before a CKV edge, "
+              f"{'taken' if points[-1][1] else 'missed'}", flush=True)
+    if next_lead(points) is not None:
+        raise BlockError(f"the retimer's bracket is still open after {len(points)} runs")
+    middle, missed, taken = decision(points)
+    return Decision(middle, missed, taken, points, child_cpu() - before)
+
+
+@dataclass
+class VregResponse:
+    code: tuple
+    offsets_v: list
+    frequency_hz: list
+    fine_step_hz: list
+    cpu_s: float
+
+    def as_dict(self):
+        return {"code": list(self.code), "span": VREG_SPAN, "offsets_v": self.offsets_v,
+                "frequency_hz": self.frequency_hz, "fine_step_hz": self.fine_step_hz}
+
+
+def response_point(low_hz, high_hz, span):
+    """Frequency at the middle code and fine step from codes span below and above it.
+
+    The period is taken as linear in the fine code, so the middle's period is the mean
+    of the two.
+    """
+    low_hz, high_hz = float(low_hz), float(high_hz)
+    if not (low_hz > 0 and high_hz > 0 and math.isfinite(low_hz) and math.isfinite(high_hz)):
+        raise BlockError(f"VREG response frequencies {low_hz} and {high_hz} Hz are not positive")
+    if not high_hz < low_hz:
+        raise BlockError("the DCO does not slow as the fine code rises in the VREG response run")
+    return 2 / (1 / low_hz + 1 / high_hz), (high_hz - low_hz) / (2 * span)
+
+
+def vreg_response(setup, folder, code, vreg_v, period_s):
+    """Frequency and fine step at one code with VREG at its level and VREG_OFFSET either side.
+
+    VREG comes from a source through 2 ohm, set to the regulator's measured level plus
+    each offset, and the two codes VREG_SPAN either side of the code run in one
+    transient at each level.
+    """
+    band, fine = dco.check_code(code)
+    fine = min(max(fine, VREG_SPAN), dco.FINE_MAX - VREG_SPAN)
+    codes = [(band, fine - VREG_SPAN), (band, fine + VREG_SPAN)]
+    centre = vreg_v - dco.VREG_RATIO * setup.vdd
+    offsets = [-VREG_OFFSET, 0.0, VREG_OFFSET]
+    frequency, steps, cpu = [], [], 0.0
+    for index, offset in enumerate(offsets):
+        run = dco.sweep(setup, folder, codes, f"model_vreg_response_{index}", [period_s] * 2, vreg_source=True,
+                        options=dco.RunOptions(vreg_shift=centre + offset))
+        cpu += run.cpu_s
+        middle, step = response_point(run.frequency[0], run.frequency[1], VREG_SPAN)
+        frequency.append(float(middle))
+        steps.append(float(step))
+        print(f"model: VREG {(vreg_v + offset) * 1e3:.1f} mV, code {band}/{fine}: {middle / 1e9:.5f} GHz, "
+              f"fine step {step / 1e3:.2f} kHz", flush=True)
+    return VregResponse((band, fine), offsets, frequency, steps, cpu)
 
 
 def load_bias(current_a):

@@ -40,6 +40,9 @@ class Parameters:
     rho: float = 1 / 256
     phase_offset: float = 0.5
     retimer_skew_s: float = 0.0
+    tdc_sample_delay_s: float = None
+    retimer_decision_s: float = None
+    vreg_response: dict = None
     extra: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -76,6 +79,12 @@ class Parameters:
         for name in ("vreg_dc_gain", "rejection_100mhz_db", "kvreg_hz_per_v", "ref_noise_dbc_hz",
                      "phase_offset", "retimer_skew_s"):
             _finite(getattr(self, name), name)
+        for name in ("tdc_sample_delay_s", "retimer_decision_s"):
+            if getattr(self, name) is not None:
+                _finite(getattr(self, name), name)
+        if self.vreg_response is not None:
+            self.vreg_response = _response(self.vreg_response)
+        self.__dict__.pop("_response", None)
         for name in ("dco_white_s2_per_s", "dco_flicker_s2"):
             if not _finite(getattr(self, name), name) >= 0:
                 raise ParameterError(f"{name} must not be negative")
@@ -123,6 +132,46 @@ class Parameters:
         """Local fine gain in Hz per LSB, negative because the DCO slows as the code rises."""
         return (self.frequency(coarse, fine + span) - self.frequency(coarse, fine - span)) / (2 * span)
 
+    # Supply
+
+    def _response_fit(self):
+        """Polynomials in the VREG offset of the measured code's period and period slope per LSB."""
+        if self.vreg_response is None:
+            raise ParameterError("the parameters hold no vreg_response, the model bench's run of the ring at "
+                                 "VREG and VREG +/- 27 mV, which a supply drift is built from")
+        if "_response" not in self.__dict__:
+            offsets = np.array(self.vreg_response["offsets_v"])
+            frequency = np.array(self.vreg_response["frequency_hz"])
+            slope = -np.array(self.vreg_response["fine_step_hz"]) / frequency ** 2
+            degree = min(2, offsets.size - 1)
+            self.__dict__["_response"] = (np.polyfit(offsets, 1 / frequency, degree),
+                                          np.polyfit(offsets, slope, degree), offsets.min(), offsets.max())
+        return self.__dict__["_response"]
+
+    def _response_at(self, offset_v):
+        period_fit, slope_fit, low, high = self._response_fit()
+        offset_v = float(offset_v)
+        if not low - 1e-6 <= offset_v <= high + 1e-6:
+            raise ParameterError(f"VREG offset {offset_v * 1e3:.2f} mV lies outside the measured "
+                                 f"{low * 1e3:.1f} to {high * 1e3:.1f} mV")
+        return (float(np.polyval(period_fit, offset_v)), float(np.polyval(slope_fit, offset_v)),
+                float(np.polyval(period_fit, 0.0)), float(np.polyval(slope_fit, 0.0)))
+
+    def vreg_period(self, period_s, offset_v):
+        """Period of a code at a VREG offset (V) from its period at the measured VREG.
+
+        The measured code's period and its period per fine LSB at the offset carry every
+        code along: the code's distance in period from the measured one scales as the
+        period per LSB does. When both scale alike, a VREG change scales the ring.
+        """
+        period, slope, period_0, slope_0 = self._response_at(offset_v)
+        return period + (float(period_s) - period_0) * slope / slope_0
+
+    def nominal_period(self, period_s, offset_v):
+        """Period at the measured VREG of a code whose period at the VREG offset is period_s."""
+        period, slope, period_0, slope_0 = self._response_at(offset_v)
+        return period_0 + (float(period_s) - period) * slope_0 / slope
+
     # Noise
 
     def dco_noise(self, offset_hz, carrier_hz):
@@ -169,6 +218,31 @@ class Parameters:
             return cls(**data)
         except TypeError as error:
             raise ParameterError(str(error)) from None
+
+
+def _response(response):
+    """A checked copy of the VREG response: code, span, offsets (V) with 0 among them, and the
+    frequency and fine step at each offset."""
+    if not isinstance(response, dict):
+        raise ParameterError("vreg_response must map code, span, offsets_v, frequency_hz and fine_step_hz")
+    names = {"code", "span", "offsets_v", "frequency_hz", "fine_step_hz"}
+    if set(response) != names:
+        raise ParameterError(f"vreg_response needs exactly {', '.join(sorted(names))}")
+    code = _numbers(response["code"], "vreg_response code")
+    if code.size != 2 or not np.all(code == np.round(code)):
+        raise ParameterError("vreg_response code must be a (coarse, fine) pair")
+    span = _positive(response["span"], "vreg_response span")
+    offsets = _numbers(response["offsets_v"], "vreg_response offsets_v")
+    frequency = _numbers(response["frequency_hz"], "vreg_response frequency_hz")
+    steps = _numbers(response["fine_step_hz"], "vreg_response fine_step_hz")
+    if not offsets.size == frequency.size == steps.size or offsets.size < 2:
+        raise ParameterError("vreg_response needs a frequency and a fine step at each of two or more offsets")
+    if np.any(np.diff(offsets) <= 0) or not np.any(offsets == 0.0):
+        raise ParameterError("vreg_response offsets must rise and hold 0")
+    if np.any(frequency <= 0) or np.any(steps >= 0):
+        raise ParameterError("vreg_response needs positive frequencies and fine steps that slow the ring")
+    return {"code": [int(value) for value in code], "span": span, "offsets_v": [float(v) for v in offsets],
+            "frequency_hz": [float(v) for v in frequency], "fine_step_hz": [float(v) for v in steps]}
 
 
 def _numbers(values, name, ndim=1):

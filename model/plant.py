@@ -6,7 +6,8 @@ from .loop import NT
 
 COUNT_MOD = 64
 
-# Retimer decision and TDC sampling instant after FREF at the reference buffer's output
+# Retimer decision and TDC sampling instant after FREF at the reference buffer's output,
+# for parameter files made before the model bench measured both
 # The retimer's is midway between the largest FREF lead on a CKV edge that it missed and
 # the smallest that it took, from the capture bench's carry part. The TDC's is the tdc
 # bench's sample_delay_ps, where a rising CKV edge at the cell's input reaches tap 0.
@@ -34,7 +35,8 @@ class Plant:
     The DCO is a phase integrator on the measured band tables. A code passed to step
     is the one that COARSE and FINE hold after this cycle's CKR, which follows FREF
     at the second rising CKV edge. offset_hz shifts every band, and drift(t) adds a
-    frequency offset that varies with time (supply or temperature drift). excess
+    frequency offset that varies with time. vreg(t) is a VREG offset in volts that
+    moves every code's period through the measured VREG response (supply drift). excess
     holds a phase in cycles added at each sample, and jitter a FREF timing error in
     seconds at each sample, for noise runs.
 
@@ -45,7 +47,7 @@ class Plant:
     """
 
     def __init__(self, parameters, n, coarse=32, fine=256, phase=0.0, offset_hz=0.0, drift=None,
-                 excess=None, jitter=None, words=True, skew_s=0.0):
+                 excess=None, jitter=None, words=True, skew_s=0.0, vreg=None):
         if not 8 <= n <= 12:
             raise ValueError(f"control word {n} is outside 8 to 12")
         self.parameters = parameters
@@ -53,6 +55,9 @@ class Plant:
         self.ref_period = 1 / parameters.ref_hz
         self.offset_hz = offset_hz
         self.drift = drift
+        self.vreg = vreg
+        if vreg is not None:
+            parameters.vreg_period(1 / parameters.frequency(int(coarse), fine), vreg(0.0))
         self.excess = excess
         self.jitter = jitter
         self.words = words
@@ -65,7 +70,10 @@ class Plant:
         self.code = (int(coarse), fine)
 
     def frequency(self, code, time):
-        hz = self.parameters.frequency(*code) + self.offset_hz
+        hz = self.parameters.frequency(*code)
+        if self.vreg is not None:
+            hz = 1 / self.parameters.vreg_period(1 / hz, self.vreg(time))
+        hz += self.offset_hz
         if self.drift is not None:
             hz += self.drift(time)
         return hz
@@ -116,13 +124,43 @@ def tdc_word(since_rise_s, period_s, step_s, nt=NT):
     return word
 
 
-def retimer_skew(corner):
+class VregRamp:
+    """VREG offset in volts, start_v until start_s and then moving linearly to end_v over duration_s."""
+
+    def __init__(self, start_v, end_v, duration_s):
+        if not duration_s > 0:
+            raise ValueError(f"ramp duration {duration_s!r} s is not positive")
+        self.start_v = float(start_v)
+        self.end_v = float(end_v)
+        self.duration_s = float(duration_s)
+        self.start_s = None
+
+    def __call__(self, time):
+        if self.start_s is None or time <= self.start_s:
+            return self.start_v
+        share = min((time - self.start_s) / self.duration_s, 1.0)
+        return self.start_v + (self.end_v - self.start_v) * share
+
+
+def measured_skew(parameters):
+    """Retimer decision less TDC sampling instant from a parameter file that holds both, or None."""
+    if parameters is None or parameters.retimer_decision_s is None or parameters.tdc_sample_delay_s is None:
+        return None
+    return parameters.retimer_decision_s - parameters.tdc_sample_delay_s
+
+
+def retimer_skew(corner, parameters=None):
     """Retimer decision less TDC sampling instant at a corner, with where it came from.
 
-    A corner with no TDC figure of its own (ss_cold, for one) takes its process
-    corner's. Where the retimer was not measured its decision is taken at FREF, so
-    the skew is the TDC's sampling delay with its sign turned.
+    Parameters that hold the model bench's own measurement of both give the skew.
+    Otherwise it comes from the table of other benches' figures: a corner with no
+    TDC figure of its own (ss_cold, for one) takes its process corner's, and where
+    the retimer was not measured its decision is taken at FREF, so the skew is the
+    TDC's sampling delay with its sign turned.
     """
+    skew = measured_skew(parameters)
+    if skew is not None:
+        return skew, f"measured in the model bench's block stage at {parameters.corner}"
     process = corner if corner in TDC_SAMPLE_S else corner.split("_")[0]
     if process not in TDC_SAMPLE_S:
         raise ValueError(f"no TDC sampling delay for corner {corner}")
@@ -132,9 +170,9 @@ def retimer_skew(corner):
     return RETIMER_DECISION_S[corner] - TDC_SAMPLE_S[process], source
 
 
-def skew_sweep(corner):
+def skew_sweep(corner, parameters=None):
     """Skews to run at a corner: the measured one, or a sweep of sign and size where the retimer was not measured."""
-    skew, source = retimer_skew(corner)
+    skew, source = retimer_skew(corner, parameters)
     if source != "retimer at FREF":
         return [(skew, source)]
     return [(factor * abs(skew), f"swept, {factor:+.1f} times the TDC's sampling delay") for factor in SKEW_SWEEP]

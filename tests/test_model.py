@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import calibration, loop, noise  # noqa: E402
 from model.parameters import ParameterError, Parameters  # noqa: E402
-from model.plant import TDC_SAMPLE_S, Plant, retimer_skew, skew_sweep, tdc_word  # noqa: E402
+from model.plant import TDC_SAMPLE_S, Plant, VregRamp, retimer_skew, skew_sweep, tdc_word  # noqa: E402
 
 FINE_PERIOD = 0.04e-12
 STEP = 9.7e-12
@@ -235,6 +235,88 @@ def test_retimer_skew_of_each_corner():
     assert skew_sweep("ff") == [retimer_skew("ff")]
     with pytest.raises(ValueError):
         retimer_skew("nokit")
+
+
+def test_retimer_skew_measured_in_the_parameters():
+    print("a parameter file with both instants gives their difference, at any corner")
+    parameters = synthetic(corner="tt", tdc_sample_delay_s=51e-12, retimer_decision_s=4e-12)
+    skew, source = retimer_skew("tt", parameters)
+    assert skew == pytest.approx(-47e-12) and source.startswith("measured")
+    assert skew_sweep("tt", parameters) == [(skew, source)]
+    early = synthetic(corner="tt", tdc_sample_delay_s=4e-12, retimer_decision_s=51e-12)
+    assert retimer_skew("tt", early)[0] == pytest.approx(47e-12)
+    assert retimer_skew("tt", synthetic(tdc_sample_delay_s=51e-12))[1] == "retimer at FREF"
+
+
+def response(scale_frequency=0.07, scale_step=0.07, offset=0.027):
+    """VREG response of the synthetic ring: +-offset moves the frequency and the fine step by the given shares."""
+    parameters = synthetic()
+    middle = parameters.frequency(20, 256)
+    step = parameters.fine_gain(20, 256)
+    return {"code": [20, 256], "span": 64, "offsets_v": [-offset, 0.0, offset],
+            "frequency_hz": [middle * (1 - scale_frequency), middle, middle * (1 + scale_frequency)],
+            "fine_step_hz": [step * (1 - scale_step), step, step * (1 + scale_step)]}
+
+
+def test_vreg_response_scales_the_ring():
+    print("frequency and fine step moving alike scale every code's period by one factor")
+    parameters = synthetic(vreg_response=response(0.07, 0.07))
+    for code in ((5, 0), (20, 256), (50, 511)):
+        period = 1 / parameters.frequency(*code)
+        assert parameters.vreg_period(period, 0.027) == pytest.approx(period / 1.07, rel=1e-9)
+        assert parameters.vreg_period(period, -0.027) == pytest.approx(period / 0.93, rel=1e-9)
+        assert parameters.nominal_period(parameters.vreg_period(period, 0.02), 0.02) == pytest.approx(period)
+
+
+def test_vreg_response_of_a_fixed_part():
+    print("a period per LSB that does not move leaves every code's distance in period from the measured one")
+    table = response()
+    table["fine_step_hz"] = [table["fine_step_hz"][1] * factor ** 2 for factor in (0.93, 1.0, 1.07)]
+    parameters = synthetic(vreg_response=table)
+    measured = 1 / parameters.frequency(20, 256)
+    other = 1 / parameters.frequency(30, 100)
+    assert parameters.vreg_period(measured, 0.027) == pytest.approx(measured / 1.07, rel=1e-6)
+    shift = parameters.vreg_period(measured, 0.027) - measured
+    assert parameters.vreg_period(other, 0.027) - other == pytest.approx(shift, rel=1e-6)
+
+
+def test_vreg_response_refuses_a_bad_table_or_offset():
+    print("missing response, offsets without 0, a rising fine step and an offset beyond the run fail")
+    with pytest.raises(ParameterError):
+        synthetic().vreg_period(400e-12, 0.01)
+    for key, value in (("offsets_v", [-0.027, 0.01, 0.027]), ("fine_step_hz", [1e5, 1e5, 1e5]),
+                       ("frequency_hz", [2.4e9, 2.5e9])):
+        with pytest.raises(ParameterError):
+            synthetic(vreg_response=dict(response(), **{key: value}))
+    with pytest.raises(ParameterError):
+        synthetic(vreg_response=dict(response(), extra=1))
+    with pytest.raises(ParameterError):
+        synthetic(vreg_response=response()).vreg_period(400e-12, 0.03)
+    with pytest.raises(ParameterError):
+        Plant(synthetic(), 10, 20, 256, vreg=lambda t: 0.0)
+
+
+def test_vreg_response_survives_the_file(tmp_path):
+    parameters = synthetic(vreg_response=response(), tdc_sample_delay_s=51e-12, retimer_decision_s=4e-12)
+    parameters.to_json(tmp_path / "parameters.json")
+    again = Parameters.from_json(tmp_path / "parameters.json")
+    assert again.vreg_response == parameters.vreg_response
+    assert again.retimer_decision_s == pytest.approx(4e-12)
+    assert Parameters.from_json(synthetic().to_json()).vreg_response is None
+
+
+def test_plant_vreg_ramp_scales_the_rate():
+    print("a VREG ramp moves the plant's rate through the response, from its start on")
+    parameters = synthetic(vreg_response=response(0.07, 0.07))
+    ramp = VregRamp(-0.027, 0.027, 1e-6)
+    plant = Plant(parameters, 10, 20, 256, vreg=ramp, words=False)
+    nominal = parameters.frequency(20, 256)
+    assert plant.frequency((20, 256), 0.0) == pytest.approx(nominal * 0.93, rel=1e-9)
+    ramp.start_s = 1e-6
+    assert plant.frequency((20, 256), 1.5e-6) == pytest.approx(nominal, rel=1e-9)
+    assert plant.frequency((20, 256), 5e-6) == pytest.approx(nominal * 1.07, rel=1e-9)
+    with pytest.raises(ValueError):
+        VregRamp(0.0, 0.027, 0.0)
 
 
 def test_calibration_through_a_skew_of_either_sign():

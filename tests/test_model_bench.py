@@ -55,3 +55,24 @@ def test_bench_fails_on_a_missing_parameter_file(tmp_path):
                            "--parameters", str(tmp_path / "absent.json")], cwd=tmp_path, capture_output=True,
                           text=True, env={"PATH": "/usr/bin:/bin", "PYTHONPATH": str(ROOT)})
     assert done.returncode != 0
+
+
+def test_block_figures_carry_the_measured_instants_and_response():
+    print("measured instants in ps and the VREG response in percent of its middle")
+    from test_model import response
+    parameters = synthetic(tdc_sample_delay_s=51e-12, retimer_decision_s=4e-12, vreg_response=response(0.07, 0.05))
+    figures = load_bench().block_figures(parameters)
+    assert figures["tdc_sample_delay_ps"] == pytest.approx(51.0)
+    assert figures["retimer_decision_ps"] == pytest.approx(4.0)
+    assert figures["vreg_response_frequency_plus_27mv_pct"] == pytest.approx(7.0)
+    assert figures["vreg_response_frequency_minus_27mv_pct"] == pytest.approx(-7.0)
+    assert figures["vreg_response_fine_step_plus_27mv_pct"] == pytest.approx(5.0)
+    assert "tdc_sample_delay_ps" not in load_bench().block_figures(synthetic())
+
+
+def test_sources_name_the_table_when_not_measured(capsys):
+    bench = load_bench()
+    bench.print_sources(synthetic(), "from the table")
+    text = capsys.readouterr().out
+    assert "parameter retimer_skew_s: from the table" in text
+    assert "parameter vreg_response: not in the parameter file" in text

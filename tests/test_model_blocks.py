@@ -118,3 +118,84 @@ def test_load_gate_of_a_resistor_stand_in(tmp_path, monkeypatch):
         f"Iload_ref 0 load_ref {current_a / blocks.LOAD_MIRROR:.6g}", "Xload_ref load_ref load_ref 0 0 missing"])
     with pytest.raises(spice.SimulationError):
         blocks.load_gate(setup, tmp_path, 0.4e-3)
+
+
+def test_retimer_decision_lies_midway_in_the_bracket():
+    print("decision midway between the largest missed lead and the smallest taken one")
+    points = [(18e-12, True), (-6e-12, False), (6e-12, True), (0.0, False), (3e-12, True), (1.5e-12, False)]
+    middle, missed, taken = blocks.decision(points)
+    assert middle == pytest.approx(2.25e-12)
+    assert (missed, taken) == pytest.approx((1.5e-12, 3e-12))
+    assert blocks.decision(points[::-1])[0] == pytest.approx(2.25e-12)
+
+
+def test_retimer_decision_fails_without_a_bracket_or_out_of_order():
+    print("points all of one outcome, or a missed edge beyond a taken one, fail")
+    with pytest.raises(blocks.BlockError):
+        blocks.decision([(18e-12, True), (10e-12, True)])
+    with pytest.raises(blocks.BlockError):
+        blocks.decision([(-6e-12, False)])
+    with pytest.raises(blocks.BlockError):
+        blocks.decision([(5e-12, False), (3e-12, True)])
+    with pytest.raises(blocks.BlockError):
+        blocks.decision([(float("nan"), False), (3e-12, True)])
+
+
+def test_next_lead_widens_then_halves():
+    print("bracket widens away from the seen outcome, then halves to 2 ps")
+    assert blocks.next_lead([(18e-12, False)]) == pytest.approx(42e-12)
+    assert blocks.next_lead([(-6e-12, True)]) == pytest.approx(-30e-12)
+    assert blocks.next_lead([(18e-12, True), (-6e-12, False)]) == pytest.approx(6e-12)
+    assert blocks.next_lead([(3e-12, True), (1.5e-12, False)]) is None
+
+
+def test_retimer_bracket_on_a_known_decision(monkeypatch, tmp_path):
+    print("runs on a retimer that decides 7.3 ps after FREF end within 2 ps of it")
+    period = 1 / 3.15e9
+
+    class Found:
+        def __init__(self, fref, edge):
+            self.fref = fref
+            self.counted_edge = edge if edge - fref > 7.3e-12 else edge + period
+
+    class Bench:
+        CARRY_FREQUENCY = 3.15e9
+        CKV_DELAY = 150e-12
+        CARRY_EDGE = 3
+        REF_EDGE = 100e-12
+
+        @staticmethod
+        def carry_point(setup, netlist, start, n, middle):
+            edges = Bench.CKV_DELAY + 10e-12 + period * np.arange(8)
+            return Found(middle + 19e-12, edges[Bench.CARRY_EDGE]), edges
+
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("* cells\n")
+    monkeypatch.setattr(blocks, "bench_module", lambda name: Bench)
+    setup = type("Setup", (), {"netlist": netlist})()
+    found = blocks.retimer_decision(setup, tmp_path)
+    assert found.decision_s == pytest.approx(7.3e-12, abs=1e-12)
+    assert found.taken_s - found.missed_s <= 2e-12
+    assert len(found.points) <= blocks.RETIMER_POINTS
+
+
+def test_sampling_figures_take_the_tdc_bench_names():
+    print("sampling delay and step come from the tdc bench's figures in ps")
+    found = blocks.sampling_figures({"sample_delay_ps": 51.1, "step_ps": 9.45, "fit_rms_steps": 0.2}, 12.0)
+    assert found.delay_s == pytest.approx(51.1e-12)
+    assert found.step_s == pytest.approx(9.45e-12)
+    with pytest.raises(blocks.BlockError):
+        blocks.sampling_figures({"step_ps": 9.45, "fit_rms_steps": 0.2}, 1.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.sampling_figures({"sample_delay_ps": float("nan"), "step_ps": 9.45, "fit_rms_steps": 0.2}, 1.0)
+
+
+def test_response_point_from_two_codes():
+    print("middle frequency from the mean period, fine step from the two ends")
+    middle, step = blocks.response_point(2.52e9, 2.48e9, 64)
+    assert middle == pytest.approx(2 / (1 / 2.52e9 + 1 / 2.48e9))
+    assert step == pytest.approx(-0.04e9 / 128)
+    with pytest.raises(blocks.BlockError):
+        blocks.response_point(2.48e9, 2.52e9, 64)
+    with pytest.raises(blocks.BlockError):
+        blocks.response_point(0.0, 2.52e9, 64)
