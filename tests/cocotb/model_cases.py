@@ -1,4 +1,6 @@
 """Logic top cases around the model"""
+import dataclasses
+import functools
 import json
 import math
 import os
@@ -7,7 +9,8 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import FallingEdge, Timer
 
-from model.plant import skew_sweep
+from model.parameters import ParameterError
+from model.plant import Plant, VregRamp, skew_sweep
 from plant_loop import (FAIL, START, TRACK, WAIT, ModelLoop, corner_parameters, nearest_band, now_ps,
                         scaled_bands, spaced_bands)
 from register_cases import access
@@ -93,16 +96,17 @@ async def release(dut, loop, cycles=2):
     dut.RST_N.value = 1
 
 
-def lock_checks(record, loop, target_hz, cycles):
+def lock_checks(record, loop, target_hz, cycles, bands=None):
     """Calibration and lock after a start from reset.
 
     The lock time counts from the release of reset and includes SETTLE, whose own time is
     recorded beside it. The 2 us limit applies from the end of SETTLE, where calibration
-    starts, because SETTLE lasts as long as the supply takes to settle.
+    starts, because SETTLE lasts as long as the supply takes to settle. The band is judged
+    on the mid frequencies of bands (parameters), the loop's own unless given.
     """
     outputs = loop.outputs
     settle_edges = loop.settle_edges
-    band, margin = nearest_band(loop.parameters, target_hz)
+    band, margin = nearest_band(bands or loop.parameters, target_hz)
     record.check("reaches TRACK with LOCK", cycles is not None and outputs.get("STATE") == TRACK
                  and outputs.get("LOCK") == 1, f"state {outputs.get('STATE')} after {cycles} cycles")
     record.check("no CAL_FAIL", outputs.get("CAL_FAIL") == 0)
@@ -132,9 +136,11 @@ async def held_lock(record, loop, cycles):
 
 
 def norm_gain_error(loop):
-    """Error of NORM_GAIN against fREF over the local fine gain, in percent."""
+    """Error of NORM_GAIN against fREF over the plant's local fine gain at its present time, in percent."""
     coarse, fine = loop.plant.code
-    return 100 * (loop.outputs["NORM_GAIN"] / 16 * abs(loop.parameters.fine_gain(coarse, fine)) / F_REF - 1)
+    when = loop.plant.time
+    gain = (loop.plant.frequency((coarse, fine + 1), when) - loop.plant.frequency((coarse, fine - 1), when)) / 2
+    return 100 * (loop.outputs["NORM_GAIN"] / 16 * abs(gain) / F_REF - 1)
 
 
 @cocotb.test()
@@ -258,12 +264,12 @@ async def reference_outside_every_band(dut):
     assert not failed, f"failed {', '.join(failed)}"
 
 
-async def lock_up(dut, record, parameters, n, drift=None):
+async def lock_up(dut, record, parameters, n, drift=None, plant_type=Plant, bands=None):
     await power_up(dut, n)
-    loop = ModelLoop(dut, parameters, n, drift=drift)
+    loop = ModelLoop(dut, parameters, n, drift=drift, plant_type=plant_type)
     await release(dut, loop)
     cycles = await loop.run_to((TRACK, FAIL), 1200)
-    lock_checks(record, loop, n * F_REF, cycles)
+    lock_checks(record, loop, n * F_REF, cycles, bands)
     return loop, cycles is not None and loop.outputs.get("LOCK") == 1
 
 
@@ -410,38 +416,57 @@ async def reset_during_vreg_ramp(dut):
     record.finish()
 
 
-class Drift:
-    """Free-running frequency ramp from a start time on."""
+def bands_at_vreg(parameters, offset_v):
+    """The band tables as the ring runs them at a VREG offset, through the measured VREG response."""
+    def moved(hz):
+        return 1 / parameters.vreg_period(1 / hz, offset_v)
 
-    def __init__(self, total_hz, duration_s):
-        self.rate = total_hz / duration_s
-        self.duration_s = duration_s
-        self.start_s = None
-
-    def __call__(self, time):
-        if self.start_s is None or time <= self.start_s:
-            return 0.0
-        return self.rate * min(time - self.start_s, self.duration_s)
+    tables = {band: [[fine, moved(hz)] for fine, hz in points] for band, points in parameters.band_tables.items()}
+    return dataclasses.replace(parameters, band_mid_hz=[moved(hz) for hz in parameters.band_mid_hz],
+                               band_tables=tables)
 
 
 @cocotb.test()
 async def drift_across_the_carry(dut):
-    """After lock near 3 GHz in band 31 at 25% overlap, the free-running frequency rises by 1.5 fine
-    ranges over 20 us. Band tracking crosses the 31 to 32 boundary, 7.1% wider than the others,
-    and LOCK holds with |PHE| under the 8-step drop level (R18, R26)."""
+    """After lock near 3 GHz in band 31 at 25% overlap with VREG at the low end of the supply
+    window, VREG moves across the whole window over 20 us, and the ring follows through the ff
+    corner's measured VREG response (about 3.1 fine ranges). Band tracking crosses the 31 to 32
+    boundary, 7.1% wider than the others, and the boundaries after it, LOCK holds with |PHE|
+    under the 8-step drop level, and NORM_GAIN is within 8% after the drift (R18, R26, R34)."""
     record = Record(dut, "drift")
     n = 12
     target = n * F_REF
-    parameters = spaced_bands(corner_parameters("ff"), target, 31, 0.3, 0.25, carry=0.071)
-    fine_range = parameters.frequency(31, 0) - parameters.frequency(31, 511)
-    drift = Drift(1.5 * fine_range, 20e-6)
-    loop, locked = await lock_up(dut, record, parameters, n, drift=drift)
+    base = corner_parameters("ff")
+    if base.vreg_response is None:
+        record.check("VREG response in the ff parameter table", False,
+                     "logic_parameters_ff.json holds no vreg_response, which the model bench writes")
+        return record.finish()
+    low, high = base.vreg_response["offsets_v"][0], base.vreg_response["offsets_v"][-1]
+
+    # Space the bands so that the target lies in band 31 at the low end of the window
+    try:
+        nominal = 1 / base.nominal_period(1 / target, low)
+    except ParameterError as error:
+        record.check("VREG response usable", False, str(error))
+        return record.finish()
+    parameters = spaced_bands(base, nominal, 31, 0.3, 0.25, carry=0.071)
+    start = bands_at_vreg(parameters, low)
+    ramp = VregRamp(low, high, 20e-6)
+    fine_range = start.frequency(31, 0) - start.frequency(31, 511)
+    moved = bands_at_vreg(parameters, high).frequency(31, 256) - start.frequency(31, 256)
+    record.figure("drift_fine_ranges", moved / fine_range)
+    dut._log.info("VREG %+.1f to %+.1f mV, %.2f fine ranges of %.1f MHz", low * 1e3, high * 1e3,
+                  moved / fine_range, fine_range / 1e6)
+    loop, locked = await lock_up(dut, record, parameters, n, plant_type=functools.partial(Plant, vreg=ramp),
+                                 bands=start)
     record.check("locked in band 31", loop.outputs.get("COARSE") == 31, f"band {loop.outputs.get('COARSE')}")
     if not locked or loop.outputs.get("COARSE") != 31:
         return skipped(record, loop, "drift after lock in band 31")
+    before = norm_gain_error(loop)
+    record.figure("norm_gain_error_before_pct", before)
 
     # Drift for 20 us and follow the bands
-    drift.start_s = loop.plant.time
+    ramp.start_s = loop.plant.time
     bands = [loop.outputs.get("COARSE")]
     worst = 0.0
     dropped = None
@@ -454,6 +479,7 @@ async def drift_across_the_carry(dut):
         if loop.outputs.get("LOCK") != 1 and dropped is None:
             dropped = cycle
     record.figure("peak_phe_steps", worst)
+    record.figure("band_changes", len(bands) - 1)
     error = norm_gain_error(loop)
     record.figure("norm_gain_error_after_pct", error)
     record.check("NORM_GAIN within 8% after the drift", abs(error) <= GAIN_LIMIT_PCT, f"{error:+.2f}%")
