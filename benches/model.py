@@ -100,6 +100,7 @@ def measure_blocks(setup):
     cpu = {"dco_table": table.cpu_s, "tdc_step": step_cpu, "tdc_sampling": sampling.cpu_s,
            "retimer_decision": retimer.cpu_s, "regulator": regulator.cpu_s, "isf": isf.cpu_s,
            "stage_noise": stage.cpu_s, "vreg_response": response.cpu_s}
+    print("model: block CPU " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in cpu.items()), flush=True)
     extra = {"isf_rms_s_per_c": noise.isf_rms(isf.sensitivity_s_per_c), "isf_fit_rms_s": isf.fit_rms_s,
              "isf_code": [band, fine], "dco_current_a": table.current_a, "tdc_step_cpu_s": step_cpu,
              "tdc_sampling_step_s": sampling.step_s, "tdc_sampling_fit_rms_steps": sampling.fit_rms_steps,
