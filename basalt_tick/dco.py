@@ -98,7 +98,7 @@ PLATE_SETTLE = 4e-9
 GRID = 10e-12
 
 # Codes share a transient while their own steps lie within this ratio
-STEP_SHARE = 1.25
+STEP_SHARE = 1.1
 
 
 class Schedule:

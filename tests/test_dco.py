@@ -732,14 +732,14 @@ def test_vreg_points_keeps_the_state_without_mismatch(tmp_path, monkeypatch):
 
 
 def test_step_groups_follow_each_code_period():
-    print("codes share a transient only while their own steps agree within 1.25")
+    print("codes share a transient only while their own steps agree within 1.1")
     timing = dco.Timing(max_step=3.5e-12, points=50)
     periods = [130e-12, 145e-12, 170e-12, 200e-12, 400e-12, 500e-12]
     groups = dco.step_groups(timing, periods, len(periods))
-    assert groups == [(0, 2), (2, 6)]
+    assert groups == [(0, 1), (1, 2), (2, 6)]
     steps = [timing.step(periods[first:end]) for first, end in groups]
-    assert steps == pytest.approx([2.6e-12, 3.4e-12])
-    assert dco.step_groups(timing, periods[::-1], len(periods)) == [(0, 5), (5, 6)]
+    assert steps == pytest.approx([2.6e-12, 2.9e-12, 3.4e-12])
+    assert dco.step_groups(timing, periods[::-1], len(periods)) == [(0, 4), (4, 5), (5, 6)]
 
 
 def test_step_groups_without_periods_or_with_a_bad_list():
