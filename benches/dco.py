@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from basalt_tick import dco, mismatch, spice  # noqa: E402
+from model import blocks  # noqa: E402
 
 CELLS = ["regulator", "dco"]
 SEEDS = tuple(range(1, 9))
@@ -221,6 +222,17 @@ def seeded_range(setup):
                                         nominal + VREG_STEP)
     print(f"ring slope {vreg_slope / 1e6:.1f} MHz per V of VREG at code {MID_CODE}", flush=True)
     figures["kvreg_mhz_per_v"] = vreg_slope / 1e6
+
+    # Run the ring across the supply window's share of VREG, as the model's drift takes it
+    response = blocks.vreg_response(setup, setup.folder, MID_CODE, nominal, ends.period(MID_CODE))
+    cpu += response.cpu_s
+    middle = response.offsets_v.index(0.0)
+    for index in (0, len(response.offsets_v) - 1):
+        tag = f"{'minus' if response.offsets_v[index] < 0 else 'plus'}_{abs(round(response.offsets_v[index] * 1e3))}mv"
+        figures[f"vreg_response_frequency_{tag}_pct"] = 100 * (response.frequency_hz[index]
+                                                               / response.frequency_hz[middle] - 1)
+        figures[f"vreg_response_fine_step_{tag}_pct"] = 100 * (response.fine_step_hz[index]
+                                                               / response.fine_step_hz[middle] - 1)
 
     # Measure the creep without mismatch
     creep, seconds = creep_figures(setup, ends, steps, vreg_slope=vreg_slope, state=tuple(states[0].items()))
