@@ -35,7 +35,7 @@ SOURCES = (
     ("retimer_skew_s", "retimer_decision_s less tdc_sample_delay_s"),
     ("vreg_v, vreg_dc_gain, rejection_100mhz_db", "regulator AC run with a mirror load at the DCO's current"),
     ("regulator_noise_v", "regulator .noise with the same load"),
-    ("vreg_response", "DCO on a VREG source at VREG and VREG +/- 27 mV, fine code +/- 64 at the ISF code"),
+    ("vreg_response", "DCO on a VREG source at VREG and VREG +/- 27 mV, fine code +/- 128 at the ISF code"),
     ("kvreg_hz_per_v", "10 mV VREG step at the end of the ISF run"),
     ("dco_white_s2_per_s, dco_flicker_s2", "48 charge kicks into ring1 and .noise of its stage at 32 bias points"),
 )

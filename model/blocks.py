@@ -29,8 +29,11 @@ RETIMER_RESOLUTION = 2e-12
 RETIMER_POINTS = 10
 
 # Ring response to VREG, about the supply window's share of VREG
+# The windows are long because a 1 ns window reads the frequency to about 100 ppm,
+# which is 1% of the fine step over 128 codes.
 VREG_OFFSET = 0.027
-VREG_SPAN = 64
+VREG_SPAN = 128
+VREG_WINDOW = 4e-9
 
 # Charge kicks on ring1
 KICKS = 48
@@ -300,7 +303,8 @@ def vreg_response(setup, folder, code, vreg_v, period_s):
     offsets = [-VREG_OFFSET, 0.0, VREG_OFFSET]
     frequency, steps, cpu = [], [], 0.0
     for index, offset in enumerate(offsets):
-        run = dco.sweep(setup, folder, codes, f"model_vreg_response_{index}", [period_s] * 2, vreg_source=True,
+        run = dco.sweep(setup, folder, codes, f"model_vreg_response_{index}", [period_s] * 2,
+                        timing=dco.Timing(window=VREG_WINDOW), vreg_source=True,
                         options=dco.RunOptions(vreg_shift=centre + offset))
         cpu += run.cpu_s
         middle, step = response_point(run.frequency[0], run.frequency[1], VREG_SPAN)

@@ -39,9 +39,13 @@ The model still differs from the logic in these points. It reads ε from the exa
 
 | Parameter | Run that makes it |
 |---|---|
-| `band_mid_hz` | regulator and DCO, fine code 256 at all 64 bands in one transient (`dco.sweep`) |
+| `band_mid_hz` | regulator and DCO, fine code 256 at all 64 bands (`dco.sweep`, one transient for each run of bands that share a time step) |
 | `band_tables` | fine codes 0, 128, 256, 384 and 511 at the bands nearest 2.0, 2.5 and 3.0 GHz and their neighbours, one transient |
 | `tdc_step_s` | `tdc.step`, a CKV edge run through the chain |
+| `tdc_sample_delay_s` | reference buffer and TDC with CKV at 2 GHz and three FREF edges, read by the tdc bench's own step fit (its `sample_delay_ps`) |
+| `retimer_decision_s` | reference buffer and counter, one FREF edge a run on the carry out of 31 at 3.15 GHz, bracketed in FREF lead to 2 ps (the capture bench's carry part) |
+| `retimer_skew_s` | `retimer_decision_s` less `tdc_sample_delay_s` |
+| `vreg_response` | DCO on a VREG source at the regulator's VREG and 27 mV either side, fine code ±128 about the ISF code, 4 ns windows |
 | `vreg_v`, `vreg_dc_gain`, `rejection_100mhz_db` | regulator AC run from 1 Hz to 1 GHz with a current-mirror load at the DCO's current |
 | `regulator_noise_v` | `.noise` of VREG with the same load |
 | `kvreg_hz_per_v` | 10 mV step of a VREG source at the end of the ISF run |
@@ -75,7 +79,10 @@ signoff sim signoff/basalt_tick.toml model --corner tt
 | `gain_error_min`, `gain_error_max` | total loop gain after normalisation, 1 being exact |
 | `period_estimate_error_max_pct` | largest error of the TDC's period estimate at the end of acquisition |
 | `eps_lock_max_steps` | largest distance of the true ε at lock from PHASE_OFFSET, in TDC steps (design review R2) |
-| `retimer_skew_ps` | retimer's decision less the TDC's sampling instant that the plant carries, from the corner's table in `model/plant.py`, printed with its source |
+| `retimer_skew_ps` | retimer's decision less the TDC's sampling instant that the plant carries, printed with its source |
+| `tdc_sample_delay_ps`, `retimer_decision_ps` | the two instants after FREF at the reference buffer's output |
+| `vreg_response_ghz`, `vreg_response_fine_step_khz` | frequency and fine step of the VREG response's code at the measured VREG |
+| `vreg_response_frequency_minus_27mv_pct` and the like | change of that frequency and fine step at VREG ± 27 mV, in percent |
 | `rj_rms_ps` | worst time-domain jitter with both quantisers, and its N and position |
 | `rj_no_quantiser_ps`, `rj_linear_ps` | the run without quantisers and the linear estimate, worst over N |
 | `rj_linear_nN_SOURCE_ps` | each source's share of the linear estimate |
