@@ -72,3 +72,7 @@ The dco bench solved each seed's regulator by relaxing it in 1 µs transients fr
 Each seed is now one operating point of the regulator alone, with its offsets and a `.nodeset` of the state without mismatch. Every seed converged at once at tt, ss and ff with the regulator of the new scaler, in 3 to 17 s of CPU for the nine points.
 
 The state without mismatch is solved in two steps. With the ideal DC load the regulator alone failed its operating point at ff (gmin and source stepping, the trouble shown at `pd_n`), because the load keeps pulling its current out of VREG while the solver holds VREG near ground. Through a 1:20 mirror of the same current, whose output stops drawing as VREG falls, it converged at the first gmin stepping, and that state is the nodeset of the operating point with the ideal load. Under `signoff sim signoff/basalt_tick.toml dco --corner ss` (2026-12-21, 80 s before it stopped) seed 7 then failed its own operating point at the ideal load in the same way, although the stand-alone run had solved it, so every seed now takes the same two steps, with its offsets in both and the state without mismatch as the mirror step's nodeset. On that run's netlist all eight seeds then converged, in 8.5 s of CPU, with the same VREG to 0.01 mV as the stand-alone run. The same pull is left in the first runs of regulator and DCO together, whose preload draws an ideal current from VREG at the operating point, and they still retry at tt and ff. Every run that has a solved regulator state holds it by `.ic` in its operating point from the first attempt: the seeded runs their seed's state, the creep runs the state without mismatch, and each VDD run the regulator solved alone at its own VDD. Runs before the state is known, and those with VREG from a source, keep the retry ladder above.
+
+## Model's fine tables at ff
+
+In the model bench at ff the fine-table run (`model_fine`, 45 codes of bands 33 to 35, 43 to 45 and 58 to 60 in one transient at 3.5 ps) failed its first two attempts and ran on the third, with the 0.5 TΩ shunt and a 3.2 ps step (`signoff sim signoff/basalt_tick.toml model --corner ff --out build/chk_model_ff`, 2026-12-22, 222 s of CPU for the three attempts). The first attempt, rerun by hand from the same deck, stopped at 14.19 ns with "Timestep too small", the trouble at the regulator's lockout inverter output `xregulator.vdd_low`, 40 ps before a fine-code edge, after 30 s of CPU. The deck is the one the bench built before its sweeps were split by time step, because the fine tables run in one transient at the 3.5 ps limit either way. The node carries only its wire load. The cause in the regulator was not looked into further, so the two failed attempts, about 70 s of CPU, remain part of the bench's cost at ff.
