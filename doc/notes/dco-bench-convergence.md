@@ -75,4 +75,4 @@ The state without mismatch is solved in two steps. With the ideal DC load the re
 
 ## Model's fine tables at ff
 
-In the model bench at ff the fine-table run (`model_fine`, 45 codes of bands 33 to 35, 43 to 45 and 58 to 60 in one transient at 3.5 ps) failed its first two attempts and ran on the third, with the 0.5 TΩ shunt and a 3.2 ps step (`signoff sim signoff/basalt_tick.toml model --corner ff --out build/chk_model_ff`, 2026-12-22, 222 s of CPU for the three attempts). The first attempt, rerun by hand from the same deck, stopped at 14.19 ns with "Timestep too small", the trouble at the regulator's lockout inverter output `xregulator.vdd_low`, 40 ps before a fine-code edge, after 30 s of CPU. The deck is the one the bench built before its sweeps were split by time step, because the fine tables run in one transient at the 3.5 ps limit either way. The node carries only its wire load. The cause in the regulator was not looked into further, so the two failed attempts, about 70 s of CPU, remain part of the bench's cost at ff.
+In the model bench at ff the fine-table run (`model_fine`, 45 codes of bands 33 to 35, 43 to 45 and 58 to 60 in one transient at 3.5 ps) failed its first two attempts and ran on the third, with the 0.5 TΩ shunt and a 3.2 ps step (`signoff sim signoff/basalt_tick.toml model --corner ff --out build/chk_model_ff`, 2026-12-22, 222 s of CPU for the three attempts). The first attempt, rerun by hand from the same deck, stopped at 14.19 ns with "Timestep too small", the trouble at the regulator's lockout inverter output `xregulator.vdd_low`, 40 ps before a fine-code edge, after 30 s of CPU. The fine tables ran in one transient at the 3.5 ps limit before the sweeps were split by time step too, so the split does not change this deck's step. The node carries only its wire load. The cause in the regulator was not looked into further, so the two failed attempts, about 70 s of CPU, remain part of the bench's cost at ff.
