@@ -15,13 +15,16 @@ The bench prints where each parameter was measured. A parameter file from before
 
 ## Results
 
-| Figure | tt |
-|---|---|
-| `tdc_sample_delay_ps` | 52.40 (fit step 9.48 ps, residual 0.29 steps, 6 rising and 3 falling edges) |
-| `retimer_decision_ps` | 4.52 (missed at 3.81 ps, taken at 5.23 ps, 7 runs) |
-| `retimer_skew_ps` | -47.88 |
-| CPU of the TDC sampling run | 32 s |
-| CPU of the retimer runs | 28 s |
-| CPU of the whole bench | 605 s |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `tdc_sample_delay_ps` | 52.40 | 77.11 | 34.16 |
+| Fit of the sampling run: step, residual, rising and falling edges | 9.48 ps, 0.29 steps, 6 and 3 | 12.43 ps, 0.24 steps, 6 and 5 | 7.58 ps, 0.33 steps, 4 and 3 |
+| `retimer_decision_ps` | 4.52 | 6.72 | 2.04 |
+| Largest lead missed, smallest taken | 3.81, 5.23 ps | 6.03, 7.40 ps | 1.34, 2.73 ps |
+| `retimer_skew_ps` | -47.88 | -70.39 | -32.12 |
+| CPU of the sampling run, of the seven retimer runs | 27 s, 27 s | 27 s, 29 s | 31 s, 28 s |
+| CPU of the whole bench | 601 s | 658 s | 650 s |
 
-The tt column is from `signoff sim signoff/basalt_tick.toml model --corner tt --out build/chk_model_tt` of 2026-12-22 (commit bb9c0aa), run beside one other ngspice run of this work and others' runs on the machine. The tdc bench gave 51.09 ps at tt on 2026-12-21 with five FREF edges, and the skew that the model took at tt before, with the retimer at FREF, was -51.1 ps. The retimer at tt decides between the ff figure (1.5 ps) and the ss figure (9.0 ps) of the capture bench.
+The columns are from `signoff sim signoff/basalt_tick.toml model --corner C --out build/chk_model_C`, with `--out build/chk_model_tt2` at tt, all of 2026-12-22 at commits b76d920 (tt), 6172f93 (ss) and 0dbf245 (ff), which hold the same benches and model. Each ran beside one other ngspice run of this work and others' runs on the machine. An earlier tt run at commit bb9c0aa gave the same instants.
+
+The instants agree with the benches they stand in for. The tdc bench gave 51.09, 76.98 and 33.13 ps on 2026-12-21 with five FREF edges. The capture bench's carry part bracketed the retimer between 6 and 12 ps at ss and between 0.05 and 3 ps at ff. The skew that the model took at tt before, with the retimer at FREF, was -51.1 ps, and the logic bench still sweeps ±25.5 and ±51.1 ps at tt until its tables carry the measured instants.

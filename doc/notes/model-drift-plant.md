@@ -22,15 +22,15 @@ The dco bench prints the same response at its mid code (32/256) as `vreg_respons
 
 ## Measured response
 
-| Figure | tt | ff |
-|---|---|---|
-| Code, frequency at the measured VREG | 22/235, 2.4784 GHz | 44/209, 2.4688 GHz |
-| Fine step at the measured VREG | -232.96 kHz | -153.63 kHz |
-| Frequency at -27 mV, +27 mV | -7.42%, +7.09% | -7.15%, +6.82% |
-| Fine step at -27 mV, +27 mV | -6.94%, +6.84% | -7.03%, +6.77% |
-| CPU of the three runs | 14 s | 15 s |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Frequency at the measured VREG | 2.4784 GHz | 2.4850 GHz | 2.4688 GHz |
+| Fine step at the measured VREG | -232.96 kHz | -327.70 kHz | -153.63 kHz |
+| Frequency at -27 mV, +27 mV | -7.42%, +7.09% | -6.62%, +6.37% | -7.15%, +6.82% |
+| Fine step at -27 mV, +27 mV | -6.94%, +6.84% | -6.08%, +5.98% | -7.03%, +6.77% |
+| CPU of the three runs | 14 s | 14 s | 15 s |
 
-The tt column is from `signoff sim signoff/basalt_tick.toml model --corner tt --out build/chk_model_tt2` and the ff column from `--corner ff --out build/chk_model_ff`, both of 2026-12-22 (commits b76d920 and 0dbf245), run beside one other ngspice run of this work and others' runs on the machine. The fine step moves with the frequency within 0.5% of its value at tt and 0.1% at ff, so the ring scales with VREG, as the logic's correction assumes.
+The columns are from the model bench runs listed in the note on the sampling instant and retimer decision (`signoff sim signoff/basalt_tick.toml model --corner C`, 2026-12-22). The fine step moves with the frequency to within 0.5% of its value at tt and ss and 0.1% at ff, so the ring scales with VREG, as the logic's correction assumes.
 
 ## Drift case of the logic bench
 
