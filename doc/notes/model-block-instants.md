@@ -1,6 +1,6 @@
 # Sampling instant and retimer decision in the model bench
 
-The model's plant takes FREF at the TDC's sampling instant and counts PHV from the retimer's decision, `retimer_skew_s` later (doc/notes/logic-retimer-skew.md). The `model` bench measures both instants at its own corner in its block stage, before it runs the model, and writes them into its parameter file. Both are times after FREF at the reference buffer's output, with CKV taken at the block's own CKV input.
+The model's plant takes FREF at the TDC's sampling instant and counts PHV from the retimer's decision, `retimer_skew_s` later, as the note Retimer-to-TDC skew describes. The `model` bench measures both instants at its own corner in its block stage, before it runs the model, and writes them into its parameter file. Both are times after FREF at the reference buffer's output, with CKV taken at the block's own CKV input.
 
 ## Runs
 
