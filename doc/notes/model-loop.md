@@ -132,6 +132,26 @@ The bench with `--parameters` on the parameter files in `tests/cases` was run on
 
 At ss the lock time of N = 8 at position 0 went from 1.876 to 2.000 us, which meets the specification's 2 us with no margin. With the skew at zero the same case locks at 1.876 us, so the skew moves it. The retimer then takes a different CKV edge on some acquisition samples, so CKR and the code change move by a CKV period, and the loop reaches the same code along a slightly different path. In both runs |PHE| then dwells at one TDC step for many cycles before 32 samples in a row fall under it, so the lock time depends on small changes of the path.
 
+## With measured instants
+
+The bench was run at each corner with the TDC's sampling instant, the retimer's decision and the VREG response measured in its block stage, and with the band sweep split by time step (`signoff sim signoff/basalt_tick.toml model --corner C --out build/chk_model_C`, 2026-12-22, the runs listed in the note Sampling instant and retimer decision in the model bench). Every model row is met at all three corners.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `retimer_skew_ps` (measured) | -47.88 | -70.39 | -32.12 |
+| `bw_mhz` (min, max) | 10.65 (10.18, 10.65) | 10.38 (10.05, 10.38) | 10.42 (10.11, 10.42) |
+| `pm_deg` | 65.6 | 65.8 | 65.7 |
+| `lock_us` | 1.70 | 1.82 | 1.79 |
+| `gain_error_min`, `gain_error_max` | 1.001, 1.028 | 0.990, 1.021 | 1.000, 1.012 |
+| `eps_lock_max_steps` | 0.80 | 1.04 | 0.83 |
+| `period_estimate_error_max_pct` | 0.74 | 1.21 | 1.34 |
+| `rj_rms_ps`, `rj_no_quantiser_ps`, `rj_linear_ps` | 2.59, 1.30, 1.60 | 3.51, 1.78, 2.14 | 2.04, 0.95, 1.21 |
+| `tdc_step_ps` | 9.44 | 12.33 | 7.64 |
+| Band mid frequencies | 1.20 to 5.18 GHz | 0.78 to 3.43 GHz | 1.89 to 8.04 GHz |
+| CPU of the block runs, of the whole bench | 580 s, 601 s | 638 s, 658 s | 630 s, 650 s |
+
+The block runs take nearly all of the time, and the DCO tables 446 to 503 s of it. The three new block runs together cost 68 to 74 s a corner. Each bench ran beside one other ngspice run of this work and others' runs on the machine, so alone each should take somewhat less, inside the 20 minutes that a bench may take alone.
+
 ## Design failures met
 
 | Failure | Cause | Fix |
