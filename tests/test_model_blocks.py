@@ -199,3 +199,64 @@ def test_response_point_from_two_codes():
         blocks.response_point(2.48e9, 2.52e9, 64)
     with pytest.raises(blocks.BlockError):
         blocks.response_point(0.0, 2.52e9, 64)
+
+
+def test_tdc_sampling_runs_the_tdc_bench_deck(monkeypatch, tmp_path):
+    print("three FREF edges 1.4 ns apart at 2 GHz, read by the tdc bench's own analysis")
+    calls = {}
+
+    class Bench:
+        @staticmethod
+        def deck(setup, ckv_period, period, samples):
+            calls["deck"] = (ckv_period, period, samples)
+            return "* deck\n"
+
+        @staticmethod
+        def analyse(folder, vdd, ckv_period, period, samples, fine):
+            calls["fine"] = fine
+            return {"sample_delay_ps": 52.4, "step_ps": 9.48, "fit_rms_steps": 0.29}
+
+    monkeypatch.setattr(blocks, "bench_module", lambda name: Bench)
+    monkeypatch.setattr(blocks.spice, "run", lambda deck, folder, name, *args, **kwargs: {})
+    setup = type("Setup", (), {"vdd": 0.7})()
+    found = blocks.tdc_sampling(setup, tmp_path)
+    assert calls["deck"] == pytest.approx((500e-12, 1.4e-9, 3))
+    assert calls["fine"] is False
+    assert found.delay_s == pytest.approx(52.4e-12)
+
+
+def test_tdc_sampling_fails_on_a_garbled_run(monkeypatch, tmp_path):
+    class Bench:
+        @staticmethod
+        def deck(*args):
+            return "* deck\n"
+
+        @staticmethod
+        def analyse(*args):
+            raise ValueError("found 2 FREF edges, expected 3")
+
+    monkeypatch.setattr(blocks, "bench_module", lambda name: Bench)
+    monkeypatch.setattr(blocks.spice, "run", lambda deck, folder, name, *args, **kwargs: {})
+    with pytest.raises(blocks.BlockError):
+        blocks.tdc_sampling(type("Setup", (), {"vdd": 0.7})(), tmp_path)
+
+
+def test_vreg_response_runs_three_levels_about_the_regulator(monkeypatch, tmp_path):
+    print("VREG source at the measured level and 27 mV either side, codes 128 either side of the code")
+    runs = []
+
+    def sweep(setup, folder, codes, name, periods, timing=None, vreg_source=False, options=None):
+        runs.append((codes, options.vreg_shift, vreg_source, timing.window))
+        scale = 1 + 2.5 * (options.vreg_shift + 0.7 * blocks.dco.VREG_RATIO - 0.55)
+        return type("Sweep", (), {"frequency": [2.52e9 * scale, 2.48e9 * scale], "cpu_s": 2.0})()
+
+    monkeypatch.setattr(blocks.dco, "sweep", sweep)
+    setup = type("Setup", (), {"vdd": 0.7})()
+    found = blocks.vreg_response(setup, tmp_path, (22, 20), 0.55, 400e-12)
+    assert [codes for codes, _, _, _ in runs] == [[(22, 0), (22, 256)]] * 3
+    assert [shift + 0.7 * blocks.dco.VREG_RATIO for _, shift, _, _ in runs] == pytest.approx([0.523, 0.55, 0.577])
+    assert all(source and window == 4e-9 for _, _, source, window in runs)
+    assert found.offsets_v == pytest.approx([-0.027, 0.0, 0.027])
+    assert found.frequency_hz[2] / found.frequency_hz[1] == pytest.approx(1 + 2.5 * 0.027)
+    assert found.fine_step_hz[1] == pytest.approx(-0.04e9 / 256, rel=1e-3)
+    assert found.cpu_s == pytest.approx(6.0)
