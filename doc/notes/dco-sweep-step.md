@@ -2,7 +2,7 @@
 
 A DCO sweep (`dco.sweep`) steps the ring through a list of codes and reads each code's frequency in its own window. The largest time step is a fiftieth of a code's predicted period, limited to 3.5 ps. One transient has one largest step, so a sweep used to run every code at the step of its fastest code. At ff the band sweep holds code 0/0 at 8.8 GHz, so all 128 codes ran at 2.4 ps, though 115 of them would take 3.3 to 3.5 ps.
 
-The sweep now splits its codes, in their order, into runs whose own steps lie within 10% of each other (`dco.step_groups`), and gives each run its own transient at the smallest step in it. A code never takes a step larger than a fiftieth of its predicted period. A new transient costs its own operating point and a 1 ns start before its first slot, so the 10% share keeps the runs few. A sweep without predicted periods (`dco.span`) stays in one transient at 2 ps. The dco bench's band sweep, the model bench's band sweep, `dco.locate` and the model's fine tables all go through `dco.sweep`. At tt and ss every code of the operating range is slower than 5.7 GHz and already ran at the 3.5 ps limit, so only the fast corner's band sweeps change.
+The sweep now splits its codes, in their order, into runs whose own steps lie within 10% of each other (`dco.step_groups`), and gives each run its own transient at the smallest step in it. A code never takes a step larger than a fiftieth of its predicted period. A new transient costs its own operating point and a 1 ns start before its first slot, so the 10% share keeps the runs few. A sweep without predicted periods (`dco.span`) stays in one transient at 2 ps. The dco bench's band sweep, the model bench's band sweep, `dco.locate` and the model's fine tables all go through `dco.sweep`. At tt and ss the fastest code (0/0) runs at 5.4 and 3.6 GHz, so every code already ran at the 3.5 ps limit and only the fast corner's band sweeps change.
 
 | Band sweep at ff | Runs | Steps | CPU |
 |---|---|---|---|
