@@ -9,6 +9,8 @@ The sweep now splits its codes, in their order, into runs whose own steps lie wi
 | Before | 1 | 2.4 ps | 542 s |
 | After | 5 (2, 3, 4, 4 and 115 codes) | 2.4, 2.5, 2.8, 3.0 and 3.3 ps | 433 s |
 
+The model bench's band sweep at ff (fine code 256 at every band) ran as four transients of 2, 3, 3 and 56 codes at 2.5, 2.8, 3.1 and 3.5 ps, in 230 s of CPU (`signoff sim signoff/basalt_tick.toml model --corner ff --out build/chk_model_ff`, 2026-12-22). It was not run at ff with the sweep in one transient, so its saving was not measured.
+
 ## Check against the band table at ff
 
 The dco bench was run at ff before and after the change, with no other change to the cells or the bench (`signoff sim signoff/basalt_tick.toml dco --corner ff --out build/chk_dco_ff_before`, commit b529c8e, and `--out build/chk_dco_ff_after2`, commit 63da20d, both on 2026-12-22, each beside one other ngspice run of this work and others' runs on the machine). The bench took 910 and 800 s of CPU in all.
