@@ -27,3 +27,5 @@ The dco bench was run at ff before and after the change, with no other change to
 The lowest frequency moved by 52 ppm, against the 1.7% by which it meets its 2.0 GHz row. Over the bands from 2.0 to 3.0 GHz (bands 37 to 63) the band ends moved by -50 to -450 ppm, with a scatter of about ±300 ppm from band to band that the windows' own resolution explains (a window of 0.6 to 1.2 ns reads a frequency to about 100 to 200 ppm). The largest change is at bands 4 to 11 (6.0 to 7.5 GHz), -0.07 to -0.17%. The steps come from periods predicted from the span run without mismatch, linear in the switched capacitance, while the band sweep runs at the seed of highest VREG. There the predictions are 9 to 11% longer than the measured periods, so bands 3 to 10 ran at a 45th to 48th of their measured period. No row reads those bands. The fine tables that the model's loop uses run at the 3.5 ps limit before and after, so the model's dynamics do not move.
 
 An intermediate run that kept codes together within 25% of each other (`--out build/chk_dco_ff_after`, commit 54d77c9, same date) ran 122 codes at 2.8 ps in 841 s of CPU, and moved the band ends by -750 to +220 ppm. Its largest changes were again at bands 3 to 11.
+
+The bench run again at ff on the final sweep code (`--out build/chk_dco_ff_final`, commit e7498fc, same date, 821 s of CPU) wrote a band table identical to the after run's, digit for digit.

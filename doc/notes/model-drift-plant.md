@@ -14,7 +14,7 @@ The `model` bench runs the DCO on a VREG source through 2 Ω at the regulator's 
 | `frequency_hz` | frequency at the code at each offset |
 | `fine_step_hz` | fine step at the code at each offset, negative |
 
-The dco bench prints the same response at its mid code (32/256) as `vreg_response_frequency_minus_27mv_pct` and the like. Its run at ff of 2026-12-22 (`--out build/chk_dco_ff_after2`, commit 63da20d) was made before the span and windows were lengthened to 128 codes and 4 ns, and read -7.26% and +6.91% for the frequency and -7.13% and +6.11% for the fine step at 3.07 GHz, in 2 to 3 s of CPU a level. The scatter of its fine step is that of the 1 ns windows.
+The dco bench prints the same response at its mid code (32/256) as `vreg_response_frequency_minus_27mv_pct` and the like. At ff it read -7.25% and +6.91% for the frequency and -7.00% and +6.63% for the fine step at 3.075 GHz, in 15 s of CPU for the three levels (`signoff sim signoff/basalt_tick.toml dco --corner ff --out build/chk_dco_ff_final`, commit e7498fc, 2026-12-22).
 
 ## Plant
 
