@@ -462,8 +462,8 @@ async def drift_across_the_carry(dut):
     ranges = (bands_at_vreg(parameters, high).frequency(31, 256) - start.frequency(31, 256)) / fine_range
     duration = DRIFT_TIME_S * ranges / DRIFT_RANGES
     ramp = VregRamp(low, high, duration)
-    record.figure("drift_fine_ranges", ranges)
-    record.figure("drift_us", duration * 1e6)
+    record.figure("fine_ranges", ranges)
+    record.figure("ramp_us", duration * 1e6)
     dut._log.info("VREG %+.1f to %+.1f mV over %.1f us, %.2f fine ranges of %.1f MHz", low * 1e3, high * 1e3,
                   duration * 1e6, ranges, fine_range / 1e6)
     loop, locked = await lock_up(dut, record, parameters, n, plant_type=functools.partial(Plant, vreg=ramp),

@@ -41,7 +41,7 @@ With the ff run's parameter file copied into the cases for the run only (`python
 | Figure | Value |
 |---|---|
 | `drift_fine_ranges` | 3.76 (fine range 120.8 MHz at band 31 and -27 mV) |
-| `drift_us` | 50.1 |
+| `drift_ramp_us` | 50.1 |
 | Band changes | 5 (31 to 36) |
 | `peak_phe_steps` | 6.30 |
 | `norm_gain_error_before_pct`, `norm_gain_error_after_pct` | +0.03, -1.68 |
