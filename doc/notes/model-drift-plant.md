@@ -30,7 +30,7 @@ The dco bench prints the same response at its mid code (32/256) as `vreg_respons
 | Fine step at -27 mV, +27 mV | -6.94%, +6.84% | -6.08%, +5.98% | -7.03%, +6.77% |
 | CPU of the three runs | 14 s | 14 s | 15 s |
 
-The columns are from the model bench runs listed in the note Sampling instant and retimer decision in the model bench (`signoff sim signoff/basalt_tick.toml model --corner C`, 2026-12-22). The fine step moves with the frequency to within 0.5% of its value at tt and ss and 0.1% at ff, so the ring scales with VREG, as the logic's correction assumes.
+The columns are from the model bench runs listed in the note Sampling instant and retimer decision in the model bench (`signoff sim signoff/basalt_tick.toml model --corner C`, 2026-12-22). The fine step moves with the frequency to within 0.6% of its value at tt and ss and 0.15% at ff, so the ring scales with VREG, as the logic's correction assumes.
 
 ## Drift case of the logic bench
 
