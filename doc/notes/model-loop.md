@@ -39,9 +39,13 @@ The model still differs from the logic in these points. It reads ε from the exa
 
 | Parameter | Run that makes it |
 |---|---|
-| `band_mid_hz` | regulator and DCO, fine code 256 at all 64 bands in one transient (`dco.sweep`) |
+| `band_mid_hz` | regulator and DCO, fine code 256 at all 64 bands (`dco.sweep`, one transient for each run of bands that share a time step) |
 | `band_tables` | fine codes 0, 128, 256, 384 and 511 at the bands nearest 2.0, 2.5 and 3.0 GHz and their neighbours, one transient |
 | `tdc_step_s` | `tdc.step`, a CKV edge run through the chain |
+| `tdc_sample_delay_s` | reference buffer and TDC with CKV at 2 GHz and three FREF edges, read by the tdc bench's own step fit (its `sample_delay_ps`) |
+| `retimer_decision_s` | reference buffer and counter, one FREF edge a run on the carry out of 31 at 3.15 GHz, bracketed in FREF lead to 2 ps (the capture bench's carry part) |
+| `retimer_skew_s` | `retimer_decision_s` less `tdc_sample_delay_s` |
+| `vreg_response` | DCO on a VREG source at the regulator's VREG and 27 mV either side, fine code ±128 about the ISF code, 4 ns windows |
 | `vreg_v`, `vreg_dc_gain`, `rejection_100mhz_db` | regulator AC run from 1 Hz to 1 GHz with a current-mirror load at the DCO's current |
 | `regulator_noise_v` | `.noise` of VREG with the same load |
 | `kvreg_hz_per_v` | 10 mV step of a VREG source at the end of the ISF run |
@@ -75,7 +79,10 @@ signoff sim signoff/basalt_tick.toml model --corner tt
 | `gain_error_min`, `gain_error_max` | total loop gain after normalisation, 1 being exact |
 | `period_estimate_error_max_pct` | largest error of the TDC's period estimate at the end of acquisition |
 | `eps_lock_max_steps` | largest distance of the true ε at lock from PHASE_OFFSET, in TDC steps (design review R2) |
-| `retimer_skew_ps` | retimer's decision less the TDC's sampling instant that the plant carries, from the corner's table in `model/plant.py`, printed with its source |
+| `retimer_skew_ps` | retimer's decision less the TDC's sampling instant that the plant carries, printed with its source |
+| `tdc_sample_delay_ps`, `retimer_decision_ps` | the two instants after FREF at the reference buffer's output |
+| `vreg_response_ghz`, `vreg_response_fine_step_khz` | frequency and fine step of the VREG response's code at the measured VREG |
+| `vreg_response_frequency_minus_27mv_pct` and the like | change of that frequency and fine step at VREG ± 27 mV, in percent |
 | `rj_rms_ps` | worst time-domain jitter with both quantisers, and its N and position |
 | `rj_no_quantiser_ps`, `rj_linear_ps` | the run without quantisers and the linear estimate, worst over N |
 | `rj_linear_nN_SOURCE_ps` | each source's share of the linear estimate |
@@ -124,6 +131,26 @@ The bench with `--parameters` on the parameter files in `tests/cases` was run on
 | `rj_rms_ps` | 2.63 then 2.61 | 3.51 then 3.50 | 2.24 unchanged |
 
 At ss the lock time of N = 8 at position 0 went from 1.876 to 2.000 us, which meets the specification's 2 us with no margin. With the skew at zero the same case locks at 1.876 us, so the skew moves it. The retimer then takes a different CKV edge on some acquisition samples, so CKR and the code change move by a CKV period, and the loop reaches the same code along a slightly different path. In both runs |PHE| then dwells at one TDC step for many cycles before 32 samples in a row fall under it, so the lock time depends on small changes of the path.
+
+## With measured instants
+
+The bench was run at each corner with the TDC's sampling instant, the retimer's decision and the VREG response measured in its block stage, and with the band sweep split by time step (`signoff sim signoff/basalt_tick.toml model --corner C --out build/chk_model_C`, 2026-12-22, the runs listed in the note Sampling instant and retimer decision in the model bench). Every model row is met at all three corners.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `retimer_skew_ps` (measured) | -47.88 | -70.39 | -32.12 |
+| `bw_mhz` (min, max) | 10.65 (10.18, 10.65) | 10.38 (10.05, 10.38) | 10.42 (10.11, 10.42) |
+| `pm_deg` | 65.6 | 65.8 | 65.7 |
+| `lock_us` | 1.70 | 1.82 | 1.79 |
+| `gain_error_min`, `gain_error_max` | 1.001, 1.028 | 0.990, 1.021 | 1.000, 1.012 |
+| `eps_lock_max_steps` | 0.80 | 1.04 | 0.83 |
+| `period_estimate_error_max_pct` | 0.74 | 1.21 | 1.34 |
+| `rj_rms_ps`, `rj_no_quantiser_ps`, `rj_linear_ps` | 2.59, 1.30, 1.60 | 3.51, 1.78, 2.14 | 2.04, 0.95, 1.21 |
+| `tdc_step_ps` | 9.44 | 12.33 | 7.64 |
+| Band mid frequencies | 1.20 to 5.18 GHz | 0.78 to 3.43 GHz | 1.89 to 8.04 GHz |
+| CPU of the block runs, of the whole bench | 580 s, 601 s | 638 s, 658 s | 630 s, 650 s |
+
+The block runs take nearly all of the time, and the DCO tables 446 to 503 s of it. The three new block runs together cost 68 to 74 s a corner. Each bench ran beside one other ngspice run of this work and others' runs on the machine, so alone each should take somewhat less, inside the 20 minutes that a bench may take alone.
 
 ## Design failures met
 
