@@ -22,6 +22,7 @@ MAX_STEP = 1.5e-12
 RING = "ring1"
 SEEDS = range(1, 9)
 SEED_LOAD_MA = 3.0
+LOWEST_SEEDS = 3
 BUS = re.compile(r"([A-Za-z]+)(\d+)")
 NODE_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
@@ -67,7 +68,7 @@ def load_nets(port_names, clock):
     return {port: nets.get(port.upper(), clock) for port in port_names}
 
 
-def deck(setup, netlist, stop, alters=(), nodeset=None, hold=False):
+def deck(setup, netlist, stop, alters=(), nodeset=None, hold=False, table="supply.txt"):
     regulator_ports = ports(netlist, "regulator")
     dco_ports = ports(netlist, "dco")
     driver_ports = ports(netlist, "driver")
@@ -138,7 +139,7 @@ def deck(setup, netlist, stop, alters=(), nodeset=None, hold=False):
         ".control",
         *alters,
         f"tran 1p {stop:g} {SETTLE:g} {MAX_STEP:g}",
-        f"wrdata supply.txt v(clk_p) v(clk_n) v(ckv) v(vreg) v(xdco.{RING})",
+        f"wrdata {table} v(clk_p) v(clk_n) v(ckv) v(vreg) v(xdco.{RING})",
         ".endc",
         ".end",
     ]
@@ -153,10 +154,13 @@ def nodeset_lines(nodes, hold=False):
             ""]
 
 
-def tone_run(setup, netlist, stop, alters, nodes):
-    """The tone transient, with the regulator's nodes held at the seed run's state in its operating point."""
-    return spice.run(deck(setup, netlist, stop, alters, nodes, hold=True), setup.folder, "supply",
-                     expect=["vreg_mean", "supply_mean"])
+def tone_run(setup, netlist, stop, alters, nodes, name="supply"):
+    """The tone transient, with the regulator's nodes held at the seed run's state in its operating point.
+
+    It writes its edges to name.txt.
+    """
+    return spice.run(deck(setup, netlist, stop, alters, nodes, hold=True, table=f"{name}.txt"), setup.folder,
+                     name, expect=["vreg_mean", "supply_mean"])
 
 
 def regulator_nodes(path):
@@ -229,14 +233,32 @@ def seed_alters(netlist, sigma, seed):
     return mismatch.alters(regulator, sigma, seed), mismatch.alters(regulator + others, sigma, seed)
 
 
-def worst_seed(rejections):
-    """Seed with the lowest rejection."""
-    if not rejections:
-        raise ValueError("no seed results")
+def tone_seeds(rejections, lowest=LOWEST_SEEDS):
+    """Seeds of the tone transients: the lowest AC rejections, worst first, then one seed more.
+
+    The extra seed is the lowest-numbered one not already chosen, so it does not depend
+    on the regulator's AC figures and brings in the DCO's and driver's offsets unranked.
+    """
+    if len(rejections) <= lowest:
+        raise ValueError(f"{len(rejections)} seed results, more than {lowest} are needed")
     values = np.array(list(rejections.values()), dtype=float)
     if not np.all(np.isfinite(values)):
         raise ValueError("a seed's rejection is not finite")
-    return list(rejections)[int(np.argmin(values))]
+    ranked = [seed for _, seed in sorted(zip(values, rejections))]
+    chosen = ranked[:lowest]
+    extra = min(seed for seed in rejections if seed not in chosen)
+    return chosen, extra
+
+
+def worst_of(runs, name, highest=True):
+    """Seed and value of the worst figure over the tone runs, the highest or the lowest."""
+    if not runs:
+        raise ValueError("no tone runs")
+    values = {seed: float(result[name]) for seed, result in runs.items()}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise ValueError(f"a tone run's {name} is not finite")
+    seed = (max if highest else min)(values, key=values.get)
+    return seed, values[seed]
 
 
 def offset_3sigma(levels):
@@ -324,26 +346,44 @@ def main():
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         seeds = run_seeds(setup, netlist, sigma)
         rejections = {seed: seeds[seed]["rejection_db"] for seed in SEEDS}
-        worst = worst_seed(rejections)
+        lowest, extra = tone_seeds(rejections)
         levels = [seeds[seed]["vreg_dc"] for seed in SEEDS]
         offsets = [level - seeds[0]["vreg_dc"] for level in levels]
 
-        # Simulate the tone at the worst seed
-        print(f"supply: tone transient at seed {worst}", flush=True)
-        values = tone_run(setup, netlist, stop, seed_alters(netlist, sigma, worst)[1], seeds[worst]["nodes"])
+        # Simulate the tone at each chosen seed
+        print(f"supply: tone transients at seeds {', '.join(map(str, lowest))} (lowest AC rejection) and "
+              f"{extra} (lowest-numbered seed not among them)", flush=True)
+        runs = {}
+        for seed in [*lowest, extra]:
+            values = tone_run(setup, netlist, stop, seed_alters(netlist, sigma, seed)[1], seeds[seed]["nodes"],
+                              name=f"tone{seed}")
+            result = figures(spice.read_table(setup.folder / f"tone{seed}.txt", 5), setup.vdd)
+            result["vreg_rejection_db"] = tone_rejection_db(result["vreg_ripple_mv"] * 1e-3)
+            runs[seed] = result
+            print(f"supply: seed {seed}, mean VREG {values['vreg_mean']:.4f} V, rejection "
+                  f"{result['vreg_rejection_db']:.2f} dB, driver {result['dj_pp_ps']:.3f} ps, CKV "
+                  f"{result['dj_ckv_pp_ps']:.3f} ps peak-to-peak, CPU so far "
+                  f"{resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.0f} s", flush=True)
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        print(f"supply: ngspice CPU time {cpu:.0f} s, mean VREG {values['vreg_mean']:.4f} V", flush=True)
+        print(f"supply: ngspice CPU time {cpu:.0f} s", flush=True)
 
-        # Measure
-        result = figures(spice.read_table(setup.folder / "supply.txt", 5), setup.vdd)
-        tone = tone_rejection_db(result["vreg_ripple_mv"] * 1e-3)
+        # Take the worst of the tone runs
+        jitter_seed, jitter = worst_of(runs, "dj_pp_ps")
+        rejection_seed, rejection = worst_of(runs, "vreg_rejection_db", highest=False)
         # The row is the tone at VREG with the DCO as the load. The AC figure, with a
         # load of no conductance, only ranks the seeds and is printed beside it.
         result = {
-            "vreg_rejection_db": tone,
-            "vreg_rejection_ac_db": rejections[worst],
-            **result,
-            "worst_seed": worst,
+            "vreg_rejection_db": rejection,
+            "vreg_rejection_ac_db": rejections[lowest[0]],
+            "dj_pp_ps": jitter,
+            "dj_ckv_pp_ps": worst_of(runs, "dj_ckv_pp_ps")[1],
+            "dj_ring_pp_ps": worst_of(runs, "dj_ring_pp_ps")[1],
+            "vreg_ripple_mv": worst_of(runs, "vreg_ripple_mv")[1],
+            "fit_residual_ps": worst_of(runs, "fit_residual_ps")[1],
+            "f_ckv_ghz": runs[jitter_seed]["f_ckv_ghz"],
+            "worst_seed": jitter_seed,
+            "rejection_worst_seed": rejection_seed,
+            "tone_seeds": len(runs),
             "mismatch_seeds": len(SEEDS),
             "sigvt_mv": sigma * 1e3,
             "vreg_nominal_v": seeds[0]["vreg_dc"],
@@ -352,6 +392,9 @@ def main():
             "vreg_rejection_nominal_db": seeds[0]["rejection_db"],
             "cpu_s": cpu,
         }
+        for seed, run in runs.items():
+            result[f"dj_pp_ps_seed{seed}"] = run["dj_pp_ps"]
+            result[f"vreg_rejection_db_seed{seed}"] = run["vreg_rejection_db"]
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"supply: failed, {error}", flush=True)
         return 1

@@ -27,18 +27,43 @@ def offsets(lines):
     return {line.split("=")[0]: float(line.split("=")[1]) for line in lines}
 
 
-# worst_seed
+# tone_seeds and worst_of
 @pytest.mark.parametrize("order", [1, -1])
-def test_worst_seed_takes_the_lowest_rejection_in_either_order(order):
-    pairs = [(1, 34.2), (2, 31.7), (3, 36.0)][::order]
-    assert bench.worst_seed(dict(pairs)) == 2
+def test_tone_seeds_take_the_three_lowest_and_the_first_other_in_either_order(order):
+    print("seeds 2, 5 and 7 rank lowest, so seed 1 is the other")
+    pairs = [(1, 34.2), (2, 31.7), (3, 36.0), (4, 35.1), (5, 30.9), (6, 34.8), (7, 33.0), (8, 37.2)][::order]
+    assert bench.tone_seeds(dict(pairs)) == ([5, 2, 7], 1)
 
 
-def test_worst_seed_rejects_empty_or_garbled_results():
+def test_tone_seeds_skip_a_first_seed_already_chosen():
+    print("seed 1 ranks lowest, so seed 2 is the other")
+    rejections = {1: 28.0, 2: 35.0, 3: 29.0, 4: 36.0, 5: 30.0}
+    assert bench.tone_seeds(rejections) == ([1, 3, 5], 2)
+
+
+def test_tone_seeds_reject_too_few_or_garbled_results():
     with pytest.raises(ValueError):
-        bench.worst_seed({})
+        bench.tone_seeds({1: 33.0, 2: 34.0, 3: 35.0})
     with pytest.raises(ValueError):
-        bench.worst_seed({1: 33.0, 2: float("nan")})
+        bench.tone_seeds({1: 33.0, 2: float("nan"), 3: 35.0, 4: 36.0})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_takes_the_highest_or_lowest_in_either_order(order):
+    runs = dict([(6, {"dj_pp_ps": 1.56, "vreg_rejection_db": 36.5}),
+                 (3, {"dj_pp_ps": 2.41, "vreg_rejection_db": 38.0}),
+                 (1, {"dj_pp_ps": 1.20, "vreg_rejection_db": 33.1})][::order])
+    assert bench.worst_of(runs, "dj_pp_ps") == (3, 2.41)
+    assert bench.worst_of(runs, "vreg_rejection_db", highest=False) == (1, 33.1)
+
+
+def test_worst_of_rejects_no_runs_or_a_garbled_figure():
+    with pytest.raises(ValueError):
+        bench.worst_of({}, "dj_pp_ps")
+    with pytest.raises(ValueError):
+        bench.worst_of({1: {"dj_pp_ps": 1.0}, 2: {"dj_pp_ps": float("nan")}}, "dj_pp_ps")
+    with pytest.raises(KeyError):
+        bench.worst_of({1: {"dj_pp_ps": 1.0}}, "vreg_rejection_db")
 
 
 # offset_3sigma
@@ -164,9 +189,10 @@ def test_tone_run_holds_the_seed_state_in_one_run(tmp_path, monkeypatch):
 
     monkeypatch.setattr(spice, "run", fake_run)
     nodes = {"xregulator.bias": 0.2447, "xregulator.casc": 0.3599}
-    assert bench.tone_run(FolderSetup(tmp_path), CELLS, 45e-9, [], nodes)["vreg_mean"] == 0.55
+    assert bench.tone_run(FolderSetup(tmp_path), CELLS, 45e-9, [], nodes, name="tone6")["vreg_mean"] == 0.55
     assert len(decks) == 1
     lines = decks[0].splitlines()
+    assert any(line.startswith("wrdata tone6.txt ") for line in lines)
     assert ".ic v(xregulator.bias)=0.2447 v(xregulator.casc)=0.3599" in lines
     assert not any(line.startswith(".nodeset") for line in lines)
 
