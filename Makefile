@@ -9,7 +9,7 @@ CONFIG := signoff/basalt_tick.toml
 CORNER ?= tt
 LOCK := build/lock
 
-.PHONY: all venv rtl lock test pytest cocotb signoff regulator-ac capture driver-check clean
+.PHONY: all venv rtl lock test pytest cocotb signoff plant-tables regulator-ac capture driver-check clean
 
 all: venv rtl lock
 
@@ -47,6 +47,10 @@ cocotb: venv
 
 signoff: venv
 	signoff run $(CONFIG)
+
+# Logic bench plant tables from the model bench at tt, ss and ff
+plant-tables: venv
+	$(VENV)/bin/python benches/plant_tables.py
 
 # Runs outside CI, results recorded in doc/notes
 regulator-ac: venv

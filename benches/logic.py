@@ -13,7 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.parameters import ParameterError, Parameters  # noqa: E402
+from benches import plant_tables  # noqa: E402
+from model.parameters import ParameterError  # noqa: E402
 from model.plant import skew_sweep  # noqa: E402
 
 COCOTB = ROOT / "tests" / "cocotb"
@@ -40,10 +41,8 @@ def arguments():
                         help="corners of the band sweep, comma-separated; sign-off runs tt alone")
     parser.add_argument("--phase-runs", default="tt:10",
                         help="corner:N pairs of the starting-phase sweep, comma-separated; sign-off runs tt:10")
-    parser.add_argument("--import-parameters", metavar="JSON",
-                        help="copy a parameter file of the model bench into tests/cases and stop")
-    parser.add_argument("--corner", help="corner of the imported parameter file")
-    parser.add_argument("--run", help="the run that wrote the imported parameter file, as a command and date")
+    parser.add_argument("--check-tables", action="store_true",
+                        help="check the stamps of the plant tables in tests/cases and stop")
     return parser.parse_args()
 
 
@@ -52,17 +51,17 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def import_parameters(source, corner, run):
-    """Copy a model parameter file into the cases with the run that made it."""
-    if not corner or not run:
-        raise BenchError("--import-parameters needs --corner and --run")
-    parameters = Parameters.from_json(Path(source))
-    if parameters.corner != corner:
-        raise BenchError(f"{source} holds corner {parameters.corner}, not {corner}")
-    parameters.extra["source"] = f"written by benches/model.py in the run {run}, copied by benches/logic.py"
-    target = CASES / f"logic_parameters_{corner}.json"
-    parameters.to_json(target)
-    return target
+def check_tables(root=ROOT, corners=plant_tables.CORNERS):
+    """Refuse a plant table whose inputs have changed since it was generated."""
+    for corner in corners:
+        path = Path(root) / "tests" / "cases" / f"logic_parameters_{corner}.json"
+        if not path.is_file():
+            raise BenchError(f"plant table {path.relative_to(root)} is missing, run make plant-tables")
+        reasons = plant_tables.stale(path, root)
+        if reasons:
+            raise BenchError(f"plant table {path.relative_to(root)} is stale: {', '.join(reasons)}. "
+                             f"Run make plant-tables.")
+        print(f"logic: plant table {path.relative_to(root)} matches its stamp", flush=True)
 
 
 def read_results(path):
@@ -249,6 +248,7 @@ def run(args):
     if unknown:
         raise BenchError(f"no parameter file for sweep corner {', '.join(unknown)}")
     runs = phase_runs(args.phase_runs)
+    check_tables()
     results, xml = simulate(folder, tests, ",".join(corners), ",".join(f"{c}:{n}" for c, n in runs))
     entries = read_results(results)
     outcomes = read_outcomes(xml)
@@ -286,11 +286,11 @@ def run(args):
 def main():
     args = arguments()
     try:
-        if args.import_parameters:
-            print(f"logic: parameters written to {import_parameters(args.import_parameters, args.corner, args.run)}")
+        if args.check_tables:
+            check_tables()
             return 0
         run(args)
-    except (BenchError, ParameterError, OSError) as error:
+    except (BenchError, ParameterError, plant_tables.TableError, OSError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr, flush=True)
         return 1
     return 0

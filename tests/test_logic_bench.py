@@ -171,15 +171,6 @@ def test_scaled_bands_move_every_band():
     assert max(plant_loop.scaled_bands(parameters, 0.55).frequency(0, 0), 0) < 3.0e9
 
 
-def test_import_needs_its_run(tmp_path):
-    print("parameter import refuses a missing run or a wrong corner", flush=True)
-    source = ROOT / "tests" / "cases" / "logic_parameters_tt.json"
-    with pytest.raises(logic.BenchError, match="--run"):
-        logic.import_parameters(source, "tt", None)
-    with pytest.raises(logic.BenchError, match="corner"):
-        logic.import_parameters(source, "ss", "a run")
-
-
 def test_sweep_corner_without_parameters_fails():
     print("a sweep corner without its parameter file", flush=True)
     with pytest.raises(logic.BenchError, match="nokit"):
