@@ -68,28 +68,28 @@ def load_nets(port_names, clock):
     return {port: nets.get(port.upper(), clock) for port in port_names}
 
 
-def deck(setup, netlist, stop, alters=(), nodeset=None, hold=False, table="supply.txt"):
-    regulator_ports = ports(netlist, "regulator")
-    dco_ports = ports(netlist, "dco")
-    driver_ports = ports(netlist, "driver")
-    load_ports = ports((ROOT / "benches" / "adc_load.sp").read_text(), "adc_load")
-
-    # Name the bench nets
+def bench_nets(netlist):
+    """Port lists of the blocks and the bench net of every port, code lines included."""
+    blocks = {name: ports(netlist, name) for name in ("regulator", "dco", "driver")}
     nets = {"VDD": "vdd", "VSS": "0", "PD": "pd", "HOLD": "0", "VREG": "vreg", "VREG_OK": "vreg_ok",
             "CKV": "ckv", "CLK_P": "clk_p", "CLK_N": "clk_n"}
-    bits = code_lines(dco_ports, CODES) | code_lines(driver_ports, CODES)
+    bits = code_lines(blocks["dco"], CODES) | code_lines(blocks["driver"], CODES)
     for port in bits:
         nets[port] = port.lower()
+    return blocks, nets, bits
 
+
+def shared_lines(setup, netlist, supply, regulator=True):
+    """Includes, helper cells, supply, control lines, blocks and loads of the tone deck and the block state."""
+    blocks, nets, bits = bench_nets(netlist)
+    load_ports = ports((ROOT / "benches" / "adc_load.sp").read_text(), "adc_load")
     lines = [
-        "* Supply tone bench",
         f".include {Path(setup.header).resolve()}",
         f".include {Path(setup.netlist).resolve()}",
         f".include {ROOT / 'benches' / 'adc_load.sp'}",
         "",
         "* The operating point of regulator and DCO together fails at ff, ss_cold and",
-        "* ff_hot_low without both a 1 Tohm shunt on every node and the DCO's start",
-        "* conditions below.",
+        "* ff_hot_low without a 1 Tohm shunt on every node.",
         ".options method=trap rshunt=1e12 minbreak=1e-15",
         "",
         "* Logic-type inverter pair on the toned supply",
@@ -102,8 +102,7 @@ def deck(setup, netlist, stop, alters=(), nodeset=None, hold=False, table="suppl
         "C1 out VSS {2*cwire}",
         ".ends",
         "",
-        "* Supply with the tone, from its steady state",
-        f"Vsupply vdd 0 SIN({{vdd}} {TONE_PEAK:g} {TONE_HZ:g} 0 0 0)",
+        supply,
         "",
         "* Control lines",
         "Xpd 0 pd vdd 0 code_driver",
@@ -114,9 +113,9 @@ def deck(setup, netlist, stop, alters=(), nodeset=None, hold=False, table="suppl
     lines += [
         "",
         "* Blocks",
-        instance("Xregulator", "regulator", regulator_ports, nets),
-        instance("Xdco", "dco", dco_ports, nets),
-        instance("Xdriver", "driver", driver_ports, nets),
+        *([instance("Xregulator", "regulator", blocks["regulator"], nets)] if regulator else []),
+        instance("Xdco", "dco", blocks["dco"], nets),
+        instance("Xdriver", "driver", blocks["driver"], nets),
         "",
         "* Loads of the logic, counter, TDC and ADC",
         "Xok vreg_ok vdd 0 clock_input",
@@ -125,9 +124,24 @@ def deck(setup, netlist, stop, alters=(), nodeset=None, hold=False, table="suppl
         instance("Xadc_p", "adc_load", load_ports, load_nets(load_ports, "clk_p")),
         instance("Xadc_n", "adc_load", load_ports, load_nets(load_ports, "clk_n")),
         "",
-        "* Kick the ring from ring1. The hold devices set the open plates.",
-        dco.start_conditions("xdco", (CODES["COARSE"], CODES["FINE"]), dco.VREG_RATIO * setup.vdd),
-        "",
+    ]
+    return lines
+
+
+def deck(setup, netlist, stop, blocks, alters=(), nodeset=None, hold=False, table="supply.txt"):
+    """The tone transient, the DCO, driver and loads held at blocks, their state with ring1 low, in its
+    operating point, so the ring starts from ring1 low."""
+    if not blocks:
+        raise ValueError("the tone deck needs the block state")
+    supply = "\n".join(["* Supply with the tone, from its steady state",
+                        f"Vsupply vdd 0 SIN({{vdd}} {TONE_PEAK:g} {TONE_HZ:g} 0 0 0)"])
+    lines = [
+        "* Supply tone bench",
+        *shared_lines(setup, netlist, supply),
+        "* Hold the DCO, driver and loads at their state solved with ring1 low. The",
+        "* operating point of the whole deck failed at tt at one seed without it, with",
+        "* and without that seed's offsets on the DCO and driver.",
+        *nodeset_lines(blocks, hold=True),
         "* Start the regulator from its seed run's own solved state. The operating point of",
         "* regulator, DCO and driver with mismatch failed at ff from the default start and",
         "* from a nodeset.",
@@ -146,6 +160,62 @@ def deck(setup, netlist, stop, alters=(), nodeset=None, hold=False, table="suppl
     return "\n".join(lines) + "\n"
 
 
+def block_deck(setup, netlist, vreg, alters, nodes_file):
+    """DCO, driver, code lines and loads on a VREG source with ring1 held low: the operating point and every node."""
+    supply = "\n".join(["* Supply and VREG from sources, VREG_OK high",
+                        "Vsupply vdd 0 dc {vdd}",
+                        f"Vreg vreg 0 dc {vreg:.9g}",
+                        "Vok vreg_ok 0 dc {vdd}"])
+    lines = [
+        "* Supply bench, block state",
+        *shared_lines(setup, netlist, supply, regulator=False),
+        "* Ring held low",
+        f"Vring xdco.{RING} 0 0",
+        "",
+        ".control",
+        *alters,
+        "op",
+        f"print all > {nodes_file}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def block_nodes(path):
+    """Node voltages of the DCO, driver, code lines and loads from a print of every vector.
+
+    The nets that sources drive in the tone deck, or that the regulator drives, are left out.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"{path} was not written")
+    nodes = {}
+    for line in path.read_text().splitlines():
+        match = NODE_LINE.match(line)
+        if not match:
+            raise ValueError(f"{path}: unparsed line {line!r}")
+        name, text = match.groups()
+        name = name.lower()
+        if "#" in name or "(" in name or name in ("vdd", "vreg", "vreg_ok") or name.startswith("xregulator."):
+            continue
+        value = float(text)
+        if not np.isfinite(value):
+            raise ValueError(f"{path}: {name} is not finite")
+        nodes[name] = value
+    if f"xdco.{RING}" not in nodes or not any(name.startswith("xdriver.") for name in nodes):
+        raise ValueError(f"{path} holds no ring or driver node")
+    return nodes
+
+
+def block_state(setup, netlist, vreg, alters, name):
+    """The block state at one seed: its offsets on the DCO and driver, VREG at the seed's level."""
+    own = [line for line in alters if not line.startswith("alter @n.xregulator.")]
+    nodes_file = f"{name}_nodes.txt"
+    spice.run(block_deck(setup, netlist, vreg, own, nodes_file), setup.folder, name)
+    return block_nodes(setup.folder / nodes_file)
+
+
 def nodeset_lines(nodes, hold=False):
     """A .nodeset of the regulator's nodes, or an .ic that holds them in the operating point, or nothing."""
     if not nodes:
@@ -154,13 +224,13 @@ def nodeset_lines(nodes, hold=False):
             ""]
 
 
-def tone_run(setup, netlist, stop, alters, nodes, name="supply"):
+def tone_run(setup, netlist, stop, alters, nodes, blocks, name="supply"):
     """The tone transient, with the regulator's nodes held at the seed run's state in its operating point.
 
     It writes its edges to name.txt.
     """
-    return spice.run(deck(setup, netlist, stop, alters, nodes, hold=True, table=f"{name}.txt"), setup.folder,
-                     name, expect=["vreg_mean", "supply_mean"])
+    return spice.run(deck(setup, netlist, stop, blocks, alters, nodes, hold=True, table=f"{name}.txt"),
+                     setup.folder, name, expect=["vreg_mean", "supply_mean"])
 
 
 def regulator_nodes(path):
@@ -355,8 +425,9 @@ def main():
               f"{extra} (lowest-numbered seed not among them)", flush=True)
         runs = {}
         for seed in [*lowest, extra]:
-            values = tone_run(setup, netlist, stop, seed_alters(netlist, sigma, seed)[1], seeds[seed]["nodes"],
-                              name=f"tone{seed}")
+            alters = seed_alters(netlist, sigma, seed)[1]
+            blocks = block_state(setup, netlist, seeds[seed]["vreg_dc"], alters, f"blocks{seed}")
+            values = tone_run(setup, netlist, stop, alters, seeds[seed]["nodes"], blocks, name=f"tone{seed}")
             result = figures(spice.read_table(setup.folder / f"tone{seed}.txt", 5), setup.vdd)
             result["vreg_rejection_db"] = tone_rejection_db(result["vreg_ripple_mv"] * 1e-3)
             runs[seed] = result

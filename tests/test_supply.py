@@ -23,6 +23,9 @@ class FakeSetup:
     netlist = Path("/tmp/cells.spice")
 
 
+BLOCKS = {"xdco.ring1": 0.0, "xdriver.mid": 0.35}
+
+
 def offsets(lines):
     return {line.split("=")[0]: float(line.split("=")[1]) for line in lines}
 
@@ -167,10 +170,10 @@ def test_seed_deck_writes_the_nodes_after_the_operating_point():
 
 def test_tone_deck_starts_from_the_given_nodes():
     nodes = {"xregulator.bias": 0.2447, "xregulator.tail_s": 0.095}
-    lines = bench.deck(FakeSetup(), CELLS, 45e-9, nodeset=nodes).splitlines()
+    lines = bench.deck(FakeSetup(), CELLS, 45e-9, BLOCKS, nodeset=nodes).splitlines()
     assert ".nodeset v(xregulator.bias)=0.2447 v(xregulator.tail_s)=0.095" in lines
     assert lines.index(".nodeset v(xregulator.bias)=0.2447 v(xregulator.tail_s)=0.095") < lines.index(".control")
-    assert not any(line.startswith(".nodeset") for line in bench.deck(FakeSetup(), CELLS, 45e-9).splitlines())
+    assert not any(line.startswith(".nodeset") for line in bench.deck(FakeSetup(), CELLS, 45e-9, BLOCKS).splitlines())
 
 
 # tone transient from the seed's state
@@ -189,7 +192,7 @@ def test_tone_run_holds_the_seed_state_in_one_run(tmp_path, monkeypatch):
 
     monkeypatch.setattr(spice, "run", fake_run)
     nodes = {"xregulator.bias": 0.2447, "xregulator.casc": 0.3599}
-    assert bench.tone_run(FolderSetup(tmp_path), CELLS, 45e-9, [], nodes, name="tone6")["vreg_mean"] == 0.55
+    assert bench.tone_run(FolderSetup(tmp_path), CELLS, 45e-9, [], nodes, BLOCKS, name="tone6")["vreg_mean"] == 0.55
     assert len(decks) == 1
     lines = decks[0].splitlines()
     assert any(line.startswith("wrdata tone6.txt ") for line in lines)
@@ -209,7 +212,7 @@ def test_tone_run_failure_ends_the_bench(tmp_path, monkeypatch, message):
 
     monkeypatch.setattr(spice, "run", fake_run)
     with pytest.raises(spice.SimulationError):
-        bench.tone_run(FolderSetup(tmp_path), CELLS, 45e-9, [], {"xregulator.bias": 0.2447})
+        bench.tone_run(FolderSetup(tmp_path), CELLS, 45e-9, [], {"xregulator.bias": 0.2447}, BLOCKS)
     assert len(decks) == 1
 
 
