@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import calibration, loop, noise  # noqa: E402
 from model.parameters import ParameterError, Parameters  # noqa: E402
-from model.plant import TDC_SAMPLE_S, Plant, retimer_skew, skew_sweep, tdc_word  # noqa: E402
+from model.plant import Plant, retimer_skew, skew_sweep, tdc_word  # noqa: E402
 
 FINE_PERIOD = 0.04e-12
 STEP = 9.7e-12
@@ -223,16 +223,30 @@ def test_jumps_inside_the_window_are_corrected(order):
     assert jumps.count == 3
 
 
-def test_retimer_skew_of_each_corner():
-    print("measured at ss and ff, retimer at FREF at tt, no figure for nokit")
-    skew, source = retimer_skew("ss")
-    assert source == "measured" and -100e-12 < skew < 0
+# Largest FREF lead on a CKV edge that the retimer missed and smallest that it took, from the
+# capture bench's carry part, and the tdc bench's sample_delay_ps, all in ps
+CARRY_WINDOW_PS = {"ss": (6.0, 12.0), "ff": (0.05, 3.0), "ss_cold": (3.0, 6.0)}
+SAMPLE_DELAY_PS = {"tt": 51.09, "ss": 76.98, "ff": 33.13}
+
+
+@pytest.mark.parametrize("corner, process", [("ss", "ss"), ("ff", "ff"), ("ss_cold", "ss")])
+def test_retimer_skew_from_the_measured_windows(corner, process):
+    missed, taken = CARRY_WINDOW_PS[corner]
+    expected = (missed + taken) / 2 - SAMPLE_DELAY_PS[process]
+    print(f"{corner}: retimer midway between {missed} and {taken} ps, TDC at {SAMPLE_DELAY_PS[process]} ps, "
+          f"skew {expected:.2f} ps")
+    skew, source = retimer_skew(corner)
+    assert skew * 1e12 == pytest.approx(expected, abs=0.1)
+    assert source.startswith("measured")
+    assert skew_sweep(corner) == [(skew, source)]
+
+
+def test_retimer_skew_at_tt_is_swept_about_the_tdc_delay():
+    print("tt: retimer taken at FREF, so the skew is -51.09 ps and the sweep runs -51.09 to +51.09 ps")
     skew, source = retimer_skew("tt")
-    assert source == "retimer at FREF" and skew == -TDC_SAMPLE_S["tt"]
-    sweep = [value for value, _ in skew_sweep("tt")]
-    assert sweep == pytest.approx([-TDC_SAMPLE_S["tt"], -TDC_SAMPLE_S["tt"] / 2, TDC_SAMPLE_S["tt"] / 2,
-                                   TDC_SAMPLE_S["tt"]])
-    assert skew_sweep("ff") == [retimer_skew("ff")]
+    assert source == "retimer at FREF" and skew * 1e12 == pytest.approx(-51.09, abs=0.05)
+    sweep = [value * 1e12 for value, _ in skew_sweep("tt")]
+    assert sweep == pytest.approx([-51.09, -25.545, 25.545, 51.09], abs=0.05)
     with pytest.raises(ValueError):
         retimer_skew("nokit")
 

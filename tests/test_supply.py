@@ -254,3 +254,62 @@ def test_run_seeds_solves_each_seed_alone_with_its_own_offsets(tmp_path, monkeyp
         assert calls[index][1] == offsets and calls[index][2]
         assert f"v(vreg)={0.55 + 0.001 * (index + 1):.9g}" in decks[index]
         assert all(line in decks[index].splitlines() for line in offsets)
+
+
+# block state
+def test_block_deck_holds_ring1_low_without_the_regulator():
+    print("the block deck runs DCO, driver and loads on a VREG source with ring1 held low")
+    lines = bench.block_deck(FakeSetup(), CELLS, 0.5585, ["alter @n.xdco.n1[delvtrand]=0.01"], "b8.txt").splitlines()
+    assert "Vreg vreg 0 dc 0.5585" in lines and "Vring xdco.ring1 0 0" in lines
+    assert not any(line.startswith("Xregulator") for line in lines)
+    assert any(line.startswith("Xdco ") for line in lines) and any(line.startswith("Xdriver ") for line in lines)
+    assert lines.index("alter @n.xdco.n1[delvtrand]=0.01") < lines.index("op") < lines.index("print all > b8.txt")
+
+
+def test_block_state_drops_the_regulator_offsets(tmp_path, monkeypatch):
+    print("the block state takes the DCO's and driver's offsets of the seed and none of the regulator's")
+    decks = []
+
+    def fake_run(text, folder, name, expect=(), timeout=None):
+        decks.append(text)
+        (Path(folder) / f"{name}_nodes.txt").write_text("xdco.ring1 = 0.0\nxdriver.mid = 3.5e-01\n")
+        return {}
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    alters = bench.seed_alters(CELLS, 0.02, 8)[1]
+    nodes = bench.block_state(FolderSetup(tmp_path), CELLS, 0.5585, alters, "blocks8")
+    assert nodes == {"xdco.ring1": 0.0, "xdriver.mid": 0.35}
+    lines = decks[0].splitlines()
+    own = [line for line in alters if not line.startswith("alter @n.xregulator.")]
+    assert own and all(line in lines for line in own)
+    assert not any(line.startswith("alter @n.xregulator.") for line in lines)
+
+
+def test_block_nodes_keep_the_blocks_and_drop_driven_nets(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text("vdd = 7.0e-01\nvreg = 5.5e-01\nvreg_ok = 7.0e-01\nxregulator.bias = 2.4e-01\n"
+                    "xdco.ring1 = 0.0\nxdco.n1#dbody = 1.0e-01\nxdriver.mid = 3.5e-01\nclk_p = 1.0e-06\n"
+                    "vring#branch = -2.0e-03\n")
+    assert bench.block_nodes(path) == {"xdco.ring1": 0.0, "xdriver.mid": 0.35, "clk_p": 1e-06}
+
+
+@pytest.mark.parametrize("content", ["xdco.ring1 = nan\nxdriver.mid = 0.3\n", "xdriver.mid = 0.3\n",
+                                     "xdco.ring1 = 0.0\n", "xdco.ring1 = 0.0\nxdriver.mid 0.3\n"])
+def test_block_nodes_fail_on_garbled_or_incomplete_input(tmp_path, content):
+    path = tmp_path / "nodes.txt"
+    path.write_text(content)
+    with pytest.raises(ValueError):
+        bench.block_nodes(path)
+
+
+def test_block_nodes_fail_on_a_missing_file(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        bench.block_nodes(tmp_path / "absent.txt")
+
+
+def test_tone_deck_needs_the_block_state():
+    with pytest.raises(ValueError):
+        bench.deck(FakeSetup(), CELLS, 45e-9, {})
+    lines = bench.deck(FakeSetup(), CELLS, 45e-9, BLOCKS).splitlines()
+    assert ".ic v(xdco.ring1)=0 v(xdriver.mid)=0.35" in lines
+    assert not any("kick" in line for line in lines)

@@ -206,11 +206,30 @@ def sweep_pairs(step=STEP, rise_offset=12e-12, fall_offset=30e-12, shift=-125e-1
     return rising_pairs, falling_pairs
 
 
-def test_fit_recovers_step_and_fall_shift():
-    print("four samples of an ideal 9.7 ps chain")
-    step, rise_offset, fall_offset, residuals = tdc.fit(*sweep_pairs())
-    assert step == pytest.approx(STEP, rel=0.02)
-    assert fall_offset - rise_offset == pytest.approx(18e-12, abs=STEP)
+def dithered_pairs(rise_offset=12e-12, fall_offset=30e-12, samples=16):
+    """Pairs from samples three CKV periods apart, each moved a further sixteenth of a step.
+
+    The sixteen sample phases across one step average the word's quantisation out of the offsets.
+    """
+    rises, falls = ckv_edges(1.25e-9 + (samples * 3 + 1) * PERIOD)
+    rising_pairs, falling_pairs = [], []
+    for m in range(samples):
+        sample = 1.25e-9 + m * 3 * PERIOD + m / samples * STEP
+        word = word_at(sample, rises, falls, STEP, rise_offset, fall_offset)
+        rising, falling = tdc.edges(word)
+        rising_pairs += tdc.match(rising, sample - rises[rises < sample], PERIOD, STEP * 1.05)
+        falling_pairs += tdc.match(falling, sample - falls[falls < sample], PERIOD, STEP * 1.05)
+    return rising_pairs, falling_pairs
+
+
+@pytest.mark.parametrize("fall_offset, shift", [(30e-12, 18e-12), (21e-12, 9e-12), (48e-12, 36e-12)])
+def test_fit_recovers_step_and_fall_shift(fall_offset, shift):
+    print(f"sixteen samples of an ideal 9.7 ps chain with falling edges {shift * 1e12:g} ps later than rising")
+    step, rise_offset, fitted_fall, residuals = tdc.fit(*dithered_pairs(fall_offset=fall_offset))
+    assert step == pytest.approx(STEP, rel=0.01)
+    assert rise_offset == pytest.approx(12e-12, abs=0.5e-12)
+    assert fitted_fall == pytest.approx(fall_offset, abs=0.5e-12)
+    assert fitted_fall - rise_offset == pytest.approx(shift, abs=0.5e-12)
     assert np.max(np.abs(residuals)) < 1.0
 
 
