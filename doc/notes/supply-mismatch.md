@@ -247,3 +247,41 @@ The start-up section adds devices ahead of the amplifier in the cell, so every s
 | CPU time of the bench | 277 s | 251 s | 281 s |
 
 Each seed's AC deck starts from that seed's regulator solved alone (`doc/notes/regulator-operating-point.md`), and every seed converged at every corner. The tone transient ran at seed 6 only.
+
+## Tone transients at four seeds
+
+The AC rejection of the regulator alone ranks the seeds, but the tone transient adds the DCO's and the driver's offsets, which the ranking cannot see. The bench therefore runs the tone transient at the three seeds of lowest AC rejection and at one more, the lowest-numbered seed not already among them. That seed is fixed by its number, not by any figure of the cells, so it samples the DCO's and the driver's offsets without a ranking. The rows take the worst over the four transients: the lowest tone rejection for `supply.vreg_rejection_db` and the highest driver jitter for `supply.dj_pp_ps`. `dj_ckv_pp_ps`, `dj_ring_pp_ps` and the ripple are also the worst of the four, each from whichever seed gives it. The bench prints the seeds it chose, and each seed's two row figures as `dj_pp_ps_seedN` and `vreg_rejection_db_seedN`. `worst_seed` and `rejection_worst_seed` name the seeds that set the rows.
+
+Each tone seed first solves the DCO, the driver and the loads alone with ring1 held low, and the tone deck holds that state (see the note on the supply bench's block state).
+
+| AC rejection at 100 MHz, 3 mA mirror load | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| tt (dB) | 39.75 | 47.81 | 42.98 | 39.07 | 41.65 | 33.80 | 42.14 | 37.37 |
+| ss (dB) | 39.59 | 45.24 | 43.33 | 38.48 | 43.53 | 32.57 | 42.58 | 38.81 |
+| ff (dB) | 38.70 | 43.18 | 40.54 | 38.46 | 39.52 | 31.83 | 40.04 | 34.35 |
+
+The tone transients ran at seeds 6, 8 and 4 and seed 1 at tt and ff, and at seeds 6, 4 and 8 and seed 1 at ss.
+
+| Tone transient, rejection and driver jitter | Seed 6 | Seed 8 | Seed 4 | Seed 1 |
+|---|---|---|---|---|
+| tt | 36.48 dB, 1.563 ps | 40.95 dB, 1.375 ps | 43.09 dB, 1.432 ps | 43.86 dB, 1.427 ps |
+| ss | 40.61 dB, 2.468 ps | 35.76 dB, 2.789 ps | 39.54 dB, 2.745 ps | 37.95 dB, 2.986 ps |
+| ff | 32.43 dB, 1.742 ps | 34.89 dB, 1.354 ps | 39.38 dB, 1.007 ps | 39.55 dB, 0.858 ps |
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `vreg_rejection_db` (worst of four) | 36.48 dB (seed 6) | 35.76 dB (seed 8) | 32.43 dB (seed 6) |
+| `dj_pp_ps` (worst of four) | 1.563 ps (seed 6) | 2.986 ps (seed 1) | 1.742 ps (seed 6) |
+| `dj_ckv_pp_ps` | 2.559 ps | 4.203 ps | 2.117 ps |
+| VREG ripple | 0.150 mV | 0.163 mV | 0.239 mV |
+| `vreg_rejection_ac_db` (lowest seed) | 33.80 dB | 32.57 dB | 31.83 dB |
+| AC rejection with no offsets | 42.01 dB | 44.28 dB | 39.24 dB |
+| `vreg_offset_3sigma_mv` | 13.08 mV | 15.10 mV | 13.21 mV |
+| CPU time of the bench (ngspice) | 836 s | 715 s | 910 s |
+| Wall time | 14.1 min | 12.0 min | 15.2 min |
+
+Both rows hold at every corner, `supply.vreg_rejection_db` by 2.4 dB at ff and `supply.dj_pp_ps` by 3.0 ps at ss. At ss the seed of lowest AC rejection is neither the worst for the tone rejection nor for the jitter. Seed 8 rejects 4.9 dB less than seed 6 in the transient, and seed 1, fourth from the bottom of the AC ranking, gives 0.52 ps more jitter than seed 6, which the one-seed bench reported as the row (2.46 ps in the sign-off run of 89e7b17). At tt and ff seed 6 sets both rows, as before. The ring's own offsets move the jitter at ff from 0.86 to 1.74 ps over the four seeds, so one seed more would not prove the worst case either.
+
+Each tone transient costs 170 to 230 s of CPU and the eight seed runs about 25 s together, so the bench stays inside 20 CPU minutes at every corner, by 290 s at ff. These runs had up to seven other runs beside them (a load of about 6 on 8 cores), so a run alone takes less.
+
+Runs (2026-12-22, the bench of 11e2ea6 on the cells of b529c8e, which no later commit here changes): `signoff sim signoff/basalt_tick.toml supply --corner tt --out build/chk_supply_tt`, then `--corner ss` and `--corner ff` with their own `--out`, one at a time. CPU and wall time are from `/usr/bin/time` around each command, and agree with the bench's `cpu_s` within 3 s.
