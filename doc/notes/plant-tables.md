@@ -42,3 +42,15 @@ Before it simulates, the logic bench rehashes every input named in each table's 
 ## Tests
 
 `tests/test_plant_tables.py` copies the tree, stamps fresh tables in the copy and runs the copy's logic bench with `--check-tables`. The unchanged copy is accepted. One added line in `benches/model.py`, VDD of tt moved from 0.70 to 0.71 V in the corner table, a removed cell file, an unstamped table, a doubled TDC step and a dropped input each make it refuse, with the cause in its message. The tracer is tested on a small script, and the include scan on decks that include a cell, a header and a kit model. One case checks the committed tables against the tree, so a stale table fails the tests as well as the sign-off.
+
+## Tables in the tree
+
+The three tables were made by `make plant-tables` on 2026-12-22 from 02:03 to 02:32 UTC, one model run at a time beside up to seven other runs (1,769 s of CPU in all, 29.5 minutes of wall time). The cells are those of b529c8e, and the model bench, `basalt_tick/` and `model/` are unchanged from it. Each table's stamp lists the same 27 inputs: the six cells, `benches/model.py`, the generator, eight modules of `basalt_tick/`, seven of `model/`, the corner table, the kit's model card of the corner and its BSIM-CMG model, and the corner's settings.
+
+| Corner | Model run | CPU | TDC step | Band mid frequencies | Stamp |
+|---|---|---|---|---|---|
+| tt | 02:03 UTC, at 8db4cfe | 531 s | 9.443 ps | 1.196 to 5.183 GHz | e2c8bc6eca00 |
+| ss | 02:11 UTC, at 7f4f9fb | 597 s | 12.333 ps | 0.781 to 3.426 GHz | da85c84dcc93 |
+| ff | 02:21 UTC, at 7f4f9fb | 644 s | 7.645 ps | 1.891 to 8.038 GHz | 184e06b4838c |
+
+The `source` field of the ss and ff tables says the tree had uncommitted changes. Those changes were the tables of the corners already written, which are not inputs. The earlier tables, copied by hand from model runs of 2026-12-20, had TDC steps of 9.69, 12.81 and 7.73 ps.
