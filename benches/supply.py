@@ -22,6 +22,7 @@ MAX_STEP = 1.5e-12
 RING = "ring1"
 SEEDS = range(1, 9)
 SEED_LOAD_MA = 3.0
+LOWEST_SEEDS = 3
 BUS = re.compile(r"([A-Za-z]+)(\d+)")
 NODE_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
@@ -67,28 +68,28 @@ def load_nets(port_names, clock):
     return {port: nets.get(port.upper(), clock) for port in port_names}
 
 
-def deck(setup, netlist, stop, alters=(), nodeset=None, hold=False):
-    regulator_ports = ports(netlist, "regulator")
-    dco_ports = ports(netlist, "dco")
-    driver_ports = ports(netlist, "driver")
-    load_ports = ports((ROOT / "benches" / "adc_load.sp").read_text(), "adc_load")
-
-    # Name the bench nets
+def bench_nets(netlist):
+    """Port lists of the blocks and the bench net of every port, code lines included."""
+    blocks = {name: ports(netlist, name) for name in ("regulator", "dco", "driver")}
     nets = {"VDD": "vdd", "VSS": "0", "PD": "pd", "HOLD": "0", "VREG": "vreg", "VREG_OK": "vreg_ok",
             "CKV": "ckv", "CLK_P": "clk_p", "CLK_N": "clk_n"}
-    bits = code_lines(dco_ports, CODES) | code_lines(driver_ports, CODES)
+    bits = code_lines(blocks["dco"], CODES) | code_lines(blocks["driver"], CODES)
     for port in bits:
         nets[port] = port.lower()
+    return blocks, nets, bits
 
+
+def shared_lines(setup, netlist, supply, regulator=True):
+    """Includes, helper cells, supply, control lines, blocks and loads of the tone deck and the block state."""
+    blocks, nets, bits = bench_nets(netlist)
+    load_ports = ports((ROOT / "benches" / "adc_load.sp").read_text(), "adc_load")
     lines = [
-        "* Supply tone bench",
         f".include {Path(setup.header).resolve()}",
         f".include {Path(setup.netlist).resolve()}",
         f".include {ROOT / 'benches' / 'adc_load.sp'}",
         "",
         "* The operating point of regulator and DCO together fails at ff, ss_cold and",
-        "* ff_hot_low without both a 1 Tohm shunt on every node and the DCO's start",
-        "* conditions below.",
+        "* ff_hot_low without a 1 Tohm shunt on every node.",
         ".options method=trap rshunt=1e12 minbreak=1e-15",
         "",
         "* Logic-type inverter pair on the toned supply",
@@ -101,8 +102,7 @@ def deck(setup, netlist, stop, alters=(), nodeset=None, hold=False):
         "C1 out VSS {2*cwire}",
         ".ends",
         "",
-        "* Supply with the tone, from its steady state",
-        f"Vsupply vdd 0 SIN({{vdd}} {TONE_PEAK:g} {TONE_HZ:g} 0 0 0)",
+        supply,
         "",
         "* Control lines",
         "Xpd 0 pd vdd 0 code_driver",
@@ -113,9 +113,9 @@ def deck(setup, netlist, stop, alters=(), nodeset=None, hold=False):
     lines += [
         "",
         "* Blocks",
-        instance("Xregulator", "regulator", regulator_ports, nets),
-        instance("Xdco", "dco", dco_ports, nets),
-        instance("Xdriver", "driver", driver_ports, nets),
+        *([instance("Xregulator", "regulator", blocks["regulator"], nets)] if regulator else []),
+        instance("Xdco", "dco", blocks["dco"], nets),
+        instance("Xdriver", "driver", blocks["driver"], nets),
         "",
         "* Loads of the logic, counter, TDC and ADC",
         "Xok vreg_ok vdd 0 clock_input",
@@ -124,9 +124,24 @@ def deck(setup, netlist, stop, alters=(), nodeset=None, hold=False):
         instance("Xadc_p", "adc_load", load_ports, load_nets(load_ports, "clk_p")),
         instance("Xadc_n", "adc_load", load_ports, load_nets(load_ports, "clk_n")),
         "",
-        "* Kick the ring from ring1. The hold devices set the open plates.",
-        dco.start_conditions("xdco", (CODES["COARSE"], CODES["FINE"]), dco.VREG_RATIO * setup.vdd),
-        "",
+    ]
+    return lines
+
+
+def deck(setup, netlist, stop, blocks, alters=(), nodeset=None, hold=False, table="supply.txt"):
+    """The tone transient, the DCO, driver and loads held at blocks, their state with ring1 low, in its
+    operating point, so the ring starts from ring1 low."""
+    if not blocks:
+        raise ValueError("the tone deck needs the block state")
+    supply = "\n".join(["* Supply with the tone, from its steady state",
+                        f"Vsupply vdd 0 SIN({{vdd}} {TONE_PEAK:g} {TONE_HZ:g} 0 0 0)"])
+    lines = [
+        "* Supply tone bench",
+        *shared_lines(setup, netlist, supply),
+        "* Hold the DCO, driver and loads at their state solved with ring1 low. The",
+        "* operating point of the whole deck failed at tt at one seed without it, with",
+        "* and without that seed's offsets on the DCO and driver.",
+        *nodeset_lines(blocks, hold=True),
         "* Start the regulator from its seed run's own solved state. The operating point of",
         "* regulator, DCO and driver with mismatch failed at ff from the default start and",
         "* from a nodeset.",
@@ -138,11 +153,67 @@ def deck(setup, netlist, stop, alters=(), nodeset=None, hold=False):
         ".control",
         *alters,
         f"tran 1p {stop:g} {SETTLE:g} {MAX_STEP:g}",
-        f"wrdata supply.txt v(clk_p) v(clk_n) v(ckv) v(vreg) v(xdco.{RING})",
+        f"wrdata {table} v(clk_p) v(clk_n) v(ckv) v(vreg) v(xdco.{RING})",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def block_deck(setup, netlist, vreg, alters, nodes_file):
+    """DCO, driver, code lines and loads on a VREG source with ring1 held low: the operating point and every node."""
+    supply = "\n".join(["* Supply and VREG from sources, VREG_OK high",
+                        "Vsupply vdd 0 dc {vdd}",
+                        f"Vreg vreg 0 dc {vreg:.9g}",
+                        "Vok vreg_ok 0 dc {vdd}"])
+    lines = [
+        "* Supply bench, block state",
+        *shared_lines(setup, netlist, supply, regulator=False),
+        "* Ring held low",
+        f"Vring xdco.{RING} 0 0",
+        "",
+        ".control",
+        *alters,
+        "op",
+        f"print all > {nodes_file}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def block_nodes(path):
+    """Node voltages of the DCO, driver, code lines and loads from a print of every vector.
+
+    The nets that sources drive in the tone deck, or that the regulator drives, are left out.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"{path} was not written")
+    nodes = {}
+    for line in path.read_text().splitlines():
+        match = NODE_LINE.match(line)
+        if not match:
+            raise ValueError(f"{path}: unparsed line {line!r}")
+        name, text = match.groups()
+        name = name.lower()
+        if "#" in name or "(" in name or name in ("vdd", "vreg", "vreg_ok") or name.startswith("xregulator."):
+            continue
+        value = float(text)
+        if not np.isfinite(value):
+            raise ValueError(f"{path}: {name} is not finite")
+        nodes[name] = value
+    if f"xdco.{RING}" not in nodes or not any(name.startswith("xdriver.") for name in nodes):
+        raise ValueError(f"{path} holds no ring or driver node")
+    return nodes
+
+
+def block_state(setup, netlist, vreg, alters, name):
+    """The block state at one seed: its offsets on the DCO and driver, VREG at the seed's level."""
+    own = [line for line in alters if not line.startswith("alter @n.xregulator.")]
+    nodes_file = f"{name}_nodes.txt"
+    spice.run(block_deck(setup, netlist, vreg, own, nodes_file), setup.folder, name)
+    return block_nodes(setup.folder / nodes_file)
 
 
 def nodeset_lines(nodes, hold=False):
@@ -153,10 +224,13 @@ def nodeset_lines(nodes, hold=False):
             ""]
 
 
-def tone_run(setup, netlist, stop, alters, nodes):
-    """The tone transient, with the regulator's nodes held at the seed run's state in its operating point."""
-    return spice.run(deck(setup, netlist, stop, alters, nodes, hold=True), setup.folder, "supply",
-                     expect=["vreg_mean", "supply_mean"])
+def tone_run(setup, netlist, stop, alters, nodes, blocks, name="supply"):
+    """The tone transient, with the regulator's nodes held at the seed run's state in its operating point.
+
+    It writes its edges to name.txt.
+    """
+    return spice.run(deck(setup, netlist, stop, blocks, alters, nodes, hold=True, table=f"{name}.txt"),
+                     setup.folder, name, expect=["vreg_mean", "supply_mean"])
 
 
 def regulator_nodes(path):
@@ -229,14 +303,32 @@ def seed_alters(netlist, sigma, seed):
     return mismatch.alters(regulator, sigma, seed), mismatch.alters(regulator + others, sigma, seed)
 
 
-def worst_seed(rejections):
-    """Seed with the lowest rejection."""
-    if not rejections:
-        raise ValueError("no seed results")
+def tone_seeds(rejections, lowest=LOWEST_SEEDS):
+    """Seeds of the tone transients: the lowest AC rejections, worst first, then one seed more.
+
+    The extra seed is the lowest-numbered one not already chosen, so it does not depend
+    on the regulator's AC figures and brings in the DCO's and driver's offsets unranked.
+    """
+    if len(rejections) <= lowest:
+        raise ValueError(f"{len(rejections)} seed results, more than {lowest} are needed")
     values = np.array(list(rejections.values()), dtype=float)
     if not np.all(np.isfinite(values)):
         raise ValueError("a seed's rejection is not finite")
-    return list(rejections)[int(np.argmin(values))]
+    ranked = [seed for _, seed in sorted(zip(values, rejections))]
+    chosen = ranked[:lowest]
+    extra = min(seed for seed in rejections if seed not in chosen)
+    return chosen, extra
+
+
+def worst_of(runs, name, highest=True):
+    """Seed and value of the worst figure over the tone runs, the highest or the lowest."""
+    if not runs:
+        raise ValueError("no tone runs")
+    values = {seed: float(result[name]) for seed, result in runs.items()}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise ValueError(f"a tone run's {name} is not finite")
+    seed = (max if highest else min)(values, key=values.get)
+    return seed, values[seed]
 
 
 def offset_3sigma(levels):
@@ -324,26 +416,45 @@ def main():
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         seeds = run_seeds(setup, netlist, sigma)
         rejections = {seed: seeds[seed]["rejection_db"] for seed in SEEDS}
-        worst = worst_seed(rejections)
+        lowest, extra = tone_seeds(rejections)
         levels = [seeds[seed]["vreg_dc"] for seed in SEEDS]
         offsets = [level - seeds[0]["vreg_dc"] for level in levels]
 
-        # Simulate the tone at the worst seed
-        print(f"supply: tone transient at seed {worst}", flush=True)
-        values = tone_run(setup, netlist, stop, seed_alters(netlist, sigma, worst)[1], seeds[worst]["nodes"])
+        # Simulate the tone at each chosen seed
+        print(f"supply: tone transients at seeds {', '.join(map(str, lowest))} (lowest AC rejection) and "
+              f"{extra} (lowest-numbered seed not among them)", flush=True)
+        runs = {}
+        for seed in [*lowest, extra]:
+            alters = seed_alters(netlist, sigma, seed)[1]
+            blocks = block_state(setup, netlist, seeds[seed]["vreg_dc"], alters, f"blocks{seed}")
+            values = tone_run(setup, netlist, stop, alters, seeds[seed]["nodes"], blocks, name=f"tone{seed}")
+            result = figures(spice.read_table(setup.folder / f"tone{seed}.txt", 5), setup.vdd)
+            result["vreg_rejection_db"] = tone_rejection_db(result["vreg_ripple_mv"] * 1e-3)
+            runs[seed] = result
+            print(f"supply: seed {seed}, mean VREG {values['vreg_mean']:.4f} V, rejection "
+                  f"{result['vreg_rejection_db']:.2f} dB, driver {result['dj_pp_ps']:.3f} ps, CKV "
+                  f"{result['dj_ckv_pp_ps']:.3f} ps peak-to-peak, CPU so far "
+                  f"{resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.0f} s", flush=True)
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        print(f"supply: ngspice CPU time {cpu:.0f} s, mean VREG {values['vreg_mean']:.4f} V", flush=True)
+        print(f"supply: ngspice CPU time {cpu:.0f} s", flush=True)
 
-        # Measure
-        result = figures(spice.read_table(setup.folder / "supply.txt", 5), setup.vdd)
-        tone = tone_rejection_db(result["vreg_ripple_mv"] * 1e-3)
+        # Take the worst of the tone runs
+        jitter_seed, jitter = worst_of(runs, "dj_pp_ps")
+        rejection_seed, rejection = worst_of(runs, "vreg_rejection_db", highest=False)
         # The row is the tone at VREG with the DCO as the load. The AC figure, with a
         # load of no conductance, only ranks the seeds and is printed beside it.
         result = {
-            "vreg_rejection_db": tone,
-            "vreg_rejection_ac_db": rejections[worst],
-            **result,
-            "worst_seed": worst,
+            "vreg_rejection_db": rejection,
+            "vreg_rejection_ac_db": rejections[lowest[0]],
+            "dj_pp_ps": jitter,
+            "dj_ckv_pp_ps": worst_of(runs, "dj_ckv_pp_ps")[1],
+            "dj_ring_pp_ps": worst_of(runs, "dj_ring_pp_ps")[1],
+            "vreg_ripple_mv": worst_of(runs, "vreg_ripple_mv")[1],
+            "fit_residual_ps": worst_of(runs, "fit_residual_ps")[1],
+            "f_ckv_ghz": runs[jitter_seed]["f_ckv_ghz"],
+            "worst_seed": jitter_seed,
+            "rejection_worst_seed": rejection_seed,
+            "tone_seeds": len(runs),
             "mismatch_seeds": len(SEEDS),
             "sigvt_mv": sigma * 1e3,
             "vreg_nominal_v": seeds[0]["vreg_dc"],
@@ -352,6 +463,9 @@ def main():
             "vreg_rejection_nominal_db": seeds[0]["rejection_db"],
             "cpu_s": cpu,
         }
+        for seed, run in runs.items():
+            result[f"dj_pp_ps_seed{seed}"] = run["dj_pp_ps"]
+            result[f"vreg_rejection_db_seed{seed}"] = run["vreg_rejection_db"]
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"supply: failed, {error}", flush=True)
         return 1

@@ -23,22 +23,50 @@ class FakeSetup:
     netlist = Path("/tmp/cells.spice")
 
 
+BLOCKS = {"xdco.ring1": 0.0, "xdriver.mid": 0.35}
+
+
 def offsets(lines):
     return {line.split("=")[0]: float(line.split("=")[1]) for line in lines}
 
 
-# worst_seed
+# tone_seeds and worst_of
 @pytest.mark.parametrize("order", [1, -1])
-def test_worst_seed_takes_the_lowest_rejection_in_either_order(order):
-    pairs = [(1, 34.2), (2, 31.7), (3, 36.0)][::order]
-    assert bench.worst_seed(dict(pairs)) == 2
+def test_tone_seeds_take_the_three_lowest_and_the_first_other_in_either_order(order):
+    print("seeds 2, 5 and 7 rank lowest, so seed 1 is the other")
+    pairs = [(1, 34.2), (2, 31.7), (3, 36.0), (4, 35.1), (5, 30.9), (6, 34.8), (7, 33.0), (8, 37.2)][::order]
+    assert bench.tone_seeds(dict(pairs)) == ([5, 2, 7], 1)
 
 
-def test_worst_seed_rejects_empty_or_garbled_results():
+def test_tone_seeds_skip_a_first_seed_already_chosen():
+    print("seed 1 ranks lowest, so seed 2 is the other")
+    rejections = {1: 28.0, 2: 35.0, 3: 29.0, 4: 36.0, 5: 30.0}
+    assert bench.tone_seeds(rejections) == ([1, 3, 5], 2)
+
+
+def test_tone_seeds_reject_too_few_or_garbled_results():
     with pytest.raises(ValueError):
-        bench.worst_seed({})
+        bench.tone_seeds({1: 33.0, 2: 34.0, 3: 35.0})
     with pytest.raises(ValueError):
-        bench.worst_seed({1: 33.0, 2: float("nan")})
+        bench.tone_seeds({1: 33.0, 2: float("nan"), 3: 35.0, 4: 36.0})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_takes_the_highest_or_lowest_in_either_order(order):
+    runs = dict([(6, {"dj_pp_ps": 1.56, "vreg_rejection_db": 36.5}),
+                 (3, {"dj_pp_ps": 2.41, "vreg_rejection_db": 38.0}),
+                 (1, {"dj_pp_ps": 1.20, "vreg_rejection_db": 33.1})][::order])
+    assert bench.worst_of(runs, "dj_pp_ps") == (3, 2.41)
+    assert bench.worst_of(runs, "vreg_rejection_db", highest=False) == (1, 33.1)
+
+
+def test_worst_of_rejects_no_runs_or_a_garbled_figure():
+    with pytest.raises(ValueError):
+        bench.worst_of({}, "dj_pp_ps")
+    with pytest.raises(ValueError):
+        bench.worst_of({1: {"dj_pp_ps": 1.0}, 2: {"dj_pp_ps": float("nan")}}, "dj_pp_ps")
+    with pytest.raises(KeyError):
+        bench.worst_of({1: {"dj_pp_ps": 1.0}}, "vreg_rejection_db")
 
 
 # offset_3sigma
@@ -142,10 +170,10 @@ def test_seed_deck_writes_the_nodes_after_the_operating_point():
 
 def test_tone_deck_starts_from_the_given_nodes():
     nodes = {"xregulator.bias": 0.2447, "xregulator.tail_s": 0.095}
-    lines = bench.deck(FakeSetup(), CELLS, 45e-9, nodeset=nodes).splitlines()
+    lines = bench.deck(FakeSetup(), CELLS, 45e-9, BLOCKS, nodeset=nodes).splitlines()
     assert ".nodeset v(xregulator.bias)=0.2447 v(xregulator.tail_s)=0.095" in lines
     assert lines.index(".nodeset v(xregulator.bias)=0.2447 v(xregulator.tail_s)=0.095") < lines.index(".control")
-    assert not any(line.startswith(".nodeset") for line in bench.deck(FakeSetup(), CELLS, 45e-9).splitlines())
+    assert not any(line.startswith(".nodeset") for line in bench.deck(FakeSetup(), CELLS, 45e-9, BLOCKS).splitlines())
 
 
 # tone transient from the seed's state
@@ -164,9 +192,10 @@ def test_tone_run_holds_the_seed_state_in_one_run(tmp_path, monkeypatch):
 
     monkeypatch.setattr(spice, "run", fake_run)
     nodes = {"xregulator.bias": 0.2447, "xregulator.casc": 0.3599}
-    assert bench.tone_run(FolderSetup(tmp_path), CELLS, 45e-9, [], nodes)["vreg_mean"] == 0.55
+    assert bench.tone_run(FolderSetup(tmp_path), CELLS, 45e-9, [], nodes, BLOCKS, name="tone6")["vreg_mean"] == 0.55
     assert len(decks) == 1
     lines = decks[0].splitlines()
+    assert any(line.startswith("wrdata tone6.txt ") for line in lines)
     assert ".ic v(xregulator.bias)=0.2447 v(xregulator.casc)=0.3599" in lines
     assert not any(line.startswith(".nodeset") for line in lines)
 
@@ -183,7 +212,7 @@ def test_tone_run_failure_ends_the_bench(tmp_path, monkeypatch, message):
 
     monkeypatch.setattr(spice, "run", fake_run)
     with pytest.raises(spice.SimulationError):
-        bench.tone_run(FolderSetup(tmp_path), CELLS, 45e-9, [], {"xregulator.bias": 0.2447})
+        bench.tone_run(FolderSetup(tmp_path), CELLS, 45e-9, [], {"xregulator.bias": 0.2447}, BLOCKS)
     assert len(decks) == 1
 
 
@@ -225,3 +254,62 @@ def test_run_seeds_solves_each_seed_alone_with_its_own_offsets(tmp_path, monkeyp
         assert calls[index][1] == offsets and calls[index][2]
         assert f"v(vreg)={0.55 + 0.001 * (index + 1):.9g}" in decks[index]
         assert all(line in decks[index].splitlines() for line in offsets)
+
+
+# block state
+def test_block_deck_holds_ring1_low_without_the_regulator():
+    print("the block deck runs DCO, driver and loads on a VREG source with ring1 held low")
+    lines = bench.block_deck(FakeSetup(), CELLS, 0.5585, ["alter @n.xdco.n1[delvtrand]=0.01"], "b8.txt").splitlines()
+    assert "Vreg vreg 0 dc 0.5585" in lines and "Vring xdco.ring1 0 0" in lines
+    assert not any(line.startswith("Xregulator") for line in lines)
+    assert any(line.startswith("Xdco ") for line in lines) and any(line.startswith("Xdriver ") for line in lines)
+    assert lines.index("alter @n.xdco.n1[delvtrand]=0.01") < lines.index("op") < lines.index("print all > b8.txt")
+
+
+def test_block_state_drops_the_regulator_offsets(tmp_path, monkeypatch):
+    print("the block state takes the DCO's and driver's offsets of the seed and none of the regulator's")
+    decks = []
+
+    def fake_run(text, folder, name, expect=(), timeout=None):
+        decks.append(text)
+        (Path(folder) / f"{name}_nodes.txt").write_text("xdco.ring1 = 0.0\nxdriver.mid = 3.5e-01\n")
+        return {}
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    alters = bench.seed_alters(CELLS, 0.02, 8)[1]
+    nodes = bench.block_state(FolderSetup(tmp_path), CELLS, 0.5585, alters, "blocks8")
+    assert nodes == {"xdco.ring1": 0.0, "xdriver.mid": 0.35}
+    lines = decks[0].splitlines()
+    own = [line for line in alters if not line.startswith("alter @n.xregulator.")]
+    assert own and all(line in lines for line in own)
+    assert not any(line.startswith("alter @n.xregulator.") for line in lines)
+
+
+def test_block_nodes_keep_the_blocks_and_drop_driven_nets(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text("vdd = 7.0e-01\nvreg = 5.5e-01\nvreg_ok = 7.0e-01\nxregulator.bias = 2.4e-01\n"
+                    "xdco.ring1 = 0.0\nxdco.n1#dbody = 1.0e-01\nxdriver.mid = 3.5e-01\nclk_p = 1.0e-06\n"
+                    "vring#branch = -2.0e-03\n")
+    assert bench.block_nodes(path) == {"xdco.ring1": 0.0, "xdriver.mid": 0.35, "clk_p": 1e-06}
+
+
+@pytest.mark.parametrize("content", ["xdco.ring1 = nan\nxdriver.mid = 0.3\n", "xdriver.mid = 0.3\n",
+                                     "xdco.ring1 = 0.0\n", "xdco.ring1 = 0.0\nxdriver.mid 0.3\n"])
+def test_block_nodes_fail_on_garbled_or_incomplete_input(tmp_path, content):
+    path = tmp_path / "nodes.txt"
+    path.write_text(content)
+    with pytest.raises(ValueError):
+        bench.block_nodes(path)
+
+
+def test_block_nodes_fail_on_a_missing_file(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        bench.block_nodes(tmp_path / "absent.txt")
+
+
+def test_tone_deck_needs_the_block_state():
+    with pytest.raises(ValueError):
+        bench.deck(FakeSetup(), CELLS, 45e-9, {})
+    lines = bench.deck(FakeSetup(), CELLS, 45e-9, BLOCKS).splitlines()
+    assert ".ic v(xdco.ring1)=0 v(xdriver.mid)=0.35" in lines
+    assert not any("kick" in line for line in lines)
