@@ -21,10 +21,12 @@ WORD_DELAY = 250e-12
 TAIL = 350e-12
 TMAX = "2p"
 CLOCKS = ("clk0", "clk1", "clkb0", "clkb1")
+SUPPLY_NOMINAL = 0.70
+SUPPLY_WINDOW = 0.05
 
 
-def deck(setup, ckv_period, period, samples):
-    """Deck with CKV running and REF_IN stepping across CKV phases."""
+def deck(setup, ckv_period, period, samples, supply=None):
+    """Deck with CKV running and REF_IN stepping across CKV phases, at the corner's supply or another."""
     outputs = " ".join(f"q{k}" for k in range(tdc.NT))
     loads = "\n".join(f"Cq{k} q{k} VSS 0.5f" for k in range(tdc.NT))
     probes = " ".join(f"v(q{k})" for k in range(tdc.NT))
@@ -33,24 +35,26 @@ def deck(setup, ckv_period, period, samples):
     stop = REF_FIRST + (samples - 1) * period + TAIL
     start = REF_FIRST - REF_EDGE / 2
     high = ckv_period / 2 - 20e-12
+    level = "{vdd}" if supply is None else f"{supply:.6g}"
     return f"""TDC span and step
 .include {Path(setup.header).resolve()}
 .include {Path(setup.netlist).resolve()}
 .options method=trap
+.param vrun={level}
 
 * supplies, ramped because the TSPC nodes float at DC
-Vdd VDD 0 pwl(0 0 50p {{vdd}})
-Vddr VDDR 0 pwl(0 0 50p {{vdd}})
+Vdd VDD 0 pwl(0 0 50p {{vrun}})
+Vddr VDDR 0 pwl(0 0 50p {{vrun}})
 Vss VSS 0 0
 
 * CKV through an output-buffer-like inverter
-Vckv ckvsrc 0 pulse({{vdd}} 0 100p 20p 20p {high:.4e} {ckv_period:.4e})
+Vckv ckvsrc 0 pulse({{vrun}} 0 100p 20p 20p {high:.4e} {ckv_period:.4e})
 Nckp ckv ckvsrc VDD VDD pmos_lvt l=20n nfin=4
 Nckn ckv ckvsrc VSS VSS nmos_lvt l=20n nfin=4
 Cckv ckv VSS {{cwire}}
 
 * REF_IN from a 50 ohm source with 20 fF of pad
-Vref refsrc 0 pulse(0 {{vdd}} {start:.4e} {REF_EDGE:.4e} {REF_EDGE:.4e} {REF_HIGH - REF_EDGE:.4e} {period:.4e})
+Vref refsrc 0 pulse(0 {{vrun}} {start:.4e} {REF_EDGE:.4e} {REF_EDGE:.4e} {REF_HIGH - REF_EDGE:.4e} {period:.4e})
 Rref refsrc refin 50
 Cpad refin VSS 20f
 Xrefbuf refin fref VDDR VSS refbuf
@@ -277,6 +281,25 @@ def analyse(folder, vdd, ckv_period, period, samples, fine):
     return figures
 
 
+def window_supplies(vdd, nominal=SUPPLY_NOMINAL, window=SUPPLY_WINDOW):
+    """The supply window's ends, each with None where it is the corner's own supply."""
+    ends = {}
+    for name, level in (("low", nominal * (1 - window)), ("high", nominal * (1 + window))):
+        ends[name] = (level, None if abs(level - vdd) < 1e-4 else level)
+    return ends
+
+
+def window_figures(nominal_step, steps):
+    """Step at each end of the supply window, and its change across the window as a share of the corner's."""
+    if not nominal_step > 0 or any(not value > 0 for value in steps.values()):
+        raise ValueError(f"TDC steps must be positive, got {nominal_step} and {steps}")
+    if set(steps) != {"low", "high"}:
+        raise ValueError(f"need the steps at both ends of the window, got {sorted(steps)}")
+    return {"step_vdd_low_ps": steps["low"] * 1e12,
+            "step_vdd_high_ps": steps["high"] * 1e12,
+            "step_window_pct": 100 * (steps["low"] - steps["high"]) / nominal_step}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -307,6 +330,20 @@ def main():
         print(f"tdc: {devices} devices in the TDC", flush=True)
         spice.run(deck(setup, ckv_period, period, args.samples), folder, "tdc")
         figures = analyse(folder, setup.vdd, ckv_period, period, args.samples, fine)
+
+        # Repeat the step at both ends of the supply window
+        steps = {}
+        for name, (level, supply) in window_supplies(setup.vdd).items():
+            if supply is None:
+                steps[name] = figures["step_ps"] * 1e-12
+                print(f"tdc: the window's {name} end, {level:.3f} V, is the corner's own supply", flush=True)
+                continue
+            print(f"tdc: step at the window's {name} end, {supply:.3f} V", flush=True)
+            end = folder / f"vdd_{name}"
+            end.mkdir(exist_ok=True)
+            spice.run(deck(setup, ckv_period, period, args.samples, supply), end, "tdc")
+            steps[name] = analyse(end, supply, ckv_period, period, args.samples, fine)["step_ps"] * 1e-12
+        figures.update(window_figures(figures["step_ps"] * 1e-12, steps))
     except (spice.SimulationError, ValueError) as error:
         print(f"tdc: {error}", file=sys.stderr, flush=True)
         return 1

@@ -394,3 +394,32 @@ def test_fit_gives_the_sampling_delay_after_fref():
         falling_pairs += tdc.match(falling, fref - falls[falls < fref + 27e-12], PERIOD, STEP)
     _, rise_offset, _, _ = tdc.fit(rising_pairs, falling_pairs)
     assert -rise_offset == pytest.approx(45e-12, abs=3e-12)
+
+
+# supply window
+def test_window_supplies_reuse_the_corner_supply():
+    print("window ends at tt, ss and ff")
+    bench = load_bench()
+    assert bench.window_supplies(0.70) == {"low": (pytest.approx(0.665), pytest.approx(0.665)),
+                                           "high": (pytest.approx(0.735), pytest.approx(0.735))}
+    slow = bench.window_supplies(0.665)
+    assert slow["low"][1] is None and slow["high"][1] == pytest.approx(0.735)
+    fast = bench.window_supplies(0.735)
+    assert fast["high"][1] is None and fast["low"][1] == pytest.approx(0.665)
+
+
+@pytest.mark.parametrize("low, high", [(10.6e-12, 9.4e-12), (9.4e-12, 10.6e-12)])
+def test_window_figures_known_change_in_both_orders(low, high):
+    print(f"steps {low * 1e12:.1f} ps low and {high * 1e12:.1f} ps high around 10 ps")
+    figures = load_bench().window_figures(10e-12, {"low": low, "high": high})
+    assert figures["step_vdd_low_ps"] == pytest.approx(low * 1e12)
+    assert figures["step_vdd_high_ps"] == pytest.approx(high * 1e12)
+    assert figures["step_window_pct"] == pytest.approx(100 * (low - high) / 10e-12)
+
+
+@pytest.mark.parametrize("steps", [{"low": 10e-12}, {"low": 10e-12, "high": float("nan")},
+                                   {"low": 0.0, "high": 9e-12}])
+def test_window_figures_garbled(steps):
+    print(f"garbled window steps {steps}")
+    with pytest.raises(ValueError):
+        load_bench().window_figures(10e-12, steps)
