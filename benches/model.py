@@ -22,6 +22,8 @@ WORDS = (8, 10, 12)
 POSITIONS = (0.0, 0.2, 0.4, 0.6, 0.8)
 BW_LIMITS = (8.0, 12.0)
 NOISE_SEED = 20261220
+NOISE_SEEDS = 3
+SEED_STRIDE = 1000
 PARAMETER_FILE = "model_parameters.json"
 ESTIMATE = "random jitter and phase noise are estimates from simulated sensitivities and device noise"
 
@@ -125,13 +127,29 @@ def dynamics(parameters):
     return results, bandwidths, margins, locks
 
 
+def worst_over_seeds(runs):
+    """The worst run, and the worst of each seed over N and positions, from (seed, run) pairs."""
+    if not runs:
+        raise noise.NoiseError("no jitter runs to pick from")
+    by_seed = {}
+    for seed, run in runs:
+        if not math.isfinite(run.rms_s) or run.rms_s <= 0:
+            raise noise.NoiseError(f"seed {seed}: jitter {run.rms_s!r} is not a positive number")
+        if seed not in by_seed or run.rms_s > by_seed[seed].rms_s:
+            by_seed[seed] = run
+    worst_seed = max(by_seed, key=lambda seed: by_seed[seed].rms_s)
+    return worst_seed, by_seed[worst_seed], by_seed
+
+
 def jitter(parameters, results, cycles, plot_paths):
     figures = {}
     runs = []
-    for index, (n, position) in enumerate((n, p) for n in WORDS for p in POSITIONS):
-        run = noise.time_domain(parameters, n, position, True, NOISE_SEED + index, cycles)
-        runs.append(run)
-        print(f"model: jitter N = {n} position {position:.1f}: {run.rms_s * 1e12:.3f} ps rms", flush=True)
+    for seed in range(NOISE_SEEDS):
+        for index, (n, position) in enumerate((n, p) for n in WORDS for p in POSITIONS):
+            run = noise.time_domain(parameters, n, position, True, NOISE_SEED + SEED_STRIDE * seed + index, cycles)
+            runs.append((seed, run))
+            print(f"model: jitter seed {seed} N = {n} position {position:.1f}: {run.rms_s * 1e12:.3f} ps rms",
+                  flush=True)
     clean = []
     for index, n in enumerate(WORDS):
         run = noise.time_domain(parameters, n, 0.0, False, NOISE_SEED + index * len(POSITIONS), cycles)
@@ -141,12 +159,18 @@ def jitter(parameters, results, cycles, plot_paths):
     for n in WORDS:
         gains = [r.gain_error for r in results if r.n == n]
         linear[n] = noise.linear(parameters, n, float(np.mean(gains)))
-    worst = max(runs, key=lambda run: run.rms_s)
+    worst_seed, worst, by_seed = worst_over_seeds(runs)
     figures["rj_rms_ps"] = worst.rms_s * 1e12
     figures["rj_worst_n"] = worst.n
     figures["rj_worst_position"] = worst.position
-    figures["rj_no_quantiser_ps"] = max(run.rms_s for run in clean) * 1e12
+    figures["rj_worst_seed"] = worst_seed
     figures["rj_linear_ps"] = max(item.rms_s for item in linear.values()) * 1e12
+    for seed, run in sorted(by_seed.items()):
+        figures[f"rj_seed{seed}_ps"] = run.rms_s * 1e12
+    figures["rj_no_quantiser_ps"] = max(run.rms_s for run in clean) * 1e12
+    print(f"model: rj_rms_ps {figures['rj_rms_ps']:.3f} ps, worst of {len(by_seed)} seeds (N = {worst.n}, "
+          f"position {worst.position:.1f}, seed {worst_seed}), against {figures['rj_linear_ps']:.3f} ps "
+          "from the linear estimate", flush=True)
     for n, item in linear.items():
         for name, part in item.parts.items():
             key = name.split()[0].lower()

@@ -249,16 +249,24 @@ def wrap(value):
 
 
 def track(driver, n, band, preset, gain_code, cycles, quantise=True, hold=None, step_cycles=None,
-          first_error=None):
+          first_error=None, dither=None, lock=None, before=None):
     """PI tracking from an aligned first sample, for cycles samples or until hold samples under one step.
 
     Returns PHE as the logic forms it and the output phase from the DCO's true phase
     against an ideal clock at N fREF, both in cycles. Without first_error the first
-    sample is aligned to PHASE_OFFSET, as in acquisition.
+    sample is aligned to PHASE_OFFSET, as in acquisition. With a dither, PHASE_OFFSET
+    carries it, scaled by the period estimate, on every sample after the lock detector
+    has risen. The filter and the lock detector see the dithered error, while the PHE
+    returned and the hold count are the error against the undithered offset, which is
+    the loop's own phase error. before(k, driver) is called ahead of sample k, for
+    drifts and steps, and may return a phase in cycles to add to the reference from
+    then on.
     """
     parameters = driver.plant.parameters
     pi = loop.Filter(gain_code, preset, parameters.alpha, parameters.rho, quantise=quantise)
     jumps = Jumps()
+    if dither is not None and lock is None:
+        lock = loop.LockDetector()
     sample = driver.cycle((band, preset))
     measured = jumps(driver.phase(sample))
     if first_error is None:
@@ -272,14 +280,19 @@ def track(driver, n, band, preset, gain_code, cycles, quantise=True, hold=None, 
     run = 0
     for k in range(cycles):
         error = reference - measured
+        offset = dither() / driver.tdc.estimate if dither is not None and lock.locked else 0.0
+        if lock is not None:
+            lock((error + offset) * driver.tdc.estimate)
         phe.append(error)
         output.append(driver.plant.clean_phase - origin - n * (driver.plant.time - start_time) * parameters.ref_hz
                       + driver.plant.noise(driver.plant.excess, driver.plant.cycle))
-        code = pi.update(error)
+        code = pi.update(error + offset)
         if hold is not None:
             run = run + 1 if abs(error) < step_cycles else 0
             if run == hold:
                 break
+        if before is not None:
+            reference += before(k + 1, driver) or 0.0
         sample = driver.cycle((band, code))
         measured = jumps(driver.phase(sample))
         reference += n
@@ -299,7 +312,7 @@ def respond(parameters, n, band, preset, gain_code, first_error, cycles, quantis
     return loop.Trace(phe, output)
 
 
-def calibrate(parameters, n, position=0.0, phase=0.37, quantise=True):
+def calibrate(parameters, n, position=0.0, phase=0.37, quantise=True, dither=True):
     """Reset, band search, gain normalisation and acquisition, with the time to lock.
 
     position shifts every band by that share of the local fine step, which puts the
@@ -332,7 +345,8 @@ def calibrate(parameters, n, position=0.0, phase=0.37, quantise=True):
     # Acquire until |PHE| holds under one TDC step
     step_cycles = parameters.tdc_step_s * target
     before = driver.cycles
-    phe, output = track(driver, n, band, preset, gain_code, ACQUIRE_LIMIT, quantise, LOCK_HOLD, step_cycles)
+    phe, output = track(driver, n, band, preset, gain_code, ACQUIRE_LIMIT, quantise, LOCK_HOLD, step_cycles,
+                        dither=loop.Dither() if dither else None)
     first = measure.settled(phe, step_cycles, LOCK_HOLD)
     local = abs(parameters.fine_gain(band, preset)) * gain_code / loop.GAIN_ONE / parameters.ref_hz
     result.gain_error = local / (tdc.estimate * parameters.tdc_step_s * target)

@@ -10,8 +10,15 @@ RHO = 1 / 256
 GAIN_ONE = 16
 GAIN_MAX = 0xFFFF
 FINE_MAX = 511
-PERIOD_AVERAGE = 16
+PERIOD_AVERAGE = 1024
 NT = 80
+DITHER_AMPLITUDE = 0.25
+DITHER_SEED = 0xACE1
+LOCK_STEPS = 2
+DROP_STEPS = 8
+LOCK_COUNT = 32
+DROP_COUNT = 4
+FIT_RESIDUAL = 0.15
 
 
 class LoopError(ValueError):
@@ -78,6 +85,46 @@ def margin(n, ref_hz=250e6, **options):
 def peaking_db(n, ref_hz=250e6, **options):
     grid = np.geomspace(1e4, ref_hz / 2, 4000)
     return float(20 * np.log10(np.max(np.abs(closed_loop(grid, n, ref_hz=ref_hz, **options)))))
+
+
+def step_response(n, gain, cycles, alpha=ALPHA, rho=RHO, delay=None):
+    """Output phase after a unit phase step of the DCO at sample 0, in the loop of open_loop."""
+    delay = ckr_delay(n) if delay is None else delay
+    control = np.zeros(cycles)
+    output = np.zeros(cycles)
+    correction, integral = 0.0, 0.0
+    for k in range(cycles):
+        if k >= 2:
+            correction += (1 - delay) * control[k - 2] + (delay * control[k - 3] if k >= 3 else 0.0)
+        output[k] = 1.0 + correction
+        integral -= rho * gain * output[k]
+        control[k] = integral - alpha * gain * output[k]
+    return output
+
+
+def fit_gain(responses, n, alpha=ALPHA, rho=RHO, delay=None, bounds=(0.2, 5.0)):
+    """Total loop gain that best fits measured responses to DCO phase steps.
+
+    Each response is the output phase from the sample that first carries the step,
+    divided by the step, so it starts near 1 and decays to 0. The responses are fitted
+    together by least squares against step_response.
+    """
+    rows = [np.asarray(item, dtype=float) for item in responses]
+    if not rows or any(row.ndim != 1 or row.size < 8 or not np.all(np.isfinite(row)) for row in rows):
+        raise LoopError("each step response needs at least 8 finite samples")
+    length = max(row.size for row in rows)
+
+    def misfit(gain):
+        model = step_response(n, gain, length, alpha, rho, delay)
+        return sum(float(np.sum((row - model[:row.size]) ** 2)) for row in rows)
+
+    found = optimize.minimize_scalar(misfit, bounds=bounds, method="bounded", options={"xatol": 1e-5})
+    if not found.success or min(abs(found.x - bounds[0]), abs(found.x - bounds[1])) < 1e-3:
+        raise LoopError(f"no loop gain inside {bounds} fits the step responses")
+    residual = math.sqrt(found.fun / sum(row.size for row in rows))
+    if residual > FIT_RESIDUAL:
+        raise LoopError(f"the step responses leave {residual:.3f} of the step rms about the best fit")
+    return float(found.x)
 
 
 def nearest_bound(values, low, high):
@@ -147,13 +194,16 @@ class Tdc:
 
     The edge before FREF reads to the middle of its step. The period estimate takes
     each same-polarity edge pair inside the span directly while held for calibration,
-    otherwise 1/16 of each new pair a cycle, and holds when the word shows no pair.
+    otherwise 1/1024 of each new pair a cycle, and holds when the word shows no pair.
     While held, an estimate that the word shows too short is replaced by twice the
-    spacing of the rising and falling edges, as the logic's decoder does.
+    spacing of the rising and falling edges, as the logic's decoder does. step_s may
+    be changed between readings to model a supply drift.
     """
 
-    def __init__(self, step_s, period_s, nt=NT, offset=0.0, quantise=True, seeded=True, hold=False):
+    def __init__(self, step_s, period_s, nt=NT, offset=0.0, quantise=True, seeded=True, hold=False,
+                 average=PERIOD_AVERAGE):
         self.step = step_s
+        self.average = average
         self.nt = nt
         self.offset = offset
         self.quantise = quantise
@@ -179,7 +229,7 @@ class Tdc:
         if pairs:
             measured = sum(pairs) / len(pairs)
             if self.seeded and not self.hold:
-                self.estimate += (measured - self.estimate) / PERIOD_AVERAGE
+                self.estimate += (measured - self.estimate) / self.average
             else:
                 self.estimate = measured
             self.seeded = True
@@ -194,6 +244,49 @@ class Tdc:
         first_rise = math.floor(rise + self.offset)
         first_fall = math.floor(fall + self.offset)
         return first_rise >= whole or self.nt - first_rise > whole + 1 or self.nt - first_fall > whole + 1
+
+
+class Dither:
+    """Dither of PHASE_OFFSET in TDC steps, the first difference of a fixed-seed LFSR's bits.
+
+    Each bit b is taken as +1 or -1, and the dither is amplitude * (b[k] - b[k-1]), so
+    its density falls to zero at dc and it takes the values -2, 0 and +2 times the
+    amplitude. The LFSR is the logic's: 16 bits, taps 16, 14, 13 and 11.
+    """
+
+    def __init__(self, amplitude=DITHER_AMPLITUDE, seed=DITHER_SEED):
+        if not 0 < seed < 1 << 16:
+            raise LoopError(f"LFSR seed {seed!r} is not a non-zero 16-bit value")
+        self.amplitude = amplitude
+        self.state = seed
+        self.previous = self.state & 1
+
+    def __call__(self):
+        bit = self.state & 1
+        value = self.amplitude * 2 * (bit - self.previous)
+        self.previous = bit
+        feedback = (self.state ^ (self.state >> 2) ^ (self.state >> 3) ^ (self.state >> 5)) & 1
+        self.state = (self.state >> 1) | (feedback << 15)
+        return value
+
+
+class LockDetector:
+    """LOCK as the logic's detector sets it: 32 samples in a row under 2 steps, dropped after 4 over 8."""
+
+    def __init__(self):
+        self.good = 0
+        self.bad = 0
+        self.locked = False
+
+    def __call__(self, phe_steps):
+        size = abs(phe_steps)
+        self.good = self.good + 1 if size < LOCK_STEPS else 0
+        self.bad = self.bad + 1 if size > DROP_STEPS else 0
+        if self.good >= LOCK_COUNT:
+            self.locked = True
+        if self.bad >= DROP_COUNT:
+            self.locked = False
+        return self.locked
 
 
 @dataclass

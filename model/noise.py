@@ -73,6 +73,13 @@ def tdc_spectrum(parameters, freq, carrier):
     return 2 * variance / parameters.ref_hz * np.ones_like(np.asarray(freq, dtype=float))
 
 
+def dither_spectrum(parameters, freq, carrier, amplitude=loop.DITHER_AMPLITUDE):
+    """PHASE_OFFSET dither, amplitude times the first difference of random signs, in TDC steps."""
+    freq = np.asarray(freq, dtype=float)
+    shaping = 4 * np.sin(math.pi * freq / parameters.ref_hz) ** 2
+    return 2 * (amplitude * parameters.tdc_step_s * carrier) ** 2 * shaping / parameters.ref_hz
+
+
 @dataclass
 class Linear:
     freq: np.ndarray
@@ -81,7 +88,7 @@ class Linear:
     rms_s: float
 
 
-def linear(parameters, n, gain=1.0, points=400):
+def linear(parameters, n, gain=1.0, points=400, dither=True):
     """Output phase noise by source through the loop's transfers, and its integral over BAND."""
     carrier = n * parameters.ref_hz
     freq = np.geomspace(BAND[0], BAND[1], points)
@@ -92,6 +99,8 @@ def linear(parameters, n, gain=1.0, points=400):
              "regulator": regulator_spectrum(parameters, freq) * high,
              "reference": reference_spectrum(parameters, freq, n) * low,
              "TDC quantisation": tdc_spectrum(parameters, freq, carrier) * low}
+    if dither:
+        parts["dither"] = dither_spectrum(parameters, freq, carrier) * low
     total = sum(parts.values())
     return Linear(freq, parts, total, integrate(freq, total) / carrier)
 
@@ -144,8 +153,12 @@ class Run:
     density: np.ndarray
 
 
-def time_domain(parameters, n, position, quantise, seed, cycles=RUN_CYCLES, settle=SETTLE_CYCLES):
-    """Calibrate, then track with the DCO, regulator and reference noise, and integrate the output phase."""
+def time_domain(parameters, n, position, quantise, seed, cycles=RUN_CYCLES, settle=SETTLE_CYCLES, dither=True):
+    """Calibrate, then track with the DCO, regulator and reference noise, and integrate the output phase.
+
+    With the quantisers, PHASE_OFFSET carries the logic's dither once the lock detector
+    has risen, unless dither is False.
+    """
     carrier = n * parameters.ref_hz
     state = calibration.calibrate(parameters, n, position)
     if state.cal_fail:
@@ -162,7 +175,8 @@ def time_domain(parameters, n, position, quantise, seed, cycles=RUN_CYCLES, sett
     period = 1 / parameters.frequency(state.band, state.preset)
     tdc = loop.Tdc(parameters.tdc_step_s, period, quantise=quantise)
     driver = calibration.Driver(plant, tdc)
-    _, output = calibration.track(driver, n, state.band, state.preset, state.gain_code, total - 1, quantise)
+    _, output = calibration.track(driver, n, state.band, state.preset, state.gain_code, total - 1, quantise,
+                                  dither=loop.Dither() if dither and quantise else None)
     freq, density = spectrum(output[settle:], parameters.ref_hz)
     return Run(n, position, quantise, integrate(freq, density) / carrier, freq, density)
 

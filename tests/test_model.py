@@ -129,10 +129,14 @@ def test_tdc_reads_half_a_cycle_to_half_a_step():
 
 
 def test_tdc_estimate_follows_the_period():
+    print("40-step estimate against a 45-step period, 200 and then 8,000 pairs")
     tdc = loop.Tdc(STEP, 40 * STEP)
     for k in range(200):
         tdc.read((0.1 + 0.37 * k % 0.3) * 45 * STEP, 45 * STEP)
-    assert tdc.estimate == pytest.approx(45, abs=0.6)
+    assert tdc.estimate == pytest.approx(45 - 5 * (1 - 1 / 1024) ** 200, abs=1e-6)
+    for k in range(7800):
+        tdc.read((0.1 + 0.37 * k % 0.3) * 45 * STEP, 45 * STEP)
+    assert tdc.estimate == pytest.approx(45, abs=0.01)
 
 
 def test_tdc_estimate_loads_each_pair_while_held():
@@ -142,7 +146,7 @@ def test_tdc_estimate_loads_each_pair_while_held():
     assert held.estimate == 45
     running = loop.Tdc(STEP, 40 * STEP)
     running.read(*reading)
-    assert running.estimate == pytest.approx(40 + 5 / 16)
+    assert running.estimate == pytest.approx(40 + 5 / 1024)
 
 
 # Plant
@@ -434,10 +438,84 @@ def test_integrated_tone_and_flat_density():
 def test_linear_estimate_splits_by_source():
     parameters = synthetic()
     estimate = noise.linear(parameters, 10)
-    assert set(estimate.parts) == {"DCO", "regulator", "reference", "TDC quantisation"}
+    assert set(estimate.parts) == {"DCO", "regulator", "reference", "TDC quantisation", "dither"}
+    assert set(noise.linear(parameters, 10, dither=False).parts) == {"DCO", "regulator", "reference",
+                                                                     "TDC quantisation"}
     louder = noise.linear(dataclasses.replace(parameters, dco_white_s2_per_s=4 * 2.6e-17), 10)
     assert louder.rms_s > estimate.rms_s
     assert estimate.rms_s < 5e-12
+
+
+def test_dither_spectrum_integrates_to_its_variance():
+    print("first difference of random signs at a quarter step: variance of two eighths of a step squared")
+    parameters = synthetic()
+    carrier = 2.5e9
+    freq = np.linspace(0, parameters.ref_hz / 2, 20001)
+    density = noise.dither_spectrum(parameters, freq, carrier)
+    variance = np.trapezoid(density, freq)
+    assert variance == pytest.approx(2 * (0.25 * STEP * carrier) ** 2, rel=1e-3)
+    assert density[0] == 0.0 and density[-1] == pytest.approx(density.max())
+
+
+def test_dither_is_the_first_difference_of_the_lfsr():
+    print("16-bit LFSR from 0xACE1: values in -1/2, 0, +1/2 step, period 65,535, no dc")
+    dither = loop.Dither()
+    values = np.array([dither() for _ in range(2 * 65535)])
+    assert set(np.unique(values)) == {-0.5, 0.0, 0.5}
+    assert values[0] == 0.0
+    assert np.array_equal(values[1:65535], values[65536:131070])
+    assert abs(values.sum()) <= 0.5
+    assert np.count_nonzero(values) == pytest.approx(65535, rel=0.01)
+    with pytest.raises(loop.LoopError):
+        loop.Dither(seed=0)
+
+
+def test_dither_lfsr_steps_as_the_logic():
+    print("first LFSR states from 0xACE1, shifted right with taps 16, 14, 13 and 11")
+    dither = loop.Dither()
+    states = []
+    for _ in range(3):
+        states.append(dither.state)
+        dither()
+    assert states == [0xACE1, 0x5670, 0xAB38]
+
+
+def test_lock_detector_rises_after_32_and_drops_after_4():
+    print("32 samples under 2 steps, then 3 and 4 over 8")
+    lock = loop.LockDetector()
+    assert not any(lock(1.9) for _ in range(31))
+    assert lock(-1.5)
+    assert all(lock(9.0) for _ in range(3)) and lock(1.0)
+    assert all(lock(-8.5) for _ in range(3)) and not lock(8.5)
+
+
+@pytest.mark.parametrize("gain", [0.8, 1.2])
+def test_step_response_matches_the_z_domain(gain):
+    print(f"step response against 1 / (1 + L) at gain {gain}")
+    response = loop.step_response(10, gain, 4000)
+    assert response[0] == response[1] == 1.0
+    assert response[2] == pytest.approx(1 - (1 - 0.15) * (loop.ALPHA + loop.RHO) * gain)
+    increments = np.diff(np.concatenate(([0.0], response)))
+    for freq in (1e6, 10e6, 60e6):
+        z = np.exp(2j * np.pi * freq / 250e6)
+        measured = np.sum(increments * z ** -np.arange(increments.size))
+        assert measured == pytest.approx(1 / (1 + loop.open_loop(freq, 10, gain=gain)), rel=1e-6)
+
+
+@pytest.mark.parametrize("gains", [(0.8, 1.2), (1.2, 0.8)])
+def test_fit_gain_reads_a_known_gain_in_both_orders(gains):
+    print(f"gain fitted to step responses at {gains}")
+    rng = np.random.default_rng(3)
+    for gain in gains:
+        rows = [loop.step_response(10, gain, 64) + 0.02 * rng.standard_normal(64) for _ in range(8)]
+        assert loop.fit_gain(rows, 10) == pytest.approx(gain, rel=0.01)
+
+
+@pytest.mark.parametrize("rows", [[], [np.ones(4)], [np.full(64, np.nan)], [np.zeros(64) + 1.0]])
+def test_fit_gain_garbled(rows):
+    print("step responses that are empty, short, not finite, or never fall")
+    with pytest.raises(loop.LoopError):
+        loop.fit_gain(rows, 10)
 
 
 # Parameter files

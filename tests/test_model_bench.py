@@ -55,3 +55,27 @@ def test_bench_fails_on_a_missing_parameter_file(tmp_path):
                            "--parameters", str(tmp_path / "absent.json")], cwd=tmp_path, capture_output=True,
                           text=True, env={"PATH": "/usr/bin:/bin", "PYTHONPATH": str(ROOT)})
     assert done.returncode != 0
+
+
+def jitter_run(n, position, rms_s):
+    return load_bench().noise.Run(n, position, True, rms_s, None, None)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_over_seeds_in_both_orders(order):
+    print("three seeds, the worst on seed 1 at N = 10")
+    bench = load_bench()
+    runs = [(0, jitter_run(8, 0.0, 1.2e-12)), (0, jitter_run(10, 0.4, 1.5e-12)),
+            (1, jitter_run(8, 0.0, 1.1e-12)), (1, jitter_run(10, 0.4, 1.9e-12)),
+            (2, jitter_run(12, 0.2, 1.6e-12))][::order]
+    seed, worst, by_seed = bench.worst_over_seeds(runs)
+    assert seed == 1 and worst.n == 10 and worst.rms_s == 1.9e-12
+    assert {key: run.rms_s for key, run in by_seed.items()} == {0: 1.5e-12, 1: 1.9e-12, 2: 1.6e-12}
+
+
+@pytest.mark.parametrize("runs", [[], [(0, jitter_run(8, 0.0, float("nan")))], [(0, jitter_run(8, 0.0, 0.0))]])
+def test_worst_over_seeds_garbled(runs):
+    print(f"garbled jitter runs {runs}")
+    bench = load_bench()
+    with pytest.raises(bench.noise.NoiseError):
+        bench.worst_over_seeds(runs)
