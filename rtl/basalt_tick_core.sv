@@ -22,6 +22,7 @@ module basalt_tick_core #(
     input  logic [1:0]    STEP_VALID,
     input  logic [8:0]    STEP_BELOW,
     input  logic [8:0]    STEP_ABOVE,
+    input  logic          DITHER = 1'b0,
     output logic [5:0]    COARSE,
     output logic [8:0]    FINE,
     output logic [17:0]   PHE,
@@ -33,6 +34,7 @@ module basalt_tick_core #(
 
     localparam int PF = 12;
     localparam logic [15:0] DEFAULT_PERIOD = 16'd10240;
+    localparam logic [15:0] DITHER_SEED = 16'hACE1;
 
     logic [1:0]        reset_sync;
     logic              rst_n, started, aligned_q;
@@ -47,6 +49,7 @@ module basalt_tick_core #(
     logic signed [5:0] base_cycles;
     logic signed [1:0] slip;
     logic [15:0]       period, reciprocal_period;
+    logic [17:0]       reciprocal;
     logic              period_ready, load, sample, align, run, hold_codes;
     logic              band_up, band_down;
     logic signed [15:0] gain_correction;
@@ -118,8 +121,40 @@ module basalt_tick_core #(
         .integral_weight(integral_weight),
         .code_weight(code_weight),
         .ready(period_ready),
-        .period(period)
+        .period(period),
+        .reciprocal(reciprocal)
     );
+
+    // Dither PHASE_OFFSET while locked
+    // The dither is the first difference of an LFSR's bits at a quarter TDC step a bit, so it
+    // takes -1/2, 0 and +1/2 step and has no dc. It keeps the word from repeating in lock, so
+    // the period average sees both pair spacings around a period that is not whole. Half a
+    // step is the reciprocal 2^20 / T shifted down by 9, in 2^-12 cycle.
+    logic [15:0]        lfsr_q;
+    logic               last_bit_q;
+    logic [PF-1:0]      half_step;
+    logic signed [PF:0] dither_q, dither_next, dither_value;
+    logic               advance;
+
+    assign half_step = PF'((reciprocal + 18'd256) >> 9);
+    assign advance = run & DITHER;
+    assign dither_value = lfsr_q[0] == last_bit_q ? '0
+                        : lfsr_q[0] ? $signed({1'b0, half_step}) : -$signed({1'b0, half_step});
+    assign dither_next = !DITHER ? '0 : advance ? dither_value : dither_q;
+
+    always_ff @(posedge CKR or negedge rst_n) begin
+        if (!rst_n) begin
+            lfsr_q <= DITHER_SEED;
+            last_bit_q <= DITHER_SEED[0];
+            dither_q <= '0;
+        end else begin
+            dither_q <= dither_next;
+            if (advance) begin
+                lfsr_q <= {lfsr_q[0] ^ lfsr_q[2] ^ lfsr_q[3] ^ lfsr_q[5], lfsr_q[15:1]};
+                last_bit_q <= lfsr_q[0];
+            end
+        end
+    end
 
     phase_detector #(.PF(PF), .PHASE_OFFSET(PHASE_OFFSET)) detector (
         .clk(CKR),
@@ -133,6 +168,7 @@ module basalt_tick_core #(
         .reciprocal_period(reciprocal_period),
         .fraction_sum(fraction_sum),
         .fraction_carry(fraction_carry),
+        .dither(dither_q),
         .phe(phe),
         .base_cycles(base_cycles),
         .slip(slip)
@@ -151,6 +187,7 @@ module basalt_tick_core #(
         .integral_weight(integral_weight),
         .code_weight(code_weight),
         .gain(gain),
+        .dither_next(dither_next),
         .track_en(TRACK_EN),
         .n(N),
         .band(COARSE),

@@ -17,6 +17,7 @@ module loop_filter #(
     input  logic [26:0]       integral_weight,
     input  logic [31:0]       code_weight,
     input  logic [15:0]       gain,
+    input  logic signed [PF:0] dither_next = '0,
     input  logic              track_en,
     input  logic [3:0]        n,
     input  logic [5:0]        band,
@@ -48,6 +49,15 @@ module loop_filter #(
     logic [15:0]       gain_q;
     logic [21:0]       gain_pi_q;
     logic [SW-1:0]     offset_integral_q, offset_code_q;
+
+    // Add the next sample's dither to PHASE_OFFSET
+    // The offset rows are registered a cycle ahead, so they take the dither that the
+    // phase detector will use on the next enabled edge.
+    logic signed [PF+1:0] offset_total;
+    logic [SW-1:0]        offset_wide;
+
+    assign offset_total = $signed({2'b0, PHASE_OFFSET}) + dither_next;
+    assign offset_wide = SW'(offset_total);
 
     // Scale the gains to one cycle
     logic [SW-1:0] cycle_integral, cycle_code, minus_integral, minus_code, pending_row;
@@ -152,8 +162,8 @@ module loop_filter #(
         end else begin
             gain_q <= gain;
             gain_pi_q <= gain * 22'd41;
-            offset_integral_q <= -((SW'(gain) * SW'(PHASE_OFFSET)) << 2);
-            offset_code_q <= HALF_CODE - ((SW'(gain) * SW'(PHASE_OFFSET) * SW'(41)) << 2);
+            offset_integral_q <= -((SW'(gain) * offset_wide) << 2);
+            offset_code_q <= HALF_CODE - ((SW'(gain) * offset_wide * SW'(41)) << 2);
             if (load) begin
                 integral_q <= {preset_code, {IF{1'b0}}};
                 pending_q <= 2'sd0;

@@ -16,6 +16,7 @@ module phase_detector #(
     input  logic [15:0]       reciprocal_period,
     input  logic [26:0]       fraction_sum,
     input  logic [26:0]       fraction_carry,
+    input  logic signed [PF:0] dither = '0,
     output logic [PF+5:0]     phe,
     output logic signed [5:0] base_cycles,
     output logic signed [1:0] slip
@@ -35,10 +36,11 @@ module phase_detector #(
     // Sum the three phases that take F
     // The error is base - F, the measured phase is PHV - 1 + F, and the increment is that
     // less the last measured phase, each before the slip and rounded as F alone would be.
+    // The dither moves only the error's base, never PHR or the stored phase.
     logic [W-1:0] base, phv_less_one, increment_base;
     logic [X-1:0] error_total, measured_total, increment_total;
 
-    assign base = {base_cycles, PHASE_OFFSET};
+    assign base = {base_cycles, PHASE_OFFSET} + W'(dither);
     assign phv_less_one = {phv - 6'd1, {PF{1'b0}}};
     assign increment_base = phv_less_one - measured_q;
     assign error_total = {base, 9'd255} - fraction_sum - fraction_carry;

@@ -23,7 +23,8 @@ module tdc_decoder #(
     output logic [26:0]   integral_weight,
     output logic [31:0]   code_weight,
     output logic          ready,
-    output logic [15:0]   period
+    output logic [15:0]   period,
+    output logic [17:0]   reciprocal
 );
 
     localparam int IW = $clog2(NT);
@@ -37,6 +38,7 @@ module tdc_decoder #(
     logic [IW-1:0] rise_first, rise_second, fall_first, fall_second;
     logic          rise_found, rise_pair, fall_found, fall_pair, edge_seen;
 
+    logic [25:0]   average_q;
     logic [15:0]   period_q;
     logic          seeded_q;
     logic [17:0]   reciprocal_q;
@@ -98,10 +100,14 @@ module tdc_decoder #(
     assign edge_seen = rise_found | fall_found;
 
     // Measure the period from same-polarity pairs
+    // The average keeps ten fraction bits below the estimate, because a pair moves it by
+    // 1/1024 of its error, which is under one LSB of the estimate for errors below 4 steps.
     logic [15:0] rise_period, fall_period, measured;
     logic        pair_seen;
-    logic signed [16:0] period_error;
-    logic [15:0] period_next;
+    logic signed [26:0] period_error;
+    logic [25:0] average_next;
+
+    assign period_q = average_q[25:10];
 
     always_comb begin
         rise_period = {8'(rise_second - rise_first), 8'd0};
@@ -113,8 +119,8 @@ module tdc_decoder #(
             measured = rise_period;
         else
             measured = fall_period;
-        period_error = $signed({1'b0, measured}) - $signed({1'b0, period_q});
-        period_next = 16'($signed({1'b0, period_q}) + ((period_error + 17'sd8) >>> 4));
+        period_error = $signed({1'b0, measured, 10'd0}) - $signed({1'b0, average_q});
+        average_next = 26'($signed({1'b0, average_q}) + ((period_error + 27'sd512) >>> 10));
     end
 
     // Catch an estimate that is too short for the word
@@ -222,25 +228,26 @@ module tdc_decoder #(
     end
 
     // Track the period estimate
-    // A period is loaded directly while unseeded, then averaged over 16 pairs. While the
-    // codes are held for calibration every pair is loaded directly, because the trials
-    // change the frequency faster than the average would follow.
+    // A period is loaded directly while unseeded, then averaged over 1,024 pairs, and it
+    // keeps its value only on a word without a pair. While the codes are held for
+    // calibration every pair is loaded directly, because the trials change the frequency
+    // faster than the average would follow.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            period_q <= DEFAULT_PERIOD;
+            average_q <= {DEFAULT_PERIOD, 10'd0};
             seeded_q <= 1'b0;
             since_rise_q <= '0;
         end else if (load) begin
-            period_q <= preset_en ? preset_period : DEFAULT_PERIOD;
+            average_q <= {preset_en ? preset_period : DEFAULT_PERIOD, 10'd0};
             seeded_q <= preset_en;
             since_rise_q <= '0;
         end else if (enable) begin
             since_rise_q <= since_rise;
             if (pair_seen) begin
-                period_q <= seeded_q && !hold ? period_next : measured;
+                average_q <= seeded_q && !hold ? average_next : {measured, 10'd0};
                 seeded_q <= 1'b1;
             end else if (hold && too_short) begin
-                period_q <= spaced;
+                average_q <= {spaced, 10'd0};
             end
         end
     end
@@ -249,5 +256,6 @@ module tdc_decoder #(
     assign integral_weight = integral_weight_q;
     assign code_weight = code_weight_q;
     assign period = period_q;
+    assign reciprocal = reciprocal_q;
 
 endmodule

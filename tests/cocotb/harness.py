@@ -24,7 +24,7 @@ def read_outputs(dut):
     return {name: int(str(getattr(dut, name).value), 2) for name in OUTPUTS}
 
 
-def drive_defaults(dut, preset_en=1, coarse=20, fine=300, period=40 * 256, n=10, gain=500.0, acq=0):
+def drive_defaults(dut, preset_en=1, coarse=20, fine=300, period=40 * 256, n=10, gain=500.0, acq=0, dither=0):
     dut.CKR.value = 0
     dut.RST_N.value = 0
     dut.PHV.value = 0
@@ -42,6 +42,7 @@ def drive_defaults(dut, preset_en=1, coarse=20, fine=300, period=40 * 256, n=10,
     dut.STEP_VALID.value = 0
     dut.STEP_BELOW.value = 0
     dut.STEP_ABOVE.value = 0
+    dut.DITHER.value = dither
 
 
 async def cycle(dut, word=None, phv=None):

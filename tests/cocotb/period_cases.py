@@ -9,9 +9,12 @@ DEFAULT_PERIOD = 40 * SCALE
 GAIN_TOP = 0xFFFF / 16
 
 
-def averaged(estimate, measured):
-    """Update a U8.8 estimate by a sixteenth of the error, rounded."""
-    return estimate + ((measured - estimate + 8) >> 4)
+AVERAGE_BITS = 10
+
+
+def averaged(average, measured):
+    """Move a U8.18 average by 1/1024 of the error, rounded, as the decoder keeps it."""
+    return average + (((measured << AVERAGE_BITS) - average + (1 << (AVERAGE_BITS - 1))) >> AVERAGE_BITS)
 
 
 def edges_word(rise=(), fall=(), nt=80):
@@ -29,23 +32,40 @@ def edges_word(rise=(), fall=(), nt=80):
 
 @cocotb.test()
 async def pairs_give_the_period(dut):
-    """Words with two rising edges load T, then average it over 16 samples."""
+    """Words with two rising edges load T, then average it over 1,024 pairs, which takes 63%
+    of a step from 36 to 44 steps in 1,024 samples."""
     drive_defaults(dut, preset_en=0)
     await start(dut)
     inputs = [(tdc_word(0.3 + 0.02 * k, 36), 0) for k in range(4)]
-    inputs += [(tdc_word(0.3 + 0.02 * k, 44), 0) for k in range(60)]
+    inputs += [(tdc_word(0.3 + 0.02 * (k % 10), 44), 0) for k in range(1100)]
     results = await run_samples(dut, inputs)
     periods = [r["PERIOD"] for r in results]
     dut._log.info("unseeded estimate after the first pair: %.3f steps, expected 36", periods[0] / SCALE)
     assert periods[0] == 36 * SCALE
 
-    estimate = 36 * SCALE
+    average = 36 * SCALE << AVERAGE_BITS
     for k, period in enumerate(periods[4:]):
-        estimate = averaged(estimate, 44 * SCALE)
-        assert period == estimate, f"sample {k + 4}: PERIOD {period / SCALE}, expected {estimate / SCALE}"
-    dut._log.info("estimate after a step to 44 steps: %.3f after 1 sample, %.3f after 16, %.3f after 60",
-                  periods[4] / SCALE, periods[19] / SCALE, periods[-1] / SCALE)
-    assert abs(periods[-1] - 44 * SCALE) <= SCALE // 4
+        average = averaged(average, 44 * SCALE)
+        assert period == average >> AVERAGE_BITS, \
+            f"sample {k + 4}: PERIOD {period / SCALE}, expected {(average >> AVERAGE_BITS) / SCALE}"
+    moved = (periods[4 + 1024] - 36 * SCALE) / (8 * SCALE)
+    dut._log.info("estimate after a step to 44 steps: %.3f after 1 sample, %.3f after 1,024 (%.1f%% of the "
+                  "step), %.3f after 1,100", periods[4] / SCALE, periods[4 + 1024] / SCALE, 100 * moved,
+                  periods[-1] / SCALE)
+    assert abs(moved - (1 - 1 / 2.718281828)) < 0.01
+
+
+@cocotb.test()
+async def alternating_spacings_give_a_fraction(dut):
+    """Pairs 41 and 42 steps apart in turn move a 40-step estimate to 41.5 steps, which an
+    average of whole spacings reaches only when the spacings alternate."""
+    drive_defaults(dut, preset_en=1, period=40 * SCALE)
+    await start(dut)
+    inputs = [(edges_word(rise=[10, 51 + k % 2], fall=[30]), 0) for k in range(6000)]
+    results = await run_samples(dut, inputs)
+    final = results[-1]["PERIOD"] / SCALE
+    dut._log.info("estimate after 6,000 alternating pairs: %.3f steps", final)
+    assert abs(final - 41.5) < 0.02
 
 
 @cocotb.test()

@@ -19,7 +19,8 @@ sys.path.insert(0, str(HERE))
 CASES = [
     ("basalt_tick_core", "phase_cases", 5),
     ("filter_bench", "filter_cases", 6),
-    ("basalt_tick_core", "period_cases", 6),
+    ("basalt_tick_core", "period_cases", 7),
+    ("basalt_tick_core", "dither_cases", 2),
     ("basalt_tick_core", "reset_cases", 3),
     ("basalt_tick_core", "loop_cases", 1),
     ("band_search", "band_cases", 4),
@@ -30,6 +31,7 @@ CASES = [
     ("loop_filter", "tracking_cases", 3),
     ("basalt_tick_logic", "logic_cases", 4),
     ("basalt_tick_logic", "supply_cases", 4),
+    ("basalt_tick_logic", "drift_cases", 1),
 ]
 
 
