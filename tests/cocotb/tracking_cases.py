@@ -64,6 +64,7 @@ async def start(dut, band, preset, below=None, above=None, track=1):
     dut.step_valid.value = 0
     dut.step_below.value = below or 0
     dut.step_above.value = above or 0
+    dut.dither_next.value = 0
     model = Filter(dut, band)
     model.error(0.0)
     await Timer(1, unit="ns")
