@@ -170,7 +170,7 @@ The first closed loop on transistors was reviewed in the same way, and a second 
      - Not used; the count is taken once a cycle between the retimer's flops.
      - As R21.
 
-The logic, the model and the corners were reviewed in the same way after they landed, and a review of that review's fixes corrected some of them (R42 to R46, which take precedence). The rows below are those that the regulator's start-up and scaler carry. R32 to R41 and R43 to R46 stay open in ``signoff/pending`` until the work on the model and the figures builds them.
+The logic, the model and the corners were reviewed in the same way after they landed, and a review of that review's fixes corrected some of them (R42 to R46, which take precedence). The rows below are those that the regulator's start-up and scaler carry, and the period estimate with its dither. R32, R34 to R41 and R44 to R46 stay open in ``signoff/pending`` until the work on the model and the figures builds them.
 
 .. list-table::
    :header-rows: 1
@@ -201,6 +201,17 @@ The logic, the model and the corners were reviewed in the same way after they la
      - The regulator alone cannot tell a settled supply from a slow ramp. A VREG_OK at the lockout leaves the reference 61 mV low after a 1 ms ramp at ff, and a bypass held through the ramp lets gain normalisation run on a moving DCO.
      - The logic's HOLD output keeps the bypass closed from reset until its SETTLE state has seen two mid-code rate readings, 1 µs apart, agree within 1 MHz. It then drops HOLD and starts band search. HOLD stays low until the next reset, PD or brown-out.
      - Logic built: SETTLE and HOLD in the RTL, cocotb cases with 10 µs and 1 ms ramps at ff in the plant (band equal to the settled one, NORM_GAIN within 0.33%) and a 35 mV step after lock (VREG_OK high, HOLD low). SETTLE adds 1.30 µs on a settled supply, so lock from reset in the logic bench is 2.84 to 2.98 µs, and the model, whose calibration starts at band search, does not include it (``lock_from_reset_settle`` in ``signoff/pending``). The cell's HOLD input closes the bypass and selects the rise levels (R29), and on the startup bench's ramps HOLD drops 1.4 to 2.0 µs after the ramp or VREG_OK, with VREG within 1.1% of the settled divider's target at the release and 15 µV of drift in the 10 µs after it.
+
+   * - R33
+     - moderate
+     - The model's jitter at tt was 2.60 ps against 1.6 ps from the linear estimate, because an average of 16 whole-step pair spacings settled on an integer and left the loop a dead zone one step wide.
+     - Corrected by R43. The period estimate averages 1,024 pairs and is never frozen in lock.
+     - Built. ``model.rj_rms_ps`` is the worst of 3 seeds, with each seed's worst and ``rj_linear_ps`` printed beside it. On the cells of this run it reads 2.386 ps at tt against 1.634 ps linear, and on the same parameters the 16-pair average read 2.592 ps. The excess left lies at N = 8, where PHASE_OFFSET falls 0.03 step from the middle of a TDC bin. It does not come from the estimate, and a lock point on a bin boundary would remove it (``doc/notes/model-dead-zone-n8.md``, not built).
+   * - R43
+     - serious
+     - A period estimate held in lock goes stale as the TDC step moves with VDD.
+     - The estimate is a running average of at least 1,024 pairs that keeps following in lock, and PHASE_OFFSET carries a fixed-seed, high-pass dither of ±½ TDC step whenever LOCK is high, counted in the jitter.
+     - Built in the RTL and the model (``doc/notes/logic-period-dither.md``). The tdc bench prints the step at 0.665 and 0.735 V: it moves by 6.0, 6.8 and 7.1% across the window at tt, ss and ff. The model case (``tests/test_step_drift.py``) and the cocotb case ``drift_cases.tdc_step_drift_after_lock`` drift the step by that much after lock, and the gain read from small phase steps stays within 0.95 to 1.08. The dither moves the DCO's edge by only about 0.04 step, so it changes the estimate by at most 0.4% and costs 0.33 ps in the linear estimate.
 
 Cases from a second reading
 ---------------------------

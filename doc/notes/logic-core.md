@@ -35,6 +35,7 @@ Compile every file in `rtl/`. Every module has `timescale 1ps/1fs` and reads in 
 | STEP_VALID | in | 2 | | bit 0 for STEP_BELOW, bit 1 for STEP_ABOVE |
 | STEP_BELOW | in | 9 | fine LSB | step from PRESET_COARSE - 1 to PRESET_COARSE |
 | STEP_ABOVE | in | 9 | fine LSB | step from PRESET_COARSE to PRESET_COARSE + 1 |
+| DITHER | in | 1 | | dithers PHASE_OFFSET, driven by LOCK in the logic top and low by default |
 | COARSE | out | 6 | code | coarse code |
 | FINE | out | 9 | code | fine code, 0 to 511 |
 | PHE | out | 18 | S6.12 cycles | phase error of the last sample, two's complement modulo 64 |
@@ -78,7 +79,11 @@ PHE = PHR - (PHV - eps) modulo 64 cycles. PHR adds N each cycle. During ACQ, whe
 
 ## Period estimate
 
-Two rising edges in the word give T = k2 - k1 steps, and two falling edges do the same. With both pairs the two are averaged. The estimate moves by a sixteenth of the error each sample, rounded, and holds when the word has no pair. While HOLD is high, every pair is loaded directly instead, because calibration changes the frequency faster than the average could follow. The loop runs tie HOLD low, so this does not reach them. The reciprocal used for F comes from a table of 2^20/T at whole steps from 8 to 128, interpolated linearly, and trails the estimate by two cycles.
+Two rising edges in the word give T = k2 - k1 steps, and two falling edges do the same. With both pairs the two are averaged. The estimate moves by 1/1024 of the error each sample, rounded in a U8.18 average whose top 16 bits are the estimate, and holds when the word has no pair. While HOLD is high, every pair is loaded directly instead, because calibration changes the frequency faster than the average could follow. The loop runs tie HOLD low, so this does not reach them. The reciprocal used for F comes from a table of 2^20/T at whole steps from 8 to 128, interpolated linearly, and trails the estimate by two cycles.
+
+## Dither
+
+While DITHER is high, the base of PHE carries a dither d = h·(b[k] - b[k-1]), where b is bit 0 of a 16-bit LFSR (taps 16, 14, 13 and 11, seed 0xACE1) and h is half a TDC step, (R + 256) >> 9 in 2^-12 cycle from the reciprocal R. The LFSR steps on every run sample with DITHER high and restarts on reset, and d is 0 while DITHER is low. PHR and the stored phase never take the dither. The filter registers its offset rows from PHASE_OFFSET plus the dither of the next sample, so both paths see the same error. The note Period estimate and dither gives the reasons and figures.
 
 ## Loop filter
 

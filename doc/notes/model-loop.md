@@ -7,7 +7,8 @@ The loop model is a sampled loop, one step a reference cycle, that runs on param
 | Part | Model |
 |---|---|
 | Phase detector | PHE = PHR - (PHV - ε), PHR adding N a cycle, first sample aligned to PHASE_OFFSET = 1/2 |
-| TDC | edge before FREF read to the middle of its step, ε from the period estimate (same-polarity pairs inside the 80-step span, each pair loaded directly during calibration, 1/16 of each new pair a cycle in the loop) |
+| TDC | edge before FREF read to the middle of its step, ε from the period estimate (same-polarity pairs inside the 80-step span, each pair loaded directly during calibration, 1/1024 of each new pair a cycle in the loop) |
+| Dither | while the lock detector is high, PHASE_OFFSET carries ±½ TDC step times the first difference of a 16-bit LFSR's bits, as the logic's core adds it (see the note Period estimate and dither) |
 | Loop filter | integral I -= ρ·G·PHE, code = I - α·G·PHE, α = 5/32, ρ = 1/256, code rounded and clamped to 0 to 511, integrator clamped |
 | Normalisation | G = NORM_GAIN/16, NORM_GAIN = 2^27/D in the logic's integer arithmetic, 0xFFFF for D ≤ 2^11 |
 | Code path | a code from sample k is registered on CKR after sample k + 1, which follows FREF at the second rising CKV edge (1 + 1.5/N cycles in lock) |
@@ -25,7 +26,7 @@ where g is the total gain after normalisation, 1 when NORM_GAIN·KDCO equals fRE
 2. A seventh trial of the band next to the result, or of the result again, and the band whose reading is nearer the target is kept. When every band lies on one side of the target, the end band is tried at its fine rail instead, and calibration fails if the rail does not reach the target.
 3. A first code from the band's reading and the nominal gain (PRESET_GAIN, 16000 by default), limited to 32 to 479.
 4. Gain normalisation at the first code +32 and then -32, 32 cycles each, read the same way over 32 phases. NORM_GAIN comes from the difference D and the preset from the mean error, as in the logic. The period estimate at each summed sample is averaged and scaled to the target by the trials' mean frequency. The model then spends the cycles of the division, of the two neighbour trials and of the restart.
-5. Acquisition from the preset with the period preset and the first PHE aligned to PHASE_OFFSET. Lock is the first sample of 32 in a row with |PHE| under one TDC step, and `lock_us` counts reference cycles from reset to it.
+5. Acquisition from the preset with the period preset and the first PHE aligned to PHASE_OFFSET. Lock is the first sample of 32 in a row with |PHE| under one TDC step, and `lock_us` counts reference cycles from reset to it. PHE is taken here against the undithered PHASE_OFFSET, so the dither that starts when the lock detector rises is not counted as phase error (see the note Lock time with the dither).
 
 While the codes are held for steps 1 to 4, the model's TDC loads every pair it sees directly, as the logic's decoder does with HOLD high. CAL_FAIL is raised when the end band's rail does not reach the target or D is not positive, and a preset beyond the fine range is limited to it, as in the logic. The dynamics figures run this sequence for N = 8, 10 and 12 and five target positions within a fine step (0, 0.2, 0.4, 0.6 and 0.8 of a step), and read bandwidth and margin at each resulting total gain.
 
@@ -51,7 +52,7 @@ Bands without a table borrow the period slope of the nearest measured band. The 
 
 ## Random jitter
 
-Random jitter is an estimate from simulated sensitivities and device noise, because ngspice's devices are silent in transient. The bench runs 2^16 reference cycles after 3,000 cycles of settling, with the DCO and regulator noise added to the DCO's phase and the reference noise as FREF timing error, each drawn from its spectrum with a fixed seed. The output phase is the DCO's true phase at each FREF against an ideal clock, and its Welch density (segments of 2^15 cycles, Hann window) is integrated from 10 kHz to 100 MHz. The worst of N = 8, 10 and 12 and the five target positions is `rj_rms_ps`. Beside it, `rj_no_quantiser_ps` is the same run with an exact TDC and an unrounded fine code, and `rj_linear_ps` integrates the sources through the linear transfers, with the TDC quantisation as white noise of step²/12.
+Random jitter is an estimate from simulated sensitivities and device noise, because ngspice's devices are silent in transient. The bench runs 2^16 reference cycles after 3,000 cycles of settling, with the DCO and regulator noise added to the DCO's phase and the reference noise as FREF timing error, each drawn from its spectrum with a fixed seed. The output phase is the DCO's true phase at each FREF against an ideal clock, and its Welch density (segments of 2^15 cycles, Hann window) is integrated from 10 kHz to 100 MHz. The run is made at N = 8, 10 and 12, at the five target positions and at three noise seeds, and `rj_rms_ps` is the worst of the 45 runs, with the worst of each seed printed as `rj_seedK_ps`. PHASE_OFFSET carries the logic's dither once the lock detector has risen, so its noise is in the figure. Beside it, `rj_no_quantiser_ps` is the same run with an exact TDC and an unrounded fine code, and `rj_linear_ps` integrates the sources through the linear transfers, with the TDC quantisation as white noise of step²/12 and the dither as the first difference of random signs of a quarter step (`rj_linear_nN_dither_ps`). The run without quantisers has no dither.
 
 Note that the output phase is sampled once a reference cycle, so DCO noise above 125 MHz folds back into the band. The model does not correct for it.
 
