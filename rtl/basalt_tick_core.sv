@@ -127,9 +127,8 @@ module basalt_tick_core #(
 
     // Dither PHASE_OFFSET while locked
     // The dither is the first difference of an LFSR's bits at a quarter TDC step a bit, so it
-    // takes -1/2, 0 and +1/2 step and has no dc. It keeps the word from repeating in lock, so
-    // the period average sees both pair spacings around a period that is not whole. Half a
-    // step is the reciprocal 2^20 / T shifted down by 9, in 2^-12 cycle.
+    // takes -1/2, 0 and +1/2 step and has no dc. Half a step is the reciprocal 2^20 / T
+    // shifted down by 9, in 2^-12 cycle.
     logic [15:0]        lfsr_q;
     logic               last_bit_q;
     logic [PF-1:0]      half_step;

@@ -77,7 +77,8 @@ signoff sim signoff/basalt_tick.toml model --corner tt
 | `period_estimate_error_max_pct` | largest error of the TDC's period estimate at the end of acquisition |
 | `eps_lock_max_steps` | largest distance of the true ε at lock from PHASE_OFFSET, in TDC steps (design review R2) |
 | `retimer_skew_ps` | retimer's decision less the TDC's sampling instant that the plant carries, from the corner's table in `model/plant.py`, printed with its source |
-| `rj_rms_ps` | worst time-domain jitter with both quantisers, and its N and position |
+| `rj_rms_ps` | worst time-domain jitter with both quantisers over N, positions and three noise seeds, and its N, position and seed |
+| `rj_seedK_ps` | worst time-domain jitter at seed K over N and positions |
 | `rj_no_quantiser_ps`, `rj_linear_ps` | the run without quantisers and the linear estimate, worst over N |
 | `rj_linear_nN_SOURCE_ps` | each source's share of the linear estimate |
 | block figures | band range, fine gain of each tabled band at mid code, TDC step, VREG, rejection at 100 MHz, VREG and VDD sensitivity of the DCO, ISF rms, DCO phase noise at 1 MHz, VREG noise at 10 MHz |

@@ -37,6 +37,8 @@ All figures are from the tdc bench on the schematic, 2026-12-20, at the three co
 | ss | 11.76 | 28.9 | 0.65 |
 | ff | 6.21 | 19.7 | 0.66 |
 
+The bench also runs its deck at both ends of the 0.665 to 0.735 V supply window and prints the step there (`step_vdd_low_ps`, `step_vdd_high_ps`, `step_window_pct`). The note Period estimate and dither gives those figures.
+
 A 16-word run with samples 2 ps apart and CKV at 3 GHz gave a step of 9.44 ps at tt, and the odd taps sampled within 0.42 ps of the even taps. The same run put them within 2.1 ps at ff and 5.2 ps at ss, 0.27 and 0.42 of a step (doc/notes/tdc-aperture.md).
 
 ## Using the cells in a deck
