@@ -181,7 +181,7 @@ module basalt_tick_logic #(
         .STEP_VALID(start_locked ? 2'b00 : step_valid),
         .STEP_BELOW(step_below),
         .STEP_ABOVE(step_above),
-        .DITHER(LOCK),
+        .DITHER(lock),
         .COARSE(COARSE),
         .FINE(FINE),
         .PHE(PHE),

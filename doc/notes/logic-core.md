@@ -35,7 +35,7 @@ Compile every file in `rtl/`. Every module has `timescale 1ps/1fs` and reads in 
 | STEP_VALID | in | 2 | | bit 0 for STEP_BELOW, bit 1 for STEP_ABOVE |
 | STEP_BELOW | in | 9 | fine LSB | step from PRESET_COARSE - 1 to PRESET_COARSE |
 | STEP_ABOVE | in | 9 | fine LSB | step from PRESET_COARSE to PRESET_COARSE + 1 |
-| DITHER | in | 1 | | dithers PHASE_OFFSET, driven by LOCK in the logic top and low by default |
+| DITHER | in | 1 | | dithers PHASE_OFFSET, driven by the lock detector in the logic top and low by default |
 | COARSE | out | 6 | code | coarse code |
 | FINE | out | 9 | code | fine code, 0 to 511 |
 | PHE | out | 18 | S6.12 cycles | phase error of the last sample, two's complement modulo 64 |

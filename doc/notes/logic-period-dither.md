@@ -6,7 +6,7 @@ The decoder turns the time since the rising CKV edge into the fraction ε with i
 
 The estimate is a running average of the spacing of same-polarity edge pairs inside the 80-step span. Each sample with a pair moves it by 1/1024 of its error, a time constant of 1,024 samples, about 4 µs. The average is kept in U8.18, ten bits below the U8.8 estimate that the reciprocal table reads, because 1/1024 of an error under 4 steps is less than one LSB of the estimate. A word without a pair keeps the estimate. While HOLD is high for calibration every pair is loaded directly, and a word that shows the estimate too short loads twice the rise-to-fall spacing, as before (see the note Retimer-to-TDC skew, section "Failure: stale period estimate at ff and N = 8").
 
-While LOCK is high, PHASE_OFFSET carries a dither of half a TDC step times b[k] - b[k-1], where b is bit 0 of a 16-bit LFSR (taps 16, 14, 13 and 11, seed 0xACE1). It takes the values -1/2, 0 and +1/2 step, has no dc, and its density rises as sin² of the frequency over the reference rate, so most of it lies near 125 MHz. The half step comes from the decoder's reciprocal, so it follows the estimate. The phase detector adds the dither to the base of PHE only, never to PHR or to the stored phase, and the loop filter's offset rows, which are registered a cycle ahead, take the dither of the next sample. The settling and ten-cycle harnesses leave the core's DITHER input at its default of 0.
+While LOCK is high, PHASE_OFFSET carries a dither of half a TDC step times b[k] - b[k-1], where b is bit 0 of a 16-bit LFSR (taps 16, 14, 13 and 11, seed 0xACE1). It takes the values -1/2, 0 and +1/2 step, has no dc, and its density rises as sin² of the frequency over the reference rate, so most of it lies near 125 MHz. The half step comes from the decoder's reciprocal, so it follows the estimate. The phase detector adds the dither to the base of PHE only, never to PHR or to the stored phase, and the loop filter's offset rows, which are registered a cycle ahead, take the dither of the next sample. The core's DITHER input is driven by the lock detector's output, which is in the CKR domain, and not by the LOCK pin, which also takes REF_LOSS from the watchdog's DIV64 domain. The settling and ten-cycle harnesses leave DITHER at its default of 0.
 
 The model does the same: `loop.Tdc` averages over 1,024 pairs, `loop.Dither` is the logic's LFSR bit for bit, and `calibration.track` adds it after `loop.LockDetector` (32 samples under 2 steps, dropped after 4 over 8) has risen. The jitter runs carry it, and the linear estimate has it as its own source.
 
