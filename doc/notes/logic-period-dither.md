@@ -57,6 +57,8 @@ The seeds move the figure by at most 1.7%. The same bench with `--parameters` on
 
 The settling run at tt runs this RTL with DITHER at its default of 0 (`signoff sim signoff/basalt_tick.toml settle --corner tt --out build/chk_settle_tt`, 2026-12-22, on the schematic). It gave `locked` = 1, `lock_cycle` = 36, `agreement_pct` = 2.17% and `cycles_run` = 68 from a first PHE of 0.264 cycle, and the rows `lock_corners`, `lock_typical` and `model_agreement_settle` were met. It took 1,041 s of CPU (1,122 s of wall time), with the logic bench in Icarus beside it for its first 6 minutes.
 
+The ten-cycle run at tt also runs this RTL with DITHER low (`signoff sim signoff/basalt_tick.toml cycles --corner tt --out build/chk_cycles_tt`, 2026-12-22, 985 s of CPU). It gave `count_errors` = 0, `sign_ok` = 1 and `spur_dbc` = -53.03, and `agreement_pct` = 30.17% against the 20% limit, a row already listed in `signoff/pending`. The same command on the tree before this change gave 27.19% and -52.23 dBc (967 s of CPU, 2026-12-22). The run's output phase is the same to the fourth decimal for its first eight cycles in both, and the model's trace moved by up to 0.004 cycle, because both the model and the decoder now hold the estimate near its preset over the ten cycles instead of moving it by 1/16 of each pair. The run's three-cycle stall, which sets the figure, is unchanged.
+
 The logic bench on the final RTL (`signoff sim signoff/basalt_tick.toml logic --corner tt --out build/chk_logic2`, 2026-12-22, 276 s of CPU, beside the ten-cycle run) gave `failures` = 0, `cal_fail_flag` = 1 and `reset_unknowns` = 0, with every figure equal to those of the run before the dither's enable moved from the LOCK pin to the lock detector. Against the sign-off run of 89e7b17, the lock times moved by at most 4 ns and the NORM_GAIN errors by at most 0.06 of a percentage point. The peak |PHE| over 64 cycles in lock went from 0.46 to 1.62 steps to 0.63 to 1.87 steps. It rose by about half a step, the size of the dither, in six of the nine cases and by 0.99 step at ss and N = 8, and it fell in two.
 
 ## What the dither does and does not do
