@@ -337,7 +337,7 @@ def calibrate(parameters, n, position=0.0, phase=0.37, quantise=True, dither=Tru
 
     # Start again from band search after a failed acquisition, and stop after four
     for _ in range(ACQUIRE_ATTEMPTS):
-        result, failed = acquire(driver, tdc, n, quantise)
+        result, failed = acquire(driver, tdc, n, quantise, dither)
         if not failed:
             return result
         tdc.hold = True
@@ -345,7 +345,7 @@ def calibrate(parameters, n, position=0.0, phase=0.37, quantise=True, dither=Tru
     return result
 
 
-def acquire(driver, tdc, n, quantise):
+def acquire(driver, tdc, n, quantise, dither=True):
     """Band search, gain normalisation and acquisition from the driver's present state.
 
     Returns the result and whether the acquisition failed, by a gain too small to normalise
