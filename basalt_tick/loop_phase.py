@@ -115,27 +115,19 @@ def reference_spur(edges, ref_hz, start, stop, updates=(), harmonics=3, order=2)
     return SpurFit(levels[0], levels, start, stop, int(chosen.size), int(knots.size), rms, bound)
 
 
-def agreement_pct(measured, modelled, offset=None):
-    """Largest difference of the modelled output phase error from the measured one.
+def agreement_pct(measured, modelled):
+    """Largest difference of the per-cycle output phase increments, in percent of the model's largest.
 
     Both hold the output phase error in cycles at the same reference edges, from the
-    first kept sample on, taken from edge times rather than from PHE. The model starts
-    from the run's own first error, so the modelled trace is moved onto the measured
-    one at the first sample. A longer model trace is cut to the run's length. The
-    result is in percent of offset, the run's initial error by default.
+    first kept sample on, taken from edge times rather than from PHE. Only the
+    increments from one sample to the next are compared, so the two traces need not
+    start from the same value. A longer model trace is cut to the run's length.
     """
     run = series(measured, "measured", 2)
     model = series(modelled, "modelled", 2)
     if model.size < run.size:
         raise ValueError(f"the model gives {model.size} cycles and the run {run.size}")
-    initial = run[0] if offset is None else offset
-    try:
-        initial = float(initial)
-    except (TypeError, ValueError):
-        raise ValueError(f"offset {offset!r} is not a number") from None
-    if not math.isfinite(initial) or initial == 0:
-        raise ValueError(f"the initial error {initial!r} must be finite and non-zero")
-    return measure.agreement_pct(run, model[:run.size] - model[0] + run[0], initial)
+    return measure.agreement_pct(model[:run.size], run)
 
 
 def tdc_position(phase, phe, step_cycles):

@@ -404,19 +404,23 @@ def sign_ok(phe, fine, phase=None):
     return 1
 
 
-def agreement_pct(reference_phase, measured_phase, initial_offset):
-    """Largest difference of two phase trajectories, in percent of the initial offset."""
-    reference = _series(reference_phase, "reference_phase")
-    measured = _series(measured_phase, "measured_phase")
+def agreement_pct(reference_phase, measured_phase):
+    """Largest difference of two phase trajectories' per-cycle increments, in percent of the
+    reference's largest increment.
+
+    A loop gain that is off by a share g scales every increment of a phase step's
+    response by about 1 + g at the first cycle, so the figure reads the gain error
+    one to one.
+    """
+    reference = _series(reference_phase, "reference_phase", 2)
+    measured = _series(measured_phase, "measured_phase", 2)
     if reference.size != measured.size:
         raise ValueError(f"reference_phase has {reference.size} values and measured_phase has {measured.size}")
-    try:
-        offset = float(initial_offset)
-    except (TypeError, ValueError):
-        offset = np.nan
-    if not np.isfinite(offset) or offset == 0:
-        raise ValueError(f"initial_offset must be finite and non-zero, got {initial_offset!r}")
-    return float(100 * np.max(np.abs(reference - measured)) / abs(offset))
+    expected = np.diff(reference)
+    largest = np.max(np.abs(expected))
+    if largest == 0:
+        raise ValueError("the reference phase never moves, so its increments give no scale")
+    return float(100 * np.max(np.abs(np.diff(measured) - expected)) / largest)
 
 
 def settled(phe, step, hold=32):

@@ -5,6 +5,9 @@ import numpy as np
 import pytest
 
 from basalt_tick import loop_phase
+from model import calibration
+from model import loop as model_loop
+from model.parameters import Parameters
 
 REF_HZ = 250e6
 REF_PERIOD = 1 / REF_HZ
@@ -112,57 +115,96 @@ def test_spur_refuses_garbled_or_short_input(edges, start, stop, options):
 
 # agreement_pct
 DECAY = 0.1 * np.exp(-np.arange(11) / 4)
+LARGEST = 0.1 * (1 - np.exp(-1 / 4))
 
 
 def test_agreement_known_difference_in_either_order():
     model = DECAY.copy()
-    model[3] += 0.01
+    model[3:] += 0.002
     forward = loop_phase.agreement_pct(DECAY, model)
+    print(f"one increment 0.002 cycles off beside a largest model increment of {LARGEST:.4f}: {forward:.3f} %")
+    assert forward == pytest.approx(100 * 0.002 / LARGEST)
     backward = loop_phase.agreement_pct(model, DECAY)
-    print(f"0.01 cycles off at sample 3 of a 0.1-cycle start: {forward:.3f} % and {backward:.3f} %")
-    assert forward == pytest.approx(10.0)
-    assert backward == pytest.approx(10.0)
-    assert loop_phase.agreement_pct(DECAY, model, offset=-0.05) == pytest.approx(20.0)
+    print(f"the same with the traces swapped: {backward:.3f} %")
+    assert backward == pytest.approx(100 * 0.002 / np.max(np.abs(np.diff(model))))
 
 
 def test_agreement_picks_the_largest_difference_early_or_late():
     early, late = DECAY.copy(), DECAY.copy()
-    early[1] += 0.02
-    early[9] -= 0.005
-    late[1] += 0.005
-    late[9] -= 0.02
-    print("a 0.02-cycle difference early or late, beside a 0.005-cycle one")
-    assert loop_phase.agreement_pct(DECAY, early) == pytest.approx(20.0)
-    assert loop_phase.agreement_pct(DECAY, late) == pytest.approx(20.0)
+    early[2:] += 0.004
+    early[9:] -= 0.001
+    late[2:] += 0.001
+    late[9:] -= 0.004
+    print("a 0.004-cycle increment difference early or late, beside a 0.001-cycle one")
+    assert loop_phase.agreement_pct(early, DECAY) == pytest.approx(100 * 0.004 / LARGEST)
+    assert loop_phase.agreement_pct(late, DECAY) == pytest.approx(100 * 0.004 / LARGEST)
 
 
-def test_agreement_aligns_the_start_and_cuts_a_longer_model():
+def test_agreement_ignores_the_start_and_cuts_a_longer_model():
     model = np.concatenate((DECAY, [5.0, -5.0])) + 0.3
     value = loop_phase.agreement_pct(DECAY, model)
     print(f"model shifted by 0.3 cycles and two cycles longer: {value:.6f} %")
     assert value == pytest.approx(0.0, abs=1e-9)
 
 
+def test_agreement_reads_a_scaled_response_one_to_one():
+    for scale in (0.8, 1.25, 0.5):
+        run = DECAY[0] + scale * (DECAY - DECAY[0])
+        value = loop_phase.agreement_pct(run, DECAY)
+        print(f"run's increments {scale} times the model's: {value:.2f} %")
+        assert value == pytest.approx(100 * abs(scale - 1))
+
+
 def test_agreement_sign_of_the_response_matters():
     mirrored = 2 * DECAY[0] - DECAY
-    value = loop_phase.agreement_pct(DECAY, mirrored)
-    print(f"model correcting the wrong way: {value:.1f} %")
-    assert value > 100
+    value = loop_phase.agreement_pct(mirrored, DECAY)
+    print(f"run correcting the wrong way: {value:.1f} %")
+    assert value == pytest.approx(200.0)
 
 
-@pytest.mark.parametrize("measured, modelled, offset", [
-    (DECAY, DECAY[:5], None),
-    (DECAY[:1], DECAY, None),
-    ("phase", DECAY, None),
-    (np.where(np.arange(11) == 4, np.nan, DECAY), DECAY, None),
-    (DECAY, np.where(np.arange(11) == 4, np.inf, DECAY), None),
-    (DECAY - DECAY[0], DECAY, None),
-    (DECAY, DECAY, "large"),
+def loop_parameters():
+    """Ring whose period is linear in the switched capacitance, band 20 at 2.5 GHz at mid code."""
+    fine_period, step = 0.04e-12, 9.7e-12
+    start = 400e-12 - 20 * 290 * fine_period - 256 * fine_period
+
+    def period(coarse, fine):
+        return start + (coarse * 290 + fine) * fine_period
+
+    return Parameters(corner="tt", band_mid_hz=[1 / period(c, 256) for c in range(64)],
+                      band_tables={c: [[f, 1 / period(c, f)] for f in (0, 128, 256, 384, 511)] for c in range(64)},
+                      tdc_step_s=step, vreg_v=0.55, vreg_dc_gain=0.786, rejection_100mhz_db=45.0,
+                      kvreg_hz_per_v=6.5e9, dco_white_s2_per_s=2.6e-17, dco_flicker_s2=1.8e-13,
+                      isf_frequency_hz=2.5e9, regulator_noise_hz=[1e3, 1e9], regulator_noise_v=[1e-7, 3e-9])
+
+
+@pytest.mark.parametrize("first", [0.3, -0.3])
+def test_agreement_of_a_loop_at_0_8_of_its_gain_reads_20_percent(first):
+    parameters = loop_parameters()
+    gain = model_loop.gain_code(parameters.fine_gain(20, 256))
+    model = calibration.respond(parameters, 10, 20, 256, gain, first, 11)
+    values = {}
+    for scale in (0.8, 0.9, 0.6):
+        run = calibration.respond(parameters, 10, 20, 256, round(scale * gain), first, 11)
+        values[scale] = loop_phase.agreement_pct(run.output_phase, model.output_phase)
+        print(f"step {first} cycles, loop at {scale} of the model's gain: {values[scale]:.2f} %")
+    assert values[0.8] == pytest.approx(20.0, abs=2.0)
+    assert values[0.9] == pytest.approx(10.0, abs=2.0)
+    assert values[0.6] == pytest.approx(40.0, abs=2.0)
+
+
+@pytest.mark.parametrize("measured, modelled", [
+    (DECAY, DECAY[:5]),
+    (DECAY[:1], DECAY),
+    ("phase", DECAY),
+    (np.where(np.arange(11) == 4, np.nan, DECAY), DECAY),
+    (DECAY, np.where(np.arange(11) == 4, np.inf, DECAY)),
+    (DECAY, np.full(11, 0.1)),
+    (DECAY, None),
 ])
-def test_agreement_refuses_garbled_or_short_input(measured, modelled, offset):
-    print(f"agreement refuses {measured!r:.30} against {modelled!r:.30}, offset {offset}")
+def test_agreement_refuses_garbled_or_short_input(measured, modelled):
+    print(f"agreement refuses {measured!r:.30} against {modelled!r:.30}")
     with pytest.raises(ValueError):
-        loop_phase.agreement_pct(measured, modelled, offset)
+        loop_phase.agreement_pct(measured, modelled)
 
 
 # tdc_position

@@ -443,32 +443,32 @@ def test_sign_ok_garbled(phe, fine, phase):
 
 def test_agreement_known():
     reference = [0.10, 0.08, 0.05, 0.03]
-    measured = [0.10, 0.07, 0.055, 0.03]
-    assert measure.agreement_pct(reference, measured, 0.1) == pytest.approx(10.0)
-    assert measure.agreement_pct(measured, reference, 0.1) == pytest.approx(10.0)
-    assert measure.agreement_pct(reference, measured, -0.1) == pytest.approx(10.0)
-    assert measure.agreement_pct(reference, measured, 0.05) == pytest.approx(20.0)
+    measured = [0.20, 0.17, 0.145, 0.12]
+    print("increments -0.02 -0.03 -0.02 against -0.03 -0.025 -0.025")
+    assert measure.agreement_pct(reference, measured) == pytest.approx(100 * 0.01 / 0.03)
+    assert measure.agreement_pct(measured, reference) == pytest.approx(100 * 0.01 / 0.03)
 
 
 def test_agreement_picks_largest_in_either_place():
-    early = measure.agreement_pct([0.1, 0.1, 0.1], [0.12, 0.1, 0.105], 0.1)
-    late = measure.agreement_pct([0.1, 0.1, 0.1], [0.105, 0.1, 0.12], 0.1)
+    early = measure.agreement_pct([0.1, 0.0, 0.0, 0.0], [0.1, 0.02, 0.02, 0.025])
+    late = measure.agreement_pct([0.1, 0.0, 0.0, 0.0], [0.1, 0.005, 0.005, 0.025])
+    print(f"0.02 early, 0.02 late beside 0.005: {early:.2f} % and {late:.2f} %")
     assert early == pytest.approx(20.0)
     assert late == pytest.approx(20.0)
 
 
-@pytest.mark.parametrize("reference, measured, offset", [
-    ([0.1, 0.05], [0.1], 0.1),
-    ([], [], 0.1),
-    ([0.1, 0.05], [0.1, 0.04], 0),
-    ([0.1, 0.05], [0.1, 0.04], np.nan),
-    ([0.1, np.nan], [0.1, 0.04], 0.1),
-    ([0.1, 0.05], None, 0.1),
-    ([0.1, 0.05], [0.1, 0.04], None),
+@pytest.mark.parametrize("reference, measured", [
+    ([0.1, 0.05], [0.1]),
+    ([], []),
+    ([0.1], [0.1]),
+    ([0.1, 0.1], [0.1, 0.04]),
+    ([0.1, np.nan], [0.1, 0.04]),
+    ([0.1, 0.05], None),
+    ([0.1, 0.05], "phase"),
 ])
-def test_agreement_garbled(reference, measured, offset):
+def test_agreement_garbled(reference, measured):
     with pytest.raises(ValueError):
-        measure.agreement_pct(reference, measured, offset)
+        measure.agreement_pct(reference, measured)
 
 
 # settled
