@@ -1,10 +1,12 @@
 """Cycle run bench"""
 import argparse
+import math
 import os
 import re
 import resource
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -14,12 +16,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
-from basalt_tick import dco, loop_phase, measure, regulator_start, spice, tdc  # noqa: E402
+import tdc as tdc_bench  # noqa: E402
+from basalt_tick import dco, loop_phase, measure, regulator_start, spice  # noqa: E402
 from loop import harness  # noqa: E402
+from model.plant import retimer_skew  # noqa: E402
 
 CELLS = ["refbuf", "regulator", "dco", "counter", "tdc", "driver"]
 TOP = "cycles_harness"
-TARGET_PHE = 0.1
 TOLERANCE_STEPS = 2
 CYCLES = 10
 ATTEMPTS = 3
@@ -27,7 +30,7 @@ SPUR_SKIP = CYCLES // 2
 FIRST_EDGE = 0.5e-9
 STEER_AFTER = 200e-12
 REF_EDGE = 100e-12
-DELAY_GUESS = 100e-12
+COUNTER_PHASES = 4
 DUTY_CODE = 8
 LOGIC_LOAD = "0.5f"
 FLOP_RELAX = 2e-9
@@ -37,7 +40,7 @@ ADC_LOAD = ROOT / "benches" / "adc_load.sp"
 
 def arguments():
     parser = argparse.ArgumentParser(description="Ten reference cycles of the whole IP on transistors, "
-                                     "started in lock with a phase offset, logic in d_cosim")
+                                     "started at the lock frequency from a phase step, logic in d_cosim")
     parser.add_argument("--corner", help="corner when run stand-alone (tt, ss, ff, ss_cold, ss_hot, ff_hot_low)")
     parser.add_argument("--n", type=int, help="control word, 10 at tt, 12 at ss and 8 at ff by default")
     parser.add_argument("--max-step", type=float, default=2e-12, help="largest time step in s")
@@ -53,12 +56,14 @@ def code_nets():
     return [f"coarse{i}" for i in range(5, -1, -1)] + [f"fine{i}" for i in range(8, -1, -1)]
 
 
-def loads():
+def counter_loads():
     lines = ["Cl_ckr ckr 0 {2*" + LOGIC_LOAD + "*cfac}"]
     lines += [f"Cl_phv{i} phv{i} 0 {{{LOGIC_LOAD}*cfac}}" for i in range(6)]
-    lines += [f"Cl_div64 div64 0 {{{LOGIC_LOAD}*cfac}}"]
-    lines += [f"Cl_q{k} q{k} 0 {{{LOGIC_LOAD}*cfac}}" for k in range(harness.TAPS)]
-    return lines
+    return lines + [f"Cl_div64 div64 0 {{{LOGIC_LOAD}*cfac}}"]
+
+
+def loads():
+    return counter_loads() + [f"Cl_q{k} q{k} 0 {{{LOGIC_LOAD}*cfac}}" for k in range(harness.TAPS)]
 
 
 def code_buffers(codes):
@@ -190,11 +195,41 @@ def deck(setup, vvp, location, conditions, stop, max_step, table):
     return "\n".join(lines) + "\n"
 
 
-def judge(folder, table, vdd, n, period, coarse, gain_hz, step, gain_code):
+@dataclass
+class Blocks:
+    """What the model takes for a cycle run, each measured on its block before the loop run.
+
+    frequency and gain_hz are the DCO's rate at fine and its local fine gain, from
+    dco.locate. step, sample_delay and refbuf_delay come from the TDC measurement,
+    ckr_delay (CKV edge to CKR) from the counter alone, and skew is the retimer's
+    decision less the TDC's sampling instant. start_delay is the time from the harness's
+    reference event to the TDC's sampling instant, which the harness steers with.
+    """
+    coarse: int
+    fine: int
+    frequency: float
+    gain_hz: float
+    step: float
+    sample_delay: float
+    refbuf_delay: float
+    ckr_delay: float
+    skew: float
+    skew_source: str
+    gain_code: int
+    target: float
+
+    @property
+    def start_delay(self):
+        return REF_EDGE / 2 + self.refbuf_delay + self.sample_delay
+
+    def rate(self, code):
+        return self.frequency + self.gain_hz * (code - self.fine)
+
+
+def judge(folder, table, vdd, n, period, blocks):
     """Figures of a finished cycle run, from its harness log and its FREF and CKV waves, and its trimmed preset.
 
-    coarse, gain_hz (the local fine gain in Hz per LSB), step and gain_code are the
-    bench's own measurements and settings, which the model takes for its run.
+    The model takes only blocks and the preset phase that the harness steered to.
     """
     folder = Path(folder)
 
@@ -209,13 +244,16 @@ def judge(folder, table, vdd, n, period, coarse, gain_hz, step, gain_code):
     fine = np.concatenate(([preset], samples["fine"][:CYCLES]))
     phv = samples["phv"][:CYCLES + 1]
     previous_ckr = log["time_ps"][first_row - 1:first_row + CYCLES] * 1e-12
-    print(f"{phe.size} samples after {int(samples['attempt'][0])} attempt(s), PHE {phe[0]:.4f} to {phe[-1]:.4f}, "
+    step_cycles = blocks.step * n * harness.REF_HZ
+    print(f"{phe.size} samples after {int(samples['attempt'][0])} attempt(s), PHE {phe[0]:.4f} "
+          f"({phe[0] / step_cycles:+.1f} TDC steps, target {blocks.target:.4f}) to {phe[-1]:.4f}, "
           f"fine {preset} then {' '.join(str(int(code)) for code in samples['fine'][:CYCLES])}", flush=True)
 
     # Output phase from the FREF and CKV edges
     t, waves = spice.read_table(folder / table, columns=2)
     phase = harness.output_phase(t, waves[:, 0], waves[:, 1], vdd, previous_ckr, phe[0], n)
     print("output phase error " + " ".join(f"{value:.4f}" for value in phase), flush=True)
+    print("output phase increments " + " ".join(f"{value:+.4f}" for value in np.diff(phase)), flush=True)
 
     # Read the spur from the later cycles, with the loop's code steps taken out
     reference = measure.crossings(t, waves[:, 0], vdd / 2)
@@ -228,21 +266,31 @@ def judge(folder, table, vdd, n, period, coarse, gain_hz, step, gain_code):
           + f" dBc, residual {spur.residual_rms * period * 1e12:.3f} ps rms, at most {spur.bound_dbc:.1f} dBc",
           flush=True)
 
-    # Run the model from the same start, with the DCO's rate at the preset measured over the first period
-    rate = harness.REF_HZ * (n - (phase[1] - phase[0]))
-    last_rise = clock[clock < reference[reference < previous_ckr[0]][-1]][-1]
-    fraction = (reference[reference < previous_ckr[0]][-1] - last_rise) * rate
-    delay = harness.measured_ckr_delay(reference, log["time_ps"][first_row - 1:first_row + CYCLES] * 1e-12)
-    step_cycles = step * n * harness.REF_HZ
-    position, share = loop_phase.tdc_position(phase, phe, step_cycles)
-    model, model_phe = harness.model_phase(lambda code: rate + gain_hz * (code - preset), step, n, gain_code, coarse,
-                                           preset, phe[0], phe.size, fraction, position, delay)
-    print(f"model from {rate / 1e9:.5f} GHz at fine {preset}, {gain_hz / 1e6:.4f} MHz per LSB, CKR "
-          f"{delay * 1e12:.0f} ps after FREF, first edge {fraction:.3f} cycles before FREF, {position:.2f} of a "
-          f"TDC step into its bin ({share:.0%} of the PHE steps explained)", flush=True)
+    # Start the model at the preset phase that the harness steered the first sample to
+    # The harness logs the CKV phase at each reference event from its line through the
+    # CKV edges at the preset, and the TDC samples start_delay later.
+    rate = blocks.rate(preset)
+    fraction = (float(log["phase"][first_row - 1]) + blocks.start_delay * rate) % 1.0
+    model, model_phe = harness.model_phase(blocks.rate, blocks.step, n, blocks.gain_code, blocks.coarse, preset,
+                                           phe.size, fraction, 0.0, blocks.ckr_delay, blocks.skew)
+    print(f"model from {rate / 1e9:.5f} GHz at fine {preset} and {blocks.gain_hz / 1e6:.4f} MHz per LSB (dco.locate, "
+          f"{blocks.frequency / 1e9:.5f} GHz at fine {blocks.fine}), TDC step {blocks.step * 1e12:.2f} ps and "
+          f"sampling {blocks.sample_delay * 1e12:.1f} ps after FREF (TDC block), CKR {blocks.ckr_delay * 1e12:.1f} ps "
+          f"after its CKV edge (counter block), retimer skew {blocks.skew * 1e12:.1f} ps ({blocks.skew_source}), "
+          f"first sample {fraction:.3f} of a period after a rising edge (harness preset phase), "
+          f"NORM_GAIN {blocks.gain_code}", flush=True)
     print("model output phase error " + " ".join(f"{value:.4f}" for value in model), flush=True)
-    print(f"model PHE differs from the run's by up to {loop_phase.agreement_pct(phe, model_phe):.1f}% of the "
-          "first PHE, which the edge-time comparison does not use", flush=True)
+    print("model output phase increments " + " ".join(f"{value:+.4f}" for value in np.diff(model)), flush=True)
+    print("model PHE " + " ".join(f"{value:.4f}" for value in model_phe), flush=True)
+
+    # Show where the run's PHE steps place the first sample in its bin, which the model does not take
+    try:
+        position, share = loop_phase.tdc_position(phase, phe, step_cycles)
+        expected = (fraction / (rate * blocks.step)) % 1.0
+        print(f"diagnostic: the run's PHE steps place the first sample {position:.2f} of a TDC step into its bin "
+              f"({share:.0%} explained), the block figures {expected:.2f}", flush=True)
+    except ValueError as error:
+        print(f"diagnostic: no bin position from the run's PHE ({error})", flush=True)
 
     figures = {
         "count_errors": measure.count_errors(phv, n),
@@ -250,8 +298,23 @@ def judge(folder, table, vdd, n, period, coarse, gain_hz, step, gain_code):
         "spur_dbc": spur.dbc,
         "agreement_pct": loop_phase.agreement_pct(phase, model),
         "phe_initial": phe[0],
+        "phe_initial_steps": phe[0] / step_cycles,
     }
     return figures, preset
+
+
+def tdc_block(setup):
+    """TDC step, sampling delay and reference buffer delay from the TDC bench's run at the corner."""
+    ckv_period = 0.5e-9
+    cycles = math.ceil((tdc_bench.REF_PERIOD_MIN + 100e-12) / ckv_period)
+    period = cycles * ckv_period - 100e-12
+    samples = 5
+    spice.run(tdc_bench.deck(setup, ckv_period, period, samples), setup.folder, "tdc")
+    figures = tdc_bench.analyse(setup.folder, setup.vdd, ckv_period, period, samples, False)
+    for name in ("step_ps", "sample_delay_ps", "refbuf_delay_ps"):
+        if not math.isfinite(figures.get(name, math.nan)):
+            raise ValueError(f"the TDC block run gave no {name}")
+    return figures["step_ps"] * 1e-12, figures["sample_delay_ps"] * 1e-12, figures["refbuf_delay_ps"] * 1e-12
 
 
 def run(args):
@@ -270,9 +333,26 @@ def run(args):
     print(f"preset band {location.coarse} fine {location.fine}, {location.frequency / 1e9:.5f} GHz, "
           f"{location.gain_hz / 1e6:.4f} MHz per LSB", flush=True)
 
-    # Measure the TDC step for the period preset
-    step = float(tdc.step(setup, setup.folder))
-    print(f"TDC step {step * 1e12:.2f} ps, {period / step:.2f} steps a period", flush=True)
+    # Measure the TDC step, its sampling delay and the reference buffer's delay
+    step, sample_delay, refbuf_delay = tdc_block(setup)
+    print(f"TDC block: step {step * 1e12:.2f} ps, {period / step:.2f} steps a period, sampling "
+          f"{sample_delay * 1e12:.1f} ps after FREF, reference buffer {refbuf_delay * 1e12:.1f} ps", flush=True)
+
+    # Choose the phase step against the retimer's skew
+    skew, skew_source = retimer_skew(setup.corner)
+    step_phe = harness.step_target(period, step, skew, TOLERANCE_STEPS)
+    window = (0.5 - abs(skew) / period, 0.5) if skew <= 0 else (-0.5, abs(skew) / period - 0.5)
+    print(f"phase step {step_phe:+.4f} cycle ({step_phe * period / step:+.1f} TDC steps), against a retimer skew "
+          f"of {skew * 1e12:.1f} ps ({skew_source}), whose window lies at errors of {window[0]:+.3f} to "
+          f"{window[1]:+.3f} cycle", flush=True)
+
+    # Measure the counter's delay to CKR over the phases from the step to lock
+    fractions = np.linspace((0.5 - step_phe) % 1.0, 0.5, COUNTER_PHASES)
+    ckr_delay, from_fref, phases, from_edge = harness.counter_delay(setup, setup.folder, period, fractions,
+                                                                     sample_delay, counter_loads())
+    print("counter block: CKR " + ", ".join(f"{edge * 1e12:.1f} ps after its CKV edge and {delay * 1e12:.0f} ps "
+                                            f"after FREF at phase {share:.3f}"
+                                            for edge, delay, share in zip(from_edge, from_fref, phases)), flush=True)
 
     # Normalise the loop gain, saturated as the register would be
     gain = harness.norm_gain(location.gain_hz, clamp=True)
@@ -282,6 +362,10 @@ def run(args):
         print(f"NORM_GAIN saturates at {gain}: fREF over the fine gain is {ratio:.0f} LSB a cycle, "
               f"over the register's {largest:.0f}, so the loop runs at {100 * largest / ratio:.0f}% of its gain",
               flush=True)
+    blocks = Blocks(location.coarse, location.fine, location.frequency, location.gain_hz, step, sample_delay,
+                    refbuf_delay, ckr_delay, skew, skew_source, gain, step_phe)
+    print(f"harness steers the TDC's sampling instant {blocks.start_delay * 1e12:.1f} ps after its reference event",
+          flush=True)
 
     # Solve the blocks alone, to hold them in the operating point
     start = dco.start_conditions("xtop.xdco", (location.coarse, location.fine), dco.VREG_RATIO * setup.vdd,
@@ -301,9 +385,9 @@ def run(args):
         "AFTER_PS": STEER_AFTER * 1e12,
         "TARGET_HZ": target,
         "GAIN_HZ": abs(location.gain_hz),
-        "TARGET": TARGET_PHE,
+        "TARGET": step_phe,
         "TOLERANCE": TOLERANCE_STEPS * step / period,
-        "DELAY_PS": DELAY_GUESS * 1e12,
+        "DELAY_PS": blocks.start_delay * 1e12,
         "ATTEMPTS": ATTEMPTS,
         "CYCLES": CYCLES,
     }
@@ -318,7 +402,7 @@ def run(args):
     harness.run_cosim(deck(setup, vvp, location, conditions, stop, args.max_step, table), setup.folder, "cycles")
     print(f"cycle run CPU {child_cpu() - before:.0f} s", flush=True)
 
-    figures, preset = judge(setup.folder, table, setup.vdd, n, period, location.coarse, location.gain_hz, step, gain)
+    figures, preset = judge(setup.folder, table, setup.vdd, n, period, blocks)
     print(f"preset fine code trimmed from {location.fine} to {preset} for N times the reference", flush=True)
     figures["cpu_s"] = child_cpu() + time.process_time() - began
     for name, value in figures.items():

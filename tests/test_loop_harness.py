@@ -387,7 +387,8 @@ def test_settle_harness_locks_an_ideal_loop(tmp_path):
 @needs_tools
 @pytest.mark.parametrize("offset_hz, preset", [(0.0, 256), (6e6, 268), (-3e6, 250)])
 def test_cycles_harness_offsets_an_ideal_loop(tmp_path, offset_hz, preset):
-    print(f"cycle harness around an ideal IP {offset_hz / 1e6:+.0f} MHz off: trim, measured delay, first PHE at 0.1 without a retry, count N, sign")
+    print(f"cycle harness around an ideal IP {offset_hz / 1e6:+.0f} MHz off: trim, first PHE at -0.3 from the given "
+          "sampling delay without a retry, count N, sign")
     table = LINEAR_TABLE + offset_hz
     harness.write_table(tmp_path / "oscillator.txt", table)
     harness.compile_harness(tmp_path, "cycles_ideal_loop", {}, "cycles.vvp", extra=[CASES / "cycles_ideal_loop.sv"])
@@ -396,11 +397,11 @@ def test_cycles_harness_offsets_an_ideal_loop(tmp_path, offset_hz, preset):
     log = harness.read_log(tmp_path / "cycles_log.txt")
     kept = harness.tracking(log)
     first = int(np.flatnonzero(log["state"] == harness.TRACKING)[0])
-    assert "sampling delay" in result.stdout
     assert log["attempt"][first] == 1
     assert int(log["fine"][first - 1]) == preset
     assert kept["phe"].size == 11
-    assert kept["phe"][0] == pytest.approx(0.1, abs=0.03)
+    assert kept["phe"][0] == pytest.approx(-0.3, abs=0.03)
+    assert log["phase"][first - 1] == pytest.approx((0.8 - 0.095 * 2.5) % 1.0, abs=0.03)
     assert measure.count_errors(kept["phv"], 10) == 0
     assert measure.sign_ok(kept["phe"], np.concatenate(([preset], kept["fine"][:10]))) == 1
 

@@ -46,12 +46,9 @@ module cycles_harness #(
     logic [15:0] period;
 
     logic [8:0]  preset_fine;
-    logic        edge_found;
-    int          edge_position;
 
     int  state, since, attempt, cycle, samples, log_file, trims, fit_edges;
-    bit  measure_pending;
-    real delay_ps, next_rise, ckv_period, ckv_anchor, reference_phase, first_phe, sample_rise;
+    real delay_ps, next_rise, ckv_period, ckv_anchor, reference_phase, first_phe;
     real fit_start, sum_t, sum_k, sum_kk, sum_kt;
 
     basalt_tick_core #(.NT(80)) core (
@@ -81,16 +78,8 @@ module cycles_harness #(
         .GAIN_USED()
     );
 
-    word_edge #(.NT(80)) sample_edge (
-        .word({q_high, q_middle, q_low}),
-        .found(edge_found),
-        .position(edge_position)
-    );
-
     initial begin
         state = HOLDING;
-        measure_pending = 1'b0;
-        sample_rise = 0.0;
         since = 0;
         attempt = 0;
         cycle = 0;
@@ -172,25 +161,10 @@ module cycles_harness #(
         end
     endtask
 
-    // Measure the delay from the reference edge to the TDC's sampling instant
-    // The word of the sample taken as the logic leaves reset gives the CKV phase that the
-    // TDC saw, and the fitted line gives the phase at the reference edge. The delay then
-    // holds the reference buffer, the FREF tree and the latch's decision together.
-    task automatic measure_delay();
-        real seen, expected, shift;
-        seen = $itor(edge_position) * 256.0 / $itor(PRESET_PERIOD);
-        expected = fraction(ckv_phase(sample_rise + delay_ps));
-        shift = seen - expected;
-        shift = shift - $floor(shift + 0.5);
-        delay_ps = delay_ps + shift * ckv_period;
-        $display("cycles_harness: sampling delay %.1f ps from a word edge at %0d steps", delay_ps, edge_position);
-    endtask
-
     // Make the reference, steered until the first sample and strictly periodic after it
     always begin : reference
         #(next_rise - $realtime);
         ref_clock = 1'b1;
-        sample_rise = $realtime;
         if (ckv_period > 0.0)
             reference_phase = fraction(ckv_phase($realtime));
         next_rise = $realtime + REF_PERIOD_PS;
@@ -203,7 +177,6 @@ module cycles_harness #(
                 drive_rst_n = 1'b1;
                 state = STARTING;
                 since = 0;
-                measure_pending = ckv_period > 0.0;
             end
         end else if (state == STARTING) begin
             since = since + 1;
@@ -221,10 +194,6 @@ module cycles_harness #(
         #(1.0e-3);
         cycle = cycle + 1;
         error = $itor($signed(phe)) / 4096.0;
-        if (measure_pending && edge_found) begin
-            measure_delay();
-            measure_pending = 1'b0;
-        end
         if (state == STARTING && valid) begin
             first_phe = error;
             attempt = attempt + 1;

@@ -22,6 +22,11 @@ PHASE_ONE = 4096
 GAIN_ONE = 16
 LOG_COLUMNS = ("cycle", "time_ps", "attempt", "state", "valid", "phe", "eps", "fine", "period", "phv", "phase")
 TRACKING = 2
+PHASE_OFFSET = 0.5
+
+# CKV periods before the counter's first FREF edge and between its FREF edges
+COUNTER_LEAD = 1e-9
+COUNTER_SPACING = 6
 
 # Icarus runs ahead of ngspice when ngspice rejects a step, and says so on stderr
 REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!")
@@ -372,67 +377,176 @@ class BenchLoop:
         self.ref_hz = ref_hz
         self.alpha = model_loop.ALPHA
         self.rho = model_loop.RHO
+        self.phase_offset = PHASE_OFFSET
 
     def frequency(self, coarse, fine):
         return float(self.hertz(fine))
 
 
 class DelayedPlant(Plant):
-    """The model's plant with the code taken a measured time after each FREF edge.
+    """The model's plant with CKR a measured time after the CKV edge that clocks it.
 
-    The model puts CKR at the second rising CKV edge after FREF. The counter on
-    transistors adds its own delay to that, so the cycle run passes the delay it measured.
+    The plant puts CKR at the second rising CKV edge after the retimer's decision. The
+    counter on transistors adds its own delay from that edge to CKR, which the cycle
+    run measures on the counter alone.
     """
 
-    def __init__(self, parameters, n, coarse, fine, ckr_delay, phase=0.5):
-        super().__init__(parameters, n, coarse, fine, phase=phase, words=False)
+    def __init__(self, parameters, n, coarse, fine, ckr_delay, phase=0.5, skew_s=0.0):
+        super().__init__(parameters, n, coarse, fine, phase=phase, words=False, skew_s=skew_s)
         self.ckr_delay = float(ckr_delay)
+        self.ckr_times = []
 
     def step(self, coarse, fine):
+        current = self.sample()
         old = self.frequency(self.code, self.time)
+        ckr = current.edge_s - current.fref_s + current.period_s + self.ckr_delay
+        ckr = min(max(ckr, 0.0), self.ref_period)
+        self.ckr_times.append(ckr)
         self.code = (int(coarse), fine)
-        new = self.frequency(self.code, self.time + self.ckr_delay)
-        self.clean_phase += old * self.ckr_delay + new * (self.ref_period - self.ckr_delay)
+        new = self.frequency(self.code, self.time + ckr)
+        self.clean_phase += old * ckr + new * (self.ref_period - ckr)
         self.time += self.ref_period
         self.cycle += 1
         return self.sample()
 
 
-def model_phase(frequency, step, n, gain_code, coarse, preset, first_phe, cycles, fraction, position,
-                ckr_delay=None):
-    """Output phase error in cycles of the z-domain model at each sample, from the run's start.
+def model_phase(frequency, step, n, gain_code, coarse, preset, cycles, fraction, offset=0.0, ckr_delay=None,
+                skew=0.0):
+    """Output phase error and PHE in cycles of the z-domain model at each sample, from a run's start.
 
-    The model starts from the run's preset codes and first PHE, with the bench's DCO
-    law, TDC step and NORM_GAIN. fraction is the share of a CKV period from the last
-    rising edge to FREF at the first sample, and position where that sample sat inside
-    its TDC bin (loop_phase.tdc_position), so the model's TDC quantises as the run's did.
+    The model starts from the preset codes with the given DCO law, TDC step and
+    NORM_GAIN, and with the CKV phase at the first sample's TDC sampling instant,
+    fraction, as a share of a period after the last rising edge. offset moves the
+    model's TDC bins by that share of a step, and is 0 where tap 0 sits at the sampling
+    instant. Its first PHE comes from its own TDC, as the logic forms it. With
+    ckr_delay, CKR follows the second CKV edge after the retimer's decision, skew after
+    the sampling instant, by that delay.
     """
     parameters = BenchLoop(frequency, step)
     rate = parameters.frequency(coarse, preset)
     start = (fraction - rate / REF_HZ) % 1.0
     if ckr_delay is None:
-        plant = Plant(parameters, n, coarse, preset, phase=start, words=False)
+        plant = Plant(parameters, n, coarse, preset, phase=start, words=False, skew_s=skew)
     else:
-        if not 0 < ckr_delay < REF_PERIOD:
-            raise HarnessError(f"CKR delay {ckr_delay * 1e9:.3f} ns is outside one reference period")
-        plant = DelayedPlant(parameters, n, coarse, preset, ckr_delay, phase=start)
-    rise = fraction / rate / step
-    tdc = model_loop.Tdc(step, 1 / rate, offset=(position - (rise - np.floor(rise))) % 1.0)
+        if not 0 < ckr_delay < REF_PERIOD / 2:
+            raise HarnessError(f"CKR delay {ckr_delay * 1e12:.1f} ps is outside half a reference period")
+        plant = DelayedPlant(parameters, n, coarse, preset, ckr_delay, phase=start, skew_s=skew)
+    tdc = model_loop.Tdc(step, 1 / rate, offset=offset % 1.0)
     driver = calibration.Driver(plant, tdc)
-    phe, output = calibration.track(driver, n, coarse, preset, gain_code, cycles, first_error=first_phe)
-    return first_phe - (output - output[0]), phe
+    phe, output = calibration.track(driver, n, coarse, preset, gain_code, cycles)
+    return phe[0] - (output - output[0]), phe
 
 
-def measured_ckr_delay(reference, ckr_times):
-    """Mean time from each FREF edge to the CKR edge that follows it, in seconds."""
-    reference = np.asarray(reference, dtype=float)
-    delays = []
-    for ckr in np.asarray(ckr_times, dtype=float):
-        before = reference[reference < ckr]
-        if before.size == 0:
-            raise HarnessError(f"no FREF edge before the CKR at {ckr * 1e9:.3f} ns")
-        delays.append(ckr - before[-1])
-    return float(np.mean(delays))
+def step_target(period, step, skew, tolerance_steps, cycles=0.3, least_steps=10.5, wrap_margin=0.03,
+                overshoot=0.2):
+    """First phase error in cycles for a loop run's phase step, signed against the retimer.
+
+    A lasting phase error e puts the last rising CKV edge (0.5 - e) periods before the
+    TDC's sampling instant. With the retimer deciding skew before that instant, an error
+    between 0.5 - |skew| / period and 0.5 puts that edge between the two decisions and
+    the count one cycle off, so the step is taken with the sign of skew, whose far side
+    only meets the wrap at half a cycle. The size is the larger of cycles and least_steps,
+    and no accepted start may come nearer the wrap than wrap_margin. The response may
+    swing past zero by overshoot of the step, which must stay clear of the window.
+    """
+    period, step, skew = float(period), float(step), float(skew)
+    if not (np.isfinite(period) and np.isfinite(step) and np.isfinite(skew) and period > 0 and step > 0):
+        raise HarnessError(f"period {period!r} s, step {step!r} s and skew {skew!r} s must be finite")
+    share = step / period
+    size = max(cycles, least_steps * share)
+    limit = 0.5 - wrap_margin - tolerance_steps * share
+    if size > limit:
+        size = limit
+    if size < 10 * share:
+        raise HarnessError(f"a step of 10 TDC steps ({10 * share:.3f} cycle) with {tolerance_steps} steps of "
+                           f"acceptance comes within {wrap_margin} cycle of the wrap")
+    sign = 1.0 if skew > 0 else -1.0
+    window = abs(skew) / period
+    if window >= 0.5 - overshoot * size:
+        raise HarnessError(f"the retimer's skew of {skew * 1e12:.1f} ps leaves no room for the step's overshoot")
+    return sign * size
+
+
+def counter_lines(setup, period, edges, stop, loads):
+    """Deck of the counter alone, CKV and FREF from inverters on ideal pulses."""
+    high = COUNTER_SPACING * period / 2
+    vdd = f"{setup.vdd:.6g}"
+    points = [f"0 {vdd}"]
+    for when in edges:
+        points += [f"{when - 10e-12:.6g} {vdd}", f"{when + 10e-12:.6g} 0",
+                   f"{when + high - 10e-12:.6g} 0", f"{when + high + 10e-12:.6g} {vdd}"]
+    return [
+        "* Counter delay",
+        f".include {setup.header}",
+        f".include {setup.netlist}",
+        ".options method=trap",
+        "",
+        "* Supply, ramped because the TSPC nodes float at DC",
+        "Vdd vdd 0 PWL(0 0 50p {vdd})",
+        "",
+        "* CKV from the DCO's 8-fin output stage with its 10 fF load",
+        f"Vckv ckv_source 0 PULSE({{vdd}} 0 {COUNTER_LEAD:g} 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})",
+        "Nckv_p ckv ckv_source vdd vdd pmos_lvt l=20n nfin=8",
+        "Nckv_n ckv ckv_source 0 0 nmos_lvt l=20n nfin=8",
+        "Cckv ckv 0 {10f*cfac}",
+        "",
+        "* FREF from a 4-fin inverter, as the reference buffer's output stage",
+        "Vfref fref_source 0 PWL(" + " ".join(points) + ")",
+        "Nfref_p fref fref_source vdd vdd pmos_lvt l=20n nfin=4",
+        "Nfref_n fref fref_source 0 0 nmos_lvt l=20n nfin=4",
+        "Cfref fref 0 {2f*cfac}",
+        "",
+        "Xcounter ckv fref ckr " + " ".join(f"phv{i}" for i in range(6)) + " div64 vdd 0 counter",
+        *loads,
+        "",
+        ".control",
+        f"tran 1p {stop:.6g} 0 2p uic",
+        "wrdata counter_delay.txt v(ckv) v(fref) v(ckr)",
+        ".endc",
+        ".end",
+    ]
+
+
+def counter_delay(setup, folder, period, fractions, sample_delay, loads):
+    """Delay from the CKV edge that clocks CKR to CKR, on the counter alone, at each FREF phase.
+
+    FREF rises so that the CKV phase at the TDC's sampling instant, sample_delay after
+    FREF, takes each value of fractions. Returns the mean delay from the clocking edge,
+    the delays from FREF to CKR and the phases met, all from the waves.
+    """
+    fractions = np.asarray(fractions, dtype=float)
+    if fractions.size < 1 or not np.all(np.isfinite(fractions)):
+        raise HarnessError("no CKV phase to place FREF at")
+    first_rise = COUNTER_LEAD + period
+    edges = [first_rise + (COUNTER_SPACING * (k + 1)) * period + (fraction % 1.0) * period - sample_delay
+             for k, fraction in enumerate(fractions)]
+    stop = edges[-1] + (COUNTER_SPACING - 1) * period
+    folder = Path(folder)
+    spice.run("\n".join(counter_lines(setup, period, edges, stop, loads)) + "\n", folder, "counter_delay")
+    t, waves = spice.read_table(folder / "counter_delay.txt", columns=3)
+    if t[-1] < stop * (1 - 1e-6):
+        raise HarnessError(f"the counter run stopped at {t[-1]:.4g} s of {stop:.4g} s")
+    level = setup.vdd / 2
+    clock = measure.crossings(t, waves[:, 0], level)
+    reference = measure.crossings(t, waves[:, 1], level)
+    ckr = measure.crossings(t, waves[:, 2], level)
+    reference = reference[reference > COUNTER_LEAD + period]
+    if reference.size != fractions.size:
+        raise HarnessError(f"the counter run shows {reference.size} FREF edges, {fractions.size} placed")
+    from_edge, from_fref, phases = [], [], []
+    for k, when in enumerate(reference):
+        end = reference[k + 1] if k + 1 < reference.size else t[-1]
+        after = ckr[(ckr > when) & (ckr < end)]
+        if after.size != 1:
+            raise HarnessError(f"{after.size} CKR edges follow the FREF edge at {when * 1e9:.3f} ns, 1 expected")
+        clocking = clock[clock < after[0]]
+        last = clock[clock < when + sample_delay]
+        if clocking.size == 0 or last.size == 0:
+            raise HarnessError("no CKV edge ahead of CKR in the counter run")
+        from_edge.append(after[0] - clocking[-1])
+        from_fref.append(after[0] - when)
+        phases.append((when + sample_delay - last[-1]) / period)
+    return float(np.mean(from_edge)), np.array(from_fref), np.array(phases), np.array(from_edge)
 
 
 def run_cosim(deck, folder, name, expect=()):

@@ -11,7 +11,8 @@ module cycles_ideal_loop #(
     parameter real STEP_PS = 7.0,
     parameter real FREF_DELAY_PS = 80.0,
     parameter real SAMPLE_DELAY_PS = 25.0,
-    parameter real CHAIN_DELAY_PS = 10.0
+    parameter real CHAIN_DELAY_PS = 10.0,
+    parameter real TARGET = -0.3
 ) ();
 
     logic        ref_clock, fref, ckv, ckr, done;
@@ -26,7 +27,8 @@ module cycles_ideal_loop #(
         .PRESET_FINE(PRESET_FINE),
         .PRESET_PERIOD(PRESET_PERIOD),
         .GAIN_HZ(0.5e6),
-        .DELAY_PS(0.0)
+        .TARGET(TARGET),
+        .DELAY_PS(FREF_DELAY_PS + SAMPLE_DELAY_PS - CHAIN_DELAY_PS)
     ) harness (
         .ckv(ckv),
         .ckr(ckr),

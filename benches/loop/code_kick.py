@@ -1,0 +1,115 @@
+"""DCO code-change kick"""
+import argparse
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT))
+
+from basalt_tick import dco, measure, spice  # noqa: E402
+
+CELLS = ["regulator", "dco"]
+PLATES = ["f0", "f2", "f4", "f5", "u2"]
+BEFORE = 2.0e-9
+AFTER_START = 0.8e-9
+AFTER_STOP = 2.85e-9
+
+
+def arguments():
+    parser = argparse.ArgumentParser(description="DCO on its code buffers stepped through fine codes, with the "
+                                     "phase kick of each code change against its static law")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--band", type=int, default=22)
+    parser.add_argument("--codes", default="237,221,220,224,223,227,226,230,200,232,200,255,256,255",
+                        help="fine codes in order, the first held longest")
+    parser.add_argument("--slot", type=float, default=2.9e-9, help="time each later code is held, in s")
+    parser.add_argument("--max-step", type=float, default=1e-12)
+    parser.add_argument("--reuse", action="store_true", help="read the waves of the last run again")
+    return parser.parse_args()
+
+
+def closed_weight(before, after):
+    """Fine LSBs whose switches close and open at a code change."""
+    old = dict(dco.fine_plates(before))
+    new = dict(dco.fine_plates(after))
+    weights = {f"f{bit}": 2 ** bit for bit in range(7)} | {f"u{segment}": 128 for segment in (1, 2, 3)}
+    closing = sum(weights[plate] for plate in new if new[plate] and not old[plate])
+    opening = sum(weights[plate] for plate in new if old[plate] and not new[plate])
+    return closing, opening
+
+
+def line(edges, index):
+    slope, offset = np.polyfit(index.astype(float), edges[index], 1)
+    return slope, offset
+
+
+def kick(edges, change):
+    """Delay in s of the CKV edges after a code change against an instant change of rate.
+
+    Lines through the edges over BEFORE ahead of the change and from AFTER_START to
+    AFTER_STOP after it, both against the edge count, are met at the change, so a
+    positive kick is a stretched period.
+    """
+    before = np.flatnonzero((edges > change - BEFORE) & (edges < change))
+    after = np.flatnonzero((edges > change + AFTER_START) & (edges < change + AFTER_STOP))
+    if before.size < 4 or after.size < 4:
+        raise ValueError(f"too few CKV edges around the change at {change * 1e9:.3f} ns")
+    old_period, old_offset = line(edges, before)
+    new_period, new_offset = line(edges, after)
+    count = (change - old_offset) / old_period
+    return new_offset + new_period * count - change, old_period, new_period
+
+
+def main():
+    args = arguments()
+    began = resource.getrusage(resource.RUSAGE_CHILDREN)
+    setup = spice.setup(CELLS, args.corner, ROOT / "build" / "code_kick" / args.corner)
+    fine = [int(code) for code in args.codes.split(",")]
+    codes = [(args.band, code) for code in fine]
+    timing = dco.Timing(start=1.5e-9, settle=0.3e-9, window=args.slot - 0.3e-9, max_step=args.max_step, edge=20e-12)
+    schedule = dco.Schedule(timing, codes, [400e-12] * len(codes))
+    schedule.step = args.max_step
+    print(f"code kick at {setup.corner}: band {args.band}, codes {' '.join(map(str, fine))}, "
+          f"{schedule.stop * 1e9:.1f} ns", flush=True)
+
+    # Run the DCO on its regulator and code buffers
+    if not args.reuse:
+        nodeset = dco.regulator_nodeset(setup, setup.folder, "code_kick")
+        text = dco.deck(setup, codes, schedule, "code_kick.txt", nodeset=nodeset, hold=True)
+        probes = " ".join(f"v(xdco.{plate})" for plate in PLATES) + " v(xdco.ring3) v(fine5) v(fine4)"
+        text = text.replace("wrdata code_kick.txt v(ckv) i(vmeter) v(vreg_dco)",
+                            f"wrdata code_kick.txt v(ckv) i(vmeter) v(vreg_dco) {probes}")
+        spice.run(text, setup.folder, "code_kick")
+    t, values = spice.read_table(setup.folder / "code_kick.txt", columns=3 + len(PLATES) + 3)
+    t, values = dco.unique_times(t, values)
+    if t[-1] < schedule.stop * (1 - 1e-6):
+        raise spice.SimulationError(f"the run stopped at {t[-1]:.4g} s of {schedule.stop:.4g} s")
+    edges = measure.crossings(t, values[:, 0], setup.vdd / 2)
+
+    # Read the kick of every change
+    print("change      closes opens  kick ps  cycles   period before/after ps   VREG mV", flush=True)
+    for slot in range(1, len(codes)):
+        change = schedule.changes[slot]
+        delay, old, new = kick(edges, change)
+        closing, opening = closed_weight(fine[slot - 1], fine[slot])
+        vreg = np.interp(change + 0.3e-9, t, values[:, 2]) - np.interp(change - 0.05e-9, t, values[:, 2])
+        print(f"{fine[slot - 1]:3d} -> {fine[slot]:3d}  {closing:5d} {opening:5d}  {delay * 1e12:7.2f}  "
+              f"{delay / new:7.4f}   {old * 1e12:7.2f} {new * 1e12:7.2f}   {vreg * 1e3:+6.2f}", flush=True)
+        for column, name in enumerate(PLATES + ["ring3", "fine5", "fine4"], start=3):
+            window = (t > change - 0.1e-9) & (t < change + 1.5e-9)
+            low, high = values[window, column].min(), values[window, column].max()
+            if name not in ("ring3",):
+                settled = np.interp(change + 1.5e-9, t, values[:, column])
+                start = np.interp(change - 0.05e-9, t, values[:, column])
+                print(f"    {name}: {start:.3f} V before, {settled:.3f} V at 1.5 ns, range {low:.3f} to {high:.3f}",
+                      flush=True)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime - began.ru_utime - began.ru_stime:.0f}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
