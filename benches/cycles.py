@@ -1,6 +1,5 @@
 """Cycle run bench"""
 import argparse
-import math
 import os
 import re
 import resource
@@ -16,7 +15,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
-import tdc as tdc_bench  # noqa: E402
 from basalt_tick import dco, loop_phase, measure, regulator_start, spice  # noqa: E402
 from loop import harness  # noqa: E402
 from model.plant import retimer_skew  # noqa: E402
@@ -303,20 +301,6 @@ def judge(folder, table, vdd, n, period, blocks):
     return figures, preset
 
 
-def tdc_block(setup):
-    """TDC step, sampling delay and reference buffer delay from the TDC bench's run at the corner."""
-    ckv_period = 0.5e-9
-    cycles = math.ceil((tdc_bench.REF_PERIOD_MIN + 100e-12) / ckv_period)
-    period = cycles * ckv_period - 100e-12
-    samples = 5
-    spice.run(tdc_bench.deck(setup, ckv_period, period, samples), setup.folder, "tdc")
-    figures = tdc_bench.analyse(setup.folder, setup.vdd, ckv_period, period, samples, False)
-    for name in ("step_ps", "sample_delay_ps", "refbuf_delay_ps"):
-        if not math.isfinite(figures.get(name, math.nan)):
-            raise ValueError(f"the TDC block run gave no {name}")
-    return figures["step_ps"] * 1e-12, figures["sample_delay_ps"] * 1e-12, figures["refbuf_delay_ps"] * 1e-12
-
-
 def run(args):
     began = time.process_time()
     signoff = bool(os.environ.get("SIGNOFF_HEADER"))
@@ -334,7 +318,7 @@ def run(args):
           f"{location.gain_hz / 1e6:.4f} MHz per LSB", flush=True)
 
     # Measure the TDC step, its sampling delay and the reference buffer's delay
-    step, sample_delay, refbuf_delay = tdc_block(setup)
+    step, sample_delay, refbuf_delay = harness.tdc_block(setup)
     print(f"TDC block: step {step * 1e12:.2f} ps, {period / step:.2f} steps a period, sampling "
           f"{sample_delay * 1e12:.1f} ps after FREF, reference buffer {refbuf_delay * 1e12:.1f} ps", flush=True)
 

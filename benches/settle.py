@@ -139,8 +139,13 @@ def deck(setup, vvp, current, conditions, stop, max_step):
     return "\n".join(lines) + "\n"
 
 
-def judge(folder, n, step, step_cycles, gain, table, coarse, preset, limit):
-    """Figures of a finished settling run, from its harness log, and the model's run from the same start."""
+def judge(folder, n, step, step_cycles, gain, table, coarse, preset, limit, sample_delay):
+    """Figures of a finished settling run, from its harness log, and the model's run from the same start.
+
+    The model takes the oscillator table from dco.locate, the TDC step and sampling
+    delay from the TDC block, and the oscillator phase that the harness steered the
+    first sample to.
+    """
     folder = Path(folder)
 
     # Judge the samples that were kept
@@ -158,23 +163,39 @@ def judge(folder, n, step, step_cycles, gain, table, coarse, preset, limit):
     phase = harness.logged_phase(log, phe[0], n)
     print("output phase error " + " ".join(f"{value:.4f}" for value in phase), flush=True)
 
-    # Run the model from the same start on the oscillator's own table
+    # Run the model from the steered oscillator phase at the TDC's sampling instant
     # The harness's counter places CKR at the second rising CKV edge after FREF, as the model does.
     first_row = int(np.flatnonzero(log["state"] == harness.TRACKING)[0])
-    fraction = float(log["phase"][first_row - 1] % 1.0)
-    position, share = loop_phase.tdc_position(phase, phe, step_cycles)
-    model, model_phe = harness.model_phase(lambda code: table[int(code)], step, n, gain, coarse,
-                                           preset, phe[0], phe.size, fraction, position)
-    print(f"model on the oscillator table, first edge {fraction:.3f} cycles before FREF, {position:.2f} of a TDC "
-          f"step into its bin ({share:.0%} of the PHE steps explained)", flush=True)
+    rate = float(table[preset])
+    fraction = float(log["phase"][first_row - 1] + rate * sample_delay) % 1.0
+    model, model_phe = harness.model_phase(lambda code: table[int(code)], step, n, gain, coarse, preset, phe.size,
+                                           fraction)
+    print(f"model from the oscillator table (dco.locate, {rate / 1e9:.5f} GHz at fine {preset}), TDC step "
+          f"{step * 1e12:.2f} ps and sampling {sample_delay * 1e12:.1f} ps after FREF (TDC block), first sample "
+          f"{fraction:.3f} of a period after a rising edge (harness's oscillator phase), NORM_GAIN {gain}",
+          flush=True)
     print("model output phase error " + " ".join(f"{value:.4f}" for value in model), flush=True)
-    print(f"model PHE differs from the run's by up to {loop_phase.agreement_pct(phe, model_phe):.1f}% of the "
-          "first PHE, which the edge-time comparison does not use", flush=True)
+
+    # Run the model against itself with its TDC bins half a step away
+    shifted, _ = harness.model_phase(lambda code: table[int(code)], step, n, gain, coarse, preset, phe.size,
+                                     fraction, 0.5)
+    floor = loop_phase.agreement_pct(shifted, model)
+
+    # Show where the run's PHE steps place the first sample in its bin, which the model does not take
+    try:
+        position, share = loop_phase.tdc_position(phase, phe, step_cycles)
+        print(f"diagnostic: the run's PHE steps place the first sample {position:.2f} of a TDC step into its bin "
+              f"({share:.0%} explained), the block figures {(fraction / (rate * step)) % 1.0:.2f}", flush=True)
+    except ValueError as error:
+        print(f"diagnostic: no bin position from the run's PHE ({error})", flush=True)
 
     figures = {"locked": 0 if lock is None else 1}
     if lock is not None:
         figures["lock_cycle"] = lock
     figures["agreement_pct"] = loop_phase.agreement_pct(phase, model)
+    figures["agreement_floor_pct"] = floor
+    print(f"agreement {figures['agreement_pct']:.2f}% beside the model's {floor:.2f}% against itself with its TDC "
+          "bins half a step away", flush=True)
     figures["cycles_run"] = phe.size
     figures["phe_initial"] = phe[0]
     return figures
@@ -217,11 +238,12 @@ def run(args):
     # failed at ff with every node at NaN.
     conditions += regulator_start.lines(regulator_start.solve(setup, setup.folder, current, "regulator_alone"))
 
-    # Measure the TDC step
-    step = float(tdc.step(setup, setup.folder))
+    # Measure the TDC step and its sampling delay
+    step, sample_delay, _ = harness.tdc_block(setup)
     step_cycles = step / period
     span = tdc.span(step)
-    print(f"TDC step {step * 1e12:.2f} ps, {step_cycles:.4f} cycles, span {span * 1e12:.0f} ps", flush=True)
+    print(f"TDC block: step {step * 1e12:.2f} ps, {step_cycles:.4f} cycles, span {span * 1e12:.0f} ps, sampling "
+          f"{sample_delay * 1e12:.1f} ps after FREF", flush=True)
 
     # Normalise the loop gain, saturated as the register would be
     gain = harness.norm_gain(location.gain_hz, clamp=True)
@@ -248,6 +270,7 @@ def run(args):
         "STEP": step_cycles,
         "TARGET": TARGET_PHE,
         "TOLERANCE": TOLERANCE_STEPS * step_cycles,
+        "DELAY_PS": sample_delay * 1e12,
         "ATTEMPTS": ATTEMPTS,
         "HOLD": HOLD,
         "LIMIT": args.limit,
@@ -265,7 +288,8 @@ def run(args):
     run_cpu = child_cpu() - before
     print(f"settling run CPU {run_cpu:.0f} s", flush=True)
 
-    figures = judge(setup.folder, n, step, step_cycles, gain, table, location.coarse, location.fine, args.limit)
+    figures = judge(setup.folder, n, step, step_cycles, gain, table, location.coarse, location.fine, args.limit,
+                    sample_delay)
     figures["cpu_s"] = child_cpu() + time.process_time() - began
     for name, value in figures.items():
         print(f"{name} = {value:.5g}", flush=True)

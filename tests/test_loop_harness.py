@@ -603,51 +603,73 @@ def linear_dco(code):
     return 2.5e9 - 0.25e6 * (code - 256)
 
 
-def test_delayed_plant_takes_the_code_at_its_ckr_delay():
-    print("one cycle with the code moved 10 codes at 0.7 ns after FREF")
-    plant = harness.DelayedPlant(harness.BenchLoop(linear_dco, 9.7e-12), 10, 19, 256, 0.7e-9, phase=0.25)
+def test_delayed_plant_takes_the_code_its_ckr_delay_after_the_second_edge():
+    print("one cycle with the code moved 10 codes 36 ps after the second CKV edge after a retimer 40 ps early")
+    parameters = harness.BenchLoop(linear_dco, 9.7e-12)
+    plant = harness.DelayedPlant(parameters, 10, 19, 256, 36e-12, phase=0.25, skew_s=-40e-12)
     start = plant.clean_phase
     plant.step(19, 246)
-    expected = 2.5e9 * 0.7e-9 + linear_dco(246) * (harness.REF_PERIOD - 0.7e-9)
+    period = 1 / linear_dco(256)
+    ckr = 1.75 * period + 36e-12
+    assert plant.ckr_times[0] == pytest.approx(ckr)
+    expected = linear_dco(256) * ckr + linear_dco(246) * (harness.REF_PERIOD - ckr)
     assert plant.clean_phase - start == pytest.approx(expected, abs=1e-9)
 
 
-@pytest.mark.parametrize("first", [0.1, -0.1])
-def test_model_phase_starts_at_the_first_phe_and_corrects_it(first):
-    print(f"model from a first PHE of {first} at N = 10")
+@pytest.mark.parametrize("fraction", [0.8, 0.2])
+def test_model_phase_starts_from_its_own_tdc_and_corrects_the_error(fraction):
+    print(f"model from a CKV edge {fraction} of a period before the sample at N = 10")
     gain = harness.norm_gain(-0.25e6)
-    phase, phe = harness.model_phase(linear_dco, 9.7e-12, 10, gain, 19, 256, first, 30, 0.3, 0.5, 0.7e-9)
+    phase, phe = harness.model_phase(linear_dco, 9.7e-12, 10, gain, 19, 256, 30, fraction, 0.0, 36e-12)
+    step_cycles = 9.7e-12 * 2.5e9
     assert phase.size == phe.size == 30
-    assert phase[0] == pytest.approx(first)
-    assert phe[0] == pytest.approx(first)
-    assert np.sign(phase[1:4] - phase[0]).tolist() == [0, -np.sign(first), -np.sign(first)]
-    assert abs(phase[-1]) < 0.3 * abs(first)
+    assert phase[0] == pytest.approx(phe[0])
+    assert phe[0] == pytest.approx(0.5 - fraction, abs=step_cycles)
+    assert np.sign(phase[2:5] - phase[0]).tolist() == [-np.sign(phe[0])] * 3
+    assert abs(phase[-1]) < 0.3 * abs(phe[0])
 
 
-def test_model_against_itself_half_a_step_apart_differs_less_in_phase_than_in_phe():
-    print("model from one start over eleven cycles, quantised half a TDC step apart: PHE and edge-time metrics")
+def test_model_phase_offset_moves_the_first_phe_by_whole_steps():
+    print("model from one phase with its TDC bins moved by 0, 0.5 and 0.8 of a step")
     gain = harness.norm_gain(-0.25e6)
     step_cycles = 9.7e-12 * 2.5e9
-    runs = [harness.model_phase(linear_dco, 9.7e-12, 10, gain, 19, 256, 0.25, 11, 0.3, position)
-            for position in (0.25, 0.75)]
-    by_phe = loop_phase.agreement_pct(runs[0][1], runs[1][1])
-    by_phase = loop_phase.agreement_pct(runs[0][0], runs[1][0])
-    print(f"PHE differs by {by_phe:.1f}% of the offset ({by_phe / 100 * 0.25 / step_cycles:.2f} steps), "
-          f"the output phase by {by_phase:.1f}%")
-    assert by_phe / 100 * 0.25 > 0.9 * step_cycles
-    assert by_phase < 0.6 * by_phe
+    runs = [harness.model_phase(linear_dco, 9.7e-12, 10, gain, 19, 256, 11, 0.8 + 0.3 * step_cycles, offset)
+            for offset in (0.0, 0.5, 0.8)]
+    moves = [(runs[0][1][0] - run[1][0]) / step_cycles for run in runs]
+    print(f"first PHE moved by {moves} steps")
+    assert moves == pytest.approx([0.0, 0.0, 1.0], abs=0.05)
+    assert loop_phase.agreement_pct(runs[2][0], runs[0][0]) > 0
 
 
-def test_ckr_delay_is_the_mean_from_each_fref_edge():
-    print("CKR 0.70 and 0.72 ns after their FREF edges")
-    reference = np.array([1e-9, 5e-9, 9e-9])
-    assert harness.measured_ckr_delay(reference, [5.70e-9, 9.72e-9]) == pytest.approx(0.71e-9)
-    with pytest.raises(harness.HarnessError):
-        harness.measured_ckr_delay(reference, [0.5e-9])
-
-
-@pytest.mark.parametrize("delay", [0.0, -1e-10, 4.2e-9])
-def test_model_phase_refuses_a_ckr_delay_outside_the_period(delay):
+@pytest.mark.parametrize("delay", [0.0, -1e-10, 2.1e-9])
+def test_model_phase_refuses_a_ckr_delay_outside_half_the_period(delay):
     print(f"model refuses a CKR delay of {delay} s")
     with pytest.raises(harness.HarnessError):
-        harness.model_phase(linear_dco, 9.7e-12, 10, 16000, 19, 256, 0.1, 11, 0.3, 0.5, delay)
+        harness.model_phase(linear_dco, 9.7e-12, 10, 16000, 19, 256, 11, 0.3, 0.0, delay)
+
+
+@pytest.mark.parametrize("period, step, skew, sign, steps", [
+    (400e-12, 9.44e-12, -51.1e-12, -1, 12.7),
+    (333.3e-12, 12.4e-12, -68.0e-12, -1, 10.5),
+    (500e-12, 7.35e-12, -31.6e-12, -1, 20.4),
+    (400e-12, 9.44e-12, 51.1e-12, 1, 12.7),
+])
+def test_step_target_takes_the_skew_sign_and_at_least_ten_steps(period, step, skew, sign, steps):
+    target = harness.step_target(period, step, skew, 2)
+    print(f"period {period * 1e12:.0f} ps, step {step * 1e12:.2f} ps, skew {skew * 1e12:+.1f} ps: "
+          f"{target:+.4f} cycle, {target * period / step:+.1f} steps")
+    assert np.sign(target) == sign
+    assert abs(target) * period / step == pytest.approx(steps, abs=0.1)
+    assert abs(target) + 2 * step / period <= 0.47 + 1e-9
+
+
+@pytest.mark.parametrize("period, step, skew", [
+    (333.3e-12, 16e-12, -68e-12),
+    (400e-12, 9.44e-12, -190e-12),
+    (400e-12, float("nan"), -51e-12),
+    (-400e-12, 9.44e-12, -51e-12),
+])
+def test_step_target_refuses_a_step_that_cannot_fit(period, step, skew):
+    print(f"no step for period {period} s, step {step} s, skew {skew} s")
+    with pytest.raises(harness.HarnessError):
+        harness.step_target(period, step, skew, 2)

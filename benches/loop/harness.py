@@ -1,4 +1,5 @@
 """Loop harness"""
+import math
 import re
 import shutil
 import subprocess
@@ -547,6 +548,23 @@ def counter_delay(setup, folder, period, fractions, sample_delay, loads):
         from_fref.append(after[0] - when)
         phases.append((when + sample_delay - last[-1]) / period)
     return float(np.mean(from_edge)), np.array(from_fref), np.array(phases), np.array(from_edge)
+
+
+def tdc_block(setup):
+    """TDC step, sampling delay and reference buffer delay from the TDC bench's run at the corner."""
+    # The TDC bench lies beside the loop folder, on the path of every bench script
+    import tdc as tdc_bench
+
+    ckv_period = 0.5e-9
+    cycles = math.ceil((tdc_bench.REF_PERIOD_MIN + 100e-12) / ckv_period)
+    period = cycles * ckv_period - 100e-12
+    samples = 5
+    spice.run(tdc_bench.deck(setup, ckv_period, period, samples), setup.folder, "tdc")
+    figures = tdc_bench.analyse(setup.folder, setup.vdd, ckv_period, period, samples, False)
+    for name in ("step_ps", "sample_delay_ps", "refbuf_delay_ps"):
+        if not math.isfinite(figures.get(name, math.nan)):
+            raise ValueError(f"the TDC block run gave no {name}")
+    return figures["step_ps"] * 1e-12, figures["sample_delay_ps"] * 1e-12, figures["refbuf_delay_ps"] * 1e-12
 
 
 def run_cosim(deck, folder, name, expect=()):
