@@ -33,7 +33,7 @@ A per-change figure would need the kick at the loop's own point in the ring's cy
 
 ## A weakness of the bank
 
-In lock the fine code dithers by a few LSB. Wherever the lock point sits next to a carry of bit 5, each update closes about 32 LSB and moves the phase by 2 to 4 ps. Next to 127 and 128, 255 and 256, or 383 and 384, each update closes a segment of 128 LSB and moves it by about 12 ps, 0.03 of a period. These kicks repeat at the loop's updates, so they add deterministic jitter and a reference spur that neither the model nor the jitter budget has. The same charge is drawn after any step of the coarse bank.
+In lock the fine code dithers by a few LSB. Wherever the lock point sits next to a carry of bit 5, each update closes about 32 LSB and moves the phase by up to 4 ps. Next to 127 and 128, 255 and 256, or 383 and 384, each update closes a segment of 128 LSB and moves it by about 12 ps, 0.03 of a period. These kicks repeat at the loop's updates, so they add deterministic jitter and a reference spur that neither the model nor the jitter budget has. The same charge is drawn after any step of the coarse bank.
 
 The proposed mend, not applied here because every row that runs the DCO would have to be run again:
 
