@@ -200,8 +200,10 @@ class Blocks:
     frequency and gain_hz are the DCO's rate at fine and its local fine gain, from
     dco.locate. step, sample_delay and refbuf_delay come from the TDC measurement,
     ckr_delay (CKV edge to CKR) from the counter alone, and skew is the retimer's
-    decision less the TDC's sampling instant. start_delay is the time from the harness's
-    reference event to the TDC's sampling instant, which the harness steers with.
+    decision less the TDC's sampling instant. kicks gives the stretch of the CKV edges
+    at a fine-code change, from the DCO on its code buffers. start_delay is the time
+    from the harness's reference event to the TDC's sampling instant, which the harness
+    steers with.
     """
     coarse: int
     fine: int
@@ -215,6 +217,7 @@ class Blocks:
     skew_source: str
     gain_code: int
     target: float
+    kicks: object = None
 
     @property
     def start_delay(self):
@@ -266,17 +269,22 @@ def judge(folder, table, vdd, n, period, blocks):
 
     # Start the model at the preset phase that the harness steered the first sample to
     # The harness logs the CKV phase at each reference event from its line through the
-    # CKV edges at the preset, and the TDC samples start_delay later.
+    # CKV edges at the preset, which its bridge registers late, and the TDC samples
+    # start_delay after the event.
     rate = blocks.rate(preset)
-    fraction = (float(log["phase"][first_row - 1]) + blocks.start_delay * rate) % 1.0
+    fraction = (float(log["phase"][first_row - 1]) + (blocks.start_delay + harness.BRIDGE_DELAY) * rate) % 1.0
     model, model_phe = harness.model_phase(blocks.rate, blocks.step, n, blocks.gain_code, blocks.coarse, preset,
-                                           phe.size, fraction, 0.0, blocks.ckr_delay, blocks.skew)
+                                           phe.size, fraction, 0.0, blocks.ckr_delay, blocks.skew, blocks.kicks)
     print(f"model from {rate / 1e9:.5f} GHz at fine {preset} and {blocks.gain_hz / 1e6:.4f} MHz per LSB (dco.locate, "
           f"{blocks.frequency / 1e9:.5f} GHz at fine {blocks.fine}), TDC step {blocks.step * 1e12:.2f} ps and "
           f"sampling {blocks.sample_delay * 1e12:.1f} ps after FREF (TDC block), CKR {blocks.ckr_delay * 1e12:.1f} ps "
           f"after its CKV edge (counter block), retimer skew {blocks.skew * 1e12:.1f} ps ({blocks.skew_source}), "
           f"first sample {fraction:.3f} of a period after a rising edge (harness preset phase), "
           f"NORM_GAIN {blocks.gain_code}", flush=True)
+    if blocks.kicks is not None:
+        changes = [(int(old), int(new)) for old, new in zip(fine[:-1], fine[1:]) if old != new]
+        print("kicks that the DCO block gives the run's code changes " + " ".join(
+            f"{old}>{new}:{blocks.kicks(old, new) * 1e12:+.2f}ps" for old, new in changes), flush=True)
     print("model output phase error " + " ".join(f"{value:.4f}" for value in model), flush=True)
     print("model output phase increments " + " ".join(f"{value:+.4f}" for value in np.diff(model)), flush=True)
     print("model PHE " + " ".join(f"{value:.4f}" for value in model_phe), flush=True)
@@ -338,6 +346,12 @@ def run(args):
                                             f"after FREF at phase {share:.3f}"
                                             for edge, delay, share in zip(from_edge, from_fref, phases)), flush=True)
 
+    # Measure the kick of each fine element on the DCO, with the code timed as the loop times it
+    kicks, codes = harness.code_kicks(setup, setup.folder, location.coarse, location.fine, period, ckr_delay)
+    print(f"DCO code kicks from fine {codes[0]}, each element alone: " + ", ".join(
+        f"{plate} {kicks.closing[plate] * 1e12:+.2f} ps closing and {kicks.opening[plate] * 1e12:+.2f} ps opening"
+        for plate in kicks.closing), flush=True)
+
     # Normalise the loop gain, saturated as the register would be
     gain = harness.norm_gain(location.gain_hz, clamp=True)
     ratio = harness.REF_HZ / abs(location.gain_hz)
@@ -347,7 +361,7 @@ def run(args):
               f"over the register's {largest:.0f}, so the loop runs at {100 * largest / ratio:.0f}% of its gain",
               flush=True)
     blocks = Blocks(location.coarse, location.fine, location.frequency, location.gain_hz, step, sample_delay,
-                    refbuf_delay, ckr_delay, skew, skew_source, gain, step_phe)
+                    refbuf_delay, ckr_delay, skew, skew_source, gain, step_phe, kicks)
     print(f"harness steers the TDC's sampling instant {blocks.start_delay * 1e12:.1f} ps after its reference event",
           flush=True)
 

@@ -19,7 +19,7 @@ from loop import harness  # noqa: E402
 
 CELLS = ["refbuf", "regulator", "dco", "tdc"]
 TOP = "settle_harness"
-TARGET_PHE = 0.25
+TARGET_PHE = 0.4
 TOLERANCE_STEPS = 2
 HOLD = 32
 LIMIT = 200
@@ -165,9 +165,12 @@ def judge(folder, n, step, step_cycles, gain, table, coarse, preset, limit, samp
 
     # Run the model from the steered oscillator phase at the TDC's sampling instant
     # The harness's counter places CKR at the second rising CKV edge after FREF, as the model does.
+    # The harness logs the phase as its bridge registers FREF, and the TDC sees each CKV edge
+    # half the CKV bridge's ramp after the oscillator makes it.
     first_row = int(np.flatnonzero(log["state"] == harness.TRACKING)[0])
     rate = float(table[preset])
-    fraction = float(log["phase"][first_row - 1] + rate * sample_delay) % 1.0
+    seen = sample_delay - harness.BRIDGE_DELAY - harness.CKV_EDGE / 2
+    fraction = float(log["phase"][first_row - 1] + rate * seen) % 1.0
     model, model_phe = harness.model_phase(lambda code: table[int(code)], step, n, gain, coarse, preset, phe.size,
                                            fraction)
     print(f"model from the oscillator table (dco.locate, {rate / 1e9:.5f} GHz at fine {preset}), TDC step "

@@ -125,7 +125,7 @@ def write_run(folder, gain_code, beta=0.0, run_gain=None, fraction=FRACTION):
         error = phe[kept] if kept >= 0 else 0.0
         fine = codes[kept] if kept >= 0 else PRESET
         delay = ckr[min(max(row - SAMPLE_ROW, 0), len(ckr) - 1)]
-        phase = (fraction - start_delay * RATE) % 1.0 if row == SAMPLE_ROW else 0.0
+        phase = (fraction - (start_delay + harness.BRIDGE_DELAY) * RATE) % 1.0 if row == SAMPLE_ROW else 0.0
         values = (row + 1, (edge + delay) * 1e12, 1, state, int(kept >= 0), error, error + 0.5, fine, 41.2,
                   (N * row + 7) % 64, phase)
         lines.append(" ".join(str(value) for value in values))
@@ -187,8 +187,8 @@ def test_a_run_with_a_missing_table_fails(tmp_path):
 def write_settle_log(folder, gain_code, cycles_kept, table, fraction=0.25):
     """Harness log of a settling run made by the model on an oscillator table.
 
-    The harness logs the oscillator's phase at FREF, SAMPLE_DELAY ahead of the TDC's
-    sampling instant where the model takes its samples.
+    The harness logs the oscillator's phase as its bridge registers FREF, and the TDC
+    sees each CKV edge half the oscillator bridge's ramp late.
     """
     parameters = harness.BenchLoop(lambda code: table[int(code)], STEP)
     rate = table[PRESET]
@@ -216,7 +216,7 @@ def write_settle_log(folder, gain_code, cycles_kept, table, fraction=0.25):
         phase = phases[index] if index >= 0 else phases[0] + index * rate / harness.REF_HZ
         values = (row + 1, row * 4000.0 + 1300.0, 1, harness.TRACKING if kept >= 0 else 1, int(kept >= 0),
                   phe[kept] if kept >= 0 else 0.0, 0.5, codes[kept + 1] if kept >= 0 else PRESET, 41.2,
-                  (N * row) % 64, phase - rate * SAMPLE_DELAY)
+                  (N * row) % 64, phase - rate * (SAMPLE_DELAY - harness.BRIDGE_DELAY - harness.CKV_EDGE / 2))
         lines.append(" ".join(repr(float(value)) if isinstance(value, float) else str(value) for value in values))
     (folder / "settle_log.txt").write_text("\n".join(lines) + "\n")
     return phe

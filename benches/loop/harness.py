@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from basalt_tick import measure, spice
+from basalt_tick import dco, measure, spice
 from model import calibration
 from model import loop as model_loop
 from model.plant import Plant
@@ -25,9 +25,17 @@ LOG_COLUMNS = ("cycle", "time_ps", "attempt", "state", "valid", "phe", "eps", "f
 TRACKING = 2
 PHASE_OFFSET = 0.5
 
+# Delay of the bridges into the logic, and the ramp of the behavioural oscillator's CKV bridge
+BRIDGE_DELAY = 1e-12
+CKV_EDGE = 25e-12
+
 # CKV periods before the counter's first FREF edge and between its FREF edges
 COUNTER_LEAD = 1e-9
 COUNTER_SPACING = 6
+
+# Start and slot length of the code kick run
+KICK_START = 1.5e-9
+KICK_SLOT = 2.8e-9
 
 # Icarus runs ahead of ngspice when ngspice rejects a step, and says so on stderr
 REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!")
@@ -276,7 +284,7 @@ def held_state(setup, folder, body, keep, name, rename=None, skip=(), relax=None
     return "\n".join(".ic " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)) + "\n"
 
 
-def bridge_models(vdd, ckv_edge=25e-12):
+def bridge_models(vdd, ckv_edge=CKV_EDGE):
     """XSPICE bridge models at the corner's supply.
 
     The ADC bridges switch at one level, because a gap between in_low and in_high gives
@@ -285,7 +293,8 @@ def bridge_models(vdd, ckv_edge=25e-12):
     """
     half = vdd / 2
     return "\n".join([
-        f".model to_logic adc_bridge in_low={half:.6g} in_high={half:.6g} rise_delay=1e-12 fall_delay=1e-12",
+        f".model to_logic adc_bridge in_low={half:.6g} in_high={half:.6g} rise_delay={BRIDGE_DELAY:g} "
+        f"fall_delay={BRIDGE_DELAY:g}",
         f".model to_ckv dac_bridge out_low=0 out_high={vdd:.6g} out_undef={half:.6g} "
         f"t_rise={ckv_edge:.6g} t_fall={ckv_edge:.6g}",
         f".model to_flag dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1e-12 t_fall=1e-12",
@@ -389,12 +398,14 @@ class DelayedPlant(Plant):
 
     The plant puts CKR at the second rising CKV edge after the retimer's decision. The
     counter on transistors adds its own delay from that edge to CKR, which the cycle
-    run measures on the counter alone.
+    run measures on the counter alone. kick(old, new), where given, is the time in
+    seconds by which a fine-code change stretches the CKV edges after it.
     """
 
-    def __init__(self, parameters, n, coarse, fine, ckr_delay, phase=0.5, skew_s=0.0):
+    def __init__(self, parameters, n, coarse, fine, ckr_delay, phase=0.5, skew_s=0.0, kick=None):
         super().__init__(parameters, n, coarse, fine, phase=phase, words=False, skew_s=skew_s)
         self.ckr_delay = float(ckr_delay)
+        self.kick = kick
         self.ckr_times = []
 
     def step(self, coarse, fine):
@@ -403,16 +414,19 @@ class DelayedPlant(Plant):
         ckr = current.edge_s - current.fref_s + current.period_s + self.ckr_delay
         ckr = min(max(ckr, 0.0), self.ref_period)
         self.ckr_times.append(ckr)
+        before = self.code[1]
         self.code = (int(coarse), fine)
         new = self.frequency(self.code, self.time + ckr)
         self.clean_phase += old * ckr + new * (self.ref_period - ckr)
+        if self.kick is not None and fine != before:
+            self.clean_phase -= self.kick(int(before), int(fine)) * new
         self.time += self.ref_period
         self.cycle += 1
         return self.sample()
 
 
 def model_phase(frequency, step, n, gain_code, coarse, preset, cycles, fraction, offset=0.0, ckr_delay=None,
-                skew=0.0):
+                skew=0.0, kick=None):
     """Output phase error and PHE in cycles of the z-domain model at each sample, from a run's start.
 
     The model starts from the preset codes with the given DCO law, TDC step and
@@ -421,7 +435,8 @@ def model_phase(frequency, step, n, gain_code, coarse, preset, cycles, fraction,
     model's TDC bins by that share of a step, and is 0 where tap 0 sits at the sampling
     instant. Its first PHE comes from its own TDC, as the logic forms it. With
     ckr_delay, CKR follows the second CKV edge after the retimer's decision, skew after
-    the sampling instant, by that delay.
+    the sampling instant, by that delay, and each fine-code change stretches the CKV
+    edges after it by kick(old, new) seconds.
     """
     parameters = BenchLoop(frequency, step)
     rate = parameters.frequency(coarse, preset)
@@ -431,7 +446,7 @@ def model_phase(frequency, step, n, gain_code, coarse, preset, cycles, fraction,
     else:
         if not 0 < ckr_delay < REF_PERIOD / 2:
             raise HarnessError(f"CKR delay {ckr_delay * 1e12:.1f} ps is outside half a reference period")
-        plant = DelayedPlant(parameters, n, coarse, preset, ckr_delay, phase=start, skew_s=skew)
+        plant = DelayedPlant(parameters, n, coarse, preset, ckr_delay, phase=start, skew_s=skew, kick=kick)
     tdc = model_loop.Tdc(step, 1 / rate, offset=offset % 1.0)
     driver = calibration.Driver(plant, tdc)
     phe, output = calibration.track(driver, n, coarse, preset, gain_code, cycles)
@@ -548,6 +563,138 @@ def counter_delay(setup, folder, period, fractions, sample_delay, loads):
         from_fref.append(after[0] - when)
         phases.append((when + sample_delay - last[-1]) / period)
     return float(np.mean(from_edge)), np.array(from_fref), np.array(phases), np.array(from_edge)
+
+
+def fine_elements(fine):
+    """Switched elements of the fine bank that a code closes, by plate name."""
+    return {plate for plate, closed in dco.fine_plates(fine) if closed}
+
+
+def element_weight(plate):
+    return 128 if plate.startswith("u") else 2 ** int(plate[1:])
+
+
+def line_fit(edges, index):
+    slope, offset = np.polyfit(index.astype(float), edges[index], 1)
+    return slope, offset
+
+
+def edge_kick(edges, change, before, after_start, after_stop):
+    """Delay in s of the CKV edges after a code change against an instant change of rate.
+
+    Lines through the edges over before ahead of the change and from after_start to
+    after_stop after it, both against the edge count, are met at the change, so a
+    positive kick is a stretched period. Returns the kick and both periods.
+    """
+    ahead = np.flatnonzero((edges > change - before) & (edges < change))
+    later = np.flatnonzero((edges > change + after_start) & (edges < change + after_stop))
+    if ahead.size < 4 or later.size < 4:
+        raise HarnessError(f"too few CKV edges around the code change at {change * 1e9:.3f} ns")
+    old_period, old_offset = line_fit(edges, ahead)
+    new_period, new_offset = line_fit(edges, later)
+    count = (change - old_offset) / old_period
+    return new_offset + new_period * count - change, old_period, new_period
+
+
+class CodeKicks:
+    """Stretch of the CKV edges at a fine-code change, from the kick of each element measured alone.
+
+    closing and opening map plate names (f3 to f6 and u) to the kick in seconds when
+    that element alone closes or opens. Bits 0 to 2 take bit 3's kick in proportion to
+    their weight, and every segment takes the measured one's.
+    """
+
+    def __init__(self, closing, opening):
+        self.closing = dict(closing)
+        self.opening = dict(opening)
+
+    def element(self, table, plate):
+        if plate.startswith("u"):
+            return table["u"]
+        bit = int(plate[1:])
+        if bit < 3:
+            return table["f3"] * 2 ** bit / 8
+        return table[plate]
+
+    def __call__(self, old, new):
+        before, after = fine_elements(old), fine_elements(new)
+        return (sum(self.element(self.closing, plate) for plate in after - before)
+                + sum(self.element(self.opening, plate) for plate in before - after))
+
+
+def kick_codes(fine):
+    """Codes that close and then open bits 3 to 6 and one segment, each alone, from a base near fine."""
+    base = int(fine) & ~0b1111000
+    segment = 128 if base < 384 else -128
+    codes = [base]
+    for change in (8, 16, 32, 64, segment):
+        codes += [base + change, base]
+    plates = ["f3", "f4", "f5", "f6", "u"]
+    return codes, plates, segment > 0
+
+
+def code_kicks(setup, folder, coarse, fine, period, ckr_delay, max_step=2e-12, slot=KICK_SLOT):
+    """Kick of each fine element closing and opening alone, with the code timed as the loop times it.
+
+    The DCO runs on its regulator and on code buffers fed through bridges and a 1k
+    resistor, as in the cycle run. Each fine line passes a flop clocked by CKV, whose
+    delay is the counter's CKR delay and the logic's 1 ps, so every change reaches the
+    buffers where the loop's would, after a CKV edge.
+    """
+    folder = Path(folder)
+    codes, plates, upward = kick_codes(fine)
+    timing = dco.Timing(start=KICK_START, settle=0.3e-9, window=slot - 0.3e-9, max_step=max_step, edge=20e-12)
+    schedule = dco.Schedule(timing, [(coarse, code) for code in codes], [period] * len(codes))
+    schedule.step = max_step
+    nodeset = dco.regulator_nodeset(setup, folder, "code_kick")
+    text = dco.deck(setup, [(coarse, code) for code in codes], schedule, "code_kick.txt", nodeset=nodeset,
+                    hold=True)
+
+    # Feed each fine line through a flop on CKV, a bridge and 1k
+    half = setup.vdd / 2
+    lines, nets = [], [f"fine{bit}" for bit in range(dco.FINE_BITS)]
+    for line in text.splitlines():
+        match = re.match(r"Vs_(fine\d) s_fine\d 0 (PWL\(.*\))$", line)
+        if match:
+            net = match.group(1)
+            lines += [f"Vp_{net} p_{net} 0 {match.group(2)}", f"Rt_{net} t_{net} s_{net} 1k",
+                      f"Rb_{net} s_{net} 0 1meg"]
+            continue
+        if line.startswith(".tran"):
+            lines += [
+                f".model kick_adc adc_bridge in_low={half:.6g} in_high={half:.6g} rise_delay=1e-12 fall_delay=1e-12",
+                f".model kick_dac dac_bridge out_low=0 out_high={setup.vdd:.6g} out_undef={half:.6g} "
+                "t_rise=20p t_fall=20p",
+                f".model kick_flop0 d_dff clk_delay={ckr_delay + 1e-12:.6g} set_delay=1e-12 reset_delay=1e-12 ic=0",
+                f".model kick_flop1 d_dff clk_delay={ckr_delay + 1e-12:.6g} set_delay=1e-12 reset_delay=1e-12 ic=1",
+                "Akick_clock [ckv] [d_ckv] kick_adc",
+                "Akick_in [" + " ".join(f"p_{net}" for net in nets) + "] [" + " ".join(f"d_p_{net}" for net in nets)
+                + "] kick_adc",
+                *[f"Aflop_{net} d_p_{net} d_ckv NULL NULL d_q_{net} NULL kick_flop{(codes[0] >> bit) & 1}"
+                  for bit, net in enumerate(nets)],
+                "Akick_out [" + " ".join(f"d_q_{net}" for net in nets) + "] [" + " ".join(f"t_{net}" for net in nets)
+                + "] kick_dac",
+            ]
+        lines.append(line)
+    spice.run("\n".join(lines) + "\n", folder, "code_kick")
+    t, values = spice.read_table(folder / "code_kick.txt", columns=3)
+    t, values = dco.unique_times(t, values)
+    if t[-1] < schedule.stop * (1 - 1e-6):
+        raise HarnessError(f"the code kick run stopped at {t[-1]:.4g} s of {schedule.stop:.4g} s")
+    edges = measure.crossings(t, values[:, 0], half)
+
+    # Read each change a CKR delay after the first CKV edge past its source edge
+    closing, opening = {}, {}
+    for slot_index in range(1, len(codes)):
+        after = edges[edges > schedule.changes[slot_index] + timing.edge / 2]
+        if after.size == 0:
+            raise HarnessError("no CKV edge after a code change in the kick run")
+        change = after[0] + ckr_delay + 12e-12
+        kick, _, _ = edge_kick(edges, change, slot - 0.6e-9, 0.6e-9, slot - 0.05e-9)
+        plate = plates[(slot_index - 1) // 2]
+        closes = (slot_index % 2 == 1) == (upward or plate != "u")
+        (closing if closes else opening)[plate] = kick
+    return CodeKicks(closing, opening), codes
 
 
 def tdc_block(setup):
