@@ -639,7 +639,8 @@ def code_kicks(setup, folder, coarse, fine, period, ckr_delay, max_step=2e-12, s
     The DCO runs on its regulator and on code buffers fed through bridges and a 1k
     resistor, as in the cycle run. Each fine line passes a flop clocked by CKV, whose
     delay is the counter's CKR delay and the logic's 1 ps, so every change reaches the
-    buffers where the loop's would, after a CKV edge.
+    buffers where the loop's would, after a CKV edge. Every digital delay is set,
+    because XSPICE defaults to 1 ns.
     """
     folder = Path(folder)
     codes, plates, upward = kick_codes(fine)
@@ -665,8 +666,8 @@ def code_kicks(setup, folder, coarse, fine, period, ckr_delay, max_step=2e-12, s
                 f".model kick_adc adc_bridge in_low={half:.6g} in_high={half:.6g} rise_delay=1e-12 fall_delay=1e-12",
                 f".model kick_dac dac_bridge out_low=0 out_high={setup.vdd:.6g} out_undef={half:.6g} "
                 "t_rise=20p t_fall=20p",
-                f".model kick_flop0 d_dff clk_delay={ckr_delay + 1e-12:.6g} set_delay=1e-12 reset_delay=1e-12 ic=0",
-                f".model kick_flop1 d_dff clk_delay={ckr_delay + 1e-12:.6g} set_delay=1e-12 reset_delay=1e-12 ic=1",
+                *[f".model kick_flop{level} d_dff clk_delay={ckr_delay:.6g} set_delay=1e-12 reset_delay=1e-12 "
+                  f"rise_delay=1e-12 fall_delay=1e-12 ic={level}" for level in (0, 1)],
                 "Akick_clock [ckv] [d_ckv] kick_adc",
                 "Akick_in [" + " ".join(f"p_{net}" for net in nets) + "] [" + " ".join(f"d_p_{net}" for net in nets)
                 + "] kick_adc",
