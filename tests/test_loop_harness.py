@@ -673,3 +673,62 @@ def test_step_target_refuses_a_step_that_cannot_fit(period, step, skew):
     print(f"no step for period {period} s, step {step} s, skew {skew} s")
     with pytest.raises(harness.HarnessError):
         harness.step_target(period, step, skew, 2)
+
+
+# Code kicks
+KICKS = harness.CodeKicks({"f3": 0.8e-12, "f4": 1.7e-12, "f5": 3.5e-12, "f6": 6.8e-12, "u": 12.6e-12},
+                          {"f3": 0.05e-12, "f4": 0.1e-12, "f5": 0.2e-12, "f6": 0.5e-12, "u": 2.5e-12})
+
+
+@pytest.mark.parametrize("old, new, expected", [
+    (220, 224, 3.5e-12 + (0.05 * 4 / 8 + 0.05 + 0.1) * 1e-12),
+    (224, 220, (0.8 * 4 / 8 + 0.8 + 1.7) * 1e-12 + 0.2e-12),
+    (255, 256, 12.6e-12 + (0.05 * 7 / 8 + 0.05 + 0.1 + 0.2 + 0.5) * 1e-12),
+    (226, 227, 0.8e-12 / 8),
+    (300, 300, 0.0),
+])
+def test_code_kicks_add_each_element_that_closes_or_opens(old, new, expected):
+    value = KICKS(old, new)
+    print(f"{old} to {new}: {value * 1e12:.4f} ps, {expected * 1e12:.4f} ps expected")
+    assert value == pytest.approx(expected, abs=1e-18)
+
+
+def test_kick_codes_close_and_open_one_element_each():
+    for preset in (237, 400):
+        codes, plates, upward = harness.kick_codes(preset)
+        print(f"kick codes from {preset}: {codes}")
+        for index, plate in enumerate(plates):
+            closed = harness.fine_elements(codes[2 * index + 1]) - harness.fine_elements(codes[2 * index])
+            opened = harness.fine_elements(codes[2 * index]) - harness.fine_elements(codes[2 * index + 1])
+            moved = closed | opened
+            assert len(moved) == 1 and next(iter(moved)).startswith(plate)
+            assert bool(closed) == (upward or plate != "u")
+
+
+def test_delayed_plant_lags_by_the_kick_of_a_code_change():
+    print("one cycle with a 12 ps kick at the code change, one without a change")
+    parameters = harness.BenchLoop(linear_dco, 9.7e-12)
+    plain = harness.DelayedPlant(parameters, 10, 19, 256, 36e-12, phase=0.25)
+    kicked = harness.DelayedPlant(parameters, 10, 19, 256, 36e-12, phase=0.25, kick=lambda old, new: 12e-12)
+    plain.step(19, 246)
+    kicked.step(19, 246)
+    assert plain.clean_phase - kicked.clean_phase == pytest.approx(12e-12 * linear_dco(246))
+    before = kicked.clean_phase
+    kicked.step(19, 246)
+    plain_before = plain.clean_phase
+    plain.step(19, 246)
+    assert kicked.clean_phase - before == pytest.approx(plain.clean_phase - plain_before)
+
+
+def test_edge_kick_reads_a_known_stretch_and_refuses_few_edges():
+    period, new = 400e-12, 399e-12
+    change = 10.05e-9
+    edges = np.arange(1, 60) * period
+    later = edges > change
+    edges[later] = change + (edges[later] - change) * new / period + 3e-12
+    kick, old_period, new_period = harness.edge_kick(edges, change, 2e-9, 0.6e-9, 2.8e-9)
+    print(f"3 ps stretch read as {kick * 1e12:.3f} ps, periods {old_period * 1e12:.2f} and {new_period * 1e12:.2f} ps")
+    assert kick == pytest.approx(3e-12, abs=1e-15)
+    assert new_period == pytest.approx(new)
+    with pytest.raises(harness.HarnessError):
+        harness.edge_kick(edges, change, 0.5e-9, 0.6e-9, 2.8e-9)

@@ -7,9 +7,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 from basalt_tick import dco, measure, spice  # noqa: E402
+from loop import harness  # noqa: E402
 
 CELLS = ["regulator", "dco"]
 PLATES = ["f0", "f2", "f4", "f5", "u2"]
@@ -33,34 +35,9 @@ def arguments():
 
 def closed_weight(before, after):
     """Fine LSBs whose switches close and open at a code change."""
-    old = dict(dco.fine_plates(before))
-    new = dict(dco.fine_plates(after))
-    weights = {f"f{bit}": 2 ** bit for bit in range(7)} | {f"u{segment}": 128 for segment in (1, 2, 3)}
-    closing = sum(weights[plate] for plate in new if new[plate] and not old[plate])
-    opening = sum(weights[plate] for plate in new if old[plate] and not new[plate])
-    return closing, opening
-
-
-def line(edges, index):
-    slope, offset = np.polyfit(index.astype(float), edges[index], 1)
-    return slope, offset
-
-
-def kick(edges, change):
-    """Delay in s of the CKV edges after a code change against an instant change of rate.
-
-    Lines through the edges over BEFORE ahead of the change and from AFTER_START to
-    AFTER_STOP after it, both against the edge count, are met at the change, so a
-    positive kick is a stretched period.
-    """
-    before = np.flatnonzero((edges > change - BEFORE) & (edges < change))
-    after = np.flatnonzero((edges > change + AFTER_START) & (edges < change + AFTER_STOP))
-    if before.size < 4 or after.size < 4:
-        raise ValueError(f"too few CKV edges around the change at {change * 1e9:.3f} ns")
-    old_period, old_offset = line(edges, before)
-    new_period, new_offset = line(edges, after)
-    count = (change - old_offset) / old_period
-    return new_offset + new_period * count - change, old_period, new_period
+    old, new = harness.fine_elements(before), harness.fine_elements(after)
+    return (sum(harness.element_weight(plate) for plate in new - old),
+            sum(harness.element_weight(plate) for plate in old - new))
 
 
 def main():
@@ -93,7 +70,7 @@ def main():
     print("change      closes opens  kick ps  cycles   period before/after ps   VREG mV", flush=True)
     for slot in range(1, len(codes)):
         change = schedule.changes[slot]
-        delay, old, new = kick(edges, change)
+        delay, old, new = harness.edge_kick(edges, change, BEFORE, AFTER_START, AFTER_STOP)
         closing, opening = closed_weight(fine[slot - 1], fine[slot])
         vreg = np.interp(change + 0.3e-9, t, values[:, 2]) - np.interp(change - 0.05e-9, t, values[:, 2])
         print(f"{fine[slot - 1]:3d} -> {fine[slot]:3d}  {closing:5d} {opening:5d}  {delay * 1e12:7.2f}  "
