@@ -1,38 +1,65 @@
 # Agreement of the loop runs with the model
 
-Each loop bench runs the z-domain model (`model.calibration.track` on the model's plant, TDC and filter) from the start of its own run and prints `agreement_pct`. The figure is the largest difference between the model's output phase error and the run's, over every kept sample, in percent of the run's first PHE. Both sides are output phase errors taken from edge times, so the TDC's quantisation does not set a floor under the figure.
+Each loop bench runs the z-domain model (`model.calibration.track` on the model's plant, TDC and filter) from the start of its own run and prints `agreement_pct`. Both sides give the output phase error at each kept sample, from edge times rather than from PHE. The figure is the largest difference between the run's per-cycle increments of that phase and the model's, in percent of the model's largest increment. A loop gain off by a share g scales every increment of a step response by about 1 + g, so the figure reads a gain error one to one. The model at 0.8 of its own gain reads 20% against itself (pytest `test_agreement_of_a_loop_at_0_8_of_its_gain_reads_20_percent`), 0.9 reads 10% and 0.6 reads 40%.
+
+## The phase step
+
+The ten-cycle run starts at the lock frequency with a phase step of at least 10.5 TDC steps or 0.3 cycle, whichever is larger, and the harness accepts a first PHE within 2 steps of it. The retimer decides `skew` after the TDC's sampling instant. With a lasting error e the last rising CKV edge lies 0.5 - e periods before the sampling instant, so an error between 0.5 - |skew|/T and 0.5 puts that edge between the two decisions and the count a cycle off (for a negative skew, and the mirror image for a positive one). The step is therefore taken with the sign of the skew, whose far side meets only the wrap at half a cycle. No accepted start comes within 0.03 cycle of the wrap, and the response may overshoot by a fifth of the step without reaching the window (`harness.step_target`).
+
+| Corner | Skew | Window of errors | Step | TDC steps |
+|---|---|---|---|---|
+| tt | -51.1 ps (retimer taken at FREF) | +0.372 to +0.5 cycle | -0.300 cycle | -12.7 |
+| ss | -68.0 ps | +0.296 to +0.5 cycle | -0.390 cycle | -10.5 |
+| ff | -31.6 ps | +0.437 to +0.5 cycle | -0.300 cycle | -20.4 |
+
+The settling run's counter is the model's rule with no retimer, so it keeps a positive step, now 0.4 cycle, which keeps the quantisation floor below (see below).
 
 ## What the model is given
 
-| Input | Settling run | Cycle run |
+Nothing is fitted to the run that the model is judged against. The cycle bench measures each block before the loop run and prints every parameter that the model took, with where it was measured.
+
+| Input | Cycle run | Settling run |
 |---|---|---|
-| DCO law | the oscillator table that the harness runs | the rate at the preset, measured from the CKV edges over the first kept period, and the local fine gain from `dco.locate` |
-| TDC step, N, NORM_GAIN, preset codes, first PHE | as the bench applied them | as the bench applied them |
-| CKR delay | the second rising CKV edge after FREF, the model's own rule, which the behavioural counter follows | measured from FREF to CKR over the eleven samples (`harness.measured_ckr_delay`) |
-| Phase at the first sample | logged oscillator phase at that FREF edge | last rising CKV edge before that FREF edge |
-| Place of the first sample inside its TDC bin | fitted to the run's PHE steps (`loop_phase.tdc_position`) | fitted to the run's PHE steps |
+| DCO rate and fine gain | `dco.locate` at the corner, the rate at the located code moved to the harness's trimmed preset through the measured gain | the oscillator table from `dco.locate`, which the harness runs |
+| TDC step and sampling delay | the TDC bench's run at the corner (`harness.tdc_block`: fitted step, `sample_delay_ps`, reference buffer delay) | the same |
+| CKR | 35.4 to 35.9 ps after its clocking CKV edge at tt, from the counter alone at four FREF phases from the step to lock (`harness.counter_delay`), at the second CKV edge after the retimer's decision | the second CKV edge after FREF, the rule of the harness's counter |
+| Retimer skew | `model.plant.retimer_skew` (capture and tdc benches) | none |
+| Code kick | each fine element closing and opening alone on the DCO with its code buffers, the code timed by flops on CKV a CKR delay after the edge (`harness.code_kicks`) | none, the oscillator is behavioural |
+| Phase at the first sample | the harness's logged CKV phase at its reference event, moved by the reference bridge's half edge, the buffer and sampling delays and the CKV bridge's 1 ps | the harness's logged oscillator phase at FREF, moved by the sampling delay less the FREF bridge's 1 ps and half the CKV bridge's 25 ps ramp |
+| First PHE | the model's own TDC, with tap 0 at the sampling instant | the same |
 
-The output phase error of the run is the first PHE less the CKV phase gained on N cycles a reference period since the first sample. The cycle run takes it from the FREF and CKV crossings at VDD/2 in `cycles_waves.txt`. The settling run takes it from the behavioural oscillator's phase, which the harness logs at each FREF edge and which places every CKV edge exactly.
+The run's output phase is the first PHE less the CKV phase gained on N cycles a reference period since the first sample. The cycle run takes it from the FREF and CKV crossings at VDD/2 in `cycles_waves.txt`. The settling run takes it from the behavioural oscillator's phase, which the harness logs at each FREF edge.
 
-## Problems met
+The bin position that the run's PHE steps imply (`loop_phase.tdc_position`) is printed as a diagnostic only. At tt it lies 0.4 of a step below the block figure in the cycle run and 0.2 below it in the settling run.
 
-**The bin position moves the trajectory.** With the measured phase at the first sample but the place inside its TDC bin swept over a step, the cycle run at ss read 18 to 53% and tt 3 to 14%. The loop's codes follow the quantised PHE, so the position decides when each code step comes. The model run against itself half a step apart differs by one TDC step in PHE (10 to 25% of the offset) and by 3 to 19% in output phase over 11 to 80 cycles at the tt step and gain. The output phase therefore has no floor of one step, but it is not free of quantisation either. The bench now places the model's first sample where the run's PHE steps show the run's sample sat. In each run one position explains every PHE step, except the settling run at ff, where the best position explains 46% of them. A position fitted to the first eleven samples alone left a settling run that the model itself made 3.4% from the model, because the error sits near a bin edge for much of the tail, so every sample is used.
-
-**The CKR delay.** The counter on transistors puts CKR 605 to 827 ps after FREF, where the model's rule gives 1 to 2 CKV periods. With the model's rule the cycle run at tt read 8.9% and with the measured delay 3.4%, both from the model's default start (CKV edge half a period after FREF, no TDC offset).
-
-**The DCO at ss drifts from its law.** In the cycle run at ss the run's error grows from 0.092 to 0.116 cycles over the six periods at fine code 195, while the model's grows to 0.102. The run's DCO ran 0.4 to 0.8 MHz slower than the preset's rate and the local gain predict, and slowed through those periods. This is the same drift that the note on the ten-cycle run at ss describes, and the model has no term for it.
+The settling run also prints `agreement_floor_pct`, the model against itself with its TDC bins moved by half a step. It is the largest figure that quantisation alone gives when the position in the bin is unknown.
 
 ## Results
 
-Figures from the `signoff run` of 2026-12-20 that the README quotes, re-read with `settle.judge` and `cycles.judge` (the benches' own post-processing) on copies of each corner's harness log, oscillator table and waves. The corner facts (N, band, preset, local gain, TDC step) were taken from each run's `command.log`, where the step is printed to 0.01 ps. No simulation was run for them, and the re-reading took 2 s of CPU for the six runs.
+Each figure is from `signoff sim signoff/basalt_tick.toml BENCH --corner C --out build/chk_BENCH_C` of 2026-12-22 on this branch, run with two other loop runs of the same kind and other work on the machine (load average 5 to 7 on 8 cores). The CPU time is the bench's `cpu_s` under that load.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| Settling run, `settle.agreement_pct` | 3.3 | 2.0 | 3.6 |
-| Settling run, the same comparison on PHE | 11.1 | 20.1 | 7.1 |
-| Cycle run, `cycles.agreement_pct` | 4.7 | 17.7 | 1.9 |
-| Cycle run, the same comparison on PHE | 27.6 | 50.4 | 13.8 |
+| Cycle run, `cycles.agreement_pct` | 16.1 | | |
+| Cycle run, first PHE in TDC steps | -12.8 | | |
+| Cycle run, `cycles.spur_dbc` | -44.1 | | |
+| Cycle run, count errors and sign | 0 and 1 | | |
+| Cycle run, CPU | 1,150 s | | |
+| Settling run, `settle.agreement_pct` | 4.5 | 14.2 | |
+| Settling run, `settle.agreement_floor_pct` | 6.1 | 10.7 | |
+| Settling run, lock cycle | 42 | 51 | |
+| Settling run, CPU | 1,128 s | 1,192 s | |
 
-The fresh stand-alone cycle run at tt that the note on the reference spur names gave the same log and waves, and its folder re-read with the present `cycles.judge` gave 4.7% as well.
+At tt the largest difference is in the second cycle after the first code update, where the run gains 0.0567 cycle and the model 0.0447. The model's rate at the preset is 2.50096 GHz, from the located code 241 at 2.49998 GHz moved by 4 codes, while the harness's trim shows the DCO in the whole IP about 1 MHz slower than in `dco.locate`. That is 0.004 cycle in every increment.
 
-Every figure is under the specification's 20% limit. The cycle run at ss has the least margin, for the reason above.
+## Problems met
+
+**The code kick.** The first cycle run at tt with these inputs read 98.6%: the run gained 0.0807 cycle in the first cycle after the step and the model 0.0372, and 0.0548 against 0.0188 in the seventh. Both cycles followed a code change that closed a 128-LSB segment of the fine bank (237 to 286 and 256 to 253), which stretches the CKV edges after it by about 15 ps. The note on the DCO kick at a fine-code change gives the mechanism. The model now takes the kick of each fine element measured alone on the DCO at the loop's code timing: +12.6 ps when a segment closes and +2.5 ps when it opens, +0.88 to +6.84 ps when bits 3 to 6 close, and at most +0.5 ps when they open, at tt. For the run's two segment changes the block gives 15.3 and 16.1 ps, against 17.4 and 14.4 ps in the run's increments. The same run with the kick in the model read 16.1%.
+
+**XSPICE delays in the kick run.** The first kick run fed each code line through a `d_dff` with only its clock delay set, and every change reached the DCO about 1.1 ns late, because the flop's output rise and fall delays default to 1 ns. The kicks then read about -0.09 ps an LSB for a closing and +0.09 for an opening, the error of a late change against an instant one. Every digital delay in that run is now set.
+
+**The settling run's start.** The first settling runs read 29.5% at tt and 46.4% at ss with a 0.25-cycle step, against floors of 11.8% and 24.3%. The model's start left out the FREF bridge's 1 ps and the 12.5 ps by which the TDC sees each CKV edge after the behavioural oscillator makes it, 1.4 TDC steps at tt, which put the model's first sample 0.4 of a step from where the run's PHE steps put it. The floor at ss came from the small step, 6.7 TDC steps: with the increment metric a quantisation step of PHE moves the first code update by a fixed share of the step's own update. The start now takes both delays, and the step is 0.4 cycle, which halves the floor (model runs at the three corners' steps and gains: 19.6% at ss for 0.25 cycle and 12.0% for 0.4).
+
+## Not run
+
+The cycle run at 3 ps against 1 ps, each trimming its own preset, was not run.
