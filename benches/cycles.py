@@ -42,6 +42,7 @@ def arguments():
     parser.add_argument("--corner", help="corner when run stand-alone (tt, ss, ff, ss_cold, ss_hot, ff_hot_low)")
     parser.add_argument("--n", type=int, help="control word, 10 at tt, 12 at ss and 8 at ff by default")
     parser.add_argument("--max-step", type=float, default=2e-12, help="largest time step in s")
+    parser.add_argument("--folder", help="run folder when run stand-alone, build/cycles/CORNER by default")
     return parser.parse_args()
 
 
@@ -312,7 +313,7 @@ def judge(folder, table, vdd, n, period, blocks):
 def run(args):
     began = time.process_time()
     signoff = bool(os.environ.get("SIGNOFF_HEADER"))
-    folder = None if signoff or not args.corner else ROOT / "build" / "cycles" / args.corner
+    folder = None if signoff or not args.corner else Path(args.folder or ROOT / "build" / "cycles" / args.corner)
     setup = spice.setup(CELLS, args.corner, folder)
     n = harness.control_word(setup.corner, args.n)
     target = n * harness.REF_HZ

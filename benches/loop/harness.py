@@ -516,7 +516,7 @@ def counter_lines(setup, period, edges, stop, loads):
         *loads,
         "",
         ".control",
-        f"tran 1p {stop:.6g} 0 2p uic",
+        f"tran 1p {stop:.9g} 0 2p uic",
         "wrdata counter_delay.txt v(ckv) v(fref) v(ckr)",
         ".endc",
         ".end",
@@ -536,7 +536,7 @@ def counter_delay(setup, folder, period, fractions, sample_delay, loads):
     first_rise = COUNTER_LEAD + period
     edges = [first_rise + (COUNTER_SPACING * (k + 1)) * period + (fraction % 1.0) * period - sample_delay
              for k, fraction in enumerate(fractions)]
-    stop = edges[-1] + (COUNTER_SPACING - 1) * period
+    stop = dco.GRID * math.ceil((edges[-1] + (COUNTER_SPACING - 1) * period) / dco.GRID)
     folder = Path(folder)
     spice.run("\n".join(counter_lines(setup, period, edges, stop, loads)) + "\n", folder, "counter_delay")
     t, waves = spice.read_table(folder / "counter_delay.txt", columns=3)
