@@ -33,9 +33,11 @@ CKV_EDGE = 25e-12
 COUNTER_LEAD = 1e-9
 COUNTER_SPACING = 6
 
-# Start and slot length of the code kick run
+# Start, least slot length and settle time of the code kick run
 KICK_START = 1.5e-9
 KICK_SLOT = 2.8e-9
+KICK_PERIODS = 7
+KICK_SETTLE = 0.6e-9
 
 # Icarus runs ahead of ngspice when ngspice rejects a step, and says so on stderr
 REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!")
@@ -644,6 +646,7 @@ def code_kicks(setup, folder, coarse, fine, period, ckr_delay, max_step=2e-12, s
     """
     folder = Path(folder)
     codes, plates, upward = kick_codes(fine)
+    slot = max(slot, KICK_PERIODS * period)
     timing = dco.Timing(start=KICK_START, settle=0.3e-9, window=slot - 0.3e-9, max_step=max_step, edge=20e-12)
     schedule = dco.Schedule(timing, [(coarse, code) for code in codes], [period] * len(codes))
     schedule.step = max_step
@@ -685,13 +688,18 @@ def code_kicks(setup, folder, coarse, fine, period, ckr_delay, max_step=2e-12, s
     edges = measure.crossings(t, values[:, 0], half)
 
     # Read each change a CKR delay after the first CKV edge past its source edge
+    # Each line runs from the settle time after one change to the earliest time of the next.
     closing, opening = {}, {}
+    bounds = list(schedule.changes[1:]) + [schedule.stop]
+    previous = KICK_START
     for slot_index in range(1, len(codes)):
         after = edges[edges > schedule.changes[slot_index] + timing.edge / 2]
         if after.size == 0:
             raise HarnessError("no CKV edge after a code change in the kick run")
         change = after[0] + ckr_delay + 12e-12
-        kick, _, _ = edge_kick(edges, change, slot - 0.6e-9, 0.6e-9, slot - 0.05e-9)
+        later = bounds[slot_index] - change - 0.02e-9
+        kick, _, _ = edge_kick(edges, change, change - previous - KICK_SETTLE, KICK_SETTLE, later)
+        previous = change
         plate = plates[(slot_index - 1) // 2]
         closes = (slot_index % 2 == 1) == (upward or plate != "u")
         (closing if closes else opening)[plate] = kick
