@@ -9,8 +9,8 @@ The ten-cycle run starts at the lock frequency with a phase step of at least 10.
 | Corner | Skew | Window of errors | Step | TDC steps |
 |---|---|---|---|---|
 | tt | -51.1 ps (retimer taken at FREF) | +0.372 to +0.5 cycle | -0.300 cycle | -12.7 |
-| ss | -68.0 ps | +0.296 to +0.5 cycle | -0.390 cycle | -10.5 |
-| ff | -31.6 ps | +0.437 to +0.5 cycle | -0.300 cycle | -20.4 |
+| ss | -68.0 ps | +0.296 to +0.5 cycle | -0.391 cycle | -10.5 |
+| ff | -31.6 ps | +0.437 to +0.5 cycle | -0.300 cycle | -19.8 |
 
 The settling run's counter is the model's rule with no retimer, so it keeps a positive step, now 0.4 cycle, which keeps the quantisation floor below (see below).
 
@@ -22,7 +22,7 @@ Nothing is fitted to the run that the model is judged against. The cycle bench m
 |---|---|---|
 | DCO rate and fine gain | `dco.locate` at the corner, the rate at the located code moved to the harness's trimmed preset through the measured gain | the oscillator table from `dco.locate`, which the harness runs |
 | TDC step and sampling delay | the TDC bench's run at the corner (`harness.tdc_block`: fitted step, `sample_delay_ps`, reference buffer delay) | the same |
-| CKR | 35.4 to 35.9 ps after its clocking CKV edge at tt, from the counter alone at four FREF phases from the step to lock (`harness.counter_delay`), at the second CKV edge after the retimer's decision | the second CKV edge after FREF, the rule of the harness's counter |
+| CKR | 35.4 to 35.9 ps after its clocking CKV edge at tt and 48.1 to 49.0 ps at ss, from the counter alone at four FREF phases from the step to lock (`harness.counter_delay`), at the second CKV edge after the retimer's decision | the second CKV edge after FREF, the rule of the harness's counter |
 | Retimer skew | `model.plant.retimer_skew` (capture and tdc benches) | none |
 | Code kick | each fine element closing and opening alone on the DCO with its code buffers, the code timed by flops on CKV a CKR delay after the edge (`harness.code_kicks`) | none, the oscillator is behavioural |
 | Phase at the first sample | the harness's logged CKV phase at its reference event, moved by the reference bridge's half edge, the buffer and sampling delays and the CKV bridge's 1 ps | the harness's logged oscillator phase at FREF, moved by the sampling delay less the FREF bridge's 1 ps and half the CKV bridge's 25 ps ramp |
@@ -40,17 +40,21 @@ Each figure is from `signoff sim signoff/basalt_tick.toml BENCH --corner C --out
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| Cycle run, `cycles.agreement_pct` | 16.1 | | |
-| Cycle run, first PHE in TDC steps | -12.8 | | |
-| Cycle run, `cycles.spur_dbc` | -44.1 | | |
-| Cycle run, count errors and sign | 0 and 1 | | |
-| Cycle run, CPU | 1,150 s | | |
-| Settling run, `settle.agreement_pct` | 4.5 | 14.2 | |
-| Settling run, `settle.agreement_floor_pct` | 6.1 | 10.7 | |
-| Settling run, lock cycle | 42 | 51 | |
-| Settling run, CPU | 1,128 s | 1,192 s | |
+| Cycle run, `cycles.agreement_pct` | 16.1 | 135.7 | |
+| Cycle run, first PHE in TDC steps | -12.8 | -10.6 | |
+| Cycle run, `cycles.spur_dbc` | -44.1 | -44.2 | |
+| Cycle run, count errors and sign | 0 and 1 | 0 and 1 | |
+| Cycle run, CPU | 1,150 s | 1,106 s | |
+| Settling run, `settle.agreement_pct` | 4.5 | 14.2 | 5.8 |
+| Settling run, `settle.agreement_floor_pct` | 6.1 | 10.7 | 4.5 |
+| Settling run, lock cycle | 42 | 51 | 121 |
+| Settling run, CPU | 1,128 s | 1,192 s | 1,932 s |
 
 At tt the largest difference is in the second cycle after the first code update, where the run gains 0.0567 cycle and the model 0.0447. The model's rate at the preset is 2.50096 GHz, from the located code 241 at 2.49998 GHz moved by 4 codes, while the harness's trim shows the DCO in the whole IP about 1 MHz slower than in `dco.locate`. That is 0.004 cycle in every increment.
+
+At ss the cycle run misses. `dco.locate` gives 3.00023 GHz at code 322 and -0.4684 MHz per LSB, but in the whole IP the harness's trim moved the preset 22 codes to 300, and the run's first period at 300 ran within 0.45 MHz of 3 GHz. The model therefore runs 10.5 MHz fast, 0.042 cycle a reference period, which is as large as its largest increment. Re-read from the run's files with the run's own rate at the preset (a diagnostic that the model may not take), the figure is 33.9%. The rest is the code kicks. At ss the code reaches the DCO about a fifth of a period after the CKV edge, where the block's kicks of bits 5 and 6 closing have opposite signs (+0.49 and -1.23 ps) and a segment's reads -25.1 ps. For the run's changes 300 to 334 and 320 to 315 the block gives -0.7 and +2.2 ps, while the run's increments after them exceed the diagnostic model's by 0.017 and 0.024 cycle (5.5 and 8 ps).
+
+The settling run at ff took 1,932 s of CPU, 20% over its 1,614 s in the sign-off of 89e7b17, because the 0.4-cycle step locks at cycle 121 and the run goes on to 153 cycles.
 
 ## Problems met
 
@@ -60,6 +64,8 @@ At tt the largest difference is in the second cycle after the first code update,
 
 **The settling run's start.** The first settling runs read 29.5% at tt and 46.4% at ss with a 0.25-cycle step, against floors of 11.8% and 24.3%. The model's start left out the FREF bridge's 1 ps and the 12.5 ps by which the TDC sees each CKV edge after the behavioural oscillator makes it, 1.4 TDC steps at tt, which put the model's first sample 0.4 of a step from where the run's PHE steps put it. The floor at ss came from the small step, 6.7 TDC steps: with the increment metric a quantisation step of PHE moves the first code update by a fixed share of the step's own update. The start now takes both delays, and the step is 0.4 cycle, which halves the floor (model runs at the three corners' steps and gains: 19.6% at ss for 0.25 cycle and 12.0% for 0.4).
 
-## Not run
+**The DCO's rate in the whole IP at ss.** Open. The gap between `dco.locate` and the DCO in the whole IP at the same code is 22 codes (10.3 MHz) at ss and 4 codes (1 MHz) at tt. Both runs hold the DCO on its regulator and code buffers, but `dco.locate` reads each code in a window shortly after the code and the regulator's start, while the cycle run's trim reads the DCO 4.5 to 8 ns after its start on the regulator solved alone at the DCO's current. A block-stage reading of the DCO under the cycle run's own start (regulator state, CKV load and settle time) would give the model the rate that the trim finds, without taking it from the run. It was not built.
 
-The cycle run at 3 ps against 1 ps, each trimming its own preset, was not run.
+**The counter run's end at ff.** The counter's block run at ff failed its end check, because its stop time was written with six digits and read back 3 parts in a million short. The stop now lies on the 10 ps grid and is written in full.
+
+**The kick run's last change at ff.** At ff (500 ps period) the last element's change left fewer than four CKV edges before the run's end, and the bench stopped. Each slot now lasts at least seven CKV periods, and each change is read between the settle time after the change before it and the earliest time of the next.
