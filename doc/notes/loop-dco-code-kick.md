@@ -25,11 +25,19 @@ In the ten-cycle run of the sign-off of 89e7b17 at tt, the DCO ran at its static
 | 255 to 256 | 128 | 127 | +12.15 ps | segment 2 at 0.64 V |
 | 256 to 255 | 127 | 128 | +12.50 ps | bits 0, 2, 4 and 5 at 0.43 to 0.51 V |
 
-Only bits 0, 2, 4 and 5 and segment 2 were probed. The plate voltages show the hold's recovery. Bit 5's plate was still at 0.28 V 1.5 ns after it opened, and the plates that closed had reached 0.43 to 0.77 V, depending on how long they had been open. In this run the changes fall at unrelated points of the ring's cycle, so the sign changes from one change to the next. In the loop run every code reaches the DCO a fixed time after a CKV edge (CKR follows its clocking edge by 36 ps at tt, then the logic and the code buffer), so there every kick of the same size reads the same way, as a stretch.
+Only bits 0, 2, 4 and 5 and segment 2 were probed. The plate voltages show the hold's recovery. Bit 5's plate was still at 0.28 V 1.5 ns after it opened, and the plates that closed had reached 0.43 to 0.77 V, depending on how long they had been open. In this run the changes fall at unrelated points of the ring's cycle, so the sign changes from one change to the next. In the loop run every code reaches the DCO a fixed time after a CKV edge (CKR follows its clocking edge by 36 ps at tt, then the logic and the code buffer), so at a corner each element's kick always reads the same way.
 
-## Why the model does not take it
+## At the loop's code timing
 
-A per-change figure would need the kick at the loop's own point in the ring's cycle and the voltage of each closing plate, which depends on when it last opened. Both come from the code history of the run, so the model would have to be fitted to the run it is judged against. The cycle run's model therefore has no kick, and the ten-cycle agreement carries it.
+The cycle bench measures the kick of each element alone with the code timed as the loop times it (`harness.code_kicks`). Each fine line passes a flop clocked by CKV with the counter's CKR delay, then a bridge, 1k and the code buffer, from a base code with bits 3 to 6 clear near the preset. Bits 0 to 2 take bit 3's kick in proportion to their weight, and every segment takes the one measured. The figures below are from the cycle bench's runs of 2026-12-22 (`signoff sim signoff/basalt_tick.toml cycles --corner C`).
+
+| Corner | Base code | Bit 3 | Bit 4 | Bit 5 | Bit 6 | Segment | Opening, bits 3 to 6 | Opening, segment |
+|---|---|---|---|---|---|---|---|---|
+| tt | 129 | +0.88 ps | +1.76 ps | +3.51 ps | +6.84 ps | +12.59 ps | +0.05 to +0.50 ps | +2.54 ps |
+| ss | 258 | +0.09 ps | +0.40 ps | +0.49 ps | -1.23 ps | -25.13 ps | +0.08 to +1.14 ps | +2.52 ps |
+| ff | 134 | +0.52 ps | +0.97 ps | +1.90 ps | +3.74 ps | +7.43 ps | +0.07 to +0.24 ps | +2.24 ps |
+
+At tt the closings scale with the weight at 0.1 ps an LSB, and for the ten-cycle run's two segment crossings (237 to 286 and 256 to 253) they give 15.3 and 16.1 ps against 17.4 and 14.4 ps in the run's increments, so the model takes them. At ss the code arrives about a fifth of a period after the CKV edge, where bits 5 and 6 already kick with opposite signs, and the segment's -25 ps does not follow the bits. There the figure for a change depends on small differences of timing and of each plate's voltage, which the block cannot give. The segment's large frequency step at ss may also still move VREG inside the 0.6 ns before the line after the change starts, which this reading counts as kick.
 
 ## A weakness of the bank
 
@@ -41,4 +49,4 @@ The proposed mend, not applied here because every row that runs the DCO would ha
 - Give every fine plate the same hold time constant, short against a reference period (the bit-5 hold at 160 nm takes well over 1 ns), so that a closing plate always starts from VDD and each unit's kick is the same.
 - Slow the switch gate edges of the segments to a few CKV periods, so that a segment's charge is drawn over several cycles, where the ring's impulse sensitivity averages towards its small mean.
 
-After such a change, the block run above should give a kick per update within about 0.1 ps for each LSB that the code moves, and the ten-cycle run at tt should show no stretched period at a carry. The open figure is kept in `signoff/pending` as `dco_code_kick`.
+After such a change, the block run above should give a kick per update within about 0.1 ps for each LSB that the code moves, and the ten-cycle run at tt should show no stretched period at a carry. The open figure is kept in `signoff/pending` as `dco_code_kick`. A lock point beside a carry is not a special case: at tt the preset was code 237 and the ten-cycle run crossed 256 twice.
