@@ -22,7 +22,7 @@ Nothing is fitted to the run that the model is judged against. The cycle bench m
 |---|---|---|
 | DCO rate and fine gain | `dco.locate` at the corner, the rate at the located code moved to the harness's trimmed preset through the measured gain | the oscillator table from `dco.locate`, which the harness runs |
 | TDC step and sampling delay | the TDC bench's run at the corner (`harness.tdc_block`: fitted step, `sample_delay_ps`, reference buffer delay) | the same |
-| CKR | 35.4 to 35.9 ps after its clocking CKV edge at tt and 48.1 to 49.0 ps at ss, from the counter alone at four FREF phases from the step to lock (`harness.counter_delay`), at the second CKV edge after the retimer's decision | the second CKV edge after FREF, the rule of the harness's counter |
+| CKR | 35.4 to 35.9 ps after its clocking CKV edge at tt, 48.1 to 49.0 ps at ss and 27.1 ps at ff, from the counter alone at four FREF phases from the step to lock (`harness.counter_delay`), at the second CKV edge after the retimer's decision | the second CKV edge after FREF, the rule of the harness's counter |
 | Retimer skew | `model.plant.retimer_skew` (capture and tdc benches) | none |
 | Code kick | each fine element closing and opening alone on the DCO with its code buffers, the code timed by flops on CKV a CKR delay after the edge (`harness.code_kicks`) | none, the oscillator is behavioural |
 | Phase at the first sample | the harness's logged CKV phase at its reference event, moved by the reference bridge's half edge, the buffer and sampling delays and the CKV bridge's 1 ps | the harness's logged oscillator phase at FREF, moved by the sampling delay less the FREF bridge's 1 ps and half the CKV bridge's 25 ps ramp |
@@ -36,15 +36,15 @@ The settling run also prints `agreement_floor_pct`, the model against itself wit
 
 ## Results
 
-Each figure is from `signoff sim signoff/basalt_tick.toml BENCH --corner C --out build/chk_BENCH_C` of 2026-12-22 on this branch, run with two other loop runs of the same kind and other work on the machine (load average 5 to 7 on 8 cores). The CPU time is the bench's `cpu_s` under that load.
+Each figure is from `signoff sim signoff/basalt_tick.toml BENCH --corner C --out build/chk_BENCH_C` of 2026-12-22 on this branch (the cycle runs at tt and ss at commit 2998ad5, at ff at 3d23e28, the settling runs at 9a29029), run with two other loop runs of the same kind and other work on the machine (load average 5 to 7 on 8 cores). The CPU time is the bench's `cpu_s` under that load.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| Cycle run, `cycles.agreement_pct` | 16.1 | 135.7 | |
-| Cycle run, first PHE in TDC steps | -12.8 | -10.6 | |
-| Cycle run, `cycles.spur_dbc` | -44.1 | -44.2 | |
-| Cycle run, count errors and sign | 0 and 1 | 0 and 1 | |
-| Cycle run, CPU | 1,150 s | 1,106 s | |
+| Cycle run, `cycles.agreement_pct` | 16.1 | 135.7 | 36.0 |
+| Cycle run, first PHE in TDC steps | -12.8 | -10.6 | -20.0 |
+| Cycle run, `cycles.spur_dbc` | -44.1 | -44.2 | -34.5 |
+| Cycle run, count errors and sign | 0 and 1 | 0 and 1 | 0 and 1 |
+| Cycle run, CPU | 1,150 s | 1,106 s | 1,170 s |
 | Settling run, `settle.agreement_pct` | 4.5 | 14.2 | 5.8 |
 | Settling run, `settle.agreement_floor_pct` | 6.1 | 10.7 | 4.5 |
 | Settling run, lock cycle | 42 | 51 | 121 |
@@ -53,6 +53,8 @@ Each figure is from `signoff sim signoff/basalt_tick.toml BENCH --corner C --out
 At tt the largest difference is in the second cycle after the first code update, where the run gains 0.0567 cycle and the model 0.0447. The model's rate at the preset is 2.50096 GHz, from the located code 241 at 2.49998 GHz moved by 4 codes, while the harness's trim shows the DCO in the whole IP about 1 MHz slower than in `dco.locate`. That is 0.004 cycle in every increment.
 
 At ss the cycle run misses. `dco.locate` gives 3.00023 GHz at code 322 and -0.4684 MHz per LSB, but in the whole IP the harness's trim moved the preset 22 codes to 300, and the run's first period at 300 ran within 0.45 MHz of 3 GHz. The model therefore runs 10.5 MHz fast, 0.042 cycle a reference period, which is as large as its largest increment. Re-read from the run's files with the run's own rate at the preset (a diagnostic that the model may not take), the figure is 33.9%. The rest is the code kicks. At ss the code reaches the DCO about a fifth of a period after the CKV edge, where the block's kicks of bits 5 and 6 closing have opposite signs (+0.49 and -1.23 ps) and a segment's reads -25.1 ps. For the run's changes 300 to 334 and 320 to 315 the block gives -0.7 and +2.2 ps, while the run's increments after them exceed the diagnostic model's by 0.017 and 0.024 cycle (5.5 and 8 ps).
+
+At ff the cycle run misses for the same two reasons. `dco.locate` gives 1.99999 GHz at code 150 and -0.098 MHz per LSB, the trim moved the preset 26 codes to 176, and the run's first period there ran within 0.15 MHz of 2 GHz, so the model runs 2.5 MHz slow, 0.010 cycle a reference period against a largest increment of 0.066. The step also drove the code across 256 twice (176 to 300 and 265 to 248), with block kicks of 8.3 and 8.9 ps. The reference spur read -34.5 dBc, over the -35 dBc limit: the window from the fifth cycle starts one update after the second crossing, which opened a 128-LSB segment whose plate then recovers through its hold for several nanoseconds, a slow phase movement that the spur fit's polynomial and slope changes do not take out (residual 0.74 ps rms). With the 0.1-cycle offset of the earlier runs the code stayed within 20 codes of its preset.
 
 The settling run at ff took 1,932 s of CPU, 20% over its 1,614 s in the sign-off of 89e7b17, because the 0.4-cycle step locks at cycle 121 and the run goes on to 153 cycles.
 
