@@ -54,7 +54,7 @@ At tt the largest difference is in the second cycle after the first code update,
 
 At ss the cycle run misses. `dco.locate` gives 3.00023 GHz at code 322 and -0.4684 MHz per LSB, but in the whole IP the harness's trim moved the preset 22 codes to 300, and the run's first period at 300 ran within 0.45 MHz of 3 GHz. The model therefore runs 10.5 MHz fast, 0.042 cycle a reference period, which is as large as its largest increment. Re-read from the run's files with the run's own rate at the preset (a diagnostic that the model may not take), the figure is 33.9%. The rest is the code kicks. At ss the code reaches the DCO about a fifth of a period after the CKV edge, where the block's kicks of bits 5 and 6 closing have opposite signs (+0.49 and -1.23 ps) and a segment's reads -25.1 ps. For the run's changes 300 to 334 and 320 to 315 the block gives -0.7 and +2.2 ps, while the run's increments after them exceed the diagnostic model's by 0.017 and 0.024 cycle (5.5 and 8 ps).
 
-At ff the cycle run misses for the same two reasons. `dco.locate` gives 1.99999 GHz at code 150 and -0.098 MHz per LSB, the trim moved the preset 26 codes to 176, and the run's first period there ran within 0.15 MHz of 2 GHz, so the model runs 2.5 MHz slow, 0.010 cycle a reference period against a largest increment of 0.066. The step also drove the code across 256 twice (176 to 300 and 265 to 248), with block kicks of 8.3 and 8.9 ps. The reference spur read -34.5 dBc, over the -35 dBc limit. The spur window opens at the fifth sample, about 3.3 ns after the second crossing, which opened a 128-LSB segment. The likely cause, not yet checked in the waves, is that segment's plate recovering through its hold over several nanoseconds, a slow phase movement that the spur fit's polynomial and slope changes do not take out (residual 0.74 ps rms). In the sign-off run of 89e7b17 at tt, from a 0.1-cycle offset, the code stayed within 16 codes of its preset.
+At ff the cycle run misses for the same two reasons. `dco.locate` gives 1.99999 GHz at code 150 and -0.098 MHz per LSB, the trim moved the preset 26 codes to 176, and the run's first period there ran within 0.15 MHz of 2 GHz, so the model runs 2.5 MHz slow, 0.010 cycle a reference period against a largest increment of 0.066. The step also drove the code across 256 twice (176 to 300 and 265 to 248), with block kicks of 8.3 and 8.9 ps. The reference spur read -34.5 dBc, over the -35 dBc limit. The spur window runs from 36.4 to 60.4 ns, and the second crossing's update at 37.2 ns stretched the CKV edges after it by 7.6 ps, read from the waves with lines through the edges before and after each update (8.1 ps at the first crossing, at most 0.9 ps at the other updates, against 8.3 and 8.9 ps from the block). The spur fit takes out a change of slope at each update but no step of phase, so that one step leaks into the fitted harmonics (residual 0.74 ps rms). Inside each reference period the CKV period stayed within 0.07 ps, so no slow recovery of the plates shows. In the sign-off run of 89e7b17 at tt, from a 0.1-cycle offset, the code stayed within 16 codes of its preset.
 
 The settling run at ff took 1,932 s of CPU, 20% over its 1,614 s in the sign-off of 89e7b17, because the 0.4-cycle step locks at cycle 121 and the run goes on to 153 cycles.
 

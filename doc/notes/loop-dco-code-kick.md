@@ -37,7 +37,7 @@ The cycle bench measures the kick of each element alone with the code timed as t
 | ss | 258 | +0.09 ps | +0.40 ps | +0.49 ps | -1.23 ps | -25.13 ps | +0.08 to +1.14 ps | +2.52 ps |
 | ff | 134 | +0.52 ps | +0.97 ps | +1.90 ps | +3.74 ps | +7.43 ps | +0.07 to +0.24 ps | +2.24 ps |
 
-At tt the closings scale with the weight at 0.1 ps an LSB, and for the ten-cycle run's two segment crossings (237 to 286 and 256 to 253) they give 15.3 and 16.1 ps against 17.4 and 14.4 ps in the run's increments, so the model takes them. At ss the code arrives about a fifth of a period after the CKV edge, where bits 5 and 6 already kick with opposite signs, and the segment's -25 ps does not follow the bits. There the figure for a change depends on small differences of timing and of each plate's voltage, which the block cannot give. The segment's large frequency step at ss may also still move VREG inside the 0.6 ns before the line after the change starts, which this reading counts as kick.
+At tt the closings scale with the weight at 0.1 ps an LSB, and for the ten-cycle run's two segment crossings (237 to 286 and 256 to 253) they give 15.3 and 16.1 ps against 17.4 and 14.4 ps in the run's increments, so the model takes them. At ff the ten-cycle run crossed 256 twice as well, and its edges were stretched by 8.1 and 7.6 ps, against 8.3 and 8.9 ps from the block. At ss the code arrives about a fifth of a period after the CKV edge, where bits 5 and 6 already kick with opposite signs, and the segment's -25 ps does not follow the bits. There the figure for a change depends on small differences of timing and of each plate's voltage, which the block cannot give. The segment's large frequency step at ss may also still move VREG inside the 0.6 ns before the line after the change starts, which this reading counts as kick.
 
 ## A weakness of the bank
 
