@@ -54,7 +54,7 @@ At tt the largest difference is in the second cycle after the first code update,
 
 At ss the cycle run misses. `dco.locate` gives 3.00023 GHz at code 322 and -0.4684 MHz per LSB, but in the whole IP the harness's trim moved the preset 22 codes to 300, and the run's first period at 300 ran within 0.45 MHz of 3 GHz. The model therefore runs 10.5 MHz fast, 0.042 cycle a reference period, which is as large as its largest increment. Re-read from the run's files with the run's own rate at the preset (a diagnostic that the model may not take), the figure is 33.9%. The rest is the code kicks. At ss the code reaches the DCO about a fifth of a period after the CKV edge, where the block's kicks of bits 5 and 6 closing have opposite signs (+0.49 and -1.23 ps) and a segment's reads -25.1 ps. For the run's changes 300 to 334 and 320 to 315 the block gives -0.7 and +2.2 ps, while the run's increments after them exceed the diagnostic model's by 0.017 and 0.024 cycle (5.5 and 8 ps).
 
-At ff the cycle run misses for the same two reasons. `dco.locate` gives 1.99999 GHz at code 150 and -0.098 MHz per LSB, the trim moved the preset 26 codes to 176, and the run's first period there ran within 0.15 MHz of 2 GHz, so the model runs 2.5 MHz slow, 0.010 cycle a reference period against a largest increment of 0.066. The step also drove the code across 256 twice (176 to 300 and 265 to 248), with block kicks of 8.3 and 8.9 ps. The reference spur read -34.5 dBc, over the -35 dBc limit. The spur window runs from 36.4 to 60.4 ns, and the second crossing's update at 37.2 ns stretched the CKV edges after it by 7.6 ps, read from the waves with lines through the edges before and after each update (8.1 ps at the first crossing, at most 0.9 ps at the other updates, against 8.3 and 8.9 ps from the block). The spur fit takes out a change of slope at each update but no step of phase, so that one step leaks into the fitted harmonics (residual 0.74 ps rms). Inside each reference period the CKV period stayed within 0.07 ps, so no slow recovery of the plates shows. In the sign-off run of 89e7b17 at tt, from a 0.1-cycle offset, the code stayed within 16 codes of its preset.
+At ff the cycle run misses for the same two reasons. `dco.locate` gives 1.99999 GHz at code 150 and -0.098 MHz per LSB, the trim moved the preset 26 codes to 176, and the run's first period there ran within 0.15 MHz of 2 GHz, so the model runs 2.5 MHz slow, 0.010 cycle a reference period against a largest increment of 0.066. The step also drove the code across 256 twice (176 to 300 and 265 to 248), with block kicks of 8.3 and 8.9 ps. The largest difference is in the fifth increment, 0.0597 cycle in the model against 0.0360 in the run: the model's own code, moved by its rate error, came back across 256 one update before the run's, so the segment's kick falls a cycle earlier in the model. The run at 1 ps below, whose code crossed in the same update as its model's, reads 16.4%. The reference spur read -34.5 dBc, over the -35 dBc limit. The spur window runs from 36.4 to 60.4 ns, and the second crossing's update at 37.2 ns stretched the CKV edges after it by 7.6 ps, read from the waves with lines through the edges before and after each update (8.1 ps at the first crossing, at most 0.9 ps at the other updates, against 8.3 and 8.9 ps from the block). The spur fit takes out a change of slope at each update but no step of phase, so that one step leaks into the fitted harmonics (residual 0.74 ps rms). Inside each reference period the CKV period stayed within 0.07 ps, so no slow recovery of the plates shows. In the sign-off run of 89e7b17 at tt, from a 0.1-cycle offset, the code stayed within 16 codes of its preset.
 
 The settling run at ff took 1,932 s of CPU, 20% over its 1,614 s in the sign-off of 89e7b17, because the 0.4-cycle step locks at cycle 121 and the run goes on to 153 cycles.
 
@@ -71,3 +71,15 @@ The settling run at ff took 1,932 s of CPU, 20% over its 1,614 s in the sign-off
 **The counter run's end at ff.** The counter's block run at ff failed its end check, because its stop time was written with six digits and read back 3 parts in a million short. The stop now lies on the 10 ps grid and is written in full.
 
 **The kick run's last change at ff.** At ff (500 ps period) the last element's change left fewer than four CKV edges before the run's end, and the bench stopped. Each slot now lasts at least seven CKV periods, and each change is read between the settle time after the change before it and the earliest time of the next.
+
+## Time step of the cycle run
+
+The cycle run at ff was repeated at 1 ps and 3 ps largest time steps, each trimming its own preset (`python benches/cycles.py --corner ff --max-step 1e-12 --folder build/cycles_step/ff_1ps`, and the same with `3e-12` and `ff_3ps`, 2026-12-22 at commit 3d23e28, run beside the 2 ps sign-off run). The comparison takes the output phase moved since the first sample, against the 1 ps run, in TDC steps of 7.57 ps.
+
+| Largest step | Preset | First PHE | Phase moved, largest difference from 1 ps | Increments, largest difference | `agreement_pct` | `spur_dbc` | CPU |
+|---|---|---|---|---|---|---|---|
+| 1 ps | 179 | -20.0 steps | | | 16.4 | -34.5 | 1,681 s |
+| 2 ps | 176 | -20.0 steps | 0.45 steps | 0.17 steps | 36.0 | -34.5 | 1,170 s |
+| 3 ps | 173 | -19.0 steps | 1.36 steps | 0.36 steps | 37.1 | -34.0 | 953 s |
+
+The 2 ps run agrees with the 1 ps run within half a TDC step and the 3 ps run does not, so the cycle run stays at 2 ps. The presets show that each step size moves the DCO's frequency by about 0.3 MHz (3 codes) from the next.
