@@ -387,7 +387,8 @@ def test_settle_harness_locks_an_ideal_loop(tmp_path):
 @needs_tools
 @pytest.mark.parametrize("offset_hz, preset", [(0.0, 256), (6e6, 268), (-3e6, 250)])
 def test_cycles_harness_offsets_an_ideal_loop(tmp_path, offset_hz, preset):
-    print(f"cycle harness around an ideal IP {offset_hz / 1e6:+.0f} MHz off: trim, measured delay, first PHE at 0.1 without a retry, count N, sign")
+    print(f"cycle harness around an ideal IP {offset_hz / 1e6:+.0f} MHz off: trim, first PHE at -0.3 from the given "
+          "sampling delay without a retry, count N, sign")
     table = LINEAR_TABLE + offset_hz
     harness.write_table(tmp_path / "oscillator.txt", table)
     harness.compile_harness(tmp_path, "cycles_ideal_loop", {}, "cycles.vvp", extra=[CASES / "cycles_ideal_loop.sv"])
@@ -396,11 +397,11 @@ def test_cycles_harness_offsets_an_ideal_loop(tmp_path, offset_hz, preset):
     log = harness.read_log(tmp_path / "cycles_log.txt")
     kept = harness.tracking(log)
     first = int(np.flatnonzero(log["state"] == harness.TRACKING)[0])
-    assert "sampling delay" in result.stdout
     assert log["attempt"][first] == 1
     assert int(log["fine"][first - 1]) == preset
     assert kept["phe"].size == 11
-    assert kept["phe"][0] == pytest.approx(0.1, abs=0.03)
+    assert kept["phe"][0] == pytest.approx(-0.3, abs=0.03)
+    assert log["phase"][first - 1] == pytest.approx((0.8 - 0.095 * 2.5) % 1.0, abs=0.03)
     assert measure.count_errors(kept["phv"], 10) == 0
     assert measure.sign_ok(kept["phe"], np.concatenate(([preset], kept["fine"][:10]))) == 1
 
@@ -602,51 +603,132 @@ def linear_dco(code):
     return 2.5e9 - 0.25e6 * (code - 256)
 
 
-def test_delayed_plant_takes_the_code_at_its_ckr_delay():
-    print("one cycle with the code moved 10 codes at 0.7 ns after FREF")
-    plant = harness.DelayedPlant(harness.BenchLoop(linear_dco, 9.7e-12), 10, 19, 256, 0.7e-9, phase=0.25)
+def test_delayed_plant_takes_the_code_its_ckr_delay_after_the_second_edge():
+    print("one cycle with the code moved 10 codes 36 ps after the second CKV edge after a retimer 40 ps early")
+    parameters = harness.BenchLoop(linear_dco, 9.7e-12)
+    plant = harness.DelayedPlant(parameters, 10, 19, 256, 36e-12, phase=0.25, skew_s=-40e-12)
     start = plant.clean_phase
     plant.step(19, 246)
-    expected = 2.5e9 * 0.7e-9 + linear_dco(246) * (harness.REF_PERIOD - 0.7e-9)
+    period = 1 / linear_dco(256)
+    ckr = 1.75 * period + 36e-12
+    assert plant.ckr_times[0] == pytest.approx(ckr)
+    expected = linear_dco(256) * ckr + linear_dco(246) * (harness.REF_PERIOD - ckr)
     assert plant.clean_phase - start == pytest.approx(expected, abs=1e-9)
 
 
-@pytest.mark.parametrize("first", [0.1, -0.1])
-def test_model_phase_starts_at_the_first_phe_and_corrects_it(first):
-    print(f"model from a first PHE of {first} at N = 10")
+@pytest.mark.parametrize("fraction", [0.8, 0.2])
+def test_model_phase_starts_from_its_own_tdc_and_corrects_the_error(fraction):
+    print(f"model from a CKV edge {fraction} of a period before the sample at N = 10")
     gain = harness.norm_gain(-0.25e6)
-    phase, phe = harness.model_phase(linear_dco, 9.7e-12, 10, gain, 19, 256, first, 30, 0.3, 0.5, 0.7e-9)
+    phase, phe = harness.model_phase(linear_dco, 9.7e-12, 10, gain, 19, 256, 30, fraction, 0.0, 36e-12)
+    step_cycles = 9.7e-12 * 2.5e9
     assert phase.size == phe.size == 30
-    assert phase[0] == pytest.approx(first)
-    assert phe[0] == pytest.approx(first)
-    assert np.sign(phase[1:4] - phase[0]).tolist() == [0, -np.sign(first), -np.sign(first)]
-    assert abs(phase[-1]) < 0.3 * abs(first)
+    assert phase[0] == pytest.approx(phe[0])
+    assert phe[0] == pytest.approx(0.5 - fraction, abs=step_cycles)
+    assert np.sign(phase[2:5] - phase[0]).tolist() == [-np.sign(phe[0])] * 3
+    assert abs(phase[-1]) < 0.3 * abs(phe[0])
 
 
-def test_model_against_itself_half_a_step_apart_differs_less_in_phase_than_in_phe():
-    print("model from one start over eleven cycles, quantised half a TDC step apart: PHE and edge-time metrics")
+def test_model_phase_offset_moves_the_first_phe_by_whole_steps():
+    print("model from one phase with its TDC bins moved by 0, 0.5 and 0.8 of a step")
     gain = harness.norm_gain(-0.25e6)
     step_cycles = 9.7e-12 * 2.5e9
-    runs = [harness.model_phase(linear_dco, 9.7e-12, 10, gain, 19, 256, 0.25, 11, 0.3, position)
-            for position in (0.25, 0.75)]
-    by_phe = loop_phase.agreement_pct(runs[0][1], runs[1][1])
-    by_phase = loop_phase.agreement_pct(runs[0][0], runs[1][0])
-    print(f"PHE differs by {by_phe:.1f}% of the offset ({by_phe / 100 * 0.25 / step_cycles:.2f} steps), "
-          f"the output phase by {by_phase:.1f}%")
-    assert by_phe / 100 * 0.25 > 0.9 * step_cycles
-    assert by_phase < 0.6 * by_phe
+    runs = [harness.model_phase(linear_dco, 9.7e-12, 10, gain, 19, 256, 11, 0.8 + 0.3 * step_cycles, offset)
+            for offset in (0.0, 0.5, 0.8)]
+    moves = [(runs[0][1][0] - run[1][0]) / step_cycles for run in runs]
+    print(f"first PHE moved by {moves} steps")
+    assert moves == pytest.approx([0.0, 0.0, 1.0], abs=0.05)
+    assert loop_phase.agreement_pct(runs[2][0], runs[0][0]) > 0
 
 
-def test_ckr_delay_is_the_mean_from_each_fref_edge():
-    print("CKR 0.70 and 0.72 ns after their FREF edges")
-    reference = np.array([1e-9, 5e-9, 9e-9])
-    assert harness.measured_ckr_delay(reference, [5.70e-9, 9.72e-9]) == pytest.approx(0.71e-9)
-    with pytest.raises(harness.HarnessError):
-        harness.measured_ckr_delay(reference, [0.5e-9])
-
-
-@pytest.mark.parametrize("delay", [0.0, -1e-10, 4.2e-9])
-def test_model_phase_refuses_a_ckr_delay_outside_the_period(delay):
+@pytest.mark.parametrize("delay", [0.0, -1e-10, 2.1e-9])
+def test_model_phase_refuses_a_ckr_delay_outside_half_the_period(delay):
     print(f"model refuses a CKR delay of {delay} s")
     with pytest.raises(harness.HarnessError):
-        harness.model_phase(linear_dco, 9.7e-12, 10, 16000, 19, 256, 0.1, 11, 0.3, 0.5, delay)
+        harness.model_phase(linear_dco, 9.7e-12, 10, 16000, 19, 256, 11, 0.3, 0.0, delay)
+
+
+@pytest.mark.parametrize("period, step, skew, sign, steps", [
+    (400e-12, 9.44e-12, -51.1e-12, -1, 12.7),
+    (333.3e-12, 12.4e-12, -68.0e-12, -1, 10.5),
+    (500e-12, 7.35e-12, -31.6e-12, -1, 20.4),
+    (400e-12, 9.44e-12, 51.1e-12, 1, 12.7),
+])
+def test_step_target_takes_the_skew_sign_and_at_least_ten_steps(period, step, skew, sign, steps):
+    target = harness.step_target(period, step, skew, 2)
+    print(f"period {period * 1e12:.0f} ps, step {step * 1e12:.2f} ps, skew {skew * 1e12:+.1f} ps: "
+          f"{target:+.4f} cycle, {target * period / step:+.1f} steps")
+    assert np.sign(target) == sign
+    assert abs(target) * period / step == pytest.approx(steps, abs=0.1)
+    assert abs(target) + 2 * step / period <= 0.47 + 1e-9
+
+
+@pytest.mark.parametrize("period, step, skew", [
+    (333.3e-12, 16e-12, -68e-12),
+    (400e-12, 9.44e-12, -190e-12),
+    (400e-12, float("nan"), -51e-12),
+    (-400e-12, 9.44e-12, -51e-12),
+])
+def test_step_target_refuses_a_step_that_cannot_fit(period, step, skew):
+    print(f"no step for period {period} s, step {step} s, skew {skew} s")
+    with pytest.raises(harness.HarnessError):
+        harness.step_target(period, step, skew, 2)
+
+
+# Code kicks
+KICKS = harness.CodeKicks({"f3": 0.8e-12, "f4": 1.7e-12, "f5": 3.5e-12, "f6": 6.8e-12, "u": 12.6e-12},
+                          {"f3": 0.05e-12, "f4": 0.1e-12, "f5": 0.2e-12, "f6": 0.5e-12, "u": 2.5e-12})
+
+
+@pytest.mark.parametrize("old, new, expected", [
+    (220, 224, 3.5e-12 + (0.05 * 4 / 8 + 0.05 + 0.1) * 1e-12),
+    (224, 220, (0.8 * 4 / 8 + 0.8 + 1.7) * 1e-12 + 0.2e-12),
+    (255, 256, 12.6e-12 + (0.05 * 7 / 8 + 0.05 + 0.1 + 0.2 + 0.5) * 1e-12),
+    (226, 227, 0.8e-12 / 8),
+    (300, 300, 0.0),
+])
+def test_code_kicks_add_each_element_that_closes_or_opens(old, new, expected):
+    value = KICKS(old, new)
+    print(f"{old} to {new}: {value * 1e12:.4f} ps, {expected * 1e12:.4f} ps expected")
+    assert value == pytest.approx(expected, abs=1e-18)
+
+
+def test_kick_codes_close_and_open_one_element_each():
+    for preset in (237, 400):
+        codes, plates, upward = harness.kick_codes(preset)
+        print(f"kick codes from {preset}: {codes}")
+        for index, plate in enumerate(plates):
+            closed = harness.fine_elements(codes[2 * index + 1]) - harness.fine_elements(codes[2 * index])
+            opened = harness.fine_elements(codes[2 * index]) - harness.fine_elements(codes[2 * index + 1])
+            moved = closed | opened
+            assert len(moved) == 1 and next(iter(moved)).startswith(plate)
+            assert bool(closed) == (upward or plate != "u")
+
+
+def test_delayed_plant_lags_by_the_kick_of_a_code_change():
+    print("one cycle with a 12 ps kick at the code change, one without a change")
+    parameters = harness.BenchLoop(linear_dco, 9.7e-12)
+    plain = harness.DelayedPlant(parameters, 10, 19, 256, 36e-12, phase=0.25)
+    kicked = harness.DelayedPlant(parameters, 10, 19, 256, 36e-12, phase=0.25, kick=lambda old, new: 12e-12)
+    plain.step(19, 246)
+    kicked.step(19, 246)
+    assert plain.clean_phase - kicked.clean_phase == pytest.approx(12e-12 * linear_dco(246))
+    before = kicked.clean_phase
+    kicked.step(19, 246)
+    plain_before = plain.clean_phase
+    plain.step(19, 246)
+    assert kicked.clean_phase - before == pytest.approx(plain.clean_phase - plain_before)
+
+
+def test_edge_kick_reads_a_known_stretch_and_refuses_few_edges():
+    period, new = 400e-12, 399e-12
+    change = 10.05e-9
+    edges = np.arange(1, 60) * period
+    later = edges > change
+    edges[later] = change + (edges[later] - change) * new / period + 3e-12
+    kick, old_period, new_period = harness.edge_kick(edges, change, 2e-9, 0.6e-9, 2.8e-9)
+    print(f"3 ps stretch read as {kick * 1e12:.3f} ps, periods {old_period * 1e12:.2f} and {new_period * 1e12:.2f} ps")
+    assert kick == pytest.approx(3e-12, abs=1e-15)
+    assert new_period == pytest.approx(new)
+    with pytest.raises(harness.HarnessError):
+        harness.edge_kick(edges, change, 0.5e-9, 0.6e-9, 2.8e-9)
