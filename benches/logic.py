@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import plant_tables  # noqa: E402
-from model.parameters import ParameterError  # noqa: E402
+from model.parameters import ParameterError, Parameters  # noqa: E402
 from model.plant import skew_sweep  # noqa: E402
 
 COCOTB = ROOT / "tests" / "cocotb"
@@ -259,10 +259,13 @@ def run(args):
         rows = phase_rows(entries)
         if len(rows) != 8 * len(runs):
             raise BenchError(f"the starting-phase sweep recorded {len(rows)} cases, not {8 * len(runs)}")
-        sources = {f"phase_{corner}_n{n}_": skew_sweep(corner)[0][1] for corner, n in runs}
+        sources = {}
+        for corner, n in runs:
+            parameters = Parameters.from_json(CASES / f"logic_parameters_{corner}.json")
+            sources[f"phase_{corner}_n{n}_"] = skew_sweep(corner, parameters)[0][1]
         for case, phase, skew, error, lock in rows:
             source = next((label for prefix, label in sources.items() if case.startswith(prefix)), "unknown")
-            source = "measured" if source == "measured" else "swept"
+            source = "measured" if source.startswith("measured") else "swept"
             gain = f"{error:+.2f}%" if error is not None else "none"
             cycle = f"{round(lock * REF_MHZ)}" if lock is not None else "none"
             print(f"logic: {case} phase {phase:.3f}, skew {skew:+.1f} ps ({source}), NORM_GAIN error {gain}, "

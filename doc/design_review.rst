@@ -170,7 +170,7 @@ The first closed loop on transistors was reviewed in the same way, and a second 
      - Not used; the count is taken once a cycle between the retimer's flops.
      - As R21.
 
-The logic, the model and the corners were reviewed in the same way after they landed, and a review of that review's fixes corrected some of them (R42 to R46, which take precedence). The rows below are those that the regulator's start-up and scaler and the logic's repairs carry. R32 to R34, R38 to R41 and R43 to R46 stay open in ``signoff/pending`` until the work on the model and the figures builds them.
+The logic, the model and the corners were reviewed in the same way after they landed, and a review of that review's fixes corrected some of them (R42 to R46, which take precedence). Figures in this table come from the stand-alone runs named in each row, all of 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -196,6 +196,21 @@ The logic, the model and the corners were reviewed in the same way after they la
      - The third regulator was reverted because its held state failed the settling run's operating point at ff, a failure of the solver and not of the circuit.
      - The cell carries the third regulator's amplifier with R30's scaler. Every deck that holds the regulator starts it from the regulator solved alone (``basalt_tick/regulator_start.py``): an operating point with HOLD high, where the start-up has one solution, and HOLD dropped in a 400 ns transient, whose last point is held by ``.ic`` in the transient decks and given as a ``.nodeset`` to the operating points of the AC and noise runs (``doc/notes/regulator-operating-point.md``).
      - ``supply.vreg_rejection_db`` at every corner over 8 seeds (built); the settling and cycle decks at ff reached their transients with the third regulator in stand-alone runs (``doc/notes/loop-regulator-start.md``), and in the sign-off run of 89e7b17, with the start-up section and the regulator solved from HOLD high, every bench that holds the regulator ran at every corner, with rejection 36.5, 40.6 and 32.4 dB at tt, ss and ff at the seed of lowest AC rejection (``doc/runs/signoff-89e7b17.md``).
+   * - R32
+     - serious
+     - The agreement rows do not test the model against transistors. The ten-cycle run's model took its DCO rate, CKR delay and TDC bin position from the run it was judged against, from a 0.1-cycle offset of 2.5 to 6.8 TDC steps, and the settling run compared the model with itself through the TDC.
+     - The ten-cycle run starts from a step of at least 10.5 TDC steps or 0.3 cycle, its sign chosen from the measured retimer skew so that the lock point stays clear of the retimer's window. The model takes only block-stage runs made before the loop run: the DCO's rate and fine gain at the preset from ``dco.locate``, the TDC step and sampling delay from a TDC block run, the CKR delay from a counter run, and the fine bank's code kicks from a kick run. The settling run prints its model-against-itself floor.
+     - Built (``doc/notes/loop-agreement.md``). From steps of 12.8, 10.6 and 20.0 TDC steps the ten-cycle run reads 16.1, 135.7 and 36.0% at tt, ss and ff, so ``model_agreement`` stays in ``signoff/pending``. ``dco.locate`` places the DCO 22 codes (10.3 MHz) faster at ss than it runs at the same code in the whole IP, and the fine bank's kicks at a code change are not linear in the code (``dco_code_kick``). The settling run reads 4.5, 14.2 and 5.8% with floors of 6.1, 10.7 and 4.5%.
+   * - R33
+     - moderate
+     - The model's jitter at tt was 2.60 ps against 1.6 ps from the linear estimate, because an average of 16 whole-step pair spacings settled on an integer and left the loop a dead zone one step wide.
+     - Corrected by R43. The period estimate averages 1,024 pairs and is never frozen in lock.
+     - Built. ``model.rj_rms_ps`` is the worst of 3 seeds, with each seed's worst and ``rj_linear_ps`` printed beside it. On the cells of this run it reads 2.386 ps at tt against 1.634 ps linear, and on the same parameters the 16-pair average read 2.592 ps. The excess left lies at N = 8, where PHASE_OFFSET falls 0.03 step from the middle of a TDC bin. It does not come from the estimate, and a lock point on a bin boundary would remove it (``doc/notes/model-dead-zone-n8.md``, not built).
+   * - R34
+     - serious
+     - The drift case added a fixed frequency where the logic's gain correction assumes a drift that scales the ring, and it covered half the supply window.
+     - The model bench measures the ring's frequency and fine step at VREG ± 27 mV, the plant scales every code's period by that response, and the drift case crosses the whole window at ff.
+     - Built (``doc/notes/model-drift-plant.md``). The frequency moves by -7.42 and +7.09% at tt, -6.62 and +6.37% at ss and -7.15 and +6.82% at ff, and the fine step nearly as much. The whole window at ff is 3.76 fine ranges. Crossed in 20 µs it dropped LOCK at an unlearned band boundary, and crossed in 50.1 µs, the first drift case's rate, it held LOCK through five band changes with NORM_GAIN 1.68% low after the drift.
    * - R35
      - moderate
      - A dead fine bank is not flagged. A phase difference of 1 to 2,048 in gain normalisation saturates NORM_GAIN at 0xFFFF without failing, and with no lock the sequencer recalibrates every 1,024 cycles without end.
@@ -211,22 +226,52 @@ The logic, the model and the corners were reviewed in the same way after they la
      - COARSE shows the previous band for one cycle between band search and gain normalisation, because the gain block loads its band one edge late.
      - The gain block loads the search's result on the edge where the search ends, so COARSE changes once.
      - Built. cocotb: from reset and in a relock into another band, COARSE holds the result from the last edge of band search, and gain normalisation drives only the result and its neighbours (``make cocotb``, ``doc/notes/logic-band-glitch.md``).
+   * - R38
+     - serious
+     - The sign-off's wall time came from its queue, the sweeps stepped every code at the fastest code's period, and the 2 ps and 3 ps cycle runs were compared on one preset.
+     - The locked rows run longest bench first. Each run of codes in a sweep steps at a fiftieth of its own fastest period. The cycle run at 3 ps is compared with 1 ps, each trimming its own preset.
+     - Built. At ff the dco bench's band sweep fell from 542 to 433 CPU s and ``dco.fmin_ghz`` moved by -52 ppm (``doc/notes/dco-sweep-step.md``). At ff the 3 ps run's output phase differs from the 1 ps run's by 1.36 TDC steps and the 2 ps run's by 0.45, so the cycle run stays at 2 ps. Times of runs alone are not measured (``cpu_budget``).
+   * - R39
+     - serious
+     - The supply rows claimed the worst of 8 seeds while the tone transient ran at one.
+     - The tone transient runs at the three seeds of lowest AC rejection and the lowest-numbered seed not among them, and the rows take the worst.
+     - Built (``doc/notes/supply-mismatch.md``). At ss the added seed gave the worst jitter, 2.99 ps against 2.46 ps at the former seed.
+   * - R40
+     - serious
+     - The logic bench read plant tables from before the last cell changes, and the model took the TDC's sampling instant and the retimer's decision from other benches.
+     - The model bench measures both at its corner. ``benches/plant_tables.py`` makes the logic bench's tables from the model bench's output and stamps them, and the logic bench refuses a stale table.
+     - Built (``doc/notes/model-block-instants.md``, ``doc/notes/plant-tables.md``). Sampling instant and retimer decision after FREF: 52.40 and 4.52 ps at tt, 77.11 and 6.72 ps at ss, 34.16 and 2.04 ps at ff.
+   * - R41
+     - moderate
+     - README figures named a run whose output was not kept, the ``crossings`` reason was untrue, and three cases could not fail as they should.
+     - The quoted run's figures are kept by a generator beside the README, the reason says which crossings ran on which cells, and each weak case has a known answer.
+     - Built. ``doc/runs/run_table.py`` keeps each quoted run's table. The retimer-skew case takes its answers from the measured capture windows and the TDC's sampling delay, and the fall-shift case recovers 9, 18 and 36 ps within 0.5 ps, so a factor of two fails both. The reset-during-ramp case checks STATE, the codes and HOLD on every CKR edge while VREG_OK is low (R29).
    * - R42
      - blocker
      - The regulator alone cannot tell a settled supply from a slow ramp. A VREG_OK at the lockout leaves the reference 61 mV low after a 1 ms ramp at ff, and a bypass held through the ramp lets gain normalisation run on a moving DCO.
      - The logic's HOLD output keeps the bypass closed from reset until its SETTLE state has seen two mid-code rate readings, 1 µs apart, agree within 1 MHz. It then drops HOLD and starts band search. HOLD stays low until the next reset, PD or brown-out.
      - Logic built: SETTLE and HOLD in the RTL, cocotb cases with 10 µs and 1 ms ramps at ff in the plant (band equal to the settled one, NORM_GAIN within 0.33%) and a 35 mV step after lock (VREG_OK high, HOLD low). SETTLE adds 1.30 µs on a settled supply, so lock from reset in the logic bench is 2.84 to 3.02 µs, and the model, whose calibration starts at band search, does not include it (``lock_from_reset_settle`` in ``signoff/pending``). The cell's HOLD input closes the bypass and selects the rise levels (R29), and on the startup bench's ramps HOLD drops 1.4 to 2.0 µs after the ramp or VREG_OK, with VREG within 1.1% of the settled divider's target at the release and 15 µV of drift in the 10 µs after it.
-
-   * - R33
-     - moderate
-     - The model's jitter at tt was 2.60 ps against 1.6 ps from the linear estimate, because an average of 16 whole-step pair spacings settled on an integer and left the loop a dead zone one step wide.
-     - Corrected by R43. The period estimate averages 1,024 pairs and is never frozen in lock.
-     - Built. ``model.rj_rms_ps`` is the worst of 3 seeds, with each seed's worst and ``rj_linear_ps`` printed beside it. On the cells of this run it reads 2.386 ps at tt against 1.634 ps linear, and on the same parameters the 16-pair average read 2.592 ps. The excess left lies at N = 8, where PHASE_OFFSET falls 0.03 step from the middle of a TDC bin. It does not come from the estimate, and a lock point on a bin boundary would remove it (``doc/notes/model-dead-zone-n8.md``, not built).
    * - R43
      - serious
      - A period estimate held in lock goes stale as the TDC step moves with VDD.
      - The estimate is a running average of at least 1,024 pairs that keeps following in lock, and PHASE_OFFSET carries a fixed-seed, high-pass dither of ±½ TDC step whenever LOCK is high, counted in the jitter.
      - Built in the RTL and the model (``doc/notes/logic-period-dither.md``). The tdc bench prints the step at 0.665 and 0.735 V: it moves by 6.0, 6.8 and 7.1% across the window at tt, ss and ff. The model case (``tests/test_step_drift.py``) and the cocotb case ``drift_cases.tdc_step_drift_after_lock`` drift the step by that much after lock, and the gain read from small phase steps stays within 0.95 to 1.08. The dither moves the DCO's edge by only about 0.04 step, so it changes the estimate by at most 0.4% and costs 0.33 ps in the linear estimate.
+   * - R44
+     - serious
+     - The largest phase difference over the first error reads a loop gain of 0.8 as 11.8%, inside the 20% limit.
+     - Both agreement rows compare the per-cycle output phase increments as a share of the model's largest increment.
+     - Built. pytest: the model at gain 0.8 against 1.0 reads 20%, at 0.9 10% and at 0.6 40%.
+   * - R45
+     - serious
+     - A loop run capped at 25 CPU minutes takes about 50 under eight-way load, more than the sign-off's 45 minutes.
+     - Budgets are CPU time of a run alone: 20 minutes a bench and corner, 180 minutes for the sign-off.
+     - Pending (``cpu_budget``): the README gives each bench's CPU time in the sign-off and its load. Times alone are not measured.
+   * - R46
+     - moderate
+     - A stamp on the cells alone lets a table pass after a change to a bench, the measurement code, the model or the corner header.
+     - The stamp hashes every file that the model bench opens or imports, every file that its decks include, and the corner's header.
+     - Built. pytest on copies of the tree: a changed bench file, a changed corner supply, a missing cell, an unstamped or edited table and a dropped input are refused, and an unchanged copy is accepted.
+
 
 Cases from a second reading
 ---------------------------

@@ -201,7 +201,7 @@ async def starting_phase(dut):
     failed = []
     for corner, n in PHASE_RUNS:
         parameters = corner_parameters(corner)
-        skews = skew_sweep(corner)
+        skews = skew_sweep(corner, parameters)
         for index in range(START_PHASES):
             phase = index / START_PHASES
             skew, source = skews[index % len(skews)]

@@ -27,7 +27,7 @@ WAIT, BAND, GAIN, START, ACQUIRE, TRACK, FAIL, OPEN, SETTLE = range(9)
 def corner_parameters(corner):
     """Block parameters of a corner, as the model bench wrote them, with the corner's retimer skew."""
     parameters = Parameters.from_json(CASES / f"logic_parameters_{corner}.json")
-    skew, _ = retimer_skew(corner)
+    skew, _ = retimer_skew(corner, parameters)
     return dataclasses.replace(parameters, retimer_skew_s=skew)
 
 
