@@ -12,4 +12,4 @@ The band changes take about 7.5% off NORM_GAIN against the local gain in both de
 
 ## Fix
 
-None in the logic yet. The case keeps its 8% check and stands as a listed miss. The drift that R34 asks for, built from the ring's measured VREG sensitivity so that it scales every band, is the stimulus that the correction is designed for. A scratch copy of the case made the same rise of 1.5 fine ranges a scaling of every band, 5.5% at the end (cocotb's runner on the RTL of this change, 2026-12-22, 12 s of CPU). It crossed bands 31, 32 and 33 with a peak |PHE| of 5.48 steps, and NORM_GAIN ended 2.44% low against the scaled ring's gain, from the same -0.57% at lock. The case's error figure takes the fine gain of the unscaled tables, so with R34's drift it has to take the scale as well.
+The case now drives the drift that R34 asks for. The model bench measures the ring's frequency and fine step at VREG ± 27 mV, the plant scales every code's period by that response, and the case crosses the whole supply window at ff, 3.76 fine ranges, in 50.1 µs, the first case's rate (the note on the drift plant). Its error figure takes the plant's own local gain at the time it is read. With the plant tables regenerated from the model bench of 2026-12-22, `signoff sim signoff/basalt_tick.toml logic --out build/chk_logic` (2026-12-22, 278 s of CPU) gave `failures = 0`: the case held LOCK through five band changes with a peak |PHE| of 6.85 steps, and NORM_GAIN ended 1.65% low after the drift, from +0.01% at lock.
