@@ -11,7 +11,7 @@ Each reference cycle of the plant drives the logic as the counter and TDC would.
 | CKR | second rising CKV edge after the retimer's decision, high for 2 ns | the retimed reference |
 | DIV64 | wherever the running count crosses a multiple of 32 | the counter's free-running CKV/64 output |
 
-A CKV edge between the two instants is therefore counted in PHV and not seen in the word, or the other way round. Every case takes its corner's skew (`model.plant.retimer_skew`), -68.0 ps at ss and -31.6 ps at ff from the capture and tdc benches, and -51.1 ps at tt, where the capture bench has not measured the retimer and its decision is taken at FREF. The figures and their runs are in doc/notes/logic-retimer-skew.md.
+A CKV edge between the two instants is therefore counted in PHV and not seen in the word, or the other way round. Every case takes its corner's skew (`model.plant.retimer_skew`), measured in the model bench's block stage and carried by the plant table: -47.9 ps at tt, -70.4 ps at ss and -32.1 ps at ff.
 
 The codes that the logic drives after a CKR edge reach the plant from that edge on. PHV holds the count taken once a cycle, and DIV64 keeps clocking the watchdog while FREF is stopped. The bench checks every output for X or Z on every CKR edge of a case, from the first, which comes while RST_N is still low.
 
@@ -31,13 +31,15 @@ The bench builds the RTL, runs the cases in `tests/cocotb/model_cases.py`, and p
 
 ## Parameters
 
-The parameter files in `tests/cases` are copies of the files that the model bench writes, made with `benches/logic.py --import-parameters FILE --corner C --run "RUN"`. The run that wrote each is named in its `extra.source` field.
+The parameter files in `tests/cases` are made by `make plant-tables` (`benches/plant_tables.py`), which runs the model bench at tt, ss and ff and stamps each table with the hashes of every file that run read. The bench refuses a table whose inputs have changed (the note on the plant tables and their stamp). The run that wrote each is named in its `extra.source` field.
 
-| Corner | Run that wrote the parameters | Band mid frequencies | TDC step |
-|---|---|---|---|
-| tt | `signoff sim signoff/basalt_tick.toml model --corner tt`, 2026-12-20 | 1.19 to 4.64 GHz | 9.69 ps |
-| ss | `python benches/model.py --corner ss`, 2026-12-20 | 0.78 to 3.09 GHz | 12.81 ps |
-| ff | `python benches/model.py --corner ff`, 2026-12-20 | 1.89 to 7.19 GHz | 7.73 ps |
+| Corner | Run that wrote the parameters | Band mid frequencies | TDC step | Retimer skew |
+|---|---|---|---|---|
+| tt | `python benches/plant_tables.py --corner tt`, 2026-12-22 | 1.20 to 5.18 GHz | 9.44 ps | -47.9 ps |
+| ss | `python benches/plant_tables.py --corner ss`, 2026-12-22 | 0.78 to 3.43 GHz | 12.33 ps | -70.4 ps |
+| ff | `python benches/plant_tables.py --corner ff`, 2026-12-22 | 1.89 to 8.04 GHz | 7.64 ps | -32.1 ps |
+
+The skew is the retimer's decision less the TDC's sampling instant, both measured in the model bench's block stage, so every case at a corner, the starting-phase sweep included, runs with it.
 
 The measured bands overlap by about 50%. The cases at 40% and 25% overlap keep a corner's fine gain and space all 64 bands evenly in load, with the period linear in the load. The fine gain is taken from the measured band nearest the target, and the target is placed at a chosen fraction of the spacing from one band's middle to the next. The drift case also widens the 31 to 32 boundary by 7.1% of a band step, as the binary coarse bank does. At 25% overlap a band step is 384 fine LSBs, so the bands span far more than the real DCO. Only the ff gain puts band 31 near 3 GHz with every band at a positive period, so the drift case runs at ff.
 
@@ -46,7 +48,7 @@ The measured bands overlap by about 50%. The cases at 40% and 25% overlap keep a
 | Case | Stimulus | Checks |
 |---|---|---|
 | `reset_to_lock` | each corner's tables at N = 8, 10 and 12, from reset | TRACK with LOCK, no CAL_FAIL, the band with the nearest mid frequency (either when the two differ by under 2 MHz), HOLD low after SETTLE, LOCK within 2 µs of the end of SETTLE, NORM_GAIN within 8% of fREF over the local fine gain, LOCK held for 32 cycles, no unknown output |
-| `starting_phase` | tt tables at N = 10 (or each `--phase-runs` corner and word) from reset, CKV starting at 0, 1/8, ... 7/8 of a cycle against FREF. At tt the eight phases take skews of -51.1, -25.5, +25.5 and +51.1 ps in turn (±0.5 and ±1 times the TDC's sampling delay), at a corner with a measured skew every phase takes it | TRACK with LOCK, no CAL_FAIL, nearest band, HOLD low after SETTLE, LOCK within 2 µs of the end of SETTLE, NORM_GAIN within 8% of fREF over the local fine gain, LOCK held for 32 cycles, no unknown output. Each case prints its phase, skew and its source, NORM_GAIN error and lock cycle |
+| `starting_phase` | tt tables at N = 10 (or each `--phase-runs` corner and word) from reset, CKV starting at 0, 1/8, ... 7/8 of a cycle against FREF. every phase takes the corner's measured skew | TRACK with LOCK, no CAL_FAIL, nearest band, HOLD low after SETTLE, LOCK within 2 µs of the end of SETTLE, NORM_GAIN within 8% of fREF over the local fine gain, LOCK held for 32 cycles, no unknown output. Each case prints its phase, skew and its source, NORM_GAIN error and lock cycle |
 | `target_across_a_band` | tt gain (or each corner's with `--sweep-corners`), 40% and 25% overlap, N = 8 and 12, target at 0.2, 0.5 and 0.8 of a band spacing | START reached, no CAL_FAIL, nearest band, preset within 100 to 412 at 40% and within 62 to 450 at 25% |
 | `reference_outside_every_band` | tt tables scaled by 1.9 at N = 8 (target below every band) and by 0.55 at N = 12 (above every band) | CAL_FAIL, codes parked at 32 and 256, LOCK low, no unknown output |
 | `reference_stopped` | tt at N = 10, FREF stopped 1 µs after lock for 1 µs, then restored | LOCK falls within 150 ns, REF_LOSS rises, then clears, relock within 2 µs of the return, HOLD low through the loss |
@@ -76,36 +78,36 @@ The sweep places the target at the measured band nearest it, but at band 40 or b
 | `pd_pulse_relock_settle_us` | time in SETTLE after the PD pulse, part of `pd_pulse_relock_us` |
 | `vreg_ramp_vreg_at_ok_pct` | VREG in percent of its level when VREG_OK rises |
 | `drift_norm_gain_error_pct` | NORM_GAIN error at lock, before the drift |
-| `drift_peak_phe_steps` | peak \|PHE\| in TDC steps over the 20 µs drift |
+| `drift_peak_phe_steps` | peak \|PHE\| in TDC steps over the drift |
 | `drift_norm_gain_error_after_pct` | NORM_GAIN error at the end of the drift |
 | `cpu_s` | CPU time of the bench and the simulator |
 
 ## Results
 
-The run `signoff sim signoff/basalt_tick.toml logic --out build/chk_logic` of 2026-12-22, with the repairs of the dead fine bank, the clock crossings and the band change, gave `failures = 1`, `cal_fail_flag = 1` and `reset_unknowns = 0` in 274 s of CPU (`cpu_s`), so the row on `logic.failures` was missed. The one miss is the drift case's NORM_GAIN after the drift, described below and in the note on the drift's gain margin. The lock times below run from the release of RST_N and include SETTLE, which took 1.30 µs in every case on the steady supply.
+The run `signoff sim signoff/basalt_tick.toml logic --out build/chk_logic` of 2026-12-22 on the plant tables regenerated that day, with the repairs of the dead fine bank, the clock crossings and the band change, the 1,024-pair period average and the dither, gave `failures = 0`, `cal_fail_flag = 1` and `reset_unknowns = 0` in 278 s of CPU (`cpu_s`). The lock times below run from the release of RST_N and include SETTLE, which took 1.30 µs in every case on the steady supply.
 
 | Corner | Lock at N = 8, 10, 12 | SETTLE | After SETTLE | NORM_GAIN error | Peak \|PHE\| after lock |
 |---|---|---|---|---|---|
-| tt | 2.87, 2.87, 2.86 µs | 1.30 µs | 1.57, 1.57, 1.56 µs | -2.1 to -0.7% | 1.12 steps |
-| ss | 2.86, 2.86, 2.84 µs | 1.30 µs | 1.56, 1.56, 1.54 µs | -3.5 to -0.4% | 1.55 steps |
-| ff | 3.02, 2.86, 2.94 µs | 1.30 µs | 1.72, 1.56, 1.64 µs | -1.2 to +3.0% | 1.31 steps |
+| tt | 2.86, 2.96, 2.86 µs | 1.30 µs | 1.56, 1.66, 1.56 µs | -0.0 to +3.3% | 1.86 steps |
+| ss | 2.86, 2.86, 2.87 µs | 1.30 µs | 1.56, 1.56, 1.57 µs | -0.4 to +1.4% | 2.02 steps |
+| ff | 2.87, 2.87, 2.86 µs | 1.30 µs | 1.57, 1.57, 1.56 µs | -0.0 to +1.0% | 2.33 steps |
 
 The starting-phase sweep at tt and N = 10, with lock cycles counted from reset and SETTLE's 325 cycles included:
 
 | Phase | Skew | Skew source | NORM_GAIN error | Lock cycle |
 |---|---|---|---|---|
-| 0 | -51.1 ps | swept | -1.19% | 748 |
-| 1/8 | -25.5 ps | swept | +1.00% | 709 |
-| 2/8 | +25.5 ps | swept | +0.88% | 714 |
-| 3/8 | +51.1 ps | swept | +1.26% | 717 |
-| 4/8 | -51.1 ps | swept | -0.42% | 738 |
-| 5/8 | -25.5 ps | swept | -0.90% | 746 |
-| 6/8 | +25.5 ps | swept | +0.64% | 718 |
-| 7/8 | +51.1 ps | swept | +0.26% | 718 |
+| 0 | -47.9 ps | measured | +0.53% | 717 |
+| 1/8 | -47.9 ps | measured | +0.39% | 709 |
+| 2/8 | -47.9 ps | measured | +0.33% | 716 |
+| 3/8 | -47.9 ps | measured | +0.56% | 742 |
+| 4/8 | -47.9 ps | measured | +0.07% | 740 |
+| 5/8 | -47.9 ps | measured | +0.34% | 718 |
+| 6/8 | -47.9 ps | measured | +0.59% | 751 |
+| 7/8 | -47.9 ps | measured | +1.14% | 719 |
 
-Every phase chose band 19, the nearest, and held LOCK for 32 cycles. With FREF stopped, LOCK fell 87 ns after the last FREF edge and the loop relocked 1.51 µs after FREF returned, with HOLD low throughout. After the PD pulse it relocked 2.98 µs after PD fell, 1.30 µs of it in SETTLE. VREG_OK rose with VREG at 91.9% of its level, after 34 CKR edges in reset with STATE, the codes and HOLD checked on each. SETTLE then lasted 2.30 µs, one interval longer than on a steady supply, because the first reading was taken while VREG still rose, and the loop locked 1.69 µs after SETTLE ended. In the drift LOCK held throughout, bands 31, 32 and 33 were crossed and the peak \|PHE\| was 5.43 TDC steps, but NORM_GAIN ended 8.07% low, over the ±8% that the loop allows. The run before these repairs, of 2026-12-21, ended the drift 7.4% low.
+Every phase held LOCK for 32 cycles. With FREF stopped, LOCK fell 84 ns after the last FREF edge and the loop relocked 1.54 µs after FREF returned, with HOLD low throughout. After the PD pulse it relocked 3.00 µs after PD fell, 1.30 µs of it in SETTLE. VREG_OK rose with VREG at 91.9% of its level, after 34 CKR edges in reset with STATE, the codes and HOLD checked on each. SETTLE then lasted 2.30 µs, one interval longer than on a steady supply, because the first reading was taken while VREG still rose, and the loop locked 1.69 µs after SETTLE ended. In the drift across the whole supply window at ff, 3.76 fine ranges in 50.1 µs with the plant scaled by the measured VREG response, LOCK held through five band changes, the peak \|PHE\| was 6.85 TDC steps, and NORM_GAIN ended 1.65% low from +0.01% at lock.
 
-The run records the error at lock as well, -0.57% against -8.07% after the drift. The same case on a scratch copy with the RTL of b529c8e gave +0.09% and -7.43%. The band changes take about 7.5% off the gain in both, and the calibration's own error, which the band change at the end of search moved by 0.66%, decides whether the check passes.
+An earlier run of the same day, with the drift as a fixed frequency added to every code, ended it 8.07% low, and the note on the drift's gain margin gives the cause.
 
 The NORM_GAIN errors changed from the run before SETTLE (+0.6 to +7.1% at ff, -2.2 to +0.3% at tt), because calibration now starts from a different CKV phase and period estimate. At ff and N = 8 the two gain trials differ by less than a cycle over 32 samples, so the quantisation alone moves the error by several percent from one starting phase to another. The reset cases record the error as a figure and check it against 8%.
 
@@ -129,6 +131,6 @@ The first VREG ramp case held the logic in reset for its whole run. The case rea
 
 ## Limits
 
-In sign-off the band sweep runs on the tt fine gain only, at N = 8 and 12, and the starting-phase sweep at tt and N = 10 only, where the retimer's decision has not been measured and the skew is swept. The measured skews at ss and ff reach the sign-off run through the reset cases, each at one starting phase. The drift runs at ff only, for the reason above, so the larger gain error that the design review expects at ss after a drift is not shown here. A change of the TDC word costs Icarus about 13 ms of CPU (nearly all in the decoder), so calibration cycles, where the word changes on every edge, dominate the bench's time. The bench is not part of `make -C tests/cocotb`.
+In sign-off the band sweep runs on the tt fine gain only, at N = 8 and 12, and the starting-phase sweep at tt and N = 10 only, with the skew measured at tt. The measured skews at ss and ff reach the sign-off run through the reset cases, each at one starting phase. The drift runs at ff only, for the reason above, so the larger gain error that the design review expects at ss after a drift is not shown here. A change of the TDC word costs Icarus about 13 ms of CPU (nearly all in the decoder), so calibration cycles, where the word changes on every edge, dominate the bench's time. The bench is not part of `make -C tests/cocotb`.
 
 The specification's lock row is judged on the model, whose lock time starts at band search. With SETTLE the logic locks 2.84 to 3.02 µs after reset on a steady supply, so the 2 µs holds from the end of SETTLE and not from reset.
