@@ -289,7 +289,7 @@ Three further cases were found by reading the plan and the specification. Each i
    * - C1
      - The retimer and the TDC decide separately which CKV edge follows FREF. During gain normalisation the ring runs free through every phase, so a skew between them slips one endpoint by a cycle and moves the measured KDCO by about 24% at 3 GHz, far beyond the 8% allowed.
      - The one-cycle correction must apply to every phase sample used by band search and gain normalisation, the model must carry the retimer-to-TDC skew, and the logic bench must sweep the starting phase.
-     - Built. The model's plant counts PHV at the retimer's decision and reads the TDC at its sampling instant, with the skew measured at ss (-68.0 ps) and ff (-31.6 ps) and taken at -51.1 ps at tt, where the retimer was not measured. The logic bench sweeps eight starting phases from reset to lock at tt and N = 10, with skews of ±25.5 and ±51.1 ps, and the same sweep at ff and N = 8 with the measured skew runs as an option. The sweep found three logic faults, now mended: a jump in the meter's single training increment (+68% NORM_GAIN error), a period estimate left from a faster band at ff (-34%), and a slip kept in the phase detector's stored phase that stepped PHE by a cycle when ACQ fell (``doc/notes/logic-retimer-skew.md``). Band search and gain normalisation apply the correction to every phase sample, with cocotb cases that inject one-cycle count jumps, single and lasting.
+     - Built. The model's plant counts PHV at the retimer's decision and reads the TDC at its sampling instant, with the skew that the model bench measures at its corner (-47.9, -70.4 and -32.1 ps at tt, ss and ff). The logic bench sweeps eight starting phases from reset to lock at tt and N = 10 with the measured skew, and the same sweep at ff and N = 8 runs as an option. The sweep was first run with skews of ±25.5 and ±51.1 ps at tt, before the retimer was measured there. The sweep found three logic faults, now mended: a jump in the meter's single training increment (+68% NORM_GAIN error), a period estimate left from a faster band at ff (-34%), and a slip kept in the phase detector's stored phase that stepped PHE by a cycle when ACQ fell (``doc/notes/logic-retimer-skew.md``). Band search and gain normalisation apply the correction to every phase sample, with cocotb cases that inject one-cycle count jumps, single and lasting.
    * - C2
      - Fixed sources on the DCO's code inputs hide the ripple that a VDD tone puts on the gates of the bank switches, which could use the whole supply-jitter margin.
      - The supply bench drives every COARSE and FINE input from inverters on the same VDD node that carries the tone.

@@ -8,13 +8,13 @@ The model's plant (`model.plant.Plant`) takes FREF at the TDC's sampling instant
 
 | Corner | Retimer decides after FREF | TDC samples after FREF | Skew | Source |
 |---|---|---|---|---|
-| tt | not measured | 51.1 ps | ±25.5 and ±51.1 ps | swept, ±0.5 and ±1 times the TDC's delay |
-| ss | 9.0 ps | 77.0 ps | -68.0 ps | measured |
-| ff | 1.5 ps | 33.1 ps | -31.6 ps | measured |
+| tt | 4.52 ps | 52.40 ps | -47.88 ps | model bench's block stage |
+| ss | 6.72 ps | 77.11 ps | -70.39 ps | model bench's block stage |
+| ff | 2.04 ps | 34.16 ps | -32.12 ps | model bench's block stage |
 
-The retimer's figure is midway between the largest FREF lead on a CKV edge that it missed and the smallest that it took, in the carry part of the capture bench (ss 6 and 12 ps, ff 0.05 and 3 ps, ss_cold 3 and 6 ps, from the runs listed in the capture results note). The TDC's figure is the tdc bench's `sample_delay_ps`, the time after FREF at which a rising CKV edge at the cell's input lands on tap 0, from the offset of the bench's step fit (`python benches/tdc.py --corner tt`, `--corner ss` and `--corner ff`, 2026-12-21, 115, 95 and 123 s of CPU). The capture bench was not run at tt, so at tt the retimer is taken at FREF by the model bench and the logic bench sweeps the skew's sign and size. A corner without its own TDC figure (ss_cold, ss_hot, ff_hot_low) takes its process corner's.
+The model bench measures both instants at its own corner, the retimer's as the midpoint between the largest FREF lead on a CKV edge that it missed and the smallest that it took over seven carry points, and the TDC's as the time after FREF at which a rising CKV edge lands on tap 0 (`signoff sim signoff/basalt_tick.toml model --corner C`, 2026-12-22, the note on the instants measured in the model bench). Before that, the skew came from the capture bench at ss and ff (ss 6 and 12 ps, ff 0.05 and 3 ps) and the tdc bench, and at tt, where the capture bench had not run, the logic bench swept its sign and size. The failures below were found with those earlier skews.
 
-The model bench prints the skew it uses as `retimer_skew_ps`, and the logic bench takes the same figure for every case at a corner, except the starting-phase sweep at tt.
+The model bench prints the skew it uses as `retimer_skew_ps` and writes both instants into its parameter file, and the logic bench takes that file's skew for every case at a corner.
 
 ## Failure: one jump in the meter's training
 
@@ -57,4 +57,4 @@ Each trial now takes two more cycles, so calibration takes about 22 more cycles,
 
 ## Limits
 
-The model's plant has a 50% CKV duty and no falling-edge shift, so the half-period estimate is exact in the logic bench, and its error in the circuit was not simulated. The capture bench has not been run at tt, so the retimer's decision there is not known and the skew is swept. The transistor runs that close the loop through the RTL (the settle, cycles and loop benches) were not repeated with the changed logic.
+The model's plant has a 50% CKV duty and no falling-edge shift, so the half-period estimate is exact in the logic bench, and its error in the circuit was not simulated. The transistor runs that close the loop through the RTL (the settle, cycles and loop benches) were not repeated with the changed logic.
