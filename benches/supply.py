@@ -182,11 +182,8 @@ def block_deck(setup, netlist, vreg, alters, nodes_file):
     return "\n".join(lines) + "\n"
 
 
-def block_nodes(path):
-    """Node voltages of the DCO, driver, code lines and loads from a print of every vector.
-
-    The nets that sources drive in the tone deck, or that the regulator drives, are left out.
-    """
+def printed_nodes(path, wanted):
+    """Node voltages, by lower-case name, of the nodes that wanted accepts in a print of every vector."""
     path = Path(path)
     if not path.exists():
         raise spice.SimulationError(f"{path} was not written")
@@ -197,12 +194,22 @@ def block_nodes(path):
             raise ValueError(f"{path}: unparsed line {line!r}")
         name, text = match.groups()
         name = name.lower()
-        if "#" in name or "(" in name or name in ("vdd", "vreg", "vreg_ok") or name.startswith("xregulator."):
+        if "#" in name or not wanted(name):
             continue
         value = float(text)
         if not np.isfinite(value):
             raise ValueError(f"{path}: {name} is not finite")
         nodes[name] = value
+    return nodes
+
+
+def block_nodes(path):
+    """Node voltages of the DCO, driver, code lines and loads from a print of every vector.
+
+    The nets that sources drive in the tone deck, or that the regulator drives, are left out.
+    """
+    nodes = printed_nodes(path, lambda name: "(" not in name and name not in ("vdd", "vreg", "vreg_ok")
+                          and not name.startswith("xregulator."))
     if f"xdco.{RING}" not in nodes or not any(name.startswith("xdriver.") for name in nodes):
         raise ValueError(f"{path} holds no ring or driver node")
     return nodes
@@ -235,21 +242,7 @@ def tone_run(setup, netlist, stop, alters, nodes, blocks, name="supply"):
 
 def regulator_nodes(path):
     """Node voltages under the regulator instance from a print of every vector."""
-    path = Path(path)
-    if not path.exists():
-        raise spice.SimulationError(f"{path} was not written")
-    nodes = {}
-    for line in path.read_text().splitlines():
-        match = NODE_LINE.match(line)
-        if not match:
-            raise ValueError(f"{path}: unparsed line {line!r}")
-        name, text = match.groups()
-        if not name.lower().startswith("xregulator.") or "#" in name:
-            continue
-        value = float(text)
-        if not np.isfinite(value):
-            raise ValueError(f"{path}: {name} is not finite")
-        nodes[name.lower()] = value
+    nodes = printed_nodes(path, lambda name: name.startswith("xregulator."))
     if not nodes:
         raise ValueError(f"{path} holds no regulator node")
     return nodes
