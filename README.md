@@ -31,39 +31,41 @@ basalt-tick is an integer-N all-digital PLL that makes the 2.0 to 3.0 GHz sampli
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/basalt_tick.toml` inside one `.ci/run` of 2026-12-21, from a fresh clone of this tree at 89e7b17 with an empty HOME (the later commits change only documents). Its figures are kept in `doc/runs/signoff-89e7b17.md`, made by `doc/runs/run_table.py` from that run's report and command logs. Figures marked schematic come from transistors with no layout, and figures marked model come from the z-domain loop model on parameters that its bench measured on transistors at the same corner. The sign-off run took 38 minutes on 8 cores (1,999 s for the rows and 291 s for the fault) and ended in SIGNOFF OPEN. A row marked open is listed in `signoff/pending` with its reason.
+Every figure below comes from the `signoff run signoff/basalt_tick.toml` inside one `.ci/run` of 2026-12-22, from a fresh clone of this tree at 59912a1 with an empty HOME (the later commits change documents, `signoff/pending` and one reader of the supply bench, checked by a supply run at tt that gave the same figures). Its figures are kept in `doc/runs/signoff-59912a1.md`, made by `doc/runs/run_table.py` from that run's report and command logs. Figures marked schematic come from transistors with no layout, and figures marked model come from the z-domain loop model on parameters that its bench measured on transistors at the same corner. The sign-off took 51 minutes on 8 cores (2,799 s for the rows and 267 s for the fault) and ended in SIGNOFF OPEN. A row marked open is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Source, bench | Status |
 |---|---|---|---|---|---|---|
-| Supply-induced jitter at the driver output, tone transient at the seed of lowest AC rejection of 8 (`supply.dj_pp_ps`) | ≤ 6 ps | 1.56 | 2.46 | 1.74 | schematic, supply | met |
-| Regulator rejection at 100 MHz, same transient (`supply.vreg_rejection_db`) | ≥ 30 dB | 36.5 | 40.6 | 32.4 | schematic, supply | met |
+| Supply-induced jitter at the driver output, worst of the tone transients at four seeds (`supply.dj_pp_ps`) | ≤ 6 ps | 1.56 | 2.99 | 1.74 | schematic, supply | met |
+| Regulator rejection at 100 MHz, same transients (`supply.vreg_rejection_db`) | ≥ 30 dB | 36.5 | 35.8 | 32.4 | schematic, supply | met |
 | Regulator error at VREG_OK, worst of 100 ns, 10 µs and 1 ms ramps (`startup.vreg_error_pct`) | ≤ 5% | 1.60 | 1.62 | 1.43 | schematic, startup | met |
-| Random jitter, 10 kHz to 100 MHz (`model.rj_rms_ps`) | ≤ 5 ps (4 stretch) | 2.59 | 3.51 | 2.05 | model, model | met at tt, where the row applies |
+| Random jitter, 10 kHz to 100 MHz, worst of 3 noise seeds (`model.rj_rms_ps`) | ≤ 5 ps (4 stretch) | 2.39 | 3.22 | 1.99 | model, model | met at tt, where the row applies |
 | Lowest DCO frequency, worst seed (`dco.fmin_ghz`) | ≤ 2.0 GHz | 1.25 | 0.82 | 1.97 | schematic, dco | met |
 | Highest DCO frequency, worst seed (`dco.fmax_ghz`) | ≥ 3.0 GHz | 5.28 | 3.50 | 8.34 | schematic, dco | met |
-| Smallest band overlap (`dco.overlap_min_pct`) | ≥ 25% | 35.3 | 33.6 | 38.7 | schematic, dco | met |
+| Smallest band overlap (`dco.overlap_min_pct`) | ≥ 25% | 35.3 | 33.6 | 39.4 | schematic, dco | met |
 | TDC span, NT - 1 steps (`tdc.span_ps`) | ≥ 500 ps | 747 | 980 | 598 | schematic, tdc | met |
-| Bandwidth after normalisation, worst over N and bands (`model.bw_mhz`) | 8 to 12 MHz | 10.18 to 10.65 | 10.04 to 10.38 | 10.06 to 10.34 | model, model | met |
+| Bandwidth after normalisation, worst over N and bands (`model.bw_mhz`) | 8 to 12 MHz | 10.24 to 10.64 | 9.98 to 10.38 | 10.05 to 10.43 | model, model | met |
 | Phase margin after normalisation (`model.pm_deg`) | ≥ 50° | 65.6 | 65.8 | 65.7 | model, model | met |
-| Lock from the start of band search, worst over N and five targets (`model.lock_us`) | ≤ 2 µs | 1.70 | 1.82 | 1.94 | model, model | met, without SETTLE (below) |
+| Lock from the start of band search, worst over N and five targets (`model.lock_us`) | ≤ 2 µs | 1.65 | 1.85 | 1.84 | model, model | met, without SETTLE (below) |
 | Settling run locks (`settle.locked`), N = 10, 12, 8 | 1 | 1 | 1 | 1 | schematic, settle | met (`lock_typical`, `lock_corners`) |
 | Ten cycles on transistors, count errors (`cycles.count_errors`) | 0 | 0 | 0 | 0 | schematic, cycles | met (`lock_typical_count`, `lock_corners_count`) |
 | Ten cycles on transistors, sign of the correction (`cycles.sign_ok`) | 1 | 1 | 1 | 1 | schematic, cycles | met (`lock_typical_sign`, `lock_corners_sign`) |
-| Model against the ten-cycle run (`cycles.agreement_pct`) | ≤ 20% | 27.2 | 9.3 | 4.0 | schematic and model, cycles | open at tt, on the old metric (below) |
-| Model against the settling run (`settle.agreement_pct`) | ≤ 20% | 7.7 | 3.7 | 4.1 | schematic and model, settle | met on the old metric (below) |
-| Reference spur (`cycles.spur_dbc`) | ≤ -35 dBc | -52.2 | -60.6 | -61.0 | schematic, cycles | met |
+| Model against the ten-cycle run, per-cycle increments (`cycles.agreement_pct`) | ≤ 20% | 16.3 | 142.9 | 36.0 | schematic and model, cycles | open at ss and ff (below) |
+| Model against the settling run, per-cycle increments (`settle.agreement_pct`) | ≤ 20% | 4.5 | 9.5 | 2.6 | schematic and model, settle | met |
+| Reference spur (`cycles.spur_dbc`) | ≤ -35 dBc | -44.1 | -44.4 | -34.5 | schematic, cycles | open at ff (below) |
 | Logic bench around the model (`logic.failures`, `logic.cal_fail_flag`, `logic.reset_unknowns`) | 0, 1, 0 | 0, 1, 0 | | | model and RTL, logic | met |
 | Power, flow violations and slack | | | | | | open, not built |
 
-The supply rows come from one tone transient a corner, at seed 6, whose regulator has the lowest AC rejection of the 8 seeds (33.8, 32.6 and 31.8 dB in the AC run at tt, ss and ff, with a current-mirror load of almost no conductance). The other seeds' transients were not run. The agreement rows still compare the largest output phase difference with the initial offset, not the per-cycle increments that the locked rows now describe, and the ten-cycle run still starts from a 0.1-cycle offset (`agreement_increment_metric` in `signoff/pending`).
+The supply rows take the worst of four tone transients a corner: the three seeds of lowest AC rejection of the 8 and the lowest-numbered seed not among them. Seeds 6, 8, 4 and 1 ran at tt and ff, and seeds 6, 4, 8 and 1 at ss. At ss seed 1, the added seed, gave the worst jitter and seed 8 the lowest rejection (`doc/notes/supply-mismatch.md`).
 
-At tt the ten-cycle run's model explains 10 of its 11 TDC phase readings, and the run's output phase stalls for three cycles where the model's keeps falling, so the agreement reads 27.2%. The same run on the cell before its last scaler change read 8.3% from another preset. The model still takes the TDC's bin offset and the first edge from the run it is judged against, and the row stays open until measured block parameters and a larger phase step replace them (`basalt_tick:spec:model_agreement` in `signoff/pending`).
+Both agreement rows compare the per-cycle output phase increments of the model and the run, as a share of the model's largest increment. The ten-cycle run starts from a phase step of 12.8, 10.6 and 20.0 TDC steps at tt, ss and ff, with its sign chosen from the retimer skew, and its model takes only what block runs measured before the loop run: the DCO's rate and fine gain at the preset from `dco.locate`, the TDC step and sampling delay, the CKR delay from a counter run, and the fine bank's kick at each code change from a kick run. At ss `dco.locate` puts the DCO about 22 codes (10.3 MHz) faster than it runs at the same code in the whole IP, so the model drifts from the run, and at ff its code crosses 256 one update before the run's (`basalt_tick:spec:model_agreement`). The settling runs read 4.5, 9.5 and 2.6% against the model's floor against itself of 6.1, 12.3 and 3.9%.
 
-The logic starts with a SETTLE state that holds the regulator's bypass through HOLD until two mid-code rate readings 1 µs apart agree within 1 MHz. On a settled supply it takes 1.30 µs, so lock from reset in the logic bench is 2.84 to 2.97 µs. The model's calibration starts at band search and has no SETTLE, so `model.lock_us` measures lock from the start of band search, and lock from reset as the logic now runs it misses the specification's 2 µs (`lock_from_reset_settle` in `signoff/pending`). On the startup bench's ramps VREG_OK rises once and stays high, HOLD drops 1.4 to 2.0 µs after the ramp or VREG_OK, and VREG is then within 0.68% of the settled divider's target and moves under 16 µV in the next 10 µs.
+A change of the fine code kicks the CKV phase by an amount set by the weight of the switches that close, up to 12.6 ps at tt, -25.1 ps at ss and 7.4 ps at ff for a 128-LSB segment at the loop's code timing (`dco_code_kick`, `doc/notes/loop-dco-code-kick.md`). The larger phase step drives the code across 256 at ff, and the kick of the second crossing lands inside the spur window, so the spur reads -34.5 dBc there (`basalt_tick:spec:reference_spur`). At tt and ss the spur is -44.1 and -44.4 dBc.
 
-In the ten-cycle runs the first PHE was 0.0986, 0.0930 and 0.0872 cycles, with no retry. The settling runs locked at cycles 36, 41 and 71 of 68, 73 and 103 run. The model's plant carries the retimer-to-TDC skew, -51.1, -68.0 and -31.6 ps at tt, ss and ff (`doc/notes/logic-retimer-skew.md`).
+The logic starts with a SETTLE state that holds the regulator's bypass through HOLD until two mid-code rate readings 1 µs apart agree within 1 MHz. On a settled supply it takes 1.30 µs, so lock from reset in the logic bench is 2.84 to 3.00 µs. The model's calibration starts at band search and has no SETTLE, so `model.lock_us` measures lock from the start of band search, and lock from reset as the logic now runs it misses the specification's 2 µs (`lock_from_reset_settle` in `signoff/pending`). On the startup bench's ramps VREG_OK rises once and stays high, HOLD drops 2.3 to 2.5 µs after the start of the 100 ns ramp and 1.7 to 2 µs after the end of the slower ramps, and VREG is then within 0.68% of the settled divider's target and moves under 16 µV in the next 10 µs.
 
-Random jitter is an estimate. ngspice's devices are silent in a transient, so the model takes the DCO's noise from its impulse sensitivity function (charge kicks in one transient) and `.noise` at the ring's bias points, and the regulator's from `.noise`, and runs the loop in the time domain with the TDC and fine-code quantisers. At tt it gives 2.59 ps rms, against 1.60 ps from the linear estimate and 1.30 ps without the quantisers (`doc/plots/phase_noise_tt.png`, `doc/notes/model-loop.md`).
+The settling runs locked at cycles 45, 54 and 57 of 77, 86 and 89 run, from a first PHE of 0.41, 0.39 and 0.39 cycle. The model's plant carries the retimer-to-TDC skew that the model bench measures at its corner, -47.9, -70.4 and -32.1 ps at tt, ss and ff (`doc/notes/model-block-instants.md`), and the logic bench's plant tables are made from that bench's output and stamped with the hashes of every file it read (`doc/notes/plant-tables.md`).
+
+Random jitter is an estimate. ngspice's devices are silent in a transient, so the model takes the DCO's noise from its impulse sensitivity function (charge kicks in one transient) and `.noise` at the ring's bias points, and the regulator's from `.noise`, and runs the loop in the time domain with the TDC and fine-code quantisers, the period average of 1,024 pairs and the PHASE_OFFSET dither. At tt it gives 2.39 ps rms at worst over three noise seeds, against 1.63 ps from the linear estimate and 1.30 ps without the quantisers. The excess lies at N = 8, where PHASE_OFFSET falls near the middle of a TDC bin (`rj_budget`, `doc/notes/model-dead-zone-n8.md`, `doc/plots/phase_noise_tt.png`).
 
 Further figures from the same run:
 
@@ -71,35 +73,38 @@ Further figures from the same run:
 |---|---|---|---|---|
 | Regulator rejection without mismatch (`supply.vreg_rejection_nominal_db`) | 42.0 dB | 44.3 dB | 39.2 dB | schematic |
 | 3-sigma VREG offset over 8 seeds (`dco.vreg_offset_3sigma_mv`) | 13.2 mV | 16.3 mV | 13.3 mV | schematic |
-| DCO range at a 3-sigma VREG offset (`dco.fmin_vreg_3sigma_ghz`, `dco.fmax_vreg_3sigma_ghz`) | 1.21 to 5.19 GHz | 0.80 to 3.41 GHz | 1.90 to 8.02 GHz | schematic |
+| DCO range at a 3-sigma VREG offset (`dco.fmin_vreg_3sigma_ghz`, `dco.fmax_vreg_3sigma_ghz`) | 1.21 to 5.19 GHz | 0.80 to 3.41 GHz | 1.91 to 8.02 GHz | schematic |
 | Fine step near the top of the range (`dco.fine_step_top_mhz`) | 0.30 MHz | 0.41 MHz | 0.20 MHz | schematic |
 | Creep 5 to 30 ns after a coarse step, of it the plates' (`dco.creep_coarse_fine_steps`) | 0.03, 0.04 fine steps | 0.40, 0.83 | 0.20, 0.03 | schematic |
+| Ring frequency at VREG - 27 mV and + 27 mV (`model.vreg_response_frequency_minus_27mv_pct`, `..._plus_27mv_pct`) | -7.42, +7.09% | -6.62, +6.37% | -7.15, +6.82% | schematic |
 | DCO sensitivity to VDD through the regulator (`dco.vdd_sensitivity_mhz_per_v`) | 4,144 MHz/V | 2,516 MHz/V | 6,336 MHz/V | schematic |
-| TDC step (`tdc.step_ps`) | 9.45 ps | 12.41 ps | 7.57 ps | schematic |
+| TDC step (`tdc.step_ps`), and at 0.665 and 0.735 V (`tdc.step_vdd_low_ps`, `tdc.step_vdd_high_ps`) | 9.45, 9.80, 9.23 ps | 12.41, 12.41, 11.56 ps | 7.57, 8.11, 7.57 ps | schematic |
 | TDC word valid after FREF (`tdc.valid_ps`) | 98 ps | 148 ps | 65 ps | schematic |
-| TDC sampling instant after FREF (`tdc.sample_delay_ps`) | 51.1 ps | 77.0 ps | 33.1 ps | schematic |
+| TDC sampling instant and retimer decision after FREF (`model.tdc_sample_delay_ps`, `model.retimer_decision_ps`) | 52.4, 4.5 ps | 77.1, 6.7 ps | 34.2, 2.0 ps | schematic |
 | Start-up time after VDD reaches 95% on the 100 ns ramp (`startup.startup_us_100ns`) | 0.28 µs | 0.38 µs | 0.19 µs | schematic |
 
 The regulator carries the impedance scaler with N·C0 = 40 pF drawn (C0 0.25 pF on a 1:8 and 1:20 mirror chain) and a 55 pF output capacitor, about 5,500 µm² of MOS. About 89 pF would be needed for 45° of margin without C0, so the scaler saves about 34 pF and 3,400 µm². In the regulator AC bench (outside CI, `.venv/bin/python benches/regulator_ac.py --ac-only`, run on 2026-12-21) the margin with C0 is at least 45.6° at ss, ss_cold, tt and ff and every load from 0.5 to 5 mA, and removing C0 costs 13.2 to 17.7° (`doc/notes/regulator-impedance-scaler.md`).
 
-The logic top synthesises to 35,184 Yosys cells (`make rtl` of 2026-12-22), and its cocotb cases pass (`make cocotb`). The other blocks' stand-alone figures, such as the driver's edges and the counter's timing at the slow and fast corners, are in `doc/notes` with the runs that made them.
+The logic top synthesises to 37,885 Yosys cells (`make rtl` of 2026-12-22), and its cocotb cases pass (`make cocotb`). The other blocks' stand-alone figures, such as the driver's edges and the counter's timing at the slow and fast corners, are in `doc/notes` with the runs that made them.
+
+On a fresh clone with an empty HOME, `make` of 2026-12-22 at 59912a1 built the environment and the logic, ran both loop runs at tt in about 26 minutes beside the sign-off above, printed its table with every row met (`cycles.agreement_pct` 16.3%, `settle.agreement_pct` 4.5%, `cycles.spur_dbc` -44.1 dBc) and exited 0.
 
 ### CPU time
 
-Each bench runs on one thread, with eight at a time on the machine in the sign-off run quoted above, and the times include every block measurement that a bench makes before its main run. They vary by 10 to 50% with the load, and a bench run alone takes about half as long. The times of the benches run alone were not measured.
+Each bench runs on one thread. In the sign-off run quoted above eight ran at a time, and for about its first 20 minutes up to three more runs shared the machine (the `make` check's two loop runs and one supply run), so the load was up to 11 runs on 8 cores. The times include every block measurement that a bench makes before its main run. They vary by 10 to 50% with the load, and a bench run alone takes about half as long. The times of the benches run alone were not measured.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| settle | 1,187 s | 1,240 s | 1,614 s |
-| cycles | 1,174 s | 1,045 s | 1,191 s |
-| dco | 932 s | 1,061 s | 1,012 s |
-| model | 606 s | 671 s | 722 s |
-| startup (ngspice time of its runs) | 509 s | 437 s | 563 s |
-| supply | 277 s | 251 s | 281 s |
-| tdc | 58 s | 54 s | 62 s |
-| logic (no corner) | 291 s | | |
+| settle | 1,175 s | 1,258 s | 1,247 s |
+| cycles | 1,203 s | 1,131 s | 1,258 s |
+| dco | 852 s | 975 s | 786 s |
+| supply (four tone seeds) | 792 s | 684 s | 862 s |
+| model | 636 s | 674 s | 675 s |
+| startup (ngspice time of its runs) | 435 s | 376 s | 474 s |
+| tdc | 132 s | 81 s | 89 s |
+| logic (no corner) | 277 s | | |
 
-No loop run retried its reference timing. The benches' CPU time in the sign-off adds up to 15,239 s (254 minutes), and the sign-off ran in 38 minutes on 8 cores, inside the 45 aimed for. The budgets of 20 minutes a bench and 180 minutes in all are of runs alone, which were not measured, so `cpu_budget` stays open in `signoff/pending` (`doc/notes/loop-cpu-time.md`).
+No loop run retried its reference timing. The benches' CPU time in the sign-off adds up to 16,072 s (268 minutes), and the sign-off ran in 51 minutes on 8 cores under that load, over the 45 aimed for. The budgets of 20 minutes a bench and 180 minutes in all are of runs alone, which were not measured, so `cpu_budget` stays open in `signoff/pending` (`doc/notes/loop-cpu-time.md`).
 
 ## Tools you need
 
