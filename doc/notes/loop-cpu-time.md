@@ -126,3 +126,7 @@ Together that is 36 s with the first regulator and 103 s with the third, against
 ## Sign-off run of 89e7b17
 
 Every DCO run now holds the regulator's state solved alone from its first attempt. In the sign-off run of 89e7b17 one DCO run retried, the model bench's fine-gain run at ff, twice. In that run (`.ci/run` of 2026-12-21, eight runs side by side) the settling run took 1,187, 1,240 and 1,614 CPU s at tt, ss and ff, against 1,291, 1,530 and 2,794 s in the run of 3005f65, and the ten-cycle run 1,174, 1,045 and 1,191 s. The sign-off's rows took 1,999 s and its fault 291 s, 38 minutes together on 8 cores. The stand-alone times of these runs were not measured.
+
+## Sign-off run of 59912a1
+
+The ten-cycle run now starts from a step of 10 to 20 TDC steps, and the settling run from 0.4 cycle, so the settling run locks later (cycles 45, 54 and 57) and runs 77 to 89 cycles. The supply bench runs four tone seeds in place of one. In the sign-off run of 59912a1 (`.ci/run` of 2026-12-22, eight runs side by side, with up to three more for about its first 20 minutes) the settling run took 1,175, 1,258 and 1,247 CPU s at tt, ss and ff, the ten-cycle run 1,203, 1,131 and 1,258 s, and the supply bench 792, 684 and 862 s. The benches took 16,072 CPU s in all, and the rows took 2,799 s and the fault 267 s, 51 minutes together on 8 cores, over the 45 aimed for. The stand-alone times of these runs were not measured.
