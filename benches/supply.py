@@ -361,27 +361,39 @@ def run_seeds(setup, netlist, sigma):
     return results
 
 
+def edge_fits(time, wave, level):
+    """Tone fits of the rising and the falling crossings of a waveform at level."""
+    rising = measure.crossings(time, wave, level)
+    falling = measure.crossings(time, wave, level, rising=False)
+    return measure.tone_fit(rising, TONE_HZ), measure.tone_fit(falling, TONE_HZ)
+
+
 def figures(table, vdd):
+    """Tone-locked jitter at both crossings of the driver output and the DCO, and the VREG ripple.
+
+    CLK_P's switches open on its falling edge and CLK_N's on CLK_P - CLK_N rising, so
+    both crossings of the difference sample the input and the worse of the two counts.
+    """
     time, values = table
     clk_p, clk_n, ckv, vreg, ring = values.T
 
-    # Take edges at the driver, the DCO output and the ring
-    out = measure.crossings(time, clk_p - clk_n, 0.0)
-    oscillator = measure.crossings(time, ckv, vdd / 2)
+    # Fit both crossings at the driver and the DCO output, the ring's rising edges
+    driver_rise, driver_fall = edge_fits(time, clk_p - clk_n, 0.0)
+    dco_rise, dco_fall = edge_fits(time, ckv, vdd / 2)
     inner = measure.crossings(time, ring, np.mean(vreg) / 2)
-    print(f"supply: {out.size} driver, {oscillator.size} CKV and {inner.size} ring edges", flush=True)
-
-    # Fit each edge train
-    driver_fit = measure.tone_fit(out, TONE_HZ)
-    dco_fit = measure.tone_fit(oscillator, TONE_HZ)
     ring_fit = measure.tone_fit(inner, TONE_HZ)
+    print(f"supply: {driver_rise.times.size} rising and {driver_fall.times.size} falling driver, "
+          f"{dco_rise.times.size} CKV and {inner.size} ring edges", flush=True)
     return {
-        "dj_pp_ps": driver_fit.pp * 1e12,
-        "dj_ckv_pp_ps": dco_fit.pp * 1e12,
+        "dj_pp_ps": max(driver_rise.pp, driver_fall.pp) * 1e12,
+        "dj_rise_pp_ps": driver_rise.pp * 1e12,
+        "dj_fall_pp_ps": driver_fall.pp * 1e12,
+        "dj_ckv_pp_ps": max(dco_rise.pp, dco_fall.pp) * 1e12,
+        "dj_ckv_fall_pp_ps": dco_fall.pp * 1e12,
         "dj_ring_pp_ps": ring_fit.pp * 1e12,
         "vreg_ripple_mv": measure.tone_amplitude(time, vreg, TONE_HZ) * 1e3,
-        "fit_residual_ps": driver_fit.residual_rms * 1e12,
-        "f_ckv_ghz": measure.frequency(oscillator) * 1e-9,
+        "fit_residual_ps": max(driver_rise.residual_rms, driver_fall.residual_rms) * 1e12,
+        "f_ckv_ghz": measure.frequency(dco_rise.times) * 1e-9,
     }
 
 
@@ -425,7 +437,8 @@ def main():
             result["vreg_rejection_db"] = tone_rejection_db(result["vreg_ripple_mv"] * 1e-3)
             runs[seed] = result
             print(f"supply: seed {seed}, mean VREG {values['vreg_mean']:.4f} V, rejection "
-                  f"{result['vreg_rejection_db']:.2f} dB, driver {result['dj_pp_ps']:.3f} ps, CKV "
+                  f"{result['vreg_rejection_db']:.2f} dB, driver rising {result['dj_rise_pp_ps']:.3f} and "
+                  f"falling {result['dj_fall_pp_ps']:.3f} ps, CKV "
                   f"{result['dj_ckv_pp_ps']:.3f} ps peak-to-peak, CPU so far "
                   f"{resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.0f} s", flush=True)
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
@@ -440,7 +453,10 @@ def main():
             "vreg_rejection_db": rejection,
             "vreg_rejection_ac_db": rejections[lowest[0]],
             "dj_pp_ps": jitter,
+            "dj_rise_pp_ps": worst_of(runs, "dj_rise_pp_ps")[1],
+            "dj_fall_pp_ps": worst_of(runs, "dj_fall_pp_ps")[1],
             "dj_ckv_pp_ps": worst_of(runs, "dj_ckv_pp_ps")[1],
+            "dj_ckv_fall_pp_ps": worst_of(runs, "dj_ckv_fall_pp_ps")[1],
             "dj_ring_pp_ps": worst_of(runs, "dj_ring_pp_ps")[1],
             "vreg_ripple_mv": worst_of(runs, "vreg_ripple_mv")[1],
             "fit_residual_ps": worst_of(runs, "fit_residual_ps")[1],

@@ -313,3 +313,61 @@ def test_tone_deck_needs_the_block_state():
     lines = bench.deck(FakeSetup(), CELLS, 45e-9, BLOCKS).splitlines()
     assert ".ic v(xdco.ring1)=0 v(xdriver.mid)=0.35" in lines
     assert not any("kick" in line for line in lines)
+
+
+# figures
+PERIOD = 0.5e-9
+RAMP = 20e-12
+
+
+def square(edges, low, high):
+    """Samples of a clock whose rising and falling edges cross the middle at the given times."""
+    time, value = [0.0], [low]
+    for index, edge in enumerate(edges):
+        start, end = (low, high) if index % 2 == 0 else (high, low)
+        time += [edge - RAMP / 2, edge + RAMP / 2]
+        value += [start, end]
+    time.append(edges[-1] + PERIOD)
+    value.append(value[-1])
+    return np.array(time), np.array(value)
+
+
+def tone_table(rise_pp, fall_pp, vdd=0.7):
+    """A bench table whose driver crossings carry 100 MHz tones of the given peak-to-peak times."""
+    index = np.arange(180)
+    nominal = 1e-9 + index * PERIOD / 2
+    swing = np.where(index % 2 == 0, rise_pp, fall_pp) / 2
+    edges = nominal + swing * np.sin(2 * np.pi * bench.TONE_HZ * nominal)
+    time, ckv = square(edges, 0.0, vdd)
+    difference = 2 * ckv - vdd
+    ring = ckv * 0.55 / vdd
+    vreg = 0.55 + 1e-3 * np.sin(2 * np.pi * bench.TONE_HZ * time)
+    columns = np.column_stack([difference / 2, -difference / 2, ckv, vreg, ring])
+    return time, columns
+
+
+@pytest.mark.parametrize("rise, fall", [(1e-12, 3e-12), (3e-12, 1e-12)])
+def test_figures_take_the_worse_of_the_two_driver_crossings(rise, fall):
+    print(f"rising crossings {rise * 1e12:g} ps, falling {fall * 1e12:g} ps peak-to-peak")
+    result = bench.figures(tone_table(rise, fall), 0.7)
+    assert result["dj_rise_pp_ps"] == pytest.approx(rise * 1e12, rel=0.02)
+    assert result["dj_fall_pp_ps"] == pytest.approx(fall * 1e12, rel=0.02)
+    assert result["dj_pp_ps"] == pytest.approx(3.0, rel=0.02)
+    assert result["dj_ckv_pp_ps"] == pytest.approx(3.0, rel=0.02)
+    assert result["dj_ckv_fall_pp_ps"] == pytest.approx(fall * 1e12, rel=0.02)
+    assert result["dj_ring_pp_ps"] == pytest.approx(rise * 1e12, rel=0.02)
+    assert result["vreg_ripple_mv"] == pytest.approx(1.0, rel=0.02)
+    assert result["f_ckv_ghz"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_figures_fail_on_a_missing_edge_or_a_flat_output():
+    time, columns = tone_table(1e-12, 3e-12)
+    gap = (time > 20e-9) & (time < 20.6e-9)
+    broken = columns.copy()
+    broken[gap, 0], broken[gap, 1] = broken[gap, 0].max(), broken[gap, 1].min()
+    with pytest.raises(ValueError):
+        bench.figures((time, broken), 0.7)
+    flat = columns.copy()
+    flat[:, 0] = flat[:, 1] = 0.0
+    with pytest.raises(ValueError):
+        bench.figures((time, flat), 0.7)
