@@ -200,11 +200,24 @@ Nhf7 u1 seg1 VDD VDD pmos_rvt l=20n nfin=1
 Nhf8 u2 FINE8 VDD VDD pmos_rvt l=20n nfin=1
 Nhf9 u3 seg3 VDD VDD pmos_rvt l=20n nfin=1
 
+* Ring buffer on VREG
+* Two inverters on the quiet rail sharpen ring1's slow edge before the shifter, whose
+* threshold moves with VDD. Driven from ring1 itself, that threshold would move CKV by
+* about 4 ps at ss for 20 mV of VDD; on this edge it moves CKV by under 0.3 ps.
+* 4 fins: ring1's load, the one the fixed capacitors were sized with
+Npr1 buf1 ring1 VREG VREG pmos_slvt l=20n nfin=4
+Nnr1 buf1 ring1 VSS VSS nmos_slvt l=20n nfin=4
+* 4 fins: drives the shifter
+Npr2 buf2 buf1 VREG VREG pmos_slvt l=20n nfin=4
+Nnr2 buf2 buf1 VSS VSS nmos_slvt l=20n nfin=4
+Cwr1 buf1 VSS {cwire}
+Cwr2 buf2 VSS {cwire}
+
 * Level shifter and CKV buffer on VDD
 * The shifter is an inverter whose lvt PMOS sees only VDD - VREG (150 mV) when off.
-* 4 fins keep the load on ring1 small. 8 fins drive the 12 fF CKV load.
-Npl shift ring1 VDD VDD pmos_lvt l=20n nfin=4
-Nnl shift ring1 VSS VSS nmos_slvt l=20n nfin=4
+* 8 fins drive the 12 fF CKV load.
+Npl shift buf2 VDD VDD pmos_lvt l=20n nfin=4
+Nnl shift buf2 VSS VSS nmos_slvt l=20n nfin=4
 Npo CKV shift VDD VDD pmos_lvt l=20n nfin=8
 Nno CKV shift VSS VSS nmos_lvt l=20n nfin=8
 Cwl shift VSS {cwire}
