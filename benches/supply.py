@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from basalt_tick import dco, measure, mismatch, regulator_start, spice  # noqa: E402
+from benches.driver import duty_pct  # noqa: E402
 
 CELLS = ["regulator", "dco", "driver"]
 TONE_HZ = 100e6
@@ -369,7 +370,7 @@ def edge_fits(time, wave, level):
 
 
 def figures(table, vdd):
-    """Tone-locked jitter at both crossings of the driver output and the DCO, and the VREG ripple.
+    """Tone-locked jitter at both crossings of the driver output and the DCO, the VREG ripple and the duty cycles.
 
     CLK_P's switches open on its falling edge and CLK_N's on CLK_P - CLK_N rising, so
     both crossings of the difference sample the input and the worse of the two counts.
@@ -394,6 +395,8 @@ def figures(table, vdd):
         "vreg_ripple_mv": measure.tone_amplitude(time, vreg, TONE_HZ) * 1e3,
         "fit_residual_ps": max(driver_rise.residual_rms, driver_fall.residual_rms) * 1e12,
         "f_ckv_ghz": measure.frequency(dco_rise.times) * 1e-9,
+        "clk_p_duty_pct": duty_pct(time, clk_p, vdd / 2),
+        "ckv_duty_pct": duty_pct(time, ckv, vdd / 2),
     }
 
 
@@ -461,6 +464,10 @@ def main():
             "vreg_ripple_mv": worst_of(runs, "vreg_ripple_mv")[1],
             "fit_residual_ps": worst_of(runs, "fit_residual_ps")[1],
             "f_ckv_ghz": runs[jitter_seed]["f_ckv_ghz"],
+            "clk_p_duty_min_pct": worst_of(runs, "clk_p_duty_pct", highest=False)[1],
+            "clk_p_duty_max_pct": worst_of(runs, "clk_p_duty_pct")[1],
+            "ckv_duty_min_pct": worst_of(runs, "ckv_duty_pct", highest=False)[1],
+            "ckv_duty_max_pct": worst_of(runs, "ckv_duty_pct")[1],
             "worst_seed": jitter_seed,
             "rejection_worst_seed": rejection_seed,
             "tone_seeds": len(runs),

@@ -332,17 +332,19 @@ def square(edges, low, high):
     return np.array(time), np.array(value)
 
 
-def tone_table(rise_pp, fall_pp, vdd=0.7):
-    """A bench table whose driver crossings carry 100 MHz tones of the given peak-to-peak times."""
+def tone_table(rise_pp, fall_pp, vdd=0.7, late=0.0):
+    """A bench table whose driver crossings carry 100 MHz tones of the given peak-to-peak times.
+
+    Every falling edge comes late seconds after the middle of its period.
+    """
     index = np.arange(180)
-    nominal = 1e-9 + index * PERIOD / 2
+    nominal = 1e-9 + index * PERIOD / 2 + np.where(index % 2 == 1, late, 0.0)
     swing = np.where(index % 2 == 0, rise_pp, fall_pp) / 2
     edges = nominal + swing * np.sin(2 * np.pi * bench.TONE_HZ * nominal)
     time, ckv = square(edges, 0.0, vdd)
-    difference = 2 * ckv - vdd
     ring = ckv * 0.55 / vdd
     vreg = 0.55 + 1e-3 * np.sin(2 * np.pi * bench.TONE_HZ * time)
-    columns = np.column_stack([difference / 2, -difference / 2, ckv, vreg, ring])
+    columns = np.column_stack([ckv, vdd - ckv, ckv, vreg, ring])
     return time, columns
 
 
@@ -358,6 +360,15 @@ def test_figures_take_the_worse_of_the_two_driver_crossings(rise, fall):
     assert result["dj_ring_pp_ps"] == pytest.approx(rise * 1e12, rel=0.02)
     assert result["vreg_ripple_mv"] == pytest.approx(1.0, rel=0.02)
     assert result["f_ckv_ghz"] == pytest.approx(2.0, rel=1e-3)
+    assert result["clk_p_duty_pct"] == pytest.approx(50.0, abs=0.05)
+
+
+@pytest.mark.parametrize("late, duty", [(25e-12, 55.0), (-40e-12, 42.0)])
+def test_figures_read_the_duty_cycle_of_clk_p_and_ckv(late, duty):
+    print(f"falling edges {late * 1e12:+g} ps from mid-period, so {duty:g}% high")
+    result = bench.figures(tone_table(1e-12, 1e-12, late=late), 0.7)
+    assert result["clk_p_duty_pct"] == pytest.approx(duty, abs=0.05)
+    assert result["ckv_duty_pct"] == pytest.approx(duty, abs=0.05)
 
 
 def test_figures_fail_on_a_missing_edge_or_a_flat_output():
