@@ -201,9 +201,8 @@ Nhf8 u2 FINE8 VDD VDD pmos_rvt l=20n nfin=1
 Nhf9 u3 seg3 VDD VDD pmos_rvt l=20n nfin=1
 
 * Ring buffer on VREG
-* Two inverters on the quiet rail sharpen ring1's slow edge before the shifter, whose
-* threshold moves with VDD. Driven from ring1 itself, that threshold would move CKV by
-* about 4 ps at ss for 20 mV of VDD; on this edge it moves CKV by under 0.3 ps.
+* The shifter's threshold moves with VDD, and on ring1's slow edge that move would put
+* the supply's ripple on CKV. Two inverters on the quiet rail give it a sharp edge.
 * 4 fins: ring1's load, the one the fixed capacitors were sized with
 Npr1 buf1 ring1 VREG VREG pmos_slvt l=20n nfin=4
 Nnr1 buf1 ring1 VSS VSS nmos_slvt l=20n nfin=4
