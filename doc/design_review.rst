@@ -87,8 +87,8 @@ A status of *built* means the test or run exists and runs in CI. *Pending* means
    * - R15
      - moderate
      - The level shifter and driver on VDD give more supply jitter than budgeted.
-     - Level shifter at the driver's input, VDD share budgeted at 2.0 ps and the DCO share at 3.5 ps.
-     - ``supply`` bench prints the DCO-output and ring shares beside the driver-output figure (built).
+     - Level shifter at the driver's input, fed by a ring buffer on VREG so that its VDD-dependent threshold meets a sharp edge. VDD share budgeted at 2.0 ps and the DCO share at 3.5 ps.
+     - ``supply`` bench times both crossings of CLK_P - CLK_N and prints the DCO-output and ring shares (built, ``doc/notes/supply-falling-crossing.md``).
 
 Review of the first loop
 ------------------------

@@ -21,7 +21,7 @@ basalt-tick is an integer-N all-digital PLL that makes the 2.0 to 3.0 GHz sampli
 |---|---|---|
 | Reference buffer | `cells/refbuf.sp` | VDD |
 | Regulator with impedance scaler | `cells/regulator.sp` | VDD to VREG |
-| Ring DCO, coarse and fine banks with held plates, level shifter | `cells/dco.sp` | VREG, output stage VDD |
+| Ring DCO, coarse and fine banks with held plates, ring buffer, level shifter | `cells/dco.sp` | VREG, level shifter and CKV buffer VDD |
 | Counter, two-flop retimer, count register, CKV/64 output | `cells/counter.sp` | VDD |
 | TDC with 8-transistor sampling latches | `cells/tdc.sp` | VDD |
 | Differential driver | `cells/driver.sp` | VDD |

@@ -8,7 +8,7 @@ The bench gives every transistor of the regulator a threshold offset (`delvtrand
 |---|---|
 | `vreg_rejection_db` | rejection of the 100 MHz tone at VREG in the transient at the worst seed, the locked row |
 | `vreg_rejection_ac_db` | AC rejection at 100 MHz of the worst seed with the 3 mA current-mirror load |
-| `dj_pp_ps` | tone-locked peak-to-peak jitter at the driver output at the worst seed, the locked row |
+| `dj_pp_ps` | tone-locked peak-to-peak jitter at the driver output at the worst seed, the worse of the rising and falling crossings of CLK_P - CLK_N (`dj_rise_pp_ps`, `dj_fall_pp_ps`), the locked row |
 | `worst_seed`, `mismatch_seeds`, `sigvt_mv` | the seed run as a transient, the number of seeds and the sigma |
 | `vreg_offset_3sigma_mv` | three times the standard deviation of VREG over the seeds |
 | `vreg_offset_max_mv` | the largest VREG offset from the run with no offsets |
