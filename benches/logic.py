@@ -24,7 +24,7 @@ MODULE = "model_cases"
 TESTS = ("reset_to_lock", "starting_phase", "target_across_a_band", "reference_outside_every_band", "reference_stopped",
          "power_down_pulse", "reset_during_vreg_ramp", "drift_across_the_carry", "control_word_refused")
 RESET_CASES = tuple(f"reset_{corner}_n{n}" for corner in ("tt", "ss", "ff") for n in (8, 10, 12))
-OUTSIDE_CASES = ("outside_low", "outside_high")
+OUTSIDE_CASES = ("outside_low", "outside_high", "outside_fast_reference")
 RESULTS_FILE = "logic_results.json"
 REF_MHZ = 250
 

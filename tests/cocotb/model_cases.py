@@ -28,6 +28,8 @@ FINE_MID = 256
 TRACK_LOW = 32
 TRACK_HIGH = 479
 PRESET_CODES = 2
+FAST_REF_HZ = 500e6
+FAIL_HELD_US = 6.0
 
 # Supply drift at the rate of the first drift case
 # The whole window in 20 us lost LOCK at ff, and VREG reaches the supply only through
@@ -264,7 +266,8 @@ async def target_across_a_band(dut):
 
 @cocotb.test()
 async def reference_outside_every_band(dut):
-    """A DCO that is too fast or too slow for the target raises CAL_FAIL and parks the codes."""
+    """A DCO that is too fast or too slow for the target raises CAL_FAIL and parks the codes, and so
+    does a reference above every band, which must hold FAIL without a reference loss."""
     parameters = corner_parameters("tt")
     failed = []
     raised = []
@@ -283,8 +286,44 @@ async def reference_outside_every_band(dut):
         record.unknowns(loop)
         raised.append(outputs.get("CAL_FAIL") == 1)
         failed += record.failed
+    record, held = await reference_above_every_band(dut, parameters)
+    raised.append(held)
+    failed += record.failed
     Record(dut, "outside").figure("cal_fail_flag", int(all(raised)))
     assert not failed, f"failed {', '.join(failed)}"
+
+
+async def reference_above_every_band(dut, parameters, n=12):
+    """The tt bands with the reference at FAST_REF_HZ, so that N asks for more than band 0 gives.
+
+    The parked DCO then runs about 16 CKR edges a DIV64 period. Returns the case's record
+    and whether FAIL, CAL_FAIL and no REF_LOSS all hold at the end.
+    """
+    record = Record(dut, "outside_fast_reference")
+    await power_up(dut, n)
+    loop = ModelLoop(dut, dataclasses.replace(parameters, ref_hz=FAST_REF_HZ), n)
+    await release(dut, loop)
+    released_ps = now_ps()
+    cycles = await loop.run_to((TRACK, FAIL), 3000)
+
+    # Hold until FAIL_HELD_US after reset, counting edges that left FAIL or saw a loss
+    left, losses = 0, 0
+    while now_ps() - released_ps < FAIL_HELD_US * 1e6:
+        await loop.step()
+        left += loop.outputs.get("STATE") != FAIL
+        losses += loop.outputs.get("REF_LOSS") == 1
+    outputs = loop.outputs
+    held_us = (now_ps() - released_ps) * 1e-6
+    record.check("STATE FAIL", outputs.get("STATE") == FAIL,
+                 f"state {outputs.get('STATE')} {held_us:.2f} us after reset, first FAIL after {cycles} cycles")
+    record.check("CAL_FAIL raised", outputs.get("CAL_FAIL") == 1)
+    record.check("REF_LOSS low", outputs.get("REF_LOSS") == 0)
+    record.check("FAIL held with no reference loss", cycles is not None and left == 0 and losses == 0,
+                 f"{left} edges out of FAIL and {losses} with REF_LOSS after the first FAIL")
+    record.check("codes parked at mid", (outputs.get("COARSE"), outputs.get("FINE")) == (32, 256))
+    record.unknowns(loop)
+    held = outputs.get("STATE") == FAIL and outputs.get("CAL_FAIL") == 1 and outputs.get("REF_LOSS") == 0
+    return record, held
 
 
 async def lock_up(dut, record, parameters, n, drift=None, plant_type=Plant, bands=None):

@@ -14,7 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 CASES = ROOT / "tests" / "cases"
 REF_PERIOD_PS = 4000
 TDC_DELAY_PS = 150
-CKR_HIGH_PS = 2000
 PHV_BEFORE_CKR_PS = 20
 PHASE_BITS = 18
 PHASE_LSB = 2.0 ** -12
@@ -226,7 +225,7 @@ class ModelLoop:
         plant.step(*codes)
         end_ps = self.origin_ps + plant.time * 1e12
         events = self.flips(ckr_ps, ckr_phase, end_ps, plant.clean_phase)
-        events.append((ckr_ps + CKR_HIGH_PS, self.writer("CKR", 0)))
+        events.append((ckr_ps + plant.ref_period * 0.5e12, self.writer("CKR", 0)))
         await self.play(events)
         await wait_until(end_ps)
         self.cycles += 1
