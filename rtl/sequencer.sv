@@ -101,9 +101,7 @@ module sequencer (
             starting_q <= state_q == WAIT || state_q == SETTLE;
             count_q <= count_q + 10'd1;
             // Leave SETTLE to its readings after a reference loss
-            // A reading across the gap only delays the agreement by one interval, while a
-            // restart on every REF_LOSS would keep SETTLE from ending on a mid-code ring
-            // slow enough (under about 1.07 GHz) to give the watchdog false losses.
+            // A reading across the gap only delays the agreement by one interval.
             if (restart && state_q != WAIT && state_q != SETTLE && state_q != OPEN) begin
                 state_q <= BAND;
                 band_start_q <= 1'b1;

@@ -9,21 +9,6 @@ module watchdog (
     output logic ref_loss
 );
 
-    // Count CKR edges in Gray code
-    // One bit changes an edge, so a sample taken mid-change is either neighbour. Every DIV64
-    // period holds 5 to 9 CKR edges, never 16, so a live CKR always changes the sample.
-    logic [3:0] count_q, gray_q;
-
-    always_ff @(posedge ckr or negedge ckr_rst_n) begin
-        if (!ckr_rst_n) begin
-            count_q <= '0;
-            gray_q <= '0;
-        end else begin
-            count_q <= count_q + 4'd1;
-            gray_q <= (count_q + 4'd1) ^ ((count_q + 4'd1) >> 1);
-        end
-    end
-
     // Release the reset on DIV64
     logic [1:0] reset_sync;
 
@@ -34,23 +19,44 @@ module watchdog (
             reset_sync <= {reset_sync[0], 1'b1};
     end
 
-    // Watch the count for a change
-    // One sample without a change sets REF_LOSS. With the synchroniser that is two to
-    // four DIV64 periods after the last CKR edge, about 60 to 120 ns from 3.0 down to
-    // 2.0 GHz. The first samples after release are taken as changes, until the pipeline
+    // Toggle a request on DIV64
+    logic request_q;
+
+    always_ff @(posedge div64 or negedge reset_sync[1])
+        if (!reset_sync[1])
+            request_q <= 1'b0;
+        else
+            request_q <= ~request_q;
+
+    // Echo the request on CKR
+    // The echo can go metastable only on a DIV64 edge, and it is next sampled a whole
+    // DIV64 period later, so one flop is enough on this side.
+    logic echo_q;
+
+    always_ff @(posedge ckr or negedge ckr_rst_n)
+        if (!ckr_rst_n)
+            echo_q <= 1'b0;
+        else
+            echo_q <= request_q;
+
+    // Watch the echo for a change
+    // A live CKR copies each toggle within one CKR period, so at any CKR rate above DIV64's
+    // every sample holds a new value, and more CKR edges a period never hide one. One
+    // sample without a change sets REF_LOSS, two to four DIV64 periods after the last CKR
+    // edge. The first samples after release are taken as changes, until the pipeline
     // holds real ones.
-    logic [3:0] first_q, second_q, last_q;
+    logic first_q, second_q, last_q;
     logic [2:0] filled_q;
 
     always_ff @(posedge div64 or negedge reset_sync[1]) begin
         if (!reset_sync[1]) begin
-            first_q <= '0;
-            second_q <= '0;
-            last_q <= '0;
+            first_q <= 1'b0;
+            second_q <= 1'b0;
+            last_q <= 1'b0;
             filled_q <= '0;
             ref_loss <= 1'b0;
         end else begin
-            first_q <= gray_q;
+            first_q <= echo_q;
             second_q <= first_q;
             last_q <= second_q;
             filled_q <= {filled_q[1:0], 1'b1};

@@ -26,7 +26,7 @@ CASES = [
     ("band_search", "band_cases", 4),
     ("gain_norm", "gain_cases", 7),
     ("lock_detect", "lock_cases", 3),
-    ("watchdog", "watchdog_cases", 2),
+    ("watchdog", "watchdog_cases", 3),
     ("registers", "register_cases", 6),
     ("loop_filter", "tracking_cases", 3),
     ("basalt_tick_logic", "logic_cases", 7),

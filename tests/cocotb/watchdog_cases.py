@@ -7,14 +7,14 @@ from cocotb.utils import get_sim_time
 REF_PERIOD_PS = 4000
 
 
-async def run_clocks(dut, f_ckv, stop_after_ns, watch_ns):
+async def run_clocks(dut, f_ckv, stop_after_ns, watch_ns, ref_period_ps=REF_PERIOD_PS):
     """Run CKR and DIV64, stop CKR, and return (loss while running, ns from stop to loss)."""
     dut.ckr.value = 0
     dut.div64.value = 0
     dut.rst_n.value = 0
     dut.ckr_rst_n.value = 0
     div64_period = round(64e12 / f_ckv)
-    ckr = cocotb.start_soon(Clock(dut.ckr, REF_PERIOD_PS, unit="ps").start())
+    ckr = cocotb.start_soon(Clock(dut.ckr, ref_period_ps, unit="ps").start())
     div64 = cocotb.start_soon(Clock(dut.div64, div64_period, unit="ps").start())
     await Timer(50, unit="ns")
     dut.rst_n.value = 1
@@ -57,6 +57,20 @@ async def stopped_reference(dut):
         assert cleared is not None and cleared <= 150
         div64.cancel()
         restarted.cancel()
+        await Timer(10, unit="ns")
+
+
+@cocotb.test()
+async def sixteen_edges_a_period(dut):
+    """With exactly 16 CKR edges a DIV64 period (250 MHz at CKV 1.0 GHz, 500 MHz at 2.0 GHz) or
+    about 16.2 (500 MHz at 1.97 GHz), REF_LOSS stays low while CKR runs and rises once it stops."""
+    for ref_period_ps, f_ckv in ((4000, 1.0e9), (2000, 2.0e9), (2000, 1.97e9)):
+        ckr, div64, early, found = await run_clocks(dut, f_ckv, 3000, 600, ref_period_ps)
+        dut._log.info("CKR %.0f MHz, CKV %.2f GHz: REF_LOSS while running %s, %s ns after CKR stopped",
+                      1e6 / ref_period_ps, f_ckv / 1e9, early, found)
+        assert not early, "REF_LOSS with CKR running"
+        assert found is not None
+        div64.cancel()
         await Timer(10, unit="ns")
 
 

@@ -50,7 +50,7 @@ The measured bands overlap by about 50%. The cases at 40% and 25% overlap keep a
 | `reset_to_lock` | each corner's tables at N = 8, 10 and 12, from reset | TRACK with LOCK, no CAL_FAIL, the band with the nearest mid frequency (either when the two differ by under 2 MHz), HOLD low after SETTLE, LOCK within 2 µs of the end of SETTLE, NORM_GAIN within 8% of fREF over the local fine gain, LOCK held for 32 cycles, no unknown output |
 | `starting_phase` | tt tables at N = 10 (or each `--phase-runs` corner and word) from reset, CKV starting at 0, 1/8, ... 7/8 of a cycle against FREF. every phase takes the corner's measured skew | TRACK with LOCK, no CAL_FAIL, nearest band, HOLD low after SETTLE, LOCK within 2 µs of the end of SETTLE, NORM_GAIN within 8% of fREF over the local fine gain, LOCK held for 32 cycles, no unknown output. Each case prints its phase, skew and its source, NORM_GAIN error and lock cycle |
 | `target_across_a_band` | tt gain (or each corner's with `--sweep-corners`), 40% and 25% overlap, N = 8 and 12, target at 0.2, 0.5 and 0.8 of a band spacing | START reached, no CAL_FAIL, nearest band, preset within 100 to 412 at 40% and within 62 to 450 at 25% |
-| `reference_outside_every_band` | tt tables scaled by 1.9 at N = 8 (target below every band) and by 0.55 at N = 12 (above every band) | CAL_FAIL, codes parked at 32 and 256, LOCK low, no unknown output |
+| `reference_outside_every_band` | tt tables scaled by 1.9 at N = 8 (target below every band) and by 0.55 at N = 12 (above every band); the tt tables with the reference at 500 MHz and N = 12 (`outside_fast_reference`, 6 GHz asked for, the parked DCO near 16 CKR edges a DIV64 period) | CAL_FAIL, codes parked at 32 and 256, LOCK low, no unknown output; for the 500 MHz reference, 6 µs after reset, STATE FAIL, CAL_FAIL high and REF_LOSS low, with FAIL held and no REF_LOSS since it was first reached |
 | `reference_stopped` | tt at N = 10, FREF stopped 1 µs after lock for 1 µs, then restored | LOCK falls within 150 ns, REF_LOSS rises, then clears, relock within 2 µs of the return, HOLD low through the loss |
 | `power_down_pulse` | tt at N = 10, PD high for 200 ns after lock | LOCK low and HOLD high at once, codes at mid and HOLD high during PD, relock within 2 µs of the end of the SETTLE that follows PD, HOLD low after it |
 | `reset_during_vreg_ramp` | tt at N = 10, RST_N released while VREG rises from 80% of its level with a 150 ns time constant, the DCO moved by the measured KVREG, VREG_OK 100 ns after VREG passes 84% | STATE WAIT, codes at mid and HOLD high on every CKR edge while VREG_OK is low, then the nearest band of the settled DCO, lock, no unknown output |
@@ -66,7 +66,7 @@ The sweep places the target at the measured band nearest it, but at band 40 or b
 | Figure | Meaning |
 |---|---|
 | `failures` | failed checks, plus cocotb tests that failed without one or did not run |
-| `cal_fail_flag` | 1 when CAL_FAIL was raised in both out-of-range cases, else 0 |
+| `cal_fail_flag` | 1 when CAL_FAIL was raised in both scaled-band cases and the 500 MHz case ended in FAIL with CAL_FAIL high and REF_LOSS low, else 0 |
 | `reset_unknowns` | outputs found X or Z on CKR edges from reset, summed over every case |
 | `reset_C_nN_lock_us` | time from the release of RST_N to LOCK at corner C and word N, SETTLE included |
 | `reset_C_nN_settle_us` | the part of that time spent in SETTLE (every case that locks from reset records its `settle_us`) |
@@ -84,28 +84,28 @@ The sweep places the target at the measured band nearest it, but at band 40 or b
 
 ## Results
 
-The run `signoff sim signoff/basalt_tick.toml logic --out build/chk_logic` of 2026-12-22 on the plant tables regenerated that day, with the repairs of the dead fine bank, the clock crossings and the band change, the 1,024-pair period average and the dither, gave `failures = 0`, `cal_fail_flag = 1` and `reset_unknowns = 0` in 278 s of CPU (`cpu_s`). The lock times below run from the release of RST_N and include SETTLE, which took 1.30 µs in every case on the steady supply.
+The run `python benches/logic.py` of 2026-12-22, on the plant tables made at 8aea0f0 and the watchdog that copies a DIV64 request on CKR, gave `failures = 0`, `cal_fail_flag = 1` and `reset_unknowns = 0` in 337 s of CPU (`cpu_s`), beside the cocotb suite and one ngspice run. The lock times below run from the release of RST_N and include SETTLE, which took 1.30 µs in every case on the steady supply.
 
 | Corner | Lock at N = 8, 10, 12 | SETTLE | After SETTLE | NORM_GAIN error | Peak \|PHE\| after lock |
 |---|---|---|---|---|---|
-| tt | 2.86, 2.96, 2.86 µs | 1.30 µs | 1.56, 1.66, 1.56 µs | -0.0 to +3.3% | 1.86 steps |
-| ss | 2.86, 2.86, 2.87 µs | 1.30 µs | 1.56, 1.56, 1.57 µs | -0.4 to +1.4% | 2.02 steps |
-| ff | 2.87, 2.87, 2.86 µs | 1.30 µs | 1.57, 1.57, 1.56 µs | -0.0 to +1.0% | 2.33 steps |
+| tt | 2.87, 3.02, 2.84 µs | 1.30 µs | 1.57, 1.72, 1.54 µs | +1.0 to +2.6% | 1.98 steps |
+| ss | 2.87, 2.87, 2.86 µs | 1.30 µs | 1.57, 1.57, 1.56 µs | -0.2 to +1.9% | 2.24 steps |
+| ff | 2.93, 2.87, 2.96 µs | 1.30 µs | 1.63, 1.57, 1.66 µs | -1.6 to +0.4% | 1.80 steps |
 
 The starting-phase sweep at tt and N = 10, with lock cycles counted from reset and SETTLE's 325 cycles included:
 
 | Phase | Skew | Skew source | NORM_GAIN error | Lock cycle |
 |---|---|---|---|---|
-| 0 | -47.9 ps | measured | +0.53% | 717 |
-| 1/8 | -47.9 ps | measured | +0.39% | 709 |
-| 2/8 | -47.9 ps | measured | +0.33% | 716 |
-| 3/8 | -47.9 ps | measured | +0.56% | 742 |
-| 4/8 | -47.9 ps | measured | +0.07% | 740 |
-| 5/8 | -47.9 ps | measured | +0.34% | 718 |
-| 6/8 | -47.9 ps | measured | +0.59% | 751 |
-| 7/8 | -47.9 ps | measured | +1.14% | 719 |
+| 0 | -47.9 ps | measured | +1.29% | 709 |
+| 1/8 | -47.9 ps | measured | +1.02% | 709 |
+| 2/8 | -47.9 ps | measured | +1.01% | 741 |
+| 3/8 | -47.9 ps | measured | +0.93% | 735 |
+| 4/8 | -47.9 ps | measured | +0.95% | 719 |
+| 5/8 | -47.9 ps | measured | +1.14% | 714 |
+| 6/8 | -47.9 ps | measured | +1.35% | 761 |
+| 7/8 | -47.9 ps | measured | +0.79% | 717 |
 
-Every phase held LOCK for 32 cycles. With FREF stopped, LOCK fell 84 ns after the last FREF edge and the loop relocked 1.54 µs after FREF returned, with HOLD low throughout. After the PD pulse it relocked 3.00 µs after PD fell, 1.30 µs of it in SETTLE. VREG_OK rose with VREG at 91.9% of its level, after 34 CKR edges in reset with STATE, the codes and HOLD checked on each. SETTLE then lasted 2.30 µs, one interval longer than on a steady supply, because the first reading was taken while VREG still rose, and the loop locked 1.69 µs after SETTLE ended. In the drift across the whole supply window at ff, 3.76 fine ranges in 50.1 µs with the plant scaled by the measured VREG response, LOCK held through five band changes, the peak \|PHE\| was 6.85 TDC steps, and NORM_GAIN ended 1.65% low from +0.01% at lock.
+Every phase held LOCK for 32 cycles. With FREF stopped, LOCK fell 84 ns after the last FREF edge and the loop relocked 1.51 µs after FREF returned, with HOLD low throughout. After the PD pulse it relocked 2.87 µs after PD fell, 1.30 µs of it in SETTLE. VREG_OK rose with VREG at 91.9% of its level, after 34 CKR edges in reset with STATE, the codes and HOLD checked on each. SETTLE then lasted 2.30 µs, one interval longer than on a steady supply, because the first reading was taken while VREG still rose, and the loop locked 1.71 µs after SETTLE ended. In the drift across the whole supply window at ff, 3.67 fine ranges in 48.9 µs with the plant scaled by the measured VREG response, LOCK held through five band changes, the peak \|PHE\| was 6.36 TDC steps, and NORM_GAIN ended 2.16% low from -0.26% at lock.
 
 An earlier run of the same day, with the drift as a fixed frequency added to every code, ended it 8.07% low, and the note on the drift's gain margin gives the cause.
 
@@ -125,7 +125,7 @@ The `[[fault]]` entry `band_choice_inverted` applies `tests/faults/band_choice_i
 
 The starting-phase sweep with the skew found three faults of the logic, each mended in the RTL: a jump in the phase meter's single training increment, a period estimate left from a faster band at ff, and a slip kept in the phase detector's stored phase that stepped PHE by a cycle when ACQ fell. Their causes, fixes and runs are in doc/notes/logic-retimer-skew.md.
 
-Until SETTLE was added, the VREG ramp case stated that VREG_OK held the logic in reset but did not check it. It now checks STATE, the codes and HOLD on every CKR edge while VREG_OK is low. The first run with SETTLE left the case `outside_high` in SETTLE, because the watchdog reports false reference losses from a mid-code ring under about 1.07 GHz, and the note on SETTLE and false reference losses gives the cause and the fix.
+Until SETTLE was added, the VREG ramp case stated that VREG_OK held the logic in reset but did not check it. It now checks STATE, the codes and HOLD on every CKR edge while VREG_OK is low. The first run with SETTLE left the case `outside_high` in SETTLE, because the watchdog then reported false reference losses from a mid-code ring under about 1.07 GHz, and the note on SETTLE and false reference losses gives the cause and the fix. The same false losses took the 500 MHz case out of FAIL, and the watchdog note gives that cause and its fix in the watchdog.
 
 The first VREG ramp case held the logic in reset for its whole run. The case read VREG_OK back from the simulator right after writing it, before the write had been applied, so its wait loop ended at once and VREG_OK was never raised. The case now keeps the state of VREG_OK in its own variable. No failure of the logic itself was met.
 

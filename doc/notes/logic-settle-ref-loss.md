@@ -10,4 +10,4 @@ At 1.05 GHz a DIV64 period holds 15 or 16 CKR edges. The watchdog's 4-bit Gray c
 
 ## Fix
 
-A reference loss in SETTLE no longer restarts it. A reading across a real gap in CKR differs from the readings around it, so it only delays the agreement by one interval. The case then leaves SETTLE after 325 cycles and raises CAL_FAIL as before. The watchdog itself is unchanged, because every ring in the design range runs above 1.2 GHz at mid code (1.25 GHz at ss) and gives at most 13 edges a DIV64 period.
+A reference loss in SETTLE no longer restarts it. A reading across a real gap in CKR differs from the readings around it, so it only delays the agreement by one interval. The case then leaves SETTLE after 325 cycles and raises CAL_FAIL as before. The watchdog itself was left unchanged then, because every ring in the design range runs above 1.2 GHz at mid code (1.25 GHz at ss) and gives at most 13 edges a DIV64 period. A reference above every band later showed the same false losses, and the watchdog no longer depends on the ratio of the two rates (watchdog note).

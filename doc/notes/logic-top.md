@@ -66,7 +66,7 @@ The gain is corrected at each band change. The ring's total load is about N·NOR
 
 LOCK rises after 32 consecutive samples with |PHE| under 2 TDC steps and falls after 4 consecutive samples over 8 steps. The step is taken from the core's period estimate. The detector runs only in ACQUIRE and TRACK.
 
-The watchdog counts CKR edges in a 4-bit Gray code and samples the count on DIV64 through two flops. A live CKR gives 5 to 9 edges a DIV64 period, never 16, so the sample always changes. One sample without a change sets REF_LOSS, 60 to 120 ns after the last CKR edge from 3.0 down to 2.0 GHz, and LOCK is masked at once. REF_LOSS falls when the count moves again.
+The watchdog toggles a request bit on every DIV64 edge, copies it on CKR with one flop and samples the copy on DIV64 through two flops. A live CKR copies each toggle within one CKR period, so at any CKR rate above DIV64's every sample differs from the one before, however many CKR edges a DIV64 period holds. One sample without a change sets REF_LOSS, two to four DIV64 periods after the last CKR edge, and LOCK is masked at once. REF_LOSS falls when the copy moves again. A CKR slower than DIV64 reads as lost.
 
 Note that the watchdog needs a clock that keeps toggling while FREF is stopped. PHV is taken only once a reference cycle and holds while FREF is missing, so the watchdog is clocked by the counter's DIV64 output, which comes from the running count.
 
@@ -141,12 +141,12 @@ Run the cases with `make -C tests/cocotb`. The cases below were added with the l
 | `gain_cases` | `gain_norm` | linear fine gains of 0.097, 0.25 and 0.5 MHz per LSB with five count errors; the period preset with first codes 2.6% above and below the target; the same gains at five target positions with a 1/37-cycle TDC; a ring whose gain follows its load; fine gains of 58, 66 and 58 kHz per LSB on either side of the threshold; a fine bank without gain | NORM_GAIN within 0.022% (linear) and 0.021% of the local gain, preset within one LSB, steps within one LSB; period preset within 0.010% of the target's; NORM_GAIN within 1.16% (0.50% rms) with the quantised TDC; fail at 58 kHz (D about 1,946), pass at 66 kHz (D about 2,215) with NORM_GAIN 3788.88 for 3787.88; fail without gain |
 | `tracking_cases` | `loop_filter` | FINE ramped to each rail and back; a boundary without a stored step, with different drifts before and after the change; FINE kept between the rails with and without tracking | steps of 280 and 310 applied to one LSB, no change within 256 cycles, gain correction 15.000 for 14.961, learned step 375 for 375.0, identical FINE when inert |
 | `lock_cases` | `lock_detect` | 1.9 and 2.1 steps at T = 40 and 25, 8.1 and 7.9 steps, invalid samples, clear | LOCK on the 32nd sample, dropped on the 4th over 8 steps |
-| `watchdog_cases` | `watchdog` | CKR at 250 MHz with CKV at 2.0, 2.5 and 3.0 GHz, stopped and restarted; reset without CKR | no REF_LOSS while running, REF_LOSS 116, 90 and 72 ns after the stop |
+| `watchdog_cases` | `watchdog` | CKR at 250 MHz with CKV at 2.0, 2.5 and 3.0 GHz, stopped and restarted; 16 CKR edges a DIV64 period (250 MHz at CKV 1.0 GHz, 500 MHz at 2.0 GHz) and about 16.2 (500 MHz at 1.97 GHz), stopped; reset without CKR | no REF_LOSS while running, REF_LOSS 116, 90 and 72 ns after the stop and falling 128, 102 and 86 ns after CKR returns; no REF_LOSS at 16 edges a period, REF_LOSS 216, 120 and 102 ns after the stop |
 | `register_cases` | `registers` | N = 7, 13 and 25 refused, 8 to 12 taken, CFG_ERR cleared; defaults and writes; flag synchronisers and the snapshot, in and out of reset; status whose bits change 50 ps apart every three CKR cycles, read 222 times; configuration writes with RST_N high and PD low, then with PD high and with RST_N low; START_LIMIT of 40 cycles with the start inputs toggled | as expected; no torn read, both values of STATE, BAND and NORM_GAIN seen; six writes refused with PSLVERR and CFG_ERR while running and taken in reset; START_TIMEOUT after 40 cycles of a start and not after two runs of 36 split by an end, sticky, cleared by bit 9 and not by bit 3, never with RST_N low or PD high |
 | `logic_cases` | `basalt_tick_logic` | reset to lock at N = 8, 10 and 12 around a ring of 1.2 to 4.6 GHz whose frequency follows its load, no unknown output from reset on, HOLD high in reset and low in TRACK; a ring that cannot reach the target; a drift of 0.5 fine LSB a cycle after lock at N = 10; a start with START_LOCKED; a fine bank without gain and one with a quarter of the ring's; a write of N = 12 while locked at 10, then with RST_N low; band search from reset and in a relock after the ring jumps 6% faster | TRACK with LOCK after 710, 713 and 717 cycles, 334 of them in WAIT and SETTLE (1.50, 1.52 and 1.53 us after them), NORM_GAIN within 1.3% of the local gain; CAL_FAIL with the codes at mid; band 19 to 20 and 20 to 21, LOCK held, largest \|PHE\| 5.02 TDC steps, step 307 learned for 307.2; with START_LOCKED, START after 9 edges of WAIT and ACQUIRE 4 edges later, no SETTLE, HOLD low from reset on; FAIL after four band searches and four normalisations (1,387 cycles) with ACQ_FAIL and STATUS 0x560; the write refused, N 10, LOCK held 64 cycles, then taken and locked at 2.9999 GHz; gain normalisation drove bands 19, 20, 18, 19 and 21, 22, 20, 21 after searches ending on 19 and 21 |
 | `supply_cases` | `basalt_tick_logic` | VREG_OK held low with RST_N high and no CKR; a 10 us and a 1 ms VDD ramp at ff and N = 10 with RST_N released at its start, against a start on the steady supply; a 35 mV VDD step down after lock | START_TIMEOUT low at 1 ms and high at 3 ms, cleared by bit 9 and by PRESETN, low after 3 ms of RST_N low; on both ramps STATE, the codes and HOLD held in reset on 276 edges before VREG_OK, HOLD released at 0.735 V after SETTLE of 2.30 and 117.3 us (1.30 us steady), band 42 as on the steady supply, NORM_GAIN +0.11% and +0.00% from it; after the step VREG_OK high, HOLD low, LOCK held in TRACK for 10 us, VREG 0.094 mV lower |
 
-The whole suite, 57 cases in 13 files, passed with 278 s of CPU on 2026-12-22 (`make cocotb`). In the run before the START_LOCKED case was added, `supply_cases` took 203 s of 300, and the 1 ms ramp 151 s of that.
+The whole suite, 62 cases in 15 files, passed on 2026-12-22 in 427 s of wall time beside the logic bench and one ngspice run (`make cocotb`). In the run before the START_LOCKED case was added, `supply_cases` took 203 s of 300, and the 1 ms ramp 151 s of that.
 
 The supply cases close the loop around the model's plant at ff with a regulator model. While the bypass is closed (VREG_OK low or HOLD high) VREG sits on the divider of VDD, scaled so that VREG is the corner's level at 0.735 V. The release is latched and leaves the reference on the divider of VDD at that instant, from where it follows the divider through the 3 ms reference filter. VREG_OK rises 100 ns after VDD passes the 0.65 V lockout and falls only below the lockout or under 85% of the divider. The ring scales with VREG by the parameter file's KVREG over the frequency at which it was measured (2.47 per volt at ff). The TDC step is held at its value on the steady supply. CKR runs from 1 us before the lockout, because the logic is in reset before that. Between SETTLE's readings (settle timer 80 to 239) the TDC word of the last cycle is held on TDC_Q, which the logic reads only through the core's period estimate there, and that estimate is loaded again from the fresh words before each reading. This keeps the 1 ms ramp, about 30,000 cycles in SETTLE, within three minutes.
 
