@@ -61,7 +61,8 @@ def test_failed_checks_and_flag_are_counted():
     outcomes["reference_outside_every_band"] = False
     figures, failed, _ = logic.summarise(entries_for(unknowns=3, flag=0, failed=("reset_ff_n12", "reset_tt_n8")),
                                          outcomes)
-    assert figures["failures"] == 4
+    print("two reset checks and the three out-of-range cases' CAL_FAIL checks failed", flush=True)
+    assert figures["failures"] == 5
     assert figures["cal_fail_flag"] == 0
     assert figures["reset_unknowns"] == 3
     assert [entry["case"] for entry in failed[:2]] == ["reset_tt_n8", "reset_ff_n12"]
