@@ -22,7 +22,7 @@ Code 8 is the nominal code. The trim is monotonic and moves the duty cycle of CL
 |---|---|---|---|---|---|---|---|---|---|
 | CLK_P duty (%) | 54.39 | 52.35 | 51.37 | 50.75 | 50.16 | 49.61 | 48.86 | 47.75 | 46.89 |
 
-The table comes from `benches/driver.py --corner tt --codes 8,0,1,...,15` at 3 GHz, 2026-12-20, on the schematic. At 2 GHz the same trim covers 52.93 to 47.92%, because it moves the edges by a fixed time.
+The table comes from `benches/driver.py --corner tt --codes 8,0,1,...,15` at 3 GHz, 2026-12-20, on the schematic, and holds for a CKV of 50% duty from the bench's oscillator-like buffer. At 2 GHz the same trim covers 52.93 to 47.92%, because it moves the edges by a fixed time. CLK_P's duty follows CKV's, and the DCO's own CKV is not at 50% under mismatch. With the DCO's CKV at mid code, CLK_P at code 8 spans 46.3 to 50.8% at tt, 45.7 to 50.7% at ss and 46.8 to 50.9% at ff over the supply bench's four mismatch seeds (`supply.clk_p_duty_min_pct` and `supply.clk_p_duty_max_pct` in the sign-off run of 9477db1), so it fails the stretch row's 50 ± 2% before trim.
 
 ## Load
 
@@ -42,7 +42,7 @@ All figures are from `benches/driver.py` on the schematic, 2026-12-20, CKV at 3 
 
 The budgets are 20 ps of edge at the load and 2 mW at 3 GHz, so the slow corner's 16.7 ps edge sets the output stage.
 
-Under mismatch (20 seeds of a 20 mV threshold sigma on every driver transistor, tt, code 8, 3 GHz) the duty cycle stayed within 1.38% of 50% on both outputs, against the stretch row's 2%, and the skew within 2.2 ps. That run took 265 s of CPU time with the code sweep.
+Under mismatch (20 seeds of a 20 mV threshold sigma on every driver transistor, tt, code 8, 3 GHz, a 50% CKV) the duty cycle stayed within 1.38% of 50% on both outputs, against the stretch row's 2%, and the skew within 2.2 ps. That figure covers the driver's own offsets only, and the DCO's CKV adds its own spread (Operation). That run took 265 s of CPU time with the code sweep.
 
 ## Running the bench
 

@@ -130,3 +130,7 @@ Every DCO run now holds the regulator's state solved alone from its first attemp
 ## Sign-off run of 59912a1
 
 The ten-cycle run now starts from a step of 10 to 20 TDC steps, and the settling run from 0.4 cycle, so the settling run locks later (cycles 45, 54 and 57) and runs 77 to 89 cycles. The supply bench runs four tone seeds in place of one. In the sign-off run of 59912a1 (`.ci/run` of 2026-12-22, eight runs side by side, with up to three more for about its first 20 minutes) the settling run took 1,175, 1,258 and 1,247 CPU s at tt, ss and ff, the ten-cycle run 1,203, 1,131 and 1,258 s, and the supply bench 792, 684 and 862 s. The benches took 16,072 CPU s in all, and the rows took 2,799 s and the fault 267 s, 51 minutes together on 8 cores, over the 45 aimed for. The stand-alone times of these runs were not measured.
+
+## Sign-off run of 9477db1
+
+The DCO carries a two-inverter ring buffer ahead of its level shifter, and the logic bench one more case. In the sign-off run of 9477db1 (`.ci/run` of 2026-12-22, eight runs side by side on 8 cores with no other work) the settling run took 1,607, 1,737 and 1,805 CPU s at tt, ss and ff, the ten-cycle run 1,758, 1,655 and 1,801 s, the dco bench 1,222, 1,420 and 1,173 s, and the supply bench 1,083, 852 and 1,094 s. The benches took about 23,000 CPU s in all, and the rows took 3,499 s and the fault 346 s, 64 minutes together, over the 45 aimed for. The ten-cycle run at tt on the cells before the ring buffer took 1,631 s run alone on the same machine the same day (`python benches/cycles.py --corner tt`), and 1,758 s on the present cells in the sign-off, against 1,203 s under load in the run of 59912a1, which points to a slower machine rather than to the ring buffer. That single run alone is over the 20 minutes of a bench. The other benches were not run alone.

@@ -35,3 +35,24 @@ The stand-alone runs `python benches/supply.py --corner tt` (and ss, ff) of 2026
 | ngspice CPU | 983 s | 921 s | 1,090 s |
 
 The row is met at every corner in one attempt, by 3.0 ps at ss. The falling crossing at ss fell from 6.93 to 2.98 ps at the same seed, and the tone on CKV from 5.09 to 1.89 ps.
+
+The same bench at the crossings outside CI (`--corner ss_cold` and `--corner ff_hot_low`, 2026-12-22 at cfbb3c9, whose cells are those of afa2edd) gave `dj_pp_ps` 2.70 and 4.34 ps, the falling crossing the worse at both. At ff_hot_low the tone rejection at VREG was 26.6 dB, under the 30 dB of the rejection row, which `signoff/pending` lists under the crossings.
+
+## Loop runs on the new cells
+
+The ring buffer moves the DCO's rate in the whole IP by a few fine LSB, so the ten-cycle runs start one to four codes from where they started before, and their readings moved. The stand-alone runs `python benches/cycles.py --corner C` of 2026-12-22 at b876411, whose cells are those of afa2edd, gave these figures, against the same bench on the cells of 804482c.
+
+| Figure | tt, before | tt, now | ss, before | ss, now | ff, now |
+|---|---|---|---|---|---|
+| `cycles.agreement_pct` | 16.27 | 55.43 | 142.87 | 159.98 | 32.99 |
+| `cycles.spur_dbc` | -44.09 | -29.16 | -44.35 | -27.54 | -35.15 |
+| preset, then codes | 237, 286 to 238 | 236, 283 to 241 | 300, 334 to 306 | 301, 335 to 304 | 180, 294 to 200 |
+
+The count and the sign held at every corner, and so did lock in the settling runs (`settle.agreement_pct` 4.95, 15.88 and 2.64% against floors of 6.60, 12.71 and 3.95%). The before columns at tt and ss are `python benches/cycles.py` at 3b5dcf0 with `cells/dco.sp` of 804482c, which gave the sign-off's figures of 59912a1 to the last digit.
+
+The behaviour that these readings turn on did not change. The DCO's kick at a fine-code change, which `signoff/pending` lists as `dco_code_kick`, is the same on both cells: at ss the change 322 to 316 stretched one CKV period by 9.4 ps, where the change 321 to 315 on the old cells stretched it by 8.9 ps, and at tt both runs cross 256 twice with kicks of 15 to 16 ps from the block.
+
+- **Spur.** The spur fit takes out a change of slope at each code update in its window of six reference periods. The old runs' last update left the code unchanged, so their fits held five such terms. The new runs changed the code at all six updates, and a slope change at every reference period can stand in for part of the modulation at the reference rate, so the fit loses its hold on the kick's step. Refitting the new runs' edges with any one update left out gives -42.3 to -45.0 dBc at tt and -37.7 to -43.9 dBc at ss. The bench's own bound beside the figure reads -17.7 and -19.5 dBc.
+- **Agreement at tt.** The model places the first sample in its TDC bin from block figures, and on both cells it is about 0.37 of a step late: 0.61 against the run's 0.22 on the old cells, and 0.23 against 0.88 on the new, where a bin edge lies between the two. Neither model follows its run's PHE bin for bin, but on the old cells the model's code crossed 256 at the same update as the run's. On the new cells it crosses 256 three updates after the run's, and the kick of +16.3 ps falls in the model's tenth increment instead of the seventh. The other increments agree within 0.004 cycle.
+
+The sign-off run of 9477db1 gave the same loop and supply figures as these stand-alone runs. Both rows stay open in `signoff/pending` until the fine bank's kick is mended, which would remove the steps that these readings turn on.
