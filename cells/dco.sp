@@ -175,11 +175,38 @@ Cwd5 nand3s VSS {cwire}
 Cwd6 seg3 VSS {cwire}
 
 * Fine plate hold
-* The larger fine plates are held at VDD by code-gated PMOS like the coarse plates,
-* with about 1 ns on the whole plate and at least 6 times the pad's reactance at
-* 2 GHz. Bits 0 to 2 would need lengths over 1 um for that, so their plates are
-* pulled up by an NMOS with its gate on VDD from the inverted bit. That hold creeps
-* slowly, but only over 7 LSB of weight.
+* Bits 3 to 6 and the segments hold an open plate at VSS through an NMOS on the
+* inverted line. A closing switch then finds its plate at its own level and draws no
+* charge from ring3, where a plate held at VDD kicked the ring's phase at every carry.
+* The NMOS are twice the length of a PMOS of the same resistance, about 1 ns on the
+* whole plate and at least 6 times the pad's reactance at 2 GHz.
+Nif3p f3n FINE3 VDD VDD pmos_rvt l=20n nfin=2
+Nif3n f3n FINE3 VSS VSS nmos_rvt l=20n nfin=2
+Nif4p f4n FINE4 VDD VDD pmos_rvt l=20n nfin=2
+Nif4n f4n FINE4 VSS VSS nmos_rvt l=20n nfin=2
+Nif5p f5n FINE5 VDD VDD pmos_rvt l=20n nfin=2
+Nif5n f5n FINE5 VSS VSS nmos_rvt l=20n nfin=2
+Nif6p f6n FINE6 VDD VDD pmos_rvt l=20n nfin=2
+Nif6n f6n FINE6 VSS VSS nmos_rvt l=20n nfin=2
+Nif8p u2n FINE8 VDD VDD pmos_rvt l=20n nfin=2
+Nif8n u2n FINE8 VSS VSS nmos_rvt l=20n nfin=2
+Cwf3n f3n VSS {cwire}
+Cwf4n f4n VSS {cwire}
+Cwf5n f5n VSS {cwire}
+Cwf6n f6n VSS {cwire}
+Cwf8n u2n VSS {cwire}
+Nhf3 f3 f3n VSS VSS nmos_rvt l=1280n nfin=1
+Nhf4 f4 f4n VSS VSS nmos_rvt l=640n nfin=1
+Nhf5 f5 f5n VSS VSS nmos_rvt l=320n nfin=1
+Nhf6 f6 f6n VSS VSS nmos_rvt l=160n nfin=1
+* nor1 and nand3 are the inverted segment lines
+Nhf7 u1 nor1 VSS VSS nmos_rvt l=40n nfin=1
+Nhf8 u2 u2n VSS VSS nmos_rvt l=40n nfin=1
+Nhf9 u3 nand3 VSS VSS nmos_rvt l=40n nfin=1
+
+* Bits 0 to 2 would need holds over 2 um long, whose gate capacitance would swamp
+* their pads, so their plates are pulled up by an NMOS with its gate on VDD from the
+* inverted bit. That hold creeps slowly, and it kicks by its 7 LSB of weight at most.
 Nif0p f0n FINE0 VDD VDD pmos_rvt l=20n nfin=2
 Nif0n f0n FINE0 VSS VSS nmos_rvt l=20n nfin=2
 Nhf0 f0n VDD f0 VSS nmos_rvt l=20n nfin=1
@@ -192,13 +219,6 @@ Nif2p f2n FINE2 VDD VDD pmos_rvt l=20n nfin=2
 Nif2n f2n FINE2 VSS VSS nmos_rvt l=20n nfin=2
 Nhf2 f2n VDD f2 VSS nmos_rvt l=20n nfin=1
 Cwf2n f2n VSS {cwire}
-Nhf3 f3 FINE3 VDD VDD pmos_rvt l=640n nfin=1
-Nhf4 f4 FINE4 VDD VDD pmos_rvt l=320n nfin=1
-Nhf5 f5 FINE5 VDD VDD pmos_rvt l=160n nfin=1
-Nhf6 f6 FINE6 VDD VDD pmos_rvt l=80n nfin=1
-Nhf7 u1 seg1 VDD VDD pmos_rvt l=20n nfin=1
-Nhf8 u2 FINE8 VDD VDD pmos_rvt l=20n nfin=1
-Nhf9 u3 seg3 VDD VDD pmos_rvt l=20n nfin=1
 
 * Ring buffer on VREG
 * The shifter's threshold moves with VDD, and on ring1's slow edge that move would put
