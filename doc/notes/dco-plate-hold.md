@@ -3,22 +3,29 @@
 ## Design
 
 Every open plate of the coarse and fine banks is held while its switch is off, so
-the benches no longer set any plate with an initial condition.
+the benches no longer set any plate with an initial condition. The coarse plates are
+held at VDD, which keeps the switch's junction capacitance low across a wide range. The
+larger fine plates, which the loop moves at every update, are held at VSS, so a closing
+switch finds its plate at ground and draws no charge from the ring (note DCO kick at a
+fine-code change).
 
 | Plates | Hold device | Time constant on the plate |
 |---|---|---|
 | Coarse bits 0 to 2 | PMOS to VDD, gate on the code bit, 1 fin at 160, 80 and 40 nm | 0.3 to 0.5 ns |
 | Coarse bits 3 to 5 | PMOS to VDD, gate on the code bit, 2, 4 and 8 fins at 20 nm | 0.35 ns |
-| Fine bits 3 to 6 | PMOS to VDD, gate on the code bit, 1 fin at 640, 320, 160 and 80 nm | about 1 ns |
-| Fine segments | PMOS to VDD, gate on the segment line, 1 fin at 20 nm | about 1 ns |
-| Fine bits 0 to 2 | NMOS with its gate on VDD from the inverted bit | slow, 7 LSB of weight |
+| Fine bits 3 to 6 | NMOS to VSS, gate on the inverted bit, 1 fin at 1280, 640, 320 and 160 nm | about 1 ns |
+| Fine segments | NMOS to VSS, gate on the inverted segment line, 1 fin at 40 nm | about 1 ns |
+| Fine bits 0 to 2 | NMOS with its gate on VDD from the inverted bit, pulling up | slow, 7 LSB of weight |
 
 The time constants are the hold's resistance times the bank capacitor alone. With the
 switch's own capacitance on the plate, an opened coarse plate settled with about 1.5
 times that. The coarse hold resistance is at least 4 times the capacitor's reactance
-at 2 GHz, and the fine hold at least 6 times. A 1-fin rvt PMOS measured 8.4, 11.2,
-17.3, 30 and 55 kΩ at 20, 40, 80, 160 and 320 nm (operating point at tt, 50 mV
-across it).
+at 2 GHz, and the fine hold at least 6 times. A 1-fin rvt PMOS measures 8.4, 11.2,
+17.3, 30 and 55 kΩ at 20, 40, 80, 160 and 320 nm at tt, with 50 mV across it. An NMOS
+of twice the length measures 0.90 to 1.21 times that at tt and ss, and up to 1.43 times
+at ff, so each fine NMOS hold is twice as long as the PMOS it replaced and the fine
+plates keep their time constants within that ratio. These figures are from
+`doc/runs/hold_resistance.py`, which keeps them in `doc/runs/hold-resistance.md`.
 
 ## Failures met
 
