@@ -403,6 +403,9 @@ def run(args):
 
     figures, preset = judge(setup.folder, table, setup.vdd, n, period, blocks)
     print(f"preset fine code trimmed from {location.fine} to {preset} for N times the reference", flush=True)
+    for plate in kicks.closing:
+        figures[f"kick_{plate}_closing_ps"] = kicks.closing[plate] * 1e12
+        figures[f"kick_{plate}_opening_ps"] = kicks.opening[plate] * 1e12
     figures["cpu_s"] = child_cpu() + time.process_time() - began
     for name, value in figures.items():
         print(f"{name} = {value:.5g}", flush=True)
