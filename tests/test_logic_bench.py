@@ -163,6 +163,25 @@ def test_spaced_bands_overlap_and_position():
     assert (periods[32] - periods[31]) / (periods[31] - periods[30]) == pytest.approx(1.071, rel=1e-6)
 
 
+def test_spaced_home_is_the_highest_band_with_positive_periods():
+    print("spaced home: the highest band up to the nearest whose spaced set keeps every period positive", flush=True)
+    parameters = plant_loop.corner_parameters("tt")
+    positions = (0.2, 0.5, 0.8)
+    for overlap, target in ((0.25, 2.0e9), (0.40, 3.0e9)):
+        nearest = plant_loop.nearest_band(parameters, target)[0]
+        home = plant_loop.spaced_home(parameters, target, nearest, overlap, positions)
+        assert 0 <= home <= nearest
+        for position in positions:
+            spaced = plant_loop.spaced_bands(parameters, target, home, position, overlap)
+            assert min(spaced.band_mid_hz) > 0
+        if home < nearest:
+            with pytest.raises(ValueError):
+                for position in positions:
+                    plant_loop.spaced_bands(parameters, target, home + 1, position, overlap)
+    with pytest.raises(ValueError, match="no band"):
+        plant_loop.spaced_home(parameters, 1e12, 10, 0.25, positions)
+
+
 def test_scaled_bands_move_every_band():
     print("scaled bands", flush=True)
     parameters = plant_loop.corner_parameters("tt")

@@ -12,7 +12,7 @@ from cocotb.triggers import FallingEdge, Timer
 from model.parameters import ParameterError
 from model.plant import Plant, VregRamp, skew_sweep
 from plant_loop import (FAIL, START, TRACK, WAIT, ModelLoop, corner_parameters, nearest_band, now_ps,
-                        scaled_bands, spaced_bands)
+                        scaled_bands, spaced_bands, spaced_home)
 from register_cases import access
 
 N_ADDR = 0x00
@@ -239,9 +239,10 @@ async def target_across_a_band(dut):
                                for n in (8, 12)):
         parameters = corner_parameters(corner)
         target = n * F_REF
-        # Keep the target's band at 40 or below, where band 0 keeps a positive period at 25% overlap
-        home = min(nearest_band(parameters, target)[0], 40)
-        for position in (0.2, 0.5, 0.8):
+        # Move the target's band down until band 0 keeps a positive period at this overlap
+        positions = (0.2, 0.5, 0.8)
+        home = spaced_home(parameters, target, nearest_band(parameters, target)[0], overlap, positions)
+        for position in positions:
             prefix = "sweep" if corner == "tt" else f"sweep_{corner}"
             record = Record(dut, f"{prefix}_{round(overlap * 100)}_n{n}_{position:.1f}")
             spaced = spaced_bands(parameters, target, home, position, overlap)

@@ -76,6 +76,18 @@ def spaced_bands(parameters, target_hz, band, position, overlap, carry=0.0):
     return dataclasses.replace(parameters, band_mid_hz=mids, band_tables=tables, extra=extra)
 
 
+def spaced_home(parameters, target_hz, band, overlap, positions, carry=0.0):
+    """Highest band up to band on which evenly spaced bands keep a positive period at every position."""
+    for home in range(band, -1, -1):
+        try:
+            for position in positions:
+                spaced_bands(parameters, target_hz, home, position, overlap, carry)
+        except ValueError:
+            continue
+        return home
+    raise ValueError(f"no band keeps the spaced bands' periods positive at {overlap:.0%} overlap")
+
+
 def scaled_bands(parameters, factor):
     """The corner's bands with every frequency multiplied by factor."""
     tables = {band: [[fine, hz * factor] for fine, hz in points] for band, points in parameters.band_tables.items()}
