@@ -71,3 +71,25 @@ def test_run_with_no_logs_fails(tmp_path):
     folder = make_run(tmp_path / "run", {})
     with pytest.raises(run_table.RunError):
         run_table.table(folder, "x")
+
+
+def test_stand_alone_runs_keep_each_corner_in_the_order_given(tmp_path):
+    print("stand-alone logs give one column a corner, in the order of the entries")
+    cold = tmp_path / "cold.log"
+    hot = tmp_path / "hot.log"
+    cold.write_text("supply bench at ss_cold\ndj_pp_ps = 2.464\nvreg_rejection_db = 34.82\n")
+    hot.write_text("dj_pp_ps = 4.334\n")
+    text = run_table.stand_alone_table("supply", [f"ss_cold={cold}", f"ff_hot_low={hot}"], "of today")
+    assert "| Figure | ss_cold | ff_hot_low |" in text
+    assert "| dj_pp_ps | 2.464 | 4.334 |" in text
+    assert "| vreg_rejection_db | 34.82 |  |" in text
+
+
+def test_stand_alone_entry_without_a_corner_or_figures_fails(tmp_path):
+    print("an entry that is not CORNER=LOG, or a log with no figures, is refused")
+    empty = tmp_path / "empty.log"
+    empty.write_text("no figures here\n")
+    with pytest.raises(run_table.RunError, match="not CORNER=LOG"):
+        run_table.stand_alone_table("supply", [str(empty)], "x")
+    with pytest.raises(run_table.RunError, match="printed no figures"):
+        run_table.stand_alone_table("supply", [f"tt={empty}"], "x")
