@@ -200,7 +200,7 @@ The logic, the model and the corners were reviewed in the same way after they la
      - serious
      - The agreement rows do not test the model against transistors. The ten-cycle run's model took its DCO rate, CKR delay and TDC bin position from the run it was judged against, from a 0.1-cycle offset of 2.5 to 6.8 TDC steps, and the settling run compared the model with itself through the TDC.
      - The ten-cycle run starts from a step of at least 10.5 TDC steps or 0.3 cycle, its sign chosen from the measured retimer skew so that the lock point stays clear of the retimer's window. The model takes only block-stage runs made before the loop run: the DCO's rate and fine gain at the preset from ``dco.locate``, the TDC step and sampling delay from a TDC block run, the CKR delay from a counter run, and the fine bank's code kicks from a kick run. The settling run prints its model-against-itself floor.
-     - Built (``doc/notes/loop-agreement.md``). From steps of 12.8, 10.6 and 20.0 TDC steps the ten-cycle run reads 16.1, 135.7 and 36.0% at tt, ss and ff, so ``model_agreement`` stays in ``signoff/pending``. ``dco.locate`` places the DCO 22 codes (10.3 MHz) faster at ss than it runs at the same code in the whole IP, and the fine bank's kicks at a code change are not linear in the code (``dco_code_kick``). The settling run reads 4.5, 14.2 and 5.8% with floors of 6.1, 10.7 and 4.5%.
+     - Built (``doc/notes/loop-agreement.md``). From steps of 12.8, 10.6 and 20.0 TDC steps the ten-cycle run reads 9.9, 105.8 and 17.7% at tt, ss and ff, so ``model_agreement`` stays in ``signoff/pending`` for ss. ``dco.locate`` places the DCO 22 codes (10.4 MHz) faster at ss than it runs at the same code in the whole IP. The fine bank's kicks at a code change, now about a tenth of what they were with the plates held at VDD, are taken by the model (``dco_code_kick``). The settling run reads 4.2, 12.2 and 7.1% with floors of 5.9, 12.4 and 5.1%. At ff it no longer locks within its 200 cycles (``doc/notes/loop-settle-ff-bin-edge.md``).
    * - R33
      - moderate
      - The model's jitter at tt was 2.60 ps against 1.6 ps from the linear estimate, because an average of 16 whole-step pair spacings settled on an integer and left the loop a dead zone one step wide.

@@ -55,4 +55,15 @@ The behaviour that these readings turn on did not change. The DCO's kick at a fi
 - **Spur.** The spur fit takes out a change of slope at each code update in its window of six reference periods. The old runs' last update left the code unchanged, so their fits held five such terms. The new runs changed the code at all six updates, and a slope change at every reference period can stand in for part of the modulation at the reference rate, so the fit loses its hold on the kick's step. Refitting the new runs' edges with any one update left out gives -42.3 to -45.0 dBc at tt and -37.7 to -43.9 dBc at ss. The bench's own bound beside the figure reads -17.7 and -19.5 dBc.
 - **Agreement at tt.** The model places the first sample in its TDC bin from block figures, and on both cells it is about 0.37 of a step late: 0.61 against the run's 0.22 on the old cells, and 0.23 against 0.88 on the new, where a bin edge lies between the two. Neither model follows its run's PHE bin for bin, but on the old cells the model's code crossed 256 at the same update as the run's. On the new cells it crosses 256 three updates after the run's, and the kick of +16.3 ps falls in the model's tenth increment instead of the seventh. The other increments agree within 0.004 cycle.
 
-The sign-off run of 9477db1 gave the same loop and supply figures as these stand-alone runs. Both rows stay open in `signoff/pending` until the fine bank's kick is mended, which would remove the steps that these readings turn on.
+The sign-off run of 9477db1 gave the same loop and supply figures as these stand-alone runs.
+
+## Kick mended
+
+The fine plates of bits 3 to 6 and of the segments are now held at VSS, so a closing switch no longer draws the charge of a plate held at VDD (0b02791, note DCO kick at a fine-code change). In the stand-alone runs `signoff sim signoff/basalt_tick.toml cycles --corner C` of 2026-12-23 at 0b02791 the ten-cycle runs started from presets of 238, 322 and 145 at tt, ss and ff and gave these figures.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `cycles.spur_dbc` | -77.1 | -50.9 | -52.1 |
+| `cycles.agreement_pct` | 9.9 | 105.8 | 17.7 |
+
+The spur and the agreement at tt hold again, and the agreement at ff is met. The agreement at ss misses as it did before the ring buffer, because `dco.locate` puts the DCO 22 codes faster than it runs in the whole IP.
