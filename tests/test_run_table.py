@@ -93,3 +93,13 @@ def test_stand_alone_entry_without_a_corner_or_figures_fails(tmp_path):
         run_table.stand_alone_table("supply", [str(empty)], "x")
     with pytest.raises(run_table.RunError, match="printed no figures"):
         run_table.stand_alone_table("supply", [f"tt={empty}"], "x")
+
+
+def test_cpu_sentences_of_the_dco_and_startup_benches_are_kept(tmp_path):
+    print("'CPU time N s in all' and 'ngspice CPU time N s' become cpu_total_s")
+    dco = tmp_path / "dco.log"
+    dco.write_text("dco_vdd: 1 codes, CPU 10 s\nCPU time 1070 s in all\nfmin_ghz = 1.2447\n")
+    startup = tmp_path / "startup.log"
+    startup.write_text("1ms: ngspice CPU 140 s\nstartup: worst error in the 100ns ramp, ngspice CPU time 793 s\n")
+    assert run_table.read_figures(dco) == {"cpu_total_s": 1070.0, "fmin_ghz": 1.2447}
+    assert run_table.read_figures(startup) == {"cpu_total_s": 793.0}

@@ -7,6 +7,8 @@ from pathlib import Path
 
 CORNERS = ("tt", "ss", "ff")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+# The dco and startup benches print their CPU in a sentence rather than as a figure
+CPU_LINE = re.compile(r"(?:^CPU time (\d+(?:\.\d+)?) s in all$|ngspice CPU time (\d+(?:\.\d+)?) s$)")
 
 
 class RunError(Exception):
@@ -28,6 +30,10 @@ def read_figures(log):
     """Figures a bench printed as name = number, in the order printed."""
     figures = {}
     for number, line in enumerate(Path(log).read_text(errors="replace").splitlines(), 1):
+        cpu = CPU_LINE.search(line.strip())
+        if cpu:
+            figures["cpu_total_s"] = float(cpu.group(1) or cpu.group(2))
+            continue
         match = FIGURE.match(line.strip())
         if not match:
             continue
