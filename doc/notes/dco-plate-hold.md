@@ -77,27 +77,28 @@ whose plates still rise by about 2 mV over that time.
 
 The dco bench records VREG through both creep windows and splits the creep into the
 part that VREG's move explains, at the ring's measured slope to VREG at code 32/256,
-and the rest, which is the plates'. Figures are in fine steps of band 32.
+and the rest, which is the plates'. The sign-off run of 236c251 gave these figures, in
+fine steps of band 32, as magnitudes (`dco.creep_coarse_fine_steps`,
+`dco.creep_coarse_plate_fine_steps`, `dco.creep_fine_fine_steps` and
+`dco.creep_fine_plate_fine_steps` in `doc/runs/signoff-236c251.md`).
 
-| Corner | Fine step | Coarse step creep | of it the plates' | Fine step creep | of it the plates' | VREG move, coarse / fine step |
-|---|---|---|---|---|---|---|
-| tt | 151.6 kHz | +0.392 | -0.004 | +0.371 | -0.072 | +11.4 / +12.8 µV |
-| ss | 105.7 kHz | +0.907 | +0.833 | -0.011 | -0.246 | +2.4 / +7.7 µV |
-| ff | 236.3 kHz | +0.376 | -0.018 | +0.473 | +0.048 | +11.5 / +12.4 µV |
+| Corner | Coarse step creep | of it the plates' | Fine step creep | of it the plates' |
+|---|---|---|---|---|
+| tt | 0.016 | 0.023 | 0.031 | 0.039 |
+| ss | 0.184 | 0.617 | 0.248 | 0.024 |
+| ff | 0.084 | 0.081 | 0.263 | 0.050 |
 
-At tt and ff the creep is VREG's. VREG rises by 11 to 13 µV between the windows after
-either step, and a run at tt with no code step at all (32/256 throughout) moved by
-+68.5 kHz (0.45 fine steps) with VREG rising by 13.0 µV over the same windows. VREG is
-therefore still recovering from the run's start 6 ns before the step, and the bench's
-creep at tt and ff measures that recovery, not the plates. At ss the coarse step's plates still creep by
-0.83 fine steps, so the coarse hold at 125 °C and the slow corner is still too weak
-for the 0.2-step target. The same step at ss with VREG from a source crept by +86 kHz
-(0.82 fine steps), with plate c2a still 5 mV short of its level 5 ns after the step.
-With the coarse hold doubled once more (1 fin at 80, 40 and 20 nm, then 4, 8 and 16
-fins at 20 nm) it crept by +4 kHz (0.04 fine steps). That hold has not been run through
-the dco bench, so its range and overlap at the three corners are not known, and the
-cell keeps the present one. The fine-step split at ss is near its resolution, because
-VREG's part and the plates' part are of equal size and opposite sign.
+With the fine plates held at VSS, the plates' part after a fine step is at most 0.05
+fine steps at every corner, and what the bench reads after the fine step at ss and ff
+is VREG's recovery from the run's start. At ss the coarse plates still creep by 0.62
+fine steps, partly offset by VREG's move, so the coarse hold at 125 °C and the slow
+corner is still too weak for the 0.2-step target. The same coarse step at ss with VREG
+from a source crept by +86 kHz (0.82 fine steps) in a development run of 2026-12-20,
+with plate c2a still 5 mV short of its level 5 ns after the step, and with the coarse
+hold doubled once more (1 fin at 80, 40 and 20 nm, then 4, 8 and 16 fins at 20 nm) it
+crept by +4 kHz (0.04 fine steps). That hold has not been run through the dco bench,
+so its range and overlap at the three corners are not known, and the cell keeps the
+present one.
 
 ## Runs
 
@@ -108,9 +109,6 @@ on the DCO alone, with VREG from a source at 0.786 VDD through 2 Ω, at tt on
 and the comparison of the two holds from development runs of the same coarse step on
 the DCO alone with VREG from a source and the plates recorded, at tt on 2026-12-20,
 64 CPU s each. The ss figures are from `span` runs with the regulator at ss on the
-same day, 26 and 27 CPU s. The creep table is from `python benches/dco.py --corner tt`,
-`--corner ss` and `--corner ff` on 2026-12-20 with the present cell, and the run
-without a step from a development run of the DCO library's `creep` with the regulator
-at tt on the same day (90 CPU s). The two ss runs with VREG from a source are
+same day, 26 and 27 CPU s. The creep table is from the sign-off run of 236c251. The two ss runs with VREG from a source are
 development runs of the same coarse step with the plates recorded, at ss on 2026-12-20,
 about 60 CPU s each.

@@ -36,6 +36,8 @@ The settling run also prints `agreement_floor_pct`, the model against itself wit
 
 ## Results
 
+In the sign-off run of 236c251, on the DCO whose fine plates are held at VSS, the cycle run reads 9.9, 105.8 and 17.7% at tt, ss and ff, and the settling run 4.2, 12.2 and 7.1% against floors of 5.9, 12.4 and 5.1% (`doc/runs/signoff-236c251.md`). The rate gap at ss described below remains. The code kicks that the tt and ff paragraphs describe are now about a tenth as large (note DCO kick at a fine-code change), and the settling run at ff no longer locks within its 200 cycles (note Settling run at ff on a TDC bin edge). The table and paragraphs below are from the earlier runs that they name.
+
 Each figure is from `signoff sim signoff/basalt_tick.toml BENCH --corner C --out build/chk_BENCH_C` of 2026-12-22 on this branch (the cycle runs at tt and ss at commits 2998ad5 and 6f1ba18, whose benches are the same, at ff at 3d23e28, the settling runs at 9a29029 and 6f1ba18), run with two other loop runs of the same kind and other work on the machine (load average 5 to 7 on 8 cores). The CPU time is the bench's `cpu_s` under that load.
 
 | Run | tt | ss | ff |

@@ -134,3 +134,7 @@ The ten-cycle run now starts from a step of 10 to 20 TDC steps, and the settling
 ## Sign-off run of 9477db1
 
 The DCO carries a two-inverter ring buffer ahead of its level shifter, and the logic bench one more case. In the sign-off run of 9477db1 (`.ci/run` of 2026-12-22, eight runs side by side on 8 cores with no other work) the settling run took 1,607, 1,737 and 1,805 CPU s at tt, ss and ff, the ten-cycle run 1,758, 1,655 and 1,801 s, the dco bench 1,222, 1,420 and 1,173 s, and the supply bench 1,083, 852 and 1,094 s. The benches took about 23,000 CPU s in all, and the rows took 3,499 s and the fault 346 s, 64 minutes together, over the 45 aimed for. The ten-cycle run at tt on the cells before the ring buffer took 1,631 s run alone on the same machine the same day (`python benches/cycles.py --corner tt`), and 1,758 s on the present cells in the sign-off, against 1,203 s under load in the run of 59912a1, which points to a slower machine rather than to the ring buffer. That single run alone is over the 20 minutes of a bench. The other benches were not run alone.
+
+## Sign-off run of 236c251
+
+The DCO's fine plates of bits 3 to 6 and of the segments are held at VSS. In the sign-off run of 236c251 (`.ci/run` of 2026-12-23, eight runs side by side on 8 cores with no other work) the settling run took 1,583, 1,367 and 3,205 CPU s at tt, ss and ff, the ten-cycle run 1,553, 1,388 and 1,582 s, the dco bench 1,070, 1,223 and 1,146 s, and the supply bench 1,100, 915 and 1,145 s (`doc/runs/signoff-236c251.md`). The settling run at ff ran its whole 200 cycles without lock (note Settling run at ff on a TDC bin edge), which doubled its time. The benches took about 23,300 CPU s in all, and the rows took 3,441 s and the fault 306 s, 62 minutes together, over the 45 aimed for. The other benches were not run alone.

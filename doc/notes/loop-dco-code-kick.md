@@ -30,7 +30,7 @@ What remains is largest at the crossing of 256, where bits 0 to 2 change with a 
 
 ## At the loop's code timing
 
-The cycle bench measures the kick of each element alone with the code timed as the loop times it (`harness.code_kicks`) and prints it as `kick_f3_closing_ps` to `kick_u_opening_ps`. Each fine line passes a flop clocked by CKV with the counter's CKR delay, then a bridge, 1k and the code buffer, from a base code with bits 3 to 6 clear near the preset. The model of the ten-cycle run takes these kicks. The figures below are from the stand-alone runs `signoff sim signoff/basalt_tick.toml cycles --corner C` of 2026-12-23 at 0b02791.
+The cycle bench measures the kick of each element alone with the code timed as the loop times it (`harness.code_kicks`) and prints it as `kick_f3_closing_ps` to `kick_u_opening_ps`. Each fine line passes a flop clocked by CKV with the counter's CKR delay, then a bridge, 1k and the code buffer, from a base code with bits 3 to 6 clear near the preset. The model of the ten-cycle run takes these kicks. The figures below are from the sign-off run of 236c251 (`doc/runs/signoff-236c251.md`).
 
 | Corner | Base code | Bit 3 | Bit 4 | Bit 5 | Bit 6 | Segment | Opening, bits 3 to 6 | Opening, segment |
 |---|---|---|---|---|---|---|---|---|

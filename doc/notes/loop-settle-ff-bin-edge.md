@@ -2,7 +2,7 @@
 
 ## What was seen
 
-After the fine plates of bits 3 to 6 and of the segments were held at VSS (0b02791), the settling run at ff, N = 8, no longer locked. It ran its full 200 cycles and took 3,286 s of CPU, where the sign-off run of 9477db1 locked at cycle 52 and took 1,805 s. The run itself settles: from cycle 94 on, PHE reads -0.016 TDC step, with runs of three or four readings at -1.016 steps every 12 to 30 cycles. The settling run's agreement with its model stays at 7.1% against a floor of 5.1%.
+After the fine plates of bits 3 to 6 and of the segments were held at VSS (0b02791), the settling run at ff, N = 8, no longer locked. It ran its full 200 cycles and took 3,205 s of CPU in the sign-off run of 236c251, where the sign-off run of 9477db1 locked at cycle 52 and took 1,805 s. The run itself settles: from cycle 94 on, PHE reads -0.016 TDC step, with runs of three or four readings at -1.016 steps every 12 to 30 cycles. The settling run's agreement with its model stays at 7.1% against a floor of 5.1%.
 
 ## Cause
 
@@ -21,4 +21,4 @@ The row `lock_corners` is open at ff in `signoff/pending`. A test at a bin edge 
 
 ## Runs
 
-`signoff sim signoff/basalt_tick.toml settle --corner ff` of 2026-12-23 at 0b02791, beside seven other runs on 8 cores, against the sign-off run of 9477db1 (`doc/runs/signoff-9477db1.md`). The PHE readings are from each run's `settle_log.txt`.
+The sign-off run of 236c251 (`doc/runs/signoff-236c251.md`), against the sign-off run of 9477db1 (`doc/runs/signoff-9477db1.md`). A stand-alone run of the same bench at 0b02791, beside seven other runs, gave the same readings in 3,286 s. The PHE readings are from each run's `settle_log.txt`.

@@ -59,7 +59,7 @@ The sign-off run of 9477db1 gave the same loop and supply figures as these stand
 
 ## Kick mended
 
-The fine plates of bits 3 to 6 and of the segments are now held at VSS, so a closing switch no longer draws the charge of a plate held at VDD (0b02791, note DCO kick at a fine-code change). In the stand-alone runs `signoff sim signoff/basalt_tick.toml cycles --corner C` of 2026-12-23 at 0b02791 the ten-cycle runs started from presets of 238, 322 and 145 at tt, ss and ff and gave these figures.
+The fine plates of bits 3 to 6 and of the segments are now held at VSS, so a closing switch no longer draws the charge of a plate held at VDD (0b02791, note DCO kick at a fine-code change). In the sign-off run of 236c251 the ten-cycle runs started from presets of 238, 322 and 145 at tt, ss and ff and gave these figures.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
